@@ -1,0 +1,135 @@
+"""Closed-loop bench on transistors"""
+
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from mdll import loop, measure, spice
+
+SETTLED = 20
+TOLERANCE = 2e-12
+PARALLEL = 3
+
+
+def edges(waves, name, vdd, edge="rise"):
+    return measure.crossings(waves["time"], waves[f"v({name})"], vdd / 2, edge)
+
+
+def after_restart(run, values):
+    """Values from the restart edge on: the align step releases the ring on the third reference edge."""
+    start = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1) * loop.REF_PERIOD - run.ring_period
+    return values[values > start]
+
+
+def ring_errors(run, waves, vdd):
+    """Free-running Nth edge of the ring at the mux against the injected reference edge, one value a period."""
+    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
+    return reference, measure.phase_errors(reference, edges(waves, "xcore.out_n", vdd), run.n)
+
+
+def margin(run, waves, vdd):
+    """Least distance of a select edge from a transition at either mux input, in percent of the ring period."""
+    select = numpy.concatenate([edges(waves, "xcore.msel", vdd, "both")])
+    inputs = numpy.concatenate([edges(waves, name, vdd, "both") for name in ("xcore.out_p", "xcore.out_n", "xcore.ref_p", "xcore.ref_n")])
+    return measure.sel_margin(after_restart(run, select), after_restart(run, inputs), run.ring_period)
+
+
+def miscounts(run, waves, vdd):
+    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
+    return measure.count_errors(reference, edges(waves, "clk_out", vdd), run.n)
+
+
+def plot(path, run, waves, reference, errors):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(waves["time"] * 1e9, waves["v(xcore.vctrl)"] * 1e3)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(reference[: len(errors)] * 1e9, numpy.asarray(errors) * 1e12, ".-")
+    bottom.set_ylabel("ring edge - reference (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(f"Lock transient, N = {run.n}, band {run.band}, trim {run.trim} (transistors)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def main():
+    header, netlist, folder = spice.signoff_files()
+    vdd = spice.corner_value("vdd")
+    cscale = spice.corner_value("cscale")
+
+    # Preset band, lock point and trim for each N
+    presets = {}
+    for n in (16, 12, 18):
+        target = n / loop.REF_PERIOD
+        band, vlock, kvco = loop.preset(target, header, netlist, vdd, folder / "preset")
+        presets[n] = (band, vlock, loop.trim_code(kvco, target, cscale))
+        print(f"preset N {n}: band {band}, lock point {vlock:.4f} V, oscillator gain {kvco / 1e9:.3f} GHz/V, trim {presets[n][2]}")
+
+    # Runs from the align step
+    band, vlock, trim = presets[16]
+    runs = [loop.Run("main", 16, band, trim, vlock + 0.02, 124)]
+    runs += [loop.Run(f"short{n}", n, presets[n][0], presets[n][2], presets[n][1], 10) for n in (12, 18)]
+    runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, 10, ref_stop=level, stop_after=5) for level in ("low", "high")]
+    levels = [str(Path(level).resolve()) for level in loop.LEVELS]
+
+    def simulate(run):
+        print(f"running {run.name}: N {run.n}, band {run.band}, trim {run.trim}, vctrl {run.vctrl:.4f} V, {run.periods} periods")
+        sys.stdout.flush()
+        return loop.simulate(run, header, netlist, levels, vdd, folder)
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip((run.name for run in runs), pool.map(simulate, runs)))
+    named = {run.name: run for run in runs}
+
+    # Lock of the main run
+    main_run, waves = named["main"], results["main"]
+    reference, errors = ring_errors(main_run, waves, vdd)
+    locked, final = measure.settled(errors, TOLERANCE, SETTLED)
+    counted = sum(miscounts(named[name], results[name], vdd) for name in ("main", "short12", "short18"))
+    plot(folder / "lock_transient.png", main_run, waves, reference, errors)
+    print(f"main: final error {final * 1e12:.3f} ps, last errors " + " ".join(f"{value * 1e12:.2f}" for value in errors[-5:]))
+
+    # Spur and power over the settled periods
+    settle_start = reference[-SETTLED - 1]
+    settle_stop = reference[-1]
+    output = edges(waves, "clk_out", vdd)
+    output = output[(output >= settle_start) & (output < settle_stop)]
+    spur = measure.spur_dbc(output, 1 / loop.REF_PERIOD, main_run.n / loop.REF_PERIOD)
+    power = measure.mean_power(waves["time"], waves["i(vdd)"], vdd, settle_start, settle_stop)
+
+    # Select margin over the runs from the align step
+    least = min(margin(named[name], results[name], vdd) for name in ("main", "short12", "short18"))
+
+    # Reference loss
+    stalls = 0
+    for name in ("stop_low", "stop_high"):
+        run = named[name]
+        stopped = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1 + run.stop_after) * loop.REF_PERIOD
+        output = edges(results[name], "clk_out", vdd)
+        stalled = measure.stall(output[output > stopped - run.ring_period], run.ring_period)
+        print(f"{name}: clk_out {'stalls' if stalled else 'keeps running'} after the reference stops")
+        stalls += int(stalled)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time of the bench: {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
+    print(f"locked = {int(locked and counted == 0)}")
+    print(f"count_errors = {counted}")
+    print(f"sel_margin_pct = {least:.3f}")
+    print(f"spur_dbc = {spur:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"ref_loss_stalls = {stalls}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, measure.MeasurementFailed) as failure:
+        print(f"loop bench failed: {failure}")
+        sys.exit(1)

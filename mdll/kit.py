@@ -1,0 +1,54 @@
+"""Kit models and cells for runs outside signoff"""
+
+import os
+import re
+import tomllib
+from functools import cache
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+CELL_LIBRARY = PDK / "netlist" / "asap7sc7p5t_28_L.sp"
+
+
+def corner(name):
+    """A corner of the locked limits, as a dict."""
+    limits = tomllib.loads((ROOT / "signoff" / "mdll.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise KeyError(f"no corner {name}")
+
+
+def header(name, temp=None):
+    """Model, temperature and parameter lines for a corner."""
+    entry = corner(name)
+    lines = [f".include {PDK}/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             f".temp {entry['temp'] if temp is None else temp}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+@cache
+def _library():
+    text = CELL_LIBRARY.read_text(errors="replace")
+    return {part.split(None, 1)[0].lower(): ".subckt " + part for part in re.split(r"(?i)\n\.subckt\s", "\n" + text)[1:]}
+
+
+def cell(name):
+    """A kit cell's subcircuit, its transistor lines renamed from M to N for the OSDI models."""
+    library = _library()
+    parts = [text for key, text in library.items() if key.startswith(f"pm_{name.lower()}%")] + [library[name.lower()]]
+    parts = [text[: re.search(r"(?im)^\.ends\b.*$", text).end()] for text in parts]
+    return re.sub(r"(?m)^M", "N", "\n".join(parts)) + "\n"
+
+
+def cells_used(text):
+    """Kit cell names that a netlist instantiates."""
+    return sorted({word for word in re.findall(r"(?im)^x\S*\s.*?\s(\w+_ASAP7_75t_L)\s*$", text)})
+
+
+def spiceinit(folder):
+    """ngspice start-up file with the BSIM-CMG OSDI model."""
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/models/osdi/bsimcmg.osdi\n")

@@ -1,0 +1,170 @@
+"""Closed-loop runs of the core"""
+
+import dataclasses
+from pathlib import Path
+
+import numpy
+
+from mdll import measure, spice
+
+REF_PERIOD = 4e-9
+REF_EDGE = 50e-12
+FIRST_EDGE = 1e-9
+ALIGN_PERIOD = 1
+C_CTRL = 1e-12
+G_TARGET = 0.09
+PUMP_STEP = 8e-6
+LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
+PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
+          "xcore.vctrl"]
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    n: int
+    band: int
+    trim: int
+    vctrl: float
+    periods: int
+    inject: bool = True
+    ref_stop: str = ""
+    stop_after: int = 0
+
+    @property
+    def ring_period(self):
+        return REF_PERIOD / self.n
+
+
+def n_code(n):
+    """Select-counter code (n1, n0) for N = 12 + 2 (2 n1 + n0)."""
+    if n not in (12, 14, 16, 18):
+        raise ValueError(f"N is 12, 14, 16 or 18, not {n}")
+    code = (n - 12) // 2
+    return code >> 1, code & 1
+
+
+def trim_code(kvco, f_out, cscale=1.0):
+    """Pump trim that gives the target loop gain for a measured oscillator gain."""
+    current = G_TARGET * C_CTRL * cscale * f_out * (1 / REF_PERIOD) / kvco
+    return int(min(14, max(0, round(current / PUMP_STEP) - 1)))
+
+
+def reference_pwl(run, vdd):
+    """Reference from its source: 50 ps edges, high for the first half of each period, stopping where the run says."""
+    points, level = [(0.0, 0.0)], 0.0
+    periods = ALIGN_PERIOD + 1 + run.periods
+    for period in range(periods + 1):
+        rise = FIRST_EDGE + period * REF_PERIOD
+        stopped = run.ref_stop and period > ALIGN_PERIOD + run.stop_after
+        if stopped and run.ref_stop == "low":
+            break
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd)]
+        if stopped and run.ref_stop == "high":
+            break
+        fall = rise + REF_PERIOD / 2
+        points += [(fall, vdd), (fall + REF_EDGE, 0.0)]
+    return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+
+
+def stop_time(run):
+    return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
+
+
+def deck(run, header, netlist, levels, vdd):
+    """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
+    align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
+    align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
+    pfd_on = align_on + REF_PERIOD
+    n1, n0 = n_code(run.n)
+    bands = [(run.band >> bit) & 1 for bit in range(6)]
+    trims = [(run.trim >> bit) & 1 for bit in range(4)]
+    static = {"rst_n": 1, "n0": n0, "n1": n1, "cnt_en": 0, "pre": 0, "bias_en": 1, "cal_up": 0, "cal_dn": 0}
+    static |= {f"b{bit}": value for bit, value in enumerate(bands)} | {f"t{bit}": value for bit, value in enumerate(trims)}
+    lines = [f"* loop run {run.name}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{level}"' for level in levels]
+    lines += ["", "* Supply and reference", "Vdd vdd 0 {vdd}", f"Vref ref_source 0 PWL({reference_pwl(run, vdd)})",
+              "Rref ref_source ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}"]
+
+    # Drive the codes and modes through a source resistance
+    lines += ["", "* Codes and modes"]
+    for name, value in static.items():
+        lines += [f"V{name} {name}_source 0 {{{value}*vdd}}", f"R{name} {name}_source {name} 1k"]
+    edge = 20e-12
+    timed = {"align": [(align_on, 1), (align_off, 0)] if run.inject else [],
+             "inj_en": [(align_on, 1)] if run.inject else [],
+             "pfd_en": [(pfd_on, 1)] if run.inject else []}
+    for name, changes in timed.items():
+        points, level = ["0 0"], 0
+        for time, value in changes:
+            points += [f"{time:.6e} {{{level}*vdd}}", f"{time + edge:.6e} {{{value}*vdd}}"]
+            level = value
+        lines += [f"V{name} {name}_source 0 PWL({' '.join(points)})", f"R{name} {name}_source {name} 1k"]
+
+    # Core and load
+    ports = ["vdd", "0", "ref_in", "rst_n", "n0", "n1", *[f"b{bit}" for bit in range(6)], *[f"t{bit}" for bit in range(4)],
+             "inj_en", "align", "pfd_en", "cal_up", "cal_dn", "cnt_en", "pre", "bias_en", "ref_clk", "div", "near", "far",
+             "vlow", "vhigh", *[f"count{bit}" for bit in range(10)], "clk_out"]
+    lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
+    lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
+    lines += [".options method=trap", f".tran 0.5p {stop_time(run):.6e} 0 1p"]
+    lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(run, header, netlist, levels, vdd, folder):
+    """Run one deck and return its waveforms."""
+    folder = Path(folder) / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(run, header, netlist, levels, vdd)
+    spice.run(text, folder, "run", minutes=40, raw=True)
+    return spice.read_raw(folder / "run.raw")
+
+
+def ring_deck(band, vctrl, header, netlist, stop=3e-9):
+    """The ring alone, free-running with the mux in its loop, every tap and out_n loaded by one tap buffer."""
+    lines = ["* free-running ring", f'.include "{header}"', f'.include "{netlist}"', '.include "spice/ring.spice"', "",
+             "* Tap buffer, the first stage of every block that takes a ring node",
+             ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2", "Np out in vdd vdd pmos_lvt l=20n nfin=2",
+             "Cw out 0 {0.5f*wire*cscale}", ".ends", "",
+             "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", "Vrefp ref_p 0 0", "Vrefn ref_n 0 {vdd}",
+             "Vmsel msel 0 0", "Vmselb mselb 0 {vdd}"]
+    lines += [f"Vb{bit} b{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)]
+    lines += ["Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b2 b3 b4 b5 ring"]
+    for node in ("tap1", "tap2", "tap3", "tap4", "out_n"):
+        lines += [f"Xload_{node} vdd {node} tap_load", f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}"]
+    lines += [".ic v(tap1)=0", ".options method=trap", f".tran 0.5p {stop:.4e} 0 1p", ".save v(tap4)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(band, vctrl, header, netlist, vdd, folder):
+    """Free-running frequency of one band at one control voltage, from the last periods of a short run."""
+    name = f"ring_b{band}_v{round(vctrl * 1000)}"
+    spice.run(ring_deck(band, vctrl, header, netlist), folder, name, raw=True)
+    waves = spice.read_raw(Path(folder) / f"{name}.raw")
+    edges = measure.crossings(waves["time"], waves["v(tap4)"], vdd / 2, "rise")
+    edges = edges[edges > 1e-9]
+    if len(edges) < 4:
+        raise measure.MeasurementFailed(f"{name}: the ring made {len(edges)} edges after 1 ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def preset(target, header, netlist, vdd, folder):
+    """Band nearest the target at vdd/2, the control voltage that reaches it, and the oscillator gain there."""
+    low, high = 0, 63
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ring_frequency(middle, vdd / 2, header, netlist, vdd, folder) > target:
+            low = middle
+        else:
+            high = middle
+    centres = {band: ring_frequency(band, vdd / 2, header, netlist, vdd, folder) for band in (low, high)}
+    band = min(centres, key=lambda code: abs(centres[code] - target))
+    step = 0.05
+    above = ring_frequency(band, vdd / 2 + step, header, netlist, vdd, folder)
+    below = ring_frequency(band, vdd / 2 - step, header, netlist, vdd, folder)
+    kvco = (above - below) / (2 * step)
+    if kvco <= 0:
+        raise measure.MeasurementFailed(f"band {band}: the frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
+    vlock = vdd / 2 + (target - centres[band]) / kvco
+    return band, vlock, kvco
