@@ -18,15 +18,18 @@ def edges(waves, name, vdd, edge="rise"):
     return measure.crossings(waves["time"], waves[f"v({name})"], vdd / 2, edge)
 
 
-def after_restart(run, values):
-    """Values from the restart edge on: the align step releases the ring on the third reference edge."""
-    start = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1) * loop.REF_PERIOD - run.ring_period
+def after_restart(run, values, delay=0.0):
+    """Values from the restart edge on (later by delay): the align step releases the ring on the third reference edge."""
+    start = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1) * loop.REF_PERIOD - run.ring_period + delay
     return values[values > start]
 
 
 def ring_errors(run, waves, vdd):
-    """Free-running Nth edge of the ring at the mux against the injected reference edge, one value a period."""
-    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
+    """Free-running Nth edge of the ring at the mux against the injected reference edge, one value a period.
+
+    The restart edge itself has no free-running edge beside it, so the first error is taken a period later.
+    """
+    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd), loop.REF_PERIOD / 2)
     return reference, measure.phase_errors(reference, edges(waves, "xcore.out_n", vdd), run.n)
 
 
@@ -59,16 +62,13 @@ def plot(path, run, waves, reference, errors):
     pyplot.close(figure)
 
 
-def main():
-    header, netlist, folder = spice.signoff_files()
-    vdd = spice.corner_value("vdd")
-    cscale = spice.corner_value("cscale")
+def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
 
     # Preset band, lock point and trim for each N
     presets = {}
     for n in (16, 12, 18):
         target = n / loop.REF_PERIOD
-        band, vlock, kvco = loop.preset(target, header, netlist, vdd, folder / "preset")
+        band, vlock, kvco = loop.preset(target, header, netlist, levels[0], vdd, folder / "preset")
         presets[n] = (band, vlock, loop.trim_code(kvco, target, cscale))
         print(f"preset N {n}: band {band}, lock point {vlock:.4f} V, oscillator gain {kvco / 1e9:.3f} GHz/V, trim {presets[n][2]}")
 
@@ -77,7 +77,7 @@ def main():
     runs = [loop.Run("main", 16, band, trim, vlock + 0.02, 124)]
     runs += [loop.Run(f"short{n}", n, presets[n][0], presets[n][2], presets[n][1], 10) for n in (12, 18)]
     runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, 10, ref_stop=level, stop_after=5) for level in ("low", "high")]
-    levels = [str(Path(level).resolve()) for level in loop.LEVELS]
+    levels = [str(Path(level).resolve()) for level in levels]
 
     def simulate(run):
         print(f"running {run.name}: N {run.n}, band {run.band}, trim {run.trim}, vctrl {run.vctrl:.4f} V, {run.periods} periods")
@@ -113,7 +113,7 @@ def main():
         run = named[name]
         stopped = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1 + run.stop_after) * loop.REF_PERIOD
         output = edges(results[name], "clk_out", vdd)
-        stalled = measure.stall(output[output > stopped - run.ring_period], run.ring_period)
+        stalled = measure.stall(output, run.ring_period, start=stopped, stop=results[name]["time"][-1])
         print(f"{name}: clk_out {'stalls' if stalled else 'keeps running'} after the reference stops")
         stalls += int(stalled)
 
@@ -129,7 +129,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        header, netlist, folder = spice.signoff_files()
+        main(header, netlist, folder, spice.corner_value("vdd"), spice.corner_value("cscale"))
     except (spice.SimulationFailed, measure.MeasurementFailed) as failure:
         print(f"loop bench failed: {failure}")
         sys.exit(1)

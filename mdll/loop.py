@@ -107,7 +107,7 @@ def deck(run, header, netlist, levels, vdd):
              "vlow", "vhigh", *[f"count{bit}" for bit in range(10)], "clk_out"]
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
-    lines += [".options method=trap", f".tran 0.5p {stop_time(run):.6e} 0 1p"]
+    lines += [".options method=trap", f".tran 1p {stop_time(run):.6e} 0 2.5p"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -121,9 +121,9 @@ def simulate(run, header, netlist, levels, vdd, folder):
     return spice.read_raw(folder / "run.raw")
 
 
-def ring_deck(band, vctrl, header, netlist, stop=3e-9):
+def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
     """The ring alone, free-running with the mux in its loop, every tap and out_n loaded by one tap buffer."""
-    lines = ["* free-running ring", f'.include "{header}"', f'.include "{netlist}"', '.include "spice/ring.spice"', "",
+    lines = ["* free-running ring", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ring}"', "",
              "* Tap buffer, the first stage of every block that takes a ring node",
              ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2", "Np out in vdd vdd pmos_lvt l=20n nfin=2",
              "Cw out 0 {0.5f*wire*cscale}", ".ends", "",
@@ -137,10 +137,10 @@ def ring_deck(band, vctrl, header, netlist, stop=3e-9):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(band, vctrl, header, netlist, vdd, folder):
+def ring_frequency(band, vctrl, header, netlist, ring, vdd, folder):
     """Free-running frequency of one band at one control voltage, from the last periods of a short run."""
     name = f"ring_b{band}_v{round(vctrl * 1000)}"
-    spice.run(ring_deck(band, vctrl, header, netlist), folder, name, raw=True)
+    spice.run(ring_deck(band, vctrl, header, netlist, ring), folder, name, raw=True)
     waves = spice.read_raw(Path(folder) / f"{name}.raw")
     edges = measure.crossings(waves["time"], waves["v(tap4)"], vdd / 2, "rise")
     edges = edges[edges > 1e-9]
@@ -149,20 +149,20 @@ def ring_frequency(band, vctrl, header, netlist, vdd, folder):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def preset(target, header, netlist, vdd, folder):
+def preset(target, header, netlist, ring, vdd, folder):
     """Band nearest the target at vdd/2, the control voltage that reaches it, and the oscillator gain there."""
     low, high = 0, 63
     while high - low > 1:
         middle = (low + high) // 2
-        if ring_frequency(middle, vdd / 2, header, netlist, vdd, folder) > target:
+        if ring_frequency(middle, vdd / 2, header, netlist, ring, vdd, folder) > target:
             low = middle
         else:
             high = middle
-    centres = {band: ring_frequency(band, vdd / 2, header, netlist, vdd, folder) for band in (low, high)}
+    centres = {band: ring_frequency(band, vdd / 2, header, netlist, ring, vdd, folder) for band in (low, high)}
     band = min(centres, key=lambda code: abs(centres[code] - target))
     step = 0.05
-    above = ring_frequency(band, vdd / 2 + step, header, netlist, vdd, folder)
-    below = ring_frequency(band, vdd / 2 - step, header, netlist, vdd, folder)
+    above = ring_frequency(band, vdd / 2 + step, header, netlist, ring, vdd, folder)
+    below = ring_frequency(band, vdd / 2 - step, header, netlist, ring, vdd, folder)
     kvco = (above - below) / (2 * step)
     if kvco <= 0:
         raise measure.MeasurementFailed(f"band {band}: the frequency does not rise with vctrl ({kvco:.3g} Hz/V)")

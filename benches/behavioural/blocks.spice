@@ -38,6 +38,9 @@ Bn out_n 0 I = cunit*v(code)*ddt(v(out_n))
 .ends
 
 .subckt sel_counter vdd vss tap1 tap2 tap3 tap4 rst_n n0 n1 inj_en align sel msel mselb div
+* Tap buffer input load
+Ctap1 tap1 0 {ctap}
+Ctap3 tap3 0 {ctap}
 * Ripple count of tap3 periods by 16; align clears it and forces the window
 Aadc [tap1 tap3 inj_en align] [d1 d3 den dal] adc_stand_in
 Aone one one_stand_in
@@ -65,6 +68,7 @@ Bmb mselb 0 V = v(vdd) - v(msel)
 .ends
 
 .subckt pfd vdd vss ref fb sel pfd_en cal_up cal_dn up upb dn dnb near far
+Cfb fb 0 {ctap}
 Aadc [ref fb sel pfd_en] [dref dfb dsel den] adc_stand_in
 Agate [dfb dsel] dfbg and_stand_in
 Aone one one_stand_in
@@ -96,6 +100,8 @@ Cctrl vctrl 0 {1p*cscale}
 .subckt bias vdd vss en ibias vpre
 Bpre vpre 0 V = v(vdd)/2
 Rb ibias 0 100k
+* Stand-in supply draw, so the power measurement has something to read
+Rload vdd vss 700
 .ends
 
 .subckt vmon vdd vss ref_clk vctrl vlow vhigh
@@ -104,11 +110,13 @@ Rh vhigh 0 1k
 .ends
 
 .subckt outbuf vdd vss in clk_out
+Cin in 0 {ctap}
 Bp t 0 V = v(vdd)*0.5*(1 + tanh(20*(v(in)/v(vdd) - 0.5)))
 Rp t clk_out 100
 .ends
 
 .subckt cycle_counter vdd vss tap cnt_en count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
+Ctap tap 0 {ctap}
 R0 count0 0 1k
 R1 count1 0 1k
 R2 count2 0 1k

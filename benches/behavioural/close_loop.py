@@ -1,35 +1,29 @@
 """Close the loop on behavioural stand-ins"""
 
+import importlib.util
+import os
 import sys
 from pathlib import Path
 
-import numpy
-
-from mdll import loop, measure
+from mdll import kit
 
 HERE = Path(__file__).resolve().parent
-PARAMETERS = ".param vdd=0.7 wire=1 cscale=1 rscale=1 gstage=1.39e-4 cstage=3.3f kvctrl=0.75 cunit=0.053f\n"
+STAND_INS = ".param gstage=1.39e-4 cstage=3.3f kvctrl=0.75 cunit=0.053f ctap=0.35f\n"
 
 
-def main(band=38, vctrl=0.37, trim=3, periods=30):
-    folder = Path("build/behavioural")
+def main():
+    folder = (kit.ROOT / "build" / "behavioural").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
     header = folder / "header.spice"
-    header.write_text(PARAMETERS)
-    levels = [str(HERE / "ring.spice"), "spice/core.spice"]
-    run = loop.Run("main", 16, band, trim, vctrl, periods)
-    print(f"running {run.name}: band {band}, trim {trim}, vctrl {vctrl} V, {periods} periods")
-    waves = loop.simulate(run, header.resolve(), (HERE / "blocks.spice").resolve(), [str(Path(level).resolve()) for level in levels], 0.7, folder)
-    time = waves["time"]
-    ref = measure.crossings(time, waves["v(xcore.ref_p)"], 0.35)
-    ring = measure.crossings(time, waves["v(xcore.out_n)"], 0.35)
-    out = measure.crossings(time, waves["v(clk_out)"], 0.35)
-    for index, edge in enumerate(ref):
-        nearest = ring[numpy.argmin(abs(ring - edge))]
-        count = numpy.sum((out >= edge) & (out < edge + loop.REF_PERIOD))
-        vctrl_now = numpy.interp(edge, time, waves["v(xcore.vctrl)"])
-        print(f"period {index}: ring edge {1e12 * (nearest - edge):8.2f} ps, {count} edges, vctrl {vctrl_now:.4f} V")
+    header.write_text(kit.header("tt") + STAND_INS)
+    spec = importlib.util.spec_from_file_location("loop_bench", HERE.parent / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    print("closing the loop on behavioural stand-ins at tt")
+    bench.main(header, HERE / "blocks.spice", folder, 0.7, 1.0, [HERE / "ring.spice", kit.ROOT / "spice" / "core.spice"])
 
 
 if __name__ == "__main__":
-    main(*[float(value) if "." in value else int(value) for value in sys.argv[1:]])
+    sys.exit(main())

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below was recomputed on its failing case, and the plan was changed as stated. A second reading of the plan added R11 to R13. Where the covering test belongs to a part that is not built yet, the finding is held open in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - A select window one ring period wide makes the two mux inputs differ at one end of it. At tt and N = 16 the injected half period stretches by 25 to 75 ps and the spur reaches -14 to -20 dBc.
+     - serious
+     - msel is half a ring period wide. It rises a quarter period before the replaced edge and falls a quarter period after it, both edges taken from ring taps.
+     - Row sel_margin (loop bench, at least 20 % of the ring period) and row spur.
+   * - DR2
+     - A calibration that counts divided pulses over 32 periods moves its count by 1.44 for eight pulses at g = 0.09, so the trim saturates and every start fails.
+     - serious
+     - The cycle counter counts ring periods. Band search uses 16-period windows, gain calibration 64-period windows with 16 half-period pulses.
+     - Logic bench case sweeping the window's start phase. Not built yet (pending key ``logic``).
+   * - DR3
+     - With inj_en reaching no block, the counter injects during band search, so every band above 3.9 GHz counts exactly 32 and the search is blind.
+     - serious
+     - The select counter retimes inj_en on a tap and gates msel with it. The ungated sel serves the detector and calibration.
+     - A transistor run of one 64-period count window with inj_en low, against the ring bench within one count. Not built yet (pending key ``count_window_run``).
+   * - DR4
+     - A free-running counter's window lands anywhere in the reference period when injection starts, so the reference edge misses it in 15 starts of 16.
+     - serious
+     - An align step stops the ring on the low reference and restarts it, with the counter, on the next rising edge.
+     - Row edge_count, whose N = 12 and 18 runs start with the align step, and row lock_typical, whose run starts the same way.
+   * - DR5
+     - A reference stuck low with msel on the reference stops the ring and the divided clock, and lock stays high on a dead clock.
+     - serious
+     - msel has a self-timed release of about 300 ps. A watchdog in the divided-clock domain clears inj_en and lock.
+     - Row ref_loss (loop bench runs with the reference stopping low and high). The watchdog's logic bench cases are not built yet (pending key ``logic``).
+   * - DR6
+     - A die warming from 25 C to 125 C after lock drifts past a fine range of +-8 %, and nothing recovers.
+     - serious
+     - Fine range of at least +-12 %, vmon trip points at 0.2 V and vdd - 0.2 V that make the logic relock.
+     - Logic bench case ramping the model from its -40 C to its 125 C fit. Not built yet (pending key ``logic``). See also R11.
+   * - DR7
+     - One 12 ps lock window with no hysteresis drops lock about 70 times a second at 4 ps rms jitter.
+     - serious
+     - Lock rises after 64 periods within 20 ps and falls after 4 periods beyond 30 ps.
+     - Logic bench case of 100 000 periods of Gaussian error. Not built yet (pending key ``logic``).
+   * - DR8
+     - Band search runs at vctrl = vdd/2, but the range was stated at the fine-range ends. At ss and N = 18 the fastest centre is 4.40 GHz and the search fails.
+     - serious
+     - Band centres at vdd/2 span at most 2.88 GHz to at least 4.68 GHz at every corner.
+     - Rows band_center_low and band_center_high (ring bench).
+   * - DR9
+     - The static phase budget left out the reference buffer's skew, and its leakage line held only above 40 uA, giving 4.95 ps against 4 ps.
+     - serious
+     - Five budget lines summing to 3.7 ps. Leakage under Icp x 0.5 ps / 4 ns. The bench runs at the lowest trim code.
+     - Row static_phase at both temperature ends and the lowest trim code (detector-pump bench, 20 seeds).
+   * - DR10
+     - The bandwidth mapped from g by g f_ref / 2 pi gives 6.5 MHz at g = 0.15 in the sampled loop, above 6 MHz.
+     - minor
+     - The trim holds g from 0.05 to 0.14, and the bandwidth is taken from the sampled transfer.
+     - Row bandwidth. Not built yet (pending key ``model``).
+   * - R11
+     - The fine range is stated between 0.15 V and vdd - 0.15 V, but lock is dropped at the vmon trip points, 0.2 V and vdd - 0.2 V. For a linear ring at 0.665 V only 8.7 % of the 12 % lies inside, which tracks about 70 C of drift, not 165 C.
+     - serious
+     - The ring bench locks a band at one temperature end and moves to the other at the same supply, and reports how far inside the trip points 4 GHz is still reached.
+     - Project row drift_tracking (ring bench, drift_margin_pct at least 0). The supply's own drift of up to +-5 % is not included in that run (pending key ``supply_drift``).
+   * - R12
+     - The trim is set once near vdd/2, but lock holds from 0.2 V to vdd - 0.2 V. A ring whose gain falls from 1.0/V to 0.4/V over that span leaves g at 0.04, below the 2 MHz bandwidth, with lock still high. A static phase bench at vdd/2 hides pump mismatch near the trip points.
+     - serious
+     - The static phase figure is the worst of vctrl = 0.2 V, vdd/2 and vdd - 0.2 V. The ring bench reports the spread of its gain over the same three points.
+     - Row static_phase (worst of three vctrl points) and project row gain_spread (ring bench, gain_ratio). The bandwidth at the three points waits for the model (pending key ``bandwidth_over_vctrl``).
+   * - R13
+     - The model-agreement row takes the largest e[k] difference as a share of the first error. A model at g = 0.09 against transistors at g = 0.15 differs by at most 19.8 %, so the row passes while the circuit's bandwidth is 6.5 MHz.
+     - serious
+     - g is fitted to the transistor step response too, must agree with the model's g within 20 %, and the bandwidth row is computed from the transistor-fitted gain.
+     - Not built yet (pending key ``model_gain_fit``).
