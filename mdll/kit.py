@@ -37,11 +37,12 @@ def _library():
 
 
 def cell(name):
-    """A kit cell's subcircuit, its transistor lines renamed from M to N for the OSDI models."""
+    """A kit cell's subcircuit in the OSDI models' form: transistor lines start with N and carry no W."""
     library = _library()
     parts = [text for key, text in library.items() if key.startswith(f"pm_{name.lower()}%")] + [library[name.lower()]]
     parts = [text[: re.search(r"(?im)^\.ends\b.*$", text).end()] for text in parts]
-    return re.sub(r"(?m)^M", "N", "\n".join(parts)) + "\n"
+    text = re.sub(r"(?m)^M", "NM", "\n".join(parts))
+    return re.sub(r"(?im)^(NM\S*\s.*?)\s+W=\S+", r"\1", text) + "\n"
 
 
 def cells_used(text):

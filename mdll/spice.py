@@ -54,8 +54,9 @@ def run(deck, folder, name, minutes=30, raw=False):
 def measures(text):
     """{name: value} of the 'name = number' lines that .meas and print leave in a log."""
     found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b", text):
-        found[name.lower()] = float(value)
+    for name, value, unit in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b(.*)$", text):
+        if unit.strip() != "bytes.":
+            found[name.lower()] = float(value)
     return found
 
 
