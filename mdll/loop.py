@@ -79,7 +79,7 @@ def deck(run, header, netlist, levels, vdd):
     n1, n0 = n_code(run.n)
     bands = [(run.band >> bit) & 1 for bit in range(6)]
     trims = [(run.trim >> bit) & 1 for bit in range(4)]
-    static = {"rst_n": 1, "n0": n0, "n1": n1, "cnt_en": 0, "pre": 0, "bias_en": 1, "cal_up": 0, "cal_dn": 0}
+    static = {"rst_n": 1, "n0": n0, "n1": n1, "cnt_en": 0, "cnt_rst_n": 0, "pre": 0, "bias_en": 1, "cal_up": 0, "cal_dn": 0}
     static |= {f"b{bit}": value for bit, value in enumerate(bands)} | {f"t{bit}": value for bit, value in enumerate(trims)}
     lines = [f"* loop run {run.name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{level}"' for level in levels]
@@ -103,11 +103,11 @@ def deck(run, header, netlist, levels, vdd):
 
     # Core and load
     ports = ["vdd", "0", "ref_in", "rst_n", "n0", "n1", *[f"b{bit}" for bit in range(6)], *[f"t{bit}" for bit in range(4)],
-             "inj_en", "align", "pfd_en", "cal_up", "cal_dn", "cnt_en", "pre", "bias_en", "ref_clk", "div", "near", "far",
+             "inj_en", "align", "pfd_en", "cal_up", "cal_dn", "cnt_en", "cnt_rst_n", "pre", "bias_en", "ref_clk", "div", "near", "far",
              "vlow", "vhigh", *[f"count{bit}" for bit in range(10)], "clk_out"]
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
-    lines += [".options method=trap", f".tran 1p {stop_time(run):.6e} 0 2.5p"]
+    lines += [".options method=trap", ".options klu", f".tran 1p {stop_time(run):.6e} 0 2.5p"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -2,16 +2,17 @@
 
 * Every analog block of the MDLL, as the logic sees it. Nets between blocks carry 0.5 fF of wire each.
 .subckt core vdd vss ref_in rst_n n0 n1 b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 inj_en align pfd_en cal_up cal_dn
-+ cnt_en pre bias_en ref_clk div near far vlow vhigh count0 count1 count2 count3 count4 count5 count6 count7
++ cnt_en cnt_rst_n pre bias_en ref_clk div near far vlow vhigh count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 clk_out
 
 * Reference path
 Xrefbuf vdd vss ref_in ref_p ref_n ref_clk refbuf
 
-* Ring and its counters
+* Ring and its counters, each tap taken by exactly one tap buffer (tap1 and tap2 select counter, tap3 cycle counter,
+* tap4 output buffer, out_n detector)
 Xring vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b2 b3 b4 b5 ring
 Xsel vdd vss tap1 tap2 tap3 tap4 rst_n n0 n1 inj_en align sel msel mselb div sel_counter
-Xcycle vdd vss tap2 cnt_en count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 cycle_counter
+Xcycle vdd vss tap3 cnt_en cnt_rst_n count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 cycle_counter
 Xout vdd vss tap4 clk_out outbuf
 
 * Detector, pump and bias

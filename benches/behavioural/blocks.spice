@@ -115,7 +115,7 @@ Bp t 0 V = v(vdd)*0.5*(1 + tanh(20*(v(in)/v(vdd) - 0.5)))
 Rp t clk_out 100
 .ends
 
-.subckt cycle_counter vdd vss tap cnt_en count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
+.subckt cycle_counter vdd vss tap cnt_en cnt_rst_n count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
 Ctap tap 0 {ctap}
 R0 count0 0 1k
 R1 count1 0 1k
