@@ -1,0 +1,512 @@
+"""Static phase error of the detector and pump"""
+
+import argparse
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from mdll import kit, spice
+from mdll.measure import MeasurementFailed, crossings, skew_at_zero
+
+SEEDS = range(1, 21)
+SIGMA_ONE_FIN = 0.015
+RING_PERIOD = 250e-12
+REF_PERIOD = 4e-9
+FIRST_EDGE = 0.35e-9
+GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
+SPACING = 0.5e-9
+SETTLED = 0.3e-9        # the kit flops at 125 C end the overlap about 180 ps after the edge
+SKEWS_PS = (-8.0, 8.0)
+REF_EDGE = 50e-12
+MAX_STEP = 2e-12
+LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
+
+
+def joined(text):
+    """Netlist lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """{name: (header line, body lines)} of every .subckt in a joined netlist."""
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = (line, [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
+def instance_model(line):
+    """Subcircuit name of an X line: the last word that is not a parameter."""
+    words = [word for word in line.split("$")[0].split() if "=" not in word]
+    return words[-1].lower()
+
+
+def fins(line):
+    found = re.search(r"(?i)\bnfin\s*=\s*([\d.]+)", line)
+    if not found:
+        raise spice.SimulationFailed(f"no nfin on the device line {line.split()[0]}")
+    return float(found[1])
+
+
+class Mismatch:
+    """Copies of every subcircuit that holds devices, one for each instance, each device with its own delvtrand."""
+
+    def __init__(self, parts, seed):
+        self.parts = parts
+        self.random = numpy.random.default_rng(seed)
+        self.written = []
+        self.count = 0
+        self.devices = 0
+        self._holds = {}
+
+    def holds_devices(self, name):
+        if name not in self._holds:
+            _, body = self.parts[name]
+            self._holds[name] = any(line[:1] in "Nn" for line in body) or any(
+                line[:1] in "Xx" and instance_model(line) in self.parts and self.holds_devices(instance_model(line)) for line in body)
+        return self._holds[name]
+
+    def device(self, line):
+        line = re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0].split("\t$")[0])
+        shift = self.random.normal(0.0, SIGMA_ONE_FIN / numpy.sqrt(fins(line)))
+        self.devices += 1
+        return f"{line} delvtrand={shift:.6e}"
+
+    def copy(self, name):
+        """Name of a fresh copy of subcircuit name."""
+        if name not in self.parts:
+            raise spice.SimulationFailed(f"the netlist has no .subckt {name}")
+        if not self.holds_devices(name):
+            return name
+        self.count += 1
+        fresh = f"{name}__m{self.count}"
+        header, body = self.parts[name]
+        words = header.split()
+        lines = [" ".join([words[0], fresh, *words[2:]])]
+        for line in body:
+            if line[:1] in "Nn":
+                lines.append(self.device(line))
+            elif line[:1] in "Xx" and instance_model(line) in self.parts:
+                model = instance_model(line)
+                lines.append(re.sub(rf"(?i)(\s){re.escape(model)}(\s|$)", rf"\g<1>{self.copy(model)}\g<2>", line, count=1))
+            else:
+                lines.append(line)
+        lines.append(f".ends {fresh}")
+        self.written.append("\n".join(lines))
+        return fresh
+
+    def library(self):
+        """Shared subcircuits that hold no devices (the kit's parasitic networks)."""
+        return "\n".join("\n".join([header, *body, ".ends"]) for name, (header, body) in self.parts.items() if not self.holds_devices(name))
+
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def number(word):
+    found = re.fullmatch(r"(?i)([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnumk]?)\w*", word)
+    if not found:
+        raise spice.SimulationFailed(f"can't read the value {word}")
+    return float(found[1]) * UNITS.get(found[2].lower(), 1.0)
+
+
+def reduced(parts, name):
+    """A kit cell with its parasitic resistors shorted and its capacitors lumped between the merged nets.
+
+    The kit's extracted cells carry about a thousand resistors of a few ohms each, which slow a
+    transient by an order of magnitude and move no edge by more than a few femtoseconds.
+    """
+    header, body = parts[name]
+    ports = header.split()[2:]
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(first, second):
+        first, second = find(first), find(second)
+        if first != second:
+            if second.lower() in (port.lower() for port in ports):
+                first, second = second, first
+            parent[second] = first
+
+    devices, capacitors = [], []
+
+    def walk(lines, mapping, prefix):
+        for line in lines:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            letter = words[0][0].lower()
+            nodes = lambda names: [mapping.get(node, prefix + node) for node in names]
+            if letter == "r":
+                join(*nodes(words[1:3]))
+            elif letter == "c":
+                capacitors.append((*nodes(words[1:3]), number(words[3])))
+            elif letter == "n":
+                devices.append((words[0], nodes(words[1:5]), words[5:]))
+            elif letter == "x":
+                model = instance_model(line)
+                inner_header, inner_body = parts[model]
+                pins = inner_header.split()[2:]
+                actual = nodes([word for word in words[1:] if "=" not in word][:len(pins)])
+                walk(inner_body, dict(zip(pins, actual)), f"{prefix}{words[0]}.")
+            else:
+                raise spice.SimulationFailed(f"{name}: can't reduce the line {line[:40]}")
+
+    walk(body, {port: port for port in ports}, "")
+    lumped = {}
+    for first, second, value in capacitors:
+        pair = tuple(sorted((find(first), find(second))))
+        if pair[0] != pair[1]:
+            lumped[pair] = lumped.get(pair, 0.0) + value
+    lines = [header]
+    lines += [" ".join([device, *map(find, nodes), *rest]) for device, nodes, rest in devices]
+    lines += [f"Cp{index} {first} {second} {value:.4e}" for index, ((first, second), value) in enumerate(sorted(lumped.items()))]
+    return lines[0], lines[1:]
+
+
+def source_netlist(netlist):
+    """Leaf netlists for the bench: signoff's cells, the bias cell and the kit cells that they use."""
+    text = netlist.read_text()
+    if not re.search(r"(?im)^\.subckt\s+bias\s", text):
+        fallback = kit.ROOT / "build" / "netlists" / "bias.spice"
+        if not fallback.exists():
+            raise spice.SimulationFailed("no bias subcircuit in the netlist and no build/netlists/bias.spice")
+        print("bias cell taken from build/netlists/bias.spice")
+        text += "\n" + fallback.read_text()
+    for name in kit.cells_used(text):
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            text += "\n" + kit.cell(name)
+    parts = subcircuits(joined(text))
+    for name in [name for name in parts if name.endswith("_asap7_75t_l") and not name.startswith("pm_")]:
+        parts[name] = reduced(parts, name)
+    return {name: part for name, part in parts.items() if not name.startswith("pm_")}
+
+
+def pwl(points):
+    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+
+
+def windows(centres, half, edge, high="{vdd}"):
+    """PWL points of a signal that is high for +-half around each centre."""
+    points = [(0.0, 0)]
+    for centre in centres:
+        points += [(centre - half - edge / 2, 0), (centre - half + edge / 2, high), (centre + half - edge / 2, high), (centre + half + edge / 2, 0)]
+    return points
+
+
+def complement(points):
+    return [(t, "{vdd}" if v == 0 else 0) for t, v in points]
+
+
+def deck(header, cells, names, vctrl, skews, delays):
+    """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias."""
+    centres = [FIRST_EDGE + SPACING * k for k in range(len(skews))]
+    ring = [centre + skew * 1e-12 for centre, skew in zip(centres, skews)]
+    edge = 20e-12
+
+    # ring_p pulses: an edge that the mux passes one ring period early, then the compared edge
+    drive = []
+    for when in ring:
+        drive.append((when - RING_PERIOD, 0.5 * RING_PERIOD))
+        drive.append((when, 0.5 * RING_PERIOD))
+    ring_points = [(0.0, 0)]
+    for start, width in drive:
+        ring_points += [(start - edge / 2, 0), (start + edge / 2, "{vdd}"), (start + width - edge / 2, "{vdd}"), (start + width + edge / 2, 0)]
+    stop = centres[-1] + SETTLED + 20e-12
+
+    # lead the drives by the delays of the replicas and of refbuf, and the windows by their driver
+    ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
+    window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
+    lines = [
+        "Detector and pump: net charge against ring skew",
+        f".include {header}",
+        f".include {cells}",
+        "",
+        "* supply",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "",
+        "* reference, 50 ohm source with 50 ps edges",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {SPACING / 2 - REF_EDGE:.4e} {SPACING:.1e})",
+        "Rref ref_src ref_in 50",
+        f"Xrefbuf vdd vss ref_in ref_p ref_n ref_clk {names['refbuf']}",
+        "Nref_logic_p ref_logic ref_clk vdd vdd pmos_lvt l=20n nfin=2",
+        "Nref_logic_n ref_logic ref_clk vss vss nmos_lvt l=20n nfin=2",
+        "",
+        "* ring edge: drivers, then replicas of cell3 and cell4",
+        f"Vring_p ring_src_n 0 pwl({pwl(complement(ring_points))})",
+        f"Vring_n ring_src_p 0 pwl({pwl(ring_points)})",
+        "Ndrive_pp drive_p ring_src_n vdd vdd pmos_lvt l=20n nfin=4",
+        "Ndrive_pn drive_p ring_src_n vss vss nmos_lvt l=20n nfin=4",
+        "Ndrive_np drive_n ring_src_p vdd vdd pmos_lvt l=20n nfin=4",
+        "Ndrive_nn drive_n ring_src_p vss vss nmos_lvt l=20n nfin=4",
+        f"Xcell3 vdd vss vctrl drive_n drive_p tap3 cell3_n {names['delay_cell3']}",
+        f"Xcell4 vdd vss vctrl tap3 cell3_n ring_n ring_p {names['delay_cell4']}",
+        "Ntap_p tap_dummy ring_n vdd vdd pmos_lvt l=20n nfin=2",
+        "Ntap_n tap_dummy ring_n vss vss nmos_lvt l=20n nfin=2",
+        "",
+        "* select windows through kit-sized inverters",
+        f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
+        f"Vsel sel_src 0 pwl({pwl(complement(window))})",
+        "Nmsel_p msel msel_src vdd vdd pmos_lvt l=20n nfin=2",
+        "Nmsel_n msel msel_src vss vss nmos_lvt l=20n nfin=2",
+        "Nmselb_p mselb msel vdd vdd pmos_lvt l=20n nfin=2",
+        "Nmselb_n mselb msel vss vss nmos_lvt l=20n nfin=2",
+        "Nsel_p sel sel_src vdd vdd pmos_lvt l=20n nfin=2",
+        "Nsel_n sel sel_src vss vss nmos_lvt l=20n nfin=2",
+        "",
+        "* multiplexer into a cell1 replica",
+        f"Xmux vdd vss ring_p ring_n ref_p ref_n msel mselb out_p out_n {names['injmux']}",
+        f"Xcell1 vdd vss vctrl out_p out_n tap1 cell1_n {names['delay_cell1']}",
+        "Ctap1 tap1 0 {1f*cscale}",
+        "Ccell1_n cell1_n 0 {1f*cscale}",
+        "",
+        "* detector enabled after 0.1 ns, calibration inputs low, pump at code 0",
+        "Ven en_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
+        "Nen_p pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2",
+        "Nen_n pfd_en en_src vss vss nmos_lvt l=20n nfin=2",
+        "Vhigh high_src 0 {vdd}",
+        "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
+        "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
+        "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
+        "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
+        f"Xpfd vdd vss ref_clk ring_p sel pfd_en low low up upb dn dnb near far {names['pfd']}",
+        f"Xbias vdd vss high ibias vpre {names['bias']}",
+        f"Xcp vdd vss up upb dn dnb ibias low low low low low vpre vctrl {names['cp']}",
+        "",
+        "* wire loads between blocks",
+        *[f"Cw_{net} {net} 0 {{0.5f*wire*cscale}}" for net in
+          ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
+           "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")],
+        "",
+        f".ic v(vctrl)={vctrl}",
+        "* a looser step control than the default changed no vctrl reading by more than 1 uV and saves a third of the time",
+        ".options method=trap reltol=3e-3 trtol=10",
+        f".tran 1p {stop:.4e} 0 {MAX_STEP:.1e}",
+        "",
+        "* vctrl before and after each comparison",
+        f".meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
+        *[f".meas tran vctrl_{k} find v(vctrl) at={centre + SETTLED:.4e}" for k, centre in enumerate(centres)],
+        ".control",
+        "run",
+        "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def skews_at_mux(time_points, ring_p, out_p, level, periods):
+    """Skew of each comparison at out_p: the ring edge that the mux would have passed, less the injected edge."""
+    ring_edges = crossings(time_points, ring_p, level, "rise")
+    out_edges = crossings(time_points, out_p, level, "rise")
+    if len(ring_edges) != 2 * periods or len(out_edges) != 2 * periods:
+        raise MeasurementFailed(f"{len(ring_edges)} ring and {len(out_edges)} mux rising edges, not {2 * periods} of each")
+    skews = []
+    for k in range(periods):
+        passed, compared = ring_edges[2 * k], ring_edges[2 * k + 1]
+        through, injected = out_edges[2 * k], out_edges[2 * k + 1]
+        skews.append((compared + (through - passed)) - injected)
+    return numpy.array(skews)
+
+
+def spread(values):
+    """abs(mean) + 3 sigma."""
+    values = numpy.asarray(values, dtype=float)
+    if len(values) < 2 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementFailed("need two or more finite values")
+    return abs(values.mean()) + 3 * values.std(ddof=1)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def leakage(header, folder, cells, names, vctrl, name):
+    """Current (A) that the idle pump pushes into vctrl, with vctrl held at one level."""
+    lines = [
+        "Idle pump: current into vctrl",
+        f".include {header}",
+        f".include {cells}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vhigh high_src 0 {vdd}",
+        "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
+        "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
+        "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
+        "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
+        f"Xbias vdd vss high ibias vpre {names['bias']}",
+        f"Xcp vdd vss low high low high ibias low low low low low vpre vctrl {names['cp']}",
+        f"Vhold vctrl 0 {vctrl}",
+        ".control",
+        "op",
+        "let leak = i(vhold)",
+        "print leak",
+        ".endc",
+        ".end",
+    ]
+    values = spice.measures(spice.run("\n".join(lines) + "\n", folder, name))
+    if "leak" not in values:
+        raise spice.SimulationFailed(f"{name}: no leakage in the log")
+    return values["leak"]
+
+
+def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale, vdd):
+    """Net charge of each reference period (C) and skew at the mux output (ps) of each comparison in one run.
+
+    The run places the comparisons closer than a reference period, so the idle pump's current with
+    vctrl held at the same level fills in the rest of each 4 ns period.
+    """
+    idle = leakage(header, folder, cells, names, vctrl, f"{name}_leak")
+    log = spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name)
+    values = spice.measures(log)
+    try:
+        levels = [values["vctrl_start"]] + [values[f"vctrl_{k}"] for k in range(len(skews))]
+    except KeyError as missing:
+        raise spice.SimulationFailed(f"{name}: no {missing.args[0]} in the log") from None
+    windows = numpy.diff([FIRST_EDGE - SETTLED] + [FIRST_EDGE + SPACING * k + SETTLED for k in range(len(skews))])
+    charges = numpy.diff(levels) * 1e-12 * cscale + idle * (REF_PERIOD - windows)
+    time_points, (ring_p, out_p, ref_p, msel) = spice.wrdata(Path(folder) / "edges.txt", 4)
+    return charges, skews_at_mux(time_points, ring_p, out_p, vdd / 2, len(skews)) * 1e12, idle
+
+
+def timing(header, folder, cells, names, vctrl, vdd):
+    """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
+    delays = dict(GUESS)
+    spice.run(deck(header, cells, names, vctrl, [0.0], delays), folder, "timing")
+    time_points, (ring_p, out_p, ref_p, msel) = spice.wrdata(Path(folder) / "edges.txt", 4)
+    ring = crossings(time_points, ring_p, vdd / 2, "rise")
+    ref = crossings(time_points, ref_p, vdd / 2, "rise")
+    window = crossings(time_points, msel, vdd / 2, "rise")
+    if len(ring) != 2 or len(ref) != 1 or len(window) != 1:
+        raise MeasurementFailed(f"timing run: {len(ring)} ring, {len(ref)} reference and {len(window)} window edges")
+    delays["ring"] += ring[1] - FIRST_EDGE
+    delays["ref"] += ref[0] - FIRST_EDGE
+    delays["window"] += window[0] - (FIRST_EDGE - RING_PERIOD / 4)
+    return delays
+
+
+def extrapolated(charges, skews):
+    """Skew at which the straight line through two comparisons reaches zero charge."""
+    slope = (charges[1] - charges[0]) / (skews[1] - skews[0])
+    if not slope > 0:
+        raise MeasurementFailed(f"the net charge does not rise with the ring delay (slope {slope:.3g} C/ps)")
+    return skews[0] - charges[0] / slope
+
+
+def bracketed(run, centre, tries=3):
+    """Zero-charge skew, moving the pair of comparisons onto the zero until they straddle it (at most tries runs)."""
+    for attempt in range(tries):
+        programmed = [centre + skew for skew in SKEWS_PS]
+        charges, skews, idle = run(programmed, attempt)
+        offset = numpy.mean(skews) - numpy.mean(programmed)
+        if numpy.sign(charges[0]) != numpy.sign(charges[1]):
+            return zero_of(charges, skews), charges, skews, idle, offset
+        centre = extrapolated(charges, skews) - offset
+    raise MeasurementFailed(f"no sign change of the net charge after {tries} runs")
+
+
+def zero_of(charges, skews):
+    """Skew of zero net charge, the comparisons taken in order of skew."""
+    order = numpy.argsort(skews)
+    return skew_at_zero(numpy.asarray(skews)[order], numpy.asarray(charges)[order])
+
+
+def main(seeds):
+    started = cpu_seconds()
+    header, netlist, folder = spice.signoff_files()
+    vdd = spice.corner_value("vdd")
+    cscale = spice.corner_value("cscale")
+    kit.spiceinit(folder)
+    parts = source_netlist(netlist)
+    cells_of = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
+                ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
+    print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0", flush=True)
+
+    # nominal run at each level: the stimulus offset and the zero that the seeds centre on
+    nominal = Mismatch(parts, None)
+    nominal.device = lambda line: re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0])
+    names = {key: nominal.copy(cell) for key, cell in cells_of}
+    cells = Path(folder) / "cells_nominal.spice"
+    cells.write_text(nominal.library() + "\n" + "\n".join(nominal.written) + "\n")
+    delays = timing(header, folder, cells.name, names, vdd / 2, vdd)
+    print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
+    centre = {}
+    for level, offset in LEVELS:
+        vctrl = vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset)
+        run = lambda programmed, attempt: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
+                                                     f"nominal_{level}_{attempt}", cscale, vdd)
+        zero, charges, skews, idle, shift = bracketed(run, 0.0)
+        centre[level] = (vctrl, zero - shift)
+        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
+        print(f"static_nominal_{level}_ps = {zero:.3f}")
+        print(f"leak_nominal_{level}_pa = {idle * 1e12:.2f}")
+        print(f"pump_nominal_{level}_ua = {slope * 1e18:.3f}")
+        print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
+
+    found = {level: [] for level, _ in LEVELS}
+    for seed in seeds:
+
+        # draw this seed's mismatch into a private copy of the cells
+        mismatch = Mismatch(parts, seed)
+        names = {key: mismatch.copy(cell) for key, cell in cells_of}
+        cells = Path(folder) / f"cells_seed{seed}.spice"
+        cells.write_text(mismatch.library() + "\n" + "\n".join(mismatch.written) + "\n")
+
+        for level, _ in LEVELS:
+            vctrl, guess = centre[level]
+            run = lambda programmed, attempt: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
+                                                         f"seed{seed}_{level}_{attempt}", cscale, vdd)
+            zero = bracketed(run, guess)[0]
+            found[level].append(zero)
+            print(f"seed {seed:2d}, vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps", flush=True)
+
+    if not seeds:
+        print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
+        return 0
+    results = {level: spread(values) for level, values in found.items()}
+    for level, values in found.items():
+        print(f"static_mean_{level}_ps = {numpy.mean(values):.3f}")
+        print(f"static_sigma_{level}_ps = {numpy.std(values, ddof=1):.3f}")
+    for level, value in results.items():
+        print(f"static_error_{level}_ps = {value:.3f}")
+    print(f"static_error_ps = {max(results.values()):.3f}")
+    print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="static phase error of the detector and pump")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="number of mismatch seeds, 20 for the row and 0 for the nominal runs alone")
+    arguments = parser.parse_args()
+    try:
+        sys.exit(main(list(SEEDS)[: arguments.seeds]))
+    except (spice.SimulationFailed, MeasurementFailed) as failure:
+        print(f"pfdcp bench error: {failure}", file=sys.stderr)
+        sys.exit(1)

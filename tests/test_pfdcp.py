@@ -1,0 +1,140 @@
+"""Detector and pump bench helpers"""
+
+import numpy
+import pytest
+
+from benches import pfdcp
+from mdll.measure import MeasurementFailed
+from mdll.spice import SimulationFailed
+
+
+def edges(times, width=100e-12, step=1e-12, stop=None):
+    """A square wave that rises at each of times, and its time axis."""
+    stop = stop or times[-1] + 4 * width
+    axis = numpy.arange(0, stop, step)
+    value = numpy.zeros_like(axis)
+    for start in times:
+        value[(axis >= start) & (axis < start + width)] = 1.0
+    return axis, value
+
+
+def test_skews_at_mux_takes_ring_delay_from_the_passed_edge():
+    print("two periods, ring delay through the mux 30 ps, ring late by 5 ps then early by 3 ps")
+    ring_times = [1.0e-9, 1.25e-9, 5.0e-9, 5.25e-9]
+    out_times = [1.03e-9, 1.25e-9 + 0.03e-9 - 5e-12, 5.03e-9, 5.25e-9 + 0.03e-9 + 3e-12]
+    axis, ring = edges(ring_times, stop=6e-9)
+    _, out = edges(out_times, stop=6e-9)
+    skews = pfdcp.skews_at_mux(axis, ring, out, 0.5, 2) * 1e12
+    assert skews == pytest.approx([5.0, -3.0], abs=0.05)
+
+
+def test_skews_at_mux_fails_on_a_missing_edge():
+    print("one mux edge missing")
+    axis, ring = edges([1.0e-9, 1.25e-9], stop=2e-9)
+    _, out = edges([1.03e-9], stop=2e-9)
+    with pytest.raises(MeasurementFailed):
+        pfdcp.skews_at_mux(axis, ring, out, 0.5, 1)
+
+
+def test_spread_is_mean_plus_three_sigma_in_either_order():
+    print("abs(mean) + 3 sigma of known values")
+    values = [1.0, 2.0, 3.0, 6.0]
+    expected = 3.0 + 3 * numpy.std(values, ddof=1)
+    assert pfdcp.spread(values) == pytest.approx(expected)
+    assert pfdcp.spread(values[::-1]) == pytest.approx(expected)
+    assert pfdcp.spread([-v for v in values]) == pytest.approx(expected)
+
+
+def test_spread_fails_on_garbled_input():
+    print("one value, and a value that is not finite")
+    with pytest.raises(MeasurementFailed):
+        pfdcp.spread([1.0])
+    with pytest.raises(MeasurementFailed):
+        pfdcp.spread([1.0, float("nan")])
+
+
+def test_zero_of_sorts_the_comparisons_by_skew():
+    print("8 uA pump, zero at +2.5 ps, comparisons given in both orders")
+    skews = numpy.array([-6.0, 10.0])
+    charges = 8e-6 * (skews - 2.5) * 1e-12
+    assert pfdcp.zero_of(charges, skews) == pytest.approx(2.5)
+    assert pfdcp.zero_of(charges[::-1], skews[::-1]) == pytest.approx(2.5)
+
+
+def test_zero_of_fails_without_a_sign_change():
+    print("both comparisons pump up")
+    with pytest.raises(MeasurementFailed):
+        pfdcp.zero_of([1e-16, 2e-16], [-8.0, 8.0])
+
+
+def test_number_reads_spice_suffixes():
+    print("capacitor values in fF and plain")
+    assert pfdcp.number("0.00453237f") == pytest.approx(4.53237e-18)
+    assert pfdcp.number("1.5e-15") == pytest.approx(1.5e-15)
+    with pytest.raises(SimulationFailed):
+        pfdcp.number("abc")
+
+
+def test_reduced_shorts_resistors_and_lumps_capacitors():
+    print("a cell with a resistor network inside a child subcircuit")
+    text = """.subckt top_ASAP7_75t_L VSS VDD A Y
+N0 Y N_g VSS VSS nmos_lvt L=2e-08 W=5e-08 nfin=2
+x_net VSS A N_g PM_net
+c1 Y VSS 0.5f
+.ends
+.subckt PM_net vss 3 7
+r1 3 5 10
+r2 5 7 12
+c1 5 vss 1f
+c2 7 vss 2f
+.ends
+"""
+    parts = pfdcp.subcircuits(pfdcp.joined(text))
+    header, body = pfdcp.reduced(parts, "top_asap7_75t_l")
+    assert body[0].split()[:5] == ["N0", "Y", "A", "VSS", "VSS"]
+    capacitors = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) for line in body if line.startswith("Cp")}
+    assert capacitors[("A", "VSS")] == pytest.approx(3e-15)
+    assert capacitors[("VSS", "Y")] == pytest.approx(0.5e-15)
+
+
+def test_mismatch_gives_each_instance_its_own_devices():
+    print("two instances of one cell get different delvtrand")
+    text = """.subckt inner a b
+N1 a b 0 0 nmos_lvt l=20n nfin=4
+.ends
+.subckt outer a b
+X1 a b inner
+X2 b a inner
+.ends
+"""
+    parts = pfdcp.subcircuits(pfdcp.joined(text))
+    mismatch = pfdcp.Mismatch(parts, 3)
+    mismatch.copy("outer")
+    shifts = [float(line.split("delvtrand=")[1]) for block in mismatch.written for line in block.splitlines() if "delvtrand" in line]
+    assert len(shifts) == 2 and shifts[0] != shifts[1]
+    assert all(abs(shift) < 5 * 0.015 / 2 for shift in shifts)
+
+
+def test_bracketed_moves_onto_a_far_zero():
+    print("zero at -14 ps with a 0.4 ps stimulus offset, outside the first pair")
+    calls = []
+
+    def run(programmed, attempt):
+        calls.append(programmed)
+        skews = numpy.array(programmed) + 0.4
+        return 8e-6 * (skews + 14.0) * 1e-12, skews, 0.0
+
+    zero = pfdcp.bracketed(run, 0.0)[0]
+    assert zero == pytest.approx(-14.0)
+    assert len(calls) == 2
+
+
+def test_bracketed_gives_up_on_a_falling_charge():
+    print("charge that falls with the ring delay, the wrong sign")
+
+    def run(programmed, attempt):
+        skews = numpy.array(programmed)
+        return -8e-6 * (skews + 30.0) * 1e-12, skews, 0.0
+
+    with pytest.raises(MeasurementFailed):
+        pfdcp.bracketed(run, 0.0)
