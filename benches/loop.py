@@ -25,12 +25,15 @@ def after_restart(run, values, delay=0.0):
 
 
 def ring_errors(run, waves, vdd):
-    """Free-running Nth edge of the ring at the mux against the injected reference edge, one value a period.
+    """Ring edge at the mux (ring_p) inside each select window against the reference edge, one value a period.
 
-    The restart edge itself has no free-running edge beside it, so the first error is taken a period later.
+    Windows from the restart on count, the forced window of the align step itself excepted.
     """
-    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd), loop.REF_PERIOD / 2)
-    return reference, measure.phase_errors(reference, edges(waves, "xcore.out_n", vdd), run.n)
+    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
+    rises = after_restart(run, edges(waves, "xcore.sel", vdd), loop.REF_PERIOD / 2)
+    falls = after_restart(run, edges(waves, "xcore.sel", vdd, "fall"), loop.REF_PERIOD / 2)
+    errors = measure.window_errors(reference, edges(waves, "xcore.out_n", vdd), rises, falls)
+    return rises[: len(errors)], errors
 
 
 def margin(run, waves, vdd):
@@ -53,7 +56,7 @@ def plot(path, run, waves, reference, errors):
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(waves["time"] * 1e9, waves["v(xcore.vctrl)"] * 1e3)
     top.set_ylabel("vctrl (mV)")
-    bottom.plot(reference[: len(errors)] * 1e9, numpy.asarray(errors) * 1e12, ".-")
+    bottom.plot(reference * 1e9, numpy.asarray(errors) * 1e12, ".-")
     bottom.set_ylabel("ring edge - reference (ps)")
     bottom.set_xlabel("time (ns)")
     top.set_title(f"Lock transient, N = {run.n}, band {run.band}, trim {run.trim} (transistors)")
@@ -90,13 +93,14 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
 
     # Lock of the main run
     main_run, waves = named["main"], results["main"]
-    reference, errors = ring_errors(main_run, waves, vdd)
+    windows, errors = ring_errors(main_run, waves, vdd)
     locked, final = measure.settled(errors, TOLERANCE, SETTLED)
     counted = sum(miscounts(named[name], results[name], vdd) for name in ("main", "short12", "short18"))
-    plot(folder / "lock_transient.png", main_run, waves, reference, errors)
+    plot(folder / "lock_transient.png", main_run, waves, windows, errors)
     print(f"main: final error {final * 1e12:.3f} ps, last errors " + " ".join(f"{value * 1e12:.2f}" for value in errors[-5:]))
 
     # Spur and power over the settled periods
+    reference = after_restart(main_run, edges(waves, "xcore.ref_p", vdd))
     settle_start = reference[-SETTLED - 1]
     settle_stop = reference[-1]
     output = edges(waves, "clk_out", vdd)

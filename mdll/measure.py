@@ -183,6 +183,33 @@ def phase_errors(ref_edges, out_edges, n):
     return out[index[reached]] - ref[1:][reached]
 
 
+def window_errors(ref_edges, out_edges, window_rises, window_falls):
+    """Error of the output edge inside each select window against the nearest reference edge.
+
+    The select window is timed from the ring itself, so it always holds the ring's own edge, even
+    where the error is larger than half a ring period and phase_errors() has no edge to anchor on.
+    Each window must hold exactly one output edge. A window that is still open at the end is dropped.
+    """
+    ref = _series(ref_edges, "ref_edges", least=1, increasing="strict")
+    out = _series(out_edges, "out_edges", least=1, increasing="strict")
+    rises = _series(window_rises, "window_rises", least=1, increasing="strict")
+    falls = _series(window_falls, "window_falls", least=1, increasing="strict")
+
+    # pair each rise with the next fall
+    errors = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if not len(after):
+            break
+        inside = out[(out > rise) & (out < after[0])]
+        if len(inside) != 1:
+            raise MeasurementFailed(f"the window at {rise:.6g} holds {len(inside)} output edges, not one")
+        errors.append(inside[0] - ref[numpy.argmin(numpy.abs(ref - inside[0]))])
+    if not errors:
+        raise MeasurementFailed("no select window closes inside the run")
+    return numpy.asarray(errors)
+
+
 def count_errors(ref_edges, out_edges, n):
     """Reference periods that do not hold exactly n output rising edges.
 

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from mdll.measure import (MeasurementFailed, count_errors, crossings, frequency, mean_power, phase_errors,
-                          sel_margin, settled, sidebands, skew_at_zero, spur_dbc, stall)
+                          sel_margin, settled, sidebands, skew_at_zero, spur_dbc, stall, window_errors)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_OUT = 4e9
@@ -464,3 +464,48 @@ def test_mean_power_supply_waveform():
 def test_mean_power_garbled(time, current, volts, start, stop):
     with pytest.raises(MeasurementFailed):
         mean_power(time, current, volts, start, stop)
+
+
+# window_errors
+
+def test_window_errors_known_offsets_both_signs():
+    ref = numpy.arange(5) * 4e-9
+    offsets = numpy.array([150e-12, -140e-12, 20e-12, -3e-12, 0.5e-12])
+    ring = ref + offsets
+    rises, falls = ring - 60e-12, ring + 60e-12
+    errors = window_errors(ref, ring, rises, falls)
+    assert errors == pytest.approx(offsets, abs=1e-15)
+
+
+def test_window_errors_beyond_half_a_ring_period():
+    ring_period = 250e-12
+    ref = numpy.arange(3) * 4e-9
+    ring = ref - 0.58 * ring_period
+    extra = numpy.concatenate([ring - ring_period, ring + ring_period])
+    edges = numpy.sort(numpy.concatenate([ring, extra]))
+    errors = window_errors(ref, edges, ring - 0.25 * ring_period, ring + 0.25 * ring_period)
+    assert errors == pytest.approx(numpy.full(3, -0.58 * ring_period), abs=1e-15)
+
+
+def test_window_errors_drops_an_open_window():
+    ref = numpy.arange(3) * 4e-9
+    ring = ref + 5e-12
+    errors = window_errors(ref, ring, ring - 60e-12, (ring + 60e-12)[:2])
+    assert len(errors) == 2
+
+
+def test_window_errors_two_edges_in_a_window_fail():
+    ref = numpy.arange(2) * 4e-9
+    ring = numpy.sort(numpy.concatenate([ref, ref + 10e-12]))
+    with pytest.raises(MeasurementFailed):
+        window_errors(ref, ring, ref - 60e-12, ref + 60e-12)
+
+
+def test_window_errors_garbled_input_fails():
+    ref = numpy.arange(3) * 4e-9
+    with pytest.raises(MeasurementFailed):
+        window_errors(ref, [numpy.nan, 1e-9], ref - 1e-12, ref + 1e-12)
+    with pytest.raises(MeasurementFailed):
+        window_errors(ref, ref, [], ref)
+    with pytest.raises(MeasurementFailed):
+        window_errors(ref, ref, ref + 1e-9, ref - 1e-9 + 1e-15)
