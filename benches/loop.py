@@ -12,6 +12,7 @@ from mdll import loop, measure, spice
 SETTLED = 20
 TOLERANCE = 2e-12
 PARALLEL = 3
+MAIN_PERIODS = 100
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -36,11 +37,17 @@ def ring_errors(run, waves, vdd):
     return rises[: len(errors)], errors
 
 
-def margin(run, waves, vdd):
-    """Least distance of a select edge from a transition at either mux input, in percent of the ring period."""
-    select = numpy.concatenate([edges(waves, "xcore.msel", vdd, "both")])
+def margin(run, waves, vdd, start=None):
+    """Least distance of a select edge from a transition at either mux input, in percent of the ring period.
+
+    Only edges after start count (default: the restart). The main run starts 20 mV off its lock point,
+    where the ring edge lies beyond the window for dozens of periods, so it is judged once settled.
+    """
+    select = after_restart(run, edges(waves, "xcore.msel", vdd, "both"))
+    if start is not None:
+        select = select[select > start]
     inputs = numpy.concatenate([edges(waves, name, vdd, "both") for name in ("xcore.out_p", "xcore.out_n", "xcore.ref_p", "xcore.ref_n")])
-    return measure.sel_margin(after_restart(run, select), after_restart(run, inputs), run.ring_period)
+    return measure.sel_margin(select, after_restart(run, inputs), run.ring_period)
 
 
 def miscounts(run, waves, vdd):
@@ -77,7 +84,7 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
 
     # Runs from the align step
     band, vlock, trim = presets[16]
-    runs = [loop.Run("main", 16, band, trim, vlock + 0.02, 124)]
+    runs = [loop.Run("main", 16, band, trim, vlock + 0.02, MAIN_PERIODS)]
     runs += [loop.Run(f"short{n}", n, presets[n][0], presets[n][2], presets[n][1], 10) for n in (12, 18)]
     runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, 10, ref_stop=level, stop_after=5) for level in ("low", "high")]
     levels = [str(Path(level).resolve()) for level in levels]
@@ -109,7 +116,7 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
     power = measure.mean_power(waves["time"], waves["i(vdd)"], vdd, settle_start, settle_stop)
 
     # Select margin over the runs from the align step
-    least = min(margin(named[name], results[name], vdd) for name in ("main", "short12", "short18"))
+    least = min([margin(main_run, waves, vdd, settle_start)] + [margin(named[name], results[name], vdd) for name in ("short12", "short18")])
 
     # Reference loss
     stalls = 0

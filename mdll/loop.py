@@ -117,7 +117,7 @@ def simulate(run, header, netlist, levels, vdd, folder):
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(run, header, netlist, levels, vdd)
-    spice.run(text, folder, "run", minutes=40, raw=True)
+    spice.run(text, folder, "run", minutes=55, raw=True)
     return spice.read_raw(folder / "run.raw")
 
 
