@@ -107,7 +107,8 @@ def deck(run, header, netlist, levels, vdd):
              "vlow", "vhigh", *[f"count{bit}" for bit in range(10)], "clk_out"]
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
-    lines += [".options method=trap", ".options klu", f".tran 1p {stop_time(run):.6e} 0 2.5p"]
+    # Start from rest: the operating point of the whole core does not converge at ff
+    lines += [".options method=trap", ".options klu", f".tran 1p {stop_time(run):.6e} 0 2.5p uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
