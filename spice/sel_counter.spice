@@ -6,11 +6,14 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer and light logic loads
 Nn y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 .ends
 
+.subckt sc_inv3 vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: clock of the toggle stage, 10 fins
+Nn y a vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+.ends
 
-
-.subckt sc_inv8 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: clock of twelve flip-flops
-Nn y a vss vss nmos_lvt l=20n nfin=8 $ 8 fins
+.subckt sc_inv5 vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: half-rate clock of five flip-flops, 50 fins
+Nn y a vss vss nmos_lvt l=20n nfin=5 $ 5 fins
 .ends
 
 * Gates
@@ -22,6 +25,20 @@ Nn2 x b vss vss nmos_lvt l=20n nfin=3 $ 3 fins
 Cx x 0 {0.15f*wire*cscale}
 .ends
 
+* y = not (a and b and c and d), a next to the output
+.subckt sc_nand4 vdd vss a b c d y
+Np1 y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a is the window edge, the others are levels
+Np2 y b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Np3 y c vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Np4 y d vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nn1 y a x1 vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 4
+Nn2 x1 b x2 vss nmos_lvt l=20n nfin=4 $ 4 fins
+Nn3 x2 c x3 vss nmos_lvt l=20n nfin=4 $ 4 fins
+Nn4 x3 d vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+Cx1 x1 0 {0.15f*wire*cscale}
+Cx2 x2 0 {0.15f*wire*cscale}
+Cx3 x3 0 {0.15f*wire*cscale}
+.ends
 
 .subckt sc_nor2 vdd vss a b y
 Np1 y a x vdd pmos_lvt l=20n nfin=3 $ 3 fins: stack of 2
@@ -43,157 +60,142 @@ Cx x 0 {0.15f*wire*cscale}
 Cz z 0 {0.15f*wire*cscale}
 .ends
 
-* Transmission-gate multiplexer, y = i1 when s is high
-.subckt sc_mux2 vdd vss i0 i1 s sb y
-Nn0 y sb i0 vss nmos_lvt l=20n nfin=2 $ 2 fins: static select, speed is not critical
-Np0 y s i0 vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nn1 y s i1 vss nmos_lvt l=20n nfin=2 $ 2 fins
-Np1 y sb i1 vdd pmos_lvt l=20n nfin=2 $ 2 fins
+* Transmission gate, on while en is high
+.subckt sc_tg vdd vss a en enb y
+Nn y en a vss nmos_lvt l=20n nfin=1 $ 1 fin: static select, the feedback has a whole half-rate period
+Np y enb a vdd pmos_lvt l=20n nfin=1 $ 1 fin
 .ends
 
-* Tap1 buffer and the msel, mselb and sel drivers, kept as one compact cell because the msel delay sets the sel margin
-.subckt sc_select vdd vss tap1 g ws msel mselb sel
+* Clocked inverter, y = not a while ck is low, dynamic while ck is high
+.subckt sc_latch vdd vss a ck ckb y
+Np1 x a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a level, the latch has half a period
+Np2 y ck x vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nn2 y ckb z vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nn1 z a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Cx x 0 {0.15f*wire*cscale}
+Cz z 0 {0.15f*wire*cscale}
+.ends
+
+* TSPC divide-by-2, t toggles on every rising ck, t = 1 in reset
+.subckt sc_toggle vdd vss ck rst t
+Np1 x1 t vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as tspc_dff, d is its own output
+Np2 n1 ck x1 vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nn1 n1 t vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np3r x2 rst vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: reset blocks the precharge
+Np3 n2 ck x2 vdd pmos_lvt l=20n nfin=3 $ 3 fins
+Nn2 n2 n1 y2 vss nmos_lvt l=20n nfin=3 $ 3 fins
+Nn3 y2 ck vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Nn2r n2 rst vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds n2 low in reset
+Np4 t n2 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: t drives the half-rate clock buffer and the window gate
+Nn5 t n2 y3 vss nmos_lvt l=20n nfin=3 $ 3 fins
+Nn4 y3 ck vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Cx1 x1 0 {0.15f*wire*cscale}
+Cn1 n1 0 {0.15f*wire*cscale}
+Cx2 x2 0 {0.15f*wire*cscale}
+Cn2 n2 0 {0.15f*wire*cscale}
+Cy2 y2 0 {0.15f*wire*cscale}
+Cy3 y3 0 {0.15f*wire*cscale}
+.ends
+
+* Tap1 buffer and the msel, mselb and sel drivers, kept as one compact cell because the msel delay sets the sel margin.
+* mselb comes straight from the gate, one stage ahead of msel; both edges of the mux switch are then inside the margin.
+.subckt sc_select vdd vss tap1 g ws msel mselb sel sb
 Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
-Na1p nb t1b vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: effort of about 3 from the tap buffer
-Na2p nb g vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: g is static across the edges
-Na1n nb t1b xa vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 2, t1b next to the output
-Na2n xa g vss vss nmos_lvt l=20n nfin=4 $ 4 fins
-Nmp msel nb vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: 42 fins of mux enables and a wire
-Nmn msel nb vss vss nmos_lvt l=20n nfin=14 $ 14 fins
-Ncp nc nb vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: mselb predriver
-Ncn nc nb vss vss nmos_lvt l=20n nfin=5 $ 5 fins
-Nmbp mselb nc vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: as msel
-Nmbn mselb nc vss vss nmos_lvt l=20n nfin=14 $ 14 fins
+Na1p mselb t1b vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: mselb rise, the late msel fall can wait
+Na2p mselb g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g is static across the edges
+Na1n mselb t1b xa vss nmos_lvt l=20n nfin=12 $ 12 fins: stack of 2 into 42 fins of mux enables and the msel driver
+Na2n xa g vss vss nmos_lvt l=20n nfin=12 $ 12 fins
+Nmp msel mselb vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: msel rise into 42 fins of mux enables, the critical edge
+Nmn msel mselb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: msel fall has a quarter period to spare
 Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: sel timing is loose, keep the tap buffer light
 Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Ns1n sb t1b xs vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
 Ns2n xs ws vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pfd gate and the timer
+Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pfd gate and a wire
 Nsn sel sb vss vss nmos_lvt l=20n nfin=4 $ 4 fins
 Ct1b t1b 0 {0.15f*wire*cscale}
-Cnb nb 0 {0.15f*wire*cscale}
 Cxa xa 0 {0.15f*wire*cscale}
-Cnc nc 0 {0.15f*wire*cscale}
-Csb sb 0 {0.15f*wire*cscale}
 Cxs xs 0 {0.15f*wire*cscale}
-.ends
-
-* Release timer: ok falls once a and b have both been high for about 190 ps at tt
-.subckt sc_timer vdd vss a b ok
-Np1 c a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: fast recovery while the window is off
-Np2 c b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nn1 c a x1 vss nmos_lvt l=20n nfin=1 $ 1 fin, stack of 8: slow discharge sets the release time
-Nn2 x1 b x2 vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nn3 x2 vdd x3 vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nn4 x3 vdd x4 vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nn5 x4 vdd x5 vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nn6 x5 vdd x6 vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nn9 x6 vdd x7 vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nn10 x7 vdd vss vss nmos_lvt l=20n nfin=1 $ 1 fin: stack
-Nc vss c vss vss nmos_lvt l=20n nfin=36 $ gate capacitance tracks the stack current over corners
-Np3 cb c vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: first inverter sees a slow ramp
-Nn7 cb c vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Np4 ok cb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: squares the edge
-Nn8 ok cb vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Cc c 0 {0.15f*wire*cscale}
-Ccb cb 0 {0.15f*wire*cscale}
-Cx1 x1 0 {0.15f*wire*cscale}
-Cx2 x2 0 {0.15f*wire*cscale}
-Cx3 x3 0 {0.15f*wire*cscale}
-Cx4 x4 0 {0.15f*wire*cscale}
-Cx5 x5 0 {0.15f*wire*cscale}
-Cx6 x6 0 {0.15f*wire*cscale}
-Cx7 x7 0 {0.15f*wire*cscale}
 .ends
 
 .subckt sel_counter vdd vss tap1 tap2 tap3 tap4 rst_n n0 n1 inj_en align sel msel mselb div
 
-* Tap2 buffer, tap1 is buffered inside sc_select, tap3 and tap4 stay unloaded
+* Tap2 buffer and the full-rate clock, rising with tap2; tap1 is buffered inside sc_select, tap3 and tap4 stay unloaded
 Xtb2 vdd vss tap2 t2b sc_inv2
+Xck vdd vss t2b ck sc_inv3
 
-* Clock rises with tap2
-Xck vdd vss t2b ck sc_inv8
+* Reset, also while align is high, so the count restarts with the ring
+Xalb vdd vss align alb sc_inv2
+Xrst vdd vss alb rst_n rst sc_nand2
 
-* Resets, align also restarts the count
-Xrst vdd vss rst_n rst sc_inv2
-Xalb vdd vss al alb sc_inv2
-Xrc vdd vss rst_n alb rc sc_nand2
+* Divide by 2, then a half-rate twisted-ring count of M = N/2 = 6 to 9 on the falling t; its first stage is div
+Xt vdd vss ck rst t sc_toggle
+Xtck vdd vss t tck sc_inv5
+Xj0 vdd vss tck rst d0 div tspc_dff
+Xj1 vdd vss tck rst div j1 tspc_dff
+Xj2 vdd vss tck rst j1 j2 tspc_dff
+Xj3 vdd vss tck rst j2 j3 tspc_dff
+Xj4 vdd vss tck rst j3 j4 tspc_dff
 
-* Align and window registers
-Xfa vdd vss ck rst align al tspc_dff
-Xfw vdd vss ck rc wn win tspc_dff
-Xfe vdd vss ck rc ed ena tspc_dff
+* Feedback d0 = not (ja or n0 and jb), ja = j2 or j3 and jb = j3 or j4 by n1; M = 6, 7, 8, 9
+Xn1b vdd vss n1 n1b sc_inv2
+Xa2 vdd vss j2 n1b n1 ja sc_tg
+Xa3 vdd vss j3 n1 n1b ja sc_tg
+Xb3 vdd vss j3 n1b n1 jb sc_tg
+Xb4 vdd vss j4 n1 n1b jb sc_tg
+Xfb vdd vss n0 jb ja d0 sc_aoi21
+Xd0b vdd vss d0 d0b sc_inv2
 
-* Johnson counter, q0 and q1 stored inverted so that reset leaves 110..0
-Xf0 vdd vss ck rc fb q0b tspc_dff
-Xi0 vdd vss q0b q0 sc_inv2
-Xf1 vdd vss ck rc q0b q1b tspc_dff
-Xi1 vdd vss q1b q1 sc_inv2
-Xf2 vdd vss ck rc q1 q2 tspc_dff
-Xf3 vdd vss ck rc q2 q3 tspc_dff
-Xf4 vdd vss ck rc q3 q4 tspc_dff
-Xf5 vdd vss ck rc q4 q5 tspc_dff
-Xf6 vdd vss ck rc q5 q6 tspc_dff
-Xf7 vdd vss ck rc q6 q7 tspc_dff
-Xf8 vdd vss ck rc q7 q8 tspc_dff
+* Window while every stage is low and t is high; reset leaves that state, so the first window comes N periods
+* after the restart
+Xwp vdd vss div d0b wp sc_nor2
 
-* Length select, 6 to 9 stages
-Xn0 vdd vss n0 n0b sc_inv2
-Xn1 vdd vss n1 n1b sc_inv2
-Xm0 vdd vss q5 q6 n0 n0b fl sc_mux2
-Xm1 vdd vss q7 q8 n0 n0b fh sc_mux2
-Xm2 vdd vss fl fh n1 n1b fb sc_mux2
+* inj_en latched while t is low, so it never changes during a window; cleared in reset, which also gives the
+* latch node a DC path while t is held high
+Xlat vdd vss inj_en t tck enab sc_latch
+Xrstb vdd vss rst rstb sc_inv2
+Nclr enab rstb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the latch is closed while t is high in reset
+Xena vdd vss enab ena sc_inv2
 
-* Next window, all stages low
-Xwn vdd vss q0 fb wn sc_nor2
-Xed1 vdd vss wn inj_en edb sc_nand2
-Xed2 vdd vss edb ed sc_inv2
+* Self-timed release: ok falls once sel and ena have both been high for about 300 ps
+Xtim vdd vss selb enab tim sc_nor2
+Rtim tim late {15k*rscale} $ with Ctim about 300 ps to vdd/2 at tt; a normal sel pulse of 111 to 167 ps reaches a third
+Ctim late 0 {10f*cscale}
+Xok vdd vss late ok sc_inv2
 
-* sel gate, forced by align
-Xws1 vdd vss win al wsb sc_nor2
-Xws2 vdd vss wsb ws sc_inv2
-
-* msel gate, with the self-timed release bypassed by align
-Xtim vdd vss sel ena ok sc_timer
-Xg1 vdd vss ena ok al gb sc_aoi21
-Xg2 vdd vss gb g sc_inv2
-Xsel vdd vss tap1 g ws msel mselb sel sc_select
-
-* Divided clock
-Xdiv vdd vss q0b div sc_inv2
+* Gates: ws = window or align for sel, g = window and ena and ok or align for msel
+Xwsb vdd vss t wp wsb sc_nand2
+Xws vdd vss wsb alb ws sc_nand2
+Xgb vdd vss t wp ena ok gb sc_nand4
+Xg vdd vss gb alb g sc_nand2
+Xsel vdd vss tap1 g ws msel mselb sel selb sc_select
 
 * Wire loads
-Cw2 t2b 0 {0.5f*wire*cscale}
-Cw3 ck 0 {0.5f*wire*cscale}
+Cw1 t2b 0 {0.5f*wire*cscale}
+Cw2 ck 0 {0.5f*wire*cscale}
+Cw3 alb 0 {0.5f*wire*cscale}
 Cw4 rst 0 {0.5f*wire*cscale}
-Cw5 al 0 {0.5f*wire*cscale}
-Cw6 alb 0 {0.5f*wire*cscale}
-Cw7 rc 0 {0.5f*wire*cscale}
-Cw8 win 0 {0.5f*wire*cscale}
-Cw9 ena 0 {0.5f*wire*cscale}
-Cw10 q0b 0 {0.5f*wire*cscale}
-Cw11 q0 0 {0.5f*wire*cscale}
-Cw12 q1b 0 {0.5f*wire*cscale}
-Cw13 q1 0 {0.5f*wire*cscale}
-Cw14 q2 0 {0.5f*wire*cscale}
-Cw15 q3 0 {0.5f*wire*cscale}
-Cw16 q4 0 {0.5f*wire*cscale}
-Cw17 q5 0 {0.5f*wire*cscale}
-Cw18 q6 0 {0.5f*wire*cscale}
-Cw19 q7 0 {0.5f*wire*cscale}
-Cw20 q8 0 {0.5f*wire*cscale}
-Cw21 n0b 0 {0.5f*wire*cscale}
-Cw22 n1b 0 {0.5f*wire*cscale}
-Cw23 fl 0 {0.5f*wire*cscale}
-Cw24 fh 0 {0.5f*wire*cscale}
-Cw25 fb 0 {0.5f*wire*cscale}
-Cw26 wn 0 {0.5f*wire*cscale}
-Cw27 edb 0 {0.5f*wire*cscale}
-Cw28 ed 0 {0.5f*wire*cscale}
-Cw29 wsb 0 {0.5f*wire*cscale}
-Cw30 ws 0 {0.5f*wire*cscale}
-Cw32 ok 0 {0.5f*wire*cscale}
-Cw33 gb 0 {0.5f*wire*cscale}
-Cw34 g 0 {0.5f*wire*cscale}
+Cw5 t 0 {0.5f*wire*cscale}
+Cw6 tck 0 {0.5f*wire*cscale}
+Cw7 d0 0 {0.5f*wire*cscale}
+Cw8 j1 0 {0.5f*wire*cscale}
+Cw9 j2 0 {0.5f*wire*cscale}
+Cw10 j3 0 {0.5f*wire*cscale}
+Cw11 j4 0 {0.5f*wire*cscale}
+Cw12 n1b 0 {0.5f*wire*cscale}
+Cw13 ja 0 {0.5f*wire*cscale}
+Cw14 jb 0 {0.5f*wire*cscale}
+Cw15 d0b 0 {0.5f*wire*cscale}
+Cw16 wp 0 {0.5f*wire*cscale}
+Cw17 enab 0 {0.5f*wire*cscale}
+Cw18 ena 0 {0.5f*wire*cscale}
+Cw19 tim 0 {0.5f*wire*cscale}
+Cw24 ok 0 {0.5f*wire*cscale}
+Cw25 selb 0 {0.5f*wire*cscale}
+Cw26 rstb 0 {0.5f*wire*cscale}
+Cw20 wsb 0 {0.5f*wire*cscale}
+Cw21 ws 0 {0.5f*wire*cscale}
+Cw22 gb 0 {0.5f*wire*cscale}
+Cw23 g 0 {0.5f*wire*cscale}
 .ends

@@ -35,6 +35,10 @@ def windows_per_period(period_edges, window_edges):
     window_edges = numpy.asarray(window_edges, dtype=float)
     if len(window_edges) < 2:
         raise measure.MeasurementFailed(f"{len(window_edges)} windows, need at least 2")
+    if not (numpy.all(numpy.isfinite(window_edges)) and numpy.all(numpy.isfinite(period_edges))):
+        raise measure.MeasurementFailed("edge times are not finite")
+    if numpy.any(numpy.diff(window_edges) <= 0):
+        raise measure.MeasurementFailed("window starts are not in time order")
     return [int(numpy.count_nonzero((period_edges >= start) & (period_edges < stop)))
             for start, stop in zip(window_edges[:-1], window_edges[1:])]
 
@@ -49,6 +53,8 @@ def edge_margins(select_edges, input_edges, period):
         raise measure.MeasurementFailed("fewer than two input transitions")
     if not period > 0:
         raise measure.MeasurementFailed(f"ring period {period} is not positive")
+    if not (numpy.all(numpy.isfinite(select_edges)) and numpy.all(numpy.isfinite(input_edges))):
+        raise measure.MeasurementFailed("edge times are not finite")
     index = numpy.searchsorted(input_edges, select_edges)
     before = input_edges[numpy.clip(index - 1, 0, len(input_edges) - 1)]
     after = input_edges[numpy.clip(index, 0, len(input_edges) - 1)]
@@ -236,6 +242,13 @@ def select_case(corner, ring, n, folder):
             + "Cwsel sel 0 {0.5f*wire*cscale}\nCwdiv div 0 {0.5f*wire*cscale}\n")
     probes = ["tap1", "sel", "msel", "mselb", "out_p", "out_n", "ref_p", "ref_n", "div", "align"]
     deck, vdd = ring_bench(corner, ring, load, vctrl, band, body, stop, probes)
+
+    # Start from zero under reset: at ff the operating point of the ring with the select counter's dynamic nodes
+    # does not always converge, and the reset settles every node within the first nanosecond anyway
+    analysis = f".tran 1p {stop:.6e}"
+    if analysis not in deck:
+        raise BenchFailed("select deck has no transient line to start from zero")
+    deck = deck.replace(analysis, analysis + " uic")
     cpu = run_deck(deck, folder, f"select_n{n}")
     time_, waves = spice.wrdata(folder / "out.txt", len(probes))
     wave = dict(zip(probes, waves))

@@ -28,24 +28,6 @@ C {devices/lab_pin.sym} 1020 70 0 1 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l10 lab=d}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l12 lab=vss}
-C {devices/nmos_lvt.sym} 1400 100 0 0 {name=Nnn1 nfin=1}
-T {1 fin, stack of 3: weak keeper holds n1 low while clk is high, against pMOS leakage when hot} 1460 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 70 0 1 {name=l13 lab=n1}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l14 lab=n2}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l15 lab=k4}
-C {devices/lab_pin.sym} 1420 100 0 1 {name=l16 lab=vss}
-C {devices/nmos_lvt.sym} 200 300 0 0 {name=Nnn3 nfin=1}
-T {1 fin: keeper stack, weak enough to lose to a rising n1} 260 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l17 lab=k4}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l18 lab=n2}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l19 lab=k5}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l20 lab=vss}
-C {devices/nmos_lvt.sym} 600 300 0 0 {name=Nnn2 nfin=1}
-T {1 fin: keeper off while clk is low} 660 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l21 lab=k5}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=clk}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l24 lab=vss}
 C {devices/pmos_lvt.sym} 1000 300 0 0 {name=Np3r nfin=3}
 T {3 fins: reset blocks the precharge} 1060 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l25 lab=x2}
@@ -76,26 +58,8 @@ C {devices/lab_pin.sym} 1020 470 0 1 {name=l41 lab=n2}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l42 lab=rst}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l44 lab=vss}
-C {devices/pmos_lvt.sym} 1400 500 0 0 {name=Npn1 nfin=1}
-T {1 fin, stack of 3: weak keeper holds n2 high while clk is high} 1460 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 470 0 1 {name=l45 lab=k3}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l46 lab=qb}
-C {devices/lab_pin.sym} 1420 530 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 1420 500 0 1 {name=l48 lab=vdd}
-C {devices/pmos_lvt.sym} 200 700 0 0 {name=Npn3 nfin=1}
-T {1 fin: keeper stack} 260 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l49 lab=k6}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l50 lab=qb}
-C {devices/lab_pin.sym} 220 730 0 1 {name=l51 lab=k3}
-C {devices/lab_pin.sym} 220 700 0 1 {name=l52 lab=vdd}
-C {devices/pmos_lvt.sym} 600 700 0 0 {name=Npn2 nfin=1}
-T {1 fin: keeper stack} 660 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 670 0 1 {name=l53 lab=n2}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l54 lab=qb}
-C {devices/lab_pin.sym} 620 730 0 1 {name=l55 lab=k6}
-C {devices/lab_pin.sym} 620 700 0 1 {name=l56 lab=vdd}
 C {devices/pmos_lvt.sym} 1000 700 0 0 {name=Np4 nfin=2}
-T {2 fins: qb rise, beats the keeper} 1060 740 0 0 0.2 0.2 {}
+T {2 fins: qb rise} 1060 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 670 0 1 {name=l57 lab=qb}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l58 lab=n2}
 C {devices/lab_pin.sym} 1020 730 0 1 {name=l59 lab=vdd}
@@ -112,30 +76,6 @@ C {devices/lab_pin.sym} 220 870 0 1 {name=l65 lab=y3}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l66 lab=clk}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 220 900 0 1 {name=l68 lab=vss}
-C {devices/pmos_lvt.sym} 600 900 0 0 {name=Npk1 nfin=1}
-T {1 fin, stack of 2: weak keeper holds qb while clk is low} 660 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 870 0 1 {name=l69 lab=k1}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=q}
-C {devices/lab_pin.sym} 620 930 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 620 900 0 1 {name=l72 lab=vdd}
-C {devices/pmos_lvt.sym} 1000 900 0 0 {name=Npk2 nfin=1}
-T {1 fin: keeper stack} 1060 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 870 0 1 {name=l73 lab=qb}
-C {devices/lab_pin.sym} 980 900 0 0 {name=l74 lab=q}
-C {devices/lab_pin.sym} 1020 930 0 1 {name=l75 lab=k1}
-C {devices/lab_pin.sym} 1020 900 0 1 {name=l76 lab=vdd}
-C {devices/nmos_lvt.sym} 1400 900 0 0 {name=Nnk1 nfin=1}
-T {1 fin, stack of 2: weak keeper holds qb while clk is low} 1460 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 870 0 1 {name=l77 lab=qb}
-C {devices/lab_pin.sym} 1380 900 0 0 {name=l78 lab=q}
-C {devices/lab_pin.sym} 1420 930 0 1 {name=l79 lab=k2}
-C {devices/lab_pin.sym} 1420 900 0 1 {name=l80 lab=vss}
-C {devices/nmos_lvt.sym} 200 1100 0 0 {name=Nnk2 nfin=1}
-T {1 fin: keeper stack} 260 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l81 lab=k2}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l82 lab=q}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l84 lab=vss}
 C {devices/pmos_lvt.sym} 600 1100 0 0 {name=Npo nfin=2}
 T {2 fins: output inverter drives the next stage} 660 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l85 lab=q}
@@ -162,15 +102,34 @@ C {devices/wire_load.sym} 800 1300 0 0 {name=CW6}
 C {devices/lab_pin.sym} 800 1300 0 0 {name=l98 lab=qb}
 C {devices/wire_load.sym} 920 1300 0 0 {name=CW7}
 C {devices/lab_pin.sym} 920 1300 0 0 {name=l99 lab=y3}
+C {devices/pmos_lvt.sym} 600 900 0 0 {name=Npk1 nfin=1}
+T {1 fin, stack of 2: weak keeper holds qb while clk is low} 660 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l69 lab=k1}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=q}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l72 lab=vdd}
+C {devices/pmos_lvt.sym} 1000 900 0 0 {name=Npk2 nfin=1}
+T {1 fin: keeper stack} 1060 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 870 0 1 {name=l73 lab=qb}
+C {devices/lab_pin.sym} 980 900 0 0 {name=l74 lab=q}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=l75 lab=k1}
+C {devices/lab_pin.sym} 1020 900 0 1 {name=l76 lab=vdd}
+C {devices/nmos_lvt.sym} 1400 900 0 0 {name=Nnk1 nfin=1}
+T {1 fin, stack of 2: weak keeper holds qb while clk is low} 1460 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=l77 lab=qb}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l78 lab=q}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l79 lab=k2}
+C {devices/lab_pin.sym} 1420 900 0 1 {name=l80 lab=vss}
+C {devices/nmos_lvt.sym} 200 1100 0 0 {name=Nnk2 nfin=1}
+T {1 fin: keeper stack} 260 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l81 lab=k2}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l82 lab=q}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l84 lab=vss}
 C {devices/wire_load.sym} 1040 1300 0 0 {name=CW8}
 C {devices/lab_pin.sym} 1040 1300 0 0 {name=l100 lab=k1}
 C {devices/wire_load.sym} 1160 1300 0 0 {name=CW9}
 C {devices/lab_pin.sym} 1160 1300 0 0 {name=l101 lab=k2}
-C {devices/wire_load.sym} 1280 1300 0 0 {name=CW10}
-C {devices/lab_pin.sym} 1280 1300 0 0 {name=l102 lab=k3}
-C {devices/wire_load.sym} 1400 1300 0 0 {name=CW11}
-C {devices/lab_pin.sym} 1400 1300 0 0 {name=l103 lab=k4}
-C {devices/wire_load.sym} 1520 1300 0 0 {name=CW12}
-C {devices/lab_pin.sym} 1520 1300 0 0 {name=l104 lab=k5}
-C {devices/wire_load.sym} 1640 1300 0 0 {name=CW13}
-C {devices/lab_pin.sym} 1640 1300 0 0 {name=l105 lab=k6}
+T {Positive-edge TSPC flip-flop with asynchronous reset (q = 0)} 0 -320 0 0 0.3 0.3 {}
+T {Only qb has a keeper, for a clock held low. With the clock held high n1 and n2 are dynamic for a few ns,} 0 -290 0 0 0.3 0.3 {}
+T {so a clock stopped high must coincide with reset} 0 -260 0 0 0.3 0.3 {}
