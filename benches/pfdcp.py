@@ -1,6 +1,8 @@
 """Static phase error of the detector and pump"""
 
 import argparse
+import functools
+import os
 import re
 import resource
 import sys
@@ -18,12 +20,19 @@ RING_PERIOD = 250e-12
 REF_PERIOD = 4e-9
 FIRST_EDGE = 0.35e-9
 GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
-SPACING = 0.5e-9
+SPACING = 0.4e-9
 SETTLED = 0.3e-9        # the kit flops at 125 C end the overlap about 180 ps after the edge
-SKEWS_PS = (-8.0, 8.0)
+# Pairs of comparisons 10 ps apart, so the later one stays inside the detector's sel window at a large
+# offset. A zero up to 5 ps outside the pair is taken from the straight line, saving a run for most seeds.
+SKEWS_PS = (-5.0, 5.0)
+REACH_PS = 5.0
 REF_EDGE = 50e-12
 MAX_STEP = 2e-12
 LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
+
+# The kit flops' parasitic resistors are shorted and their capacitors lumped, which cut a run by an order
+# of magnitude. The tt runs compare the nominal zero at vdd/2 with the extracted cells and fail beyond this.
+REDUCTION_LIMIT_PS = 0.2
 
 
 def joined(text):
@@ -189,19 +198,18 @@ def reduced(parts, name):
     return lines[0], lines[1:]
 
 
-def source_netlist(netlist):
-    """Leaf netlists for the bench: signoff's cells, the bias cell and the kit cells that they use."""
+def source_netlist(netlist, full=False):
+    """Leaf netlists for the bench and the kit cells that they use, the kit cells reduced unless full."""
     text = netlist.read_text()
-    if not re.search(r"(?im)^\.subckt\s+bias\s", text):
-        fallback = kit.ROOT / "build" / "netlists" / "bias.spice"
-        if not fallback.exists():
-            raise spice.SimulationFailed("no bias subcircuit in the netlist and no build/netlists/bias.spice")
-        print("bias cell taken from build/netlists/bias.spice")
-        text += "\n" + fallback.read_text()
+    for name in ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias"):
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise spice.SimulationFailed(f"the netlist has no .subckt {name}")
     for name in kit.cells_used(text):
         if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
             text += "\n" + kit.cell(name)
     parts = subcircuits(joined(text))
+    if full:
+        return parts
     for name in [name for name in parts if name.endswith("_asap7_75t_l") and not name.startswith("pm_")]:
         parts[name] = reduced(parts, name)
     return {name: part for name, part in parts.items() if not name.startswith("pm_")}
@@ -223,7 +231,7 @@ def complement(points):
     return [(t, "{vdd}" if v == 0 else 0) for t, v in points]
 
 
-def deck(header, cells, names, vctrl, skews, delays):
+def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP):
     """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias."""
     centres = [FIRST_EDGE + SPACING * k for k in range(len(skews))]
     ring = [centre + skew * 1e-12 for centre, skew in zip(centres, skews)]
@@ -251,22 +259,27 @@ def deck(header, cells, names, vctrl, skews, delays):
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "",
-        "* reference, 50 ohm source with 50 ps edges",
+        "* reference, 50 ohm source with 50 ps edges; ref_clk loaded by the monitor clock and 3 fF of logic",
         f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {SPACING / 2 - REF_EDGE:.4e} {SPACING:.1e})",
         "Rref ref_src ref_in 50",
         f"Xrefbuf vdd vss ref_in ref_p ref_n ref_clk {names['refbuf']}",
-        "Nref_logic_p ref_logic ref_clk vdd vdd pmos_lvt l=20n nfin=2",
-        "Nref_logic_n ref_logic ref_clk vss vss nmos_lvt l=20n nfin=2",
+        "Nref_mon_p ref_mon ref_clk vdd vdd pmos_lvt l=20n nfin=2",
+        "Nref_mon_n ref_mon ref_clk vss vss nmos_lvt l=20n nfin=2",
+        "Cref_mon ref_mon 0 {0.5f*cscale}",
+        "Cref_logic ref_clk 0 {3f*cscale}",
         "",
         "* ring edge: drivers, then replicas of cell3 and cell4",
+        "* The replicas toggle twice a comparison, not periodically as the ring does, and through their control",
+        "* gates that pulled about 30 aC a comparison from vctrl, so they take their own source at the same level.",
+        f"Vcell vcell 0 {vctrl}",
         f"Vring_p ring_src_n 0 pwl({pwl(complement(ring_points))})",
         f"Vring_n ring_src_p 0 pwl({pwl(ring_points)})",
         "Ndrive_pp drive_p ring_src_n vdd vdd pmos_lvt l=20n nfin=4",
         "Ndrive_pn drive_p ring_src_n vss vss nmos_lvt l=20n nfin=4",
         "Ndrive_np drive_n ring_src_p vdd vdd pmos_lvt l=20n nfin=4",
         "Ndrive_nn drive_n ring_src_p vss vss nmos_lvt l=20n nfin=4",
-        f"Xcell3 vdd vss vctrl drive_n drive_p tap3 cell3_n {names['delay_cell3']}",
-        f"Xcell4 vdd vss vctrl tap3 cell3_n ring_n ring_p {names['delay_cell4']}",
+        f"Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n {names['delay_cell3']}",
+        f"Xcell4 vdd vss vcell tap3 cell3_n ring_n ring_p {names['delay_cell4']}",
         "Ntap_p tap_dummy ring_n vdd vdd pmos_lvt l=20n nfin=2",
         "Ntap_n tap_dummy ring_n vss vss nmos_lvt l=20n nfin=2",
         "",
@@ -282,7 +295,7 @@ def deck(header, cells, names, vctrl, skews, delays):
         "",
         "* multiplexer into a cell1 replica",
         f"Xmux vdd vss ring_p ring_n ref_p ref_n msel mselb out_p out_n {names['injmux']}",
-        f"Xcell1 vdd vss vctrl out_p out_n tap1 cell1_n {names['delay_cell1']}",
+        f"Xcell1 vdd vss vcell out_p out_n tap1 cell1_n {names['delay_cell1']}",
         "Ctap1 tap1 0 {1f*cscale}",
         "Ccell1_n cell1_n 0 {1f*cscale}",
         "",
@@ -305,16 +318,20 @@ def deck(header, cells, names, vctrl, skews, delays):
            "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")],
         "",
         f".ic v(vctrl)={vctrl}",
-        "* a looser step control than the default changed no vctrl reading by more than 1 uV and saves a third of the time",
-        ".options method=trap reltol=3e-3 trtol=10",
-        f".tran 1p {stop:.4e} 0 {MAX_STEP:.1e}",
+        "* default step control: reltol 3e-3 with trtol 10 ended in timestep too small at -40 C",
+        ".options method=trap",
+        "* 10 Gohm from every node: without it the operating point fails at -40 C (50 pA on vctrl, under 0.01 ps)",
+        ".option rshunt=1e10",
+        "",
+        "* one transient: a .tran line as well would run it twice in batch mode",
+        ".control",
+        "save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl)",
+        f"tran 1p {stop:.4e} 0 {max_step:.1e}",
         "",
         "* vctrl before and after each comparison",
-        f".meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
-        *[f".meas tran vctrl_{k} find v(vctrl) at={centre + SETTLED:.4e}" for k, centre in enumerate(centres)],
-        ".control",
-        "run",
-        "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel)",
+        f"meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
+        *[f"meas tran vctrl_{k} find v(vctrl) at={centre + SETTLED:.4e}" for k, centre in enumerate(centres)],
+        "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
         ".endc",
         ".end",
     ]
@@ -348,6 +365,14 @@ def cpu_seconds():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
+def checked(log, name):
+    """The log, unless a measure in it found nothing."""
+    if re.search(r"(?im)^\s*\w+\s*=\s*failed|\bmeas\w*\b.*\bfailed", log):
+        raise MeasurementFailed(f"{name}: a measure found nothing")
+    return log
+
+
+@functools.cache
 def leakage(header, folder, cells, names, vctrl, name):
     """Current (A) that the idle pump pushes into vctrl, with vctrl held at one level."""
     lines = [
@@ -361,9 +386,12 @@ def leakage(header, folder, cells, names, vctrl, name):
         "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
         "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
         "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
-        f"Xbias vdd vss high ibias vpre {names['bias']}",
-        f"Xcp vdd vss low high low high ibias low low low low low vpre vctrl {names['cp']}",
+        f"Xbias vdd vss high ibias vpre {dict(names)['bias']}",
+        f"Xcp vdd vss low high low high ibias low low low low low vpre vctrl {dict(names)['cp']}",
         f"Vhold vctrl 0 {vctrl}",
+        "* the default gmin finds no operating point at -40 C; 1 nS moved the leakage by under 1 pA at 25 and 125 C",
+        ".option gmin=1e-9",
+        "SHUNT",
         ".control",
         "op",
         "let leak = i(vhold)",
@@ -371,7 +399,14 @@ def leakage(header, folder, cells, names, vctrl, name):
         ".endc",
         ".end",
     ]
-    values = spice.measures(spice.run("\n".join(lines) + "\n", folder, name))
+    text = "\n".join(lines) + "\n"
+    try:
+        log = spice.run(text.replace("SHUNT\n", ""), folder, name)
+    except spice.SimulationFailed:
+        # Some seeds at -40 C need shunts as well, which add about -0.22 nA (0.1 ps at 8 uA) at 25 and 125 C.
+        print(f"{name}: no operating point, taken again with 10 Gohm from every node", flush=True)
+        log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt")
+    values = spice.measures(checked(log, name))
     if "leak" not in values:
         raise spice.SimulationFailed(f"{name}: no leakage in the log")
     return values["leak"]
@@ -383,8 +418,8 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
     The run places the comparisons closer than a reference period, so the idle pump's current with
     vctrl held at the same level fills in the rest of each 4 ns period.
     """
-    idle = leakage(header, folder, cells, names, vctrl, f"{name}_leak")
-    log = spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name)
+    idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name.rsplit('_', 1)[0]}_leak")
+    log = checked(transient(header, folder, cells, names, vctrl, skews, delays, name), name)
     values = spice.measures(log)
     try:
         levels = [values["vctrl_start"]] + [values[f"vctrl_{k}"] for k in range(len(skews))]
@@ -392,15 +427,40 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
         raise spice.SimulationFailed(f"{name}: no {missing.args[0]} in the log") from None
     windows = numpy.diff([FIRST_EDGE - SETTLED] + [FIRST_EDGE + SPACING * k + SETTLED for k in range(len(skews))])
     charges = numpy.diff(levels) * 1e-12 * cscale + idle * (REF_PERIOD - windows)
-    time_points, (ring_p, out_p, ref_p, msel) = spice.wrdata(Path(folder) / "edges.txt", 4)
+    time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
+    detected(time_points, up, dn, vdd, len(skews), name)
     return charges, skews_at_mux(time_points, ring_p, out_p, vdd / 2, len(skews)) * 1e12, idle
+
+
+def transient(header, folder, cells, names, vctrl, skews, delays, name):
+    """Log of one comparison run, run again at a 1 ps limit if it stopped on timestep too small."""
+    try:
+        return spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name)
+    except spice.SimulationFailed:
+        if "timestep too small" not in (Path(folder) / f"{name}.log").read_text().lower():
+            raise
+
+    # A few seeds at -40 C stop on a reference edge at a 2 ps limit; 1 ps gets them through.
+    print(f"{name}: timestep too small, run again with a 1 ps limit", flush=True)
+    return spice.run(deck(header, cells, names, vctrl, skews, delays, 1e-12), folder, f"{name}_fine")
+
+
+def detected(time_points, up, dn, vdd, periods, name):
+    """Fail unless each comparison gave one up and one down pulse, both ended before vctrl is read."""
+    ups, downs = crossings(time_points, up, vdd / 2, "rise"), crossings(time_points, dn, vdd / 2, "rise")
+    if len(ups) != periods or len(downs) != periods:
+        raise MeasurementFailed(f"{name}: {len(ups)} up and {len(downs)} down pulses for {periods} comparisons")
+    for k in range(periods):
+        reading = FIRST_EDGE + SPACING * k + SETTLED
+        if numpy.interp(reading, time_points, up) > vdd / 2 or numpy.interp(reading, time_points, dn) > vdd / 2:
+            raise MeasurementFailed(f"{name}: a pump pulse of comparison {k} lasts past the vctrl reading")
 
 
 def timing(header, folder, cells, names, vctrl, vdd):
     """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
     delays = dict(GUESS)
-    spice.run(deck(header, cells, names, vctrl, [0.0], delays), folder, "timing")
-    time_points, (ring_p, out_p, ref_p, msel) = spice.wrdata(Path(folder) / "edges.txt", 4)
+    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing"), "timing")
+    time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
     ring = crossings(time_points, ring_p, vdd / 2, "rise")
     ref = crossings(time_points, ref_p, vdd / 2, "rise")
     window = crossings(time_points, msel, vdd / 2, "rise")
@@ -421,14 +481,17 @@ def extrapolated(charges, skews):
 
 
 def bracketed(run, centre, tries=3):
-    """Zero-charge skew, moving the pair of comparisons onto the zero until they straddle it (at most tries runs)."""
+    """Zero-charge skew, moving the pair of comparisons onto the zero until it lies within reach (at most tries runs)."""
     for attempt in range(tries):
         programmed = [centre + skew for skew in SKEWS_PS]
         charges, skews, idle = run(programmed, attempt)
         offset = numpy.mean(skews) - numpy.mean(programmed)
         if numpy.sign(charges[0]) != numpy.sign(charges[1]):
             return zero_of(charges, skews), charges, skews, idle, offset
-        centre = extrapolated(charges, skews) - offset
+        zero = extrapolated(charges, skews)
+        if min(skews) - REACH_PS <= zero <= max(skews) + REACH_PS:
+            return zero, charges, skews, idle, offset
+        centre = zero - offset
     raise MeasurementFailed(f"no sign change of the net charge after {tries} runs")
 
 
@@ -436,6 +499,15 @@ def zero_of(charges, skews):
     """Skew of zero net charge, the comparisons taken in order of skew."""
     order = numpy.argsort(skews)
     return skew_at_zero(numpy.asarray(skews)[order], numpy.asarray(charges)[order])
+
+
+def nominal_cells(parts, cells_of, path):
+    """Subcircuit names and cell file of the bench's blocks without mismatch."""
+    nominal = Mismatch(parts, None)
+    nominal.device = lambda line: re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0])
+    names = {key: nominal.copy(cell) for key, cell in cells_of}
+    path.write_text(nominal.library() + "\n" + "\n".join(nominal.written) + "\n")
+    return names, path
 
 
 def main(seeds):
@@ -450,11 +522,7 @@ def main(seeds):
     print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0", flush=True)
 
     # nominal run at each level: the stimulus offset and the zero that the seeds centre on
-    nominal = Mismatch(parts, None)
-    nominal.device = lambda line: re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0])
-    names = {key: nominal.copy(cell) for key, cell in cells_of}
-    cells = Path(folder) / "cells_nominal.spice"
-    cells.write_text(nominal.library() + "\n" + "\n".join(nominal.written) + "\n")
+    names, cells = nominal_cells(parts, cells_of, Path(folder) / "cells_nominal.spice")
     delays = timing(header, folder, cells.name, names, vdd / 2, vdd)
     print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
     centre = {}
@@ -469,6 +537,21 @@ def main(seeds):
         print(f"leak_nominal_{level}_pa = {idle * 1e12:.2f}")
         print(f"pump_nominal_{level}_ua = {slope * 1e18:.3f}")
         print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
+        if level == "mid":
+            reduced_mid = zero
+
+    # compare the reduced kit flops with the extracted ones at vdd/2, at tt
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        full_names, full_cells = nominal_cells(source_netlist(netlist, full=True), cells_of, Path(folder) / "cells_full.spice")
+        vctrl, guess = centre["mid"]
+        run = lambda programmed, attempt: comparison(header, folder, full_cells.name, full_names, vctrl, programmed, delays,
+                                                     f"full_mid_{attempt}", cscale, vdd)
+        difference = bracketed(run, guess)[0] - reduced_mid
+        print(f"kit flops reduced: the nominal zero at vdd/2 moves by {difference:+.3f} ps against the extracted cells", flush=True)
+        if abs(difference) > REDUCTION_LIMIT_PS:
+            raise MeasurementFailed(f"the reduced kit flops move the nominal zero by {difference:+.3f} ps, over {REDUCTION_LIMIT_PS} ps")
+    else:
+        print(f"kit flops reduced: checked against the extracted cells within {REDUCTION_LIMIT_PS} ps at tt", flush=True)
 
     found = {level: [] for level, _ in LEVELS}
     for seed in seeds:

@@ -138,3 +138,44 @@ def test_bracketed_gives_up_on_a_falling_charge():
 
     with pytest.raises(MeasurementFailed):
         pfdcp.bracketed(run, 0.0)
+
+
+def test_detected_passes_one_pulse_pair_a_comparison():
+    print("two comparisons, each with an up and a down pulse that end before the vctrl reading")
+    starts = [pfdcp.FIRST_EDGE + pfdcp.SPACING * k for k in range(2)]
+    axis, up = edges(starts, width=90e-12, stop=starts[-1] + pfdcp.SETTLED + 50e-12)
+    _, dn = edges([start + 10e-12 for start in starts], width=80e-12, stop=starts[-1] + pfdcp.SETTLED + 50e-12)
+    pfdcp.detected(axis, up, dn, 1.0, 2, "case")
+
+
+def test_detected_fails_on_a_missed_ring_edge():
+    print("the second comparison has no down pulse, so up stays high past the reading")
+    starts = [pfdcp.FIRST_EDGE + pfdcp.SPACING * k for k in range(2)]
+    stop = starts[-1] + pfdcp.SETTLED + 50e-12
+    axis, up = edges([starts[0]], width=90e-12, stop=stop)
+    up[axis >= starts[1]] = 1.0
+    _, dn = edges([starts[0] + 10e-12], width=80e-12, stop=stop)
+    with pytest.raises(MeasurementFailed):
+        pfdcp.detected(axis, up, dn, 1.0, 2, "case")
+    with pytest.raises(MeasurementFailed):
+        pfdcp.detected(axis, dn, up, 1.0, 2, "case")
+
+
+def test_checked_fails_on_a_measure_that_found_nothing():
+    print("a log with a failed measure, and one without")
+    with pytest.raises(MeasurementFailed):
+        pfdcp.checked("vctrl_0 = 3.5e-01\nmeas vctrl_1 failed!\n", "case")
+    assert pfdcp.checked("vctrl_0 = 3.5e-01\n", "case")
+
+
+def test_bracketed_takes_a_near_zero_from_one_run():
+    print("zero at +8 ps, 3 ps outside a pair at -5 and +5 ps")
+    calls = []
+
+    def run(programmed, attempt):
+        calls.append(programmed)
+        skews = numpy.array(programmed)
+        return 8e-6 * (skews - 8.0) * 1e-12, skews, 0.0
+
+    assert pfdcp.bracketed(run, 0.0)[0] == pytest.approx(8.0)
+    assert len(calls) == 1

@@ -12,24 +12,30 @@ Cin ref_in 0 {0.5f*wire*cscale}
 
 Xbuf vdd vss ref_in ref_p ref_n ref_clk refbuf
 
-* mux ref inputs: tri-state inverter gates of 3+3 fins and a wire
-Nmpn mp_out ref_p vss vss nmos_lvt l=20n nfin=3
-Nmpp mp_out ref_p vdd vdd pmos_lvt l=20n nfin=3
-Cmp mp_out 0 {0.3f*cscale}
+* real loads as in the core: mux reference inputs selected, ring node behind the mux
+Vmsel msel 0 {vdd}
+Vmselb mselb 0 0
+Vring_p ring_p 0 0
+Vring_n ring_n 0 {vdd}
+Vctrl vctrl 0 {vdd/2}
+Xmux vdd vss ring_p ring_n ref_p ref_n msel mselb out_p out_n injmux
+Xcell1 vdd vss vctrl out_p out_n tap1 cell1_n delay_cell
+Ntap1_n tap1_b tap1 vss vss nmos_lvt l=20n nfin=2
+Ntap1_p tap1_b tap1 vdd vdd pmos_lvt l=20n nfin=2
 Cwp ref_p 0 {0.5f*wire*cscale}
-Nmnn mn_out ref_n vss vss nmos_lvt l=20n nfin=3
-Nmnp mn_out ref_n vdd vdd pmos_lvt l=20n nfin=3
-Cmn mn_out 0 {0.3f*cscale}
 Cwn ref_n 0 {0.5f*wire*cscale}
+Cwo_p out_p 0 {0.5f*wire*cscale}
+Cwo_n out_n 0 {0.5f*wire*cscale}
 
-* pfd ref input (2+2 inverter and its flip-flop clock), logic, wire
-Npfn pfd_ref ref_clk vss vss nmos_lvt l=20n nfin=2
-Npfp pfd_ref ref_clk vdd vdd pmos_lvt l=20n nfin=2
-Cpf pfd_ref 0 {0.7f*cscale}
-Cpfd ref_clk 0 {0.8f*cscale}
+* ref_clk: detector reference input (detector idle), monitor clock, 3 fF of logic, wire
+Vidle idle 0 0
+Xpfd vdd vss ref_clk idle idle idle idle idle up upb dn dnb near far pfd
+Xvmon vdd vss ref_clk vctrl vlow vhigh vmon
 Clogic ref_clk 0 {3f*cscale}
 Cwc ref_clk 0 {0.5f*wire*cscale}
 
+* 10 Gohm from every node: without it the operating point fails at ff, -40 C
+.option rshunt=1e10
 .tran 0.5p 9n
 
 * skew of ref_p against ref_clk and ref_n crossings, second cycle

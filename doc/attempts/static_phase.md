@@ -1,0 +1,48 @@
+# Static phase attempts
+
+Row static_phase takes pfdcp.static_error_ps, abs(mean) + 3 sigma over 20 seeds of the zero-charge skew at the lowest trim code, the worst of vctrl = 0.2 V, vdd/2 and vdd - 0.2 V. Each attempt below gives what was changed, the figure before and after, and the run that gave it.
+
+## 1. Detector and pump as first built
+
+| Corner | Figure | low / mid / high | Run |
+|---|---|---|---|
+| tt, 25 C | 16.26 ps | 16.26 / 13.36 / 14.66 ps | own harness with a provisional delay cell |
+| tt, 125 C | 25.22 ps | 19.89 / 13.22 / 25.22 ps | same harness |
+
+The bench itself ran only nominally at 125 C (-2.03 / -1.44 / +15.53 ps) and stopped at -40 C on the leakage operating point.
+
+## 2. Bench repaired, refbuf balanced, pump and detector reduced
+
+Changes:
+
+- Bench: the three replica delay cells take their own control source, because their two toggles a comparison pulled about 30 aC a comparison from vctrl and tilted every pair; one transient a run instead of two; operating points found at -40 C; every comparison must show one up and one down pulse.
+- refbuf: ref_p, ref_n and ref_clk each carry one mux reference input, the detector and monitor clock inverters and 3 fF, real or copied, so the skew is zero by construction (under 0.002 ps at tt, ss and ff).
+- Pump: an always-on 8 uA base leg with its own 1-fin switches, binary legs sharing one switch set that stays still at code 0, no enable copies in the base up leg and the pMOS diode (more headroom at vdd - 0.2 V).
+- Detector: own master-slave samplers for near and far, capacitor-loaded delay inverters, the sel gate of fb about 25 ps late.
+
+Nominal zeros, tt, 125 C (no mismatch), from the bench with its replica cells on their own source:
+
+| Step | low / mid / high |
+|---|---|
+| shared pump switches driven directly | -21.4 / -9.0 / +13.1 ps (slot error still in) |
+| shared switches gated at code 0 | +0.5 / +5.5 / +23.5 ps |
+| no enable copies in the base up leg and the diode | -0.1 / +5.0 / +18.4 ps |
+
+The 20-seed figures of this attempt are in the table of the next section.
+
+## Results of attempt 2
+
+Runs of `signoff sim signoff/mdll.toml pfdcp`, one temperature a run (`--at temp=...`), 20 seeds, code 0:
+
+| Corner | static_error_ps | low / mid / high | mean low / mid / high | bench CPU | Run |
+|---|---|---|---|---|---|
+| tt, -40 C | 23.77 | 9.56 / 13.60 / 23.77 | -1.62 / +1.52 / +2.66 | 869 s | build/signoff-pfdcp2-m40 |
+| tt, 125 C | 58.18 | 10.68 / 15.27 / 58.18 | -0.79 / +4.97 / +19.03 | 417 s | build/signoff-pfdcp2 |
+| ss, -40 C | 37.32 | 24.99 / 21.44 / 37.32 | -6.45 / +1.19 / +2.50 | 885 s | build/signoff-pfdcp2-ss-m40 |
+| ss, 125 C | none | | | | build/signoff-pfdcp2-ss-125: seed 1 at vdd - 0.2 V missed the ring edge |
+| ff, -40 C | 18.63 | 7.30 / 9.63 / 18.63 | -1.47 / +0.64 / +1.68 | 1255 s | build/signoff-pfdcp2-ff-m40 |
+| ff, 125 C | none | | | | build/signoff-pfdcp2-ff-125: seed 18 at vdd - 0.2 V missed the ring edge |
+
+At ss and ff, 125 C the zero at vctrl = vdd - 0.2 V lies near +25 ps nominally, and for some seeds beyond the roughly 35 ps late that the detector's delayed sel gate still lets the fb flop see, so the bench stops without a figure. The row is not met at any corner.
+
+The largest error left is the balance amplifier's offset near vdd - 0.2 V, where the up sources have about 0.2 V across them. A replica drain for the pMOS diode of the amplifier's mirror is the next step.
