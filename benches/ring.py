@@ -38,7 +38,7 @@ Cwire_ref_p ref_p 0 {{0.5f*wire*cscale}}
 Cwire_ref_n ref_n 0 {{0.5f*wire*cscale}}
 Cwire_msel msel 0 {{0.5f*wire*cscale}}
 Cwire_mselb mselb 0 {{0.5f*wire*cscale}}
-Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b2 b3 b4 b5 ring
+Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring
 {buffers}
 .ic {start}
 """
@@ -46,7 +46,7 @@ Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b
 
 def tap_buffers():
     lines = []
-    for net in ("tap1", "tap2", "tap3", "tap4", "out_n"):
+    for net in ("tap1", "tap2", "tap3", "tap4", "tap1b", "out_n"):
         lines += [f"Nbuffer_{net}_p buffer_{net} {net} vdd vdd pmos_lvt l=20n nfin=2",
                   f"Nbuffer_{net}_n buffer_{net} {net} 0 0 nmos_lvt l=20n nfin=2",
                   f"Cwire_buffer_{net} buffer_{net} 0 {{0.5f*wire*cscale}}"]
@@ -58,7 +58,7 @@ def start_state(vdd):
     high = {"mux_p": 1, "tap1": 1, "tap2": 0, "tap3": 0, "out_p": 0}
     values = []
     for net, level in high.items():
-        negative = {"mux_p": "mux_n", "tap1": "cell1_n", "tap2": "cell2_n", "tap3": "cell3_n", "out_p": "out_n"}[net]
+        negative = {"mux_p": "mux_n", "tap1": "tap1b", "tap2": "cell2_n", "tap3": "cell3_n", "out_p": "out_n"}[net]
         values += [f"v(xring.{net})={vdd * level:g}", f"v(xring.{negative})={vdd * (1 - level):g}"]
     return " ".join(values)
 

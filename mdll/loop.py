@@ -45,9 +45,9 @@ def n_code(n):
 
 
 def trim_code(kvco, f_out, cscale=1.0):
-    """Pump trim that gives the target loop gain for a measured oscillator gain."""
+    """Pump trim that gives the target loop gain for a measured oscillator gain; Icp = 8 uA x code, and 8 uA at code 0."""
     current = G_TARGET * C_CTRL * cscale * f_out * (1 / REF_PERIOD) / kvco
-    return int(min(14, max(0, round(current / PUMP_STEP) - 1)))
+    return int(min(15, max(0, round(current / PUMP_STEP))))
 
 
 def reference_pwl(run, vdd):
@@ -131,8 +131,8 @@ def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", "Vrefp ref_p 0 0", "Vrefn ref_n 0 {vdd}",
              "Vmsel msel 0 0", "Vmselb mselb 0 {vdd}"]
     lines += [f"Vb{bit} b{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)]
-    lines += ["Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b2 b3 b4 b5 ring"]
-    for node in ("tap1", "tap2", "tap3", "tap4", "out_n"):
+    lines += ["Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring"]
+    for node in ("tap1", "tap2", "tap3", "tap4", "tap1b", "out_n"):
         lines += [f"Xload_{node} vdd {node} tap_load", f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}"]
     lines += [".ic v(tap1)=0", ".options method=trap", f".tran 0.5p {stop:.4e} 0 1p", ".save v(tap4)", ".end"]
     return "\n".join(lines) + "\n"

@@ -8,10 +8,10 @@
 * Reference path
 Xrefbuf vdd vss ref_in ref_p ref_n ref_clk refbuf
 
-* Ring and its counters, each tap taken by exactly one tap buffer (tap1 and tap2 select counter, tap3 cycle counter,
-* tap4 output buffer, out_n detector)
-Xring vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b2 b3 b4 b5 ring
-Xsel vdd vss tap1 tap2 tap3 tap4 rst_n n0 n1 inj_en align sel msel mselb div sel_counter
+* Ring and its counters, each tap taken by exactly one tap buffer (tap1, tap1b and tap2 select counter,
+* tap3 cycle counter, tap4 output buffer, out_n detector)
+Xring vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring
+Xsel vdd vss tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter
 Xcycle vdd vss tap3 cnt_en cnt_rst_n count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 cycle_counter
 Xout vdd vss tap4 clk_out outbuf
 
@@ -35,6 +35,7 @@ Cw_tap1 tap1 0 {0.5f*wire*cscale}
 Cw_tap2 tap2 0 {0.5f*wire*cscale}
 Cw_tap3 tap3 0 {0.5f*wire*cscale}
 Cw_tap4 tap4 0 {0.5f*wire*cscale}
+Cw_tap1b tap1b 0 {0.5f*wire*cscale}
 Cw_up up 0 {0.5f*wire*cscale}
 Cw_upb upb 0 {0.5f*wire*cscale}
 Cw_dn dn 0 {0.5f*wire*cscale}

@@ -1,6 +1,11 @@
 * Select counter
 
 * Inverters
+.subckt sc_inv1 vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: pulse-width delay
+Nn y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+.ends
+
 .subckt sc_inv2 vdd vss a y
 Np y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer and light logic loads
 Nn y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
@@ -97,31 +102,89 @@ Cy2 y2 0 {0.15f*wire*cscale}
 Cy3 y3 0 {0.15f*wire*cscale}
 .ends
 
-* Tap1 buffer and the msel, mselb and sel drivers, kept as one compact cell because the msel delay sets the sel margin.
-* mselb comes straight from the gate, one stage ahead of msel; both edges of the mux switch are then inside the margin.
-.subckt sc_select vdd vss tap1 g ws msel mselb sel sb
+* Tap1 and tap1b buffers, edge pulses, the msel latch and the sel driver, kept as one compact cell because the
+* msel delay sets the sel margin. tap1 and tap1b switch fast only when they rise, so msel is set by a pulse on the
+* rising tap1b and cleared by a pulse on the rising tap1; a level on either would follow the slow falling edges.
+.subckt sc_select vdd vss tap1 tap1b g ws msel mselb sel sb
 Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
-Na1p mselb t1b vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: mselb rise, the late msel fall can wait
-Na2p mselb g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g is static across the edges
-Na1n mselb t1b xa vss nmos_lvt l=20n nfin=12 $ 12 fins: stack of 2 into 42 fins of mux enables and the msel driver
-Na2n xa g vss vss nmos_lvt l=20n nfin=12 $ 12 fins
-Nmp msel mselb vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: msel rise into 42 fins of mux enables, the critical edge
-Nmn msel mselb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: msel fall has a quarter period to spare
-Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: sel timing is loose, keep the tap buffer light
+Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
+Nan a tap1b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
+
+* Delayed complements, the pulse widths; da3 stays high while g is low, which blocks the set
+Xda1 vdd vss a da1 sc_inv1
+Xda2 vdd vss da1 da2 sc_inv1
+Xda3 vdd vss da2 g da3 sc_nand2
+Xdb1 vdd vss t1b db1 sc_inv1
+Xdb2 vdd vss db1 db2 sc_inv1
+Xdb3 vdd vss db2 db3 sc_inv1
+
+* Set pulse s = not (a or da3), high for three gate delays after tap1b rises in the window
+Nsp2 xs da3 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: stack of 2, da3 is low before the edge
+Nsp1 s a xs vdd pmos_lvt l=20n nfin=3 $ 3 fins: a is the critical input, next to the output
+Nsn1 s a vss vss nmos_lvt l=20n nfin=1 $ 1 fin: the fall ends the pulse, not timed
+Nsn2 s da3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+
+* Clear pulse r = not ((t1b or db3) and g), high after tap1 rises or while g is low
+Nrp2 xr db3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: stack of 2
+Nrp1 r t1b xr vdd pmos_lvt l=20n nfin=4 $ 4 fins: t1b is the critical input
+Nrp3 r g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears the latch, not timed
+Nrn1 r t1b yr vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nrn2 r db3 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+
+* Latch q, qb with weak keepers. Each edge writes both nodes straight from its pulse inputs, so the second
+* node doesn't wait for the first: set pulls qb down through s and q up through a and da3, clear pulls qb up
+* through t1b and db3 and q down through r. g low holds the clear.
+Nqbn1 qb s vss vss nmos_lvt l=20n nfin=4 $ 4 fins: into the msel driver
+Nqbp2 wq db3 vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: stack of 2, db3 is low before the edge
+Nqbp1 qb t1b wq vdd pmos_lvt l=20n nfin=5 $ 5 fins: t1b is the critical input
+Nqbp3 qb g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears, not timed
+Nqp2 uq da3 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: stack of 2, da3 is low before the edge
+Nqp1 q a uq vdd pmos_lvt l=20n nfin=6 $ 6 fins: a is the critical input
+Nqn1 q r vss vss nmos_lvt l=20n nfin=3 $ 3 fins: into the mselb driver, sized to centre the mselb rise
+Nkqp q qb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, loses to every write
+Nkqn q qb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nkbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper
+Nkbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+
+* Select drivers into 42 fins of mux enables each
+Nmp msel qb vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: msel rise, the set edge
+Nmn msel qb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: msel fall
+Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: mselb rise, the clear edge
+Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 $ 8 fins: mselb fall
+
+* sel from tap1 falling, as before; its timing is loose
+Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keep the tap buffer light
 Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Ns1n sb t1b xs vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
-Ns2n xs ws vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Ns1n sb t1b xsb vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
+Ns2n xsb ws vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pfd gate and a wire
 Nsn sel sb vss vss nmos_lvt l=20n nfin=4 $ 4 fins
 Ct1b t1b 0 {0.15f*wire*cscale}
-Cxa xa 0 {0.15f*wire*cscale}
+Ca a 0 {0.15f*wire*cscale}
+Cda1 da1 0 {0.15f*wire*cscale}
+Cda2 da2 0 {0.15f*wire*cscale}
+Cda3 da3 0 {0.15f*wire*cscale}
+Cdb1 db1 0 {0.15f*wire*cscale}
+Cdb2 db2 0 {0.15f*wire*cscale}
+Cdb3 db3 0 {0.15f*wire*cscale}
 Cxs xs 0 {0.15f*wire*cscale}
+Cs s 0 {0.15f*wire*cscale}
+Cxr xr 0 {0.15f*wire*cscale}
+Cyr yr 0 {0.15f*wire*cscale}
+Cr r 0 {0.15f*wire*cscale}
+Cwq wq 0 {0.15f*wire*cscale}
+Cuq uq 0 {0.15f*wire*cscale}
+Cq q 0 {0.15f*wire*cscale}
+Cqb qb 0 {0.15f*wire*cscale}
+Cxsb xsb 0 {0.15f*wire*cscale}
 .ends
 
-.subckt sel_counter vdd vss tap1 tap2 tap3 tap4 rst_n n0 n1 inj_en align sel msel mselb div
+.subckt sel_counter vdd vss tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div
 
-* Tap2 buffer and the full-rate clock, rising with tap2; tap1 is buffered inside sc_select, tap3 and tap4 stay unloaded
+* Tap2 buffer and the full-rate clock, rising with tap2; tap1 and tap1b are buffered inside sc_select,
+* tap3 and tap4 stay unloaded
 Xtb2 vdd vss tap2 t2b sc_inv2
 Xck vdd vss t2b ck sc_inv3
 
@@ -169,7 +232,7 @@ Xwsb vdd vss t wp wsb sc_nand2
 Xws vdd vss wsb alb ws sc_nand2
 Xgb vdd vss t wp ena ok gb sc_nand4
 Xg vdd vss gb alb g sc_nand2
-Xsel vdd vss tap1 g ws msel mselb sel selb sc_select
+Xsel vdd vss tap1 tap1b g ws msel mselb sel selb sc_select
 
 * Wire loads
 Cw1 t2b 0 {0.5f*wire*cscale}

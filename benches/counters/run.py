@@ -125,7 +125,7 @@ def ring_bench(corner, ring, cring, vctrl, band, body, stop, probes, step="1p"):
     ring_text, ring_name = ring_lines(ring, vctrl)
     bits = " ".join(str(bit) for bit in band)
     wires = "\n".join(f"Cw_{net} {net} 0 {{0.5f*wire*cscale}}" for net in
-                      "ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4".split())
+                      "ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b".split())
     return f"""counter bench
 {kit.header(corner)}
 .param cring={cring}
@@ -138,7 +138,7 @@ Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {vctrl}
 {"".join(f"Vb{index} b{index} 0 {{vdd*{bit}}}" + chr(10) for index, bit in enumerate(band))}
 Xrb vdd 0 ref_in ref_p ref_n sr_refbuf
-Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 {BANDS} {ring_name}
+Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b {BANDS} {ring_name}
 {wires}
 * next stages: pfd fb input, output buffer, pfd ref input
 Xlfb vdd 0 out_n lfb sr_tap
@@ -169,6 +169,7 @@ def free_period(corner, ring, cring, vctrl, band, folder):
     body = ("Vmsel msel_src 0 0\nRmsel msel_src msel {50*rscale}\n"
             "Vmselb mselb_src 0 {vdd}\nRmselb mselb_src mselb {50*rscale}\n"
             "Xl1 vdd 0 tap1 l1 sr_tap\nXl2 vdd 0 tap2 l2 sr_tap\nXl3 vdd 0 tap3 l3 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\n"
+            "Xl1b vdd 0 tap1b l1b sr_tap\n"
             "Vrefi ref_in 0 0\n")
     deck, vdd = ring_bench(corner, ring, cring, vctrl, band, body, 6e-9, ["tap1"])
     run_deck(deck, folder, "free")
@@ -236,7 +237,7 @@ def select_case(corner, ring, n, folder):
             + level_source("inj", "inj_en", [(0, 0), (align_on, 1)], vdd)
             + level_source("align", "align", [(0, 0), (align_on, 1), (align_off, 0)], vdd)
             + reference_source(vdd, reference, 20, start, stop_low)
-            + "Xsc vdd 0 tap1 tap2 tap3 tap4 rst_n n0 n1 inj_en align sel msel mselb div sel_counter\n"
+            + "Xsc vdd 0 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter\n"
             + "Xl3 vdd 0 tap3 l3 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\n"
             + "Xlsel vdd 0 sel lsel sr_tap\nXldiv vdd 0 div ldiv sr_tap\n"
             + "Cwsel sel 0 {0.5f*wire*cscale}\nCwdiv div 0 {0.5f*wire*cscale}\n")
@@ -323,7 +324,7 @@ def cycle_case(corner, ring, case, folder):
     body = ("Vmsel msel_src 0 0\nRmsel msel_src msel {50*rscale}\n"
             "Vmselb mselb_src 0 {vdd}\nRmselb mselb_src mselb {50*rscale}\n"
             "Vrefi ref_in 0 0\n"
-            "Xl1 vdd 0 tap1 l1 sr_tap\nXl2 vdd 0 tap2 l2 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\n"
+            "Xl1 vdd 0 tap1 l1 sr_tap\nXl2 vdd 0 tap2 l2 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\nXl1b vdd 0 tap1b l1b sr_tap\n"
             + level_source("rstn", "cnt_rst_n", [(0, 0), (1e-9, 1)], vdd)
             + level_source("en", "cnt_en", [(0, 0), (start, 1), (start + window, 0)], vdd)
             + "Xcc vdd 0 tap3 cnt_en cnt_rst_n " + " ".join(f"count{bit}" for bit in range(10)) + " cycle_counter\n"

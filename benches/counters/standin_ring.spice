@@ -36,7 +36,7 @@ Cn out_n 0 {cring*cscale}
 .ends
 
 * Ring with the injection multiplexer as its first stage, ports as the real ring
-.subckt ring_standin vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 b0 b1 b2 b3 b4 b5
+.subckt ring_standin vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5
 Xr1 vdd vss ring_p mselb msel m_n sr_tinv
 Xr2 vdd vss ref_p msel mselb m_n sr_tinv
 Xr3 vdd vss ring_n mselb msel m_p sr_tinv
@@ -45,8 +45,8 @@ Xk1 vdd vss m_p m_n sr_keep
 Xk2 vdd vss m_n m_p sr_keep
 Cmp m_p 0 {cring*cscale}
 Cmn m_n 0 {cring*cscale}
-Xc1 vdd vss m_p m_n tap1 c1n sr_cell
-Xc2 vdd vss tap1 c1n tap2 c2n sr_cell
+Xc1 vdd vss m_p m_n tap1 tap1b sr_cell
+Xc2 vdd vss tap1 tap1b tap2 c2n sr_cell
 Xc3 vdd vss tap2 c2n tap3 c3n sr_cell
 Xc4 vdd vss tap3 c3n out_p out_n sr_cell
 
@@ -54,8 +54,7 @@ Xc4 vdd vss tap3 c3n out_p out_n sr_cell
 Vfp out_n ring_p 0
 Vfn out_p ring_n 0
 
-* Balance the out_n side of the taps
-Xd1 vdd vss c1n d1 sr_tap
+* Balance the out_n side of the taps; tap1b is loaded outside
 Xd2 vdd vss c2n d2 sr_tap
 Xd3 vdd vss c3n d3 sr_tap
 .ends
