@@ -139,15 +139,19 @@ def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
 
 
 def ring_frequency(band, vctrl, header, netlist, ring, vdd, folder):
-    """Free-running frequency of one band at one control voltage, from the last periods of a short run."""
+    """Free-running frequency of one band at one control voltage, from the periods after the first nanosecond.
+
+    A short run serves the fast bands; a slow band at ss makes too few edges in it, so it runs again for longer.
+    """
     name = f"ring_b{band}_v{round(vctrl * 1000)}"
-    spice.run(ring_deck(band, vctrl, header, netlist, ring), folder, name, raw=True)
-    waves = spice.read_raw(Path(folder) / f"{name}.raw")
-    edges = measure.crossings(waves["time"], waves["v(tap4)"], vdd / 2, "rise")
-    edges = edges[edges > 1e-9]
-    if len(edges) < 4:
-        raise measure.MeasurementFailed(f"{name}: the ring made {len(edges)} edges after 1 ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    for stop in (3e-9, 10e-9):
+        spice.run(ring_deck(band, vctrl, header, netlist, ring, stop), folder, name, raw=True)
+        waves = spice.read_raw(Path(folder) / f"{name}.raw")
+        edges = measure.crossings(waves["time"], waves["v(tap4)"], vdd / 2, "rise")
+        edges = edges[edges > 1e-9]
+        if len(edges) >= 4:
+            return (len(edges) - 1) / (edges[-1] - edges[0])
+    raise measure.MeasurementFailed(f"{name}: the ring made {len(edges)} edges after 1 ns in a {stop * 1e9:g} ns run")
 
 
 def preset(target, header, netlist, ring, vdd, folder):

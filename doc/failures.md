@@ -7,3 +7,51 @@ The first closed loop on behavioural stand-ins never held the ring during the al
 
 ## Behavioural loop: detector stuck at its operating point
 The operating point of the first behavioural loop did not converge. The stand-in detector's disable drove the flip-flops' set inputs, so both outputs were high, their AND reset them, and the event loop had no stable state. pfd_en now joins the reset path through an OR gate, and the set inputs are tied low.
+
+## Band bank: binary weights came out far from binary
+With plain binary capacitors of 0.05 fF × 2^K, closing bit 0 added 0.012 fF and bit 5 added 1.42 fF, and the step from band 31 to 32 was 8.2 %. An open switch leaves its own 0.15 fF wire load in series with the capacitor, so closing bit K adds C²/(C + Cp), not C. Each capacitor is now sized so that C²/(C + Cp) = S × 2^K with Cp the wire load plus the switch's drain, and the steps are binary within 0.5 %.
+
+## Delay cell: control on a pMOS header tuned the wrong way
+vctrl on a pMOS header under the pMOS pair moved the frequency the wrong way and by under 2 %. It was replaced by an nMOS footer under every nMOS, beside a bypass nMOS with its gate at vdd, which keeps the starving light.
+
+## gm/ID tool: footer modelled with the mean current
+The first delay model let the footer carry only the mean current, with the source node as a reservoir, and predicted half the real starving. The source node's time constant is about 0.2 ps, so the footer is now solved in series with the pull-down at each edge.
+
+## gm/ID tool: ranking on phase noise alone picked a deep starve
+Ranking on phase noise alone chose ±50 % of fine range. The 250 µA current limit, a ±30 % cap on the fine range and the footer's flicker term now keep the starve light.
+
+## Ideal resistors netlisted as an open brace
+Every resistor came out of xschem as `R1 a b {`, because the symbol's format had no spaces inside the braces and xschem read `value*rscale\}` as one attribute name. The format is now `\{ @value * rscale \}`, as for the capacitor.
+
+## Kit flip-flops rejected by the OSDI model
+The kit's netlists give every transistor a W, which the OSDI BSIM-CMG refuses, so every leaf deck with a kit flip-flop failed outside signoff. mdll/kit.py now drops W and renames M to N, as signoff does.
+
+## Detector: unequal pulses with the fb clock cut by sel
+With fb gated by sel, the fb flip-flop's clock fell while its reset was in progress and the reference flip-flop's stayed high, so up came out 10 ps longer than down at equal edges. Both clocks are now short pulses from a NOR of the input, the gate and a delayed copy, so both flip-flops reset with the clock low. Up and down then match within 0.5 ps.
+
+## Detector: reset pulse far above 15 to 20 ps
+The kit DFFASRHQNx1 takes 49 ps from RESETN to QN at tt, so the up and down overlap cannot reach 15 to 20 ps. It is 77 ps with a two-inverter reset delay. This is not fixed and is reported as measured.
+
+## Pump: pMOS-only steering switches both off at low vctrl
+At vctrl = 0.2 V the switch source sat near 0.28 V, so each pMOS switch was on only with its gate within about 70 mV of ground and both were off through the crossing. Transmission-gate switches, the same on both sides, fixed it.
+
+## Bias: start-up kick never released
+A pull-up of three 1-fin pMOS with the gate at vss beat the 2-fin release nMOS, so the kick stayed on and the current ignored the resistor (11.3 µA for 8 to 11 kΩ). The pull-up gate is now vgn and the release nMOS has 4 fins.
+
+## Flip-flop: state lost with the clock stopped
+Without keepers the TSPC flip-flop lost its state at ss and 125 C in 10 to 20 ns with the clock stopped. A keeper on qb holds it with the clock low, which is the only stopped state that the counters see, because the ring stops under align with every tap low and the select counter in reset.
+
+## Select counter: release timer too fast
+The first self-timed release fired after 100 ps and cut normal msel pulses. It is now a resistor and capacitor read by an inverter at vdd/2, which releases after 288 ps at tt.
+
+## Select counter: margin lost on tap1's slow falling edge
+msel first rose on tap1 falling. The delay cell's single-ended falling edge is slow, so tap1 falls only 0.24 of a period before ring_p rises, and the margin was 12 to 16 % at tt. msel is now a latch set from tap1b rising and cleared from tap1 rising, two fast edges, which gives 20 to 21 % at tt. ss and ff still miss (doc/attempts/sel_margin.md).
+
+## Closed loop: operating point fails at ff
+The operating point of the whole core did not converge at ff ("trouble with node ref_in"). The loop decks now start from rest (uic) with vctrl and one ring node given, and the bias generator and the ring start by themselves.
+
+## Closed loop: phase error beyond the anchor of the first measurement
+Started 20 mV off its lock point, the ring edge was 143 ps early at the first comparison, more than half a ring period, so the measurement that anchored on the nearest edge had nothing to anchor on. The error is now taken inside each select window, which is timed from the ring itself and always holds its edge.
+
+## Closed loop: smaller detector and pump ran away
+A detector and pump made smaller for run time (own near and far latches, capacitor-loaded delays, shared pump switches) pumped vctrl up by about 50 mV a period from the first comparison on, and the ring ran to 20 edges a period. There was no time to find the cause, so the detector and pump were taken back to their first build, which holds lock.

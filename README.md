@@ -1,0 +1,48 @@
+# astable-fabric-mdll
+
+astable-fabric-mdll is a multiplying delay-locked loop that clocks the network-on-chip fabric of an accelerator. It takes a 250 MHz reference and delivers 3.0, 3.5, 4.0 or 4.5 GHz (N = 12, 14, 16 or 18) into a 20 fF load, on the ASAP7 predictive FinFET models with low-threshold devices, at 0.7 V ±5 % and -40 to 125 °C.
+
+A four-stage pseudo-differential ring runs at N times the reference. Every Nth rising edge of the ring is replaced by the reference edge through an injection multiplexer, so the ring's phase error is cleared every reference period and cannot accumulate. A slow tracking loop (phase-frequency detector, charge pump and a 1 pF control capacitor) holds the ring's free-running Nth edge on top of the reference edge, which keeps the reference spur down. A 6-bit switched-capacitor bank sets the band, and the control voltage vctrl starves the delay cells lightly for the fine range. The delay cell is sized by the project's own all-inversion-region gm/ID tool (see doc/gmid.md).
+
+```
+ ref_in ─► refbuf ─ref_p/n─► injmux ─► cell1 ─► cell2 ─► cell3 ─► cell4 ─┬─► outbuf ─► clk_out (20 fF)
+           │ ref_clk          ▲  ▲ msel  (band_bank on every ring node)  │
+           │                  │  └──── sel_counter ◄── tap1, tap1b, tap2 ┤
+           │                  └────────── ring_p/n (crossed) ◄───────────┤
+           │                                       cycle_counter ◄── tap3┘
+           ├─► pfd ◄── ring_p at the mux, gated by sel ── up/dn ─► cp + C_ctrl ─► vctrl ─► vmon
+           │    └── near/far                                    ▲ trim, pre
+           └─► logic (not built yet)                     bias ─┘ ibias, vpre
+```
+
+## Results
+
+The table holds the figures of the last whole `signoff run signoff/mdll.toml`, made by `.ci/run` in a fresh clone. Every figure comes from schematic netlists (no block is drawn on ASAP7). Rows marked open are listed in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+## Using the project
+
+You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Python 3 with numpy, pytest and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list and is not a sign-off.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Closes the transistor loop at the typical corner (N = 16, then N = 12 and 18 from the align step, and the two reference-loss runs), prints its figures and writes `doc/plots/lock_transient.png` |
+| `make check` | Netlists every leaf, runs the project's tests, prints `signoff/pending` and runs `signoff run signoff/mdll.toml` whole |
+| `make netlists` | Writes the xschem netlists of the leaf blocks into `build/netlists/` |
+| `make test` | Runs the project's own tests (pytest), the gm/ID tool included |
+| `make leaves` | Runs the short deck of every leaf block at tt |
+
+`.ci/run` installs what the project uses, runs `make check` and prints its wall time.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/cells/` | Leaf schematics: refbuf, injmux, delay_cell, band_bank, tspc_dff, pfd, cp, bias, vmon, outbuf |
+| `xschem/devices/` | The project's device symbols (nmos_lvt, pmos_lvt by fins, ideal R and C scaled by the corner, wire load, kit flip-flop) |
+| `spice/` | Hand-written levels above the leaves: ring, sel_counter, cycle_counter, core |
+| `benches/` | The signoff benches (ring, pfdcp, loop), the leaf decks, the counters' decks and the behavioural stand-ins used to close the loop first |
+| `mdll/` | Measurement code, ngspice helpers, the loop decks and the gm/ID tool |
+| `signoff/` | The configuration, the locked limits and the pending list |
+| `doc/` | Datasheet, design review, gm/ID tool guide, design failures and recorded attempts |

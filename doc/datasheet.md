@@ -1,0 +1,91 @@
+# astable-fabric-mdll datasheet
+
+astable-fabric-mdll multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to clock a network-on-chip fabric at 3.0 to 4.5 GHz. It is a pre-layout design on the ASAP7 predictive FinFET models (nmos_lvt and pmos_lvt), for 0.7 V ±5 % and -40 to 125 °C. Every figure below names the run that made it, and every figure comes from schematic netlists, because no block of this macro is drawn on ASAP7.
+
+## Operation
+
+The ring (an injection multiplexer and four delay cells) runs at N times the reference. The select counter opens a window half a ring period wide around every Nth rising edge of the ring, and in that window the multiplexer passes the reference instead of the ring, so the reference edge replaces the ring edge. The detector compares the ring's own Nth edge at the multiplexer input with the reference inside the same window, and the charge pump moves vctrl on the 1 pF control capacitor so that the two edges meet. The loop's error obeys e[k+1] = (1 - g) e[k] with g = Kvco Icp / (C_ctrl f_out f_ref), and the pump trim holds g between 0.05 and 0.14.
+
+Injection starts with an align step. On a falling reference edge the multiplexer is forced to the reference, which is low, so the ring stops. The next rising reference edge restarts the ring and releases the select counter, so every later window brackets the reference edge. If the reference stops low, the select window releases itself after about 290 ps at tt (420 ps at ss, 200 ps at ff), so the ring never stops for long.
+
+## Ports of the core
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref_in | in | 250 MHz reference from a 50 Ω source |
+| rst_n | in | select counter reset, active low |
+| n0, n1 | in | N = 12 + 2 (2 n1 + n0) |
+| b0 … b5 | in | band code, higher code is a lower frequency |
+| t0 … t3 | in | pump trim, Icp = 8 µA × code (code 0 also 8 µA) |
+| inj_en | in | injection enable, retimed on a ring tap |
+| align | in | align step, asserted on a falling reference edge and released on the next rising one |
+| pfd_en | in | detector enable |
+| cal_up, cal_dn | in | forced pump pulses as wide as the select window |
+| cnt_en, cnt_rst_n | in | cycle counter enable (retimed on whole ring periods) and clear |
+| pre | in | presets vctrl to vpre (vdd/2) |
+| bias_en | in | bias generator enable |
+| ref_clk | out | buffered reference for the logic |
+| div | out | ring divided by N, for the logic's watchdog |
+| near, far | out | last comparison within 20 ps, beyond 30 ps |
+| vlow, vhigh | out | vctrl below 0.2 V, above vdd - 0.2 V |
+| count0 … count9 | out | cycle count of ring periods |
+| clk_out | out | fabric clock into 20 fF |
+
+## Blocks
+
+| Block | Form | Design |
+|---|---|---|
+| Reference buffer (refbuf) | xschem leaf | Two inverters, then a matched inverter and pass-gate split with cross pairs, and four identical drivers for ref_p, ref_n, ref_clk and a dummy |
+| Injection multiplexer (injmux) | xschem leaf | Clocked inverters on each input with a small hold pair; ring and reference inputs load like a delay cell input |
+| Delay cell (delay_cell) | xschem leaf | Pseudo-differential inverter with ratioless cross-coupled nMOS and pMOS pairs, nMOS footer on vctrl beside a bypass, fins chosen by the gm/ID tool |
+| Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
+| TSPC select counter (sel_counter) | SPICE above tspc_dff | Divide-by-2 on tap2, then a half-rate twisted-ring counter with NOR feedback for odd lengths; window decoded one clock early; msel a latch set by tap1b rising and cleared by tap1 rising inside the window; align and a self-timed release |
+| Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
+| Phase-frequency detector (pfd) | xschem leaf | Two kit flip-flops (DFFASRHQNx1) clocked by matched pulse gates, the fb gate opened by sel; near and far sampled into two more kit flip-flops from delayed copies of the outputs |
+| Charge pump (cp) | xschem leaf | Binary-weighted steering legs, each with its own transmission-gate switches held still when disabled, a balance loop on a dummy node, preset T-switch, C_ctrl = 1 pF |
+| Bias generator (bias) | xschem leaf | Constant-gm reference with an ideal 7.5 kΩ resistor, start-up kick and enable; vpre from a divider |
+| vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |
+| Inverter-chain output buffer (outbuf) | xschem leaf | Tap buffer, then 4+5, 10+13 and 30+40-fin inverters into 20 fF |
+
+Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, either the first stage of the block that takes it or a dummy, so no counter state shifts a ring edge. Every net inside a leaf carries 0.15 fF × wire × cscale and every net between blocks 0.5 fF × wire × cscale.
+
+## Performance
+
+DATASHEET_TABLE
+
+## Block figures
+
+These figures come from each block's own deck on schematic netlists: the leaf decks in benches/leaves/ (`make leaves`, tt) and the counters' decks (`benches/counters/run.py`), run once at the corners named. They were not rerun by CI.
+
+| Block | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| refbuf | ref_p against ref_clk, rising (its own loads) | -0.008 ps | -0.043 ps | 0.016 ps |
+| refbuf | ref_p 10-90 % rise | 8.8 ps | 14.7 ps | 5.6 ps |
+| injmux | ring-to-out and ref-to-out delay | 12.46 and 12.47 ps | | |
+| delay_cell | four cells in a ring: frequency, cell current, swing | 9.51 GHz, 210 µA, 0.71 V | | |
+| delay_cell | four cells and a mux-like cell, vctrl = vdd/2 | 7.58 GHz | 5.17 GHz | 11.04 GHz |
+| delay_cell | fine range, vctrl 0.15 V to vdd - 0.15 V | -22.1 / +24.5 % | -21.0 / +20.4 % | -23.6 / +25.1 % |
+| band_bank | unit step, binary within | 0.21 fF, 0.5 % | | |
+| tspc_dff | clock to q at 8 GHz, rising and falling | 19.5 and 20.3 ps | | |
+| sel_counter | msel margin at N = 12 (msel / mselb) | 20.35 / 20.40 % | | 18.82 / 18.80 % |
+| sel_counter | msel margin at N = 18 (msel / mselb) | 21.13 / 21.43 % | 17.14 / 17.67 % | |
+| sel_counter | self-timed release | 288 ps | 421 ps | 197 ps |
+| cycle_counter | 64 reference periods at 3.71 GHz: count against expected | 949 / 948.8 | | |
+| cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 382 / 381.9 at 11.93 GHz |
+| pfd | up/down overlap (reset pulse) at equal edges | 76.6 ps | | |
+| pfd | offset between ref and fb paths at equal edges | 0.2 ps | | |
+| pfd | near = 1 and far = 1 | up to 20 ps, from 30 ps | | |
+| cp | up current at code 0, vctrl 0.2 / 0.35 / 0.5 V | 7.46 / 8.27 / 7.66 µA | | |
+| cp | down current at code 0, vctrl 0.2 / 0.35 / 0.5 V | 7.26 / 7.86 / 8.07 µA | | |
+| cp | idle vctrl leakage, 0.2 / 0.35 / 0.5 V | 0.0 / -14.8 / -58 pA | | |
+| bias | ibias, vpre | 8.30 µA, 350.0 mV | | |
+| vmon | vlow and vhigh trip points (rising ramp) | 200.7 / 502.6 mV | 190.1 / 476.9 mV | 211.6 / 526.2 mV |
+| outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.0 / 13.4 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |
+| outbuf | duty cycle at 4 GHz | 49.92 % | 49.32 % | 49.99 % |
+
+Three block requirements of the plan are not met. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's reset pulse is about 77 ps against 15 to 20 ps, because the kit flip-flop alone takes 49 ps from RESETN to QN. The pump's up and down currents were not measured apart at 3 sigma of mismatch; their effect is in the static phase row.
+
+## Not yet reported
+
+The margins with doubled wire loads (`signoff sim signoff/mdll.toml BENCH --at wire=2`) and the area are not reported yet. They are listed in `signoff/pending`.
