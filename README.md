@@ -2,7 +2,7 @@
 
 astable-fabric-mdll is a multiplying delay-locked loop that clocks the network-on-chip fabric of an accelerator. It takes a 250 MHz reference and delivers 3.0, 3.5, 4.0 or 4.5 GHz (N = 12, 14, 16 or 18) into a 20 fF load, on the ASAP7 predictive FinFET models with low-threshold devices, at 0.7 V ±5 % and -40 to 125 °C.
 
-A four-stage pseudo-differential ring runs at N times the reference. Every Nth rising edge of the ring is replaced by the reference edge through an injection multiplexer, so the ring's phase error is cleared every reference period and cannot accumulate. A slow tracking loop (phase-frequency detector, charge pump and a 1 pF control capacitor) holds the ring's free-running Nth edge on top of the reference edge, which keeps the reference spur down. A 6-bit switched-capacitor bank sets the band, and the control voltage vctrl starves the delay cells lightly for the fine range. The delay cell is sized by the project's own all-inversion-region gm/ID tool (see doc/gmid.md).
+A four-stage pseudo-differential ring runs at N times the reference. Every Nth rising edge of the ring is replaced by the reference edge through an injection multiplexer, so the ring's phase error is cleared every reference period and cannot accumulate. A slow tracking loop (phase-frequency detector, charge pump and a 1 pF control capacitor) holds the ring's free-running Nth edge on top of the reference edge, which keeps the reference spur down. A 6-bit switched-capacitor bank sets the band, and the control voltage vctrl starves the delay cells lightly for the fine range. The delay cell is sized by the project's own all-inversion-region gm/ID tool, described in the guide "Delay cell and its gm/ID sizing tool".
 
 ```
  ref_in ─► refbuf ─ref_p/n─► injmux ─► cell1 ─► cell2 ─► cell3 ─► cell4 ─┬─► outbuf ─► clk_out (20 fF)

@@ -45,7 +45,7 @@ Without keepers the TSPC flip-flop lost its state at ss and 125 C in 10 to 20 ns
 The first self-timed release fired after 100 ps and cut normal msel pulses. It is now a resistor and capacitor read by an inverter at vdd/2, which releases after 288 ps at tt.
 
 ## Select counter: margin lost on tap1's slow falling edge
-msel first rose on tap1 falling. The delay cell's single-ended falling edge is slow, so tap1 falls only 0.24 of a period before ring_p rises, and the margin was 12 to 16 % at tt. msel is now a latch set from tap1b rising and cleared from tap1 rising, two fast edges, which gives 20 to 21 % at tt. ss and ff still miss (doc/attempts/sel_margin.md).
+msel first rose on tap1 falling. The delay cell's single-ended falling edge is slow, so tap1 falls only 0.24 of a period before ring_p rises, and the margin was 12 to 16 % at tt. msel is now a latch set from tap1b rising and cleared from tap1 rising, two fast edges, which gives 20 to 21 % at tt. ss and ff still miss, as the select margin attempts record.
 
 ## Closed loop: operating point fails at ff
 The operating point of the whole core did not converge at ff ("trouble with node ref_in"). The loop decks now start from rest (uic) with vctrl and one ring node given, and the bias generator and the ring start by themselves.

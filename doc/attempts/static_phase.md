@@ -16,7 +16,7 @@ The bench itself ran only nominally at 125 C (-2.03 / -1.44 / +15.53 ps) and sto
 Changes:
 
 - Bench: the three replica delay cells take their own control source, because their two toggles a comparison pulled about 30 aC a comparison from vctrl and tilted every pair; one transient a run instead of two; operating points found at -40 C; every comparison must show one up and one down pulse.
-- refbuf: ref_p, ref_n and ref_clk each carry one mux reference input, the detector and monitor clock inverters and 3 fF, real or copied, so the skew is zero by construction (under 0.002 ps at tt, ss and ff).
+- refbuf: ref_p, ref_n and ref_clk each carry one mux reference input, the detector and monitor clock inverters and 3 fF, real or copied, so the skew is zero by construction (under 0.002 ps at tt, ss and ff). This reference buffer was withdrawn together with the detector and pump.
 - Pump: an always-on 8 uA base leg with its own 1-fin switches, binary legs sharing one switch set that stays still at code 0, no enable copies in the base up leg and the pMOS diode (more headroom at vdd - 0.2 V).
 - Detector: own master-slave samplers for near and far, capacitor-loaded delay inverters, the sel gate of fb about 25 ps late.
 
@@ -46,3 +46,7 @@ Runs of `signoff sim signoff/mdll.toml pfdcp`, one temperature a run (`--at temp
 At ss and ff, 125 C the zero at vctrl = vdd - 0.2 V lies near +25 ps nominally, and for some seeds beyond the roughly 35 ps late that the detector's delayed sel gate still lets the fb flop see, so the bench stops without a figure. The row is not met at any corner.
 
 The largest error left is the balance amplifier's offset near vdd - 0.2 V, where the up sources have about 0.2 V across them. A replica drain for the pMOS diode of the amplifier's mirror is the next step.
+
+## Attempt 2 withdrawn
+
+The smaller detector and pump of attempt 2 did not hold lock. In the closed loop at tt they pumped vctrl up by about 50 mV a period from the first comparison on, so they were taken back to their first build, which holds lock. The repaired bench was kept for the detector, pump and reference buffer as first built, and the signoff run of CI gives the row's figure for that pairing. The figures above belong to the withdrawn circuits.
