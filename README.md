@@ -19,7 +19,35 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 The table holds the figures of the last whole `signoff run signoff/mdll.toml`, made by `.ci/run` in a fresh clone. Every figure comes from schematic netlists (no block is drawn on ASAP7). Rows marked open are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+Run: `.ci/run` in a fresh clone, whole `signoff run signoff/mdll.toml`, 2026-12-21. All figures are from schematic netlists. The loop and detector-pump figures are transistor simulations in ngspice.
+
+| Row | Limit | tt | ss | ff | Bench | State |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.0 GHz | 1.277 GHz | 0.797 GHz | 2.117 GHz | ring | met |
+| range_high | at least 4.5 GHz | 9.005 GHz | 6.086 GHz | 12.81 GHz | ring | met |
+| band_overlap | at least 10 % | 92.5 % | 85.8 % | 96.0 % | ring | met |
+| band_center_low | at most 2.88 GHz | 1.619 GHz | 0.988 GHz | 2.757 GHz | ring | met |
+| band_center_high | at least 4.68 GHz | 7.423 GHz | 5.202 GHz | 10.45 GHz | ring | met |
+| drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
+| gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
+| lock_typical | locked = 1 | 1 | | | loop | met |
+| lock_corners | locked = 1 | 1 | no figure | no figure | loop | open |
+| edge_count | 0 | 0 | no figure | no figure | loop | open |
+| sel_margin | at least 20 % | 14.4 % | no figure | no figure | loop | open |
+| ref_loss | 0 | 1 | no figure | no figure | loop | open |
+| spur | at most -35 dBc | -41.5 dBc | no figure | no figure | loop | open |
+| power | at most 20 mW (tt) | 0.427 mW | | | loop | met |
+| static_phase | at most 4 ps | time-out, bench stopped | no figure | 33.1 ps at 125 C, none at -40 C | pfdcp | open |
+| model_agreement | at most 20 % | not built | | | loop | open |
+| bandwidth, lock_time, jitter | model rows | not built | | | model | open |
+| logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
+| flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
+
+In that run the loop bench at ss stopped in its band preset, because a slow band made too few edges in a 3 ns run; the preset now reruns such a band for 10 ns. At ff the reference-loss run that stops the reference high ended with a singular-matrix exit of ngspice at the detector, so the loop gave no figures there. The loop bench took 58 minutes of ngspice CPU at tt for its five runs and presets, against an aim of 12 minutes: the core holds about 1000 devices and the kit flip-flops' extracted parasitics, and each costs about 15 µs a time point under the load of a whole run. The locked transient at tt settles to -7.6 ps, the detector and pump's static offset.
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
 ## Using the project
 

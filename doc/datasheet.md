@@ -52,7 +52,20 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-DATASHEET_TABLE
+The specification's rows, from the last whole signoff run made by `.ci/run` in a fresh clone (schematic netlists, transistors in ngspice). The README gives every row at every corner.
+
+| Figure | Value | Run |
+|---|---|---|
+| Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench |
+| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench |
+| Fine range between the vmon trip points, below and above the vdd/2 frequency | 20.8 / 20.1 % (tt), 17.4 / 14.6 % (ss) | ring bench |
+| Closed loop at N = 16, tt | locked, 16 edges every period, settles to a static error of -7.6 ps | loop bench |
+| Reference spur at 4 GHz, tt | -41.5 dBc | loop bench |
+| Power at 4 GHz, tt | 0.43 mW | loop bench |
+| Select margin, tt | 14.4 % (at least 20 % required) | loop bench |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds | 33.1 ps at ff, 125 C (at most 4 ps required) | pfdcp bench |
+
+Random jitter and phase noise are not reported yet. They will be estimates from the ISF and .noise through the loop model, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Block figures
 
