@@ -31,11 +31,11 @@ Run: `.ci/run` in a fresh clone, whole `signoff run signoff/mdll.toml`, 2026-12-
 | drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
 | gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
 | lock_typical | locked = 1 | 1 | | | loop | met |
-| lock_corners | locked = 1 | 1 | no figure | no figure | loop | open |
-| edge_count | 0 | 0 | no figure | no figure | loop | open |
-| sel_margin | at least 20 % | 14.4 % | no figure | no figure | loop | open |
-| ref_loss | 0 | 1 | no figure | no figure | loop | open |
-| spur | at most -35 dBc | -41.5 dBc | no figure | no figure | loop | open |
+| lock_corners | locked = 1 | 1 | 1 (a) | no figure | loop | open |
+| edge_count | 0 | 0 | 0 (a) | no figure | loop | open |
+| sel_margin | at least 20 % | 14.4 % | 1.9 % (a) | no figure | loop | open |
+| ref_loss | 0 | 1 | 1 (a) | no figure | loop | open |
+| spur | at most -35 dBc | -41.5 dBc | -43.1 dBc (a) | no figure | loop | open |
 | power | at most 20 mW (tt) | 0.427 mW | | | loop | met |
 | static_phase | at most 4 ps | time-out, bench stopped | no figure | 33.1 ps at 125 C, none at -40 C | pfdcp | open |
 | model_agreement | at most 20 % | not built | | | loop | open |
@@ -43,7 +43,7 @@ Run: `.ci/run` in a fresh clone, whole `signoff run signoff/mdll.toml`, 2026-12-
 | logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-In that run the loop bench at ss stopped in its band preset, because a slow band made too few edges in a 3 ns run; the preset now reruns such a band for 10 ns. At ff the reference-loss run that stops the reference high ended with a singular-matrix exit of ngspice at the detector, so the loop gave no figures there. The loop bench took 58 minutes of ngspice CPU at tt for its five runs and presets, against an aim of 12 minutes: the core holds about 1000 devices and the kit flip-flops' extracted parasitics, and each costs about 15 µs a time point under the load of a whole run. The locked transient at tt settles to -7.6 ps, the detector and pump's static offset.
+In that run the loop bench at ss stopped in its band preset, because a slow band made too few edges in a 3 ns run; the preset now reruns such a band for 10 ns. The figures marked (a) come from `signoff sim signoff/mdll.toml loop --corner ss` with that fix, run beside the CI run, where the loop at ss locks to -10.1 ps. At ff the reference-loss run that stops the reference high ended with a singular-matrix exit of ngspice at the detector, so the loop gave no figures there. The loop bench took 58 minutes of ngspice CPU at tt for its five runs and presets, against an aim of 12 minutes: the core holds about 1000 devices and the kit flip-flops' extracted parasitics, and each costs about 15 µs a time point under the load of a whole run. The locked transient at tt settles to -7.6 ps, the detector and pump's static offset.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
