@@ -43,7 +43,7 @@ Run: `.ci/run` in a fresh clone, whole `signoff run signoff/mdll.toml`, 2026-12-
 | logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-In that run the loop bench at ss stopped in its band preset, because a slow band made too few edges in a 3 ns run; the preset now reruns such a band for 10 ns. The figures marked (a) come from `signoff sim signoff/mdll.toml loop --corner ss` with that fix, run beside the CI run, where the loop at ss locks to -10.1 ps. At ff the reference-loss run that stops the reference high ended with a singular-matrix exit of ngspice at the detector, so the loop gave no figures there. The loop bench took 58 minutes of ngspice CPU at tt for its five runs and presets, against an aim of 12 minutes: the core holds about 1000 devices and the kit flip-flops' extracted parasitics, and each costs about 15 µs a time point under the load of a whole run. The locked transient at tt settles to -7.6 ps, the detector and pump's static offset.
+In that run the loop bench at ss stopped in its band preset, because a slow band made too few edges in a 3 ns run; the preset now reruns such a band for 10 ns. The figures marked (a) come from `signoff sim signoff/mdll.toml loop --corner ss` with that fix, run beside the CI run, where the loop at ss locks to -10.1 ps. At ff the reference-loss run that stops the reference high stopped in ngspice with "timestep too small" after singular-matrix warnings at a node of the detector's flip-flop, so the loop gave no figures there. The loop bench took 58 minutes of ngspice CPU at tt for its five runs and presets, against an aim of 12 minutes: the core holds about 1000 devices and the kit flip-flops' extracted parasitics, and each costs about 15 µs a time point under the load of a whole run. The locked transient at tt settles to -7.6 ps, the detector and pump's static offset.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
