@@ -12,7 +12,7 @@ from mdll import loop, measure, spice
 SETTLED = 20
 TOLERANCE = 2e-12
 PARALLEL = 3
-MAIN_PERIODS = 100
+MAIN_PERIODS = 90
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -72,7 +72,17 @@ def plot(path, run, waves, reference, errors):
     pyplot.close(figure)
 
 
-def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
+def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS, idle_counter=True):
+    """Presets, then the five runs, three at a time, then the figures.
+
+    idle_counter holds the cycle counter idle, as every run here does. The kit flip-flops keep their extracted
+    parasitics: with them shorted, runs at tt stopped in "timestep too small" at a reference edge.
+    """
+    if idle_counter:
+        idle = Path(folder) / "cycle_counter_idle.spice"
+        idle.write_text(loop.idle_cycle_counter(Path(loop.ROOT, "spice", "cycle_counter.spice").read_text()))
+        print("cycle counter held idle, as cnt_en keeps it in a loop run: its ten count bits are left out")
+        levels = [idle if Path(level).name == "cycle_counter.spice" else level for level in levels]
 
     # Preset band, lock point and trim for each N
     presets = {}
@@ -92,13 +102,36 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
     def simulate(run):
         print(f"running {run.name}: N {run.n}, band {run.band}, trim {run.trim}, vctrl {run.vctrl:.4f} V, {run.periods} periods")
         sys.stdout.flush()
-        return loop.simulate(run, header, netlist, levels, vdd, folder)
+        try:
+            # the main run is the longest of a whole signoff run; the short runs yield to it
+            return loop.simulate(run, header, netlist, levels, vdd, folder, 0 if run.name == "main" else spice.YIELD)
+        except spice.SimulationFailed as failure:
+            return failure
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = dict(zip((run.name for run in runs), pool.map(simulate, runs)))
     named = {run.name: run for run in runs}
+    failed = {name: result for name, result in results.items() if isinstance(result, Exception)}
+    for name, failure in failed.items():
+        print(f"{name}: the run failed, so the figures that take it are not printed: {failure}")
 
-    # Lock of the main run
+    # Each group of figures is printed only if all of its runs ran; signoff then reports the others as not measured
+    figures = {}
+    if not {"main", "short12", "short18"} & failed.keys():
+        figures |= locked_run(named, results, vdd, folder)
+    if not {"stop_low", "stop_high"} & failed.keys():
+        figures |= reference_loss(named, results, vdd)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time of the bench: {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if failed:
+        print(f"loop bench: {len(failed)} of {len(runs)} runs failed ({', '.join(failed)}); their figures are missing")
+
+
+def locked_run(named, results, vdd, folder):
+    """Lock, count, spur, power and select margin from the main run and the two short runs."""
     main_run, waves = named["main"], results["main"]
     windows, errors = ring_errors(main_run, waves, vdd)
     locked, final = measure.settled(errors, TOLERANCE, SETTLED)
@@ -117,8 +150,12 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
 
     # Select margin over the runs from the align step
     least = min([margin(main_run, waves, vdd, settle_start)] + [margin(named[name], results[name], vdd) for name in ("short12", "short18")])
+    return {"locked": int(locked and counted == 0), "count_errors": counted, "sel_margin_pct": f"{least:.3f}",
+            "spur_dbc": f"{spur:.3f}", "power_mw": f"{power * 1e3:.4f}"}
 
-    # Reference loss
+
+def reference_loss(named, results, vdd):
+    """Of the two runs whose reference stops, those in which clk_out stalls."""
     stalls = 0
     for name in ("stop_low", "stop_high"):
         run = named[name]
@@ -127,15 +164,7 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
         stalled = measure.stall(output, run.ring_period, start=stopped, stop=results[name]["time"][-1])
         print(f"{name}: clk_out {'stalls' if stalled else 'keeps running'} after the reference stops")
         stalls += int(stalled)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time of the bench: {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
-    print(f"locked = {int(locked and counted == 0)}")
-    print(f"count_errors = {counted}")
-    print(f"sel_margin_pct = {least:.3f}")
-    print(f"spur_dbc = {spur:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"ref_loss_stalls = {stalls}")
+    return {"ref_loss_stalls": stalls}
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 
 from mdll import kit, spice
+from mdll.netlist import instance_model, source_netlist
 from mdll.measure import MeasurementFailed, crossings, skew_at_zero
 
 SEEDS = range(1, 21)
@@ -33,40 +34,7 @@ LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
 # The kit flops' parasitic resistors are shorted and their capacitors lumped, which cut a run by an order
 # of magnitude. The tt runs compare the nominal zero at vdd/2 with the extracted cells and fail beyond this.
 REDUCTION_LIMIT_PS = 0.2
-
-
-def joined(text):
-    """Netlist lines with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(lines):
-    """{name: (header line, body lines)} of every .subckt in a joined netlist."""
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = (line, [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    return found
-
-
-def instance_model(line):
-    """Subcircuit name of an X line: the last word that is not a parameter."""
-    words = [word for word in line.split("$")[0].split() if "=" not in word]
-    return words[-1].lower()
+BLOCKS = ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias")
 
 
 def fins(line):
@@ -126,93 +94,6 @@ class Mismatch:
     def library(self):
         """Shared subcircuits that hold no devices (the kit's parasitic networks)."""
         return "\n".join("\n".join([header, *body, ".ends"]) for name, (header, body) in self.parts.items() if not self.holds_devices(name))
-
-
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def number(word):
-    found = re.fullmatch(r"(?i)([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnumk]?)\w*", word)
-    if not found:
-        raise spice.SimulationFailed(f"can't read the value {word}")
-    return float(found[1]) * UNITS.get(found[2].lower(), 1.0)
-
-
-def reduced(parts, name):
-    """A kit cell with its parasitic resistors shorted and its capacitors lumped between the merged nets.
-
-    The kit's extracted cells carry about a thousand resistors of a few ohms each, which slow a
-    transient by an order of magnitude and move no edge by more than a few femtoseconds.
-    """
-    header, body = parts[name]
-    ports = header.split()[2:]
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    def join(first, second):
-        first, second = find(first), find(second)
-        if first != second:
-            if second.lower() in (port.lower() for port in ports):
-                first, second = second, first
-            parent[second] = first
-
-    devices, capacitors = [], []
-
-    def walk(lines, mapping, prefix):
-        for line in lines:
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            letter = words[0][0].lower()
-            nodes = lambda names: [mapping.get(node, prefix + node) for node in names]
-            if letter == "r":
-                join(*nodes(words[1:3]))
-            elif letter == "c":
-                capacitors.append((*nodes(words[1:3]), number(words[3])))
-            elif letter == "n":
-                devices.append((words[0], nodes(words[1:5]), words[5:]))
-            elif letter == "x":
-                model = instance_model(line)
-                inner_header, inner_body = parts[model]
-                pins = inner_header.split()[2:]
-                actual = nodes([word for word in words[1:] if "=" not in word][:len(pins)])
-                walk(inner_body, dict(zip(pins, actual)), f"{prefix}{words[0]}.")
-            else:
-                raise spice.SimulationFailed(f"{name}: can't reduce the line {line[:40]}")
-
-    walk(body, {port: port for port in ports}, "")
-    lumped = {}
-    for first, second, value in capacitors:
-        pair = tuple(sorted((find(first), find(second))))
-        if pair[0] != pair[1]:
-            lumped[pair] = lumped.get(pair, 0.0) + value
-    lines = [header]
-    lines += [" ".join([device, *map(find, nodes), *rest]) for device, nodes, rest in devices]
-    lines += [f"Cp{index} {first} {second} {value:.4e}" for index, ((first, second), value) in enumerate(sorted(lumped.items()))]
-    return lines[0], lines[1:]
-
-
-def source_netlist(netlist, full=False):
-    """Leaf netlists for the bench and the kit cells that they use, the kit cells reduced unless full."""
-    text = netlist.read_text()
-    for name in ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias"):
-        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
-            raise spice.SimulationFailed(f"the netlist has no .subckt {name}")
-    for name in kit.cells_used(text):
-        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
-            text += "\n" + kit.cell(name)
-    parts = subcircuits(joined(text))
-    if full:
-        return parts
-    for name in [name for name in parts if name.endswith("_asap7_75t_l") and not name.startswith("pm_")]:
-        parts[name] = reduced(parts, name)
-    return {name: part for name, part in parts.items() if not name.startswith("pm_")}
 
 
 def pwl(points):
@@ -401,11 +282,11 @@ def leakage(header, folder, cells, names, vctrl, name):
     ]
     text = "\n".join(lines) + "\n"
     try:
-        log = spice.run(text.replace("SHUNT\n", ""), folder, name)
+        log = spice.run(text.replace("SHUNT\n", ""), folder, name, nice=spice.YIELD)
     except spice.SimulationFailed:
         # Some seeds at -40 C need shunts as well, which add about -0.22 nA (0.1 ps at 8 uA) at 25 and 125 C.
         print(f"{name}: no operating point, taken again with 10 Gohm from every node", flush=True)
-        log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt")
+        log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt", nice=spice.YIELD)
     values = spice.measures(checked(log, name))
     if "leak" not in values:
         raise spice.SimulationFailed(f"{name}: no leakage in the log")
@@ -435,14 +316,14 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
 def transient(header, folder, cells, names, vctrl, skews, delays, name):
     """Log of one comparison run, run again at a 1 ps limit if it stopped on timestep too small."""
     try:
-        return spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name)
+        return spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name, nice=spice.YIELD)
     except spice.SimulationFailed:
         if "timestep too small" not in (Path(folder) / f"{name}.log").read_text().lower():
             raise
 
     # A few seeds at -40 C stop on a reference edge at a 2 ps limit; 1 ps gets them through.
     print(f"{name}: timestep too small, run again with a 1 ps limit", flush=True)
-    return spice.run(deck(header, cells, names, vctrl, skews, delays, 1e-12), folder, f"{name}_fine")
+    return spice.run(deck(header, cells, names, vctrl, skews, delays, 1e-12), folder, f"{name}_fine", nice=spice.YIELD)
 
 
 def detected(time_points, up, dn, vdd, periods, name):
@@ -516,7 +397,7 @@ def main(seeds):
     vdd = spice.corner_value("vdd")
     cscale = spice.corner_value("cscale")
     kit.spiceinit(folder)
-    parts = source_netlist(netlist)
+    parts = source_netlist(netlist, BLOCKS)
     cells_of = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
                 ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
     print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0", flush=True)
@@ -542,7 +423,7 @@ def main(seeds):
 
     # compare the reduced kit flops with the extracted ones at vdd/2, at tt
     if os.environ.get("SIGNOFF_CORNER") == "tt":
-        full_names, full_cells = nominal_cells(source_netlist(netlist, full=True), cells_of, Path(folder) / "cells_full.spice")
+        full_names, full_cells = nominal_cells(source_netlist(netlist, BLOCKS, full=True), cells_of, Path(folder) / "cells_full.spice")
         vctrl, guess = centre["mid"]
         run = lambda programmed, attempt: comparison(header, folder, full_cells.name, full_names, vctrl, programmed, delays,
                                                      f"full_mid_{attempt}", cscale, vdd)

@@ -1,12 +1,14 @@
 """Closed-loop runs of the core"""
 
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy
 
 from mdll import measure, spice
 
+ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 4e-9
 REF_EDGE = 50e-12
 FIRST_EDGE = 1e-9
@@ -14,6 +16,8 @@ ALIGN_PERIOD = 1
 C_CTRL = 1e-12
 G_TARGET = 0.09
 PUMP_STEP = 8e-6
+# Largest time step. 5 ps would halve a run, but stops in "timestep too small" in the first nanosecond at ff, -40 C
+MAX_STEP = 2.5e-12
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
           "xcore.vctrl"]
@@ -83,13 +87,17 @@ def deck(run, header, netlist, levels, vdd):
     static |= {f"b{bit}": value for bit, value in enumerate(bands)} | {f"t{bit}": value for bit, value in enumerate(trims)}
     lines = [f"* loop run {run.name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{level}"' for level in levels]
-    lines += ["", "* Supply and reference", "Vdd vdd 0 {vdd}", f"Vref ref_source 0 PWL({reference_pwl(run, vdd)})",
+    # The supply and the codes rise from 0 over 100 ps, as at power-up, and reach their levels long before the
+    # first reference edge
+    ramp = 100e-12
+    lines += ["", "* Supply and reference", f"Vdd vdd 0 PWL(0 0 {ramp:.1e} {{vdd}})",
+              f"Vref ref_source 0 PWL({reference_pwl(run, vdd)})",
               "Rref ref_source ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}"]
 
     # Drive the codes and modes through a source resistance
     lines += ["", "* Codes and modes"]
     for name, value in static.items():
-        lines += [f"V{name} {name}_source 0 {{{value}*vdd}}", f"R{name} {name}_source {name} 1k"]
+        lines += [f"V{name} {name}_source 0 PWL(0 0 {ramp:.1e} {{{value}*vdd}})", f"R{name} {name}_source {name} 1k"]
     edge = 20e-12
     timed = {"align": [(align_on, 1), (align_off, 0)] if run.inject else [],
              "inj_en": [(align_on, 1)] if run.inject else [],
@@ -108,18 +116,48 @@ def deck(run, header, netlist, levels, vdd):
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
     # Start from rest: the operating point of the whole core does not converge at ff
-    lines += [".options method=trap", ".options klu", f".tran 1p {stop_time(run):.6e} 0 2.5p uic"]
+    lines += [".options method=trap", ".options klu", f".tran 1p {stop_time(run):.6e} 0 {MAX_STEP:.1e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(run, header, netlist, levels, vdd, folder):
+def simulate(run, header, netlist, levels, vdd, folder, nice=0):
     """Run one deck and return its waveforms."""
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(run, header, netlist, levels, vdd)
-    spice.run(text, folder, "run", minutes=55, raw=True)
+    spice.run(text, folder, "run", minutes=None, raw=True, nice=nice)
     return spice.read_raw(folder / "run.raw")
+
+
+def idle_cycle_counter(text):
+    """The cycle counter as a loop run holds it, from the text of spice/cycle_counter.spice.
+
+    With cnt_en low the gated clock stays low and the ten count bits hold still, so they are left out with their
+    wire and their outputs tied low; the tap buffer, the clear, the enable retime and the clock gate stay, and so
+    does the counter's load on tap3. The bits' own draw is left out of the loop's power: 0.372 mW at tt without
+    them against 0.427 mW with them in the CI run of 2026-12-21, so about 0.055 mW.
+    """
+    lines, bits, wires, inside = [], 0, 0, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "cycle_counter"]:
+            inside = True
+        elif inside and re.match(r"(?i)^xb\d\s", line):
+            bits += 1
+            continue
+        elif inside and re.match(r"(?i)^cw\d+\s+a\d\s", line):
+            wires += 1
+            continue
+        elif inside and line.strip() == "* Ripple count":
+            line = "* Ripple count left out: it holds still while cnt_en is low"
+        elif inside and words[:1] == [".ends"]:
+            lines += [f"Rtie{bit} count{bit} 0 1meg" for bit in range(10)]
+            inside = False
+        lines.append(line)
+    if (bits, wires) != (10, 10):
+        raise ValueError(f"the cycle counter has {bits} count bits and {wires} of their wires, not 10 and 10")
+    return "\n".join(lines) + "\n"
 
 
 def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):

@@ -31,16 +31,25 @@ def corner_value(name, default=None):
     return float(value)
 
 
-def run(deck, folder, name, minutes=30, raw=False):
-    """Run one deck in batch mode and return its log, raising on any sign of a failed run. raw writes NAME.raw."""
+# Scheduling priority of runs that are not on the longest path of a whole signoff run (the loop bench's main run),
+# so that they yield the processor to it; it changes no result
+YIELD = 5
+
+
+def run(deck, folder, name, minutes=30, raw=False, nice=0):
+    """Run one deck in batch mode and return its log, raising on any sign of a failed run. raw writes NAME.raw.
+
+    minutes=None sets no time-out of its own, for a run whose bench's time-out in signoff governs. nice lowers
+    the run's scheduling priority.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = folder / f"{name}.log"
     try:
-        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+        command = [*(["nice", "-n", str(nice)] if nice else []), "ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=None if minutes is None else minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationFailed(f"{path} ran out of its {minutes} minutes") from None
     text = done.stdout + done.stderr

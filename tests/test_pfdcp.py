@@ -4,6 +4,7 @@ import numpy
 import pytest
 
 from benches import pfdcp
+from mdll import netlist
 from mdll.measure import MeasurementFailed
 from mdll.spice import SimulationFailed
 
@@ -67,36 +68,6 @@ def test_zero_of_fails_without_a_sign_change():
         pfdcp.zero_of([1e-16, 2e-16], [-8.0, 8.0])
 
 
-def test_number_reads_spice_suffixes():
-    print("capacitor values in fF and plain")
-    assert pfdcp.number("0.00453237f") == pytest.approx(4.53237e-18)
-    assert pfdcp.number("1.5e-15") == pytest.approx(1.5e-15)
-    with pytest.raises(SimulationFailed):
-        pfdcp.number("abc")
-
-
-def test_reduced_shorts_resistors_and_lumps_capacitors():
-    print("a cell with a resistor network inside a child subcircuit")
-    text = """.subckt top_ASAP7_75t_L VSS VDD A Y
-N0 Y N_g VSS VSS nmos_lvt L=2e-08 W=5e-08 nfin=2
-x_net VSS A N_g PM_net
-c1 Y VSS 0.5f
-.ends
-.subckt PM_net vss 3 7
-r1 3 5 10
-r2 5 7 12
-c1 5 vss 1f
-c2 7 vss 2f
-.ends
-"""
-    parts = pfdcp.subcircuits(pfdcp.joined(text))
-    header, body = pfdcp.reduced(parts, "top_asap7_75t_l")
-    assert body[0].split()[:5] == ["N0", "Y", "A", "VSS", "VSS"]
-    capacitors = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) for line in body if line.startswith("Cp")}
-    assert capacitors[("A", "VSS")] == pytest.approx(3e-15)
-    assert capacitors[("VSS", "Y")] == pytest.approx(0.5e-15)
-
-
 def test_mismatch_gives_each_instance_its_own_devices():
     print("two instances of one cell get different delvtrand")
     text = """.subckt inner a b
@@ -107,7 +78,7 @@ X1 a b inner
 X2 b a inner
 .ends
 """
-    parts = pfdcp.subcircuits(pfdcp.joined(text))
+    parts = netlist.subcircuits(netlist.joined(text))
     mismatch = pfdcp.Mismatch(parts, 3)
     mismatch.copy("outer")
     shifts = [float(line.split("delvtrand=")[1]) for block in mismatch.written for line in block.splitlines() if "delvtrand" in line]

@@ -17,9 +17,9 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 ## Results
 
-The table holds the figures of the last whole `signoff run signoff/mdll.toml`, made by `.ci/run` in a fresh clone. Every figure comes from schematic netlists (no block is drawn on ASAP7). Rows marked open are listed in `signoff/pending` with their reasons.
+Every figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone, whole `signoff run signoff/mdll.toml`, 2026-12-21. All figures are from schematic netlists. The loop and detector-pump figures are transistor simulations in ngspice.
+Runs: the ring rows come from the whole `signoff run signoff/mdll.toml` of `.ci/run` in a fresh clone on 2026-12-21 (the ring bench has not changed since). The loop rows come from `signoff sim signoff/mdll.toml loop --corner tt`, `--corner ss` and `--corner ff` on 2026-12-22, and the static_phase figure from `signoff sim signoff/mdll.toml pfdcp --corner tt` on 2026-12-22, all on the netlists committed here. The whole CI run of this build is not recorded here.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -31,19 +31,21 @@ Run: `.ci/run` in a fresh clone, whole `signoff run signoff/mdll.toml`, 2026-12-
 | drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
 | gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
 | lock_typical | locked = 1 | 1 | | | loop | met |
-| lock_corners | locked = 1 | 1 | 1 (a) | no figure | loop | open |
-| edge_count | 0 | 0 | 0 (a) | no figure | loop | open |
-| sel_margin | at least 20 % | 14.4 % | 1.9 % (a) | no figure | loop | open |
-| ref_loss | 0 | 1 | 1 (a) | no figure | loop | open |
-| spur | at most -35 dBc | -41.5 dBc | -43.1 dBc (a) | no figure | loop | open |
-| power | at most 20 mW (tt) | 0.427 mW | | | loop | met |
-| static_phase | at most 4 ps | time-out, bench stopped | no figure | 33.1 ps at 125 C, none at -40 C | pfdcp | open |
+| lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
+| edge_count | 0 | 0 | 0 | 0 | loop | met |
+| sel_margin | at least 20 % | 11.1 % | 4.8 % | 13.4 % | loop | open |
+| ref_loss | 0 | 1 | 1 | no figure | loop | open |
+| spur | at most -35 dBc | -42.0 dBc | -43.0 dBc | -33.7 dBc | loop | open |
+| power | at most 20 mW (tt) | 0.372 mW | | | loop | met |
+| static_phase | at most 4 ps | 13.6 ps at -40 C, none at 125 C | not run | not run | pfdcp | open |
 | model_agreement | at most 20 % | not built | | | loop | open |
 | bandwidth, lock_time, jitter | model rows | not built | | | model | open |
 | logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-In that run the loop bench at ss stopped in its band preset, because a slow band made too few edges in a 3 ns run; the preset now reruns such a band for 10 ns. The figures marked (a) come from `signoff sim signoff/mdll.toml loop --corner ss` with that fix, run beside the CI run, where the loop at ss locks to -10.1 ps. At ff the reference-loss run that stops the reference high stopped in ngspice with "timestep too small" after singular-matrix warnings at a node of the detector's flip-flop, so the loop gave no figures there. The loop bench took 58 minutes of ngspice CPU at tt for its five runs and presets, against an aim of 12 minutes: the core holds about 1000 devices and the kit flip-flops' extracted parasitics, and each costs about 15 µs a time point under the load of a whole run. The locked transient at tt settles to -7.6 ps, the detector and pump's static offset.
+The transistor loop locks at every corner: started with the align step from preset codes and 20 mV off its lock point, it settles to a static error of -7.6 ps at tt, -10.1 ps at ss and -4.5 ps at ff, and counts N edges in every period of the N = 16, 12 and 18 runs. At ff the run whose reference stops high stops in ngspice ("timestep too small" after singular-matrix warnings inside the detector's flip-flops), so ref_loss has no figure there; the bench prints the figures of the runs that ran. At 125 C the detector and pump bench stops at one seed, where a comparison gave no down pulse. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low): with them, the CI run of 2026-12-21 gave 0.427 mW, so they draw about 0.055 mW.
+
+The loop bench took 88 minutes of ngspice CPU at tt (83 at ss, 90 at ff), of which close to an hour is the 90-period main run, against an aim of 12 minutes: the core holds about 930 devices in a loop run and the kit flip-flops' extracted parasitics, each device costing about 4 µs an iteration at 3.7 iterations a 2.5 ps time point. The main run is the longest of a whole signoff run, and the other runs yield the processor to it.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

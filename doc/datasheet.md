@@ -52,18 +52,18 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the last whole signoff run made by `.ci/run` in a fresh clone (schematic netlists, transistors in ngspice). The README gives every row at every corner.
+The specification's rows from schematic netlists, transistors in ngspice. The loop figures come from `signoff sim signoff/mdll.toml loop --corner tt` (and ss, ff) of 2026-12-22, the static phase from `signoff sim signoff/mdll.toml pfdcp --corner tt` of 2026-12-22, and the ring figures from the whole signoff run of `.ci/run` of 2026-12-21. The README gives every row at every corner.
 
 | Figure | Value | Run |
 |---|---|---|
 | Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench |
 | Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench |
 | Fine range between the vmon trip points, below and above the vdd/2 frequency | 20.8 / 20.1 % (tt), 17.4 / 14.6 % (ss) | ring bench |
-| Closed loop at N = 16, tt | locked, 16 edges every period, settles to a static error of -7.6 ps | loop bench |
-| Reference spur at 4 GHz, tt | -41.5 dBc | loop bench |
-| Power at 4 GHz, tt | 0.43 mW | loop bench |
-| Select margin, tt | 14.4 % (at least 20 % required) | loop bench |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds | 33.1 ps at ff, 125 C (at most 4 ps required) | pfdcp bench |
+| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period, static error -7.6 ps (tt), -10.1 ps (ss), -4.5 ps (ff) | loop bench |
+| Reference spur at 4 GHz | -42.0 dBc (tt), -43.0 dBc (ss), -33.7 dBc (ff, at most -35 dBc required) | loop bench |
+| Power at 4 GHz, tt | 0.37 mW, without the idle cycle counter's count bits (about 0.055 mW) | loop bench |
+| Select margin | 11.1 % (tt), 4.8 % (ss), 13.4 % (ff), at least 20 % required | loop bench |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds | 13.6 ps at tt, -40 C; the 125 C run stopped (at most 4 ps required) | pfdcp bench |
 
 Random jitter and phase noise are not reported yet. They will be estimates from the ISF and .noise through the loop model, because ngspice has no periodic noise analysis and its devices are silent in transient.
 

@@ -55,3 +55,18 @@ Started 20 mV off its lock point, the ring edge was 143 ps early at the first co
 
 ## Closed loop: smaller detector and pump ran away
 A detector and pump made smaller for run time (own near and far latches, capacitor-loaded delays, shared pump switches) pumped vctrl up by about 50 mV a period from the first comparison on, and the ring ran to 20 edges a period. There was no time to find the cause, so the detector and pump were taken back to their first build, which holds lock.
+
+## Closed loop: bench past its time-out in CI
+The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the kit flip-flops' extracted parasitics, 100 periods at a 2.5 ps step, every device costing about 4 µs an iteration at 3.7 iterations a time point), and under the load of a whole CI run it passed its 60-minute time-out, so lock_typical had no figure. The loop runs now hold the cycle counter idle without its ten count bits, which stay still while cnt_en is low (150 devices), the main run lasts 90 periods, a single ngspice run has no time-out of its own under the bench's, and the bench's time-out is 90 minutes.
+
+## Closed loop: reduced kit flip-flops stop at a reference edge
+Shorting the kit flip-flops' parasitic resistors, as the detector and pump bench does, took 9 % off a run, but the N = 18 run at tt then stopped in "timestep too small" at a reference edge (33.2 ns) after singular-matrix warnings inside a detector flip-flop. The same run with the extracted flip-flops passed that edge, so the loop runs keep them.
+
+## Closed loop: a 5 ps step stops at the start
+A 5 ps step limit would halve a run, but stopped in "timestep too small" in the first nanosecond at ff, -40 C, and at tt with 10 Gohm shunts on every node. The step stays at 2.5 ps.
+
+## Closed loop: behavioural settling run no faster
+A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
+
+## Closed loop: the reference-stops-high run stops at ff
+At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. Not fixed: the bench now prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.

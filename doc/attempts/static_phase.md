@@ -50,3 +50,14 @@ The largest error left is the balance amplifier's offset near vdd - 0.2 V, where
 ## Attempt 2 withdrawn
 
 The smaller detector and pump of attempt 2 did not hold lock. In the closed loop at tt they pumped vctrl up by about 50 mV a period from the first comparison on, so they were taken back to their first build, which holds lock. The repaired bench was kept for the detector, pump and reference buffer as first built, and the signoff run of CI gives the row's figure for that pairing. The figures above belong to the withdrawn circuits.
+
+## The first build through the repaired bench
+
+`signoff sim signoff/mdll.toml pfdcp --corner tt` (2026-12-22, schematic netlists, 20 seeds, code 0, 30 minutes of bench CPU at -40 C):
+
+| Corner | static_error_ps | low / mid / high | mean low / mid / high | sigma low / mid / high |
+|---|---|---|---|---|
+| tt, -40 C | 13.64 | 10.37 / 9.66 / 13.64 | +0.85 / +0.29 / +3.85 | 3.17 / 3.12 / 3.26 ps |
+| tt, 125 C | none | | | |
+
+At 125 C the bench stopped at seed 5, vctrl = vdd - 0.2 V, where one of two comparisons gave no down pulse; the nominal zero there is +19.4 ps and seeds 1 to 4 put it at +12.4 to +27.5 ps. At -40 C the mismatch alone, about 3.2 ps sigma, gives 9.6 ps at 3 sigma, so meeting 4 ps needs a sigma near 1 ps, about ten times the area of the matching devices of the detector and pump (sigma falls as one over the square root of the area), as well as a nominal offset under 1 ps at every vctrl. This is not an attempt of its own; the third attempt is still to come.
