@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Runs: the ring rows come from the whole `signoff run signoff/mdll.toml` of `.ci/run` in a fresh clone on 2026-12-21 (the ring bench has not changed since). The loop rows come from `signoff sim signoff/mdll.toml loop --corner tt`, `--corner ss` and `--corner ff` on 2026-12-22, and the static_phase figure from `signoff sim signoff/mdll.toml pfdcp --corner tt` on 2026-12-22, all on the netlists committed here. The whole CI run of this build is not recorded here.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-22, on this build: SIGNOFF OPEN (every item that fails is on the pending list), 3764 s of wall time on 8 cores. Separate `signoff sim` runs of the loop bench at tt, ss and ff on the same build gave the same loop figures.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -37,13 +37,13 @@ Runs: the ring rows come from the whole `signoff run signoff/mdll.toml` of `.ci/
 | ref_loss | 0 | 1 | 1 | no figure | loop | open |
 | spur | at most -35 dBc | -42.0 dBc | -43.0 dBc | -33.7 dBc | loop | open |
 | power | at most 20 mW (tt) | 0.372 mW | | | loop | met |
-| static_phase | at most 4 ps | 13.6 ps at -40 C, none at 125 C | not run | not run | pfdcp | open |
+| static_phase | at most 4 ps | 13.6 ps at -40 C, bench stopped at 125 C | bench stopped at both ends | bench stopped at -40 C, 33.1 ps at 125 C | pfdcp | open |
 | model_agreement | at most 20 % | not built | | | loop | open |
 | bandwidth, lock_time, jitter | model rows | not built | | | model | open |
 | logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner: started with the align step from preset codes and 20 mV off its lock point, it settles to a static error of -7.6 ps at tt, -10.1 ps at ss and -4.5 ps at ff, and counts N edges in every period of the N = 16, 12 and 18 runs. At ff the run whose reference stops high stops in ngspice ("timestep too small" after singular-matrix warnings inside the detector's flip-flops), so ref_loss has no figure there; the bench prints the figures of the runs that ran. At 125 C the detector and pump bench stops at one seed, where a comparison gave no down pulse. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low): with them, the CI run of 2026-12-21 gave 0.427 mW, so they draw about 0.055 mW.
+The transistor loop locks at every corner: started with the align step from preset codes and 20 mV off its lock point, it settles to a static error of -7.6 ps at tt, -10.1 ps at ss and -4.5 ps at ff, and counts N edges in every period of the N = 16, 12 and 18 runs. At ff the run whose reference stops high stops in ngspice ("timestep too small" after singular-matrix warnings inside the detector's flip-flops), so ref_loss has no figure there; the bench prints the figures of the runs that ran. The detector and pump bench gave a figure at two of its six points; at 125 C (tt and ss) it stops where a comparison at vctrl = vdd - 0.2 V gave no down pulse, and at -40 C (ss and ff) seed 9 stops in "timestep too small" at the first time point of its 1 ps retry. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low): with them, the CI run of 2026-12-21 gave 0.427 mW, so they draw about 0.055 mW.
 
 The loop bench took 88 minutes of ngspice CPU at tt (83 at ss, 90 at ff), of which close to an hour is the 90-period main run, against an aim of 12 minutes: the core holds about 930 devices in a loop run and the kit flip-flops' extracted parasitics, each device costing about 4 µs an iteration at 3.7 iterations a 2.5 ps time point. The main run is the longest of a whole signoff run, and the other runs yield the processor to it.
 

@@ -52,7 +52,7 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows from schematic netlists, transistors in ngspice. The loop figures come from `signoff sim signoff/mdll.toml loop --corner tt` (and ss, ff) of 2026-12-22, the static phase from `signoff sim signoff/mdll.toml pfdcp --corner tt` of 2026-12-22, and the ring figures from the whole signoff run of `.ci/run` of 2026-12-21. The README gives every row at every corner.
+The specification's rows from schematic netlists, transistors in ngspice. Every figure comes from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-22 on this build. The README gives every row at every corner.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -63,7 +63,7 @@ The specification's rows from schematic netlists, transistors in ngspice. The lo
 | Reference spur at 4 GHz | -42.0 dBc (tt), -43.0 dBc (ss), -33.7 dBc (ff, at most -35 dBc required) | loop bench |
 | Power at 4 GHz, tt | 0.37 mW, without the idle cycle counter's count bits (about 0.055 mW) | loop bench |
 | Select margin | 11.1 % (tt), 4.8 % (ss), 13.4 % (ff), at least 20 % required | loop bench |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds | 13.6 ps at tt, -40 C; the 125 C run stopped (at most 4 ps required) | pfdcp bench |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds | 13.6 ps at tt, -40 C, 33.1 ps at ff, 125 C; the bench stopped at the other four points (at most 4 ps required) | pfdcp bench |
 
 Random jitter and phase noise are not reported yet. They will be estimates from the ISF and .noise through the loop model, because ngspice has no periodic noise analysis and its devices are silent in transient.
 

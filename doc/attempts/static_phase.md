@@ -60,4 +60,6 @@ The smaller detector and pump of attempt 2 did not hold lock. In the closed loop
 | tt, -40 C | 13.64 | 10.37 / 9.66 / 13.64 | +0.85 / +0.29 / +3.85 | 3.17 / 3.12 / 3.26 ps |
 | tt, 125 C | none | | | |
 
+The whole signoff run of `.ci/run` of 2026-12-22 gave the same figure at tt, -40 C, and 33.09 ps at ff, 125 C (9.91 / 8.10 / 33.09 ps low / mid / high). It stopped at tt and ss, 125 C (a comparison at vdd - 0.2 V with no down pulse) and at ss and ff, -40 C (seed 9, "timestep too small" at the first point of its 1 ps retry).
+
 At 125 C the bench stopped at seed 5, vctrl = vdd - 0.2 V, where one of two comparisons gave no down pulse; the nominal zero there is +19.4 ps and seeds 1 to 4 put it at +12.4 to +27.5 ps. At -40 C the mismatch alone, about 3.2 ps sigma, gives 9.6 ps at 3 sigma, so meeting 4 ps needs a sigma near 1 ps, about ten times the area of the matching devices of the detector and pump (sigma falls as one over the square root of the area), as well as a nominal offset under 1 ps at every vctrl. This is not an attempt of its own; the third attempt is still to come.
