@@ -72,13 +72,13 @@ def plot(path, run, waves, reference, errors):
     pyplot.close(figure)
 
 
-def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS, idle_counter=True):
+def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
     """Presets, then the five runs, three at a time, then the figures.
 
-    idle_counter holds the cycle counter idle, as every run here does. The kit flip-flops keep their extracted
-    parasitics: with them shorted, runs at tt stopped in "timestep too small" at a reference edge.
+    A transistor cycle counter among the levels is held idle, as cnt_en holds it in every run here. The kit
+    flip-flops keep their extracted parasitics: with them shorted, runs at tt stopped in "timestep too small".
     """
-    if idle_counter:
+    if any(Path(level).name == "cycle_counter.spice" for level in levels):
         idle = Path(folder) / "cycle_counter_idle.spice"
         idle.write_text(loop.idle_cycle_counter(Path(loop.ROOT, "spice", "cycle_counter.spice").read_text()))
         print("cycle counter held idle, as cnt_en keeps it in a loop run: its ten count bits are left out")

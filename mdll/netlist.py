@@ -124,8 +124,3 @@ def source_netlist(netlist, required, full=False):
     for name in [name for name in parts if name.endswith("_asap7_75t_l") and not name.startswith("pm_")]:
         parts[name] = reduced(parts, name)
     return {name: part for name, part in parts.items() if not name.startswith("pm_")}
-
-
-def text_of(parts):
-    """A netlist of subcircuits again."""
-    return "\n".join("\n".join([header, *body, ".ends"]) for header, body in parts.values()) + "\n"

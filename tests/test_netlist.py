@@ -36,14 +36,6 @@ c2 7 vss 2f
     assert capacitors[("VSS", "Y")] == pytest.approx(0.5e-15)
 
 
-def test_text_of_writes_every_subcircuit_back():
-    print("two subcircuits read and written again")
-    text = ".subckt a x y\nR1 x y 1\n.ends\n.subckt b p\nXa p p a\n.ends\n"
-    parts = netlist.subcircuits(netlist.joined(text))
-    again = netlist.subcircuits(netlist.joined(netlist.text_of(parts)))
-    assert again == parts
-
-
 def test_source_netlist_fails_without_a_block(tmp_path):
     print("a netlist that lacks a required block")
     path = tmp_path / "cells.spice"

@@ -22,8 +22,7 @@ def main():
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     print("closing the loop on behavioural stand-ins at tt")
-    bench.main(header, HERE / "blocks.spice", folder, 0.7, 1.0, [HERE / "ring.spice", kit.ROOT / "spice" / "core.spice"],
-               idle_counter=False)
+    bench.main(header, HERE / "blocks.spice", folder, 0.7, 1.0, [HERE / "ring.spice", kit.ROOT / "spice" / "core.spice"])
 
 
 if __name__ == "__main__":

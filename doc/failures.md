@@ -57,7 +57,7 @@ Started 20 mV off its lock point, the ring edge was 143 ps early at the first co
 A detector and pump made smaller for run time (own near and far latches, capacitor-loaded delays, shared pump switches) pumped vctrl up by about 50 mV a period from the first comparison on, and the ring ran to 20 edges a period. There was no time to find the cause, so the detector and pump were taken back to their first build, which holds lock.
 
 ## Closed loop: bench past its time-out in CI
-The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the kit flip-flops' extracted parasitics, 100 periods at a 2.5 ps step, every device costing about 4 µs an iteration at 3.7 iterations a time point), and under the load of a whole CI run it passed its 60-minute time-out, so lock_typical had no figure. The loop runs now hold the cycle counter idle without its ten count bits, which stay still while cnt_en is low (150 devices), the main run lasts 90 periods, a single ngspice run has no time-out of its own under the bench's, and the bench's time-out is 90 minutes.
+The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the kit flip-flops' extracted parasitics, 100 periods at a 2.5 ps step, every device costing about 4 µs an iteration at 3.7 iterations a time point), and under the load of a whole CI run it passed its 60-minute time-out, so lock_typical had no figure. The loop runs now hold the cycle counter idle without its ten count bits, which stay still while cnt_en is low (150 devices), the main run lasts 90 periods, a single ngspice run has no time-out of its own under the bench's, the bench's time-out is 120 minutes, and its short runs and the detector and pump bench's runs yield the processor to the main run. A whole CI run then took 3764 s on 8 cores, the main run at each corner close to an hour of it.
 
 ## Closed loop: reduced kit flip-flops stop at a reference edge
 Shorting the kit flip-flops' parasitic resistors, as the detector and pump bench does, took 9 % off a run, but the N = 18 run at tt then stopped in "timestep too small" at a reference edge (33.2 ns) after singular-matrix warnings inside a detector flip-flop. The same run with the extracted flip-flops passed that edge, so the loop runs keep them.
