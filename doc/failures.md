@@ -70,3 +70,6 @@ A settling run with a behavioural ring and dividers (B-source stages and XSPICE 
 
 ## Closed loop: the reference-stops-high run stops at ff
 At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. Not fixed: the bench now prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.
+
+## gm/ID tool test: a wall-clock limit on a fixed sweep
+The test that compares the drawn delay cell with the tool's choice stopped the tool after 180 s of wall time. A run in a fresh clone took 176 s of CPU on an idle machine and was stopped, although nothing was wrong with it. The tool's run is bounded by its fixed sweep counts, so the test now waits for it to finish and has no time limit of its own.
