@@ -63,7 +63,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Python 3 with numpy, p
 | `make test` | Runs the project's own tests (pytest), the gm/ID tool included |
 | `make leaves` | Runs the short deck of every leaf block at tt |
 
-`.ci/run` installs what the project uses, runs `make check` and prints its wall time.
+`.ci/run` installs what the project uses, runs `make check` and prints its wall time and the CPU time of everything that it ran.
 
 ## Layout of the repository
 
