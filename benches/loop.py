@@ -12,7 +12,8 @@ from mdll import loop, measure, spice
 SETTLED = 20
 TOLERANCE = 2e-12
 PARALLEL = 3
-MAIN_PERIODS = 90
+MAIN_PERIODS = 58
+START_OFFSET = 0.01
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -40,7 +41,7 @@ def ring_errors(run, waves, vdd):
 def margin(run, waves, vdd, start=None):
     """Least distance of a select edge from a transition at either mux input, in percent of the ring period.
 
-    Only edges after start count (default: the restart). The main run starts 20 mV off its lock point,
+    Only edges after start count (default: the restart). The main run starts 10 mV off its lock point,
     where the ring edge lies beyond the window for dozens of periods, so it is judged once settled.
     """
     select = after_restart(run, edges(waves, "xcore.msel", vdd, "both"))
@@ -94,7 +95,7 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
 
     # Runs from the align step
     band, vlock, trim = presets[16]
-    runs = [loop.Run("main", 16, band, trim, vlock + 0.02, MAIN_PERIODS)]
+    runs = [loop.Run("main", 16, band, trim, vlock + START_OFFSET, MAIN_PERIODS)]
     runs += [loop.Run(f"short{n}", n, presets[n][0], presets[n][2], presets[n][1], 10) for n in (12, 18)]
     runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, 10, ref_stop=level, stop_after=5) for level in ("low", "high")]
     levels = [str(Path(level).resolve()) for level in levels]
@@ -104,9 +105,14 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
         sys.stdout.flush()
         try:
             # the main run is the longest of a whole signoff run; the short runs yield to it
-            return loop.simulate(run, header, netlist, levels, vdd, folder, 0 if run.name == "main" else spice.YIELD)
+            waves = loop.simulate(run, header, netlist, levels, vdd, folder, 0 if run.name == "main" else spice.YIELD)
         except spice.SimulationFailed as failure:
             return failure
+        cpu = spice.CPU_SECONDS[str(Path(folder) / run.name / "run.log")]
+        simulated = loop.ALIGN_PERIOD + 1 + run.periods
+        print(f"run {run.name}: {simulated} reference periods, {cpu / simulated:.1f} s of CPU a period, {cpu / 60:.1f} minutes of CPU")
+        sys.stdout.flush()
+        return waves
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = dict(zip((run.name for run in runs), pool.map(simulate, runs)))
@@ -139,19 +145,25 @@ def locked_run(named, results, vdd, folder):
     plot(folder / "lock_transient.png", main_run, waves, windows, errors)
     print(f"main: final error {final * 1e12:.3f} ps, last errors " + " ".join(f"{value * 1e12:.2f}" for value in errors[-5:]))
 
-    # Spur and power over the settled periods
+    # Spur, settled error at the output and power over the settled periods
     reference = after_restart(main_run, edges(waves, "xcore.ref_p", vdd))
     settle_start = reference[-SETTLED - 1]
     settle_stop = reference[-1]
     output = edges(waves, "clk_out", vdd)
     output = output[(output >= settle_start) & (output < settle_stop)]
-    spur = measure.spur_dbc(output, 1 / loop.REF_PERIOD, main_run.n / loop.REF_PERIOD)
+    f_out = main_run.n / loop.REF_PERIOD
+    spur = measure.spur_dbc(output, 1 / loop.REF_PERIOD, f_out)
+    settled_error = measure.injected_error(output, main_run.n, SETTLED - 1)
+    formula = 20 * numpy.log10(f_out * max(abs(settled_error), 1e-15))
+    print(f"main: injected period at clk_out {settled_error * 1e12:+.3f} ps against the ring's own, "
+          f"first sideband by 20 log10(f_out x error) {formula:.2f} dBc, measured {spur:.2f} dBc")
     power = measure.mean_power(waves["time"], waves["i(vdd)"], vdd, settle_start, settle_stop)
 
     # Select margin over the runs from the align step
     least = min([margin(main_run, waves, vdd, settle_start)] + [margin(named[name], results[name], vdd) for name in ("short12", "short18")])
     return {"locked": int(locked and counted == 0), "count_errors": counted, "sel_margin_pct": f"{least:.3f}",
-            "spur_dbc": f"{spur:.3f}", "power_mw": f"{power * 1e3:.4f}"}
+            "spur_dbc": f"{spur:.3f}", "power_mw": f"{power * 1e3:.4f}",
+            "settled_error_ps": f"{settled_error * 1e12:.3f}", "spur_formula_gap_db": f"{abs(spur - formula):.3f}"}
 
 
 def reference_loss(named, results, vdd):

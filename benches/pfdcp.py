@@ -13,7 +13,7 @@ import numpy
 
 from mdll import kit, spice
 from mdll.netlist import instance_model, source_netlist
-from mdll.measure import MeasurementFailed, crossings, skew_at_zero
+from mdll.measure import MeasurementFailed, crossings
 
 SEEDS = range(1, 21)
 SIGMA_ONE_FIN = 0.015
@@ -23,10 +23,9 @@ FIRST_EDGE = 0.35e-9
 GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
 SPACING = 0.4e-9
 SETTLED = 0.3e-9        # the kit flops at 125 C end the overlap about 180 ps after the edge
-# Pairs of comparisons 10 ps apart, so the later one stays inside the detector's sel window at a large
-# offset. A zero up to 5 ps outside the pair is taken from the straight line, saving a run for most seeds.
+# Two comparisons 10 ps apart around the expected zero. The net charge is linear in the skew while both
+# pulses overlap, so the zero comes from the straight line through them, inside the pair or not.
 SKEWS_PS = (-5.0, 5.0)
-REACH_PS = 5.0
 REF_EDGE = 50e-12
 MAX_STEP = 2e-12
 LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
@@ -299,7 +298,7 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
     The run places the comparisons closer than a reference period, so the idle pump's current with
     vctrl held at the same level fills in the rest of each 4 ns period.
     """
-    idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name.rsplit('_', 1)[0]}_leak")
+    idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name}_leak")
     log = checked(transient(header, folder, cells, names, vctrl, skews, delays, name), name)
     values = spice.measures(log)
     try:
@@ -361,25 +360,12 @@ def extrapolated(charges, skews):
     return skews[0] - charges[0] / slope
 
 
-def bracketed(run, centre, tries=3):
-    """Zero-charge skew, moving the pair of comparisons onto the zero until it lies within reach (at most tries runs)."""
-    for attempt in range(tries):
-        programmed = [centre + skew for skew in SKEWS_PS]
-        charges, skews, idle = run(programmed, attempt)
-        offset = numpy.mean(skews) - numpy.mean(programmed)
-        if numpy.sign(charges[0]) != numpy.sign(charges[1]):
-            return zero_of(charges, skews), charges, skews, idle, offset
-        zero = extrapolated(charges, skews)
-        if min(skews) - REACH_PS <= zero <= max(skews) + REACH_PS:
-            return zero, charges, skews, idle, offset
-        centre = zero - offset
-    raise MeasurementFailed(f"no sign change of the net charge after {tries} runs")
-
-
-def zero_of(charges, skews):
-    """Skew of zero net charge, the comparisons taken in order of skew."""
-    order = numpy.argsort(skews)
-    return skew_at_zero(numpy.asarray(skews)[order], numpy.asarray(charges)[order])
+def fitted(run, centre):
+    """Zero-charge skew from one run of two comparisons placed around centre, by a straight line through them."""
+    programmed = [centre + skew for skew in SKEWS_PS]
+    charges, skews, idle = run(programmed)
+    offset = numpy.mean(skews) - numpy.mean(programmed)
+    return extrapolated(charges, skews), charges, skews, idle, offset
 
 
 def nominal_cells(parts, cells_of, path):
@@ -406,13 +392,14 @@ def main(seeds):
     names, cells = nominal_cells(parts, cells_of, Path(folder) / "cells_nominal.spice")
     delays = timing(header, folder, cells.name, names, vdd / 2, vdd)
     print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
-    centre = {}
+    centre, nominal = {}, {}
     for level, offset in LEVELS:
         vctrl = vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset)
-        run = lambda programmed, attempt: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
-                                                     f"nominal_{level}_{attempt}", cscale, vdd)
-        zero, charges, skews, idle, shift = bracketed(run, 0.0)
+        run = lambda programmed: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
+                                                     f"nominal_{level}", cscale, vdd)
+        zero, charges, skews, idle, shift = fitted(run, 0.0)
         centre[level] = (vctrl, zero - shift)
+        nominal[level] = zero
         slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
         print(f"static_nominal_{level}_ps = {zero:.3f}")
         print(f"leak_nominal_{level}_pa = {idle * 1e12:.2f}")
@@ -421,13 +408,15 @@ def main(seeds):
         if level == "mid":
             reduced_mid = zero
 
+    print(f"nominal_zero_ps = {max(abs(value) for value in nominal.values()):.3f}", flush=True)
+
     # compare the reduced kit flops with the extracted ones at vdd/2, at tt
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         full_names, full_cells = nominal_cells(source_netlist(netlist, BLOCKS, full=True), cells_of, Path(folder) / "cells_full.spice")
         vctrl, guess = centre["mid"]
-        run = lambda programmed, attempt: comparison(header, folder, full_cells.name, full_names, vctrl, programmed, delays,
-                                                     f"full_mid_{attempt}", cscale, vdd)
-        difference = bracketed(run, guess)[0] - reduced_mid
+        run = lambda programmed: comparison(header, folder, full_cells.name, full_names, vctrl, programmed, delays,
+                                                     "full_mid", cscale, vdd)
+        difference = fitted(run, guess)[0] - reduced_mid
         print(f"kit flops reduced: the nominal zero at vdd/2 moves by {difference:+.3f} ps against the extracted cells", flush=True)
         if abs(difference) > REDUCTION_LIMIT_PS:
             raise MeasurementFailed(f"the reduced kit flops move the nominal zero by {difference:+.3f} ps, over {REDUCTION_LIMIT_PS} ps")
@@ -445,9 +434,9 @@ def main(seeds):
 
         for level, _ in LEVELS:
             vctrl, guess = centre[level]
-            run = lambda programmed, attempt: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
-                                                         f"seed{seed}_{level}_{attempt}", cscale, vdd)
-            zero = bracketed(run, guess)[0]
+            run = lambda programmed: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
+                                                         f"seed{seed}_{level}", cscale, vdd)
+            zero = fitted(run, guess)[0]
             found[level].append(zero)
             print(f"seed {seed:2d}, vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps", flush=True)
 

@@ -90,7 +90,7 @@ def simulate(header, netlist, folder, name, vdd, runs, temp=None):
     work = Path(folder)
     for stale in work.glob(f"{name}[0-9][0-9][0-9].txt"):
         stale.unlink()
-    spice.run(deck(header, netlist, vdd, runs, name, temp), work, name, minutes=20)
+    spice.run(deck(header, netlist, vdd, runs, name, temp), work, name)
     found = []
     for index, (code, vctrl, _, step) in enumerate(runs):
         time_axis, (out_p,) = spice.wrdata(work / f"{name}{index:03d}.txt", 1)

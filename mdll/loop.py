@@ -16,8 +16,11 @@ ALIGN_PERIOD = 1
 C_CTRL = 1e-12
 G_TARGET = 0.09
 PUMP_STEP = 8e-6
-# Largest time step. 5 ps would halve a run, but stops in "timestep too small" in the first nanosecond at ff, -40 C
-MAX_STEP = 2.5e-12
+# Largest time step: 2.5 ps while the supply and the ring start, then 50 steps a ring cycle. 5 ps from the start
+# stopped in "timestep too small" in the first nanosecond at ff, -40 C.
+START_STEP = 2.5e-12
+START_TIME = 1e-9
+STEPS_PER_CYCLE = 50
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
           "xcore.vctrl"]
@@ -38,6 +41,10 @@ class Run:
     @property
     def ring_period(self):
         return REF_PERIOD / self.n
+
+    @property
+    def max_step(self):
+        return self.ring_period / STEPS_PER_CYCLE
 
 
 def n_code(n):
@@ -69,6 +76,16 @@ def reference_pwl(run, vdd):
         fall = rise + REF_PERIOD / 2
         points += [(fall, vdd), (fall + REF_EDGE, 0.0)]
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
+
+
+def start_corners():
+    """PWL points a start step apart over the first nanosecond, alternating between 0 and 1 mV.
+
+    They lie half a step off the round times where the other sources have their corners, because two corners
+    a rounding error apart end a run in "timestep too small".
+    """
+    count = round(START_TIME / START_STEP)
+    return "0 0 " + " ".join(f"{(index + 0.5) * START_STEP:.5e} {index % 2 * 1e-3:g}" for index in range(count))
 
 
 def stop_time(run):
@@ -116,7 +133,9 @@ def deck(run, header, netlist, levels, vdd):
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
     # Start from rest: the operating point of the whole core does not converge at ff
-    lines += [".options method=trap", ".options klu", f".tran 1p {stop_time(run):.6e} 0 {MAX_STEP:.1e} uic"]
+    lines += ["", "* Hold the step at 2.5 ps through the start: ngspice steps onto every corner of this source",
+              f"Vstart start 0 PWL({start_corners()})", "Rstart start 0 1k"]
+    lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {run.max_step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -126,7 +145,7 @@ def simulate(run, header, netlist, levels, vdd, folder, nice=0):
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(run, header, netlist, levels, vdd)
-    spice.run(text, folder, "run", minutes=None, raw=True, nice=nice)
+    spice.run(text, folder, "run", raw=True, nice=nice)
     return spice.read_raw(folder / "run.raw")
 
 

@@ -155,6 +155,27 @@ def spur_dbc(edges, f_ref, f_out=None):
     return float(numpy.max(sidebands(edges, f_ref, f_out)))
 
 
+def injected_error(edges, n, periods):
+    """Settled error of an MDLL from its output edges: the injected period less the ring's own period.
+
+    The last periods * n output periods are folded by their place in the reference period. The place whose
+    mean period stands furthest from the median of all places is the injected one, and the result is its
+    mean less the mean of the other places, in the unit of the edges (negative: the injected period is short).
+    """
+    edges = _series(edges, "edges", least=2, increasing="strict")
+    n = _whole(n, "n")
+    periods = _whole(periods, "periods")
+    if n < 3:
+        raise MeasurementFailed(f"n must be at least 3 to tell the injected period from the others, not {n}")
+    if len(edges) < periods * n + 1:
+        raise MeasurementFailed(f"{len(edges)} edges hold fewer than {periods} reference periods of {n} output periods")
+
+    # fold the last periods by place
+    spans = numpy.diff(edges)[-periods * n:].reshape(periods, n).mean(axis=0)
+    place = int(numpy.argmax(numpy.abs(spans - numpy.median(spans))))
+    return float(spans[place] - numpy.delete(spans, place).mean())
+
+
 def phase_errors(ref_edges, out_edges, n):
     """Error of the output edge n edges on in each reference period, against the next reference edge.
 

@@ -31,31 +31,36 @@ def corner_value(name, default=None):
     return float(value)
 
 
+# CPU seconds of every run, by the path of its log
+CPU_SECONDS = {}
+
 # Scheduling priority of runs that are not on the longest path of a whole signoff run (the loop bench's main run),
 # so that they yield the processor to it; it changes no result
 YIELD = 5
 
 
-def run(deck, folder, name, minutes=30, raw=False, nice=0):
+def run(deck, folder, name, raw=False, nice=0):
     """Run one deck in batch mode and return its log, raising on any sign of a failed run. raw writes NAME.raw.
 
-    minutes=None sets no time-out of its own, for a run whose bench's time-out in signoff governs. nice lowers
-    the run's scheduling priority.
+    A run is bounded by its own stop time and time-step floor, never by a clock; signoff's time-out of the
+    bench stands above it. nice lowers the run's scheduling priority.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = folder / f"{name}.log"
-    try:
-        command = [*(["nice", "-n", str(nice)] if nice else []), "ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=None if minutes is None else minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"{path} ran out of its {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or (bad := FATAL.search(text)):
-        line = bad[0] if done.returncode == 0 else f"exit code {done.returncode}"
+    command = [*(["nice", "-n", str(nice)] if nice else []), "ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
+
+    # Reap the run with wait4 to get its own CPU time
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[str(log)] = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if code != 0 or (bad := FATAL.search(text)):
+        line = bad[0] if code == 0 else f"exit code {code}"
         raise SimulationFailed(f"{path.name}: {line.strip()} (see {log})")
     return text
 

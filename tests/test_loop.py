@@ -2,6 +2,7 @@
 
 import re
 
+import numpy
 import pytest
 
 from mdll import loop
@@ -42,4 +43,14 @@ def test_deck_ramps_the_supply_and_sets_the_step():
     text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
     assert "Vdd vdd 0 PWL(0 0 1.0e-10 {vdd})" in text
     assert ".ic v(xcore.vctrl)=0.35000" in text
-    assert re.search(r"(?m)^\.tran 1p \S+ 0 2\.5e-12 uic$", text)
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 5\.0000e-12 uic$", text)
+
+
+def test_start_corners_hold_the_first_nanosecond_to_the_start_step():
+    print("corners 2.5 ps apart over the first ns, each half a step off the round times")
+    values = [float(word) for word in loop.start_corners().split()]
+    times = values[0::2]
+    assert times[0] == 0.0 and times[1] == pytest.approx(1.25e-12)
+    assert numpy.allclose(numpy.diff(times[1:]), 2.5e-12)
+    assert times[-1] < 1e-9 < times[-1] + 2.5e-12
+    assert all(abs(time / 50e-12 - round(time / 50e-12)) > 0.01 for time in times[1:])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from mdll.measure import (MeasurementFailed, count_errors, crossings, frequency, mean_power, phase_errors,
+from mdll.measure import (MeasurementFailed, count_errors, crossings, frequency, injected_error, mean_power, phase_errors,
                           sel_margin, settled, sidebands, skew_at_zero, spur_dbc, stall, window_errors)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -509,3 +509,37 @@ def test_window_errors_garbled_input_fails():
         window_errors(ref, ref, [], ref)
     with pytest.raises(MeasurementFailed):
         window_errors(ref, ref, ref + 1e-9, ref - 1e-9 + 1e-15)
+
+
+def sawtooth(n, ring, injected, periods, start=0.0, shift=0):
+    """Output edges of an MDLL whose injected period differs from the ring's own, injected at place shift."""
+    spans = [ring] * n
+    spans[shift] = injected
+    return start + numpy.concatenate([[0.0], numpy.cumsum(spans * periods)])
+
+
+def test_injected_error_of_a_known_sawtooth():
+    print("N = 16, 250 ps ring periods, injected period 1.8 ps short, then 5 ps long at another place")
+    edges = sawtooth(16, 250e-12, 248.2e-12, 20, start=3e-9, shift=5)
+    assert injected_error(edges, 16, 20) == pytest.approx(-1.8e-12, abs=1e-15)
+    edges = sawtooth(12, 333e-12, 338e-12, 20, shift=11)
+    assert injected_error(edges, 12, 20) == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_injected_error_takes_the_last_periods():
+    print("an early transient before the settled periods is left out")
+    early = sawtooth(16, 240e-12, 300e-12, 5)
+    late = sawtooth(16, 250e-12, 247e-12, 20, start=early[-1] + 250e-12)
+    edges = numpy.concatenate([early, late])
+    assert injected_error(edges, 16, 20) == pytest.approx(-3e-12, abs=1e-15)
+
+
+def test_injected_error_fails_on_short_or_garbled_edges():
+    print("too few edges, edges out of order, no edges")
+    edges = sawtooth(16, 250e-12, 248e-12, 3)
+    with pytest.raises(MeasurementFailed):
+        injected_error(edges, 16, 20)
+    with pytest.raises(MeasurementFailed):
+        injected_error(edges[::-1], 16, 2)
+    with pytest.raises(MeasurementFailed):
+        injected_error(None, 16, 2)

@@ -54,20 +54,6 @@ def test_spread_fails_on_garbled_input():
         pfdcp.spread([1.0, float("nan")])
 
 
-def test_zero_of_sorts_the_comparisons_by_skew():
-    print("8 uA pump, zero at +2.5 ps, comparisons given in both orders")
-    skews = numpy.array([-6.0, 10.0])
-    charges = 8e-6 * (skews - 2.5) * 1e-12
-    assert pfdcp.zero_of(charges, skews) == pytest.approx(2.5)
-    assert pfdcp.zero_of(charges[::-1], skews[::-1]) == pytest.approx(2.5)
-
-
-def test_zero_of_fails_without_a_sign_change():
-    print("both comparisons pump up")
-    with pytest.raises(MeasurementFailed):
-        pfdcp.zero_of([1e-16, 2e-16], [-8.0, 8.0])
-
-
 def test_mismatch_gives_each_instance_its_own_devices():
     print("two instances of one cell get different delvtrand")
     text = """.subckt inner a b
@@ -86,29 +72,38 @@ X2 b a inner
     assert all(abs(shift) < 5 * 0.015 / 2 for shift in shifts)
 
 
-def test_bracketed_moves_onto_a_far_zero():
-    print("zero at -14 ps with a 0.4 ps stimulus offset, outside the first pair")
+def test_fitted_takes_a_far_zero_from_one_run():
+    print("zero at -14 ps with a 0.4 ps stimulus offset, outside the pair, from one run")
     calls = []
 
-    def run(programmed, attempt):
+    def run(programmed):
         calls.append(programmed)
         skews = numpy.array(programmed) + 0.4
         return 8e-6 * (skews + 14.0) * 1e-12, skews, 0.0
 
-    zero = pfdcp.bracketed(run, 0.0)[0]
+    zero, charges, skews, idle, offset = pfdcp.fitted(run, 0.0)
     assert zero == pytest.approx(-14.0)
-    assert len(calls) == 2
+    assert offset == pytest.approx(0.4)
+    assert len(calls) == 1
 
 
-def test_bracketed_gives_up_on_a_falling_charge():
+def test_fitted_takes_the_comparisons_in_either_order():
+    print("8 uA pump, zero at +2.5 ps, the pair given in both orders")
+    skews = numpy.array([-6.0, 10.0])
+    charges = 8e-6 * (skews - 2.5) * 1e-12
+    assert pfdcp.extrapolated(charges, skews) == pytest.approx(2.5)
+    assert pfdcp.extrapolated(charges[::-1], skews[::-1]) == pytest.approx(2.5)
+
+
+def test_fitted_fails_on_a_falling_charge():
     print("charge that falls with the ring delay, the wrong sign")
 
-    def run(programmed, attempt):
+    def run(programmed):
         skews = numpy.array(programmed)
         return -8e-6 * (skews + 30.0) * 1e-12, skews, 0.0
 
     with pytest.raises(MeasurementFailed):
-        pfdcp.bracketed(run, 0.0)
+        pfdcp.fitted(run, 0.0)
 
 
 def test_detected_passes_one_pulse_pair_a_comparison():
@@ -137,16 +132,3 @@ def test_checked_fails_on_a_measure_that_found_nothing():
     with pytest.raises(MeasurementFailed):
         pfdcp.checked("vctrl_0 = 3.5e-01\nmeas vctrl_1 failed!\n", "case")
     assert pfdcp.checked("vctrl_0 = 3.5e-01\n", "case")
-
-
-def test_bracketed_takes_a_near_zero_from_one_run():
-    print("zero at +8 ps, 3 ps outside a pair at -5 and +5 ps")
-    calls = []
-
-    def run(programmed, attempt):
-        calls.append(programmed)
-        skews = numpy.array(programmed)
-        return 8e-6 * (skews - 8.0) * 1e-12, skews, 0.0
-
-    assert pfdcp.bracketed(run, 0.0)[0] == pytest.approx(8.0)
-    assert len(calls) == 1

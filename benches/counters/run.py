@@ -159,7 +159,7 @@ def run_deck(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     kit.spiceinit(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, folder, name, minutes=60)
+    spice.run(deck, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
