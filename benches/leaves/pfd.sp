@@ -29,6 +29,8 @@ Cnear near 0 {0.5f*wire*cscale}
 Cfar far 0 {0.5f*wire*cscale}
 
 .options method=trap
+* start the detector's latches from their reset state, without which the operating point fails at ff
+.nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(xpfd.rst)={vdd} v(up)=0 v(dn)=0
 .tran 1p 6.490n
 
 * pulse widths, ref early and late by 30 ps
@@ -37,10 +39,14 @@ Cfar far 0 {0.5f*wire*cscale}
 .meas tran up_late_ps trig v(up) val={vdd/2} rise=2 targ v(up) val={vdd/2} fall=2
 .meas tran dn_late_ps trig v(dn) val={vdd/2} rise=2 targ v(dn) val={vdd/2} fall=2
 
-* reset pulse with the edges together
+* reset pulse, path delays and complement lag with the edges together
 .meas tran reset_pulse_ps trig v(up) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=3
 .meas tran reset_pulse_dn_ps trig v(dn) val={vdd/2} rise=3 targ v(dn) val={vdd/2} fall=3
-.meas tran rstn_low_ps trig v(xpfd.rstn) val={vdd/2} fall=3 targ v(xpfd.rstn) val={vdd/2} rise=4
+.meas tran rst_high_ps trig v(xpfd.rst) val={vdd/2} rise=3 targ v(xpfd.rst) val={vdd/2} fall=4
+.meas tran ref_to_up_ps trig v(ref) val={vdd/2} rise=3 targ v(up) val={vdd/2} rise=3
+.meas tran fb_to_dn_ps trig v(fb) val={vdd/2} rise=3 targ v(dn) val={vdd/2} rise=3
+.meas tran upb_lag_ps trig v(up) val={vdd/2} rise=3 targ v(upb) val={vdd/2} fall=3
+.meas tran dnb_lag_ps trig v(dn) val={vdd/2} rise=3 targ v(dnb) val={vdd/2} fall=3
 
 * near and far with fb late by 5 to 40 ps
 .meas tran near_0ps find v(near) at=2.400n
