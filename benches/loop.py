@@ -76,8 +76,7 @@ def plot(path, run, waves, reference, errors):
 def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
     """Presets, then the five runs, three at a time, then the figures.
 
-    A transistor cycle counter among the levels is held idle, as cnt_en holds it in every run here. The kit
-    flip-flops keep their extracted parasitics: with them shorted, runs at tt stopped in "timestep too small".
+    A transistor cycle counter among the levels is held idle, as cnt_en holds it in every run here.
     """
     if any(Path(level).name == "cycle_counter.spice" for level in levels):
         idle = Path(folder) / "cycle_counter_idle.spice"
@@ -105,12 +104,12 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
         sys.stdout.flush()
         try:
             # the main run is the longest of a whole signoff run; the short runs yield to it
-            waves = loop.simulate(run, header, netlist, levels, vdd, folder, 0 if run.name == "main" else spice.YIELD)
+            waves, cpu, step = loop.simulate(run, header, netlist, levels, vdd, folder, 0 if run.name == "main" else spice.YIELD)
         except spice.SimulationFailed as failure:
             return failure
-        cpu = spice.CPU_SECONDS[str(Path(folder) / run.name / "run.log")]
         simulated = loop.ALIGN_PERIOD + 1 + run.periods
-        print(f"run {run.name}: {simulated} reference periods, {cpu / simulated:.1f} s of CPU a period, {cpu / 60:.1f} minutes of CPU")
+        print(f"run {run.name}: {simulated} reference periods at a {step * 1e12:.2f} ps step limit, "
+              f"{cpu / simulated:.1f} s of CPU a period, {cpu / 60:.1f} minutes of CPU")
         sys.stdout.flush()
         return waves
 

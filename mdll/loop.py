@@ -15,11 +15,14 @@ FIRST_EDGE = 1e-9
 ALIGN_PERIOD = 1
 C_CTRL = 1e-12
 G_TARGET = 0.09
-PUMP_STEP = 8e-6
+PUMP_BASE = 6e-6
+PUMP_STEP = 2e-6
 # Largest time step: 2.5 ps while the supply and the ring start, then 50 steps a ring cycle. 5 ps from the start
 # stopped in "timestep too small" in the first nanosecond at ff, -40 C.
 START_STEP = 2.5e-12
 START_TIME = 1e-9
+EDGE_GUARD = 25e-12
+EDGE_SETTLE = 100e-12
 STEPS_PER_CYCLE = 50
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
@@ -56,9 +59,9 @@ def n_code(n):
 
 
 def trim_code(kvco, f_out, cscale=1.0):
-    """Pump trim that gives the target loop gain for a measured oscillator gain; Icp = 8 uA x code, and 8 uA at code 0."""
+    """Pump trim that gives the target loop gain for a measured oscillator gain; Icp = 6 uA + 2 uA x code."""
     current = G_TARGET * C_CTRL * cscale * f_out * (1 / REF_PERIOD) / kvco
-    return int(min(15, max(0, round(current / PUMP_STEP))))
+    return int(min(15, max(0, round((current - PUMP_BASE) / PUMP_STEP))))
 
 
 def reference_pwl(run, vdd):
@@ -78,21 +81,34 @@ def reference_pwl(run, vdd):
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
-def start_corners():
-    """PWL points a start step apart over the first nanosecond, alternating between 0 and 1 mV.
+def fine_windows(run):
+    """Spans held to the fine step: the start, and every edge of the reference source until the reference buffer has switched."""
+    windows = []
+    for period in range(ALIGN_PERIOD + 2 + run.periods):
+        for edge in (0.0, REF_PERIOD / 2):
+            start = FIRST_EDGE + period * REF_PERIOD + edge
+            windows.append((start - EDGE_GUARD, start + REF_EDGE + EDGE_SETTLE))
+    return [(0.0, windows[0][1])] + windows[1:]
+
+
+def step_corners(windows):
+    """PWL points a fine step apart over each window, alternating between 0 and 1 mV.
 
     They lie half a step off the round times where the other sources have their corners, because two corners
     a rounding error apart end a run in "timestep too small".
     """
-    count = round(START_TIME / START_STEP)
-    return "0 0 " + " ".join(f"{(index + 0.5) * START_STEP:.5e} {index % 2 * 1e-3:g}" for index in range(count))
+    points = ["0 0"]
+    for start, stop in windows:
+        count = round((stop - start) / START_STEP)
+        points += [f"{start + (index + 0.5) * START_STEP:.6e} {index % 2 * 1e-3:g}" for index in range(count)]
+    return " ".join(points)
 
 
 def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
-def deck(run, header, netlist, levels, vdd):
+def deck(run, header, netlist, levels, vdd, max_step=None):
     """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
     align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
     align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
@@ -134,19 +150,29 @@ def deck(run, header, netlist, levels, vdd):
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
     # Start from rest: the operating point of the whole core does not converge at ff
     lines += ["", "* Hold the step at 2.5 ps through the start: ngspice steps onto every corner of this source",
-              f"Vstart start 0 PWL({start_corners()})", "Rstart start 0 1k"]
-    lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {run.max_step:.4e} uic"]
+              f"Vstart start 0 PWL({step_corners(fine_windows(run))})", "Rstart start 0 1k"]
+    lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {max_step or run.max_step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(run, header, netlist, levels, vdd, folder, nice=0):
-    """Run one deck and return its waveforms."""
+    """Run one deck and return its waveforms, the CPU seconds of its runs and the step limit that carried it.
+
+    A run that stops in "timestep too small" at 50 steps a ring cycle is run again at the start step throughout.
+    """
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck(run, header, netlist, levels, vdd)
-    spice.run(text, folder, "run", raw=True, nice=nice)
-    return spice.read_raw(folder / "run.raw")
+    try:
+        spice.run(deck(run, header, netlist, levels, vdd), folder, "run", raw=True, nice=nice)
+        return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], run.max_step
+    except spice.SimulationFailed:
+        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
+            raise
+    spent = spice.CPU_SECONDS[str(folder / "run.log")]
+    print(f"{run.name}: timestep too small at a {run.max_step * 1e12:.2f} ps limit, run again at {START_STEP * 1e12:g} ps", flush=True)
+    spice.run(deck(run, header, netlist, levels, vdd, START_STEP), folder, "run_fine", raw=True, nice=nice)
+    return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], START_STEP
 
 
 def idle_cycle_counter(text):

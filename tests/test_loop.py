@@ -46,11 +46,33 @@ def test_deck_ramps_the_supply_and_sets_the_step():
     assert re.search(r"(?m)^\.tran 1p \S+ 0 5\.0000e-12 uic$", text)
 
 
-def test_start_corners_hold_the_first_nanosecond_to_the_start_step():
-    print("corners 2.5 ps apart over the first ns, each half a step off the round times")
-    values = [float(word) for word in loop.start_corners().split()]
+def test_fine_windows_cover_the_start_and_every_reference_edge():
+    print("the start through the first edge, then 25 ps before to 150 ps after each later edge")
+    run = loop.Run("case", 16, 14, 1, 0.35, 2)
+    windows = loop.fine_windows(run)
+    assert windows[0] == (0.0, pytest.approx(loop.FIRST_EDGE + 150e-12))
+    assert windows[1] == (pytest.approx(3e-9 - 25e-12), pytest.approx(3e-9 + 150e-12))
+    assert len(windows) == 2 * (loop.ALIGN_PERIOD + 2 + run.periods)
+    assert all(first[1] < second[0] for first, second in zip(windows, windows[1:]))
+
+
+def test_step_corners_lie_a_start_step_apart_off_the_round_times():
+    print("corners 2.5 ps apart inside each window, each half a step off the round times")
+    values = [float(word) for word in loop.step_corners([(0.0, 1e-9), (2e-9, 2.1e-9)]).split()]
     times = values[0::2]
-    assert times[0] == 0.0 and times[1] == pytest.approx(1.25e-12)
-    assert numpy.allclose(numpy.diff(times[1:]), 2.5e-12)
-    assert times[-1] < 1e-9 < times[-1] + 2.5e-12
+    assert times[:2] == [0.0, pytest.approx(1.25e-12)]
+    assert numpy.all(numpy.diff(times) > 0)
+    inside = [time for time in times[1:] if time < 1e-9]
+    assert len(inside) == 400 and numpy.allclose(numpy.diff(inside), 2.5e-12)
+    assert len(times) - 1 - len(inside) == 40
     assert all(abs(time / 50e-12 - round(time / 50e-12)) > 0.01 for time in times[1:])
+
+
+def test_trim_code_follows_the_pump_law():
+    print("Icp = 6 uA + 2 uA x code: 13 uA wanted is code 3 or 4, and the ends clip")
+    f_out = 4e9
+    kvco = loop.G_TARGET * loop.C_CTRL * f_out / loop.REF_PERIOD / 13e-6
+    assert loop.trim_code(kvco, f_out) in (3, 4)
+    assert loop.trim_code(kvco * 13 / 6, f_out) == 0
+    assert loop.trim_code(kvco / 10, f_out) == 15
+    assert loop.trim_code(kvco / 2, f_out) == 10
