@@ -29,12 +29,15 @@ def after_restart(run, values, delay=0.0):
 def ring_errors(run, waves, vdd):
     """Ring edge at the mux (ring_p) inside each select window against the reference edge, one value a period.
 
-    Windows from the restart on count, the forced window of the align step itself excepted.
+    Windows from the restart on count, the forced window of the align step itself excepted. Each window is
+    widened by a quarter ring period on either side, because at ss the ring edge lands just before sel opens;
+    the widened window is still shorter than a ring period, so it holds one ring edge.
     """
     reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
     rises = after_restart(run, edges(waves, "xcore.sel", vdd), loop.REF_PERIOD / 2)
     falls = after_restart(run, edges(waves, "xcore.sel", vdd, "fall"), loop.REF_PERIOD / 2)
-    errors = measure.window_errors(reference, edges(waves, "xcore.out_n", vdd), rises, falls)
+    widen = run.ring_period / 4
+    errors = measure.window_errors(reference, edges(waves, "xcore.out_n", vdd), rises - widen, falls + widen)
     return rises[: len(errors)], errors
 
 

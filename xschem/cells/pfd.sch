@@ -19,24 +19,24 @@ C {devices/opin.sym} 0 -100 0 0 {name=p12 lab=dnb}
 C {devices/opin.sym} 0 -80 0 0 {name=p13 lab=near}
 C {devices/opin.sym} 0 -60 0 0 {name=p14 lab=far}
 C {devices/pmos_lvt.sym} 200 0 0 0 {name=Npref_in nfin=2}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=refi}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=refi0}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=ref}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
 T {2+2: same tap buffer as fb} 245 -45 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 540 0 0 0 {name=Nnref_in nfin=2}
-C {devices/lab_pin.sym} 560 -30 0 1 {name=l5 lab=refi}
+C {devices/lab_pin.sym} 560 -30 0 1 {name=l5 lab=refi0}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l8 lab=vss}
 C {devices/pmos_lvt.sym} 880 0 0 0 {name=Npfb_in nfin=2}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=fbi}
+C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=fbi0}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l10 lab=fb}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l12 lab=vdd}
 T {2+2: the load a ring node may carry} 925 -45 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1220 0 0 0 {name=Nnfb_in nfin=2}
-C {devices/lab_pin.sym} 1240 -30 0 1 {name=l13 lab=fbi}
+C {devices/lab_pin.sym} 1240 -30 0 1 {name=l13 lab=fbi0}
 C {devices/lab_pin.sym} 1200 0 0 0 {name=l14 lab=fb}
 C {devices/lab_pin.sym} 1240 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l16 lab=vss}
@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l25 lab=ref_late}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l26 lab=refi}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l28 lab=vdd}
-T {1+1 into 0.6 fF: sets the pulse width, which must end before the reset does} 245 155 0 0 0.2 0.2 {}
+T {1+1 into 1.2 fF: the pulse catches an fb edge up to about 20 ps before sel opens at ss, and ends before the reset does} 245 155 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 540 200 0 0 {name=Nnref_late nfin=1}
 C {devices/lab_pin.sym} 560 170 0 1 {name=l29 lab=ref_late}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l30 lab=refi}
 C {devices/lab_pin.sym} 560 230 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 560 200 0 1 {name=l32 lab=vss}
-C {devices/cap.sym} 880 200 0 0 {name=Cref_late value=0.6f}
+C {devices/cap.sym} 880 200 0 0 {name=Cref_late value=1.2f}
 C {devices/lab_pin.sym} 880 170 0 1 {name=l33 lab=ref_late}
 C {devices/lab_pin.sym} 880 230 0 1 {name=l34 lab=vss}
 C {devices/pmos_lvt.sym} 1220 200 0 0 {name=Npfb_late nfin=1}
@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 1240 170 0 1 {name=l35 lab=fb_late}
 C {devices/lab_pin.sym} 1200 200 0 0 {name=l36 lab=fbi}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1240 200 0 1 {name=l38 lab=vdd}
-T {1+1 into 0.6 fF: same pulse as ref} 1265 155 0 0 0.2 0.2 {}
+T {1+1 into 1.2 fF: same pulse as ref} 1265 155 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1560 200 0 0 {name=Nnfb_late nfin=1}
 C {devices/lab_pin.sym} 1580 170 0 1 {name=l39 lab=fb_late}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l40 lab=fbi}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1580 200 0 1 {name=l42 lab=vss}
-C {devices/cap.sym} 1900 200 0 0 {name=Cfb_late value=0.6f}
+C {devices/cap.sym} 1900 200 0 0 {name=Cfb_late value=1.2f}
 C {devices/lab_pin.sym} 1900 170 0 1 {name=l43 lab=fb_late}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l44 lab=vss}
 C {devices/pmos_lvt.sym} 200 400 0 0 {name=Npref_set1 nfin=8}
@@ -580,3 +580,59 @@ C {devices/wire_load.sym} 1220 4200 0 0 {name=CW_far_w}
 C {devices/lab_pin.sym} 1220 4200 0 1 {name=l397 lab=far_w}
 C {devices/wire_load.sym} 1560 4200 0 0 {name=CW_far_z}
 C {devices/lab_pin.sym} 1560 4200 0 1 {name=l398 lab=far_z}
+C {devices/cap.sym} 200 4600 0 0 {name=Cfb_trim value=0.85f}
+C {devices/lab_pin.sym} 200 4570 0 1 {name=l399 lab=fbi}
+C {devices/lab_pin.sym} 200 4630 0 1 {name=l400 lab=vss}
+T {slows fb to the reference path, which the zero-charge skew of the detector and pump bench sets} 245 4555 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 200 5000 0 0 {name=Npref_hold1 nfin=1}
+C {devices/lab_pin.sym} 220 4970 0 1 {name=l401 lab=ref_m}
+C {devices/lab_pin.sym} 180 5000 0 0 {name=l402 lab=refi0}
+C {devices/lab_pin.sym} 220 5030 0 1 {name=l403 lab=vdd}
+C {devices/lab_pin.sym} 220 5000 0 1 {name=l404 lab=vdd}
+T {1+1: first of two inverters that hold the edge back until sel has opened at ss} 245 4955 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 540 5000 0 0 {name=Nnref_hold1 nfin=1}
+C {devices/lab_pin.sym} 560 4970 0 1 {name=l405 lab=ref_m}
+C {devices/lab_pin.sym} 520 5000 0 0 {name=l406 lab=refi0}
+C {devices/lab_pin.sym} 560 5030 0 1 {name=l407 lab=vss}
+C {devices/lab_pin.sym} 560 5000 0 1 {name=l408 lab=vss}
+C {devices/pmos_lvt.sym} 900 5000 0 0 {name=Npref_hold2 nfin=2}
+C {devices/lab_pin.sym} 920 4970 0 1 {name=l409 lab=refi}
+C {devices/lab_pin.sym} 880 5000 0 0 {name=l410 lab=ref_m}
+C {devices/lab_pin.sym} 920 5030 0 1 {name=l411 lab=vdd}
+C {devices/lab_pin.sym} 920 5000 0 1 {name=l412 lab=vdd}
+T {2+2: drives the set stack and the pulse delay} 945 4955 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1240 5000 0 0 {name=Nnref_hold2 nfin=2}
+C {devices/lab_pin.sym} 1260 4970 0 1 {name=l413 lab=refi}
+C {devices/lab_pin.sym} 1220 5000 0 0 {name=l414 lab=ref_m}
+C {devices/lab_pin.sym} 1260 5030 0 1 {name=l415 lab=vss}
+C {devices/lab_pin.sym} 1260 5000 0 1 {name=l416 lab=vss}
+C {devices/wire_load.sym} 1600 5000 0 0 {name=CW_refi0}
+C {devices/lab_pin.sym} 1600 5000 0 1 {name=l417 lab=refi0}
+C {devices/wire_load.sym} 1900 5000 0 0 {name=CW_ref_m}
+C {devices/lab_pin.sym} 1900 5000 0 1 {name=l418 lab=ref_m}
+C {devices/pmos_lvt.sym} 200 5200 0 0 {name=Npfb_hold1 nfin=1}
+C {devices/lab_pin.sym} 220 5170 0 1 {name=l419 lab=fb_m}
+C {devices/lab_pin.sym} 180 5200 0 0 {name=l420 lab=fbi0}
+C {devices/lab_pin.sym} 220 5230 0 1 {name=l421 lab=vdd}
+C {devices/lab_pin.sym} 220 5200 0 1 {name=l422 lab=vdd}
+T {1+1: first of two inverters that hold the edge back until sel has opened at ss} 245 5155 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 540 5200 0 0 {name=Nnfb_hold1 nfin=1}
+C {devices/lab_pin.sym} 560 5170 0 1 {name=l423 lab=fb_m}
+C {devices/lab_pin.sym} 520 5200 0 0 {name=l424 lab=fbi0}
+C {devices/lab_pin.sym} 560 5230 0 1 {name=l425 lab=vss}
+C {devices/lab_pin.sym} 560 5200 0 1 {name=l426 lab=vss}
+C {devices/pmos_lvt.sym} 900 5200 0 0 {name=Npfb_hold2 nfin=2}
+C {devices/lab_pin.sym} 920 5170 0 1 {name=l427 lab=fbi}
+C {devices/lab_pin.sym} 880 5200 0 0 {name=l428 lab=fb_m}
+C {devices/lab_pin.sym} 920 5230 0 1 {name=l429 lab=vdd}
+C {devices/lab_pin.sym} 920 5200 0 1 {name=l430 lab=vdd}
+T {2+2: drives the set stack and the pulse delay} 945 5155 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1240 5200 0 0 {name=Nnfb_hold2 nfin=2}
+C {devices/lab_pin.sym} 1260 5170 0 1 {name=l431 lab=fbi}
+C {devices/lab_pin.sym} 1220 5200 0 0 {name=l432 lab=fb_m}
+C {devices/lab_pin.sym} 1260 5230 0 1 {name=l433 lab=vss}
+C {devices/lab_pin.sym} 1260 5200 0 1 {name=l434 lab=vss}
+C {devices/wire_load.sym} 1600 5200 0 0 {name=CW_fbi0}
+C {devices/lab_pin.sym} 1600 5200 0 1 {name=l435 lab=fbi0}
+C {devices/wire_load.sym} 1900 5200 0 0 {name=CW_fb_m}
+C {devices/lab_pin.sym} 1900 5200 0 1 {name=l436 lab=fb_m}

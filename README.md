@@ -70,7 +70,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Python 3 with numpy, p
 | Folder | Contents |
 |---|---|
 | `xschem/cells/` | Leaf schematics: refbuf, injmux, delay_cell, band_bank, tspc_dff, pfd, cp, bias, vmon, outbuf |
-| `xschem/devices/` | The project's device symbols (nmos_lvt, pmos_lvt by fins, ideal R and C scaled by the corner, wire load, kit flip-flop) |
+| `xschem/devices/` | The project's device symbols (nmos_lvt, pmos_lvt by fins, ideal R and C scaled by the corner, wire load) |
 | `spice/` | Hand-written levels above the leaves: ring, sel_counter, cycle_counter, core |
 | `benches/` | The signoff benches (ring, pfdcp, loop), the leaf decks, the counters' decks and the behavioural stand-ins used to close the loop first |
 | `mdll/` | Measurement code, ngspice helpers, the loop decks and the gm/ID tool |

@@ -17,7 +17,7 @@ Injection starts with an align step. On a falling reference edge the multiplexer
 | rst_n | in | select counter reset, active low |
 | n0, n1 | in | N = 12 + 2 (2 n1 + n0) |
 | b0 … b5 | in | band code, higher code is a lower frequency |
-| t0 … t3 | in | pump trim, Icp = 8 µA × code (code 0 also 8 µA) |
+| t0 … t3 | in | pump trim, Icp = 6 µA + 2 µA × code |
 | inj_en | in | injection enable, retimed on a ring tap |
 | align | in | align step, asserted on a falling reference edge and released on the next rising one |
 | pfd_en | in | detector enable |
@@ -42,8 +42,8 @@ Injection starts with an align step. On a falling reference edge the multiplexer
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
 | TSPC select counter (sel_counter) | SPICE above tspc_dff | Divide-by-2 on tap2, then a half-rate twisted-ring counter with NOR feedback for odd lengths; window decoded one clock early; msel a latch set by tap1b rising and cleared by tap1 rising inside the window; align and a self-timed release |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
-| Phase-frequency detector (pfd) | xschem leaf | Two kit flip-flops (DFFASRHQNx1) clocked by matched pulse gates, the fb gate opened by sel; near and far sampled into two more kit flip-flops from delayed copies of the outputs |
-| Charge pump (cp) | xschem leaf | Binary-weighted steering legs, each with its own transmission-gate switches held still when disabled, a balance loop on a dummy node, preset T-switch, C_ctrl = 1 pF |
+| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with matched complements; near and far sampled by clocked latches from a delayed copy of the first output |
+| Charge pump (cp) | xschem leaf | One up and one down source with steering switches, binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier that trims the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
 | Bias generator (bias) | xschem leaf | Constant-gm reference with an ideal 7.5 kΩ resistor, start-up kick and enable; vpre from a divider |
 | vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |
 | Inverter-chain output buffer (outbuf) | xschem leaf | Tap buffer, then 4+5, 10+13 and 30+40-fin inverters into 20 fF |
@@ -86,18 +86,21 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | sel_counter | self-timed release | 288 ps | 421 ps | 197 ps |
 | cycle_counter | 64 reference periods at 3.71 GHz: count against expected | 949 / 948.8 | | |
 | cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 382 / 381.9 at 11.93 GHz |
-| pfd | up/down overlap (reset pulse) at equal edges | 76.6 ps | | |
-| pfd | offset between ref and fb paths at equal edges | 0.2 ps | | |
-| pfd | near = 1 and far = 1 | up to 20 ps, from 30 ps | | |
-| cp | up current at code 0, vctrl 0.2 / 0.35 / 0.5 V | 7.46 / 8.27 / 7.66 µA | | |
-| cp | down current at code 0, vctrl 0.2 / 0.35 / 0.5 V | 7.26 / 7.86 / 8.07 µA | | |
-| cp | idle vctrl leakage, 0.2 / 0.35 / 0.5 V | 0.0 / -14.8 / -58 pA | | |
+| pfd | up/down overlap at equal edges | 17.8 / 18.5 ps | 24.1 / 25.0 ps | 13.3 / 13.6 ps |
+| pfd | ref-to-up less fb-to-dn delay at equal edges | 0.05 ps | 0.10 ps | 0.02 ps |
+| pfd | near = 1 and far = 1, fb late by 0 to 40 ps | up to 20 ps, from 30 ps | up to 40 ps, never | up to 10 ps, from 15 ps |
+| cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.4 µA | 5.96 and 35.7 µA (125 C) | 6.78 and 41.5 µA (-40 C) |
+| cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.51 % | -1.16 % (125 C) | -0.52 % (-40 C) |
+| cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl | 2.28 % | 2.78 % (-40 C) | 3.02 % (-40 C) |
+| cp | idle vctrl leakage, worst | -44 pA | 423 pA at code 15 (125 C) | -77 pA (-40 C) |
 | bias | ibias, vpre | 8.30 µA, 350.0 mV | | |
 | vmon | vlow and vhigh trip points (rising ramp) | 200.7 / 502.6 mV | 190.1 / 476.9 mV | 211.6 / 526.2 mV |
 | outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.0 / 13.4 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |
 | outbuf | duty cycle at 4 GHz | 49.92 % | 49.32 % | 49.99 % |
 
-Three block requirements of the plan are not met. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's reset pulse is about 77 ps against 15 to 20 ps, because the kit flip-flop alone takes 49 ps from RESETN to QN. The pump's up and down currents were not measured apart at 3 sigma of mismatch; their effect is in the static phase row.
+The pfd and cp rows come from their leaf decks at tt (`make leaves`) and from the same decks run once at the other corners, and the pump's seeds from 20 copies of its leaf deck with delvtrand drawn by numpy seeds 1 to 20 on every pump device. Those corner and seed runs were made outside the project's benches and are not repeated by CI.
+
+Three block requirements of the plan are not met. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's far flag never rises at ss for edges up to 60 ps apart, because its near and far delays come from a capacitor that slows more than the gates do, so loss of lock would go unseen there. The pump's current follows ibias, which gives 3.3 µA (ss, -40 C) to 12.2 µA (ff, 125 C) at code 0, so the trim range must cover the bias spread as well as the oscillator's.
 
 ## Not yet reported
 

@@ -62,8 +62,8 @@ The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the 
 ## Closed loop: reduced kit flip-flops stop at a reference edge
 Shorting the kit flip-flops' parasitic resistors, as the detector and pump bench does, took 9 % off a run, but the N = 18 run at tt then stopped in "timestep too small" at a reference edge (33.2 ns) after singular-matrix warnings inside a detector flip-flop. The same run with the extracted flip-flops passed that edge, so the loop runs keep them.
 
-## Closed loop: a 5 ps step stops at the start
-A 5 ps step limit would halve a run, but stopped in "timestep too small" in the first nanosecond at ff, -40 C, and at tt with 10 Gohm shunts on every node. The step stays at 2.5 ps.
+## Closed loop: a 5 ps step stops at ff
+A step limit of 50 steps a ring cycle (5 ps at N = 16) after the first nanosecond halves a run, but at ff, -40 C every run stopped in "timestep too small" within a few nanoseconds, with the step cut to about 1e-23 s at once, which points at the truncation-error estimate rather than at Newton. The same deck stepped through the failing time point when it was the last one of a shorter run. Tried on 3-period runs at ff with the rebuilt detector and pump: a 2.5 ps limit held through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear in place of trap, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver in place of KLU, and an ideal reference source. None carried the run. With the select counter, the monitor, the cycle counter and the output buffer left out the run went through its 2.3 ns, but leaving out any one of them did not help. Not fixed: a run that stops this way is run again at 2.5 ps throughout, which cost about 29 s of CPU a reference period at ff against about 18 s at tt at the coarser step, in 5-period runs at N = 16 from the loop deck. At tt the corners around the reference edges were needed as well (a tt run without them stopped at the fifth reference edge).
 
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
@@ -73,3 +73,9 @@ At ff, -40 C, the run whose reference stops high stops in "timestep too small" a
 
 ## gm/ID tool test: a wall-clock limit on a fixed sweep
 The test that compares the drawn delay cell with the tool's choice stopped the tool after 180 s of wall time. A run in a fresh clone took 176 s of CPU on an idle machine and was stopped, although nothing was wrong with it. The tool's run is bounded by its fixed sweep counts, so the test now waits for it to finish and has no time limit of its own.
+
+## Detector: kit flip-flops replaced
+The detector's kit flip-flops took 49 ps from RESETN to QN, so up and down overlapped for 77 ps, and with their extracted parasitics they were the largest part of a loop run and the source of most of its singular-matrix warnings. The detector is now built on pulse-set latches of its own with an nMOS reset (88 devices in place of 156), which overlap for 17.8 ps at tt and 24.1 to 25.0 ps at ss. Its latches need a starting point for the operating point at ff, so every deck that takes an operating point sets them to reset with .nodeset.
+
+## Pump: 8 uA steps too coarse
+Pump steps of 8 uA moved g by 0.056 a code, so no code came within 0.09 ± 20 %. The pump is now one up and one down source with binary trim legs in the down source's bias, 6 + 2 × code uA, and a balance amplifier that holds the dummy branch at vctrl by trimming the up source, so the sources' own threshold mismatch drops out (51 devices in place of 179).
