@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-22, on this build: SIGNOFF OPEN (every item that fails is on the pending list), 3764 s of wall time on 8 cores. Separate `signoff sim` runs of the loop bench at tt, ss and ff on the same build gave the same loop figures.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-22, on commit 7be549d: 1789 s of wall time and 177 minutes of CPU on 8 cores. Its verdict was SIGNOFF FAIL, for one row that was not yet on the pending list (spur_agreement at tt); that row was added to `signoff/pending` after the run, with no other change to the design or the benches, so the same figures give SIGNOFF OPEN.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -33,19 +33,24 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
-| sel_margin | at least 20 % | 11.1 % | 4.8 % | 13.4 % | loop | open |
+| sel_margin | at least 20 % | 9.6 % | 7.0 % | 13.4 % | loop | open |
 | ref_loss | 0 | 1 | 1 | no figure | loop | open |
-| spur | at most -35 dBc | -42.0 dBc | -43.0 dBc | -33.7 dBc | loop | open |
-| power | at most 20 mW (tt) | 0.372 mW | | | loop | met |
-| static_phase | at most 4 ps | 13.6 ps at -40 C, bench stopped at 125 C | bench stopped at both ends | bench stopped at -40 C, 33.1 ps at 125 C | pfdcp | open |
+| spur | at most -35 dBc | -61.5 dBc | -27.5 dBc | -31.4 dBc | loop | open |
+| settled_error (project) | -4 to 4 ps | -0.35 ps | +9.73 ps | -7.04 ps | loop | open |
+| spur_agreement (project) | at most 3 dB | 4.46 dB | 0.68 dB | 0.42 dB | loop | open |
+| power | at most 20 mW (tt) | 0.340 mW | | | loop | met |
+| static_phase | at most 4 ps | 31.3 ps at -40 C, 8.0 ps at 125 C | 28.4 ps, 13.5 ps | 27.6 ps, 7.5 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 1.96 ps | 6.78 ps | 4.38 ps | pfdcp_nominal | open |
 | model_agreement | at most 20 % | not built | | | loop | open |
 | bandwidth, lock_time, jitter | model rows | not built | | | model | open |
 | logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner: started with the align step from preset codes and 20 mV off its lock point, it settles to a static error of -7.6 ps at tt, -10.1 ps at ss and -4.5 ps at ff, and counts N edges in every period of the N = 16, 12 and 18 runs. At ff the run whose reference stops high stops in ngspice ("timestep too small" after singular-matrix warnings inside the detector's flip-flops), so ref_loss has no figure there; the bench prints the figures of the runs that ran. The detector and pump bench gave a figure at two of its six points; at 125 C (tt and ss) it stops where a comparison at vctrl = vdd - 0.2 V gave no down pulse, and at -40 C (ss and ff) seed 9 stops in "timestep too small" at the first time point of its 1 ps retry. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low): with them, the CI run of 2026-12-21 gave 0.427 mW, so they draw about 0.055 mW.
+The transistor loop locks at every corner with the rebuilt detector (pulse-set latches of its own) and pump (6 to 36 µA in 2 µA steps, balanced by an amplifier on the up source): started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods: -0.35 ps at tt, +9.7 ps at ss and -7.0 ps at ff. The detector's fb path is trimmed for its nominal zero at tt, and that trim does not follow the corners. At ff the run whose reference stops high stops in ngspice ("timestep too small"), so ref_loss has no figure there. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low), about 0.055 mW at tt.
 
-The loop bench took 88 minutes of ngspice CPU at tt (83 at ss, 90 at ff), of which close to an hour is the 90-period main run, against an aim of 12 minutes: the core holds about 930 devices in a loop run and the kit flip-flops' extracted parasitics, each device costing about 4 µs an iteration at 3.7 iterations a 2.5 ps time point. The main run is the longest of a whole signoff run, and the other runs yield the processor to it.
+The loop bench took 44.0 minutes of ngspice CPU at tt, 32.2 at ss and 49.7 at ff. At ss every run went through at 50 steps a ring cycle, and its main run of 60 reference periods took 15.0 minutes. At tt and ff the main run stopped in "timestep too small" at that step and was run again at 2.5 ps, taking 23.8 and 24.9 minutes, over the 20 minutes allowed a run; the design failures record what was tried. The detector and pump bench took 3 to 7 minutes at each temperature end, because each zero now comes from one two-point fit.
+
+The lock transient below is the main run at tt of that CI run (schematic, transistors).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

@@ -52,18 +52,38 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows from schematic netlists, transistors in ngspice. Every figure comes from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-22 on this build. The README gives every row at every corner.
+The specification's rows from schematic netlists, transistors in ngspice. Every figure comes from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-22 on commit 7be549d. The README gives every row at every corner.
 
 | Figure | Value | Run |
 |---|---|---|
 | Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench |
 | Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench |
 | Fine range between the vmon trip points, below and above the vdd/2 frequency | 20.8 / 20.1 % (tt), 17.4 / 14.6 % (ss) | ring bench |
-| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period, static error -7.6 ps (tt), -10.1 ps (ss), -4.5 ps (ff) | loop bench |
-| Reference spur at 4 GHz | -42.0 dBc (tt), -43.0 dBc (ss), -33.7 dBc (ff, at most -35 dBc required) | loop bench |
-| Power at 4 GHz, tt | 0.37 mW, without the idle cycle counter's count bits (about 0.055 mW) | loop bench |
-| Select margin | 11.1 % (tt), 4.8 % (ss), 13.4 % (ff), at least 20 % required | loop bench |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds | 13.6 ps at tt, -40 C, 33.1 ps at ff, 125 C; the bench stopped at the other four points (at most 4 ps required) | pfdcp bench |
+| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench |
+| Settled error, injected period at clk_out less the ring's own | -0.35 ps (tt), +9.73 ps (ss), -7.04 ps (ff) | loop bench |
+| Reference spur at 4 GHz | -61.5 dBc (tt), -27.5 dBc (ss), -31.4 dBc (ff), at most -35 dBc required | loop bench |
+| Power at 4 GHz, tt | 0.34 mW, without the idle cycle counter's count bits | loop bench |
+| Select margin | 9.6 % (tt), 7.0 % (ss), 13.4 % (ff), at least 20 % required | loop bench |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 31.3 / 8.0 ps (tt), 28.4 / 13.5 ps (ss), 27.6 / 7.5 ps (ff), at most 4 ps required | pfdcp bench |
+| Nominal zero of the detector and pump, worst of three vctrl | 1.96 ps (tt), 6.78 ps (ss), 4.38 ps (ff) | pfdcp_nominal bench |
+
+## Run time
+
+Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The table gives the loop bench's runs in that CI run. A run that stops in "timestep too small" at 50 steps a ring cycle is run again at 2.5 ps, and its CPU includes the stopped try.
+
+| Corner | Run | Reference periods | Step limit | CPU a period | CPU a run |
+|---|---|---|---|---|---|
+| tt | main | 60 | 2.5 ps | 23.8 s | 23.8 min |
+| tt | short12, short18 | 12 each | 2.5 ps, 4.44 ps | 30.8 s, 19.5 s | 6.2, 3.9 min |
+| tt | stop_low, stop_high | 12 each | 5 ps | 18.2 s, 19.2 s | 3.6, 3.8 min |
+| ss | main | 60 | 5 ps | 15.0 s | 15.0 min |
+| ss | short12, short18 | 12 each | 6.67 ps, 4.44 ps | 15.4 s, 18.8 s | 3.1, 3.8 min |
+| ss | stop_low, stop_high | 12 each | 5 ps | 17.1 s, 18.1 s | 3.4, 3.6 min |
+| ff | main | 60 | 2.5 ps | 24.9 s | 24.9 min |
+| ff | short12, short18, stop_low | 12 each | 2.5 ps | 27.6 s, 30.3 s, 30.1 s | 5.5, 6.1, 6.0 min |
+| ff | stop_high | 12 | 2.5 ps | | stopped in "timestep too small" |
+
+The loop bench took 44.0 (tt), 32.2 (ss) and 49.7 (ff) minutes of ngspice CPU, the detector and pump bench 3.1 to 7.4 minutes at each temperature end, and the whole `.ci/run` 177 minutes of CPU and 1789 s of wall time on 8 cores.
 
 Random jitter and phase noise are not reported yet. They will be estimates from the ISF and .noise through the loop model, because ngspice has no periodic noise analysis and its devices are silent in transient.
 

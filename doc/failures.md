@@ -63,7 +63,7 @@ The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the 
 Shorting the kit flip-flops' parasitic resistors, as the detector and pump bench does, took 9 % off a run, but the N = 18 run at tt then stopped in "timestep too small" at a reference edge (33.2 ns) after singular-matrix warnings inside a detector flip-flop. The same run with the extracted flip-flops passed that edge, so the loop runs keep them.
 
 ## Closed loop: a 5 ps step stops at ff
-A step limit of 50 steps a ring cycle (5 ps at N = 16) after the first nanosecond halves a run, but at ff, -40 C every run stopped in "timestep too small" within a few nanoseconds, with the step cut to about 1e-23 s at once, which points at the truncation-error estimate rather than at Newton. The same deck stepped through the failing time point when it was the last one of a shorter run. Tried on 3-period runs at ff with the rebuilt detector and pump: a 2.5 ps limit held through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear in place of trap, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver in place of KLU, and an ideal reference source. None carried the run. With the select counter, the monitor, the cycle counter and the output buffer left out the run went through its 2.3 ns, but leaving out any one of them did not help. Not fixed: a run that stops this way is run again at 2.5 ps throughout, which cost about 29 s of CPU a reference period at ff against about 18 s at tt at the coarser step, in 5-period runs at N = 16 from the loop deck. At tt the corners around the reference edges were needed as well (a tt run without them stopped at the fifth reference edge).
+A step limit of 50 steps a ring cycle (5 ps at N = 16) after the first nanosecond halves a run, but at ff, -40 C every run stopped in "timestep too small" within a few nanoseconds, with the step cut to about 1e-23 s at once, which points at the truncation-error estimate rather than at Newton. The same deck stepped through the failing time point when it was the last one of a shorter run. Tried on 3-period runs at ff with the rebuilt detector and pump: a 2.5 ps limit held through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear in place of trap, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver in place of KLU, and an ideal reference source. None carried the run. With the select counter, the monitor, the cycle counter and the output buffer left out the run went through its 2.3 ns, but leaving out any one of them did not help. Not fixed: a run that stops this way is run again at 2.5 ps throughout, which cost about 29 s of CPU a reference period at ff against about 18 s at tt at the coarser step, in 5-period runs at N = 16 from the loop deck. At tt the corners around the reference edges were needed as well (a tt run without them stopped at the fifth reference edge), and after the detector's input delays were added the tt main run of the CI run of 2026-12-22 stopped at 5 ps too and ran at 2.5 ps in 23.8 minutes of CPU; only ss ran through at 50 steps a ring cycle.
 
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
@@ -79,3 +79,9 @@ The detector's kit flip-flops took 49 ps from RESETN to QN, so up and down overl
 
 ## Pump: 8 uA steps too coarse
 Pump steps of 8 uA moved g by 0.056 a code, so no code came within 0.09 ± 20 %. The pump is now one up and one down source with binary trim legs in the down source's bias, 6 + 2 × code uA, and a balance amplifier that holds the dummy branch at vctrl by trimming the up source, so the sources' own threshold mismatch drops out (51 devices in place of 179).
+
+## Detector: fb edge before the select window at ss
+With the first latches of the rebuilt detector, a 22-period run at ss converged to within 0.1 ps and then drifted away by about 1.5 ps a period, while the ring edge at the detector sat 1.2 ps before sel opened. An fb edge that comes before the window is taken when the window opens, so the detector saw the ring late and pumped up. The set pulses were made twice as long and both inputs were given two matched inverters of delay. A second 22-period check at ss still drifted, but more slowly, and the whole CI run then locked at ss with a settled error of +9.7 ps. The window's place is the select counter's, which is open work (select margin).
+
+## Settled error: measure against spur formula at tt
+At tt the settled error fell to -0.35 ps after the fb trim, and the measured spur (-61.5 dBc) lay 4.5 dB below what 20 log10(f_out x error) gives (-57.1 dBc), outside the 3 dB of the project's agreement row; at ss and ff the two agree within 0.7 dB. The row was not on the pending list before the CI run, so that run's verdict was SIGNOFF FAIL. The cause is not analysed yet, and the row is listed as missed.

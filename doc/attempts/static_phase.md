@@ -63,3 +63,23 @@ The smaller detector and pump of attempt 2 did not hold lock. In the closed loop
 The whole signoff run of `.ci/run` of 2026-12-22 gave the same figure at tt, -40 C, and 33.09 ps at ff, 125 C (9.91 / 8.10 / 33.09 ps low / mid / high). It stopped at tt and ss, 125 C (a comparison at vdd - 0.2 V with no down pulse) and at ss and ff, -40 C (seed 9, "timestep too small" at the first point of its 1 ps retry).
 
 At 125 C the bench stopped at seed 5, vctrl = vdd - 0.2 V, where one of two comparisons gave no down pulse; the nominal zero there is +19.4 ps and seeds 1 to 4 put it at +12.4 to +27.5 ps. At -40 C the mismatch alone, about 3.2 ps sigma, gives 9.6 ps at 3 sigma, so meeting 4 ps needs a sigma near 1 ps, about ten times the area of the matching devices of the detector and pump (sigma falls as one over the square root of the area), as well as a nominal offset under 1 ps at every vctrl. This is not an attempt of its own; the third attempt is still to come.
+
+## 3. Detector on its own latches, pump with a balance loop on the up source
+
+Changes:
+
+- Detector: the kit flip-flops are replaced by pulse-set latches with an nMOS reset, so up and down overlap for 17.8 ps at tt and 25.0 ps at ss (77 ps before). Both inputs pass two more inverters, matched, so an edge that reaches the detector just as sel opens is still caught at ss, and the set pulses last about twice as long for the same reason.
+- Pump: one up and one down source, with a balance amplifier that trims the up source until the dummy branch sits at vctrl, so the sources' own threshold mismatch drops out (3.0 % at 3 sigma at worst, ff, -40 C, in the pump's own seed runs).
+- The fb path of the detector carries a 0.85 fF trim capacitor that moves its nominal zero from +6.2 ps to +1.3 ps at vdd/2.
+
+Runs of `signoff sim signoff/mdll.toml pfdcp --corner tt` and `pfdcp_nominal --corner tt` (2026-12-22, schematic netlists, 20 seeds, code 0):
+
+| Point | static_error_ps | low / mid / high | mean low / mid / high | sigma low / mid / high | Detector |
+|---|---|---|---|---|---|
+| tt, 125 C | 15.54 | 15.54 / 14.12 / 10.32 | +6.24 / +5.11 / +2.83 | 3.10 / 3.00 / 2.50 ps | before the trim |
+| tt, -40 C | 33.33 | 31.99 / 33.33 / 31.01 | +9.02 / +9.54 / +6.82 | 7.66 / 7.93 / 8.06 ps | before the trim |
+| tt, 25 C, no mismatch | | +1.96 / +1.31 / -1.49 | | | with the trim and the input delays |
+
+The bench ran at both temperatures without a stop, in 208 s and 244 s of CPU, because the zeros now come from one two-point fit each and the detector has no kit cells. The row is still missed. The mismatch sigma at -40 C, 7.9 ps, is the largest term, and it comes from the detector and pump together at the lowest current, where the pump's trim mirrors run in weak inversion. The nominal zero moves by 3.5 ps over vctrl. The whole CI run that follows this change gives the figures at every corner with the trim in place.
+
+The row is not met after three attempts. Meeting it needs a mismatch sigma near 1 ps at -40 C, which asks for the pump's mirrors at a lower gm/ID (longer stacks or more fins) and the detector's set stacks sized for offset rather than speed.
