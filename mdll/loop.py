@@ -17,10 +17,8 @@ C_CTRL = 1e-12
 G_TARGET = 0.09
 PUMP_BASE = 6e-6
 PUMP_STEP = 2e-6
-# Largest time step: 2.5 ps while the supply and the ring start, then 50 steps a ring cycle. 5 ps from the start
-# stopped in "timestep too small" in the first nanosecond at ff, -40 C.
+# Largest time step: 2.5 ps through the start and around every reference edge, 50 steps a ring cycle elsewhere
 START_STEP = 2.5e-12
-START_TIME = 1e-9
 EDGE_GUARD = 25e-12
 EDGE_SETTLE = 100e-12
 STEPS_PER_CYCLE = 50
@@ -149,7 +147,7 @@ def deck(run, header, netlist, levels, vdd, max_step=None):
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
     # Start from rest: the operating point of the whole core does not converge at ff
-    lines += ["", "* Hold the step at 2.5 ps through the start: ngspice steps onto every corner of this source",
+    lines += ["", "* Hold the step at 2.5 ps through the start and the reference edges: ngspice steps onto every corner of this source",
               f"Vstart start 0 PWL({step_corners(fine_windows(run))})", "Rstart start 0 1k"]
     lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {max_step or run.max_step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
