@@ -77,3 +77,43 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - g is fitted to the transistor step response too, must agree with the model's g within 20 %, and the bandwidth row is computed from the transistor-fitted gain.
      - Not built yet (pending key ``model_gain_fit``).
+
+Second reading, after the first build
+-------------------------------------
+
+The first build locked at tt, ss and ff but missed static_phase, sel_margin, ref_loss and the spur at ff, and its loop bench took 83 to 91 minutes of CPU a corner. The plan was changed from those results and read again by one reviewer who had the specification, the plan and the first build's figures. Findings DR11 to DR15 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR11
+     - msel centred by one fixed delay. The taps lead the ideal msel edges by 0.084 T, so the path must take 28 ps at N = 12 and 18.7 ps at N = 18 at every corner, while a gate delay scales by about 1.46 at ss and 0.68 at ff. The centring error reaches 4.4 % of T, and at ss, N = 18 a reference 4 ps early leaves 18.8 % against 20 %.
+     - serious
+     - The centring delay is built from replica delay cells on the ring's band and vctrl, so only the latch and driver are fixed.
+     - Row sel_margin over the N = 12 and 18 runs at every corner (loop bench).
+   * - DR12
+     - sel_margin taken over the whole lock run. Started 70 ps off, the reference rises 7.5 ps before msel in the first periods (3 %), so the row fails before the loop settles although the window still holds the edge.
+     - serious
+     - The row is taken over the settled periods of the lock run and every period of the N = 12 and 18 runs, which start at their lock points. During acquisition edge_count catches any glitch.
+     - Rows sel_margin and edge_count (loop bench).
+   * - DR13
+     - The CPU budget did not close. The lock run, the N = 12 and 18 runs, the reference-loss runs and a separate step run came to 104 to 207 CPU-minutes for three corners, and the detector-pump bench's searches added about 71.
+     - serious
+     - Every transistor run is budgeted as periods times a measured cost a period. The lock run's settling serves as the step response. The detector-pump zero comes from a two-point fit of net charge against skew.
+     - The CPU time that the CI script prints, and the run-time table of the datasheet.
+   * - DR14
+     - The two-run form was planned for a lock run over 20 CPU-minutes, where the specification allows it only over 30, and in that form the behavioural settling run shares the model's oscillator fit, so model_agreement would compare the fit with itself.
+     - serious
+     - The two-run form only over 30 minutes of CPU a corner. Then a 40-period transistor step-response run started in lock serves model_agreement.
+     - Row model_agreement at every corner (loop bench). Every main run so far is a single transistor run, so the two-run form is not used.
+   * - DR15
+     - Pump steps of 8 uA at a relative gain of 1.75/V move g by 0.056 a code, so no code lies within 0.09 +- 20 %, and after a gain change of 1.3 the codes give 1.75 or 6.3 MHz.
+     - serious
+     - The pump trims from 6 to 36 uA in 2 uA steps, adjacent codes within a factor of 1.2 near 12 uA. The leakage limit scales with Icp (0.75 nA at 6 uA).
+     - Row bandwidth over N and over vctrl = 0.2 V, vdd/2 and vdd - 0.2 V (model bench), and the logic bench's window-phase case (g within 0.09 +- 20 %).
