@@ -580,10 +580,48 @@ C {devices/wire_load.sym} 1220 4200 0 0 {name=CW_far_w}
 C {devices/lab_pin.sym} 1220 4200 0 1 {name=l397 lab=far_w}
 C {devices/wire_load.sym} 1560 4200 0 0 {name=CW_far_z}
 C {devices/lab_pin.sym} 1560 4200 0 1 {name=l398 lab=far_z}
-C {devices/cap.sym} 200 4600 0 0 {name=Cfb_trim value=0.85f}
-C {devices/lab_pin.sym} 200 4570 0 1 {name=l399 lab=fbi}
-C {devices/lab_pin.sym} 200 4630 0 1 {name=l400 lab=vss}
-T {slows fb to the reference path, which the zero-charge skew of the detector and pump bench sets} 245 4555 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 200 4600 0 0 {name=Npup_cross nfin=3}
+C {devices/lab_pin.sym} 220 4570 0 1 {name=l437 lab=up}
+C {devices/lab_pin.sym} 180 4600 0 0 {name=l438 lab=upb}
+C {devices/lab_pin.sym} 220 4630 0 1 {name=l439 lab=vdd}
+C {devices/lab_pin.sym} 220 4600 0 1 {name=l440 lab=vdd}
+T {3+3 cross pair: up and upb change together, so both halves of each pump switch do} 245 4555 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 540 4600 0 0 {name=Nnup_cross nfin=3}
+C {devices/lab_pin.sym} 560 4570 0 1 {name=l441 lab=up}
+C {devices/lab_pin.sym} 520 4600 0 0 {name=l442 lab=upb}
+C {devices/lab_pin.sym} 560 4630 0 1 {name=l443 lab=vss}
+C {devices/lab_pin.sym} 560 4600 0 1 {name=l444 lab=vss}
+C {devices/pmos_lvt.sym} 880 4600 0 0 {name=Npupb_cross nfin=3}
+C {devices/lab_pin.sym} 900 4570 0 1 {name=l445 lab=upb}
+C {devices/lab_pin.sym} 860 4600 0 0 {name=l446 lab=up}
+C {devices/lab_pin.sym} 900 4630 0 1 {name=l447 lab=vdd}
+C {devices/lab_pin.sym} 900 4600 0 1 {name=l448 lab=vdd}
+C {devices/nmos_lvt.sym} 1220 4600 0 0 {name=Nnupb_cross nfin=3}
+C {devices/lab_pin.sym} 1240 4570 0 1 {name=l449 lab=upb}
+C {devices/lab_pin.sym} 1200 4600 0 0 {name=l450 lab=up}
+C {devices/lab_pin.sym} 1240 4630 0 1 {name=l451 lab=vss}
+C {devices/lab_pin.sym} 1240 4600 0 1 {name=l452 lab=vss}
+C {devices/pmos_lvt.sym} 200 4800 0 0 {name=Npdn_cross nfin=3}
+C {devices/lab_pin.sym} 220 4770 0 1 {name=l453 lab=dn}
+C {devices/lab_pin.sym} 180 4800 0 0 {name=l454 lab=dnb}
+C {devices/lab_pin.sym} 220 4830 0 1 {name=l455 lab=vdd}
+C {devices/lab_pin.sym} 220 4800 0 1 {name=l456 lab=vdd}
+T {3+3 cross pair, as for up} 245 4755 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 540 4800 0 0 {name=Nndn_cross nfin=3}
+C {devices/lab_pin.sym} 560 4770 0 1 {name=l457 lab=dn}
+C {devices/lab_pin.sym} 520 4800 0 0 {name=l458 lab=dnb}
+C {devices/lab_pin.sym} 560 4830 0 1 {name=l459 lab=vss}
+C {devices/lab_pin.sym} 560 4800 0 1 {name=l460 lab=vss}
+C {devices/pmos_lvt.sym} 880 4800 0 0 {name=Npdnb_cross nfin=3}
+C {devices/lab_pin.sym} 900 4770 0 1 {name=l461 lab=dnb}
+C {devices/lab_pin.sym} 860 4800 0 0 {name=l462 lab=dn}
+C {devices/lab_pin.sym} 900 4830 0 1 {name=l463 lab=vdd}
+C {devices/lab_pin.sym} 900 4800 0 1 {name=l464 lab=vdd}
+C {devices/nmos_lvt.sym} 1220 4800 0 0 {name=Nndnb_cross nfin=3}
+C {devices/lab_pin.sym} 1240 4770 0 1 {name=l465 lab=dnb}
+C {devices/lab_pin.sym} 1200 4800 0 0 {name=l466 lab=dn}
+C {devices/lab_pin.sym} 1240 4830 0 1 {name=l467 lab=vss}
+C {devices/lab_pin.sym} 1240 4800 0 1 {name=l468 lab=vss}
 C {devices/pmos_lvt.sym} 200 5000 0 0 {name=Npref_hold1 nfin=1}
 C {devices/lab_pin.sym} 220 4970 0 1 {name=l401 lab=ref_m}
 C {devices/lab_pin.sym} 180 5000 0 0 {name=l402 lab=refi0}
