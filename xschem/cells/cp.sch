@@ -120,20 +120,20 @@ C {devices/lab_pin.sym} 1580 370 0 1 {name=l65 lab=vctrl}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l66 lab=up}
 C {devices/lab_pin.sym} 1580 430 0 1 {name=l67 lab=sp}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l68 lab=vss}
-T {4 fins: the least that carries 36 uA at vdd - 0.2 V at ss, because a larger switch sends more gate charge into vctrl} 1605 355 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1900 400 0 0 {name=Np_up nfin=4}
+T {4 fins: every fin more sends more gate charge into vctrl when up and upb do not cross exactly together} 1605 355 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1900 400 0 0 {name=Np_up nfin=5}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l69 lab=vctrl}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l70 lab=upb}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l71 lab=sp}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l72 lab=vdd}
-T {pMOS half carries vctrl near vdd - 0.2 V} 1945 355 0 0 0.2 0.2 {}
+T {5 fins: the pMOS half carries 36 uA alone near vdd - 0.2 V} 1945 355 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 200 600 0 0 {name=Nn_up_idle nfin=4}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l73 lab=vdum}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l74 lab=upb}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l75 lab=sp}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l76 lab=vss}
 T {same as the vctrl switch, so sp stays put} 245 555 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 540 600 0 0 {name=Np_up_idle nfin=4}
+C {devices/pmos_lvt.sym} 540 600 0 0 {name=Np_up_idle nfin=5}
 C {devices/lab_pin.sym} 560 570 0 1 {name=l77 lab=vdum}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l78 lab=up}
 C {devices/lab_pin.sym} 560 630 0 1 {name=l79 lab=sp}
@@ -144,20 +144,20 @@ C {devices/lab_pin.sym} 900 570 0 1 {name=l81 lab=vctrl}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l82 lab=dn}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l83 lab=sn}
 C {devices/lab_pin.sym} 900 600 0 1 {name=l84 lab=vss}
-T {4 fins, as the up switches} 925 555 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1220 600 0 0 {name=Np_dn nfin=4}
+T {4 fins, as the up switch} 925 555 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1220 600 0 0 {name=Np_dn nfin=5}
 C {devices/lab_pin.sym} 1240 570 0 1 {name=l85 lab=vctrl}
 C {devices/lab_pin.sym} 1200 600 0 0 {name=l86 lab=dnb}
 C {devices/lab_pin.sym} 1240 630 0 1 {name=l87 lab=sn}
 C {devices/lab_pin.sym} 1240 600 0 1 {name=l88 lab=vdd}
-T {pMOS half carries vctrl near vdd - 0.2 V} 1265 555 0 0 0.2 0.2 {}
+T {5 fins, as the up switch} 1265 555 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1560 600 0 0 {name=Nn_dn_idle nfin=4}
 C {devices/lab_pin.sym} 1580 570 0 1 {name=l89 lab=vdum}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l90 lab=dnb}
 C {devices/lab_pin.sym} 1580 630 0 1 {name=l91 lab=sn}
 C {devices/lab_pin.sym} 1580 600 0 1 {name=l92 lab=vss}
 T {same as the vctrl switch} 1605 555 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1900 600 0 0 {name=Np_dn_idle nfin=4}
+C {devices/pmos_lvt.sym} 1900 600 0 0 {name=Np_dn_idle nfin=5}
 C {devices/lab_pin.sym} 1920 570 0 1 {name=l93 lab=vdum}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l94 lab=dn}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l95 lab=sn}
