@@ -87,13 +87,13 @@ With the first latches of the rebuilt detector, a 22-period run at ss converged 
 At tt the settled error fell to -0.35 ps after the fb trim, and the measured spur (-61.5 dBc) lay 4.5 dB below what 20 log10(f_out x error) gives (-57.1 dBc), outside the 3 dB of the project's agreement row; at ss and ff the two agree within 0.7 dB. The row was not on the pending list before the CI run, so that run's verdict was SIGNOFF FAIL. The cause is not analysed yet, and the row is listed as missed.
 
 ## Detector: fb trim set at one corner
-The 0.85 fF capacitor on the detector's fbi node set the nominal zero of the detector and pump at tt, and the zero then sat at -6.8 ps at ss and +4.4 ps at ff. It also pulled the detector's own paths apart (ref-to-up 39.9 ps against fb-to-dn 46.4 ps at tt in the leaf deck, 0.8 ps allowed) and widened the up pulse at equal edges to 34.2 ps at ss. What it covered was the pump's switch charge, described in the next entry. The capacitor is removed.
+The 0.85 fF capacitor on the detector's fbi node set the nominal zero of the detector and pump at tt, and the zero then reached -6.8 ps at ss and +4.4 ps at ff. It also pulled the detector's own paths apart (ref-to-up 39.9 ps against fb-to-dn 46.4 ps at tt in the leaf deck, 0.8 ps allowed) and widened the up pulse at equal edges to 34.2 ps at ss. What it covered was the pump's switch charge, described in the next entry. The capacitor is removed.
 
 ## Pump: switch charge follows the timing of up against upb
-Each steering switch is a transmission gate whose halves take up and upb. Gate charge coupled into sp or sn goes to vctrl or to vdum depending on which half switches first, so with 8-fin switches a 1 ps lag of upb behind up moved about 44 aC a comparison into vctrl, 7 ps at 6 uA. The detector's pass-gate and inverter complements never cross exactly together, and they cost 26 to 30 aC a pulse. The switches now have 4 fins in the nMOS half and 5 in the pMOS half (about 17 aC for the same lag), and a 3+3 cross pair holds each complement pair together. Cross pairs of 2 and 4 fins were tried as well and left a larger worst nominal zero over the three corners.
+Each steering switch is a transmission gate whose halves take up and upb. Gate charge coupled into sp or sn goes to vctrl or to vdum depending on which half switches first, so with 8-fin switches a 1 ps lag of upb behind up moved about 44 aC a comparison into vctrl, 7 ps at 6 uA. The detector's pass-gate and inverter complements never cross exactly together, and they cost 26 to 30 aC a pulse. The switches now have 4 fins in the nMOS half and 5 in the pMOS half (about 17 aC for the same lag), and a 3+3 cross pair holds each complement pair together. With 2-fin pairs the nominal zero was +1.8 to +2.2 ps at vctrl = 0.2 V at every corner, and with 4-fin pairs it reached -2.3 ps at ss and vdd - 0.2 V in a single-comparison run of the bench's deck. The 3-fin pairs keep it nearest to zero over the three corners.
 
 ## Pump: 4-fin pMOS halves short of headroom
-With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V was -3.18 % at ff, 125 C and -2.34 % at ss, 125 C (-1.62 % and -1.16 % with 8 fins), because near vdd - 0.2 V the pMOS half carries the current alone. Five fins in the pMOS halves give -2.33 % and -1.75 %, and six fins moved the nominal zero at vdd - 0.2 V by a further -0.3 ps at every corner. The 20-seed spread at code 15 there is 7.5 % at ff, 125 C, against 5.1 % with 8 fins, and neither meets 4 %. At code 0 it is unchanged.
+With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V was -3.18 % at ff, 125 C and -2.34 % at ss, 125 C (-1.62 % and -1.16 % with 8 fins), because near vdd - 0.2 V the pMOS half carries the current alone. Five fins in the pMOS halves give -2.33 % and -1.75 %, and six fins moved the nominal zero at vdd - 0.2 V by a further -0.2 to -0.4 ps. The 20-seed spread at code 15 there is 7.5 % at ff, 125 C, against 5.1 % with 8 fins, and neither meets 4 %. At code 0 it is unchanged.
 
 ## Detector: zero moves with vctrl through the multiplexer
 The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.5 to 0.8 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero moved by 3 ps or more. Not fixed.
