@@ -88,7 +88,7 @@ The row is not met after three attempts. Meeting it needs a mismatch sigma near 
 
 The nominal zero was taken apart at tt with the bench's own deck, an ideal integrator of v(up) - v(dn) placed beside the pump, and the pump alone driven by ideal inverter pairs. With the trim in place the detector's zero, judged by that integrator, sat at -6.2 ps at every vctrl, and the pump added +5.1 to +8.2 ps. The trim was covering the pump, not the detector.
 
-The pump's share came from its steering switches. Each transmission gate takes up on its nMOS half and upb on its pMOS half, and gate charge coupled into sp or sn goes to vctrl or to vdum depending on which half switches first. With 8-fin switches, a 1 ps lag of upb and dnb behind up and dn moved 44 aC a comparison into vctrl, which is 7 ps at 6 uA. The detector makes upb through an inverter and up through a pass gate, so the two never cross exactly together. Replayed into the pump at vdd/2, its up pulse of 20.0 ps delivered 85.5 aC and its down pulse of 18.8 ps 131.6 aC, while the same pulses with upb and dnb replaced by exact complements delivered 111.4 and 102.0 aC.
+The pump's share came from its steering switches. Each transmission gate takes up on its nMOS half and upb on its pMOS half, and gate charge coupled into sp or sn goes to vctrl or to vdum depending on which half switches first. With 8-fin switches, a 1 ps lag of upb and dnb behind up and dn moved 44 aC a comparison into vctrl, which is 7 ps at 6 uA. The detector makes upb through an inverter and up through a pass gate, so the two never cross exactly together. Replayed into the pump at tt and vdd/2, its up pulse of 20.0 ps delivered 85.5 aC and its down pulse of 18.8 ps 131.6 aC, while the same pulses with upb and dnb replaced by exact complements delivered 111.4 and 102.0 aC.
 
 Changes:
 
@@ -110,6 +110,6 @@ Runs of `signoff sim signoff/mdll.toml pfdcp_nominal` and `pfdcp --corner tt` on
 
 The bench took 294 s and 211 s of CPU at the two temperature ends. The mismatch sigma at -40 C fell from about 7.9 ps to 2.3 ps, because both the switch charge that follows the drive timing and the charge that sp and sn take from the amplifier's offset shrink with the switches.
 
-The blocks keep their requirements in these runs. The detector's leaf deck (benches/leaves/pfd.sp) gives up and down 18.9 and 19.5 ps wide at equal edges at tt, 24.1 and 24.9 ps at ss and 14.2 and 14.5 ps at ff, and ref-to-up against fb-to-dn of 44.1 and 44.0 ps at tt, 64.1 and 63.9 ps at ss and 32.0 ps both at ff. With the trim these were 39.9 and 46.4 ps at tt and 57.7 and 68.2 ps at ss, outside the 0.8 ps allowed, and the up pulse at equal edges was 34.2 ps wide at ss. At tt near is high up to 20 ps and far from 30 ps. The capture-window deck (`python3 benches/window.py CORNER`) gives one up and one down pulse at tt, ss and ff and at each vctrl for reference skews of -60 to +60 ps around a window centred on the ring edge, and for ring edges at the window's opening and 2 ps before it. The pump's leaf deck run with delvtrand from numpy seeds 1 to 20 on every pump device gives an up/down difference of 2.29 % (tt), 2.82 % (ss, -40 C) and 3.03 % (ff, -40 C) at code 0 and the worst vctrl, as before. Its idle leakage at code 15 and vdd - 0.2 V is 1.07 nA at ss, 125 C and 2.10 nA at ff, 125 C.
+The blocks keep their requirements in these runs. The detector's leaf deck (benches/leaves/pfd.sp) gives up and down 18.9 and 19.5 ps wide at equal edges at tt, 24.1 and 24.9 ps at ss and 14.2 and 14.5 ps at ff, and ref-to-up against fb-to-dn of 44.1 and 44.0 ps at tt, 64.1 and 63.9 ps at ss and 32.0 ps both at ff. With the trim these were 39.9 and 46.4 ps at tt and 57.7 and 68.2 ps at ss, outside the 0.8 ps allowed, and the up pulse at equal edges was 34.2 ps wide at ss. At tt near is high up to 20 ps and far from 30 ps. The capture-window deck (`python3 benches/window.py CORNER`) gives one up and one down pulse at tt, ss and ff and at each vctrl for reference edges placed -60 to +60 ps from a window centred on the ring edge, and for ring edges at the window's opening and 2 ps before it. Measured at the mux output these skews span -64.5 to +58.2 ps. The largest reaches only +42.5 ps at ss and vdd - 0.2 V, because a reference edge that early arrives just as msel opens. The pump's leaf deck run with delvtrand from numpy seeds 1 to 20 on every pump device gives an up/down difference of 2.29 % (tt), 2.82 % (ss, -40 C) and 3.03 % (ff, -40 C) at code 0 and the worst vctrl, as before. Its idle leakage at code 15 and vdd - 0.2 V is 1.07 nA at ss, 125 C and 2.10 nA at ff, 125 C.
 
 The row is still missed at every corner. What is left is mostly the detector's path against the multiplexer's. The mux's out_p rises when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer, so the mux delay from ring_p to out_p grows from 11.9 to 14.2 ps at tt as vctrl falls from vdd - 0.2 V to 0.2 V. The mux delay from ref_p stays at 11.35 ps, and the detector's fb input, which sees only ring_p, moves by 0.5 ps. That leaves about 2 ps of the zero's movement over vctrl that no part of the detector can see, and the pump's remaining share adds about ±1 ps that peaks at vdd/2. The design failures record what was tried on the detector's input.
