@@ -93,7 +93,7 @@ The pump's share came from its steering switches. Each transmission gate takes u
 Changes:
 
 - Detector: the 0.85 fF trim on fbi is removed. Each complement pair (up and upb, dn and dnb) carries a 3+3 cross pair, so the two halves of each pump switch change together.
-- Pump: the steering switches have 4 fins in the nMOS half and 5 in the pMOS half instead of 8 and 8. A 1 ps lag of the complements then moves about 17 aC instead of 44 aC, and the smaller sp and sn nodes also take less charge from the balance amplifier's offset.
+- Pump: the steering switches have 4 fins in the nMOS half and 5 in the pMOS half instead of 8 and 8. With 4 fins in both halves a 1 ps lag of the complements moved about 17 aC instead of 44 aC, and the smaller sp and sn nodes also take less charge from the balance amplifier's offset.
 
 Runs of `signoff sim signoff/mdll.toml pfdcp_nominal` and `pfdcp --corner tt` on commit 84c7eb3 (schematic netlists, code 0):
 
@@ -108,8 +108,8 @@ Runs of `signoff sim signoff/mdll.toml pfdcp_nominal` and `pfdcp --corner tt` on
 | tt, -40 C | 8.60 | +0.89 / +2.11 / -0.81 | 2.25 / 2.16 / 1.83 ps | 31.3 ps | build/z-final-pfdcp-tt |
 | tt, 125 C | 6.26 | +0.74 / -0.06 / -1.58 | 1.71 / 1.36 / 1.56 ps | 8.0 ps | build/z-final-pfdcp-tt |
 
-The bench took 294 s and 211 s of CPU at the two temperature ends. The mismatch sigma at -40 C fell from about 7.9 ps to 2.3 ps, because both the switch charge that follows the drive timing and the charge that sp and sn take from the amplifier's offset shrink with the switches.
+The bench took 294 s and 211 s of CPU at the two temperature ends. The mismatch sigma at -40 C fell from about 7.9 ps (attempt 3) to 2.3 ps. Its causes were not separated, but both the switch charge that follows the drive timing and the charge that sp and sn take from the amplifier's offset shrink with the switches.
 
-The blocks keep their requirements in these runs. The detector's leaf deck (benches/leaves/pfd.sp) gives up and down 18.9 and 19.5 ps wide at equal edges at tt, 24.1 and 24.9 ps at ss and 14.2 and 14.5 ps at ff, and ref-to-up against fb-to-dn of 44.1 and 44.0 ps at tt, 64.1 and 63.9 ps at ss and 32.0 ps both at ff. With the trim these were 39.9 and 46.4 ps at tt and 57.7 and 68.2 ps at ss, outside the 0.8 ps allowed, and the up pulse at equal edges was 34.2 ps wide at ss. At tt near is high up to 20 ps and far from 30 ps. The capture-window deck (`python3 benches/window.py CORNER`) gives one up and one down pulse at tt, ss and ff and at each vctrl for reference edges placed -60 to +60 ps from a window centred on the ring edge, and for ring edges at the window's opening and 2 ps before it. Measured at the mux output these skews span -64.5 to +58.2 ps. The largest reaches only +42.5 ps at ss and vdd - 0.2 V, because a reference edge that early arrives just as msel opens. The pump's leaf deck run with delvtrand from numpy seeds 1 to 20 on every pump device gives an up/down difference of 2.29 % (tt), 2.82 % (ss, -40 C) and 3.03 % (ff, -40 C) at code 0 and the worst vctrl, as before. Its idle leakage at code 15 and vdd - 0.2 V is 1.07 nA at ss, 125 C and 2.10 nA at ff, 125 C.
+The blocks keep their requirements in the following runs, all on schematic netlists. The detector's leaf deck (benches/leaves/pfd.sp), run at tt, ss and ff, gives up and down 18.9 and 19.5 ps wide at equal edges at tt, 24.1 and 24.9 ps at ss and 14.2 and 14.5 ps at ff, and ref-to-up against fb-to-dn of 44.1 and 44.0 ps at tt, 64.1 and 63.9 ps at ss and 32.0 ps both at ff. With the trim these were 39.9 and 46.4 ps at tt and 57.7 and 68.2 ps at ss, outside the 0.8 ps allowed, and the up pulse at equal edges was 34.2 ps wide at ss. At tt near is high up to 20 ps and far from 30 ps. The capture-window deck (`python3 benches/window.py CORNER`) gives one up and one down pulse at tt, ss and ff and at each vctrl for reference edges placed -60 to +60 ps from a window centred on the ring edge, and for ring edges at the window's opening and 2 ps before it. Measured at the mux output these skews span -64.5 to +58.2 ps. The largest reaches only +42.5 ps at ss and vdd - 0.2 V, because a reference edge that early arrives just as msel opens. The pump's leaf deck run with delvtrand from numpy seeds 1 to 20 on every pump device gives an up/down difference of 2.29 % (tt), 2.82 % (ss, -40 C) and 3.03 % (ff, -40 C) at code 0 and the worst vctrl, as before. At code 15 and vdd - 0.2 V the smaller switches cost matching, as the design failures record. Its idle leakage at code 15 and vdd - 0.2 V is 1.07 nA at ss, 125 C and 2.10 nA at ff, 125 C.
 
 The row is still missed at every corner. What is left is mostly the detector's path against the multiplexer's. The mux's out_p rises when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer, so the mux delay from ring_p to out_p grows from 11.9 to 14.2 ps at tt as vctrl falls from vdd - 0.2 V to 0.2 V. The mux delay from ref_p stays at 11.35 ps, and the detector's fb input, which sees only ring_p, moves by 0.5 ps. That leaves about 2 ps of the zero's movement over vctrl that no part of the detector can see, and the pump's remaining share adds about ±1 ps that peaks at vdd/2. The design failures record what was tried on the detector's input.
