@@ -96,4 +96,4 @@ Each steering switch is a transmission gate whose halves take up and upb. Gate c
 With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V was -3.18 % at ff, 125 C and -2.34 % at ss, 125 C (-1.62 % and -1.16 % with 8 fins), because near vdd - 0.2 V the pMOS half carries the current alone. Five fins in the pMOS halves give -2.33 % and -1.75 %, and six fins moved the nominal zero at vdd - 0.2 V by a further -0.2 to -0.4 ps. The 20-seed spread at code 15 there is 7.5 % at ff, 125 C, against 5.1 % with 8 fins, and neither meets 4 %. At code 0 it is unchanged.
 
 ## Detector: zero moves with vctrl through the multiplexer
-The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.5 to 0.8 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero moved by 3 ps or more. Not fixed.
+The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.4 to 1.0 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero reached -2.7 ps or worse. Not fixed.
