@@ -107,8 +107,12 @@ Runs of `signoff sim signoff/mdll.toml pfdcp_nominal` and `pfdcp --corner tt` on
 |---|---|---|---|---|---|
 | tt, -40 C | 8.60 | +0.89 / +2.11 / -0.81 | 2.25 / 2.16 / 1.83 ps | 31.3 ps | build/z-final-pfdcp-tt |
 | tt, 125 C | 6.26 | +0.74 / -0.06 / -1.58 | 1.71 / 1.36 / 1.56 ps | 8.0 ps | build/z-final-pfdcp-tt |
+| ss, -40 C | 9.52 | +1.60 / +1.69 / -0.59 | 2.64 / 2.56 / 2.49 ps | 28.4 ps | build/z-final-pfdcp-ss-40 |
+| ss, 125 C | 8.20 | +1.01 / -0.49 / -2.02 | 2.21 / 1.80 / 2.06 ps | 13.5 ps | build/z-final-pfdcp-ss125 |
+| ff, -40 C | 6.97 | +0.60 / +1.90 / -1.03 | 1.70 / 1.69 / 1.42 ps | 27.6 ps | build/z-final-pfdcp-ff-40 |
+| ff, 125 C | 4.93 | +0.69 / +0.01 / -1.40 | 1.32 / 1.04 / 1.18 ps | 7.5 ps | build/z-final-pfdcp-ff125 |
 
-The bench took 294 s and 211 s of CPU at the two temperature ends. The mismatch sigma at -40 C fell from about 7.9 ps (attempt 3) to 2.3 ps. Its causes were not separated, but both the switch charge that follows the drive timing and the charge that sp and sn take from the amplifier's offset shrink with the switches.
+The ss and ff rows were run one temperature at a time (`--at temp=-40`, `--at temp=125`). The bench took 195 to 406 s of CPU at each point. The mismatch sigma at -40 C fell from about 7.9 ps (attempt 3) to 2.3 ps. Its causes were not separated, but both the switch charge that follows the drive timing and the charge that sp and sn take from the amplifier's offset shrink with the switches.
 
 The blocks keep their requirements in the following runs, all on schematic netlists. The detector's leaf deck (benches/leaves/pfd.sp), run at tt, ss and ff, gives up and down 18.9 and 19.5 ps wide at equal edges at tt, 24.1 and 24.9 ps at ss and 14.2 and 14.5 ps at ff, and ref-to-up against fb-to-dn of 44.1 and 44.0 ps at tt, 64.1 and 63.9 ps at ss and 32.0 ps both at ff. With the trim these were 39.9 and 46.4 ps at tt and 57.7 and 68.2 ps at ss, outside the 0.8 ps allowed, and the up pulse at equal edges was 34.2 ps wide at ss. At tt near is high up to 20 ps and far from 30 ps. The capture-window deck (`python3 benches/window.py CORNER`) gives one up and one down pulse at tt, ss and ff and at each vctrl for reference edges placed -60 to +60 ps from a window centred on the ring edge, and for ring edges at the window's opening and 2 ps before it. Measured at the mux output these skews span -64.5 to +58.2 ps. The largest reaches only +42.5 ps at ss and vdd - 0.2 V, because a reference edge that early arrives just as msel opens. The pump's leaf deck run with delvtrand from numpy seeds 1 to 20 on every pump device gives an up/down difference of 2.29 % (tt), 2.82 % (ss, -40 C) and 3.03 % (ff, -40 C) at code 0 and the worst vctrl, as before. At code 15 and vdd - 0.2 V the smaller switches cost matching, as the design failures record. Its idle leakage at code 15 and vdd - 0.2 V is 1.07 nA at ss, 125 C and 2.10 nA at ff, 125 C.
 
