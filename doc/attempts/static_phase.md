@@ -95,7 +95,7 @@ Changes:
 - Detector: the 0.85 fF trim on fbi is removed. Each complement pair (up and upb, dn and dnb) carries a 3+3 cross pair, so the two halves of each pump switch change together.
 - Pump: the steering switches have 4 fins in the nMOS half and 5 in the pMOS half instead of 8 and 8. With 4 fins in both halves a 1 ps lag of the complements moved about 17 aC instead of 44 aC, and the smaller sp and sn nodes also take less charge from the balance amplifier's offset.
 
-Runs of `signoff sim signoff/mdll.toml pfdcp_nominal` and `pfdcp --corner tt` on commit 84c7eb3 (schematic netlists, code 0):
+Runs of `signoff sim signoff/mdll.toml pfdcp_nominal` and `pfdcp` at each corner on commit 84c7eb3 (schematic netlists, code 0):
 
 | Corner | Nominal zero low / mid / high | Row figure | Before (CI of 2026-12-22) | Run |
 |---|---|---|---|---|
