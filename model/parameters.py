@@ -1,0 +1,232 @@
+"""Fitted loop parameters"""
+
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy
+
+REF_PERIOD = 4e-9
+BANDS = 64
+TRIMS = 16
+
+
+class FitError(ValueError):
+    pass
+
+
+def pchip_slopes(x, y):
+    """Slopes of the monotone cubic through the points (Fritsch and Carlson)."""
+    x, y = numpy.asarray(x, float), numpy.asarray(y, float)
+    h = numpy.diff(x)
+    delta = numpy.diff(y) / h
+    slopes = numpy.zeros_like(y)
+    if len(x) == 2:
+        return numpy.full_like(y, delta[0])
+    for i in range(1, len(x) - 1):
+        if delta[i - 1] * delta[i] > 0:
+            w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+            slopes[i] = (w1 + w2) / (w1 / delta[i - 1] + w2 / delta[i])
+    for end, (d0, d1, h0, h1) in ((0, (delta[0], delta[1], h[0], h[1])), (-1, (delta[-1], delta[-2], h[-1], h[-2]))):
+        slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if numpy.sign(slope) != numpy.sign(d0):
+            slope = 0.0
+        elif numpy.sign(d0) != numpy.sign(d1) and abs(slope) > 3 * abs(d0):
+            slope = 3 * d0
+        slopes[end] = slope
+    return slopes
+
+
+def pchip(x, y, at, derivative=False):
+    """Monotone cubic through (x, y) at the points at, or its slope; straight beyond the ends."""
+    x, y = numpy.asarray(x, float), numpy.asarray(y, float)
+    at = numpy.asarray(at, float)
+    slopes = pchip_slopes(x, y)
+    inside = numpy.clip(at, x[0], x[-1])
+    i = numpy.clip(numpy.searchsorted(x, inside) - 1, 0, len(x) - 2)
+    h = x[i + 1] - x[i]
+    s = (inside - x[i]) / h
+    y0, y1, m0, m1 = y[i], y[i + 1], slopes[i] * h, slopes[i + 1] * h
+    if derivative:
+        value = (6 * s * s - 6 * s) * y0 + (3 * s * s - 4 * s + 1) * m0 + (-6 * s * s + 6 * s) * y1 + (3 * s * s - 2 * s) * m1
+        value = value / h
+        return numpy.where(at < x[0], slopes[0], numpy.where(at > x[-1], slopes[-1], value))
+    value = (2 * s ** 3 - 3 * s * s + 1) * y0 + (s ** 3 - 2 * s * s + s) * m0 + (-2 * s ** 3 + 3 * s * s) * y1 + (s ** 3 - s * s) * m1
+    return value + numpy.where(at < x[0], (at - x[0]) * slopes[0], 0) + numpy.where(at > x[-1], (at - x[-1]) * slopes[-1], 0)
+
+
+@dataclasses.dataclass
+class RingTable:
+    """Free-running ring frequency (Hz) over band codes and vctrl at one temperature."""
+    temperature: float
+    bands: list
+    vctrl: list
+    frequency: list
+
+    def __post_init__(self):
+        table = numpy.asarray(self.frequency, float)
+        if table.shape != (len(self.bands), len(self.vctrl)) or len(self.bands) < 2 or len(self.vctrl) < 2:
+            raise FitError(f"ring table of {table.shape} for {len(self.bands)} bands and {len(self.vctrl)} vctrl points")
+        if not numpy.all(numpy.isfinite(table)) or numpy.any(table <= 0):
+            raise FitError("ring table holds a frequency that is not a positive number")
+        if numpy.any(numpy.diff(self.vctrl) <= 0):
+            raise FitError("ring table vctrl points must rise")
+
+    def law(self):
+        """Period = a(vctrl) + b(vctrl) x band, a and b fitted at each vctrl point by least squares."""
+        bands = numpy.asarray(self.bands, float)
+        period = 1 / numpy.asarray(self.frequency, float)
+        design = numpy.stack([numpy.ones_like(bands), bands], axis=1)
+        (offset, slope), *_ = numpy.linalg.lstsq(design, period, rcond=None)
+        return offset, slope
+
+    def residual(self):
+        """Largest and rms relative error of the law at the measured points."""
+        offset, slope = self.law()
+        bands = numpy.asarray(self.bands, float)[:, None]
+        error = (offset[None, :] + slope[None, :] * bands) * numpy.asarray(self.frequency, float) - 1
+        return float(numpy.abs(error).max()), float(numpy.sqrt((error ** 2).mean()))
+
+
+class Ring:
+    """Ring frequency from one table: the band law at each vctrl point, monotone cubic in vctrl between them."""
+
+    def __init__(self, table):
+        self.table = table
+        self.vctrl = numpy.asarray(table.vctrl, float)
+        self.offset, self.slope = table.law()
+
+    def period(self, band, vctrl):
+        value = pchip(self.vctrl, self.offset, vctrl) + pchip(self.vctrl, self.slope, vctrl) * band
+        return float(value) if numpy.ndim(value) == 0 else value
+
+    def frequency(self, band, vctrl):
+        return 1 / self.period(band, vctrl)
+
+    def relative_gain(self, band, vctrl):
+        """Kn = (1/f) df/dvctrl (1/V)."""
+        derivative = pchip(self.vctrl, self.offset, vctrl, True) + pchip(self.vctrl, self.slope, vctrl, True) * band
+        return float(-derivative / self.period(band, vctrl))
+
+
+@dataclasses.dataclass
+class Parameters:
+    corner: str
+    vdd: float
+    temperature: float
+    rings: list                  # RingTable at the corner temperature first, then any others
+    pump_trims: list
+    pump_vctrl: list
+    pump_up: list                # A into vctrl, [trim][vctrl]
+    pump_down: list              # A out of vctrl, [trim][vctrl]
+    c_ctrl: float                # F, from charge over voltage slope
+    leakage_vctrl: list
+    leakage: list                # A into vctrl with the pump idle
+    overlap: float               # s that up and down both stay on at zero skew
+    offset: float                # s: skew of the fb edge at which the pulse widths are equal
+    near_window: tuple           # (early, late) s: |e| inside gives near
+    far_window: tuple            # (early, late) s: e beyond gives far; None where far never rises
+    vpre: float
+    vlow_trip: float
+    vhigh_trip: float
+    select_skew: float = 0.0     # ring periods the sel window sits late against the ring edge
+    release: float = 0.65        # ring periods from msel rising to its self-timed release
+    reference_jitter: float = 0.0   # s rms, edge to edge independent
+    ring_kappa: float = 0.0      # s/sqrt(s): white accumulated jitter of the free ring
+    noise: dict = dataclasses.field(default_factory=dict)
+    source: str = "hand-set"
+    runs: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        self.rings = [ring if isinstance(ring, RingTable) else RingTable(**ring) for ring in self.rings]
+        self.check()
+
+    def check(self):
+        """Raise FitError on a missing or garbled value."""
+        up, down = numpy.asarray(self.pump_up, float), numpy.asarray(self.pump_down, float)
+        shape = (len(self.pump_trims), len(self.pump_vctrl))
+        if up.shape != shape or down.shape != shape:
+            raise FitError(f"pump tables of {up.shape} and {down.shape}, not {shape}")
+        if not (numpy.all(up > 0) and numpy.all(down > 0)):
+            raise FitError("pump current that is not positive")
+        if len(self.leakage) != len(self.leakage_vctrl) or not self.leakage:
+            raise FitError("leakage table does not match its vctrl points")
+        scalars = {"vdd": self.vdd, "c_ctrl": self.c_ctrl, "overlap": self.overlap, "vpre": self.vpre,
+                   "vlow_trip": self.vlow_trip, "vhigh_trip": self.vhigh_trip}
+        for name, value in scalars.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise FitError(f"{name} is {value!r}, not a positive number")
+        if not math.isfinite(self.offset):
+            raise FitError("detector offset is not a number")
+        if len(self.near_window) != 2 or min(self.near_window) <= 0:
+            raise FitError(f"near window {self.near_window!r}")
+        if len(self.far_window) != 2:
+            raise FitError(f"far window {self.far_window!r}")
+        if not self.rings:
+            raise FitError("no ring table")
+
+    # Ring at a temperature
+    def ring_tables(self):
+        return sorted(self.rings, key=lambda table: table.temperature)
+
+    # Pump current by interpolation over trim and vctrl
+    def pump(self, trim, vctrl, direction="up"):
+        table = numpy.asarray(self.pump_up if direction == "up" else self.pump_down, float)
+        at_vctrl = [numpy.interp(vctrl, self.pump_vctrl, row) for row in table]
+        return float(numpy.interp(trim, self.pump_trims, at_vctrl))
+
+    def leak(self, vctrl):
+        return float(numpy.interp(vctrl, self.leakage_vctrl, self.leakage))
+
+    def save(self, path):
+        data = dataclasses.asdict(self)
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise FitError(f"{path} is not JSON: {error}") from None
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = {field.name for field in dataclasses.fields(cls)
+                   if field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING} - data.keys()
+        if missing:
+            raise FitError(f"{path} lacks {', '.join(sorted(missing))}")
+        data["near_window"] = tuple(data["near_window"])
+        data["far_window"] = tuple(data["far_window"])
+        return cls(**{key: value for key, value in data.items() if key in names})
+
+
+def nominal_ring(temperature, vdd=0.7):
+    """Hand-set tt-like table: 4 GHz at band 14 near vctrl 0.35 V, gain peaking at vdd/2."""
+    bands = [0, 16, 32, 48, 63]
+    vctrl = [0.15, 0.2, 0.275, vdd / 2, vdd - 0.275, vdd - 0.2, vdd - 0.15]
+    peak, width = 2.1, 0.127
+    drift = 1 - 0.0009 * (temperature - 25)
+    table = []
+    for band in bands:
+        row = []
+        for v in vctrl:
+            shape = math.exp(peak * width * math.sqrt(math.pi) / 2 * math.erf((v - vdd / 2) / width))
+            row.append(drift * shape / (143.6e-12 + 7.6e-12 * band))
+        table.append(row)
+    return RingTable(temperature, bands, vctrl, table)
+
+
+def nominal(vdd=0.7):
+    """Hand-set parameters like tt, for unit tests and the logic harness's own tests; never for a printed figure."""
+    trims = list(range(TRIMS))
+    vctrl = [0.2, vdd / 2, vdd - 0.2]
+    up = [[6e-6 + 2e-6 * trim for _ in vctrl] for trim in trims]
+    down = [[(6e-6 + 2e-6 * trim) * 1.01 for _ in vctrl] for trim in trims]
+    return Parameters(
+        corner="nominal", vdd=vdd, temperature=25.0,
+        rings=[nominal_ring(25.0, vdd), nominal_ring(-40.0, vdd), nominal_ring(125.0, vdd)],
+        pump_trims=trims, pump_vctrl=vctrl, pump_up=up, pump_down=down, c_ctrl=1e-12,
+        leakage_vctrl=vctrl, leakage=[0.1e-9, 0.0, -0.1e-9],
+        overlap=25e-12, offset=0.0, near_window=(20e-12, 20e-12), far_window=(30e-12, 30e-12),
+        vpre=vdd / 2, vlow_trip=0.2, vhigh_trip=vdd - 0.2,
+        reference_jitter=0.2e-12, ring_kappa=1e-9,
+        source="hand-set")
