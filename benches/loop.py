@@ -1,5 +1,6 @@
 """Closed-loop bench on transistors"""
 
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,6 +9,8 @@ from pathlib import Path
 import numpy
 
 from mdll import loop, measure, spice
+from model import compare, fit
+from model.parameters import FitError
 
 SETTLED = 20
 TOLERANCE = 2e-12
@@ -129,6 +132,11 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
         figures |= locked_run(named, results, vdd, folder)
     if not {"stop_low", "stop_high"} & failed.keys():
         figures |= reference_loss(named, results, vdd)
+    if "main" not in failed:
+        try:
+            figures |= model_agreement(named["main"], results["main"], header, netlist, folder, vdd)
+        except (spice.SimulationFailed, measure.MeasurementFailed, FitError) as failure:
+            print(f"model agreement: the fit or the model failed, so model_error_pct is missing: {failure}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time of the bench: {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
@@ -166,6 +174,17 @@ def locked_run(named, results, vdd, folder):
     return {"locked": int(locked and counted == 0), "count_errors": counted, "sel_margin_pct": f"{least:.3f}",
             "spur_dbc": f"{spur:.3f}", "power_mw": f"{power * 1e3:.4f}",
             "settled_error_ps": f"{settled_error * 1e12:.3f}", "spur_formula_gap_db": f"{abs(spur - formula):.3f}"}
+
+
+def model_agreement(run, waves, header, netlist, folder, vdd):
+    """The model fitted to this corner's block runs, started from the main run's preset state, against its settling."""
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    parameters = fit.fit_corner(corner, Path(folder) / "model", header, netlist)
+    _, errors = ring_errors(run, waves, vdd)
+    model = compare.model_response(parameters, run.n, run.band, run.trim, run.vctrl, len(errors))
+    result = compare.agreement(errors, model)
+    compare.report(result, "model agreement: ")
+    return {"model_error_pct": f"{result['model_error_pct']:.3f}"}
 
 
 def reference_loss(named, results, vdd):

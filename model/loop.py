@@ -204,8 +204,9 @@ class Loop:
         switch = start if ref_time is None else ref_time
         if switch < self.state.time:
             if self.snapshot is None:
-                raise ValueError("the first reference edge cannot come early")
-            self.state = dataclasses.replace(self.snapshot)
+                switch = ref_time = self.state.time
+            else:
+                self.state = dataclasses.replace(self.snapshot)
         self._run(previous, switch)
         self.div = []
         if ref_time is not None:

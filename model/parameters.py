@@ -74,18 +74,20 @@ class RingTable:
             raise FitError("ring table vctrl points must rise")
 
     def law(self):
-        """Period = a(vctrl) + b(vctrl) x band, a and b fitted at each vctrl point by least squares."""
+        """Period = a + b band + c band^2 at each vctrl point, by least squares over the bands measured."""
         bands = numpy.asarray(self.bands, float)
         period = 1 / numpy.asarray(self.frequency, float)
-        design = numpy.stack([numpy.ones_like(bands), bands], axis=1)
-        (offset, slope), *_ = numpy.linalg.lstsq(design, period, rcond=None)
-        return offset, slope
+        degree = min(2, len(bands) - 1)
+        design = numpy.stack([bands ** power for power in range(degree + 1)] + [numpy.zeros_like(bands)] * (2 - degree), axis=1)
+        coefficients, *_ = numpy.linalg.lstsq(design, period, rcond=None)
+        return coefficients
 
     def residual(self):
         """Largest and rms relative error of the law at the measured points."""
-        offset, slope = self.law()
+        coefficients = self.law()
         bands = numpy.asarray(self.bands, float)[:, None]
-        error = (offset[None, :] + slope[None, :] * bands) * numpy.asarray(self.frequency, float) - 1
+        model = sum(coefficients[power][None, :] * bands ** power for power in range(3))
+        error = model * numpy.asarray(self.frequency, float) - 1
         return float(numpy.abs(error).max()), float(numpy.sqrt((error ** 2).mean()))
 
 
@@ -95,10 +97,10 @@ class Ring:
     def __init__(self, table):
         self.table = table
         self.vctrl = numpy.asarray(table.vctrl, float)
-        self.offset, self.slope = table.law()
+        self.coefficients = table.law()
 
     def period(self, band, vctrl):
-        value = pchip(self.vctrl, self.offset, vctrl) + pchip(self.vctrl, self.slope, vctrl) * band
+        value = sum(pchip(self.vctrl, row, vctrl) * band ** power for power, row in enumerate(self.coefficients))
         return float(value) if numpy.ndim(value) == 0 else value
 
     def frequency(self, band, vctrl):
@@ -106,7 +108,7 @@ class Ring:
 
     def relative_gain(self, band, vctrl):
         """Kn = (1/f) df/dvctrl (1/V)."""
-        derivative = pchip(self.vctrl, self.offset, vctrl, True) + pchip(self.vctrl, self.slope, vctrl, True) * band
+        derivative = sum(pchip(self.vctrl, row, vctrl, True) * band ** power for power, row in enumerate(self.coefficients))
         return float(-derivative / self.period(band, vctrl))
 
 

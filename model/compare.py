@@ -1,0 +1,86 @@
+"""Model against the transistor loop"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from model import transfer
+from model.parameters import FitError
+
+PERIODS = 40
+
+
+def agreement(transistor, model, periods=PERIODS):
+    """Model error in percent, with g of each, from two settling responses e[k] that start at the same state.
+
+    Each response is taken relative to its own final value. The error is the larger of the difference in g as
+    a share of the model's g and the largest difference of e[k] over the first periods as a share of the
+    transistor's first error.
+    """
+    transistor = numpy.asarray(transistor, float)
+    model = numpy.asarray(model, float)
+    if len(transistor) < periods or len(model) < periods:
+        raise FitError(f"agreement needs {periods} periods of each response, not {len(transistor)} and {len(model)}")
+    g_transistor, final_transistor, _ = transfer.fit_decay(transistor)
+    g_model, final_model, _ = transfer.fit_decay(model)
+    relative_transistor = transistor[:periods] - final_transistor
+    relative_model = model[:periods] - final_model
+    first = abs(relative_transistor[0])
+    if first == 0:
+        raise FitError("the transistor response starts at its final value")
+    gain_error = abs(g_transistor - g_model) / g_model
+    shape_error = float(numpy.max(numpy.abs(relative_transistor - relative_model))) / first
+    return {"model_error_pct": 100 * max(gain_error, shape_error), "gain_error_pct": 100 * gain_error,
+            "shape_error_pct": 100 * shape_error, "g_transistor": g_transistor, "g_model": g_model,
+            "final_transistor": final_transistor, "final_model": final_model}
+
+
+def model_response(parameters, n, band, trim, vctrl, periods):
+    """e[k] of the model from the transistor run's preset state: align step, then detector one period later."""
+    return transfer.settle(parameters, band, trim, n, vctrl, periods)
+
+
+def presets(log_text):
+    """(N, band, trim, vctrl) of the main run from a loop bench's log."""
+    found = re.search(r"running main: N (\d+), band (\d+), trim (\d+), vctrl ([\d.]+) V", log_text)
+    if not found:
+        raise FitError("no main run in the log")
+    return int(found[1]), int(found[2]), int(found[3]), float(found[4])
+
+
+def report(result, prefix=""):
+    print(f"{prefix}g from the transistor settling {result['g_transistor']:.4f}, from the model {result['g_model']:.4f} "
+          f"({result['gain_error_pct']:.1f} %); largest e[k] difference over {PERIODS} periods "
+          f"{result['shape_error_pct']:.1f} % of the first error; final error {result['final_transistor'] * 1e12:+.2f} ps "
+          f"on transistors, {result['final_model'] * 1e12:+.2f} ps in the model", flush=True)
+
+
+def offline(corner, saved, fit_folder):
+    """Agreement from a saved main run: its raw file and the log that names its presets."""
+    from benches import loop as loop_bench
+    from mdll import loop, spice
+    from model import fit
+
+    saved = Path(saved)
+    n, band, trim, vctrl = presets((saved / "command.log").read_text())
+    parameters = fit.fit_corner(corner, fit_folder)
+    raw = saved / "main" / ("run_fine.raw" if (saved / "main" / "run_fine.raw").exists() else "run.raw")
+    run = loop.Run("main", n, band, trim, vctrl, 58)
+    waves = spice.read_raw(raw)
+    _, errors = loop_bench.ring_errors(run, waves, parameters.vdd)
+    model = model_response(parameters, n, band, trim, vctrl, len(errors))
+    print(f"{corner}: main run {raw.parent.parent.name}/{raw.name}, N {n}, band {band}, trim {trim}, vctrl {vctrl:.4f} V, "
+          f"{len(errors)} compared periods", flush=True)
+    print("transistor e[k] (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[:12]))
+    print("model e[k] (ps):      " + " ".join(f"{value * 1e12:.1f}" for value in model[:12]))
+    result = agreement(errors, model)
+    report(result, f"{corner}: ")
+    print(f"model_error_pct = {result['model_error_pct']:.2f}")
+    return result
+
+
+if __name__ == "__main__":
+    corner, saved, folder = sys.argv[1], sys.argv[2], sys.argv[3]
+    offline(corner, saved, folder)

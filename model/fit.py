@@ -1,0 +1,624 @@
+"""Block runs and the fitted loop parameters"""
+
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from benches import pfdcp, ring as ring_bench
+from mdll import kit, measure, netlist as netlists, spice
+from model.parameters import REF_PERIOD, FitError, Parameters, RingTable
+
+BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "pfd", "cp", "bias", "vmon")
+RING_BANDS = (0, 8, 16, 28, 40, 52, 63)
+RING_BANDS_OTHER = (0, 16, 32, 63)
+RAMP_SETTLE = 2
+RAMP_PERIODS = 48
+RAMP_SPAN = 0.03
+PUMP_TRIMS = (0, 5, 10, 15)
+TRIP = 0.2
+SKEWS_PS = tuple(range(-50, 51, 5))
+SPACING = 0.5e-9
+FIRST = 0.6e-9
+RING_HALF = 62.5e-12
+KICKS = 20
+KICK_CYCLES = 4
+KICK_CHARGE = 0.2e-15
+KICK_WIDTH = 2e-12
+VMON_PERIODS = 12
+VMON_SPAN = 0.04
+PARALLEL = 2
+NOISE_FREQUENCIES = "dec 10 1k 10g"
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def cpu_of(folder, name):
+    return spice.CPU_SECONDS.get(str(Path(folder) / f"{name}.log"), 0.0)
+
+
+def run(deck, folder, name):
+    """One ngspice run with its CPU time printed."""
+    text = spice.run(deck, folder, name)
+    log(f"  {name}: {cpu_of(folder, name):.1f} s of ngspice CPU")
+    return text
+
+
+def checked(log_text, name):
+    if "failed" in log_text.lower().replace("failed to", ""):
+        raise FitError(f"{name}: a measure found nothing")
+    return log_text
+
+
+def signoff_or_local(corner, folder, header, netlist):
+    """Header and cell netlist: signoff's when given, else the kit's corner and build/netlists."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(kit.header(corner))
+    if netlist is None:
+        paths = [kit.ROOT / "build" / "netlists" / f"{cell}.spice" for cell in BLOCKS]
+        missing = [str(path) for path in paths if not path.exists()]
+        if missing:
+            raise FitError(f"no netlist {', '.join(missing)}; run make netlists")
+        text = "".join(path.read_text() for path in paths)
+        text += "".join(kit.cell(name) for name in kit.cells_used(text))
+        netlist = folder / "cells.spice"
+        netlist.write_text(text)
+    netlists.source_netlist(Path(netlist), BLOCKS)
+    return Path(header), Path(netlist)
+
+
+def corner_values(corner, header):
+    """vdd, temperature and cscale from the header's lines."""
+    values = {}
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 3 and words[0].lower() == ".param":
+            values[words[1].lower()] = words[2]
+        elif len(words) >= 2 and words[0].lower() == ".temp":
+            values["temp"] = words[1]
+    try:
+        return float(values["vdd"]), float(values["temp"]), float(values.get("cscale", 1.0))
+    except (KeyError, ValueError):
+        raise FitError(f"the header of {corner} gives no vdd or temperature") from None
+
+
+# Ring frequency against band and vctrl
+def ring_points(vdd):
+    return [round(value, 4) for value in numpy.arange(0.15, vdd - 0.15 + 1e-9, 0.025)]
+
+
+def ramp_deck(header, netlist, vdd, band, period, temperature, name):
+    """The ring bench's ring and loads with vctrl ramped slowly over the fine range."""
+    low, high = 0.13, vdd - 0.13
+    settle = RAMP_SETTLE * period
+    stop = settle + RAMP_PERIODS * period
+    bands = "\n".join(f"Vb{bit} b{bit}_source 0 {vdd if band >> bit & 1 else 0:g}\nRb{bit} b{bit}_source b{bit} {{1k*rscale}}" for bit in range(6))
+    bench = ring_bench.BENCH.format(vctrl=f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {stop:.5e} {high:.4f})", band_sources=bands,
+                                    buffers=ring_bench.tap_buffers(), start=ring_bench.start_state(vdd))
+    step = period / 1.3 / ring_bench.STEPS_PER_PERIOD
+    lines = [f"* ring frequency over vctrl, band {band}", f".include {header}", f".include {netlist}",
+             f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}", ".options method=trap", bench, ".control", "save v(out_p) v(vctrl)"]
+    if temperature is not None:
+        lines.append(f"option temp={temperature:g}")
+    lines += [f"tran {step:.4g} {stop:.5e} 0 {step:.4g} uic", f"wrdata {name}.txt v(out_p) v(vctrl)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", settle
+
+
+def ramp_curve(path, vdd, settle, points):
+    """Frequency at each vctrl point from the periods of a ramp, by a local quadratic over the nearby periods."""
+    time_points, (out_p, vctrl) = spice.wrdata(path, 2)
+    edges = measure.crossings(time_points, out_p, vdd / 2, "rise")
+    edges = edges[edges > settle * 0.5]
+    if len(edges) < 20:
+        raise FitError(f"{path.name}: {len(edges)} ring edges on the ramp")
+    middle = (edges[1:] + edges[:-1]) / 2
+    levels = numpy.interp(middle, time_points, vctrl)
+    periods = numpy.diff(edges)
+    values = []
+    for point in points:
+        near = numpy.abs(levels - point) <= RAMP_SPAN
+        if near.sum() < 3:
+            raise FitError(f"{path.name}: {near.sum()} periods within {RAMP_SPAN * 1e3:.0f} mV of {point:.3f} V")
+        curve = numpy.polynomial.Polynomial.fit(levels[near], periods[near], 2)
+        values.append(1 / curve(point))
+    return values
+
+
+def ring_table(header, netlist, folder, vdd, temperature, bands, name, other=None):
+    """Frequency over band codes and vctrl points, one ramp of vctrl a band, each run sized from the bands before it."""
+    points = ring_points(vdd)
+    folder = Path(folder)
+    probe_name = f"{name}_probe"
+    lines = [f"* ring probe, band 0", f".include {header}", f".include {netlist}", f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}",
+             ".options method=trap",
+             ring_bench.BENCH.format(vctrl=f"{vdd / 2:.4f}", band_sources="\n".join(f"Vb{bit} b{bit} 0 0" for bit in range(6)),
+                                     buffers=ring_bench.tap_buffers(), start=ring_bench.start_state(vdd)),
+             ".control", "save v(out_p)", *([f"option temp={other:g}"] if other is not None else []),
+             "tran 1.5p 1.5n 0 1.5p uic", f"wrdata {probe_name}.txt v(out_p)", "quit", ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, probe_name)
+    time_points, (out_p,) = spice.wrdata(folder / f"{probe_name}.txt", 1)
+    measured = {0: 1 / measure.frequency(time_points, out_p, vdd / 2, skip=2, least=3)}
+    rows = []
+    for band in bands:
+        known = sorted(measured)
+        if len(known) == 1:
+            guess = measured[0] * (1 + 0.055 * band)
+        else:
+            first, second = known[-2], known[-1]
+            guess = measured[second] + (measured[second] - measured[first]) * (band - second) / (second - first)
+        deck, settle = ramp_deck(header, netlist, vdd, band, guess, other, f"{name}_b{band}")
+        run(deck, folder, f"{name}_b{band}")
+        row = ramp_curve(folder / f"{name}_b{band}.txt", vdd, settle, points)
+        rows.append(row)
+        measured[band] = 1 / row[len(points) // 2]
+    table = RingTable(temperature, list(bands), points, rows)
+    worst, rms = table.residual()
+    log(f"ring at {temperature:g} C: period = a + b band + c band^2 at each vctrl point, monotone cubic in vctrl, "
+        f"residual {100 * rms:.2f} % rms, {100 * worst:.2f} % worst")
+    return table
+
+
+# Pump slope and current against trim and vctrl
+PUMP_DRIVE = """\
+Vdd vdd 0 {{vdd}}
+Vhigh high_src 0 {{vdd}}
+Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2
+Nlow_n low high_src 0 0 nmos_lvt l=20n nfin=2
+Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2
+Nhigh_n high low 0 0 nmos_lvt l=20n nfin=2
+Xbias vdd 0 high ibias vpre_bias bias
+{bits}
+Vlevel level 0 {level}
+* up or down through two inverters from its source
+Vswitch switch_src 0 {switch}
+Nsw1_p switch_b switch_src vdd vdd pmos_lvt l=20n nfin=2
+Nsw1_n switch_b switch_src 0 0 nmos_lvt l=20n nfin=2
+Nsw2_p switch switch_b vdd vdd pmos_lvt l=20n nfin=4
+Nsw2_n switch switch_b 0 0 nmos_lvt l=20n nfin=4
+Xcp vdd 0 {up} {upb} {dn} {dnb} ibias t0 t1 t2 t3 pre level vctrl cp
+Cw_up switch 0 {{0.5f*wire*cscale}}
+Cw_upb switch_b 0 {{0.5f*wire*cscale}}
+Cw_ibias ibias 0 {{0.5f*wire*cscale}}
+Cw_vctrl vctrl 0 {{0.5f*wire*cscale}}
+"""
+
+
+def capacitance_deck(header, netlist, vdd):
+    """The idle pump's vctrl node: its impedance at 100 MHz gives the capacitance that the pump charges."""
+    lines = ["* control node capacitance", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
+             "Xbias vdd 0 vdd ibias vpre bias", "Xcp vdd 0 0 vdd 0 vdd ibias 0 0 0 0 0 vpre vctrl cp",
+             "Cw_vctrl vctrl 0 {0.5f*wire*cscale}", "Vlevel level 0 {vdd/2}", "Rlevel level vctrl 1g", "Iprobe 0 vctrl dc 0 ac 1",
+             ".control", "ac lin 1 100meg 100meg", "let capacitance = 1 / (2 * pi * 1e8 * mag(v(vctrl)))", "print capacitance",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_deck(header, netlist, vdd, direction, cases):
+    """Up or down held on: the slope of vctrl after the pre switch lets go."""
+    pins = {"up": ("switch", "switch_b", "low", "high"), "down": ("low", "high", "switch", "switch_b")}[direction]
+    bits = "\n".join(f"Vt{bit} t{bit}_src 0 0\nRt{bit} t{bit}_src t{bit} 1k" for bit in range(4))
+    switch = "pwl(0 0 1.2n 0 1.22n {vdd})"
+    lines = [f"* pump {direction} slope", f".include {header}", f".include {netlist}",
+             PUMP_DRIVE.format(bits=bits, level=cases[0][1], switch=switch, up=pins[0], upb=pins[1], dn=pins[2], dnb=pins[3])]
+    lines += ["Vpre pre_src 0 pwl(0 {vdd} 1.0n {vdd} 1.02n 0)", "Rpre pre_src pre 1k"]
+    lines += [".options method=trap", ".control"]
+    for index, (trim, level) in enumerate(cases):
+        lines += [f"alter vt{bit} dc = {vdd if trim >> bit & 1 else 0:g}" for bit in range(4)]
+        lines += [f"alter vlevel dc = {level:.5g}"]
+        lines += ["tran 2p 2.4n 0 2p",
+                  f"meas tran early_{index} find v(vctrl) at=1.5n", f"meas tran late_{index} find v(vctrl) at=2.3n",
+                  f"meas tran start_{index} find v(vctrl) at=1.15n"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump(header, netlist, folder, vdd, pool):
+    levels = [TRIP, vdd / 2, vdd - TRIP]
+    cases = [(trim, level) for trim in PUMP_TRIMS for level in levels]
+    decks = {f"pump_{direction}": pump_deck(header, netlist, vdd, direction, cases) for direction in ("up", "down")}
+    decks["control_capacitance"] = capacitance_deck(header, netlist, vdd)
+    logs = dict(zip(decks, pool.map(lambda item: run(item[1], folder, item[0]), decks.items())))
+    c_ctrl = spice.measures(logs["control_capacitance"]).get("capacitance")
+    if c_ctrl is None or not c_ctrl > 0:
+        raise FitError("control_capacitance: no capacitance in the log")
+    log(f"C_ctrl = {c_ctrl * 1e12:.3f} pF from the impedance of the idle pump's vctrl node at 100 MHz")
+    tables = {}
+    for direction in ("up", "down"):
+        values = spice.measures(checked(logs[f"pump_{direction}"], f"pump_{direction}"))
+        slopes = []
+        for index, (trim, level) in enumerate(cases):
+            try:
+                slope = (values[f"late_{index}"] - values[f"early_{index}"]) / 0.8e-9
+                start = values[f"start_{index}"]
+            except KeyError as missing:
+                raise FitError(f"pump_{direction}: no {missing.args[0]} in the log") from None
+            if abs(start - level) > 5e-3:
+                raise FitError(f"pump_{direction}: vctrl started at {start:.4f} V, not {level:.4f} V")
+            sign = 1 if direction == "up" else -1
+            if sign * slope <= 0:
+                raise FitError(f"pump {direction}, trim {trim}, {level:.3f} V: vctrl moves the wrong way ({slope:.3g} V/s)")
+            slopes.append(abs(slope))
+        tables[direction] = numpy.array(slopes)
+    result = {}
+    for direction, slopes in tables.items():
+        currents = (slopes * c_ctrl).reshape(len(PUMP_TRIMS), len(levels))
+        result[direction] = currents.tolist()
+        for column, level in enumerate(levels):
+            line = numpy.polynomial.Polynomial.fit(PUMP_TRIMS, currents[:, column], 1).convert()
+            residual = numpy.abs(line(numpy.array(PUMP_TRIMS)) - currents[:, column]).max()
+            log(f"pump {direction} at {level:.3f} V: Icp = {line.coef[0] * 1e6:.2f} uA + {line.coef[1] * 1e6:.2f} uA x trim, "
+                f"worst residual {residual * 1e9:.0f} nA")
+    return levels, result["up"], result["down"], c_ctrl
+
+
+# Detector overlap, offset, near and far
+def detector_deck(header, netlist, vdd):
+    centres = [FIRST + SPACING * index for index in range(len(SKEWS_PS))]
+    edge = 20e-12
+
+    def pulses(times, width):
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time - edge / 2:.5e} 0", f"{time + edge / 2:.5e} {{vdd}}",
+                       f"{time + width - edge / 2:.5e} {{vdd}}", f"{time + width + edge / 2:.5e} 0"]
+        return " ".join(points)
+
+    # Lead each source by the two inverters that drive the detector
+    lead = 12e-12
+    reference = [centre - skew * 1e-12 - lead for centre, skew in zip(centres, SKEWS_PS)]
+    ring = [centre - lead for centre in centres]
+    window = [centre - RING_HALF - lead for centre in centres]
+    lines = ["* detector: pulse widths, near and far against skew", f".include {header}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}",
+             "Vhigh high_src 0 {vdd}",
+             "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2", "Nlow_n low high_src 0 0 nmos_lvt l=20n nfin=2",
+             "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2", "Nhigh_n high low 0 0 nmos_lvt l=20n nfin=2",
+             f"Vref ref_src 0 pwl({pulses(reference, 0.2e-9)})",
+             f"Vfb fb_src 0 pwl({pulses(ring, RING_HALF * 2)})",
+             f"Vsel sel_src 0 pwl({pulses(window, RING_HALF * 2)})",
+             "Ven en_src 0 pwl(0 0 0.2n 0 0.22n {vdd})"]
+    for net in ("ref", "fb", "sel", "en"):
+        lines += [f"N{net}1_p {net}_b {net}_src vdd vdd pmos_lvt l=20n nfin=2", f"N{net}1_n {net}_b {net}_src 0 0 nmos_lvt l=20n nfin=2",
+                  f"N{net}2_p {net}_in {net}_b vdd vdd pmos_lvt l=20n nfin=4", f"N{net}2_n {net}_in {net}_b 0 0 nmos_lvt l=20n nfin=4",
+                  f"Cw_{net} {net}_in 0 {{0.5f*wire*cscale}}"]
+    lines += ["Xpfd vdd 0 ref_in fb_in sel_in en_in low low up upb dn dnb near far pfd",
+              "Xbias vdd 0 high ibias vpre bias",
+              "Xcp vdd 0 up upb dn dnb ibias low low low low low vpre vctrl cp",
+              "Vhold vctrl 0 {vdd/2}",
+              "Cnear near 0 {1f*cscale}", "Cfar far 0 {1f*cscale}",
+              *[f"Cw_{net} {net} 0 {{0.5f*wire*cscale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vpre")],
+              ".nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(up)=0 v(dn)=0",
+              ".options method=trap", ".option rshunt=1e10",
+              ".control", "save v(ref_in) v(fb_in) v(sel_in) v(up) v(dn) v(near) v(far)",
+              f"tran 1p {centres[-1] + SPACING:.4e} 0 2p",
+              "wrdata detector.txt v(ref_in) v(fb_in) v(sel_in) v(up) v(dn) v(near) v(far)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", centres
+
+
+def thresholds(skews, flags, name):
+    """Skews on either side of zero where a flag changes, (early, late) in s; None where it never changes."""
+    skews, flags = numpy.asarray(skews, float), numpy.asarray(flags, bool)
+    result = []
+    for side in (-1, 1):
+        chosen = numpy.nonzero(side * skews > 0)[0]
+        order = chosen[numpy.argsort(side * skews[chosen])]
+        changes = [index for previous, index in zip(order, order[1:]) if flags[previous] != flags[index]]
+        if len(changes) > 1:
+            raise FitError(f"{name} changes {len(changes)} times on one side")
+        if not changes:
+            result.append(None)
+            continue
+        index = int(numpy.nonzero(order == changes[0])[0][0])
+        result.append(abs(0.5 * (skews[order[index - 1]] + skews[order[index]])))
+    return tuple(result)
+
+
+def detector(header, netlist, folder, vdd):
+    deck, centres = detector_deck(header, netlist, vdd)
+    run(deck, folder, "detector")
+    time_points, (ref, fb, sel, up, dn, near, far) = spice.wrdata(Path(folder) / "detector.txt", 7)
+    level = vdd / 2
+    ref_edges = measure.crossings(time_points, ref, level, "rise")
+    fb_edges = measure.crossings(time_points, fb, level, "rise")
+    if len(ref_edges) != len(centres) or len(fb_edges) != len(centres):
+        raise FitError(f"detector: {len(ref_edges)} reference and {len(fb_edges)} ring edges for {len(centres)} comparisons")
+    up_rise, up_fall = measure.crossings(time_points, up, level, "rise"), measure.crossings(time_points, up, level, "fall")
+    dn_rise, dn_fall = measure.crossings(time_points, dn, level, "rise"), measure.crossings(time_points, dn, level, "fall")
+    skews, widths, near_flags, far_flags = [], [], [], []
+    for index, centre in enumerate(centres):
+        low, high = centre - SPACING / 2, centre + SPACING / 2
+
+        def width(rises, falls):
+            inside = rises[(rises > low) & (rises < high)]
+            after = falls[falls > inside[0]] if len(inside) == 1 else []
+            if len(inside) != 1 or not len(after) or after[0] > high:
+                raise FitError(f"detector: comparison {index} gave {len(inside)} pulses")
+            return after[0] - inside[0]
+
+        skews.append(fb_edges[index] - ref_edges[index])
+        widths.append((width(up_rise, up_fall), width(dn_rise, dn_fall)))
+        sample = centre + 0.35e-9
+        near_flags.append(numpy.interp(sample, time_points, near) > level)
+        far_flags.append(numpy.interp(sample, time_points, far) > level)
+    skews, widths = numpy.array(skews), numpy.array(widths)
+    offset = float(numpy.mean(skews - (widths[:, 0] - widths[:, 1])))
+    overlap = float(numpy.mean((widths.sum(axis=1) - numpy.abs(skews - offset)) / 2))
+    near_window = thresholds(skews, near_flags, "near")
+    far_window = thresholds(skews, far_flags, "far")
+    if None in near_window or not any(near_flags):
+        raise FitError(f"near never changes on one side of zero over {SKEWS_PS[0]} to {SKEWS_PS[-1]} ps")
+    log(f"detector: overlap {overlap * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps, near from "
+        f"{-near_window[0] * 1e12:.1f} to {near_window[1] * 1e12:.1f} ps, far beyond "
+        + ", ".join("never" if value is None else f"{sign}{value * 1e12:.1f} ps" for sign, value in zip("-+", far_window)))
+    return overlap, offset, near_window, far_window
+
+
+# Leakage, vpre and the vmon trip points
+def vpre_deck(header, netlist):
+    return "\n".join(["* bias: vpre", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
+                      "Xbias vdd 0 vdd ibias vpre bias",
+                      "Xcp vdd 0 0 vdd 0 vdd ibias 0 0 0 0 0 vpre vctrl cp", "Rctrl vctrl 0 1g",
+                      ".control", "op", "let vpre_level = v(vpre)", "print vpre_level", ".endc", ".end"]) + "\n"
+
+
+def vmon_deck(header, netlist, vdd):
+    ramp = VMON_PERIODS * REF_PERIOD
+    low = f"0 {TRIP - VMON_SPAN:.4f} {ramp:.4e} {TRIP + VMON_SPAN:.4f}"
+    high = f"{ramp + 1e-12:.4e} {vdd - TRIP - VMON_SPAN:.4f} {2 * ramp:.4e} {vdd - TRIP + VMON_SPAN:.4f}"
+    lines = ["* vmon: trip points from two slow ramps", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
+             f"Vclock clock_src 0 pulse(0 {{vdd}} 0.5n 20p 20p {REF_PERIOD / 2 - 20e-12:.4e} {REF_PERIOD:.4e})",
+             "Nck1_p clock_b clock_src vdd vdd pmos_lvt l=20n nfin=2", "Nck1_n clock_b clock_src 0 0 nmos_lvt l=20n nfin=2",
+             "Nck2_p ref_clk clock_b vdd vdd pmos_lvt l=20n nfin=4", "Nck2_n ref_clk clock_b 0 0 nmos_lvt l=20n nfin=4",
+             f"Vctrl vctrl_src 0 pwl({low} {high})", "Rctrl vctrl_src vctrl 100",
+             "Xvmon vdd 0 ref_clk vctrl vlow vhigh vmon", "Clow vlow 0 {1f*cscale}", "Chigh vhigh 0 {1f*cscale}",
+             "* a 20 ps step limit ends in timestep too small on the clock's first edge",
+             ".options method=trap", ".control", "save v(vctrl) v(vlow) v(vhigh)",
+             f"tran 2p {2 * ramp:.4e} 0 5p", "wrdata vmon.txt v(vctrl) v(vlow) v(vhigh)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vmon(header, netlist, folder, vdd):
+    run(vmon_deck(header, netlist, vdd), folder, "vmon")
+    time_points, (vctrl, vlow, vhigh) = spice.wrdata(Path(folder) / "vmon.txt", 3)
+    edges = 0.5e-9 + REF_PERIOD * numpy.arange(2 * VMON_PERIODS)
+    level = numpy.interp(edges, time_points, vctrl)
+    low = numpy.interp(edges + 1e-9, time_points, vlow) > vdd / 2
+    high = numpy.interp(edges + 1e-9, time_points, vhigh) > vdd / 2
+    trips = []
+    for flags, span, name in ((low, slice(0, VMON_PERIODS), "vlow"), (high, slice(VMON_PERIODS, None), "vhigh")):
+        flags, levels = flags[span], level[span]
+        changes = numpy.nonzero(flags[1:] != flags[:-1])[0]
+        if len(changes) != 1:
+            raise FitError(f"{name} changes {len(changes)} times over its ramp")
+        trips.append(float((levels[changes[0]] + levels[changes[0] + 1]) / 2))
+    log(f"vmon: vlow below {trips[0]:.4f} V, vhigh above {trips[1]:.4f} V")
+    return trips
+
+
+def leakage(header, netlist, folder, vdd):
+    levels = [TRIP, vdd / 2, vdd - TRIP]
+    names = (("bias", "bias"), ("cp", "cp"))
+    values = []
+    for level in levels:
+        name = f"leak_{round(level * 1000)}"
+        values.append(pfdcp.leakage(header, str(folder), str(netlist), names, level, name))
+        log(f"  {name}: {cpu_of(folder, name):.1f} s of ngspice CPU")
+    log("leakage into vctrl, pump idle: " + ", ".join(f"{value * 1e12:+.1f} pA at {level:.3f} V" for level, value in zip(levels, values)))
+    return levels, values
+
+
+# Noise sources and the ISF
+def isf_deck(header, netlist, vdd, band, vctrl, period):
+    """The ring free-running, with small charge kicks into tap2 at phases spread over a cycle."""
+    start = 2e-9
+    kicks = [start + (index * KICK_CYCLES + (index + 0.5) / KICKS) * period for index in range(KICKS)]
+    stop = kicks[-1] + KICK_CYCLES * period
+    points = ["0 0"]
+    height = KICK_CHARGE / KICK_WIDTH
+    for time in kicks:
+        points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {height:.5e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
+    bands = "\n".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0:g}" for bit in range(6))
+    lines = ["* ring ISF from charge kicks", f".include {header}", f".include {netlist}", f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}",
+             ring_bench.BENCH.format(vctrl=f"{vctrl:.5f}", band_sources=bands, buffers=ring_bench.tap_buffers(),
+                                     start=ring_bench.start_state(vdd)).replace("{{", "{").replace("}}", "}"),
+             f"Ikick 0 tap2 pwl({' '.join(points)})",
+             ".options method=trap", ".control", "save v(out_p) v(tap1) v(tap1b) v(tap2) v(xring.cell2_n)",
+             f"tran 1p {stop:.5e} 0 2p uic", "wrdata isf.txt v(out_p) v(tap1) v(tap1b) v(tap2) v(xring.cell2_n)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", kicks
+
+
+def isf(header, netlist, folder, vdd, band, vctrl, period):
+    """h(phase) in s/C at tap2, and the levels of cell2's inputs and outputs just before each kick."""
+    deck, kicks = isf_deck(header, netlist, vdd, band, vctrl, period)
+    run(deck, folder, "isf")
+    time_points, (out_p, *nodes) = spice.wrdata(Path(folder) / "isf.txt", 5)
+    edges = measure.crossings(time_points, out_p, vdd / 2, "rise")
+    segments = [edges[(edges > (kicks[index - 1] if index else 1.2e-9) + period) & (edges < (kicks[index] if index < len(kicks) else time_points[-1]))]
+                for index in range(len(kicks) + 1)]
+    if any(len(segment) < 2 for segment in segments):
+        raise FitError("isf: a span between kicks holds fewer than two ring edges")
+
+    # Fit one period and an intercept for each span
+    rows, values = [], []
+    for index, segment in enumerate(segments):
+        for time in segment:
+            row = numpy.zeros(len(segments) + 1)
+            row[index] = 1.0
+            row[-1] = numpy.searchsorted(edges, time)
+            rows.append(row)
+            values.append(time)
+    solution, *_ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(values), rcond=None)
+    shifts = numpy.diff(solution[:-1])
+    fitted = solution[-1]
+    phases = []
+    for time in kicks:
+        before = edges[edges <= time]
+        phases.append(((time - before[-1]) / fitted) % 1.0 if len(before) else math.nan)
+    sensitivity = shifts / KICK_CHARGE
+    levels = numpy.array([numpy.interp(numpy.array(kicks) - KICK_WIDTH, time_points, node) for node in nodes]).T
+    order = numpy.argsort(phases)
+    log(f"ISF at tap2: {KICKS} kicks of {KICK_CHARGE * 1e15:.2f} fC, period {fitted * 1e12:.2f} ps, "
+        f"h rms {numpy.sqrt(numpy.mean(sensitivity ** 2)) * 1e-3:.3f} ps/fC, mean {numpy.mean(sensitivity) * 1e-3:+.3f} ps/fC")
+    return numpy.array(phases)[order], sensitivity[order], levels[order], fitted
+
+
+def cell_noise_deck(header, netlist, vctrl, levels):
+    """Noise current into cell2's held out_p at its levels at each kick: in_p, in_n, out_p and out_n all held."""
+    first = levels[0]
+    lines = ["* delay cell: output noise current at bias points over the cycle", f".include {header}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", f"Vin in_p 0 {first[0]:.5f}", f"Vinb in_n 0 {first[1]:.5f}",
+             f"Vout out_p 0 {first[2]:.5f}", f"Voutb out_n 0 {first[3]:.5f}", "Hsense sense 0 Vout 1", "Rsense sense 0 1meg",
+             "Xcell vdd 0 vctrl in_p in_n out_p out_n delay_cell", ".control"]
+    for index, level in enumerate(levels):
+        lines += [f"alter {name} dc = {value:.5f}" for name, value in zip(("vin", "vinb", "vout", "voutb"), level)]
+        lines += ["op", f"noise v(sense) vin {NOISE_FREQUENCIES}", f"setplot noise{2 * index + 1}",
+                  f"wrdata cell_n{index}.txt onoise_spectrum", "setplot const"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_noise_deck(header, netlist, vdd, level):
+    """Noise current into a held vctrl with up and down both on, as in the overlap of every comparison."""
+    lines = ["* pump and bias: noise current into vctrl", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
+             "Xbias vdd 0 vdd ibias vpre bias", "Xcp vdd 0 vdd 0 vdd 0 ibias 0 0 0 0 0 vpre vctrl cp",
+             f"Vhold vctrl 0 {level:.4f}", "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg",
+             ".control", "op", f"noise v(sense) vdd {NOISE_FREQUENCIES}", "setplot noise1", "wrdata pump_n.txt onoise_spectrum",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_noise_deck(header, netlist, vdd):
+    """Reference buffer from its 50 ohm source: the first stage's noise at its switching point, and its slew."""
+    lines = ["* reference buffer: noise at the switching point and slew", f".include {header}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", "Vref ref_src 0 dc {vdd/2}", "Rref ref_src ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}",
+             "Xrefbuf vdd 0 ref_in ref_p ref_n ref_clk refbuf",
+             "Cw_p ref_p 0 {0.5f*wire*cscale}", "Cw_n ref_n 0 {0.5f*wire*cscale}", "Cw_clk ref_clk 0 {3f*cscale}",
+             ".control",
+             f"dc vref 0 {vdd:g} 1m", f"meas dc trip when v(xrefbuf.a)={vdd / 2:g}", "alter vref dc = $&trip", "op",
+             f"noise v(xrefbuf.a) vref {NOISE_FREQUENCIES}", "setplot noise1", "wrdata reference_n.txt onoise_spectrum", "setplot const",
+             f"alter @vref[pulse] = [ 0 {vdd:g} 0.2n 50p 50p 1n 4n ]",
+             "tran 0.5p 0.6n 0 0.5p", f"meas tran slew deriv v(xrefbuf.a) when v(xrefbuf.a)={vdd / 2:g} fall=1",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spectrum(path):
+    frequency, (values,) = spice.wrdata(path, 1)
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values < 0):
+        raise FitError(f"{path} holds noise that is not a finite positive number")
+    return frequency, values ** 2
+
+
+def white_and_flicker(frequency, density):
+    """S(f) = white + flicker/f, fitted by least squares on the log-spaced points from 1 kHz to 1 GHz."""
+    chosen = (frequency >= 1e3) & (frequency <= 1e9)
+    design = numpy.stack([numpy.ones(chosen.sum()), 1 / frequency[chosen]], axis=1) / density[chosen][:, None]
+    (white, flicker), *_ = numpy.linalg.lstsq(design, numpy.ones(chosen.sum()), rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
+    """ISF of the ring and .noise of the delay cell, the pump and bias on vctrl, and the reference buffer."""
+    work = Path(folder)
+    jobs = {"isf": lambda: isf(header, netlist, work, vdd, band, vctrl, period),
+            "pump_noise": lambda: run(pump_noise_deck(header, netlist, vdd, vdd / 2), work, "pump_noise"),
+            "reference_noise": lambda: run(reference_noise_deck(header, netlist, vdd), work, "reference_noise")}
+    results = dict(zip(jobs, pool.map(lambda job: job(), jobs.values())))
+    phases, sensitivity, levels, fitted = results["isf"]
+
+    # Delay cell: noise current at each kick's bias point, white and flicker parts
+    run(cell_noise_deck(header, netlist, vctrl, levels), work, "cell_noise")
+    whites, flickers = [], []
+    for index in range(len(levels)):
+        white, flicker = white_and_flicker(*spectrum(work / f"cell_n{index}.txt"))
+        whites.append(white)
+        flickers.append(flicker)
+    whites, flickers = numpy.array(whites), numpy.array(flickers)
+
+    # Eight ring nodes alike: four cells, two sides each
+    nodes = 8
+    kappa_squared = nodes * 0.5 * float(numpy.mean(sensitivity ** 2 * whites))
+    flicker_dc = nodes * float(numpy.mean(sensitivity * numpy.sqrt(flickers))) ** 2
+    log(f"delay cell noise current over the cycle: white {whites.min():.3g} to {whites.max():.3g} A^2/Hz, "
+        f"flicker {flickers.min():.3g} to {flickers.max():.3g} A^2")
+
+    # Pump and bias, and the reference buffer
+    frequency, current = spectrum(work / "pump_n.txt")
+    pump_white, pump_flicker = white_and_flicker(frequency, current)
+    frequency, voltage = spectrum(work / "reference_n.txt")
+    values = spice.measures(results["reference_noise"])
+    if "slew" not in values or values["slew"] == 0:
+        raise FitError("reference_noise: no slew in the log")
+    band_limited = (frequency >= 1e4) & (frequency <= 1e10)
+    variance = float(numpy.trapezoid(voltage[band_limited], frequency[band_limited]))
+    reference_jitter = math.sqrt(variance) / abs(values["slew"])
+    log(f"pump on vctrl: white {pump_white:.3g} A^2/Hz, flicker {pump_flicker:.3g} A^2; "
+        f"reference buffer jitter {reference_jitter * 1e15:.1f} fs rms (estimate)")
+    return {"ring_kappa": math.sqrt(kappa_squared), "ring_flicker": flicker_dc, "ring_band": band, "ring_vctrl": vctrl,
+            "isf_phase": list(map(float, phases)), "isf_s_per_c": list(map(float, sensitivity)),
+            "cell_white": whites.tolist(), "cell_flicker": flickers.tolist(),
+            "pump_white": pump_white, "pump_flicker": pump_flicker, "reference_jitter": reference_jitter}
+
+
+def lock_point(table, target, vdd):
+    """Band nearest the target at vdd/2 and the vctrl that reaches it, from the fitted ring."""
+    from model.parameters import Ring
+    ring = Ring(table)
+    band = min(range(64), key=lambda code: abs(ring.frequency(code, vdd / 2) - target))
+    grid = numpy.linspace(0.15, vdd - 0.15, 281)
+    vctrl = float(grid[numpy.argmin([abs(ring.frequency(band, v) - target) for v in grid])])
+    return band, vctrl, ring.period(band, vctrl)
+
+
+def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
+    """Run the block decks of one corner and return the fitted parameters."""
+    folder = Path(folder)
+    header, netlist = signoff_or_local(corner, folder, header, netlist)
+    vdd, temperature, cscale = corner_values(corner, header)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"fit at {corner}: vdd {vdd:g} V, {temperature:g} C, cells from {netlist.name}")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        ring_job = pool.submit(ring_table, header, netlist, folder, vdd, temperature, RING_BANDS, "ring")
+        pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
+        overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
+        leak_levels, leak = leakage(header, netlist, folder, vdd)
+        vlow_trip, vhigh_trip = vmon(header, netlist, folder, vdd)
+        text = run(vpre_deck(header, netlist), folder, "vpre")
+        vpre = spice.measures(text).get("vpre_level")
+        if vpre is None:
+            raise FitError("vpre: no level in the log")
+        tables = [ring_job.result()]
+        for other in temperatures or ():
+            tables.append(ring_table(header, netlist, folder, vdd, other, RING_BANDS_OTHER, f"ring_{round(other)}c", other=other))
+        band, vctrl, period = lock_point(tables[0], 16 / REF_PERIOD, vdd)
+        noise = noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
+    log(f"fit at {corner}: {cpu / 60:.2f} minutes of ngspice CPU")
+    return Parameters(corner=corner, vdd=vdd, temperature=temperature, rings=tables,
+                      pump_trims=list(PUMP_TRIMS), pump_vctrl=pump_levels, pump_up=up, pump_down=down, c_ctrl=c_ctrl,
+                      leakage_vctrl=leak_levels, leakage=leak, overlap=overlap, offset=offset,
+                      near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
+                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], noise=noise,
+                      source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu})
+
+
+if __name__ == "__main__":
+    name = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    try:
+        parameters = fit_corner(name, kit.ROOT / "build" / "fit" / name)
+    except (spice.SimulationFailed, measure.MeasurementFailed, FitError) as failure:
+        print(f"fit failed: {failure}")
+        sys.exit(1)
+    path = kit.ROOT / "build" / "fit" / name / "parameters.json"
+    parameters.save(path)
+    print(f"parameters written to {path}")

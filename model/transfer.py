@@ -1,0 +1,85 @@
+"""Loop gain and bandwidth of the sampled phase-error transfer"""
+
+import copy
+import dataclasses
+import math
+
+import numpy
+
+from model.loop import Controls, Loop
+from model.parameters import REF_PERIOD, FitError
+
+SETTLING_PERIODS = 60
+START_OFFSET = 0.01
+# A small step, so the gain is taken at the point and not averaged over a curved stretch of the tuning law
+GAIN_STEP = 0.002
+
+
+def response(g, frequency):
+    """|E(f)| of the tracking transfer g z^-1 / (1 - (1 - g) z^-1), sampled at the reference rate."""
+    z = numpy.exp(2j * math.pi * numpy.asarray(frequency, float) * REF_PERIOD)
+    return numpy.abs(g / z / (1 - (1 - g) / z))
+
+
+def bandwidth(g):
+    """-3 dB frequency (Hz) of the sampled transfer with loop gain g."""
+    if not 0 < g < 1:
+        raise FitError(f"loop gain {g!r} is outside 0 to 1, so the sampled transfer has no -3 dB point")
+    cosine = (1 + (1 - g) ** 2 - 2 * g * g) / (2 * (1 - g))
+    if cosine < -1:
+        raise FitError(f"loop gain {g:.3f} keeps the transfer above -3 dB up to half the reference")
+    return math.acos(cosine) / (2 * math.pi * REF_PERIOD)
+
+
+def fit_decay(errors, least=3):
+    """g, final value and first offset of errors[k] = final + amplitude (1 - g)^k, by least squares over g."""
+    errors = numpy.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < least or not numpy.all(numpy.isfinite(errors)):
+        raise FitError(f"a decay fit needs {least} or more finite errors")
+    k = numpy.arange(len(errors))
+    best = None
+    for ratio in numpy.linspace(0.5, 0.999, 2000):
+        design = numpy.stack([numpy.ones_like(k, dtype=float), ratio ** k], axis=1)
+        solution, residual, *_ = numpy.linalg.lstsq(design, errors, rcond=None)
+        cost = float(numpy.sum((design @ solution - errors) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, ratio, solution)
+    _, ratio, (final, amplitude) = best
+    if ratio in (0.5, 0.999):
+        raise FitError(f"the decay fit ended on the edge of its range (1 - g = {ratio:.3f})")
+    return 1 - ratio, float(final), float(amplitude)
+
+
+def locked_at(parameters, band, n, vctrl):
+    """A copy of the parameters whose ring reaches N times the reference at vctrl exactly.
+
+    Every ring table is scaled by one factor, as a temperature drift would move it, so the relative gain stays.
+    """
+    moved = copy.deepcopy(parameters)
+    scale = n / REF_PERIOD / Loop(parameters).frequency(band, vctrl)
+    for table in moved.rings:
+        table.frequency = (numpy.asarray(table.frequency) * scale).tolist()
+    return moved
+
+
+def settle(parameters, band, trim, n, vctrl, periods=SETTLING_PERIODS, seed=0):
+    """e[k] of the model from the align step with vctrl given, noise left out; the first comparison is e[0]."""
+    quiet = dataclasses.replace(parameters, reference_jitter=0.0, ring_kappa=0.0)
+    loop = Loop(quiet, seed=seed, vctrl=vctrl)
+    nsel = (n - 12) // 2
+    base = Controls(band=band, trim=trim, nsel=nsel, inj_en=False, align=False, pfd_en=False, cal_up=False, cal_dn=False,
+                    cnt_en=False, cnt_rst_n=True, pre=False, bias_en=True)
+    loop.period(base)
+    loop.period(dataclasses.replace(base, align=True, inj_en=True))
+    errors = [loop.period(dataclasses.replace(base, inj_en=True, pfd_en=True)).error for _ in range(periods + 1)][1:]
+    return numpy.array(errors)
+
+
+def model_gain(parameters, band, trim, n, vctrl):
+    """g of the model's own response locked at vctrl, from its settling after a small step of vctrl."""
+    moved = locked_at(parameters, band, n, vctrl)
+    errors = settle(moved, band, trim, n, vctrl + GAIN_STEP)
+    if not numpy.all(numpy.isfinite(errors)):
+        raise FitError(f"the model missed a comparison while settling at {vctrl:.3f} V")
+    g, _, _ = fit_decay(errors)
+    return g
