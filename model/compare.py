@@ -57,15 +57,23 @@ def report(result, prefix=""):
           f"on transistors, {result['final_model'] * 1e12:+.2f} ps in the model", flush=True)
 
 
-def offline(corner, saved, fit_folder):
-    """Agreement from a saved main run: its raw file and the log that names its presets."""
+def offline(corner, saved, fit_folder, parameters_path=None):
+    """Agreement from a saved main run: its raw file and the log that names its presets.
+
+    The model is fitted at the corner in fit_folder, or taken from a parameters file that such a fit wrote.
+    """
     from benches import loop as loop_bench
     from mdll import loop, spice
     from model import fit
+    from model.parameters import Parameters
 
     saved = Path(saved)
     n, band, trim, vctrl = presets((saved / "command.log").read_text())
-    parameters = fit.fit_corner(corner, fit_folder)
+    if parameters_path:
+        parameters = Parameters.load(parameters_path)
+        print(f"{corner}: parameters from {parameters_path} ({parameters.source})", flush=True)
+    else:
+        parameters = fit.fit_corner(corner, fit_folder)
     raw = saved / "main" / ("run_fine.raw" if (saved / "main" / "run_fine.raw").exists() else "run.raw")
     run = loop.Run("main", n, band, trim, vctrl, 58)
     waves = spice.read_raw(raw)
@@ -82,5 +90,7 @@ def offline(corner, saved, fit_folder):
 
 
 if __name__ == "__main__":
-    corner, saved, folder = sys.argv[1], sys.argv[2], sys.argv[3]
-    offline(corner, saved, folder)
+    if len(sys.argv) not in (4, 5):
+        print("usage: python3 -m model.compare CORNER SAVED_BENCH_FOLDER FIT_FOLDER [PARAMETERS_JSON]")
+        sys.exit(2)
+    offline(*sys.argv[1:])

@@ -13,10 +13,10 @@ from mdll import kit, measure, netlist as netlists, spice
 from model.parameters import REF_PERIOD, FitError, Parameters, RingTable
 
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "pfd", "cp", "bias", "vmon")
-RING_BANDS = (0, 8, 16, 28, 40, 52, 63)
+RING_BANDS = (0, 1, 2, 4, 8, 16, 21, 32, 42, 63)
 RING_BANDS_OTHER = (0, 16, 32, 63)
 RAMP_SETTLE = 2
-RAMP_PERIODS = 48
+RAMP_PERIODS = 32
 RAMP_SPAN = 0.03
 PUMP_TRIMS = (0, 5, 10, 15)
 TRIP = 0.2
@@ -32,6 +32,8 @@ VMON_PERIODS = 12
 VMON_SPAN = 0.04
 PARALLEL = 2
 NOISE_FREQUENCIES = "dec 10 1k 10g"
+# .noise stops in "too many iterations" when its input source has no AC value, so each deck gets one of its own
+QUIET_INPUT = ["Vquiet quiet 0 dc 0 ac 1", "Rquiet quiet 0 1k"]
 
 
 def log(text):
@@ -97,12 +99,13 @@ def ring_points(vdd):
 
 
 def ramp_deck(header, netlist, vdd, band, period, temperature, name):
-    """The ring bench's ring and loads with vctrl ramped slowly over the fine range."""
-    low, high = 0.13, vdd - 0.13
+    """The ring bench's ring and loads with vctrl ramped slowly up over the fine range and down again."""
+    low, high = 0.11, vdd - 0.11
     settle = RAMP_SETTLE * period
-    stop = settle + RAMP_PERIODS * period
+    apex = settle + RAMP_PERIODS * period
+    stop = settle + 2 * RAMP_PERIODS * period + period
     bands = "\n".join(f"Vb{bit} b{bit}_source 0 {vdd if band >> bit & 1 else 0:g}\nRb{bit} b{bit}_source b{bit} {{1k*rscale}}" for bit in range(6))
-    bench = ring_bench.BENCH.format(vctrl=f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {stop:.5e} {high:.4f})", band_sources=bands,
+    bench = ring_bench.BENCH.format(vctrl=f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {apex:.5e} {high:.4f} {stop - period:.5e} {low:.4f})", band_sources=bands,
                                     buffers=ring_bench.tap_buffers(), start=ring_bench.start_state(vdd))
     step = period / 1.3 / ring_bench.STEPS_PER_PERIOD
     lines = [f"* ring frequency over vctrl, band {band}", f".include {header}", f".include {netlist}",
@@ -110,11 +113,15 @@ def ramp_deck(header, netlist, vdd, band, period, temperature, name):
     if temperature is not None:
         lines.append(f"option temp={temperature:g}")
     lines += [f"tran {step:.4g} {stop:.5e} 0 {step:.4g} uic", f"wrdata {name}.txt v(out_p) v(vctrl)", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", settle
+    return "\n".join(lines) + "\n", settle, apex
 
 
-def ramp_curve(path, vdd, settle, points):
-    """Frequency at each vctrl point from the periods of a ramp, by a local quadratic over the nearby periods."""
+def ramp_curve(path, vdd, settle, apex, points):
+    """Frequency at each vctrl point, the mean of the rising and the falling ramp, each from a local quadratic.
+
+    The ring's delay lags vctrl by a fraction of a period, which reads about 0.7 % slow on a rising ramp of
+    9 mV a period at tt; the falling ramp lags the other way, so the mean cancels it.
+    """
     time_points, (out_p, vctrl) = spice.wrdata(path, 2)
     edges = measure.crossings(time_points, out_p, vdd / 2, "rise")
     edges = edges[edges > settle * 0.5]
@@ -125,11 +132,14 @@ def ramp_curve(path, vdd, settle, points):
     periods = numpy.diff(edges)
     values = []
     for point in points:
-        near = numpy.abs(levels - point) <= RAMP_SPAN
-        if near.sum() < 3:
-            raise FitError(f"{path.name}: {near.sum()} periods within {RAMP_SPAN * 1e3:.0f} mV of {point:.3f} V")
-        curve = numpy.polynomial.Polynomial.fit(levels[near], periods[near], 2)
-        values.append(1 / curve(point))
+        found = []
+        for side in (middle < apex, middle > apex):
+            near = side & (numpy.abs(levels - point) <= RAMP_SPAN)
+            if near.sum() < 3:
+                raise FitError(f"{path.name}: {near.sum()} periods within {RAMP_SPAN * 1e3:.0f} mV of {point:.3f} V on one ramp")
+            curve = numpy.polynomial.Polynomial.fit(levels[near], periods[near], 2)
+            found.append(curve(point))
+        values.append(2 / sum(found))
     return values
 
 
@@ -155,14 +165,15 @@ def ring_table(header, netlist, folder, vdd, temperature, bands, name, other=Non
         else:
             first, second = known[-2], known[-1]
             guess = measured[second] + (measured[second] - measured[first]) * (band - second) / (second - first)
-        deck, settle = ramp_deck(header, netlist, vdd, band, guess, other, f"{name}_b{band}")
+        deck, settle, apex = ramp_deck(header, netlist, vdd, band, guess, other, f"{name}_b{band}")
         run(deck, folder, f"{name}_b{band}")
-        row = ramp_curve(folder / f"{name}_b{band}.txt", vdd, settle, points)
+        row = ramp_curve(folder / f"{name}_b{band}.txt", vdd, settle, apex, points)
         rows.append(row)
         measured[band] = 1 / row[len(points) // 2]
     table = RingTable(temperature, list(bands), points, rows)
     worst, rms = table.residual()
-    log(f"ring at {temperature:g} C: period = a + b band + c band^2 at each vctrl point, monotone cubic in vctrl, "
+    law = "a + one weight a band bit + q band^2" if len(bands) > 8 else "a + b band + q band^2"
+    log(f"ring at {temperature:g} C: period = {law} at each vctrl point, monotone cubic in vctrl, "
         f"residual {100 * rms:.2f} % rms, {100 * worst:.2f} % worst")
     return table
 
@@ -477,10 +488,10 @@ def cell_noise_deck(header, netlist, vctrl, levels):
     lines = ["* delay cell: output noise current at bias points over the cycle", f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", f"Vin in_p 0 {first[0]:.5f}", f"Vinb in_n 0 {first[1]:.5f}",
              f"Vout out_p 0 {first[2]:.5f}", f"Voutb out_n 0 {first[3]:.5f}", "Hsense sense 0 Vout 1", "Rsense sense 0 1meg",
-             "Xcell vdd 0 vctrl in_p in_n out_p out_n delay_cell", ".control"]
+             "Xcell vdd 0 vctrl in_p in_n out_p out_n delay_cell", *QUIET_INPUT, ".control"]
     for index, level in enumerate(levels):
         lines += [f"alter {name} dc = {value:.5f}" for name, value in zip(("vin", "vinb", "vout", "voutb"), level)]
-        lines += ["op", f"noise v(sense) vin {NOISE_FREQUENCIES}", f"setplot noise{2 * index + 1}",
+        lines += ["op", f"noise v(sense) vquiet {NOISE_FREQUENCIES}", f"setplot noise{2 * index + 1}",
                   f"wrdata cell_n{index}.txt onoise_spectrum", "setplot const"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -490,8 +501,8 @@ def pump_noise_deck(header, netlist, vdd, level):
     """Noise current into a held vctrl with up and down both on, as in the overlap of every comparison."""
     lines = ["* pump and bias: noise current into vctrl", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 vdd ibias vpre bias", "Xcp vdd 0 vdd 0 vdd 0 ibias 0 0 0 0 0 vpre vctrl cp",
-             f"Vhold vctrl 0 {level:.4f}", "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg",
-             ".control", "op", f"noise v(sense) vdd {NOISE_FREQUENCIES}", "setplot noise1", "wrdata pump_n.txt onoise_spectrum",
+             f"Vhold vctrl 0 {level:.4f}", "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg", *QUIET_INPUT,
+             ".control", "op", f"noise v(sense) vquiet {NOISE_FREQUENCIES}", "setplot noise1", "wrdata pump_n.txt onoise_spectrum",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -501,12 +512,13 @@ def reference_noise_deck(header, netlist, vdd):
     lines = ["* reference buffer: noise at the switching point and slew", f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}", "Vref ref_src 0 dc {vdd/2}", "Rref ref_src ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}",
              "Xrefbuf vdd 0 ref_in ref_p ref_n ref_clk refbuf",
-             "Cw_p ref_p 0 {0.5f*wire*cscale}", "Cw_n ref_n 0 {0.5f*wire*cscale}", "Cw_clk ref_clk 0 {3f*cscale}",
+             "Cw_p ref_p 0 {0.5f*wire*cscale}", "Cw_n ref_n 0 {0.5f*wire*cscale}", "Cw_clk ref_clk 0 {3f*cscale}", *QUIET_INPUT,
              ".control",
              f"dc vref 0 {vdd:g} 1m", f"meas dc trip when v(xrefbuf.a)={vdd / 2:g}", "alter vref dc = $&trip", "op",
-             f"noise v(xrefbuf.a) vref {NOISE_FREQUENCIES}", "setplot noise1", "wrdata reference_n.txt onoise_spectrum", "setplot const",
+             f"noise v(xrefbuf.a) vquiet {NOISE_FREQUENCIES}", "setplot noise1", "wrdata reference_n.txt onoise_spectrum", "setplot const",
              f"alter @vref[pulse] = [ 0 {vdd:g} 0.2n 50p 50p 1n 4n ]",
-             "tran 0.5p 0.6n 0 0.5p", f"meas tran slew deriv v(xrefbuf.a) when v(xrefbuf.a)={vdd / 2:g} fall=1",
+             "tran 0.5p 0.6n 0 0.5p", "let slope = deriv(v(xrefbuf.a))",
+             f"meas tran slew find slope when v(xrefbuf.a)={vdd / 2:g} fall=1",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -74,21 +74,30 @@ class RingTable:
             raise FitError("ring table vctrl points must rise")
 
     def law(self):
-        """Period = a + b band + c band^2 at each vctrl point, by least squares over the bands measured."""
-        bands = numpy.asarray(self.bands, float)
+        """Coefficients of the period law at each vctrl point, by least squares over the bands measured.
+
+        Period = a + sum of w_i b_i over the six band bits + q band^2: each bit adds its own capacitor, and the
+        square takes up the slower stage at a heavier load. With fewer bands than terms, a + b band + q band^2.
+        """
+        bands = numpy.asarray(self.bands)
         period = 1 / numpy.asarray(self.frequency, float)
-        degree = min(2, len(bands) - 1)
-        design = numpy.stack([bands ** power for power in range(degree + 1)] + [numpy.zeros_like(bands)] * (2 - degree), axis=1)
+        design = numpy.array([features(band, len(bands)) for band in bands])
         coefficients, *_ = numpy.linalg.lstsq(design, period, rcond=None)
         return coefficients
 
     def residual(self):
         """Largest and rms relative error of the law at the measured points."""
         coefficients = self.law()
-        bands = numpy.asarray(self.bands, float)[:, None]
-        model = sum(coefficients[power][None, :] * bands ** power for power in range(3))
+        model = numpy.array([features(band, len(self.bands)) for band in self.bands]) @ coefficients
         error = model * numpy.asarray(self.frequency, float) - 1
         return float(numpy.abs(error).max()), float(numpy.sqrt((error ** 2).mean()))
+
+
+def features(band, measured):
+    """Terms of the period law for one band code: per bit when more than eight bands were measured."""
+    if measured > 8:
+        return [1.0, *[float(band >> bit & 1) for bit in range(6)], float(band) ** 2]
+    return [1.0, float(band), float(band) ** 2]
 
 
 class Ring:
@@ -98,9 +107,11 @@ class Ring:
         self.table = table
         self.vctrl = numpy.asarray(table.vctrl, float)
         self.coefficients = table.law()
+        self.measured = len(table.bands)
 
     def period(self, band, vctrl):
-        value = sum(pchip(self.vctrl, row, vctrl) * band ** power for power, row in enumerate(self.coefficients))
+        terms = features(band, self.measured)
+        value = sum(pchip(self.vctrl, row, vctrl) * term for term, row in zip(terms, self.coefficients) if term)
         return float(value) if numpy.ndim(value) == 0 else value
 
     def frequency(self, band, vctrl):
@@ -108,7 +119,8 @@ class Ring:
 
     def relative_gain(self, band, vctrl):
         """Kn = (1/f) df/dvctrl (1/V)."""
-        derivative = sum(pchip(self.vctrl, row, vctrl, True) * band ** power for power, row in enumerate(self.coefficients))
+        terms = features(band, self.measured)
+        derivative = sum(pchip(self.vctrl, row, vctrl, True) * term for term, row in zip(terms, self.coefficients) if term)
         return float(-derivative / self.period(band, vctrl))
 
 
