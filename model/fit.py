@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from benches import pfdcp, ring as ring_bench
-from mdll import kit, measure, netlist as netlists, spice
+from mdll import kit, loop, measure, netlist as netlists, spice
 from model.parameters import REF_PERIOD, FitError, Parameters, RingTable
 
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "pfd", "cp", "bias", "vmon")
@@ -98,18 +98,27 @@ def ring_points(vdd):
     return [round(value, 4) for value in numpy.arange(0.15, vdd - 0.15 + 1e-9, 0.025)]
 
 
+def loaded_ring(header, netlist, band, vctrl):
+    """The loop's free-running ring deck without its analysis lines, vctrl from the source given.
+
+    Its taps carry a tap buffer and a wire each, as in the core; the ring bench's lighter taps run about
+    5 % faster at tt (4.19 against 4.00 GHz for band 14 at 0.348 V).
+    """
+    text = loop.ring_deck(band, 0.0, header, netlist, ring_bench.ROOT / "spice" / "ring.spice")
+    lines = [line for line in text.splitlines()[1:] if not line.startswith((".tran", ".save", ".options")) and line.strip() != ".end"]
+    return "\n".join(f"Vctrl vctrl 0 {vctrl}" if line.startswith("Vctrl vctrl 0 ") else line for line in lines)
+
+
 def ramp_deck(header, netlist, vdd, band, period, temperature, name):
-    """The ring bench's ring and loads with vctrl ramped slowly up over the fine range and down again."""
+    """The ring with vctrl ramped slowly up over the fine range and down again."""
     low, high = 0.11, vdd - 0.11
     settle = RAMP_SETTLE * period
     apex = settle + RAMP_PERIODS * period
     stop = settle + 2 * RAMP_PERIODS * period + period
-    bands = "\n".join(f"Vb{bit} b{bit}_source 0 {vdd if band >> bit & 1 else 0:g}\nRb{bit} b{bit}_source b{bit} {{1k*rscale}}" for bit in range(6))
-    bench = ring_bench.BENCH.format(vctrl=f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {apex:.5e} {high:.4f} {stop - period:.5e} {low:.4f})", band_sources=bands,
-                                    buffers=ring_bench.tap_buffers(), start=ring_bench.start_state(vdd))
+    ramp = f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {apex:.5e} {high:.4f} {stop - period:.5e} {low:.4f})"
     step = period / 1.3 / ring_bench.STEPS_PER_PERIOD
-    lines = [f"* ring frequency over vctrl, band {band}", f".include {header}", f".include {netlist}",
-             f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}", ".options method=trap", bench, ".control", "save v(out_p) v(vctrl)"]
+    lines = [f"* ring frequency over vctrl, band {band}", loaded_ring(header, netlist, band, ramp), ".options method=trap",
+             ".control", "save v(out_p) v(vctrl)"]
     if temperature is not None:
         lines.append(f"option temp={temperature:g}")
     lines += [f"tran {step:.4g} {stop:.5e} 0 {step:.4g} uic", f"wrdata {name}.txt v(out_p) v(vctrl)", "quit", ".endc", ".end"]
@@ -148,11 +157,7 @@ def ring_table(header, netlist, folder, vdd, temperature, bands, name, other=Non
     points = ring_points(vdd)
     folder = Path(folder)
     probe_name = f"{name}_probe"
-    lines = [f"* ring probe, band 0", f".include {header}", f".include {netlist}", f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}",
-             ".options method=trap",
-             ring_bench.BENCH.format(vctrl=f"{vdd / 2:.4f}", band_sources="\n".join(f"Vb{bit} b{bit} 0 0" for bit in range(6)),
-                                     buffers=ring_bench.tap_buffers(), start=ring_bench.start_state(vdd)),
-             ".control", "save v(out_p)", *([f"option temp={other:g}"] if other is not None else []),
+    lines = [f"* ring probe, band 0", loaded_ring(header, netlist, 0, f"{vdd / 2:.4f}"), ".options method=trap", ".control", "save v(out_p)", *([f"option temp={other:g}"] if other is not None else []),
              "tran 1.5p 1.5n 0 1.5p uic", f"wrdata {probe_name}.txt v(out_p)", "quit", ".endc", ".end"]
     run("\n".join(lines) + "\n", folder, probe_name)
     time_points, (out_p,) = spice.wrdata(folder / f"{probe_name}.txt", 1)
@@ -437,10 +442,7 @@ def isf_deck(header, netlist, vdd, band, vctrl, period):
     height = KICK_CHARGE / KICK_WIDTH
     for time in kicks:
         points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {height:.5e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
-    bands = "\n".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0:g}" for bit in range(6))
-    lines = ["* ring ISF from charge kicks", f".include {header}", f".include {netlist}", f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}",
-             ring_bench.BENCH.format(vctrl=f"{vctrl:.5f}", band_sources=bands, buffers=ring_bench.tap_buffers(),
-                                     start=ring_bench.start_state(vdd)).replace("{{", "{").replace("}}", "}"),
+    lines = ["* ring ISF from charge kicks", loaded_ring(header, netlist, band, f"{vctrl:.5f}"),
              f"Ikick 0 tap2 pwl({' '.join(points)})",
              ".options method=trap", ".control", "save v(out_p) v(tap1) v(tap1b) v(tap2) v(xring.cell2_n)",
              f"tran 1p {stop:.5e} 0 2p uic", "wrdata isf.txt v(out_p) v(tap1) v(tap1b) v(tap2) v(xring.cell2_n)", "quit", ".endc", ".end"]

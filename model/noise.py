@@ -139,3 +139,22 @@ def plot(estimate, path, title):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     pyplot.close(figure)
+
+
+if __name__ == "__main__":
+    import sys
+
+    from model.parameters import Parameters
+
+    if len(sys.argv) != 3:
+        print("usage: python3 -m model.noise PARAMETERS_JSON PLOT_PNG")
+        sys.exit(2)
+    parameters = Parameters.load(sys.argv[1])
+    estimate = Estimate(parameters, n=16)
+    found = estimate.jitter()
+    print(f"{parameters.source}: N = 16, band {estimate.band}, trim {estimate.trim}, g {estimate.g:.3f}")
+    print("random jitter, 10 kHz to 125 MHz, an estimate from the ISF and .noise: "
+          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in found.items()))
+    plot(estimate, sys.argv[2], f"Phase noise at {parameters.corner}, N = 16, model fitted by model.fit to schematic block runs\n"
+                                f"(estimate from the ISF and .noise, not a noise simulation)")
+    print(f"plot written to {sys.argv[2]}")
