@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists test leaves lock check pending clean
+.PHONY: all netlists test leaves lock model check pending clean
 
 all: netlists
 
@@ -30,6 +30,12 @@ lock: netlists
 	signoff sim signoff/mdll.toml loop --corner tt --out build/signoff-lock
 	@mkdir -p doc/plots
 	cp build/signoff-lock/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# Loop model fitted at tt, and its phase noise estimate
+model: netlists
+	$(PYTHON) -m model.fit tt
+	@mkdir -p doc/plots
+	$(PYTHON) -m model.noise build/fit/tt/parameters.json doc/plots/phase_noise_tt.png
 
 pending:
 	@echo "signoff/pending:"

@@ -17,7 +17,8 @@ RING_BANDS = (0, 1, 2, 4, 8, 16, 21, 32, 42, 63)
 RING_BANDS_OTHER = (0, 16, 32, 63)
 RAMP_SETTLE = 2
 RAMP_PERIODS = 32
-RAMP_SPAN = 0.03
+RAMP_SPAN = 0.06
+RAMP_NEAREST = 5
 PUMP_TRIMS = (0, 5, 10, 15)
 TRIP = 0.2
 SKEWS_PS = tuple(range(-50, 51, 5))
@@ -143,9 +144,10 @@ def ramp_curve(path, vdd, settle, apex, points):
     for point in points:
         found = []
         for side in (middle < apex, middle > apex):
-            near = side & (numpy.abs(levels - point) <= RAMP_SPAN)
-            if near.sum() < 3:
-                raise FitError(f"{path.name}: {near.sum()} periods within {RAMP_SPAN * 1e3:.0f} mV of {point:.3f} V on one ramp")
+            chosen = numpy.nonzero(side)[0]
+            near = chosen[numpy.argsort(numpy.abs(levels[chosen] - point))[:RAMP_NEAREST]]
+            if len(near) < RAMP_NEAREST or numpy.abs(levels[near] - point).max() > RAMP_SPAN:
+                raise FitError(f"{path.name}: fewer than {RAMP_NEAREST} periods within {RAMP_SPAN * 1e3:.0f} mV of {point:.3f} V on one ramp")
             curve = numpy.polynomial.Polynomial.fit(levels[near], periods[near], 2)
             found.append(curve(point))
         values.append(2 / sum(found))
@@ -386,24 +388,32 @@ def vpre_deck(header, netlist):
                       ".control", "op", "let vpre_level = v(vpre)", "print vpre_level", ".endc", ".end"]) + "\n"
 
 
-def vmon_deck(header, netlist, vdd):
+def vmon_deck(header, netlist, vdd, step=5e-12):
     ramp = VMON_PERIODS * REF_PERIOD
     low = f"0 {TRIP - VMON_SPAN:.4f} {ramp:.4e} {TRIP + VMON_SPAN:.4f}"
     high = f"{ramp + 1e-12:.4e} {vdd - TRIP - VMON_SPAN:.4f} {2 * ramp:.4e} {vdd - TRIP + VMON_SPAN:.4f}"
     lines = ["* vmon: trip points from two slow ramps", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
-             f"Vclock clock_src 0 pulse(0 {{vdd}} 0.5n 20p 20p {REF_PERIOD / 2 - 20e-12:.4e} {REF_PERIOD:.4e})",
+             f"Vclock clock_src 0 pulse(0 {{vdd}} 0.5n 50p 50p {REF_PERIOD / 2 - 50e-12:.4e} {REF_PERIOD:.4e})",
              "Nck1_p clock_b clock_src vdd vdd pmos_lvt l=20n nfin=2", "Nck1_n clock_b clock_src 0 0 nmos_lvt l=20n nfin=2",
              "Nck2_p ref_clk clock_b vdd vdd pmos_lvt l=20n nfin=4", "Nck2_n ref_clk clock_b 0 0 nmos_lvt l=20n nfin=4",
+             "Cw_clock_b clock_b 0 {0.5f*wire*cscale}", "Cw_ref_clk ref_clk 0 {0.5f*wire*cscale}",
              f"Vctrl vctrl_src 0 pwl({low} {high})", "Rctrl vctrl_src vctrl 100",
              "Xvmon vdd 0 ref_clk vctrl vlow vhigh vmon", "Clow vlow 0 {1f*cscale}", "Chigh vhigh 0 {1f*cscale}",
              "* a 20 ps step limit ends in timestep too small on the clock's first edge",
              ".options method=trap", ".control", "save v(vctrl) v(vlow) v(vhigh)",
-             f"tran 2p {2 * ramp:.4e} 0 5p", "wrdata vmon.txt v(vctrl) v(vlow) v(vhigh)", "quit", ".endc", ".end"]
+             f"tran 1p {2 * ramp:.4e} 0 {step:.2e}", "wrdata vmon.txt v(vctrl) v(vlow) v(vhigh)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def vmon(header, netlist, folder, vdd):
-    run(vmon_deck(header, netlist, vdd), folder, "vmon")
+    try:
+        run(vmon_deck(header, netlist, vdd), folder, "vmon")
+    except spice.SimulationFailed:
+        if "timestep too small" not in (Path(folder) / "vmon.log").read_text(errors="replace").lower():
+            raise
+        # At ff, -40 C a clock edge stops the run at 5 ps; 2.5 ps takes it through
+        log("  vmon: timestep too small at a 5 ps limit, run again at 2.5 ps")
+        run(vmon_deck(header, netlist, vdd, 2.5e-12), folder, "vmon_fine")
     time_points, (vctrl, vlow, vhigh) = spice.wrdata(Path(folder) / "vmon.txt", 3)
     edges = 0.5e-9 + REF_PERIOD * numpy.arange(2 * VMON_PERIODS)
     level = numpy.interp(edges, time_points, vctrl)
