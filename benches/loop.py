@@ -6,6 +6,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# This folder comes first on sys.path when a bench runs as a script, and its model.py would hide the model package
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
+
 import numpy
 
 from mdll import loop, measure, spice

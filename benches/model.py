@@ -4,6 +4,9 @@ import os
 import sys
 from pathlib import Path
 
+# This folder comes first on sys.path when a bench runs as a script, and its model.py would hide the model package
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
+
 from mdll import measure, spice
 from model import fit, noise, transfer
 from model.parameters import FitError
@@ -26,6 +29,7 @@ def main():
     header, netlist, folder = spice.signoff_files()
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     folder = Path(folder)
+    runner = logic_runner()
 
     # Fit the model to the block runs of this corner
     parameters = fit.fit_corner(corner, folder, header, netlist)
@@ -43,7 +47,6 @@ def main():
     print(f"jitter_ps = {jitter['total'] * 1e12:.4f}", flush=True)
 
     # Cold starts of the logic against the model
-    runner = logic_runner()
     results = runner.run(list(COLD_STARTS.values()), path, folder / "logic")
     figures = []
     for n, case in COLD_STARTS.items():

@@ -15,7 +15,8 @@ from model.parameters import REF_PERIOD, FitError, Parameters, RingTable
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "pfd", "cp", "bias", "vmon")
 RING_BANDS = (0, 1, 2, 4, 8, 16, 21, 32, 42, 63)
 RING_BANDS_OTHER = (0, 16, 32, 63)
-RAMP_SETTLE = 2
+# Periods held at the low end before and after the ramps, where the ring is slowest
+RAMP_SETTLE = 3
 RAMP_PERIODS = 32
 RAMP_SPAN = 0.06
 RAMP_NEAREST = 5
@@ -115,8 +116,8 @@ def ramp_deck(header, netlist, vdd, band, period, temperature, name):
     low, high = 0.11, vdd - 0.11
     settle = RAMP_SETTLE * period
     apex = settle + RAMP_PERIODS * period
-    stop = settle + 2 * RAMP_PERIODS * period + period
-    ramp = f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {apex:.5e} {high:.4f} {stop - period:.5e} {low:.4f})"
+    stop = settle + 2 * RAMP_PERIODS * period + RAMP_SETTLE * period
+    ramp = f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {apex:.5e} {high:.4f} {stop - RAMP_SETTLE * period:.5e} {low:.4f})"
     step = period / 1.3 / ring_bench.STEPS_PER_PERIOD
     lines = [f"* ring frequency over vctrl, band {band}", loaded_ring(header, netlist, band, ramp), ".options method=trap",
              ".control", "save v(out_p) v(vctrl)"]
