@@ -295,8 +295,8 @@ class Loop:
             if state.origin_seen:
                 state.count += int(counting)
             if state.window and controls.pfd_en and not state.fb_q:
-                state.fb_q, state.fb_time = True, state.time
-                self._detector(state, controls)
+                state.fb_time = state.time
+                self._schedule(state, state.time + max(-p.offset, 0.0), "fb_set")
             if state.msel:
                 state.held = True
             elif not state.origin_seen:
@@ -315,7 +315,14 @@ class Loop:
             elif state.msel:
                 self._inject(state, controls)
             if controls.pfd_en and not state.ref_q:
-                state.ref_q, state.ref_time = True, state.time
+                state.ref_time = state.time
+                self._schedule(state, state.time + max(p.offset, 0.0), "ref_set")
+        elif kind in ("ref_set", "fb_set"):
+            if controls.pfd_en:
+                if kind == "ref_set":
+                    state.ref_q = True
+                else:
+                    state.fb_q = True
                 self._detector(state, controls)
         elif kind == "fall":
             state.ref_high = False
@@ -340,11 +347,9 @@ class Loop:
             state.near = state.far = False
 
     def _detector(self, state, controls):
-        """Schedule the reset once both latches are set: the later edge, shifted by the offset, plus the overlap."""
+        """Schedule the reset an overlap after the second latch is set."""
         if state.ref_q and state.fb_q:
-            p = self.parameters
-            later = max(state.ref_time + max(p.offset, 0.0), state.fb_time + max(-p.offset, 0.0))
-            self._schedule(state, max(later + p.overlap, state.time), "reset")
+            self._schedule(state, state.time + self.parameters.overlap, "reset")
 
     def _inject(self, state, controls):
         """The reference edge passes the mux: the select counter's origin moves to it."""

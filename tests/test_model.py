@@ -94,6 +94,18 @@ def test_error_sign_follows_the_ring():
     assert observed.vctrl < before
 
 
+def test_settled_error_follows_offset_and_mismatch():
+    print("offset -5 ps, overlap 25 ps and down 1 % stronger than up settle at -5 + 0.25 ps, and +5.25 with the offset's sign swapped")
+    for offset in (-5e-12, 5e-12):
+        parameters = dataclasses.replace(QUIET, offset=offset, leakage=[0.0, 0.0, 0.0])
+        loop = Loop(parameters, vctrl=0.352)
+        start = dataclasses.replace(MDLL, inj_en=False, pfd_en=False)
+        loop.period(start)
+        loop.period(dataclasses.replace(start, align=True, inj_en=True))
+        errors = [loop.period(MDLL).error for _ in range(200)]
+        assert errors[-1] == pytest.approx(offset + 0.25e-12, abs=0.05e-12)
+
+
 def test_reference_loss_pumps_down():
     print("with no reference edge and the detector on, vctrl falls by about Icp/C over the period")
     loop = Loop(QUIET, vctrl=0.35)

@@ -24,7 +24,7 @@ A positive e means that the ring is late.
 
 ### Detector and pump
 
-The detector has a latch for each input. The reference edge sets the up latch, and the fb edge sets the down latch when sel is high and pfd_en is high. Both latches reset an overlap time after the later of the two edges, where the fb edge is counted late by the detector offset. The pump then moves vctrl by
+The detector has a latch for each input. The reference edge sets the up latch, and the fb edge sets the down latch when sel is high and pfd_en is high. Both latches reset an overlap time after the second one is set. The detector's offset is taken as a delay of one latch, so that the down latch sets at t_fb − offset against the up latch at t_ref. The pump then moves vctrl by
 
     ΔV = (I_up(trim, vctrl) × t_up − I_dn(trim, vctrl) × t_dn) / C_ctrl,
 
