@@ -88,6 +88,7 @@ class Loop:
         self.parameters = parameters
         self.random = numpy.random.default_rng(seed)
         self.rings = [(table.temperature, Ring(table)) for table in parameters.ring_tables()]
+        self.base = Ring(parameters.rings[0])
         self.temperature = parameters.temperature
         self.state = State(vctrl=parameters.vpre if vctrl is None else vctrl, phase=float(start_phase) % 1.0)
         self.snapshot = None
@@ -104,15 +105,27 @@ class Loop:
         self.temperature = float(celsius)
         self._grid_key = None
 
+    def _ratio(self, ring, band, vctrl):
+        """Period of another temperature's table over the corner's, at its own bands, straight between them."""
+        bands = ring.table.bands
+        ratios = [ring.period(code, vctrl) / self.base.period(code, vctrl) for code in bands]
+        i = min(max(numpy.searchsorted(bands, band) - 1, 0), len(bands) - 2)
+        share = (band - bands[i]) / (bands[i + 1] - bands[i])
+        return (1 - share) * ratios[i] + share * ratios[i + 1]
+
     def _period_at(self, band, vctrl):
-        temperatures = [temperature for temperature, _ in self.rings]
+        """The corner's ring, scaled to the temperature by the other tables: the corner's table keeps the band law."""
+        period = self.base.period(band, vctrl)
         if len(self.rings) == 1:
-            return self.rings[0][1].period(band, vctrl)
+            return period
+        temperatures = [temperature for temperature, _ in self.rings]
         t = min(max(self.temperature, temperatures[0]), temperatures[-1])
         i = min(max(numpy.searchsorted(temperatures, t) - 1, 0), len(temperatures) - 2)
         (t0, ring0), (t1, ring1) = self.rings[i], self.rings[i + 1]
         share = (t - t0) / (t1 - t0)
-        return (1 - share) * ring0.period(band, vctrl) + share * ring1.period(band, vctrl)
+        ratio0 = 1.0 if ring0.table is self.parameters.rings[0] else self._ratio(ring0, band, vctrl)
+        ratio1 = 1.0 if ring1.table is self.parameters.rings[0] else self._ratio(ring1, band, vctrl)
+        return period * ((1 - share) * ratio0 + share * ratio1)
 
     def _grid(self, band):
         """Ring frequency over a fine vctrl grid for the band in use, for fast lookups."""

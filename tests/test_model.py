@@ -206,3 +206,17 @@ def test_header_without_supply_raises(tmp_path):
     header.write_text(".temp 25\n")
     with pytest.raises(FitError):
         fit.corner_values("tt", header)
+
+
+def test_temperature_scales_the_corner_ring():
+    print("the hand-set ring is 5.9 % faster at -40 C and 9 % slower at 125 C, and exactly the corner's table at 25 C")
+    loop = Loop(nominal())
+    at_corner = Ring(nominal().rings[0]).frequency(14, 0.35)
+    loop.set_temperature(25.0)
+    assert loop.frequency(14, 0.35) == pytest.approx(at_corner, rel=1e-4)
+    loop.set_temperature(-40.0)
+    assert loop.frequency(14, 0.35) / at_corner == pytest.approx(1 + 0.0009 * 65, rel=1e-3)
+    loop.set_temperature(125.0)
+    assert loop.frequency(14, 0.35) / at_corner == pytest.approx(1 - 0.0009 * 100, rel=1e-3)
+    with pytest.raises(FitError):
+        Loop(dataclasses.replace(nominal(), rings=nominal().rings[:1])).set_temperature(60.0)
