@@ -64,7 +64,7 @@ Controls take effect at the reference edge that starts their period. The detecto
 
 ## Special cases
 
-When `reference=False` is passed, no reference edge arrives. msel still opens, so the ring is held until the self-timed release, and the detector's down latch, once set by an fb edge, is never reset, so the pump pulls vctrl down for the rest of the time (the watchdog in the logic must stop this). An `error_offset` moves one reference edge. Because the ring restarts from every injected edge, e[k] moves by this period's offset less the previous one's. An edge that comes before the period's start is handled by taking the last quarter of the previous period again. `Loop.set_temperature` interpolates the ring period linearly between the ring tables fitted at other temperatures, and refuses a parameter set with one table.
+When `reference=False` is passed, no reference edge arrives. msel still opens, so the ring is held until the self-timed release, and the detector's down latch, once set by an fb edge, is never reset, so the pump pulls vctrl down for the rest of the time (the watchdog in the logic must stop this). An `error_offset` moves one reference edge. Because the ring restarts from every injected edge, e[k] moves by this period's offset less the previous one's. An edge that comes before the period's start is handled by taking the last quarter of the previous period again. `Loop.set_temperature` moves the ring to another temperature (see Fitted parameters) and refuses a parameter set with one ring table.
 
 ## Fitted parameters
 
@@ -83,7 +83,7 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge |
 | noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
-The ring fitted at other temperatures (the `temperatures` argument) uses bands 0, 16, 32 and 63 and the law a + b·band + q·band².
+With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the band bits keep their own weights at every temperature. Between tables the ratio is interpolated linearly in temperature.
 
 ## Random jitter estimate
 
@@ -102,6 +102,46 @@ so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the
 ## Agreement with the transistor loop
 
 The loop bench fits the model at its corner and starts it from the main run's preset state: N = 16, the preset band and trim, vctrl 10 mV off the lock point and the align step, with pfd_en one period after inj_en. Both settling responses are taken relative to their own final values. model_error_pct is the larger of the difference of their fitted g, as a share of the model's, and the largest difference of e[k] over the first 40 periods, as a share of the transistor loop's first error.
+
+## Results
+
+Every figure below comes from the model fitted to block runs of the schematic netlists (no block is drawn), with transistors in ngspice. The fits were run outside signoff with `python3 -m model.fit CORNER`, which takes the kit's corner header and build/netlists. Random jitter is an estimate from the ISF and `.noise`, as above.
+
+| Fitted at the corner | tt | ss | ff |
+|---|---|---|---|
+| C_ctrl | 1.004 pF | 1.204 pF | 0.804 pF |
+| pump up at vdd/2, trim law | 6.22 µA + 2.01 µA × trim | 6.23 µA + 1.96 µA × trim | 7.24 µA + 2.28 µA × trim |
+| detector overlap, offset | 17.9 ps, −6.8 ps | 22.0 ps, −11.0 ps | 13.6 ps, −3.9 ps |
+| near window | −17.5 to +17.5 ps | −32.5 to +47.5 ps | −7.5 to +7.5 ps |
+| far beyond | −37.5 ps, +22.5 ps | never | −17.5 ps, +12.5 ps |
+| vmon trip points | 0.198 V, 0.498 V | 0.191 V, 0.476 V | 0.211 V, 0.526 V |
+| ring law residual, rms and worst | 0.25 %, 0.91 % | 0.33 %, 1.19 % | 0.17 %, 0.59 % |
+| ISF at tap2, rms | 1.06 ps/fC | 1.38 ps/fC | 0.62 ps/fC |
+| random jitter at N = 16, estimate | 0.324 ps | 0.371 ps | 0.274 ps |
+| ngspice CPU of the fit | 3.34 min | 3.14 min | 3.77 min |
+
+The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, which is why that fit takes the most CPU.
+
+The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). Every N locked in about 2 µs. The bandwidth at vdd/2 lies inside 2 to 6 MHz, but at the trip points the oscillator gain falls 3 to 6 times and the bandwidth misses 2 MHz, as the gain_spread row of the ring bench predicts.
+
+| N | band, trim at lock | lock time | bandwidth at 0.2 V | at 0.35 V | at 0.5 V |
+|---|---|---|---|---|---|
+| 12 | 25, 3 | 1.968 µs | 0.64 MHz | 4.38 MHz | 1.09 MHz |
+| 14 | 19, 3 | 1.956 µs | 0.64 MHz | 4.34 MHz | 1.08 MHz |
+| 16 | 14, 2 | 1.968 µs | 0.53 MHz | 3.55 MHz | 0.88 MHz |
+| 18 | 10, 2 | 1.996 µs | 0.53 MHz | 3.54 MHz | 0.88 MHz |
+
+With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and the bandwidth at N = 16, trim 2 falls from 3.56 to 0.34 MHz at vdd/2.
+
+The agreement was computed from the main runs of an earlier loop bench run at each corner, saved with their logs, against the fits above (`python3 -m model.compare`).
+
+| Corner | g, transistors | g, model | largest e[k] difference | model_error_pct |
+|---|---|---|---|---|
+| tt | 0.154 | 0.084 | 43 % | 83 |
+| ss | 0.031 | 0.090 | 295 % | 295 |
+| ff | 0.118 | 0.099 | 10 % | 18.9 |
+
+Only ff meets 20 %. At tt the transistor loop moves vctrl by about 31 µV per ps of error over its first four periods, where the error lies beyond the far threshold, and by 12 to 17 µV/ps after that, against the 10.2 µV/ps that the pump's runs give (Icp of trim 2 over C_ctrl). A detector and pump run with real edges but without the ring gives 10.6 µV/ps, so the extra charge comes from the core. In the core at tt, sel rises only 17 ps before the ring's edge, and vctrl starts to fall about 55 ps after it. At ss the transistor error first rises by 17 ps and then settles over about 40 periods, which a first-order loop cannot do, so the fitted g means little there.
 
 ## Using the model
 
