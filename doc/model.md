@@ -122,7 +122,7 @@ Every figure below comes from the model fitted to block runs of the schematic ne
 
 The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, which is why that fit takes the most CPU.
 
-The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). Every N locked in about 2 µs. The bandwidth at vdd/2 lies inside 2 to 6 MHz, but at the trip points the oscillator gain falls 3 to 6 times and the bandwidth misses 2 MHz, as the gain_spread row of the ring bench predicts.
+The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). Every N locked in about 2 µs. The bandwidth at vdd/2 lies inside 2 to 6 MHz, but at the trip points the loop gain falls 4 to 7 times with the oscillator gain and the bandwidth misses 2 MHz, as the gain_spread row of the ring bench predicts.
 
 | N | band, trim at lock | lock time | bandwidth at 0.2 V | at 0.35 V | at 0.5 V |
 |---|---|---|---|---|---|
