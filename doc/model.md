@@ -122,14 +122,22 @@ Every figure below comes from the model fitted to block runs of the schematic ne
 
 The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, which is why that fit takes the most CPU.
 
-The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). Every N locked in about 2 µs. The bandwidth at vdd/2 lies inside 2 to 6 MHz, but at the trip points the loop gain falls 4 to 7 times with the oscillator gain and the bandwidth misses 2 MHz, as the gain_spread row of the ring bench predicts.
+The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). The same cold starts and bandwidths were taken at ss and ff against the fits above. Every N locked in about 2 µs, with the band and trim that the transistor loop bench presets at each corner for N = 16. The bandwidth at vdd/2 lies inside 2 to 6 MHz, but at the trip points the loop gain falls with the oscillator gain and the bandwidth misses 2 MHz at every corner, as the gain_spread row of the ring bench predicts.
 
-| N | band, trim at lock | lock time | bandwidth at 0.2 V | at 0.35 V | at 0.5 V |
-|---|---|---|---|---|---|
-| 12 | 25, 3 | 1.968 µs | 0.64 MHz | 4.38 MHz | 1.09 MHz |
-| 14 | 19, 3 | 1.956 µs | 0.64 MHz | 4.34 MHz | 1.08 MHz |
-| 16 | 14, 2 | 1.968 µs | 0.53 MHz | 3.55 MHz | 0.88 MHz |
-| 18 | 10, 2 | 1.996 µs | 0.53 MHz | 3.54 MHz | 0.88 MHz |
+| Corner | N | band, trim at lock | lock time | bandwidth at 0.2 V | at vdd/2 | at vdd − 0.2 V |
+|---|---|---|---|---|---|---|
+| tt | 12 | 25, 3 | 1.968 µs | 0.64 MHz | 4.38 MHz | 1.09 MHz |
+| tt | 14 | 19, 3 | 1.956 µs | 0.64 MHz | 4.34 MHz | 1.08 MHz |
+| tt | 16 | 14, 2 | 1.968 µs | 0.53 MHz | 3.55 MHz | 0.88 MHz |
+| tt | 18 | 10, 2 | 1.996 µs | 0.53 MHz | 3.54 MHz | 0.88 MHz |
+| ss | 12 | 10, 5 | 1.948 µs | 1.52 MHz | 3.88 MHz | 1.28 MHz |
+| ss | 14 | 6, 5 | 1.952 µs | 1.51 MHz | 3.83 MHz | 1.25 MHz |
+| ss | 16 | 3, 5 | 1.944 µs | 1.50 MHz | 3.72 MHz | 1.21 MHz |
+| ss | 18 | 1, 6 | 1.936 µs | 1.68 MHz | 4.19 MHz | 1.33 MHz |
+| ff | 12 | 55, 1 | 2.056 µs | 0.12 MHz | 4.31 MHz | 0.82 MHz |
+| ff | 14 | 44, 1 | 2.052 µs | 0.13 MHz | 4.40 MHz | 0.83 MHz |
+| ff | 16 | 36, 1 | 2.012 µs | 0.14 MHz | 4.43 MHz | 0.83 MHz |
+| ff | 18 | 29, 1 | 2.020 µs | 0.13 MHz | 4.50 MHz | 0.83 MHz |
 
 With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and the bandwidth at N = 16, trim 2 falls from 3.56 to 0.34 MHz at vdd/2.
 
