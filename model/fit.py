@@ -23,15 +23,15 @@ RAMP_NEAREST = 5
 PUMP_TRIMS = (0, 5, 10, 15)
 TRIP = 0.2
 SKEWS_PS = tuple(range(-50, 51, 5))
-SPACING = 0.5e-9
+SPACING = 0.4e-9
 FIRST = 0.6e-9
 RING_HALF = 62.5e-12
 KICKS = 20
 KICK_CYCLES = 4
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 2e-12
-VMON_PERIODS = 12
-VMON_SPAN = 0.04
+VMON_PERIODS = 10
+VMON_SPAN = 0.035
 PARALLEL = 2
 NOISE_FREQUENCIES = "dec 10 1k 10g"
 # .noise stops in "too many iterations" when its input source has no AC value, so each deck gets one of its own
@@ -365,7 +365,7 @@ def detector(header, netlist, folder, vdd):
 
         skews.append(fb_edges[index] - ref_edges[index])
         widths.append((width(up_rise, up_fall), width(dn_rise, dn_fall)))
-        sample = centre + 0.35e-9
+        sample = centre + 0.28e-9
         near_flags.append(numpy.interp(sample, time_points, near) > level)
         far_flags.append(numpy.interp(sample, time_points, far) > level)
     skews, widths = numpy.array(skews), numpy.array(widths)
@@ -379,6 +379,35 @@ def detector(header, netlist, folder, vdd):
         f"{-near_window[0] * 1e12:.1f} to {near_window[1] * 1e12:.1f} ps, far beyond "
         + ", ".join("never" if value is None else f"{sign}{value * 1e12:.1f} ps" for sign, value in zip("-+", far_window)))
     return overlap, offset, near_window, far_window
+
+
+# Charge per ps of skew with real edges
+def pulse_gains(header, netlist, folder, vdd, cscale, levels, held):
+    """Net charge per ps of skew of the static-phase bench's nominal comparisons, over the held pump current.
+
+    The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0, two of them
+    5 ps either side of the zero at each level; held is the trim-0 current at each level.
+    """
+    work = Path(folder) / "pulse"
+    work.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(work)
+    parts = netlists.source_netlist(Path(netlist), pfdcp.BLOCKS)
+    cells_of = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
+                ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
+    names, cells = pfdcp.nominal_cells(parts, cells_of, work / "cells_nominal.spice")
+    delays = pfdcp.timing(header, work, cells.name, names, vdd / 2, vdd)
+    gains = []
+    for level, current in zip(levels, held):
+        comparisons = lambda programmed: pfdcp.comparison(header, work, cells.name, names, level, programmed, delays,
+                                                          f"pulse_{round(level * 1000)}", cscale, vdd)
+        _, charges, skews, _, _ = pfdcp.fitted(comparisons, 0.0)
+        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0]) * 1e12
+        gains.append(float(slope / current))
+    spent = sum(seconds for log_path, seconds in spice.CPU_SECONDS.items() if log_path.startswith(str(work)))
+    log(f"  pulse: {spent:.1f} s of ngspice CPU")
+    log("detector pulses: charge per ps of skew over the held trim-0 current " + ", ".join(
+        f"{gain:.3f} at {level:.3f} V" for level, gain in zip(levels, gains)))
+    return gains
 
 
 # Leakage, vpre and the vmon trip points
@@ -615,6 +644,8 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         ring_job = pool.submit(ring_table, header, netlist, folder, vdd, temperature, RING_BANDS, "ring")
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
         overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
+        held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
+        pulse_gain = pulse_gains(header, netlist, folder, vdd, cscale, pump_levels, held)
         leak_levels, leak = leakage(header, netlist, folder, vdd)
         vlow_trip, vhigh_trip = vmon(header, netlist, folder, vdd)
         text = run(vpre_deck(header, netlist), folder, "vpre")
@@ -633,7 +664,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       pump_trims=list(PUMP_TRIMS), pump_vctrl=pump_levels, pump_up=up, pump_down=down, c_ctrl=c_ctrl,
                       leakage_vctrl=leak_levels, leakage=leak, overlap=overlap, offset=offset,
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
-                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], noise=noise,
+                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, noise=noise,
                       source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu})
 
 

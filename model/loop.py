@@ -152,10 +152,11 @@ class Loop:
             return 0.0
         current = p.leak(state.vctrl)
         if controls.bias_en:
+            pulse = p.pulse(state.vctrl)
             if state.ref_q or state.cal_up:
-                current += p.pump(controls.trim, state.vctrl, "up")
+                current += p.pump(controls.trim, state.vctrl, "up") * (pulse if state.ref_q else 1.0)
             if state.fb_q or state.cal_dn:
-                current -= p.pump(controls.trim, state.vctrl, "down")
+                current -= p.pump(controls.trim, state.vctrl, "down") * (pulse if state.fb_q else 1.0)
         slope = current / p.c_ctrl
         if (state.vctrl <= 0.0 and slope < 0) or (state.vctrl >= p.vdd and slope > 0):
             return 0.0

@@ -80,9 +80,10 @@ class Estimate:
         self.f0 = n / REF_PERIOD
         kn = (loop.frequency(self.band, self.vctrl + 1e-3) - loop.frequency(self.band, self.vctrl - 1e-3)) / 2e-3 / self.f0
         if trim is None:
-            trim = min(range(16), key=lambda code: abs(kn * parameters.pump(code, self.vctrl) * REF_PERIOD / parameters.c_ctrl - 0.09))
+            trim = min(range(16), key=lambda code: abs(kn * parameters.pump(code, self.vctrl) * parameters.pulse(self.vctrl)
+                                                       * REF_PERIOD / parameters.c_ctrl - 0.09))
         self.trim = trim
-        current = 0.5 * (parameters.pump(trim, self.vctrl, "up") + parameters.pump(trim, self.vctrl, "down"))
+        current = 0.5 * (parameters.pump(trim, self.vctrl, "up") + parameters.pump(trim, self.vctrl, "down")) * parameters.pulse(self.vctrl)
         self.g = kn * current * REF_PERIOD / parameters.c_ctrl
         self.pump_gain = kn / parameters.c_ctrl
         self.on_time = parameters.overlap

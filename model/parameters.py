@@ -148,6 +148,7 @@ class Parameters:
     release: float = 0.65        # ring periods from msel rising to its self-timed release
     reference_jitter: float = 0.0   # s rms, edge to edge independent
     ring_kappa: float = 0.0      # s/sqrt(s): white accumulated jitter of the free ring
+    pulse_gain: list = None      # detector pulses' charge per ps of skew over the held current, at pump_vctrl
     noise: dict = dataclasses.field(default_factory=dict)
     source: str = "hand-set"
     runs: dict = dataclasses.field(default_factory=dict)
@@ -171,6 +172,8 @@ class Parameters:
         for name, value in scalars.items():
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise FitError(f"{name} is {value!r}, not a positive number")
+        if self.pulse_gain is not None and (len(self.pulse_gain) != len(self.pump_vctrl) or min(self.pulse_gain) <= 0):
+            raise FitError(f"pulse gain {self.pulse_gain!r} does not match the pump's vctrl points")
         if not math.isfinite(self.offset):
             raise FitError("detector offset is not a number")
         if len(self.near_window) != 2 or min(self.near_window) <= 0:
@@ -189,6 +192,12 @@ class Parameters:
         table = numpy.asarray(self.pump_up if direction == "up" else self.pump_down, float)
         at_vctrl = [numpy.interp(vctrl, self.pump_vctrl, row) for row in table]
         return float(numpy.interp(trim, self.pump_trims, at_vctrl))
+
+    def pulse(self, vctrl):
+        """Charge per ps of skew in a comparison over the held current, 1 where it was not measured."""
+        if not self.pulse_gain:
+            return 1.0
+        return float(numpy.interp(vctrl, self.pump_vctrl, self.pulse_gain))
 
     def leak(self, vctrl):
         return float(numpy.interp(vctrl, self.leakage_vctrl, self.leakage))
