@@ -26,15 +26,15 @@ A positive e means that the ring is late.
 
 The detector has a latch for each input. The reference edge sets the up latch, and the fb edge sets the down latch when sel is high and pfd_en is high. Both latches reset an overlap time after the second one is set. The detector's offset is taken as a delay of one latch, so that the down latch sets at t_fb − offset against the up latch at t_ref. The pump then moves vctrl by
 
-    ΔV = (I_up(trim, vctrl) × t_up − I_dn(trim, vctrl) × t_dn) / C_ctrl,
+    ΔV = p(vctrl) × (I_up(trim, vctrl) × t_up − I_dn(trim, vctrl) × t_dn) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset) and t_dn = overlap + max(0, offset − e). Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set.
+with t_up = overlap + max(0, e − offset) and t_dn = overlap + max(0, offset − e). The pulse gain p is the charge per ps of skew that comparisons with real edges give, over the current of the pump held on. It is about 1.27 at tt, because a short pulse carries more than the held current. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set.
 
 ### Loop gain
 
 Nothing in the model states the loop gain. It follows from the pieces above: the charge of a comparison changes vctrl by Icp·e/C_ctrl, which changes the ring period by −T·Kn·Icp·e/C_ctrl, where Kn = (1/f) df/dvctrl is the relative gain. The next Nth edge comes N ring periods after the injected edge, so
 
-    e[k+1] = (1 − g) e[k],   g = Kn·Icp / (C_ctrl·f_ref).
+    e[k+1] = (1 − g) e[k],   g = Kn·p·Icp / (C_ctrl·f_ref).
 
 The tests run the model and compare the g of its settling with this product.
 
@@ -76,10 +76,11 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | ring law | from the table | period = a + a weight for each band bit + q·band², fitted at each vctrl point, and a monotone cubic between the vctrl points; the rms and worst residual are printed |
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
 | pump currents | pump_up, pump_down | with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released and up (or down) held on; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
+| pulse gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), two comparisons 5 ps either side of the zero at 0.2 V, vdd/2 and vdd − 0.2 V; the net charge per ps of skew over the held trim-0 current |
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
-| overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
+| overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
-| vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 12 clocked reference periods |
+| vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods |
 | ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge |
 | noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
