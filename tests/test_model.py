@@ -16,7 +16,7 @@ QUIET = dataclasses.replace(nominal(), reference_jitter=0.0, ring_kappa=0.0)
 
 
 def test_gain_comes_out_of_the_model_equations():
-    print("g of the model's settling against Kn Icp / (C f_ref), and half of it with twice the capacitor")
+    print("g of the model's settling against Kn Icp / (C f_ref), half of it with twice the capacitor, 1.5 times with a pulse gain of 1.5")
     vctrl = 0.35
     band, trim = 14, 2
     ring = Ring(QUIET.rings[0])
@@ -25,6 +25,10 @@ def test_gain_comes_out_of_the_model_equations():
     assert g == pytest.approx(expected, rel=0.05)
     doubled = dataclasses.replace(QUIET, c_ctrl=2 * QUIET.c_ctrl)
     assert transfer.model_gain(doubled, band, trim, 16, vctrl) == pytest.approx(g / 2, rel=0.05)
+    stronger = dataclasses.replace(QUIET, pulse_gain=[1.5, 1.5, 1.5])
+    assert transfer.model_gain(stronger, band, trim, 16, vctrl) == pytest.approx(1.5 * g, rel=0.05)
+    with pytest.raises(FitError):
+        dataclasses.replace(QUIET, pulse_gain=[1.5, 1.5])
 
 
 def test_bandwidth_of_the_sampled_transfer():
