@@ -382,11 +382,12 @@ def detector(header, netlist, folder, vdd):
 
 
 # Charge per ps of skew with real edges
-def pulse_gains(header, netlist, folder, vdd, cscale, levels, held):
+def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
     """Net charge per ps of skew of the static-phase bench's nominal comparisons, over the held pump current.
 
     The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0, two of them
-    5 ps either side of the zero at each level; held is the trim-0 current at each level.
+    5 ps either side of the zero at each level; held is the trim-0 current at each level. That bench turns
+    vctrl steps into charge with the drawn 1 pF, so the charge is taken again with the measured C_ctrl.
     """
     work = Path(folder) / "pulse"
     work.mkdir(parents=True, exist_ok=True)
@@ -401,7 +402,7 @@ def pulse_gains(header, netlist, folder, vdd, cscale, levels, held):
         comparisons = lambda programmed: pfdcp.comparison(header, work, cells.name, names, level, programmed, delays,
                                                           f"pulse_{round(level * 1000)}", cscale, vdd)
         _, charges, skews, _, _ = pfdcp.fitted(comparisons, 0.0)
-        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0]) * 1e12
+        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0]) * 1e12 * c_ctrl / (1e-12 * cscale)
         gains.append(float(slope / current))
     spent = sum(seconds for log_path, seconds in spice.CPU_SECONDS.items() if log_path.startswith(str(work)))
     log(f"  pulse: {spent:.1f} s of ngspice CPU")
@@ -645,7 +646,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
         overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
         held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
-        pulse_gain = pulse_gains(header, netlist, folder, vdd, cscale, pump_levels, held)
+        pulse_gain = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
         leak_levels, leak = leakage(header, netlist, folder, vdd)
         vlow_trip, vhigh_trip = vmon(header, netlist, folder, vdd)
         text = run(vpre_deck(header, netlist), folder, "vpre")

@@ -13,6 +13,8 @@ SETTLING_PERIODS = 60
 START_OFFSET = 0.01
 # A small step, so the gain is taken at the point and not averaged over a curved stretch of the tuning law
 GAIN_STEP = 0.002
+GAIN_RANGE = (1e-4, 0.5)
+GAIN_PERIODS = 6
 
 
 def response(g, frequency):
@@ -38,15 +40,15 @@ def fit_decay(errors, least=3):
         raise FitError(f"a decay fit needs {least} or more finite errors")
     k = numpy.arange(len(errors))
     best = None
-    for ratio in numpy.linspace(0.5, 0.999, 2000):
+    for ratio in 1 - numpy.geomspace(GAIN_RANGE[0], GAIN_RANGE[1], 3000):
         design = numpy.stack([numpy.ones_like(k, dtype=float), ratio ** k], axis=1)
         solution, residual, *_ = numpy.linalg.lstsq(design, errors, rcond=None)
         cost = float(numpy.sum((design @ solution - errors) ** 2))
         if best is None or cost < best[0]:
             best = (cost, ratio, solution)
     _, ratio, (final, amplitude) = best
-    if ratio in (0.5, 0.999):
-        raise FitError(f"the decay fit ended on the edge of its range (1 - g = {ratio:.3f})")
+    if not GAIN_RANGE[0] < 1 - ratio < GAIN_RANGE[1]:
+        raise FitError(f"the decay fit ended on the edge of its range (g = {1 - ratio:.3g})")
     return 1 - ratio, float(final), float(amplitude)
 
 
@@ -76,10 +78,16 @@ def settle(parameters, band, trim, n, vctrl, periods=SETTLING_PERIODS, seed=0):
 
 
 def model_gain(parameters, band, trim, n, vctrl):
-    """g of the model's own response locked at vctrl, from its settling after a small step of vctrl."""
+    """g of the model's own response locked at vctrl, from two runs started a small step either side of it.
+
+    The difference of their errors decays as (1 - g)^k with nothing of the settled error left in it, which
+    holds even where g is too small to settle within a run.
+    """
     moved = locked_at(parameters, band, n, vctrl)
-    errors = settle(moved, band, trim, n, vctrl + GAIN_STEP)
-    if not numpy.all(numpy.isfinite(errors)):
+    above = settle(moved, band, trim, n, vctrl + GAIN_STEP, GAIN_PERIODS + 1)
+    below = settle(moved, band, trim, n, vctrl - GAIN_STEP, GAIN_PERIODS + 1)
+    difference = above - below
+    if not numpy.all(numpy.isfinite(difference)) or numpy.any(difference == 0):
         raise FitError(f"the model missed a comparison while settling at {vctrl:.3f} V")
-    g, _, _ = fit_decay(errors)
-    return g
+    ratios = difference[1:] / difference[:-1]
+    return float(1 - numpy.median(ratios))
