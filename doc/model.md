@@ -28,11 +28,11 @@ The detector has a latch for each input. The reference edge sets the up latch, a
 
     ΔV = p(vctrl) × (I_up(trim, vctrl) × t_up − I_dn(trim, vctrl) × t_dn) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset) and t_dn = overlap + max(0, offset − e). The pulse gain p is the charge per ps of skew that comparisons with real edges give, over the current of the pump held on. It is about 1.27 at tt, because a short pulse carries more than the held current. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set.
+with t_up = overlap + max(0, e − offset) and t_dn = overlap + max(0, offset − e). The pulse gain p is the charge per ps of skew that comparisons with real edges give, over the current of the pump held on. It is about 1.27 at tt, because a short pulse carries more than the held current. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
 ### Loop gain
 
-Nothing in the model states the loop gain. It follows from the pieces above: the charge of a comparison changes vctrl by Icp·e/C_ctrl, which changes the ring period by −T·Kn·Icp·e/C_ctrl, where Kn = (1/f) df/dvctrl is the relative gain. The next Nth edge comes N ring periods after the injected edge, so
+Nothing in the model states the loop gain. It follows from the pieces above: the charge of a comparison changes vctrl by p·Icp·e/C_ctrl, which changes the ring period by −T·Kn·p·Icp·e/C_ctrl, where Kn = (1/f) df/dvctrl is the relative gain. The next Nth edge comes N ring periods after the injected edge, so
 
     e[k+1] = (1 − g) e[k],   g = Kn·p·Icp / (C_ctrl·f_ref).
 
