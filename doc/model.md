@@ -112,45 +112,46 @@ Every figure below comes from the model fitted to block runs of the schematic ne
 |---|---|---|---|
 | C_ctrl | 1.004 pF | 1.204 pF | 0.804 pF |
 | pump up at vdd/2, trim law | 6.22 µA + 2.01 µA × trim | 6.23 µA + 1.96 µA × trim | 7.24 µA + 2.28 µA × trim |
+| pulse gain at 0.2 V, vdd/2, vdd − 0.2 V | 1.26, 1.27, 1.29 | 1.34, 1.54, 1.41 | 0.93, 1.39, 1.43 |
 | detector overlap, offset | 17.9 ps, −6.8 ps | 22.0 ps, −11.0 ps | 13.6 ps, −3.9 ps |
-| near window | −17.5 to +17.5 ps | −32.5 to +47.5 ps | −7.5 to +7.5 ps |
+| near window | −17.5 to +17.5 ps | −27.5 to +42.5 ps | −7.5 to +7.5 ps |
 | far beyond | −37.5 ps, +22.5 ps | never | −17.5 ps, +12.5 ps |
-| vmon trip points | 0.198 V, 0.498 V | 0.191 V, 0.476 V | 0.211 V, 0.526 V |
+| vmon trip points | 0.197 V, 0.497 V | 0.190 V, 0.476 V | 0.211 V, 0.525 V |
 | ring law residual, rms and worst | 0.25 %, 0.91 % | 0.33 %, 1.19 % | 0.17 %, 0.59 % |
 | ISF at tap2, rms | 1.06 ps/fC | 1.38 ps/fC | 0.62 ps/fC |
-| random jitter at N = 16, estimate | 0.324 ps | 0.371 ps | 0.274 ps |
-| ngspice CPU of the fit | 3.34 min | 3.14 min | 3.77 min |
+| random jitter at N = 16, estimate | 0.324 ps | 0.371 ps | 0.257 ps |
+| ngspice CPU of the fit | 3.08 min | 3.01 min | 3.61 min |
 
-The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, which is why that fit takes the most CPU.
+The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, and three of the pulse-gain runs are run again at 1 ps, which is why that fit takes the most CPU. The jitter estimate lies far below the specification's 4 ps at every corner. Its largest terms are the ring's white noise and the reference buffer, and at ff the pump. Note that it counts the eight ring nodes as independent sources, so the footer's noise, which all four cells share through vctrl's node src, enters only through each output's own noise current.
 
-The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). The same cold starts and bandwidths were taken at ss and ff against the fits above. Every N locked in about 2 µs, with the band and trim that the transistor loop bench presets at each corner for N = 16. The bandwidth at vdd/2 lies inside 2 to 6 MHz, but at the trip points the loop gain falls with the oscillator gain and the bandwidth misses 2 MHz at every corner, as the gain_spread row of the ring bench predicts.
+The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). The same cold starts and bandwidths were taken at ss and ff against the fits above. Every N locked in about 2 µs, with the band and trim that the transistor loop bench presets at each corner for N = 16. The bandwidth at vdd/2 lies inside 2 to 6 MHz at tt, and reaches 5.9 to 6.7 MHz at ss and ff. The logic trims the pump from calibration pulses, which carry the held current, while the comparisons carry the pulse gain of 1.4 to 1.5 there. At the trip points the loop gain falls with the oscillator gain, and the bandwidth misses 2 MHz at every corner, as the gain_spread row of the ring bench predicts.
 
 | Corner | N | band, trim at lock | lock time | bandwidth at 0.2 V | at vdd/2 | at vdd − 0.2 V |
 |---|---|---|---|---|---|---|
-| tt | 12 | 25, 3 | 1.968 µs | 0.64 MHz | 4.38 MHz | 1.09 MHz |
-| tt | 14 | 19, 3 | 1.956 µs | 0.64 MHz | 4.34 MHz | 1.08 MHz |
-| tt | 16 | 14, 2 | 1.968 µs | 0.53 MHz | 3.55 MHz | 0.88 MHz |
-| tt | 18 | 10, 2 | 1.996 µs | 0.53 MHz | 3.54 MHz | 0.88 MHz |
-| ss | 12 | 10, 5 | 1.948 µs | 1.52 MHz | 3.88 MHz | 1.28 MHz |
-| ss | 14 | 6, 5 | 1.952 µs | 1.51 MHz | 3.83 MHz | 1.25 MHz |
-| ss | 16 | 3, 5 | 1.944 µs | 1.50 MHz | 3.72 MHz | 1.21 MHz |
-| ss | 18 | 1, 6 | 1.936 µs | 1.68 MHz | 4.19 MHz | 1.33 MHz |
-| ff | 12 | 55, 1 | 2.056 µs | 0.12 MHz | 4.31 MHz | 0.82 MHz |
-| ff | 14 | 44, 1 | 2.052 µs | 0.13 MHz | 4.40 MHz | 0.83 MHz |
-| ff | 16 | 36, 1 | 2.012 µs | 0.14 MHz | 4.43 MHz | 0.83 MHz |
-| ff | 18 | 29, 1 | 2.020 µs | 0.13 MHz | 4.50 MHz | 0.83 MHz |
+| tt | 12 | 25, 3 | 1.968 µs | 0.59 MHz | 5.72 MHz | 1.49 MHz |
+| tt | 14 | 19, 3 | 1.956 µs | 0.57 MHz | 5.68 MHz | 1.47 MHz |
+| tt | 16 | 14, 2 | 1.968 µs | 0.53 MHz | 4.64 MHz | 1.21 MHz |
+| tt | 18 | 10, 2 | 1.996 µs | 0.54 MHz | 4.62 MHz | 1.20 MHz |
+| ss | 12 | 10, 5 | 1.948 µs | 1.83 MHz | 6.22 MHz | 1.92 MHz |
+| ss | 14 | 6, 5 | 1.952 µs | 1.82 MHz | 6.12 MHz | 1.88 MHz |
+| ss | 16 | 3, 5 | 1.944 µs | 1.80 MHz | 5.95 MHz | 1.83 MHz |
+| ss | 18 | 1, 6 | 1.936 µs | 2.00 MHz | 6.72 MHz | 2.02 MHz |
+| ff | 12 | 55, 1 | 2.032 µs | 0.08 MHz | 6.29 MHz | 1.23 MHz |
+| ff | 14 | 44, 1 | 2.028 µs | 0.08 MHz | 6.42 MHz | 1.24 MHz |
+| ff | 16 | 36, 1 | 2.004 µs | 0.09 MHz | 6.47 MHz | 1.24 MHz |
+| ff | 18 | 29, 1 | 2.008 µs | 0.10 MHz | 6.58 MHz | 1.25 MHz |
 
-With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and the bandwidth at N = 16, trim 2 falls from 3.56 to 0.34 MHz at vdd/2.
+With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.62 to 0.45 MHz at vdd/2.
 
 The agreement was computed from the main runs of an earlier loop bench run at each corner, saved with their logs, against the fits above (`python3 -m model.compare`).
 
 | Corner | g, transistors | g, model | largest e[k] difference | model_error_pct |
 |---|---|---|---|---|
-| tt | 0.154 | 0.084 | 43 % | 83 |
-| ss | 0.031 | 0.090 | 295 % | 295 |
-| ff | 0.118 | 0.099 | 10 % | 18.9 |
+| tt | 0.153 | 0.107 | 35 % | 43 |
+| ss | 0.031 | 0.138 | 284 % | 284 |
+| ff | 0.118 | 0.138 | 12 % | 14.9 |
 
-Only ff meets 20 %. At tt the transistor loop moves vctrl by about 31 µV per ps of error over its first four periods, where the error lies beyond the far threshold, and by 12 to 17 µV/ps after that, against the 10.2 µV/ps that the pump's runs give (Icp of trim 2 over C_ctrl). A detector and pump run with real edges but without the ring gives 10.6 µV/ps, so the extra charge comes from the core. In the core at tt, sel rises only 17 ps before the ring's edge, and vctrl starts to fall about 55 ps after it. At ss the transistor error first rises by 17 ps and then settles over about 40 periods, which a first-order loop cannot do, so the fitted g means little there.
+Only ff meets 20 %. At tt the transistor loop moves vctrl by about 31 µV per ps of error over its first four periods, where the error lies beyond the far threshold, and by 12 to 17 µV/ps after that, against the 12.9 µV/ps of the model (trim 2 with its pulse gain, over C_ctrl). In the core at tt, sel rises only 17 ps before the ring's edge, and vctrl starts to fall about 55 ps after it, which no block run here reproduces. At ss the transistor error first rises by 17 ps and then settles over about 40 periods, which a first-order loop cannot do, so the fitted g means little there.
 
 ## Using the model
 
