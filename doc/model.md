@@ -141,7 +141,7 @@ The model bench ran at tt with the logic testbench's runner (cold starts in Icar
 | ff | 16 | 36, 1 | 2.004 µs | 0.09 MHz | 6.47 MHz | 1.24 MHz |
 | ff | 18 | 29, 1 | 2.008 µs | 0.10 MHz | 6.58 MHz | 1.25 MHz |
 
-With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.62 to 0.45 MHz at vdd/2.
+With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.64 to 0.45 MHz at vdd/2. The logic was not run against the faulty fit.
 
 The agreement was computed from the main runs of an earlier loop bench run at each corner, saved with their logs, against the fits above (`python3 -m model.compare`).
 
