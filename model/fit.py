@@ -588,7 +588,7 @@ def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
             "pump_noise": lambda: run(pump_noise_deck(header, netlist, vdd, vdd / 2), work, "pump_noise"),
             "reference_noise": lambda: run(reference_noise_deck(header, netlist, vdd), work, "reference_noise")}
     results = dict(zip(jobs, pool.map(lambda job: job(), jobs.values())))
-    phases, sensitivity, levels, fitted = results["isf"]
+    phases, sensitivity, levels, _ = results["isf"]
 
     # Delay cell: noise current at each kick's bias point, white and flicker parts
     run(cell_noise_deck(header, netlist, vctrl, levels), work, "cell_noise")

@@ -59,7 +59,6 @@ class State:
     window: bool = False        # sel high
     origin_seen: bool = True    # the origin of this window has passed, so its close is due
     msel: bool = False          # mux on the reference, waiting for its edge
-    msel_time: float = 0.0
     stopped: bool = False       # align: the ring waits for the next rising reference edge
     held: bool = False          # the Nth edge has passed while msel waits for the reference
     ref_high: bool = False
@@ -265,8 +264,6 @@ class Loop:
                 ring.append((0.25 + skew, "close"))
             if state.fb_phase is not None:
                 ring.append((state.fb_phase, "fb"))
-            elif not state.origin_seen and not state.msel:
-                ring.append((n, "wrap"))
             times = [(self._time_to_phase(state, controls, target, slope), kind, target) for target, kind in ring]
             times += [(time, kind, None) for time, kind in state.events]
             time, kind, target = min(times, default=(math.inf, None, None), key=lambda item: item[0])
@@ -296,7 +293,7 @@ class Loop:
             if not state.cal_used and (controls.cal_up or controls.cal_dn):
                 state.cal_up, state.cal_dn, state.cal_used = controls.cal_up, controls.cal_dn, True
             if controls.inj_en:
-                state.msel, state.msel_time = True, state.time
+                state.msel = True
                 if state.ref_high:
                     self._inject(state, controls)
                 else:
@@ -315,8 +312,6 @@ class Loop:
                 state.held = True
             elif not state.origin_seen:
                 self._origin(state, controls)
-        elif kind == "wrap":
-            self._origin(state, controls)
         elif kind == "ref":
             state.ref_high = True
             self._schedule(state, state.time + REF_PERIOD / 2, "fall")
