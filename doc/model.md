@@ -1,0 +1,176 @@
+# Edge-by-edge loop model
+
+The loop model follows the MDLL one reference period at a time, edge by edge, with the ring, the select counter, the injection multiplexer, the detector, the pump and C_ctrl as the schematic has them. Every number in it comes from block runs of the schematic netlists at one corner, made in the same bench invocation that uses the model. The model carries the cold start, the calibration and the long runs that the transistor loop cannot afford, and the logic's cocotb testbench closes its loops around it. It is written in Python with numpy alone (package `model/`).
+
+## Normal operation
+
+### Ring and select counter
+
+The ring's phase φ is counted in ring cycles at the multiplexer's ring input, from the select counter's origin. It advances at the free-running frequency of the band in use,
+
+    dφ/dt = f(band, vctrl, temperature),
+
+which is integrated exactly between events, with vctrl moving linearly while a pump current flows. The frequency comes from the ring table of the corner (see Fitted parameters). sel is high from φ = N − 1/4 to 1/4 cycle past the next origin, shifted by the select skew. With injection off, the origin is the Nth ring edge (φ = N), so the counter wraps every N cycles.
+
+With inj_en high, msel rises with sel and the ring is held once its Nth edge has passed. The next rising reference edge passes the multiplexer and becomes the origin, so the ring's phase error is cleared every reference period. A reference edge that is already high when msel rises passes at once, and one that has not come 0.65 ring period after msel rises is replaced by the self-timed release. The Nth edge that the ring makes on its own still reaches the detector's fb input, at
+
+    t_fb[k] = t_origin[k−1] + (time for φ to reach N),
+
+and its distance from the reference edge is the error that the detector sees,
+
+    e[k] = t_fb[k] − t_ref[k].
+
+A positive e means that the ring is late.
+
+### Detector and pump
+
+The detector has a latch for each input. The reference edge sets the up latch, and the fb edge sets the down latch when sel is high and pfd_en is high. Both latches reset an overlap time after the second one is set. The detector's offset is taken as a delay of one latch, so that the down latch sets at t_fb − offset against the up latch at t_ref. The pump then moves vctrl by
+
+    ΔV = p(vctrl) × (I_up(trim, vctrl) × t_up − I_dn(trim, vctrl) × t_dn) / C_ctrl,
+
+with t_up = overlap + max(0, e − offset) and t_dn = overlap + max(0, offset − e). The pulse gain p is the charge per ps of skew that comparisons with real edges give, over the current of the pump held on. It is about 1.27 at tt, because a short pulse carries more than the held current. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
+
+### Loop gain
+
+Nothing in the model states the loop gain. It follows from the pieces above: the charge of a comparison changes vctrl by p·Icp·e/C_ctrl, which changes the ring period by −T·Kn·p·Icp·e/C_ctrl, where Kn = (1/f) df/dvctrl is the relative gain. The next Nth edge comes N ring periods after the injected edge, so
+
+    e[k+1] = (1 − g) e[k],   g = Kn·p·Icp / (C_ctrl·f_ref).
+
+The tests run the model and compare the g of its settling with this product.
+
+### Counter, monitor and the other controls
+
+| Control | What the model does |
+|---|---|
+| band, nsel | choose the ring's frequency table row and N = 12 + 2·nsel |
+| trim | chooses the pump currents of the fitted table |
+| inj_en | lets msel open and the reference edge replace the Nth ring edge |
+| align | stops the ring at this period's falling reference edge and restarts it, with the counter's origin, at the next rising one |
+| pfd_en | lets the detector's latches set, from the next reference edge on |
+| cal_up, cal_dn | one pump pulse as wide as sel in this period |
+| cnt_en, cnt_rst_n | the cycle counter counts rising ring edges while enabled, modulo 1024, and is cleared while cnt_rst_n is low |
+| pre | holds vctrl at vpre |
+| bias_en | the pump sources only work while it is high |
+
+Controls take effect at the reference edge that starts their period. The detector sees that edge with the controls that stood before it, because the logic's outputs change only after its clock edge.
+
+| Observed | Meaning |
+|---|---|
+| near, far | the detector's flags after the comparison of this period |
+| count | the cycle count at the end of the period |
+| vlow, vhigh | vctrl against the monitor's fitted trip points at the end of the period |
+| div_times | the counter's origins in this period, in seconds from its start |
+| error, vctrl, frequency | truth for the testbench: e of this period's comparison (nan if none), vctrl and the ring frequency at the end |
+
+## Special cases
+
+When `reference=False` is passed, no reference edge arrives. msel still opens, so the ring is held until the self-timed release, and the detector's down latch, once set by an fb edge, is never reset, so the pump pulls vctrl down for the rest of the time (the watchdog in the logic must stop this). An `error_offset` moves one reference edge. Because the ring restarts from every injected edge, e[k] moves by this period's offset less the previous one's. An edge that comes before the period's start is handled by taking the last quarter of the previous period again. `Loop.set_temperature` moves the ring to another temperature (see Fitted parameters) and refuses a parameter set with one ring table.
+
+## Fitted parameters
+
+`model.fit.fit_corner` runs these decks at one corner, two ngspice runs at a time, each one thread, and prints the CPU that each run took. Inside a signoff bench it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Outside, it takes the kit's corner header and the netlists in build/netlists.
+
+| Parameter | Deck | How it is found |
+|---|---|---|
+| ring frequency table | one run per band (codes 0, 1, 2, 4, 8, 16, 21, 32, 42 and 63) | the ring with every tap loaded as in the core, vctrl ramped from 0.11 V to vdd − 0.11 V and back over 64 ring periods; the period at each vctrl point (0.15 V to vdd − 0.15 V in 25 mV steps) is the mean of the rising and the falling ramp, which cancels the lag of the ring behind vctrl |
+| ring law | from the table | period = a + a weight for each band bit + q·band², fitted at each vctrl point, and a monotone cubic between the vctrl points; the rms and worst residual are printed |
+| C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
+| pump currents | pump_up, pump_down | with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released and up (or down) held on; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
+| pulse gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), two comparisons 5 ps either side of the zero at 0.2 V, vdd/2 and vdd − 0.2 V; the net charge per ps of skew over the held trim-0 current |
+| leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
+| overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
+| vpre | vpre | operating point of the bias generator with the pump |
+| vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods |
+| ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge |
+| noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
+
+With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the band bits keep their own weights at every temperature. Between tables the ratio is interpolated linearly in temperature.
+
+## Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from the ISF and `.noise`, never from a noise simulation. The white noise current of each kick's bias point, weighted by the ISF's square, gives the ring's white accumulated jitter, σ²(τ) = κ²·τ, with the ring's eight nodes counted alike. Each node's flicker is weighted by the ISF itself and turns into a slow frequency error. The pump's noise current is on for the overlap of every comparison and moves vctrl. The reference buffer's voltage noise from 10 kHz to 10 GHz over its slew gives the jitter of each reference edge.
+
+Each source is passed through the sampled loop of the model (`model/noise.py`). Within a reference period the output's edges are the injected edge and N − 1 ring edges that carry the reference edge's error, the ring's accumulated noise and the loop's period error. Across periods the period error follows d[k+1] = (1 − g)·d[k] − (g/T_ref)·e[k]. The spectrum of the edge times, averaged over the N edges of a period, is integrated from 10 kHz to 125 MHz. The tests hold this to the textbook answers: a ring with white noise alone and no loop keeps the mean of its accumulated variance, κ²·T·(N − 1)/2, and the reference's jitter passes to every edge.
+
+## Bandwidth
+
+The bandwidth is that of the sampled phase-error transfer g·z⁻¹ / (1 − (1 − g)·z⁻¹) at f_ref = 250 MHz, whose −3 dB point is
+
+    cos(2π f₋₃ T_ref) = (1 + (1 − g)² − 2g²) / (2(1 − g)),
+
+so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the model's own settling: the ring tables are scaled by one factor, as a drift would move them, so that the band chosen reaches N·f_ref exactly at the vctrl in question, and the model settles after a 2 mV step of vctrl from the align step. The model bench does this for each N, with the band and trim that the logic chose at lock, at vctrl = 0.2 V, vdd/2 and vdd − 0.2 V.
+
+## Agreement with the transistor loop
+
+The loop bench fits the model at its corner and starts it from the main run's preset state: N = 16, the preset band and trim, vctrl 10 mV off the lock point and the align step, with pfd_en one period after inj_en. Both settling responses are taken relative to their own final values. model_error_pct is the larger of the difference of their fitted g, as a share of the model's, and the largest difference of e[k] over the first 40 periods, as a share of the transistor loop's first error.
+
+## Results
+
+Every figure below comes from the model fitted to block runs of the schematic netlists (no block is drawn), with transistors in ngspice. The fits were run outside signoff with `python3 -m model.fit CORNER`, which takes the kit's corner header and build/netlists. Random jitter is an estimate from the ISF and `.noise`, as above.
+
+| Fitted at the corner | tt | ss | ff |
+|---|---|---|---|
+| C_ctrl | 1.004 pF | 1.204 pF | 0.804 pF |
+| pump up at vdd/2, trim law | 6.22 µA + 2.01 µA × trim | 6.23 µA + 1.96 µA × trim | 7.24 µA + 2.28 µA × trim |
+| pulse gain at 0.2 V, vdd/2, vdd − 0.2 V | 1.26, 1.27, 1.29 | 1.34, 1.54, 1.41 | 0.93, 1.39, 1.43 |
+| detector overlap, offset | 17.9 ps, −6.8 ps | 22.0 ps, −11.0 ps | 13.6 ps, −3.9 ps |
+| near window | −17.5 to +17.5 ps | −27.5 to +42.5 ps | −7.5 to +7.5 ps |
+| far beyond | −37.5 ps, +22.5 ps | never | −17.5 ps, +12.5 ps |
+| vmon trip points | 0.197 V, 0.497 V | 0.190 V, 0.476 V | 0.211 V, 0.525 V |
+| ring law residual, rms and worst | 0.25 %, 0.91 % | 0.33 %, 1.19 % | 0.17 %, 0.59 % |
+| ISF at tap2, rms | 1.06 ps/fC | 1.38 ps/fC | 0.62 ps/fC |
+| random jitter at N = 16, estimate | 0.324 ps | 0.371 ps | 0.257 ps |
+| ngspice CPU of the fit | 3.08 min | 3.01 min | 3.61 min |
+
+The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, and three of the pulse-gain runs are run again at 1 ps, which is why that fit takes the most CPU. The jitter estimate lies far below the specification's 4 ps at every corner. Its largest terms are the ring's white noise and the reference buffer, and at ff the pump. Note that it counts the eight ring nodes as independent sources, so a footer's noise, which reaches both outputs of its cell through the node src, enters only through each output's own noise current, and the multiplexer's noise is left out.
+
+The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). The same cold starts and bandwidths were taken at ss and ff against the fits above. Every N locked in about 2 µs, with the band and trim that the transistor loop bench presets at each corner for N = 16. The bandwidth at vdd/2 lies inside 2 to 6 MHz at tt, and reaches 5.9 to 6.7 MHz at ss and ff. The logic trims the pump from calibration pulses, which carry the held current, while the comparisons carry the pulse gain of 1.4 to 1.5 there. At the trip points the loop gain falls with the oscillator gain, and the bandwidth misses 2 MHz at every corner, as the gain_spread row of the ring bench predicts.
+
+| Corner | N | band, trim at lock | lock time | bandwidth at 0.2 V | at vdd/2 | at vdd − 0.2 V |
+|---|---|---|---|---|---|---|
+| tt | 12 | 25, 3 | 1.968 µs | 0.59 MHz | 5.72 MHz | 1.49 MHz |
+| tt | 14 | 19, 3 | 1.956 µs | 0.57 MHz | 5.68 MHz | 1.47 MHz |
+| tt | 16 | 14, 2 | 1.968 µs | 0.53 MHz | 4.64 MHz | 1.21 MHz |
+| tt | 18 | 10, 2 | 1.996 µs | 0.54 MHz | 4.62 MHz | 1.20 MHz |
+| ss | 12 | 10, 5 | 1.948 µs | 1.83 MHz | 6.22 MHz | 1.92 MHz |
+| ss | 14 | 6, 5 | 1.952 µs | 1.82 MHz | 6.12 MHz | 1.88 MHz |
+| ss | 16 | 3, 5 | 1.944 µs | 1.80 MHz | 5.95 MHz | 1.83 MHz |
+| ss | 18 | 1, 6 | 1.936 µs | 2.00 MHz | 6.72 MHz | 2.02 MHz |
+| ff | 12 | 55, 1 | 2.032 µs | 0.08 MHz | 6.29 MHz | 1.23 MHz |
+| ff | 14 | 44, 1 | 2.028 µs | 0.08 MHz | 6.42 MHz | 1.24 MHz |
+| ff | 16 | 36, 1 | 2.004 µs | 0.09 MHz | 6.47 MHz | 1.24 MHz |
+| ff | 18 | 29, 1 | 2.008 µs | 0.10 MHz | 6.58 MHz | 1.25 MHz |
+
+With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.64 to 0.45 MHz at vdd/2. The logic was not run against the faulty fit.
+
+The agreement was computed from the main runs of an earlier loop bench run at each corner, saved with their logs, against the fits above (`python3 -m model.compare`).
+
+| Corner | g, transistors | g, model | largest e[k] difference | model_error_pct |
+|---|---|---|---|---|
+| tt | 0.153 | 0.107 | 35 % | 43 |
+| ss | 0.031 | 0.138 | 284 % | 284 |
+| ff | 0.118 | 0.138 | 12 % | 14.9 |
+
+Only ff meets 20 %. At tt the transistor loop moves vctrl by about 31 µV per ps of error over its first four periods, where the error lies beyond the far threshold, and by 12 to 17 µV/ps after that, against the 12.9 µV/ps of the model (trim 2 with its pulse gain, over C_ctrl). In the core at tt, sel rises only 17 ps before the ring's edge, and vctrl starts to fall about 55 ps after it, which no block run here reproduces. At ss the transistor error first rises by 17 ps and then settles over about 40 periods, which a first-order loop cannot do, so the fitted g means little there.
+
+## Using the model
+
+| Command | What it does |
+|---|---|
+| `PYTHONPATH=. python3 -m model.fit tt` | runs the block decks at tt into build/fit/tt and writes parameters.json there |
+| `PYTHONPATH=. python3 -m model.compare tt SAVED build/compare/tt [PARAMETERS]` | agreement with a saved loop bench folder (command.log and main/run.raw), fitting again unless a parameters file is given |
+| `signoff sim signoff/mdll.toml model --corner tt` | the model bench: fit, jitter estimate, the logic's cold starts, bandwidths |
+| `PYTHONPATH=. python3 -m pytest -q tests/test_model.py tests/test_model_noise.py` | the model's own tests, without ngspice |
+
+In Python you build a loop from a parameter file and step it with the logic's outputs:
+
+```python
+from model.loop import Controls, Loop
+from model.parameters import Parameters
+
+loop = Loop(Parameters.load("build/fit/tt/parameters.json"), seed=0, vctrl=0.35)
+observed = loop.period(Controls(band=16, trim=2, nsel=2, inj_en=True, align=False, pfd_en=True, cal_up=False,
+                                cal_dn=False, cnt_en=False, cnt_rst_n=True, pre=False, bias_en=True))
+```
+
+`model.parameters.nominal()` gives a hand-set set like tt for unit tests and for the logic testbench's own tests. Note that it is never used for a printed figure.
