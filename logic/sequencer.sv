@@ -306,7 +306,7 @@ module sequencer (
                             trim      <= 4'd0;
                             cal_up    <= !pulse_down;
                             cal_dn    <= pulse_down;
-                            remaining <= remaining - fine_step;
+                            remaining <= (remaining > fine_step) ? remaining - fine_step : '0;
                         end else begin
                             trim         <= best_trim;
                             state        <= ACQUIRE_CHECK;

@@ -1,0 +1,123 @@
+"""Logic bench measurements"""
+
+import math
+
+REFERENCE_PERIOD = 4e-9
+SETTLE_LIMIT = 2e-12
+FINAL_PERIODS = 32
+
+
+class MeasurementFailed(ValueError):
+    pass
+
+
+def _flags(values, name):
+    flags = []
+    for value in values:
+        if value not in (0, 1, True, False):
+            raise MeasurementFailed(f"{name} holds {value!r}, not a flag")
+        flags.append(bool(value))
+    return flags
+
+
+def _numbers(values, name):
+    numbers = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasurementFailed(f"{name} holds {value!r}, not a number")
+        numbers.append(float(value))
+    return numbers
+
+
+def rises(lock):
+    """Periods in which the lock flag is high after a low period."""
+    flags = _flags(lock, "lock")
+    return [k for k in range(1, len(flags)) if flags[k] and not flags[k - 1]]
+
+
+def falls(lock):
+    flags = _flags(lock, "lock")
+    return [k for k in range(1, len(flags)) if flags[k - 1] and not flags[k]]
+
+
+def lock_time(lock, release, period=REFERENCE_PERIOD):
+    """Time from the reset release (a period index) to the first lock rise, in seconds."""
+    flags = _flags(lock, "lock")
+    if not 0 <= release < len(flags):
+        raise MeasurementFailed(f"reset release at period {release} lies outside the {len(flags)} periods recorded")
+    if not period > 0:
+        raise MeasurementFailed(f"reference period {period!r} is not positive")
+    if flags[release]:
+        raise MeasurementFailed("the lock flag is already high at the reset release")
+    for k in range(release, len(flags)):
+        if flags[k]:
+            return (k - release) * period
+    raise MeasurementFailed("the lock flag never rose after the reset release")
+
+
+def final_error(error, start, end):
+    """Median of the last settled errors of a locked stretch, skipping periods without a comparison."""
+    values = [value for value in _numbers(error[start:end], "error")[-FINAL_PERIODS:] if not math.isnan(value)]
+    if not values:
+        raise MeasurementFailed(f"no comparison between periods {start} and {end}")
+    values.sort()
+    middle = len(values) // 2
+    return values[middle] if len(values) % 2 else 0.5 * (values[middle - 1] + values[middle])
+
+
+def early_locks(lock, error, end=None, limit=SETTLE_LIMIT):
+    """Lock rises while the error lies more than limit from the final error of the stretch that the rise starts.
+
+    A stretch ends where lock falls or at end (a period index), so a disturbance after that point does not move
+    the final value. Returns the count and the largest distance found.
+    """
+    flags = _flags(lock, "lock")
+    errors = _numbers(error, "error")
+    if len(flags) != len(errors):
+        raise MeasurementFailed(f"{len(flags)} lock flags against {len(errors)} errors")
+    end = len(flags) if end is None else end
+    if not 0 < end <= len(flags):
+        raise MeasurementFailed(f"end {end} lies outside the {len(flags)} periods recorded")
+    count = 0
+    worst = 0.0
+    for k in rises(flags[:end]):
+        stop = k
+        while stop < end and flags[stop]:
+            stop += 1
+        final = final_error(errors, k, stop)
+        here = errors[k] if not math.isnan(errors[k]) else errors[k - 1]
+        if math.isnan(here):
+            raise MeasurementFailed(f"no comparison at the lock rise in period {k}")
+        distance = abs(here - final)
+        worst = max(worst, distance)
+        if distance > limit:
+            count += 1
+    return count, worst
+
+
+def gain_from_counts(first, second, periods=64, pulses=16, wrap=None):
+    """Loop gain g from two counts of ring periods around a train of cal_up pulses half a ring period wide.
+
+    Each pulse moves the frequency by g / (2 N), so a window of K reference periods moves by K pulses g / 2 counts,
+    512 g for 64 periods and 16 pulses. With wrap, the counts are taken modulo wrap.
+    """
+    first, second = _numbers([first, second], "count")
+    if not all(math.isfinite(value) for value in (first, second)):
+        raise MeasurementFailed(f"counts {first!r} and {second!r} are not finite")
+    if periods <= 0 or pulses <= 0:
+        raise MeasurementFailed(f"{periods} periods and {pulses} pulses cannot give a gain")
+    change = second - first
+    if wrap is not None:
+        change = (change + wrap / 2) % wrap - wrap / 2
+    return 2 * change / (periods * pulses)
+
+
+def worst_gain_error(gains, target=0.09):
+    """Largest relative distance of a set of gains from the target, and the gain that gave it."""
+    values = _numbers(gains, "gain")
+    if not values:
+        raise MeasurementFailed("no gain to judge")
+    if any(math.isnan(value) for value in values):
+        raise MeasurementFailed("a gain is not a number")
+    worst = max(values, key=lambda value: abs(value / target - 1))
+    return abs(worst / target - 1), worst
