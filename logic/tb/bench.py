@@ -23,6 +23,19 @@ GAIN_RANGE = (0.05, 0.14)
 SPUR_LIMIT_DBC = -35.0
 LOCK_PERIODS = 2000
 RESET_PERIODS = 8
+LOSS_PERIODS = 40
+WATCHDOG_PERIODS = 8
+COLD = -40.0
+HOT = 125.0
+RAMP_PERIODS = 20000
+HOLD_PERIODS = 2000
+PROBE_PERIODS = 1000
+NOISE_PERIODS = 100000
+NOISE_OFFSET = 4e-12
+NOISE_SIGMA = 6e-12
+PHASES = 8
+BURST_PERIODS = 8
+BURST_OFFSET = 45e-12
 RELEASE_PERIODS = 3
 
 # Register addresses
@@ -268,3 +281,188 @@ async def cold_16(dut):
 @cocotb.test()
 async def cold_18(dut):
     await cold_start(dut, 3)
+
+
+async def reference_loss(dut, name, stuck_high):
+    harness, case = await start(dut, name)
+    await harness.run(100)
+
+    # Stop the reference and watch the watchdog clear the loop
+    fall = None
+    for i in range(LOSS_PERIODS):
+        outputs, _ = await harness.step(reference=False, stuck_high=stuck_high)
+        if fall is None and not outputs["lock"]:
+            fall = i
+    case.result.update(lock_fall_periods=fall)
+    harness.log(f"reference stopped {'high' if stuck_high else 'low'} for {LOSS_PERIODS} periods, "
+                f"lock fell after {fall} periods")
+    case.check(fall is not None and fall <= WATCHDOG_PERIODS,
+               f"lock falls within {WATCHDOG_PERIODS} periods of the reference loss")
+    case.check(not harness.controls["inj_en"] and not harness.controls["pfd_en"],
+               "inj_en and pfd_en are clear while the reference is lost")
+
+    # Bring the reference back
+    back = harness.periods
+    relocked = await harness.until_lock()
+    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods of the reference's return")
+    if relocked:
+        case.result.update(relock_time_s=(harness.periods - 1 - back) * REFERENCE_PERIOD)
+    await harness.run(200)
+    case.finish()
+
+
+@cocotb.test()
+async def reference_loss_low(dut):
+    await reference_loss(dut, "reference_loss_low", stuck_high=False)
+
+
+@cocotb.test()
+async def reference_loss_high(dut):
+    await reference_loss(dut, "reference_loss_high", stuck_high=True)
+
+
+@cocotb.test()
+async def register_write(dut):
+    harness, case = await start(dut, "register_write")
+    await harness.run(100)
+
+    # Read the registers back while locked
+    expected = {NSEL: 2, BAND_PRESET: 32, TRIM_PRESET: 3, BAND: harness.controls["band"],
+                TRIM: harness.controls["trim"]}
+    for address, value in expected.items():
+        read = await harness.read_register(address)
+        case.check(read == value, f"register {address} reads {read}, expected {value}")
+    status = await harness.read_register(STATUS)
+    case.check(bool(status & 0x10), f"status {status:#04x} shows lock")
+
+    # Write the trim preset with its own value
+    harness.register(TRIM_PRESET, 3)
+    written = harness.periods
+    fall = None
+    for i in range(4):
+        outputs, _ = await harness.step()
+        if fall is None and not outputs["lock"]:
+            fall = i
+    harness.log(f"trim preset written, lock fell after {fall} periods")
+    case.check(fall is not None and fall <= 2, "lock falls within 2 periods of the write")
+    relocked = await harness.until_lock()
+    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods of the write")
+    if relocked:
+        case.result.update(relock_time_s=(harness.periods - 1 - written) * REFERENCE_PERIOD)
+    await harness.run(200)
+    case.finish()
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    parameters, seed, _ = settings()
+    loop = Loop(parameters, seed=seed)
+    loop.set_temperature(COLD)
+    harness = Harness(dut, loop, "temperature_ramp")
+    await harness.reset()
+    case = Case("temperature_ramp", harness)
+    case.check(await harness.until_lock(), f"lock rises at {COLD} C within {LOCK_PERIODS} periods")
+    await harness.run(100)
+
+    # Ramp the ring from its cold fit to its hot fit, probing g while locked
+    f_out = (12 + 2 * harness.controls["nsel"]) * F_REF
+    error_limit = 10 ** (SPUR_LIMIT_DBC / 20) / f_out
+    gains = []
+    outside = 0
+    trips = []
+    for i in range(RAMP_PERIODS + HOLD_PERIODS):
+        temperature = COLD + (HOT - COLD) * min(i / RAMP_PERIODS, 1.0)
+        loop.set_temperature(temperature)
+        outputs, observed = await harness.step()
+        if outputs["lock"] and not math.isnan(observed.error) and abs(observed.error) > error_limit:
+            outside += 1
+        if harness.vmon[-1] and (len(harness.vmon) < 2 or not harness.vmon[-2]):
+            trips.append(harness.periods - 1)
+            harness.log(f"vmon trips at {temperature:.1f} C, period {harness.periods - 1}")
+        if outputs["lock"] and i % PROBE_PERIODS == 0:
+            gain = harness.probe_gain()
+            gains.append((temperature, gain))
+            harness.log(f"{temperature:.1f} C: g {gain:.4f}, vctrl {observed.vctrl:.3f} V, "
+                        f"error {observed.error / 1e-12:.2f} ps")
+
+    # Judge the ramp
+    case.result.update(vmon_trips=len(trips), gains=gains, locked_periods_outside=outside)
+    case.check(outside == 0, f"{outside} locked periods with an error beyond {error_limit / 1e-12:.2f} ps "
+               f"(the spur limit of {SPUR_LIMIT_DBC:.0f} dBc)")
+    bad = [(temperature, gain) for temperature, gain in gains if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]]
+    case.check(not bad, f"g within {GAIN_RANGE[0]} to {GAIN_RANGE[1]} at every probe while locked "
+               f"({len(bad)} of {len(gains)} outside)")
+    for trip in trips:
+        after = harness.lock[trip:trip + 3 * LOCK_PERIODS]
+        case.check(not after[2] and any(after[2:]), f"lock drops at the vmon trip of period {trip} and rises again")
+    case.check(harness.lock[-1], f"locked at {HOT} C after the ramp")
+    case.finish()
+
+
+@cocotb.test()
+async def gaussian_error(dut):
+    harness, case = await start(dut, "gaussian_error")
+    await harness.run(64)
+
+    # Add a Gaussian error on an offset to every reference edge
+    noise_start = harness.periods
+    rng = numpy.random.default_rng(settings()[1])
+    offsets = NOISE_OFFSET + NOISE_SIGMA * rng.standard_normal(NOISE_PERIODS)
+    for i, offset in enumerate(offsets):
+        await harness.step(error_offset=float(offset))
+        if (i + 1) % 20000 == 0:
+            harness.log(f"{i + 1} periods of Gaussian error, lock {harness.lock[-1]}")
+    first = measure.rises(harness.lock)
+    drops = [k for k in measure.falls(harness.lock) if first and k > first[0]]
+    case.result.update(lock_falls=len(drops))
+    case.check(bool(first) and not drops, f"lock never falls after it rises ({len(drops)} falls)")
+    case.finish(end=noise_start)
+
+
+@cocotb.test()
+async def window_phase(dut):
+    case = None
+    gains = []
+    for i in range(PHASES):
+        phase = i / PHASES
+        harness = new_harness(dut, "window_phase", start_phase=phase)
+        await harness.reset()
+        if case is None:
+            case = Case("window_phase", harness)
+        case.harness = harness
+
+        # Run to the end of calibration and acquisition
+        for _ in range(LOCK_PERIODS):
+            outputs, _ = await harness.step()
+            if outputs["pfd_en"] or outputs["cal_fail"]:
+                break
+        case.check(bool(outputs["pfd_en"]), f"phase {phase:.3f}: calibration ends with the detector on")
+        if outputs["pfd_en"]:
+            gain = harness.probe_gain()
+            gains.append(gain)
+            harness.log(f"phase {phase:.3f}: trim {outputs['trim']}, g {gain:.4f}")
+    if gains:
+        worst, gain = measure.worst_gain_error(gains, TARGET_GAIN)
+        case.result.update(gains=gains, worst_gain_error=worst)
+        case.check(worst <= GAIN_TOLERANCE, f"g within {TARGET_GAIN} +- {GAIN_TOLERANCE:.0%} at every phase "
+                   f"(worst {gain:.4f})")
+    case.finish()
+
+
+@cocotb.test()
+async def phase_burst(dut):
+    harness, case = await start(dut, "phase_burst")
+    await harness.run(100)
+
+    # Move the reference edge far out for a few periods
+    burst = harness.periods
+    for _ in range(BURST_PERIODS):
+        await harness.step(error_offset=BURST_OFFSET)
+    fell = not all(harness.lock[burst:])
+    harness.log(f"reference edge moved by {BURST_OFFSET / 1e-12:.0f} ps for {BURST_PERIODS} periods, "
+                f"lock fell {fell}")
+    case.check(fell, f"lock falls within the {BURST_PERIODS} far periods")
+    relocked = await harness.until_lock()
+    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods")
+    await harness.run(200)
+    case.finish()

@@ -9,7 +9,8 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
 LOGIC = ROOT / "logic"
-CASES = ("cold_12", "cold_14", "cold_16", "cold_18")
+CASES = ("cold_12", "cold_14", "cold_16", "cold_18", "cal_fail", "reference_loss_low", "reference_loss_high",
+         "register_write", "temperature_ramp", "gaussian_error", "window_phase", "phase_burst")
 
 
 def sources():
