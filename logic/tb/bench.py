@@ -1,6 +1,7 @@
 """Logic testbench around the loop model"""
 
 import copy
+import dataclasses
 import json
 import math
 import os
@@ -23,6 +24,7 @@ GAIN_RANGE = (0.05, 0.14)
 SPUR_LIMIT_DBC = -35.0
 LOCK_PERIODS = 2000
 RESET_PERIODS = 8
+TRACE_PERIODS = 20
 LOSS_PERIODS = 40
 WATCHDOG_PERIODS = 8
 COLD = -40.0
@@ -34,8 +36,11 @@ NOISE_PERIODS = 100000
 NOISE_OFFSET = 4e-12
 NOISE_SIGMA = 6e-12
 PHASES = 8
-BURST_PERIODS = 8
-BURST_OFFSET = 45e-12
+STEP_PERIODS = 8
+STEP_DELAY = 50e-12
+FAIL_PERIODS = 1500
+WEAK_PUMP = 0.1
+SLOW_RING = 0.5
 RELEASE_PERIODS = 3
 
 # Register addresses
@@ -71,18 +76,24 @@ class Harness:
         self.controls = None
         self.observed = None
         self.release = None
+        self.record = []
 
     def log(self, text):
         self.dut._log.info(f"{self.name}: {text}")
 
     def report(self, outputs):
-        """Log every change of the sequence's outputs."""
-        watched = ("band", "trim", "inj_en", "pfd_en", "lock", "cal_fail")
-        if self.controls is not None and os.environ.get("MDLL_TRACE"):
-            changes = [f"{name} {self.controls[name]} -> {outputs[name]}" for name in watched
-                       if outputs[name] != self.controls[name]]
-            if changes:
-                self.log(f"period {self.periods}: " + ", ".join(changes))
+        """With MDLL_TRACE set, log every change of the sequence's outputs and state."""
+        if not os.environ.get("MDLL_TRACE"):
+            return
+        outputs["state"] = self.dut.dut.control.state.value.to_unsigned()
+        if self.controls is None:
+            return
+        watched = ("band", "trim", "inj_en", "pfd_en", "lock", "cal_fail", "state")
+        changes = [f"{name} {self.controls[name]} -> {outputs[name]}" for name in watched
+                   if outputs[name] != self.controls[name]]
+        if changes:
+            self.log(f"period {self.periods}: {', '.join(changes)}, count {self.dut.dut.window_value.value.to_unsigned()}, "
+                     f"vctrl {self.observed.vctrl:.4f} V, ring {self.observed.frequency / 1e9:.4f} GHz")
 
     def read(self):
         value = self.dut.controls.value.to_unsigned()
@@ -109,8 +120,10 @@ class Harness:
                             cnt_rst_n=bool(outputs["cnt_rst_n"]), pre=bool(outputs["pre"]),
                             bias_en=bool(outputs["bias_en"]))
         observed = self.loop.period(controls, reference=self.edge_next, error_offset=error_offset)
+        if os.environ.get("MDLL_RECORD"):
+            self.record.append((dataclasses.asdict(controls), self.edge_next, error_offset))
         self.observed = observed
-        if os.environ.get("MDLL_TRACE") and outputs["pfd_en"] and self.periods % 20 == 0:
+        if os.environ.get("MDLL_TRACE") and outputs["pfd_en"] and self.periods % TRACE_PERIODS == 0:
             self.log(f"period {self.periods}: error {observed.error / 1e-12:.2f} ps, vctrl {observed.vctrl:.4f} V, "
                      f"near {observed.near}, far {observed.far}")
 
@@ -229,6 +242,8 @@ class Case:
                     f"{harness.periods} periods")
         folder = settings()[2]
         folder.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("MDLL_RECORD"):
+            (folder / f"{self.name}_controls.json").write_text(json.dumps(harness.record))
         (folder / f"{self.name}.json").write_text(json.dumps(self.result, indent=1))
         assert not self.failed, "; ".join(self.failed)
 
@@ -450,19 +465,55 @@ async def window_phase(dut):
 
 
 @cocotb.test()
-async def phase_burst(dut):
-    harness, case = await start(dut, "phase_burst")
+async def reference_step(dut):
+    harness, case = await start(dut, "reference_step")
     await harness.run(100)
 
-    # Move the reference edge far out for a few periods
-    burst = harness.periods
-    for _ in range(BURST_PERIODS):
-        await harness.step(error_offset=BURST_OFFSET)
-    fell = not all(harness.lock[burst:])
-    harness.log(f"reference edge moved by {BURST_OFFSET / 1e-12:.0f} ps for {BURST_PERIODS} periods, "
-                f"lock fell {fell}")
-    case.check(fell, f"lock falls within the {BURST_PERIODS} far periods")
-    relocked = await harness.until_lock()
-    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods")
-    await harness.run(200)
+    # Lengthen a few reference periods, so the ring's Nth edge comes early in each of them
+    step = harness.periods
+    for i in range(STEP_PERIODS):
+        await harness.step(error_offset=(i + 1) * STEP_DELAY)
+    fell = not all(harness.lock[step:])
+    harness.log(f"reference periods {STEP_DELAY / 1e-12:.0f} ps long for {STEP_PERIODS} periods, lock fell {fell}")
+    case.check(fell, f"lock falls within the {STEP_PERIODS} long periods")
+
+    # Hold the reference on its new phase
+    for _ in range(LOCK_PERIODS):
+        outputs, _ = await harness.step(error_offset=STEP_PERIODS * STEP_DELAY)
+        if outputs["lock"]:
+            break
+    case.check(bool(harness.lock[-1]), f"lock rises again within {LOCK_PERIODS} periods")
+    await harness.run(200, error_offset=STEP_PERIODS * STEP_DELAY)
+    case.finish()
+
+
+async def calibration_fails(dut, harness, case, text):
+    await harness.reset()
+    for _ in range(FAIL_PERIODS):
+        outputs, _ = await harness.step()
+    case.check(bool(outputs["cal_fail"]), f"{text}: cal_fail is set")
+    case.check(not any(harness.lock), f"{text}: lock never rises")
+    case.check(not any(harness.inj_en), f"{text}: injection stays off")
+
+
+@cocotb.test()
+async def cal_fail(dut):
+    parameters, seed, _ = settings()
+
+    # A pump at a tenth of its current leaves g low at the highest trim code
+    weak = dataclasses.replace(parameters,
+                               pump_up=(numpy.asarray(parameters.pump_up) * WEAK_PUMP).tolist(),
+                               pump_down=(numpy.asarray(parameters.pump_down) * WEAK_PUMP).tolist())
+    harness = Harness(dut, Loop(weak, seed=seed), "cal_fail")
+    case = Case("cal_fail", harness)
+    await calibration_fails(dut, harness, case, "weak pump")
+    case.result.update(weak_pump_trim=harness.controls["trim"])
+
+    # A ring at half speed leaves the band search short of its target at every code
+    slow = dataclasses.replace(parameters, rings=[
+        dataclasses.replace(table, frequency=(numpy.asarray(table.frequency) * SLOW_RING).tolist())
+        for table in parameters.rings])
+    case.harness = harness = Harness(dut, Loop(slow, seed=seed), "cal_fail")
+    await calibration_fails(dut, harness, case, "slow ring")
+    case.result.update(slow_ring_band=harness.controls["band"])
     case.finish()

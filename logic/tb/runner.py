@@ -10,7 +10,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[2]
 LOGIC = ROOT / "logic"
 CASES = ("cold_12", "cold_14", "cold_16", "cold_18", "cal_fail", "reference_loss_low", "reference_loss_high",
-         "register_write", "temperature_ramp", "gaussian_error", "window_phase", "phase_burst")
+         "register_write", "temperature_ramp", "gaussian_error", "window_phase", "reference_step")
 
 
 def sources():
