@@ -1,0 +1,22 @@
+"""Logic testbench smoke tests against the hand-set model"""
+
+import pytest
+
+from logic.tb import runner
+from model.parameters import nominal
+
+
+def test_cold_start_and_failed_calibration(tmp_path):
+    parameters = tmp_path / "nominal.json"
+    nominal().save(parameters)
+    print("running cold_16 and cal_fail in Icarus against the hand-set parameters")
+    results = runner.run(["cold_16", "cal_fail"], parameters, tmp_path / "run")
+    assert results["cold_16"]["passed"], results["cold_16"]["failures"]
+    assert 0 < results["cold_16"]["lock_time_s"] < 4e-6
+    assert results["cold_16"]["early_locks"] == 0
+    assert results["cal_fail"]["passed"], results["cal_fail"]["failures"]
+
+
+def test_unknown_case_fails(tmp_path):
+    with pytest.raises(ValueError):
+        runner.run(["cold_20"], tmp_path / "missing.json", tmp_path / "run")
