@@ -1,0 +1,138 @@
+# Control logic
+
+The control logic starts the MDLL, calibrates its band and pump trim, turns injection on, reports lock and recovers from the special cases below. It is synthesisable SystemVerilog in `logic/`, one block a file, with `mdll_logic` as its top. Everything runs on ref_clk except the reference watchdog, which runs on div because it must keep working when the reference stops.
+
+| Block | File | Function |
+|---|---|---|
+| mdll_logic | `logic/mdll_logic.sv` | Top, reset synchronisers, align timing, outputs |
+| sequencer | `logic/sequencer.sv` | Start-up sequence, band search, gain calibration, acquisition, restarts |
+| count_window | `logic/count_window.sv` | Clears the cycle counter, opens a 16- or 64-period window and reads the count |
+| lock_detect | `logic/lock_detect.sv` | Lock and loss of lock from near and far |
+| watchdog | `logic/watchdog.sv` | Reference watchdog in the div domain |
+| registers | `logic/registers.sv` | Register block on ref_clk |
+| reset_sync, synchronizer | `logic/reset_sync.sv`, `logic/synchronizer.sv` | Reset release and two-flop synchronisers |
+
+## Start-up sequence
+
+After rst_n is released, the sequence runs by itself. The table gives each step's length in reference periods of 4 ns. The acquisition pulses vary from start to start, so a cold start takes 470 periods plus one period for each pulse, about 1.9 to 2.0 µs.
+
+| Step | What the logic drives | Periods | Time |
+|---|---|---|---|
+| Reset release and bias | bias_en high, pre high | 33 | 0.13 µs |
+| Preset | pre high, so vctrl sits at vpre | 8 | 0.03 µs |
+| Band search | six 16-period counts, pre high, injection off | 126 | 0.50 µs |
+| Gain calibration | 64-period count, 16 cal_up pulses, 64-period count, trim search | 169 | 0.68 µs |
+| Acquisition | cal_up or cal_dn pulses, then a 64-period check | pulses + 68 | 0.27 µs and 4 ns a pulse |
+| Align | align and inj_en, then pfd_en one period later | 1 | 4 ns |
+| Lock count | 64 consecutive near periods | 65 | 0.26 µs |
+
+Each count clears the cycle counter for one period (cnt_rst_n low), holds cnt_en high for exactly 16 or 64 periods, and reads count one period after cnt_en falls, so the ripple counter has settled. At the target frequency a 16-period window counts 16·N and a 64-period window counts 64·N ring periods.
+
+### Band search
+
+The search starts at the band preset register (32 after reset) and moves by 16, 8, 4, 2 and 1 codes. A count above 16·N means that the ring is fast, so the next code is higher, because a higher code is slower. After six counts the logic keeps the measured code whose count lies nearest 16·N. If that count is still more than N away from 16·N (6.25 %), the target is outside the bands that the search can reach, and cal_fail is set. From the reset preset the search reaches codes 1 to 63.
+
+A 16-period window cannot wrap below 16 GHz, so its count is compared directly. A 64-period window at N = 18 counts 1152, past the counter's 1024, so every 64-period count is compared modulo 1024, as a signed 10-bit difference.
+
+### Gain calibration
+
+The preset is released and the logic counts 64 periods, forces 16 cal_up pulses (one a period, each as wide as sel), and counts 64 periods again. The change between the two counts is 512·g, about 46 at g = 0.09. Because Icp = 6 µA + 2 µA × trim, g is proportional to 3 + trim. The logic tries every trim code, one a period, and keeps the code t that minimises |25 (3 + t) Δ − 1152 (3 + t0)|, where Δ is the change and t0 the trim preset (3 after reset). A change of zero or below, or an end code (0 or 15) whose g would still lie beyond 0.09 ± 20 %, sets cal_fail.
+
+### Acquisition
+
+The second count gives the frequency error E = count − 64·N. One pulse at trim t moves a 64-period count by Δ (3 + t) / (16 (3 + t0)). The logic forces as many pulses at the calibrated trim as fit in the error (cal_dn when the ring is fast, cal_up when it is slow) and finishes with pulses at trim code 0, until less than half a fine pulse remains. It then restores the calibrated trim and counts 64 periods. If that count lies within 6 of 64·N, the Nth edge will land within 0.1 of a ring period of the reference edge, and the logic goes on to align. Otherwise it sizes a second train from the new count, and a second miss sets cal_fail.
+
+### Align and lock
+
+In the align period the logic raises inj_en and asserts align from the falling reference edge to the next rising one. The ring stops on the low reference and restarts with the select counter on the rising edge. pfd_en follows one period later. The lock detector counts only while pfd_en is high. lock rises after 64 consecutive near periods and falls after 4 consecutive far periods. A period that is not near clears the near count, so lock never rises on scattered near periods.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | Reference clock from refbuf, 250 MHz |
+| div | in | 1 | Ring divided by N, clock of the watchdog |
+| rst_n | in | 1 | Asynchronous reset, active low, released in step with each clock |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | Register port, sampled on ref_clk |
+| near, far | in | 1, 1 | Last comparison within 20 ps, beyond 30 ps |
+| count | in | 10 | Cycle count of ring periods, wraps at 1024 |
+| vlow, vhigh | in | 1, 1 | vctrl below 0.2 V, above vdd - 0.2 V |
+| reg_rdata | out | 8 | Register read data, registered on ref_clk |
+| band | out | 6 | Band code, higher is slower |
+| trim | out | 4 | Pump trim, Icp = 6 µA + 2 µA × trim |
+| nsel | out | 2 | N = 12 + 2 nsel |
+| inj_en | out | 1 | Injection enable |
+| align | out | 1 | Align step, from a falling reference edge to the next rising one |
+| pfd_en | out | 1 | Detector enable |
+| cal_up, cal_dn | out | 1, 1 | One forced pump pulse in the period's sel window |
+| cnt_en, cnt_rst_n | out | 1, 1 | Cycle counter enable and clear |
+| pre | out | 1 | Holds vctrl at vpre |
+| bias_en | out | 1 | Bias generator enable |
+| lock | out | 1 | Lock flag |
+| cal_fail | out | 1 | Calibration failed, injection stays off |
+
+## Registers
+
+Writes take effect on the next ref_clk rising edge. Reads return the register addressed on the previous edge.
+
+| Address | Name | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | 1 | read/write | enable: 0 stops the loop with the bias off, 1 starts the sequence |
+| 0x1 | nsel | 1:0 | 2 | read/write | N = 12 + 2 nsel |
+| 0x2 | band_preset | 5:0 | 32 | read/write | First code of the band search, and the band held in reset |
+| 0x3 | trim_preset | 3:0 | 3 | read/write | Trim used for gain calibration, and the trim held in reset |
+| 0x4 | status | 3:0 | 0 | read | Sequencer state |
+| 0x4 | status | 4 | 0 | read | lock |
+| 0x4 | status | 5 | 0 | read | cal_fail |
+| 0x4 | status | 6 | 0 | read | Reference lost, until the watchdog's restart is released |
+| 0x5 | band | 5:0 | 32 | read | Band code in use |
+| 0x6 | trim | 3:0 | 3 | read | Trim code in use |
+| 0x7 | gain_change | 7:0 | 0 | read | Change of the gain calibration's count, 512·g, held at 255 |
+| 0x8 | count_low | 7:0 | 0 | read | Last count read, bits 7:0 |
+| 0x9 | count_high | 1:0 | 0 | read | Last count read, bits 9:8 |
+
+The sequencer states read from status bits 3:0 are 0 idle, 1 bias, 2 preset, 3 and 4 band search, 5 to 9 gain calibration, 10 and 11 acquisition, 12 align, 13 MDLL mode and 14 cal_fail.
+
+## Special cases
+
+A write to nsel, band_preset or trim_preset while enable is 1 drops lock and injection at once and restarts the sequence at the preset step, so the band search runs again from the band preset. A write of 0 to control stops the loop with injection, pump and bias off and vctrl preset, and a write of 1 starts again from the bias step.
+
+In MDLL mode, vlow or vhigh drops lock and injection and restarts at the preset step, which pulls vctrl back to vpre before the band search.
+
+If the band search ends outside its target, the trim saturates, or acquisition misses twice, cal_fail is set. Injection, the detector and lock stay off and vctrl stays preset until a register write, a write to control or a reset starts the sequence again.
+
+The watchdog is armed while inj_en is high. It counts rising div edges, and if 2 divided periods pass without a reference edge it clears inj_en, pfd_en and lock asynchronously through a reset that is released on ref_clk. When the reference returns, the watchdog sees its edges again and the sequence restarts at the preset step. Before injection is on, div runs at the free ring's rate and can pass two edges in one reference period, so the watchdog is not armed, and a lost reference only pauses the sequence on ref_clk. Note that a count window open across such a pause reads high, and the calibration that follows sees it.
+
+In reset, injection and the pump are off, vctrl is preset, and the band and trim hold the reset presets (32 and 3). rst_n clears every flip-flop at once and is released through two flip-flops in each clock domain.
+
+## Verification
+
+You need Icarus Verilog 13 and cocotb 2.1.0 (`python3 -m pip install cocotb==2.1.0`). The logic also reads into Yosys with `read_slang logic/*.sv --top mdll_logic`.
+
+The reset test `logic/tb/reset_test.sv` asserts rst_n before the first clock edge, holds it for 8 periods, releases it and runs 200 periods. It records every output bit that is X or Z at any check and prints `unknown_outputs = K`, and it also prints `reset_state_errors = K` for outputs that do not hold their reset values (injection, pump pulses, pre, band and trim).
+
+```
+iverilog -g2012 -o build/reset_test.vvp -s reset_test logic/*.sv logic/tb/reset_test.sv
+vvp -n build/reset_test.vvp
+```
+
+The cocotb testbench in `logic/tb/` closes the loop around the edge-by-edge model (`model.loop.Loop`). The top `tb_top.sv` makes 4 ns reference slots. Three nanoseconds into each slot the testbench reads the logic's outputs, steps the model by one reference period, and drives near, far, count, vlow and vhigh for the next rising edge. The model's div edges of one period are replayed in the next, which shifts div by exactly one reference period and changes nothing for the watchdog. A lost reference holds ref_clk low or high while the slots go on.
+
+| Case | What it checks |
+|---|---|
+| cold_12, cold_14, cold_16, cold_18 | Lock from reset within 4 µs at each N, lock held for 300 periods; records lock time, band, trim and g |
+| cal_fail | A pump at a tenth of its current (trim saturated) and a ring at half speed (band search outside its target): cal_fail set, injection off, lock never raised |
+| reference_loss_low, reference_loss_high | Reference stopped low or high for 40 periods: lock falls within 8 periods, inj_en and pfd_en clear, lock returns after the reference does |
+| register_write | Registers read back while locked, then a write to trim_preset: lock falls within 2 periods and returns |
+| temperature_ramp | Locked at -40 C, ramped to 125 C over 20 000 periods and held 2000: a relock at every vmon trip, locked at the end, and while locked the error within the spur limit (-35 dBc) and g from 0.05 to 0.14 at a probe every 1000 periods |
+| gaussian_error | 100 000 periods of 6 ps rms Gaussian reference error on a 4 ps offset after lock: lock never falls |
+| window_phase | Count window start swept over 8 phases of a ring period: g after calibration within 0.09 ± 20 % at every phase |
+| reference_step | Eight reference periods 50 ps long while locked: lock falls and rises again |
+
+Every case also counts early locks. A lock rise is early when the model's error at that period lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). g is measured on a copy of the model at the logic's trim, from exact counts of 64 periods around 16 cal_up pulses (512·g).
+
+To run cases yourself, call `logic.tb.runner.run(cases, parameters_path, folder, seed=0)` with a parameters file written by `model.parameters.Parameters.save`. It returns, for every case, `passed`, `early_locks`, its failures and, for a cold start, `lock_time_s`, `band`, `trim` and `gain`. Set `MDLL_TRACE=1` to log every change of the sequence, and `MDLL_RECORD=1` to write the controls of every period, so that a model run can be replayed without the logic.
+
+The logic bench (`PYTHONPATH=. python3 benches/logic.py`) fits the model at tt with both temperature ends, runs the reset test and every case, and prints `failures`, `early_locks` and `unknown_outputs`. A case that cannot run counts as a failure and the bench exits non-zero.
+
+The deliberate test bug `tests/faults/fault_lock_count.patch` makes the lock detector keep its near count over periods that are not near. The reference_step case catches it, because lock then rises again at the first near period after the step, while the error is still far from its final value.
