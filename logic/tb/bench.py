@@ -175,6 +175,9 @@ class Harness:
         await self.step()
         return self.read()["reg_rdata"]
 
+    def failed_calibration(self):
+        return " (cal_fail is set)" if self.controls and self.controls["cal_fail"] else ""
+
     @property
     def periods(self):
         return len(self.lock)
@@ -258,7 +261,7 @@ async def start(dut, name, nsel=2, **loop_arguments):
     await harness.reset(nsel)
     case = Case(name, harness)
     locked = await harness.until_lock()
-    case.check(locked, f"lock rises within {LOCK_PERIODS} periods of the reset release")
+    case.check(locked, f"lock rises within {LOCK_PERIODS} periods of the reset release{harness.failed_calibration()}")
     return harness, case
 
 
@@ -319,7 +322,8 @@ async def reference_loss(dut, name, stuck_high):
     # Bring the reference back
     back = harness.periods
     relocked = await harness.until_lock()
-    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods of the reference's return")
+    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods of the reference's return"
+                            f"{harness.failed_calibration()}")
     if relocked:
         case.result.update(relock_time_s=(harness.periods - 1 - back) * REFERENCE_PERIOD)
     await harness.run(200)
@@ -361,7 +365,7 @@ async def register_write(dut):
     harness.log(f"trim preset written, lock fell after {fall} periods")
     case.check(fall is not None and fall <= 2, "lock falls within 2 periods of the write")
     relocked = await harness.until_lock()
-    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods of the write")
+    case.check(relocked, f"lock rises again within {LOCK_PERIODS} periods of the write{harness.failed_calibration()}")
     if relocked:
         case.result.update(relock_time_s=(harness.periods - 1 - written) * REFERENCE_PERIOD)
     await harness.run(200)
