@@ -95,9 +95,9 @@ The sequencer states read from status bits 3:0 are 0 idle, 1 bias, 2 preset, 3 a
 
 ## Special cases
 
-A write to nsel, band_preset or trim_preset while enable is 1 drops lock and injection at once and restarts the sequence at the preset step, so the band search runs again from the band preset. A write of 0 to control stops the loop with injection, pump and bias off and vctrl preset, and a write of 1 starts again from the bias step.
+A write to nsel, band_preset or trim_preset while enable is 1 drops injection on the next period and lock on the period after, and restarts the sequence at the preset step, so the band search runs again from the band preset. A write of 0 to control stops the loop with injection, pump and bias off and vctrl preset, and a write of 1 starts again from the bias step.
 
-In MDLL mode, vlow or vhigh drops lock and injection and restarts at the preset step, which pulls vctrl back to vpre before the band search.
+In MDLL mode, vlow or vhigh drops injection and lock in the same way and restarts at the preset step, which pulls vctrl back to vpre before the band search.
 
 If the band search ends outside its target, the trim saturates, or acquisition misses twice, cal_fail is set. Injection, the detector and lock stay off and vctrl stays preset until a register write, a write to control or a reset starts the sequence again.
 
