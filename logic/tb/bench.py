@@ -37,7 +37,7 @@ NOISE_OFFSET = 4e-12
 NOISE_SIGMA = 6e-12
 PHASES = 8
 STEP_PERIODS = 8
-STEP_DELAY = 50e-12
+STEP_DELAY = -50e-12
 FAIL_PERIODS = 1500
 WEAK_PUMP = 0.1
 SLOW_RING = 0.5
@@ -473,13 +473,13 @@ async def reference_step(dut):
     harness, case = await start(dut, "reference_step")
     await harness.run(100)
 
-    # Lengthen a few reference periods, so the ring's Nth edge comes early in each of them
+    # Shorten a few reference periods, so the ring's Nth edge comes late in each of them
     step = harness.periods
     for i in range(STEP_PERIODS):
         await harness.step(error_offset=(i + 1) * STEP_DELAY)
     fell = not all(harness.lock[step:])
-    harness.log(f"reference periods {STEP_DELAY / 1e-12:.0f} ps long for {STEP_PERIODS} periods, lock fell {fell}")
-    case.check(fell, f"lock falls within the {STEP_PERIODS} long periods")
+    harness.log(f"reference periods {-STEP_DELAY / 1e-12:.0f} ps short for {STEP_PERIODS} periods, lock fell {fell}")
+    case.check(fell, f"lock falls within the {STEP_PERIODS} short periods")
 
     # Hold the reference on its new phase
     for _ in range(LOCK_PERIODS):

@@ -127,7 +127,7 @@ The cocotb testbench in `logic/tb/` closes the loop around the edge-by-edge mode
 | temperature_ramp | Locked at -40 C, ramped to 125 C over 20 000 periods and held 2000: a relock at every vmon trip, locked at the end, and while locked the error within the spur limit (-35 dBc) and g from 0.05 to 0.14 at a probe every 1000 periods |
 | gaussian_error | 100 000 periods of 6 ps rms Gaussian reference error on a 4 ps offset after lock: lock never falls |
 | window_phase | Count window start swept over 8 phases of a ring period: g after calibration within 0.09 ± 20 % at every phase |
-| reference_step | Eight reference periods 50 ps long while locked: lock falls and rises again |
+| reference_step | Eight reference periods 50 ps short while locked: lock falls and rises again |
 
 Every case also counts early locks. A lock rise is early when the model's error at that period lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). g is measured on a copy of the model at the logic's trim, from exact counts of 64 periods around 16 cal_up pulses (512·g).
 
