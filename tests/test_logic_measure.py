@@ -49,7 +49,13 @@ def test_rise_before_settling_is_early():
     lock = [False] * 5 + [True] * 295
     count, worst = measure.early_locks(lock, error)
     assert count == 1
-    assert worst == pytest.approx(25 * PS * 0.91 ** 5)
+    assert worst == pytest.approx(25 * PS * sum(0.91 ** k for k in range(2, 6)) / 4)
+
+
+def test_jitter_at_a_settled_rise_is_not_early():
+    error = [(3 * PS if k % 2 else -3 * PS) for k in range(200)]
+    lock = [False] * 101 + [True] * 99
+    assert measure.early_locks(lock, error)[0] == 0
 
 
 def test_final_value_is_the_settled_error_not_zero():
@@ -66,13 +72,12 @@ def test_early_lock_limit_is_2_ps():
 
 
 def test_worst_early_lock_in_both_orders():
-    quiet = [0.0] * 60
-    first = [False] * 2 + [True] * 60 + [False] * 2
-    small = [0.0] * 2 + [3 * PS] + quiet[1:] + [0.0] * 2
-    large = [0.0] * 2 + [9 * PS] + quiet[1:] + [0.0] * 2
-    lock = first + first
-    assert measure.early_locks(lock, small + large) == (2, pytest.approx(9 * PS))
-    assert measure.early_locks(lock, large + small) == (2, pytest.approx(9 * PS))
+    stretch = [False] * 3 + [True] * 60 + [False]
+    small = [12 * PS] * 4 + [0.0] * 60
+    large = [36 * PS] * 4 + [0.0] * 60
+    lock = stretch + stretch
+    assert measure.early_locks(lock, small + large) == (2, pytest.approx(36 * PS))
+    assert measure.early_locks(lock, large + small) == (2, pytest.approx(36 * PS))
 
 
 def test_stretch_ends_at_the_given_period():

@@ -5,6 +5,7 @@ import math
 REFERENCE_PERIOD = 4e-9
 SETTLE_LIMIT = 2e-12
 FINAL_PERIODS = 32
+RISE_PERIODS = 4
 
 
 class MeasurementFailed(ValueError):
@@ -69,7 +70,9 @@ def early_locks(lock, error, end=None, limit=SETTLE_LIMIT):
     """Lock rises while the error lies more than limit from the final error of the stretch that the rise starts.
 
     A stretch ends where lock falls or at end (a period index), so a disturbance after that point does not move
-    the final value. Returns the count and the largest distance found.
+    the final value. The error at a rise is the mean of the last four compared periods up to it, because the
+    model's error carries a random jitter of its own that says nothing about settling. Returns the count and the
+    largest distance found.
     """
     flags = _flags(lock, "lock")
     errors = _numbers(error, "error")
@@ -85,10 +88,10 @@ def early_locks(lock, error, end=None, limit=SETTLE_LIMIT):
         while stop < end and flags[stop]:
             stop += 1
         final = final_error(errors, k, stop)
-        here = errors[k] if not math.isnan(errors[k]) else errors[k - 1]
-        if math.isnan(here):
+        recent = [value for value in errors[max(k - RISE_PERIODS + 1, 0):k + 1] if not math.isnan(value)]
+        if not recent:
             raise MeasurementFailed(f"no comparison at the lock rise in period {k}")
-        distance = abs(here - final)
+        distance = abs(sum(recent) / len(recent) - final)
         worst = max(worst, distance)
         if distance > limit:
             count += 1

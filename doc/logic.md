@@ -129,7 +129,7 @@ The cocotb testbench in `logic/tb/` closes the loop around the edge-by-edge mode
 | window_phase | Count window start swept over 8 phases of a ring period: g after calibration within 0.09 ± 20 % at every phase |
 | reference_step | Eight reference periods 50 ps short while locked: lock falls and rises again |
 
-Every case also counts early locks. A lock rise is early when the model's error at that period lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). g is measured on a copy of the model at the logic's trim, from exact counts of 64 periods around 16 cal_up pulses (512·g).
+Every case also counts early locks. A lock rise is early when the model's error lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). The error at the rise is the mean of the last four periods up to it, because the model's error carries a random jitter of its own that says nothing about settling. g is measured on a copy of the model at the logic's trim, from exact counts of 64 periods around 16 cal_up pulses (512·g).
 
 To run cases yourself, call `logic.tb.runner.run(cases, parameters_path, folder, seed=0)` with a parameters file written by `model.parameters.Parameters.save`. It returns, for every case, `passed`, `early_locks`, its failures and, for a cold start, `lock_time_s`, `band`, `trim` and `gain`. Set `MDLL_TRACE=1` to log every change of the sequence, and `MDLL_RECORD=1` to write the controls of every period, so that a model run can be replayed without the logic.
 
