@@ -70,7 +70,6 @@ class Harness:
         self.write = None
         self.lock = []
         self.error = []
-        self.pfd_en = []
         self.inj_en = []
         self.vmon = []
         self.controls = None
@@ -158,7 +157,6 @@ class Harness:
 
         self.lock.append(bool(outputs["lock"]))
         self.error.append(float(observed.error))
-        self.pfd_en.append(bool(outputs["pfd_en"]))
         self.inj_en.append(bool(outputs["inj_en"]))
         self.vmon.append(bool(observed.vlow or observed.vhigh))
         return outputs, observed
@@ -183,7 +181,7 @@ class Harness:
         return len(self.lock)
 
     async def reset(self, nsel=2):
-        """Hold reset for a few periods, release it and set N on the first period after."""
+        """Hold reset for a few periods, release it, and set N when the other value is asked for."""
         self.dut.rst_n.value = 0
         for _ in range(RESET_PERIODS):
             await self.step()
