@@ -136,3 +136,18 @@ To run cases yourself, call `logic.tb.runner.run(cases, parameters_path, folder,
 The logic bench (`PYTHONPATH=. python3 benches/logic.py`) fits the model at tt with both temperature ends, runs the reset test and every case, and prints `failures`, `early_locks` and `unknown_outputs`. A case that cannot run counts as a failure and the bench exits non-zero.
 
 The deliberate test bug `tests/faults/fault_lock_count.patch` makes the lock detector keep its near count over periods that are not near. The reference_step case catches it, because lock then rises again at the first near period after the step, while the error is still far from its final value.
+
+## Results
+
+These figures come from the edge-by-edge model fitted at tt (schematic netlists of the blocks, rings at 25, -40 and 125 C) with the logic in Icarus, from one run of `benches/logic.py` on commit e20c91b, seed 0. The bench printed `failures = 1`, `early_locks = 0` and `unknown_outputs = 0`, and took 403 s of CPU, 295 s of which was the ngspice runs of the model's fit.
+
+| Case | N | Lock time | Band | Trim | g at lock |
+|---|---|---|---|---|---|
+| cold_12 | 12 | 1.980 µs | 25 | 2 | 0.083 |
+| cold_14 | 14 | 1.956 µs | 19 | 3 | 0.098 |
+| cold_16 | 16 | 1.968 µs | 14 | 2 | 0.084 |
+| cold_18 | 18 | 1.996 µs | 10 | 2 | 0.086 |
+
+cal_fail, both reference-loss cases, register_write, gaussian_error, window_phase and reference_step passed. The watchdog dropped lock 4 periods after the reference stopped low and 5 after it stopped high, and the loop locked again 2.2 µs after the reference returned. Over the eight window phases g after calibration was 0.084 at every phase, 6.8 % from 0.09. In the 100 000 periods of Gaussian error lock never fell.
+
+temperature_ramp failed and stays in as a listed miss. Locked at -40 C with g = 0.084, the loop keeps its trim while the ring warms, and the ring's gain falls with temperature at an almost constant vctrl (0.35 to 0.39 V), so g drops below 0.05 between the probes at 67 and 76 C and reaches 0.038 at 125 C while lock stays high. vmon never trips on this ramp, so nothing restarts the calibration. The error stayed within the spur limit (4.4 ps at 4 GHz) in every locked period. The logic would need a retrim while locked, or the ring a flatter gain over temperature, to hold the bandwidth row across the ramp.
