@@ -120,7 +120,7 @@ The cocotb testbench in `logic/tb/` closes the loop around the edge-by-edge mode
 
 | Case | What it checks |
 |---|---|
-| cold_12, cold_14, cold_16, cold_18 | Lock from reset within 4 µs at each N, lock held for 300 periods; records lock time, band, trim and g |
+| cold_12, cold_14, cold_16, cold_18 | Lock from reset within 4 µs at each N and held for 300 periods, with lock time, band, trim and g recorded |
 | cal_fail | A pump at a tenth of its current (trim saturated) and a ring at half speed (band search outside its target): cal_fail set, injection off, lock never raised |
 | reference_loss_low, reference_loss_high | Reference stopped low or high for 40 periods: lock falls within 8 periods, inj_en and pfd_en clear, lock returns after the reference does |
 | register_write | Registers read back while locked, then a write to trim_preset: lock falls within 2 periods and returns |
