@@ -276,6 +276,13 @@ async def cold_start(dut, nsel):
         case.check(lock_time <= LOCK_LIMIT_S, f"lock time {lock_time / 1e-6:.3f} us within 4 us")
     await harness.run(300)
     case.check(not measure.falls(harness.lock), "lock holds for 300 periods")
+
+    # Record how long a start went without lock, the least its lock time can be
+    if not any(harness.lock):
+        unlocked = (len(harness.lock) - harness.release) * REFERENCE_PERIOD
+        case.result.update(unlocked_s=unlocked, band=harness.controls["band"], trim=harness.controls["trim"],
+                           cal_fail=bool(harness.controls["cal_fail"]))
+        harness.log(f"no lock in {unlocked / 1e-6:.3f} us after the reset release{harness.failed_calibration()}")
     case.finish()
 
 
