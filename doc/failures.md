@@ -97,3 +97,9 @@ With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V wa
 
 ## Detector: zero moves with vctrl through the multiplexer
 The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.4 to 1.0 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero reached -2.7 ps or worse. Not fixed.
+
+## Gain calibration: comparisons carry more charge than the held current
+The model fitted at tt to the rebuilt detector and pump gives 1.33, 1.53 and 1.39 times the held trim-0 current as the charge per ps of skew in a comparison, at vctrl = 0.2 V, vdd/2 and vdd - 0.2 V. The gain calibration moves vctrl with sel-wide cal pulses, whose charge follows the held current, so the trim it picks for g = 0.09 gives g of about 0.16 in MDLL mode. The model bench at tt then reads 6.85 to 6.90 MHz at vdd/2 for N = 12 to 16, above the specification's 6 MHz. The cause of the extra charge in short pulses is not found yet, and the bandwidth row is listed as missed.
+
+## Temperature ramp: trim not followed after lock
+In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, while vctrl moves towards vdd - 0.2 V where the oscillator gain is low. g falls below 0.05 between about 67 C and 76 C and reaches about 0.04 at 125 C, yet vmon never trips, so nothing recalibrates. The case fails and stays in the bench as a listed miss. The cure is the one for the gain spread: a fine control whose gain holds within 1.3 over the trip points, or a retrim when vctrl crosses an inner threshold.
