@@ -12,7 +12,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
            │                                       cycle_counter ◄── tap3┘
            ├─► pfd ◄── ring_p at the mux, gated by sel ── up/dn ─► cp + C_ctrl ─► vctrl ─► vmon
            │    └── near/far                                    ▲ trim, pre
-           └─► logic (not built yet)                     bias ─┘ ibias, vpre
+           └─► logic (SystemVerilog)                     bias ─┘ ibias, vpre
 ```
 
 ## Results
@@ -58,7 +58,7 @@ The lock transient below is the main run at tt of that CI run (schematic, transi
 
 ## Using the project
 
-You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Python 3 with numpy, pytest and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list and is not a sign-off.
+You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Icarus Verilog 13, Python 3 with numpy, pytest, matplotlib and cocotb 2.1, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list and is not a sign-off.
 
 | Command | What it does |
 |---|---|
@@ -67,6 +67,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Python 3 with numpy, p
 | `make netlists` | Writes the xschem netlists of the leaf blocks into `build/netlists/` |
 | `make test` | Runs the project's own tests (pytest), the gm/ID tool included |
 | `make leaves` | Runs the short deck of every leaf block at tt |
+| `make model` | Fits the loop model to block runs at tt and writes `doc/plots/phase_noise_tt.png`, the phase noise estimate by source |
 
 `.ci/run` installs what the project uses, runs `make check` and prints its wall time and the CPU time of everything that it ran.
 
@@ -77,7 +78,10 @@ You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Python 3 with numpy, p
 | `xschem/cells/` | Leaf schematics: refbuf, injmux, delay_cell, band_bank, tspc_dff, pfd, cp, bias, vmon, outbuf |
 | `xschem/devices/` | The project's device symbols (nmos_lvt, pmos_lvt by fins, ideal R and C scaled by the corner, wire load) |
 | `spice/` | Hand-written levels above the leaves: ring, sel_counter, cycle_counter, core |
-| `benches/` | The signoff benches (ring, pfdcp, loop), the leaf decks, the counters' decks and the behavioural stand-ins used to close the loop first |
+| `benches/` | The signoff benches (ring, pfdcp, loop, model, logic), the leaf decks, the counters' decks and the behavioural stand-ins used to close the loop first |
+| `model/` | The edge-by-edge loop model, its fits to block runs, the bandwidth and the jitter estimate |
+| `logic/` | The logic in SystemVerilog, its Icarus reset test and its cocotb testbench around the model |
 | `mdll/` | Measurement code, ngspice helpers, the loop decks and the gm/ID tool |
+| `tests/` | The project's tests, its own test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, gm/ID tool guide, design failures and recorded attempts |
+| `doc/` | Datasheet, design review, model and logic guides, gm/ID tool guide, design failures and recorded attempts |

@@ -102,4 +102,4 @@ The multiplexer's out_p rises only when its ring_n input has fallen far enough, 
 The model fitted at tt to the rebuilt detector and pump gives 1.33, 1.53 and 1.39 times the held trim-0 current as the charge per ps of skew in a comparison, at vctrl = 0.2 V, vdd/2 and vdd - 0.2 V. The gain calibration moves vctrl with sel-wide cal pulses, whose charge follows the held current, so the trim it picks for g = 0.09 gives g of about 0.16 in MDLL mode. The model bench at tt then reads 6.85 to 6.90 MHz at vdd/2 for N = 12 to 16, above the specification's 6 MHz. The cause of the extra charge in short pulses is not found yet, and the bandwidth row is listed as missed.
 
 ## Temperature ramp: trim not followed after lock
-In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, while vctrl moves towards vdd - 0.2 V where the oscillator gain is low. g falls below 0.05 between about 67 C and 76 C and reaches about 0.04 at 125 C, yet vmon never trips, so nothing recalibrates. The case fails and stays in the bench as a listed miss. The cure is the one for the gain spread: a fine control whose gain holds within 1.3 over the trip points, or a retrim when vctrl crosses an inner threshold.
+In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, while the ring's gain falls with temperature at an almost constant vctrl (0.35 to 0.39 V). g falls below 0.05 between about 67 C and 76 C and reaches about 0.04 at 125 C, yet vmon never trips, so nothing recalibrates. The case fails and stays in the bench as a listed miss. A pump current that rises with temperature as the ring's gain falls, or a retrim while locked, would hold g. Note that the model holds one pump table, fitted at 25 C, so the pump's own change with temperature is not in this case.
