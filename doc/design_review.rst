@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - A calibration that counts divided pulses over 32 periods moves its count by 1.44 for eight pulses at g = 0.09, so the trim saturates and every start fails.
      - serious
      - The cycle counter counts ring periods. Band search uses 16-period windows, gain calibration 64-period windows with 16 half-period pulses.
-     - Logic bench case sweeping the window's start phase. Not built yet (pending key ``logic``).
+     - Logic bench case window_phase: the count window's start swept over eight phases of a ring period, g after calibration within 0.09 +- 20 % at every phase.
    * - DR3
      - With inj_en reaching no block, the counter injects during band search, so every band above 3.9 GHz counts exactly 32 and the search is blind.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by readers who had only the specificati
      - A reference stuck low with msel on the reference stops the ring and the divided clock, and lock stays high on a dead clock.
      - serious
      - msel has a self-timed release of about 300 ps. A watchdog in the divided-clock domain clears inj_en and lock.
-     - Row ref_loss (loop bench runs with the reference stopping low and high). The watchdog's logic bench cases are not built yet (pending key ``logic``).
+     - Row ref_loss (loop bench runs with the reference stopping low and high), and logic bench cases reference_loss_low and reference_loss_high, which require lock to fall and return.
    * - DR6
      - A die warming from 25 C to 125 C after lock drifts past a fine range of +-8 %, and nothing recovers.
      - serious
      - Fine range of at least +-12 %, vmon trip points at 0.2 V and vdd - 0.2 V that make the logic relock.
-     - Logic bench case ramping the model from its -40 C to its 125 C fit. Not built yet (pending key ``logic``). See also R11.
+     - Logic bench case temperature_ramp, ramping the model from its -40 C to its 125 C fit after lock. It fails and is listed as missed, because g leaves 0.05 to 0.14 while lock stays high. See also R11.
    * - DR7
      - One 12 ps lock window with no hysteresis drops lock about 70 times a second at 4 ps rms jitter.
      - serious
      - Lock rises after 64 periods within 20 ps and falls after 4 periods beyond 30 ps.
-     - Logic bench case of 100 000 periods of Gaussian error. Not built yet (pending key ``logic``).
+     - Logic bench case gaussian_error, 100 000 periods of 6 ps rms on a 4 ps offset after lock, with no fall of lock.
    * - DR8
      - Band search runs at vctrl = vdd/2, but the range was stated at the fine-range ends. At ss and N = 18 the fastest centre is 4.40 GHz and the search fails.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The bandwidth mapped from g by g f_ref / 2 pi gives 6.5 MHz at g = 0.15 in the sampled loop, above 6 MHz.
      - minor
      - The trim holds g from 0.05 to 0.14, and the bandwidth is taken from the sampled transfer.
-     - Row bandwidth. Not built yet (pending key ``model``).
+     - Row bandwidth (model bench), taken from the sampled transfer with the g of the model's own settling.
    * - R11
      - The fine range is stated between 0.15 V and vdd - 0.15 V, but lock is dropped at the vmon trip points, 0.2 V and vdd - 0.2 V. For a linear ring at 0.665 V only 8.7 % of the 12 % lies inside, which tracks about 70 C of drift, not 165 C.
      - serious
@@ -71,12 +71,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - The trim is set once near vdd/2, but lock holds from 0.2 V to vdd - 0.2 V. A ring whose gain falls from 1.0/V to 0.4/V over that span leaves g at 0.04, below the 2 MHz bandwidth, with lock still high. A static phase bench at vdd/2 hides pump mismatch near the trip points.
      - serious
      - The static phase figure is the worst of vctrl = 0.2 V, vdd/2 and vdd - 0.2 V. The ring bench reports the spread of its gain over the same three points.
-     - Row static_phase (worst of three vctrl points) and project row gain_spread (ring bench, gain_ratio). The bandwidth at the three points waits for the model (pending key ``bandwidth_over_vctrl``).
+     - Row static_phase (worst of three vctrl points), project row gain_spread (ring bench, gain_ratio) and row bandwidth, which the model bench prints for each N at vctrl = 0.2 V, vdd/2 and vdd - 0.2 V with the band and trim that the logic chose at lock.
    * - R13
      - The model-agreement row takes the largest e[k] difference as a share of the first error. A model at g = 0.09 against transistors at g = 0.15 differs by at most 19.8 %, so the row passes while the circuit's bandwidth is 6.5 MHz.
      - serious
      - g is fitted to the transistor step response too, must agree with the model's g within 20 %, and the bandwidth row is computed from the transistor-fitted gain.
-     - Not built yet (pending key ``model_gain_fit``).
+     - Row model_agreement (loop bench), whose figure is the larger of the g difference and the e[k] difference. The bandwidth row itself is taken from the model's g, which that row holds to the transistors' within 20 %.
 
 Second reading, after the first build
 -------------------------------------
