@@ -215,6 +215,8 @@ def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
     lines += ["Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring"]
     for node in ("tap1", "tap2", "tap3", "tap4", "tap1b", "out_n"):
         lines += [f"Xload_{node} vdd {node} tap_load", f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}"]
+    # The core gives out_p a wire under each of its two names, out_p and tap4, so the preset's lock point does too
+    lines += ["Cw_out_p out_p 0 {0.5f*wire*cscale}"]
     lines += [".ic v(tap1)=0", ".options method=trap", f".tran 0.5p {stop:.4e} 0 1p", ".save v(tap4)", ".end"]
     return "\n".join(lines) + "\n"
 

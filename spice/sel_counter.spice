@@ -16,6 +16,11 @@ Np y a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: clock of the toggle stage, 10 fin
 Nn y a vss vss nmos_lvt l=20n nfin=3 $ 3 fins
 .ends
 
+.subckt sc_inv4 vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives a replica stage input, 14 fins
+Nn y a vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+.ends
+
 .subckt sc_inv5 vdd vss a y
 Np y a vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: half-rate clock of five flip-flops, 50 fins
 Nn y a vss vss nmos_lvt l=20n nfin=5 $ 5 fins
@@ -30,19 +35,16 @@ Nn2 x b vss vss nmos_lvt l=20n nfin=3 $ 3 fins
 Cx x 0 {0.15f*wire*cscale}
 .ends
 
-* y = not (a and b and c and d), a next to the output
-.subckt sc_nand4 vdd vss a b c d y
+* y = not (a and b and c), a next to the output
+.subckt sc_nand3 vdd vss a b c y
 Np1 y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a is the window edge, the others are levels
 Np2 y b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Np3 y c vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Np4 y d vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nn1 y a x1 vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 4
-Nn2 x1 b x2 vss nmos_lvt l=20n nfin=4 $ 4 fins
-Nn3 x2 c x3 vss nmos_lvt l=20n nfin=4 $ 4 fins
-Nn4 x3 d vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+Nn1 y a x1 vss nmos_lvt l=20n nfin=3 $ 3 fins: stack of 3
+Nn2 x1 b x2 vss nmos_lvt l=20n nfin=3 $ 3 fins
+Nn3 x2 c vss vss nmos_lvt l=20n nfin=3 $ 3 fins
 Cx1 x1 0 {0.15f*wire*cscale}
 Cx2 x2 0 {0.15f*wire*cscale}
-Cx3 x3 0 {0.15f*wire*cscale}
 .ends
 
 .subckt sc_nor2 vdd vss a b y
@@ -102,51 +104,94 @@ Cy2 y2 0 {0.15f*wire*cscale}
 Cy3 y3 0 {0.15f*wire*cscale}
 .ends
 
-* Tap1 and tap1b buffers, edge pulses, the msel latch and the sel driver, kept as one compact cell because the
-* msel delay sets the sel margin. tap1 and tap1b switch fast only when they rise, so msel is set by a pulse on the
-* rising tap1b and cleared by a pulse on the rising tap1; a level on either would follow the slow falling edges.
-.subckt sc_select vdd vss tap1 tap1b g ws msel mselb sel sb
+* Replica stage: a delay cell with its own band bank, as one ring stage but without a tap buffer on its outputs
+.subckt sc_replica vdd vss vctrl b0 b1 b2 b3 b4 b5 in_p in_n out_p out_n
+Xcell vdd vss vctrl in_p in_n out_p out_n delay_cell
+Xbank vss out_p out_n b0 b1 b2 b3 b4 b5 band_bank
+Cwp out_p 0 {0.5f*wire*cscale}
+Cwn out_n 0 {0.5f*wire*cscale}
+.ends
+
+* Select cell. Each msel edge is taken from a tap1 or tap1b edge half a ring period earlier through five replica
+* stages, so its delay follows the ring period and a window closes even when the ring stops in it. Only rising
+* replica edges are used, because a delay cell's single-ended fall is slow.
+.subckt sc_select vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel sb
 Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nan a tap1b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 
-* Delayed complements, the pulse widths; da3 stays high while g is low, which blocks the set
-Xda1 vdd vss a da1 sc_inv1
+* Drive the replica half ring, p side following tap1
+Xdp vdd vss t1b chain_p sc_inv4
+Xdn vdd vss a chain_n sc_inv4
+
+* Replica half ring, replica_p following tap1 half a period late
+Xr1 vdd vss vctrl b0 b1 b2 b3 b4 b5 chain_p chain_n r1p r1n sc_replica
+Xr2 vdd vss vctrl b0 b1 b2 b3 b4 b5 r1p r1n r2p r2n sc_replica
+Xr3 vdd vss vctrl b0 b1 b2 b3 b4 b5 r2p r2n r3p r3n sc_replica
+Xr4 vdd vss vctrl b0 b1 b2 b3 b4 b5 r3p r3n r4p r4n sc_replica
+Xr5 vdd vss vctrl b0 b1 b2 b3 b4 b5 r4p r4n replica_p replica_n sc_replica
+
+* Restart flag: set by align, cleared once align has fallen and msel is clear
+Xrmr vdd vss align q rmr sc_nor2
+Xrm vdd vss rmr rmb rm sc_nor2
+Xrmb vdd vss align rm rmb sc_nor2
+
+* Set and clear sources. replica_p pulls qb down itself, one gate ahead of the clear, which passes a NAND that
+* blocks it while the restart flag is up.
+Nsbp a2 replica_p vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: starts the pulse width and the q write
+Nsbn a2 replica_p vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Xcb vdd vss replica_n rmb c2 sc_nand2
+
+* Delayed complements, the pulse widths; da3 stays high while g is low, which blocks the set. The set is five
+* gates long because at ss the window opens with the set edge and cuts the pulse's start.
+Xda1 vdd vss a2 da1 sc_inv1
 Xda2 vdd vss da1 da2 sc_inv1
-Xda3 vdd vss da2 g da3 sc_nand2
-Xdb1 vdd vss t1b db1 sc_inv1
+Xda4 vdd vss da2 da4 sc_inv1
+Xda5 vdd vss da4 da5 sc_inv1
+Xda3 vdd vss da5 g da3 sc_nand2
+Xsen vdd vss da3 sen sc_inv2
+Xdb1 vdd vss c2 db1 sc_inv1
 Xdb2 vdd vss db1 db2 sc_inv1
 Xdb3 vdd vss db2 db3 sc_inv1
 
-* Set pulse s = not (a or da3), high for three gate delays after tap1b rises in the window
-Nsp2 xs da3 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: stack of 2, da3 is low before the edge
-Nsp1 s a xs vdd pmos_lvt l=20n nfin=3 $ 3 fins: a is the critical input, next to the output
-Nsn1 s a vss vss nmos_lvt l=20n nfin=1 $ 1 fin: the fall ends the pulse, not timed
-Nsn2 s da3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-
-* Clear pulse r = not ((t1b or db3) and g), high after tap1 rises or while g is low
+* Clear pulse r = not ((c2 or db3) and g), high after replica_n rises or while g is low
 Nrp2 xr db3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: stack of 2
-Nrp1 r t1b xr vdd pmos_lvt l=20n nfin=4 $ 4 fins: t1b is the critical input
+Nrp1 r c2 xr vdd pmos_lvt l=20n nfin=4 $ 4 fins: c2 is the critical input
 Nrp3 r g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears the latch, not timed
-Nrn1 r t1b yr vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nrn1 r c2 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nrn2 r db3 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 
-* Latch q, qb with weak keepers. Each edge writes both nodes straight from its pulse inputs, so the second
-* node doesn't wait for the first: set pulls qb down through s and q up through a and da3, clear pulls qb up
-* through t1b and db3 and q down through r. g low holds the clear.
-Nqbn1 qb s vss vss nmos_lvt l=20n nfin=4 $ 4 fins: into the msel driver
+* Latch q, qb with weak keepers. Each edge writes both nodes straight from its sources, so the second node
+* doesn't wait for the first: set pulls qb down through replica_p and sen and q up through a2 and da3, clear
+* pulls qb up through c2 and db3 and q down through r. g low holds the clear.
+Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=8 $ 8 fins: stack of 2 into the msel driver, replica_p next to qb
+Nqbn2 wb sen vss vss nmos_lvt l=20n nfin=8 $ 8 fins: sen is high before the edge
 Nqbp2 wq db3 vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: stack of 2, db3 is low before the edge
-Nqbp1 qb t1b wq vdd pmos_lvt l=20n nfin=5 $ 5 fins: t1b is the critical input
+Nqbp1 qb c2 wq vdd pmos_lvt l=20n nfin=5 $ 5 fins: c2 is the critical input
 Nqbp3 qb g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears, not timed
 Nqp2 uq da3 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: stack of 2, da3 is low before the edge
-Nqp1 q a uq vdd pmos_lvt l=20n nfin=6 $ 6 fins: a is the critical input
+Nqp1 q a2 uq vdd pmos_lvt l=20n nfin=6 $ 6 fins: a2 is the critical input
 Nqn1 q r vss vss nmos_lvt l=20n nfin=3 $ 3 fins: into the mselb driver, sized to centre the mselb rise
 Nkqp q qb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, loses to every write
 Nkqn q qb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nkbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper
 Nkbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+
+* Restart clear. After the align step no earlier edge is in the replica half ring, so a pulse on the first tap1
+* rise clears msel through a short fixed path. It must be a pulse, because tap1 falls slowly and is still high
+* when align sets msel.
+Xrd1 vdd vss t1b rd1 sc_inv1
+Xrd2 vdd vss rd1 rd2 sc_inv1
+Xrd3 vdd vss rd2 rd3 sc_inv1
+Xrp vdd vss rd2 rm rp sc_nand2
+Xrd4 vdd vss rd3 rd4 sc_inv1
+Nrqp2 wr rp vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: stack of 2, rp is low before the edge
+Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=8 $ 8 fins: t1b is the critical input
+Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=2 $ 2 fins: stack of 3, light on q, the keeper helps
+Nrqn2 vr rd4 vr2 vss nmos_lvt l=20n nfin=2 $ 2 fins: rd4 is high before the edge
+Nrqn3 vr2 rm vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 
 * Select drivers into 42 fins of mux enables each
 Nmp msel qb vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: msel rise, the set edge
@@ -154,7 +199,7 @@ Nmn msel qb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: msel fall
 Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: mselb rise, the clear edge
 Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 $ 8 fins: mselb fall
 
-* sel from tap1 falling, as before; its timing is loose
+* sel from tap1 falling; its timing is loose
 Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keep the tap buffer light
 Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
 Ns1n sb t1b xsb vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
@@ -163,25 +208,42 @@ Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pfd gate and a wire
 Nsn sel sb vss vss nmos_lvt l=20n nfin=4 $ 4 fins
 Ct1b t1b 0 {0.15f*wire*cscale}
 Ca a 0 {0.15f*wire*cscale}
+Cchain_p chain_p 0 {0.15f*wire*cscale}
+Cchain_n chain_n 0 {0.15f*wire*cscale}
+Ca2 a2 0 {0.15f*wire*cscale}
+Cc2 c2 0 {0.15f*wire*cscale}
+Csen sen 0 {0.15f*wire*cscale}
+Cwb wb 0 {0.15f*wire*cscale}
+Crp rp 0 {0.15f*wire*cscale}
+Crd4 rd4 0 {0.15f*wire*cscale}
+Crmr rmr 0 {0.15f*wire*cscale}
+Crm rm 0 {0.15f*wire*cscale}
+Crmb rmb 0 {0.15f*wire*cscale}
 Cda1 da1 0 {0.15f*wire*cscale}
 Cda2 da2 0 {0.15f*wire*cscale}
 Cda3 da3 0 {0.15f*wire*cscale}
+Cda4 da4 0 {0.15f*wire*cscale}
+Cda5 da5 0 {0.15f*wire*cscale}
 Cdb1 db1 0 {0.15f*wire*cscale}
 Cdb2 db2 0 {0.15f*wire*cscale}
 Cdb3 db3 0 {0.15f*wire*cscale}
-Cxs xs 0 {0.15f*wire*cscale}
-Cs s 0 {0.15f*wire*cscale}
 Cxr xr 0 {0.15f*wire*cscale}
 Cyr yr 0 {0.15f*wire*cscale}
 Cr r 0 {0.15f*wire*cscale}
 Cwq wq 0 {0.15f*wire*cscale}
 Cuq uq 0 {0.15f*wire*cscale}
+Cwr wr 0 {0.15f*wire*cscale}
+Cvr vr 0 {0.15f*wire*cscale}
+Cvr2 vr2 0 {0.15f*wire*cscale}
+Crd1 rd1 0 {0.15f*wire*cscale}
+Crd2 rd2 0 {0.15f*wire*cscale}
+Crd3 rd3 0 {0.15f*wire*cscale}
 Cq q 0 {0.15f*wire*cscale}
 Cqb qb 0 {0.15f*wire*cscale}
 Cxsb xsb 0 {0.15f*wire*cscale}
 .ends
 
-.subckt sel_counter vdd vss tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div
+.subckt sel_counter vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div
 
 * Tap2 buffer and the full-rate clock, rising with tap2; tap1 and tap1b are buffered inside sc_select,
 * tap3 and tap4 stay unloaded
@@ -221,18 +283,12 @@ Xrstb vdd vss rst rstb sc_inv2
 Nclr enab rstb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the latch is closed while t is high in reset
 Xena vdd vss enab ena sc_inv2
 
-* Self-timed release: ok falls once sel and ena have both been high for about 300 ps
-Xtim vdd vss selb enab tim sc_nor2
-Rtim tim late {15k*rscale} $ with Ctim about 300 ps to vdd/2 at tt; a normal sel pulse of 111 to 167 ps reaches a third
-Ctim late 0 {10f*cscale}
-Xok vdd vss late ok sc_inv2
-
-* Gates: ws = window or align for sel, g = window and ena and ok or align for msel
+* Gates: ws = window or align for sel, g = window and ena or align for msel
 Xwsb vdd vss t wp wsb sc_nand2
 Xws vdd vss wsb alb ws sc_nand2
-Xgb vdd vss t wp ena ok gb sc_nand4
+Xgb vdd vss t wp ena gb sc_nand3
 Xg vdd vss gb alb g sc_nand2
-Xsel vdd vss tap1 tap1b g ws msel mselb sel selb sc_select
+Xsel vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel selb sc_select
 
 * Wire loads
 Cw1 t2b 0 {0.5f*wire*cscale}
@@ -253,8 +309,6 @@ Cw15 d0b 0 {0.5f*wire*cscale}
 Cw16 wp 0 {0.5f*wire*cscale}
 Cw17 enab 0 {0.5f*wire*cscale}
 Cw18 ena 0 {0.5f*wire*cscale}
-Cw19 tim 0 {0.5f*wire*cscale}
-Cw24 ok 0 {0.5f*wire*cscale}
 Cw25 selb 0 {0.5f*wire*cscale}
 Cw26 rstb 0 {0.5f*wire*cscale}
 Cw20 wsb 0 {0.5f*wire*cscale}

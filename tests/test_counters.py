@@ -67,6 +67,20 @@ def test_periods_between_windows_rejects_bad_windows(windows):
         counters.windows_per_period(numpy.arange(0.0, 100.0), windows)
 
 
+def test_offset_from_the_middle_of_the_gap():
+    print("select edges in gaps of 5 units, period 10: early negative, late positive")
+    inputs = [0.0, 5.0, 10.0, 15.0]
+    assert counters.edge_offsets([2.5, 7.0, 11.0], inputs, 10.0) == pytest.approx([0.0, -0.05, -0.15])
+    assert counters.edge_offsets([13.0], inputs[::-1], 10.0) == pytest.approx([0.05])
+
+
+@pytest.mark.parametrize("select", [[], [-1.0], [16.0]])
+def test_offset_rejects_an_edge_outside_the_transitions(select):
+    print(f"select edges {select}: must fail")
+    with pytest.raises(MeasurementFailed):
+        counters.edge_offsets(select, [0.0, 5.0, 10.0, 15.0], 10.0)
+
+
 def test_count_value_least_significant_bit_first():
     print("bit voltages against a 0.35 V threshold")
     assert counters.count_value([0.7, 0.0, 0.7, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.7], 0.35) == 517
@@ -86,10 +100,10 @@ def test_count_value_rejects_missing_bits(bits):
 def test_judge_flags_each_select_failure():
     print("select figures, passing and with one fault at a time")
     good = {"periods_per_reference": [16, 16], "periods_per_window": [16, 16], "periods_to_next_window": 16,
-            "msel_margin_pct": 23.0, "release_ps": 300.0, "periods_after_release": 12}
+            "msel_margin_pct": 23.0, "release_periods": 0.5, "periods_after_release": 12}
     assert counters.judge("select16", good) == []
     faults = [("periods_per_reference", [16, 15]), ("periods_per_window", [17, 16]), ("periods_to_next_window", 15),
-              ("msel_margin_pct", 19.9), ("release_ps", 120.0), ("release_ps", 700.0), ("periods_after_release", 1)]
+              ("msel_margin_pct", 19.9), ("release_periods", 0.4), ("release_periods", 0.8), ("periods_after_release", 1)]
     for name, value in faults:
         assert len(counters.judge("select16", good | {name: value})) == 1, name
 

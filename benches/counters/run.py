@@ -62,6 +62,19 @@ def edge_margins(select_edges, input_edges, period):
     return nearest / period
 
 
+def edge_offsets(select_edges, input_edges, period):
+    """For every select edge, its distance from the middle of the input transitions on either side, as a share of the ring period."""
+    select_edges = numpy.asarray(select_edges, dtype=float)
+    input_edges = numpy.sort(numpy.asarray(input_edges, dtype=float))
+    if not len(select_edges):
+        raise measure.MeasurementFailed("no select edges")
+    index = numpy.searchsorted(input_edges, select_edges)
+    if numpy.any(index == 0) or numpy.any(index == len(input_edges)):
+        raise measure.MeasurementFailed("a select edge has no input transition on one side")
+    middle = (input_edges[index - 1] + input_edges[index]) / 2
+    return (select_edges - middle) / period
+
+
 def count_value(bits, level):
     """Unsigned value of a list of bit voltages, least significant first."""
     bits = numpy.asarray(bits, dtype=float)
@@ -84,7 +97,7 @@ def ring_lines(ring, vctrl):
 
 def leaf_netlists(ring):
     """Leaf netlists that the benches need."""
-    names = ["tspc_dff"] + (["injmux", "delay_cell", "band_bank"] if ring == "real" else [])
+    names = ["tspc_dff", "delay_cell", "band_bank"] + (["injmux"] if ring == "real" else [])
     text = ""
     for name in names:
         path = ROOT / "build" / "netlists" / f"{name}.spice"
@@ -237,7 +250,7 @@ def select_case(corner, ring, n, folder):
             + level_source("inj", "inj_en", [(0, 0), (align_on, 1)], vdd)
             + level_source("align", "align", [(0, 0), (align_on, 1), (align_off, 0)], vdd)
             + reference_source(vdd, reference, 20, start, stop_low)
-            + "Xsc vdd 0 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter\n"
+            + f"Xsc vdd 0 vctrl {BANDS} tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter\n"
             + "Xl3 vdd 0 tap3 l3 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\n"
             + "Xlsel vdd 0 sel lsel sr_tap\nXldiv vdd 0 div ldiv sr_tap\n"
             + "Cwsel sel 0 {0.5f*wire*cscale}\nCwdiv div 0 {0.5f*wire*cscale}\n")
@@ -293,12 +306,24 @@ def select_case(corner, ring, n, folder):
     figures["mselb_margin_pct"] = 100 * float(edge_margins(chosen_b, inputs, local).min())
     figures["ring_period_ps"] = local * 1e12
 
+    # Place of each msel edge against the middle of its gap, late positive; the restart's own fall apart
+    rises = [edge for edge in msel_rise if span[0] < edge < span[1]]
+    falls = [edge for edge in msel_fall if span[0] < edge < span[1]]
+    restart_fall = falls[0]
+    rise_offsets = 100 * edge_offsets(rises, inputs, local)
+    fall_offsets = 100 * edge_offsets(falls[1:], inputs, local)
+    figures["msel_rise_offset_pct"] = [round(float(value), 2) for value in rise_offsets]
+    figures["msel_fall_offset_pct"] = [round(float(value), 2) for value in fall_offsets]
+    figures["restart_fall_offset_pct"] = round(float(100 * edge_offsets([restart_fall], inputs, local)[0]), 2)
+
     # Reference held low: msel released and ring still running
     late = [(rise, fall) for rise, fall in zip(msel_rise, msel_fall[msel_fall > msel_rise[0]]) if rise > stop_low]
     if not late:
         raise BenchFailed("no msel pulse after the reference stopped")
-    figures["release_ps"] = (late[0][1] - late[0][0]) * 1e12
+    figures["release_periods"] = (late[0][1] - late[0][0]) / local
     figures["periods_after_release"] = int(numpy.count_nonzero(tap_rise > late[0][1]))
+    stopped_rises = tap_rise[tap_rise > stop_low]
+    figures["longest_gap_periods"] = float(numpy.max(numpy.diff(stopped_rises)) / local) if len(stopped_rises) > 1 else float("inf")
     figures["cpu_s"] = cpu
     return figures
 
@@ -370,8 +395,8 @@ def judge(case, figures):
             problems.append(f"next window {figures['periods_to_next_window']} periods after the restart")
         if figures["msel_margin_pct"] < 20:
             problems.append(f"msel margin {figures['msel_margin_pct']:.1f} % under 20 %")
-        if not 150 < figures["release_ps"] < 600:
-            problems.append(f"release after {figures['release_ps']:.0f} ps")
+        if not 0.45 < figures["release_periods"] < 0.75:
+            problems.append(f"release after {figures['release_periods']:.2f} ring periods")
         if figures["periods_after_release"] < 2:
             problems.append("ring stopped after the release")
     else:
