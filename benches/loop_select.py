@@ -19,8 +19,11 @@ CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp",
 RUNS = ["short12", "short18", "stop_low", "stop_high"]
 
 
-def prepare(corner, folder):
-    """Corner header, leaf netlist and the levels with the cycle counter held idle, as the loop bench runs them."""
+def prepare(corner, folder, select=None):
+    """Corner header, leaf netlist and the levels with the cycle counter held idle, as the loop bench runs them.
+
+    select replaces spice/sel_counter.spice, to try a select counter without touching the project's own.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
@@ -35,6 +38,8 @@ def prepare(corner, folder):
     idle = folder / "cycle_counter_idle.spice"
     idle.write_text(loop.idle_cycle_counter((ROOT / "spice" / "cycle_counter.spice").read_text()))
     levels = [str(idle if Path(level).name == "cycle_counter.spice" else ROOT / level) for level in loop.LEVELS]
+    if select:
+        levels = [str(Path(select).resolve()) if Path(level).name == "sel_counter.spice" else level for level in levels]
     return header, netlist, levels
 
 
@@ -60,11 +65,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=str(ROOT / "build" / "loop_select"))
     parser.add_argument("--parallel", type=int, default=3)
+    parser.add_argument("--select", help="select counter deck in place of spice/sel_counter.spice")
+    parser.add_argument("--probe", nargs="*", default=[], help="more nodes to save, as xcore.xsel.xsel.q")
     args = parser.parse_args()
+    loop.PROBES += [probe for probe in args.probe if probe not in loop.PROBES]
     folder = Path(args.out).resolve() / args.corner
     vdd = kit.corner(args.corner)["vdd"]
     cscale = kit.corner(args.corner)["params"]["cscale"]
-    header, netlist, levels = prepare(args.corner, folder)
+    header, netlist, levels = prepare(args.corner, folder, args.select)
     for name in ["preset"] + args.runs:
         (folder / name).mkdir(parents=True, exist_ok=True)
         kit.spiceinit(folder / name)

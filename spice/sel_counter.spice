@@ -155,22 +155,26 @@ Xdb1 vdd vss c2 db1 sc_inv1
 Xdb2 vdd vss db1 db2 sc_inv1
 Xdb3 vdd vss db2 db3 sc_inv1
 
-* Clear pulse r = not ((c2 or db3) and g), high after replica_n rises or while g is low
+* Clear pulse r = not ((c2 or db3) and g), high after replica_n rises or while g is low. While the restart flag
+* is up, g low does not clear, so msel falls on the ring's restart and not when align is released.
 Nrp2 xr db3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: stack of 2
 Nrp1 r c2 xr vdd pmos_lvt l=20n nfin=4 $ 4 fins: c2 is the critical input
-Nrp3 r g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears the latch, not timed
+Nrp3 r g xg vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears the latch, not timed
+Nrp4 xg rm vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: except while the restart flag is up
 Nrn1 r c2 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nrn2 r db3 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Nrn4 yr rm vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds r low while the restart flag is up, not timed
 
 * Latch q, qb with weak keepers. Each edge writes both nodes straight from its sources, so the second node
 * doesn't wait for the first: set pulls qb down through replica_p and sen and q up through a2 and da3, clear
-* pulls qb up through c2 and db3 and q down through r. g low holds the clear.
+* pulls qb up through c2 and db3 and q down through r. g low holds the clear outside the restart.
 Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=8 $ 8 fins: stack of 2 into the msel driver, replica_p next to qb
 Nqbn2 wb sen vss vss nmos_lvt l=20n nfin=8 $ 8 fins: sen is high before the edge
 Nqbp2 wq db3 vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: stack of 2, db3 is low before the edge
 Nqbp1 qb c2 wq vdd pmos_lvt l=20n nfin=5 $ 5 fins: c2 is the critical input
-Nqbp3 qb g vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears, not timed
+Nqbp3 qb g xgb vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears, not timed
+Nqbp4 xgb rm vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: except while the restart flag is up
 Nqp2 uq da3 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: stack of 2, da3 is low before the edge
 Nqp1 q a2 uq vdd pmos_lvt l=20n nfin=6 $ 6 fins: a2 is the critical input
 Nqn1 q r vss vss nmos_lvt l=20n nfin=3 $ 3 fins: into the mselb driver, sized to centre the mselb rise
@@ -231,6 +235,8 @@ Cxr xr 0 {0.15f*wire*cscale}
 Cyr yr 0 {0.15f*wire*cscale}
 Cr r 0 {0.15f*wire*cscale}
 Cwq wq 0 {0.15f*wire*cscale}
+Cxg xg 0 {0.15f*wire*cscale}
+Cxgb xgb 0 {0.15f*wire*cscale}
 Cuq uq 0 {0.15f*wire*cscale}
 Cwr wr 0 {0.15f*wire*cscale}
 Cvr vr 0 {0.15f*wire*cscale}

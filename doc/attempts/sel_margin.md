@@ -28,6 +28,33 @@ mselb was taken straight from the NAND and the msel driver rebuilt. A multiplexe
 
 The multiplexer is not slow. The delay cell's single-ended falling edge is slow, because it pulls down through its starved footer against its latch pair. tap1 crosses vdd/2 on its fall only 0.236 to 0.251 of a period before ring_p rises (tt band 11, ss band 0, ff band 63), and that span is three delay cells. The tap buffer alone takes 10 ps on that slow edge, so 20 % at N = 18 would need the whole tap1-to-msel path under 5.5 ps.
 
-## Next attempt
+## 3. Latch on the rises of tap1b and tap1
 
-Take the rising msel edge from cell1_n rising, which is tap1's complement and a fast edge, and the falling one from tap1 rising. Both sit about 0.084 of a period ahead of the ideal msel edges, so one path of 18 to 28 ps from those two edges centres both. This needs cell1_n as a ring port, taken by the select counter in place of the ring's dummy tap buffer.
+msel was set from the rise of tap1b, cell1's negative output and a fast edge, and cleared from the rise of tap1, through the same fixed gates. Both edges sit about 0.084 of a period ahead of the ideal msel edges.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 | 20.35 / 20.40 % | | 18.82 / 18.80 % |
+| 18 | 21.13 / 21.43 % | 17.14 / 17.67 % | |
+
+The loop bench of the CI run of 2026-12-22 read 9.6 % at tt, 7.0 % at ss and 13.4 % at ff.
+
+## Start of the loop runs
+
+The N = 12 and 18 loop runs start at the preset control voltage, which the bench finds on the ring alone. In the core the free-running ring at that voltage ran 0.46 % slow at N = 12 and 0.84 % slow at N = 18 (tt), because the preset's deck left out the core's second wire on out_p. At N = 18 that error puts the reference 34 ps, 15 % of a ring period, ahead of the ring's own edge in the first period, and the margin of 9.6 % at tt followed from that offset rather than from the select path. With the wire in the preset deck, the core's free-running ring is within 0.074 % (N = 18) and 0.138 % (N = 12) of N × 250 MHz at tt, in runs of the core from the loop deck with injection off.
+
+## 4. Replica half ring
+
+Each msel edge is taken from a rise of tap1 or tap1b half a ring period earlier, through the tap buffer, a 4-fin driver and five replica stages, each a delay cell with its own band bank on b0 to b5 and vctrl and 0.5 fF of wire on each output. The lead is half a period plus 0.087 of a period, so the replica stages carry most of it. replica_p pulls qb down itself and the clear passes one NAND, which keeps the two edges within about 1 % of each other. Because the clear that closes a window comes from a ring edge that is older than the window, the window closes about half a ring period after it opened even when the ring stops in it, and no separate release timer is left. After the align step no such edge exists, so the first tap1 rise clears msel through a short fixed path, and while the restart flag is up the closing window does not clear msel.
+
+The counters decks give the place of each msel edge against the middle of its gap between input transitions, late positive, as a share of the ring period.
+
+RESULTS_COUNTERS
+
+The loop runs were made outside signoff as the loop bench makes them (benches/loop_select.py, schematic netlists, short12 and short18 from their lock points, stop_low and stop_high at N = 16).
+
+RESULTS_LOOP
+
+## Open
+
+The offsets spread from about -4.3 % (ff, N = 12) to +4.6 % (ss, N = 18), about as wide as the ±4.4 % that the design review (item DR11) gives for one fixed delay. The tap buffer, the driver, the latch and the msel driver (four gates) scale with the corner, while the lead scales with the period, and the replica stages do not cancel them. Two further causes show only in the loop. The injected half period is shorter than the ring's own (103 ps against 111 ps at tt, N = 18), so a fall timed from before the injection lands late in its gap, and the settled error at ss puts the reference about 3 % of a period ahead of the ring's own edge. A fall taken from the tap1 rise after the injection, with the replica clear moved one stage later to about 0.6 of a period as the release, would follow the injected edge. A source before the multiplexer would let the multiplexer's own delay in the lead cancel the fixed gates, but it needs taps on out_p and out_n that the one-buffer rule does not allow. Neither is built.
