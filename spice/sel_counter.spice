@@ -112,9 +112,10 @@ Cwp out_p 0 {0.5f*wire*cscale}
 Cwn out_n 0 {0.5f*wire*cscale}
 .ends
 
-* Select cell. Each msel edge is taken from a tap1 or tap1b edge half a ring period earlier through five replica
-* stages, so its delay follows the ring period and a window closes even when the ring stops in it. Only rising
-* replica edges are used, because a delay cell's single-ended fall is slow.
+* Select cell. msel rises on a tap1 rise half a ring period earlier, carried through five replica stages, so its
+* delay follows the ring period. It falls on the tap1 rise after the injected edge, through a short fixed path,
+* so the fall follows the injected edge. A sixth replica stage closes a window whose ring has stopped. Only
+* rising edges are used, because a delay cell's single-ended fall is slow.
 .subckt sc_select vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel sb
 Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
@@ -132,16 +133,20 @@ Xr3 vdd vss vctrl b0 b1 b2 b3 b4 b5 r2p r2n r3p r3n sc_replica
 Xr4 vdd vss vctrl b0 b1 b2 b3 b4 b5 r3p r3n r4p r4n sc_replica
 Xr5 vdd vss vctrl b0 b1 b2 b3 b4 b5 r4p r4n replica_p replica_n sc_replica
 
+* Release stage, one stage after replica_n
+Xr6 vdd vss vctrl b0 b1 b2 b3 b4 b5 replica_p replica_n release_p release_n sc_replica
+
+
 * Restart flag: set by align, cleared once align has fallen and msel is clear
 Xrmr vdd vss align q rmr sc_nor2
 Xrm vdd vss rmr rmb rm sc_nor2
 Xrmb vdd vss align rm rmb sc_nor2
 
-* Set and clear sources. replica_p pulls qb down itself, one gate ahead of the clear, which passes a NAND that
-* blocks it while the restart flag is up.
+* Set and release sources. replica_p pulls qb down itself. The release passes a NAND that blocks it while the
+* restart flag is up.
 Nsbp a2 replica_p vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: starts the pulse width and the q write
 Nsbn a2 replica_p vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Xcb vdd vss replica_n rmb c2 sc_nand2
+Xcb vdd vss release_n rmb c2 sc_nand2
 
 * Delayed complements, the pulse widths; da3 stays high while g is low, which blocks the set. The set is five
 * gates long because at ss the window opens with the set edge and cuts the pulse's start.
@@ -155,8 +160,8 @@ Xdb1 vdd vss c2 db1 sc_inv1
 Xdb2 vdd vss db1 db2 sc_inv1
 Xdb3 vdd vss db2 db3 sc_inv1
 
-* Clear pulse r = not ((c2 or db3) and g), high after replica_n rises or while g is low. While the restart flag
-* is up, g low does not clear, so msel falls on the ring's restart and not when align is released.
+* Release pulse r = not ((c2 or db3) and g), high after release_n rises or while g is low. While the restart
+* flag is up, g low does not clear, so msel falls on the ring's restart and not when align is released.
 Nrp2 xr db3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: stack of 2
 Nrp1 r c2 xr vdd pmos_lvt l=20n nfin=4 $ 4 fins: c2 is the critical input
 Nrp3 r g xg vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears the latch, not timed
@@ -167,7 +172,7 @@ Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 Nrn4 yr rm vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds r low while the restart flag is up, not timed
 
 * Latch q, qb with weak keepers. Each edge writes both nodes straight from its sources, so the second node
-* doesn't wait for the first: set pulls qb down through replica_p and sen and q up through a2 and da3, clear
+* doesn't wait for the first: set pulls qb down through replica_p and sen and q up through a2 and da3, release
 * pulls qb up through c2 and db3 and q down through r. g low holds the clear outside the restart.
 Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=8 $ 8 fins: stack of 2 into the msel driver, replica_p next to qb
 Nqbn2 wb sen vss vss nmos_lvt l=20n nfin=8 $ 8 fins: sen is high before the edge
@@ -183,19 +188,16 @@ Nkqn q qb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nkbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper
 Nkbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 
-* Restart clear. After the align step no earlier edge is in the replica half ring, so a pulse on the first tap1
-* rise clears msel through a short fixed path. It must be a pulse, because tap1 falls slowly and is still high
-* when align sets msel.
+* Clear on each tap1 rise, the fall of every window and of the align step's. It must be a pulse, because tap1
+* falls slowly and is still high when align sets msel.
 Xrd1 vdd vss t1b rd1 sc_inv1
 Xrd2 vdd vss rd1 rd2 sc_inv1
 Xrd3 vdd vss rd2 rd3 sc_inv1
-Xrp vdd vss rd2 rm rp sc_nand2
 Xrd4 vdd vss rd3 rd4 sc_inv1
-Nrqp2 wr rp vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: stack of 2, rp is low before the edge
+Nrqp2 wr rd3 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: stack of 2, rd3 is low before the edge
 Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=8 $ 8 fins: t1b is the critical input
-Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=2 $ 2 fins: stack of 3, light on q, the keeper helps
-Nrqn2 vr rd4 vr2 vss nmos_lvt l=20n nfin=2 $ 2 fins: rd4 is high before the edge
-Nrqn3 vr2 rm vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 2 into the mselb driver
+Nrqn2 vr rd4 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: rd4 is high before the edge
 
 * Select drivers into 42 fins of mux enables each
 Nmp msel qb vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: msel rise, the set edge
@@ -218,7 +220,6 @@ Ca2 a2 0 {0.15f*wire*cscale}
 Cc2 c2 0 {0.15f*wire*cscale}
 Csen sen 0 {0.15f*wire*cscale}
 Cwb wb 0 {0.15f*wire*cscale}
-Crp rp 0 {0.15f*wire*cscale}
 Crd4 rd4 0 {0.15f*wire*cscale}
 Crmr rmr 0 {0.15f*wire*cscale}
 Crm rm 0 {0.15f*wire*cscale}
@@ -240,7 +241,6 @@ Cxgb xgb 0 {0.15f*wire*cscale}
 Cuq uq 0 {0.15f*wire*cscale}
 Cwr wr 0 {0.15f*wire*cscale}
 Cvr vr 0 {0.15f*wire*cscale}
-Cvr2 vr2 0 {0.15f*wire*cscale}
 Crd1 rd1 0 {0.15f*wire*cscale}
 Crd2 rd2 0 {0.15f*wire*cscale}
 Crd3 rd3 0 {0.15f*wire*cscale}

@@ -100,10 +100,10 @@ def test_count_value_rejects_missing_bits(bits):
 def test_judge_flags_each_select_failure():
     print("select figures, passing and with one fault at a time")
     good = {"periods_per_reference": [16, 16], "periods_per_window": [16, 16], "periods_to_next_window": 16,
-            "msel_margin_pct": 23.0, "release_periods": 0.5, "periods_after_release": 12}
+            "msel_margin_pct": 23.0, "release_periods": 0.62, "periods_after_release": 12}
     assert counters.judge("select16", good) == []
     faults = [("periods_per_reference", [16, 15]), ("periods_per_window", [17, 16]), ("periods_to_next_window", 15),
-              ("msel_margin_pct", 19.9), ("release_periods", 0.4), ("release_periods", 0.8), ("periods_after_release", 1)]
+              ("msel_margin_pct", 19.9), ("release_periods", 0.5), ("release_periods", 0.8), ("periods_after_release", 1)]
     for name, value in faults:
         assert len(counters.judge("select16", good | {name: value})) == 1, name
 

@@ -395,7 +395,7 @@ def judge(case, figures):
             problems.append(f"next window {figures['periods_to_next_window']} periods after the restart")
         if figures["msel_margin_pct"] < 20:
             problems.append(f"msel margin {figures['msel_margin_pct']:.1f} % under 20 %")
-        if not 0.45 < figures["release_periods"] < 0.75:
+        if not 0.55 < figures["release_periods"] < 0.75:
             problems.append(f"release after {figures['release_periods']:.2f} ring periods")
         if figures["periods_after_release"] < 2:
             problems.append("ring stopped after the release")
