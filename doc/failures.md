@@ -48,16 +48,19 @@ The first self-timed release fired after 100 ps and cut normal msel pulses. It i
 msel first rose on tap1 falling. The delay cell's single-ended falling edge is slow, so tap1 falls only 0.24 of a period before ring_p rises, and the margin was 12 to 16 % at tt. msel is now a latch set from tap1b rising and cleared from tap1 rising, two fast edges, which gives 20 to 21 % at tt. ss and ff still miss, as the select margin attempts record.
 
 ## Select counter: fixed release did not follow the ring period
-After the reference stopped low, the resistor and capacitor release held msel for 288 ps at tt and 421 ps at ss in every window, whatever the ring period, while the down current slowed the ring, so clk_out stood still for more than two ring periods at tt and ss. Each msel edge is now taken from a tap1 or tap1b rise half a ring period earlier through five replica stages on the ring's band and vctrl. The clear that closes a window is therefore on its way before msel rises, and it comes about half a ring period later even when the ring stops in the window.
+After the reference stopped low, the resistor and capacitor release held msel for 288 ps at tt and 421 ps at ss in every window, whatever the ring period, while the down current slowed the ring, so clk_out stood still for more than two ring periods at tt and ss. msel now rises on a tap1 rise half a ring period earlier, carried through five replica stages on the ring's band and vctrl, and a sixth stage releases the window from that same older edge about 0.6 of a ring period after msel rises, even when the ring has stopped in it.
 
 ## Select counter: restart clear held as a level
-The first restart clear of the replica select counter was a level, tap1 high while the restart flag was up. tap1 falls slowly and was still high when align set msel, so msel fell 22 ps after each set and the ring never stopped under align. The restart clear is now a pulse of three gates on the tap1 rise.
+The first restart clear of the replica select counter was a level, tap1 high while the restart flag was up. tap1 falls slowly and was still high when align set msel, so msel fell 22 ps after each set and the ring never stopped under align. The clear on the tap1 rise is now a pulse of three gates.
 
 ## Select counter: msel fall early with both edges from the replica half ring
 With both msel edges taken from the replica outputs, which are exactly half a period apart, the set path had one gate more than the clear path, and msel fell 4.2 % of a period earlier than the middle of its gap at tt, N = 18 (counters deck). replica_p now pulls qb down itself, and the clear passes one NAND, which leaves the two edges within 1 % of each other.
 
+## Select counter: fall timed from before the injection landed late
+With both edges from the replica half ring, the loop runs put the fall 5.7 % of a ring period late in its gap at tt, N = 18 and 12 % late at ss, and the margins were 12.7 % and 5.8 %. The injected half period is shorter than the ring's own (103 ps against 111 ps at tt, N = 18), and a fall timed from before the injection cannot follow it. msel now falls on the tap1 rise after the injected edge, and the replica half ring keeps the rise and, one stage later, the release.
+
 ## Select counter: set pulse cut by the window at ss
-At ss, N = 18 the window g opened 2 ps after replica_p rose, so the set pulse began late and ended on time. qb fell but q never rose, and the keeper put qb back after 24 ps, so msel pulsed before the reference edge and one period counted 19. The set pulse is now five gates long, and the restart devices on q were made smaller.
+At ss, N = 18 the window g opened 2 ps after replica_p rose, so the set pulse began late and ended on time. qb fell but q never rose, and the keeper put qb back after 24 ps, so msel pulsed before the reference edge and one period counted 19. The set pulse is now five gates long.
 
 ## Select counter: restart window closed by the align release
 In the loop runs the window of the align step closed when align was released, 50 ps after the reference edge, and not on the ring's restart, because g falls with align and g low clears msel. At ss, N = 12 msel then fell 17.6 % of a ring period after the reference edge, where the middle of its gap lies near 23 %. While the restart flag is up, g low no longer clears msel, and the same fall now comes 25.6 % after the reference edge.
