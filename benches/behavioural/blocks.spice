@@ -37,7 +37,7 @@ Bp out_p 0 I = cunit*v(code)*ddt(v(out_p))
 Bn out_n 0 I = cunit*v(code)*ddt(v(out_n))
 .ends
 
-.subckt sel_counter vdd vss tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div
+.subckt sel_counter vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div
 * Tap buffer input load
 Ctap1 tap1 0 {ctap}
 Ctap3 tap3 0 {ctap}
