@@ -47,7 +47,7 @@ The N = 12 and 18 loop runs start at the preset control voltage, which the bench
 
 Each msel edge was taken from a rise of tap1 or tap1b half a ring period earlier, through the tap buffer, a 4-fin driver and five replica stages, each a delay cell with its own band bank on b0 to b5 and vctrl and 0.5 fF of wire on each output. The lead is half a period plus 0.087 of a period, so the replica stages carry most of it. replica_p pulls qb down itself, and the clear passed one NAND. Because the clear came from a ring edge older than the window, a window closed about half a ring period after it opened even when the ring stopped in it. After the align step no such edge exists, so the first tap1 rise cleared msel through a short fixed path.
 
-The counters decks give the place of each msel edge against the middle of its gap between input transitions, late positive, as a share of the ring period.
+The counters decks give the place of each msel edge against the middle of its gap between input transitions, late positive, as a share of the ring period. They ran before the restart flag held the align step's window open.
 
 | Corner, N | msel rise | msel fall | Fall after the align step | Margin, msel / mselb | msel high after the reference stops |
 |---|---|---|---|---|---|
@@ -77,9 +77,9 @@ The loop runs below come from the same decks, with this select counter.
 |---|---|---|---|---|---|
 | tt | 21.42 % | 20.71 % | 1.67 periods | 1.84 periods | 0.63 to 0.64 of a period |
 | ss | 20.99 % | 14.08 % | 1.67 periods | 1.01 periods | 0.64 to 0.65 of a period |
-| ff | 19.99 % | 22.59 % | FF_LOW | FF_HIGH | FF_REL |
+| ff | 19.99 % | 22.59 % | 1.67 periods | 1.70 periods | 0.62 to 0.63 of a period |
 
-The gaps are in periods of 250 ps, as the bench's stall test counts them, and the release in the ring's own period just before each window. No run counted a wrong number of edges. At ss, N = 18 both edges sit 5.5 to 6 % late and the reference drifts about 3 % ahead of the ring's own edge over the run, which is the loop's settled error at ss. At ff, N = 12 both edges sit 3 to 4 % early.
+The replica stages switch at the ring frequency, so the mean supply power over the last 20 ns of the N = 18 run at tt rose from 0.362 mW with the select counter of the third attempt to 0.523 mW. The gaps are in periods of 250 ps, as the bench's stall test counts them, and the release in the ring's own period just before each window. No run counted a wrong number of edges, and every run went through, the one at ff whose reference stops high at a 2.5 ps step. At ss, N = 18 both edges sit 5.5 to 6 % late and the reference drifts about 3 % ahead of the ring's own edge over the run, which is the loop's settled error at ss. At ff, N = 12 both edges sit 3 to 4 % early.
 
 ## Open
 
