@@ -71,7 +71,15 @@ No run counted a wrong number of edges and none stalled. The falls landed late i
 
 msel now rises as in the fourth attempt and falls on the tap1 rise after the injected edge, through the tap buffer, a pMOS pair on qb and the msel driver, which is the path that already closed the align step's window. A sixth replica stage after replica_n releases a window whose ring has stopped, about 0.6 of a ring period after msel rises and after the normal fall. The release passes a NAND that the restart flag holds, and g low does not clear msel while the flag is up.
 
-The loop runs below come from the same decks, with this select counter.
+The counters decks give, as in the fourth attempt:
+
+| Corner, N | msel rise | msel fall | Fall after the align step | Margin, msel / mselb | msel high after the reference stops |
+|---|---|---|---|---|---|
+| tt, 18 | -0.50 % | +2.04 % | +1.95 % | 21.14 / 19.61 % | 0.635 of a period |
+| ss, 18 | +4.98 % | +4.77 % | +5.61 % | 17.72 / 15.77 % | 0.630 of a period |
+| ff, 12 | -3.95 % | -3.05 % | -3.21 % | 19.91 / 20.72 % | 0.614 of a period |
+
+The loop runs below come from the same decks as in the fourth attempt, with this select counter.
 
 | Corner | short12 | short18 | stop_low, longest clk_out gap | stop_high, longest clk_out gap | msel high after the reference stops low |
 |---|---|---|---|---|---|
