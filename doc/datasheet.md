@@ -6,7 +6,7 @@ astable-fabric-mdll multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to cl
 
 The ring (an injection multiplexer and four delay cells) runs at N times the reference. The select counter opens a window half a ring period wide around every Nth rising edge of the ring, and in that window the multiplexer passes the reference instead of the ring, so the reference edge replaces the ring edge. The detector compares the ring's own Nth edge at the multiplexer input with the reference inside the same window, and the charge pump moves vctrl on the 1 pF control capacitor so that the two edges meet. The loop's error obeys e[k+1] = (1 - g) e[k] with g = Kvco Icp / (C_ctrl f_out f_ref), and the pump trim holds g between 0.05 and 0.14.
 
-Injection starts with an align step. On a falling reference edge the multiplexer is forced to the reference, which is low, so the ring stops. The next rising reference edge restarts the ring and releases the select counter, so every later window brackets the reference edge. If the reference stops low, the select window releases itself after about 290 ps at tt (420 ps at ss, 200 ps at ff), so the ring never stops for long.
+Injection starts with an align step. On a falling reference edge the multiplexer is forced to the reference, which is low, so the ring stops. The next rising reference edge restarts the ring and releases the select counter, so every later window brackets the reference edge. If the reference stops low, the select window releases itself through a sixth replica delay stage, 0.61 to 0.65 of a ring period after msel rises at tt, ss and ff, so the ring never stops for long. The logic's watchdog then clears injection, the detector and lock, and the start-up sequence runs again when the reference returns.
 
 ## Ports of the core
 
@@ -32,6 +32,67 @@ Injection starts with an align step. On a falling reference edge the multiplexer
 | count0 … count9 | out | cycle count of ring periods |
 | clk_out | out | fabric clock into 20 fF |
 
+## Start-up and control logic
+
+The control logic (SystemVerilog, top `mdll_logic`) runs on ref_clk, and its reference watchdog on div. After rst_n is released the sequence below runs by itself. A cold start takes 470 reference periods plus one for each acquisition pulse, about 1.9 to 2.0 µs, so the lock time includes the band search. The guide "Control logic" gives each step in full.
+
+| Step | What the logic drives | Periods | Time |
+|---|---|---|---|
+| Reset release and bias | bias_en high, pre high | 33 | 0.13 µs |
+| Preset | pre high, so vctrl sits at vpre | 8 | 0.03 µs |
+| Band search | six 16-period counts, pre high, injection off | 126 | 0.50 µs |
+| Gain calibration | 64-period count, 16 cal_up pulses, 64-period count, trim search | 169 | 0.68 µs |
+| Acquisition | cal_up or cal_dn pulses, then a 64-period check | pulses + 68 | 0.27 µs and 4 ns a pulse |
+| Align | align and inj_en, then pfd_en one period later | 1 | 4 ns |
+| Lock count | 64 consecutive near periods | 65 | 0.26 µs |
+
+A write to nsel, band_preset or trim_preset while enabled, or a vmon trip in MDLL mode, drops lock and restarts the sequence at the preset step. A band search that ends outside its target, a saturated trim or two missed acquisitions set cal_fail, and injection and lock then stay off. If 2 divided periods pass with no reference edge, the watchdog clears inj_en, pfd_en and lock, and the sequence restarts when the reference returns.
+
+### Ports of the logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | Reference clock from refbuf, 250 MHz |
+| div | in | 1 | Ring divided by N, clock of the watchdog |
+| rst_n | in | 1 | Asynchronous reset, active low, released in step with each clock |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | Register port, sampled on ref_clk |
+| near, far | in | 1, 1 | Last comparison within 20 ps, beyond 30 ps |
+| count | in | 10 | Cycle count of ring periods, wraps at 1024 |
+| vlow, vhigh | in | 1, 1 | vctrl below 0.2 V, above vdd - 0.2 V |
+| reg_rdata | out | 8 | Register read data, registered on ref_clk |
+| band | out | 6 | Band code, higher is slower |
+| trim | out | 4 | Pump trim, Icp = 6 µA + 2 µA × trim |
+| nsel | out | 2 | N = 12 + 2 nsel |
+| inj_en | out | 1 | Injection enable |
+| align | out | 1 | Align step, from a falling reference edge to the next rising one |
+| pfd_en | out | 1 | Detector enable |
+| cal_up, cal_dn | out | 1, 1 | One forced pump pulse in the period's sel window |
+| cnt_en, cnt_rst_n | out | 1, 1 | Cycle counter enable and clear |
+| pre | out | 1 | Holds vctrl at vpre |
+| bias_en | out | 1 | Bias generator enable |
+| lock | out | 1 | Lock flag |
+| cal_fail | out | 1 | Calibration failed, injection stays off |
+
+### Registers
+
+Writes take effect on the next ref_clk rising edge. Reads return the register addressed on the previous edge.
+
+| Address | Name | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | 1 | read/write | enable: 0 stops the loop with the bias off, 1 starts the sequence |
+| 0x1 | nsel | 1:0 | 2 | read/write | N = 12 + 2 nsel |
+| 0x2 | band_preset | 5:0 | 32 | read/write | First code of the band search, and the band held in reset |
+| 0x3 | trim_preset | 3:0 | 3 | read/write | Trim used for gain calibration, and the trim held in reset |
+| 0x4 | status | 3:0 | 0 | read | Sequencer state |
+| 0x4 | status | 4 | 0 | read | lock |
+| 0x4 | status | 5 | 0 | read | cal_fail |
+| 0x4 | status | 6 | 0 | read | Reference lost, until the watchdog's restart is released |
+| 0x5 | band | 5:0 | 32 | read | Band code in use |
+| 0x6 | trim | 3:0 | 3 | read | Trim code in use |
+| 0x7 | gain_change | 7:0 | 0 | read | Change of the gain calibration's count, 512·g, held at 255 |
+| 0x8 | count_low | 7:0 | 0 | read | Last count read, bits 7:0 |
+| 0x9 | count_high | 1:0 | 0 | read | Last count read, bits 9:8 |
+
 ## Blocks
 
 | Block | Form | Design |
@@ -40,10 +101,10 @@ Injection starts with an align step. On a falling reference edge the multiplexer
 | Injection multiplexer (injmux) | xschem leaf | Clocked inverters on each input with a small hold pair; ring and reference inputs load like a delay cell input |
 | Delay cell (delay_cell) | xschem leaf | Pseudo-differential inverter with ratioless cross-coupled nMOS and pMOS pairs, nMOS footer on vctrl beside a bypass, fins chosen by the gm/ID tool |
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
-| TSPC select counter (sel_counter) | SPICE above tspc_dff | Divide-by-2 on tap2, then a half-rate twisted-ring counter with NOR feedback for odd lengths; window decoded one clock early; msel a latch set by tap1b rising and cleared by tap1 rising inside the window; align and a self-timed release |
+| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
-| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with matched complements; near and far sampled by clocked latches from a delayed copy of the first output |
-| Charge pump (cp) | xschem leaf | One up and one down source with steering switches, binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier that trims the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
+| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far sampled by clocked latches from a delayed copy of the first output |
+| Charge pump (cp) | xschem leaf | One up and one down source with steering switches (4-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier that trims the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
 | Bias generator (bias) | xschem leaf | Constant-gm reference with an ideal 7.5 kΩ resistor, start-up kick and enable; vpre from a divider |
 | vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |
 | Inverter-chain output buffer (outbuf) | xschem leaf | Tap buffer, then 4+5, 10+13 and 30+40-fin inverters into 20 fF |
@@ -101,13 +162,13 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | delay_cell | fine range, vctrl 0.15 V to vdd - 0.15 V | -22.1 / +24.5 % | -21.0 / +20.4 % | -23.6 / +25.1 % |
 | band_bank | unit step, binary within | 0.21 fF, 0.5 % | | |
 | tspc_dff | clock to q at 8 GHz, rising and falling | 19.5 and 20.3 ps | | |
-| sel_counter | msel margin at N = 12 (msel / mselb) | 20.35 / 20.40 % | | 18.82 / 18.80 % |
-| sel_counter | msel margin at N = 18 (msel / mselb) | 21.13 / 21.43 % | 17.14 / 17.67 % | |
-| sel_counter | self-timed release | 288 ps | 421 ps | 197 ps |
+| sel_counter | msel margin at N = 12 (msel / mselb) | | | 19.91 / 20.72 % |
+| sel_counter | msel margin at N = 18 (msel / mselb) | 21.14 / 19.61 % | 17.72 / 15.77 % | |
+| sel_counter | self-timed release after msel rises | 0.635 of a period | 0.630 of a period | 0.614 of a period |
 | cycle_counter | 64 reference periods at 3.71 GHz: count against expected | 949 / 948.8 | | |
 | cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 382 / 381.9 at 11.93 GHz |
-| pfd | up/down overlap at equal edges | 17.8 / 18.5 ps | 24.1 / 25.0 ps | 13.3 / 13.6 ps |
-| pfd | ref-to-up less fb-to-dn delay at equal edges | 0.05 ps | 0.10 ps | 0.02 ps |
+| pfd | up/down pulse width at equal edges | 18.9 / 19.5 ps | 24.1 / 24.9 ps | 14.2 / 14.5 ps |
+| pfd | ref-to-up and fb-to-dn delay at equal edges | 44.1 and 44.0 ps | 64.1 and 63.9 ps | 32.0 and 32.0 ps |
 | pfd | near = 1 and far = 1, fb late by 0 to 40 ps | up to 20 ps, from 30 ps | up to 40 ps, never | up to 10 ps, from 15 ps |
 | cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.4 µA | 5.96 and 35.7 µA (125 C) | 6.78 and 41.5 µA (-40 C) |
 | cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.51 % | -1.16 % (125 C) | -0.52 % (-40 C) |
