@@ -341,6 +341,24 @@ def thresholds(skews, flags, name):
     return tuple(result)
 
 
+def window_end(skews, flags, side, edge):
+    """A near window's end on one side; where near never changes there, the end of the skews tried.
+
+    Near high at every skew of a side gives the largest skew tried, a lower bound of the window's end, and near
+    low at every one gives zero. Both are logged, because the detector's window is then wider or narrower than
+    the comparisons show.
+    """
+    if edge is not None:
+        return edge
+    chosen = side * skews > 0
+    reach = float(numpy.max(side * skews[chosen]))
+    if all(flags[chosen]):
+        log(f"detector: near stays high out to {side * reach * 1e12:+.1f} ps, taken as the window's end, a lower bound")
+        return reach
+    log(f"detector: near stays low at every {'early' if side < 0 else 'late'} skew tried, so that side of the window is taken as zero")
+    return 0.0
+
+
 def detector(header, netlist, folder, vdd):
     deck, centres = detector_deck(header, netlist, vdd)
     run(deck, folder, "detector")
@@ -373,8 +391,9 @@ def detector(header, netlist, folder, vdd):
     overlap = float(numpy.mean((widths.sum(axis=1) - numpy.abs(skews - offset)) / 2))
     near_window = thresholds(skews, near_flags, "near")
     far_window = thresholds(skews, far_flags, "far")
-    if None in near_window or not any(near_flags):
-        raise FitError(f"near never changes on one side of zero over {SKEWS_PS[0]} to {SKEWS_PS[-1]} ps")
+    if not any(near_flags):
+        raise FitError(f"near never rises over {SKEWS_PS[0]} to {SKEWS_PS[-1]} ps")
+    near_window = tuple(window_end(skews, near_flags, side, edge) for side, edge in zip((-1, 1), near_window))
     log(f"detector: overlap {overlap * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps, near from "
         f"{-near_window[0] * 1e12:.1f} to {near_window[1] * 1e12:.1f} ps, far beyond "
         + ", ".join("never" if value is None else f"{sign}{value * 1e12:.1f} ps" for sign, value in zip("-+", far_window)))

@@ -204,6 +204,18 @@ def test_detector_thresholds_on_either_side():
         fit.thresholds(skews, numpy.abs(skews - 20e-12) < 8e-12, "near")
 
 
+def test_near_window_end_where_near_never_changes():
+    print("near high on one side only: that side reaches the largest skew tried, the other is zero")
+    skews = numpy.array([-10.0, -5.0, 5.0, 10.0]) * 1e-12
+    late_only = numpy.array([False, False, True, True])
+    assert fit.window_end(skews, late_only, -1, None) == 0.0
+    assert fit.window_end(skews, late_only, 1, None) == pytest.approx(10e-12)
+    early_only = late_only[::-1].copy()
+    assert fit.window_end(skews, early_only, -1, None) == pytest.approx(10e-12)
+    assert fit.window_end(skews, early_only, 1, None) == 0.0
+    assert fit.window_end(skews, late_only, 1, 7.5e-12) == 7.5e-12
+
+
 def test_header_without_supply_raises(tmp_path):
     print("a header with no vdd is refused")
     header = tmp_path / "header.spice"
