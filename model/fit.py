@@ -350,6 +350,7 @@ def window_end(skews, flags, side, edge):
     """
     if edge is not None:
         return edge
+    skews, flags = numpy.asarray(skews, float), numpy.asarray(flags, bool)
     chosen = side * skews > 0
     reach = float(numpy.max(side * skews[chosen]))
     if all(flags[chosen]):

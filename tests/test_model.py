@@ -214,6 +214,7 @@ def test_near_window_end_where_near_never_changes():
     assert fit.window_end(skews, early_only, -1, None) == pytest.approx(10e-12)
     assert fit.window_end(skews, early_only, 1, None) == 0.0
     assert fit.window_end(skews, late_only, 1, 7.5e-12) == 7.5e-12
+    assert fit.window_end(list(skews), list(late_only), 1, None) == pytest.approx(10e-12)
 
 
 def test_header_without_supply_raises(tmp_path):
