@@ -53,26 +53,26 @@ def main():
         result = results.get(case, {})
         if result.get("lock_time_s") is not None:
             band, trim = int(result["band"]), int(result["trim"])
-            print(f"cold start N = {n}: locked after {result['lock_time_s'] * 1e6:.3f} us with band {band}, trim {trim}", flush=True)
+            print(f"cold start at N {n}: locked after {result['lock_time_s'] * 1e6:.3f} us with band {band}, trim {trim}", flush=True)
             figures.append(("lock_time_us", f"{result['lock_time_s'] * 1e6:.4f}"))
         elif result.get("unlocked_s") is not None:
             # A start that never locks prints the time it ran unlocked, a lower bound of its lock time
             band, trim = int(result["band"]), int(result["trim"])
-            print(f"cold start N = {n}: no lock in {result['unlocked_s'] * 1e6:.3f} us"
+            print(f"cold start at N {n}: no lock in {result['unlocked_s'] * 1e6:.3f} us"
                   f"{' (cal_fail set)' if result.get('cal_fail') else ''}, band {band}, trim {trim}; "
                   "its lock time is printed as that span, a lower bound", flush=True)
             figures.append(("lock_time_us", f"{result['unlocked_s'] * 1e6:.4f}"))
         else:
-            raise FitError(f"cold start at N = {n} gave neither a lock time nor an unlocked span: "
+            raise FitError(f"cold start at N {n} gave neither a lock time nor an unlocked span: "
                            f"{result.get('failures', 'no result')}")
         if not result.get("passed"):
-            print(f"cold start N = {n} failed: {'; '.join(result.get('failures', []))}", flush=True)
+            print(f"cold start at N {n} failed: {'; '.join(result.get('failures', []))}", flush=True)
 
         # Bandwidth with that trim where the drift can take vctrl
         for vctrl in (TRIP, parameters.vdd / 2, parameters.vdd - TRIP):
             g = transfer.model_gain(parameters, band, trim, n, vctrl)
             width = transfer.bandwidth(g)
-            print(f"N = {n}, band {band}, trim {trim}, vctrl {vctrl:.3f} V: g {g:.4f}, bandwidth {width / 1e6:.3f} MHz", flush=True)
+            print(f"bandwidth at N {n}, band {band}, trim {trim}, vctrl {vctrl:.3f} V: g {g:.4f}, bandwidth {width / 1e6:.3f} MHz", flush=True)
             figures.append(("bandwidth_mhz", f"{width / 1e6:.4f}"))
 
     for name, value in figures:
