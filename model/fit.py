@@ -565,6 +565,8 @@ def pump_noise_deck(header, netlist, vdd, level):
     lines = ["* pump and bias: noise current into vctrl", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 vdd ibias vpre bias", "Xcp vdd 0 vdd 0 vdd 0 ibias 0 0 0 0 0 vpre vctrl cp",
              f"Vhold vctrl 0 {level:.4f}", "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg", *QUIET_INPUT,
+             "* no operating point at ff, -40 C without shunts; 10 Gohm adds 1.6e-30 A^2/Hz, far below the pump's own",
+             ".option rshunt=1e10",
              ".control", "op", f"noise v(sense) vquiet {NOISE_FREQUENCIES}", "setplot noise1", "wrdata pump_n.txt onoise_spectrum",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
