@@ -124,3 +124,6 @@ The model fitted at tt to the rebuilt detector and pump gives 1.33, 1.53 and 1.3
 
 ## Temperature ramp: trim not followed after lock
 In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, while the ring's gain falls with temperature at an almost constant vctrl (0.35 to 0.39 V). g falls below 0.05 between about 67 C and 76 C and reaches about 0.04 at 125 C, yet vmon never trips, so nothing recalibrates. The case fails and stays in the bench as a listed miss. A pump current that rises with temperature as the ring's gain falls, or a retrim while locked, would hold g. Note that the model holds one pump table, fitted at 25 C, so the pump's own change with temperature is not in this case.
+
+## Settled error against the nominal zero of the detector and pump
+The loop's settled error and the nominal zero of the detector-pump bench at the same corner should agree within 1 ps, and in the CI run of this build they did not. The settled error was -3.2 ps at tt, +1.3 ps at ss and -6.4 ps at ff, where the bench's nominal zeros at vdd/2 were +0.85, -0.49 and +1.37 ps (the loop locks near vdd/2 at every corner). The two differ by about 4 ps at tt, 2 ps at ss and 8 ps at ff. The bench drives the detector's fb input from replica delay cells and a window of its own, while in the loop the select counter's window and the ring's own loads are in place, and the settled error is taken from clk_out. Which of these makes the difference has not been run apart yet.
