@@ -176,7 +176,7 @@ class Parameters:
             raise FitError(f"pulse gain {self.pulse_gain!r} does not match the pump's vctrl points")
         if not math.isfinite(self.offset):
             raise FitError("detector offset is not a number")
-        if len(self.near_window) != 2 or min(self.near_window) <= 0:
+        if len(self.near_window) != 2 or min(self.near_window) < 0 or max(self.near_window) <= 0:
             raise FitError(f"near window {self.near_window!r}")
         if len(self.far_window) != 2:
             raise FitError(f"far window {self.far_window!r}")
