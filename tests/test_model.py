@@ -217,6 +217,14 @@ def test_near_window_end_where_near_never_changes():
     assert fit.window_end(list(skews), list(late_only), 1, None) == pytest.approx(10e-12)
 
 
+def test_near_window_closed_on_one_side_is_accepted():
+    print("a near window open on the late side only is kept, one closed on both sides raises")
+    parameters = dataclasses.replace(nominal(), near_window=(0.0, 12.5e-12))
+    parameters.check()
+    with pytest.raises(FitError):
+        dataclasses.replace(nominal(), near_window=(0.0, 0.0)).check()
+
+
 def test_header_without_supply_raises(tmp_path):
     print("a header with no vdd is refused")
     header = tmp_path / "header.spice"
