@@ -127,3 +127,6 @@ In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, w
 
 ## Settled error against the nominal zero of the detector and pump
 The loop's settled error and the nominal zero of the detector-pump bench at the same corner should agree within 1 ps, and in the CI run of this build they did not. The settled error was -3.2 ps at tt, +1.3 ps at ss and -6.4 ps at ff, where the bench's nominal zeros at vdd/2 were +0.85, -0.49 and +1.37 ps (the loop locks near vdd/2 at every corner). The two differ by about 4 ps at tt, 2 ps at ss and 8 ps at ff. The bench drives the detector's fb input from replica delay cells and a window of its own, while in the loop the select counter's window and the ring's own loads are in place, and the settled error is taken from clk_out. Which of these makes the difference has not been run apart yet.
+
+## Detector: near window closed on the early side at ff
+The model's detector run at ff (schematic, pfd with the bias and pump, 21 comparisons from -50 to +50 ps) shows near high only for fb 0 to +12.5 ps late, and far beyond 12.5 ps either side. At ss near stays high out to +50 ps late and far never rises. The near and far delays come from gates and a capacitor that do not scale with the corner alike, which is the pending item pfd_far_ss seen from the other side. At ff the loop settles at or just below zero skew, so near is not high for 64 periods in a row, and in the model bench no cold start at ff raised lock within 9.2 us. Not fixed: the row lock_time is listed as missed at ff.
