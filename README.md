@@ -17,9 +17,9 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 ## Results
 
-Every figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Rows marked open are listed in `signoff/pending` with their reasons.
+Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-22, on commit 7be549d: 1789 s of wall time and 177 minutes of CPU on 8 cores. Its verdict was SIGNOFF FAIL, for one row that was not yet on the pending list (spur_agreement at tt); that row was added to `signoff/pending` after the run, with no other change to the design or the benches, so the same figures give SIGNOFF OPEN.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 734fe56: 2588 s of wall time and 236 minutes of CPU on 8 cores. In that run the model bench stopped at ss and ff in its detector fit, the fit was mended afterwards, and the ss and ff model figures below come from `signoff sim signoff/mdll.toml model --corner ss` and `--corner ff` on the mended fit. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -30,31 +30,42 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | band_center_high | at least 4.68 GHz | 7.423 GHz | 5.202 GHz | 10.45 GHz | ring | met |
 | drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
 | gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
+| bandwidth | 2 to 6 MHz | 0.61 to 6.90 MHz | 1.90 to 7.34 MHz | 0.23 to 7.04 MHz | model | open |
+| lock_time | at most 4 µs | 1.96 to 1.98 µs | 1.92 to 1.94 µs | no lock in 9.2 µs | model | open |
+| jitter (estimate) | at most 4 ps | 0.31 ps | 0.36 ps | 0.25 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.31 ps | 0.36 ps | 0.25 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
-| sel_margin | at least 20 % | 9.6 % | 7.0 % | 13.4 % | loop | open |
-| ref_loss | 0 | 1 | 1 | no figure | loop | open |
-| spur | at most -35 dBc | -61.5 dBc | -27.5 dBc | -31.4 dBc | loop | open |
-| settled_error (project) | -4 to 4 ps | -0.35 ps | +9.73 ps | -7.04 ps | loop | open |
-| spur_agreement (project) | at most 3 dB | 4.46 dB | 0.68 dB | 0.42 dB | loop | open |
-| power | at most 20 mW (tt) | 0.340 mW | | | loop | met |
-| static_phase | at most 4 ps | 31.3 ps at -40 C, 8.0 ps at 125 C | 28.4 ps, 13.5 ps | 27.6 ps, 7.5 ps | pfdcp | open |
-| pfdcp_nominal (project) | at most 1 ps | 1.96 ps | 6.78 ps | 4.38 ps | pfdcp_nominal | open |
-| model_agreement | at most 20 % | not built | | | loop | open |
-| bandwidth, lock_time, jitter | model rows | not built | | | model | open |
-| logic_bench, lock_flag, logic_reset | logic rows | not built | | | logic | open |
+| sel_margin | at least 20 % | 20.76 % | 15.87 % | 19.99 % | loop | open |
+| ref_loss | 0 | 0 | 0 | no figure | loop | open |
+| spur | at most -35 dBc | -38.7 dBc | -42.3 dBc | -32.3 dBc | loop | open |
+| settled_error (project) | -4 to 4 ps | -3.21 ps | +1.31 ps | -6.42 ps | loop | open |
+| spur_agreement (project) | at most 3 dB | 0.88 dB | 3.32 dB | 0.47 dB | loop | open |
+| power | at most 20 mW (tt) | 0.518 mW | | | loop | met |
+| model_agreement | at most 20 % | 22.5 % | no figure | no figure | loop | open |
+| static_phase | at most 4 ps | 8.6 ps at -40 C, 6.3 ps at 125 C | 9.5 ps, 8.2 ps | 7.0 ps, 4.9 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 1.40 ps | 2.27 ps | 1.37 ps | pfdcp_nominal | open |
+| logic_bench | 0 failures | 1 | | | logic | open |
+| lock_flag | 0 early locks | 0 | | | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner with the rebuilt detector (pulse-set latches of its own) and pump (6 to 36 µA in 2 µA steps, balanced by an amplifier on the up source): started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods: -0.35 ps at tt, +9.7 ps at ss and -7.0 ps at ff. The detector's fb path is trimmed for its nominal zero at tt, and that trim does not follow the corners. At ff the run whose reference stops high stops in ngspice ("timestep too small"), so ref_loss has no figure there. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low), about 0.055 mW at tt.
+The transistor loop locks at every corner with the replica-timed select counter and the rebuilt detector and pump. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. At ff the run whose reference stops high still stops in ngspice ("timestep too small"), so ref_loss has no figure there. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The loop bench took 44.0 minutes of ngspice CPU at tt, 32.2 at ss and 49.7 at ff. At ss every run went through at 50 steps a ring cycle, and its main run of 60 reference periods took 15.0 minutes. At tt and ff the main run stopped in "timestep too small" at that step and was run again at 2.5 ps, taking 23.8 and 24.9 minutes, over the 20 minutes allowed a run; the design failures record what was tried. The detector and pump bench took 3 to 7 minutes at each temperature end, because each zero now comes from one two-point fit.
+The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.9 to 7.3 MHz because the detector's comparisons carry 1.3 to 1.5 times the held pump current's charge per ps, which the gain calibration does not see. At ff the detector's near window spans only 0 to +12.5 ps, so the lock flag never rises. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
 
-The lock transient below is the main run at tt of that CI run (schematic, transistors).
+The fault `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag in that run. The fault `fault_control_cap` (C_ctrl entered as 10 pF) must move row lock_time, which misses at ff without it, so it is listed as open.
+
+The loop bench took 56.0 minutes of ngspice CPU at tt, 38.9 at ss and 56.7 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
+
+The lock transient below is the main run at tt of an earlier CI run (schematic, transistors). The phase noise plot is the model's estimate at tt, by source.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
+
+![Phase noise estimate at tt](doc/plots/phase_noise_tt.png)
 
 ## Using the project
 
