@@ -59,7 +59,7 @@ The fault `fault_lock_count` (a lock detector that does not clear its near count
 
 The loop bench took 56.0 minutes of ngspice CPU at tt, 38.9 at ss and 56.7 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
 
-The lock transient below is the main run at tt of an earlier CI run (schematic, transistors). The phase noise plot is the model's estimate at tt, by source.
+The lock transient below is the main run at tt of that CI run (schematic, transistors). The phase noise plot is the model's estimate at tt by source, written by `make model` from its own fit at tt (an estimate from the ISF and .noise).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

@@ -113,20 +113,23 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows from schematic netlists, transistors in ngspice. Every figure comes from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-22 on commit 7be549d. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 734fe56, except the model's figures at ss and ff, which come from `signoff sim signoff/mdll.toml model --corner ss` and `--corner ff` after the model's detector fit was mended. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
-| Figure | Value | Run |
+| Figure | Value | Source |
 |---|---|---|
-| Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench |
-| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench |
-| Fine range between the vmon trip points, below and above the vdd/2 frequency | 20.8 / 20.1 % (tt), 17.4 / 14.6 % (ss) | ring bench |
-| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench |
-| Settled error, injected period at clk_out less the ring's own | -0.35 ps (tt), +9.73 ps (ss), -7.04 ps (ff) | loop bench |
-| Reference spur at 4 GHz | -61.5 dBc (tt), -27.5 dBc (ss), -31.4 dBc (ff), at most -35 dBc required | loop bench |
-| Power at 4 GHz, tt | 0.34 mW, without the idle cycle counter's count bits | loop bench |
-| Select margin | 9.6 % (tt), 7.0 % (ss), 13.4 % (ff), at least 20 % required | loop bench |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 31.3 / 8.0 ps (tt), 28.4 / 13.5 ps (ss), 27.6 / 7.5 ps (ff), at most 4 ps required | pfdcp bench |
-| Nominal zero of the detector and pump, worst of three vctrl | 1.96 ps (tt), 6.78 ps (ss), 4.38 ps (ff) | pfdcp_nominal bench |
+| Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench, schematic |
+| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench, schematic |
+| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
+| Settled error, injected period at clk_out less the ring's own | -3.21 ps (tt), +1.31 ps (ss), -6.42 ps (ff) | loop bench, schematic |
+| Reference spur at 4 GHz | -38.7 dBc (tt), -42.3 dBc (ss), -32.3 dBc (ff), at most -35 dBc required | loop bench, schematic |
+| Power at 4 GHz, tt | 0.52 mW, without the idle cycle counter's count bits | loop bench, schematic |
+| Select margin | 20.76 % (tt), 15.87 % (ss), 19.99 % (ff), at least 20 % required | loop bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 8.6 / 6.3 ps (tt), 9.5 / 8.2 ps (ss), 7.0 / 4.9 ps (ff), at most 4 ps required | pfdcp bench, schematic |
+| Nominal zero of the detector and pump, worst of three vctrl | 1.40 ps (tt), 2.27 ps (ss), 1.37 ps (ff) | pfdcp_nominal bench, schematic |
+| Lock time from reset, band search included | 1.96 to 1.98 µs (tt), 1.92 to 1.94 µs (ss), no lock within 9.2 µs (ff) | model bench, model |
+| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.64 / 5.59 / 1.26 MHz (tt) | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt: reference 0.20, ring white 0.22, pump 0.10 ps), 0.36 ps (ss), 0.25 ps (ff) | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off | 22.5 % at tt (g 0.143 against 0.153) | loop bench, model and schematic |
 
 ## Run time
 
@@ -134,19 +137,17 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 
 | Corner | Run | Reference periods | Step limit | CPU a period | CPU a run |
 |---|---|---|---|---|---|
-| tt | main | 60 | 2.5 ps | 23.8 s | 23.8 min |
-| tt | short12, short18 | 12 each | 2.5 ps, 4.44 ps | 30.8 s, 19.5 s | 6.2, 3.9 min |
-| tt | stop_low, stop_high | 12 each | 5 ps | 18.2 s, 19.2 s | 3.6, 3.8 min |
-| ss | main | 60 | 5 ps | 15.0 s | 15.0 min |
-| ss | short12, short18 | 12 each | 6.67 ps, 4.44 ps | 15.4 s, 18.8 s | 3.1, 3.8 min |
-| ss | stop_low, stop_high | 12 each | 5 ps | 17.1 s, 18.1 s | 3.4, 3.6 min |
-| ff | main | 60 | 2.5 ps | 24.9 s | 24.9 min |
-| ff | short12, short18, stop_low | 12 each | 2.5 ps | 27.6 s, 30.3 s, 30.1 s | 5.5, 6.1, 6.0 min |
+| tt | main | 60 | 2.5 ps | 26.7 s | 26.7 min |
+| tt | short12, short18 | 12 each | 2.5 ps, 4.44 ps | 32.1 s, 23.9 s | 6.4, 4.8 min |
+| tt | stop_low, stop_high | 12 each | 5 ps, 2.5 ps | 19.5 s, 42.3 s | 3.9, 8.5 min |
+| ss | main | 60 | 5 ps | 17.5 s | 17.5 min |
+| ss | short12, short18 | 12 each | 6.67 ps, 4.44 ps | 19.2 s, 22.6 s | 3.8, 4.5 min |
+| ss | stop_low, stop_high | 12 each | 5 ps | 18.4 s, 18.4 s | 3.7, 3.7 min |
+| ff | main | 60 | 2.5 ps | 27.3 s | 27.3 min |
+| ff | short12, short18, stop_low | 12 each | 2.5 ps | 32.6 s, 35.1 s, 29.8 s | 6.5, 7.0, 6.0 min |
 | ff | stop_high | 12 | 2.5 ps | | stopped in "timestep too small" |
 
-The loop bench took 44.0 (tt), 32.2 (ss) and 49.7 (ff) minutes of ngspice CPU, the detector and pump bench 3.1 to 7.4 minutes at each temperature end, and the whole `.ci/run` 177 minutes of CPU and 1789 s of wall time on 8 cores.
-
-Random jitter and phase noise are not reported yet. They will be estimates from the ISF and .noise through the loop model, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The loop bench took 56.0 (tt), 38.9 (ss) and 56.7 (ff) minutes of ngspice CPU, the model's block fits about 3 to 5 minutes a corner, the logic bench 7.8 minutes and the whole `.ci/run` 236 minutes of CPU and 2588 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and over 20 minutes for a single run, which the pending list records.
 
 ## Block figures
 
@@ -185,4 +186,4 @@ Three block requirements of the plan are not met. The band bank's largest step i
 
 ## Not yet reported
 
-The margins with doubled wire loads (`signoff sim signoff/mdll.toml BENCH --at wire=2`) and the area are not reported yet. They are listed in `signoff/pending`.
+The margins with doubled wire loads (`signoff sim signoff/mdll.toml BENCH --at wire=2`), the area and the logic's flow are not reported yet. They are listed in `signoff/pending`.
