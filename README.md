@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 734fe56: 2588 s of wall time and 236 minutes of CPU on 8 cores. In that run the model bench stopped at ss and ff in its detector fit, the fit was mended afterwards, and the ss and ff model figures below come from `signoff sim signoff/mdll.toml model --corner ss` and `--corner ff` on the mended fit. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 3ba2cba: SIGNOFF OPEN, 2845 s of wall time and 259 minutes of CPU on 8 cores. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
 | bandwidth | 2 to 6 MHz | 0.61 to 6.90 MHz | 1.90 to 7.34 MHz | 0.23 to 7.04 MHz | model | open |
 | lock_time | at most 4 µs | 1.96 to 1.98 µs | 1.92 to 1.94 µs | no lock in 9.2 µs | model | open |
-| jitter (estimate) | at most 4 ps | 0.31 ps | 0.36 ps | 0.25 ps | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.31 ps | 0.36 ps | 0.25 ps | model | met |
+| jitter (estimate) | at most 4 ps | 0.32 ps | 0.36 ps | 0.25 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.32 ps | 0.36 ps | 0.25 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
@@ -43,7 +43,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | settled_error (project) | -4 to 4 ps | -3.21 ps | +1.31 ps | -6.42 ps | loop | open |
 | spur_agreement (project) | at most 3 dB | 0.88 dB | 3.32 dB | 0.47 dB | loop | open |
 | power | at most 20 mW (tt) | 0.518 mW | | | loop | met |
-| model_agreement | at most 20 % | 22.5 % | no figure | no figure | loop | open |
+| model_agreement | at most 20 % | 22.5 % | 64.2 % | 58.8 % | loop | open |
 | static_phase | at most 4 ps | 8.6 ps at -40 C, 6.3 ps at 125 C | 9.5 ps, 8.2 ps | 7.0 ps, 4.9 ps | pfdcp | open |
 | pfdcp_nominal (project) | at most 1 ps | 1.40 ps | 2.27 ps | 1.37 ps | pfdcp_nominal | open |
 | logic_bench | 0 failures | 1 | | | logic | open |
@@ -57,7 +57,7 @@ The bandwidth misses at the vctrl trip points because the oscillator gain falls 
 
 The fault `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag in that run. The fault `fault_control_cap` (C_ctrl entered as 10 pF) must move row lock_time, which misses at ff without it, so it is listed as open.
 
-The loop bench took 56.0 minutes of ngspice CPU at tt, 38.9 at ss and 56.7 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
+The loop bench took 62.0 minutes of ngspice CPU at tt, 42.8 at ss and 63.9 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
 
 The lock transient below is the main run at tt of that CI run (schematic, transistors). The phase noise plot is the model's estimate at tt by source, written by `make model` from its own fit at tt (an estimate from the ISF and .noise).
 

@@ -113,7 +113,7 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 734fe56, except the model's figures at ss and ff, which come from `signoff sim signoff/mdll.toml model --corner ss` and `--corner ff` after the model's detector fit was mended. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 3ba2cba (SIGNOFF OPEN), except the run-time table, which gives the runs of the CI run on commit 734fe56 of the same circuits. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -128,12 +128,12 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Nominal zero of the detector and pump, worst of three vctrl | 1.40 ps (tt), 2.27 ps (ss), 1.37 ps (ff) | pfdcp_nominal bench, schematic |
 | Lock time from reset, band search included | 1.96 to 1.98 µs (tt), 1.92 to 1.94 µs (ss), no lock within 9.2 µs (ff) | model bench, model |
 | Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.64 / 5.59 / 1.26 MHz (tt) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt: reference 0.20, ring white 0.22, pump 0.10 ps), 0.36 ps (ss), 0.25 ps (ff) | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off | 22.5 % at tt (g 0.143 against 0.153) | loop bench, model and schematic |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.32 ps (tt), 0.36 ps (ss), 0.25 ps (ff) | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off | 22.5 % (tt), 64.2 % (ss), 58.8 % (ff) | loop bench, model and schematic |
 
 ## Run time
 
-Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The table gives the loop bench's runs in that CI run. A run that stops in "timestep too small" at 50 steps a ring cycle is run again at 2.5 ps, and its CPU includes the stopped try.
+Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The table gives the loop bench's runs in the CI run on commit 734fe56, whose circuits are those of this build. A run that stops in "timestep too small" at 50 steps a ring cycle is run again at 2.5 ps, and its CPU includes the stopped try.
 
 | Corner | Run | Reference periods | Step limit | CPU a period | CPU a run |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | ff | short12, short18, stop_low | 12 each | 2.5 ps | 32.6 s, 35.1 s, 29.8 s | 6.5, 7.0, 6.0 min |
 | ff | stop_high | 12 | 2.5 ps | | stopped in "timestep too small" |
 
-The loop bench took 56.0 (tt), 38.9 (ss) and 56.7 (ff) minutes of ngspice CPU, the model's block fits about 3 to 5 minutes a corner, the logic bench 7.8 minutes and the whole `.ci/run` 236 minutes of CPU and 2588 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and over 20 minutes for a single run, which the pending list records.
+The loop bench took 56.0 (tt), 38.9 (ss) and 56.7 (ff) minutes of ngspice CPU, the model's block fits about 3 to 5 minutes a corner, the logic bench 7.8 minutes and the whole `.ci/run` 236 minutes of CPU and 2588 s of wall time on 8 cores. The CI run on commit 3ba2cba, with the model bench running at every corner, took 259 minutes of CPU and 2845 s of wall time, and its loop bench 62.0 (tt), 42.8 (ss) and 63.9 (ff) minutes. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and over 20 minutes for a single run, which the pending list records.
 
 ## Block figures
 
