@@ -13,10 +13,9 @@ from cocotb.triggers import RisingEdge
 
 from logic.tb import measure
 from model.loop import Controls, Loop
-from model.parameters import Parameters
+from model.parameters import REF_PERIOD as REFERENCE_PERIOD, Parameters
 
-REFERENCE_PERIOD = 4e-9
-F_REF = 250e6
+F_REF = 1 / REFERENCE_PERIOD
 LOCK_LIMIT_S = 4e-6
 TARGET_GAIN = 0.09
 GAIN_TOLERANCE = 0.2

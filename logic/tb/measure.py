@@ -2,14 +2,12 @@
 
 import math
 
-REFERENCE_PERIOD = 4e-9
+from mdll.measure import MeasurementFailed
+from model.parameters import REF_PERIOD as REFERENCE_PERIOD
+
 SETTLE_LIMIT = 2e-12
 FINAL_PERIODS = 32
 RISE_PERIODS = 4
-
-
-class MeasurementFailed(ValueError):
-    pass
 
 
 def _flags(values, name):
