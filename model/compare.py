@@ -1,5 +1,6 @@
 """Model against the transistor loop"""
 
+import copy
 import re
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from model import transfer
-from model.parameters import FitError
+from model.parameters import REF_PERIOD, FitError
 
 PERIODS = 40
 
@@ -37,9 +38,46 @@ def agreement(transistor, model, periods=PERIODS):
             "final_transistor": final_transistor, "final_model": final_model}
 
 
-def model_response(parameters, n, band, trim, vctrl, periods):
-    """e[k] of the model from the transistor run's preset state: align step, then detector one period later."""
+def model_response(parameters, n, band, trim, vctrl, periods, step=None):
+    """e[k] of the model from the transistor run's preset state: align step, then detector one period later.
+
+    With the loop run's step limit given, the ring runs as ngspice runs it at that step.
+    """
+    if step is not None:
+        parameters = at_step(parameters, step, n)
     return transfer.settle(parameters, band, trim, n, vctrl, periods)
+
+
+def at_step(parameters, step, n):
+    """A copy of the parameters whose ring is moved from the step of its own runs to a loop run's step limit."""
+    share = step * n / REF_PERIOD
+    scale = 1 + parameters.step_slowing * (share ** 2 - parameters.ring_step ** 2)
+    moved = copy.deepcopy(parameters)
+    for table in moved.rings:
+        table.frequency = (numpy.asarray(table.frequency) * scale).tolist()
+    return moved
+
+
+def run_step(waves):
+    """Step limit of a loop run: its longest time step."""
+    time = numpy.asarray(waves["time"], float)
+    if len(time) < 2 or not numpy.all(numpy.diff(time) >= 0):
+        raise FitError("the loop run's time points do not run forward")
+    return float(numpy.max(numpy.diff(time)))
+
+
+def start_vctrl(waves):
+    """vctrl of a loop run at its first reference edge, after the supply's rise has moved it from its preset.
+
+    The supply ramps from zero with vctrl set, and the pump's coupling lifts vctrl by 0.3 to 1.0 mV (ss to ff)
+    in the first 0.25 ns, about 10 ps of the first error; the run holds that level up to the align step.
+    """
+    from mdll import loop
+
+    time, vctrl = numpy.asarray(waves["time"], float), numpy.asarray(waves["v(xcore.vctrl)"], float)
+    if not len(time) or time[-1] < loop.FIRST_EDGE or not numpy.all(numpy.isfinite(vctrl)):
+        raise FitError("the loop run ends before its first reference edge or holds no finite vctrl")
+    return float(numpy.interp(loop.FIRST_EDGE, time, vctrl))
 
 
 def presets(log_text):
@@ -78,9 +116,10 @@ def offline(corner, saved, fit_folder, parameters_path=None):
     run = loop.Run("main", n, band, trim, vctrl, 58)
     waves = spice.read_raw(raw)
     _, errors = loop_bench.ring_errors(run, waves, parameters.vdd)
-    model = model_response(parameters, n, band, trim, vctrl, len(errors))
-    print(f"{corner}: main run {raw.parent.parent.name}/{raw.name}, N {n}, band {band}, trim {trim}, vctrl {vctrl:.4f} V, "
-          f"{len(errors)} compared periods", flush=True)
+    start, step = start_vctrl(waves), run_step(waves)
+    model = model_response(parameters, n, band, trim, start, len(errors), step)
+    print(f"{corner}: main run {raw.parent.parent.name}/{raw.name}, N {n}, band {band}, trim {trim}, vctrl preset {vctrl:.4f} V, "
+          f"{start:.4f} V at the first reference edge, step limit {step * 1e12:.2f} ps, {len(errors)} compared periods", flush=True)
     print("transistor e[k] (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[:12]))
     print("model e[k] (ps):      " + " ".join(f"{value * 1e12:.1f}" for value in model[:12]))
     result = agreement(errors, model)

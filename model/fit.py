@@ -1,6 +1,7 @@
 """Block runs and the fitted loop parameters"""
 
 import math
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,16 +11,25 @@ import numpy
 
 from benches import pfdcp, ring as ring_bench
 from mdll import kit, loop, measure, netlist as netlists, spice
-from model.parameters import REF_PERIOD, FitError, Parameters, RingTable
+from model.parameters import REF_PERIOD, FitError, Parameters, Ring, RingTable
 
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "pfd", "cp", "bias", "vmon")
 RING_BANDS = (0, 1, 2, 4, 8, 16, 21, 32, 42, 63)
 RING_BANDS_OTHER = (0, 16, 32, 63)
+LOCK_NS = (12, 14, 16, 18)
+SELECT_INJECTED = 1
+SELECT_RELEASED = 1
+SELECT_STEP = 2.5e-12
+SELECT_EARLY = 40e-12
+STEP_SHARES = (1 / 50, 1 / 100)
+STEP_RUN = 4e-9
 # Periods held at the low end before and after the ramps, where the ring is slowest
 RAMP_SETTLE = 3
 RAMP_PERIODS = 32
 RAMP_SPAN = 0.06
 RAMP_NEAREST = 5
+# Step limit of the ramps as a share of the ring period at vdd/2; the ring runs up to 1.3 times faster at the top
+RAMP_STEP = 1 / (1.3 * ring_bench.STEPS_PER_PERIOD)
 PUMP_TRIMS = (0, 5, 10, 15)
 TRIP = 0.2
 SKEWS_PS = tuple(range(-50, 51, 5))
@@ -32,7 +42,8 @@ KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 2e-12
 VMON_PERIODS = 10
 VMON_SPAN = 0.035
-PARALLEL = 2
+# MODEL_FIT_PARALLEL=1 keeps the fit to one ngspice run at a time on a shared machine
+PARALLEL = int(os.environ.get("MODEL_FIT_PARALLEL", "2"))
 NOISE_FREQUENCIES = "dec 10 1k 10g"
 # .noise stops in "too many iterations" when its input source has no AC value, so each deck gets one of its own
 QUIET_INPUT = ["Vquiet quiet 0 dc 0 ac 1", "Rquiet quiet 0 1k"]
@@ -118,7 +129,7 @@ def ramp_deck(header, netlist, vdd, band, period, temperature, name):
     apex = settle + RAMP_PERIODS * period
     stop = settle + 2 * RAMP_PERIODS * period + RAMP_SETTLE * period
     ramp = f"pwl(0 {low:.4f} {settle:.5e} {low:.4f} {apex:.5e} {high:.4f} {stop - RAMP_SETTLE * period:.5e} {low:.4f})"
-    step = period / 1.3 / ring_bench.STEPS_PER_PERIOD
+    step = period * RAMP_STEP
     lines = [f"* ring frequency over vctrl, band {band}", loaded_ring(header, netlist, band, ramp), ".options method=trap",
              ".control", "save v(out_p) v(vctrl)"]
     if temperature is not None:
@@ -173,9 +184,7 @@ def ring_table(header, netlist, folder, vdd, temperature, bands, name, other=Non
         else:
             first, second = known[-2], known[-1]
             guess = measured[second] + (measured[second] - measured[first]) * (band - second) / (second - first)
-        deck, settle, apex = ramp_deck(header, netlist, vdd, band, guess, other, f"{name}_b{band}")
-        run(deck, folder, f"{name}_b{band}")
-        row = ramp_curve(folder / f"{name}_b{band}.txt", vdd, settle, apex, points)
+        row = ramp_row(header, netlist, folder, vdd, band, guess, other, f"{name}_b{band}")
         rows.append(row)
         measured[band] = 1 / row[len(points) // 2]
     table = RingTable(temperature, list(bands), points, rows)
@@ -184,6 +193,154 @@ def ring_table(header, netlist, folder, vdd, temperature, bands, name, other=Non
     log(f"ring at {temperature:g} C: period = {law} at each vctrl point, monotone cubic in vctrl, "
         f"residual {100 * rms:.2f} % rms, {100 * worst:.2f} % worst")
     return table
+
+
+def ramp_row(header, netlist, folder, vdd, band, guess, other, name):
+    deck, settle, apex = ramp_deck(header, netlist, vdd, band, guess, other, name)
+    run(deck, folder, name)
+    return ramp_curve(Path(folder) / f"{name}.txt", vdd, settle, apex, ring_points(vdd))
+
+
+def step_slowing(header, netlist, folder, vdd, band, vctrl, period):
+    """Relative change of the ring's frequency per square of the step limit over the ring period.
+
+    ngspice's trapezoidal steps slow the ring with the square of the step limit (at tt, band 14 by 0.07 % at
+    2.5 ps and 0.31 % at 5 ps against 1 ps), so the table, which the ramps take at RAMP_STEP of a period at vdd/2,
+    can be moved to the step of a loop run. Two short runs at vctrl held, a 50th and a 100th of a period.
+    """
+    frequencies = []
+    for share in STEP_SHARES:
+        name = f"ring_step{round(1 / share)}"
+        deck = loop.ring_deck(band, vctrl, header, netlist, ring_bench.ROOT / "spice" / "ring.spice", STEP_RUN)
+        deck = deck.replace(f".tran 0.5p {STEP_RUN:.4e} 0 1p", f".tran 0.5p {STEP_RUN:.4e} 0 {share * period:.4e}")
+        spice.run(deck, folder, name, raw=True)
+        log(f"  {name}: {cpu_of(folder, name):.1f} s of ngspice CPU")
+        waves = spice.read_raw(Path(folder) / f"{name}.raw")
+        edges = measure.crossings(waves["time"], waves["v(tap4)"], vdd / 2, "rise")
+        edges = edges[edges > 1e-9]
+        if len(edges) < 6:
+            raise FitError(f"{name}: {len(edges)} ring edges after 1 ns")
+        frequencies.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    coarse, fine = STEP_SHARES
+    slowing = (frequencies[0] / frequencies[1] - 1) / (coarse ** 2 - fine ** 2)
+    log(f"ring band {band} at {vctrl:.3f} V: {frequencies[0] * 1e-9:.4f} GHz at a step of a {round(1 / coarse)}th of its period, "
+        f"{frequencies[1] * 1e-9:.4f} GHz at a {round(1 / fine)}th")
+    return float(slowing)
+
+
+def nearest_band(ring, target, vdd):
+    return min(range(64), key=lambda code: abs(ring.frequency(code, vdd / 2) - target))
+
+
+def lock_bands(table, header, netlist, folder, vdd, name="ring"):
+    """The table with the band nearest N times the reference at vdd/2 run as well, for every N.
+
+    The loop works in these bands, and the band law alone misses an unmeasured band by up to 1.4 %, which
+    moves the lock point by several mV.
+    """
+    ring = Ring(table)
+    rows = dict(zip(table.bands, table.frequency))
+    for band in sorted({nearest_band(ring, n / REF_PERIOD, vdd) for n in LOCK_NS} - set(table.bands)):
+        law = 1 / ring.frequency(band, vdd / 2)
+        rows[band] = ramp_row(header, netlist, folder, vdd, band, law, None, f"{name}_b{band}")
+        log(f"ring band {band} run for the loop: {rows[band][len(table.vctrl) // 2] * 1e-9:.4f} GHz near vdd/2, "
+            f"the band law gave {1e-9 / law:.4f} GHz at vdd/2")
+    bands = sorted(rows)
+    return RingTable(table.temperature, bands, list(table.vctrl), [list(rows[band]) for band in bands])
+
+
+# Select window and its self-timed release
+def select_deck(header, netlist, vdd, band, vctrl):
+    """Reference buffer, ring and select counter at N = 16 with vctrl held: two injected windows, then the
+    reference stays low and the next windows end on the self-timed release.
+
+    The align step and the loads follow the loop runs: the select counter on tap1, tap1b and tap2, a tap
+    buffer each for the cycle counter, the output buffer and the detector, and a wire on every net between them.
+    """
+    first, edge = 1e-9, 50e-12
+    points = ["0 0"]
+    for index in range(SELECT_INJECTED + 2):
+        rise = first + index * REF_PERIOD
+        points += [f"{rise:.5e} 0", f"{rise + edge:.5e} {vdd:.4f}", f"{rise + REF_PERIOD / 2:.5e} {vdd:.4f}",
+                   f"{rise + REF_PERIOD / 2 + edge:.5e} 0"]
+    align_on = first + REF_PERIOD / 2 + 0.1e-9
+    align_off = first + REF_PERIOD + 25e-12 + edge / 2
+    stop = first + (SELECT_INJECTED + 1 + SELECT_RELEASED) * REF_PERIOD + 0.8e-9
+    n1, n0 = 1, 0
+    codes = {f"b{bit}": (band >> bit) & 1 for bit in range(6)} | {"n0": n0, "n1": n1, "rst_n": 1}
+    lines = ["* select window and release against the ring edge", f".include {header}", f".include {netlist}",
+             f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}", f".include {ring_bench.ROOT / 'spice' / 'sel_counter.spice'}",
+             ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2", "Np out in vdd vdd pmos_lvt l=20n nfin=2",
+             "Cw out 0 {0.5f*wire*cscale}", ".ends",
+             "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}",
+             f"Vref ref_source 0 pwl({' '.join(points)})", "Rref ref_source ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}",
+             *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in codes.items()],
+             f"Valign align_source 0 pwl(0 0 {align_on:.5e} 0 {align_on + 20e-12:.5e} {{vdd}} {align_off:.5e} {{vdd}} {align_off + 20e-12:.5e} 0)",
+             "Ralign align_source align 1k",
+             f"Vinj inj_source 0 pwl(0 0 {align_on:.5e} 0 {align_on + 20e-12:.5e} {{vdd}})", "Rinj inj_source inj_en 1k",
+             "Xrefbuf vdd 0 ref_in ref_p ref_n ref_clk refbuf",
+             "Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring",
+             "Xsel vdd 0 vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter",
+             *[f"Xload_{node} vdd {node} tap_load" for node in ("tap3", "tap4", "out_n", "sel", "ref_clk")],
+             *[f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}" for node in
+               ("ref_p", "ref_n", "ref_clk", "msel", "mselb", "sel", "out_p", "out_n", "tap1", "tap2", "tap3", "tap4", "tap1b")],
+             ".ic v(tap1)=0", ".options method=trap", ".control", "save v(ref_p) v(out_n) v(msel)",
+             f"tran 1p {stop:.5e} 0 {SELECT_STEP:.3e} uic", "wrdata select.txt v(ref_p) v(out_n) v(msel)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", first + REF_PERIOD
+
+
+def select_timing(header, netlist, folder, vdd, band, vctrl):
+    """Select skew and release in ring periods, and how far the ring's next edge leads a full ring period after
+    an injected edge and after a release (s).
+
+    Each window's Nth ring edge is the first out_n rise after msel rises. An injected edge is timed from ref_p
+    and a released one from the msel fall, each to the next out_n rise.
+    """
+    deck, restart = select_deck(header, netlist, vdd, band, vctrl)
+    run(deck, folder, "select")
+    time_points, (ref_p, out_n, msel) = spice.wrdata(Path(folder) / "select.txt", 3)
+    level = vdd / 2
+    rings = measure.crossings(time_points, out_n, level, "rise")
+    references = measure.crossings(time_points, ref_p, level, "rise")
+    opens = measure.crossings(time_points, msel, level, "rise")
+    closes = measure.crossings(time_points, msel, level, "fall")
+    opens = opens[opens > restart + 0.5e-9]
+    references = references[references > restart + 0.5e-9]
+    return select_figures(rings, references, opens, closes)
+
+
+def select_figures(rings, references, opens, closes):
+    """(skew, release, injection lead, release lead) from the edges of a select run; see select_timing."""
+    rings, references = numpy.asarray(rings, float), numpy.asarray(references, float)
+    if len(opens) != SELECT_INJECTED + SELECT_RELEASED:
+        raise FitError(f"select: {len(opens)} windows opened after the restart, not {SELECT_INJECTED + SELECT_RELEASED}")
+    if len(references) != SELECT_INJECTED:
+        raise FitError(f"select: {len(references)} reference edges after the restart, not {SELECT_INJECTED}")
+    skews, releases, leads = [], [], {"injected": [], "released": []}
+    for index, opened in enumerate(opens):
+        closed = [time for time in closes if time > opened]
+        edge = rings[rings > opened]
+        free = rings[(rings > opened - 3e-9) & (rings < opened - 0.3e-9)]
+        if not closed or len(edge) < 2 or len(free) < 4:
+            raise FitError(f"select: window {index} has no close or too few ring edges around it")
+        period = float(numpy.median(numpy.diff(free)))
+        skews.append(0.25 - (edge[0] - opened) / period)
+        injected = index < SELECT_INJECTED
+        trigger = references[index] if injected else closed[0]
+        if injected and not opened < trigger < closed[0]:
+            raise FitError(f"select: the reference edge of window {index} is outside it")
+        if not injected:
+            releases.append((closed[0] - opened) / period)
+        after = rings[rings > trigger + 20e-12]
+        if not len(after):
+            raise FitError(f"select: no ring edge after window {index}")
+        leads["injected" if injected else "released"].append(period - (after[0] - trigger))
+    skew, release = float(numpy.mean(skews)), float(numpy.mean(releases))
+    injection_lead, release_lead = float(numpy.mean(leads["injected"])), float(numpy.mean(leads["released"]))
+    log(f"select: msel rises {0.25 - skew:.3f} ring periods before the ring edge (skew {skew:+.3f}) and releases "
+        f"{release:.3f} ring periods after rising; the next ring edge leads a full period by {injection_lead * 1e12:.1f} ps "
+        f"after an injected edge and by {release_lead * 1e12:.1f} ps after a release")
+    return skew, release, injection_lead, release_lead
 
 
 # Pump slope and current against trim and vctrl
@@ -648,12 +805,18 @@ def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
 
 def lock_point(table, target, vdd):
     """Band nearest the target at vdd/2 and the vctrl that reaches it, from the fitted ring."""
-    from model.parameters import Ring
     ring = Ring(table)
-    band = min(range(64), key=lambda code: abs(ring.frequency(code, vdd / 2) - target))
+    band = nearest_band(ring, target, vdd)
     grid = numpy.linspace(0.15, vdd - 0.15, 281)
     vctrl = float(grid[numpy.argmin([abs(ring.frequency(band, v) - target) for v in grid])])
     return band, vctrl, ring.period(band, vctrl)
+
+
+def early_vctrl(table, band, vdd, n=16):
+    """vctrl at which the ring's Nth edge comes SELECT_EARLY before the next reference edge."""
+    ring = Ring(table)
+    grid = numpy.linspace(0.15, vdd - 0.15, 561)
+    return float(grid[numpy.argmin([abs(n * ring.period(band, v) - REF_PERIOD + SELECT_EARLY) for v in grid])])
 
 
 def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
@@ -675,11 +838,14 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         vpre = spice.measures(text).get("vpre_level")
         if vpre is None:
             raise FitError("vpre: no level in the log")
-        tables = [ring_job.result()]
+        tables = [lock_bands(ring_job.result(), header, netlist, folder, vdd)]
+        band, vctrl, period = lock_point(tables[0], 16 / REF_PERIOD, vdd)
+        select_job = pool.submit(select_timing, header, netlist, folder, vdd, band, early_vctrl(tables[0], band, vdd))
+        slowing = step_slowing(header, netlist, folder, vdd, band, vctrl, period)
         for other in temperatures or ():
             tables.append(ring_table(header, netlist, folder, vdd, other, RING_BANDS_OTHER, f"ring_{round(other)}c", other=other))
-        band, vctrl, period = lock_point(tables[0], 16 / REF_PERIOD, vdd)
         noise = noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool)
+        select_skew, release, injection_lead, release_lead = select_job.result()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
     log(f"fit at {corner}: {cpu / 60:.2f} minutes of ngspice CPU")
@@ -687,6 +853,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       pump_trims=list(PUMP_TRIMS), pump_vctrl=pump_levels, pump_up=up, pump_down=down, c_ctrl=c_ctrl,
                       leakage_vctrl=leak_levels, leakage=leak, overlap=overlap, offset=offset,
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
+                      select_skew=select_skew, release=release, injection_lead=injection_lead, release_lead=release_lead, ring_step=RAMP_STEP, step_slowing=slowing,
                       reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, noise=noise,
                       source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu})
 

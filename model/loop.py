@@ -295,7 +295,7 @@ class Loop:
             if controls.inj_en:
                 state.msel = True
                 if state.ref_high:
-                    self._inject(state, controls)
+                    self._inject(state, controls, p.injection_lead)
                 else:
                     self._schedule(state, state.time + p.release * ring_period, "release")
         elif kind == "close":
@@ -317,12 +317,12 @@ class Loop:
             self._schedule(state, state.time + REF_PERIOD / 2, "fall")
             if state.stopped:
                 state.stopped = False
-                state.phase, state.fb_phase = 0.0, None
+                state.phase, state.fb_phase = p.injection_lead * self.frequency(controls.band, state.vctrl), None
                 state.window, state.origin_seen, state.msel = False, True, False
                 state.count += int(counting)
                 self.div.append(state.time)
             elif state.msel:
-                self._inject(state, controls)
+                self._inject(state, controls, p.injection_lead)
             if controls.pfd_en and not state.ref_q:
                 state.ref_time = state.time
                 self._schedule(state, state.time + max(p.offset, 0.0), "ref_set")
@@ -341,7 +341,7 @@ class Loop:
             state.events = tuple(event for event in state.events if event[1] != "release")
         elif kind == "release":
             if state.msel:
-                self._inject(state, controls)
+                self._inject(state, controls, p.release_lead)
         elif kind == "reset":
             if state.ref_q and state.fb_q:
                 error = state.fb_time - state.ref_time
@@ -360,15 +360,16 @@ class Loop:
         if state.ref_q and state.fb_q:
             self._schedule(state, state.time + self.parameters.overlap, "reset")
 
-    def _inject(self, state, controls):
-        """The reference edge passes the mux: the select counter's origin moves to it."""
+    def _inject(self, state, controls, lead=0.0):
+        """The reference edge, or the release, passes the mux: the select counter's origin moves to it."""
         state.msel = state.held = False
         state.events = tuple(event for event in state.events if event[1] != "release")
-        self._origin(state, controls)
+        self._origin(state, controls, lead)
 
-    def _origin(self, state, controls):
+    def _origin(self, state, controls, lead=0.0):
+        """Restart the ring's count; lead is how far the next ring edge comes ahead of a full ring period (s)."""
         remaining = None if state.fb_phase is None else state.fb_phase - state.phase
-        state.phase = 0.0
+        state.phase = lead * self.frequency(controls.band, state.vctrl)
         kappa = self.parameters.ring_kappa
         if kappa:
             state.phase -= self.random.normal(0.0, kappa * math.sqrt(REF_PERIOD)) * self.frequency(controls.band, state.vctrl)

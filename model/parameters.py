@@ -101,17 +101,29 @@ def features(band, measured):
 
 
 class Ring:
-    """Ring frequency from one table: the band law at each vctrl point, monotone cubic in vctrl between them."""
+    """Ring frequency from one table: the band law at each vctrl point, monotone cubic in vctrl between them.
+
+    The law's residual at the measured bands is added back, straight in band code between them, so a measured
+    band is taken as measured. The law alone misses an unmeasured band by up to 1.4 % at ss (band 3).
+    """
 
     def __init__(self, table):
         self.table = table
         self.vctrl = numpy.asarray(table.vctrl, float)
         self.coefficients = table.law()
         self.measured = len(table.bands)
+        self.bands = numpy.asarray(table.bands, float)
+        design = numpy.array([features(band, self.measured) for band in table.bands])
+        self.residual = 1 / numpy.asarray(table.frequency, float) - design @ self.coefficients
+
+    def correction(self, band):
+        """Residual of the law at each vctrl point for one band code."""
+        return numpy.array([numpy.interp(band, self.bands, column) for column in self.residual.T])
 
     def period(self, band, vctrl):
         terms = features(band, self.measured)
-        value = sum(pchip(self.vctrl, row, vctrl) * term for term, row in zip(terms, self.coefficients) if term)
+        rows = [*(row * term for term, row in zip(terms, self.coefficients) if term), self.correction(band)]
+        value = pchip(self.vctrl, sum(rows), vctrl)
         return float(value) if numpy.ndim(value) == 0 else value
 
     def frequency(self, band, vctrl):
@@ -120,7 +132,8 @@ class Ring:
     def relative_gain(self, band, vctrl):
         """Kn = (1/f) df/dvctrl (1/V)."""
         terms = features(band, self.measured)
-        derivative = sum(pchip(self.vctrl, row, vctrl, True) * term for term, row in zip(terms, self.coefficients) if term)
+        rows = [*(row * term for term, row in zip(terms, self.coefficients) if term), self.correction(band)]
+        derivative = pchip(self.vctrl, sum(rows), vctrl, True)
         return float(-derivative / self.period(band, vctrl))
 
 
@@ -146,6 +159,10 @@ class Parameters:
     vhigh_trip: float
     select_skew: float = 0.0     # ring periods the sel window sits late against the ring edge
     release: float = 0.65        # ring periods from msel rising to its self-timed release
+    injection_lead: float = 0.0  # s by which the ring edge after an injected edge leads a full ring period
+    release_lead: float = 0.0    # the same after the self-timed release, from msel falling
+    ring_step: float = 0.0       # step limit of the ring runs, a share of the ring period at vdd/2
+    step_slowing: float = 0.0    # relative change of the ring's frequency per (step limit / ring period)^2
     reference_jitter: float = 0.0   # s rms, edge to edge independent
     ring_kappa: float = 0.0      # s/sqrt(s): white accumulated jitter of the free ring
     pulse_gain: list = None      # detector pulses' charge per ps of skew over the held current, at pump_vctrl
