@@ -23,6 +23,7 @@ SELECT_STEP = 2.5e-12
 SELECT_EARLY = 40e-12
 STEP_SHARES = (1 / 50, 1 / 100)
 STEP_RUN = 4e-9
+FAR_SKEWS_PS = (-40.0, -20.0)
 # Periods held at the low end before and after the ramps, where the ring is slowest
 RAMP_SETTLE = 3
 RAMP_PERIODS = 32
@@ -560,11 +561,14 @@ def detector(header, netlist, folder, vdd):
 
 # Charge per ps of skew with real edges
 def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
-    """Net charge per ps of skew of the static-phase bench's nominal comparisons, over the held pump current.
+    """Net charge per ps of skew of the static-phase bench's nominal comparisons, over the held pump current,
+    near the zero and far from it on the early side, as lists over the levels.
 
-    The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0, two of them
-    5 ps either side of the zero at each level; held is the trim-0 current at each level. That bench turns
-    vctrl steps into charge with the drawn 1 pF, so the charge is taken again with the measured C_ctrl.
+    The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0. Two of them
+    lie 5 ps either side of the zero at each level, and two more at 40 and 20 ps early; held is the trim-0
+    current at each level. The charge per ps falls by about a quarter from near the zero to far from it at tt
+    and ff, and the loop's first periods lie far from it. That bench turns vctrl steps into charge with the
+    drawn 1 pF, so the charge is taken again with the measured C_ctrl.
     """
     work = Path(folder) / "pulse"
     work.mkdir(parents=True, exist_ok=True)
@@ -574,18 +578,23 @@ def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
                 ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
     names, cells = pfdcp.nominal_cells(parts, cells_of, work / "cells_nominal.spice")
     delays = pfdcp.timing(header, work, cells.name, names, vdd / 2, vdd)
-    gains = []
+    near, far = [], []
     for level, current in zip(levels, held):
-        comparisons = lambda programmed: pfdcp.comparison(header, work, cells.name, names, level, programmed, delays,
-                                                          f"pulse_{round(level * 1000)}", cscale, vdd)
-        _, charges, skews, _, _ = pfdcp.fitted(comparisons, 0.0)
-        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0]) * 1e12 * c_ctrl / (1e-12 * cscale)
-        gains.append(float(slope / current))
+        charges, skews, _ = pfdcp.comparison(header, work, cells.name, names, level, list(FAR_SKEWS_PS + pfdcp.SKEWS_PS), delays,
+                                             f"pulse_{round(level * 1000)}", cscale, vdd)
+        gains = []
+        for pair in (slice(2, 4), slice(0, 2)):
+            slope = (charges[pair][1] - charges[pair][0]) / (skews[pair][1] - skews[pair][0]) * 1e12 * c_ctrl / (1e-12 * cscale)
+            if not slope > 0:
+                raise FitError(f"pulse_{round(level * 1000)}: the net charge does not rise with the skew ({slope:.3g} A)")
+            gains.append(float(slope / current))
+        near.append(gains[0])
+        far.append(gains[1])
     spent = sum(seconds for log_path, seconds in spice.CPU_SECONDS.items() if log_path.startswith(str(work)))
     log(f"  pulse: {spent:.1f} s of ngspice CPU")
     log("detector pulses: charge per ps of skew over the held trim-0 current " + ", ".join(
-        f"{gain:.3f} at {level:.3f} V" for level, gain in zip(levels, gains)))
-    return gains
+        f"{gain:.3f} near the zero and {gain_far:.3f} 20 to 40 ps early at {level:.3f} V" for level, gain, gain_far in zip(levels, near, far)))
+    return near, far
 
 
 # Leakage, vpre and the vmon trip points
@@ -831,7 +840,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
         overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
         held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
-        pulse_gain = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
+        pulse_gain, far_gain = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
         leak_levels, leak = leakage(header, netlist, folder, vdd)
         vlow_trip, vhigh_trip = vmon(header, netlist, folder, vdd)
         text = run(vpre_deck(header, netlist), folder, "vpre")
@@ -854,7 +863,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       leakage_vctrl=leak_levels, leakage=leak, overlap=overlap, offset=offset,
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
                       select_skew=select_skew, release=release, injection_lead=injection_lead, release_lead=release_lead, ring_step=RAMP_STEP, step_slowing=slowing,
-                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, noise=noise,
+                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, far_gain=far_gain, noise=noise,
                       source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu})
 
 

@@ -66,6 +66,7 @@ class State:
     fb_q: bool = False
     ref_time: float = math.nan
     fb_time: float = math.nan
+    far_reach: bool = False     # one latch alone for longer than the pulse reach
     cal_up: bool = False
     cal_dn: bool = False
     cal_used: bool = False
@@ -151,7 +152,7 @@ class Loop:
             return 0.0
         current = p.leak(state.vctrl)
         if controls.bias_en:
-            pulse = p.pulse(state.vctrl)
+            pulse = p.pulse(state.vctrl, far=state.far_reach)
             if state.ref_q or state.cal_up:
                 current += p.pump(controls.trim, state.vctrl, "up") * (pulse if state.ref_q else 1.0)
             if state.fb_q or state.cal_dn:
@@ -332,7 +333,11 @@ class Loop:
                     state.ref_q = True
                 else:
                     state.fb_q = True
+                if state.ref_q != state.fb_q:
+                    self._schedule(state, state.time + p.pulse_reach, "reach")
                 self._detector(state, controls)
+        elif kind == "reach":
+            state.far_reach = state.ref_q != state.fb_q
         elif kind == "fall":
             state.ref_high = False
         elif kind == "stop":
@@ -352,12 +357,14 @@ class Loop:
                 state.far = (far_early is not None and error < -far_early) or (far_late is not None and error > far_late)
             state.ref_q = state.fb_q = False
         if not controls.pfd_en:
-            state.ref_q = state.fb_q = False
+            state.ref_q = state.fb_q = state.far_reach = False
             state.near = state.far = False
 
     def _detector(self, state, controls):
         """Schedule the reset an overlap after the second latch is set."""
         if state.ref_q and state.fb_q:
+            state.far_reach = False
+            state.events = tuple(event for event in state.events if event[1] != "reach")
             self._schedule(state, state.time + self.parameters.overlap, "reset")
 
     def _inject(self, state, controls, lead=0.0):

@@ -166,6 +166,8 @@ class Parameters:
     reference_jitter: float = 0.0   # s rms, edge to edge independent
     ring_kappa: float = 0.0      # s/sqrt(s): white accumulated jitter of the free ring
     pulse_gain: list = None      # detector pulses' charge per ps of skew over the held current, at pump_vctrl
+    far_gain: list = None        # the same beyond pulse_reach of the zero, at pump_vctrl
+    pulse_reach: float = 5e-12   # s of skew either side of the zero that carry the pulse gain
     noise: dict = dataclasses.field(default_factory=dict)
     source: str = "hand-set"
     runs: dict = dataclasses.field(default_factory=dict)
@@ -189,8 +191,12 @@ class Parameters:
         for name, value in scalars.items():
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise FitError(f"{name} is {value!r}, not a positive number")
-        if self.pulse_gain is not None and (len(self.pulse_gain) != len(self.pump_vctrl) or min(self.pulse_gain) <= 0):
-            raise FitError(f"pulse gain {self.pulse_gain!r} does not match the pump's vctrl points")
+        for name in ("pulse_gain", "far_gain"):
+            gains = getattr(self, name)
+            if gains is not None and (len(gains) != len(self.pump_vctrl) or not all(math.isfinite(gain) and gain > 0 for gain in gains)):
+                raise FitError(f"{name} {gains!r} does not match the pump's vctrl points")
+        if not (math.isfinite(self.pulse_reach) and self.pulse_reach > 0):
+            raise FitError(f"pulse reach {self.pulse_reach!r} is not a positive time")
         if not math.isfinite(self.offset):
             raise FitError("detector offset is not a number")
         if len(self.near_window) != 2 or min(self.near_window) < 0 or max(self.near_window) <= 0:
@@ -210,11 +216,15 @@ class Parameters:
         at_vctrl = [numpy.interp(vctrl, self.pump_vctrl, row) for row in table]
         return float(numpy.interp(trim, self.pump_trims, at_vctrl))
 
-    def pulse(self, vctrl):
-        """Charge per ps of skew in a comparison over the held current, 1 where it was not measured."""
-        if not self.pulse_gain:
+    def pulse(self, vctrl, far=False):
+        """Charge per ps of skew in a comparison over the held current, 1 where it was not measured.
+
+        far gives the gain beyond pulse_reach of the zero, the pulse gain itself where that was not measured.
+        """
+        gains = self.far_gain if far and self.far_gain else self.pulse_gain
+        if not gains:
             return 1.0
-        return float(numpy.interp(vctrl, self.pump_vctrl, self.pulse_gain))
+        return float(numpy.interp(vctrl, self.pump_vctrl, gains))
 
     def leak(self, vctrl):
         return float(numpy.interp(vctrl, self.leakage_vctrl, self.leakage))
