@@ -222,11 +222,19 @@ def step_slowing(header, netlist, folder, vdd, band, vctrl, period):
         if len(edges) < 6:
             raise FitError(f"{name}: {len(edges)} ring edges after 1 ns")
         frequencies.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    slowing = slowing_of(frequencies, STEP_SHARES)
     coarse, fine = STEP_SHARES
-    slowing = (frequencies[0] / frequencies[1] - 1) / (coarse ** 2 - fine ** 2)
     log(f"ring band {band} at {vctrl:.3f} V: {frequencies[0] * 1e-9:.4f} GHz at a step of a {round(1 / coarse)}th of its period, "
         f"{frequencies[1] * 1e-9:.4f} GHz at a {round(1 / fine)}th")
-    return float(slowing)
+    return slowing
+
+
+def slowing_of(frequencies, shares):
+    """Relative frequency change per (step / period)^2 from two runs at the step shares given."""
+    (coarse_frequency, fine_frequency), (coarse, fine) = frequencies, shares
+    if not (coarse_frequency > 0 and fine_frequency > 0) or coarse == fine:
+        raise FitError(f"ring step runs gave {coarse_frequency!r} and {fine_frequency!r} Hz at step shares {coarse!r} and {fine!r}")
+    return float((coarse_frequency / fine_frequency - 1) / (coarse ** 2 - fine ** 2))
 
 
 def nearest_band(ring, target, vdd):

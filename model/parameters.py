@@ -72,6 +72,8 @@ class RingTable:
             raise FitError("ring table holds a frequency that is not a positive number")
         if numpy.any(numpy.diff(self.vctrl) <= 0):
             raise FitError("ring table vctrl points must rise")
+        if numpy.any(numpy.diff(self.bands) <= 0):
+            raise FitError("ring table bands must rise")
 
     def law(self):
         """Coefficients of the period law at each vctrl point, by least squares over the bands measured.

@@ -245,3 +245,133 @@ def test_temperature_scales_the_corner_ring():
     assert loop.frequency(14, 0.35) / at_corner == pytest.approx(1 - 0.0009 * 100, rel=1e-3)
     with pytest.raises(FitError):
         Loop(dataclasses.replace(nominal(), rings=nominal().rings[:1])).set_temperature(60.0)
+
+
+def select_edges(period=250e-12, skew=0.0, release=0.6, injection_lead=10e-12, release_lead=12e-12):
+    """Edges of a select run with one injected and one released window, from known figures."""
+    opened = (2.0e-9, 6.0e-9)
+    nth = [time + (0.25 - skew) * period for time in opened]
+    reference = nth[0] + 40e-12
+    closes = [reference + 60e-12, opened[1] + release * period]
+    rings = [nth[0] - k * period for k in range(1, 8)] + [nth[1] - k * period for k in range(1, 13)]
+    rings += [nth[0], reference + period - injection_lead, nth[1], closes[1] + period - release_lead]
+    return sorted(set(round(time, 15) for time in rings)), [reference], list(opened), closes
+
+
+def test_select_figures_from_known_edges():
+    print("a window opening 0.22 ring periods before the edge, released after 0.61, edges leading by 9 and 13 ps")
+    rings, references, opens, closes = select_edges(skew=0.03, release=0.61, injection_lead=9e-12, release_lead=13e-12)
+    skew, release, injection_lead, release_lead = fit.select_figures(rings, references, opens, closes)
+    assert skew == pytest.approx(0.03, abs=1e-6)
+    assert release == pytest.approx(0.61, abs=1e-6)
+    assert injection_lead == pytest.approx(9e-12, abs=1e-15)
+    assert release_lead == pytest.approx(13e-12, abs=1e-15)
+
+
+def test_select_figures_refuse_missing_edges():
+    print("a missing window, a missing reference edge and a reference edge outside its window all raise")
+    rings, references, opens, closes = select_edges()
+    with pytest.raises(FitError):
+        fit.select_figures(rings, references, opens[:1], closes)
+    with pytest.raises(FitError):
+        fit.select_figures(rings, [], opens, closes)
+    with pytest.raises(FitError):
+        fit.select_figures(rings, [opens[0] - 10e-12], opens, closes)
+
+
+def test_step_slowing_from_two_runs():
+    print("a ring 0.3 % slower at a 50th of its period than at a 100th gives -0.003 / (1/50^2 - 1/100^2)")
+    shares = (1 / 50, 1 / 100)
+    assert fit.slowing_of((3.988e9, 4.0e9), shares) == pytest.approx((3.988 / 4.0 - 1) / (shares[0] ** 2 - shares[1] ** 2))
+    with pytest.raises(FitError):
+        fit.slowing_of((0.0, 4e9), shares)
+    with pytest.raises(FitError):
+        fit.slowing_of((4e9, 4e9), (0.02, 0.02))
+
+
+def test_loop_run_ring_moved_to_its_step():
+    print("a table taken at a 78th of the period, moved to a 50th with a slowing of -8: 0.21 % slower")
+    parameters = dataclasses.replace(QUIET, ring_step=1 / 78, step_slowing=-8.0)
+    moved = compare.at_step(parameters, 5e-12, 16)
+    ratio = Ring(moved.rings[0]).frequency(14, 0.35) / Ring(parameters.rings[0]).frequency(14, 0.35)
+    assert ratio == pytest.approx(1 - 8.0 * ((5e-12 * 16 / REF_PERIOD) ** 2 - (1 / 78) ** 2), rel=1e-9)
+    assert compare.at_step(QUIET, 5e-12, 16).rings[0].frequency == QUIET.rings[0].frequency
+
+
+def test_start_and_step_of_a_loop_run():
+    print("vctrl lifted by 0.6 mV in the first 0.25 ns is taken at the first reference edge; the longest step is the limit")
+    time = numpy.concatenate([numpy.arange(0, 2e-9, 2.5e-12), numpy.arange(2e-9, 4e-9, 5e-12)])
+    vctrl = numpy.where(time < 0.25e-9, 0.3617, 0.3623)
+    waves = {"time": time, "v(xcore.vctrl)": vctrl}
+    assert compare.start_vctrl(waves) == pytest.approx(0.3623)
+    assert compare.run_step(waves) == pytest.approx(5e-12)
+    with pytest.raises(FitError):
+        compare.start_vctrl({"time": time[:100], "v(xcore.vctrl)": vctrl[:100]})
+    with pytest.raises(FitError):
+        compare.start_vctrl({"time": time, "v(xcore.vctrl)": numpy.where(time < 1e-9, numpy.nan, 0.35)})
+    with pytest.raises(FitError):
+        compare.run_step({"time": time[::-1], "v(xcore.vctrl)": vctrl})
+
+
+def test_measured_bands_are_taken_as_measured():
+    print("a band off the band law is reproduced exactly where it was measured, and halfway to its neighbours between them")
+    table = nominal().rings[0]
+    frequency = numpy.array(table.frequency)
+    frequency[2] *= 1.01
+    odd = RingTable(table.temperature, table.bands, table.vctrl, frequency.tolist())
+    ring = Ring(odd)
+    for index, band in enumerate(odd.bands):
+        for column, vctrl in enumerate(odd.vctrl):
+            assert ring.frequency(band, vctrl) == pytest.approx(frequency[index, column], rel=1e-9)
+    with pytest.raises(FitError):
+        RingTable(25.0, [16, 0], [0.2, 0.35], [[4e9, 4.1e9], [5e9, 5.1e9]])
+
+
+def comparison_step(parameters, offset):
+    """vctrl change of one comparison at lock with the reference edge moved late by offset, less that of an unmoved one."""
+    changes = []
+    for moved in (0.0, offset):
+        loop = Loop(transfer.locked_at(parameters, 14, 16, 0.35), vctrl=0.35)
+        loop.period(dataclasses.replace(MDLL, inj_en=False, pfd_en=False, align=True))
+        for _ in range(30):
+            loop.period(MDLL)
+        before = loop.period(MDLL).vctrl
+        changes.append(loop.period(MDLL, error_offset=moved).vctrl - before)
+    return changes[1] - changes[0]
+
+
+def test_far_gain_beyond_the_pulse_reach():
+    print("half the gain beyond 5 ps of the zero: a 3 ps comparison is unchanged, a 30 ps one carries (5 + 25/2) / 30 of it")
+    near = dataclasses.replace(QUIET, pulse_gain=[1.4] * 3, far_gain=[1.4] * 3)
+    halved = dataclasses.replace(QUIET, pulse_gain=[1.4] * 3, far_gain=[0.7] * 3)
+    assert comparison_step(halved, 3e-12) == pytest.approx(comparison_step(near, 3e-12), rel=0.02)
+    assert comparison_step(halved, 30e-12) / comparison_step(near, 30e-12) == pytest.approx((5 + 12.5) / 30, rel=0.04)
+    with pytest.raises(FitError):
+        dataclasses.replace(QUIET, far_gain=[1.0, 1.0])
+    with pytest.raises(FitError):
+        dataclasses.replace(QUIET, pulse_reach=0.0)
+
+
+def test_release_before_the_reference_carries_the_error():
+    print("a reference edge 50 ps late: with the release 0.3 ring periods after msel the ring restarts early and the next error stays")
+    results = {}
+    for release in (0.65, 0.3):
+        parameters = transfer.locked_at(dataclasses.replace(QUIET, release=release), 14, 16, 0.35)
+        loop = Loop(parameters, vctrl=0.35)
+        loop.period(dataclasses.replace(MDLL, inj_en=False, pfd_en=False, align=True))
+        errors = [loop.period(MDLL).error for _ in range(30)]
+        late = loop.period(MDLL, error_offset=50e-12).error
+        results[release] = (errors[-1], late, loop.period(MDLL).error)
+    settled, late, after = results[0.65]
+    assert late == pytest.approx(settled - 50e-12, abs=2e-12)
+    assert after - settled == pytest.approx(50e-12, abs=5e-12)
+    assert results[0.3][2] < after - 20e-12
+
+
+def test_injected_edge_lead_moves_the_first_error():
+    print("a ring edge that leads a full period by 10 ps after an injected edge: the first error comes 10 ps earlier")
+    first = []
+    for lead in (0.0, 10e-12):
+        parameters = transfer.locked_at(dataclasses.replace(QUIET, injection_lead=lead), 14, 16, 0.35)
+        first.append(transfer.settle(parameters, 14, 2, 16, 0.35, 2)[0])
+    assert first[1] - first[0] == pytest.approx(-10e-12, abs=0.2e-12)
