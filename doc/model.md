@@ -10,9 +10,13 @@ The ring's phase φ is counted in ring cycles at the multiplexer's ring input, f
 
     dφ/dt = f(band, vctrl, temperature),
 
-which is integrated exactly between events, with vctrl moving linearly while a pump current flows. The frequency comes from the ring table of the corner (see Fitted parameters). sel is high from φ = N − 1/4 to 1/4 cycle past the next origin, shifted by the select skew. With injection off, the origin is the Nth ring edge (φ = N), so the counter wraps every N cycles.
+which is integrated exactly between events, with vctrl moving linearly while a pump current flows. The frequency comes from the ring table of the corner (see Fitted parameters). sel is high from φ = N − 1/4 to 1/4 cycle past the next origin, shifted by the select skew s. With injection off, the origin is the Nth ring edge (φ = N), so the counter wraps every N cycles.
 
-With inj_en high, msel rises with sel and the ring is held once its Nth edge has passed. The next rising reference edge passes the multiplexer and becomes the origin, so the ring's phase error is cleared every reference period. A reference edge that is already high when msel rises passes at once, and one that has not come 0.65 ring period after msel rises is replaced by the self-timed release. The Nth edge that the ring makes on its own still reaches the detector's fb input, at
+With inj_en high, msel rises with sel and the ring is held once its Nth edge has passed. The next rising reference edge passes the multiplexer and becomes the origin, so the ring's phase error is cleared every reference period. A reference edge that is already high when msel rises passes at once, and one that has not come a time r·T after msel rises (r, the release, is about 0.63) is replaced by the self-timed release. The ring's next edge leaves the multiplexer a lead λ earlier than a full ring period after the edge that restarts it, so the count restarts at
+
+    φ = λ·f,   λ = λ_inj after a reference edge or the align restart, λ_rel after a release.
+
+The Nth edge that the ring makes on its own still reaches the detector's fb input, at
 
     t_fb[k] = t_origin[k−1] + (time for φ to reach N),
 
@@ -20,15 +24,17 @@ and its distance from the reference edge is the error that the detector sees,
 
     e[k] = t_fb[k] − t_ref[k].
 
-A positive e means that the ring is late.
+A positive e means that the ring is late. Because of λ_inj, the loop settles where N ring periods are λ_inj longer than the reference period.
+
+The release comes (r − 1/4 + s)·T after the ring's Nth edge, about 0.35 T (88 ps at 4 GHz). A ring that runs so fast that its Nth edge comes earlier than that before the reference edge is restarted by the release and not by the reference edge. Its origin then lies t_ref − t_release − λ_rel + λ_inj before the reference edge, and that part of the error is carried into the next period instead of being cleared. Started 10 mV off its lock point at ff, the loop spends its first four periods this way, and its error first grows from −110 to −121 ps before it settles.
 
 ### Detector and pump
 
 The detector has a latch for each input. The reference edge sets the up latch, and the fb edge sets the down latch when sel is high and pfd_en is high. Both latches reset an overlap time after the second one is set. The detector's offset is taken as a delay of one latch, so that the down latch sets at t_fb − offset against the up latch at t_ref. The pump then moves vctrl by
 
-    ΔV = p(vctrl) × (I_up(trim, vctrl) × t_up − I_dn(trim, vctrl) × t_dn) / C_ctrl,
+    ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(offset − e)) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset) and t_dn = overlap + max(0, offset − e). The pulse gain p is the charge per ps of skew that comparisons with real edges give, over the current of the pump held on. It is about 1.27 at tt, because a short pulse carries more than the held current. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
+with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give within ρ = 5 ps of the zero, over the current of the pump held on. It is about 1.4 at tt, because a short pulse carries more than the held current. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries a quarter less than p would give. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
 ### Loop gain
 
@@ -36,7 +42,7 @@ Nothing in the model states the loop gain. It follows from the pieces above: the
 
     e[k+1] = (1 − g) e[k],   g = Kn·p·Icp / (C_ctrl·f_ref).
 
-The tests run the model and compare the g of its settling with this product.
+This holds within ρ of the zero, which is where the bandwidth is taken. An error beyond ρ decays at first with p_far in place of p. The tests run the model and compare the g of its settling with this product.
 
 ### Counter, monitor and the other controls
 
@@ -72,11 +78,13 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 
 | Parameter | Deck | How it is found |
 |---|---|---|
-| ring frequency table | one run per band (codes 0, 1, 2, 4, 8, 16, 21, 32, 42 and 63) | the ring with every tap loaded as in the core, vctrl ramped from 0.11 V to vdd − 0.11 V and back over 64 ring periods; the period at each vctrl point (0.15 V to vdd − 0.15 V in 25 mV steps) is the mean of the rising and the falling ramp, which cancels the lag of the ring behind vctrl |
-| ring law | from the table | period = a + a weight for each band bit + q·band², fitted at each vctrl point, and a monotone cubic between the vctrl points; the rms and worst residual are printed |
+| ring frequency table | one run per band (codes 0, 1, 2, 4, 8, 16, 21, 32, 42 and 63, then the band nearest N·250 MHz at vdd/2 for each N) | the ring with every tap loaded as in the core, vctrl ramped from 0.11 V to vdd − 0.11 V and back over 64 ring periods at a step limit of 1/78 of the period at vdd/2; the period at each vctrl point (0.15 V to vdd − 0.15 V in 25 mV steps) is the mean of the rising and the falling ramp |
+| ring law | from the table | period = a + a weight for each band bit + q·band², fitted at each vctrl point, plus the law's residual at the measured bands, straight in band code between them, and a monotone cubic between the vctrl points; a measured band is taken as measured, and the rms and worst residual of the law alone are printed |
+| step slowing | ring_step50, ring_step100 | the ring at the N = 16 band and lock point, held for 4 ns at step limits of 1/50 and 1/100 of its period; the relative change of frequency per (step/T)², so that the table can be moved to a loop run's step limit |
+| select skew, release, injection and release leads | select | the reference buffer, ring and select counter at N = 16 with vctrl held 40 ps a period fast, the align step, one injected window and one that the reference misses; the skew from msel rising against the Nth out_n edge, the release from msel falling against its rise, and each lead as the ring period less the time from ref_p (or msel falling) to the next out_n edge |
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
 | pump currents | pump_up, pump_down | with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released and up (or down) held on; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
-| pulse gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), two comparisons 5 ps either side of the zero at 0.2 V, vdd/2 and vdd − 0.2 V; the net charge per ps of skew over the held trim-0 current |
+| pulse gain and far gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), four comparisons at 0.2 V, vdd/2 and vdd − 0.2 V, 5 ps either side of the zero and 40 and 20 ps early; the net charge per ps of skew between each pair over the held trim-0 current |
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
 | overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
@@ -103,6 +111,15 @@ so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the
 ## Agreement with the transistor loop
 
 The loop bench fits the model at its corner and starts it from the main run's preset state: N = 16, the preset band and trim, vctrl 10 mV off the lock point and the align step, with pfd_en one period after inj_en. Both settling responses are taken relative to their own final values. model_error_pct is the larger of the difference of their fitted g, as a share of the model's, and the largest difference of e[k] over the first 40 periods, as a share of the transistor loop's first error.
+
+Two properties of the transistor run itself enter the comparison, and `model.compare` takes both from the run's waveforms:
+
+| Property | Size | What the model is given |
+|---|---|---|
+| vctrl lifted by the supply's rise at the start, through the pump's coupling | +0.3 mV at ss, +0.6 mV at tt, +1.0 mV at ff, about 5 to 10 ps of the first error | `start_vctrl`: vctrl at the first reference edge, in place of the preset |
+| the ring slowed by the run's step limit | 2.5 ps for runs run again at the fine step, 5 ps otherwise; 0.2 % of frequency, 8 ps of the first error, between the two | `run_step`: the longest step of the run, to which `at_step` moves the ring table with the fitted step slowing |
+
+The loop bench calls `model_response` with the preset vctrl and no step limit, which leaves both out.
 
 ## Results
 
@@ -143,15 +160,29 @@ The model bench ran at tt with the logic testbench's runner (cold starts in Icar
 
 With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.64 to 0.45 MHz at vdd/2. The logic was not run against the faulty fit.
 
-The agreement was computed from the main runs of an earlier loop bench run at each corner, saved with their logs, against the fits above (`python3 -m model.compare`).
+The agreement below was computed from the main runs of the CI run on commit 3ba2cba at each corner (schematic, transistors), saved with their logs, with `python3 -m model.compare`. The model is that run's own model-bench fit at the corner, with the runs that the fit has since gained (lock bands, step slowing, select run, far gain) made with the same cell netlists and corner headers.
+
+| Added to the fit | tt | ss | ff |
+|---|---|---|---|
+| lock bands run (N = 12, 14, 16, 18) | 25, 19, 14, 10 | 10, 6, 3 (1 is in the table) | 55, 44, 35, 29 |
+| step slowing, per (step/T)² | −8.1 | −9.0 | −7.7 |
+| msel rises before the ring edge, release | 0.254 T, 0.632 T | 0.228 T, 0.642 T | 0.268 T, 0.623 T |
+| injection lead, release lead | 8.8 ps, 12.3 ps | 7.9 ps, 13.1 ps | 9.1 ps, 11.7 ps |
+| pulse gain at 0.2 V, vdd/2, vdd − 0.2 V | 1.27, 1.44, 1.31 | 1.48, 1.67, 1.45 | 1.34, 1.39, 1.30 |
+| far gain at the same levels | 1.09, 1.11, 1.10 | 1.14, 1.13, 1.11 | 1.07, 1.08, 1.06 |
+| ngspice CPU of these runs, the pulse runs included | 2.2 min | 1.8 min | 2.2 min |
 
 | Corner | g, transistors | g, model | largest e[k] difference | model_error_pct |
 |---|---|---|---|---|
-| tt | 0.153 | 0.107 | 35 % | 43 |
-| ss | 0.031 | 0.138 | 284 % | 284 |
-| ff | 0.118 | 0.138 | 12 % | 14.9 |
+| tt | 0.143 | 0.117 | 16.8 % | 22.7 |
+| ss | 0.205 | 0.111 | 32.5 % | 85.2 |
+| ff | 0.143 | 0.134 | 16.6 % | 16.6 |
 
-Only ff meets 20 %. At tt the transistor loop moves vctrl by about 31 µV per ps of error over its first four periods, where the error lies beyond the far threshold, and by 12 to 17 µV/ps after that, against the 12.9 µV/ps of the model (trim 2 with its pulse gain, over C_ctrl). In the core at tt, sel rises only 17 ps before the ring's edge, and vctrl starts to fall about 55 ps after it, which no block run here reproduces. At ss the transistor error first rises by 17 ps and then settles over about 40 periods, which a first-order loop cannot do, so the fitted g means little there.
+The same model without the far gain (the pulse gain for every skew) gives 7.9 at tt, 25.2 at ss and 36.0 at ff. The model as it stood at that run gives 22.3, 64.4 and 59.0 against the same saved runs (the loop bench printed 22.5, 64.2 and 58.8 with its own fits).
+
+At ff the model now follows the first periods: the release restarts the ring before the reference edge in the first three periods (four on transistors), and from the fifth period on the two responses lie within 1.5 ps. Its first error is −103 ps against −110 ps, because its ring runs 0.13 % slower than the core's at the same vctrl and step, at every corner and vctrl of the three runs. The block runs give the ring with a tap buffer on every tap, which does not explain this.
+
+At tt and ss the transistor loop moves vctrl by more per ps of error than the block runs do. The comparison deck at the loop's trim (trim 3 at tt, 5 at ss) gives 13 to 14 µV/ps at tt and 14 to 15 µV/ps at ss for skews of 20 to 60 ps, and 16 to 22 µV/ps within 5 ps of the zero, as the far and pulse gains have it. The loop moves vctrl by 19 to 21 µV/ps in its first four periods at tt (errors of 50 to 90 ps), by about 14 µV/ps in the next five, and by 15 to 17 µV/ps after that. At ss it moves by 22 µV per ps of the detector's pulse-width difference between its first and ninth periods, and the width difference then changes 1.4 times as fast as the error, so the loop settles faster than any fitted gain gives and then creeps over its last 10 ps for 30 periods. A run of the pfd, bias and pump driven with the loop's own ref_clk, out_n and sel waveforms gave the loop's pulse widths but did not settle its pump from rest, so the charge of the core's comparisons is not reproduced outside the core yet.
 
 ## Using the model
 
