@@ -380,6 +380,8 @@ class Loop:
         kappa = self.parameters.ring_kappa
         if kappa:
             state.phase -= self.random.normal(0.0, kappa * math.sqrt(REF_PERIOD)) * self.frequency(controls.band, state.vctrl)
-        state.fb_phase = remaining
+
+        # The ring's own Nth edge, when still to come, keeps its time: the lead moves only the restarted edges
+        state.fb_phase = None if remaining is None else remaining + lead * self.frequency(controls.band, state.vctrl)
         state.origin_seen = True
         self.div.append(state.time)

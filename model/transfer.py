@@ -11,8 +11,9 @@ from model.parameters import REF_PERIOD, FitError
 
 SETTLING_PERIODS = 60
 START_OFFSET = 0.01
-# A small step, so the gain is taken at the point and not averaged over a curved stretch of the tuning law
-GAIN_STEP = 0.002
+# A small step, so the gain is taken at the point and not averaged over a curved stretch of the tuning law, and
+# so that the errors stay within the pulse reach of the zero (0.5 mV is about 4 ps of error at tt)
+GAIN_STEP = 0.0005
 GAIN_RANGE = (1e-4, 0.5)
 GAIN_PERIODS = 6
 
@@ -53,12 +54,13 @@ def fit_decay(errors, least=3):
 
 
 def locked_at(parameters, band, n, vctrl):
-    """A copy of the parameters whose ring reaches N times the reference at vctrl exactly.
+    """A copy of the parameters whose loop locks at vctrl: N ring periods there last the reference period plus
+    the injection lead and the detector's offset.
 
     Every ring table is scaled by one factor, as a temperature drift would move it, so the relative gain stays.
     """
     moved = copy.deepcopy(parameters)
-    scale = n / REF_PERIOD / Loop(parameters).frequency(band, vctrl)
+    scale = n / (REF_PERIOD + parameters.injection_lead + parameters.offset) / Loop(parameters).frequency(band, vctrl)
     for table in moved.rings:
         table.frequency = (numpy.asarray(table.frequency) * scale).tolist()
     return moved

@@ -372,6 +372,16 @@ def test_injected_edge_lead_moves_the_first_error():
     print("a ring edge that leads a full period by 10 ps after an injected edge: the first error comes 10 ps earlier")
     first = []
     for lead in (0.0, 10e-12):
-        parameters = transfer.locked_at(dataclasses.replace(QUIET, injection_lead=lead), 14, 16, 0.35)
+        parameters = dataclasses.replace(transfer.locked_at(QUIET, 14, 16, 0.35), injection_lead=lead)
         first.append(transfer.settle(parameters, 14, 2, 16, 0.35, 2)[0])
     assert first[1] - first[0] == pytest.approx(-10e-12, abs=0.2e-12)
+
+
+def test_lock_point_takes_the_injection_lead():
+    print("with a 10 ps injection lead the loop locked at vctrl settles there, and g from a 0.5 mV step is Kn p Icp / (C f_ref)")
+    parameters = transfer.locked_at(dataclasses.replace(QUIET, injection_lead=10e-12, far_gain=[0.5] * 3), 14, 16, 0.35)
+    errors = transfer.settle(parameters, 14, 2, 16, 0.35, 40)
+    assert abs(errors[-1]) < 0.5e-12
+    ring = Ring(parameters.rings[0])
+    expected = ring.relative_gain(14, 0.35) * parameters.pump(2, 0.35) * REF_PERIOD / parameters.c_ctrl
+    assert transfer.model_gain(parameters, 14, 2, 16, 0.35) == pytest.approx(expected, rel=0.05)

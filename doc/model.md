@@ -24,9 +24,9 @@ and its distance from the reference edge is the error that the detector sees,
 
     e[k] = t_fb[k] − t_ref[k].
 
-A positive e means that the ring is late. Because of λ_inj, the loop settles where N ring periods are λ_inj longer than the reference period.
+A positive e means that the ring is late. Because of λ_inj, N ring periods at lock last the reference period plus λ_inj plus the settled error.
 
-The release comes (r − 1/4 + s)·T after the ring's Nth edge, about 0.35 T (88 ps at 4 GHz). A ring that runs so fast that its Nth edge comes earlier than that before the reference edge is restarted by the release and not by the reference edge. Its origin then lies t_ref − t_release − λ_rel + λ_inj before the reference edge, and that part of the error is carried into the next period instead of being cleared. Started 10 mV off its lock point at ff, the loop spends its first four periods this way, and its error first grows from −110 to −121 ps before it settles.
+The release comes (r − 1/4 + s)·T after the ring's Nth edge, about 0.35 T (88 ps at 4 GHz). A ring that runs so fast that its Nth edge comes earlier than that before the reference edge is restarted by the release and not by the reference edge. The ring then restarts (t_ref − t_release) + (λ_rel − λ_inj) earlier than the reference edge would have restarted it, and that part of the error is carried into the next period instead of being cleared. Started 10 mV off its lock point at ff, the loop spends its first four periods this way, and its error first grows from −110 to −121 ps before it settles.
 
 ### Detector and pump
 
@@ -34,7 +34,7 @@ The detector has a latch for each input. The reference edge sets the up latch, a
 
     ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(offset − e)) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give within ρ = 5 ps of the zero, over the current of the pump held on. It is about 1.4 at tt, because a short pulse carries more than the held current. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries a quarter less than p would give. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
+with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give within ρ = 5 ps of the zero, over the current of the pump held on. It is about 1.4 at tt, because a short pulse carries more than the held current. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries about a fifth less than p would give. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
 ### Loop gain
 
