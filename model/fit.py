@@ -299,8 +299,8 @@ def select_deck(header, netlist, vdd, band, vctrl):
 
 
 def select_timing(header, netlist, folder, vdd, band, vctrl):
-    """Select skew and release in ring periods, and how far the ring's next edge leads a full ring period after
-    an injected edge and after a release (s).
+    """Select skew and release in ring periods, how far the ring's next edge leads a full ring period after an
+    injected edge and after a release (s), and the ring's period with the select counter's own loads (s).
 
     Each window's Nth ring edge is the first out_n rise after msel rises. An injected edge is timed from ref_p
     and a released one from the msel fall, each to the next out_n rise.
@@ -319,7 +319,10 @@ def select_timing(header, netlist, folder, vdd, band, vctrl):
 
 
 def select_figures(rings, references, opens, closes):
-    """(skew, release, injection lead, release lead) from the edges of a select run; see select_timing."""
+    """(skew, release, injection lead, release lead, ring period) from the edges of a select run; see select_timing.
+
+    The ring period is the free-running one before the last window, after an injected edge.
+    """
     rings, references = numpy.asarray(rings, float), numpy.asarray(references, float)
     if len(opens) != SELECT_INJECTED + SELECT_RELEASED:
         raise FitError(f"select: {len(opens)} windows opened after the restart, not {SELECT_INJECTED + SELECT_RELEASED}")
@@ -332,7 +335,7 @@ def select_figures(rings, references, opens, closes):
         free = rings[(rings > opened - 3e-9) & (rings < opened - 0.3e-9)]
         if not closed or len(edge) < 2 or len(free) < 4:
             raise FitError(f"select: window {index} has no close or too few ring edges around it")
-        period = float(numpy.median(numpy.diff(free)))
+        period = float((free[-1] - free[0]) / (len(free) - 1))
         skews.append(0.25 - (edge[0] - opened) / period)
         injected = index < SELECT_INJECTED
         trigger = references[index] if injected else closed[0]
@@ -349,7 +352,7 @@ def select_figures(rings, references, opens, closes):
     log(f"select: msel rises {0.25 - skew:.3f} ring periods before the ring edge (skew {skew:+.3f}) and releases "
         f"{release:.3f} ring periods after rising; the next ring edge leads a full period by {injection_lead * 1e12:.1f} ps "
         f"after an injected edge and by {release_lead * 1e12:.1f} ps after a release")
-    return skew, release, injection_lead, release_lead
+    return skew, release, injection_lead, release_lead, period
 
 
 # Pump slope and current against trim and vctrl
@@ -829,6 +832,24 @@ def lock_point(table, target, vdd):
     return band, vctrl, ring.period(band, vctrl)
 
 
+def core_scale(tables, band, vctrl, period, slowing):
+    """Scale the ring tables in place to the select run's ring, which carries the select counter, the cycle counter's
+    and output buffer's tap buffers and the detector as the core does; return the scale.
+
+    The ramps' ring has a tap buffer on every tap and runs about 0.1 % slower at every corner. The select run's
+    step limit is SELECT_STEP, so the table is first moved to that step with the step slowing.
+    """
+    share = SELECT_STEP / period
+    table_period = 1 / (Ring(tables[0]).frequency(band, vctrl) * (1 + slowing * (share ** 2 - RAMP_STEP ** 2)))
+    scale = table_period / period
+    if not 0.97 < scale < 1.03:
+        raise FitError(f"select: the ring runs {100 * (scale - 1):+.2f} % against the ramps at band {band}, {vctrl:.3f} V")
+    for table in tables:
+        table.frequency = (numpy.asarray(table.frequency) * scale).tolist()
+    log(f"ring tables scaled by {scale:.5f} to the ring with the core's loads in the select run")
+    return scale
+
+
 def early_vctrl(table, band, vdd, n=16):
     """vctrl at which the ring's Nth edge comes SELECT_EARLY before the next reference edge."""
     ring = Ring(table)
@@ -862,7 +883,8 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         for other in temperatures or ():
             tables.append(ring_table(header, netlist, folder, vdd, other, RING_BANDS_OTHER, f"ring_{round(other)}c", other=other))
         noise = noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool)
-        select_skew, release, injection_lead, release_lead = select_job.result()
+        select_skew, release, injection_lead, release_lead, select_period = select_job.result()
+        scale = core_scale(tables, band, early_vctrl(tables[0], band, vdd), select_period, slowing)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
     log(f"fit at {corner}: {cpu / 60:.2f} minutes of ngspice CPU")
@@ -872,7 +894,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
                       select_skew=select_skew, release=release, injection_lead=injection_lead, release_lead=release_lead, ring_step=RAMP_STEP, step_slowing=slowing,
                       reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, far_gain=far_gain, noise=noise,
-                      source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu})
+                      source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu, "ring_scale": scale})
 
 
 if __name__ == "__main__":

@@ -261,7 +261,8 @@ def select_edges(period=250e-12, skew=0.0, release=0.6, injection_lead=10e-12, r
 def test_select_figures_from_known_edges():
     print("a window opening 0.22 ring periods before the edge, released after 0.61, edges leading by 9 and 13 ps")
     rings, references, opens, closes = select_edges(skew=0.03, release=0.61, injection_lead=9e-12, release_lead=13e-12)
-    skew, release, injection_lead, release_lead = fit.select_figures(rings, references, opens, closes)
+    skew, release, injection_lead, release_lead, period = fit.select_figures(rings, references, opens, closes)
+    assert period == pytest.approx(250e-12, rel=1e-9)
     assert skew == pytest.approx(0.03, abs=1e-6)
     assert release == pytest.approx(0.61, abs=1e-6)
     assert injection_lead == pytest.approx(9e-12, abs=1e-15)
@@ -385,3 +386,17 @@ def test_lock_point_takes_the_injection_lead():
     ring = Ring(parameters.rings[0])
     expected = ring.relative_gain(14, 0.35) * parameters.pump(2, 0.35) * REF_PERIOD / parameters.c_ctrl
     assert transfer.model_gain(parameters, 14, 2, 16, 0.35) == pytest.approx(expected, rel=0.05)
+
+
+def test_core_scale_moves_the_table_to_the_select_run():
+    print("a select run 0.1 % faster than the table at its own step scales every table by 1.001")
+    tables = [dataclasses.replace(QUIET.rings[0]), dataclasses.replace(QUIET.rings[1])]
+    slowing = -8.0
+    period = 1 / Ring(tables[0]).frequency(14, 0.35)
+    share = fit.SELECT_STEP / period
+    at_step = period / (1 + slowing * (share ** 2 - fit.RAMP_STEP ** 2))
+    scale = fit.core_scale(tables, 14, 0.35, at_step / 1.001, slowing)
+    assert scale == pytest.approx(1.001, rel=1e-5)
+    assert Ring(tables[1]).frequency(14, 0.35) == pytest.approx(scale * Ring(QUIET.rings[1]).frequency(14, 0.35), rel=1e-9)
+    with pytest.raises(FitError):
+        fit.core_scale(tables, 14, 0.35, period * 1.2, slowing)

@@ -106,7 +106,7 @@ The bandwidth is that of the sampled phase-error transfer g·z⁻¹ / (1 − (1 
 
     cos(2π f₋₃ T_ref) = (1 + (1 − g)² − 2g²) / (2(1 − g)),
 
-so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the model's own settling: the ring tables are scaled by one factor, as a drift would move them, so that the band chosen reaches N·f_ref exactly at the vctrl in question, and the model settles after a 2 mV step of vctrl from the align step. The model bench does this for each N, with the band and trim that the logic chose at lock, at vctrl = 0.2 V, vdd/2 and vdd − 0.2 V.
+so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the model's own settling: the ring tables are scaled by one factor, as a drift would move them, so that the loop locks exactly at the vctrl in question (N ring periods there last T_ref + λ_inj + offset), and the model settles after a 0.5 mV step of vctrl either side from the align step. The step keeps the errors within ρ of the zero, about 4 ps at tt, so that g is the small-signal gain with the pulse gain p. The model bench does this for each N, with the band and trim that the logic chose at lock, at vctrl = 0.2 V, vdd/2 and vdd − 0.2 V.
 
 ## Agreement with the transistor loop
 
