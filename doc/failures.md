@@ -135,9 +135,9 @@ The model's detector run at ff (schematic, pfd with the bias and pump, 21 compar
 In the CI run on commit 3ba2cba, model_agreement read 22.5 % at tt, 64.2 % at ss and 58.8 % at ff. The loop's waveforms (schematic, main runs) gave five causes, none of them a saturation of the detector: the ring's edge lay inside sel in every period, 17 to 27 ps after sel rose at tt and ff.
 
 - At ff the ring's Nth edge came 110 to 121 ps before the reference edge in the first four periods, later than the select counter's release, which lets msel fall 0.35 ring period after that edge. The ring restarted from the release, 21 to 34 ps before the reference, and that part of the error was carried into the next period, so the error grew before it settled. The model had a release of 0.65 ring period set by hand and took every restart as exact.
-- The band law missed the unmeasured bands that the loop uses by up to 1.4 % (band 3 at ss), which put the model's lock point several mV from the core's and its first error at −19.5 ps against −65.3 ps at ss.
+- The band law missed the unmeasured bands that the loop uses by up to 1.4 % (band 3 at ss), which put the model's lock point several mV from the core's and its first error at −19.5 ps against −65.3 ps at ss. The ramps' ring, with a tap buffer on every tap, also ran 0.1 % slower than the core's.
 - The core's ring edge after an injected edge comes 8 to 9 ps earlier than a full ring period, which moves the lock point by about 0.2 % of frequency.
 - The supply's rise at the start lifts vctrl by 0.3 to 1.0 mV above its preset, and ngspice's step limit slows the ring by 0.07 % at 2.5 ps and 0.31 % at 5 ps against 1 ps (tt, band 14).
 - A comparison carries the pulse gain only within about 5 ps of the zero. Farther out each ps carries 1.06 to 1.14 times the held current, and at ff the loop moved vctrl by 12 to 13 µV per ps of error where the model gave 17.
 
-The fit now runs the lock band of every N, a select run (ring, select counter and reference buffer) for the release, the select skew and both leads, two short ring runs for the step slowing, and two more comparisons in each pulse-gain run for the far gain. `model.compare` starts the model from vctrl at the first reference edge and moves its ring to the run's step limit. From the saved runs of that CI run the figure is 22.7 % at tt, 85.2 % at ss and 16.6 % at ff. At tt the core's comparisons carry 5 to 50 % more charge per ps than the comparison deck at the same trim, and at ss about 50 % more, and the cause is not found. The model's ring also runs 0.13 % slower than the core's at every corner.
+The fit now runs the lock band of every N, a select run (ring, select counter and reference buffer) for the release, the select skew, both leads and the ring's period with the core's loads, two short ring runs for the step slowing, and two more comparisons in each pulse-gain run for the far gain. `model.compare` starts the model from vctrl at the first reference edge and moves its ring to the run's step limit. From the saved runs of that CI run the figure is 19.3 % at tt, 86.8 % at ss and 6.2 % at ff. At tt the core's comparisons carry 5 to 50 % more charge per ps than the comparison deck at the same trim, and at ss about 50 % more, and the cause is not found.

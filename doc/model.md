@@ -81,6 +81,7 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | ring frequency table | one run per band (codes 0, 1, 2, 4, 8, 16, 21, 32, 42 and 63, then the band nearest N·250 MHz at vdd/2 for each N) | the ring with every tap loaded as in the core, vctrl ramped from 0.11 V to vdd − 0.11 V and back over 64 ring periods at a step limit of 1/78 of the period at vdd/2; the period at each vctrl point (0.15 V to vdd − 0.15 V in 25 mV steps) is the mean of the rising and the falling ramp |
 | ring law | from the table | period = a + a weight for each band bit + q·band², fitted at each vctrl point, plus the law's residual at the measured bands, straight in band code between them, and a monotone cubic between the vctrl points; a measured band is taken as measured, and the rms and worst residual of the law alone are printed |
 | step slowing | ring_step50, ring_step100 | the ring at the N = 16 band and lock point, held for 4 ns at step limits of 1/50 and 1/100 of its period; the relative change of frequency per (step/T)², so that the table can be moved to a loop run's step limit |
+| core scale | select, with the ring table and step slowing | the free-running ring period between the injected and the released window of the select run, whose ring carries the select counter, the tap buffers and the detector's input as in the core; every ring table is scaled so that it gives that period at the select run's band, vctrl and 2.5 ps step. The ramps' ring, with a tap buffer on every tap, runs about 0.1 % slower at every corner |
 | select skew, release, injection and release leads | select | the reference buffer, ring and select counter at N = 16 with vctrl held 40 ps a period fast, the align step, one injected window and one that the reference misses; the skew from msel rising against the Nth out_n edge, the release from msel falling against its rise, and each lead as the ring period less the time from ref_p (or msel falling) to the next out_n edge |
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
 | pump currents | pump_up, pump_down | with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released and up (or down) held on; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
@@ -168,19 +169,20 @@ The agreement below was computed from the main runs of the CI run on commit 3ba2
 | step slowing, per (step/T)² | −8.1 | −9.0 | −7.7 |
 | msel rises before the ring edge, release | 0.254 T, 0.632 T | 0.228 T, 0.642 T | 0.268 T, 0.623 T |
 | injection lead, release lead | 8.8 ps, 12.3 ps | 7.9 ps, 13.1 ps | 9.1 ps, 11.7 ps |
+| core scale of the ring tables | 1.00109 | 1.00110 | 1.00091 |
 | pulse gain at 0.2 V, vdd/2, vdd − 0.2 V | 1.27, 1.44, 1.31 | 1.48, 1.67, 1.45 | 1.34, 1.39, 1.30 |
 | far gain at the same levels | 1.09, 1.11, 1.10 | 1.14, 1.13, 1.11 | 1.07, 1.08, 1.06 |
 | ngspice CPU of these runs, the pulse runs included | 2.2 min | 1.8 min | 2.2 min |
 
 | Corner | g, transistors | g, model | largest e[k] difference | model_error_pct |
 |---|---|---|---|---|
-| tt | 0.143 | 0.117 | 16.8 % | 22.7 |
-| ss | 0.205 | 0.111 | 32.5 % | 85.2 |
-| ff | 0.143 | 0.134 | 16.6 % | 16.6 |
+| tt | 0.143 | 0.120 | 18.9 % | 19.3 |
+| ss | 0.205 | 0.110 | 36.4 % | 86.8 |
+| ff | 0.143 | 0.139 | 6.2 % | 6.2 |
 
-The same model without the far gain (the pulse gain for every skew) gives 7.9 at tt, 25.2 at ss and 36.0 at ff. The model as it stood at that run gives 22.3, 64.4 and 59.0 against the same saved runs (the loop bench printed 22.5, 64.2 and 58.8 with its own fits).
+The same model without the far gain (the pulse gain for every skew) gives 11.5 at tt, 36.3 at ss and 30.2 at ff. With the preset vctrl and no step limit, as the loop bench passes them now, it gives 24.4, 87.9 and 32.0. The model as it stood at that run gives 22.3, 64.4 and 59.0 against the same saved runs (the loop bench printed 22.5, 64.2 and 58.8 with its own fits).
 
-At ff the model now follows the first periods: the release restarts the ring before the reference edge in the first three periods (four on transistors), and from the fifth period on the two responses lie within 1.5 ps. Its first error is −103 ps against −110 ps, because its ring runs 0.13 % slower than the core's at the same vctrl and step, at every corner and vctrl of the three runs. The block runs give the ring with a tap buffer on every tap, which does not explain this.
+At ff the model now follows the first periods: the release restarts the ring before the reference edge in the first four periods, as on transistors, and the errors of the two lie within 10 ps from the first period on (−106.4, −117.6, −115.9, −101.2 and −75.0 ps against −110.0, −121.3, −121.0, −108.7 and −84.7 ps). The model's ring lies within 0.04 % of the core's at the same vctrl in all three runs, and the first errors agree within 4 ps.
 
 At tt and ss the transistor loop moves vctrl by more per ps of error than the block runs do. The comparison deck at the loop's trim (trim 3 at tt, 5 at ss) gives 13 to 14 µV/ps at tt and 14 to 15 µV/ps at ss for skews of 20 to 60 ps, and 16 to 22 µV/ps within 5 ps of the zero, as the far and pulse gains have it. The loop moves vctrl by 19 to 21 µV/ps in its first four periods at tt (errors of 50 to 90 ps), by about 14 µV/ps in the next five, and by 15 to 17 µV/ps after that. At ss it moves by 22 µV per ps of the detector's pulse-width difference between its first and ninth periods, and the width difference then changes 1.4 times as fast as the error, so the loop settles faster than any fitted gain gives and then creeps over its last 10 ps for 30 periods. A run of the pfd, bias and pump driven with the loop's own ref_clk, out_n and sel waveforms gave the loop's pulse widths but did not settle its pump from rest, so the charge of the core's comparisons is not reproduced outside the core yet.
 
