@@ -159,7 +159,7 @@ The model bench ran at tt with the logic testbench's runner (cold starts in Icar
 | ff | 16 | 36, 1 | 2.004 µs | 0.09 MHz | 6.47 MHz | 1.24 MHz |
 | ff | 18 | 29, 1 | 2.008 µs | 0.10 MHz | 6.58 MHz | 1.25 MHz |
 
-The model bench was run again at tt (`signoff sim signoff/mdll.toml model --corner tt`, schematic netlists of this build) with the fit as it now stands, one ngspice run at a time. The fit took 4.84 minutes of ngspice CPU, against 3.05 in the CI run on 3ba2cba, for the lock bands, the select run and the two step runs. Every N locked in 1.956 to 1.992 µs with the same bands and trims as above except trim 3 at N = 14. The bandwidth at vdd/2 is 6.42, 6.47, 5.26 and 5.29 MHz for N = 12, 14, 16 and 18 (g 0.149, 0.150, 0.124, 0.124), and 0.60 to 1.20 MHz at the trip points. The random jitter estimate at N = 16 is 0.316 ps.
+The model bench was run again at tt (`signoff sim signoff/mdll.toml model --corner tt`, schematic netlists of this build) with the fit as it now stands, one ngspice run at a time. The fit took 4.84 minutes of ngspice CPU, against 3.05 in the CI run on 3ba2cba, for the lock bands, the select run and the two step runs. Every N locked in 1.956 to 1.992 µs with the same bands and trims as in the table above. The bandwidth at vdd/2 is 6.42, 6.47, 5.26 and 5.29 MHz for N = 12, 14, 16 and 18 (g 0.149, 0.150, 0.124, 0.124), and 0.60 to 1.20 MHz at the trip points. The random jitter estimate at N = 16 is 0.316 ps.
 
 With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.64 to 0.45 MHz at vdd/2. The logic was not run against the faulty fit.
 
