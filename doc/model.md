@@ -186,7 +186,17 @@ The same model without the far gain (the pulse gain for every skew) gives 11.5 a
 
 At ff the model now follows the first periods: the release restarts the ring before the reference edge in the first four periods, as on transistors, and the errors of the two lie within 10 ps from the first period on (−106.4, −117.6, −115.9, −101.2 and −75.0 ps against −110.0, −121.3, −121.0, −108.7 and −84.7 ps). The model's ring lies within 0.04 % of the core's at the same vctrl in all three runs, and the first errors agree within 4 ps.
 
-At tt and ss the transistor loop moves vctrl by more per ps of error than the block runs do. The comparison deck at the loop's trim (trim 3 at tt, 5 at ss) gives 13 to 14 µV/ps at tt and 14 to 15 µV/ps at ss for skews of 20 to 60 ps, and 16 to 22 µV/ps within 5 ps of the zero, as the far and pulse gains have it. The loop moves vctrl by 19 to 21 µV/ps in its first four periods at tt (errors of 50 to 90 ps), by about 14 µV/ps in the next five, and by 15 to 17 µV/ps after that. At ss it moves by 22 µV per ps of the detector's pulse-width difference between its first and ninth periods, and the width difference then changes 1.4 times as fast as the error, so the loop settles faster than any fitted gain gives and then creeps over its last 10 ps for 30 periods. A run of the pfd, bias and pump driven with the loop's own ref_clk, out_n and sel waveforms gave the loop's pulse widths but did not settle its pump from rest, so the charge of the core's comparisons is not reproduced outside the core yet.
+At tt and ss the transistor loop moves vctrl by more per ps of error than the block runs do. The comparison deck at the loop's trim (trim 3 at tt, 5 at ss) gives 13 to 14 µV/ps at tt and 14 to 15 µV/ps at ss for skews of 20 to 60 ps, and 16 to 22 µV/ps within 5 ps of the zero, as the far and pulse gains have it. The loop moves vctrl by 19 to 21 µV/ps in its first four periods at tt (errors of 50 to 90 ps), by about 14 µV/ps in the next five, and by 15 to 17 µV/ps after that. At ss it moves by 22 µV per ps of the detector's pulse-width difference between its first and ninth periods, and the width difference then changes 1.4 times as fast as the error, so the loop settles faster than any fitted gain gives and then creeps over its last 10 ps for 30 periods. To find where the extra charge enters, the pfd, bias and pump alone were driven with the loop's own ref_clk, out_n and sel waveforms (ideal sources, 5.5 ns before the comparison, from an operating point), with vctrl on the pump's own capacitor:
+
+| Run, period | Error | vctrl step in the loop | vctrl step of the pfd, bias and pump alone |
+|---|---|---|---|
+| tt, 2 | −71.2 ps | −1.278 mV | −0.860 mV |
+| tt, 6 | −41.8 ps | −0.448 mV | −0.496 mV |
+| ss, 4 | −34.3 ps | −0.815 mV | −0.413 mV |
+| ss, 8 | −17.6 ps | −0.299 mV | −0.158 mV |
+| ss, 12 | −13.0 ps | −0.063 mV | −0.068 mV |
+
+The pulse widths are the loop's, and where the loop carries more, the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse, before the reference edge reaches the multiplexer, while the ring is held. The detector and pump are therefore not the cause. Something else on vctrl in the core (the ring's and the replica stages' footers, the monitor) takes the extra charge, and the model has no block run of it yet.
 
 ## Using the model
 
