@@ -140,4 +140,4 @@ In the CI run on commit 3ba2cba, model_agreement read 22.5 % at tt, 64.2 % at ss
 - The supply's rise at the start lifts vctrl by 0.3 to 1.0 mV above its preset, and ngspice's step limit slows the ring by 0.07 % at 2.5 ps and 0.31 % at 5 ps against 1 ps (tt, band 14).
 - A comparison carries the pulse gain only within about 5 ps of the zero. Farther out each ps carries 1.06 to 1.14 times the held current, and at ff the loop moved vctrl by 12 to 13 µV per ps of error where the model gave 17.
 
-The fit now runs the lock band of every N, a select run (ring, select counter and reference buffer) for the release, the select skew, both leads and the ring's period with the core's loads, two short ring runs for the step slowing, and two more comparisons in each pulse-gain run for the far gain. `model.compare` starts the model from vctrl at the first reference edge and moves its ring to the run's step limit. From the saved runs of that CI run the figure is 19.3 % at tt, 86.8 % at ss and 6.2 % at ff. At tt the core's comparisons carry 5 to 50 % more charge per ps than the comparison deck at the same trim, and at ss about 50 % more. The pfd, bias and pump alone, driven with the core's own detector inputs, give the deck's charge, so the extra charge is taken from vctrl by something else in the core while the ring is held. Not fixed: no block run covers it yet.
+The fit now runs the lock band of every N, a select run (ring, select counter and reference buffer) for the release, the select skew, both leads and the ring's period with the core's loads, two short ring runs for the step slowing, and two more comparisons in each pulse-gain run for the far gain. `model.compare` starts the model from vctrl at the first reference edge and moves its ring to the run's step limit. From the saved runs of that CI run the figure is 19.3 % at tt, 86.8 % at ss and 6.2 % at ff. At tt the core's comparisons carry 5 to 50 % more charge per ps than the comparison deck at the same trim, and at ss about 50 % more. The pfd, bias and pump alone, driven with the core's own detector inputs, give the deck's charge, so the extra charge is taken from vctrl by something else in the core during the down pulse. Not fixed: no block run covers it yet.

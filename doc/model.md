@@ -196,7 +196,7 @@ At tt and ss the transistor loop moves vctrl by more per ps of error than the bl
 | ss, 8 | −17.6 ps | −0.299 mV | −0.158 mV |
 | ss, 12 | −13.0 ps | −0.063 mV | −0.068 mV |
 
-The pulse widths are the loop's, and where the loop carries more, the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse, before the reference edge reaches the multiplexer, while the ring is held. The detector and pump are therefore not the cause. Something else on vctrl in the core (the ring's and the replica stages' footers, the monitor) takes the extra charge, and the model has no block run of it yet.
+The pulse widths are the loop's, and where the loop carries more, the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse. The detector and pump are therefore not the cause. Something else on vctrl in the core (the ring's and the replica stages' footers, the monitor) takes the extra charge, and the model has no block run of it yet.
 
 ## Using the model
 
