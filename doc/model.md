@@ -74,7 +74,7 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 
 ## Fitted parameters
 
-`model.fit.fit_corner` runs these decks at one corner, two ngspice runs at a time, each one thread, and prints the CPU that each run took. Inside a signoff bench it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Outside, it takes the kit's corner header and the netlists in build/netlists.
+`model.fit.fit_corner` runs these decks at one corner, two ngspice runs at a time (one with MODEL_FIT_PARALLEL=1), each one thread, and prints the CPU that each run took. Inside a signoff bench it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Outside, it takes the kit's corner header and the netlists in build/netlists.
 
 | Parameter | Deck | How it is found |
 |---|---|---|
