@@ -3,9 +3,10 @@
 CELLS := refbuf injmux delay_cell band_bank tspc_dff pfd cp bias vmon outbuf
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
+COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists test leaves lock model check pending clean
+.PHONY: all netlists test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%)
 
 all: netlists
 
@@ -36,6 +37,14 @@ model: netlists
 	$(PYTHON) -m model.fit tt
 	@mkdir -p doc/plots
 	$(PYTHON) -m model.noise build/fit/tt/parameters.json doc/plots/phase_noise_tt.png
+
+# One count window of the whole core on transistors at every corner, about 25 minutes of CPU each, so not in CI.
+# A corner that fails still goes into the table, and the table step then fails.
+count-window: $(COUNT_CORNERS:%=count-window-%)
+	$(PYTHON) benches/count_window.py --table doc/count_window.md $(COUNT_CORNERS:%=build/count_window/%)
+
+$(COUNT_CORNERS:%=count-window-%): count-window-%: netlists
+	-$(PYTHON) benches/count_window.py --corner $* --out build/count_window/$*
 
 pending:
 	@echo "signoff/pending:"
