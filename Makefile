@@ -38,7 +38,7 @@ model: netlists
 	@mkdir -p doc/plots
 	$(PYTHON) -m model.noise build/fit/tt/parameters.json doc/plots/phase_noise_tt.png
 
-# One count window of the whole core on transistors at every corner, about 25 minutes of CPU each, so not in CI.
+# One count window of the whole core on transistors at every corner, 26 to 42 minutes of CPU each, so not in CI.
 # A corner that fails still goes into the table, and the table step then fails.
 count-window: $(COUNT_CORNERS:%=count-window-%)
 	$(PYTHON) benches/count_window.py --table doc/count_window.md $(COUNT_CORNERS:%=build/count_window/%)

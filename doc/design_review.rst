@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - With inj_en reaching no block, the counter injects during band search, so every band above 3.9 GHz counts exactly 32 and the search is blind.
      - serious
      - The select counter retimes inj_en on a tap and gates msel with it. The ungated sel serves the detector and calibration.
-     - A transistor run of one 64-period count window with inj_en low, against the ring bench within one count. Not built yet (pending key ``count_window_run``).
+     - The count window run (guide "Count window on transistors", ``make count-window``, outside CI): one 64-period window of the whole core on transistors with inj_en low, against the free-running ring within one count. At tt, ss and ff msel stays below 7 mV while sel keeps opening its windows, and the count equals the gated clock's edges and, within one, the ring's own frequency in the run times the window. Against the ring alone it misses, by -2.5 at tt and ss and +1.1 at ff, because the run's step limit slows the ring (0.3 % at 5 ps, 0.07 % at 2.5 ps) and the core's tap loads speed it by about 0.1 %. At tt with a 2.5 ps step limit it agrees (+0.46). Held open under pending key ``count_window_run``.
    * - DR4
      - A free-running counter's window lands anywhere in the reference period when injection starts, so the reference edge misses it in 15 starts of 16.
      - serious
