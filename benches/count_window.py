@@ -195,14 +195,14 @@ def figures(waves, vdd, periods, ring_frequency):
     found = {"count": count, "count_at_end": later, "expected": round(expected, 3),
              "difference": round(difference(count, expected), 3), "read_ns": round(read * 1e9, 4)}
 
-    # msel over the clear, the window and the read
+    # Check msel over the clear, the window and the read
     span = (axis >= times["clear"]) & (axis <= read)
     msel = vector(waves, "xcore.msel")[span]
     found["msel_max_mv"] = round(float(msel.max()) * 1e3, 2)
     sel = measure.crossings(axis[span], vector(waves, "xcore.sel")[span], half, "rise")
     found["sel_windows"] = len(sel)
 
-    # The ring and the gated clock between the enable's edges, for the diagnosis of a miss
+    # Measure the ring and the gated clock between the enable's edges, for the diagnosis of a miss
     taps = measure.crossings(axis, vector(waves, "xcore.tap3"), half, "rise")
     inside = taps[(taps > times["start"]) & (taps < times["stop"])]
     if len(inside) < 3:
@@ -322,7 +322,7 @@ def measure_corner(corner, folder, periods, max_step=None):
     header, netlist = prepare(corner, folder)
     levels = [str(level) for level in LEVELS]
 
-    # Preset band for N = 16 and the ring alone at vdd/2
+    # Find the preset band for N = 16 and the ring alone at vdd/2
     preset = folder / "ring"
     preset.mkdir(parents=True, exist_ok=True)
     kit.spiceinit(preset)
@@ -332,7 +332,7 @@ def measure_corner(corner, folder, periods, max_step=None):
     print(f"{corner}: preset band {band}, ring alone {frequency / 1e9:.4f} GHz at {vdd / 2:.4f} V, "
           f"lock point {vlock:.4f} V, gain {kvco / 1e9:.3f} GHz/V", flush=True)
 
-    # The window on the whole core
+    # Run the window on the whole core
     run = run_for(band, vdd, periods)
     print(f"{corner}: running the core through a {periods}-period window, {loop.ALIGN_PERIOD + 1 + run.periods} reference periods",
           flush=True)
@@ -342,7 +342,7 @@ def measure_corner(corner, folder, periods, max_step=None):
     print(f"{corner}: {cpu / 60:.1f} minutes of CPU at a {step * 1e12:.2f} ps step limit", flush=True)
     result |= figures(waves, vdd, periods, frequency)
 
-    # Ring alone at the run's step limit, which sets part of the ring's frequency in the run
+    # Run the ring alone at the run's step limit, which sets part of the ring's frequency in the run
     result["ring_step_ghz"] = round(ring_at_step(band, vdd / 2, header, netlist, levels[0], vdd, preset, step) / 1e9, 6)
     return result
 

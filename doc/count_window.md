@@ -57,7 +57,7 @@ The count still misses the limit at every corner, by -2.54 at tt, -2.52 at ss an
 - The count equals the gated clock's rising edges in every run, so the ripple counter neither lost nor gained an edge. At ss and ff it wrapped (1026 and 1031 edges read as 2 and 7), and the comparison followed the wrap.
 - The count agrees within one with the ring's own frequency in the run, from its tap3 edges, times 256 ns: 1018 against 1018.71 at tt, 1026 against 1026.19 at ss and 1031 against 1030.37 at ff. The enable's retiming and the window's edges therefore hold the window at 64 reference periods.
 - The count held between the read and the end of each run.
-- vctrl stayed within 0.21 mV of vdd/2 through the window at every corner, and its mean within 0.01 mV, which moves the count by less than 0.01.
+- vctrl stayed within 0.21 mV of vdd/2 through the window at every corner, and its mean within 0.01 mV, which moves the count by about 0.02.
 
 The misses come from the ring's frequency in the run, which differs from the ring alone for two reasons. Both lie in the decks, not in the circuit.
 
