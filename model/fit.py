@@ -22,7 +22,8 @@ RAMP_SPAN = 0.06
 RAMP_NEAREST = 5
 PUMP_TRIMS = (0, 5, 10, 15)
 TRIP = 0.2
-SKEWS_PS = tuple(range(-50, 51, 5))
+# Steps of 2.5 ps show whether the near window is centred, and 60 ps reaches far at ss
+SKEWS_PS = tuple(step * 2.5 for step in range(-24, 25))
 SPACING = 0.4e-9
 FIRST = 0.6e-9
 RING_HALF = 62.5e-12

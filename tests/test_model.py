@@ -245,3 +245,11 @@ def test_temperature_scales_the_corner_ring():
     assert loop.frequency(14, 0.35) / at_corner == pytest.approx(1 - 0.0009 * 100, rel=1e-3)
     with pytest.raises(FitError):
         Loop(dataclasses.replace(nominal(), rings=nominal().rings[:1])).set_temperature(60.0)
+
+
+def test_detector_skews_are_symmetric_and_fine():
+    print("the detector deck's skews: symmetric about zero, 2.5 ps apart, out to 60 ps")
+    skews = numpy.array(fit.SKEWS_PS)
+    assert numpy.allclose(skews, -skews[::-1])
+    assert numpy.allclose(numpy.diff(skews), 2.5)
+    assert skews[-1] == pytest.approx(60.0)

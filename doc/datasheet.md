@@ -103,7 +103,7 @@ Writes take effect on the next ref_clk rising edge. Reads return the register ad
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
 | TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
-| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far sampled by clocked latches from a delayed copy of the first output |
+| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far from a four-stage gate delay line started by the earlier output, each taken by a master-slave latch one gate after the reset rises, about 21 and 31 ps at tt |
 | Charge pump (cp) | xschem leaf | One up and one down source with steering switches (4-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier that trims the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
 | Bias generator (bias) | xschem leaf | Constant-gm reference with an ideal 7.5 kΩ resistor, start-up kick and enable; vpre from a divider |
 | vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |
@@ -168,9 +168,11 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | sel_counter | self-timed release after msel rises | 0.635 of a period | 0.630 of a period | 0.614 of a period |
 | cycle_counter | 64 reference periods at 3.71 GHz: count against expected | 949 / 948.8 | | |
 | cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 382 / 381.9 at 11.93 GHz |
-| pfd | up/down pulse width at equal edges | 18.9 / 19.5 ps | 24.1 / 24.9 ps | 14.2 / 14.5 ps |
-| pfd | ref-to-up and fb-to-dn delay at equal edges | 44.1 and 44.0 ps | 64.1 and 63.9 ps | 32.0 and 32.0 ps |
-| pfd | near = 1 and far = 1, fb late by 0 to 40 ps | up to 20 ps, from 30 ps | up to 40 ps, never | up to 10 ps, from 15 ps |
+| pfd | up/down pulse width at equal edges (leaf deck) | 18.6 / 19.3 ps | 23.6 / 24.5 ps | 14.0 / 14.4 ps |
+| pfd | ref-to-up and fb-to-dn delay at equal edges (leaf deck) | 44.6 and 44.5 ps | 64.8 and 64.5 ps | 32.4 and 32.4 ps |
+| pfd | near = 1 and far = 1, fb late by 0 to 40 ps in 5 ps steps (leaf deck) | up to 20 ps, from 30 ps | up to 30 ps, not up to 40 ps | up to 10 ps, from 25 ps |
+| pfd | near window and far ends, fb early / late, at the corner's temperature (model's detector deck, 1 ps steps) | -21.5 / +20.5 ps, -30.5 / +30.5 ps | -31.5 / +30.5 ps, about -51 / +45.5 ps | -15.7 / +14.5 ps, -22.4 / +21.4 ps |
+| pfd | the same at the other temperature end (-40 C at tt and ss, 125 C at ff) | -19.5 / +19.5 ps, -28.5 / +27.5 ps | -26.5 / +25.5 ps, -37.5 / +37.5 ps | -17.6 / +17.6 ps, -26.5 / +25.5 ps |
 | cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.4 µA | 5.96 and 35.7 µA (125 C) | 6.78 and 41.5 µA (-40 C) |
 | cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.51 % | -1.16 % (125 C) | -0.52 % (-40 C) |
 | cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl | 2.28 % | 2.78 % (-40 C) | 3.02 % (-40 C) |

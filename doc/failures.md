@@ -129,4 +129,19 @@ In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, w
 The loop's settled error and the nominal zero of the detector-pump bench at the same corner should agree within 1 ps, and in the CI run of this build they did not. The settled error was -3.2 ps at tt, +1.3 ps at ss and -6.4 ps at ff, where the bench's nominal zeros at vdd/2 were +0.85, -0.49 and +1.37 ps (the loop locks near vdd/2 at every corner). The two differ by about 4 ps at tt, 2 ps at ss and 8 ps at ff. The bench drives the detector's fb input from replica delay cells and a window of its own, while in the loop the select counter's window and the ring's own loads are in place, and the settled error is taken from clk_out. Which of these makes the difference has not been run apart yet.
 
 ## Detector: near window closed on the early side at ff
-The model's detector run at ff (schematic, pfd with the bias and pump, 21 comparisons from -50 to +50 ps) shows near high only for fb 0 to +12.5 ps late, and far beyond 12.5 ps either side. At ss near stays high out to +50 ps late and far never rises. The near and far delays come from gates and a capacitor that do not scale with the corner alike, which is the pending item pfd_far_ss seen from the other side. At ff the loop settles at or just below zero skew, so near is not high for 64 periods in a row, and in the model bench no cold start at ff raised lock within 9.2 us. Not fixed: the row lock_time is listed as missed at ff.
+The model's detector run at ff (schematic, pfd with the bias and pump, 21 comparisons from -50 to +50 ps) showed near high only for fb 0 to +12.5 ps late, and far beyond 12.5 ps either side. At ss near stayed high out to +50 ps late and far never rose. At ff the loop settles at or just below zero skew, so near was not high for 64 periods in a row, and in the model bench no cold start at ff raised lock within 9.2 us.
+
+The window was the difference of two long delays that scale apart. Near was the level of the node arrived, which a 1-fin pMOS charged into 3 fF from the first edge, taken by a latch that stayed open for the whole reset pulse and closed as rst fell. The capacitor follows cscale and the reset pulse follows the gates. The nMOS stack of arrived also charged its middle node when up_n fell first, which moved the window towards fb late. Because the latch drove the near output itself and could not swing it within the pulse, a comparison near either end also kept the previous result.
+
+The capacitor, arrived and pending are replaced by a delay line of gates. first rises on the earlier of up_n and dn_n through two nMOS stacks in opposite order, so both inputs see the same load and delay, and near and far are each taken by a master-slave pair. The master follows its tap (two stages after first for near, four for far) until rst_n falls, one gate after rst rises, and c3 keeps it shut until the slave has closed. A buffer keeps the slave's gate coupling off the held master node, and the slave, open while rst is high, settles within the rest of the reset pulse. rst carries the same devices as before, and up_n and dn_n one more 1-fin nMOS gate each. The detector has 132 devices in place of 104.
+
+The window is a gate delay, so it still scales with the corner, by about 2.1 times from ff at -40 C to ss at 125 C. A delay from replica ring stages would follow the ring period instead, but it needs the band code and vctrl at the detector (seven more ports and a cell with its bank), and the model holds one window for every N. The model's detector deck now steps by 2.5 ps out to 60 ps. With 1 ps steps in that deck, the ends of every near window lie within 1.2 ps of each other at tt, ss and ff at both temperature ends, and those of every far window within 1 ps except at ss, 125 C, as the table below gives. There rst rises about 1.7 ps sooner when the reference edge comes second, because up_n drives the pMOS next to rst in the reset gate's stack, and a comparison within about 2 ps of an end can still follow the previous result, because the held master node is not regenerated. A single fb-early comparison after a near one therefore needs about 51 ps to raise far, against 45.5 ps for fb late, while the model's deck, whose skews rise from -60 ps, reads far beyond -46.2 and +46.2 ps. In the model bench every cold start now locks at tt, ss and ff.
+
+| Corner | Near, fb early / late | Far, fb early / late |
+|---|---|---|
+| tt, 25 C | -21.5 / +20.5 ps | -30.5 / +30.5 ps |
+| tt, -40 C / 125 C | -19.5 / +19.5 ps, -23.5 / +22.5 ps | -28.5 / +27.5 ps, -33.5 / +32.5 ps |
+| ss, 125 C / -40 C | -31.5 / +30.5 ps, -26.5 / +25.5 ps | about -51 / +45.5 ps, -37.5 / +37.5 ps |
+| ff, -40 C / 125 C | -15.7 / +14.5 ps, -17.6 / +17.6 ps | -22.4 / +21.4 ps, -26.5 / +25.5 ps |
+
+The table comes from the model's detector deck with the schematic pfd, bias and pump, skews rising in 1 ps steps near the ends, at each corner's supply. The far end at ss, 125 C for fb early was taken from single comparisons after a near one.
