@@ -171,8 +171,8 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | pfd | up/down pulse width at equal edges (leaf deck) | 18.6 / 19.3 ps | 23.6 / 24.5 ps | 14.0 / 14.4 ps |
 | pfd | ref-to-up and fb-to-dn delay at equal edges (leaf deck) | 44.6 and 44.5 ps | 64.8 and 64.5 ps | 32.4 and 32.4 ps |
 | pfd | near = 1 and far = 1, fb late by 0 to 40 ps in 5 ps steps (leaf deck) | up to 20 ps, from 30 ps | up to 30 ps, not up to 40 ps | up to 10 ps, from 25 ps |
-| pfd | near window and far ends, fb early / late, at the corner's temperature (model's detector deck, 1 ps steps) | -21.5 / +20.5 ps, -30.5 / +30.5 ps | -31.5 / +30.5 ps, about -51 / +45.5 ps | -15.7 / +14.5 ps, -22.4 / +21.4 ps |
-| pfd | the same at the other temperature end (-40 C at tt and ss, 125 C at ff) | -19.5 / +19.5 ps, -28.5 / +27.5 ps | -26.5 / +25.5 ps, -37.5 / +37.5 ps | -17.6 / +17.6 ps, -26.5 / +25.5 ps |
+| pfd | near and far ends, fb early / late, at the corner's temperature (model's detector deck, 1 ps steps) | near -21.5 / +20.5 ps, far -30.5 / +30.5 ps | near -31.5 / +30.5 ps, far about -51 / +45.5 ps | near -15.7 / +14.5 ps, far -22.4 / +21.4 ps |
+| pfd | the same at the other temperature end (-40 C at tt and ss, 125 C at ff) | near -19.5 / +19.5 ps, far -28.5 / +27.5 ps | near -26.5 / +25.5 ps, far -37.5 / +37.5 ps | near -17.6 / +17.6 ps, far -26.5 / +25.5 ps |
 | cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.4 µA | 5.96 and 35.7 µA (125 C) | 6.78 and 41.5 µA (-40 C) |
 | cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.51 % | -1.16 % (125 C) | -0.52 % (-40 C) |
 | cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl | 2.28 % | 2.78 % (-40 C) | 3.02 % (-40 C) |

@@ -133,9 +133,9 @@ The model's detector run at ff (schematic, pfd with the bias and pump, 21 compar
 
 The window was the difference of two long delays that scale apart. Near was the level of the node arrived, which a 1-fin pMOS charged into 3 fF from the first edge, taken by a latch that stayed open for the whole reset pulse and closed as rst fell. The capacitor follows cscale and the reset pulse follows the gates. The nMOS stack of arrived also charged its middle node when up_n fell first, which moved the window towards fb late. Because the latch drove the near output itself and could not swing it within the pulse, a comparison near either end also kept the previous result.
 
-The capacitor, arrived and pending are replaced by a delay line of gates. first rises on the earlier of up_n and dn_n through two nMOS stacks in opposite order, so both inputs see the same load and delay, and near and far are each taken by a master-slave pair. The master follows its tap (two stages after first for near, four for far) until rst_n falls, one gate after rst rises, and c3 keeps it shut until the slave has closed. A buffer keeps the slave's gate coupling off the held master node, and the slave, open while rst is high, settles within the rest of the reset pulse. rst carries the same devices as before, and up_n and dn_n one more 1-fin nMOS gate each. The detector has 132 devices in place of 104.
+The capacitor, arrived and pending are replaced by a delay line of gates. The node first rises on the earlier of up_n and dn_n through two nMOS stacks in opposite order, so both inputs see the same load and delay, and near and far are each taken by a master-slave pair. The master follows its tap (two stages after first for near, four for far) until rst_n falls, one gate after rst rises, and c3, rst_n delayed by two gates, keeps it shut until the slave has closed. A buffer keeps the slave's gate coupling off the held master node, and the slave, open while rst is high, settles within the rest of the reset pulse. rst carries the same devices as before, and up_n and dn_n one more 1-fin nMOS gate each. The detector has 132 devices in place of 104.
 
-The window is a gate delay, so it still scales with the corner, by about 2.1 times from ff at -40 C to ss at 125 C. A delay from replica ring stages would follow the ring period instead, but it needs the band code and vctrl at the detector (seven more ports and a cell with its bank), and the model holds one window for every N. The model's detector deck now steps by 2.5 ps out to 60 ps. With 1 ps steps in that deck, the ends of every near window lie within 1.2 ps of each other at tt, ss and ff at both temperature ends, and those of every far window within 1 ps except at ss, 125 C, as the table below gives. There rst rises about 1.7 ps sooner when the reference edge comes second, because up_n drives the pMOS next to rst in the reset gate's stack, and a comparison within about 2 ps of an end can still follow the previous result, because the held master node is not regenerated. A single fb-early comparison after a near one therefore needs about 51 ps to raise far, against 45.5 ps for fb late, while the model's deck, whose skews rise from -60 ps, reads far beyond -46.2 and +46.2 ps. In the model bench every cold start now locks at tt, ss and ff.
+The window is a gate delay, so it still scales with the corner, by about 2.1 times from ff at -40 C to ss at 125 C. A delay from replica ring stages would follow the ring period instead, but it needs the band code and vctrl at the detector (seven more ports and a cell with its bank), and the model holds one window for every N. The model's detector deck now steps by 2.5 ps out to 60 ps. With 1 ps steps in that deck, the ends of every near window lie within 1.2 ps of each other at tt, ss and ff at both temperature ends, and those of every far window within 1 ps except at ss, 125 C, as the table below gives. There rst rises about 1.5 ps sooner when the reference edge comes second, because up_n drives the pMOS next to rst in the reset gate's stack, and a comparison within about 2 ps of an end can still follow the previous result, because the held master node is not regenerated. A single fb-early comparison after a near one therefore needs about 51 ps to raise far, against 45.5 ps for fb late, while the model's deck, whose skews rise from -60 ps, reads far beyond -46.2 and +46.2 ps. In the model bench (schematic) every cold start now locks, within 1.956 to 1.980 us at tt, 1.920 to 1.936 us at ss and 1.984 to 1.988 us at ff. The nominal zero of the detector and pump (pfdcp_nominal bench, schematic) moves by at most 0.08 ps at tt, ss and ff, The up and down pulses at equal edges are up to 0.5 ps shorter, and the paths from ref and fb to up and dn 0.4 to 0.65 ps longer on both sides alike (leaf deck at tt, ss and ff).
 
 | Corner | Near, fb early / late | Far, fb early / late |
 |---|---|---|
