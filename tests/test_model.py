@@ -400,3 +400,11 @@ def test_core_scale_moves_the_table_to_the_select_run():
     assert Ring(tables[1]).frequency(14, 0.35) == pytest.approx(scale * Ring(QUIET.rings[1]).frequency(14, 0.35), rel=1e-9)
     with pytest.raises(FitError):
         fit.core_scale(tables, 14, 0.35, period * 1.2, slowing)
+
+
+def test_detector_skews_are_symmetric_and_fine():
+    print("the detector deck's skews: symmetric about zero, 2.5 ps apart, out to 60 ps")
+    skews = numpy.array(fit.SKEWS_PS)
+    assert numpy.allclose(skews, -skews[::-1])
+    assert numpy.allclose(numpy.diff(skews), 2.5)
+    assert skews[-1] == pytest.approx(60.0)
