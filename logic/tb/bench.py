@@ -266,6 +266,11 @@ async def cold_start(dut, nsel):
     n = 12 + 2 * nsel
     name = f"cold_{n}"
     harness, case = await start(dut, name, nsel=nsel)
+
+    # Run a start that gave up with cal_fail to the end of the lock window, so its unlocked span is the whole window
+    if not harness.lock[-1]:
+        await harness.run(max(0, LOCK_PERIODS - (len(harness.lock) - harness.release)))
+
     if harness.lock[-1]:
         lock_time = measure.lock_time(harness.lock, harness.release)
         case.result.update(lock_time_s=lock_time, band=harness.controls["band"], trim=harness.controls["trim"],
