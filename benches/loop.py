@@ -17,9 +17,22 @@ from model.parameters import FitError
 
 SETTLED = 20
 TOLERANCE = 2e-12
-PARALLEL = 3
-MAIN_PERIODS = 58
+# Runs at a time; MDLL_LOOP_PARALLEL lowers it on a shared machine
+PARALLEL = int(os.environ.get("MDLL_LOOP_PARALLEL", "3"))
 START_OFFSET = 0.01
+
+# Run lengths in reference periods after the restart. The main run left the 2 ps band by period 27 at the
+# slowest corner (ff) in the CI run of 3ba2cba, so 50 periods hold the 20 settled ones with three to spare,
+# in which the remaining error falls by (1 - g)^3, about 0.6 at g = 0.14.
+MAIN_PERIODS = 50
+# The N = 12 and 18 runs start at their lock points, and their select margin reached its least value within
+# the first two periods from the restart at tt and ff; four periods take the detector's first three comparisons.
+SHORT_PERIODS = 4
+# The reference stops two periods after the restart, once the detector has compared, and the run goes on for five
+# periods more. The logic's watchdog clears inj_en and pfd_en about four periods after the last reference edge
+# (two for its synchronizer, two silent), and the deck holds them on throughout.
+STOP_AFTER = 2
+STOP_PERIODS = STOP_AFTER + 5
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -83,7 +96,7 @@ def plot(path, run, waves, reference, errors):
 
 
 def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
-    """Presets, then the five runs, three at a time, then the figures.
+    """Presets, then the five runs, PARALLEL at a time, then the figures.
 
     A transistor cycle counter among the levels is held idle, as cnt_en holds it in every run here.
     """
@@ -104,8 +117,9 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
     # Runs from the align step
     band, vlock, trim = presets[16]
     runs = [loop.Run("main", 16, band, trim, vlock + START_OFFSET, MAIN_PERIODS)]
-    runs += [loop.Run(f"short{n}", n, presets[n][0], presets[n][2], presets[n][1], 10) for n in (12, 18)]
-    runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, 10, ref_stop=level, stop_after=5) for level in ("low", "high")]
+    runs += [loop.Run(f"short{n}", n, presets[n][0], presets[n][2], presets[n][1], SHORT_PERIODS) for n in (12, 18)]
+    runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, STOP_PERIODS, ref_stop=level, stop_after=STOP_AFTER)
+             for level in ("low", "high")]
     levels = [str(Path(level).resolve()) for level in levels]
 
     def simulate(run):

@@ -17,11 +17,10 @@ C_CTRL = 1e-12
 G_TARGET = 0.09
 PUMP_BASE = 6e-6
 PUMP_STEP = 2e-6
-# Largest time step: 2.5 ps through the start and around every reference edge, 50 steps a ring cycle elsewhere
-START_STEP = 2.5e-12
-EDGE_GUARD = 25e-12
-EDGE_SETTLE = 100e-12
-STEPS_PER_CYCLE = 50
+# Hold the step to 2.5 ps through the whole run. With 3.3 ps or more at tt and ff a Newton step on a fast select
+# counter edge comes out NaN at every node, and ngspice retries each shorter step from that solution until it
+# stops in "timestep too small".
+STEP = 2.5e-12
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
           "xcore.vctrl"]
@@ -42,10 +41,6 @@ class Run:
     @property
     def ring_period(self):
         return REF_PERIOD / self.n
-
-    @property
-    def max_step(self):
-        return self.ring_period / STEPS_PER_CYCLE
 
 
 def n_code(n):
@@ -79,34 +74,11 @@ def reference_pwl(run, vdd):
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
-def fine_windows(run):
-    """Spans held to the fine step: the start, and every edge of the reference source until the reference buffer has switched."""
-    windows = []
-    for period in range(ALIGN_PERIOD + 2 + run.periods):
-        for edge in (0.0, REF_PERIOD / 2):
-            start = FIRST_EDGE + period * REF_PERIOD + edge
-            windows.append((start - EDGE_GUARD, start + REF_EDGE + EDGE_SETTLE))
-    return [(0.0, windows[0][1])] + windows[1:]
-
-
-def step_corners(windows):
-    """PWL points a fine step apart over each window, alternating between 0 and 1 mV.
-
-    They lie half a step off the round times where the other sources have their corners, because two corners
-    a rounding error apart end a run in "timestep too small".
-    """
-    points = ["0 0"]
-    for start, stop in windows:
-        count = round((stop - start) / START_STEP)
-        points += [f"{start + (index + 0.5) * START_STEP:.6e} {index % 2 * 1e-3:g}" for index in range(count)]
-    return " ".join(points)
-
-
 def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
-def deck(run, header, netlist, levels, vdd, max_step=None):
+def deck(run, header, netlist, levels, vdd, max_step=STEP):
     """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
     align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
     align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
@@ -146,31 +118,19 @@ def deck(run, header, netlist, levels, vdd, max_step=None):
              "vlow", "vhigh", *[f"count{bit}" for bit in range(10)], "clk_out"]
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
+
     # Start from rest: the operating point of the whole core does not converge at ff
-    lines += ["", "* Hold the step at 2.5 ps through the start and the reference edges: ngspice steps onto every corner of this source",
-              f"Vstart start 0 PWL({step_corners(fine_windows(run))})", "Rstart start 0 1k"]
-    lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {max_step or run.max_step:.4e} uic"]
+    lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {max_step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(run, header, netlist, levels, vdd, folder, nice=0):
-    """Run one deck and return its waveforms, the CPU seconds of its runs and the step limit that carried it.
-
-    A run that stops in "timestep too small" at 50 steps a ring cycle is run again at the start step throughout.
-    """
+    """Run one deck and return its waveforms, the CPU seconds of the run and its step limit."""
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        spice.run(deck(run, header, netlist, levels, vdd), folder, "run", raw=True, nice=nice)
-        return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], run.max_step
-    except spice.SimulationFailed:
-        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
-            raise
-    spent = spice.CPU_SECONDS[str(folder / "run.log")]
-    print(f"{run.name}: timestep too small at a {run.max_step * 1e12:.2f} ps limit, run again at {START_STEP * 1e12:g} ps", flush=True)
-    spice.run(deck(run, header, netlist, levels, vdd, START_STEP), folder, "run_fine", raw=True, nice=nice)
-    return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], START_STEP
+    spice.run(deck(run, header, netlist, levels, vdd), folder, "run", raw=True, nice=nice)
+    return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], STEP
 
 
 def idle_cycle_counter(text):

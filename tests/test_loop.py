@@ -38,34 +38,27 @@ def test_idle_cycle_counter_fails_on_a_changed_counter():
 
 
 def test_deck_ramps_the_supply_and_sets_the_step():
-    print("one deck: supply ramp, initial vctrl, and the step limit")
+    print("one deck: supply ramp, initial vctrl, and the 2.5 ps step limit without step corners")
     run = loop.Run("case", 16, 14, 1, 0.35, 2)
     text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
     assert "Vdd vdd 0 PWL(0 0 1.0e-10 {vdd})" in text
     assert ".ic v(xcore.vctrl)=0.35000" in text
-    assert re.search(r"(?m)^\.tran 1p \S+ 0 5\.0000e-12 uic$", text)
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2\.5000e-12 uic$", text)
+    assert not re.search(r"(?m)^Vstart ", text)
 
 
-def test_fine_windows_cover_the_start_and_every_reference_edge():
-    print("the start through the first edge, then 25 ps before to 150 ps after each later edge")
-    run = loop.Run("case", 16, 14, 1, 0.35, 2)
-    windows = loop.fine_windows(run)
-    assert windows[0] == (0.0, pytest.approx(loop.FIRST_EDGE + 150e-12))
-    assert windows[1] == (pytest.approx(3e-9 - 25e-12), pytest.approx(3e-9 + 150e-12))
-    assert len(windows) == 2 * (loop.ALIGN_PERIOD + 2 + run.periods)
-    assert all(first[1] < second[0] for first, second in zip(windows, windows[1:]))
-
-
-def test_step_corners_lie_a_start_step_apart_off_the_round_times():
-    print("corners 2.5 ps apart inside each window, each half a step off the round times")
-    values = [float(word) for word in loop.step_corners([(0.0, 1e-9), (2e-9, 2.1e-9)]).split()]
-    times = values[0::2]
-    assert times[:2] == [0.0, pytest.approx(1.25e-12)]
-    assert numpy.all(numpy.diff(times) > 0)
-    inside = [time for time in times[1:] if time < 1e-9]
-    assert len(inside) == 400 and numpy.allclose(numpy.diff(inside), 2.5e-12)
-    assert len(times) - 1 - len(inside) == 40
-    assert all(abs(time / 50e-12 - round(time / 50e-12)) > 0.01 for time in times[1:])
+def test_reference_stops_where_the_run_says():
+    print("a stop after two periods: the last rise, then five periods without an edge to the end of the run")
+    low = loop.Run("case", 16, 14, 1, 0.35, 7, ref_stop="low", stop_after=2)
+    high = loop.Run("case", 16, 14, 1, 0.35, 7, ref_stop="high", stop_after=2)
+    stopped = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1 + 2) * loop.REF_PERIOD
+    for run, last_rise, level in ((low, stopped - loop.REF_PERIOD, 0.0), (high, stopped, 0.7)):
+        values = [float(word) for word in loop.reference_pwl(run, 0.7).split()]
+        times, levels = values[0::2], values[1::2]
+        rises = [time for time, before, after in zip(times[1:], levels[:-1], levels[1:]) if after > before]
+        assert rises[-1] == pytest.approx(last_rise + loop.REF_EDGE)
+        assert levels[-1] == level
+        assert loop.stop_time(run) - stopped == pytest.approx(5 * loop.REF_PERIOD + 0.2e-9)
 
 
 def test_trim_code_follows_the_pump_law():
