@@ -83,8 +83,23 @@ The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the 
 ## Closed loop: reduced kit flip-flops stop at a reference edge
 Shorting the kit flip-flops' parasitic resistors, as the detector and pump bench does, took 9 % off a run, but the N = 18 run at tt then stopped in "timestep too small" at a reference edge (33.2 ns) after singular-matrix warnings inside a detector flip-flop. The same run with the extracted flip-flops passed that edge, so the loop runs keep them.
 
-## Closed loop: a 5 ps step stops at ff
-A step limit of 50 steps a ring cycle (5 ps at N = 16) after the first nanosecond halves a run, but at ff, -40 C every run stopped in "timestep too small" within a few nanoseconds, with the step cut to about 1e-23 s at once, which points at the truncation-error estimate rather than at Newton. The same deck stepped through the failing time point when it was the last one of a shorter run. Tried on 3-period runs at ff with the rebuilt detector and pump: a 2.5 ps limit held through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear in place of trap, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver in place of KLU, and an ideal reference source. None carried the run. With the select counter, the monitor, the cycle counter and the output buffer left out the run went through its 2.3 ns, but leaving out any one of them did not help. Not fixed: a run that stops this way is run again at 2.5 ps throughout, which cost about 29 s of CPU a reference period at ff against about 18 s at tt at the coarser step, in 5-period runs at N = 16 from the loop deck. At tt the corners around the reference edges were needed as well (a tt run without them stopped at the fifth reference edge), and after the detector's input delays were added the tt main run of the CI run of 2026-12-22 stopped at 5 ps too and ran at 2.5 ps in 23.8 minutes of CPU; only ss ran through at 50 steps a ring cycle.
+## Closed loop: a 5 ps step stops at tt and ff
+A step limit of 50 steps a ring cycle (5 ps at N = 16) stopped every run at ff, -40 C in "timestep too small" within a few nanoseconds, and at tt it stopped the main run just after the align step, the N = 12 run and the run whose reference stops high. Each stopped run was run again at 2.5 ps, with the CPU of both tries spent. The earlier tries on this deck (3-period runs at ff) were a 2.5 ps limit through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver, an ideal reference source, and the select counter, the monitor, the cycle counter and the output buffer left out one at a time. None carried the run.
+
+ngspice's debug output (`set ngdebug` in the run folder's .spiceinit) shows the cause at both corners. On the step that fails, KLU finds the matrix singular at a node of the select counter (near db1 and db2 of its release delay at ff at 1.199 ns, and near its feedback gate xfb and d0b at tt at 7.214 ns), and every node of the solution comes out NaN. ngspice retries each shorter step from that NaN solution, so the step falls to its floor of 1e-11 of the limit and the run stops. The node that the message names (ref_in or rst_n) is only the first node of the circuit. The Sparse solver gives NaN at the same time point without the singular warning, so the NaN comes from a device evaluation at a Newton iterate far off, not from the solver. The truncation error does not shorten the step at these edges, because the default charge tolerance (chgtol, 1e-14 C) is about a thousand times the charge of a 1-fin device.
+
+These were tried on the N = 16 deck at ff, where every 5 ps run stopped at 1.199 ns. Every result is from the schematic.
+
+| Tried | Result |
+|---|---|
+| trtol of 1, itl4 of 50, cshunt of 1e-18 and 1e-19, the Sparse solver, delmin of 1e-17 | stopped at 1.199 ns; ngspice sets delmin from the step limit and ignores the option |
+| gear, xmu of 0.49, chgtol of 1e-16 with abstol of 1e-10 | stopped at 1.315, 1.559 and 1.581 ns |
+| chgtol of 1e-16 | stopped at 2.56 ns |
+| chgtol of 3e-17 and of 1e-17, 5 periods | ran through at 47 and 53 s of CPU a period, with a median step of about 1.2 ps |
+| no step corners, 5, 4 and 3.33 ps | stopped at 0.58, 1.06 and 11.06 ns |
+| no step corners, 2.5 ps, 10 periods at tt and ff | ran through |
+
+Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The cause lies in the select counter's fast nodes (1-fin inverters without wire capacitance), which are left as they are, so a longer step is not safe at tt or ff.
 
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
