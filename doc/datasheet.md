@@ -133,21 +133,25 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 
 ## Run time
 
-Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The table gives the loop bench's runs in the CI run on commit 734fe56, whose circuits are those of this build. A run that stops in "timestep too small" at 50 steps a ring cycle is run again at 2.5 ps, and its CPU includes the stopped try.
+Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The loop runs hold the step to 2.5 ps throughout, because a longer step stops them at tt and ff (design failures, "Closed loop: a 5 ps step stops at tt and ff"). Each run is as long as its rows need, and the reference periods below count the two before the restart.
 
-| Corner | Run | Reference periods | Step limit | CPU a period | CPU a run |
+| Run | Reference periods | Reason |
+|---|---|---|
+| main | 52 | In the CI run on commit 3ba2cba the settling left the 2 ps band by period 27 at ff, 25 at tt and 13 at ss. 50 periods after the restart hold the 20 settled periods and three more, in which the remaining error falls to about 0.6 of itself at g = 0.14. model_agreement needs 40 of them |
+| short12, short18 | 6 | The align step and four periods after the restart. No period of these runs miscounted, and their least select margin came within the first two periods at tt and ff |
+| stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
+
+Note that at ss the N = 18 run's select margin fell by another 0.6 % of the ring period up to its ninth period in the CI run, while the loop pulled in from the preset lock point, and the six-period run does not see that part.
+
+The table gives the CPU of each run in `signoff sim signoff/mdll.toml loop --corner tt` (then ss and ff) on commit f58ab4c (schematic), two runs at a time on a machine shared with other work. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another.
+
+| Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
-| tt | main | 60 | 2.5 ps | 26.7 s | 26.7 min |
-| tt | short12, short18 | 12 each | 2.5 ps, 4.44 ps | 32.1 s, 23.9 s | 6.4, 4.8 min |
-| tt | stop_low, stop_high | 12 each | 5 ps, 2.5 ps | 19.5 s, 42.3 s | 3.9, 8.5 min |
-| ss | main | 60 | 5 ps | 17.5 s | 17.5 min |
-| ss | short12, short18 | 12 each | 6.67 ps, 4.44 ps | 19.2 s, 22.6 s | 3.8, 4.5 min |
-| ss | stop_low, stop_high | 12 each | 5 ps | 18.4 s, 18.4 s | 3.7, 3.7 min |
-| ff | main | 60 | 2.5 ps | 27.3 s | 27.3 min |
-| ff | short12, short18, stop_low | 12 each | 2.5 ps | 32.6 s, 35.1 s, 29.8 s | 6.5, 7.0, 6.0 min |
-| ff | stop_high | 12 | 2.5 ps | | stopped in "timestep too small" |
+| tt | 18.6 min (21.4 s a period) | 2.1, 2.1 min | 2.9, 3.3 min | 3.4 min | 35.1 min |
+| ss | 19.8 min (22.8 s a period) | 2.4, 2.3 min | 3.4, 3.5 min | 3.9 min | 38.8 min |
+| ff | 22.9 min (26.4 s a period) | 2.7, 2.7 min | 3.5 min, stopped at 32.7 ns after 3.2 min | 4.8 min | 43.5 min |
 
-The loop bench took 56.0 (tt), 38.9 (ss) and 56.7 (ff) minutes of ngspice CPU, the model's block fits about 3 to 5 minutes a corner, the logic bench 7.8 minutes and the whole `.ci/run` 236 minutes of CPU and 2588 s of wall time on 8 cores. The CI run on commit 3ba2cba, with the model bench running at every corner, took 259 minutes of CPU and 2845 s of wall time, and its loop bench 62.0 (tt), 42.8 (ss) and 63.9 (ff) minutes. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and over 20 minutes for a single run, which the pending list records.
+The loop bench's total includes its presets, about 2 minutes, and the stopped run. The main run at ff is over 20 minutes, and the run whose reference stops high at ff still stops in "timestep too small" at 2.5 ps (design failures, "Closed loop: the reference-stops-high run stops at ff"). In the CI run on commit 3ba2cba the loop bench took 62.0 (tt), 42.8 (ss) and 63.9 (ff) minutes, with 60-period main runs of 29.9, 19.1 and 30.6 minutes, and the whole `.ci/run` 259 minutes of CPU and 2845 s of wall time on 8 cores. That was over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and over 20 minutes for a single run, which the pending list records.
 
 ## Block figures
 

@@ -99,13 +99,17 @@ These were tried on the N = 16 deck at ff, where every 5 ps run stopped at 1.199
 | no step corners, 5, 4 and 3.33 ps | stopped at 0.58, 1.06 and 11.06 ns |
 | no step corners, 2.5 ps, 10 periods at tt and ff | ran through |
 
-Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The cause lies in the select counter's fast nodes (1-fin inverters without wire capacitance), which are left as they are, so a longer step is not safe at tt or ff.
+Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The cause lies in the select counter's fast nodes (1-fin inverters without wire capacitance), which are left as they are, so a longer step is not safe at tt or ff. Even at 2.5 ps the NaN solution can still come, as "Closed loop: the reference-stops-high run stops at ff" shows.
+
+At ss the 5 ps runs went through, but they were not accurate enough for the settling. In the loop bench at ss on commit f58ab4c (schematic, 2.5 ps throughout) the main run's first error is -75.4 ps against -65.3 ps at 5 ps in the CI run on 3ba2cba, the fitted g is 0.181 against 0.205, and the spur lies 0.8 dB from 20 log10(f_out x error) against 3.3 dB. The loop figures of that CI run at ss carry this step error.
 
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
 
 ## Closed loop: the reference-stops-high run stops at ff
 At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. Not fixed: the bench now prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.
+
+At 2.5 ps throughout and without step corners, with the reference stopping two periods after the restart, the run still stops at ff. In the loop bench at ff on commit f58ab4c (schematic) it stopped in "timestep too small" at 32.74 ns, 15.7 ns after the stop, while the same deck with vctrl started 20 uV lower ran through its 37.2 ns. The stop is the NaN solution of the 5 ps entry, which a 2.5 ps step makes rarer but does not rule out. Not fixed.
 
 ## gm/ID tool test: a wall-clock limit on a fixed sweep
 The test that compares the drawn delay cell with the tool's choice stopped the tool after 180 s of wall time. A run in a fresh clone took 176 s of CPU on an idle machine and was stopped, although nothing was wrong with it. The tool's run is bounded by its fixed sweep counts, so the test now waits for it to finish and has no time limit of its own.
