@@ -83,14 +83,33 @@ The loop bench at tt took 58 minutes of ngspice CPU (about 1080 devices and the 
 ## Closed loop: reduced kit flip-flops stop at a reference edge
 Shorting the kit flip-flops' parasitic resistors, as the detector and pump bench does, took 9 % off a run, but the N = 18 run at tt then stopped in "timestep too small" at a reference edge (33.2 ns) after singular-matrix warnings inside a detector flip-flop. The same run with the extracted flip-flops passed that edge, so the loop runs keep them.
 
-## Closed loop: a 5 ps step stops at ff
-A step limit of 50 steps a ring cycle (5 ps at N = 16) after the first nanosecond halves a run, but at ff, -40 C every run stopped in "timestep too small" within a few nanoseconds, with the step cut to about 1e-23 s at once, which points at the truncation-error estimate rather than at Newton. The same deck stepped through the failing time point when it was the last one of a shorter run. Tried on 3-period runs at ff with the rebuilt detector and pump: a 2.5 ps limit held through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear in place of trap, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver in place of KLU, and an ideal reference source. None carried the run. With the select counter, the monitor, the cycle counter and the output buffer left out the run went through its 2.3 ns, but leaving out any one of them did not help. Not fixed: a run that stops this way is run again at 2.5 ps throughout, which cost about 29 s of CPU a reference period at ff against about 18 s at tt at the coarser step, in 5-period runs at N = 16 from the loop deck. At tt the corners around the reference edges were needed as well (a tt run without them stopped at the fifth reference edge), and after the detector's input delays were added the tt main run of the CI run of 2026-12-22 stopped at 5 ps too and ran at 2.5 ps in 23.8 minutes of CPU; only ss ran through at 50 steps a ring cycle.
+## Closed loop: a 5 ps step stops at tt and ff
+A step limit of 50 steps a ring cycle (5 ps at N = 16) stopped every run at ff, -40 C in "timestep too small" within a few nanoseconds, and at tt it stopped the main run just after the align step, the N = 12 run and the run whose reference stops high. Each stopped run was run again at 2.5 ps, with the CPU of both tries spent. The earlier tries on this deck (3-period runs at ff) were a 2.5 ps limit through the first nanosecond and around every reference edge by source corners, 4 ps in place of 5 ps, gear, trtol of 1 and of 40, xmu of 0.3 and 0.45, reltol of 1e-4, gmin of 1e-10, 10 Gohm on every node, the Sparse solver, an ideal reference source, and the select counter, the monitor, the cycle counter and the output buffer left out one at a time. None carried the run.
+
+ngspice's debug output (`set ngdebug` in the run folder's .spiceinit) shows the cause at both corners. On the step that fails, KLU finds the matrix singular at a node of the select counter (near db1 and db2 of its release delay at ff at 1.199 ns, and near its feedback gate xfb and d0b at tt at 7.214 ns), and every node of the solution comes out NaN. ngspice retries each shorter step from that NaN solution, so the step falls to its floor of 1e-11 of the limit and the run stops. The node that the message names (ref_in or rst_n) is only the first node of the circuit. The Sparse solver gives NaN at the same time point without the singular warning, so the NaN comes from a device evaluation at a Newton iterate far off, not from the solver. The truncation error does not shorten the step at these edges, because the default charge tolerance (chgtol, 1e-14 C) is about a thousand times the charge of a 1-fin device.
+
+These were tried on the N = 16 deck at ff, where every 5 ps run stopped at 1.199 ns. Every result is from the schematic.
+
+| Tried | Result |
+|---|---|
+| trtol of 1, itl4 of 50, cshunt of 1e-18 and 1e-19, the Sparse solver, delmin of 1e-17 | stopped at 1.199 ns; ngspice sets delmin from the step limit and ignores the option |
+| gear, xmu of 0.49, chgtol of 1e-16 with abstol of 1e-10 | stopped at 1.315, 1.559 and 1.581 ns |
+| chgtol of 1e-16 | stopped at 2.56 ns |
+| chgtol of 3e-17 and of 1e-17, 5 periods | ran through at 47 and 53 s of CPU a period, with a median step of about 1.2 ps |
+| no step corners, 5, 4 and 3.33 ps | stopped at 0.58, 1.06 and 11.06 ns |
+| no step corners, 2.5 ps, 10 periods at tt and ff | ran through |
+
+Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The cause lies in the select counter's fast nodes (1-fin inverters without wire capacitance), which are left as they are, so a longer step is not safe at tt or ff. Even at 2.5 ps the NaN solution can still come, as "Closed loop: the reference-stops-high run stops at ff" shows.
+
+At ss the 5 ps runs went through, but they were not accurate enough for the settling. In the loop bench at ss on commit f58ab4c (schematic, 2.5 ps throughout) the main run's first error is -75.4 ps against -65.3 ps at 5 ps in the CI run on 3ba2cba, the fitted g is 0.181 against 0.205, and the spur lies 0.8 dB from 20 log10(f_out x error) against 3.3 dB. The loop figures of that CI run at ss carry this step error.
 
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
 
 ## Closed loop: the reference-stops-high run stops at ff
 At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. Not fixed: the bench now prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.
+
+At 2.5 ps throughout and without step corners, with the reference stopping two periods after the restart, the run still stops at ff. In the loop bench at ff on commit f58ab4c (schematic) it stopped in "timestep too small" at 32.74 ns, 15.7 ns after the stop, while the same deck with vctrl started 20 uV lower ran through its 37.2 ns. The stop is the NaN solution of the 5 ps entry, which a 2.5 ps step makes rarer but does not rule out. Not fixed.
 
 ## gm/ID tool test: a wall-clock limit on a fixed sweep
 The test that compares the drawn delay cell with the tool's choice stopped the tool after 180 s of wall time. A run in a fresh clone took 176 s of CPU on an idle machine and was stopped, although nothing was wrong with it. The tool's run is bounded by its fixed sweep counts, so the test now waits for it to finish and has no time limit of its own.
