@@ -25,9 +25,9 @@ START_OFFSET = 0.01
 # slowest corner (ff) in the CI run of 3ba2cba, so 50 periods hold the 20 settled ones with three to spare,
 # in which the remaining error falls by (1 - g)^3, about 0.6 at g = 0.14.
 MAIN_PERIODS = 50
-# The N = 12 and 18 runs start at their lock points, and their select margin reached its least value within
-# the first two periods from the restart at tt and ff; four periods take the detector's first three comparisons.
-SHORT_PERIODS = 4
+# The N = 12 and 18 runs start at their lock points. At ss, N = 18 their select margin was still falling at the
+# ninth period of a ten-period run, so they keep ten periods.
+SHORT_PERIODS = 10
 # The reference stops two periods after the restart, once the detector has compared, and the run goes on for five
 # periods more. The logic's watchdog clears inj_en and pfd_en about four periods after the last reference edge
 # (two for its synchronizer, two silent), and the deck holds them on throughout.
@@ -199,7 +199,8 @@ def model_agreement(run, waves, header, netlist, folder, vdd):
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     parameters = fit.fit_corner(corner, Path(folder) / "model", header, netlist)
     _, errors = ring_errors(run, waves, vdd)
-    model = compare.model_response(parameters, run.n, run.band, run.trim, run.vctrl, len(errors))
+    model = compare.model_response(parameters, run.n, run.band, run.trim, compare.start_vctrl(waves), len(errors),
+                                   compare.run_step(waves))
     result = compare.agreement(errors, model)
     compare.report(result, "model agreement: ")
     return {"model_error_pct": f"{result['model_error_pct']:.3f}"}

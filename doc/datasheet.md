@@ -138,12 +138,10 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | Run | Reference periods | Reason |
 |---|---|---|
 | main | 52 | In the CI run on commit 3ba2cba the settling left the 2 ps band by period 27 at ff, 25 at tt and 13 at ss. 50 periods after the restart hold the 20 settled periods and three more, in which the remaining error falls to about 0.6 of itself at g = 0.14. model_agreement needs 40 of them |
-| short12, short18 | 6 | The align step and four periods after the restart. No period of these runs miscounted, and their least select margin came within the first two periods at tt and ff |
+| short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-Note that at ss the N = 18 run's select margin fell by another 0.6 % of the ring period up to its ninth period in the CI run, while the loop pulled in from the preset lock point, and the six-period run does not see that part.
-
-The table gives the CPU of each run in `signoff sim signoff/mdll.toml loop --corner tt` (then ss and ff) on commit f58ab4c (schematic), two runs at a time on a machine shared with other work. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another.
+The table gives the CPU of each run in `signoff sim signoff/mdll.toml loop --corner tt` (then ss and ff) on commit f58ab4c (schematic), whose N = 12 and 18 runs had four periods after the restart, two runs at a time on a machine shared with other work. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another.
 
 | Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
