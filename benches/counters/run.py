@@ -16,6 +16,8 @@ from mdll import kit, measure, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BANDS = "b0 b1 b2 b3 b4 b5"
+SELECT = ROOT / "spice" / "sel_counter.spice"
+EXTRA_PROBES = []
 
 
 class BenchFailed(RuntimeError):
@@ -145,7 +147,7 @@ def ring_bench(corner, ring, cring, vctrl, band, body, stop, probes, step="1p"):
 {leaf_netlists(ring)}
 {ring_text}
 {(HERE / "standin_ring.spice").read_text() if ring != "standin" else ""}
-{(ROOT / "spice" / "sel_counter.spice").read_text()}
+{SELECT.read_text()}
 {(ROOT / "spice" / "cycle_counter.spice").read_text()}
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {vctrl}
@@ -234,7 +236,14 @@ def tune(corner, ring, target, folder):
 
 def select_case(corner, ring, n, folder):
     """Division, msel margins, align and the self-timed release of the select counter."""
-    (load, band, vctrl), period = tune(corner, ring, 250e6 * n, folder)
+    # Reuse the tuning of an earlier run in the same output folder: it depends on the ring alone
+    tuning = folder.parent / f"tuning_n{n}.json"
+    if tuning.exists():
+        (load, band, vctrl), period = json.loads(tuning.read_text())
+    else:
+        (load, band, vctrl), period = tune(corner, ring, 250e6 * n, folder)
+        tuning.parent.mkdir(parents=True, exist_ok=True)
+        tuning.write_text(json.dumps([[load, band, vctrl], period]))
     reference = n * period
     vdd = kit.corner(corner)["vdd"]
     start = 0.5e-9
@@ -254,7 +263,7 @@ def select_case(corner, ring, n, folder):
             + "Xl3 vdd 0 tap3 l3 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\n"
             + "Xlsel vdd 0 sel lsel sr_tap\nXldiv vdd 0 div ldiv sr_tap\n"
             + "Cwsel sel 0 {0.5f*wire*cscale}\nCwdiv div 0 {0.5f*wire*cscale}\n")
-    probes = ["tap1", "sel", "msel", "mselb", "out_p", "out_n", "ref_p", "ref_n", "div", "align"]
+    probes = ["tap1", "sel", "msel", "mselb", "out_p", "out_n", "ref_p", "ref_n", "div", "align"] + EXTRA_PROBES
     deck, vdd = ring_bench(corner, ring, load, vctrl, band, body, stop, probes)
 
     # Start from zero under reset: at ff the operating point of the ring with the select counter's dynamic nodes
@@ -437,8 +446,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ring", choices=["standin", "real"], default="standin")
     parser.add_argument("--out", default=str(ROOT / "build" / "counters"))
+    parser.add_argument("--select", help="select counter deck in place of spice/sel_counter.spice")
+    parser.add_argument("--probe", nargs="*", default=[], help="more nodes to save, as xsc.xsel.qb")
     parser.add_argument("--selftest", action="store_true", help="check the measurements on known answers and stop")
     args = parser.parse_args()
+    global SELECT
+    if args.select:
+        SELECT = Path(args.select).resolve()
+    EXTRA_PROBES.extend(args.probe)
     if args.selftest:
         return selftest()
     failed = 0
