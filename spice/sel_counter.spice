@@ -104,20 +104,6 @@ Cy2 y2 0 {0.15f*wire*cscale}
 Cy3 y3 0 {0.15f*wire*cscale}
 .ends
 
-* Band load on one gate output, the ring's four upper band capacitors scaled by s. The switches sit between the
-* node and the capacitors, so an open bit leaves only a switch drain on the node and the load at band 0 stays
-* small. An nMOS switch charges its capacitor only to about vdd - vth, which still covers the vdd/2 crossing.
-.subckt sc_bank vss out b2 b3 b4 b5 s=0.5
-N2 out b2 x2 vss nmos_lvt l=20n nfin=1 $ 1 fin: switch
-N3 out b3 x3 vss nmos_lvt l=20n nfin=1 $ 1 fin: switch
-N4 out b4 x4 vss nmos_lvt l=20n nfin=2 $ 2 fins: switch, about 1 ps against its capacitor
-N5 out b5 x5 vss nmos_lvt l=20n nfin=4 $ 4 fins: switch, about 1 ps against its capacitor
-C2 x2 0 {0.988f*s*cscale}
-C3 x3 0 {1.85f*s*cscale}
-C4 x4 0 {3.56f*s*cscale}
-C5 x5 0 {6.97f*s*cscale}
-.ends
-
 * Replica stage: a delay cell with its own band bank, as one ring stage but without a tap buffer on its outputs
 .subckt sc_replica vdd vss vctrl b0 b1 b2 b3 b4 b5 in_p in_n out_p out_n
 Xcell vdd vss vctrl in_p in_n out_p out_n delay_cell
@@ -126,36 +112,30 @@ Cwp out_p 0 {0.5f*wire*cscale}
 Cwn out_n 0 {0.5f*wire*cscale}
 .ends
 
-* Select cell. msel rises on a tap1b fall half a ring period earlier, carried through four replica stages. It falls
-* on the tap1 rise after the injected edge, through a short path, so the fall follows the injected edge. Two more
-* replica stages close a window whose ring has stopped. The fixed gates on both paths scale with the corner and
-* not with the period, so both tap buffers carry a scaled band load (sc_bank): the band is low where the gates
-* are slow (ss, high frequency) and high where they are fast, which moves each edge the way the period does.
-.subckt sc_select vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g gb alb ws align msel mselb sel sb
+* Select cell. msel rises on a tap1 rise half a ring period earlier, carried through five replica stages, so its
+* delay follows the ring period. It falls on the tap1 rise after the injected edge, through a short fixed path,
+* so the fall follows the injected edge. A sixth replica stage closes a window whose ring has stopped. Only
+* rising edges are used, because a delay cell's single-ended fall is slow.
+.subckt sc_select vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel sb
 Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 Nan a tap1b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
 
-
-* Band loads that centre the fall (t1b) and the rise (a) at ff, N = 12, where the band is highest
-Xbt1b vss t1b b2 b3 b4 b5 sc_bank s=0.6
-Xba vss a b2 b3 b4 b5 sc_bank s=0.39
-
-* Drive the replica half ring from tap1b alone, so t1b drives only the clear
+* Drive the replica half ring, p side following tap1
+Xdp vdd vss t1b chain_p sc_inv4
 Xdn vdd vss a chain_n sc_inv4
-Xdp vdd vss chain_n chain_p sc_inv4
 
 * Replica half ring, replica_p following tap1 half a period late
 Xr1 vdd vss vctrl b0 b1 b2 b3 b4 b5 chain_p chain_n r1p r1n sc_replica
 Xr2 vdd vss vctrl b0 b1 b2 b3 b4 b5 r1p r1n r2p r2n sc_replica
 Xr3 vdd vss vctrl b0 b1 b2 b3 b4 b5 r2p r2n r3p r3n sc_replica
-Xr4 vdd vss vctrl b0 b1 b2 b3 b4 b5 r3p r3n replica_p replica_n sc_replica
+Xr4 vdd vss vctrl b0 b1 b2 b3 b4 b5 r3p r3n r4p r4n sc_replica
+Xr5 vdd vss vctrl b0 b1 b2 b3 b4 b5 r4p r4n replica_p replica_n sc_replica
 
-* Release, two stages after replica_n. Its edge starts at the tap1b rise, which is faster than the tap1b fall that
-* starts the set, so one stage left it at 0.49 of a period at ff.
-Xr5 vdd vss vctrl b0 b1 b2 b3 b4 b5 replica_p replica_n r5p r5n sc_replica
-Xr6 vdd vss vctrl b0 b1 b2 b3 b4 b5 r5p r5n release_p release_n sc_replica
+* Release stage, one stage after replica_n
+Xr6 vdd vss vctrl b0 b1 b2 b3 b4 b5 replica_p replica_n release_p release_n sc_replica
+
 
 * Restart flag: set by align, cleared once align has fallen and msel is clear
 Xrmr vdd vss align q rmr sc_nor2
@@ -168,18 +148,14 @@ Nsbp a2 replica_p vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: starts the pulse width
 Nsbn a2 replica_p vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 Xcb vdd vss release_n rmb c2 sc_nand2
 
-* Set enable en = (window or align) and not da4, the set pulse's width. It is taken from gb and alb in one gate,
-* because at ss, N = 18 the window g opened only as replica_p rose and, two gates later, held back the set.
+* Delayed complements, the pulse widths; da3 stays high while g is low, which blocks the set. The set is five
+* gates long because at ss the window opens with the set edge and cuts the pulse's start.
 Xda1 vdd vss a2 da1 sc_inv1
 Xda2 vdd vss da1 da2 sc_inv1
 Xda4 vdd vss da2 da4 sc_inv1
-Nep1 ex gb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: stack of 2, gb falls as the window opens
-Nep2 ex alb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: align, not timed
-Nep3 en da4 ex vdd pmos_lvt l=20n nfin=6 $ 6 fins: da4 is low before the edge
-Nen1 en gb ez vss nmos_lvt l=20n nfin=2 $ 2 fins
-Nen2 ez alb vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Nen3 en da4 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: ends the pulse
-Xda3 vdd vss en da3 sc_inv2
+Xda5 vdd vss da4 da5 sc_inv1
+Xda3 vdd vss da5 g da3 sc_nand2
+Xsen vdd vss da3 sen sc_inv2
 Xdb1 vdd vss c2 db1 sc_inv1
 Xdb2 vdd vss db1 db2 sc_inv1
 Xdb3 vdd vss db2 db3 sc_inv1
@@ -196,10 +172,10 @@ Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 $ 2 fins
 Nrn4 yr rm vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds r low while the restart flag is up, not timed
 
 * Latch q, qb with weak keepers. Each edge writes both nodes straight from its sources, so the second node
-* doesn't wait for the first: set pulls qb down through replica_p and en and q up through a2 and da3, release
+* doesn't wait for the first: set pulls qb down through replica_p and sen and q up through a2 and da3, release
 * pulls qb up through c2 and db3 and q down through r. g low holds the clear outside the restart.
-Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=10 $ 10 fins: stack of 2 into the msel driver, replica_p next to qb
-Nqbn2 wb en vss vss nmos_lvt l=20n nfin=10 $ 10 fins: en is high before the edge
+Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=8 $ 8 fins: stack of 2 into the msel driver, replica_p next to qb
+Nqbn2 wb sen vss vss nmos_lvt l=20n nfin=8 $ 8 fins: sen is high before the edge
 Nqbp2 wq db3 vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: stack of 2, db3 is low before the edge
 Nqbp1 qb c2 wq vdd pmos_lvt l=20n nfin=5 $ 5 fins: c2 is the critical input
 Nqbp3 qb g xgb vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears, not timed
@@ -214,25 +190,25 @@ Nkbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 
 * Clear on each tap1 rise, the fall of every window and of the align step's. It must be a pulse, because tap1
 * falls slowly and is still high when align sets msel.
-Xrd1 vdd vss t1b rd1 sc_inv2
+Xrd1 vdd vss t1b rd1 sc_inv1
 Xrd2 vdd vss rd1 rd2 sc_inv1
 Xrd3 vdd vss rd2 rd3 sc_inv1
 Xrd4 vdd vss rd3 rd4 sc_inv1
-Nrqp2 wr rd3 vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: stack of 2, rd3 is low before the edge
-Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=12 $ 12 fins: t1b is the critical input, t1b's only large load
-Nrqn1 q rd1 vr vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 2 into the mselb driver, rd1 is t1b inverted
+Nrqp2 wr rd3 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: stack of 2, rd3 is low before the edge
+Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=8 $ 8 fins: t1b is the critical input
+Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 2 into the mselb driver
 Nrqn2 vr rd4 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: rd4 is high before the edge
 
 * Select drivers into 42 fins of mux enables each
 Nmp msel qb vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: msel rise, the set edge
-Nmn msel qb vss vss nmos_lvt l=20n nfin=12 $ 12 fins: msel fall, as fast as the rise
+Nmn msel qb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: msel fall
 Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: mselb rise, the clear edge
 Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 $ 8 fins: mselb fall
 
-* sel from tap1 falling, by way of chain_n to keep t1b light; its timing is loose
-Ns1p sb chain_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
+* sel from tap1 falling; its timing is loose
+Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keep the tap buffer light
 Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Ns1n sb chain_n xsb vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
+Ns1n sb t1b xsb vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
 Ns2n xsb ws vss vss nmos_lvt l=20n nfin=1 $ 1 fin
 Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pfd gate and a wire
 Nsn sel sb vss vss nmos_lvt l=20n nfin=4 $ 4 fins
@@ -242,9 +218,7 @@ Cchain_p chain_p 0 {0.15f*wire*cscale}
 Cchain_n chain_n 0 {0.15f*wire*cscale}
 Ca2 a2 0 {0.15f*wire*cscale}
 Cc2 c2 0 {0.15f*wire*cscale}
-Cen en 0 {0.15f*wire*cscale}
-Cex ex 0 {0.15f*wire*cscale}
-Cez ez 0 {0.15f*wire*cscale}
+Csen sen 0 {0.15f*wire*cscale}
 Cwb wb 0 {0.15f*wire*cscale}
 Crd4 rd4 0 {0.15f*wire*cscale}
 Crmr rmr 0 {0.15f*wire*cscale}
@@ -254,6 +228,7 @@ Cda1 da1 0 {0.15f*wire*cscale}
 Cda2 da2 0 {0.15f*wire*cscale}
 Cda3 da3 0 {0.15f*wire*cscale}
 Cda4 da4 0 {0.15f*wire*cscale}
+Cda5 da5 0 {0.15f*wire*cscale}
 Cdb1 db1 0 {0.15f*wire*cscale}
 Cdb2 db2 0 {0.15f*wire*cscale}
 Cdb3 db3 0 {0.15f*wire*cscale}
@@ -323,7 +298,7 @@ Xwsb vdd vss t wp wsb sc_nand2
 Xws vdd vss wsb alb ws sc_nand2
 Xgb vdd vss t wp ena gb sc_nand3
 Xg vdd vss gb alb g sc_nand2
-Xsel vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g gb alb ws align msel mselb sel selb sc_select
+Xsel vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel selb sc_select
 
 * Wire loads
 Cw1 t2b 0 {0.5f*wire*cscale}

@@ -65,6 +65,24 @@ At ss, N = 18 the window g opened 2 ps after replica_p rose, so the set pulse be
 ## Select counter: restart window closed by the align release
 In the loop runs the window of the align step closed when align was released, 50 ps after the reference edge, and not on the ring's restart, because g falls with align and g low clears msel. At ss, N = 12 msel then fell 17.6 % of a ring period after the reference edge, where the middle of its gap lies near 23 %. While the restart flag is up, g low no longer clears msel, and the same fall now comes 25.6 % after the reference edge.
 
+## Select counter: set held back by the window at ss
+At ss, N = 18 the window g rose only 9.5 ps before replica_p, and the set enable sen followed g through a NAND and an inverter, so qb fell 20.3 ps after replica_p rose, and the msel rise sat 5.0 % of a period late in the counters deck. With g taken straight into the pull-down stack, and nothing else changed, the rise moved to 2.7 %. The sixth attempt's select counter took the set enable from gb and alb in one gate together with the pulse's end (en = (window or align) and not da4), so that the pull-down stayed a stack of two.
+
+## Select counter: fixed gates against the ring period
+At ss, N = 18 (counters deck) the fixed gates of the rise took 47 ps (tap buffer 12.5, chain driver 8.1, latch 20.3, msel driver 6.2) and those of the fall 30 ps (tap buffer 12.5, latch 10.1, msel driver 7.4), where the fall needs about 20 ps. Those delays scale with the corner, while the lead they must fill scales with the ring period, so the edges sat 5 % late at ss, N = 18 and 3 to 4 % early at ff, N = 12. The band code follows the same spread (0 at ss, N = 18, 54 at ff, N = 12, 10 and 24 at tt), so in the sixth attempt each tap buffer carried a scaled copy of the ring's upper band capacitors, which slows it where the band is high and leaves it alone at band 0. The chain was driven from tap1b alone, so that t1b carried only the clear, and one timing stage less took out the delay that the slower tap1b fall adds. The edges then sat within -1.5 to +1.7 % of their gaps at tt, ss and ff in the counters decks, but that select counter was not kept (next entries).
+
+## Select counter: band load too heavy at band 0
+The first band loads on t1b and a were the ring's bank scaled by 0.3, with each switch under its capacitor. An open bit still leaves its capacitor in series with the switch node's wire on the gate output, and with six bits on each 2-fin tap buffer, together with a larger clear device on t1b, the rise at ss, N = 18 moved from 2.7 % to 7.9 % late and the fall from 4.6 % to 6.8 %. With the switches between the node and the capacitors and only the four upper bits, an open bit adds only a switch drain.
+
+## Select counter: release early with the chain launched from tap1b
+With the chain launched from the tap1b fall, the set starts on the slow single-ended fall and the release on the fast tap1b rise, so one release stage after replica_n released the window 0.49 of a period after msel rose at ff, N = 12, under the 0.55 required. A release two stages after replica_n gave 0.57 to 0.59 of a period in the counters decks.
+
+## Select counter: centred fall races the ring's own edge when the reference stops high
+With the fall centred (sixth attempt), the loop runs whose reference stops high stalled at tt, ss and ff (longest clk_out gap 2.17, 2.15 and 2.16 periods), where the fifth attempt's select counter had none at tt and ss. When msel rises onto a reference that stays high, the multiplexer output changes at once, and the clear on the following tap1 rise comes a quarter period later, which is when the ring's own edge reaches the multiplexer input. At ss msel fell 6 ps after that edge in the first such window, and a runt followed on out_n 46 ps later. From the next window on, msel rose while the ring's input already matched the reference, the ring was held until the release (0.64 to 0.67 of a period), and clk_out missed a cycle. The fifth attempt's fall sat 4.7 % late at ss, N = 18 in the counters deck, which is the likely reason that its run did not stall. In the same first window the early ring edge also launched a second set 16 ps after the clear. A done flag that lets a window set msel only once (set by q, cleared when gb rises) removed that second set, but the run still stalled (2.15 periods, ss), so it was not kept. Not fixed: the clear must not return the multiplexer to the ring before the ring's own edge has arrived, and the select counter sees no signal that tells it so. The select counter in use is therefore the fifth attempt's, with the keeper of the next entry.
+
+## Select counter: floating half-rate clock when the reference stops high
+At ff, -40 C the loop run whose reference stops high stopped in "timestep too small" at 36.9 ns, after singular-matrix warnings at the divide-by-2's output stage. While ck is low the toggle's output t is driven by neither its pMOS nor its nMOS stack and holds its level on the gates of the half-rate clock buffer and the window gates alone. A 1-fin keeper from tck now holds t. With the keeper added to the fifth attempt's select counter the warnings were gone, but the run still stopped in "timestep too small" at 40.8 ns at 2.5 ps, without warnings, as msel rose onto the stopped reference, with ngspice naming the reference input ref_in. With the sixth attempt's select counter and the keeper the same run went through at 2.5 ps, but stalled. Which change carried it through has not been run apart.
+
 ## Loop runs: N = 12 and 18 runs started off their lock points
 The short runs are meant to start at their lock points, but in the core the free-running ring at the preset control voltage ran 0.46 % slow at N = 12 and 0.84 % slow at N = 18 (tt). The reference then rose 15 % of a ring period before the ring's own edge in the first period of the N = 18 run, and that set the select margin of 9.6 % at tt. The preset's ring deck left out the core's second wire on out_p, which the core carries under both of its names, out_p and tap4. With that wire in the preset, the core's free-running ring is within 0.14 % of N × 250 MHz at tt.
 

@@ -89,6 +89,40 @@ The loop runs below come from the same decks as in the fourth attempt, with this
 
 The replica stages switch at the ring frequency, so the mean supply power over the last 20 ns of the N = 18 run at tt rose from 0.362 mW with the select counter of the third attempt to 0.523 mW. The gaps are in periods of 250 ps, as the bench's stall test counts them, and the release in the ring's own period just before each window. No run counted a wrong number of edges, and every run went through, the one at ff whose reference stops high at a 2.5 ps step. At ss, N = 18 both edges sit 5.5 to 6 % late and the reference drifts about 3 % ahead of the ring's own edge over the run, which is the loop's settled error at ss. At ff, N = 12 both edges sit 3 to 4 % early.
 
+## 6. Band loads on the tap buffers, chain launched from tap1b
+
+The fixed gates cannot be made to scale with the period, but their spread follows the band code, which is 0 at ss, N = 18, 10 at tt, N = 18, 24 at tt, N = 12 and 54 at ff, N = 12 in the counters decks. A gate output that carries part of the band capacitance is slowed where the band is high and the gates are fast, and is left alone at band 0 where they are slow. Each tap buffer was given such a load (the ring's four upper band capacitors scaled by 0.6 on t1b and 0.39 on a, switches between the node and the capacitors, 8 devices). The replica chain was driven from tap1b alone, so that t1b drove only the clear and the fall was three light gates. The set enable came from gb and alb in one gate, so the window no longer held back the set at ss. Launched from the slower tap1b fall, the rise needed one timing stage less (four), and the release, which starts on the fast tap1b rise, one more (two after replica_n). A keeper from tck holds the toggle's output t. The select counter had 388 devices against 378.
+
+The steps were tried in the counters decks at the two ends of the spread (rise and fall offsets, late positive, as a share of the ring period):
+
+| Select counter | ss, N = 18 | ff, N = 12 |
+|---|---|---|
+| Fifth attempt | +4.98 / +4.74 % | -3.95 / -3.05 % |
+| g straight into the set's pull-down stack | +2.73 / +4.57 % | not run |
+| Bottom-switch band loads (0.3) on t1b and a, stronger clear | +7.86 / +6.83 % | +2.14 / +0.72 % |
+| Top-switch band load (0.35) on t1b only, set enable from gb | +1.71 / +3.44 % | -3.01 / -1.32 % |
+| Chain from tap1b, band load 0.3 on a, five timing stages | +9.05 / +1.05 % | +7.14 / -1.87 % |
+| Four timing stages, two release stages, band loads 0.6 and 0.39 | +1.70 / +0.84 % | -0.52 / -1.08 % |
+
+The last of these select counters, without the keeper on t, gave in the counters decks:
+
+| Corner, N | msel rise | msel fall | Fall after the align step | Margin, msel / mselb | msel high after the reference stops |
+|---|---|---|---|---|---|
+| tt, 18 | +0.36 % | -0.62 % | +0.53 % | 22.59 / 20.15 % | 0.582 of a period |
+| tt, 12 | -0.52 % | -1.50 % | -1.23 % | 21.55 / 22.63 % | 0.568 of a period |
+| ss, 18 | +1.70 % | +0.84 % | +2.93 % | 20.39 / 16.79 % | 0.593 of a period |
+| ff, 12 | -0.52 % | -1.08 % | -0.31 % | 22.03 / 22.14 % | 0.566 of a period |
+
+The loop runs below come from the same decks as in the fourth and fifth attempts (schematic netlists, short12 and short18 from their lock points, stop_low and stop_high at N = 16), with that select counter and the keeper on t. The CPU of each run includes a run at the coarser step that stopped in "timestep too small", where there was one.
+
+| Corner | short12 | short18 | stop_low, longest clk_out gap | stop_high, longest clk_out gap |
+|---|---|---|---|---|
+| tt | 21.81 % (7.2 min at 2.5 ps) | 20.74 % (5.3 min at 4.44 ps) | 1.55 periods (8.6 min at 2.5 ps) | 2.17 periods, stalled (8.8 min at 2.5 ps) |
+| ss | 20.34 % (4.0 min at 6.67 ps) | 18.69 % (4.3 min at 4.44 ps) | 1.53 periods (4.6 min at 5 ps) | 2.15 periods, stalled (4.1 min at 5 ps) |
+| ff | 21.55 % (6.5 min at 2.5 ps) | 21.34 % (7.2 min at 2.5 ps) | 1.56 periods (7.2 min at 2.5 ps) | 2.16 periods, stalled (6.8 min at 2.5 ps) |
+
+No short run counted a wrong number of edges. msel stayed high for 0.60 to 0.66 of a 250 ps period in each window after the reference stopped low. The run at ff whose reference stops high went through at 2.5 ps, but the stop_high runs stalled at every corner, because the centred fall races the ring's own edge when the reference stays high (design failures, "centred fall races the ring's own edge when the reference stops high"). At ss, N = 18 the rise sat 1.9 % late in the first period and 3.7 % late once the reference had drifted ahead of the ring's own edge, and the fall's gap was cut from the left by the ring's own edge arriving after the reference. That drift is the loop's settled error at ss, as in the fifth attempt.
+
 ## Open
 
-The select margin holds at tt in the short runs but misses at ss (N = 18) and by 0.01 % at ff (N = 12). The remaining spread comes from the fixed gates, which scale with the corner while the lead scales with the period, and at ss from the loop's settled error. A source before the multiplexer would let the multiplexer's own delay in the lead cancel part of the fixed gates, but it needs taps on out_p and out_n that the one-buffer rule does not allow. The main N = 16 run was not made with this select counter.
+The sixth attempt held the select margin in the short runs at tt and ff and at ss, N = 12 (20.3 to 21.8 %), and missed at ss, N = 18 (18.7 %), where the loop's settled error moves the reference about 3.6 % of a period ahead of the ring's own edge. It broke the reference-stops-high case at tt, ss and ff, which the fifth attempt passed at tt and ss, so it was not kept, and the select counter in use is the fifth attempt's with the keeper on t. A fall that must stay clear of the ring's own edge in that case and centred in its gap in normal operation needs a signal that tells the select counter when the ring's edge has reached the multiplexer, and the one-buffer rule leaves no tap for it. The run whose reference stops high at ff went through in ngspice with the sixth attempt's select counter, and stopped at 40.8 ns with the fifth attempt's and the keeper. The main N = 16 run was made with neither.
