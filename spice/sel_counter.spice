@@ -264,9 +264,15 @@ Xrst vdd vss alb rst_n rst sc_nand2
 Xt vdd vss ck rst t sc_toggle
 Xtck vdd vss t tck sc_inv5
 
-* Keep t while ck is low, when the toggle leaves it floating with only gate loads
-Nktp t tck vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, loses to the toggle's 3-fin output stage
-Nktn t tck vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeper
+* Keep t while ck is low, when the toggle leaves it floating with only gate loads. The keeper is off while ck is
+* high, so it does not slow the toggle: a plain keeper delayed the window's end at ss until the next replica_p
+* rise, which set msel again for 7 ps.
+Nktp2 kp tck vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, stack of 2
+Nktp1 t ck kp vdd pmos_lvt l=20n nfin=1 $ 1 fin: on while ck is low
+Nktn1 t t2b kn vss nmos_lvt l=20n nfin=1 $ 1 fin: on while ck is low
+Nktn2 kn tck vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeper, stack of 2
+Ckp kp 0 {0.15f*wire*cscale}
+Ckn kn 0 {0.15f*wire*cscale}
 Xj0 vdd vss tck rst d0 div tspc_dff
 Xj1 vdd vss tck rst div j1 tspc_dff
 Xj2 vdd vss tck rst j1 j2 tspc_dff

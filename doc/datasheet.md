@@ -101,7 +101,7 @@ Writes take effect on the next ref_clk rising edge. Reads return the register ad
 | Injection multiplexer (injmux) | xschem leaf | Clocked inverters on each input with a small hold pair; ring and reference inputs load like a delay cell input |
 | Delay cell (delay_cell) | xschem leaf | Pseudo-differential inverter with ratioless cross-coupled nMOS and pMOS pairs, nMOS footer on vctrl beside a bypass, fins chosen by the gm/ID tool |
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
-| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
+| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
 | Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far sampled by clocked latches from a delayed copy of the first output |
 | Charge pump (cp) | xschem leaf | One up and one down source with steering switches (4-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier that trims the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |

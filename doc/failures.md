@@ -81,7 +81,7 @@ With the chain launched from the tap1b fall, the set starts on the slow single-e
 With the fall centred (sixth attempt), the loop runs whose reference stops high stalled at tt, ss and ff (longest clk_out gap 2.17, 2.15 and 2.16 periods), where the fifth attempt's select counter had none at tt and ss. When msel rises onto a reference that stays high, the multiplexer output changes at once, and the clear on the following tap1 rise comes a quarter period later, which is when the ring's own edge reaches the multiplexer input. At ss msel fell 6 ps after that edge in the first such window, and a runt followed on out_n 46 ps later. From the next window on, msel rose while the ring's input already matched the reference, the ring was held until the release (0.64 to 0.67 of a period), and clk_out missed a cycle. The fifth attempt's fall sat 4.7 % late at ss, N = 18 in the counters deck, which is the likely reason that its run did not stall. In the same first window the early ring edge also launched a second set 16 ps after the clear. A done flag that lets a window set msel only once (set by q, cleared when gb rises) removed that second set, but the run still stalled (2.15 periods, ss), so it was not kept. Not fixed: the clear must not return the multiplexer to the ring before the ring's own edge has arrived, and the select counter sees no signal that tells it so. The select counter in use is therefore the fifth attempt's, with the keeper of the next entry.
 
 ## Select counter: floating half-rate clock when the reference stops high
-At ff, -40 C the loop run whose reference stops high stopped in "timestep too small" at 36.9 ns, after singular-matrix warnings at the divide-by-2's output stage. While ck is low the toggle's output t is driven by neither its pMOS nor its nMOS stack and holds its level on the gates of the half-rate clock buffer and the window gates alone. A 1-fin keeper from tck now holds t. With the keeper added to the fifth attempt's select counter the warnings were gone, but the run still stopped in "timestep too small" at 40.8 ns at 2.5 ps, without warnings, as msel rose onto the stopped reference, with ngspice naming the reference input ref_in. With the sixth attempt's select counter and the keeper the same run went through at 2.5 ps, but stalled. Which change carried it through has not been run apart.
+At ff, -40 C the loop run whose reference stops high stopped in "timestep too small" at 36.9 ns at 2.5 ps, after singular-matrix warnings at the divide-by-2's output nMOS. While ck is low the toggle's output t is driven by neither its pMOS nor its nMOS stack and holds its level on the gates of the half-rate clock buffer and the window gates alone. A 1-fin keeper from tck removed those warnings, but it also slowed t's fall at the end of each window, and at ss, N = 18 the window then stayed open until the next replica_p rise, which set msel again for 7 ps in every window (counters deck, margin 16.6 %). The keeper is now clocked, in series with ck and t2b, so it holds t only while ck is low and is off while the toggle switches. With it the counters deck at ss, N = 18 gives the fifth attempt's figures again (one msel pulse a window, margin 17.72 %). The run at ff still stops in "timestep too small" at 40.8 ns, as msel rises onto the stopped reference in the fourth window after the stop, now after singular-matrix warnings at an internal node of a replica stage's delay cell, and ngspice names the reference input ref_in. The warnings move with the circuit while the stop stays at the same window, so a floating node of the select counter is not the remaining cause. Not fixed.
 
 ## Loop runs: N = 12 and 18 runs started off their lock points
 The short runs are meant to start at their lock points, but in the core the free-running ring at the preset control voltage ran 0.46 % slow at N = 12 and 0.84 % slow at N = 18 (tt). The reference then rose 15 % of a ring period before the ring's own edge in the first period of the N = 18 run, and that set the select margin of 9.6 % at tt. The preset's ring deck left out the core's second wire on out_p, which the core carries under both of its names, out_p and tap4. With that wire in the preset, the core's free-running ring is within 0.14 % of N × 250 MHz at tt.

@@ -91,7 +91,7 @@ The replica stages switch at the ring frequency, so the mean supply power over t
 
 ## 6. Band loads on the tap buffers, chain launched from tap1b
 
-The fixed gates cannot be made to scale with the period, but their spread follows the band code, which is 0 at ss, N = 18, 10 at tt, N = 18, 24 at tt, N = 12 and 54 at ff, N = 12 in the counters decks. A gate output that carries part of the band capacitance is slowed where the band is high and the gates are fast, and is left alone at band 0 where they are slow. Each tap buffer was given such a load (the ring's four upper band capacitors scaled by 0.6 on t1b and 0.39 on a, switches between the node and the capacitors, 8 devices). The replica chain was driven from tap1b alone, so that t1b drove only the clear and the fall was three light gates. The set enable came from gb and alb in one gate, so the window no longer held back the set at ss. Launched from the slower tap1b fall, the rise needed one timing stage less (four), and the release, which starts on the fast tap1b rise, one more (two after replica_n). A keeper from tck holds the toggle's output t. The select counter had 388 devices against 378.
+The fixed gates cannot be made to scale with the period, but their spread follows the band code, which is 0 at ss, N = 18, 10 at tt, N = 18, 24 at tt, N = 12 and 54 at ff, N = 12 in the counters decks. A gate output that carries part of the band capacitance is slowed where the band is high and the gates are fast, and is left alone at band 0 where they are slow. Each tap buffer was given such a load (the ring's four upper band capacitors scaled by 0.6 on t1b and 0.39 on a, switches between the node and the capacitors, 8 devices). The replica chain was driven from tap1b alone, so that t1b drove only the clear and the fall was three light gates. The set enable came from gb and alb in one gate, so the window no longer held back the set at ss. Launched from the slower tap1b fall, the rise needed one timing stage less (four), and the release, which starts on the fast tap1b rise, one more (two after replica_n). A 1-fin keeper from tck held the toggle's output t. The select counter had 388 devices against 378.
 
 The steps were tried in the counters decks at the two ends of the spread (rise and fall offsets, late positive, as a share of the ring period):
 
@@ -113,7 +113,7 @@ The last of these select counters, without the keeper on t, gave in the counters
 | ss, 18 | +1.70 % | +0.84 % | +2.93 % | 20.39 / 16.79 % | 0.593 of a period |
 | ff, 12 | -0.52 % | -1.08 % | -0.31 % | 22.03 / 22.14 % | 0.566 of a period |
 
-The loop runs below come from the same decks as in the fourth and fifth attempts (schematic netlists, short12 and short18 from their lock points, stop_low and stop_high at N = 16), with that select counter and the keeper on t. The CPU of each run includes a run at the coarser step that stopped in "timestep too small", where there was one.
+The loop runs below come from the same decks as in the fourth and fifth attempts (schematic netlists, short12 and short18 from their lock points, stop_low and stop_high at N = 16), with that select counter and the plain keeper on t. The CPU of each run includes a run at the coarser step that stopped in "timestep too small", where there was one.
 
 | Corner | short12 | short18 | stop_low, longest clk_out gap | stop_high, longest clk_out gap |
 |---|---|---|---|---|
@@ -125,4 +125,4 @@ No short run counted a wrong number of edges. msel stayed high for 0.60 to 0.66 
 
 ## Open
 
-The sixth attempt held the select margin in the short runs at tt and ff and at ss, N = 12 (20.3 to 21.8 %), and missed at ss, N = 18 (18.7 %), where the loop's settled error moves the reference about 3.6 % of a period ahead of the ring's own edge. It broke the reference-stops-high case at tt, ss and ff, which the fifth attempt passed at tt and ss, so it was not kept, and the select counter in use is the fifth attempt's with the keeper on t. A fall that must stay clear of the ring's own edge in that case and centred in its gap in normal operation needs a signal that tells the select counter when the ring's edge has reached the multiplexer, and the one-buffer rule leaves no tap for it. The run whose reference stops high at ff went through in ngspice with the sixth attempt's select counter, and stopped at 40.8 ns with the fifth attempt's and the keeper. The main N = 16 run was made with neither.
+The sixth attempt held the select margin in the short runs at tt and ff and at ss, N = 12 (20.3 to 21.8 %), and missed at ss, N = 18 (18.7 %), where the loop's settled error moves the reference about 3.6 % of a period ahead of the ring's own edge. It broke the reference-stops-high case at tt, ss and ff, which the fifth attempt passed at tt and ss, so it was not kept, and the select counter in use is the fifth attempt's with a clocked keeper on t. A fall that must stay clear of the ring's own edge in that case and centred in its gap in normal operation needs a signal that tells the select counter when the ring's edge has reached the multiplexer, and the one-buffer rule leaves no tap for it. The run whose reference stops high at ff went through in ngspice with the sixth attempt's select counter and a plain keeper on t, and stops at 40.8 ns with the fifth attempt's and either keeper (design failures, "floating half-rate clock when the reference stops high"). The main N = 16 run was made with neither.
