@@ -236,7 +236,8 @@ def tune(corner, ring, target, folder):
 
 def select_case(corner, ring, n, folder):
     """Division, msel margins, align and the self-timed release of the select counter."""
-    # Reuse the tuning of an earlier run in the same output folder: it depends on the ring alone
+    # Reuse the tuning of an earlier run in the same output folder, which depends on the ring alone. Clear the
+    # folder after a change to the ring or its leaves.
     tuning = folder.parent / f"tuning_n{n}.json"
     if tuning.exists():
         (load, band, vctrl), period = json.loads(tuning.read_text())
