@@ -126,3 +126,5 @@ No short run counted a wrong number of edges. msel stayed high for 0.60 to 0.66 
 ## Open
 
 The sixth attempt held the select margin in the short runs at tt and ff and at ss, N = 12 (20.3 to 21.8 %), and missed at ss, N = 18 (18.7 %), where the loop's settled error moves the reference about 3.6 % of a period ahead of the ring's own edge. It broke the reference-stops-high case at tt, ss and ff, which the fifth attempt passed at tt and ss, so it was not kept, and the select counter in use is the fifth attempt's with a clocked keeper on t. A fall that must stay clear of the ring's own edge in that case and centred in its gap in normal operation needs a signal that tells the select counter when the ring's edge has reached the multiplexer, and the one-buffer rule leaves no tap for it. The run whose reference stops high at ff went through in ngspice with the sixth attempt's select counter and a plain keeper on t, and stops at 40.8 ns with the fifth attempt's and either keeper (design failures, "floating half-rate clock when the reference stops high"). The main N = 16 run was made with neither.
+
+The select counter in use, the fifth attempt's with the clocked keeper, gave 17.72 / 15.77 % in the counters deck at ss, N = 18, and in the loop decks 15.60 % in short18 at ss (4.8 min at 4.44 ps, no miscount) and a longest clk_out gap of 1.85 periods without a stall in stop_high at tt (8.8 min at 2.5 ps). With the plain keeper, stop_high at ss gave 1.01 periods (4.6 min at 5 ps).
