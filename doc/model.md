@@ -120,7 +120,7 @@ Two properties of the transistor run itself enter the comparison, and `model.com
 | vctrl lifted by the supply's rise at the start, through the pump's coupling | +0.3 mV at ss, +0.6 mV at tt, +1.0 mV at ff, about 5 to 10 ps of the first error | `start_vctrl`: vctrl at the first reference edge, in place of the preset |
 | the ring slowed by the run's step limit | 2.5 ps for runs run again at the fine step, 5 ps otherwise; 0.2 % of frequency, 8 ps of the first error, between the two | `run_step`: the longest step of the run, to which `at_step` moves the ring table with the fitted step slowing |
 
-The loop bench calls `model_response` with the preset vctrl and no step limit, which leaves both out.
+The loop bench calls `model_response` with both, read from its main run.
 
 ## Results
 
