@@ -80,9 +80,9 @@ def replace_source(text, name, points):
     return pattern.sub(lambda _: f"V{name} {name}_source 0 PWL({points})", text)
 
 
-def deck(run, header, netlist, levels, vdd, periods, max_step=None):
+def deck(run, header, netlist, levels, vdd, periods, max_step=loop.STEP, charge=None):
     """The loop deck of run with its counter driven through one window, pre high and the count bits saved."""
-    text = loop.deck(run, header, netlist, levels, vdd, max_step)
+    text = loop.deck(run, header, netlist, levels, vdd, max_step, charge)
     times = window_times(periods)
 
     # Clear for one period, then count for the window
@@ -98,21 +98,21 @@ def deck(run, header, netlist, levels, vdd, periods, max_step=None):
 
 
 def simulate(run, header, netlist, levels, vdd, periods, folder, max_step=None):
-    """Run the deck; a run that stops in "timestep too small" is run again at the loop's start step throughout."""
+    """Run the deck; a run that stops in "timestep too small" is run again at the loop runs' fine charge tolerance."""
     folder.mkdir(parents=True, exist_ok=True)
     kit.spiceinit(folder)
-    step = max_step or run.max_step
+    step = max_step or loop.STEP
     try:
         spice.run(deck(run, header, netlist, levels, vdd, periods, step), folder, "run", raw=True)
         return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], step, folder / "run.sp"
     except spice.SimulationFailed:
-        if step <= loop.START_STEP or "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
+        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
             raise
     spent = spice.CPU_SECONDS[str(folder / "run.log")]
-    print(f"timestep too small at a {step * 1e12:.2f} ps limit, run again at {loop.START_STEP * 1e12:g} ps", flush=True)
-    spice.run(deck(run, header, netlist, levels, vdd, periods, loop.START_STEP), folder, "run_fine", raw=True)
+    print(f"timestep too small at a {step * 1e12:.2f} ps limit, run again with a charge tolerance of {loop.FINE_CHARGE:g} C", flush=True)
+    spice.run(deck(run, header, netlist, levels, vdd, periods, step, loop.FINE_CHARGE), folder, "run_fine", raw=True)
     cpu = spent + spice.CPU_SECONDS[str(folder / "run_fine.log")]
-    return spice.read_raw(folder / "run_fine.raw"), cpu, loop.START_STEP, folder / "run_fine.sp"
+    return spice.read_raw(folder / "run_fine.raw"), cpu, step, folder / "run_fine.sp"
 
 
 def ring_at_step(band, vctrl, header, netlist, ring, vdd, folder, step):

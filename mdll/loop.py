@@ -21,6 +21,10 @@ PUMP_STEP = 2e-6
 # counter edge comes out NaN at every node, and ngspice retries each shorter step from that solution until it
 # stops in "timestep too small".
 STEP = 2.5e-12
+# A run that still stops so is run again with a charge tolerance of 3e-17 C for the step control. The default,
+# 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never shortened on the fastest
+# nodes; at ff the new detector's latches stop every run within five reference periods without it.
+FINE_CHARGE = 3e-17
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
           "xcore.vctrl"]
@@ -78,7 +82,7 @@ def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
-def deck(run, header, netlist, levels, vdd, max_step=STEP):
+def deck(run, header, netlist, levels, vdd, max_step=STEP, charge=None):
     """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
     align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
     align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
@@ -120,17 +124,29 @@ def deck(run, header, netlist, levels, vdd, max_step=STEP):
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
 
     # Start from rest: the operating point of the whole core does not converge at ff
-    lines += [".options method=trap", ".options klu", ".option rshunt=1e10", f".tran 1p {stop_time(run):.6e} 0 {max_step:.4e} uic"]
+    lines += [".options method=trap", ".options klu", ".option rshunt=1e10"] + ([f".options chgtol={charge:g}"] if charge else [])
+    lines += [f".tran 1p {stop_time(run):.6e} 0 {max_step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(run, header, netlist, levels, vdd, folder, nice=0):
-    """Run one deck and return its waveforms, the CPU seconds of the run and its step limit."""
+    """Run one deck and return its waveforms, the CPU seconds of its runs and its step limit.
+
+    A run that stops in "timestep too small" is run again at the fine charge tolerance, and its CPU counts both.
+    """
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(run, header, netlist, levels, vdd), folder, "run", raw=True, nice=nice)
-    return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], STEP
+    try:
+        spice.run(deck(run, header, netlist, levels, vdd), folder, "run", raw=True, nice=nice)
+        return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], STEP
+    except spice.SimulationFailed:
+        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
+            raise
+    spent = spice.CPU_SECONDS[str(folder / "run.log")]
+    print(f"{run.name}: timestep too small, run again with a charge tolerance of {FINE_CHARGE:g} C", flush=True)
+    spice.run(deck(run, header, netlist, levels, vdd, charge=FINE_CHARGE), folder, "run_fine", raw=True, nice=nice)
+    return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], STEP
 
 
 def idle_cycle_counter(text):
