@@ -186,7 +186,7 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 
 The pfd and cp rows come from their leaf decks at tt (`make leaves`) and from the same decks run once at the other corners, and the pump's seeds from 20 copies of its leaf deck with delvtrand drawn by numpy seeds 1 to 20 on every pump device. Those corner and seed runs were made outside the project's benches and are not repeated by CI.
 
-Three block requirements of the plan are not met, and a fourth is met only in part. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's near and far windows come from a delay line of gates, so they scale with the gates, from about 15 ps (near) and 21 ps (far) at ff, -40 C to 31 ps and 51 ps at ss, 125 C, against the plan's 20 and 30 ps (model's detector deck, schematic). The pump's current follows ibias, which gives 3.3 µA (ss, -40 C) to 12.2 µA (ff, 125 C) at code 0, so the trim range must cover the bias spread as well as the oscillator's.
+Three block requirements of the plan are not met in full. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's near and far windows come from a delay line of gates, so they scale with the gates, from about 15 ps (near) and 21 ps (far) at ff, -40 C to 31 ps and 51 ps at ss, 125 C, against the plan's 20 and 30 ps (model's detector deck, schematic). The pump's current follows ibias, which gives 3.3 µA (ss, -40 C) to 12.2 µA (ff, 125 C) at code 0, so the trim range must cover the bias spread as well as the oscillator's.
 
 ## Not yet reported
 
