@@ -121,6 +121,12 @@ Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner so
 
 At ss the 5 ps runs went through, but they were not accurate enough for the settling. In the loop bench at ss on commit f58ab4c (schematic, 2.5 ps throughout) the main run's first error is -75.4 ps against -65.3 ps at 5 ps in the CI run on 3ba2cba, the fitted g is 0.181 against 0.205, and the spur lies 0.8 dB from 20 log10(f_out x error) against 3.3 dB. The loop figures of that CI run at ss carry this step error.
 
+## Closed loop: the rebuilt detector stops the ff runs at 2.5 ps
+In the CI run on commit 79c3aba, with the detector's near and far latches rebuilt, four of the five loop runs at ff stopped in "timestep too small" at 2.5 ps within a few reference periods (the main run at 16.98 ns, the N = 18 run and the run whose reference stops high both at 17.09 ns, just after a reference edge), so the loop rows had no figure at ff. The N = 18 deck of that run, cut to 20 ns, went through with the earlier detector in place of the new one (145 s of CPU), and stopped at the same time point with the select counter of the fifth select-margin attempt in place of the current one, so the stop comes with the new detector. The same deck went through with a charge tolerance of 3e-17 C for the step control (259 s) and with a 2 ps step (206 s). Fix: a loop run that stops in "timestep too small" is run again with chgtol = 3e-17 C, about 1.8 times the CPU, and the bench's CPU counts both tries. The node inside the detector that makes the step fail is not found.
+
+## Detector-pump bench: a fine rerun finds no operating point
+In the same CI run, one seed at tt, -40 C (seed 11) stopped in the 1 ps rerun of its high-vctrl transient, whose initial time point found no operating point ("timestep too small", initial timepoint), so static_phase has no figure at tt, -40 C in that run. It is the first such stop in this bench and came with the rebuilt detector. Not fixed.
+
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
 
