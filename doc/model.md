@@ -140,7 +140,7 @@ Every figure below comes from the model fitted to block runs of the schematic ne
 | random jitter at N = 16, estimate | 0.324 ps | 0.371 ps | 0.257 ps |
 | ngspice CPU of the fit | 3.08 min | 3.01 min | 3.61 min |
 
-The far flag never rises at ss for edges up to 50 ps apart, as the detector's own bench found. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, and three of the pulse-gain runs are run again at 1 ps, which is why that fit takes the most CPU. The jitter estimate lies far below the specification's 4 ps at every corner. Its largest terms are the ring's white noise and the reference buffer, and at ff the pump. Note that it counts the eight ring nodes as independent sources, so a footer's noise, which reaches both outputs of its cell through the node src, enters only through each output's own noise current, and the multiplexer's noise is left out.
+These fits were made with the detector's first near and far circuit, whose far flag never rose at ss for edges up to 50 ps apart. The rebuilt detector's windows, from a delay line of gates, are given in the design failures. At ff the vmon run stops in "timestep too small" at a 5 ps step and is run again at 2.5 ps, and three of the pulse-gain runs are run again at 1 ps, which is why that fit takes the most CPU. The jitter estimate lies far below the specification's 4 ps at every corner. Its largest terms are the ring's white noise and the reference buffer, and at ff the pump. Note that it counts the eight ring nodes as independent sources, so a footer's noise, which reaches both outputs of its cell through the node src, enters only through each output's own noise current, and the multiplexer's noise is left out.
 
 The model bench ran at tt with the logic testbench's runner (cold starts in Icarus against the tt fit). The same cold starts and bandwidths were taken at ss and ff against the fits above. Every N locked in about 2 µs, with the band and trim that the transistor loop bench presets at each corner for N = 16. The bandwidth at vdd/2 lies inside 2 to 6 MHz at tt, and reaches 5.9 to 6.7 MHz at ss and ff. The logic trims the pump from calibration pulses, which carry the held current, while the comparisons carry the pulse gain of 1.4 to 1.5 there. At the trip points the loop gain falls with the oscillator gain, and the bandwidth misses 2 MHz at every corner, as the gain_spread row of the ring bench predicts.
 
