@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 3ba2cba: SIGNOFF OPEN, 2845 s of wall time and 259 minutes of CPU on 8 cores. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 9794a39: SIGNOFF OPEN, 3442 s of wall time and 286 minutes of CPU on 8 cores. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -30,34 +30,36 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | band_center_high | at least 4.68 GHz | 7.423 GHz | 5.202 GHz | 10.45 GHz | ring | met |
 | drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
 | gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.61 to 6.90 MHz | 1.90 to 7.34 MHz | 0.23 to 7.04 MHz | model | open |
-| lock_time | at most 4 µs | 1.96 to 1.98 µs | 1.92 to 1.94 µs | no lock in 9.2 µs | model | open |
-| jitter (estimate) | at most 4 ps | 0.32 ps | 0.36 ps | 0.25 ps | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.32 ps | 0.36 ps | 0.25 ps | model | met |
+| bandwidth | 2 to 6 MHz | 0.61 to 6.79 MHz | 1.88 to 7.25 MHz | 0.25 to 6.74 MHz | model | open |
+| lock_time | at most 4 µs | 1.96 to 1.99 µs | 1.92 to 1.95 µs | 1.98 to 2.00 µs | model | met |
+| jitter (estimate) | at most 4 ps | 0.32 ps | 0.42 ps | 0.25 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.32 ps | 0.42 ps | 0.25 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
-| sel_margin | at least 20 % | 20.76 % | 15.87 % | 19.99 % | loop | open |
+| sel_margin | at least 20 % | 20.84 % | 16.57 % | 20.01 % | loop | open |
 | ref_loss | 0 | 0 | 0 | no figure | loop | open |
-| spur | at most -35 dBc | -38.7 dBc | -42.3 dBc | -32.3 dBc | loop | open |
-| settled_error (project) | -4 to 4 ps | -3.21 ps | +1.31 ps | -6.42 ps | loop | open |
-| spur_agreement (project) | at most 3 dB | 0.88 dB | 3.32 dB | 0.47 dB | loop | open |
-| power | at most 20 mW (tt) | 0.518 mW | | | loop | met |
-| model_agreement | at most 20 % | 22.5 % | 64.2 % | 58.8 % | loop | open |
-| static_phase | at most 4 ps | 8.6 ps at -40 C, 6.3 ps at 125 C | 9.5 ps, 8.2 ps | 7.0 ps, 4.9 ps | pfdcp | open |
-| pfdcp_nominal (project) | at most 1 ps | 1.40 ps | 2.27 ps | 1.37 ps | pfdcp_nominal | open |
+| spur | at most -35 dBc | -38.5 dBc | -43.1 dBc | -32.4 dBc | loop | open |
+| settled_error (project) | -4 to 4 ps | -3.17 ps | +1.58 ps | -6.29 ps | loop | open |
+| spur_agreement (project) | at most 3 dB | 0.51 dB | 0.85 dB | 0.38 dB | loop | met |
+| power | at most 20 mW (tt) | 0.519 mW | | | loop | met |
+| model_agreement | at most 20 % | 24.4 % | 72.0 % | 6.8 % | loop | open |
+| static_phase | at most 4 ps | no figure at -40 C, 6.3 ps at 125 C | 10.5 ps, 8.2 ps | 6.4 ps, 4.8 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 1.32 ps | 2.21 ps | 1.43 ps | pfdcp_nominal | open |
 | logic_bench | 0 failures | 1 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner with the replica-timed select counter and the rebuilt detector and pump. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. At ff the run whose reference stops high still stops in ngspice ("timestep too small"), so ref_loss has no figure there. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. At ff the loop runs stop in "timestep too small" at 2.5 ps with the rebuilt detector and run again with a finer charge tolerance, and the run whose reference stops high stops even then, so ref_loss has no figure there. At tt, -40 C one seed of the detector-pump bench found no operating point in its fine rerun, so static_phase has no figure there. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.9 to 7.3 MHz because the detector's comparisons carry 1.3 to 1.5 times the held pump current's charge per ps, which the gain calibration does not see. At ff the detector's near window spans only 0 to +12.5 ps, so the lock flag never rises. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
+The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.6 to 7.3 MHz because the detector's comparisons carry 1.3 to 1.5 times the held pump current's charge per ps, which the gain calibration does not see. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
 
-The fault `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag in that run. The fault `fault_control_cap` (C_ctrl entered as 10 pF) must move row lock_time, which misses at ff without it, so it is listed as open.
+All three faults of the circuits and logic are built. In that run `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 1.32 to 4.06 ps at tt in a single run of that bench, but its row pfdcp_nominal misses without the fault, so it is listed as open.
 
-The loop bench took 62.0 minutes of ngspice CPU at tt, 42.8 at ss and 63.9 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
+The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
+
+The loop bench took 47.0 minutes of ngspice CPU at tt, 46.6 at ss and 78.8 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
 
 The lock transient below is the main run at tt of that CI run (schematic, transistors). The phase noise plot is the model's estimate at tt by source, written by `make model` from its own fit at tt (an estimate from the ISF and .noise).
 
@@ -79,6 +81,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Icarus Verilog 13, Pyt
 | `make test` | Runs the project's own tests (pytest), the gm/ID tool included |
 | `make leaves` | Runs the short deck of every leaf block at tt |
 | `make model` | Fits the loop model to block runs at tt and writes `doc/plots/phase_noise_tt.png`, the phase noise estimate by source |
+| `make count-window` | Runs one 64-period count window of the whole core with inj_en low at tt, ss and ff (about 30 to 40 minutes of CPU a corner, outside CI) and writes its table into the guide "Count window on transistors" |
 
 `.ci/run` installs what the project uses, runs `make check` and prints its wall time and the CPU time of everything that it ran.
 

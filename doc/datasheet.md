@@ -113,23 +113,23 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 3ba2cba (SIGNOFF OPEN), except the run-time table, which gives the runs of the CI run on commit 734fe56 of the same circuits. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 9794a39 (SIGNOFF OPEN). Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
 | Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench, schematic |
 | Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench, schematic |
 | Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
-| Settled error, injected period at clk_out less the ring's own | -3.21 ps (tt), +1.31 ps (ss), -6.42 ps (ff) | loop bench, schematic |
-| Reference spur at 4 GHz | -38.7 dBc (tt), -42.3 dBc (ss), -32.3 dBc (ff), at most -35 dBc required | loop bench, schematic |
+| Settled error, injected period at clk_out less the ring's own | -3.17 ps (tt), +1.58 ps (ss), -6.29 ps (ff) | loop bench, schematic |
+| Reference spur at 4 GHz | -38.5 dBc (tt), -43.1 dBc (ss), -32.4 dBc (ff), at most -35 dBc required | loop bench, schematic |
 | Power at 4 GHz, tt | 0.52 mW, without the idle cycle counter's count bits | loop bench, schematic |
-| Select margin | 20.76 % (tt), 15.87 % (ss), 19.99 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 8.6 / 6.3 ps (tt), 9.5 / 8.2 ps (ss), 7.0 / 4.9 ps (ff), at most 4 ps required | pfdcp bench, schematic |
-| Nominal zero of the detector and pump, worst of three vctrl | 1.40 ps (tt), 2.27 ps (ss), 1.37 ps (ff) | pfdcp_nominal bench, schematic |
-| Lock time from reset, band search included | 1.96 to 1.98 µs (tt), 1.92 to 1.94 µs (ss), no lock within 9.2 µs (ff) | model bench, model |
-| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.64 / 5.59 / 1.26 MHz (tt) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.32 ps (tt), 0.36 ps (ss), 0.25 ps (ff) | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off | 22.5 % (tt), 64.2 % (ss), 58.8 % (ff) | loop bench, model and schematic |
+| Select margin | 20.84 % (tt), 16.57 % (ss), 20.01 % (ff), at least 20 % required | loop bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no figure / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.4 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
+| Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.43 ps (ff) | pfdcp_nominal bench, schematic |
+| Lock time from reset, band search included | 1.96 to 1.99 µs (tt), 1.92 to 1.95 µs (ss), 1.98 to 2.00 µs (ff) | model bench, model |
+| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.61 / 5.51 / 1.24 MHz (tt) | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.32 ps (tt), 0.42 ps (ss), 0.25 ps (ff) | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off | 24.4 % (tt), 72.0 % (ss), 6.8 % (ff) | loop bench, model and schematic |
 
 ## Run time
 
@@ -141,15 +141,15 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-The table gives the CPU of each run in `signoff sim signoff/mdll.toml loop --corner tt` (then ss and ff) on commit f58ab4c (schematic), whose N = 12 and 18 runs had four periods after the restart, two runs at a time on a machine shared with other work. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another.
+The table gives the CPU of each run in the loop bench of the CI run on commit 9794a39 (schematic), three runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI.
 
 | Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
-| tt | 18.6 min (21.4 s a period) | 2.1, 2.1 min | 2.9, 3.3 min | 3.4 min | 35.1 min |
-| ss | 19.8 min (22.8 s a period) | 2.4, 2.3 min | 3.4, 3.5 min | 3.9 min | 38.8 min |
-| ff | 22.9 min (26.4 s a period) | 2.7, 2.7 min | 3.5 min, stopped at 32.7 ns after 3.2 min | 4.8 min | 43.5 min |
+| tt | 20.7 min (23.9 s a period) | 5.3, 5.5 min | 3.5, 3.6 min | 5.5 min | 47.0 min |
+| ss | 20.6 min (23.8 s a period) | 5.0, 5.2 min | 3.4, 3.5 min | 5.2 min | 46.6 min |
+| ff | 36.7 min (42.4 s a period) | 12.9, 10.9 min | 3.8 min, stopped | 6.0 min | 78.8 min |
 
-The loop bench's total includes its presets, about 2 minutes, and the stopped run. The main run at ff is over 20 minutes, and the run whose reference stops high at ff still stops in "timestep too small" at 2.5 ps (design failures, "Closed loop: the reference-stops-high run stops at ff"). In the CI run on commit 3ba2cba the loop bench took 62.0 (tt), 42.8 (ss) and 63.9 (ff) minutes, with 60-period main runs of 29.9, 19.1 and 30.6 minutes, and the whole `.ci/run` 259 minutes of CPU and 2845 s of wall time on 8 cores. That was over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and over 20 minutes for a single run, which the pending list records.
+The loop bench's total includes its presets. At ff the main run and both short runs stopped in "timestep too small" at 2.5 ps with the rebuilt detector and ran again with a charge tolerance of 3e-17 C, and the CPU of each counts both tries; the run whose reference stops high stopped in both (design failures, "Closed loop: the rebuilt detector stops the ff runs at 2.5 ps"). The whole `.ci/run` took 286 minutes of CPU and 3442 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the main runs are over 20 minutes a run, which the pending list records. The model fit, 5 to 7 minutes of CPU, runs in the model, loop and logic benches and again in two faults, about a dozen times in a whole run.
 
 ## Block figures
 

@@ -26,12 +26,13 @@ The loop's waveforms gave five causes, each added to the fit as a block run at t
 
 ## 3. The same model against the loop with the rebuilt detector
 
-The detector's near and far windows were rebuilt (a gate delay line in place of a capacitor), and the loop runs hold a 2.5 ps step at every corner, ss included.
+The detector's near and far windows were rebuilt (a gate delay line in place of a capacitor), and the loop runs hold a 2.5 ps step at every corner, ss included. The row is met at ff.
 
 | Corner | Figure | g, transistors / model | Run |
 |---|---|---|---|
-| tt | 24.4 % | 0.144 / 0.116 | CI run on commit 79c3aba, loop bench, schematic |
+| tt | 24.4 % | 0.144 / 0.116 | CI run on commit 9794a39, loop bench, schematic |
 | ss | 72.0 % | 0.183 / 0.106 | same run |
+| ff | 6.8 % | 0.143 / 0.134 | same run, main run with a charge tolerance of 3e-17 C |
 
 ## Open
 
