@@ -21,7 +21,6 @@ TRIM = 3
 BITS = 10
 WRAP = 1 << BITS
 TOLERANCE = 1.0
-CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
 LEVELS = [ROOT / level for level in loop.LEVELS]
 
 # Reference edges are numbered from the first at loop.FIRST_EDGE. The clear starts on edge CLEAR_EDGE, so the ring
@@ -301,18 +300,7 @@ def commit():
 
 def prepare(corner, folder):
     """Corner header and leaf netlists, as the loop bench takes them."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.header(corner))
-    parts = []
-    for name in CELLS:
-        path = ROOT / "build" / "netlists" / f"{name}.spice"
-        if not path.exists():
-            raise spice.SimulationFailed(f"{path} is missing; run make netlists")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return header, netlist
+    return loop.corner_files(corner, folder)
 
 
 def measure_corner(corner, folder, periods, max_step=None):

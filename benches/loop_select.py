@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop as bench  # noqa: E402
 from mdll import kit, loop, measure, spice  # noqa: E402
 
-CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
 RUNS = ["short12", "short18", "stop_low", "stop_high"]
 
 
@@ -24,17 +23,7 @@ def prepare(corner, folder, select=None):
 
     select replaces spice/sel_counter.spice, to try a select counter without touching the project's own.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.header(corner))
-    netlist = folder / "cells.spice"
-    parts = []
-    for name in CELLS:
-        path = ROOT / "build" / "netlists" / f"{name}.spice"
-        if not path.exists():
-            raise spice.SimulationFailed(f"{path} is missing; run make netlists")
-        parts.append(path.read_text())
-    netlist.write_text("\n".join(parts))
+    header, netlist = loop.corner_files(corner, folder)
     idle = folder / "cycle_counter_idle.spice"
     idle.write_text(loop.idle_cycle_counter((ROOT / "spice" / "cycle_counter.spice").read_text()))
     levels = [str(idle if Path(level).name == "cycle_counter.spice" else ROOT / level) for level in loop.LEVELS]

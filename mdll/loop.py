@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from mdll import measure, spice
+from mdll import kit, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 4e-9
@@ -25,6 +25,7 @@ STEP = 2.5e-12
 # 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never shortened on the fastest
 # nodes; at ff the new detector's latches stop every run within five reference periods without it.
 FINE_CHARGE = 3e-17
+CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
           "xcore.vctrl"]
@@ -147,6 +148,22 @@ def simulate(run, header, netlist, levels, vdd, folder, nice=0):
     print(f"{run.name}: timestep too small, run again with a charge tolerance of {FINE_CHARGE:g} C", flush=True)
     spice.run(deck(run, header, netlist, levels, vdd, charge=FINE_CHARGE), folder, "run_fine", raw=True, nice=nice)
     return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], STEP
+
+
+def corner_files(corner, folder):
+    """Corner header and the leaf netlists in one file, as the loop bench takes them, for runs outside signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner))
+    parts = []
+    for name in CELLS:
+        path = ROOT / "build" / "netlists" / f"{name}.spice"
+        if not path.exists():
+            raise spice.SimulationFailed(f"{path} is missing; run make netlists")
+        parts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return header, netlist
 
 
 def idle_cycle_counter(text):
