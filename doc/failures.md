@@ -124,6 +124,9 @@ At ss the 5 ps runs went through, but they were not accurate enough for the sett
 ## Closed loop: the rebuilt detector stops the ff runs at 2.5 ps
 In the CI run on commit 79c3aba, with the detector's near and far latches rebuilt, four of the five loop runs at ff stopped in "timestep too small" at 2.5 ps within a few reference periods (the main run at 16.98 ns, the N = 18 run and the run whose reference stops high both at 17.09 ns, just after a reference edge), so the loop rows had no figure at ff. The N = 18 deck of that run, cut to 20 ns, went through with the earlier detector in place of the new one (145 s of CPU), and stopped at the same time point with the select counter of the fifth select-margin attempt in place of the current one, so the stop comes with the new detector. The same deck went through with a charge tolerance of 3e-17 C for the step control (259 s) and with a 2 ps step (206 s). Fix: a loop run that stops in "timestep too small" is run again with chgtol = 3e-17 C, about 1.8 times the CPU, and the bench's CPU counts both tries. The node inside the detector that makes the step fail is not found.
 
+## Model bench: a start that gave up passed lock_time
+With C_ctrl entered as 10 pF, the gain calibration failed at every N and the logic set cal_fail at about 2.56 µs. The cold start stopped waiting there and printed that span as a lower bound of its lock time, so lock_time read 2.56 µs and passed (model bench at tt, schematic fit, on a patched copy). A start that raises cal_fail now runs to the end of its 2000-period window, so it prints 9.2 µs and the row fails, as it did in the CI run on commit 9794a39.
+
 ## Detector-pump bench: a fine rerun finds no operating point
 In the same CI run, one seed at tt, -40 C (seed 11) stopped in the 1 ps rerun of its high-vctrl transient, whose initial time point found no operating point ("timestep too small", initial timepoint), so static_phase has no figure at tt, -40 C in that run. It is the first such stop in this bench and came with the rebuilt detector. Not fixed.
 
