@@ -13,7 +13,7 @@ from benches import pfdcp, ring as ring_bench
 from mdll import kit, loop, measure, netlist as netlists, spice
 from model.parameters import REF_PERIOD, FitError, Parameters, Ring, RingTable
 
-BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "pfd", "cp", "bias", "vmon")
+BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon")
 RING_BANDS = (0, 1, 2, 4, 8, 16, 21, 32, 42, 63)
 RING_BANDS_OTHER = (0, 16, 32, 63)
 LOCK_NS = (12, 14, 16, 18)
