@@ -202,3 +202,6 @@ In the CI run on commit 3ba2cba, model_agreement read 22.5 % at tt, 64.2 % at ss
 - A comparison carries the pulse gain only within about 5 ps of the zero. Farther out each ps carries 1.06 to 1.14 times the held current, and at ff the loop moved vctrl by 12 to 13 µV per ps of error where the model gave 17.
 
 The fit now runs the lock band of every N, a select run (ring, select counter and reference buffer) for the release, the select skew, both leads and the ring's period with the core's loads, two short ring runs for the step slowing, and two more comparisons in each pulse-gain run for the far gain. `model.compare` starts the model from vctrl at the first reference edge and moves its ring to the run's step limit. From the saved runs of that CI run the figure is 19.3 % at tt, 86.8 % at ss and 6.2 % at ff. At tt the core's comparisons carry 5 to 50 % more charge per ps than the comparison deck at the same trim, and at ss about 50 % more. The pfd, bias and pump alone, driven with the core's own detector inputs, give the deck's charge, so the extra charge is taken from vctrl by something else in the core during the down pulse. Not fixed: no block run covers it yet.
+
+## Model fit: the local run had no select counter flip-flop
+`make model` stopped in its select run with "unknown subckt" for the select counter's flip-flop, because the fit built its local cell netlist from a list of blocks without tspc_dff. Under signoff the fit takes the bench's netlist, which holds every cell, so only the local run failed. The fit's block list now holds tspc_dff, and the local fit at tt ran to its end (5.3 minutes of ngspice CPU).
