@@ -181,7 +181,7 @@ def locked_run(named, results, vdd, folder):
     output = output[(output >= settle_start) & (output < settle_stop)]
     f_out = main_run.n / loop.REF_PERIOD
     spur = measure.spur_dbc(output, 1 / loop.REF_PERIOD, f_out)
-    settled_error = measure.injected_error(output, main_run.n, SETTLED - 1)
+    settled_error = measure.injected_error(output, reference, main_run.n, SETTLED - 1)
     formula = 20 * numpy.log10(f_out * max(abs(settled_error), 1e-15))
     print(f"main: injected period at clk_out {settled_error * 1e12:+.3f} ps against the ring's own, "
           f"first sideband by 20 log10(f_out x error) {formula:.2f} dBc, measured {spur:.2f} dBc")

@@ -155,25 +155,38 @@ def spur_dbc(edges, f_ref, f_out=None):
     return float(numpy.max(sidebands(edges, f_ref, f_out)))
 
 
-def injected_error(edges, n, periods):
+def injected_error(edges, reference_edges, n, periods):
     """Settled error of an MDLL from its output edges: the injected period less the ring's own period.
 
-    The last periods * n output periods are folded by their place in the reference period. The place whose
-    mean period stands furthest from the median of all places is the injected one, and the result is its
-    mean less the mean of the other places, in the unit of the edges (negative: the injected period is short).
+    The injected period is the output period that holds a reference edge, so it ends on the first output
+    edge after it. This holds for an output taken up to one output period behind the multiplexer (clk_out
+    follows ref_p by about half a ring period plus its buffer). Reference edges outside the span of the
+    output edges are passed over. Over the last periods reference periods, the result is the mean injected
+    period less the mean of the n - 1 ring periods before each, in the unit of the edges (negative: the
+    injected period is short).
     """
     edges = _series(edges, "edges", least=2, increasing="strict")
+    reference = _series(reference_edges, "reference_edges", least=1, increasing="strict")
     n = _whole(n, "n")
     periods = _whole(periods, "periods")
-    if n < 3:
-        raise MeasurementFailed(f"n must be at least 3 to tell the injected period from the others, not {n}")
-    if len(edges) < periods * n + 1:
-        raise MeasurementFailed(f"{len(edges)} edges hold fewer than {periods} reference periods of {n} output periods")
+    if n < 2:
+        raise MeasurementFailed(f"n must be at least 2 to have a ring period beside the injected one, not {n}")
 
-    # fold the last periods by place
-    spans = numpy.diff(edges)[-periods * n:].reshape(periods, n).mean(axis=0)
-    place = int(numpy.argmax(numpy.abs(spans - numpy.median(spans))))
-    return float(spans[place] - numpy.delete(spans, place).mean())
+    # output edge that ends the period holding each reference edge
+    inside = reference[(reference > edges[0]) & (reference < edges[-1])]
+    ends = numpy.searchsorted(edges, inside, side="right")
+    if numpy.any(numpy.diff(ends) != n):
+        raise MeasurementFailed(f"the reference periods hold {sorted(set(numpy.diff(ends).tolist()))} output periods, not {n}")
+
+    # injected period and the ring periods before it
+    ends = ends[ends >= n]
+    if len(ends) < periods:
+        raise MeasurementFailed(f"{len(ends)} reference periods with {n} output periods before their edge, fewer than {periods}")
+    spans = numpy.diff(edges)
+    ends = ends[-periods:]
+    injected = spans[ends - 1]
+    own = numpy.concatenate([spans[end - n:end - 1] for end in ends])
+    return float(injected.mean() - own.mean())
 
 
 def phase_errors(ref_edges, out_edges, n):

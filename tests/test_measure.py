@@ -511,35 +511,66 @@ def test_window_errors_garbled_input_fails():
         window_errors(ref, ref, ref + 1e-9, ref - 1e-9 + 1e-15)
 
 
-def sawtooth(n, ring, injected, periods, start=0.0, shift=0):
-    """Output edges of an MDLL whose injected period differs from the ring's own, injected at place shift."""
+def sawtooth(n, ring, injected, periods, start=0.0, shift=0, other=None):
+    """Output edges of an MDLL whose injected period at place shift differs from the ring's own, and the reference
+    edges, each 0.6 of a ring period before the injected period ends. other = (place, period) moves one more place."""
     spans = [ring] * n
     spans[shift] = injected
-    return start + numpy.concatenate([[0.0], numpy.cumsum(spans * periods)])
+    if other is not None:
+        spans[other[0]] = other[1]
+    edges = start + numpy.concatenate([[0.0], numpy.cumsum(spans * periods)])
+    reference = edges[shift + 1::n] - 0.6 * ring
+    return edges, reference
 
 
 def test_injected_error_of_a_known_sawtooth():
     print("N = 16, 250 ps ring periods, injected period 1.8 ps short, then 5 ps long at another place")
-    edges = sawtooth(16, 250e-12, 248.2e-12, 20, start=3e-9, shift=5)
-    assert injected_error(edges, 16, 20) == pytest.approx(-1.8e-12, abs=1e-15)
-    edges = sawtooth(12, 333e-12, 338e-12, 20, shift=11)
-    assert injected_error(edges, 12, 20) == pytest.approx(5e-12, abs=1e-15)
+    edges, reference = sawtooth(16, 250e-12, 248.2e-12, 21, start=3e-9, shift=5)
+    assert injected_error(edges, reference, 16, 20) == pytest.approx(-1.8e-12, abs=1e-15)
+    edges, reference = sawtooth(12, 333e-12, 338e-12, 21, shift=11)
+    assert injected_error(edges, reference, 12, 20) == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_injected_error_follows_the_reference_not_the_largest_deviation():
+    print("two places off the ring period: the injected one is taken in either order, the smaller deviation in one")
+    edges, reference = sawtooth(16, 250e-12, 249e-12, 21, shift=5, other=(9, 253e-12))
+    assert injected_error(edges, reference, 16, 20) == pytest.approx(-1e-12 - 3e-12 / 15, abs=1e-15)
+    edges, reference = sawtooth(16, 250e-12, 253e-12, 21, shift=9, other=(5, 249e-12))
+    assert injected_error(edges, reference, 16, 20) == pytest.approx(3e-12 + 1e-12 / 15, abs=1e-15)
+
+
+def test_injected_error_holds_for_any_delay_within_the_period():
+    print("reference edges just after the injected period starts and just before it ends give the same error")
+    edges, reference = sawtooth(16, 250e-12, 247e-12, 21, shift=3)
+    for moved in (reference - 0.35 * 250e-12, reference + 0.59 * 250e-12):
+        assert injected_error(edges, moved, 16, 20) == pytest.approx(-3e-12, abs=1e-15)
 
 
 def test_injected_error_takes_the_last_periods():
     print("an early transient before the settled periods is left out")
-    early = sawtooth(16, 240e-12, 300e-12, 5)
-    late = sawtooth(16, 250e-12, 247e-12, 20, start=early[-1] + 250e-12)
-    edges = numpy.concatenate([early, late])
-    assert injected_error(edges, 16, 20) == pytest.approx(-3e-12, abs=1e-15)
+    early, _ = sawtooth(16, 240e-12, 300e-12, 5, shift=15)
+    late, reference = sawtooth(16, 250e-12, 247e-12, 21, start=early[-1], shift=15)
+    edges = numpy.concatenate([early, late[1:]])
+    reference = numpy.concatenate([early[16::16] - 150e-12, reference])
+    assert injected_error(edges, reference, 16, 20) == pytest.approx(-3e-12, abs=1e-15)
 
 
 def test_injected_error_fails_on_short_or_garbled_edges():
-    print("too few edges, edges out of order, no edges")
-    edges = sawtooth(16, 250e-12, 248e-12, 3)
+    print("too few periods, edges out of order, no edges, no or garbled reference edges, a missing output edge")
+    edges, reference = sawtooth(16, 250e-12, 248e-12, 4)
     with pytest.raises(MeasurementFailed):
-        injected_error(edges, 16, 20)
+        injected_error(edges, reference, 16, 20)
     with pytest.raises(MeasurementFailed):
-        injected_error(edges[::-1], 16, 2)
+        injected_error(edges[::-1], reference, 16, 2)
     with pytest.raises(MeasurementFailed):
-        injected_error(None, 16, 2)
+        injected_error(None, reference, 16, 2)
+    with pytest.raises(MeasurementFailed):
+        injected_error(edges, None, 16, 2)
+    with pytest.raises(MeasurementFailed):
+        injected_error(edges, [reference[0], numpy.nan], 16, 2)
+    with pytest.raises(MeasurementFailed):
+        injected_error(edges, reference[::-1], 16, 2)
+    with pytest.raises(MeasurementFailed):
+        injected_error(numpy.delete(edges, 40), reference, 16, 2)
+    with pytest.raises(MeasurementFailed):
+        injected_error(edges, reference, 1, 2)
