@@ -7,12 +7,16 @@ from pathlib import Path
 # This folder comes first on sys.path when a bench runs as a script, and its model.py would hide the model package
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
 
+import numpy
+
 from mdll import measure, spice
 from model import fit, noise, transfer
-from model.parameters import FitError
+from model.loop import Loop
+from model.parameters import REF_PERIOD, FitError
 
 COLD_STARTS = {12: "cold_12", 14: "cold_14", 16: "cold_16", 18: "cold_18"}
 TRIP = 0.2
+JITTER_N = 16
 
 
 def logic_runner():
@@ -36,15 +40,6 @@ def main():
     path = folder / "parameters.json"
     parameters.save(path)
     print(f"model parameters of {corner} written to {path}", flush=True)
-
-    # Estimate the random jitter at N = 16
-    estimate = noise.Estimate(parameters, n=16)
-    jitter = estimate.jitter()
-    print(f"random jitter at N = 16, 10 kHz to 125 MHz, band {estimate.band}, trim {estimate.trim}, g {estimate.g:.3f}: "
-          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in jitter.items()), flush=True)
-    print("jitter_ps is an estimate from the ISF and .noise through the model's transfers, not a noise simulation", flush=True)
-    noise.plot(estimate, folder / "phase_noise.png", f"Phase noise at {corner}, N = 16 (model, estimate from ISF and .noise)")
-    print(f"jitter_ps = {jitter['total'] * 1e12:.4f}", flush=True)
 
     # Cold starts of the logic against the model
     results = runner.run(list(COLD_STARTS.values()), path, folder / "logic")
@@ -77,7 +72,34 @@ def main():
 
     for name, value in figures:
         print(f"{name} = {value}")
+
+    # Estimate the random jitter at N = 16 with the band and trim of its cold start
+    result = results.get(COLD_STARTS[JITTER_N], {})
+    if result.get("lock_time_s") is None:
+        raise FitError(f"the cold start at N {JITTER_N} did not lock, so the logic chose no trim for the jitter estimate")
+    band, trim = int(result["band"]), int(result["trim"])
+    vctrl = lock_vctrl(parameters, band, JITTER_N)
+    estimate = noise.Estimate(parameters, n=JITTER_N, trim=trim, band=band, vctrl=vctrl)
+    jitter = estimate.jitter()
+    print(f"random jitter at N = {JITTER_N}, 10 kHz to 125 MHz, band {band} and trim {trim} of the cold start, vctrl {vctrl:.3f} V, "
+          f"g {estimate.g:.3f}: " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in jitter.items()), flush=True)
+    print("jitter_ps is an estimate from the ISF and .noise through the model's transfers, not a noise simulation", flush=True)
+    noise.plot(estimate, folder / "phase_noise.png", f"Phase noise at {corner}, N = {JITTER_N} (model, estimate from ISF and .noise)")
+    print(f"jitter_ps = {jitter['total'] * 1e12:.4f}", flush=True)
     return 0
+
+
+def lock_vctrl(parameters, band, n):
+    """vctrl at which the model locks in the band given: N ring periods last the reference period plus the
+    injection lead and the detector's offset."""
+    loop = Loop(parameters)
+    grid = numpy.linspace(0.15, parameters.vdd - 0.15, 561)
+    frequencies = numpy.array([loop.frequency(band, vctrl) for vctrl in grid])
+    target = n / (REF_PERIOD + parameters.injection_lead + parameters.offset)
+    best = int(numpy.argmin(numpy.abs(frequencies - target)))
+    if abs(frequencies[best] / target - 1) > 0.005:
+        raise FitError(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.15 V and vdd - 0.15 V")
+    return float(grid[best])
 
 
 if __name__ == "__main__":

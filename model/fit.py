@@ -1,6 +1,5 @@
 """Block runs and the fitted loop parameters"""
 
-import math
 import os
 import resource
 import sys
@@ -11,6 +10,7 @@ import numpy
 
 from benches import pfdcp, ring as ring_bench
 from mdll import kit, loop, measure, netlist as netlists, spice
+from model import sources
 from model.parameters import REF_PERIOD, FitError, Parameters, Ring, RingTable
 
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon")
@@ -574,7 +574,7 @@ def detector(header, netlist, folder, vdd):
 # Charge per ps of skew with real edges
 def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
     """Net charge per ps of skew of the static-phase bench's nominal comparisons, over the held pump current,
-    near the zero and far from it on the early side, as lists over the levels.
+    near the zero and far from it on the early side, and the pulse reach, as lists over the levels.
 
     The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0. Two of them
     lie 5 ps either side of the zero at each level, and two more at 40 and 20 ps early; held is the trim-0
@@ -590,7 +590,7 @@ def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
                 ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
     names, cells = pfdcp.nominal_cells(parts, cells_of, work / "cells_nominal.spice")
     delays = pfdcp.timing(header, work, cells.name, names, vdd / 2, vdd)
-    near, far = [], []
+    near, far, reaches = [], [], []
     for level, current in zip(levels, held):
         charges, skews, _ = pfdcp.comparison(header, work, cells.name, names, level, list(FAR_SKEWS_PS + pfdcp.SKEWS_PS), delays,
                                              f"pulse_{round(level * 1000)}", cscale, vdd)
@@ -602,11 +602,38 @@ def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
             gains.append(float(slope / current))
         near.append(gains[0])
         far.append(gains[1])
+        reaches.append(reach_of(skews[2:4], charges[2:4], skews[0:2], charges[0:2], f"pulse_{round(level * 1000)}"))
     spent = sum(seconds for log_path, seconds in spice.CPU_SECONDS.items() if log_path.startswith(str(work)))
     log(f"  pulse: {spent:.1f} s of ngspice CPU")
     log("detector pulses: charge per ps of skew over the held trim-0 current " + ", ".join(
         f"{gain:.3f} near the zero and {gain_far:.3f} 20 to 40 ps early at {level:.3f} V" for level, gain, gain_far in zip(levels, near, far)))
-    return near, far
+    log("pulse reach, where the near and far lines cross, from the zero: "
+        + ", ".join(f"{reach * 1e12:.2f} ps at {level:.3f} V" for level, reach in zip(levels, reaches)))
+    return near, far, reaches
+
+
+def reach_of(near_skews, near_charges, far_skews, far_charges, name):
+    """Skew (s) from the zero of the near line back to where it meets the far line, from two comparisons on each.
+
+    Skews are in ps, and a reach is only taken on the early (negative) side of the zero, where the far
+    comparisons lie.
+    """
+    values = [sources.series(part, f"{name} {label}", least=2) for part, label in
+              ((near_skews, "near skews"), (near_charges, "near charges"), (far_skews, "far skews"), (far_charges, "far charges"))]
+    if any(len(part) != 2 for part in values):
+        raise FitError(f"{name}: a line needs exactly two comparisons")
+    (s0, s1), (c0, c1), (s2, s3), (c2, c3) = values
+    if s0 == s1 or s2 == s3:
+        raise FitError(f"{name}: two comparisons at one skew give no line")
+    near_slope, far_slope = (c1 - c0) / (s1 - s0), (c3 - c2) / (s3 - s2)
+    if not near_slope > 0 or near_slope == far_slope:
+        raise FitError(f"{name}: the near line (slope {near_slope:.3g}) has no zero or never meets the far line")
+    zero = s0 - c0 / near_slope
+    meeting = (c2 - c0 + near_slope * s0 - far_slope * s2) / (near_slope - far_slope)
+    reach = zero - meeting
+    if not reach > 0:
+        raise FitError(f"{name}: the near and far lines meet {-reach:+.2f} ps from the zero, not on the early side")
+    return float(reach) * 1e-12
 
 
 # Leakage, vpre and the vmon trip points
@@ -694,33 +721,14 @@ def isf(header, netlist, folder, vdd, band, vctrl, period):
     run(deck, folder, "isf")
     time_points, (out_p, *nodes) = spice.wrdata(Path(folder) / "isf.txt", 5)
     edges = measure.crossings(time_points, out_p, vdd / 2, "rise")
-    segments = [edges[(edges > (kicks[index - 1] if index else 1.2e-9) + period) & (edges < (kicks[index] if index < len(kicks) else time_points[-1]))]
-                for index in range(len(kicks) + 1)]
-    if any(len(segment) < 2 for segment in segments):
-        raise FitError("isf: a span between kicks holds fewer than two ring edges")
+    phases, sensitivity, fitted = sources.impulse_sensitivity(edges, kicks, KICK_CHARGE, period, 1.2e-9 + period)
 
-    # Fit one period and an intercept for each span
-    rows, values = [], []
-    for index, segment in enumerate(segments):
-        for time in segment:
-            row = numpy.zeros(len(segments) + 1)
-            row[index] = 1.0
-            row[-1] = numpy.searchsorted(edges, time)
-            rows.append(row)
-            values.append(time)
-    solution, *_ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(values), rcond=None)
-    shifts = numpy.diff(solution[:-1])
-    fitted = solution[-1]
-    phases = []
-    for time in kicks:
-        before = edges[edges <= time]
-        phases.append(((time - before[-1]) / fitted) % 1.0 if len(before) else math.nan)
-    sensitivity = shifts / KICK_CHARGE
+    # Bias points of cell2 just before each kick
     levels = numpy.array([numpy.interp(numpy.array(kicks) - KICK_WIDTH, time_points, node) for node in nodes]).T
     order = numpy.argsort(phases)
     log(f"ISF at tap2: {KICKS} kicks of {KICK_CHARGE * 1e15:.2f} fC, period {fitted * 1e12:.2f} ps, "
         f"h rms {numpy.sqrt(numpy.mean(sensitivity ** 2)) * 1e-3:.3f} ps/fC, mean {numpy.mean(sensitivity) * 1e-3:+.3f} ps/fC")
-    return numpy.array(phases)[order], sensitivity[order], levels[order], fitted
+    return phases[order], sensitivity[order], levels[order], fitted
 
 
 def cell_noise_deck(header, netlist, vctrl, levels):
@@ -773,14 +781,6 @@ def spectrum(path):
     return frequency, values ** 2
 
 
-def white_and_flicker(frequency, density):
-    """S(f) = white + flicker/f, fitted by least squares on the log-spaced points from 1 kHz to 1 GHz."""
-    chosen = (frequency >= 1e3) & (frequency <= 1e9)
-    design = numpy.stack([numpy.ones(chosen.sum()), 1 / frequency[chosen]], axis=1) / density[chosen][:, None]
-    (white, flicker), *_ = numpy.linalg.lstsq(design, numpy.ones(chosen.sum()), rcond=None)
-    return max(float(white), 0.0), max(float(flicker), 0.0)
-
-
 def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
     """ISF of the ring and .noise of the delay cell, the pump and bias on vctrl, and the reference buffer."""
     work = Path(folder)
@@ -794,31 +794,28 @@ def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
     run(cell_noise_deck(header, netlist, vctrl, levels), work, "cell_noise")
     whites, flickers = [], []
     for index in range(len(levels)):
-        white, flicker = white_and_flicker(*spectrum(work / f"cell_n{index}.txt"))
+        white, flicker = sources.white_and_flicker(*spectrum(work / f"cell_n{index}.txt"))
         whites.append(white)
         flickers.append(flicker)
     whites, flickers = numpy.array(whites), numpy.array(flickers)
 
     # Eight ring nodes alike: four cells, two sides each
-    nodes = 8
-    kappa_squared = nodes * 0.5 * float(numpy.mean(sensitivity ** 2 * whites))
-    flicker_dc = nodes * float(numpy.mean(sensitivity * numpy.sqrt(flickers))) ** 2
+    kappa = sources.ring_kappa(sensitivity, whites)
+    flicker_dc = sources.ring_flicker(sensitivity, flickers)
     log(f"delay cell noise current over the cycle: white {whites.min():.3g} to {whites.max():.3g} A^2/Hz, "
         f"flicker {flickers.min():.3g} to {flickers.max():.3g} A^2")
 
     # Pump and bias, and the reference buffer
     frequency, current = spectrum(work / "pump_n.txt")
-    pump_white, pump_flicker = white_and_flicker(frequency, current)
+    pump_white, pump_flicker = sources.white_and_flicker(frequency, current)
     frequency, voltage = spectrum(work / "reference_n.txt")
     values = spice.measures(results["reference_noise"])
-    if "slew" not in values or values["slew"] == 0:
+    if "slew" not in values:
         raise FitError("reference_noise: no slew in the log")
-    band_limited = (frequency >= 1e4) & (frequency <= 1e10)
-    variance = float(numpy.trapezoid(voltage[band_limited], frequency[band_limited]))
-    reference_jitter = math.sqrt(variance) / abs(values["slew"])
+    reference_jitter = sources.reference_jitter(frequency, voltage, values["slew"])
     log(f"pump on vctrl: white {pump_white:.3g} A^2/Hz, flicker {pump_flicker:.3g} A^2; "
         f"reference buffer jitter {reference_jitter * 1e15:.1f} fs rms (estimate)")
-    return {"ring_kappa": math.sqrt(kappa_squared), "ring_flicker": flicker_dc, "ring_band": band, "ring_vctrl": vctrl,
+    return {"ring_kappa": kappa, "ring_flicker": flicker_dc, "ring_band": band, "ring_vctrl": vctrl,
             "isf_phase": list(map(float, phases)), "isf_s_per_c": list(map(float, sensitivity)),
             "cell_white": whites.tolist(), "cell_flicker": flickers.tolist(),
             "pump_white": pump_white, "pump_flicker": pump_flicker, "reference_jitter": reference_jitter}
@@ -870,7 +867,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
         overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
         held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
-        pulse_gain, far_gain = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
+        pulse_gain, far_gain, pulse_reach = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
         leak_levels, leak = leakage(header, netlist, folder, vdd)
         vlow_trip, vhigh_trip = vmon(header, netlist, folder, vdd)
         text = run(vpre_deck(header, netlist), folder, "vpre")
@@ -894,7 +891,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       leakage_vctrl=leak_levels, leakage=leak, overlap=overlap, offset=offset,
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
                       select_skew=select_skew, release=release, injection_lead=injection_lead, release_lead=release_lead, ring_step=RAMP_STEP, step_slowing=slowing,
-                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, far_gain=far_gain, noise=noise,
+                      reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, far_gain=far_gain, pulse_reach=pulse_reach, noise=noise,
                       source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu, "ring_scale": scale})
 
 

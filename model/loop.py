@@ -334,7 +334,7 @@ class Loop:
                 else:
                     state.fb_q = True
                 if state.ref_q != state.fb_q:
-                    self._schedule(state, state.time + p.pulse_reach, "reach")
+                    self._schedule(state, state.time + p.reach(state.vctrl), "reach")
                 self._detector(state, controls)
         elif kind == "reach":
             state.far_reach = state.ref_q != state.fb_q

@@ -4,6 +4,7 @@ import math
 
 import numpy
 
+from model import sources
 from model.loop import Loop
 from model.parameters import REF_PERIOD, FitError
 
@@ -28,7 +29,7 @@ def edge_spectrum(n, g, frequency, source, level, pump_gain=0.0):
     """Two-sided PSD (s^2/Hz) of the output edge times for one source, through the sampled loop.
 
     Each reference period k holds N output edges j = 0..N-1, the first of them injected. The ring's relative
-    period error d[k] follows d[k+1] = (1 - g) d[k] - (g/Tref) e[k] - pump_gain q[k], and the detector sees
+    period error d[k] follows d[k+1] = d[k] - (g/Tref) e[k] - pump_gain q[k], and the detector sees
     e[k] = r[k] + Tref (d[k] + y[k]) + w_N[k] - r[k+1]. Edge j lies at r[k] + j T (d[k] + y[k]) + w_j[k].
     level is the white variance per period (reference, ring white, pump charge) or a function of frequency
     giving the per-period spectral density (ring flicker).
@@ -92,15 +93,12 @@ class Estimate:
     def spectra(self, frequency):
         """One-sided PSD of the output edge times (s^2/Hz) for each source."""
         noise = self.noise
-        ring_period = REF_PERIOD / self.n
         on = self.on_time
         levels = {
             "reference": noise["reference_jitter"] ** 2,
             "ring white": noise["ring_kappa"] ** 2 * REF_PERIOD,
-            # y[k] sampled once a period: its per-period density is f_ref times the two-sided density of y
-            "ring flicker": lambda f: noise["ring_flicker"] / f / 2 / REF_PERIOD,
-            # charge of a period: the white part over the on time, the flicker part as a current held over it
-            "pump": lambda f: noise["pump_white"] * on / 2 + noise["pump_flicker"] / f / 2 * on ** 2 / REF_PERIOD,
+            "ring flicker": lambda f: sources.flicker_level(noise["ring_flicker"], f),
+            "pump": lambda f: sources.pump_level(noise["pump_white"], noise["pump_flicker"], on, f),
         }
         found = {}
         for source in SOURCES:

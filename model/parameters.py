@@ -169,7 +169,7 @@ class Parameters:
     ring_kappa: float = 0.0      # s/sqrt(s): white accumulated jitter of the free ring
     pulse_gain: list = None      # detector pulses' charge per ps of skew over the held current, at pump_vctrl
     far_gain: list = None        # the same beyond pulse_reach of the zero, at pump_vctrl
-    pulse_reach: float = 5e-12   # s of skew either side of the zero that carry the pulse gain
+    pulse_reach: float = 5e-12   # s of skew either side of the zero that carry the pulse gain, or a list at pump_vctrl
     noise: dict = dataclasses.field(default_factory=dict)
     source: str = "hand-set"
     runs: dict = dataclasses.field(default_factory=dict)
@@ -197,7 +197,10 @@ class Parameters:
             gains = getattr(self, name)
             if gains is not None and (len(gains) != len(self.pump_vctrl) or not all(math.isfinite(gain) and gain > 0 for gain in gains)):
                 raise FitError(f"{name} {gains!r} does not match the pump's vctrl points")
-        if not (math.isfinite(self.pulse_reach) and self.pulse_reach > 0):
+        reaches = self.pulse_reach if isinstance(self.pulse_reach, (list, tuple)) else [self.pulse_reach]
+        if isinstance(self.pulse_reach, (list, tuple)) and len(reaches) != len(self.pump_vctrl):
+            raise FitError(f"pulse reach {self.pulse_reach!r} does not match the pump's vctrl points")
+        if not all(isinstance(reach, (int, float)) and math.isfinite(reach) and reach > 0 for reach in reaches):
             raise FitError(f"pulse reach {self.pulse_reach!r} is not a positive time")
         if not math.isfinite(self.offset):
             raise FitError("detector offset is not a number")
@@ -228,6 +231,12 @@ class Parameters:
             return 1.0
         return float(numpy.interp(vctrl, self.pump_vctrl, gains))
 
+    def reach(self, vctrl):
+        """Skew (s) from the zero beyond which a comparison carries the far gain."""
+        if isinstance(self.pulse_reach, (list, tuple)):
+            return float(numpy.interp(vctrl, self.pump_vctrl, self.pulse_reach))
+        return float(self.pulse_reach)
+
     def leak(self, vctrl):
         return float(numpy.interp(vctrl, self.leakage_vctrl, self.leakage))
 
@@ -237,18 +246,31 @@ class Parameters:
 
     @classmethod
     def load(cls, path):
+        """A saved set. A fitted one must hold every field, because a default would stand in for a fitted value."""
         try:
             data = json.loads(Path(path).read_text())
         except json.JSONDecodeError as error:
             raise FitError(f"{path} is not JSON: {error}") from None
-        names = {field.name for field in dataclasses.fields(cls)}
-        missing = {field.name for field in dataclasses.fields(cls)
-                   if field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING} - data.keys()
+        if not isinstance(data, dict):
+            raise FitError(f"{path} holds no parameter set")
+        fields = dataclasses.fields(cls)
+        names = {field.name for field in fields}
+        required = {field.name for field in fields
+                    if field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING}
+        source = data.get("source", "hand-set")
+        if not isinstance(source, str):
+            raise FitError(f"{path} gives a source of {source!r}")
+        missing = required - data.keys()
+        if "fitted" in source:
+            missing |= {name for name in names if data.get(name) is None}
         if missing:
             raise FitError(f"{path} lacks {', '.join(sorted(missing))}")
-        data["near_window"] = tuple(data["near_window"])
-        data["far_window"] = tuple(data["far_window"])
-        return cls(**{key: value for key, value in data.items() if key in names})
+        try:
+            data["near_window"] = tuple(data["near_window"])
+            data["far_window"] = tuple(data["far_window"])
+            return cls(**{key: value for key, value in data.items() if key in names})
+        except (TypeError, ValueError, AttributeError) as error:
+            raise FitError(f"{path} holds a garbled parameter: {error}") from None
 
 
 def nominal_ring(temperature, vdd=0.7):

@@ -47,7 +47,7 @@ def test_decay_fit_recovers_g_and_final_value():
     g, final, amplitude = transfer.fit_decay(3e-12 + 70e-12 * 0.91 ** k)
     assert g == pytest.approx(0.09, abs=5e-4)
     assert final == pytest.approx(3e-12, abs=0.05e-12)
-    assert amplitude == pytest.approx(70e-12, rel=0.01)
+    assert amplitude == pytest.approx(70e-12, rel=0.01, abs=0)
     with pytest.raises(FitError):
         transfer.fit_decay([1e-12, numpy.nan, 1e-12, 1e-12])
 
@@ -197,9 +197,9 @@ def test_detector_thresholds_on_either_side():
     skews = numpy.arange(-50, 51, 5) * 1e-12
     near = numpy.abs(skews + 2.5e-12) < 18e-12
     early, late = fit.thresholds(skews, near, "near")
-    assert early == pytest.approx(22.5e-12)
-    assert late == pytest.approx(17.5e-12)
-    assert fit.thresholds(skews, skews > 30e-12, "far") == (None, pytest.approx(32.5e-12))
+    assert early == pytest.approx(22.5e-12, rel=1e-9, abs=0)
+    assert late == pytest.approx(17.5e-12, rel=1e-9, abs=0)
+    assert fit.thresholds(skews, skews > 30e-12, "far") == (None, pytest.approx(32.5e-12, rel=1e-9, abs=0))
     with pytest.raises(FitError):
         fit.thresholds(skews, numpy.abs(skews - 20e-12) < 8e-12, "near")
 
@@ -209,12 +209,12 @@ def test_near_window_end_where_near_never_changes():
     skews = numpy.array([-10.0, -5.0, 5.0, 10.0]) * 1e-12
     late_only = numpy.array([False, False, True, True])
     assert fit.window_end(skews, late_only, -1, None) == 0.0
-    assert fit.window_end(skews, late_only, 1, None) == pytest.approx(10e-12)
+    assert fit.window_end(skews, late_only, 1, None) == pytest.approx(10e-12, rel=1e-9, abs=0)
     early_only = late_only[::-1].copy()
-    assert fit.window_end(skews, early_only, -1, None) == pytest.approx(10e-12)
+    assert fit.window_end(skews, early_only, -1, None) == pytest.approx(10e-12, rel=1e-9, abs=0)
     assert fit.window_end(skews, early_only, 1, None) == 0.0
     assert fit.window_end(skews, late_only, 1, 7.5e-12) == 7.5e-12
-    assert fit.window_end(list(skews), list(late_only), 1, None) == pytest.approx(10e-12)
+    assert fit.window_end(list(skews), list(late_only), 1, None) == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 def test_near_window_closed_on_one_side_is_accepted():
@@ -262,7 +262,7 @@ def test_select_figures_from_known_edges():
     print("a window opening 0.22 ring periods before the edge, released after 0.61, edges leading by 9 and 13 ps")
     rings, references, opens, closes = select_edges(skew=0.03, release=0.61, injection_lead=9e-12, release_lead=13e-12)
     skew, release, injection_lead, release_lead, period = fit.select_figures(rings, references, opens, closes)
-    assert period == pytest.approx(250e-12, rel=1e-9)
+    assert period == pytest.approx(250e-12, rel=1e-9, abs=0)
     assert skew == pytest.approx(0.03, abs=1e-6)
     assert release == pytest.approx(0.61, abs=1e-6)
     assert injection_lead == pytest.approx(9e-12, abs=1e-15)
@@ -305,7 +305,7 @@ def test_start_and_step_of_a_loop_run():
     vctrl = numpy.where(time < 0.25e-9, 0.3617, 0.3623)
     waves = {"time": time, "v(xcore.vctrl)": vctrl}
     assert compare.start_vctrl(waves) == pytest.approx(0.3623)
-    assert compare.run_step(waves) == pytest.approx(5e-12)
+    assert compare.run_step(waves) == pytest.approx(5e-12, rel=1e-9, abs=0)
     with pytest.raises(FitError):
         compare.start_vctrl({"time": time[:100], "v(xcore.vctrl)": vctrl[:100]})
     with pytest.raises(FitError):
@@ -408,3 +408,111 @@ def test_detector_skews_are_symmetric_and_fine():
     assert numpy.allclose(skews, -skews[::-1])
     assert numpy.allclose(numpy.diff(skews), 2.5)
     assert skews[-1] == pytest.approx(60.0)
+
+
+def fitted_file(path, **changes):
+    """A fitted set as fit_corner writes it, saved to path, with changes to its JSON."""
+    parameters = dataclasses.replace(nominal(), pulse_gain=[1.4] * 3, far_gain=[1.1] * 3, pulse_reach=[5e-12] * 3,
+                                     source="fitted at tt from schematic netlists", runs={"cpu_s": 1.0})
+    parameters.save(path)
+    data = json.loads(path.read_text())
+    for name, value in changes.items():
+        if value is None:
+            del data[name]
+        else:
+            data[name] = value
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_fitted_file_holds_every_field(tmp_path):
+    print("a fitted file without the pulse reach, the select skew or kappa is refused by name; a hand-set one keeps its defaults")
+    path = tmp_path / "parameters.json"
+    assert Parameters.load(fitted_file(path)).reach(0.35) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    with pytest.raises(FitError, match="pulse_reach"):
+        Parameters.load(fitted_file(path, pulse_reach=None))
+    with pytest.raises(FitError, match="ring_kappa, select_skew"):
+        Parameters.load(fitted_file(path, select_skew=None, ring_kappa=None))
+    path.write_text(path.read_text().replace('"far_gain": [', '"far_gain": null, "unused": ['))
+    with pytest.raises(FitError, match="far_gain"):
+        Parameters.load(path)
+    hand_set = fitted_file(path, source="hand-set", pulse_reach=None, select_skew=None)
+    loaded = Parameters.load(hand_set)
+    assert (loaded.pulse_reach, loaded.select_skew) == (5e-12, 0.0)
+
+
+def test_garbled_parameter_files_fail(tmp_path):
+    print("a list, a number for a window, text for the reach and a number for the source are refused")
+    path = tmp_path / "parameters.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(FitError):
+        Parameters.load(path)
+    for changes in ({"near_window": 3}, {"pulse_reach": "5 ps"}, {"source": 7}, {"rings": [{"bands": [0]}]}):
+        with pytest.raises(FitError):
+            Parameters.load(fitted_file(path, **changes))
+
+
+def test_pulse_reach_over_vctrl():
+    print("a reach of 4, 6 and 8 ps at 0.2 V, vdd/2 and vdd - 0.2 V is 5 ps halfway to vdd/2; a list of two is refused")
+    parameters = dataclasses.replace(QUIET, pulse_reach=[4e-12, 6e-12, 8e-12])
+    assert parameters.reach(0.275) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert parameters.reach(0.5) == pytest.approx(8e-12, rel=1e-9, abs=0)
+    with pytest.raises(FitError):
+        dataclasses.replace(QUIET, pulse_reach=[5e-12, 5e-12])
+    with pytest.raises(FitError):
+        dataclasses.replace(QUIET, pulse_reach=[5e-12, -1e-12, 5e-12])
+
+
+def test_loop_takes_the_fitted_reach():
+    print("half the gain beyond a fitted reach of 10 ps: a 30 ps comparison carries (10 + 20/2) / 30 of the full gain")
+    near = dataclasses.replace(QUIET, pulse_gain=[1.4] * 3, far_gain=[1.4] * 3, pulse_reach=[10e-12] * 3)
+    halved = dataclasses.replace(QUIET, pulse_gain=[1.4] * 3, far_gain=[0.7] * 3, pulse_reach=[10e-12] * 3)
+    assert comparison_step(halved, 30e-12) / comparison_step(near, 30e-12) == pytest.approx((10 + 10) / 30, rel=0.04, abs=0)
+
+
+def lines(zero, reach, near=1.4, far=1.1):
+    """Charges (C) at near and far skews (ps) of two straight lines that meet reach ps before zero."""
+    near_skews, far_skews = numpy.array([zero - 5.0, zero + 5.0]), numpy.array([-38.0, -18.5])
+    meeting = zero - reach
+    return (near_skews, 1e-16 * near * (near_skews - zero), far_skews,
+            1e-16 * (near * (meeting - zero) + far * (far_skews - meeting)))
+
+
+def test_pulse_reach_where_the_lines_meet():
+    print("near and far lines that meet 6 ps before a zero at +1.5 ps give a reach of 6 ps, with the points in either order")
+    near_skews, near_charges, far_skews, far_charges = lines(1.5, 6.0)
+    assert fit.reach_of(near_skews, near_charges, far_skews, far_charges, "known") == pytest.approx(6e-12, rel=1e-9, abs=0)
+    assert fit.reach_of(near_skews[::-1], near_charges[::-1], far_skews[::-1], far_charges[::-1], "known") == pytest.approx(
+        6e-12, rel=1e-9, abs=0)
+    near_skews, near_charges, far_skews, far_charges = lines(-2.0, 11.0, far=1.2)
+    assert fit.reach_of(near_skews, near_charges, far_skews, far_charges, "known") == pytest.approx(11e-12, rel=1e-9, abs=0)
+
+
+def test_pulse_reach_fails_without_an_early_crossing():
+    print("lines that meet on the late side, parallel lines, a falling near line and garbled points all fail")
+    near_skews, near_charges, far_skews, far_charges = lines(1.5, -4.0)
+    with pytest.raises(FitError, match="early side"):
+        fit.reach_of(near_skews, near_charges, far_skews, far_charges, "late")
+    near_skews, near_charges, far_skews, far_charges = lines(1.5, 6.0, far=1.4)
+    with pytest.raises(FitError):
+        fit.reach_of(near_skews, near_charges, far_skews, far_charges + 1e-16, "parallel")
+    near_skews, near_charges, far_skews, far_charges = lines(1.5, 6.0)
+    for changed in ((near_skews, -near_charges, far_skews, far_charges), (near_skews, near_charges, far_skews, [far_charges[0], numpy.nan]),
+                    (near_skews, near_charges, [-40.0, -20.0, -10.0], [1e-16, 2e-16, 3e-16]), (near_skews, near_charges, None, far_charges),
+                    ([1.0, 1.0], near_charges, far_skews, far_charges)):
+        with pytest.raises(FitError):
+            fit.reach_of(*changed, "garbled")
+
+
+def test_jitter_estimate_at_the_lock_point_of_a_band():
+    print("the model bench's lock point: band 14 of the hand-set ring reaches 4 GHz near vdd/2, and 1 % less with a lead "
+          "and offset of 40 ps; band 63 never does")
+    from benches import model as bench
+
+    vctrl = bench.lock_vctrl(QUIET, 14, 16)
+    assert Loop(QUIET).frequency(14, vctrl) == pytest.approx(16 / REF_PERIOD, rel=0.001, abs=0)
+    assert 0.3 < vctrl < 0.4
+    moved = dataclasses.replace(QUIET, injection_lead=30e-12, offset=10e-12)
+    assert Loop(moved).frequency(14, bench.lock_vctrl(moved, 14, 16)) == pytest.approx(16 / (REF_PERIOD + 40e-12), rel=0.001, abs=0)
+    with pytest.raises(FitError):
+        bench.lock_vctrl(QUIET, 63, 16)

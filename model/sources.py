@@ -1,0 +1,173 @@
+"""Noise terms of the ring, pump and reference buffer"""
+
+import math
+
+import numpy
+
+from model.parameters import REF_PERIOD, FitError
+
+RING_NODES = 8
+# A kick must move the edges by more than this many standard errors of the span fit to count as resolved
+RESOLVED = 5.0
+SPLIT_BAND = (1e3, 1e9)
+REFERENCE_BAND = (1e4, 1e10)
+
+
+def series(values, name, least=1):
+    """A finite 1-D float array of at least least values, or FitError."""
+    if values is None:
+        raise FitError(f"{name} is missing")
+    try:
+        values = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not a sequence of numbers") from None
+    if values.ndim != 1 or len(values) < least:
+        raise FitError(f"{name} must be one sequence of at least {least} numbers, not of shape {values.shape}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise FitError(f"{name} holds a value that is not finite")
+    return values
+
+
+def number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise FitError(f"{name} is {value}")
+    return value
+
+
+def paired(first, second, names):
+    first, second = series(first, names[0]), series(second, names[1])
+    if len(first) != len(second):
+        raise FitError(f"{len(first)} values of {names[0]} against {len(second)} of {names[1]}")
+    return first, second
+
+
+def impulse_sensitivity(edges, kicks, charge, period, settle):
+    """Phase and edge shift per charge (s/C) of each kick, in the kicks' order, and the ring period, from a kicked run.
+
+    The rising edges between kicks are fitted with one ring period and one intercept for each span, and a
+    kick's shift is the step between the intercepts on either side of it. A span starts a ring period
+    after its kick, because the edge in that period is only partly moved, and the first span starts at
+    settle. The phase is taken from the last edge before the kick.
+    """
+    edges = series(edges, "ring edges", least=2)
+    kicks = series(kicks, "kick times", least=1)
+    charge, period, settle = number(charge, "kick charge"), number(period, "ring period"), number(settle, "settle time")
+    if numpy.any(numpy.diff(edges) <= 0) or numpy.any(numpy.diff(kicks) <= 0):
+        raise FitError("the ring edges and the kick times must each rise")
+    if charge == 0 or period <= 0:
+        raise FitError(f"a kick charge of {charge!r} C and a ring period of {period!r} s give no sensitivity")
+
+    # Edges of each span between kicks
+    starts = numpy.concatenate([[settle], kicks + period])
+    stops = numpy.concatenate([kicks, [math.inf]])
+    spans = [numpy.nonzero((edges > start) & (edges < stop))[0] for start, stop in zip(starts, stops)]
+    if any(len(span) < 2 for span in spans):
+        raise FitError("a span between kicks holds fewer than two ring edges")
+
+    # Fit one period and an intercept for each span
+    rows = sum(len(span) for span in spans)
+    design = numpy.zeros((rows, len(spans) + 1))
+    times = numpy.zeros(rows)
+    row = 0
+    for index, span in enumerate(spans):
+        design[row:row + len(span), index] = 1.0
+        design[row:row + len(span), -1] = span
+        times[row:row + len(span)] = edges[span]
+        row += len(span)
+    freedom = rows - design.shape[1]
+    if freedom < 1:
+        raise FitError(f"{rows} ring edges leave no scatter to judge a fit of {design.shape[1]} terms")
+    solution, *_ = numpy.linalg.lstsq(design, times, rcond=None)
+    shifts = numpy.diff(solution[:-1])
+    fitted = float(solution[-1])
+    if not 0.5 * period < fitted < 2 * period:
+        raise FitError(f"the kicked ring runs at a period of {fitted * 1e12:.2f} ps, not near {period * 1e12:.2f} ps")
+
+    # Compare the shifts with the scatter of the fit
+    scatter = float(numpy.sum((design @ solution - times) ** 2)) / freedom
+    covariance = scatter * numpy.linalg.pinv(design.T @ design)
+    diagonal = numpy.diag(covariance)
+    error = math.sqrt(float(numpy.mean(diagonal[1:-1] + diagonal[:-2] - 2 * numpy.diag(covariance, 1)[:-1])))
+    size = math.sqrt(float(numpy.mean(shifts ** 2)))
+    if not size > RESOLVED * error:
+        raise FitError(f"the kicks do not move the ring's edges: shifts of {size * 1e15:.3g} fs rms against a standard "
+                       f"error of {error * 1e15:.3g} fs from the scatter of the edges")
+
+    # Phase of each kick from the edge before it
+    before = numpy.searchsorted(edges, kicks, side="right") - 1
+    if numpy.any(before < 0):
+        raise FitError("a kick comes before the first ring edge")
+    return ((kicks - edges[before]) / fitted) % 1.0, shifts / charge, fitted
+
+
+def ring_kappa(sensitivity, white, nodes=RING_NODES):
+    """kappa (s/sqrt(s)) of the ring's accumulated jitter, sigma^2 = kappa^2 tau, from the ISF and each bias point's
+    one-sided white noise current (A^2/Hz), the ring's nodes counted as independent and alike."""
+    sensitivity, white = paired(sensitivity, white, ("ISF values", "white noise currents"))
+    if numpy.any(white < 0):
+        raise FitError("a white noise current is negative")
+    kappa = math.sqrt(nodes * 0.5 * float(numpy.mean(sensitivity ** 2 * white)))
+    if not kappa > 0:
+        raise FitError("the ring's white noise gives no accumulated jitter, so its ISF or its noise is missing")
+    return kappa
+
+
+def ring_flicker(sensitivity, flicker, nodes=RING_NODES):
+    """Coefficient of the ring's relative frequency noise, S_y(f) = value / f one-sided, from the ISF and each bias
+    point's flicker coefficient (A^2, one-sided S_i = flicker / f)."""
+    sensitivity, flicker = paired(sensitivity, flicker, ("ISF values", "flicker coefficients"))
+    if numpy.any(flicker < 0):
+        raise FitError("a flicker coefficient is negative")
+
+    # A slow current moves every edge of a cycle by its ISF-weighted mean, so the ISF enters to the first power
+    return nodes * float(numpy.mean(sensitivity * numpy.sqrt(flicker))) ** 2
+
+
+def white_and_flicker(frequency, density, band=SPLIT_BAND):
+    """white (A^2/Hz or V^2/Hz) and flicker of S(f) = white + flicker / f, by least squares relative to S itself
+    on the points inside band; a part that comes out negative is taken as zero."""
+    frequency, density = paired(frequency, density, ("frequencies", "noise densities"))
+    chosen = (frequency >= band[0]) & (frequency <= band[1])
+    if chosen.sum() < 3:
+        raise FitError(f"{chosen.sum()} noise points between {band[0]:g} and {band[1]:g} Hz, fewer than three")
+    if numpy.any(density[chosen] <= 0):
+        raise FitError("a noise density is not positive")
+    design = numpy.stack([numpy.ones(chosen.sum()), 1 / frequency[chosen]], axis=1) / density[chosen][:, None]
+    (white, flicker), *_ = numpy.linalg.lstsq(design, numpy.ones(chosen.sum()), rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def reference_jitter(frequency, density, slew, band=REFERENCE_BAND):
+    """rms jitter (s) of a reference edge: the voltage noise (one-sided V^2/Hz) integrated over band, over the slew (V/s)."""
+    frequency, density = paired(frequency, density, ("frequencies", "noise densities"))
+    slew = number(slew, "reference slew")
+    if slew == 0:
+        raise FitError("the reference buffer has no slew")
+    if numpy.any(density < 0) or numpy.any(numpy.diff(frequency) <= 0):
+        raise FitError("the reference noise is negative or its frequencies do not rise")
+    chosen = (frequency >= band[0]) & (frequency <= band[1])
+    if chosen.sum() < 2:
+        raise FitError(f"{chosen.sum()} reference noise points between {band[0]:g} and {band[1]:g} Hz")
+    variance = float(numpy.trapezoid(density[chosen], frequency[chosen]))
+    return math.sqrt(variance) / abs(slew)
+
+
+def flicker_level(coefficient, frequency):
+    """Per-period density of a relative frequency noise S_y = coefficient / f (one-sided) sampled once a period."""
+    frequency = numpy.asarray(frequency, float)
+    return coefficient / frequency / 2 / REF_PERIOD
+
+
+def pump_level(white, flicker, on_time, frequency):
+    """Per-period density (C^2) of the pump's noise charge: a one-sided current white + flicker / f on for on_time.
+
+    White noise gives a charge variance of white on_time / 2 each period, independent from period to period.
+    The flicker part changes little within the on time, so it is taken as a current held over it and sampled once
+    a period.
+    """
+    frequency = numpy.asarray(frequency, float)
+    return white * on_time / 2 + flicker / frequency / 2 * on_time ** 2 / REF_PERIOD

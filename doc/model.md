@@ -34,7 +34,7 @@ The detector has a latch for each input. The reference edge sets the up latch, a
 
     ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(offset − e)) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give within ρ = 5 ps of the zero, over the current of the pump held on. It is about 1.4 at tt, because a short pulse carries more than the held current. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries about a fifth less than p would give. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
+with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give near the zero, over the current of the pump held on. It is about 1.4 at tt, because a short pulse carries more than the held current. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries about a fifth less than p would give. The pulse reach ρ is the skew from the zero at which the two straight lines of charge against skew meet, so the model gives the measured charge both near the zero and far from it. p, p_far and ρ are fitted at three levels of vctrl and interpolated between them. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
 ### Loop gain
 
@@ -42,7 +42,7 @@ Nothing in the model states the loop gain. It follows from the pieces above: the
 
     e[k+1] = (1 − g) e[k],   g = Kn·p·Icp / (C_ctrl·f_ref).
 
-This holds within ρ of the zero, which is where the bandwidth is taken. An error beyond ρ decays at first with p_far in place of p. The tests run the model and compare the g of its settling with this product.
+This holds within the pulse reach ρ of the zero, which is where the bandwidth is taken. An error beyond ρ decays at first with p_far in place of p. The tests run the model and compare the g of its settling with this product.
 
 ### Counter, monitor and the other controls
 
@@ -86,11 +86,12 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
 | pump currents | pump_up, pump_down | with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released and up (or down) held on; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
 | pulse gain and far gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), four comparisons at 0.2 V, vdd/2 and vdd − 0.2 V, 5 ps either side of the zero and 40 and 20 ps early; the net charge per ps of skew between each pair over the held trim-0 current |
+| pulse reach | the same runs | the near pair and the far pair each give a straight line of net charge against skew. The reach is the distance from the near line's zero back to the skew where the two lines meet. The fit stops when they are parallel or meet on the late side of the zero |
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
 | overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
 | vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods |
-| ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge |
+| ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge, from one ring period and one intercept for each span between kicks. The fit stops when the shifts are not larger than five standard errors of that fit, as when the kicks miss the ring (at tt the shifts are about 0.2 ps rms against 4 fs) |
 | noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
 With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the band bits keep their own weights at every temperature. Between tables the ratio is interpolated linearly in temperature.
@@ -99,7 +100,33 @@ With the `temperatures` argument the ring is also run at those temperatures, at 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from the ISF and `.noise`, never from a noise simulation. The white noise current of each kick's bias point, weighted by the ISF's square, gives the ring's white accumulated jitter, σ²(τ) = κ²·τ, with the ring's eight nodes counted alike. Each node's flicker is weighted by the ISF itself and turns into a slow frequency error. The pump's noise current is on for the overlap of every comparison and moves vctrl. The reference buffer's voltage noise from 10 kHz to 10 GHz over its slew gives the jitter of each reference edge.
 
-Each source is passed through the sampled loop of the model (`model/noise.py`). Within a reference period the output's edges are the injected edge and N − 1 ring edges that carry the reference edge's error, the ring's accumulated noise and the loop's period error. Across periods the period error follows d[k+1] = (1 − g)·d[k] − (g/T_ref)·e[k]. The spectrum of the edge times, averaged over the N edges of a period, is integrated from 10 kHz to 125 MHz. The tests hold this to the textbook answers: a ring with white noise alone and no loop keeps the mean of its accumulated variance, κ²·T·(N − 1)/2, and the reference's jitter passes to every edge.
+Each source is passed through the sampled loop of the model (`model/noise.py`). Within a reference period the output's edges are the injected edge and N − 1 ring edges that carry the reference edge's error, the ring's accumulated noise and the loop's period error. Across periods the relative period error d follows
+
+    d[k+1] = d[k] − (g/T_ref)·e[k] − (Kn/C_ctrl)·q[k],
+
+where q is the pump's noise charge. Because e[k] holds T_ref·d[k], a period error alone decays as (1 − g)^k, the same loop as in Loop gain. The spectrum of the edge times, averaged over the N edges of a period, is integrated from 10 kHz to 125 MHz. The model bench takes the estimate at N = 16 with the band and trim that the logic chose in its cold start at N = 16, at the vctrl where that band locks, and it fails when that start does not lock. The terms that enter it are computed in `model/sources.py` from the arrays of the block runs:
+
+| Term | Formula |
+|---|---|
+| κ², white accumulated jitter per second | 8 · ½ · mean over the kicks of h² · S_white, with S_white one-sided |
+| flicker of the ring's relative frequency, S_y(f) = c/f | c = 8 · (mean over the kicks of h · √F)², with S_i(f) = F/f one-sided |
+| pump charge per period | S_white · t_on / 2, and the flicker current held over the overlap t_on, sampled once a period |
+| reference jitter | √(∫ S_v df from 10 kHz to 10 GHz) / slew |
+| white and flicker parts of a .noise spectrum | S(f) = white + flicker/f, least squares relative to S from 1 kHz to 1 GHz |
+
+The mean of h, not of h², enters the flicker term, because a slow current moves every edge of a cycle by its ISF-weighted mean.
+
+The tests hold each step to a known answer:
+
+| Test | Known answer |
+|---|---|
+| `test_isf_of_known_kicks`, `test_kicks_that_miss_the_ring_fail` | edges moved by h(φ)·q at each kick give h back at each phase, and kicks that move nothing stop the fit |
+| `test_kappa_of_a_flat_spectrum`, `test_kappa_against_white_current_in_time` | a flat spectrum gives κ² = 4·h²·S, which a simulation in time of white current through the ISF matches within 4 % |
+| `test_flicker_takes_the_mean_of_the_isf`, `test_flicker_level_holds_the_variance_of_its_band` | 8·(mean h)²·F, none from a bare sine, and c·ln(f₂/f₁) of variance in a band |
+| `test_pump_white_charge_against_current_in_time`, `test_pump_flicker_holds_the_variance_of_its_band` | S·t_on/2 against a simulation in time, and t_on²·F·ln(f₂/f₁) |
+| `test_reference_jitter_from_a_flat_voltage`, `test_white_and_flicker_split` | √(S·(10 GHz − 10 kHz))/slew, and both parts of white + flicker/f back |
+| `test_edge_spectrum_matches_the_recurrence_in_time` | each source's spectrum against the recurrence above run in time with white noise (seed 1, 32768 periods, g = 0.1), within 15 % in each of five bands. With (1 − g)·d[k] in place of d[k], the lowest band of the ring and pump sources moves by 40 % or more |
+| `test_injected_ring_holds_the_mean_of_its_accumulated_variance`, `test_reference_jitter_passes_to_every_edge` | with no loop, κ²·T·(N − 1)/2 over all offsets, and the reference's jitter at every edge |
 
 ## Bandwidth
 
@@ -205,7 +232,7 @@ The pulse widths are the loop's, and where the loop carries more, the extra char
 | `PYTHONPATH=. python3 -m model.fit tt` | runs the block decks at tt into build/fit/tt and writes parameters.json there |
 | `PYTHONPATH=. python3 -m model.compare tt SAVED build/compare/tt [PARAMETERS]` | agreement with a saved loop bench folder (command.log and main/run.raw), fitting again unless a parameters file is given |
 | `signoff sim signoff/mdll.toml model --corner tt` | the model bench: fit, jitter estimate, the logic's cold starts, bandwidths |
-| `PYTHONPATH=. python3 -m pytest -q tests/test_model.py tests/test_model_noise.py` | the model's own tests, without ngspice |
+| `PYTHONPATH=. python3 -m pytest -q tests/test_model.py tests/test_model_noise.py tests/test_model_sources.py` | the model's own tests, without ngspice |
 
 In Python you build a loop from a parameter file and step it with the logic's outputs:
 
