@@ -91,7 +91,7 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
 | vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods |
-| ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge, from one ring period and one intercept for each span between kicks. The fit stops when the shifts are not larger than five standard errors of that fit, as when the kicks miss the ring (at tt the shifts are about 0.2 ps rms against 4 fs) |
+| ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge, from one ring period and one intercept for each span between kicks. The fit stops when the shifts are not larger than five standard errors of that fit, as when the kicks miss the ring |
 | noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
 With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the band bits keep their own weights at every temperature. Between tables the ratio is interpolated linearly in temperature.
@@ -187,6 +187,8 @@ The model bench ran at tt with the logic testbench's runner (cold starts in Icar
 | ff | 18 | 29, 1 | 2.008 µs | 0.10 MHz | 6.58 MHz | 1.25 MHz |
 
 The model bench was run again at tt (`signoff sim signoff/mdll.toml model --corner tt`, schematic netlists of this build) with the fit as it now stands, one ngspice run at a time. The fit took 4.84 minutes of ngspice CPU, against 3.05 in the CI run on 3ba2cba, for the lock bands, the select run and the two step runs. Every N locked in 1.956 to 1.992 µs with the same bands and trims as in the table above. The bandwidth at vdd/2 is 6.42, 6.47, 5.26 and 5.29 MHz for N = 12, 14, 16 and 18 (g 0.149, 0.150, 0.124, 0.124), and 0.60 to 1.20 MHz at the trip points. The random jitter estimate at N = 16 is 0.316 ps.
+
+The model bench was run once more at tt on commit e045579 (`signoff sim signoff/mdll.toml model --corner tt`, schematic netlists of this build, two ngspice runs at a time), with the noise terms in `model/sources.py`, the fitted pulse reach and the jitter estimate at the cold start's band and trim. The fit took 5.06 minutes of ngspice CPU. The fitted reach is 15.3, 9.4 and 8.7 ps at 0.2 V, vdd/2 and vdd − 0.2 V, against the 5 ps that was set by hand before, with pulse gains of 1.28, 1.51 and 1.36 and far gains of 1.06, 1.06 and 1.05. Every N locked in 1.956 to 1.988 µs with the bands and trims of the table above. The bandwidth at vdd/2 is 6.73, 6.79, 5.51 and 5.54 MHz for N = 12, 14, 16 and 18, and 0.61 to 1.52 MHz at the trip points. The ISF's shifts were 197 fs rms against a standard error of 3.6 fs from the scatter of the edges. With band 14 and trim 2 of the cold start at N = 16, at 0.351 V (g = 0.128), the random jitter estimate is 0.313 ps, of which the reference takes 0.197 ps, the ring's white noise 0.219 ps, its flicker 0.002 ps and the pump 0.106 ps.
 
 With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.64 to 0.45 MHz at vdd/2. The logic was not run against the faulty fit.
 
