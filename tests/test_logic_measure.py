@@ -138,3 +138,68 @@ def test_worst_gain_in_both_orders():
 def test_worst_gain_garbled_fails(gains):
     with pytest.raises(MeasurementFailed):
         measure.worst_gain_error(gains)
+
+
+def test_stale_n_known_answer():
+    nsel = [2, 2, 3, 3, 3, 3]
+    on = [True, True, True, True, False, True]
+    assert measure.stale_n_periods(nsel, on) == [2, 3]
+
+
+def test_stale_n_change_while_off_is_allowed():
+    nsel = [2, 2, 3, 3, 3]
+    on = [True, False, False, True, True]
+    assert measure.stale_n_periods(nsel, on) == []
+
+
+def test_stale_n_change_on_the_edge_that_turns_injection_on():
+    assert measure.stale_n_periods([2, 2, 0, 0], [False, False, True, True]) == [2, 3]
+    assert measure.stale_n_periods([2, 0, 0, 0], [False, False, True, True]) == []
+
+
+@pytest.mark.parametrize("nsel, on", [([2, 4], [False, False]), ([2, True], [False, False]), ([2, 2], [False]),
+                                      ([2, 2], [False, "on"])])
+def test_stale_n_garbled_fails(nsel, on):
+    with pytest.raises(MeasurementFailed):
+        measure.stale_n_periods(nsel, on)
+
+
+def test_trip_followed_by_a_drop():
+    lock = [True] * 10 + [False] * 5
+    beyond = [False] * 7 + [True] * 8
+    assert measure.trips_while_locked(lock, beyond, limit=4) == [(7, 10)]
+    assert measure.trips_while_locked(lock, beyond, limit=2) == [(7, None)]
+
+
+def test_trip_that_never_drops_lock():
+    lock = [True] * 20
+    beyond = [False] * 5 + [True] * 15
+    assert measure.trips_while_locked(lock, beyond, limit=4) == [(5, None)]
+
+
+def test_trip_while_unlocked_does_not_count():
+    lock = [False] * 10 + [True] * 10
+    beyond = [False] * 2 + [True] * 4 + [False] * 14
+    assert measure.trips_while_locked(lock, beyond, limit=4) == []
+
+
+def test_lock_rising_beyond_a_trip_level_is_timed_from_the_rise():
+    lock = [False] * 6 + [True] * 3 + [False] * 6
+    beyond = [False] * 2 + [True] * 13
+    assert measure.trips_while_locked(lock, beyond, limit=4) == [(2, 9)]
+
+
+def test_two_trips_in_both_orders():
+    lock = [True] * 6 + [False] * 4 + [True] * 10
+    beyond = [False] * 3 + [True] * 4 + [False] * 6 + [True] * 7
+    assert measure.trips_while_locked(lock, beyond, limit=4) == [(3, 6), (13, None)]
+    lock = [True] * 10 + [False] * 2 + [True] * 5 + [False] * 3
+    beyond = [False] * 3 + [True] * 7 + [False] * 3 + [True] * 7
+    assert measure.trips_while_locked(lock, beyond, limit=4) == [(3, None), (13, 17)]
+
+
+@pytest.mark.parametrize("lock, beyond, limit", [([True], [True, False], 4), ([True, 2], [False, True], 4),
+                                                 ([True, True], [False, None], 4), ([True], [True], 0)])
+def test_trips_garbled_fails(lock, beyond, limit):
+    with pytest.raises(MeasurementFailed):
+        measure.trips_while_locked(lock, beyond, limit)

@@ -41,6 +41,14 @@ FAIL_PERIODS = 1500
 WEAK_PUMP = 0.1
 SLOW_RING = 0.5
 RELEASE_PERIODS = 3
+DIV_LEAD = 500
+DIV_HIGH_LIMIT = 8000
+VMON_PERIODS = 4
+VMON_HOLD_LIMIT = 20
+RESTART_PERIODS = 16
+STRADDLE_PERIODS = 200
+STRADDLE_SHIFT = 2
+N_TOLERANCE = 0.01
 
 # Register addresses
 CONTROL = 0x0
@@ -50,6 +58,17 @@ TRIM_PRESET = 0x3
 STATUS = 0x4
 BAND = 0x5
 TRIM = 0x6
+
+# Sequencer states, as read from status bits 3:0
+BIAS_STATE = 1
+PRESET_STATE = 2
+SEARCH_STATES = (3, 4)
+GAIN_STATES = (5, 6, 7, 8, 9)
+GAIN_PULSE_STATE = 6
+ACQUIRE_STATES = (10, 11)
+ACQUIRE_PULSE_STATE = 10
+ALIGN_STATE = 12
+MDLL_STATE = 13
 
 
 def settings():
@@ -75,6 +94,14 @@ class Harness:
         self.observed = None
         self.release = None
         self.record = []
+        self.div_shift = None
+        self.force_vhigh = False
+        self.force_vlow = False
+        self.state = None
+        self.states = []
+        self.nsel = []
+        self.on = []
+        self.cal = []
 
     def log(self, text):
         self.dut._log.info(f"{self.name}: {text}")
@@ -83,7 +110,6 @@ class Harness:
         """With MDLL_TRACE set, log every change of the sequence's outputs and state."""
         if not os.environ.get("MDLL_TRACE"):
             return
-        outputs["state"] = self.dut.dut.control.state.value.to_unsigned()
         if self.controls is None:
             return
         watched = ("band", "trim", "inj_en", "pfd_en", "lock", "cal_fail", "state")
@@ -109,6 +135,7 @@ class Harness:
         if not self.dut.controls.value.is_resolvable:
             raise AssertionError(f"unknown logic output {self.dut.controls.value}")
         outputs = self.read()
+        outputs["state"] = self.state = self.dut.dut.control.state.value.to_unsigned()
         self.report(outputs)
         self.controls = outputs
         controls = Controls(band=outputs["band"], trim=outputs["trim"], nsel=outputs["nsel"],
@@ -130,16 +157,28 @@ class Harness:
         if not 0 <= count < 1024:
             raise AssertionError(f"model count {count} is not a 10-bit value")
         self.dut.observed.value = (int(bool(observed.near)) | int(bool(observed.far)) << 1
-                                   | int(bool(observed.vlow)) << 2 | int(bool(observed.vhigh)) << 3)
+                                   | int(bool(observed.vlow) or self.force_vlow) << 2
+                                   | int(bool(observed.vhigh) or self.force_vhigh) << 3)
         self.dut.count.value = count
 
-        # Replay this period's div edges in the next one
+        # Replay this period's div edges in the next one. The select counter's twisted-ring count holds div high for
+        # 2 floor(N/4) ring periods, 0.43 to 0.5 of its period, and the watchdog samples on that fall.
+        if not (math.isfinite(observed.frequency) and observed.frequency > 0):
+            raise AssertionError(f"model ring frequency {observed.frequency!r} cannot time div")
+        high = min(int(round(2 * (controls.n // 4) / observed.frequency / 1e-12)), DIV_HIGH_LIMIT)
         edges = sorted(observed.div_times)[:4]
-        delays = 0
+        rises = falls = 0
         for i, time in enumerate(edges):
-            delays |= min(max(int(round(time / 1e-12)), 1), 3700) << (12 * i)
+            delay = int(round(time / 1e-12))
+            if self.div_shift is None:
+                delay = min(max(delay, 1), 3700)
+            else:
+                delay = min(max(delay + self.div_shift(self.periods), -DIV_LEAD), 3700)
+            rises |= (DIV_LEAD + delay) << (14 * i)
+            falls |= (DIV_LEAD + delay + high) << (14 * i)
         self.dut.div_edges.value = len(edges)
-        self.dut.div_delays.value = delays
+        self.dut.div_rises.value = rises
+        self.dut.div_falls.value = falls
 
         # Set the next reference edge, or hold the reference at its level
         self.dut.ref_on.value = int(reference)
@@ -158,6 +197,10 @@ class Harness:
         self.error.append(float(observed.error))
         self.inj_en.append(bool(outputs["inj_en"]))
         self.vmon.append(bool(observed.vlow or observed.vhigh))
+        self.states.append(self.state)
+        self.nsel.append(outputs["nsel"])
+        self.on.append(bool(outputs["inj_en"] or outputs["pfd_en"] or outputs["lock"]))
+        self.cal.append(bool(outputs["cal_up"] or outputs["cal_dn"]))
         return outputs, observed
 
     def register(self, address, data):
@@ -204,6 +247,21 @@ class Harness:
         for _ in range(periods):
             await self.step(**arguments)
 
+    async def reach(self, states, into=1, limit=LOCK_PERIODS):
+        """Step until the sequence has been in one of the states for into periods; False if it never gets there."""
+        inside = 0
+        for _ in range(limit):
+            await self.step()
+            inside = inside + 1 if self.state in states else 0
+            if inside >= into:
+                return True
+        return False
+
+    def ring_at_n(self, observed):
+        """Whether the model's ring runs at N times the reference for the nsel that the core receives."""
+        n = 12 + 2 * self.controls["nsel"]
+        return abs(observed.frequency / (n * F_REF) - 1) <= N_TOLERANCE
+
     def probe_gain(self, periods=64, pulses=16):
         """g at the logic's trim on a copy of the model, from exact counts around 16 cal_up pulses."""
         loop = copy.deepcopy(self.loop)
@@ -235,6 +293,10 @@ class Case:
 
     def finish(self, end=None):
         harness = self.harness
+        stale = measure.stale_n_periods(harness.nsel, harness.on)
+        self.result.update(stale_n_periods=len(stale))
+        self.check(not stale, "nsel changes only while inj_en, pfd_en and lock are low"
+                   + (f" ({len(stale)} periods at a new N, the first in period {stale[0]})" if stale else ""))
         count, worst = measure.early_locks(harness.lock, harness.error, end=end)
         self.result.update(early_locks=count, worst_lock_error_ps=worst / 1e-12, periods=harness.periods,
                            failures=self.failed, passed=not self.failed)
@@ -262,6 +324,11 @@ async def start(dut, name, nsel=2, **loop_arguments):
     return harness, case
 
 
+def preset_entries(harness):
+    states = harness.states[harness.release:]
+    return sum(1 for k, state in enumerate(states) if state == PRESET_STATE and (k == 0 or states[k - 1] != state))
+
+
 async def cold_start(dut, nsel):
     n = 12 + 2 * nsel
     name = f"cold_{n}"
@@ -280,6 +347,9 @@ async def cold_start(dut, nsel):
         case.check(lock_time <= LOCK_LIMIT_S, f"lock time {lock_time / 1e-6:.3f} us within 4 us")
     await harness.run(300)
     case.check(not measure.falls(harness.lock), "lock holds for 300 periods")
+    restarts = preset_entries(harness) - 1
+    case.result.update(restarts=restarts)
+    case.check(restarts == 0, f"the sequence passes the preset step once ({restarts} restarts)")
 
     # Record how long a start went without lock, the least its lock time can be
     if not any(harness.lock):
@@ -420,9 +490,15 @@ async def temperature_ramp(dut):
     bad = [(temperature, gain) for temperature, gain in gains if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]]
     case.check(not bad, f"g within {GAIN_RANGE[0]} to {GAIN_RANGE[1]} at every probe while locked "
                f"({len(bad)} of {len(gains)} outside)")
-    for trip in trips:
-        after = harness.lock[trip:trip + 3 * LOCK_PERIODS]
-        case.check(not after[2] and any(after[2:]), f"lock drops at the vmon trip of period {trip} and rises again")
+
+    # Every crossing of a fitted trip level while locked must drop lock and lead to a relock
+    crossings = measure.trips_while_locked(harness.lock, harness.vmon, VMON_PERIODS)
+    case.result.update(crossings_while_locked=len(crossings))
+    harness.log(f"{len(crossings)} crossings of a vmon trip level while locked")
+    for crossing, fall in crossings:
+        case.check(fall is not None, f"lock falls within {VMON_PERIODS} periods of the crossing in period {crossing}")
+        if fall is not None:
+            case.check(any(harness.lock[fall:]), f"lock rises again after the crossing in period {crossing}")
     case.check(harness.lock[-1], f"locked at {HOT} C after the ramp")
     case.finish()
 
@@ -529,4 +605,243 @@ async def cal_fail(dut):
     case.harness = harness = Harness(dut, Loop(slow, seed=seed), "cal_fail")
     await calibration_fails(dut, harness, case, "slow ring")
     case.result.update(slow_ring_band=harness.controls["band"])
+    case.finish()
+
+
+async def write_in_step(dut, name, states, into, address, value):
+    """Write a setting in one step of the sequence and follow it to lock."""
+    harness = new_harness(dut, name)
+    await harness.reset()
+    case = Case(name, harness)
+    reached = await harness.reach(states, into)
+    case.check(reached, f"the sequence reaches state {states[0]} for {into} periods")
+    if not reached:
+        case.finish()
+        return
+    before = harness.state
+
+    # The write is taken on the next edge, so the next period must show injection, detector and lock off
+    harness.register(address, value)
+    written = harness.periods
+    outputs, _ = await harness.step()
+    harness.log(f"register {address} written with {value} in state {before}")
+    case.result.update(written_in_state=before)
+    case.check(not (outputs["inj_en"] or outputs["pfd_en"] or outputs["lock"]),
+               f"inj_en, pfd_en and lock are low after the write edge (inj_en {outputs['inj_en']}, "
+               f"pfd_en {outputs['pfd_en']}, lock {outputs['lock']})")
+
+    # Follow the setting to the core
+    if address == BAND_PRESET:
+        searched = await harness.reach(SEARCH_STATES)
+        received = harness.controls["band"]
+        case.check(searched and received == value, f"band search starts from the written preset {value} "
+                   + (f"(band {received})" if searched else "(no search)"))
+    elif address == TRIM_PRESET:
+        calibrated = await harness.reach((GAIN_PULSE_STATE,))
+        received = harness.controls["trim"]
+        case.check(calibrated and received == value, f"the gain pulses run at the written trim preset {value} "
+                   + (f"(trim {received})" if calibrated else "(no gain pulses)"))
+    else:
+        received = None
+    locked = await harness.until_lock()
+    case.check(locked, f"lock rises within {LOCK_PERIODS} periods of the write{harness.failed_calibration()}")
+    if locked:
+        case.result.update(relock_time_s=(harness.periods - 1 - written) * REFERENCE_PERIOD)
+        if address == NSEL:
+            received = harness.controls["nsel"]
+            case.check(received == value and harness.ring_at_n(harness.observed),
+                       f"locked at the written nsel {value} (nsel {received}, ring "
+                       f"{harness.observed.frequency / 1e9:.4f} GHz)")
+        await harness.run(200)
+        case.check(not measure.falls(harness.lock[-201:]), "lock holds for 200 periods")
+    case.result.update(received=received)
+    case.finish()
+
+
+@cocotb.test()
+async def write_bias(dut):
+    await write_in_step(dut, "write_bias", (BIAS_STATE,), 10, BAND_PRESET, 40)
+
+
+@cocotb.test()
+async def write_preset(dut):
+    await write_in_step(dut, "write_preset", (PRESET_STATE,), 2, TRIM_PRESET, 4)
+
+
+@cocotb.test()
+async def write_search(dut):
+    await write_in_step(dut, "write_search", SEARCH_STATES, 3, NSEL, 1)
+
+
+@cocotb.test()
+async def write_calibration(dut):
+    await write_in_step(dut, "write_calibration", GAIN_STATES, 8, TRIM_PRESET, 2)
+
+
+@cocotb.test()
+async def write_acquisition(dut):
+    await write_in_step(dut, "write_acquisition", ACQUIRE_STATES, 2, NSEL, 3)
+
+
+@cocotb.test()
+async def write_align(dut):
+    await write_in_step(dut, "write_align", (ALIGN_STATE,), 1, BAND_PRESET, 24)
+
+
+@cocotb.test()
+async def write_lock_count(dut):
+    await write_in_step(dut, "write_lock_count", (MDLL_STATE,), 10, NSEL, 0)
+
+
+@cocotb.test()
+async def n_change(dut):
+    harness, case = await start(dut, "n_change")
+    await harness.run(100)
+
+    # Change N while locked
+    harness.register(NSEL, 3)
+    written = harness.periods
+    for _ in range(4):
+        await harness.step()
+    fall = next((k - written for k in range(written, harness.periods) if not harness.lock[k]), None)
+    harness.log(f"nsel written while locked, lock fell {fall} periods after the write")
+    case.result.update(lock_fall_periods=fall)
+    case.check(fall == 0, "lock falls on the write edge")
+
+    # Relock at the new N
+    locked = await harness.until_lock()
+    case.check(locked, f"lock rises at N = 18 within {LOCK_PERIODS} periods{harness.failed_calibration()}")
+    if locked:
+        case.result.update(relock_time_s=(harness.periods - 1 - written) * REFERENCE_PERIOD)
+        case.check(harness.controls["nsel"] == 3 and harness.ring_at_n(harness.observed),
+                   f"locked at nsel 3 (nsel {harness.controls['nsel']}, ring "
+                   f"{harness.observed.frequency / 1e9:.4f} GHz)")
+    await harness.run(200)
+    case.finish()
+
+
+@cocotb.test()
+async def vmon_trip(dut):
+    harness, case = await start(dut, "vmon_trip")
+    delays = []
+    for side in ("vhigh", "vlow"):
+        await harness.run(100)
+
+        # Report vctrl beyond a trip level until pre pulls it back, as vmon would
+        setattr(harness, f"force_{side}", True)
+        trip = harness.periods
+        preset = False
+        for _ in range(VMON_HOLD_LIMIT):
+            outputs, _ = await harness.step()
+            if outputs["pre"]:
+                preset = True
+                setattr(harness, f"force_{side}", False)
+            if preset and not outputs["lock"]:
+                break
+        setattr(harness, f"force_{side}", False)
+        fall = next((k - trip for k in range(trip, harness.periods) if not harness.lock[k]), None)
+        delays.append(fall)
+        harness.log(f"{side} forced from period {trip}, lock fell after {fall} periods")
+        case.check(fall is not None and fall <= VMON_PERIODS, f"lock falls within {VMON_PERIODS} periods of {side} "
+                   f"({'no fall' if fall is None else f'fell after {fall}'})")
+        case.check(preset, f"the sequence restarts with vctrl preset after {side}")
+        locked = await harness.until_lock()
+        case.check(locked, f"lock rises again after {side}{harness.failed_calibration()}")
+    case.result.update(lock_fall_periods=delays)
+    await harness.run(200)
+    case.finish()
+
+
+async def reset_in_step(dut, name, states, into):
+    harness = new_harness(dut, name)
+    await harness.reset()
+    case = Case(name, harness)
+    reached = await harness.reach(states, into)
+    case.check(reached, f"the sequence reaches state {states[0]} for {into} periods")
+
+    # Reset again and check what the core receives in reset
+    harness.dut.rst_n.value = 0
+    for _ in range(RESET_PERIODS):
+        outputs, _ = await harness.step()
+    held = {name: outputs[name] for name in ("inj_en", "pfd_en", "cal_up", "cal_dn", "pre", "band", "trim", "nsel")}
+    case.check(held == dict(inj_en=0, pfd_en=0, cal_up=0, cal_dn=0, pre=1, band=32, trim=3, nsel=2),
+               f"reset holds the loop open with the reset presets ({held})")
+    harness.dut.rst_n.value = 1
+    harness.release = harness.periods
+    locked = await harness.until_lock()
+    case.check(locked, f"lock rises within {LOCK_PERIODS} periods of the second release{harness.failed_calibration()}")
+    if locked:
+        case.result.update(lock_time_s=measure.lock_time(harness.lock, harness.release))
+    await harness.run(200)
+    case.finish()
+
+
+@cocotb.test()
+async def reset_search(dut):
+    await reset_in_step(dut, "reset_search", SEARCH_STATES, 24)
+
+
+@cocotb.test()
+async def reset_calibration(dut):
+    await reset_in_step(dut, "reset_calibration", (GAIN_PULSE_STATE,), 4)
+
+
+async def loss_in_step(dut, name, states):
+    harness = new_harness(dut, name)
+    await harness.reset()
+    case = Case(name, harness)
+    reached = await harness.reach(states, 2)
+    case.check(reached and harness.cal[-1], f"the sequence reaches state {states[0]} with a cal pulse")
+
+    # Stop the reference low while the pulses run
+    stop = harness.periods
+    await harness.run(LOSS_PERIODS, reference=False)
+    pulses = [k - stop for k in range(stop, harness.periods) if harness.cal[k]]
+    last = pulses[-1] if pulses else None
+    harness.log(f"reference stopped for {LOSS_PERIODS} periods, {len(pulses)} periods with a cal pulse, "
+                f"the last {last} periods after the stop")
+    case.result.update(cal_periods_while_lost=len(pulses))
+    case.check(last is None or last < WATCHDOG_PERIODS,
+               f"cal_up and cal_dn stop within {WATCHDOG_PERIODS} periods of the loss ({len(pulses)} periods "
+               f"with a pulse in {LOSS_PERIODS})")
+
+    # Bring the reference back, which must restart the sequence
+    back = harness.periods
+    await harness.run(RESTART_PERIODS)
+    restarted = PRESET_STATE in harness.states[back:]
+    case.check(restarted, f"the sequence returns to the preset step within {RESTART_PERIODS} periods of the return")
+    locked = await harness.until_lock()
+    case.check(locked, f"lock rises within {LOCK_PERIODS} periods of the return{harness.failed_calibration()}")
+    if locked:
+        case.result.update(relock_time_s=(harness.periods - 1 - back) * REFERENCE_PERIOD)
+    await harness.run(200)
+    case.finish()
+
+
+@cocotb.test()
+async def reference_loss_calibration(dut):
+    await loss_in_step(dut, "reference_loss_calibration", (GAIN_PULSE_STATE,))
+
+
+@cocotb.test()
+async def reference_loss_acquisition(dut):
+    await loss_in_step(dut, "reference_loss_acquisition", (ACQUIRE_PULSE_STATE,))
+
+
+@cocotb.test()
+async def watchdog_phase(dut):
+    harness, case = await start(dut, "watchdog_phase")
+    await harness.run(100)
+
+    # Put div's rising edge just before and just after the reference edge in turn
+    harness.div_shift = lambda period: STRADDLE_SHIFT if period % 2 else -STRADDLE_SHIFT
+    shifted = harness.periods
+    await harness.run(STRADDLE_PERIODS)
+    harness.div_shift = None
+    falls = [k - shifted for k in measure.falls(harness.lock) if k >= shifted]
+    harness.log(f"div straddling the reference edge for {STRADDLE_PERIODS} periods, lock fell "
+                f"{'never' if not falls else f'after {falls[0]} periods'}")
+    case.result.update(lock_falls=len(falls))
+    case.check(not falls, f"lock holds while div's rising edge straddles the reference edge ({len(falls)} falls)")
+    await harness.run(200)
     case.finish()

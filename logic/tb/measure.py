@@ -122,3 +122,54 @@ def worst_gain_error(gains, target=0.09):
         raise MeasurementFailed("a gain is not a number")
     worst = max(values, key=lambda value: abs(value / target - 1))
     return abs(worst / target - 1), worst
+
+
+def stale_n_periods(nsel, on):
+    """Periods in which injection, the detector or lock is on while nsel differs from its value in the last period
+    with all three off. The first period counts as off, so a change there is not judged."""
+    codes = []
+    for value in nsel:
+        if isinstance(value, bool) or value not in (0, 1, 2, 3):
+            raise MeasurementFailed(f"nsel holds {value!r}, not a 2-bit code")
+        codes.append(int(value))
+    flags = _flags(on, "on")
+    if len(codes) != len(flags):
+        raise MeasurementFailed(f"{len(codes)} nsel codes against {len(flags)} enable flags")
+    stale = []
+    settled = codes[0] if codes else None
+    for k, (code, active) in enumerate(zip(codes, flags)):
+        if not active:
+            settled = code
+        elif code != settled:
+            stale.append(k)
+    return stale
+
+
+def trips_while_locked(lock, beyond, limit):
+    """Crossings of a vmon trip level met with lock high, each with the period in which lock fell.
+
+    A crossing is the first period of a run in which the model's vctrl lies beyond a trip level, and it counts when
+    lock is high somewhere in that run. The fall is None when lock is still high limit periods after the first locked
+    period of the run.
+    """
+    flags = _flags(lock, "lock")
+    outside = _flags(beyond, "beyond")
+    if len(flags) != len(outside):
+        raise MeasurementFailed(f"{len(flags)} lock flags against {len(outside)} vmon flags")
+    if limit < 1:
+        raise MeasurementFailed(f"a limit of {limit} periods cannot be met")
+    crossings = []
+    k = 0
+    while k < len(outside):
+        if not outside[k]:
+            k += 1
+            continue
+        stop = k
+        while stop < len(outside) and outside[stop]:
+            stop += 1
+        locked = [j for j in range(k, stop) if flags[j]]
+        if locked:
+            fall = next((j for j in range(locked[0], len(flags)) if not flags[j]), None)
+            crossings.append((k, None if fall is None or fall - locked[0] > limit else fall))
+        k = stop
+    return crossings

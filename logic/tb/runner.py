@@ -10,7 +10,10 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[2]
 LOGIC = ROOT / "logic"
 CASES = ("cold_12", "cold_14", "cold_16", "cold_18", "cal_fail", "reference_loss_low", "reference_loss_high",
-         "register_write", "temperature_ramp", "gaussian_error", "window_phase", "reference_step")
+         "register_write", "temperature_ramp", "gaussian_error", "window_phase", "reference_step", "vmon_trip",
+         "write_bias", "write_preset", "write_search", "write_calibration", "write_acquisition", "write_align",
+         "write_lock_count", "n_change", "reset_search", "reset_calibration", "reference_loss_calibration",
+         "reference_loss_acquisition", "watchdog_phase")
 
 
 def sources():

@@ -8,7 +8,8 @@ module tb_top;
     logic [5:0] observed = '0;
     logic [9:0] count = '0;
     logic [3:0] div_edges = '0;
-    logic [47:0] div_delays = '0;
+    logic [55:0] div_rises = '0;
+    logic [55:0] div_falls = '0;
     logic       rst_n = 1'b1;
     logic [3:0] reg_addr = 4'h0;
     logic [7:0] reg_wdata = 8'h00;
@@ -17,8 +18,7 @@ module tb_top;
     logic tick = 1'b0;
     logic sample = 1'b0;
     logic ref_clk = 1'b0;
-    logic div;
-    logic [3:0] div_slot = '0;
+    logic div = 1'b0;
 
     logic [7:0] reg_rdata;
     logic [5:0] band;
@@ -50,17 +50,12 @@ module tb_top;
     assign controls = {cal_fail, lock, bias_en, pre, cnt_rst_n, cnt_en, cal_dn, cal_up, pfd_en, align, inj_en, nsel,
                        trim, band, reg_rdata};
 
-    // Replay each slot's div edges in the next slot, as 200 ps pulses
-    genvar i;
-    generate
-        for (i = 0; i < 4; i++) begin : edge_slot
-            always @(posedge tick)
-                if (div_edges > i) begin
-                    #(div_delays[12 * i +: 12]) div_slot[i] = 1'b1;
-                    #200 div_slot[i] = 1'b0;
-                end
-        end
-    endgenerate
-    assign div = |div_slot;
+    // Replay each slot's div edges in the next slot, timed from 500 ps before its reference edge
+    always @(negedge sample)
+        for (int i = 0; i < 4; i++)
+            if (div_edges > i) begin
+                div <= #(div_rises[14 * i +: 14]) 1'b1;
+                div <= #(div_falls[14 * i +: 14]) 1'b0;
+            end
 
 endmodule
