@@ -3,6 +3,7 @@
 module count_window (
     input  logic       clock,
     input  logic       reset_n,
+    input  logic       clear,
     input  logic       start,
     input  logic       long_window,
     input  logic [9:0] count,
@@ -28,6 +29,13 @@ module count_window (
             cnt_rst_n <= 1'b0;
             done      <= 1'b0;
             value     <= '0;
+        end else if (clear) begin
+            // Drop a window that a restart or a disable overtook
+            phase     <= IDLE;
+            remaining <= '0;
+            cnt_en    <= 1'b0;
+            cnt_rst_n <= 1'b0;
+            done      <= 1'b0;
         end else begin
             done <= 1'b0;
             case (phase)

@@ -4,6 +4,7 @@ module lock_detect (
     input  logic clock,
     input  logic reset_n,
     input  logic enable,
+    input  logic clear,
     input  logic near,
     input  logic far,
     output logic lock
@@ -20,7 +21,7 @@ module lock_detect (
             near_run <= '0;
             far_run  <= '0;
             lock     <= 1'b0;
-        end else if (!enable) begin
+        end else if (!enable || clear) begin
             near_run <= '0;
             far_run  <= '0;
             lock     <= 1'b0;

@@ -13,10 +13,10 @@ module registers (
     input  logic [9:0] last_count,
     output logic [7:0] reg_rdata,
     output logic       enable,
-    output logic [1:0] nsel,
+    output logic [1:0] nsel_preset,
     output logic [5:0] band_preset,
     output logic [3:0] trim_preset,
-    output logic       setting_written
+    output logic       setting_write
 );
 
     localparam logic [3:0] CONTROL = 4'h0;
@@ -30,33 +30,24 @@ module registers (
     localparam logic [3:0] COUNT_LOW = 4'h8;
     localparam logic [3:0] COUNT_HIGH = 4'h9;
 
+    // A write of a setting restarts the loop on the edge that takes it
+    assign setting_write = reg_we && (reg_addr == NSEL || reg_addr == BAND_PRESET || reg_addr == TRIM_PRESET);
+
     // Writes
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
-            enable          <= 1'b1;
-            nsel            <= 2'd2;
-            band_preset     <= 6'd32;
-            trim_preset     <= 4'd3;
-            setting_written <= 1'b0;
-        end else begin
-            setting_written <= 1'b0;
-            if (reg_we)
-                case (reg_addr)
-                    CONTROL: enable <= reg_wdata[0];
-                    NSEL: begin
-                        nsel            <= reg_wdata[1:0];
-                        setting_written <= 1'b1;
-                    end
-                    BAND_PRESET: begin
-                        band_preset     <= reg_wdata[5:0];
-                        setting_written <= 1'b1;
-                    end
-                    TRIM_PRESET: begin
-                        trim_preset     <= reg_wdata[3:0];
-                        setting_written <= 1'b1;
-                    end
-                    default: ;
-                endcase
+            enable      <= 1'b1;
+            nsel_preset <= 2'd2;
+            band_preset <= 6'd32;
+            trim_preset <= 4'd3;
+        end else if (reg_we) begin
+            case (reg_addr)
+                CONTROL:     enable <= reg_wdata[0];
+                NSEL:        nsel_preset <= reg_wdata[1:0];
+                BAND_PRESET: band_preset <= reg_wdata[5:0];
+                TRIM_PRESET: trim_preset <= reg_wdata[3:0];
+                default: ;
+            endcase
         end
 
     // Reads, registered on the reference clock
@@ -66,7 +57,7 @@ module registers (
         else
             case (reg_addr)
                 CONTROL:     reg_rdata <= {7'd0, enable};
-                NSEL:        reg_rdata <= {6'd0, nsel};
+                NSEL:        reg_rdata <= {6'd0, nsel_preset};
                 BAND_PRESET: reg_rdata <= {2'd0, band_preset};
                 TRIM_PRESET: reg_rdata <= {4'd0, trim_preset};
                 STATUS:      reg_rdata <= status;

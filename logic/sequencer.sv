@@ -5,18 +5,22 @@ module sequencer (
     input  logic       reset_n,
     input  logic       restart_n,
     input  logic       enable,
-    input  logic       setting_written,
-    input  logic [1:0] nsel,
+    input  logic       setting_write,
+    input  logic [1:0] nsel_preset,
     input  logic [5:0] band_preset,
     input  logic [3:0] trim_preset,
     input  logic       vlow,
     input  logic       vhigh,
     input  logic       window_done,
     input  logic [9:0] window_value,
+    output logic       restart,
+    output logic       window_clear,
     output logic       window_start,
     output logic       window_long,
+    output logic [1:0] nsel,
     output logic [5:0] band,
     output logic [3:0] trim,
+    output logic       armed,
     output logic       inject,
     output logic       align_request,
     output logic       compare,
@@ -115,6 +119,15 @@ module sequencer (
     assign state_code = state;
     assign gain_change = (change > 10'd255) ? 8'd255 : change[7:0];
 
+    // Restart request: a lost reference, a setting written, or vctrl beyond a vmon trip in MDLL mode
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            restart <= 1'b0;
+        else
+            restart <= enable && (!restart_n || setting_write || (state == MDLL && (vlow || vhigh)));
+
+    assign window_clear = restart || !enable;
+
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state           <= BIAS;
@@ -134,8 +147,10 @@ module sequencer (
             retried         <= 1'b0;
             window_start    <= 1'b0;
             window_long     <= 1'b0;
+            nsel            <= 2'd2;
             band            <= 6'd32;
             trim            <= 4'd3;
+            armed           <= 1'b0;
             inject          <= 1'b0;
             align_request   <= 1'b0;
             compare         <= 1'b0;
@@ -153,21 +168,20 @@ module sequencer (
             if (!enable) begin
                 // Stop with the loop open and the bias off
                 state    <= IDLE;
+                armed    <= 1'b0;
                 inject   <= 1'b0;
                 compare  <= 1'b0;
                 pre      <= 1'b1;
                 bias_en  <= 1'b0;
                 cal_fail <= 1'b0;
-                band     <= band_preset;
-                trim     <= trim_preset;
-            end else if (!restart_n || setting_written
-                         || (state == MDLL && (vlow || vhigh))) begin
+            end else if (restart) begin
                 // Drop lock and search again, after the preset has pulled vctrl back
                 if (state == IDLE || state == BIAS)
                     state <= BIAS;
                 else
                     state <= PRESET;
                 wait_count <= '0;
+                armed      <= 1'b0;
                 inject     <= 1'b0;
                 compare    <= 1'b0;
                 pre        <= 1'b1;
@@ -195,6 +209,7 @@ module sequencer (
                         wait_count <= wait_count + 6'd1;
                         if (wait_count >= 6'(PRESET_PERIODS - 1)) begin
                             state         <= SEARCH;
+                            nsel          <= nsel_preset;
                             band          <= band_preset;
                             trim          <= trim_preset;
                             step          <= 5'd16;
@@ -224,6 +239,7 @@ module sequencer (
                                 cal_fail <= 1'b1;
                             end else begin
                                 state        <= GAIN_FIRST;
+                                armed        <= 1'b1;
                                 pre          <= 1'b0;
                                 window_start <= 1'b1;
                                 window_long  <= 1'b1;
@@ -340,8 +356,9 @@ module sequencer (
 
                     MDLL: ;
 
-                    // Injection stays off until a restart
+                    // Injection and the watchdog stay off until a restart
                     FAIL: begin
+                        armed   <= 1'b0;
                         inject  <= 1'b0;
                         compare <= 1'b0;
                         pre     <= 1'b1;
@@ -349,6 +366,12 @@ module sequencer (
 
                     default: state <= FAIL;
                 endcase
+            end
+
+            // A written setting turns injection and the detector off on the edge that takes it
+            if (setting_write) begin
+                inject  <= 1'b0;
+                compare <= 1'b0;
             end
         end
 

@@ -1,18 +1,20 @@
 // Two-flop synchroniser
 
-module synchronizer (
-    input  logic clock,
-    input  logic reset_n,
-    input  logic d,
-    output logic q
+module synchronizer #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clock,
+    input  logic             reset_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
 );
 
-    logic stage;
+    logic [WIDTH-1:0] stage;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
-            stage <= 1'b0;
-            q     <= 1'b0;
+            stage <= '0;
+            q     <= '0;
         end else begin
             stage <= d;
             q     <= stage;

@@ -56,9 +56,16 @@ module reset_test;
             @(posedge ref_clk) #100 check("in reset");
         end
         if (inj_en !== 1'b0 || pfd_en !== 1'b0 || cal_up !== 1'b0 || cal_dn !== 1'b0 || pre !== 1'b1
-            || band !== 6'd32 || trim !== 4'd3) begin
-            $display("reset_test: reset state wrong (inj_en %b pfd_en %b cal_up %b cal_dn %b pre %b band %0d trim %0d)",
-                     inj_en, pfd_en, cal_up, cal_dn, pre, band, trim);
+            || band !== 6'd32 || trim !== 4'd3 || nsel !== 2'd2) begin
+            $display("reset_test: reset state wrong (inj_en %b pfd_en %b cal_up %b cal_dn %b pre %b band %0d trim %0d nsel %0d)",
+                     inj_en, pfd_en, cal_up, cal_dn, pre, band, trim, nsel);
+            reset_state_errors++;
+        end
+
+        // The watchdog must be disarmed and quiet, and no restart pending
+        if (dut.armed !== 1'b0 || dut.lost !== 1'b0 || dut.restart !== 1'b0 || cnt_en !== 1'b0) begin
+            $display("reset_test: watchdog or restart wrong in reset (armed %b lost %b restart %b cnt_en %b)",
+                     dut.armed, dut.lost, dut.restart, cnt_en);
             reset_state_errors++;
         end
         $display("reset_test: reset held for 8 periods");
