@@ -87,11 +87,13 @@ def main():
     # Every case of the cocotb bench, one simulation each
     for case in runner.CASES if parameters_path else ():
         print(f"logic: case {case}")
+        before = cpu_seconds()
         try:
             results[case] = runner.run([case], parameters_path, folder / case, seed=SEED)[case]
             print("logic: " + describe(case, results[case]))
         except Exception as error:  # a case that cannot run counts as failed
             print(f"logic: case {case} could not run: {type(error).__name__}: {error}")
+        print(f"logic: case {case} took {cpu_seconds() - before:.1f} s of CPU")
 
     # Figures
     missing = [case for case in runner.CASES if case not in results]

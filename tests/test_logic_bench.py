@@ -20,3 +20,15 @@ def test_cold_start_and_failed_calibration(tmp_path):
 def test_unknown_case_fails(tmp_path):
     with pytest.raises(ValueError):
         runner.run(["cold_20"], tmp_path / "missing.json", tmp_path / "run")
+
+
+def test_mode_changes(tmp_path):
+    parameters = tmp_path / "nominal.json"
+    nominal().save(parameters)
+    cases = ["write_calibration", "write_lock_count", "reference_loss_calibration", "watchdog_phase"]
+    print(f"running {', '.join(cases)} in Icarus against the hand-set parameters")
+    results = runner.run(cases, parameters, tmp_path / "run")
+    for case in cases:
+        assert results[case]["passed"], (case, results[case]["failures"])
+        assert results[case]["stale_n_periods"] == 0
+    assert results["reference_loss_calibration"]["cal_periods_while_lost"] < 8
