@@ -43,9 +43,13 @@ def reset_test(folder):
 
 def describe(name, result):
     words = [f"{name}:", "passed" if result.get("passed") else "FAILED"]
-    if "lock_time_s" in result:
+    if "gain" in result:
         words.append(f"lock after {result['lock_time_s'] / 1e-6:.3f} us, band {result['band']}, trim {result['trim']}, "
                      f"g {result['gain']:.4f}")
+    elif "lock_time_s" in result:
+        words.append(f"lock after {result['lock_time_s'] / 1e-6:.3f} us")
+    if "relock_time_s" in result:
+        words.append(f"relock after {result['relock_time_s'] / 1e-6:.3f} us")
     words.append(f"early locks {result.get('early_locks', 0)}")
     for failure in result.get("failures", []):
         words.append(f"[{failure}]")
