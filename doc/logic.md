@@ -163,7 +163,7 @@ The deliberate test bug `tests/faults/fault_lock_count.patch` makes the lock det
 
 ## Results
 
-These figures come from the edge-by-edge model fitted at tt (schematic netlists of the blocks, rings at 25, -40 and 125 C) with the logic in Icarus, from one run of `signoff sim signoff/mdll.toml logic --corner tt` on commit 6113c9b, seed 0. The bench printed `failures = 2`, `early_locks = 0` and `unknown_outputs = 0`, and took 531 s of CPU. The cases took 140 s of it, of which the 14 mode-change cases took 17 s, and the rest went to the model's fit and the reset test.
+These figures come from the edge-by-edge model fitted at tt (schematic netlists of the blocks, rings at 25, -40 and 125 C) with the logic in Icarus, from one run of `signoff sim signoff/mdll.toml logic --corner tt` on commit 6113c9b, seed 0. The bench printed `failures = 2`, `early_locks = 0` and `unknown_outputs = 0`, and took 531 s of CPU. The cases took 140 s of it, of which the 14 mode-change cases took 17 s, and the rest went to the model's fit and the reset test. In that run the bench's summary line for reset_search and reset_calibration stopped on a missing key and read "could not run", although both cases had written passing results and were counted as passed. The summary line was mended afterwards, which changes no figure.
 
 | Case | N | Lock time | Band | Trim | g at lock |
 |---|---|---|---|---|---|
