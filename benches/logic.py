@@ -43,9 +43,13 @@ def reset_test(folder):
 
 def describe(name, result):
     words = [f"{name}:", "passed" if result.get("passed") else "FAILED"]
-    if "lock_time_s" in result:
+    if "gain" in result:
         words.append(f"lock after {result['lock_time_s'] / 1e-6:.3f} us, band {result['band']}, trim {result['trim']}, "
                      f"g {result['gain']:.4f}")
+    elif "lock_time_s" in result:
+        words.append(f"lock after {result['lock_time_s'] / 1e-6:.3f} us")
+    if "relock_time_s" in result:
+        words.append(f"relock after {result['relock_time_s'] / 1e-6:.3f} us")
     words.append(f"early locks {result.get('early_locks', 0)}")
     for failure in result.get("failures", []):
         words.append(f"[{failure}]")
@@ -87,11 +91,13 @@ def main():
     # Every case of the cocotb bench, one simulation each
     for case in runner.CASES if parameters_path else ():
         print(f"logic: case {case}")
+        before = cpu_seconds()
         try:
             results[case] = runner.run([case], parameters_path, folder / case, seed=SEED)[case]
             print("logic: " + describe(case, results[case]))
         except Exception as error:  # a case that cannot run counts as failed
             print(f"logic: case {case} could not run: {type(error).__name__}: {error}")
+        print(f"logic: case {case} took {cpu_seconds() - before:.1f} s of CPU")
 
     # Figures
     missing = [case for case in runner.CASES if case not in results]
