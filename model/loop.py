@@ -278,7 +278,11 @@ class Loop:
             self._advance(state, controls, max(time, state.time), slope)
             if not counting:
                 state.count = count
+
+            # Land on the event's phase; a step that stops a rounding error short must still count its edge
             if target is not None:
+                if counting:
+                    state.count += max(math.floor(target + 1e-12), 0) - max(math.floor(state.phase + 1e-12), 0)
                 state.phase = target
             if target is None:
                 state.events = tuple(event for event in state.events if event != (time, kind))

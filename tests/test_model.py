@@ -85,6 +85,27 @@ def test_mdll_counts_n_edges_and_settles():
     assert last - first == 10 * 16
 
 
+@pytest.mark.parametrize("short", [0.0, 2e-12])
+def test_free_ring_counts_every_edge_when_a_step_stops_short(monkeypatch, short):
+    print(f"a 64-period count of the free ring equals f x window within one, with every step to an event "
+          f"stopping {short:g} cycles short of it")
+    exact = Loop._time_to_phase
+
+    def stopping_short(self, state, controls, target, slope):
+        time = exact(self, state, controls, target, slope)
+        return time - short / self.frequency(controls.band, state.vctrl) if time > state.time else time
+
+    monkeypatch.setattr(Loop, "_time_to_phase", stopping_short)
+    idle = dataclasses.replace(MDLL, band=30, inj_en=False, pfd_en=False, pre=True)
+    loop = Loop(QUIET)
+    loop.period(dataclasses.replace(idle, cnt_rst_n=False))
+    for _ in range(64):
+        loop.period(dataclasses.replace(idle, cnt_en=True))
+    count = loop.period(idle).count
+    expected = loop.frequency(idle.band, QUIET.vpre) * 64 * REF_PERIOD
+    assert count == pytest.approx(expected, abs=1.0)
+
+
 def test_error_sign_follows_the_ring():
     print("a ring that runs fast has its Nth edge early, so e < 0, and the pump raises vctrl less than it lowers it")
     loop = Loop(QUIET, vctrl=0.36)

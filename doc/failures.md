@@ -205,3 +205,6 @@ The fit now runs the lock band of every N, a select run (ring, select counter an
 
 ## Model fit: the local run had no select counter flip-flop
 `make model` stopped in its select run with "unknown subckt" for the select counter's flip-flop, because the fit built its local cell netlist from a list of blocks without tspc_dff. Under signoff the fit takes the bench's netlist, which holds every cell, so only the local run failed. The fit's block list now holds tspc_dff, and the local fit at tt ran to its end (5.3 minutes of ngspice CPU).
+
+## Model: a count window lost ring edges
+After the logic's mode-change repairs, the logic bench's reference_loss_low case ended its relock in cal_fail at tt, because the acquisition check counted 1004 where the ring made 1024. The model moves the ring's phase to each event's time and then sets it to the event's phase exactly. A step that stopped a rounding error short of an event on a whole cycle (the Nth edge, where the select counter's origin restarts) left that cycle uncounted, so a 64-period count could read up to about 20 low. The model now counts the cycles between the step's end and the event's phase when it lands on it. A model test forces every step to stop 2e-12 cycles short and requires the free ring's 64-period count to equal its frequency times the window within one (646 against 689 before the fix), and the case passed against the model fitted at tt.
