@@ -117,3 +117,73 @@ The first build locked at tt, ss and ff but missed static_phase, sel_margin, ref
      - serious
      - The pump trims from 6 to 36 uA in 2 uA steps, adjacent codes within a factor of 1.2 near 12 uA. The leakage limit scales with Icp (0.75 nA at 6 uA).
      - Row bandwidth over N and over vctrl = 0.2 V, vdd/2 and vdd - 0.2 V (model bench), and the logic bench's window-phase case (g within 0.09 +- 20 %).
+
+Third reading, after the second build
+-------------------------------------
+
+The second build locked at every corner and every cold start locked in the model, but its logic bench followed the sequence's ordinary path with two disturbances, and the jitter estimate's arithmetic had no known-answer test. A reading of the logic, the model and the measurements found the cases below. Each logic case was run against the logic before its repair and failed there, unless the last column says otherwise (the logic guide, section Verification, gives each failure).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR16
+     - A watchdog armed from the end of the bias step. At tt, N = 18 and the default band 32 the ring runs at 2.5 GHz, so div's period holds 1.7 to 1.8 reference periods, a toggle sampled on div reads "no edge" in about three periods of four, and the sequence returns to the preset for ever. Armed only with injection, as built, it leaves cal_up or cal_dn running when the reference is lost during the gain pulses or acquisition.
+     - serious
+     - The watchdog counts reference edges with a 3-bit Gray counter sampled on div's falling edge and is armed from the start of gain calibration until cal_fail or a restart, and its restart stops the cal pulses.
+     - Logic bench cases reference_loss_calibration and reference_loss_acquisition, and cold_12 to cold_18 from the default band preset, each requiring the preset step to pass once.
+   * - L1
+     - A restart while a count window runs leaves the window running, so band search takes the old 64-period count against its 16-period target. A write of trim_preset during gain calibration ends in cal_fail.
+     - serious
+     - The count window is cleared on every restart and whenever the loop is disabled.
+     - Logic bench case write_calibration, and a write in each other step of the sequence (write_bias, write_preset, write_search, write_acquisition, write_align, write_lock_count).
+   * - L2
+     - A write to nsel reaches the select counter at once, while inj_en, pfd_en and lock clear one and two edges later, so for two reference periods the divider runs at the new N with injection and the detector on and lock high.
+     - serious
+     - nsel, band and trim reach the core only from the sequencer's own copies, loaded in the preset step, and a write clears inj_en, pfd_en and lock on the same edge.
+     - Logic bench cases n_change and write_lock_count, and in every case a check that nsel never changes while inj_en, pfd_en or lock is high.
+   * - L3
+     - vlow and vhigh enter the restart decision, and near and far the lock detector, without synchronisers.
+     - moderate
+     - Two-flop synchronisers on ref_clk, and one registered restart request for the whole sequencer.
+     - Logic bench case vmon_trip (lock falls and returns). It passed before the repair too, because the testbench never changes these inputs on a clock edge, so no case shows the missing synchroniser.
+   * - L4
+     - The watchdog samples a toggle of ref_clk on div's rising edge, whose phase against the reference edge is free while injecting, so samples that straddle the toggle read as a lost reference and force a relock.
+     - serious
+     - The Gray count of DR16 is sampled on div's falling edge, half a reference period from the reference edge while injecting.
+     - Logic bench case watchdog_phase (div's rising edge 2 ps either side of the reference edge for 200 periods, lock holds).
+   * - M1
+     - The jitter estimate's arithmetic (the ISF from the kicks, kappa, the flicker, pump and reference terms) had no known-answer test, so a factor of 2, or kicks that miss the ring and give an ISF near zero, passed every test.
+     - serious
+     - The arithmetic is in the model's noise-source functions, which take arrays. Kicks that do not move the ring's edges beyond their scatter stop the fit.
+     - Model tests of the noise sources against known ISFs, flat spectra, closed forms and time-domain runs (``tests/test_model_sources.py``), and of the sampled loop's edge spectrum against its recurrence run in time.
+   * - M2
+     - Loading a fitted parameters file filled missing fields with hand-set defaults, silently.
+     - moderate
+     - A file that says it was fitted must hold every field that the fit writes, and the error names the missing ones.
+     - Model tests of a fitted file with a field removed, a hand-set file and garbled files.
+   * - M3
+     - The settled error took the injected place as the place of largest deviation, so with two deviating places it reported the wrong one.
+     - serious
+     - The injected period is the output period that holds a reference edge.
+     - Measurement tests with two deviating places in both orders, and with the output delayed anywhere within a ring period.
+   * - M4
+     - The noise loop's equation was written as d[k+1] = (1 - g) d[k] - (g/T) e[k], which with e = T d runs twice as fast as the loop, while the code implements d[k+1] = d[k] - (g/T) e[k].
+     - minor
+     - The model guide and the code's description give the equation that the code implements.
+     - The edge spectrum against the recurrence run in time, which a factor (1 - g) breaks.
+   * - M5
+     - The pulse reach, the skew either side of the zero that carries the pulse gain, was set by hand to 5 ps.
+     - moderate
+     - The fit takes it at each vctrl point from where the near and far lines of its comparisons cross.
+     - Model tests of lines with a known crossing and of lines that do not cross on the early side.
+   * - M6
+     - The model lost a ring edge whenever a step stopped a rounding error short of a whole-cycle event, so a 64-period count could read about 20 low and a relock ended in cal_fail (found by the logic bench's reference_loss_low case after the repairs above).
+     - serious
+     - The model counts the cycles between a step's end and the event's phase when it lands on it.
+     - Model test of the free ring's count with every step stopping short, and the logic bench's reference_loss_low case.
