@@ -34,26 +34,26 @@ Injection starts with an align step. On a falling reference edge the multiplexer
 
 ## Start-up and control logic
 
-The control logic (SystemVerilog, top `mdll_logic`) runs on ref_clk, and its reference watchdog on div. After rst_n is released the sequence below runs by itself. A cold start takes 470 reference periods plus one for each acquisition pulse, about 1.9 to 2.0 µs, so the lock time includes the band search. The guide "Control logic" gives each step in full.
+The control logic (SystemVerilog, top `mdll_logic`) runs on ref_clk, and its reference watchdog on div. After rst_n is released the sequence below runs by itself. A cold start takes 472 reference periods plus one for each acquisition pulse, about 1.9 to 2.0 µs, so the lock time includes the band search. The guide "Control logic" gives each step in full.
 
 | Step | What the logic drives | Periods | Time |
 |---|---|---|---|
 | Reset release and bias | bias_en high, pre high | 33 | 0.13 µs |
-| Preset | pre high, so vctrl sits at vpre | 8 | 0.03 µs |
+| Preset | pre high, so vctrl sits at vpre, then nsel, band and trim taken from their registers | 8 | 0.03 µs |
 | Band search | six 16-period counts, pre high, injection off | 126 | 0.50 µs |
 | Gain calibration | 64-period count, 16 cal_up pulses, 64-period count, trim search | 169 | 0.68 µs |
 | Acquisition | cal_up or cal_dn pulses, then a 64-period check | pulses + 68 | 0.27 µs and 4 ns a pulse |
 | Align | align and inj_en, then pfd_en one period later | 1 | 4 ns |
 | Lock count | 64 consecutive near periods | 65 | 0.26 µs |
 
-A write to nsel, band_preset or trim_preset while enabled, or a vmon trip in MDLL mode, drops lock and restarts the sequence at the preset step. A band search that ends outside its target, a saturated trim or two missed acquisitions set cal_fail, and injection and lock then stay off. If 2 divided periods pass with no reference edge, the watchdog clears inj_en, pfd_en and lock, and the sequence restarts when the reference returns.
+A write to nsel, band_preset or trim_preset while enabled turns inj_en, pfd_en and lock off on the edge that takes it, and a vmon trip in MDLL mode drops lock. Either restarts the sequence at the preset step and clears any count window in progress, and the core takes the written setting at the end of that step. A band search that ends outside its target, a saturated trim or two missed acquisitions set cal_fail, and injection and lock then stay off. The watchdog is armed from the start of the gain calibration until cal_fail or a restart. If 2 divided periods pass with no reference edge, it clears inj_en, pfd_en, the cal pulses and lock, and the sequence restarts when the reference returns.
 
 ### Ports of the logic
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | ref_clk | in | 1 | Reference clock from refbuf, 250 MHz |
-| div | in | 1 | Ring divided by N, clock of the watchdog |
+| div | in | 1 | Ring divided by N; the watchdog samples its reference-edge count on div's falling edge |
 | rst_n | in | 1 | Asynchronous reset, active low, released in step with each clock |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | Register port, sampled on ref_clk |
 | near, far | in | 1, 1 | Last comparison within 20 ps, beyond 30 ps |
@@ -62,7 +62,7 @@ A write to nsel, band_preset or trim_preset while enabled, or a vmon trip in MDL
 | reg_rdata | out | 8 | Register read data, registered on ref_clk |
 | band | out | 6 | Band code, higher is slower |
 | trim | out | 4 | Pump trim, Icp = 6 µA + 2 µA × trim |
-| nsel | out | 2 | N = 12 + 2 nsel |
+| nsel | out | 2 | N = 12 + 2 nsel, the sequencer's copy of the nsel register |
 | inj_en | out | 1 | Injection enable |
 | align | out | 1 | Align step, from a falling reference edge to the next rising one |
 | pfd_en | out | 1 | Detector enable |
@@ -75,12 +75,12 @@ A write to nsel, band_preset or trim_preset while enabled, or a vmon trip in MDL
 
 ### Registers
 
-Writes take effect on the next ref_clk rising edge. Reads return the register addressed on the previous edge.
+Writes take effect on the next ref_clk rising edge, and a written nsel, band preset or trim preset reaches the core in the next preset step. Reads return the register addressed on the previous edge.
 
 | Address | Name | Bits | Reset | Access | Function |
 |---|---|---|---|---|---|
 | 0x0 | control | 0 | 1 | read/write | enable: 0 stops the loop with the bias off, 1 starts the sequence |
-| 0x1 | nsel | 1:0 | 2 | read/write | N = 12 + 2 nsel |
+| 0x1 | nsel | 1:0 | 2 | read/write | N = 12 + 2 nsel, from the next preset step |
 | 0x2 | band_preset | 5:0 | 32 | read/write | First code of the band search, and the band held in reset |
 | 0x3 | trim_preset | 3:0 | 3 | read/write | Trim used for gain calibration, and the trim held in reset |
 | 0x4 | status | 3:0 | 0 | read | Sequencer state |
