@@ -12,6 +12,7 @@ sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Pa
 import numpy
 
 from mdll import loop, measure, spice
+from mdll.loop import after_restart, edges, ring_errors
 from model import compare, fit
 from model.parameters import FitError
 
@@ -33,31 +34,6 @@ SHORT_PERIODS = 10
 # (two for its synchronizer, two silent), and the deck holds them on throughout.
 STOP_AFTER = 2
 STOP_PERIODS = STOP_AFTER + 5
-
-
-def edges(waves, name, vdd, edge="rise"):
-    return measure.crossings(waves["time"], waves[f"v({name})"], vdd / 2, edge)
-
-
-def after_restart(run, values, delay=0.0):
-    """Values from the restart edge on (later by delay): the align step releases the ring on the third reference edge."""
-    start = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1) * loop.REF_PERIOD - run.ring_period + delay
-    return values[values > start]
-
-
-def ring_errors(run, waves, vdd):
-    """Ring edge at the mux (ring_p) inside each select window against the reference edge, one value a period.
-
-    Windows from the restart on count, the forced window of the align step itself excepted. Each window is
-    widened by a quarter ring period on either side, because at ss the ring edge lands just before sel opens;
-    the widened window is still shorter than a ring period, so it holds one ring edge.
-    """
-    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
-    rises = after_restart(run, edges(waves, "xcore.sel", vdd), loop.REF_PERIOD / 2)
-    falls = after_restart(run, edges(waves, "xcore.sel", vdd, "fall"), loop.REF_PERIOD / 2)
-    widen = run.ring_period / 4
-    errors = measure.window_errors(reference, edges(waves, "xcore.out_n", vdd), rises - widen, falls + widen)
-    return rises[: len(errors)], errors
 
 
 def margin(run, waves, vdd, start=None):

@@ -1,8 +1,6 @@
 """Static phase error of the detector and pump"""
 
 import argparse
-import functools
-import re
 import resource
 import sys
 import time
@@ -12,224 +10,13 @@ from pathlib import Path
 import numpy
 
 from mdll import kit, spice
-from mdll.netlist import instance_model, source_netlist
-from mdll.measure import MeasurementFailed, crossings
+from mdll.measure import MeasurementFailed
+from mdll.netlist import source_netlist
+from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, Mismatch, comparison, nominal_cells, timing
 
 SEEDS = range(1, 21)
 # seeds run at once, one ngspice thread each
 PARALLEL = 2
-SIGMA_ONE_FIN = 0.015
-RING_PERIOD = 250e-12
-REF_PERIOD = 4e-9
-FIRST_EDGE = 0.35e-9
-GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
-SPACING = 0.4e-9
-SETTLED = 0.2e-9        # the detector's pulses end within about 100 ps of the later edge at ss
-# Two comparisons 10 ps apart around the expected zero. The net charge is linear in the skew while both
-# pulses overlap, so the zero comes from the straight line through them, inside the pair or not.
-SKEWS_PS = (-5.0, 5.0)
-REF_EDGE = 50e-12
-MAX_STEP = 2e-12
-LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
-BLOCKS = ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias")
-
-
-def fins(line):
-    found = re.search(r"(?i)\bnfin\s*=\s*([\d.]+)", line)
-    if not found:
-        raise spice.SimulationFailed(f"no nfin on the device line {line.split()[0]}")
-    return float(found[1])
-
-
-class Mismatch:
-    """Copies of every subcircuit that holds devices, one for each instance, each device with its own delvtrand."""
-
-    def __init__(self, parts, seed):
-        self.parts = parts
-        self.random = numpy.random.default_rng(seed)
-        self.written = []
-        self.count = 0
-        self.devices = 0
-        self._holds = {}
-
-    def holds_devices(self, name):
-        if name not in self._holds:
-            _, body = self.parts[name]
-            self._holds[name] = any(line[:1] in "Nn" for line in body) or any(
-                line[:1] in "Xx" and instance_model(line) in self.parts and self.holds_devices(instance_model(line)) for line in body)
-        return self._holds[name]
-
-    def device(self, line):
-        line = re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0].split("\t$")[0])
-        shift = self.random.normal(0.0, SIGMA_ONE_FIN / numpy.sqrt(fins(line)))
-        self.devices += 1
-        return f"{line} delvtrand={shift:.6e}"
-
-    def copy(self, name):
-        """Name of a fresh copy of subcircuit name."""
-        if name not in self.parts:
-            raise spice.SimulationFailed(f"the netlist has no .subckt {name}")
-        if not self.holds_devices(name):
-            return name
-        self.count += 1
-        fresh = f"{name}__m{self.count}"
-        header, body = self.parts[name]
-        words = header.split()
-        lines = [" ".join([words[0], fresh, *words[2:]])]
-        for line in body:
-            if line[:1] in "Nn":
-                lines.append(self.device(line))
-            elif line[:1] in "Xx" and instance_model(line) in self.parts:
-                model = instance_model(line)
-                lines.append(re.sub(rf"(?i)(\s){re.escape(model)}(\s|$)", rf"\g<1>{self.copy(model)}\g<2>", line, count=1))
-            else:
-                lines.append(line)
-        lines.append(f".ends {fresh}")
-        self.written.append("\n".join(lines))
-        return fresh
-
-    def library(self):
-        """Shared subcircuits that hold no devices (the kit's parasitic networks)."""
-        return "\n".join("\n".join([header, *body, ".ends"]) for name, (header, body) in self.parts.items() if not self.holds_devices(name))
-
-
-def pwl(points):
-    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
-
-
-def windows(centres, half, edge, high="{vdd}"):
-    """PWL points of a signal that is high for +-half around each centre."""
-    points = [(0.0, 0)]
-    for centre in centres:
-        points += [(centre - half - edge / 2, 0), (centre - half + edge / 2, high), (centre + half - edge / 2, high), (centre + half + edge / 2, 0)]
-    return points
-
-
-def complement(points):
-    return [(t, "{vdd}" if v == 0 else 0) for t, v in points]
-
-
-def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP):
-    """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias."""
-    centres = [FIRST_EDGE + SPACING * k for k in range(len(skews))]
-    ring = [centre + skew * 1e-12 for centre, skew in zip(centres, skews)]
-    edge = 20e-12
-
-    # ring_p pulses: an edge that the mux passes one ring period early, then the compared edge
-    drive = []
-    for when in ring:
-        drive.append((when - RING_PERIOD, 0.5 * RING_PERIOD))
-        drive.append((when, 0.5 * RING_PERIOD))
-    ring_points = [(0.0, 0)]
-    for start, width in drive:
-        ring_points += [(start - edge / 2, 0), (start + edge / 2, "{vdd}"), (start + width - edge / 2, "{vdd}"), (start + width + edge / 2, 0)]
-    stop = centres[-1] + SETTLED + 20e-12
-
-    # lead the drives by the delays of the replicas and of refbuf, and the windows by their driver
-    ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
-    window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
-    lines = [
-        "Detector and pump: net charge against ring skew",
-        f".include {header}",
-        f".include {cells}",
-        "",
-        "* supply",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "",
-        "* reference, 50 ohm source with 50 ps edges; ref_clk loaded by the monitor clock and 3 fF of logic",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {SPACING / 2 - REF_EDGE:.4e} {SPACING:.1e})",
-        "Rref ref_src ref_in 50",
-        f"Xrefbuf vdd vss ref_in ref_p ref_n ref_clk {names['refbuf']}",
-        "Nref_mon_p ref_mon ref_clk vdd vdd pmos_lvt l=20n nfin=2",
-        "Nref_mon_n ref_mon ref_clk vss vss nmos_lvt l=20n nfin=2",
-        "Cref_mon ref_mon 0 {0.5f*cscale}",
-        "Cref_logic ref_clk 0 {3f*cscale}",
-        "",
-        "* ring edge: drivers, then replicas of cell3 and cell4",
-        "* The replicas toggle twice a comparison, not periodically as the ring does, and through their control",
-        "* gates that pulled about 30 aC a comparison from vctrl, so they take their own source at the same level.",
-        f"Vcell vcell 0 {vctrl}",
-        f"Vring_p ring_src_n 0 pwl({pwl(complement(ring_points))})",
-        f"Vring_n ring_src_p 0 pwl({pwl(ring_points)})",
-        "Ndrive_pp drive_p ring_src_n vdd vdd pmos_lvt l=20n nfin=4",
-        "Ndrive_pn drive_p ring_src_n vss vss nmos_lvt l=20n nfin=4",
-        "Ndrive_np drive_n ring_src_p vdd vdd pmos_lvt l=20n nfin=4",
-        "Ndrive_nn drive_n ring_src_p vss vss nmos_lvt l=20n nfin=4",
-        f"Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n {names['delay_cell3']}",
-        f"Xcell4 vdd vss vcell tap3 cell3_n ring_n ring_p {names['delay_cell4']}",
-        "Ntap_p tap_dummy ring_n vdd vdd pmos_lvt l=20n nfin=2",
-        "Ntap_n tap_dummy ring_n vss vss nmos_lvt l=20n nfin=2",
-        "",
-        "* select windows through kit-sized inverters",
-        f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
-        f"Vsel sel_src 0 pwl({pwl(complement(window))})",
-        "Nmsel_p msel msel_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nmsel_n msel msel_src vss vss nmos_lvt l=20n nfin=2",
-        "Nmselb_p mselb msel vdd vdd pmos_lvt l=20n nfin=2",
-        "Nmselb_n mselb msel vss vss nmos_lvt l=20n nfin=2",
-        "Nsel_p sel sel_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nsel_n sel sel_src vss vss nmos_lvt l=20n nfin=2",
-        "",
-        "* multiplexer into a cell1 replica",
-        f"Xmux vdd vss ring_p ring_n ref_p ref_n msel mselb out_p out_n {names['injmux']}",
-        f"Xcell1 vdd vss vcell out_p out_n tap1 cell1_n {names['delay_cell1']}",
-        "Ctap1 tap1 0 {1f*cscale}",
-        "Ccell1_n cell1_n 0 {1f*cscale}",
-        "",
-        "* detector enabled after 0.1 ns, calibration inputs low, pump at code 0",
-        "Ven en_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
-        "Nen_p pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nen_n pfd_en en_src vss vss nmos_lvt l=20n nfin=2",
-        "Vhigh high_src 0 {vdd}",
-        "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
-        "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
-        "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
-        f"Xpfd vdd vss ref_clk ring_p sel pfd_en low low up upb dn dnb near far {names['pfd']}",
-        f"Xbias vdd vss high ibias vpre {names['bias']}",
-        f"Xcp vdd vss up upb dn dnb ibias low low low low low vpre vctrl {names['cp']}",
-        "",
-        "* wire loads between blocks",
-        *[f"Cw_{net} {net} 0 {{0.5f*wire*cscale}}" for net in
-          ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
-           "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")],
-        "",
-        f".ic v(vctrl)={vctrl}",
-        "* start the detector's latches from reset: the operating point at ff finds no other way",
-        ".nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(xpfd.rst)={vdd} v(up)=0 v(dn)=0",
-        "* default step control: reltol 3e-3 with trtol 10 ended in timestep too small at -40 C",
-        ".options method=trap",
-        "* 10 Gohm from every node: without it the operating point fails at -40 C (50 pA on vctrl, under 0.01 ps)",
-        ".option rshunt=1e10",
-        "",
-        "* one transient: a .tran line as well would run it twice in batch mode",
-        ".control",
-        "save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl)",
-        f"tran 1p {stop:.4e} 0 {max_step:.1e}",
-        "",
-        "* vctrl before and after each comparison",
-        f"meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
-        *[f"meas tran vctrl_{k} find v(vctrl) at={centre + SETTLED:.4e}" for k, centre in enumerate(centres)],
-        "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def skews_at_mux(time_points, ring_p, out_p, level, periods):
-    """Skew of each comparison at out_p: the ring edge that the mux would have passed, less the injected edge."""
-    ring_edges = crossings(time_points, ring_p, level, "rise")
-    out_edges = crossings(time_points, out_p, level, "rise")
-    if len(ring_edges) != 2 * periods or len(out_edges) != 2 * periods:
-        raise MeasurementFailed(f"{len(ring_edges)} ring and {len(out_edges)} mux rising edges, not {2 * periods} of each")
-    skews = []
-    for k in range(periods):
-        passed, compared = ring_edges[2 * k], ring_edges[2 * k + 1]
-        through, injected = out_edges[2 * k], out_edges[2 * k + 1]
-        skews.append((compared + (through - passed)) - injected)
-    return numpy.array(skews)
 
 
 def spread(values):
@@ -243,113 +30,6 @@ def spread(values):
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime
-
-
-def checked(log, name):
-    """The log, unless a measure in it found nothing."""
-    if re.search(r"(?im)^\s*\w+\s*=\s*failed|\bmeas\w*\b.*\bfailed", log):
-        raise MeasurementFailed(f"{name}: a measure found nothing")
-    return log
-
-
-@functools.cache
-def leakage(header, folder, cells, names, vctrl, name):
-    """Current (A) that the idle pump pushes into vctrl, with vctrl held at one level."""
-    lines = [
-        "Idle pump: current into vctrl",
-        f".include {header}",
-        f".include {cells}",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Vhigh high_src 0 {vdd}",
-        "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
-        "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
-        "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
-        f"Xbias vdd vss high ibias vpre {dict(names)['bias']}",
-        f"Xcp vdd vss low high low high ibias low low low low low vpre vctrl {dict(names)['cp']}",
-        f"Vhold vctrl 0 {vctrl}",
-        "* the default gmin finds no operating point at -40 C; 1 nS moved the leakage by under 1 pA at 25 and 125 C",
-        ".option gmin=1e-9",
-        "SHUNT",
-        ".control",
-        "op",
-        "let leak = i(vhold)",
-        "print leak",
-        ".endc",
-        ".end",
-    ]
-    text = "\n".join(lines) + "\n"
-    try:
-        log = spice.run(text.replace("SHUNT\n", ""), folder, name, nice=spice.YIELD)
-    except spice.SimulationFailed:
-        # Some seeds at -40 C need shunts as well, which add about -0.22 nA (0.1 ps at 8 uA) at 25 and 125 C.
-        print(f"{name}: no operating point, taken again with 10 Gohm from every node", flush=True)
-        log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt", nice=spice.YIELD)
-    values = spice.measures(checked(log, name))
-    if "leak" not in values:
-        raise spice.SimulationFailed(f"{name}: no leakage in the log")
-    return values["leak"]
-
-
-def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale, vdd):
-    """Net charge of each reference period (C) and skew at the mux output (ps) of each comparison in one run.
-
-    The run places the comparisons closer than a reference period, so the idle pump's current with
-    vctrl held at the same level fills in the rest of each 4 ns period.
-    """
-    idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name}_leak")
-    log = checked(transient(header, folder, cells, names, vctrl, skews, delays, name), name)
-    values = spice.measures(log)
-    try:
-        levels = [values["vctrl_start"]] + [values[f"vctrl_{k}"] for k in range(len(skews))]
-    except KeyError as missing:
-        raise spice.SimulationFailed(f"{name}: no {missing.args[0]} in the log") from None
-    windows = numpy.diff([FIRST_EDGE - SETTLED] + [FIRST_EDGE + SPACING * k + SETTLED for k in range(len(skews))])
-    charges = numpy.diff(levels) * 1e-12 * cscale + idle * (REF_PERIOD - windows)
-    time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
-    detected(time_points, up, dn, vdd, len(skews), name)
-    return charges, skews_at_mux(time_points, ring_p, out_p, vdd / 2, len(skews)) * 1e12, idle
-
-
-def transient(header, folder, cells, names, vctrl, skews, delays, name):
-    """Log of one comparison run, run again at a 1 ps limit if it stopped on timestep too small."""
-    try:
-        return spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name, nice=spice.YIELD)
-    except spice.SimulationFailed:
-        if "timestep too small" not in (Path(folder) / f"{name}.log").read_text().lower():
-            raise
-
-    # A few seeds at -40 C stop on a reference edge at a 2 ps limit; 1 ps gets them through.
-    print(f"{name}: timestep too small, run again with a 1 ps limit", flush=True)
-    return spice.run(deck(header, cells, names, vctrl, skews, delays, 1e-12), folder, f"{name}_fine", nice=spice.YIELD)
-
-
-def detected(time_points, up, dn, vdd, periods, name):
-    """Fail unless each comparison gave one up and one down pulse, both ended before vctrl is read."""
-    ups, downs = crossings(time_points, up, vdd / 2, "rise"), crossings(time_points, dn, vdd / 2, "rise")
-    if len(ups) != periods or len(downs) != periods:
-        raise MeasurementFailed(f"{name}: {len(ups)} up and {len(downs)} down pulses for {periods} comparisons")
-    for k in range(periods):
-        reading = FIRST_EDGE + SPACING * k + SETTLED
-        if numpy.interp(reading, time_points, up) > vdd / 2 or numpy.interp(reading, time_points, dn) > vdd / 2:
-            raise MeasurementFailed(f"{name}: a pump pulse of comparison {k} lasts past the vctrl reading")
-
-
-def timing(header, folder, cells, names, vctrl, vdd):
-    """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
-    delays = dict(GUESS)
-    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing"), "timing")
-    time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
-    ring = crossings(time_points, ring_p, vdd / 2, "rise")
-    ref = crossings(time_points, ref_p, vdd / 2, "rise")
-    window = crossings(time_points, msel, vdd / 2, "rise")
-    if len(ring) != 2 or len(ref) != 1 or len(window) != 1:
-        raise MeasurementFailed(f"timing run: {len(ring)} ring, {len(ref)} reference and {len(window)} window edges")
-    delays["ring"] += ring[1] - FIRST_EDGE
-    delays["ref"] += ref[0] - FIRST_EDGE
-    delays["window"] += window[0] - (FIRST_EDGE - RING_PERIOD / 4)
-    return delays
 
 
 def extrapolated(charges, skews):
@@ -368,15 +48,6 @@ def fitted(run, centre):
     return extrapolated(charges, skews), charges, skews, idle, offset
 
 
-def nominal_cells(parts, cells_of, path):
-    """Subcircuit names and cell file of the bench's blocks without mismatch."""
-    nominal = Mismatch(parts, None)
-    nominal.device = lambda line: re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0])
-    names = {key: nominal.copy(cell) for key, cell in cells_of}
-    path.write_text(nominal.library() + "\n" + "\n".join(nominal.written) + "\n")
-    return names, path
-
-
 def main(seeds):
     started = cpu_seconds()
     header, netlist, folder = spice.signoff_files()
@@ -384,12 +55,10 @@ def main(seeds):
     cscale = spice.corner_value("cscale")
     kit.spiceinit(folder)
     parts = source_netlist(netlist, BLOCKS)
-    cells_of = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
-                ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
     print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0", flush=True)
 
     # nominal run at each level: the stimulus offset and the zero that the seeds centre on
-    names, cells = nominal_cells(parts, cells_of, Path(folder) / "cells_nominal.spice")
+    names, cells = nominal_cells(parts, CELLS, Path(folder) / "cells_nominal.spice")
     delays = timing(header, folder, cells.name, names, vdd / 2, vdd)
     print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
     centre, nominal = {}, {}
@@ -416,7 +85,7 @@ def main(seeds):
 
         # draw this seed's mismatch into a private copy of the cells
         mismatch = Mismatch(parts, seed)
-        names = {key: mismatch.copy(cell) for key, cell in cells_of}
+        names = {key: mismatch.copy(cell) for key, cell in CELLS}
         cells = work / "cells.spice"
         cells.write_text(mismatch.library() + "\n" + "\n".join(mismatch.written) + "\n")
 

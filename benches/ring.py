@@ -9,14 +9,13 @@ from pathlib import Path
 import numpy
 
 from mdll import measure, spice
+from mdll.ring import RING, STEPS_PER_PERIOD
 
-ROOT = Path(__file__).resolve().parent.parent
 BANDS = 64
 FINE_EDGE = 0.15
 TRIP = 0.2
 TARGET = (3.0e9, 4.5e9)
 CENTRE = 4.0e9
-STEPS_PER_PERIOD = 60
 SKIP_EDGES = 2
 PERIODS = 6
 
@@ -66,7 +65,7 @@ def start_state(vdd):
 def deck(header, netlist, vdd, runs, name, temp=None):
     """One ngspice deck that runs every (code, vctrl, tstop, step) in turn and writes each waveform."""
     sources = "\n".join(f"Vb{k} b{k}_source 0 0\nRb{k} b{k}_source b{k} {{1k*rscale}}" for k in range(6))
-    lines = ["* ring oscillator bench", f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'ring.spice'}",
+    lines = ["* ring oscillator bench", f".include {header}", f".include {netlist}", f".include {RING}",
              ".options method=trap",
              BENCH.format(vctrl=runs[0][1], band_sources=sources, buffers=tap_buffers(), start=start_state(vdd)),
              ".control", "save v(out_p)"]

@@ -7,8 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import pfdcp  # noqa: E402
-from mdll import kit, spice  # noqa: E402
+from mdll import kit, pfdcp, spice  # noqa: E402
 from mdll.measure import MeasurementFailed  # noqa: E402
 from mdll.netlist import source_netlist  # noqa: E402
 
@@ -32,9 +31,7 @@ def main(corner, netlists):
     netlist = folder / "leaves.spice"
     netlist.write_text("".join(path.read_text() for path in sorted(netlists.glob("*.spice"))))
     parts = source_netlist(netlist, pfdcp.BLOCKS)
-    cells_of = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
-                ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
-    names, cells = pfdcp.nominal_cells(parts, cells_of, folder / "cells.spice")
+    names, cells = pfdcp.nominal_cells(parts, pfdcp.CELLS, folder / "cells.spice")
     delays = pfdcp.timing(header, folder, cells.name, names, vdd / 2, vdd)
 
     # Run each case alone, with the window moved by its own offset

@@ -150,6 +150,31 @@ def simulate(run, header, netlist, levels, vdd, folder, nice=0):
     return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], STEP
 
 
+def edges(waves, name, vdd, edge="rise"):
+    return measure.crossings(waves["time"], waves[f"v({name})"], vdd / 2, edge)
+
+
+def after_restart(run, values, delay=0.0):
+    """Values from the restart edge on (later by delay): the align step releases the ring on the third reference edge."""
+    start = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD - run.ring_period + delay
+    return values[values > start]
+
+
+def ring_errors(run, waves, vdd):
+    """Ring edge at the mux (ring_p) inside each select window against the reference edge, one value a period.
+
+    Windows from the restart on count, the forced window of the align step itself excepted. Each window is
+    widened by a quarter ring period on either side, because at ss the ring edge lands just before sel opens;
+    the widened window is still shorter than a ring period, so it holds one ring edge.
+    """
+    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
+    rises = after_restart(run, edges(waves, "xcore.sel", vdd), REF_PERIOD / 2)
+    falls = after_restart(run, edges(waves, "xcore.sel", vdd, "fall"), REF_PERIOD / 2)
+    widen = run.ring_period / 4
+    errors = measure.window_errors(reference, edges(waves, "xcore.out_n", vdd), rises - widen, falls + widen)
+    return rises[: len(errors)], errors
+
+
 def corner_files(corner, folder):
     """Corner header and the leaf netlists in one file, as the loop bench takes them, for runs outside signoff."""
     folder.mkdir(parents=True, exist_ok=True)

@@ -100,7 +100,6 @@ def offline(corner, saved, fit_folder, parameters_path=None):
 
     The model is fitted at the corner in fit_folder, or taken from a parameters file that such a fit wrote.
     """
-    from benches import loop as loop_bench
     from mdll import loop, spice
     from model import fit
     from model.parameters import Parameters
@@ -115,7 +114,7 @@ def offline(corner, saved, fit_folder, parameters_path=None):
     raw = saved / "main" / ("run_fine.raw" if (saved / "main" / "run_fine.raw").exists() else "run.raw")
     run = loop.Run("main", n, band, trim, vctrl, 58)
     waves = spice.read_raw(raw)
-    _, errors = loop_bench.ring_errors(run, waves, parameters.vdd)
+    _, errors = loop.ring_errors(run, waves, parameters.vdd)
     start, step = start_vctrl(waves), run_step(waves)
     model = model_response(parameters, n, band, trim, start, len(errors), step)
     print(f"{corner}: main run {raw.parent.parent.name}/{raw.name}, N {n}, band {band}, trim {trim}, vctrl preset {vctrl:.4f} V, "

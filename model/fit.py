@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import pfdcp, ring as ring_bench
-from mdll import kit, loop, measure, netlist as netlists, spice
+from mdll import kit, loop, measure, netlist as netlists, pfdcp, spice
+from mdll.ring import RING, SELECT_COUNTER, STEPS_PER_PERIOD
 from model.parameters import REF_PERIOD, FitError, Parameters, Ring, RingTable
 
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon")
@@ -30,7 +30,7 @@ RAMP_PERIODS = 32
 RAMP_SPAN = 0.06
 RAMP_NEAREST = 5
 # Step limit of the ramps as a share of the ring period at vdd/2; the ring runs up to 1.3 times faster at the top
-RAMP_STEP = 1 / (1.3 * ring_bench.STEPS_PER_PERIOD)
+RAMP_STEP = 1 / (1.3 * STEPS_PER_PERIOD)
 PUMP_TRIMS = (0, 5, 10, 15)
 TRIP = 0.2
 # Steps of 2.5 ps show whether the near window is centred, and 60 ps reaches far at ss
@@ -119,7 +119,7 @@ def loaded_ring(header, netlist, band, vctrl):
     Its taps carry a tap buffer and a wire each, as in the core; the ring bench's lighter taps run about
     5 % faster at tt (4.19 against 4.00 GHz for band 14 at 0.348 V).
     """
-    text = loop.ring_deck(band, 0.0, header, netlist, ring_bench.ROOT / "spice" / "ring.spice")
+    text = loop.ring_deck(band, 0.0, header, netlist, RING)
     lines = [line for line in text.splitlines()[1:] if not line.startswith((".tran", ".save", ".options")) and line.strip() != ".end"]
     return "\n".join(f"Vctrl vctrl 0 {vctrl}" if line.startswith("Vctrl vctrl 0 ") else line for line in lines)
 
@@ -213,7 +213,7 @@ def step_slowing(header, netlist, folder, vdd, band, vctrl, period):
     frequencies = []
     for share in STEP_SHARES:
         name = f"ring_step{round(1 / share)}"
-        deck = loop.ring_deck(band, vctrl, header, netlist, ring_bench.ROOT / "spice" / "ring.spice", STEP_RUN)
+        deck = loop.ring_deck(band, vctrl, header, netlist, RING, STEP_RUN)
         deck = deck.replace(f".tran 0.5p {STEP_RUN:.4e} 0 1p", f".tran 0.5p {STEP_RUN:.4e} 0 {share * period:.4e}")
         spice.run(deck, folder, name, raw=True)
         log(f"  {name}: {cpu_of(folder, name):.1f} s of ngspice CPU")
@@ -279,7 +279,7 @@ def select_deck(header, netlist, vdd, band, vctrl):
     n1, n0 = 1, 0
     codes = {f"b{bit}": (band >> bit) & 1 for bit in range(6)} | {"n0": n0, "n1": n1, "rst_n": 1}
     lines = ["* select window and release against the ring edge", f".include {header}", f".include {netlist}",
-             f".include {ring_bench.ROOT / 'spice' / 'ring.spice'}", f".include {ring_bench.ROOT / 'spice' / 'sel_counter.spice'}",
+             f".include {RING}", f".include {SELECT_COUNTER}",
              ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2", "Np out in vdd vdd pmos_lvt l=20n nfin=2",
              "Cw out 0 {0.5f*wire*cscale}", ".ends",
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}",
@@ -586,9 +586,7 @@ def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
     work.mkdir(parents=True, exist_ok=True)
     kit.spiceinit(work)
     parts = netlists.source_netlist(Path(netlist), pfdcp.BLOCKS)
-    cells_of = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
-                ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
-    names, cells = pfdcp.nominal_cells(parts, cells_of, work / "cells_nominal.spice")
+    names, cells = pfdcp.nominal_cells(parts, pfdcp.CELLS, work / "cells_nominal.spice")
     delays = pfdcp.timing(header, work, cells.name, names, vdd / 2, vdd)
     near, far = [], []
     for level, current in zip(levels, held):

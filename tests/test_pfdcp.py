@@ -3,8 +3,8 @@
 import numpy
 import pytest
 
-from benches import pfdcp
-from mdll import netlist
+from benches import pfdcp as bench
+from mdll import netlist, pfdcp
 from mdll.measure import MeasurementFailed
 from mdll.spice import SimulationFailed
 
@@ -41,17 +41,17 @@ def test_spread_is_mean_plus_three_sigma_in_either_order():
     print("abs(mean) + 3 sigma of known values")
     values = [1.0, 2.0, 3.0, 6.0]
     expected = 3.0 + 3 * numpy.std(values, ddof=1)
-    assert pfdcp.spread(values) == pytest.approx(expected)
-    assert pfdcp.spread(values[::-1]) == pytest.approx(expected)
-    assert pfdcp.spread([-v for v in values]) == pytest.approx(expected)
+    assert bench.spread(values) == pytest.approx(expected)
+    assert bench.spread(values[::-1]) == pytest.approx(expected)
+    assert bench.spread([-v for v in values]) == pytest.approx(expected)
 
 
 def test_spread_fails_on_garbled_input():
     print("one value, and a value that is not finite")
     with pytest.raises(MeasurementFailed):
-        pfdcp.spread([1.0])
+        bench.spread([1.0])
     with pytest.raises(MeasurementFailed):
-        pfdcp.spread([1.0, float("nan")])
+        bench.spread([1.0, float("nan")])
 
 
 def test_mismatch_gives_each_instance_its_own_devices():
@@ -81,7 +81,7 @@ def test_fitted_takes_a_far_zero_from_one_run():
         skews = numpy.array(programmed) + 0.4
         return 8e-6 * (skews + 14.0) * 1e-12, skews, 0.0
 
-    zero, charges, skews, idle, offset = pfdcp.fitted(run, 0.0)
+    zero, charges, skews, idle, offset = bench.fitted(run, 0.0)
     assert zero == pytest.approx(-14.0)
     assert offset == pytest.approx(0.4)
     assert len(calls) == 1
@@ -91,8 +91,8 @@ def test_fitted_takes_the_comparisons_in_either_order():
     print("8 uA pump, zero at +2.5 ps, the pair given in both orders")
     skews = numpy.array([-6.0, 10.0])
     charges = 8e-6 * (skews - 2.5) * 1e-12
-    assert pfdcp.extrapolated(charges, skews) == pytest.approx(2.5)
-    assert pfdcp.extrapolated(charges[::-1], skews[::-1]) == pytest.approx(2.5)
+    assert bench.extrapolated(charges, skews) == pytest.approx(2.5)
+    assert bench.extrapolated(charges[::-1], skews[::-1]) == pytest.approx(2.5)
 
 
 def test_fitted_fails_on_a_falling_charge():
@@ -103,7 +103,7 @@ def test_fitted_fails_on_a_falling_charge():
         return -8e-6 * (skews + 30.0) * 1e-12, skews, 0.0
 
     with pytest.raises(MeasurementFailed):
-        pfdcp.fitted(run, 0.0)
+        bench.fitted(run, 0.0)
 
 
 def test_detected_passes_one_pulse_pair_a_comparison():
