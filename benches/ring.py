@@ -9,13 +9,14 @@ from pathlib import Path
 import numpy
 
 from mdll import measure, spice
-from mdll.ring import RING, STEPS_PER_PERIOD
+from mdll.ring import RING
 
 BANDS = 64
 FINE_EDGE = 0.15
 TRIP = 0.2
 TARGET = (3.0e9, 4.5e9)
 CENTRE = 4.0e9
+STEPS_PER_PERIOD = 60
 SKIP_EDGES = 2
 PERIODS = 6
 

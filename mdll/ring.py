@@ -1,7 +1,6 @@
-"""Ring decks and their step limit"""
+"""Ring and select counter decks"""
 
 from mdll.kit import ROOT
 
 RING = ROOT / "spice" / "ring.spice"
 SELECT_COUNTER = ROOT / "spice" / "sel_counter.spice"
-STEPS_PER_PERIOD = 60

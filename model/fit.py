@@ -10,31 +10,44 @@ from pathlib import Path
 import numpy
 
 from mdll import kit, loop, measure, netlist as netlists, pfdcp, spice
-from mdll.ring import RING, SELECT_COUNTER, STEPS_PER_PERIOD
+from mdll.ring import RING, SELECT_COUNTER
 from model.parameters import REF_PERIOD, FitError, Parameters, Ring, RingTable
 
 BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon")
-RING_BANDS = (0, 1, 2, 4, 8, 16, 21, 32, 42, 63)
+RING_ENDS = (0, 63)
 RING_BANDS_OTHER = (0, 16, 32, 63)
 LOCK_NS = (12, 14, 16, 18)
+# N = 16 first, from the end bands alone, then the other lock bands with three or more bands run
+LOCK_ORDER = (16, 12, 18, 14)
 SELECT_INJECTED = 1
 SELECT_RELEASED = 1
 SELECT_STEP = 2.5e-12
 SELECT_EARLY = 40e-12
+# The reference's first falling edge, and the run's end after the released window's Nth ring edge
+SELECT_FALL = 0.3e-9
+SELECT_TAIL = 0.5e-9
 STEP_SHARES = (1 / 50, 1 / 100)
-STEP_RUN = 4e-9
+STEP_RUN = 3e-9
 FAR_SKEWS_PS = (-40.0, -20.0)
 # Periods held at the low end before and after the ramps, where the ring is slowest
 RAMP_SETTLE = 3
 RAMP_PERIODS = 32
 RAMP_SPAN = 0.06
 RAMP_NEAREST = 5
-# Step limit of the ramps as a share of the ring period at vdd/2; the ring runs up to 1.3 times faster at the top
-RAMP_STEP = 1 / (1.3 * STEPS_PER_PERIOD)
+# Step limit of the ramps as a share of the ring period at vdd/2; the ring runs up to 1.3 times faster at the top.
+# A 50th reads the gain at vdd/2 0.6 % lower and the frequency 0.2 % lower, which moves the trim that the logic
+# chooses at N = 16 at tt.
+RAMP_STEP = 1 / 78
 PUMP_TRIMS = (0, 5, 10, 15)
+# The pump runs start from their operating point, so the switch comes soon after pre lets go. A 10 ps limit
+# reads the same currents as 2 ps, within 0.01 %, at a third of the CPU.
+PUMP_SWITCH = 0.4e-9
+PUMP_STEP = 10e-12
 TRIP = 0.2
-# Steps of 2.5 ps show whether the near window is centred, and 60 ps reaches far at ss
-SKEWS_PS = tuple(step * 2.5 for step in range(-24, 25))
+# A sweep in 10 ps steps out to 60 ps, which reaches far at ss, then each flag's change halved down to 2.5 ps,
+# which shows whether the near window is centred. Offset and overlap are means over the even sweep alone.
+SKEWS_PS = tuple(step * 10.0 for step in range(-6, 7))
+SKEW_RESOLUTION_PS = 2.5
 SPACING = 0.4e-9
 FIRST = 0.6e-9
 RING_HALF = 62.5e-12
@@ -168,16 +181,21 @@ def ramp_curve(path, vdd, settle, apex, points):
     return values
 
 
+def probe(header, netlist, folder, vdd, other, name, band=0, guess=None):
+    """Period of one band at vdd/2 from a short run, to size its ramp: band 0 over 1.5 ns, another band over
+    eight periods of its guess at an 80th of it."""
+    tran = "tran 1.5p 1.5n 0 1.5p uic" if guess is None else f"tran {guess / 80:.4g} {8 * guess:.4e} 0 {guess / 80:.4g} uic"
+    lines = [f"* ring probe, band {band}", loaded_ring(header, netlist, band, f"{vdd / 2:.4f}"), ".options method=trap", ".control", "save v(out_p)", *([f"option temp={other:g}"] if other is not None else []),
+             tran, f"wrdata {name}.txt v(out_p)", "quit", ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, name)
+    time_points, (out_p,) = spice.wrdata(Path(folder) / f"{name}.txt", 1)
+    return 1 / measure.frequency(time_points, out_p, vdd / 2, skip=2, least=3)
+
+
 def ring_table(header, netlist, folder, vdd, temperature, bands, name, other=None):
     """Frequency over band codes and vctrl points, one ramp of vctrl a band, each run sized from the bands before it."""
     points = ring_points(vdd)
-    folder = Path(folder)
-    probe_name = f"{name}_probe"
-    lines = [f"* ring probe, band 0", loaded_ring(header, netlist, 0, f"{vdd / 2:.4f}"), ".options method=trap", ".control", "save v(out_p)", *([f"option temp={other:g}"] if other is not None else []),
-             "tran 1.5p 1.5n 0 1.5p uic", f"wrdata {probe_name}.txt v(out_p)", "quit", ".endc", ".end"]
-    run("\n".join(lines) + "\n", folder, probe_name)
-    time_points, (out_p,) = spice.wrdata(folder / f"{probe_name}.txt", 1)
-    measured = {0: 1 / measure.frequency(time_points, out_p, vdd / 2, skip=2, least=3)}
+    measured = {0: probe(header, netlist, folder, vdd, other, f"{name}_probe")}
     rows = []
     for band in bands:
         known = sorted(measured)
@@ -242,21 +260,54 @@ def nearest_band(ring, target, vdd):
     return min(range(64), key=lambda code: abs(ring.frequency(code, vdd / 2) - target))
 
 
-def lock_bands(table, header, netlist, folder, vdd, name="ring"):
-    """The table with the band nearest N times the reference at vdd/2 run as well, for every N.
+def end_guess(rows, points, band):
+    """Period at vdd/2 of a band between the two end bands, straight in band code."""
+    low, high = (1 / rows[end][len(points) // 2] for end in RING_ENDS)
+    return low + (high - low) * (band - RING_ENDS[0]) / (RING_ENDS[1] - RING_ENDS[0])
 
-    The loop works in these bands, and the band law alone misses an unmeasured band by up to 1.4 %, which
-    moves the lock point by several mV.
+
+def lock_table(header, netlist, folder, vdd, temperature, name="ring"):
+    """The end bands, then the band nearest N times the reference at vdd/2 for each N in LOCK_ORDER.
+
+    The loop works in the lock bands, and the band law misses an unmeasured band by up to 1.4 %, which moves the
+    lock point by several mV, so each is run. Each is sought with every band run so far, the first one straight
+    in band code between the ends, and a band that a later run shows nearer is run as well.
     """
-    ring = Ring(table)
-    rows = dict(zip(table.bands, table.frequency))
-    for band in sorted({nearest_band(ring, n / REF_PERIOD, vdd) for n in LOCK_NS} - set(table.bands)):
-        law = 1 / ring.frequency(band, vdd / 2)
+    points = ring_points(vdd)
+    bottom, top = RING_ENDS
+    period = probe(header, netlist, folder, vdd, None, f"{name}_probe", bottom)
+    rows = {bottom: ramp_row(header, netlist, folder, vdd, bottom, period, None, f"{name}_b{bottom}")}
+
+    # Size the top band from a probe of its own. A ramp sized from the guess alone, 25 % long at ff, runs at too
+    # coarse a step and stops in "timestep too small".
+    guess = (1 + 0.055 * top) / rows[bottom][len(points) // 2]
+    period = probe(header, netlist, folder, vdd, None, f"{name}_probe{top}", top, guess)
+    rows[top] = ramp_row(header, netlist, folder, vdd, top, period, None, f"{name}_b{top}")
+
+    # Run the nearest unmeasured band of the first N that lacks one, until every N has its own
+    while True:
+        table = RingTable(temperature, sorted(rows), points, [rows[band] for band in sorted(rows)])
+        if len(rows) == len(RING_ENDS):
+            nearest = {n: min(range(64), key=lambda code: abs(1 / end_guess(rows, points, code) - n / REF_PERIOD)) for n in LOCK_ORDER}
+            guess = lambda code: end_guess(rows, points, code)
+        else:
+            ring = Ring(table)
+            nearest = {n: nearest_band(ring, n / REF_PERIOD, vdd) for n in LOCK_ORDER}
+            guess = lambda code: ring.period(code, vdd / 2)
+        wanted = [band for band in nearest.values() if band not in rows]
+        if not wanted:
+            break
+        band = wanted[0]
+        law = guess(band)
         rows[band] = ramp_row(header, netlist, folder, vdd, band, law, None, f"{name}_b{band}")
-        log(f"ring band {band} run for the loop: {rows[band][len(table.vctrl) // 2] * 1e-9:.4f} GHz near vdd/2, "
-            f"the band law gave {1e-9 / law:.4f} GHz at vdd/2")
-    bands = sorted(rows)
-    return RingTable(table.temperature, bands, list(table.vctrl), [list(rows[band]) for band in bands])
+        log(f"ring band {band} run for the loop: {rows[band][len(points) // 2] * 1e-9:.4f} GHz near vdd/2, "
+            f"the bands run before gave {1e-9 / law:.4f} GHz at vdd/2")
+    worst, rms = table.residual()
+    law = "a + one weight a band bit + q band^2" if len(rows) > 8 else "a + b band + q band^2"
+    log(f"ring at {temperature:g} C: bands {', '.join(map(str, table.bands))}, lock bands "
+        f"{', '.join(f'{nearest[n]} for N = {n}' for n in LOCK_NS)}; period = {law} at each vctrl point, monotone cubic in vctrl, "
+        f"residual {100 * rms:.2f} % rms, {100 * worst:.2f} % worst")
+    return table
 
 
 # Select window and its self-timed release
@@ -267,15 +318,17 @@ def select_deck(header, netlist, vdd, band, vctrl):
     The align step and the loads follow the loop runs: the select counter on tap1, tap1b and tap2, a tap
     buffer each for the cycle counter, the output buffer and the detector, and a wire on every net between them.
     """
-    first, edge = 1e-9, 50e-12
-    points = ["0 0"]
+    # Start with the reference high, so that the align step comes on its first falling edge
+    first, edge = SELECT_FALL - REF_PERIOD / 2, 50e-12
+    points = [f"0 {vdd:.4f}"]
     for index in range(SELECT_INJECTED + 2):
         rise = first + index * REF_PERIOD
-        points += [f"{rise:.5e} 0", f"{rise + edge:.5e} {vdd:.4f}", f"{rise + REF_PERIOD / 2:.5e} {vdd:.4f}",
-                   f"{rise + REF_PERIOD / 2 + edge:.5e} 0"]
+        if index:
+            points += [f"{rise:.5e} 0", f"{rise + edge:.5e} {vdd:.4f}"]
+        points += [f"{rise + REF_PERIOD / 2:.5e} {vdd:.4f}", f"{rise + REF_PERIOD / 2 + edge:.5e} 0"]
     align_on = first + REF_PERIOD / 2 + 0.1e-9
     align_off = first + REF_PERIOD + 25e-12 + edge / 2
-    stop = first + (SELECT_INJECTED + 1 + SELECT_RELEASED) * REF_PERIOD + 0.8e-9
+    stop = first + (SELECT_INJECTED + 1 + SELECT_RELEASED) * REF_PERIOD + SELECT_TAIL
     n1, n0 = 1, 0
     codes = {f"b{bit}": (band >> bit) & 1 for bit in range(6)} | {"n0": n0, "n1": n1, "rst_n": 1}
     lines = ["* select window and release against the ring edge", f".include {header}", f".include {netlist}",
@@ -395,17 +448,19 @@ def pump_deck(header, netlist, vdd, direction, cases):
     """Up or down held on: the slope of vctrl after the pre switch lets go."""
     pins = {"up": ("switch", "switch_b", "low", "high"), "down": ("low", "high", "switch", "switch_b")}[direction]
     bits = "\n".join(f"Vt{bit} t{bit}_src 0 0\nRt{bit} t{bit}_src t{bit} 1k" for bit in range(4))
-    switch = "pwl(0 0 1.2n 0 1.22n {vdd})"
+    release = PUMP_SWITCH - 0.2e-9
+    switch = f"pwl(0 0 {PUMP_SWITCH:.4e} 0 {PUMP_SWITCH + 20e-12:.4e} {{vdd}})"
     lines = [f"* pump {direction} slope", f".include {header}", f".include {netlist}",
              PUMP_DRIVE.format(bits=bits, level=cases[0][1], switch=switch, up=pins[0], upb=pins[1], dn=pins[2], dnb=pins[3])]
-    lines += ["Vpre pre_src 0 pwl(0 {vdd} 1.0n {vdd} 1.02n 0)", "Rpre pre_src pre 1k"]
+    lines += [f"Vpre pre_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)", "Rpre pre_src pre 1k"]
     lines += [".options method=trap", ".control"]
     for index, (trim, level) in enumerate(cases):
         lines += [f"alter vt{bit} dc = {vdd if trim >> bit & 1 else 0:g}" for bit in range(4)]
         lines += [f"alter vlevel dc = {level:.5g}"]
-        lines += ["tran 2p 2.4n 0 2p",
-                  f"meas tran early_{index} find v(vctrl) at=1.5n", f"meas tran late_{index} find v(vctrl) at=2.3n",
-                  f"meas tran start_{index} find v(vctrl) at=1.15n"]
+        lines += [f"tran 2p {PUMP_SWITCH + 1.2e-9:.4e} 0 {PUMP_STEP:.1e}",
+                  f"meas tran early_{index} find v(vctrl) at={PUMP_SWITCH + 0.3e-9:.4e}",
+                  f"meas tran late_{index} find v(vctrl) at={PUMP_SWITCH + 1.1e-9:.4e}",
+                  f"meas tran start_{index} find v(vctrl) at={PUMP_SWITCH - 50e-12:.4e}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -450,8 +505,8 @@ def pump(header, netlist, folder, vdd, pool):
 
 
 # Detector overlap, offset, near and far
-def detector_deck(header, netlist, vdd):
-    centres = [FIRST + SPACING * index for index in range(len(SKEWS_PS))]
+def detector_deck(header, netlist, vdd, skews, name):
+    centres = [FIRST + SPACING * index for index in range(len(skews))]
     edge = 20e-12
 
     def pulses(times, width):
@@ -463,7 +518,7 @@ def detector_deck(header, netlist, vdd):
 
     # Lead each source by the two inverters that drive the detector
     lead = 12e-12
-    reference = [centre - skew * 1e-12 - lead for centre, skew in zip(centres, SKEWS_PS)]
+    reference = [centre - skew * 1e-12 - lead for centre, skew in zip(centres, skews)]
     ring = [centre - lead for centre in centres]
     window = [centre - RING_HALF - lead for centre in centres]
     lines = ["* detector: pulse widths, near and far against skew", f".include {header}", f".include {netlist}",
@@ -489,7 +544,7 @@ def detector_deck(header, netlist, vdd):
               ".options method=trap", ".option rshunt=1e10",
               ".control", "save v(ref_in) v(fb_in) v(sel_in) v(up) v(dn) v(near) v(far)",
               f"tran 1p {centres[-1] + SPACING:.4e} 0 2p",
-              "wrdata detector.txt v(ref_in) v(fb_in) v(sel_in) v(up) v(dn) v(near) v(far)", "quit", ".endc", ".end"]
+              f"wrdata {name}.txt v(ref_in) v(fb_in) v(sel_in) v(up) v(dn) v(near) v(far)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", centres
 
 
@@ -530,15 +585,16 @@ def window_end(skews, flags, side, edge):
     return 0.0
 
 
-def detector(header, netlist, folder, vdd):
-    deck, centres = detector_deck(header, netlist, vdd)
-    run(deck, folder, "detector")
-    time_points, (ref, fb, sel, up, dn, near, far) = spice.wrdata(Path(folder) / "detector.txt", 7)
+def comparisons(header, netlist, folder, vdd, programmed, name):
+    """Measured skew, up and down widths and the near and far flags of one detector run."""
+    deck, centres = detector_deck(header, netlist, vdd, programmed, name)
+    run(deck, folder, name)
+    time_points, (ref, fb, sel, up, dn, near, far) = spice.wrdata(Path(folder) / f"{name}.txt", 7)
     level = vdd / 2
     ref_edges = measure.crossings(time_points, ref, level, "rise")
     fb_edges = measure.crossings(time_points, fb, level, "rise")
     if len(ref_edges) != len(centres) or len(fb_edges) != len(centres):
-        raise FitError(f"detector: {len(ref_edges)} reference and {len(fb_edges)} ring edges for {len(centres)} comparisons")
+        raise FitError(f"{name}: {len(ref_edges)} reference and {len(fb_edges)} ring edges for {len(centres)} comparisons")
     up_rise, up_fall = measure.crossings(time_points, up, level, "rise"), measure.crossings(time_points, up, level, "fall")
     dn_rise, dn_fall = measure.crossings(time_points, dn, level, "rise"), measure.crossings(time_points, dn, level, "fall")
     skews, widths, near_flags, far_flags = [], [], [], []
@@ -549,7 +605,7 @@ def detector(header, netlist, folder, vdd):
             inside = rises[(rises > low) & (rises < high)]
             after = falls[falls > inside[0]] if len(inside) == 1 else []
             if len(inside) != 1 or not len(after) or after[0] > high:
-                raise FitError(f"detector: comparison {index} gave {len(inside)} pulses")
+                raise FitError(f"{name}: comparison {index} gave {len(inside)} pulses")
             return after[0] - inside[0]
 
         skews.append(fb_edges[index] - ref_edges[index])
@@ -557,15 +613,46 @@ def detector(header, netlist, folder, vdd):
         sample = centre + 0.28e-9
         near_flags.append(numpy.interp(sample, time_points, near) > level)
         far_flags.append(numpy.interp(sample, time_points, far) > level)
-    skews, widths = numpy.array(skews), numpy.array(widths)
+    return numpy.array(skews), numpy.array(widths), numpy.array(near_flags), numpy.array(far_flags)
+
+
+def halfway(programmed, near, far):
+    """Programmed skews halfway between neighbours whose near or far flag differs, while they lie more than
+    SKEW_RESOLUTION_PS apart."""
+    order = numpy.argsort(programmed)
+    found = []
+    for first, second in zip(order, order[1:]):
+        gap = programmed[second] - programmed[first]
+        if gap > SKEW_RESOLUTION_PS + 1e-9 and (near[first] != near[second] or far[first] != far[second]):
+            found.append(float(programmed[first] + gap / 2))
+    return found
+
+
+def detector(header, netlist, folder, vdd):
+    skews, widths, near_flags, far_flags = comparisons(header, netlist, folder, vdd, SKEWS_PS, "detector")
     offset = float(numpy.mean(skews - (widths[:, 0] - widths[:, 1])))
     overlap = float(numpy.mean((widths.sum(axis=1) - numpy.abs(skews - offset)) / 2))
+
+    # Halve the steps where a flag changes
+    programmed = numpy.array(SKEWS_PS)
+    for stage in range(1, 10):
+        extra = halfway(programmed, near_flags, far_flags)
+        if not extra:
+            break
+        # A flag near its threshold follows the comparisons before it. Start each run as the sweep starts, and lead
+        # each new skew with the one 2.5 ps before it, as in a 2.5 ps sweep; only the new skews are kept.
+        led = [SKEWS_PS[0], *(skew + offset for skew in extra for offset in (-SKEW_RESOLUTION_PS, 0.0))]
+        more_skews, _, more_near, more_far = (found[2::2] for found in comparisons(header, netlist, folder, vdd, led, f"detector_{stage}"))
+        programmed = numpy.concatenate([programmed, extra])
+        skews = numpy.concatenate([skews, more_skews])
+        near_flags = numpy.concatenate([near_flags, more_near])
+        far_flags = numpy.concatenate([far_flags, more_far])
     near_window = thresholds(skews, near_flags, "near")
     far_window = thresholds(skews, far_flags, "far")
     if not any(near_flags):
         raise FitError(f"near never rises over {SKEWS_PS[0]} to {SKEWS_PS[-1]} ps")
     near_window = tuple(window_end(skews, near_flags, side, edge) for side, edge in zip((-1, 1), near_window))
-    log(f"detector: overlap {overlap * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps, near from "
+    log(f"detector: {len(skews)} comparisons, overlap {overlap * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps, near from "
         f"{-near_window[0] * 1e12:.1f} to {near_window[1] * 1e12:.1f} ps, far beyond "
         + ", ".join("never" if value is None else f"{sign}{value * 1e12:.1f} ps" for sign, value in zip("-+", far_window)))
     return overlap, offset, near_window, far_window
@@ -864,7 +951,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"fit at {corner}: vdd {vdd:g} V, {temperature:g} C, cells from {netlist.name}")
     with ThreadPoolExecutor(PARALLEL) as pool:
-        ring_job = pool.submit(ring_table, header, netlist, folder, vdd, temperature, RING_BANDS, "ring")
+        ring_job = pool.submit(lock_table, header, netlist, folder, vdd, temperature)
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
         overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
         held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
@@ -875,7 +962,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         vpre = spice.measures(text).get("vpre_level")
         if vpre is None:
             raise FitError("vpre: no level in the log")
-        tables = [lock_bands(ring_job.result(), header, netlist, folder, vdd)]
+        tables = [ring_job.result()]
         band, vctrl, period = lock_point(tables[0], 16 / REF_PERIOD, vdd)
         select_job = pool.submit(select_timing, header, netlist, folder, vdd, band, early_vctrl(tables[0], band, vdd))
         slowing = step_slowing(header, netlist, folder, vdd, band, vctrl, period)

@@ -402,9 +402,32 @@ def test_core_scale_moves_the_table_to_the_select_run():
         fit.core_scale(tables, 14, 0.35, period * 1.2, slowing)
 
 
-def test_detector_skews_are_symmetric_and_fine():
-    print("the detector deck's skews: symmetric about zero, 2.5 ps apart, out to 60 ps")
+def detector_flags(skews):
+    """A near window from -22 to +16 ps and far beyond -36 and +31 ps."""
+    skews = numpy.asarray(skews, float)
+    return numpy.abs(skews + 3.0) < 19.0, (skews < -36.0) | (skews > 31.0)
+
+
+def test_detector_sweep_halved_finds_the_fine_thresholds():
+    print("an even sweep out to 60 ps, halved where a flag changes, finds the thresholds of a 2.5 ps sweep in fewer comparisons")
     skews = numpy.array(fit.SKEWS_PS)
     assert numpy.allclose(skews, -skews[::-1])
-    assert numpy.allclose(numpy.diff(skews), 2.5)
     assert skews[-1] == pytest.approx(60.0)
+    fine = numpy.arange(-24, 25) * 2.5
+    for programmed in (skews, skews[::-1]):
+        near, far = detector_flags(programmed)
+        while extra := fit.halfway(programmed, near, far):
+            programmed = numpy.concatenate([programmed, extra])
+            near, far = detector_flags(programmed)
+        assert len(programmed) < len(fine) / 2
+        for found, wanted, name in zip((near, far), detector_flags(fine), ("near", "far")):
+            assert fit.thresholds(programmed * 1e-12, found, name) == pytest.approx(fit.thresholds(fine * 1e-12, wanted, name))
+    assert fit.thresholds(fine * 1e-12, detector_flags(fine)[0], "near") == pytest.approx((21.25e-12, 16.25e-12))
+
+
+def test_detector_sweep_stops_at_the_resolution():
+    print("neighbours 2.5 ps apart are not halved, 5 ps apart are, and flags that agree are never halved")
+    assert fit.halfway(numpy.array([10.0, 12.5]), [True, False], [False, False]) == []
+    assert fit.halfway(numpy.array([15.0, 10.0]), [True, False], [False, False]) == [12.5]
+    assert fit.halfway(numpy.array([10.0, 15.0]), [False, False], [True, False]) == [12.5]
+    assert fit.halfway(numpy.array([10.0, 20.0]), [True, True], [False, False]) == []
