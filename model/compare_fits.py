@@ -5,9 +5,11 @@ import math
 import re
 import sys
 
+from model import transfer
 from model.parameters import REF_PERIOD, BANDS, FitError, Parameters, Ring
 
 LOCK_NS = (12, 14, 16, 18)
+TRIP = 0.2
 BENCH_FIGURES = ("lock_time_us", "bandwidth_mhz", "jitter_ps")
 
 
@@ -124,6 +126,18 @@ def bench_rows(before_text, after_text):
     return rows
 
 
+def held_choice_rows(before, after, before_text):
+    """Bandwidth of both fits at the band and trim that each cold start of the first chose, at 0.2 V, vdd/2 and
+    vdd - 0.2 V, which holds the model apart from the logic's choice of trim."""
+    rows = []
+    for n, choice in sorted(choices(before_text).items()):
+        band, trim = map(int, choice.split(", "))
+        for vctrl in (TRIP, before.vdd / 2, before.vdd - TRIP):
+            widths = [transfer.bandwidth(transfer.model_gain(fit, band, trim, n, vctrl)) for fit in (before, after)]
+            rows.append(row(f"bandwidth at N = {n}, band {band}, trim {trim}, {vctrl:.3f} V", *widths, relative(0.05), 1e-6, "MHz"))
+    return rows
+
+
 def shown(value):
     if value is None:
         return "none"
@@ -149,6 +163,7 @@ def main(arguments):
         if options.logs:
             texts = [open(path, encoding="utf-8").read() for path in options.logs]
             rows += bench_rows(*texts)
+            rows += held_choice_rows(before, after, texts[0])
     except (OSError, FitError) as failure:
         print(f"comparison failed: {failure}")
         return 1

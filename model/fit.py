@@ -726,7 +726,7 @@ def vmon(header, netlist, folder, vdd):
         if "timestep too small" not in (Path(folder) / "vmon.log").read_text(errors="replace").lower():
             raise
         # At ff, -40 C a clock edge stops the run at 5 ps; 2.5 ps takes it through
-        log("  vmon: timestep too small at a 5 ps limit, run again at 2.5 ps")
+        log(f"  vmon: {cpu_of(folder, 'vmon'):.1f} s of ngspice CPU, timestep too small at a 5 ps limit, run again at 2.5 ps")
         run(vmon_deck(header, netlist, vdd, 2.5e-12), folder, "vmon_fine")
     time_points, (vctrl, vlow, vhigh) = spice.wrdata(Path(folder) / "vmon.txt", 3)
     edges = 0.5e-9 + REF_PERIOD * numpy.arange(2 * VMON_PERIODS)

@@ -104,3 +104,12 @@ def test_missing_or_garbled_input_fails(tmp_path):
     logs[0].write_text(LOG)
     logs[1].write_text("model bench failed\n")
     assert compare_fits.main([paths[0], paths[0], "--logs", *map(str, logs)]) == 1
+
+
+def test_bandwidth_at_the_first_fits_choice():
+    print("the same fit gives the same bandwidth at band 25, trim 3; twice the control capacitor halves g and fails, in both orders")
+    assert not failed(compare_fits.held_choice_rows(BEFORE, BEFORE, LOG))
+    larger = dataclasses.replace(BEFORE, c_ctrl=2 * BEFORE.c_ctrl)
+    for pair in ((BEFORE, larger), (larger, BEFORE)):
+        rows = compare_fits.held_choice_rows(*pair, LOG)
+        assert len(rows) == 3 and len(failed(rows)) == 3
