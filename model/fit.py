@@ -35,12 +35,11 @@ RAMP_PERIODS = 32
 RAMP_SPAN = 0.06
 RAMP_NEAREST = 5
 # Step limit of the ramps as a share of the ring period at vdd/2; the ring runs up to 1.3 times faster at the top.
-# A 50th reads the gain at vdd/2 0.6 % lower and the frequency 0.2 % lower, which moves the trim that the logic
-# chooses at N = 16 at tt.
+# A 50th reads the frequency 0.2 % and the gain at vdd/2 0.6 % lower, which moved three lock bands by one code at ff.
 RAMP_STEP = 1 / 78
 PUMP_TRIMS = (0, 5, 10, 15)
 # The pump runs start from their operating point, so the switch comes soon after pre lets go. A 10 ps limit
-# reads the same currents as 2 ps, within 0.01 %, at a third of the CPU.
+# reads the same currents as 2 ps, within 0.04 %, at a quarter of the CPU.
 PUMP_SWITCH = 0.4e-9
 PUMP_STEP = 10e-12
 TRIP = 0.2
@@ -303,9 +302,9 @@ def lock_table(header, netlist, folder, vdd, temperature, name="ring"):
         log(f"ring band {band} run for the loop: {rows[band][len(points) // 2] * 1e-9:.4f} GHz near vdd/2, "
             f"the bands run before gave {1e-9 / law:.4f} GHz at vdd/2")
     worst, rms = table.residual()
-    law = "a + one weight a band bit + q band^2" if len(rows) > 8 else "a + b band + q band^2"
+    form = "a + one weight a band bit + q band^2" if len(rows) > 8 else "a + b band + q band^2"
     log(f"ring at {temperature:g} C: bands {', '.join(map(str, table.bands))}, lock bands "
-        f"{', '.join(f'{nearest[n]} for N = {n}' for n in LOCK_NS)}; period = {law} at each vctrl point, monotone cubic in vctrl, "
+        f"{', '.join(f'{nearest[n]} for N = {n}' for n in LOCK_NS)}; period = {form} at each vctrl point, monotone cubic in vctrl, "
         f"residual {100 * rms:.2f} % rms, {100 * worst:.2f} % worst")
     return table
 
@@ -641,7 +640,7 @@ def detector(header, netlist, folder, vdd):
             break
         # A flag near its threshold follows the comparisons before it. Start each run as the sweep starts, and lead
         # each new skew with the one 2.5 ps before it, as in a 2.5 ps sweep; only the new skews are kept.
-        led = [SKEWS_PS[0], *(skew + offset for skew in extra for offset in (-SKEW_RESOLUTION_PS, 0.0))]
+        led = [SKEWS_PS[0], *(skew + shift for skew in extra for shift in (-SKEW_RESOLUTION_PS, 0.0))]
         more_skews, _, more_near, more_far = (found[2::2] for found in comparisons(header, netlist, folder, vdd, led, f"detector_{stage}"))
         programmed = numpy.concatenate([programmed, extra])
         skews = numpy.concatenate([skews, more_skews])
@@ -652,7 +651,7 @@ def detector(header, netlist, folder, vdd):
     if not any(near_flags):
         raise FitError(f"near never rises over {SKEWS_PS[0]} to {SKEWS_PS[-1]} ps")
     near_window = tuple(window_end(skews, near_flags, side, edge) for side, edge in zip((-1, 1), near_window))
-    log(f"detector: {len(skews)} comparisons, overlap {overlap * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps, near from "
+    log(f"detector: {len(skews)} skews, overlap {overlap * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps, near from "
         f"{-near_window[0] * 1e12:.1f} to {near_window[1] * 1e12:.1f} ps, far beyond "
         + ", ".join("never" if value is None else f"{sign}{value * 1e12:.1f} ps" for sign, value in zip("-+", far_window)))
     return overlap, offset, near_window, far_window

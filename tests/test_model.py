@@ -431,3 +431,33 @@ def test_detector_sweep_stops_at_the_resolution():
     assert fit.halfway(numpy.array([15.0, 10.0]), [True, False], [False, False]) == [12.5]
     assert fit.halfway(numpy.array([10.0, 15.0]), [False, False], [True, False]) == [12.5]
     assert fit.halfway(numpy.array([10.0, 20.0]), [True, True], [False, False]) == []
+
+
+def test_lock_table_runs_the_ends_and_every_lock_band(monkeypatch):
+    print("against a known ring, the table holds bands 0 and 63 and the band nearest N x 250 MHz for every N, and few others")
+    truth = Ring(nominal().rings[0])
+    runs = []
+    monkeypatch.setattr(fit, "probe", lambda header, netlist, folder, vdd, other, name, band=0, guess=None: truth.period(band, vdd / 2))
+
+    def ramp_row(header, netlist, folder, vdd, band, guess, other, name):
+        runs.append(band)
+        return [truth.frequency(band, vctrl) for vctrl in fit.ring_points(vdd)]
+
+    monkeypatch.setattr(fit, "ramp_row", ramp_row)
+    table = fit.lock_table("header", "netlist", "folder", 0.7, 25.0)
+    wanted = {fit.nearest_band(truth, n / REF_PERIOD, 0.7) for n in fit.LOCK_NS}
+    assert runs[:2] == [0, 63]
+    assert wanted <= set(table.bands) == set(runs)
+    assert len(runs) <= len(wanted) + 4
+    assert {fit.nearest_band(Ring(table), n / REF_PERIOD, 0.7) for n in fit.LOCK_NS} == wanted
+
+
+def test_end_guess_is_straight_between_the_ends():
+    print("period at vdd/2 halfway between bands 0 and 63 is the mean of theirs; at the ends it is theirs")
+    points = fit.ring_points(0.7)
+    middle = len(points) // 2
+    rows = {0: [5e9] * len(points), 63: [2e9] * len(points)}
+    assert fit.end_guess(rows, points, 0) == pytest.approx(0.2e-9)
+    assert fit.end_guess(rows, points, 63) == pytest.approx(0.5e-9)
+    assert fit.end_guess(rows, points, 31.5) == pytest.approx(0.35e-9)
+    assert 1 / rows[0][middle] == pytest.approx(fit.end_guess(rows, points, 0))
