@@ -74,26 +74,95 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 
 ## Fitted parameters
 
-`model.fit.fit_corner` runs these decks at one corner, two ngspice runs at a time (one with MODEL_FIT_PARALLEL=1), each one thread, and prints the CPU that each run took. Inside a signoff bench it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Outside, it takes the kit's corner header and the netlists in build/netlists.
+`model.fit.fit_corner` runs these decks at one corner, two ngspice runs at a time (one with MODEL_FIT_PARALLEL=1), each one thread, and prints the CPU that each run took and the total. Inside a signoff bench it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Outside, it takes the kit's corner header and the netlists in build/netlists.
 
 | Parameter | Deck | How it is found |
 |---|---|---|
-| ring frequency table | one run per band (codes 0, 1, 2, 4, 8, 16, 21, 32, 42 and 63, then the band nearest N·250 MHz at vdd/2 for each N) | the ring with every tap loaded as in the core, vctrl ramped from 0.11 V to vdd − 0.11 V and back over 64 ring periods at a step limit of 1/78 of the period at vdd/2; the period at each vctrl point (0.15 V to vdd − 0.15 V in 25 mV steps) is the mean of the rising and the falling ramp |
-| ring law | from the table | period = a + a weight for each band bit + q·band², fitted at each vctrl point, plus the law's residual at the measured bands, straight in band code between them, and a monotone cubic between the vctrl points; a measured band is taken as measured, and the rms and worst residual of the law alone are printed |
-| step slowing | ring_step50, ring_step100 | the ring at the N = 16 band and lock point, held for 4 ns at step limits of 1/50 and 1/100 of its period; the relative change of frequency per (step/T)², so that the table can be moved to a loop run's step limit |
+| ring frequency table | ring_probe and ring_probe63, then one run per band: the end bands 0 and 63, then the band nearest N·250 MHz at vdd/2 for N = 16, 12, 18 and 14 in turn, sought with the bands run so far (straight in band code between the ends for the first), until every N has its own band run | the ring with every tap loaded as in the core, vctrl ramped from 0.11 V to vdd − 0.11 V and back over 64 ring periods at a step limit of 1/78 of the period at vdd/2; the period at each vctrl point (0.15 V to vdd − 0.15 V in 25 mV steps) is the mean of the rising and the falling ramp |
+| ring law | from the table | period = a + b·band + q·band² (a weight for each band bit in place of b·band when more than eight bands are run), fitted at each vctrl point, plus the law's residual at the measured bands, straight in band code between them, and a monotone cubic between the vctrl points; a measured band is taken as measured, and the rms and worst residual of the law alone are printed |
+| step slowing | ring_step50, ring_step100 | the ring at the N = 16 band and lock point, held for 3 ns at step limits of 1/50 and 1/100 of its period; the relative change of frequency per (step/T)², so that the table can be moved to a loop run's step limit |
 | core scale | select, with the ring table and step slowing | the free-running ring period between the injected and the released window of the select run, whose ring carries the select counter, the tap buffers and the detector's input as in the core; every ring table is scaled so that it gives that period at the select run's band, vctrl and 2.5 ps step. The ramps' ring, with a tap buffer on every tap, runs about 0.1 % slower at every corner |
-| select skew, release, injection and release leads | select | the reference buffer, ring and select counter at N = 16 with vctrl held 40 ps a period fast, the align step, one injected window and one that the reference misses; the skew from msel rising against the Nth out_n edge, the release from msel falling against its rise, and each lead as the ring period less the time from ref_p (or msel falling) to the next out_n edge |
+| select skew, release, injection and release leads | select | the reference buffer, ring and select counter at N = 16 with vctrl held 40 ps a period fast, the align step on the reference's first falling edge at 0.3 ns, one injected window and one that the reference misses; the skew from msel rising against the Nth out_n edge, the release from msel falling against its rise, and each lead as the ring period less the time from ref_p (or msel falling) to the next out_n edge |
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
-| pump currents | pump_up, pump_down | with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released and up (or down) held on; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
+| pump currents | pump_up, pump_down | from the operating point with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released at 0.2 ns and up (or down) held on at 0.4 ns, at a step limit of 10 ps; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
 | pulse gain and far gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), four comparisons at 0.2 V, vdd/2 and vdd − 0.2 V, 5 ps either side of the zero and 40 and 20 ps early; the net charge per ps of skew between each pair over the held trim-0 current |
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
-| overlap, offset, near and far | detector | 21 comparisons from −50 to +50 ps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum, and each flag's thresholds where it changes |
+| overlap, offset, near and far | detector, detector_1, detector_2 | 13 comparisons from −60 to +60 ps in 10 ps steps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum; then each step in which a flag changes is halved, down to 2.5 ps, each new skew led by the one 2.5 ps before it and each run by a −60 ps comparison, as in a sweep in 2.5 ps steps; each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
 | vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods |
 | ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge |
 | noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
-With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the band bits keep their own weights at every temperature. Between tables the ratio is interpolated linearly in temperature.
+With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the corner's measured bands keep their shape at every temperature. Between tables the ratio is interpolated linearly in temperature.
+
+## Run time of the fit
+
+The fit runs in the model, loop and logic benches at their corners and again in two faults, about 15 times in a whole signoff run, so each block run is sized to what the fit takes from it. The table gives the ngspice CPU of each group of runs, with the number of runs in parentheses, from `signoff sim signoff/mdll.toml model --corner C` on the schematic netlists. The runs before the cut were made on commit efa3c8d, those after it on commit 2c050ff (tt, ss) and 211267e (ff, whose fit differs only in a log line). MODEL_FIT_PARALLEL was 2 at tt and ff and 1 at ss. Note that the CPU of one run varies by a few percent with the load of the machine.
+
+| Runs | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ring probes | 1.7 s (1) | 3.0 s (2) | 1.7 s (1) | 2.8 s (2) | 2.1 s (1) | 3.3 s (2) |
+| ring ramps | 148.1 s (14) | 71.0 s (7) | 134.0 s (13) | 58.8 s (6) | 148.2 s (14) | 77.1 s (7) |
+| pump_up, pump_down | 21.5 s | 5.3 s | 22.0 s | 5.1 s | 24.4 s | 5.4 s |
+| detector | 31.3 s (1) | 22.3 s (3) | 31.2 s (1) | 22.4 s (3) | 31.1 s (1) | 23.0 s (3) |
+| pulse (timing and three comparison runs) | 23.8 s | 18.1 s | 18.2 s | 17.3 s | 35.4 s | 37.6 s |
+| vmon | 9.3 s | 7.8 s | 8.0 s | 7.7 s | 15.1 s | 16.8 s |
+| select | 44.7 s | 32.0 s | 45.7 s | 31.6 s | 45.8 s | 33.6 s |
+| ring_step50, ring_step100 | 4.8 s | 3.6 s | 4.6 s | 3.6 s | 5.4 s | 4.4 s |
+| isf | 19.2 s | 18.7 s | 18.2 s | 17.9 s | 20.5 s | 19.7 s |
+| capacitance, leakage, vpre and noise (8) | 1.3 s | 1.1 s | 1.3 s | 1.5 s | 1.2 s | 1.4 s |
+| whole fit | 5.10 min | 3.05 min | 4.75 min | 2.81 min | 5.49 min | 3.71 min |
+
+At ff the pulse runs stop in "timestep too small" at 2 ps and are run again at 1 ps, and vmon does so at 5 ps and runs again at 2.5 ps. Before the cut the stopped vmon run printed no CPU, though the whole fit counts it.
+
+The logic bench fits at tt with the ring at −40 and 125 °C as well (`signoff sim signoff/mdll.toml logic`, MODEL_FIT_PARALLEL=1, the same commits). Its fit took 6.32 minutes of ngspice CPU before the cut and 4.52 after, of which the probe and the four ramps at each other temperature take 86 s in both. The whole bench took 492 s of CPU before and 385 s after, and its cases gave the same results: eleven of twelve pass, and temperature_ramp misses with 8 of 22 probes of g outside 0.05 to 0.14 (9 before).
+
+These runs were cut:
+
+- The corner's ring table holds the end bands and the lock bands alone. The cold starts and bandwidths take the ring at the lock bands from their own rows, and the band law only places the bands that the band search passes. At vdd/2 the table from these six or seven bands lies within 0.45 % of the table from thirteen or fourteen bands at tt, 1.1 % at ss and 0.7 % at ff. Each lock band is sought with the bands run so far, so one run can land next to a lock band (band 13 at tt, 36 at ff).
+- The detector sweep takes 13 comparisons in 10 ps steps and halves the steps in which a flag changes, 31 comparisons in all where 49 were run. Offset and overlap come from the even sweep alone, which moves them by at most 0.13 ps. A flag near its threshold depends on the comparison before it: a run that began with the new skews missed far at −47.5 ps at ss, and one that led them with −60 ps missed near at −15 ps at ff, so every new skew follows its neighbour as in a 2.5 ps sweep.
+- The pump runs start from their operating point and switch at 0.4 ns in place of 1.2 ns, at a step limit of 10 ps in place of 2 ps. The currents agree within 0.04 %.
+- The select run starts with the reference high, so the align step comes at 0.4 ns in place of 3.1 ns, and it ends 0.5 ns after the released window's Nth edge in place of 0.8 ns. Its figures agree within 0.0005 ring periods and 0.05 ps.
+- The step runs last 3 ns in place of 4 ns.
+
+These changes were run and left out, because a figure moved or nothing was gained:
+
+| Change | Result |
+|---|---|
+| ramps at 1/50 of the period in place of 1/78 (7.4 s a ramp in place of 10.3 s) | frequency at vdd/2 0.2 % lower and gain 0.6 % lower, which moved the lock bands for N = 12, 14 and 18 by one code at ff and the injection lead by 1.1 ps at tt |
+| ramps of 28 periods each way in place of 32, held two periods at each end in place of three | gain at 0.2 V 10 % lower at ff |
+| detector at a step limit of 5 or 10 ps, vmon at 10 ps | timestep too small at tt |
+| pulse comparisons at 3 ps | 21.6 s at ss against 18.2 s, and every run at ff fell back to 1 ps (52.8 s) |
+| ISF kicks three ring periods apart in place of four | 1 to 4 s less, ring_kappa moved by up to 4.6 % (ss) |
+| KLU and device bypass in the select run | no change in CPU |
+
+The fit therefore takes 2.8 to 3.7 minutes of ngspice CPU, not the 2 minutes that the whole run's budget leaves it. Most of what remains belongs to runs whose figures move when they are cut further: the select run (32 to 34 s at the 2.5 ps step that the loop runs need), the ramps of the lock bands (about 10 s each), the pulse runs (17 to 38 s), the detector (22 to 23 s) and the ISF (18 to 20 s).
+
+`python3 -m model.compare_fits BEFORE AFTER --logs BEFORE_LOG AFTER_LOG` compares two parameter files of one corner, and the figures that two model bench logs printed, and lists each figure before and after with its tolerance. It exits with 1 when a figure lies outside. For the fits above it gives the following, with the largest difference of each group.
+
+| Figures | Tolerance | tt | ss | ff |
+|---|---|---|---|---|
+| lock band for N = 12 to 18 | same | pass | pass | pass |
+| ring frequency at the lock bands, vdd/2 | 0.3 % | pass, 0.02 % | pass, 0.03 % | pass, 0.00 % |
+| relative gain at the lock bands, vdd/2 | 5 % | pass, 0.09 % | pass, 0.18 % | pass, 0.26 % |
+| pump currents, 4 trims at 3 levels each way | 2 % | pass, 0.02 % | pass, 0.02 % | pass, 0.03 % |
+| C_ctrl | 1 % | pass, 0 | pass, 0 | pass, 0 |
+| leakage at 3 levels | 20 % or 5 pA | pass, 0 | pass, 0 | pass, 0 |
+| overlap, offset | 1.5 ps | pass, 0.06 ps | pass, 0.13 ps | pass, 0.06 ps |
+| near and far windows | 1.5 ps | pass, 0 | pass, 0 | pass, 0 |
+| pulse and far gains | 3 % | pass, 0 | pass, 0 | pass, 0 |
+| vpre | 2 mV | pass, 0 | pass, 0 | pass, 0 |
+| vmon trip points | 3 mV | pass, 0 | pass, 0 | pass, 0 |
+| select skew, release | 0.02 ring periods | pass, 0 | pass, 0.0005 | pass, 0 |
+| injection and release leads | 1 ps | pass, 0 | pass, 0.05 ps | pass, 0 |
+| ring_kappa, reference jitter | 10 % | pass, 0 | pass, 0.7 % | pass, 0.02 % |
+| band and trim of each cold start | same | FAIL at N = 14 and 16 | pass | pass |
+| lock_time_us | 0.1 µs | pass, 0.012 µs | pass, 0.004 µs | pass, 0.016 µs |
+| bandwidth_mhz | 5 % | FAIL at N = 14 and 16, up to 23 % | pass, 1.1 % | pass, 2.2 % |
+| bandwidth at the band and trim chosen before | 5 % | pass, 1.5 % | pass, 1.1 % | pass, 2.2 % |
+| jitter_ps (estimate) | 10 % | pass, 0 | pass, 0.4 % | pass, 0.08 % |
+
+At tt the logic chose trim 2 at N = 14 (3 before) and trim 3 at N = 16 (2 before) in the same bands, so the printed bandwidths moved by about a fifth. At the trims chosen before, both fits give the same bandwidths within 1.5 %. The gain calibration counts ring cycles in windows whose phase follows the band search, so one count, and with it the trim, can change for a change of the model far below these tolerances. With only band 32's row of the tt fit of efa3c8d made 0.1 % slower, the cold start at N = 14 also chooses trim 2. The smaller table moves the ring at the bands that the search passes by up to 0.45 % at tt, so expect a trim to move at some corner whenever the ring table changes, and compare the bandwidths at the band and trim chosen before.
 
 ## Random jitter estimate
 
@@ -205,6 +274,7 @@ The pulse widths are the loop's, and where the loop carries more, the extra char
 | `PYTHONPATH=. python3 -m model.fit tt` | runs the block decks at tt into build/fit/tt and writes parameters.json there |
 | `PYTHONPATH=. python3 -m model.compare tt SAVED build/compare/tt [PARAMETERS]` | agreement with a saved loop bench folder (command.log and main/run.raw), fitting again unless a parameters file is given |
 | `signoff sim signoff/mdll.toml model --corner tt` | the model bench: fit, jitter estimate, the logic's cold starts, bandwidths |
+| `PYTHONPATH=. python3 -m model.compare_fits OLD.json NEW.json --logs OLD.log NEW.log` | two fits of one corner figure by figure against the fit's tolerances |
 | `PYTHONPATH=. python3 -m pytest -q tests/test_model.py tests/test_model_noise.py` | the model's own tests, without ngspice |
 
 In Python you build a loop from a parameter file and step it with the logic's outputs:
