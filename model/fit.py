@@ -56,6 +56,9 @@ KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 2e-12
 VMON_PERIODS = 10
 VMON_SPAN = 0.035
+# Step limits of the vmon run in turn. At ff, -40 C a clock edge stops it in "timestep too small" at 5 ps, and
+# 3.3 ps takes it through with the same trip points at two thirds of the CPU of 2.5 ps.
+VMON_STEPS = (5e-12, 3.3e-12, 2.5e-12)
 # MODEL_FIT_PARALLEL=1 keeps the fit to one ngspice run at a time on a shared machine
 PARALLEL = int(os.environ.get("MODEL_FIT_PARALLEL", "2"))
 NOISE_FREQUENCIES = "dec 10 1k 10g"
@@ -719,14 +722,15 @@ def vmon_deck(header, netlist, vdd, step=5e-12):
 
 
 def vmon(header, netlist, folder, vdd):
-    try:
-        run(vmon_deck(header, netlist, vdd), folder, "vmon")
-    except spice.SimulationFailed:
-        if "timestep too small" not in (Path(folder) / "vmon.log").read_text(errors="replace").lower():
-            raise
-        # At ff, -40 C a clock edge stops the run at 5 ps; 2.5 ps takes it through
-        log(f"  vmon: {cpu_of(folder, 'vmon'):.1f} s of ngspice CPU, timestep too small at a 5 ps limit, run again at 2.5 ps")
-        run(vmon_deck(header, netlist, vdd, 2.5e-12), folder, "vmon_fine")
+    for index, (step, name) in enumerate(zip(VMON_STEPS, ("vmon", "vmon_fine", "vmon_finer"))):
+        try:
+            run(vmon_deck(header, netlist, vdd, step), folder, name)
+            break
+        except spice.SimulationFailed:
+            if index + 1 == len(VMON_STEPS) or "timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace").lower():
+                raise
+            log(f"  {name}: {cpu_of(folder, name):.1f} s of ngspice CPU, timestep too small at a {step * 1e12:g} ps limit, "
+                f"run again at {VMON_STEPS[index + 1] * 1e12:g} ps")
     time_points, (vctrl, vlow, vhigh) = spice.wrdata(Path(folder) / "vmon.txt", 3)
     edges = 0.5e-9 + REF_PERIOD * numpy.arange(2 * VMON_PERIODS)
     level = numpy.interp(edges, time_points, vctrl)
