@@ -157,6 +157,7 @@ def main(arguments):
     parser.add_argument("after")
     parser.add_argument("--logs", nargs=2, metavar=("BEFORE", "AFTER"), help="model bench logs with the printed figures")
     options = parser.parse_args(arguments)
+    print(f"comparing {options.after} with {options.before}", flush=True)
     try:
         before, after = Parameters.load(options.before), Parameters.load(options.after)
         rows = parameter_rows(before, after)
