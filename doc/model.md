@@ -97,25 +97,25 @@ With the `temperatures` argument the ring is also run at those temperatures, at 
 
 ## Run time of the fit
 
-The fit runs in the model, loop and logic benches at their corners and again in two faults, about 15 times in a whole signoff run, so each block run is sized to what the fit takes from it. The table gives the ngspice CPU of each group of runs, with the number of runs in parentheses, from `signoff sim signoff/mdll.toml model --corner C` on the schematic netlists. The runs before the cut were made on commit efa3c8d, those after it on commit 2c050ff (tt, ss) and 211267e (ff, whose fit differs only in a log line). MODEL_FIT_PARALLEL was 2 at tt and ff and 1 at ss. Note that the CPU of one run varies by a few percent with the load of the machine.
+The fit runs in the model, loop and logic benches at their corners and again in two faults, about 15 times in a whole signoff run, so each block run is sized to what the fit takes from it. The table gives the ngspice CPU of each group of runs, with the number of runs in parentheses, from `signoff sim signoff/mdll.toml model --corner C` on the schematic netlists. The runs before the cut were made on commit efa3c8d, those after it on commit bff77b4 (tt, ss) and d2edb13 (ff, the same fit). MODEL_FIT_PARALLEL was 2 at tt and ff and 1 at ss. Note that the CPU of one run varies by a few percent with the load of the machine.
 
 | Runs | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| ring probes | 1.7 s (1) | 3.0 s (2) | 1.7 s (1) | 2.8 s (2) | 2.1 s (1) | 3.3 s (2) |
-| ring ramps | 148.1 s (14) | 71.0 s (7) | 134.0 s (13) | 58.8 s (6) | 148.2 s (14) | 77.1 s (7) |
-| pump_up, pump_down | 21.5 s | 5.3 s | 22.0 s | 5.1 s | 24.4 s | 5.4 s |
-| detector | 31.3 s (1) | 22.3 s (3) | 31.2 s (1) | 22.4 s (3) | 31.1 s (1) | 23.0 s (3) |
-| pulse (timing and three comparison runs) | 23.8 s | 18.1 s | 18.2 s | 17.3 s | 35.4 s | 37.6 s |
-| vmon | 9.3 s | 7.8 s | 8.0 s | 7.7 s | 15.1 s | 16.8 s |
-| select | 44.7 s | 32.0 s | 45.7 s | 31.6 s | 45.8 s | 33.6 s |
-| ring_step50, ring_step100 | 4.8 s | 3.6 s | 4.6 s | 3.6 s | 5.4 s | 4.4 s |
-| isf | 19.2 s | 18.7 s | 18.2 s | 17.9 s | 20.5 s | 19.7 s |
-| capacitance, leakage, vpre and noise (8) | 1.3 s | 1.1 s | 1.3 s | 1.5 s | 1.2 s | 1.4 s |
-| whole fit | 5.10 min | 3.05 min | 4.75 min | 2.81 min | 5.49 min | 3.71 min |
+| ring probes | 1.7 s (1) | 3.2 s (2) | 1.7 s (1) | 3.0 s (2) | 2.1 s (1) | 3.6 s (2) |
+| ring ramps | 148.1 s (14) | 71.7 s (7) | 134.0 s (13) | 59.1 s (6) | 148.2 s (14) | 77.7 s (7) |
+| pump_up, pump_down | 21.5 s | 5.3 s | 22.0 s | 4.9 s | 24.4 s | 5.9 s |
+| detector | 31.3 s (1) | 22.4 s (3) | 31.2 s (1) | 22.2 s (3) | 31.1 s (1) | 24.0 s (3) |
+| pulse (timing and three comparison runs) | 23.8 s | 18.1 s | 18.2 s | 17.5 s | 35.4 s | 36.4 s |
+| vmon | 9.3 s | 7.8 s | 8.0 s | 7.9 s | 15.1 s | 11.9 s (2) |
+| select | 44.7 s | 33.5 s | 45.7 s | 37.4 s | 45.8 s | 35.9 s |
+| ring_step50, ring_step100 | 4.8 s | 3.6 s | 4.6 s | 3.7 s | 5.4 s | 4.1 s |
+| isf | 19.2 s | 18.7 s | 18.2 s | 18.5 s | 20.5 s | 19.8 s |
+| capacitance, leakage, vpre and noise (8) | 1.3 s | 1.4 s | 1.3 s | 1.6 s | 1.2 s | 1.4 s |
+| whole fit | 5.10 min | 3.09 min | 4.75 min | 2.93 min | 5.49 min | 3.68 min |
 
-At ff the pulse runs stop in "timestep too small" at 2 ps and are run again at 1 ps, and vmon does so at 5 ps and runs again at 2.5 ps. Before the cut the stopped vmon run printed no CPU, though the whole fit counts it.
+At ff the pulse runs stop in "timestep too small" at 2 ps and are run again at 1 ps. The vmon run stops at 5 ps and runs again at 3.3 ps, where it ran at 2.5 ps before with the same trip points. Before the cut the stopped vmon run printed no CPU, though the whole fit counts it. The same select deck took 31.6 s at ss in the run on commit 2c050ff, so its 37.4 s here comes from the load.
 
-The logic bench fits at tt with the ring at −40 and 125 °C as well (`signoff sim signoff/mdll.toml logic`, MODEL_FIT_PARALLEL=1, the same commits). Its fit took 6.32 minutes of ngspice CPU before the cut and 4.52 after, of which the probe and the four ramps at each other temperature take 86 s in both. The whole bench took 492 s of CPU before and 385 s after, and its cases gave the same results: eleven of twelve pass, and temperature_ramp misses with 8 of 22 probes of g outside 0.05 to 0.14 (9 before).
+The logic bench fits at tt with the ring at −40 and 125 °C as well (`signoff sim signoff/mdll.toml logic`, MODEL_FIT_PARALLEL=1, on commit efa3c8d before the cut and 2c050ff after it, whose fit at tt runs the same decks as bff77b4). Its fit took 6.32 minutes of ngspice CPU before the cut and 4.52 after, of which the probe and the four ramps at each other temperature take 86 s in both. The whole bench took 492 s of CPU before and 385 s after, and its cases gave the same results: eleven of twelve pass, and temperature_ramp misses with 8 of 22 probes of g outside 0.05 to 0.14 (9 before).
 
 These runs were cut:
 
@@ -136,7 +136,7 @@ These changes were run and left out, because a figure moved or nothing was gaine
 | ISF kicks three ring periods apart in place of four | 1 to 4 s less, ring_kappa moved by up to 4.6 % (ss) |
 | KLU and device bypass in the select run | no change in CPU |
 
-The fit therefore takes 2.8 to 3.7 minutes of ngspice CPU, not the 2 minutes that the whole run's budget leaves it. Most of what remains belongs to runs whose figures move when they are cut further: the select run (32 to 34 s at the 2.5 ps step that the loop runs need), the ramps of the lock bands (about 10 s each), the pulse runs (17 to 38 s), the detector (22 to 23 s) and the ISF (18 to 20 s).
+The fit therefore takes 2.9 to 3.7 minutes of ngspice CPU, not the 2 minutes that the whole run's budget leaves it. Most of what remains belongs to runs whose figures move when they are cut further: the select run (32 to 37 s at the 2.5 ps step that the loop runs need), the ramps of the lock bands (about 10 s each), the pulse runs (17 to 37 s), the detector (22 to 24 s) and the ISF (18 to 20 s).
 
 `python3 -m model.compare_fits BEFORE AFTER --logs BEFORE_LOG AFTER_LOG` compares two parameter files of one corner, and the figures that two model bench logs printed, and lists each figure before and after with its tolerance. It exits with 1 when a figure lies outside. For the fits above it gives the following, with the largest difference of each group.
 
