@@ -89,7 +89,7 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
 | overlap, offset, near and far | detector, detector_1, detector_2 | 13 comparisons from −60 to +60 ps in 10 ps steps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum; then each step in which a flag changes is halved, down to 2.5 ps, each new skew led by the one 2.5 ps before it and each run by a −60 ps comparison, as in a sweep in 2.5 ps steps; each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
-| vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods |
+| vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods, at a step limit of 5 ps, or of 3.3 ps and then 2.5 ps where a run stops in "timestep too small" |
 | ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge |
 | noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
