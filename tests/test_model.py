@@ -423,12 +423,65 @@ def test_core_scale_moves_the_table_to_the_select_run():
         fit.core_scale(tables, 14, 0.35, period * 1.2, slowing)
 
 
-def test_detector_skews_are_symmetric_and_fine():
-    print("the detector deck's skews: symmetric about zero, 2.5 ps apart, out to 60 ps")
+def detector_flags(skews):
+    """A near window from -22 to +16 ps and far beyond -36 and +31 ps."""
+    skews = numpy.asarray(skews, float)
+    return numpy.abs(skews + 3.0) < 19.0, (skews < -36.0) | (skews > 31.0)
+
+
+def test_detector_sweep_halved_finds_the_fine_thresholds():
+    print("an even sweep out to 60 ps, halved where a flag changes, finds the thresholds of a 2.5 ps sweep in fewer comparisons")
     skews = numpy.array(fit.SKEWS_PS)
     assert numpy.allclose(skews, -skews[::-1])
-    assert numpy.allclose(numpy.diff(skews), 2.5)
     assert skews[-1] == pytest.approx(60.0)
+    fine = numpy.arange(-24, 25) * 2.5
+    for programmed in (skews, skews[::-1]):
+        near, far = detector_flags(programmed)
+        while extra := fit.halfway(programmed, near, far):
+            programmed = numpy.concatenate([programmed, extra])
+            near, far = detector_flags(programmed)
+        assert len(programmed) < len(fine) / 2
+        for found, wanted, name in zip((near, far), detector_flags(fine), ("near", "far")):
+            assert fit.thresholds(programmed * 1e-12, found, name) == pytest.approx(fit.thresholds(fine * 1e-12, wanted, name))
+    assert fit.thresholds(fine * 1e-12, detector_flags(fine)[0], "near") == pytest.approx((21.25e-12, 16.25e-12))
+
+
+def test_detector_sweep_stops_at_the_resolution():
+    print("neighbours 2.5 ps apart are not halved, 5 ps apart are, and flags that agree are never halved")
+    assert fit.halfway(numpy.array([10.0, 12.5]), [True, False], [False, False]) == []
+    assert fit.halfway(numpy.array([15.0, 10.0]), [True, False], [False, False]) == [12.5]
+    assert fit.halfway(numpy.array([10.0, 15.0]), [False, False], [True, False]) == [12.5]
+    assert fit.halfway(numpy.array([10.0, 20.0]), [True, True], [False, False]) == []
+
+
+def test_lock_table_runs_the_ends_and_every_lock_band(monkeypatch):
+    print("against a known ring, the table holds bands 0 and 63 and the band nearest N x 250 MHz for every N, and few others")
+    truth = Ring(nominal().rings[0])
+    runs = []
+    monkeypatch.setattr(fit, "probe", lambda header, netlist, folder, vdd, other, name, band=0, guess=None: truth.period(band, vdd / 2))
+
+    def ramp_row(header, netlist, folder, vdd, band, guess, other, name):
+        runs.append(band)
+        return [truth.frequency(band, vctrl) for vctrl in fit.ring_points(vdd)]
+
+    monkeypatch.setattr(fit, "ramp_row", ramp_row)
+    table = fit.lock_table("header", "netlist", "folder", 0.7, 25.0)
+    wanted = {fit.nearest_band(truth, n / REF_PERIOD, 0.7) for n in fit.LOCK_NS}
+    assert runs[:2] == [0, 63]
+    assert wanted <= set(table.bands) == set(runs)
+    assert len(runs) <= len(wanted) + 4
+    assert {fit.nearest_band(Ring(table), n / REF_PERIOD, 0.7) for n in fit.LOCK_NS} == wanted
+
+
+def test_end_guess_is_straight_between_the_ends():
+    print("period at vdd/2 halfway between bands 0 and 63 is the mean of theirs; at the ends it is theirs")
+    points = fit.ring_points(0.7)
+    middle = len(points) // 2
+    rows = {0: [5e9] * len(points), 63: [2e9] * len(points)}
+    assert fit.end_guess(rows, points, 0) == pytest.approx(0.2e-9)
+    assert fit.end_guess(rows, points, 63) == pytest.approx(0.5e-9)
+    assert fit.end_guess(rows, points, 31.5) == pytest.approx(0.35e-9)
+    assert 1 / rows[0][middle] == pytest.approx(fit.end_guess(rows, points, 0))
 
 
 def fitted_file(path, **changes):
