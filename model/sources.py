@@ -4,6 +4,7 @@ import math
 
 import numpy
 
+from mdll import measure
 from model.parameters import REF_PERIOD, FitError
 
 RING_NODES = 8
@@ -15,17 +16,10 @@ REFERENCE_BAND = (1e4, 1e10)
 
 def series(values, name, least=1):
     """A finite 1-D float array of at least least values, or FitError."""
-    if values is None:
-        raise FitError(f"{name} is missing")
     try:
-        values = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise FitError(f"{name} is not a sequence of numbers") from None
-    if values.ndim != 1 or len(values) < least:
-        raise FitError(f"{name} must be one sequence of at least {least} numbers, not of shape {values.shape}")
-    if not numpy.all(numpy.isfinite(values)):
-        raise FitError(f"{name} holds a value that is not finite")
-    return values
+        return measure._series(values, name, least)
+    except measure.MeasurementFailed as failure:
+        raise FitError(str(failure)) from None
 
 
 def number(value, name):
