@@ -174,7 +174,6 @@ These figures come from the edge-by-edge model fitted at tt (schematic netlists 
 
 No cold start passed the preset step twice, so the watchdog armed from the gain calibration never restarted one. cal_fail, reference_loss_high, register_write, gaussian_error, window_phase, reference_step and all 14 mode-change cases passed. The watchdog dropped lock 5 periods after the reference stopped low and 6 after it stopped high. Lost during the gain pulses or the acquisition, the reference left cal pulses in 4 of its 40 periods, and the loop locked again 1.84 µs after it returned. A vmon report dropped lock after 4 periods, and a change to N = 18 while locked dropped it on the write edge and locked again after 2.20 µs. Over the eight window phases g after calibration lay between 0.082 and 0.098, at most 9.4 % from 0.09. In the 100 000 periods of Gaussian error lock never fell.
 
-Two cases failed and stay in as listed misses.
+One case failed and stays in as a listed miss. In that first run reference_loss_low failed too: after the reference returned, the acquisition check counted 1004 with the model's ring at 3.9995 GHz, where 64 periods hold 1024 ring periods, because the model's cycle count dropped a ring edge whenever its step to an event landed a rounding error short of that edge. The model was mended (design failures, "Model: a count window lost ring edges"), and in a second run of the bench on commit 982e71c, with the model's fitted pulse reach and the shorter fit, reference_loss_low and every other case passed except the one below, with `failures = 1`, `early_locks = 0` and `unknown_outputs = 0` in 538 s of CPU (the fit's share of it under the load of a second bench run alongside). With the deliberate test bug `fault_lock_count` applied to a copy, the same bench printed `early_locks = 1`.
 
-- reference_loss_low: after the reference returned, the sequence restarted and calibrated, but the acquisition check counted 1004 with the model's ring at 3.9995 GHz, where 64 periods hold 1024 ring periods, so acquisition missed twice and set cal_fail. The shortfall is in the model's cycle count, which drops a ring edge whenever the model's step to an event lands a rounding error short of that edge. The same loss passed in the runs against the hand-set model, where register_write and the relock after vlow in vmon_trip end in cal_fail for the same reason.
 - temperature_ramp: locked at -40 C with g = 0.083, the loop keeps its trim while the ring warms, and the ring's gain falls with temperature at an almost constant vctrl (0.353 to 0.386 V), so g drops below 0.05 between the probes at 59 and 67 C and reaches 0.036 at 125 C while lock stays high (9 of 22 probes outside 0.05 to 0.14). vctrl never reached a vmon trip level on this ramp, so the crossing check had nothing to judge and no retrim happened. The error stayed within the spur limit (4.4 ps at 4 GHz) in every locked period. The logic would need a retrim while locked, or the ring a flatter gain over temperature, to hold the bandwidth row across the ramp.
