@@ -176,4 +176,4 @@ No cold start passed the preset step twice, so the watchdog armed from the gain 
 
 One case failed and stays in as a listed miss. In that first run reference_loss_low failed too: after the reference returned, the acquisition check counted 1004 with the model's ring at 3.9995 GHz, where 64 periods hold 1024 ring periods, because the model's cycle count dropped a ring edge whenever its step to an event landed a rounding error short of that edge. The model was mended (design failures, "Model: a count window lost ring edges"), and in a second run of the bench on commit 982e71c, with the model's fitted pulse reach and the shorter fit, reference_loss_low and every other case passed except the one below, with `failures = 1`, `early_locks = 0` and `unknown_outputs = 0` in 538 s of CPU (the fit's share of it under the load of a second bench run alongside). With the deliberate test bug `fault_lock_count` applied to a copy, the same bench printed `early_locks = 1`.
 
-- temperature_ramp: locked at -40 C with g = 0.083, the loop keeps its trim while the ring warms, and the ring's gain falls with temperature at an almost constant vctrl (0.353 to 0.386 V), so g drops below 0.05 between the probes at 59 and 67 C and reaches 0.036 at 125 C while lock stays high (9 of 22 probes outside 0.05 to 0.14). vctrl never reached a vmon trip level on this ramp, so the crossing check had nothing to judge and no retrim happened. The error stayed within the spur limit (4.4 ps at 4 GHz) in every locked period. The logic would need a retrim while locked, or the ring a flatter gain over temperature, to hold the bandwidth row across the ramp.
+- temperature_ramp: locked at -40 C with g = 0.083, the loop keeps its trim while the ring warms, and the ring's gain falls with temperature at an almost constant vctrl (0.353 to 0.386 V), so g drops below 0.05 between the probes at 59 and 67 C and reaches 0.036 at 125 C while lock stays high (9 of 22 probes outside 0.05 to 0.14 in the first run, 8 in the second). vctrl never reached a vmon trip level on this ramp, so the crossing check had nothing to judge and no retrim happened. The error stayed within the spur limit (4.4 ps at 4 GHz) in every locked period. The logic would need a retrim while locked, or the ring a flatter gain over temperature, to hold the bandwidth row across the ramp.
