@@ -76,7 +76,10 @@ def main():
     # Estimate the random jitter at N = 16 with the band and trim of its cold start
     result = results.get(COLD_STARTS[JITTER_N], {})
     if result.get("lock_time_s") is None:
-        raise FitError(f"the cold start at N {JITTER_N} did not lock, so the logic chose no trim for the jitter estimate")
+        # Leave jitter_ps unprinted, so its row fails for want of a figure while lock_time_us keeps its own
+        print(f"no jitter estimate: the cold start at N {JITTER_N} did not lock, so the logic chose no trim for it, "
+              "and jitter_ps has no figure", flush=True)
+        return 0
     band, trim = int(result["band"]), int(result["trim"])
     vctrl = lock_vctrl(parameters, band, JITTER_N)
     estimate = noise.Estimate(parameters, n=JITTER_N, trim=trim, band=band, vctrl=vctrl)

@@ -208,3 +208,6 @@ The fit now runs the lock band of every N, a select run (ring, select counter an
 
 ## Model: a count window lost ring edges
 After the logic's mode-change repairs, the logic bench's reference_loss_low case ended its relock in cal_fail at tt, because the acquisition check counted 1004 where the ring made 1024. The model moves the ring's phase to each event's time and then sets it to the event's phase exactly. A step that stopped a rounding error short of an event on a whole cycle (the Nth edge, where the select counter's origin restarts) left that cycle uncounted, so a 64-period count could read up to about 20 low. The model now counts the cycles between the step's end and the event's phase when it lands on it. A model test forces every step to stop 2e-12 cycles short and requires the free ring's 64-period count to equal its frequency times the window within one (646 against 689 before the fix), and the case passed against the model fitted at tt.
+
+## Model bench: a start without lock voided the lock time
+With the jitter estimate taken at the trim that the logic chose at N = 16, the model bench stopped with an error when that cold start did not lock. In the CI run on commit 6e4f2ab the fault `fault_control_cap` (C_ctrl entered as 10 pF) then gave lock_time no figure at any corner, because a bench that exits with an error gives no figures, so the fault could not turn its row. The bench now prints every lock time and bandwidth, says that the estimate has no trim, and leaves jitter_ps unprinted, so only the jitter row goes without a figure and fails, while lock_time fails on its own figure.
