@@ -113,7 +113,7 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 9794a39 (SIGNOFF OPEN). Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 6e4f2ab (SIGNOFF FAIL, only because the fault fault_control_cap could not turn lock_time in that run; the model bench was mended afterwards, see the design failures). The transistor circuits are those of commit 9794a39, and their figures did not change. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -126,10 +126,10 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Select margin | 20.84 % (tt), 16.57 % (ss), 20.01 % (ff), at least 20 % required | loop bench, schematic |
 | Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no figure / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.4 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
 | Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.43 ps (ff) | pfdcp_nominal bench, schematic |
-| Lock time from reset, band search included | 1.96 to 1.99 µs (tt), 1.92 to 1.95 µs (ss), 1.98 to 2.00 µs (ff) | model bench, model |
-| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.61 / 5.51 / 1.24 MHz (tt) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.32 ps (tt), 0.42 ps (ss), 0.25 ps (ff) | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off | 24.4 % (tt), 72.0 % (ss), 6.8 % (ff) | loop bench, model and schematic |
+| Lock time from reset, band search included | 1.95 to 2.00 µs (tt), 1.93 to 1.96 µs (ss), 2.00 to 2.01 µs (ff) | model bench, model |
+| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.75 / 6.76 / 1.50 MHz (tt) | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt), 0.42 ps (ss), 0.24 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off | 19.9 % (tt), 64.4 % (ss), 5.7 % (ff), at most 20 % required | loop bench, model and schematic |
 
 ## Run time
 
@@ -141,15 +141,15 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-The table gives the CPU of each run in the loop bench of the CI run on commit 9794a39 (schematic), three runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI.
+The table gives the CPU of each run in the loop bench of the CI run on commit 6e4f2ab (schematic), three runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI.
 
 | Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
-| tt | 20.7 min (23.9 s a period) | 5.3, 5.5 min | 3.5, 3.6 min | 5.5 min | 47.0 min |
-| ss | 20.6 min (23.8 s a period) | 5.0, 5.2 min | 3.4, 3.5 min | 5.2 min | 46.6 min |
-| ff | 36.7 min (42.4 s a period) | 12.9, 10.9 min | 3.8 min, stopped | 6.0 min | 78.8 min |
+| tt | 18.5 min (21.3 s a period) | 4.7, 5.0 min | 3.5, 3.5 min | 3.3 min | 41.1 min |
+| ss | 18.0 min (20.7 s a period) | 4.5, 4.6 min | 3.2, 3.3 min | 3.1 min | 40.0 min |
+| ff | 34.2 min (39.5 s a period) | 12.2, 10.3 min | 3.7 min, stopped | 3.9 min | 72.7 min |
 
-The loop bench's total includes its presets. At ff the main run and both short runs stopped in "timestep too small" at 2.5 ps with the rebuilt detector and ran again with a charge tolerance of 3e-17 C, and the CPU of each counts both tries; the run whose reference stops high stopped in both (design failures, "Closed loop: the rebuilt detector stops the ff runs at 2.5 ps"). The whole `.ci/run` took 286 minutes of CPU and 3442 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the main runs are over 20 minutes a run, which the pending list records. The model fit, 5 to 7 minutes of CPU, runs in the model, loop and logic benches and again in two faults, about a dozen times in a whole run.
+The loop bench's total includes its presets. At ff the main run and both short runs stopped in "timestep too small" at 2.5 ps and ran again with a charge tolerance of 3e-17 C, and the CPU of each counts both tries; the run whose reference stops high stopped in both (design failures, "Closed loop: the rebuilt detector stops the ff runs at 2.5 ps"). The whole `.ci/run` took 245 minutes of CPU and 2991 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, the ff main run is over 30 minutes a run, and the pending list records both. The model fit runs in the model, loop and logic benches and again in two faults, about a dozen times in a whole run. Its block runs were cut from 5 to 7 minutes of CPU to 3.0 to 3.9 minutes at a corner, and the logic bench's fit with its two extra temperatures takes about 4.5 (the model guide, section "Run time of the fit").
 
 ## Block figures
 
