@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 9794a39: SIGNOFF OPEN, 3442 s of wall time and 286 minutes of CPU on 8 cores. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 6e4f2ab: SIGNOFF FAIL, 2991 s of wall time and 245 minutes of CPU on 8 cores. Every spec row that failed is on the pending list; the verdict came from the fault `fault_control_cap`, which could not turn lock_time in that run because the model bench stopped without figures when a cold start did not lock. The bench was mended afterwards, and the fault's bench at tt on the mended build read a lock time of 9.2 µs with the fault applied. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -30,10 +30,10 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | band_center_high | at least 4.68 GHz | 7.423 GHz | 5.202 GHz | 10.45 GHz | ring | met |
 | drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
 | gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.61 to 6.79 MHz | 1.88 to 7.25 MHz | 0.25 to 6.74 MHz | model | open |
-| lock_time | at most 4 µs | 1.96 to 1.99 µs | 1.92 to 1.95 µs | 1.98 to 2.00 µs | model | met |
-| jitter (estimate) | at most 4 ps | 0.32 ps | 0.42 ps | 0.25 ps | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.32 ps | 0.42 ps | 0.25 ps | model | met |
+| bandwidth | 2 to 6 MHz | 0.62 to 6.76 MHz | 1.87 to 7.25 MHz | 0.25 to 6.72 MHz | model | open |
+| lock_time | at most 4 µs | 1.95 to 2.00 µs | 1.93 to 1.96 µs | 2.00 to 2.01 µs | model | met |
+| jitter (estimate) | at most 4 ps | 0.31 ps | 0.42 ps | 0.24 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.31 ps | 0.42 ps | 0.24 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
@@ -43,7 +43,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | settled_error (project) | -4 to 4 ps | -3.17 ps | +1.58 ps | -6.29 ps | loop | open |
 | spur_agreement (project) | at most 3 dB | 0.51 dB | 0.85 dB | 0.38 dB | loop | met |
 | power | at most 20 mW (tt) | 0.519 mW | | | loop | met |
-| model_agreement | at most 20 % | 24.4 % | 72.0 % | 6.8 % | loop | open |
+| model_agreement | at most 20 % | 19.9 % | 64.4 % | 5.7 % | loop | open |
 | static_phase | at most 4 ps | no figure at -40 C, 6.3 ps at 125 C | 10.5 ps, 8.2 ps | 6.4 ps, 4.8 ps | pfdcp | open |
 | pfdcp_nominal (project) | at most 1 ps | 1.32 ps | 2.21 ps | 1.43 ps | pfdcp_nominal | open |
 | logic_bench | 0 failures | 1 | | | logic | open |
@@ -55,13 +55,15 @@ The transistor loop locks at every corner. Started with the align step from pres
 
 The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.6 to 7.3 MHz because the detector's comparisons carry 1.3 to 1.5 times the held pump current's charge per ps, which the gain calibration does not see. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
 
-All three faults of the circuits and logic are built. In that run `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 1.32 to 4.06 ps at tt in a single run of that bench, but its row pfdcp_nominal misses without the fault, so it is listed as open.
+All three faults of the circuits and logic are built. In the CI run on commit 9794a39 `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 1.32 to 4.06 ps at tt in a single run of that bench, but its row pfdcp_nominal misses without the fault, so it is listed as open.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
-The loop bench took 47.0 minutes of ngspice CPU at tt, 46.6 at ss and 78.8 at ff, over the budget of the plan; the datasheet's run-time table gives each run.
+The loop bench took 41.1 minutes of ngspice CPU at tt, 40.0 at ss and 72.7 at ff, because its runs hold a 2.5 ps step, and the whole run is over the plan's 180 minutes of CPU; the datasheet's run-time table gives each run. The model fit, which about a dozen bench runs repeat, was cut from 5 to 7 minutes of CPU to 3.0 to 3.9.
 
-The lock transient below is the main run at tt of that CI run (schematic, transistors). The phase noise plot is the model's estimate at tt by source, written by `make model` from its own fit at tt (an estimate from the ISF and .noise).
+The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
+
+The lock transient below is the main run at tt of the CI run on commit 9794a39 (schematic, transistors), whose circuits are those of this build. The phase noise plot is the model's estimate at tt by source, written by `make model` from its own fit at tt (an estimate from the ISF and .noise).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
