@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit 6e4f2ab: SIGNOFF FAIL, 2991 s of wall time and 245 minutes of CPU on 8 cores. Every spec row that failed is on the pending list; the verdict came from the fault `fault_control_cap`, which could not turn lock_time in that run because the model bench stopped without figures when a cold start did not lock. The bench was mended afterwards, and the fault's bench at tt on the mended build read a lock time of 9.2 µs with the fault applied. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-23, on commit fd12555: SIGNOFF OPEN, 3069 s of wall time and 257 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_lock_count` and `fault_control_cap` were caught. The table's figures are those of that run, which equal those of the run on commit 6e4f2ab, whose CPU by run the datasheet gives. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The transistor loop locks at every corner. Started with the align step from pres
 
 The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.6 to 7.3 MHz because the detector's comparisons carry 1.3 to 1.5 times the held pump current's charge per ps, which the gain calibration does not see. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
 
-All three faults of the circuits and logic are built. In the CI run on commit 9794a39 `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 1.32 to 4.06 ps at tt in a single run of that bench, but its row pfdcp_nominal misses without the fault, so it is listed as open.
+All three faults of the circuits and logic are built. In the CI run on commit fd12555 `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 1.32 to 4.06 ps at tt in a single run of that bench, but its row pfdcp_nominal misses without the fault, so it is listed as open.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 

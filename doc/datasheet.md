@@ -113,7 +113,7 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit 6e4f2ab (SIGNOFF FAIL, only because the fault fault_control_cap could not turn lock_time in that run; the model bench was mended afterwards, see the design failures). The transistor circuits are those of commit 9794a39, and their figures did not change. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit fd12555 (SIGNOFF OPEN, 3069 s of wall time and 257 minutes of CPU on 8 cores). Its figures equal those of the run on commit 6e4f2ab, whose CPU by run is given under Run time. The transistor circuits are those of commit 9794a39, and their figures did not change. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
