@@ -117,12 +117,32 @@ These were tried on the N = 16 deck at ff, where every 5 ps run stopped at 1.199
 | no step corners, 5, 4 and 3.33 ps | stopped at 0.58, 1.06 and 11.06 ns |
 | no step corners, 2.5 ps, 10 periods at tt and ff | ran through |
 
-Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The cause lies in the select counter's fast nodes (1-fin inverters without wire capacitance), which are left as they are, so a longer step is not safe at tt or ff. Even at 2.5 ps the NaN solution can still come, as "Closed loop: the reference-stops-high run stops at ff" shows.
+Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The node named by KLU's singular warning turned out not to be where the run goes wrong, as "Closed loop: the iterate that runs off" shows, so a longer step is not safe at tt or ff. Even at 2.5 ps the NaN solution can still come, as "Closed loop: the reference-stops-high run stops at ff" shows.
 
 At ss the 5 ps runs went through, but they were not accurate enough for the settling. In the loop bench at ss on commit f58ab4c (schematic, 2.5 ps throughout) the main run's first error is -75.4 ps against -65.3 ps at 5 ps in the CI run on 3ba2cba, the fitted g is 0.181 against 0.205, and the spur lies 0.8 dB from 20 log10(f_out x error) against 3.3 dB. The loop figures of that CI run at ss carry this step error.
 
 ## Closed loop: the rebuilt detector stops the ff runs at 2.5 ps
-In the CI run on commit 79c3aba, with the detector's near and far latches rebuilt, four of the five loop runs at ff stopped in "timestep too small" at 2.5 ps within a few reference periods (the main run at 16.98 ns, the N = 18 run and the run whose reference stops high both at 17.09 ns, just after a reference edge), so the loop rows had no figure at ff. The N = 18 deck of that run, cut to 20 ns, went through with the earlier detector in place of the new one (145 s of CPU), and stopped at the same time point with the select counter of the fifth select-margin attempt in place of the current one, so the stop comes with the new detector. The same deck went through with a charge tolerance of 3e-17 C for the step control (259 s) and with a 2 ps step (206 s). Fix: a loop run that stops in "timestep too small" is run again with chgtol = 3e-17 C, about 1.8 times the CPU, and the bench's CPU counts both tries. The node inside the detector that makes the step fail is not found.
+In the CI run on commit 79c3aba, with the detector's near and far latches rebuilt, four of the five loop runs at ff stopped in "timestep too small" at 2.5 ps within a few reference periods (the main run at 16.98 ns, the N = 18 run and the run whose reference stops high both at 17.09 ns, just after a reference edge), so the loop rows had no figure at ff. The N = 18 deck of that run, cut to 20 ns, went through with the earlier detector in place of the new one (145 s of CPU), and stopped at the same time point with the select counter of the fifth select-margin attempt in place of the current one, so the stop comes with the new detector. The same deck went through with a charge tolerance of 3e-17 C for the step control (259 s) and with a 2 ps step (206 s). Fix: a loop run that stops in "timestep too small" is run again with chgtol = 3e-17 C, about 1.8 times the CPU, and the bench's CPU counts both tries. The node inside the detector that makes the step fail is found in the next entry.
+
+## Closed loop: the iterate that runs off
+Each stop in "timestep too small" examined here has one cause. The kit's BSIM-CMG has no voltage limiting (its Verilog-A source calls no $limit), and ngspice's OSDI load passes the last Newton iterate to the model in every mode, while ngspice's built-in devices start each new step from voltages extrapolated from past time points. One iterate that runs off at a fast, lightly loaded node is therefore carried into every shorter retry, and the step falls to its floor. KLU's singular-node warning and the node in the "trouble with" line name other nodes, because by then every node is off.
+
+The nodes were found with a wrapper of the kit's OSDI library, loaded in place of it through the run folder's .spiceinit. It passes every call through and prints each evaluation at a terminal voltage beyond 1.5 V either way, with the matrix rows, which the node list of `set ngdebug` names. The runs were ff, -40 C decks of the loop bench (schematic, commit d5cda3f). The iterate leaves the rails on one step and reaches 1e8 V or more within the ten iterations of that step.
+
+| Run | Step | First node off | Stop |
+|---|---|---|---|
+| N = 16, 10 mV off lock | 5 ps | vmon's low comparator at the reference edge (ltail, ly1, ly2, lqm, lqp) | 1.06 ns |
+| the same, 1 fF on those nodes | 5 ps | the select counter's toggle, stack node y3 | 1.08 ns |
+| the same, 0.5 fF on y3 and y2 as well | 5 ps | the select counter during the supply ramp | 0.13 ns |
+| N = 18 at its lock point | 2.5 ps | near, the detector's output to the logic, which had no load at all | 17.09 ns |
+| the same, with wire and pin loads on the core's outputs | 2.5 ps | the detector's far master stage (c3, far_mt, far_mv), 90 ps after a reference edge | 21.09 ns |
+| reference stops high | 2.5 ps | the multiplexer's reference stack node refn_n, left floating by the stopped reference | 28.82 ns |
+
+Each mend moved the stop to the next node, so the stops come from the integration and not from one circuit fault. The same decks run with gear in place of trap at 2.5 ps went further: the N = 18 run to 41.09 ns, with the output loads to 33.09 ns (both at the far master stage again), and the run whose reference stops high to its end at 37.2 ns. Gear took the same CPU as trap (3.8 iterations a time point at tt and ff, 8577 time points in 21 ns) and moved the output period by 0.03 % (261.70 against 261.78 ps over 5 to 16.5 ns of the N = 18 run).
+
+With gear, the loop bench at ff on this build stopped all three of its first runs at the same place, the main run at 73.09 ns and both short runs at 33.09 ns. A charge tolerance of 3e-16 C, ten times the fine one, shortens the step on the detector's latch nodes and carried the N = 18 deck with gear and the output loads through its 49.2 ns, at 26708 time points against about 19900 at the step limit alone and 3.9 iterations a time point. Its output period over 17 to 33 ns lay 0.013 ps from the run without it.
+
+Fix: the loop runs integrate with gear at 2.5 ps and a charge tolerance of 3e-16 C, and a run that still stops is run again with 3e-17 C. The core's outputs to the logic (div, near, far, vlow, vhigh and the count bits) now carry 0.5 fF of wire, as every net between blocks does, and the loop deck loads each with a synchroniser's D pin (0.59 fF, DFFHQNx1 in the kit's TT Liberty). 50 steps a ring cycle are not taken: besides these stops, a 5 ps step moved the fitted g by 13 % at ss (previous entry).
 
 ## Model bench: a start that gave up passed lock_time
 With C_ctrl entered as 10 pF, the gain calibration failed at every N and the logic set cal_fail at about 2.56 µs. The cold start stopped waiting there and printed that span as a lower bound of its lock time, so lock_time read 2.56 µs and passed (model bench at tt, schematic fit, on a patched copy). A start that raises cal_fail now runs to the end of its 2000-period window, so it prints 9.2 µs and the row fails, as it did in the CI run on commit 9794a39.
