@@ -6,7 +6,7 @@ PYTHON ?= python3
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%)
+.PHONY: all netlists test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%)
 
 all: netlists
 
@@ -45,6 +45,12 @@ count-window: $(COUNT_CORNERS:%=count-window-%)
 
 $(COUNT_CORNERS:%=count-window-%): count-window-%: netlists
 	-$(PYTHON) benches/count_window.py --corner $* --out build/count_window/$*
+
+# Comparison charge against the held pump current at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, 45 to 80 s of ngspice CPU a corner, not in CI
+charge: $(COUNT_CORNERS:%=charge-%)
+
+$(COUNT_CORNERS:%=charge-%): charge-%: netlists
+	$(PYTHON) benches/charge.py --corner $* --out build/charge/$*
 
 pending:
 	@echo "signoff/pending:"

@@ -165,8 +165,14 @@ With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V wa
 ## Detector: zero moves with vctrl through the multiplexer
 The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.4 to 1.0 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero reached -2.7 ps or worse. Not fixed.
 
-## Gain calibration: comparisons carry more charge than the held current
-The model fitted at tt to the rebuilt detector and pump gives 1.33, 1.53 and 1.39 times the held trim-0 current as the charge per ps of skew in a comparison, at vctrl = 0.2 V, vdd/2 and vdd - 0.2 V. The gain calibration moves vctrl with sel-wide cal pulses, whose charge follows the held current, so the trim it picks for g = 0.09 gives g of about 0.16 in MDLL mode. The model bench at tt then reads 6.85 to 6.90 MHz at vdd/2 for N = 12 to 16, above the specification's 6 MHz. The cause of the extra charge in short pulses is not found yet, and the bandwidth row is listed as missed.
+## Detector: the later pulse is cut short near the zero
+A comparison within about 5 ps of the zero carries 1.28 to 1.51 times the held trim-0 current's charge per ps of skew at tt, 1.55 to 1.76 at ss and 1.30 to 1.45 at ff (charge bench, `make charge`, schematic, vctrl 0.2 V, vdd/2 and vdd - 0.2 V). The gain calibration's sel-wide pulses carry the held current, so the trim that it picks for g = 0.09 gives g of about 0.16 in MDLL mode, and the model bench at tt reads 6.85 to 6.90 MHz at vdd/2.
+
+The charge bench takes the detector and the pump apart. In the whole deck each ps of up-minus-down width at the pump's switch gates carries 0.92 to 1.10 times the held current. The pump alone gives 0.97 to 1.08 when it is driven by ideal trapezoids of the widths and edges that the detector gave, and the detector's own gate waveforms replayed into it give the whole deck's charge within 1.3 %. Single up and down pulses of 20, 30, 60 and 130 ps add 0.95 to 1.02 times the held current per ps of width (1.09 to 1.11 from the 20 to the 30 ps down pulse at ss, vdd/2 and vdd - 0.2 V). The detector's width difference, however, moves 1.36 to 1.60 ps per ps of skew near the zero and 0.96 to 1.06 ps per ps at 20 to 40 ps. The excess is the detector's.
+
+The pulse of the latch that is set second is cut short, because the reset follows it within a few gate delays and its nodes have not settled when the reset begins. At tt and vdd/2, with the reference 39 ps late, the later ref_q had reached 0.61 to 0.65 V, up_n was still at 75 mV and up_d at 80 mV, while every node of the earlier latch sat at its rail. The later latch's nodes return from part way, so its pulse ends 2 to 4 ps before the earlier one's (tt). Far from the zero this is a fixed offset, but across the zero the earlier pulse changes sides, and the difference between the widths changes by 4 to 6 ps more than the skew. At ff the later ref_q or fb_q reaches only 0.53 V against 0.64 V for the earlier one (vdd 0.735 V), so most of what is left after faster stages lies in the latches themselves.
+
+Not fixed. Larger devices in the up_n and dn_n gates, the pass gates, the complement inverters and the reset nMOS took the charge per ps down to 1.03 to 1.14 of the held current, but the sizes that did so also moved the near and far windows (near from -12.5 to +17.5 ps at tt, with far set again below -12.5 ps on the fb-early side, against -21.3 to +21.3 ps), and the model's detector fit stops on them. Keeping the reset gate's pMOS at 8 fins holds far near -30 and +32.5 ps at tt, but the pulses become shorter and the charge per ps at vdd/2 rises to 1.21 to 1.31 again. A longer reset lets every node settle (1.07 at tt, vdd/2 through two more inverters before the reset nMOS), but the later pulse is then 35 ps wide at tt, beyond the 25 ps of overlap that the detector may have at ss. The detector is unchanged, and the sizes tried are recorded in the pulse gain attempts.
 
 ## Temperature ramp: trim not followed after lock
 In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, while the ring's gain falls with temperature at an almost constant vctrl (0.35 to 0.39 V). g falls below 0.05 between about 67 C and 76 C and reaches about 0.04 at 125 C, yet vmon never trips, so nothing recalibrates. The case fails and stays in the bench as a listed miss. A pump current that rises with temperature as the ring's gain falls, or a retrim while locked, would hold g. Note that the model holds one pump table, fitted at 25 C, so the pump's own change with temperature is not in this case.

@@ -1,0 +1,50 @@
+# Pulse gain attempts
+
+A comparison near the zero must carry the held current's charge per ps of skew within 10 % at every corner and vctrl, because the gain calibration's pulses carry the held current. The figure is the charge bench's pulse gain: the net charge of the comparisons 5 ps either side of the zero, per ps of skew at the multiplexer, over the held trim-0 current (`make charge`, schematic, vctrl 0.2 V, vdd/2 and vdd - 0.2 V). The width gain is the change of the up-minus-down width at the pump's switch gates per ps of skew over the same pair, and the later pulse is the width of the pulse that starts second in a comparison 39 ps from the zero. The design failures give the cause (the later pulse is cut short).
+
+## 1. Detector as built
+
+| Corner | Pulse gain | Width gain | Pump, per ps of width difference |
+|---|---|---|---|
+| tt | 1.28 to 1.51 | 1.36 to 1.43 | 0.94 to 1.05 |
+| ss | 1.55 to 1.76 | 1.51 to 1.60 | 0.95 to 1.10 |
+| ff | 1.30 to 1.45 | 1.41 to 1.43 | 0.92 to 1.01 |
+
+The later pulse is 16.6 ps wide at tt. The model's detector deck reads an overlap of 17.7 ps, near within ±21.3 ps and far beyond ±31.3 ps at tt, and 22.2 ps, ±31.2 ps and ±46.2 ps at ss. pfdcp_nominal reads 1.324 ps at tt, 2.213 ps at ss and 1.425 ps at ff (signoff sim on this build, schematic).
+
+## 2. Sizes and gates tried at tt, vdd/2
+
+Each line is one change to the detector's netlist in the charge bench's comparison deck, with the stimulus and pump as in attempt 1 (schematic). None was kept.
+
+| Change | Width gain | Pulse gain | Later pulse |
+|---|---|---|---|
+| none | 1.431 | 1.507 | 16.6 ps |
+| up_n and dn_n nMOS 6 fins (3) | 1.227 | 1.262 | 20.2 ps |
+| up_n and dn_n pMOS of cal 8 fins (4) | 1.440 | 1.630 | 13.8 ps |
+| reset gate pMOS 4 + 4 fins (8 + 8) | 1.168 | 1.172 | 23.5 ps |
+| pMOS keepers 2 fins (1) | 1.384 | 1.406 | 18.7 ps |
+| pMOS keepers 3 fins | 1.350 | 1.357 | 20.8 ps |
+| pull-up on up_n and dn_n from rst_n while enabled, 8 fins | 1.381 | 1.546 | 13.5 ps |
+| pass gates 2 + 2 and complement inverters 4 + 4 (1 + 1, 2 + 2) | 1.340 | 1.336 | 19.4 ps |
+| the same with the up_n and dn_n gates at 12/8 pMOS and 6 nMOS | 1.183 | 1.197 | 16.8 ps |
+| the same with the reset gate pMOS at 4 fins | 1.092 | 1.070 | 20.5 ps |
+| two inverters between rst and the reset nMOS | 1.193 | 1.206 | 26.3 ps |
+| four inverters between rst and the reset nMOS | 1.078 | 1.068 | 35.7 ps |
+
+Two gates that end both pulses on one common edge were also tried. Output gates (up = NOR of up_d and a delayed reset, upb = NAND of up_p and its complement) gave a width gain of 1.29 to 1.66, because the common edge had to fight the cross pairs and came too late. Gating the stage before the outputs instead gave 1.21 with a later pulse of 11.7 ps and moved the zero of the same deck by about +3 ps, because the two gated nodes do not switch together. A reset taken from ref_q and fb_q through two NAND gates cut the later pulse to 7 ps and lost a down pulse.
+
+## 3. Faster stages inside the reset time
+
+The up_n and dn_n gates at 16/12-fin pMOS and 8-fin nMOS (6/4 and 3), pass gates of 3 + 3 fins, complement inverters of 7 pMOS and 6 nMOS fins (2 + 2), reset nMOS of 16 fins (6) and a reset gate pMOS of 5 fins (8), with the device count unchanged. The complement inverter's fins set up against upb and so the nominal zero: 6 + 6 gave 1.374, 1.964 and 2.154 ps and 7 + 7 gave 1.574, 2.553 and 1.495 ps at tt, ss and ff.
+
+| Corner | Pulse gain | Width gain | pfdcp_nominal |
+|---|---|---|---|
+| tt | 1.03 to 1.10 | 1.10 to 1.11 | 1.31 ps |
+| ss | 1.11 to 1.14 | 1.10 to 1.14 | 2.32 ps |
+| ff | 1.07 to 1.13 | 1.17 to 1.18 | 1.82 ps |
+
+The pulse gain meets the 10 % at tt only. The offset charge behind each nominal zero (the zero times the bench's charge per ps) is smaller than in attempt 1 at every level except ff at 0.2 V (4.5 against 3.4 aC), but the zero in ps grows at ff, because nearly the same charge is divided by a smaller charge per ps (15.0 aC over 10.5 uA in attempt 1, 14.9 aC over 8.2 uA here at vdd/2). The near and far windows moved: at tt near ran from -12.5 to +17.5 ps and far was set again at -12.5 ps on the fb-early side (model detector deck, 2.5 ps steps), and the model's detector fit stops at tt and at ss. The 5-fin reset gate is the cause. With it back at 8 fins, far lies beyond -30 and +32.5 ps at tt, but the pulses are shorter and the pulse gain at vdd/2 is 1.21 at tt, 1.31 at ss and 1.23 at ff. A 1 fF load on rst in place of the smaller reset gate gave 1.08, 1.13 and 1.14 at vdd/2, but near narrowed to ±15 ps and far to ±27.5 ps at tt. Not kept.
+
+## Open
+
+What remains after faster stages is the level of the later latch itself: at ff, vdd/2 its q reaches 0.53 V against 0.64 V for the earlier one when the reset begins, and the 1-fin keeper lifts it only slowly. A longer internal reset that leaves rst, and with it the near and far sampling, where it is (the reset nMOS driven from a delayed copy of rst, with the delay line of near and far unchanged) is the next step, with the overlap at ss held to 25 ps.
