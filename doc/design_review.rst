@@ -187,3 +187,43 @@ The second build locked at every corner and every cold start locked in the model
      - serious
      - The model counts the cycles between a step's end and the event's phase when it lands on it.
      - Model test of the free ring's count with every step stopping short, and the logic bench's reference_loss_low case.
+
+Fourth reading, after the logic and the model
+---------------------------------------------
+
+A reading of the plan's revised detector, pump and verification sections found DR17 to DR21. Where the fix is not built yet, the last column says so, and the row or key that holds it open is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR17
+     - Copying the ring replica's input load onto every ring node takes the fastest band centre at ss below 4.68 GHz, so band search at ss, N = 18 ends in cal_fail.
+     - serious
+     - The ring replica loads out_n and out_p only, and the select counter's replica stage for cell4 carries the same extra load.
+     - Rows band_center_high and sel_margin at every corner. The replicas are not built yet, so the rows run on the core without them (pending rows settled_error and spur).
+   * - DR18
+     - A pulse-gain divisor fixed at its tt value leaves g near 0.115 at ss in the model and near 0.2 in the transistor loop, while sel opens on tap1's slow fall, so each cal pulse carries about 0.88 of the assumed charge.
+     - serious
+     - The excess charge of a comparison is removed at its source, within 10 % of the held current, and the cal pulses are timed from two rising tap edges.
+     - The charge bench (``make charge``, outside CI) at three vctrl and every corner, rows bandwidth and model_agreement. The bench puts the excess in the detector (design failures, "Detector: the later pulse is cut short near the zero"); the detector is not mended yet and the cal pulses are still sel-wide (pending row bandwidth).
+   * - DR19
+     - Shifting a group of devices together makes matched halves cancel, and a 20-seed sigma scatters by 16 %, so a group sensitivity misreads the static phase budget.
+     - serious
+     - One device at a time, variances added by group with matched halves as separate groups, and the root-sum-square within 0.68 to 1.32 of the 20-seed sigma.
+     - The sensitivity table, a make target outside CI, and row static_phase. The table is not built yet (pending row static_phase).
+   * - DR20
+     - The CPU budget: the loop runs hold 2.5 ps throughout, so the ff main run was over the 30-minute cap and a whole signoff run over 180 minutes.
+     - serious
+     - The plan mends the NaN of a longer step. The stops come from an iterate that runs off at a lightly loaded node, because the kit's BSIM-CMG has no voltage limiting and an OSDI device is evaluated at the last iterate after a rejected step (design failures, "Closed loop: the iterate that runs off"). A 5 ps step also moved the fitted g by 13 % at ss, so the runs keep 2.5 ps, integrate with gear and a 3e-16 C charge tolerance, and the core's outputs to the logic carry their loads.
+     - The CPU time that ``.ci/run`` prints and the datasheet's run-time table. Still over budget (pending key ``loop_cpu_budget``).
+   * - DR21
+     - A detector on one output of a replica multiplexer leaves 0.3 to 1.4 ps at clk_out, moving 1.1 ps with vctrl.
+     - moderate
+     - Each replica drives the detector through an identical differential-to-single-ended stage.
+     - Rows settled_error and pfdcp_nominal at every corner. The replicas are not built yet (pending rows settled_error and pfdcp_nominal).

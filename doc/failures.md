@@ -142,6 +142,8 @@ Each mend moved the stop to the next node, so the stops come from the integratio
 
 With gear, the loop bench at ff on this build stopped all three of its first runs at the same place, the main run at 73.09 ns and both short runs at 33.09 ns. A charge tolerance of 3e-16 C, ten times the fine one, shortens the step on the detector's latch nodes and carried the N = 18 deck with gear and the output loads through its 49.2 ns, at 26708 time points against about 19900 at the step limit alone and 3.9 iterations a time point. Its output period over 17 to 33 ns lay 0.013 ps from the run without it.
 
+In the loop bench at ff with that tolerance (schematic, commit c1ad5e0), the two short runs and both runs whose reference stops went through on their first try, the one whose reference stops high for the first time at ff. The main run stopped at 29.04 ns, 40 ps after a reference edge, and the wrapper names the far master stage again: far_m and far_mu run off while c2 holds the clocked pMOS off, so far_m floats on its 0.12 fF of wire, and c3 swings below ground in the same iterate. The master's storage node is dynamic and its clocks come from 1-fin inverters into 8 to 10 fins of gate, so it is the place to mend next, with the near and far windows measured again. It is not mended here.
+
 Fix: the loop runs integrate with gear at 2.5 ps and a charge tolerance of 3e-16 C, and a run that still stops is run again with 3e-17 C. The core's outputs to the logic (div, near, far, vlow, vhigh and the count bits) now carry 0.5 fF of wire, as every net between blocks does, and the loop deck loads each with a synchroniser's D pin (0.59 fF, DFFHQNx1 in the kit's TT Liberty). 50 steps a ring cycle are not taken: besides these stops, a 5 ps step moved the fitted g by 13 % at ss (previous entry).
 
 ## Model bench: a start that gave up passed lock_time
