@@ -29,6 +29,16 @@ CELLS = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "d
          ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
 
 
+# Tie cells for the low and high levels of unused inputs
+TIE_CELLS = [
+    "Vhigh high_src 0 {vdd}",
+    "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
+    "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
+    "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
+    "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
+]
+
+
 def fins(line):
     found = re.search(r"(?i)\bnfin\s*=\s*([\d.]+)", line)
     if not found:
@@ -176,11 +186,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP):
         "Ven en_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
         "Nen_p pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2",
         "Nen_n pfd_en en_src vss vss nmos_lvt l=20n nfin=2",
-        "Vhigh high_src 0 {vdd}",
-        "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
-        "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
-        "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
+        *TIE_CELLS,
         f"Xpfd vdd vss ref_clk ring_p sel pfd_en low low up upb dn dnb near far {names['pfd']}",
         f"Xbias vdd vss high ibias vpre {names['bias']}",
         f"Xcp vdd vss up upb dn dnb ibias low low low low low vpre vctrl {names['cp']}",
@@ -243,11 +249,7 @@ def leakage(header, folder, cells, names, vctrl, name):
         f".include {cells}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "Vhigh high_src 0 {vdd}",
-        "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2",
-        "Nlow_n low high_src vss vss nmos_lvt l=20n nfin=2",
-        "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2",
-        "Nhigh_n high low vss vss nmos_lvt l=20n nfin=2",
+        *TIE_CELLS,
         f"Xbias vdd vss high ibias vpre {dict(names)['bias']}",
         f"Xcp vdd vss low high low high ibias low low low low low vpre vctrl {dict(names)['cp']}",
         f"Vhold vctrl 0 {vctrl}",
