@@ -79,7 +79,7 @@ def replace_source(text, name, points):
     return pattern.sub(lambda _: f"V{name} {name}_source 0 PWL({points})", text)
 
 
-def deck(run, header, netlist, levels, vdd, periods, max_step=loop.STEP, charge=loop.CHARGE):
+def deck(run, header, netlist, levels, vdd, periods, max_step=loop.STEP, charge=None):
     """The loop deck of run with its counter driven through one window, pre high and the count bits saved."""
     text = loop.deck(run, header, netlist, levels, vdd, max_step, charge)
     times = window_times(periods)

@@ -17,18 +17,14 @@ C_CTRL = 1e-12
 G_TARGET = 0.09
 PUMP_BASE = 6e-6
 PUMP_STEP = 2e-6
-# Hold the step to 2.5 ps, integrate with gear and shorten the step on charges above 0.3 fC. The kit's BSIM-CMG has
-# no voltage limiting, and ngspice evaluates an OSDI device at the last Newton iterate even after it rejects a step,
-# so one iterate that runs off at a fast, lightly loaded node is taken into every shorter retry until the run stops
-# in "timestep too small". The default charge tolerance, 1e-14 C, is about a thousand times the charge of a 1-fin
-# device, so it never shortens the step on the detector's latch nodes, where the ff runs ran off.
+# Hold the step to 2.5 ps through the whole run. With 3.3 ps or more at tt and ff a Newton step on a fast select
+# counter edge comes out NaN at every node, and ngspice retries each shorter step from that solution until it
+# stops in "timestep too small".
 STEP = 2.5e-12
-METHOD = "gear"
-CHARGE = 3e-16
-# A run that still stops so is run again with a tenth of that tolerance
+# A run that still stops so is run again with a charge tolerance of 3e-17 C for the step control. The default,
+# 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never shortened on the fastest
+# nodes; at ff the new detector's latches stop every run within five reference periods without it.
 FINE_CHARGE = 3e-17
-LOGIC_PIN = 0.59e-15
-LOGIC_INPUTS = ["ref_clk", "div", "near", "far", "vlow", "vhigh", *[f"count{bit}" for bit in range(10)]]
 CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
@@ -87,7 +83,7 @@ def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
-def deck(run, header, netlist, levels, vdd, max_step=STEP, charge=CHARGE):
+def deck(run, header, netlist, levels, vdd, max_step=STEP, charge=None):
     """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
     align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
     align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
@@ -126,13 +122,10 @@ def deck(run, header, netlist, levels, vdd, max_step=STEP, charge=CHARGE):
              "inj_en", "align", "pfd_en", "cal_up", "cal_dn", "cnt_en", "cnt_rst_n", "pre", "bias_en", "ref_clk", "div", "near", "far",
              "vlow", "vhigh", *[f"count{bit}" for bit in range(10)], "clk_out"]
     lines += ["", "* Core", "Xcore " + " ".join(ports) + " core", "Cload clk_out 0 20f"]
-
-    # Load each output to the logic with a synchroniser's D pin (DFFHQNx1, 0.59 fF in the kit's TT Liberty)
-    lines += [f"Cpin_{name} {name} 0 {LOGIC_PIN:g}" for name in LOGIC_INPUTS]
     lines += [f".ic v(xcore.vctrl)={run.vctrl:.5f} v(xcore.tap1)=0"]
 
     # Start from rest: the operating point of the whole core does not converge at ff
-    lines += [f".options method={METHOD}", ".options klu", ".option rshunt=1e10"] + ([f".options chgtol={charge:g}"] if charge else [])
+    lines += [".options method=trap", ".options klu", ".option rshunt=1e10"] + ([f".options chgtol={charge:g}"] if charge else [])
     lines += [f".tran 1p {stop_time(run):.6e} 0 {max_step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"

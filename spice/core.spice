@@ -42,19 +42,4 @@ Cw_dn dn 0 {0.5f*wire*cscale}
 Cw_dnb dnb 0 {0.5f*wire*cscale}
 Cw_ibias ibias 0 {0.5f*wire*cscale}
 Cw_vpre vpre 0 {0.5f*wire*cscale}
-Cw_div div 0 {0.5f*wire*cscale}
-Cw_near near 0 {0.5f*wire*cscale}
-Cw_far far 0 {0.5f*wire*cscale}
-Cw_vlow vlow 0 {0.5f*wire*cscale}
-Cw_vhigh vhigh 0 {0.5f*wire*cscale}
-Cw_count0 count0 0 {0.5f*wire*cscale}
-Cw_count1 count1 0 {0.5f*wire*cscale}
-Cw_count2 count2 0 {0.5f*wire*cscale}
-Cw_count3 count3 0 {0.5f*wire*cscale}
-Cw_count4 count4 0 {0.5f*wire*cscale}
-Cw_count5 count5 0 {0.5f*wire*cscale}
-Cw_count6 count6 0 {0.5f*wire*cscale}
-Cw_count7 count7 0 {0.5f*wire*cscale}
-Cw_count8 count8 0 {0.5f*wire*cscale}
-Cw_count9 count9 0 {0.5f*wire*cscale}
 .ends core
