@@ -40,12 +40,8 @@ def held_currents(header, netlist, folder, vdd, levels):
         raise FitError("control_capacitance: no capacitance in the log")
     currents = {}
     for direction in ("up", "down"):
-        log = fit.checked(spice.run(fit.pump_deck(header, netlist, vdd, direction, cases), folder, f"held_{direction}"), f"held_{direction}")
-        values = spice.measures(log)
-        try:
-            currents[direction] = [abs(values[f"late_{k}"] - values[f"early_{k}"]) / 0.8e-9 * c_ctrl for k in range(len(levels))]
-        except KeyError as missing:
-            raise FitError(f"held_{direction}: no {missing.args[0]} in the log") from None
+        log = spice.run(fit.pump_deck(header, netlist, vdd, direction, cases), folder, f"pump_{direction}")
+        currents[direction] = [slope * c_ctrl for slope in fit.pump_slopes(log, direction, cases)]
     return currents["up"], currents["down"], c_ctrl
 
 

@@ -467,6 +467,25 @@ def pump_deck(header, netlist, vdd, direction, cases):
     return "\n".join(lines) + "\n"
 
 
+def pump_slopes(log, direction, cases):
+    """|dvctrl/dt| (V/s) of each (trim, level) case of a pump run, checked for its start and its sign."""
+    values = spice.measures(checked(log, f"pump_{direction}"))
+    slopes = []
+    for index, (trim, level) in enumerate(cases):
+        try:
+            slope = (values[f"late_{index}"] - values[f"early_{index}"]) / 0.8e-9
+            start = values[f"start_{index}"]
+        except KeyError as missing:
+            raise FitError(f"pump_{direction}: no {missing.args[0]} in the log") from None
+        if abs(start - level) > 5e-3:
+            raise FitError(f"pump_{direction}: vctrl started at {start:.4f} V, not {level:.4f} V")
+        sign = 1 if direction == "up" else -1
+        if sign * slope <= 0:
+            raise FitError(f"pump {direction}, trim {trim}, {level:.3f} V: vctrl moves the wrong way ({slope:.3g} V/s)")
+        slopes.append(abs(slope))
+    return slopes
+
+
 def pump(header, netlist, folder, vdd, pool):
     levels = [TRIP, vdd / 2, vdd - TRIP]
     cases = [(trim, level) for trim in PUMP_TRIMS for level in levels]
@@ -477,23 +496,7 @@ def pump(header, netlist, folder, vdd, pool):
     if c_ctrl is None or not c_ctrl > 0:
         raise FitError("control_capacitance: no capacitance in the log")
     log(f"C_ctrl = {c_ctrl * 1e12:.3f} pF from the impedance of the idle pump's vctrl node at 100 MHz")
-    tables = {}
-    for direction in ("up", "down"):
-        values = spice.measures(checked(logs[f"pump_{direction}"], f"pump_{direction}"))
-        slopes = []
-        for index, (trim, level) in enumerate(cases):
-            try:
-                slope = (values[f"late_{index}"] - values[f"early_{index}"]) / 0.8e-9
-                start = values[f"start_{index}"]
-            except KeyError as missing:
-                raise FitError(f"pump_{direction}: no {missing.args[0]} in the log") from None
-            if abs(start - level) > 5e-3:
-                raise FitError(f"pump_{direction}: vctrl started at {start:.4f} V, not {level:.4f} V")
-            sign = 1 if direction == "up" else -1
-            if sign * slope <= 0:
-                raise FitError(f"pump {direction}, trim {trim}, {level:.3f} V: vctrl moves the wrong way ({slope:.3g} V/s)")
-            slopes.append(abs(slope))
-        tables[direction] = numpy.array(slopes)
+    tables = {direction: numpy.array(pump_slopes(logs[f"pump_{direction}"], direction, cases)) for direction in ("up", "down")}
     result = {}
     for direction, slopes in tables.items():
         currents = (slopes * c_ctrl).reshape(len(PUMP_TRIMS), len(levels))
