@@ -144,7 +144,7 @@ With gear, the loop bench at ff on this build stopped all three of its first run
 
 In the loop bench at ff with that tolerance (schematic, commit c1ad5e0), the two short runs and both runs whose reference stops went through on their first try, the one whose reference stops high for the first time at ff. The main run stopped at 29.04 ns, 40 ps after a reference edge, and the wrapper names the far master stage again: far_m and far_mu run off while c2 holds the clocked pMOS off, so far_m floats on its 0.12 fF of wire, and c3 swings below ground in the same iterate. The master's storage node is dynamic and its clocks come from 1-fin inverters into 8 to 10 fins of gate, so it is the place to mend next, with the near and far windows measured again. It is not mended here.
 
-In the CI run on commit a19a795 with these changes, the loop runs took 34.5 s of CPU a period at tt (main run, 29.9 minutes) and 29.4 s at ss, against 21.3 and 20.7 s in the CI run on commit 6e4f2ab with trap and the default tolerance, and the ff main run stopped again at 29.04 ns and ran again at 3e-17 C for over 56 minutes of CPU. The figures moved as well: the settled error from -3.17 to -3.83 ps at tt and from +1.58 to +0.38 ps at ss, model_error from 19.9 to 31.8 % at tt and from 64.4 to 81.6 % at ss, and the spur's gap to the formula at ss from 0.85 to 4.25 dB. Which of gear, the tolerance and the output loads moved them was not run apart. ref_loss at tt and ff read 0 stalls in that run and in the loop bench at ff on commit c1ad5e0.
+In the loop bench of the CI run on commit a19a795 with these changes (schematic), the loop runs took 34.5 s of CPU a period at tt (main run, 29.9 minutes) and 29.4 s at ss, against 21.3 and 20.7 s in the CI run on commit 6e4f2ab with trap and the default tolerance, and the ff main run stopped again at 29.04 ns and ran again at 3e-17 C for over 56 minutes of CPU. The figures moved as well: the settled error from -3.17 to -3.83 ps at tt and from +1.58 to +0.38 ps at ss, model_error from 19.9 to 31.8 % at tt and from 64.4 to 81.6 % at ss, and the spur's gap to the formula at ss from 0.85 to 4.25 dB. Which of gear, the tolerance and the output loads moved them was not run apart. ref_loss at tt and ff read 0 stalls in that run and in the loop bench at ff on commit c1ad5e0.
 
 Not fixed: the changes cost more CPU than the reruns they save, so the loop runs are back to trap at 2.5 ps with the default tolerance, the rerun at 3e-17 C, and the core's outputs to the logic without loads. The far master stage of the detector is the place to mend first, and the output loads belong with that change, so that one CI run measures them together.
 
