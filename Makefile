@@ -3,12 +3,14 @@
 CELLS := refbuf injmux delay_cell band_bank tspc_dff pfd cp bias vmon outbuf
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CC ?= cc
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%)
+.PHONY: all netlists osdi test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%)
 
-all: netlists
+all: netlists osdi
 
 # Leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -18,22 +20,29 @@ build/netlists/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) xsch
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlists $<
 	@test -s $@
 
+# Kit BSIM-CMG behind the iterate bound
+osdi: build/osdi/bsimcmg_bounded.osdi
+
+build/osdi/bsimcmg_bounded.osdi: osdi/bsimcmg_bounded.c
+	@mkdir -p build/osdi
+	$(CC) -O2 -Wall -Wextra -shared -fPIC -DKIT_OSDI='"$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"' -o $@ $< -ldl
+
 # Project code
-test: netlists
+test: netlists osdi
 	$(PYTHON) -m pytest -q tests
 
 # Leaf decks at tt
-leaves: netlists
+leaves: netlists osdi
 	$(PYTHON) -m mdll.leaves benches/leaves
 
 # Transistor loop at tt
-lock: netlists
+lock: netlists osdi
 	signoff sim signoff/mdll.toml loop --corner tt --out build/signoff-lock
 	@mkdir -p doc/plots
 	cp build/signoff-lock/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
 # Loop model fitted at tt, and its phase noise estimate
-model: netlists
+model: netlists osdi
 	$(PYTHON) -m model.fit tt
 	@mkdir -p doc/plots
 	$(PYTHON) -m model.noise build/fit/tt/parameters.json doc/plots/phase_noise_tt.png
@@ -43,20 +52,20 @@ model: netlists
 count-window: $(COUNT_CORNERS:%=count-window-%)
 	$(PYTHON) benches/count_window.py --table doc/count_window.md $(COUNT_CORNERS:%=build/count_window/%)
 
-$(COUNT_CORNERS:%=count-window-%): count-window-%: netlists
+$(COUNT_CORNERS:%=count-window-%): count-window-%: netlists osdi
 	-$(PYTHON) benches/count_window.py --corner $* --out build/count_window/$*
 
 # Comparison charge against the held pump current at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, 45 to 80 s of ngspice CPU a corner, not in CI
 charge: $(COUNT_CORNERS:%=charge-%)
 
-$(COUNT_CORNERS:%=charge-%): charge-%: netlists
+$(COUNT_CORNERS:%=charge-%): charge-%: netlists osdi
 	$(PYTHON) benches/charge.py --corner $* --out build/charge/$*
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: netlists test pending
+check: netlists osdi test pending
 	signoff run signoff/mdll.toml -j $(shell nproc)
 
 clean:

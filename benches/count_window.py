@@ -79,7 +79,7 @@ def replace_source(text, name, points):
     return pattern.sub(lambda _: f"V{name} {name}_source 0 PWL({points})", text)
 
 
-def deck(run, header, netlist, levels, vdd, periods, max_step=loop.STEP, charge=None):
+def deck(run, header, netlist, levels, vdd, periods, max_step=None, charge=None):
     """The loop deck of run with its counter driven through one window, pre high and the count bits saved."""
     text = loop.deck(run, header, netlist, levels, vdd, max_step, charge)
     times = window_times(periods)
@@ -100,7 +100,7 @@ def simulate(run, header, netlist, levels, vdd, periods, folder, max_step=None):
     """Run the deck; a run that stops in "timestep too small" is run again at the loop runs' fine charge tolerance."""
     folder.mkdir(parents=True, exist_ok=True)
     kit.spiceinit(folder)
-    step = max_step or loop.STEP
+    step = max_step or run.step
     try:
         spice.run(deck(run, header, netlist, levels, vdd, periods, step), folder, "run", raw=True)
         return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], step, folder / "run.sp"

@@ -97,7 +97,7 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
     runs += [loop.Run(f"stop_{level}", 16, band, trim, vlock, STOP_PERIODS, ref_stop=level, stop_after=STOP_AFTER)
              for level in ("low", "high")]
     levels = [str(Path(level).resolve()) for level in levels]
-    print(f"{len(runs)} runs, {PARALLEL} at a time, at a {loop.STEP * 1e12:g} ps step limit")
+    print(f"{len(runs)} runs, {PARALLEL} at a time, at a step limit of a {loop.STEPS_PER_CYCLE}th of the ring period")
 
     def simulate(run):
         print(f"running {run.name}: N {run.n}, band {run.band}, trim {run.trim}, vctrl {run.vctrl:.4f} V, {run.periods} periods")

@@ -6,9 +6,13 @@ import tomllib
 from functools import cache
 from pathlib import Path
 
+from mdll import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 CELL_LIBRARY = PDK / "netlist" / "asap7sc7p5t_28_L.sp"
+# The kit's BSIM-CMG behind a bound on the Newton iterate, built by make osdi (osdi/bsimcmg_bounded.c)
+BOUNDED_MODEL = ROOT / "build" / "osdi" / "bsimcmg_bounded.osdi"
 
 
 def corner(name):
@@ -51,5 +55,7 @@ def cells_used(text):
 
 
 def spiceinit(folder):
-    """ngspice start-up file with the BSIM-CMG OSDI model."""
-    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/models/osdi/bsimcmg.osdi\n")
+    """ngspice start-up file with the kit's BSIM-CMG behind the iterate bound."""
+    if not BOUNDED_MODEL.exists():
+        raise spice.SimulationFailed(f"{BOUNDED_MODEL} is missing; run make osdi")
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {BOUNDED_MODEL}\n")

@@ -17,13 +17,12 @@ C_CTRL = 1e-12
 G_TARGET = 0.09
 PUMP_BASE = 6e-6
 PUMP_STEP = 2e-6
-# Hold the step to 2.5 ps through the whole run. With 3.3 ps or more at tt and ff a Newton step on a fast select
-# counter edge comes out NaN at every node, and ngspice retries each shorter step from that solution until it
-# stops in "timestep too small".
-STEP = 2.5e-12
-# A run that still stops so is run again with a charge tolerance of 3e-17 C for the step control. The default,
-# 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never shortened on the fastest
-# nodes; at ff the new detector's latches stop every run within five reference periods without it.
+# Step limit of the loop runs, in steps a ring cycle. Runs of the kit's model itself stopped at 3.3 ps and more,
+# because ngspice retries a rejected step from an iterate that ran off; the bounded model holds such an iterate.
+STEPS_PER_CYCLE = 50
+# A run that still stops in "timestep too small" is run again with a charge tolerance of 3e-17 C for the step
+# control. The default, 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never
+# shortened on the fastest nodes.
 FINE_CHARGE = 3e-17
 CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
@@ -46,6 +45,10 @@ class Run:
     @property
     def ring_period(self):
         return REF_PERIOD / self.n
+
+    @property
+    def step(self):
+        return self.ring_period / STEPS_PER_CYCLE
 
 
 def n_code(n):
@@ -83,7 +86,7 @@ def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
-def deck(run, header, netlist, levels, vdd, max_step=STEP, charge=None):
+def deck(run, header, netlist, levels, vdd, max_step=None, charge=None):
     """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
     align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
     align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
@@ -126,7 +129,7 @@ def deck(run, header, netlist, levels, vdd, max_step=STEP, charge=None):
 
     # Start from rest: the operating point of the whole core does not converge at ff
     lines += [".options method=trap", ".options klu", ".option rshunt=1e10"] + ([f".options chgtol={charge:g}"] if charge else [])
-    lines += [f".tran 1p {stop_time(run):.6e} 0 {max_step:.4e} uic"]
+    lines += [f".tran 1p {stop_time(run):.6e} 0 {max_step or run.step:.4e} uic"]
     lines += [".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -138,16 +141,17 @@ def simulate(run, header, netlist, levels, vdd, folder, nice=0):
     """
     folder = Path(folder) / run.name
     folder.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
     try:
         spice.run(deck(run, header, netlist, levels, vdd), folder, "run", raw=True, nice=nice)
-        return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], STEP
+        return spice.read_raw(folder / "run.raw"), spice.CPU_SECONDS[str(folder / "run.log")], run.step
     except spice.SimulationFailed:
         if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
             raise
     spent = spice.CPU_SECONDS[str(folder / "run.log")]
     print(f"{run.name}: timestep too small, run again with a charge tolerance of {FINE_CHARGE:g} C", flush=True)
     spice.run(deck(run, header, netlist, levels, vdd, charge=FINE_CHARGE), folder, "run_fine", raw=True, nice=nice)
-    return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], STEP
+    return spice.read_raw(folder / "run_fine.raw"), spent + spice.CPU_SECONDS[str(folder / "run_fine.log")], run.step
 
 
 def edges(waves, name, vdd, edge="rise"):

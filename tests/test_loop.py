@@ -38,13 +38,24 @@ def test_idle_cycle_counter_fails_on_a_changed_counter():
 
 
 def test_deck_ramps_the_supply_and_sets_the_step():
-    print("one deck: supply ramp, initial vctrl, and the 2.5 ps step limit without step corners")
+    print("one deck: supply ramp, initial vctrl, and 50 steps a ring cycle without step corners")
     run = loop.Run("case", 16, 14, 1, 0.35, 2)
     text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
     assert "Vdd vdd 0 PWL(0 0 1.0e-10 {vdd})" in text
     assert ".ic v(xcore.vctrl)=0.35000" in text
-    assert re.search(r"(?m)^\.tran 1p \S+ 0 2\.5000e-12 uic$", text)
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 5\.0000e-12 uic$", text)
     assert not re.search(r"(?m)^Vstart ", text)
+
+
+def test_step_limit_follows_the_ring_period():
+    print("N = 12 and 18 take 6.67 and 4.44 ps, and a given limit overrides")
+    for n, step in ((12, 6.6667e-12), (18, 4.4444e-12)):
+        run = loop.Run("case", n, 14, 1, 0.35, 2)
+        assert run.step == pytest.approx(step, rel=1e-4)
+        text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
+        assert re.search(rf"(?m)^\.tran 1p \S+ 0 {step:.4e} uic$", text)
+    text = loop.deck(loop.Run("case", 12, 14, 1, 0.35, 2), "h", "c", ["r"], 0.7, max_step=2.5e-12)
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2\.5000e-12 uic$", text)
 
 
 def test_reference_stops_where_the_run_says():

@@ -73,19 +73,22 @@ The lock transient below is the main run at tt of the CI run on commit 9794a39 (
 
 ## Using the project
 
-You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Icarus Verilog 13, Python 3 with numpy, pytest, matplotlib and cocotb 2.1, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list and is not a sign-off.
+You need ngspice 45 with the OSDI BSIM-CMG model, a C compiler, xschem, Icarus Verilog 13, Python 3 with numpy, pytest, matplotlib and cocotb 2.1, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list and is not a sign-off.
 
 | Command | What it does |
 |---|---|
 | `make lock` | Closes the transistor loop at the typical corner (N = 16, then N = 12 and 18 from the align step, and the two reference-loss runs), prints its figures and writes `doc/plots/lock_transient.png` |
 | `make check` | Netlists every leaf, runs the project's tests, prints `signoff/pending` and runs `signoff run signoff/mdll.toml` whole |
 | `make netlists` | Writes the xschem netlists of the leaf blocks into `build/netlists/` |
+| `make osdi` | Builds the kit's BSIM-CMG behind the iterate bound into `build/osdi/`, which the project's own decks load (see below) |
 | `make test` | Runs the project's own tests (pytest), the gm/ID tool included |
 | `make leaves` | Runs the short deck of every leaf block at tt |
 | `make model` | Fits the loop model to block runs at tt and writes `doc/plots/phase_noise_tt.png`, the phase noise estimate by source |
 | `make count-window` | Runs one 64-period count window of the whole core with inj_en low at tt, ss and ff (about 30 to 40 minutes of CPU a corner, outside CI) and writes its table into the guide "Count window on transistors" |
 
 `.ci/run` installs what the project uses, runs `make check` and prints its wall time and the CPU time of everything that it ran.
+
+The project's decks (the loop runs, the model fit, the detector-pump and charge runs, the count window) load the kit's BSIM-CMG through `osdi/bsimcmg_bounded.c`. It passes every call to the kit's library unchanged, except that each evaluation sees its device's node voltages clipped to 1.5 V either way. The kit's model has no voltage limiting, and ngspice evaluates an OSDI device at the last Newton iterate even after a rejected step, so one iterate that runs off at a lightly loaded node used to stop a loop run in "timestep too small". A clipped evaluation is reported to ngspice as limited, so it never ends a Newton solve, and a deck whose solution lies beyond 1.5 V fails. At exit the library prints how many evaluations it clipped. Decks run in a folder without a start-up file of their own (the ring bench and the loop bench's presets) take signoff's, which loads the kit's library itself.
 
 ## Layout of the repository
 
@@ -98,6 +101,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, xschem, Icarus Verilog 13, Pyt
 | `model/` | The edge-by-edge loop model, its fits to block runs, the bandwidth and the jitter estimate |
 | `logic/` | The logic in SystemVerilog, its Icarus reset test and its cocotb testbench around the model |
 | `mdll/` | Measurement code, ngspice helpers, the loop decks and the gm/ID tool |
+| `osdi/` | The kit's BSIM-CMG behind the iterate bound (C) |
 | `tests/` | The project's tests, its own test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, model and logic guides, gm/ID tool guide, design failures and recorded attempts |

@@ -13,7 +13,7 @@ The deck is the loop runs' deck of the whole core (the ring, select counter, cyc
 - pre is high, as during band search, so vctrl sits at vpre = vdd/2 from the bias generator's divider.
 - cnt_rst_n and cnt_en follow the logic's count window on ref_clk.
 
-The band is the one that the loop's preset chooses for N = 16 at vctrl = vdd/2, and the trim is held at trim_preset's reset value, 3. The deck now takes the loop runs' step limit, 2.5 ps throughout, and a run that stops in "timestep too small" is run again with a charge tolerance of 3e-17 C, as the loop runs are. The results below were made before that change, at 50 steps a ring cycle (5 ps at N = 16) and 2.5 ps through the start and around every reference edge, with a stopped run made again at 2.5 ps throughout. The CPU of a stopped run includes the stopped try.
+The band is the one that the loop's preset chooses for N = 16 at vctrl = vdd/2, and the trim is held at trim_preset's reset value, 3. The deck takes the loop runs' step limit, 50 steps a ring cycle (5 ps at N = 16), with the bounded model, and a run that stops in "timestep too small" is run again with a charge tolerance of 3e-17 C, as the loop runs are. The results below were made with the kit's model itself, at 50 steps a ring cycle and 2.5 ps through the start and around every reference edge, with a stopped run made again at 2.5 ps throughout. They have not been made again with the bounded model. The CPU of a stopped run includes the stopped try.
 
 Reference edges are numbered from the first one at 1 ns, 4 ns apart. Each control change follows the reference source's rising edge by 100 ps, which stands for the reference buffer and the logic's flip-flop.
 
