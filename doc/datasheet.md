@@ -113,27 +113,28 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit fd12555 (SIGNOFF OPEN, 3069 s of wall time and 257 minutes of CPU on 8 cores). Its figures equal those of the run on commit 6e4f2ab, whose CPU by run is given under Run time. The transistor circuits are those of commit 9794a39, and their figures did not change. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit c9b5687 (SIGNOFF OPEN, 3697 s of wall time and 287 minutes of CPU on 8 cores), except the loop bench's rows, which come from `signoff sim signoff/mdll.toml loop` at each corner on commit a17781c, whose loop runs load the bounded model and take 50 steps a ring cycle. The transistor circuits are those of commit 9794a39. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
 | Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench, schematic |
 | Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench, schematic |
 | Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
-| Settled error, injected period at clk_out less the ring's own | -3.17 ps (tt), +1.58 ps (ss), -6.29 ps (ff) | loop bench, schematic |
-| Reference spur at 4 GHz | -38.5 dBc (tt), -43.1 dBc (ss), -32.4 dBc (ff), at most -35 dBc required | loop bench, schematic |
+| Settled error, injected period at clk_out less the ring's own | -3.11 ps (tt), +1.46 ps (ss), -5.71 ps (ff) | loop bench, schematic |
+| Reference spur at 4 GHz | -38.7 dBc (tt), -43.5 dBc (ss), -32.3 dBc (ff), at most -35 dBc required | loop bench, schematic |
+| Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
 | Power at 4 GHz, tt | 0.52 mW, without the idle cycle counter's count bits | loop bench, schematic |
-| Select margin | 20.84 % (tt), 16.57 % (ss), 20.01 % (ff), at least 20 % required | loop bench, schematic |
+| Select margin | 20.38 % (tt), 15.13 % (ss), 20.06 % (ff), at least 20 % required | loop bench, schematic |
 | Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no figure / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.4 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
 | Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.43 ps (ff) | pfdcp_nominal bench, schematic |
 | Lock time from reset, band search included | 1.95 to 2.00 µs (tt), 1.93 to 1.96 µs (ss), 2.00 to 2.01 µs (ff) | model bench, model |
 | Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.75 / 6.76 / 1.50 MHz (tt) | model bench, model |
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt), 0.42 ps (ss), 0.24 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off | 19.9 % (tt), 64.4 % (ss), 5.7 % (ff), at most 20 % required | loop bench, model and schematic |
+| Model against transistors, settling from 10 mV off | 21.5 % (tt), 87.3 % (ss), 5.0 % (ff), at most 20 % required | loop bench, model and schematic |
 
 ## Run time
 
-Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The loop runs hold the step to 2.5 ps throughout, because a longer step stops them at tt and ff (design failures, "Closed loop: a 5 ps step stops at tt and ff"). Each run is as long as its rows need, and the reference periods below count the two before the restart.
+Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The loop runs take a 50th of the ring period as their step limit, and the kit's model is loaded behind the iterate bound, without which a step longer than 2.5 ps stopped them (design failures, "Closed loop: the iterate that runs off"). Each run is as long as its rows need, and the reference periods below count the two before the restart.
 
 | Run | Reference periods | Reason |
 |---|---|---|
@@ -141,15 +142,15 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-The table gives the CPU of each run in the loop bench of the CI run on commit 6e4f2ab (schematic), three runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI.
+The table gives the CPU of each run in the loop bench on commit a17781c (`signoff sim`, schematic), three runs at a time, each corner run alone on 8 cores that one CI run shared for part of the time. CPU times under load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI.
 
 | Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
-| tt | 18.5 min (21.3 s a period) | 4.7, 5.0 min | 3.5, 3.5 min | 3.3 min | 41.1 min |
-| ss | 18.0 min (20.7 s a period) | 4.5, 4.6 min | 3.2, 3.3 min | 3.1 min | 40.0 min |
-| ff | 34.2 min (39.5 s a period) | 12.2, 10.3 min | 3.7 min, stopped | 3.9 min | 72.7 min |
+| tt | 14.9 min (17.2 s a period) | 3.4, 3.9 min | 2.8, 3.0 min | 3.9 min | 34.8 min |
+| ss | 11.3 min (13.0 s a period) | 2.2, 3.2 min | 2.2, 2.1 min | 3.6 min | 28.0 min |
+| ff | 22.1 min (25.5 s a period) | 7.6, 4.5 min | 3.0, 3.1 min | 4.2 min | 47.3 min |
 
-The loop bench's total includes its presets. At ff the main run and both short runs stopped in "timestep too small" at 2.5 ps and ran again with a charge tolerance of 3e-17 C, and the CPU of each counts both tries; the run whose reference stops high stopped in both (design failures, "Closed loop: the rebuilt detector stops the ff runs at 2.5 ps"). The whole `.ci/run` took 245 minutes of CPU and 2991 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, the ff main run is over 30 minutes a run, and the pending list records both. The model fit runs in the model, loop and logic benches and again in two faults, about a dozen times in a whole run. Its block runs were cut from 5 to 7 minutes of CPU to 3.0 to 3.9 minutes at a corner, and the logic bench's fit with its two extra temperatures takes about 4.5 (the model guide, section "Run time of the fit").
+The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.1 to 4.2 minutes of CPU at a corner and 5.3 to 5.5 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit").
 
 ## Block figures
 

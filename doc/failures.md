@@ -119,6 +119,8 @@ These were tried on the N = 16 deck at ff, where every 5 ps run stopped at 1.199
 
 Fix: the loop runs hold the step to 2.5 ps throughout and have no step-corner source. Each corner of that source restarted the step at a tenth of its length, which is the step that ngspice takes after a breakpoint, so the windows around the reference edges cost 2110 time points a period against 1612 without them. A 10-period run then took about 23 s of CPU a period at tt and 28 s at ff, against 30 s for the 2.5 ps runs with the corners in the CI run on 3ba2cba. The node named by KLU's singular warning turned out not to be where the run goes wrong, as "Closed loop: the iterate that runs off" shows, so a longer step is not safe at tt or ff. Even at 2.5 ps the NaN solution can still come, as "Closed loop: the reference-stops-high run stops at ff" shows.
 
+Since the kit's model is loaded behind the iterate bound ("Closed loop: the iterate that runs off"), the loop runs take 50 steps a ring cycle again and go through at every corner.
+
 At ss the 5 ps runs went through, but they were not accurate enough for the settling. In the loop bench at ss on commit f58ab4c (schematic, 2.5 ps throughout) the main run's first error is -75.4 ps against -65.3 ps at 5 ps in the CI run on 3ba2cba, the fitted g is 0.181 against 0.205, and the spur lies 0.8 dB from 20 log10(f_out x error) against 3.3 dB. The loop figures of that CI run at ss carry this step error.
 
 ## Closed loop: the rebuilt detector stops the ff runs at 2.5 ps
@@ -146,7 +148,22 @@ In the loop bench at ff with that tolerance (schematic, commit c1ad5e0), the two
 
 In the loop bench of the CI run on commit a19a795 with these changes (schematic), the loop runs took 34.5 s of CPU a period at tt (main run, 29.9 minutes) and 29.4 s at ss, against 21.3 and 20.7 s in the CI run on commit 6e4f2ab with trap and the default tolerance, and the ff main run stopped again at 29.04 ns and ran again at 3e-17 C for over 56 minutes of CPU. The figures moved as well: the settled error from -3.17 to -3.83 ps at tt and from +1.58 to +0.38 ps at ss, model_error from 19.9 to 31.8 % at tt and from 64.4 to 81.6 % at ss, and the spur's gap to the formula at ss from 0.85 to 4.25 dB. Which of gear, the tolerance and the output loads moved them was not run apart. ref_loss at tt and ff read 0 stalls in that run and in the loop bench at ff on commit c1ad5e0.
 
-Not fixed: the changes cost more CPU than the reruns they save, so the loop runs are back to trap at 2.5 ps with the default tolerance, the rerun at 3e-17 C, and the core's outputs to the logic without loads. The far master stage of the detector is the place to mend first, and the output loads belong with that change, so that one CI run measures them together.
+The gear trial was not kept: it cost more CPU than the reruns it saved.
+
+Fix: every deck that the project writes loads the kit's BSIM-CMG through `osdi/bsimcmg_bounded.c`, which passes each call to the kit's library and clips the node voltages that an evaluation sees to 1.5 V either way, twice the highest supply. A clipped evaluation is reported to ngspice as limited, so it never ends a Newton solve, and a deck whose solution lies beyond the bound fails (tests/test_bounded_model.py holds both cases and an inverter chain whose every edge and time point equal those with the kit's library). An iterate that runs off is carried into the retry at the bound and no further, and the retry converges. The loop runs take a 50th of the ring period as their step limit again (6.67, 5.00 and 4.44 ps at N = 12, 16 and 18), the charge tolerance stays at its default, and the rerun at 3e-17 C stays as a fallback that no run took.
+
+In the loop bench (`signoff sim signoff/mdll.toml loop` on commit a17781c, schematic, each corner run alone on a machine shared with one CI run) every run went through on its first try at every corner, the ff runs and the run whose reference stops high at ff included. The CI run on commit c9b5687 gives the same benches at 2.5 ps under the load of a whole run.
+
+| Corner | main run, 2.5 ps | main run, bounded | loop bench, 2.5 ps | loop bench, bounded |
+|---|---|---|---|---|
+| tt | 26.9 s a period, 23.3 min | 17.2 s a period, 14.9 min | 50.3 min | 34.8 min |
+| ss | 25.2 s a period, 21.9 min | 13.0 s a period, 11.3 min | 48.3 min | 28.0 min |
+| ff | 47.8 s a period, 41.4 min after a stopped try | 25.5 s a period, 22.1 min | 86.5 min | 47.3 min |
+
+The loop figures moved little at tt and ff: settled error -3.11 against -3.17 ps at tt and -5.71 against -6.29 ps at ff, spur -38.7 against -38.5 dBc at tt and -32.3 against -32.4 dBc at ff, and ref_loss read 0 stalls at every corner, at ff for the first time. The model agreement moved from 19.9 to 21.5 % at tt and from 5.7 to 5.0 % at ff. At ss the transistor loop's g rose from 0.183 to 0.213, so model_error went from 64.4 to 87.3 %, and the select margin fell from 16.57 to 15.13 %. The next entry gives the cause of the change at ss.
+
+## Closed loop: the loop gain at ss follows the step
+At 50 steps a ring cycle the main run at ss settles with g = 0.213 against 0.183 at 2.5 ps (loop bench at ss on commit a17781c against the CI run on commit c9b5687, schematic), while tt moved from 0.144 to 0.138 and ff from 0.143 to 0.121. The model fit's ring already carries the ring's slowing with the step, but not the comparison's charge. The charge bench's deck at ss and vdd/2 shows where the step acts: at the bench's 2 ps limit a comparison near the zero carries 1.76 times the held current's charge per ps of skew, and at a 5 ps limit the up pulse at the pump's switch gates does not reach 0.8 vdd in one of the comparisons, so the bench stops before its figures (`benches/charge.py` with pfdcp.MAX_STEP set to 5 ps, mid level only). The later latch's short pulses, which "Detector: the later pulse is cut short near the zero" describes, span only a few time points at 5 ps, so the charge of a comparison near the zero is likely to follow the step. The charge per ps at 5 ps was not measured. Not fixed: the detector's pulse gain is open work (pending rows bandwidth and model_agreement), and the loop runs keep their 50 steps a cycle because the CPU budget needs them.
 
 ## Model bench: a start that gave up passed lock_time
 With C_ctrl entered as 10 pF, the gain calibration failed at every N and the logic set cal_fail at about 2.56 µs. The cold start stopped waiting there and printed that span as a lower bound of its lock time, so lock_time read 2.56 µs and passed (model bench at tt, schematic fit, on a patched copy). A start that raises cal_fail now runs to the end of its 2000-period window, so it prints 9.2 µs and the row fails, as it did in the CI run on commit 9794a39.
@@ -158,9 +175,9 @@ In the same CI run, one seed at tt, -40 C (seed 11) stopped in the 1 ps rerun of
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
 
 ## Closed loop: the reference-stops-high run stops at ff
-At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. Not fixed: the bench now prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.
+At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. The bench prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.
 
-At 2.5 ps throughout and without step corners, with the reference stopping two periods after the restart, the run still stops at ff. In the loop bench at ff on commit f58ab4c (schematic) it stopped in "timestep too small" at 32.74 ns, 15.7 ns after the stop, while the same deck with vctrl started 20 uV lower ran through its 37.2 ns. The stop is the NaN solution of the 5 ps entry, which a 2.5 ps step makes rarer but does not rule out. Not fixed.
+At 2.5 ps throughout and without step corners, with the reference stopping two periods after the restart, the run still stops at ff. In the loop bench at ff on commit f58ab4c (schematic) it stopped in "timestep too small" at 32.74 ns, 15.7 ns after the stop, while the same deck with vctrl started 20 uV lower ran through its 37.2 ns. The stop is the NaN solution of the 5 ps entry, which a 2.5 ps step makes rarer but does not rule out. Fixed with the bounded model of "Closed loop: the iterate that runs off": at 5 ps the run went through its 37.2 ns at ff, and clk_out kept running after the stop (loop bench at ff on commit a17781c, schematic).
 
 ## gm/ID tool test: a wall-clock limit on a fixed sweep
 The test that compares the drawn delay cell with the tool's choice stopped the tool after 180 s of wall time. A run in a fresh clone took 176 s of CPU on an idle machine and was stopped, although nothing was wrong with it. The tool's run is bounded by its fixed sweep counts, so the test now waits for it to finish and has no time limit of its own.
