@@ -220,7 +220,7 @@ A reading of the plan's revised detector, pump and verification sections found D
    * - DR20
      - The CPU budget: the loop runs hold 2.5 ps throughout, so the ff main run was over the 30-minute cap and a whole signoff run over 180 minutes.
      - serious
-     - The plan mends the NaN of a longer step. The stops came from an iterate that runs off at a lightly loaded node, because the kit's BSIM-CMG has no voltage limiting and an OSDI device is evaluated at the last iterate after a rejected step (design failures, "Closed loop: the iterate that runs off"). The project's decks now load the kit's model behind a bound on the iterate (``osdi/bsimcmg_bounded.c``), and the loop runs take 50 steps a ring cycle. In the loop bench on commit a17781c (schematic) every run went through on its first try, the ff main run took 22.1 minutes, and the bench took 34.8, 28.0 and 47.3 minutes at tt, ss and ff against 50.3, 48.3 and 86.5 in the CI run on commit c9b5687. The longer step moves the loop's g at ss from 0.183 to 0.213 (design failures, "Closed loop: the loop gain at ss follows the step"). The fit is not cut to 2 minutes.
+     - The plan mends the NaN of a longer step. The stops came from an iterate that runs off at a lightly loaded node, because the kit's BSIM-CMG has no voltage limiting and an OSDI device is evaluated at the last iterate after a rejected step (design failures, "Closed loop: the iterate that runs off"). The project's decks now load the kit's model behind a bound on the iterate (``osdi/bsimcmg_bounded.c``), and the loop runs take 50 steps a ring cycle. In the loop bench on commit a17781c (schematic) every run went through on its first try, the ff main run took 22.1 minutes, and the bench took 34.8, 28.0 and 47.3 minutes at tt, ss and ff against 50.3, 48.3 and 86.5 in the CI run on commit c9b5687. In the CI run on commit 20dc013 the whole run took 228 minutes of CPU against 287 on commit c9b5687. The longer step moves the loop's g at ss from 0.183 to 0.213 (design failures, "Closed loop: the loop gain at ss follows the step"). The fit is not cut to 2 minutes.
      - The CPU time that ``.ci/run`` prints, the datasheet's run-time table and tests/test_bounded_model.py. The whole run is still over budget (pending key ``loop_cpu_budget``).
    * - DR21
      - A detector on one output of a replica multiplexer leaves 0.3 to 1.4 ps at clk_out, moving 1.1 ps with vctrl.

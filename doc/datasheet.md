@@ -113,7 +113,7 @@ Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, 
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-23 on commit c9b5687 (SIGNOFF OPEN, 3697 s of wall time and 287 minutes of CPU on 8 cores), except the loop bench's rows, which come from `signoff sim signoff/mdll.toml loop` at each corner on commit a17781c, whose loop runs load the bounded model and take 50 steps a ring cycle. The transistor circuits are those of commit 9794a39. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit 20dc013 (SIGNOFF OPEN, 2547 s of wall time and 228 minutes of CPU on 8 cores), whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. The transistor circuits are those of commit 9794a39. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -125,8 +125,8 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
 | Power at 4 GHz, tt | 0.52 mW, without the idle cycle counter's count bits | loop bench, schematic |
 | Select margin | 20.38 % (tt), 15.13 % (ss), 20.06 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no figure / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.4 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
-| Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.43 ps (ff) | pfdcp_nominal bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 8.7 / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.6 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
+| Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.50 ps (ff) | pfdcp_nominal bench, schematic |
 | Lock time from reset, band search included | 1.95 to 2.00 µs (tt), 1.93 to 1.96 µs (ss), 2.00 to 2.01 µs (ff) | model bench, model |
 | Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.75 / 6.76 / 1.50 MHz (tt) | model bench, model |
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt), 0.42 ps (ss), 0.24 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
@@ -142,15 +142,15 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-The table gives the CPU of each run in the loop bench on commit a17781c (`signoff sim`, schematic), three runs at a time, each corner run alone on 8 cores that one CI run shared for part of the time. CPU times under load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI.
+The table gives the CPU of each run in the loop bench of the CI run on commit 20dc013 (schematic), three runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI, and the same bench run alone on commit a17781c took 34.8, 28.0 and 47.3 minutes.
 
 | Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
-| tt | 14.9 min (17.2 s a period) | 3.4, 3.9 min | 2.8, 3.0 min | 3.9 min | 34.8 min |
-| ss | 11.3 min (13.0 s a period) | 2.2, 3.2 min | 2.2, 2.1 min | 3.6 min | 28.0 min |
-| ff | 22.1 min (25.5 s a period) | 7.6, 4.5 min | 3.0, 3.1 min | 4.2 min | 47.3 min |
+| tt | 14.4 min (16.6 s a period) | 3.8, 4.2 min | 2.4, 2.6 min | 3.9 min | 35.1 min |
+| ss | 13.4 min (15.4 s a period) | 2.7, 3.8 min | 2.4, 2.2 min | 3.7 min | 32.9 min |
+| ff | 23.2 min (26.8 s a period) | 8.6, 5.1 min | 3.6, 3.8 min | 4.1 min | 51.8 min |
 
-The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time on 8 cores. That is over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.1 to 4.2 minutes of CPU at a corner and 5.3 to 5.5 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit").
+The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each.
 
 ## Block figures
 

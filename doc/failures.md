@@ -160,6 +160,8 @@ In the loop bench (`signoff sim signoff/mdll.toml loop` on commit a17781c, schem
 | ss | 25.2 s a period, 21.9 min | 13.0 s a period, 11.3 min | 48.3 min | 28.0 min |
 | ff | 47.8 s a period, 41.4 min after a stopped try | 25.5 s a period, 22.1 min | 86.5 min | 47.3 min |
 
+In the CI run on commit 20dc013 the loop bench took 35.1, 32.9 and 51.8 minutes at tt, ss and ff, with the same figures, and no run of the loop, model, detector-pump or logic benches stopped. The detector-pump bench at ff, -40 C took 336 s against 644 s, its reruns gone, and the whole `.ci/run` took 228 minutes of CPU and 2547 s of wall time against 287 minutes and 3697 s.
+
 The loop figures moved little at tt and ff: settled error -3.11 against -3.17 ps at tt and -5.71 against -6.29 ps at ff, spur -38.7 against -38.5 dBc at tt and -32.3 against -32.4 dBc at ff, and ref_loss read 0 stalls at every corner, at ff for the first time. The model agreement moved from 19.9 to 21.5 % at tt and from 5.7 to 5.0 % at ff. At ss the transistor loop's g rose from 0.183 to 0.213, so model_error went from 64.4 to 87.3 %, and the select margin fell from 16.57 to 15.13 %. The next entry gives the cause of the change at ss.
 
 ## Closed loop: the loop gain at ss follows the step
@@ -169,7 +171,7 @@ At 50 steps a ring cycle the main run at ss settles with g = 0.213 against 0.183
 With C_ctrl entered as 10 pF, the gain calibration failed at every N and the logic set cal_fail at about 2.56 µs. The cold start stopped waiting there and printed that span as a lower bound of its lock time, so lock_time read 2.56 µs and passed (model bench at tt, schematic fit, on a patched copy). A start that raises cal_fail now runs to the end of its 2000-period window, so it prints 9.2 µs and the row fails, as it did in the CI run on commit 9794a39.
 
 ## Detector-pump bench: a fine rerun finds no operating point
-In the same CI run, one seed at tt, -40 C (seed 11) stopped in the 1 ps rerun of its high-vctrl transient, whose initial time point found no operating point ("timestep too small", initial timepoint), so static_phase has no figure at tt, -40 C in that run. It is the first such stop in this bench and came with the rebuilt detector. Not fixed.
+In the same CI run, one seed at tt, -40 C (seed 11) stopped in the 1 ps rerun of its high-vctrl transient, whose initial time point found no operating point ("timestep too small", initial timepoint), so static_phase has no figure at tt, -40 C in that run. It is the first such stop in this bench and came with the rebuilt detector. Fixed with the bounded model of "Closed loop: the iterate that runs off": in the CI run on commit 20dc013 no run of the bench stopped, and static_phase at tt, -40 C reads 8.68 ps.
 
 ## Closed loop: behavioural settling run no faster
 A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.

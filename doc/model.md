@@ -114,7 +114,7 @@ The fit runs in the model, loop and logic benches at their corners and again in 
 | capacitance, leakage, vpre and noise (8) | 1.3 s | 1.4 s | 1.3 s | 1.6 s | 1.2 s | 1.4 s |
 | whole fit | 5.10 min | 3.09 min | 4.75 min | 2.93 min | 5.49 min | 3.68 min |
 
-At ff the pulse runs stop in "timestep too small" at 2 ps and are run again at 1 ps. The vmon run stops at 5 ps and runs again at 3.3 ps, where it ran at 2.5 ps before with the same trip points. Before the cut the stopped vmon run printed no CPU, though the whole fit counts it. The same select deck took 31.6 s at ss in the run on commit 2c050ff, so its 37.4 s here comes from the load.
+In these runs, made with the kit's model itself, the pulse runs at ff stopped in "timestep too small" at 2 ps and were run again at 1 ps, and the vmon run stopped at 5 ps and ran again at 3.3 ps, where it ran at 2.5 ps before with the same trip points. With the bounded model no run of the fit stopped at any corner in the CI run on commit 20dc013, where the fit took 3.7 to 5.1 minutes of CPU at a corner under the load of the whole run. Before the cut the stopped vmon run printed no CPU, though the whole fit counts it. The same select deck took 31.6 s at ss in the run on commit 2c050ff, so its 37.4 s here comes from the load.
 
 The logic bench fits at tt with the ring at −40 and 125 °C as well (`signoff sim signoff/mdll.toml logic`, MODEL_FIT_PARALLEL=1, on commit efa3c8d before the cut and 2c050ff after it, whose fit at tt runs the same decks as bff77b4). Its fit took 6.32 minutes of ngspice CPU before the cut and 4.52 after, of which the probe and the four ramps at each other temperature take 86 s in both. The whole bench took 492 s of CPU before and 385 s after, and its cases gave the same results: eleven of twelve pass, and temperature_ramp misses with 8 of 22 probes of g outside 0.05 to 0.14 (9 before).
 
@@ -214,7 +214,7 @@ Two properties of the transistor run itself enter the comparison, and `model.com
 | Property | Size | What the model is given |
 |---|---|---|
 | vctrl lifted by the supply's rise at the start, through the pump's coupling | +0.3 mV at ss, +0.6 mV at tt, +1.0 mV at ff, about 5 to 10 ps of the first error | `start_vctrl`: vctrl at the first reference edge, in place of the preset |
-| the ring slowed by the run's step limit | 2.5 ps for runs run again at the fine step, 5 ps otherwise; 0.2 % of frequency, 8 ps of the first error, between the two | `run_step`: the longest step of the run, to which `at_step` moves the ring table with the fitted step slowing |
+| the ring slowed by the run's step limit | a 50th of the ring period (5 ps at N = 16); 0.2 % of frequency, 8 ps of the first error, against 2.5 ps | `run_step`: the longest step of the run, to which `at_step` moves the ring table with the fitted step slowing |
 
 The loop bench calls `model_response` with both, read from its main run.
 

@@ -34,6 +34,18 @@ The detector's near and far windows were rebuilt (a gate delay line in place of 
 | ss | 72.0 % | 0.183 / 0.106 | same run |
 | ff | 6.8 % | 0.143 / 0.134 | same run, main run with a charge tolerance of 3e-17 C |
 
+## The loop runs at 50 steps a ring cycle
+
+Not an attempt on the row: the loop runs now load the kit's model behind the iterate bound and take a 50th of the ring period as their step limit, so that the whole run fits its CPU budget (design failures, "Closed loop: the iterate that runs off"). The model is unchanged, and its ring is moved to the run's step by the fitted step slowing as before.
+
+| Corner | Figure | g, transistors / model | Run |
+|---|---|---|---|
+| tt | 21.5 % | 0.138 / 0.116 | CI run on commit 20dc013, loop bench, schematic |
+| ss | 87.3 % | 0.213 / 0.114 | same run |
+| ff | 5.0 % | 0.121 / 0.125 | same run |
+
+At ss the transistor loop's g rose from 0.183 to 0.213 with the step, because the charge of a comparison near the zero follows the step (design failures, "Closed loop: the loop gain at ss follows the step").
+
 ## Open
 
 The transistor loop moves vctrl 5 to 50 % more per ps of error at tt and about 50 % more at ss than the comparison deck does at the same trim. The detector, bias and pump alone, driven with the loop's own detector inputs, give the deck's charge, and the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse. Something else on vctrl in the core takes it at that time, which points at the gate coupling of the ring's and the select counter's replica footers, whose gates are on vctrl and which switch with the Nth edge. No block run of the fit covers it yet, so the model's g stays below the transistors' at tt and ss.
