@@ -20,6 +20,9 @@ from model.parameters import FitError
 
 SEEDS = range(1, 21)
 CODES = (0, 15)
+# Current taken from 0.1 to 0.38 ns after the switch, at a 10 ps step limit
+WINDOW = (0.1e-9, 0.38e-9)
+STEP = 10e-12
 # seeds run at once, one ngspice thread each
 PARALLEL = 2
 
@@ -44,10 +47,11 @@ def worst(figures):
 
 
 def held_deck(header, cells, vdd, direction, cases):
-    """Up or down held on into vctrl held at its level by a source, whose current is the pump's.
+    """Up or down switched on into vctrl held at its level by a source, whose current is the pump's.
 
-    The pump's own slope runs let vctrl move by up to 60 mV at code 15, which takes the headroom that the
-    match near the rails depends on, so here vctrl stays put.
+    The fit's slope runs let vctrl move by up to 60 mV at code 15, which takes the headroom that the match near
+    the rails depends on, so here vctrl stays put. The current is taken over the first 0.4 ns, as the leaf deck
+    takes it, because a comparison's pulses last tens of ps.
     """
     pins = {"up": ("switch", "switch_b", "low", "high"), "down": ("low", "high", "switch", "switch_b")}[direction]
     bits = "\n".join(f"Vt{bit} t{bit}_src 0 0\nRt{bit} t{bit}_src t{bit} 1k" for bit in range(4))
@@ -58,8 +62,8 @@ def held_deck(header, cells, vdd, direction, cases):
     for index, (code, level) in enumerate(cases):
         lines += [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
         lines += [f"alter vlevel dc = {level:.5g}",
-                  f"tran 2p {fit.PUMP_SWITCH + 1.2e-9:.4e} 0 {fit.PUMP_STEP:.1e}",
-                  f"meas tran current_{index} avg i(vhold) from={fit.PUMP_SWITCH + 0.3e-9:.4e} to={fit.PUMP_SWITCH + 1.1e-9:.4e}"]
+                  f"tran 2p {fit.PUMP_SWITCH + WINDOW[1] + 20e-12:.4e} 0 {STEP:.1e}",
+                  f"meas tran current_{index} avg i(vhold) from={fit.PUMP_SWITCH + WINDOW[0]:.4e} to={fit.PUMP_SWITCH + WINDOW[1]:.4e}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
