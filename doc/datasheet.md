@@ -127,6 +127,7 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Select margin | 20.38 % (tt), 15.13 % (ss), 20.06 % (ff), at least 20 % required | loop bench, schematic |
 | Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 8.7 / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.6 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
 | Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.50 ps (ff) | pfdcp_nominal bench, schematic |
+| Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 3.40 / 7.74 % (tt), 3.75 / 6.83 % (ss), 3.51 / 9.78 % (ff), at most 4 % required | pump bench (signoff sim on commit 898f13f), schematic |
 | Lock time from reset, band search included | 1.95 to 2.00 µs (tt), 1.93 to 1.96 µs (ss), 2.00 to 2.01 µs (ff) | model bench, model |
 | Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.75 / 6.76 / 1.50 MHz (tt) | model bench, model |
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt), 0.42 ps (ss), 0.24 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
@@ -150,7 +151,7 @@ The table gives the CPU of each run in the loop bench of the CI run on commit 20
 | ss | 13.4 min (15.4 s a period) | 2.7, 3.8 min | 2.4, 2.2 min | 3.7 min | 32.9 min |
 | ff | 23.2 min (26.8 s a period) | 8.6, 5.1 min | 3.6, 3.8 min | 4.1 min | 51.8 min |
 
-The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each.
+The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each. The pump bench, which came after that run, took 0.7 to 1.0 minutes at a corner and temperature (signoff sim on commit 898f13f), about 5 minutes in a whole run.
 
 ## Block figures
 
@@ -185,7 +186,7 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.0 / 13.4 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |
 | outbuf | duty cycle at 4 GHz | 49.92 % | 49.32 % | 49.99 % |
 
-The pfd and cp rows come from their leaf decks at tt (`make leaves`) and from the same decks run once at the other corners, and the pump's seeds from 20 copies of its leaf deck with delvtrand drawn by numpy seeds 1 to 20 on every pump device. Those corner and seed runs were made outside the project's benches and are not repeated by CI.
+The pfd and cp rows come from their leaf decks at tt (`make leaves`) and from the same decks run once at the other corners, and the pump's seeds from 20 copies of its leaf deck with delvtrand drawn by numpy seeds 1 to 20 on every pump device. Those corner and seed runs were made outside the project's benches and are not repeated by CI. The pump bench draws its own 20 seeds on the pump and its bias at codes 0 and 15 in every signoff run (Performance).
 
 Three block requirements of the plan are not met in full. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's near and far windows come from a delay line of gates, so they scale with the gates, from about 15 ps (near) and 21 ps (far) at ff, -40 C to 31 ps and 51 ps at ss, 125 C, against the plan's 20 and 30 ps (model's detector deck, schematic). The pump's current follows ibias, which gives 3.3 µA (ss, -40 C) to 12.2 µA (ff, 125 C) at code 0, so the trim range must cover the bias spread as well as the oscillator's.
 

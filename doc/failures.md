@@ -205,6 +205,9 @@ Each steering switch is a transmission gate whose halves take up and upb. Gate c
 ## Pump: 4-fin pMOS halves short of headroom
 With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V was -3.18 % at ff, 125 C and -2.34 % at ss, 125 C (-1.62 % and -1.16 % with 8 fins), because near vdd - 0.2 V the pMOS half carries the current alone. Five fins in the pMOS halves give -2.33 % and -1.75 %, and six fins moved the nominal zero at vdd - 0.2 V by a further -0.2 to -0.4 ps. The 20-seed spread at code 15 there is 7.5 % at ff, 125 C, against 5.1 % with 8 fins, and neither meets 4 %. At code 0 it is unchanged.
 
+## Pump bench: a long hold read a mismatch that a pulse does not see
+The first pump bench took the up and down currents as the fit's slope runs do, with vctrl floating on the pump's own capacitance and the slope taken from 0.3 to 1.1 ns after the switch. At code 15 vctrl moved by about 60 mV in that time and took the headroom at the rails, so the nominal difference read -22.8 % at ff, 125 C and vdd - 0.2 V. With vctrl held by a source and the same window, ff, -40 C still read 10.3 % over 20 seeds at code 0, against 3.0 % in the pump's leaf deck, which takes the current over the first 0.28 ns of a 0.4 ns pulse. The balance amplifier keeps the dummy branch at vctrl only while both currents flow through it, so over a long hold its output moves, and the up source moves with it. A comparison's pulses last tens of ps. Fix: the bench holds vctrl with a source and takes the current from 0.1 to 0.38 ns after the switch, and ff, -40 C then reads 3.5 % and code 0 there 3.0 to 3.3 % (`signoff sim signoff/mdll.toml pump --corner ff` on commit 898f13f, schematic). A 2 ps step limit gave the same figures within 0.05 % at twice the CPU of 10 ps.
+
 ## Detector: zero moves with vctrl through the multiplexer
 The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.4 to 1.0 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero reached -2.7 ps or worse. Not fixed.
 
