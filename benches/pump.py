@@ -27,15 +27,22 @@ STEP = 10e-12
 PARALLEL = 2
 
 
-def match(up, down):
-    """abs(mean) + 3 sigma of (up - down) over their mean, in percent, for one case over the seeds."""
+def difference(up, down):
+    """(up - down) over their mean, in percent."""
     up, down = numpy.asarray(up, dtype=float), numpy.asarray(down, dtype=float)
-    if up.shape != down.shape or up.ndim != 1 or len(up) < 2:
-        raise MeasurementFailed(f"need two or more seeds with an up and a down current each, not {up.shape} and {down.shape}")
+    if up.shape != down.shape:
+        raise MeasurementFailed(f"unequal numbers of up and down currents: {up.shape} and {down.shape}")
     if not (numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down))) or up.min() <= 0 or down.min() <= 0:
         raise MeasurementFailed("every current must be finite and positive")
-    difference = 200 * (up - down) / (up + down)
-    return abs(difference.mean()) + 3 * difference.std(ddof=1)
+    return 200 * (up - down) / (up + down)
+
+
+def match(up, down):
+    """abs(mean) + 3 sigma of the up/down difference over the seeds of one case, in percent."""
+    values = difference(up, down)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasurementFailed(f"need two or more seeds with an up and a down current each, not {values.shape}")
+    return abs(values.mean()) + 3 * values.std(ddof=1)
 
 
 def worst(figures):
@@ -53,11 +60,7 @@ def held_deck(header, cells, vdd, direction, cases):
     the rails depends on, so here vctrl stays put. The current is taken over the first 0.4 ns, as the leaf deck
     takes it, because a comparison's pulses last tens of ps.
     """
-    pins = {"up": ("switch", "switch_b", "low", "high"), "down": ("low", "high", "switch", "switch_b")}[direction]
-    bits = "\n".join(f"Vt{bit} t{bit}_src 0 0\nRt{bit} t{bit}_src t{bit} 1k" for bit in range(4))
-    switch = f"pwl(0 0 {fit.PUMP_SWITCH:.4e} 0 {fit.PUMP_SWITCH + 20e-12:.4e} {{vdd}})"
-    lines = [f"* pump {direction} current held", f".include {header}", f".include {cells}",
-             fit.PUMP_DRIVE.format(bits=bits, level=cases[0][1], switch=switch, up=pins[0], upb=pins[1], dn=pins[2], dnb=pins[3]),
+    lines = [f"* pump {direction} current held", f".include {header}", f".include {cells}", fit.pump_drive(direction, cases[0][1]),
              "Vpre pre 0 0", "Ehold hold 0 level 0 1", "Vhold vctrl hold 0", ".options method=trap", ".control"]
     for index, (code, level) in enumerate(cases):
         lines += [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
@@ -114,8 +117,8 @@ def main(seeds):
     # Run without mismatch for reference
     names, cells = nominal_cells(parts, (("bias", "bias"), ("cp", "cp")), folder / "cells_nominal.spice")
     up, down = currents(header, folder, cells.name, names, vdd, cases)
-    for (code, level), high, low in zip(cases, up, down):
-        print(f"nominal, code {code:2d}, vctrl {level:.3f} V: up against down {200 * (high - low) / (high + low):+.2f} %", flush=True)
+    for (code, level), value in zip(cases, difference(up, down)):
+        print(f"nominal, code {code:2d}, vctrl {level:.3f} V: up against down {value:+.2f} %", flush=True)
 
     def seed_currents(seed):
         work = folder / f"seed{seed}"

@@ -446,14 +446,18 @@ def capacitance_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def pump_deck(header, netlist, vdd, direction, cases):
-    """Up or down held on: the slope of vctrl after the pre switch lets go."""
+def pump_drive(direction, level):
+    """The pump with up or down switched on at PUMP_SWITCH, the other held off, and the trim bits from sources."""
     pins = {"up": ("switch", "switch_b", "low", "high"), "down": ("low", "high", "switch", "switch_b")}[direction]
     bits = "\n".join(f"Vt{bit} t{bit}_src 0 0\nRt{bit} t{bit}_src t{bit} 1k" for bit in range(4))
-    release = PUMP_SWITCH - 0.2e-9
     switch = f"pwl(0 0 {PUMP_SWITCH:.4e} 0 {PUMP_SWITCH + 20e-12:.4e} {{vdd}})"
-    lines = [f"* pump {direction} slope", f".include {header}", f".include {netlist}",
-             PUMP_DRIVE.format(bits=bits, level=cases[0][1], switch=switch, up=pins[0], upb=pins[1], dn=pins[2], dnb=pins[3])]
+    return PUMP_DRIVE.format(bits=bits, level=level, switch=switch, up=pins[0], upb=pins[1], dn=pins[2], dnb=pins[3])
+
+
+def pump_deck(header, netlist, vdd, direction, cases):
+    """Up or down held on: the slope of vctrl after the pre switch lets go."""
+    release = PUMP_SWITCH - 0.2e-9
+    lines = [f"* pump {direction} slope", f".include {header}", f".include {netlist}", pump_drive(direction, cases[0][1])]
     lines += [f"Vpre pre_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)", "Rpre pre_src pre 1k"]
     lines += [".options method=trap", ".control"]
     for index, (trim, level) in enumerate(cases):
