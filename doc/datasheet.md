@@ -151,7 +151,7 @@ The table gives the CPU of each run in the loop bench of the CI run on commit 20
 | ss | 13.4 min (15.4 s a period) | 2.7, 3.8 min | 2.4, 2.2 min | 3.7 min | 32.9 min |
 | ff | 23.2 min (26.8 s a period) | 8.6, 5.1 min | 3.6, 3.8 min | 4.1 min | 51.8 min |
 
-The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each. The pump bench, which came after that run, took 0.7 to 1.0 minutes at a corner and temperature (signoff sim on commit 898f13f), about 5 minutes in a whole run.
+The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores, and the run on commit fea4197, with the pump bench added, 197 minutes and 2177 s. The same decks took less CPU there because the machine carried less load. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each. The pump bench, which came after that run, took 0.7 to 1.0 minutes at a corner and temperature (signoff sim on commit 898f13f), about 5 minutes in a whole run.
 
 ## Block figures
 
