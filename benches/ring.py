@@ -47,8 +47,8 @@ Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b
 def tap_buffers():
     lines = []
     for net in ("tap1", "tap2", "tap3", "tap4", "tap1b", "out_n"):
-        lines += [f"Nbuffer_{net}_p buffer_{net} {net} vdd vdd pmos_lvt l=20n nfin=2",
-                  f"Nbuffer_{net}_n buffer_{net} {net} 0 0 nmos_lvt l=20n nfin=2",
+        lines += [f"Nbuffer_{net}_p buffer_{net} {net} vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+                  f"Nbuffer_{net}_n buffer_{net} {net} 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
                   f"Cwire_buffer_{net} buffer_{net} 0 {{0.5f*wire*cscale}}"]
     return "\n".join(lines)
 

@@ -15,6 +15,18 @@ CELL_LIBRARY = PDK / "netlist" / "asap7sc7p5t_28_L.sp"
 BOUNDED_MODEL = ROOT / "build" / "osdi" / "bsimcmg_bounded.osdi"
 
 
+# Junction geometry of one fin (datasheet, section Junction rule); the device symbols carry the same numbers
+JUNCTION_AREA = 4.59e-16
+JUNCTION_PERIMETER = 34e-9
+
+
+def junctions(fins):
+    """Source and drain junction area and perimeter of a device of this many fins."""
+    area = f"{fins * JUNCTION_AREA:.4g}"
+    perimeter = f"{round(fins * JUNCTION_PERIMETER * 1e9)}n"
+    return f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+
+
 def corner(name):
     """A corner of the locked limits, as a dict."""
     limits = tomllib.loads((ROOT / "signoff" / "mdll.limits.toml").read_text())

@@ -229,7 +229,7 @@ def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
     """The ring alone, free-running with the mux in its loop, every tap and out_n loaded by one tap buffer."""
     lines = ["* free-running ring", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ring}"', "",
              "* Tap buffer, the first stage of every block that takes a ring node",
-             ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2", "Np out in vdd vdd pmos_lvt l=20n nfin=2",
+             ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
              "Cw out 0 {0.5f*wire*cscale}", ".ends", "",
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", "Vrefp ref_p 0 0", "Vrefn ref_n 0 {vdd}",
              "Vmsel msel 0 0", "Vmselb mselb 0 {vdd}"]

@@ -335,7 +335,7 @@ def select_deck(header, netlist, vdd, band, vctrl):
     codes = {f"b{bit}": (band >> bit) & 1 for bit in range(6)} | {"n0": n0, "n1": n1, "rst_n": 1}
     lines = ["* select window and release against the ring edge", f".include {header}", f".include {netlist}",
              f".include {RING}", f".include {SELECT_COUNTER}",
-             ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2", "Np out in vdd vdd pmos_lvt l=20n nfin=2",
+             ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
              "Cw out 0 {0.5f*wire*cscale}", ".ends",
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}",
              f"Vref ref_source 0 pwl({' '.join(points)})", "Rref ref_source ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}",
@@ -415,19 +415,19 @@ def select_figures(rings, references, opens, closes):
 PUMP_DRIVE = """\
 Vdd vdd 0 {{vdd}}
 Vhigh high_src 0 {{vdd}}
-Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2
-Nlow_n low high_src 0 0 nmos_lvt l=20n nfin=2
-Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2
-Nhigh_n high low 0 0 nmos_lvt l=20n nfin=2
+Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nlow_n low high_src 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nhigh_n high low 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 Xbias vdd 0 high ibias vpre_bias bias
 {bits}
 Vlevel level 0 {level}
 * up or down through two inverters from its source
 Vswitch switch_src 0 {switch}
-Nsw1_p switch_b switch_src vdd vdd pmos_lvt l=20n nfin=2
-Nsw1_n switch_b switch_src 0 0 nmos_lvt l=20n nfin=2
-Nsw2_p switch switch_b vdd vdd pmos_lvt l=20n nfin=4
-Nsw2_n switch switch_b 0 0 nmos_lvt l=20n nfin=4
+Nsw1_p switch_b switch_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nsw1_n switch_b switch_src 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nsw2_p switch switch_b vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nsw2_n switch switch_b 0 0 nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
 Xcp vdd 0 {up} {upb} {dn} {dnb} ibias t0 t1 t2 t3 pre level vctrl cp
 Cw_up switch 0 {{0.5f*wire*cscale}}
 Cw_upb switch_b 0 {{0.5f*wire*cscale}}
@@ -533,15 +533,15 @@ def detector_deck(header, netlist, vdd, skews, name):
     lines = ["* detector: pulse widths, near and far against skew", f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}",
              "Vhigh high_src 0 {vdd}",
-             "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2", "Nlow_n low high_src 0 0 nmos_lvt l=20n nfin=2",
-             "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2", "Nhigh_n high low 0 0 nmos_lvt l=20n nfin=2",
+             "Nlow_p low high_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Nlow_n low high_src 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+             "Nhigh_p high low vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Nhigh_n high low 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
              f"Vref ref_src 0 pwl({pulses(reference, 0.2e-9)})",
              f"Vfb fb_src 0 pwl({pulses(ring, RING_HALF * 2)})",
              f"Vsel sel_src 0 pwl({pulses(window, RING_HALF * 2)})",
              "Ven en_src 0 pwl(0 0 0.2n 0 0.22n {vdd})"]
     for net in ("ref", "fb", "sel", "en"):
-        lines += [f"N{net}1_p {net}_b {net}_src vdd vdd pmos_lvt l=20n nfin=2", f"N{net}1_n {net}_b {net}_src 0 0 nmos_lvt l=20n nfin=2",
-                  f"N{net}2_p {net}_in {net}_b vdd vdd pmos_lvt l=20n nfin=4", f"N{net}2_n {net}_in {net}_b 0 0 nmos_lvt l=20n nfin=4",
+        lines += [f"N{net}1_p {net}_b {net}_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", f"N{net}1_n {net}_b {net}_src 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+                  f"N{net}2_p {net}_in {net}_b vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n", f"N{net}2_n {net}_in {net}_b 0 0 nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n",
                   f"Cw_{net} {net}_in 0 {{0.5f*wire*cscale}}"]
     lines += ["Xpfd vdd 0 ref_in fb_in sel_in en_in low low up upb dn dnb near far pfd",
               "Xbias vdd 0 high ibias vpre bias",
@@ -744,8 +744,8 @@ def vmon_deck(header, netlist, vdd, step=5e-12):
     high = f"{ramp + 1e-12:.4e} {vdd - TRIP - VMON_SPAN:.4f} {2 * ramp:.4e} {vdd - TRIP + VMON_SPAN:.4f}"
     lines = ["* vmon: trip points from two slow ramps", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
              f"Vclock clock_src 0 pulse(0 {{vdd}} 0.5n 50p 50p {REF_PERIOD / 2 - 50e-12:.4e} {REF_PERIOD:.4e})",
-             "Nck1_p clock_b clock_src vdd vdd pmos_lvt l=20n nfin=2", "Nck1_n clock_b clock_src 0 0 nmos_lvt l=20n nfin=2",
-             "Nck2_p ref_clk clock_b vdd vdd pmos_lvt l=20n nfin=4", "Nck2_n ref_clk clock_b 0 0 nmos_lvt l=20n nfin=4",
+             "Nck1_p clock_b clock_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Nck1_n clock_b clock_src 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+             "Nck2_p ref_clk clock_b vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n", "Nck2_n ref_clk clock_b 0 0 nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n",
              "Cw_clock_b clock_b 0 {0.5f*wire*cscale}", "Cw_ref_clk ref_clk 0 {0.5f*wire*cscale}",
              f"Vctrl vctrl_src 0 pwl({low} {high})", "Rctrl vctrl_src vctrl 100",
              "Xvmon vdd 0 ref_clk vctrl vlow vhigh vmon", "Clow vlow 0 {1f*cscale}", "Chigh vhigh 0 {1f*cscale}",

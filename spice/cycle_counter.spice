@@ -1,51 +1,51 @@
 * Cycle counter
 
 .subckt cc_inv2 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer and latch inverters
-Nn y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer and latch inverters
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 .ends
 
 .subckt cc_inv3 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: writes the master through its gate against the 1-fin keeper
-Nn y a vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: writes the master through its gate against the 1-fin keeper
+Nn y a vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
 .ends
 
 * Weak inverter of a static latch
 .subckt cc_keep vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a third of the write path
-Nn y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Np y a vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: a third of the write path
+Nn y a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 .ends
 
 .subckt cc_tg vdd vss a en enb y
-Nn y en a vss nmos_lvt l=20n nfin=1 $ 1 fin: closes the slave, no contention
-Np y enb a vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nn y en a vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: closes the slave, no contention
+Np y enb a vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 .ends
 
 .subckt cc_tg2 vdd vss a en enb y
-Nn y en a vss nmos_lvt l=20n nfin=2 $ 2 fins: forward path of the first stage at 7 GHz
-Np y enb a vdd pmos_lvt l=20n nfin=2 $ 2 fins
+Nn y en a vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: forward path of the first stage at 7 GHz
+Np y enb a vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 .ends
 
 * y = not (a or b)
 .subckt cc_nor2 vdd vss a b y
-Np1 y a x vdd pmos_lvt l=20n nfin=4 $ 4 fins: stack of 2, a is the clock, next to the output
-Np2 x b vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins
-Nn1 y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Nn2 y b vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np1 y a x vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: stack of 2, a is the clock, next to the output
+Np2 x b vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
+Nn1 y a vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nn2 y b vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 Cx x 0 {0.15f*wire*cscale}
 .ends
 
 * TSPC flip-flop without reset, y = not d after each rising ck
 .subckt cc_retime vdd vss ck d y
-Np1 x1 d vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as tspc_dff
-Np2 n1 ck x1 vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nn1 n1 d vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Np3 n2 ck vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: precharge
-Nn2 n2 n1 y2 vss nmos_lvt l=20n nfin=3 $ 3 fins
-Nn3 y2 ck vss vss nmos_lvt l=20n nfin=3 $ 3 fins
-Np4 y n2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the clock gate
-Nn5 y n2 y3 vss nmos_lvt l=20n nfin=2 $ 2 fins
-Nn4 y3 ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np1 x1 d vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: as tspc_dff
+Np2 n1 ck x1 vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nn1 n1 d vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Np3 n2 ck vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: precharge
+Nn2 n2 n1 y2 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn3 y2 ck vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Np4 y n2 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: drives the clock gate
+Nn5 y n2 y3 vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nn4 y3 ck vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 Cx1 x1 0 {0.15f*wire*cscale}
 Cn1 n1 0 {0.15f*wire*cscale}
 Cn2 n2 0 {0.15f*wire*cscale}
@@ -64,7 +64,7 @@ Xsi vdd vss mb c cb s cc_tg2
 Xsf vdd vss a cb c s cc_tg
 Xis vdd vss s q cc_inv2
 Xia vdd vss q a cc_inv3
-Nr m rst vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clears m against the keeper while the slave is open
+Nr m rst vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: clears m against the keeper while the slave is open
 Cm m 0 {0.15f*wire*cscale}
 Cmb mb 0 {0.15f*wire*cscale}
 Cs s 0 {0.15f*wire*cscale}
@@ -79,8 +79,8 @@ Xsi vdd vss mb c cb s cc_tg2
 Xsf vdd vss a cb c s cc_tg
 Xis vdd vss s q cc_inv2
 Xia vdd vss q a cc_inv3
-Nr m rst vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clears m against the keeper while the slave is open
-Ns s rstn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: sets s against the closing gate while c is low
+Nr m rst vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: clears m against the keeper while the slave is open
+Ns s rstn vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: sets s against the closing gate while c is low
 Cm m 0 {0.15f*wire*cscale}
 Cmb mb 0 {0.15f*wire*cscale}
 Cs s 0 {0.15f*wire*cscale}

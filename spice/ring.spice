@@ -20,10 +20,10 @@ Xbank4 vss out_p out_n b0 b1 b2 b3 b4 b5 band_bank
 
 * dummy tap buffers, so that both halves of the ring carry the loads of tap1..tap3 and out_n; tap1b leaves the
 * ring for the select counter, whose input inverter loads it instead
-Ndummy2p dummy2 cell2_n vdd vdd pmos_lvt l=20n nfin=2 $ tap buffer size
-Ndummy2n dummy2 cell2_n vss vss nmos_lvt l=20n nfin=2 $ tap buffer size
-Ndummy3p dummy3 cell3_n vdd vdd pmos_lvt l=20n nfin=2 $ tap buffer size
-Ndummy3n dummy3 cell3_n vss vss nmos_lvt l=20n nfin=2 $ tap buffer size
+Ndummy2p dummy2 cell2_n vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ tap buffer size
+Ndummy2n dummy2 cell2_n vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ tap buffer size
+Ndummy3p dummy3 cell3_n vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ tap buffer size
+Ndummy3n dummy3 cell3_n vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ tap buffer size
 
 * tap4 is the out_p node; a subcircuit can't list one node under two port names, so a short wire piece joins them
 Rtap4 out_p tap4 {1*rscale} $ wire piece, negligible against the stage resistance

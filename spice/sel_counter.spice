@@ -2,100 +2,100 @@
 
 * Inverters
 .subckt sc_inv1 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: pulse-width delay
-Nn y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Np y a vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: pulse-width delay
+Nn y a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 .ends
 
 .subckt sc_inv2 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer and light logic loads
-Nn y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer and light logic loads
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 .ends
 
 .subckt sc_inv3 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: clock of the toggle stage, 10 fins
-Nn y a vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: clock of the toggle stage, 10 fins
+Nn y a vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
 .ends
 
 .subckt sc_inv4 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives a replica stage input, 14 fins
-Nn y a vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: drives a replica stage input, 14 fins
+Nn y a vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
 .ends
 
 .subckt sc_inv5 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: half-rate clock of five flip-flops, 50 fins
-Nn y a vss vss nmos_lvt l=20n nfin=5 $ 5 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=5 asej=2.295e-15 adej=2.295e-15 psej=170n pdej=170n $ 5 fins: half-rate clock of five flip-flops, 50 fins
+Nn y a vss vss nmos_lvt l=20n nfin=5 asej=2.295e-15 adej=2.295e-15 psej=170n pdej=170n $ 5 fins
 .ends
 
 * Gates
 .subckt sc_nand2 vdd vss a b y
-Np1 y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Np2 y b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nn1 y a x vss nmos_lvt l=20n nfin=3 $ 3 fins: stack of 2, a is the late input
-Nn2 x b vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Np1 y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Np2 y b vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nn1 y a x vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, a is the late input
+Nn2 x b vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
 Cx x 0 {0.15f*wire*cscale}
 .ends
 
 * y = not (a and b and c), a next to the output
 .subckt sc_nand3 vdd vss a b c y
-Np1 y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a is the window edge, the others are levels
-Np2 y b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Np3 y c vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nn1 y a x1 vss nmos_lvt l=20n nfin=3 $ 3 fins: stack of 3
-Nn2 x1 b x2 vss nmos_lvt l=20n nfin=3 $ 3 fins
-Nn3 x2 c vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Np1 y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: a is the window edge, the others are levels
+Np2 y b vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Np3 y c vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nn1 y a x1 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 3
+Nn2 x1 b x2 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn3 x2 c vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
 Cx1 x1 0 {0.15f*wire*cscale}
 Cx2 x2 0 {0.15f*wire*cscale}
 .ends
 
 .subckt sc_nor2 vdd vss a b y
-Np1 y a x vdd pmos_lvt l=20n nfin=3 $ 3 fins: stack of 2
-Np2 x b vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
-Nn1 y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Nn2 y b vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np1 y a x vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2
+Np2 x b vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn1 y a vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nn2 y b vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 Cx x 0 {0.15f*wire*cscale}
 .ends
 
 * y = not (a and b or c)
 .subckt sc_aoi21 vdd vss a b c y
-Np1 x a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: stack of 2
-Np2 x b vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins
-Np3 y c x vdd pmos_lvt l=20n nfin=3 $ 3 fins
-Nn1 y a z vss nmos_lvt l=20n nfin=3 $ 3 fins: stack of 2
-Nn2 z b vss vss nmos_lvt l=20n nfin=3 $ 3 fins
-Nn3 y c vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np1 x a vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2
+Np2 x b vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Np3 y c x vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn1 y a z vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2
+Nn2 z b vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn3 y c vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 Cx x 0 {0.15f*wire*cscale}
 Cz z 0 {0.15f*wire*cscale}
 .ends
 
 * Transmission gate, on while en is high
 .subckt sc_tg vdd vss a en enb y
-Nn y en a vss nmos_lvt l=20n nfin=1 $ 1 fin: static select, the feedback has a whole half-rate period
-Np y enb a vdd pmos_lvt l=20n nfin=1 $ 1 fin
+Nn y en a vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: static select, the feedback has a whole half-rate period
+Np y enb a vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 .ends
 
 * Clocked inverter, y = not a while ck is low, dynamic while ck is high
 .subckt sc_latch vdd vss a ck ckb y
-Np1 x a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a level, the latch has half a period
-Np2 y ck x vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Nn2 y ckb z vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nn1 z a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Np1 x a vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: a level, the latch has half a period
+Np2 y ck x vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nn2 y ckb z vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nn1 z a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 Cx x 0 {0.15f*wire*cscale}
 Cz z 0 {0.15f*wire*cscale}
 .ends
 
 * TSPC divide-by-2, t toggles on every rising ck, t = 1 in reset
 .subckt sc_toggle vdd vss ck rst t
-Np1 x1 t vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as tspc_dff, d is its own output
-Np2 n1 ck x1 vdd pmos_lvt l=20n nfin=2 $ 2 fins
-Nn1 n1 t vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Np3r x2 rst vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: reset blocks the precharge
-Np3 n2 ck x2 vdd pmos_lvt l=20n nfin=3 $ 3 fins
-Nn2 n2 n1 y2 vss nmos_lvt l=20n nfin=3 $ 3 fins
-Nn3 y2 ck vss vss nmos_lvt l=20n nfin=3 $ 3 fins
-Nn2r n2 rst vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds n2 low in reset
-Np4 t n2 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: t drives the half-rate clock buffer and the window gate
-Nn5 t n2 y3 vss nmos_lvt l=20n nfin=3 $ 3 fins
-Nn4 y3 ck vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Np1 x1 t vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: as tspc_dff, d is its own output
+Np2 n1 ck x1 vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nn1 n1 t vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Np3r x2 rst vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: reset blocks the precharge
+Np3 n2 ck x2 vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn2 n2 n1 y2 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn3 y2 ck vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn2r n2 rst vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: holds n2 low in reset
+Np4 t n2 vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: t drives the half-rate clock buffer and the window gate
+Nn5 t n2 y3 vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
+Nn4 y3 ck vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
 Cx1 x1 0 {0.15f*wire*cscale}
 Cn1 n1 0 {0.15f*wire*cscale}
 Cx2 x2 0 {0.15f*wire*cscale}
@@ -117,10 +117,10 @@ Cwn out_n 0 {0.5f*wire*cscale}
 * so the fall follows the injected edge. A sixth replica stage closes a window whose ring has stopped. Only
 * rising edges are used, because a delay cell's single-ended fall is slow.
 .subckt sc_select vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel sb
-Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
-Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
-Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
-Nan a tap1b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tap buffer
+Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+Nan a tap1b vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
 
 * Drive the replica half ring, p side following tap1
 Xdp vdd vss t1b chain_p sc_inv4
@@ -144,8 +144,8 @@ Xrmb vdd vss align rm rmb sc_nor2
 
 * Set and release sources. replica_p pulls qb down itself. The release passes a NAND that blocks it while the
 * restart flag is up.
-Nsbp a2 replica_p vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: starts the pulse width and the q write
-Nsbn a2 replica_p vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Nsbp a2 replica_p vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: starts the pulse width and the q write
+Nsbn a2 replica_p vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 Xcb vdd vss release_n rmb c2 sc_nand2
 
 * Delayed complements, the pulse widths; da3 stays high while g is low, which blocks the set. The set is five
@@ -162,31 +162,31 @@ Xdb3 vdd vss db2 db3 sc_inv1
 
 * Release pulse r = not ((c2 or db3) and g), high after release_n rises or while g is low. While the restart
 * flag is up, g low does not clear, so msel falls on the ring's restart and not when align is released.
-Nrp2 xr db3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: stack of 2
-Nrp1 r c2 xr vdd pmos_lvt l=20n nfin=4 $ 4 fins: c2 is the critical input
-Nrp3 r g xg vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears the latch, not timed
-Nrp4 xg rm vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: except while the restart flag is up
-Nrn1 r c2 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nrn2 r db3 yr vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 $ 2 fins
-Nrn4 yr rm vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds r low while the restart flag is up, not timed
+Nrp2 xr db3 vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: stack of 2
+Nrp1 r c2 xr vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: c2 is the critical input
+Nrp3 r g xg vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: g low clears the latch, not timed
+Nrp4 xg rm vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: except while the restart flag is up
+Nrn1 r c2 yr vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nrn2 r db3 yr vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nrn3 yr g vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+Nrn4 yr rm vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: holds r low while the restart flag is up, not timed
 
 * Latch q, qb with weak keepers. Each edge writes both nodes straight from its sources, so the second node
 * doesn't wait for the first: set pulls qb down through replica_p and sen and q up through a2 and da3, release
 * pulls qb up through c2 and db3 and q down through r. g low holds the clear outside the restart.
-Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=8 $ 8 fins: stack of 2 into the msel driver, replica_p next to qb
-Nqbn2 wb sen vss vss nmos_lvt l=20n nfin=8 $ 8 fins: sen is high before the edge
-Nqbp2 wq db3 vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: stack of 2, db3 is low before the edge
-Nqbp1 qb c2 wq vdd pmos_lvt l=20n nfin=5 $ 5 fins: c2 is the critical input
-Nqbp3 qb g xgb vdd pmos_lvt l=20n nfin=1 $ 1 fin: g low clears, not timed
-Nqbp4 xgb rm vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: except while the restart flag is up
-Nqp2 uq da3 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: stack of 2, da3 is low before the edge
-Nqp1 q a2 uq vdd pmos_lvt l=20n nfin=6 $ 6 fins: a2 is the critical input
-Nqn1 q r vss vss nmos_lvt l=20n nfin=3 $ 3 fins: into the mselb driver, sized to centre the mselb rise
-Nkqp q qb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, loses to every write
-Nkqn q qb vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nkbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper
-Nkbn qb q vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Nqbn1 qb replica_p wb vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: stack of 2 into the msel driver, replica_p next to qb
+Nqbn2 wb sen vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: sen is high before the edge
+Nqbp2 wq db3 vdd vdd pmos_lvt l=20n nfin=5 asej=2.295e-15 adej=2.295e-15 psej=170n pdej=170n $ 5 fins: stack of 2, db3 is low before the edge
+Nqbp1 qb c2 wq vdd pmos_lvt l=20n nfin=5 asej=2.295e-15 adej=2.295e-15 psej=170n pdej=170n $ 5 fins: c2 is the critical input
+Nqbp3 qb g xgb vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: g low clears, not timed
+Nqbp4 xgb rm vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: except while the restart flag is up
+Nqp2 uq da3 vdd vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=2.754e-15 psej=204n pdej=204n $ 6 fins: stack of 2, da3 is low before the edge
+Nqp1 q a2 uq vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=2.754e-15 psej=204n pdej=204n $ 6 fins: a2 is the critical input
+Nqn1 q r vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: into the mselb driver, sized to centre the mselb rise
+Nkqp q qb vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper, loses to every write
+Nkqn q qb vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nkbp qb q vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper
+Nkbn qb q vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 
 * Clear on each tap1 rise, the fall of every window and of the align step's. It must be a pulse, because tap1
 * falls slowly and is still high when align sets msel.
@@ -194,24 +194,24 @@ Xrd1 vdd vss t1b rd1 sc_inv1
 Xrd2 vdd vss rd1 rd2 sc_inv1
 Xrd3 vdd vss rd2 rd3 sc_inv1
 Xrd4 vdd vss rd3 rd4 sc_inv1
-Nrqp2 wr rd3 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: stack of 2, rd3 is low before the edge
-Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=8 $ 8 fins: t1b is the critical input
-Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=4 $ 4 fins: stack of 2 into the mselb driver
-Nrqn2 vr rd4 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: rd4 is high before the edge
+Nrqp2 wr rd3 vdd vdd pmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: stack of 2, rd3 is low before the edge
+Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: t1b is the critical input
+Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: stack of 2 into the mselb driver
+Nrqn2 vr rd4 vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: rd4 is high before the edge
 
 * Select drivers into 42 fins of mux enables each
-Nmp msel qb vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: msel rise, the set edge
-Nmn msel qb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: msel fall
-Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: mselb rise, the clear edge
-Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 $ 8 fins: mselb fall
+Nmp msel qb vdd vdd pmos_lvt l=20n nfin=12 asej=5.508e-15 adej=5.508e-15 psej=408n pdej=408n $ 12 fins: msel rise, the set edge
+Nmn msel qb vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: msel fall
+Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 asej=5.508e-15 adej=5.508e-15 psej=408n pdej=408n $ 12 fins: mselb rise, the clear edge
+Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: mselb fall
 
 * sel from tap1 falling; its timing is loose
-Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keep the tap buffer light
-Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin
-Ns1n sb t1b xsb vss nmos_lvt l=20n nfin=1 $ 1 fin: stack of 2
-Ns2n xsb ws vss vss nmos_lvt l=20n nfin=1 $ 1 fin
-Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pfd gate and a wire
-Nsn sel sb vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keep the tap buffer light
+Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Ns1n sb t1b xsb vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: stack of 2
+Ns2n xsb ws vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: pfd gate and a wire
+Nsn sel sb vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
 Ct1b t1b 0 {0.15f*wire*cscale}
 Ca a 0 {0.15f*wire*cscale}
 Cchain_p chain_p 0 {0.15f*wire*cscale}
@@ -267,10 +267,10 @@ Xtck vdd vss t tck sc_inv5
 * Keep t while ck is low, when the toggle leaves it floating with only gate loads. The keeper is off while ck is
 * high, so it does not slow the toggle: a plain keeper delayed the window's end at ss until the next replica_p
 * rise, which set msel again for 7 ps.
-Nktp2 kp tck vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, stack of 2
-Nktp1 t ck kp vdd pmos_lvt l=20n nfin=1 $ 1 fin: on while ck is low
-Nktn1 t t2b kn vss nmos_lvt l=20n nfin=1 $ 1 fin: on while ck is low
-Nktn2 kn tck vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeper, stack of 2
+Nktp2 kp tck vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper, stack of 2
+Nktp1 t ck kp vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: on while ck is low
+Nktn1 t t2b kn vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: on while ck is low
+Nktn2 kn tck vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper, stack of 2
 Ckp kp 0 {0.15f*wire*cscale}
 Ckn kn 0 {0.15f*wire*cscale}
 Xj0 vdd vss tck rst d0 div tspc_dff
@@ -296,7 +296,7 @@ Xwp vdd vss div d0b wp sc_nor2
 * latch node a DC path while t is held high
 Xlat vdd vss inj_en t tck enab sc_latch
 Xrstb vdd vss rst rstb sc_inv2
-Nclr enab rstb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the latch is closed while t is high in reset
+Nclr enab rstb vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: the latch is closed while t is high in reset
 Xena vdd vss enab ena sc_inv2
 
 * Gates: ws = window or align for sel, g = window and ena or align for msel

@@ -15,8 +15,8 @@ CHAIN = """* inverter chain
 Vdd vdd 0 {{vdd}}
 Vin in 0 PULSE(0 {{vdd}} 20p 10p 10p 100p 240p)
 .subckt inv a y vdd
-Np y a vdd vdd pmos_lvt l=20n nfin=2
-Nn y a 0 0 nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nn y a 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 .ends
 X1 in a vdd inv
 X2 a b vdd inv
@@ -32,7 +32,7 @@ BEYOND = """* drain held beyond the bound
 .include "{header}"
 Vd d 0 2.0
 Vg g 0 0.7
-Nn d g 0 0 nmos_lvt l=20n nfin=1
+Nn d g 0 0 nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n
 .tran 1p 20p
 .save i(Vd)
 .end

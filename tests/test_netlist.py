@@ -30,3 +30,46 @@ def test_detector_loads_up_n_and_dn_n_alike():
         fins[key] = fins.get(key, 0) + count
     for device in ("pmos_lvt", "nmos_lvt"):
         assert fins.get(("up_n", device)) == fins.get(("dn_n", device))
+
+
+def _device_lines(text):
+    return [line for line in netlist.joined(text) if line[:1].upper() == "N" and "_lvt" in line]
+
+
+def _geometry_errors(lines):
+    errors = []
+    for line in lines:
+        words = dict(word.split("=", 1) for word in line.split() if "=" in word)
+        fins = int(words["nfin"])
+        expected = dict(word.split("=", 1) for word in kit.junctions(fins).split())
+        for key, value in expected.items():
+            given = words.get(key, "missing")
+            if given.startswith("{"):
+                given = str(eval(given.strip("{}").replace("n", "e-9")))
+            if given == "missing" or abs(float(given.replace("n", "e-9")) - float(value.replace("n", "e-9"))) > 1e-3 * float(value.replace("n", "e-9")):
+                errors.append(f"{line.split()[0]} {key}={given}, rule {value}")
+    return errors
+
+
+def test_every_device_carries_the_junction_rule():
+    print("junction geometry on every device of the leaf netlists and the hand-written levels")
+    paths = sorted((kit.ROOT / "build" / "netlists").glob("*.spice"))
+    if len(paths) < 10:
+        pytest.fail("leaf netlists missing; run make netlists")
+    paths += sorted((kit.ROOT / "spice").glob("*.spice")) + sorted((kit.ROOT / "benches").rglob("*.sp*"))
+    counted = 0
+    for path in paths:
+        lines = _device_lines(path.read_text())
+        counted += len(lines)
+        assert _geometry_errors(lines) == [], path.name
+    print(f"{counted} devices checked")
+    assert counted > 500
+
+
+def test_junction_check_catches_a_bare_device():
+    print("a device without geometry and one with a perimeter twice the rule")
+    bare = ["Nn1 d g 0 0 nmos_lvt l=20n nfin=3"]
+    double = [f"Nn1 d g 0 0 nmos_lvt l=20n nfin=3 {kit.junctions(3).replace('psej=102n', 'psej=204n')}"]
+    assert len(_geometry_errors(bare)) == 4
+    assert len(_geometry_errors(double)) == 1
+    assert _geometry_errors([f"Nn1 d g 0 0 nmos_lvt l=20n nfin=3 {kit.junctions(3)}"]) == []

@@ -57,7 +57,7 @@ def test_spread_fails_on_garbled_input():
 def test_mismatch_gives_each_instance_its_own_devices():
     print("two instances of one cell get different delvtrand")
     text = """.subckt inner a b
-N1 a b 0 0 nmos_lvt l=20n nfin=4
+N1 a b 0 0 nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
 .ends
 .subckt outer a b
 X1 a b inner

@@ -2,27 +2,27 @@
 
 * Tristate inverter, enabled while en is high
 .subckt sr_tinv vdd vss in en enb out
-Np1 x in vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: as the cell inverters
-Np2 out enb x vdd pmos_lvt l=20n nfin=4 $ 4 fins: enable in the stack
-Nn2 out en y vss nmos_lvt l=20n nfin=4 $ 4 fins: enable in the stack
-Nn1 y in vss vss nmos_lvt l=20n nfin=4 $ 4 fins
+Np1 x in vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: as the cell inverters
+Np2 out enb x vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: enable in the stack
+Nn2 out en y vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: enable in the stack
+Nn1 y in vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
 Cx x 0 {0.15f*wire*cscale}
 Cy y 0 {0.15f*wire*cscale}
 .ends
 
 .subckt sr_inv vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: stage driver
-Nn y a vss vss nmos_lvt l=20n nfin=3 $ 3 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stage driver
+Nn y a vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins
 .ends
 
 .subckt sr_keep vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled keeper
-Nn y a vss vss nmos_lvt l=20n nfin=1 $ 1 fin
+Np y a vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: cross-coupled keeper
+Nn y a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 .ends
 
 .subckt sr_tap vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tap buffer size
-Nn y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer size
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 .ends
 
 * Delay cell with cross-coupled keepers and a band-bank load

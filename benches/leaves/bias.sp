@@ -4,16 +4,16 @@ Bias: reference current, preset level and start-up
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vss vss 0 0
 Ven_src en_src 0 0
-Npen en en_src vdd vdd pmos_lvt l=20n nfin=2
-Nnen en en_src vss vss nmos_lvt l=20n nfin=2
+Npen en en_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nnen en en_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 
 * reference into an idle pump at code 0, current probe in the ibias line
 Xbias vdd vss en ibias_probe vpre bias
 Vprobe ibias ibias_probe 0
-Nplo lo hi_src vdd vdd pmos_lvt l=20n nfin=2
-Nnlo lo hi_src vss vss nmos_lvt l=20n nfin=2
-Nphi hi lo_src vdd vdd pmos_lvt l=20n nfin=2
-Nnhi hi lo_src vss vss nmos_lvt l=20n nfin=2
+Nplo lo hi_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nnlo lo hi_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nphi hi lo_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nnhi hi lo_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 Vhi_src hi_src 0 pwl(0 0 2n {vdd})
 Vlo_src lo_src 0 0
 Xcp vdd vss lo hi lo hi ibias lo lo lo lo lo vpre vctrl cp

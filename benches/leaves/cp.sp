@@ -13,14 +13,14 @@ Vt3 t3 0 0
 * switch drives through inverters: up alone 2.0 to 2.4 ns, down alone 4.0 to 4.4 ns
 Vup_src up_src 0 pwl(0 {vdd} 1.99n {vdd} 2.01n 0 2.39n 0 2.41n {vdd})
 Vdn_src dn_src 0 pwl(0 {vdd} 3.99n {vdd} 4.01n 0 4.39n 0 4.41n {vdd})
-Npup up up_src vdd vdd pmos_lvt l=20n nfin=4
-Nnup up up_src vss vss nmos_lvt l=20n nfin=4
-Npupb upb up vdd vdd pmos_lvt l=20n nfin=4
-Nnupb upb up vss vss nmos_lvt l=20n nfin=4
-Npdn dn dn_src vdd vdd pmos_lvt l=20n nfin=4
-Nndn dn dn_src vss vss nmos_lvt l=20n nfin=4
-Npdnb dnb dn vdd vdd pmos_lvt l=20n nfin=4
-Nndnb dnb dn vss vss nmos_lvt l=20n nfin=4
+Npup up up_src vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nnup up up_src vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Npupb upb up vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nnupb upb up vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Npdn dn dn_src vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nndn dn dn_src vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Npdnb dnb dn vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nndnb dnb dn vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
 
 * reference and pump, vctrl held by Vc
 Xbias vdd vss en ibias vpre bias

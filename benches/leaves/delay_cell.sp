@@ -2,8 +2,8 @@ delay_cell: ring of four cells with stage loads at vctrl = vdd/2
 
 * tap buffer on every ring node
 .subckt cell_tap vdd vss in out
-Np out in vdd vdd pmos_lvt l=20n nfin=2
-Nn out in vss vss nmos_lvt l=20n nfin=2
+Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nn out in vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 .ends
 
 Vcell vddc 0 {vdd}

@@ -10,12 +10,12 @@ Vdd4 vdd4 0 {vdd}
 Vs3 s3 0 pulse(0 {vdd} 0 25p 25p 141.67p 333.33p)
 Vs4 s4 0 pulse(0 {vdd} 0 25p 25p 100p 250p)
 Vs45 s45 0 pulse(0 {vdd} 0 25p 25p 86.11p 222.22p)
-Nr3n in3 s3 vss vss nmos_lvt l=20n nfin=2
-Nr3p in3 s3 vdd vdd pmos_lvt l=20n nfin=2
-Nr4n in4 s4 vss vss nmos_lvt l=20n nfin=2
-Nr4p in4 s4 vdd vdd pmos_lvt l=20n nfin=2
-Nr45n in45 s45 vss vss nmos_lvt l=20n nfin=2
-Nr45p in45 s45 vdd vdd pmos_lvt l=20n nfin=2
+Nr3n in3 s3 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nr3p in3 s3 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nr4n in4 s4 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nr4p in4 s4 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nr45n in45 s45 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nr45p in45 s45 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 Cn3 in3 0 {1.5f*cscale}
 Cn4 in4 0 {1.5f*cscale}
 Cn45 in45 0 {1.5f*cscale}

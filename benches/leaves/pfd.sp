@@ -8,16 +8,16 @@ Vfb_src fb_src 0 pwl(0 {vdd} 1.0200n {vdd} 1.0400n 0 1.1450n 0 1.1650n {vdd} 1.4
 Vsel_src sel_src 0 pwl(0 {vdd} 0.9575n {vdd} 0.9775n 0 1.0825n 0 1.1025n {vdd} 1.4275n {vdd} 1.4475n 0 1.5525n 0 1.5725n {vdd} 1.9275n {vdd} 1.9475n 0 2.0525n 0 2.0725n {vdd} 2.4325n {vdd} 2.4525n 0 2.5575n 0 2.5775n {vdd} 2.9375n {vdd} 2.9575n 0 3.0625n 0 3.0825n {vdd} 3.4425n {vdd} 3.4625n 0 3.5675n 0 3.5875n {vdd} 3.9475n {vdd} 3.9675n 0 4.0725n 0 4.0925n {vdd} 4.4525n {vdd} 4.4725n 0 4.5775n 0 4.5975n {vdd} 4.9575n {vdd} 4.9775n 0 5.0825n 0 5.1025n {vdd} 5.4625n {vdd} 5.4825n 0 5.5875n 0 5.6075n {vdd} 5.9675n {vdd} 5.9875n 0 6.0925n 0 6.1125n {vdd})
 Vlow low_src 0 {vdd}
 Ven en_src 0 pwl(0 {vdd} 0.4n {vdd} 0.42n 0)
-Npref ref ref_src vdd vdd pmos_lvt l=20n nfin=4
-Nnref ref ref_src vss vss nmos_lvt l=20n nfin=4
-Npfb fb fb_src vdd vdd pmos_lvt l=20n nfin=4
-Nnfb fb fb_src vss vss nmos_lvt l=20n nfin=4
-Npsel sel sel_src vdd vdd pmos_lvt l=20n nfin=2
-Nnsel sel sel_src vss vss nmos_lvt l=20n nfin=2
-Npen pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2
-Nnen pfd_en en_src vss vss nmos_lvt l=20n nfin=2
-Npcal cal_off low_src vdd vdd pmos_lvt l=20n nfin=2
-Nncal cal_off low_src vss vss nmos_lvt l=20n nfin=2
+Npref ref ref_src vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nnref ref ref_src vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Npfb fb fb_src vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nnfb fb fb_src vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Npsel sel sel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nnsel sel sel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Npen pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nnen pfd_en en_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Npcal cal_off low_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nncal cal_off low_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 
 * detector, pump-switch loads on the outputs
 Xpfd vdd vss ref fb sel pfd_en cal_off cal_off up upb dn dnb near far pfd

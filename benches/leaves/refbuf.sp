@@ -20,8 +20,8 @@ Vring_n ring_n 0 {vdd}
 Vctrl vctrl 0 {vdd/2}
 Xmux vdd vss ring_p ring_n ref_p ref_n msel mselb out_p out_n injmux
 Xcell1 vdd vss vctrl out_p out_n tap1 cell1_n delay_cell
-Ntap1_n tap1_b tap1 vss vss nmos_lvt l=20n nfin=2
-Ntap1_p tap1_b tap1 vdd vdd pmos_lvt l=20n nfin=2
+Ntap1_n tap1_b tap1 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Ntap1_p tap1_b tap1 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 Cwp ref_p 0 {0.5f*wire*cscale}
 Cwn ref_n 0 {0.5f*wire*cscale}
 Cwo_p out_p 0 {0.5f*wire*cscale}

@@ -1,7 +1,7 @@
 tspc_dff toggling at 8 GHz
 .subckt tog_inv vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=2
-Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 .ends
 
 * Supply and a clock through 50 ohm and a tap-sized buffer pair

@@ -7,8 +7,8 @@ Vss vss 0 0
 
 * ref_clk at 250 MHz from a 4+4 inverter, as the reference buffer drives it
 Vck ckb 0 pulse({vdd} 0 1n 20p 20p 1.98n 4n)
-Nckn ref_clk ckb vss vss nmos_lvt l=20n nfin=4
-Nckp ref_clk ckb vdd vdd pmos_lvt l=20n nfin=4
+Nckn ref_clk ckb vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+Nckp ref_clk ckb vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
 Cck ref_clk 0 {3.5f*cscale}
 
 * vctrl from a 10 kohm source into the 1 pF control capacitor: hold, then slow ramps through each threshold

@@ -16,23 +16,23 @@ def subckt(fins, name="delay_cell"):
     """The cell as a SPICE subcircuit, device for device as in the schematic."""
     return "\n".join([
         f".subckt {name} vdd vss vctrl in_p in_n out_p out_n",
-        f"Np1 out_n in_p vdd vdd pmos_lvt l=20n nfin={fins.inverter_p}",
-        f"Nn1 out_n in_p src vss nmos_lvt l=20n nfin={fins.inverter_n}",
-        f"Np2 out_p in_n vdd vdd pmos_lvt l=20n nfin={fins.inverter_p}",
-        f"Nn2 out_p in_n src vss nmos_lvt l=20n nfin={fins.inverter_n}",
-        f"Nlp1 out_n out_p vdd vdd pmos_lvt l=20n nfin={fins.latch_p}",
-        f"Nlp2 out_p out_n vdd vdd pmos_lvt l=20n nfin={fins.latch_p}",
-        f"Nln1 out_n out_p src vss nmos_lvt l=20n nfin={fins.latch_n}",
-        f"Nln2 out_p out_n src vss nmos_lvt l=20n nfin={fins.latch_n}",
-        f"Nf src vctrl vss vss nmos_lvt l=20n nfin={fins.footer}",
-        f"Nb src vdd vss vss nmos_lvt l=20n nfin={fins.bypass}",
+        f"Np1 out_n in_p vdd vdd pmos_lvt l=20n nfin={fins.inverter_p} {kit.junctions(fins.inverter_p)}",
+        f"Nn1 out_n in_p src vss nmos_lvt l=20n nfin={fins.inverter_n} {kit.junctions(fins.inverter_n)}",
+        f"Np2 out_p in_n vdd vdd pmos_lvt l=20n nfin={fins.inverter_p} {kit.junctions(fins.inverter_p)}",
+        f"Nn2 out_p in_n src vss nmos_lvt l=20n nfin={fins.inverter_n} {kit.junctions(fins.inverter_n)}",
+        f"Nlp1 out_n out_p vdd vdd pmos_lvt l=20n nfin={fins.latch_p} {kit.junctions(fins.latch_p)}",
+        f"Nlp2 out_p out_n vdd vdd pmos_lvt l=20n nfin={fins.latch_p} {kit.junctions(fins.latch_p)}",
+        f"Nln1 out_n out_p src vss nmos_lvt l=20n nfin={fins.latch_n} {kit.junctions(fins.latch_n)}",
+        f"Nln2 out_p out_n src vss nmos_lvt l=20n nfin={fins.latch_n} {kit.junctions(fins.latch_n)}",
+        f"Nf src vctrl vss vss nmos_lvt l=20n nfin={fins.footer} {kit.junctions(fins.footer)}",
+        f"Nb src vdd vss vss nmos_lvt l=20n nfin={fins.bypass} {kit.junctions(fins.bypass)}",
         "CWsrc src 0 {0.15f*wire*cscale}",
         ".ends"])
 
 
 TAP = """.subckt gmid_tap vdd vss in out
-Np out in vdd vdd pmos_lvt l=20n nfin=2
-Nn out in vss vss nmos_lvt l=20n nfin=2
+Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
+Nn out in vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n
 .ends"""
 
 

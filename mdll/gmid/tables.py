@@ -30,7 +30,7 @@ def _dc_deck(device, corner, top):
     sign = _polarity(device)
     lines = [f"{device} per-fin sweep", kit.header(corner), f"vg g 0 0"]
     for index, vds in enumerate(DRAIN_VOLTAGES):
-        lines += [f"vd{index} d{index} 0 {sign * vds}", f"nm{index} d{index} g 0 0 {device} l=20n nfin=1"]
+        lines += [f"vd{index} d{index} 0 {sign * vds}", f"nm{index} d{index} g 0 0 {device} l=20n nfin=1 {kit.junctions(1)}"]
     saves = " ".join(f"@nm{index}[{name}]" for index in range(len(DRAIN_VOLTAGES)) for name in OUTPUTS)
     start, stop = (0, sign * top) if sign > 0 else (0, sign * top)
     step = sign * GATE_STEP
@@ -41,7 +41,7 @@ def _dc_deck(device, corner, top):
 def _noise_deck(device, corner):
     sign = _polarity(device)
     lines = [f"{device} channel noise", kit.header(corner), "vg g 0 dc 0 ac 1", "vd d 0 0",
-             f"nm0 d g 0 0 {device} l=20n nfin=1", "hsense sense 0 vd 1", ".control", "set appendwrite"]
+             f"nm0 d g 0 0 {device} l=20n nfin=1 {kit.junctions(1)}", "hsense sense 0 vd 1", ".control", "set appendwrite"]
     for vds in NOISE_DRAINS:
         for vgs in NOISE_GATES:
             lines += [f"alter vd dc = {sign * vds}", f"alter vg dc = {sign * vgs}",

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist pmos_lvt l=20n nfin=@nfin"
+format="@name @pinlist pmos_lvt l=20n nfin=@nfin asej=\{@nfin%*4.59e-16\} adej=\{@nfin%*4.59e-16\} psej=\{@nfin%*34n\} pdej=\{@nfin%*34n\}"
 template="name=N1 nfin=2"
 }
 V {}

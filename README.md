@@ -98,7 +98,7 @@ The project's decks (the loop runs, the model fit, the detector-pump and charge 
 | `xschem/cells/` | Leaf schematics: refbuf, injmux, delay_cell, band_bank, tspc_dff, pfd, cp, bias, vmon, outbuf |
 | `xschem/devices/` | The project's device symbols (nmos_lvt, pmos_lvt by fins, ideal R and C scaled by the corner, wire load) |
 | `spice/` | Hand-written levels above the leaves: ring, sel_counter, cycle_counter, core |
-| `benches/` | The signoff benches (ring, pfdcp, pump, loop, model, logic), the leaf decks, the counters' decks and the behavioural stand-ins used to close the loop first |
+| `benches/` | The signoff benches (ring, pfdcp, pump, loop, model, logic), the leaf decks and the counters' decks |
 | `model/` | The edge-by-edge loop model, its fits to block runs, the bandwidth and the jitter estimate |
 | `logic/` | The logic in SystemVerilog, its Icarus reset test and its cocotb testbench around the model |
 | `mdll/` | Measurement code, ngspice helpers, the loop decks and the gm/ID tool |

@@ -174,7 +174,7 @@ With C_ctrl entered as 10 pF, the gain calibration failed at every N and the log
 In the same CI run, one seed at tt, -40 C (seed 11) stopped in the 1 ps rerun of its high-vctrl transient, whose initial time point found no operating point ("timestep too small", initial timepoint), so static_phase has no figure at tt, -40 C in that run. It is the first such stop in this bench and came with the rebuilt detector. Fixed with the bounded model of "Closed loop: the iterate that runs off": in the CI run on commit 20dc013 no run of the bench stopped, and static_phase at tt, -40 C reads 8.68 ps.
 
 ## Closed loop: behavioural settling run no faster
-A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped.
+A settling run with a behavioural ring and dividers (B-source stages and XSPICE counters) around the transistor detector and pump took as long as the transistor run: half the devices, but 8.5 iterations a time point against 3.7, from the switched multiplexer and the digital bridges. A smooth multiplexer stopped in "timestep too small". It was dropped, and its stand-ins were removed from the project.
 
 ## Closed loop: the reference-stops-high run stops at ff
 At ff, -40 C, the run whose reference stops high stops in "timestep too small" about 4 ns after the stop, at the first select window that finds the reference still high, after singular-matrix warnings at internal nodes of the detector's flip-flops. Tried on that run: 10 Gohm on every node, 1 aF on every node, both together (through once with the reduced flip-flops, stopped in another try), gmin of 1e-10, a pivot tolerance of 1e-18, reltol of 3e-4, the Sparse solver in place of KLU, a 1 ps step (not finished), a 1 kOhm reference source and the extracted flip-flops. None carries it. The bench prints the figures of the runs that ran, so that only the rows that take a failed run go without a figure.
