@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from mdll.gmid import ring, tables
+from mdll.gmid import cell, ring, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_NAMES = {"Np1": "inverter_p", "Np2": "inverter_p", "Nn1": "inverter_n", "Nn2": "inverter_n",
@@ -20,13 +20,13 @@ SCALE = 2e-4
 SLOPE = 0.3
 
 
-def square_law(path):
+def square_law(path, drain=1.2e-17, junction=0.0):
     """Write a table with id = k vgs^2 (1 + lambda vds), so gm/ID = 2/vgs at every drain voltage."""
     rows = []
     for vds in (0.1, 0.35, 0.7):
         for vgs in numpy.arange(0.1, 0.7001, 0.005):
             current = SCALE * vgs ** 2 * (1 + SLOPE * vds)
-            rows.append([vds, vgs, current, 2 * current / vgs, SCALE * vgs ** 2 * SLOPE, 5e-17, 4e-17, 1e-17, 1.2e-17, 0.0, 0.0])
+            rows.append([vds, vgs, current, 2 * current / vgs, SCALE * vgs ** 2 * SLOPE, 5e-17, 4e-17, 1e-17, drain, junction, 0.0])
     tables._write(path, "nmos_lvt", "tt", tables.COLUMNS, numpy.array(rows))
     return path
 
@@ -66,6 +66,44 @@ def test_garbled_table(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(tables.TableError):
         tables.Table(path)
+
+
+def constant_cell(tmp_path, bank=(cell.BANK_CAPACITORS, cell.BANK_SWITCHES)):
+    table = tables.Table(square_law(tmp_path / "square.tsv", drain=3e-17, junction=2e-17))
+    return cell.Cell({"nmos_lvt": table, "pmos_lvt": table}, 0.7, bank=bank)
+
+
+def test_junction_counted_once(tmp_path):
+    print("own drains: cdd already holds the junction, so cjd must not be added again")
+    model = constant_cell(tmp_path)
+    fins = cell.Fins(inverter_n=4, inverter_p=3, latch_n=2, latch_p=1, footer=5, bypass=1)
+    budget = model.budget(fins, 0.35, 0.05)
+    assert budget["own drains"][0] == pytest.approx(10 * (3e-17 + 1e-17), rel=1e-6)
+    assert budget["own drains"][1] == pytest.approx(10 * 2e-17, rel=1e-6)
+    assert budget["next inverter gates"][0] == pytest.approx(7 * (5e-17 + 1e-17), rel=1e-6)
+    assert model.capacitance(fins, 0.35, 0.05) == pytest.approx(sum(value for value, _ in budget.values()), rel=1e-9)
+
+
+def test_open_bank_load(tmp_path):
+    print("open bank: 1 fF on one fin and 3 fF on four fins, each in series with its switch node")
+    model = constant_cell(tmp_path, bank=((1e-15, 3e-15), (1, 4)))
+    nodes = (0.15e-15 + 3e-17, 0.15e-15 + 4 * 3e-17)
+    expected = 1e-15 * nodes[0] / (1e-15 + nodes[0]) + 3e-15 * nodes[1] / (3e-15 + nodes[1])
+    total, junction = model.bank_load()
+    assert total == pytest.approx(expected, rel=1e-6)
+    assert 0 < junction < total
+    swapped = constant_cell(tmp_path, bank=((3e-15, 1e-15), (4, 1)))
+    assert swapped.bank_load()[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_bank_matches_schematic():
+    print("band_bank.sch carries the capacitors and switches that the tool loads its nodes with")
+    text = (ROOT / "xschem" / "cells" / "band_bank.sch").read_text()
+    for side in "pn":
+        capacitors = [float(value) * 1e-15 for value in (re.search(rf"\{{name=C{side}{bit} value=([0-9.]+)f\}}", text)[1] for bit in range(6))]
+        switches = [int(re.search(rf"\{{name=N{side}{bit} nfin=(\d+)\}}", text)[1]) for bit in range(6)]
+        assert capacitors == pytest.approx(list(cell.BANK_CAPACITORS), rel=1e-9)
+        assert switches == list(cell.BANK_SWITCHES)
 
 
 def test_isf_moments():

@@ -89,6 +89,12 @@ def main(argv=None):
     print(f"  sweep point (gm/ID)n {target[0]:.1f}, (gm/ID)p {target[1]:.1f} 1/V, latch share {target[2]}, bypass share {target[3]}")
     print(f"  as built at the crossing: (gm/ID)n {four.gm_id_n:.1f}, (gm/ID)p {four.gm_id_p:.1f} 1/V, footer node {four.source * 1e3:.0f} mV, "
           f"node capacitance {four.node_capacitance * 1e15:.2f} fF")
+    print(f"  node capacitance at the crossing, five-stage ring:")
+    for name, (value, junction) in cell.budget(fins, five.crossing, five.source).items():
+        print(f"    {name:22s} {value * 1e18:6.0f} aF, drain junctions {junction * 1e18:4.0f} aF")
+    print(f"  band bank switches against the stage delay with the bank open:")
+    for bit, (capacitor, switch, product, constant) in enumerate(cell.bank_switches(five, limits.stages)):
+        print(f"    b{bit}: {capacitor * 1e15:5.3f} fF, {switch} fins, R_on C {product * 1e12:5.2f} ps, {product / constant:.2f} of {constant * 1e12:4.1f} ps")
     xi_n, xi_p = cell.noise_factors(four)
     print(f"  xi_n {xi_n:.3f}, xi_p {xi_p:.3f}, Gamma_rms {gamma_rms:.3f}, Gamma_dc {gamma_dc:+.3f} ({len(samples)} kicks)")
     print()
@@ -128,7 +134,9 @@ def main(argv=None):
                   f"{entry['near_low'] * 100:+8.1f} / {entry['near_high'] * 100:+6.1f} {gains:>40s}")
 
     # record the choice
-    record = {"fins": fins.as_dict(), "target": {"gm_id_n": target[0], "gm_id_p": target[1], "latch_share": target[2], "bypass_share": target[3]},
+    record = {"fins": fins.as_dict(), "bank": {"capacitors": list(cell.bank[0]), "switches": list(cell.bank[1])},
+              "node_capacitance": {name: value for name, (value, _) in cell.budget(fins, five.crossing, five.source).items()},
+              "target": {"gm_id_n": target[0], "gm_id_p": target[1], "latch_share": target[2], "bypass_share": target[3]},
               "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
               "predicted": {"four": {"frequency": four.frequency[round(vdd / 2, 4)], "current": four.supply_current, "swing": four.swing,
                                      "crossing": four.crossing, "phase_noise": four.phase_noise},

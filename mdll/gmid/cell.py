@@ -9,7 +9,10 @@ from mdll.gmid.tables import BOLTZMANN
 
 TAP_FINS = 2
 WIRE_LOAD = 0.65e-15
-BANK_LOAD = 1.0e-15
+SWITCH_WIRE = 0.15e-15
+# Band bank capacitors (F) and switch fins, as drawn in band_bank.sch
+BANK_CAPACITORS = (0.437e-15, 0.765e-15, 1.42e-15, 2.70e-15, 5.21e-15, 10.2e-15)
+BANK_SWITCHES = (1, 1, 2, 4, 7, 13)
 
 
 @dataclass(frozen=True)
@@ -62,11 +65,12 @@ def _first_root(grid, residual):
 class Cell:
     """Pseudo-differential inverter with cross-coupled pairs and an nMOS footer under every nMOS."""
 
-    def __init__(self, tables, vdd, temperature=298.15):
+    def __init__(self, tables, vdd, temperature=298.15, bank=(BANK_CAPACITORS, BANK_SWITCHES)):
         self.n = tables["nmos_lvt"]
         self.p = tables["pmos_lvt"]
         self.vdd = vdd
         self.temperature = temperature
+        self.bank = bank
 
     # footer current into the shared source node
     def footer(self, fins, vctrl, source):
@@ -113,19 +117,48 @@ class Cell:
         v = source(crossing)
         return crossing, v, width_n * self.n.current(crossing - v, crossing - v)
 
-    def capacitance(self, fins, crossing, source):
-        """Node capacitance: own drains, own latch gates, next cell and tap inverter gates, wire and bank."""
+    def switch_node(self, switch):
+        """Capacitance of a bank switch node: its wire and the drain of the open switch."""
+        return SWITCH_WIRE + switch * float(self.n.value("cdd", 0.0, self.n.drains[0]))
+
+    def bank_load(self):
+        """Load of the open band bank, each capacitor in series with its switch node, and the junctions' share of it."""
+        total = junction = 0.0
+        for capacitor, switch in zip(self.bank[0], self.bank[1]):
+            node = self.switch_node(switch)
+            series = capacitor * node / (capacitor + node)
+            total += series
+            junction += series * switch * float(self.n.value("cjd", 0.0, self.n.drains[0])) / node
+        return total, junction
+
+    def bank_switches(self, prediction, stages):
+        """Each bit's capacitor, switch fins and R_on C, and the stage delay at the prediction's vctrl."""
+        resistance = self.n.drains[0] / float(self.n.current(self.vdd, self.n.drains[0]))
+        stage = 1 / (2 * stages * prediction.frequency[round(prediction.vctrl, 4)])
+        return [(capacitor, switch, resistance / switch * capacitor, stage) for capacitor, switch in zip(*self.bank)]
+
+    def budget(self, fins, crossing, source):
+        """Node capacitance by contribution, with the drain junction share of each."""
         vn, vp = crossing - source, self.vdd - crossing
-        drain_n = self.n.value("cdd", vn, vn) + self.n.value("cjd", vn, vn) + self.n.value("cgd", vn, vn)
-        drain_p = self.p.value("cdd", vp, vp) + self.p.value("cjd", vp, vp) + self.p.value("cgd", vp, vp)
+
+        # cdd holds the drain junction (cjdt) as well; cgd is added once more for the Miller swing
+        drain_n = self.n.value("cdd", vn, vn) + self.n.value("cgd", vn, vn)
+        drain_p = self.p.value("cdd", vp, vp) + self.p.value("cgd", vp, vp)
         gate_n = self.n.value("cgg", vn, vn) + self.n.value("cgd", vn, vn)
         gate_p = self.p.value("cgg", vp, vp) + self.p.value("cgd", vp, vp)
         width_n = fins.inverter_n + fins.latch_n
         width_p = fins.inverter_p + fins.latch_p
-        return (width_n * drain_n + width_p * drain_p
-                + fins.latch_n * gate_n + fins.latch_p * gate_p
-                + fins.inverter_n * gate_n + fins.inverter_p * gate_p
-                + TAP_FINS * (gate_n + gate_p) + WIRE_LOAD + BANK_LOAD)
+        junction = width_n * self.n.value("cjd", vn, vn) + width_p * self.p.value("cjd", vp, vp)
+        return {"own drains": (float(width_n * drain_n + width_p * drain_p), float(junction)),
+                "own pair gates": (float(fins.latch_n * gate_n + fins.latch_p * gate_p), 0.0),
+                "next inverter gates": (float(fins.inverter_n * gate_n + fins.inverter_p * gate_p), 0.0),
+                "tap inverter": (float(TAP_FINS * (gate_n + gate_p)), 0.0),
+                "wire": (WIRE_LOAD, 0.0),
+                "band bank, open": self.bank_load()}
+
+    def capacitance(self, fins, crossing, source):
+        """Node capacitance: own drains, own pair gates, next cell and tap inverter gates, wire and bank."""
+        return sum(value for value, _ in self.budget(fins, crossing, source).values())
 
     def drive(self, fins, vctrl):
         """Effective currents (I_H + I_L)/2 of both edges; the pull-down is solved in series with the footer."""

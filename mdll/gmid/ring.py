@@ -5,6 +5,7 @@ import math
 import numpy
 
 from mdll import kit, measure, spice
+from mdll.gmid.cell import BANK_CAPACITORS, BANK_SWITCHES
 
 KICKS = 30
 KICK_SHARE = 0.03
@@ -36,8 +37,18 @@ Nn out in vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pde
 .ends"""
 
 
+def bank():
+    """One side of the band bank with every switch open."""
+    lines = [".subckt gmid_bank vss node"]
+    for index, (capacitor, switch) in enumerate(zip(BANK_CAPACITORS, BANK_SWITCHES)):
+        lines += [f"C{index} node x{index} {{{capacitor * 1e15:.4g}f*cscale}}",
+                  f"N{index} x{index} vss vss vss nmos_lvt l=20n nfin={switch} {kit.junctions(switch)}",
+                  f"CW{index} x{index} 0 {{0.15f*wire*cscale}}"]
+    return "\n".join(lines + [".ends"])
+
+
 def ring_lines(prefix, stages, vctrl, supply, cell="delay_cell"):
-    """A ring of cells with crossed feedback; every output carries a tap inverter, 0.65 fF of wire and 1 fF of bank switch."""
+    """A ring of cells with crossed feedback; every output carries a tap inverter, 0.65 fF of wire and the open band bank."""
     lines = [f"V{prefix}c {prefix}_vctrl 0 {vctrl}"]
     for index in range(1, stages + 1):
         previous = index - 1 if index > 1 else stages
@@ -45,12 +56,12 @@ def ring_lines(prefix, stages, vctrl, supply, cell="delay_cell"):
         lines.append(f"X{prefix}c{index} {supply} 0 {prefix}_vctrl {in_p} {in_n} {prefix}_p{index} {prefix}_n{index} {cell}")
         for node in (f"{prefix}_p{index}", f"{prefix}_n{index}"):
             lines += [f"X{node}t vddt 0 {node} {node}_t gmid_tap", f"C{node}t {node}_t 0 {{0.5f*wire*cscale}}",
-                      f"C{node}w {node} 0 {{0.65f*wire*cscale}}", f"C{node}b {node} 0 {{1f*cscale}}"]
+                      f"C{node}w {node} 0 {{0.65f*wire*cscale}}", f"X{node}b 0 {node} gmid_bank"]
     return lines
 
 
 def _deck(title, corner, fins, body, stop, step, saves):
-    return "\n".join([title, kit.header(corner), subckt(fins), TAP, "Vt vddt 0 {vdd}", *body,
+    return "\n".join([title, kit.header(corner), subckt(fins), TAP, bank(), "Vt vddt 0 {vdd}", *body,
                       ".options method=trap", f".tran {step:g} {stop:g} uic",
                       ".control", "run", f"wrdata waves.txt {' '.join(saves)}", ".endc", ".end"])
 

@@ -11,10 +11,11 @@ from mdll.gmid.tables import TableError
 
 @dataclass(frozen=True)
 class Limits:
-    frequency: float = 6.6e9
+    # The ring's band 0 at ss runs at 0.70 of this five-stage figure at tt, so 7.4 GHz leaves 10 % over 4.68 GHz
+    frequency: float = 7.4e9
     overshoot: float = 1.08
     stages: int = 5
-    current: float = 250e-6
+    current: float = 300e-6
     swing_share: float = 0.9
     crossing_window: float = 0.02
     fine: float = 0.14
