@@ -128,7 +128,7 @@ def drawn_fins():
 
 
 def test_schematic_matches_choice(tmp_path):
-    print("running python3 -m mdll.gmid (about 3 minutes of CPU)")
+    print("running python3 -m mdll.gmid (about 6 minutes of CPU)")
     done = subprocess.run([sys.executable, "-m", "mdll.gmid", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-3000:])
     assert done.returncode == 0, done.stderr[-2000:]

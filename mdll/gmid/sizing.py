@@ -11,7 +11,7 @@ from mdll.gmid.tables import TableError
 
 @dataclass(frozen=True)
 class Limits:
-    # The ring's band 0 at ss runs at 0.70 of this five-stage figure at tt, so 7.4 GHz leaves 10 % over 4.68 GHz
+    # The ring's band 0 at ss runs at 0.69 to 0.70 of this five-stage figure at tt, so 7.4 GHz leaves 9 % over 4.68 GHz
     frequency: float = 7.4e9
     overshoot: float = 1.08
     stages: int = 5

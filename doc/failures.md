@@ -263,3 +263,18 @@ After the logic's mode-change repairs, the logic bench's reference_loss_low case
 
 ## Model bench: a start without lock voided the lock time
 With the jitter estimate taken at the trim that the logic chose at N = 16, the model bench stopped with an error when that cold start did not lock. In the CI run on commit 6e4f2ab the fault `fault_control_cap` (C_ctrl entered as 10 pF) then gave lock_time no figure at any corner, because a bench that exits with an error gives no figures, so the fault could not turn its row. The bench now prints every lock time and bandwidth, says that the estimate has no trim, and leaves jitter_ps unprinted, so only the jitter row goes without a figure and fails, while lock_time fails on its own figure.
+
+## Ring: junction capacitance
+Once every device carried its junction geometry, band 0's centre at ss fell from 5.20 GHz to 4.261 GHz, under the specification's 4.68 GHz. The cell's own drain junctions and the open band bank's switch junctions added about 0.67 fF to a node of 4.07 fF at tt, and the gm/ID tool could not see it, because it added cjdt to cdd, which already holds it, and loaded its nodes with a fixed 1 fF for the bank. The tool now counts cdd alone for the drains and loads each node with the open bank's series load. With its target raised to 7.4 GHz for the five-stage ring at tt, it chose a lighter starve and a larger cell (10 and 9 inverter fins, pairs of 4 and 4, a 16-fin footer and a 3-fin bypass). The bank unit grew from 0.21 to 0.31 fF, so band 63 stays under 2.88 GHz at ff. A first bank with fewer switch fins (5 on b5) met the row but made band 32 5.4 % faster than band 31 at ss, so every switch now has about the same R_on C (2.3 to 4.2 ps at tt).
+
+| Row | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| range_low | 1.239 / 1.215 GHz | 0.776 / 0.757 GHz | 2.043 / 2.026 GHz |
+| range_high | 7.333 / 8.579 GHz | 4.960 / 5.868 GHz | 10.49 / 12.13 GHz |
+| band_overlap | 92.1 / 91.4 % | 87.8 / 83.5 % | 96.0 / 95.3 % |
+| band_center_low | 1.568 / 1.580 GHz | 0.961 / 0.958 GHz | 2.656 / 2.713 GHz |
+| band_center_high | 6.086 / 7.437 GHz | 4.261 / 5.216 GHz | 8.624 / 10.49 GHz |
+| drift_tracking | 44.5 / 46.9 % | 43.2 / 47.1 % | 29.2 / 21.3 % |
+| gain_spread | 3.70 / 4.89 | 2.79 / 3.63 | 5.24 / 6.68 |
+
+Before is the ring bench on commit 23d6383, after is the ring bench on commit b405e4b, both by `signoff sim signoff/mdll.toml ring` at each corner on the schematic netlists. gain_spread was already missed and grew, because the lighter starve leaves less gain near vdd - 0.2 V. A ring bench run took 15.4 (ss), 17.5 (tt) and 21.4 (ff) minutes of ngspice CPU with three runs sharing the machine, and the earlier cell took 13.9 minutes at ss.
