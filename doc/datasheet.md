@@ -111,6 +111,17 @@ Writes take effect on the next ref_clk rising edge, and a written nsel, band pre
 
 Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, either the first stage of the block that takes it or a dummy, so no counter state shifts a ring edge. Every net inside a leaf carries 0.15 fF × wire × cscale and every net between blocks 0.5 fF × wire × cscale.
 
+## Junction rule
+
+Every transistor of the schematics, the hand-written levels and the benches' own decks carries its source and drain junction geometry, so that BSIM-CMG simulates its diffusion capacitance, which it leaves at zero without geometry. The kit's model cards set no junction parameters, so the model's defaults apply. Each fin's source and drain is taken as one fin pitch wide (27 nm) and half the gate spacing long (17 nm, the 54 nm gate pitch less the 20 nm gate), and its perimeter as its two sides along the fin. The end at the gate and the end at the next gate or diffusion break are left out.
+
+| Instance parameter | Value a fin |
+|---|---|
+| asej, adej | 4.59e-16 m² |
+| psej, pdej | 34 nm |
+
+At tt a 3-fin drain then carries 52 aF at 0 V and 47 aF at vdd/2, against 47.5 aF on the extracted diffusion of each drain of the kit's INVx1_ASAP7_75t_L (3-fin nMOS and pMOS), whose Y net carries 0.113 fF to ground in all (`python3 -m mdll.junction`, and tests/test_junction_rule.py, which holds the two within 10 %). The other 18 aF of that net, contacts and M1, fall under the 0.15 fF wire load of every local net. Devices in a series stack each carry both junctions, so a shared diffusion is counted twice, which errs on the slow side. The rule does not scale with wire.
+
 ## Performance
 
 The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit 20dc013 (SIGNOFF OPEN, 2547 s of wall time and 228 minutes of CPU on 8 cores), whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. The transistor circuits are those of commit 9794a39. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
