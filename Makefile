@@ -8,7 +8,7 @@ CC ?= cc
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists osdi test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%)
+.PHONY: all netlists osdi test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%)
 
 all: netlists osdi
 
@@ -60,6 +60,18 @@ charge: $(COUNT_CORNERS:%=charge-%)
 
 $(COUNT_CORNERS:%=charge-%): charge-%: netlists osdi
 	$(PYTHON) benches/charge.py --corner $* --out build/charge/$*
+
+# Switch-event charge against the balance amplifier's offset at code 0, about 3 minutes of ngspice CPU a corner, not in CI
+offset-charge: $(COUNT_CORNERS:%=offset-charge-%)
+
+$(COUNT_CORNERS:%=offset-charge-%): offset-charge-%: netlists osdi
+	$(PYTHON) benches/offset_charge.py --corner $* --out build/offset_charge/$*
+
+# Pump match at code 15, vdd - 0.2 V and 125 C taken apart one device at a time, under a minute a corner, not in CI
+pump-parts: $(COUNT_CORNERS:%=pump-parts-%)
+
+$(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
+	$(PYTHON) benches/pump_parts.py --corner $* --temp 125 --code 15 --level high --out build/pump_parts/$*
 
 pending:
 	@echo "signoff/pending:"

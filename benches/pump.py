@@ -60,8 +60,10 @@ def held_deck(header, cells, vdd, direction, cases):
     the rails depends on, so here vctrl stays put. The current is taken over the first 0.4 ns, as the leaf deck
     takes it, because a comparison's pulses last tens of ps.
     """
+    # A 100 pS shunt on every node lets the operating point converge at ss, -40 C, where the cascoded sources leave
+    # vdum and the balance loop nearly without a DC conductance; it moves a held current by under 0.1 nA
     lines = [f"* pump {direction} current held", f".include {header}", f".include {cells}", fit.pump_drive(direction, cases[0][1]),
-             "Vpre pre 0 0", "Ehold hold 0 level 0 1", "Vhold vctrl hold 0", ".options method=trap", ".control"]
+             "Vpre pre 0 0", "Ehold hold 0 level 0 1", "Vhold vctrl hold 0", ".options method=trap rshunt=1e10", ".control"]
     for index, (code, level) in enumerate(cases):
         lines += [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
         lines += [f"alter vlevel dc = {level:.5g}",

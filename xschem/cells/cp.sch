@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
 T {ibias diode: four 8-fin units of 2 uA} 245 -45 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 540 0 0 0 {name=Np_base nfin=20}
+C {devices/pmos_lvt.sym} 540 0 0 0 {name=Np_base nfin=23}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l5 lab=vbn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l8 lab=vdd}
-T {20 fins: 6 uA at code 0 through the 134:96 mirror} 585 -45 0 0 0.2 0.2 {}
+T {23 fins: 6 uA at code 0 through the 134:105 mirror, the cascoded source's lower drain voltage included} 585 -45 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 880 0 0 0 {name=Np_t0 nfin=8}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=x0}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l10 lab=ibias}
@@ -85,13 +85,13 @@ C {devices/lab_pin.sym} 1540 200 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1580 200 0 1 {name=l44 lab=vss}
 T {134 fins: scales the trim sum to 6 + 2 x code uA} 1605 155 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1900 200 0 0 {name=Nn_src nfin=96}
+C {devices/nmos_lvt.sym} 1900 200 0 0 {name=Nn_src nfin=105}
 C {devices/lab_pin.sym} 1920 170 0 1 {name=l45 lab=sn}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l48 lab=vss}
-T {96 fins: weak inversion, saturated at 0.1 V} 1945 155 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 200 400 0 0 {name=Nn_copy nfin=96}
+T {105 fins: weak inversion, 6 + 2 x code uA with the cascode holding sn near 0.1 V} 1945 155 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 200 400 0 0 {name=Nn_copy nfin=105}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l49 lab=vbp}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l50 lab=vbn}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l51 lab=vss}
@@ -103,64 +103,64 @@ C {devices/lab_pin.sym} 520 400 0 0 {name=l54 lab=vbp}
 C {devices/lab_pin.sym} 560 430 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 560 400 0 1 {name=l56 lab=vdd}
 T {up bias diode, matches the copy} 585 355 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 880 400 0 0 {name=Np_src nfin=24}
+C {devices/pmos_lvt.sym} 880 400 0 0 {name=Np_src nfin=48}
 C {devices/lab_pin.sym} 900 370 0 1 {name=l57 lab=sp}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l58 lab=vbp}
 C {devices/lab_pin.sym} 900 430 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 900 400 0 1 {name=l60 lab=vdd}
-T {fixed quarter of the up current} 925 355 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1220 400 0 0 {name=Np_trim nfin=16}
+T {fixed half of the up current, so the balance needs little swing of vadj} 925 355 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1220 400 0 0 {name=Np_trim nfin=32}
 C {devices/lab_pin.sym} 1240 370 0 1 {name=l61 lab=sp}
 C {devices/lab_pin.sym} 1200 400 0 0 {name=l62 lab=vadj}
 C {devices/lab_pin.sym} 1240 430 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1240 400 0 1 {name=l64 lab=vdd}
-T {16 fins: vadj sits 20 to 100 mV under vbp} 1265 355 0 0 0.2 0.2 {}
+T {32 fins: vadj sits within about 20 mV of vbp, where the amplifier's finite gain leaves under 2 mV of error} 1265 355 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1560 400 0 0 {name=Nn_up nfin=4}
 C {devices/lab_pin.sym} 1580 370 0 1 {name=l65 lab=vctrl}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l66 lab=up}
-C {devices/lab_pin.sym} 1580 430 0 1 {name=l67 lab=sp}
+C {devices/lab_pin.sym} 1580 430 0 1 {name=l67 lab=spc}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l68 lab=vss}
-T {4 fins: every fin more sends more gate charge into vctrl when up and upb do not cross exactly together} 1605 355 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1900 400 0 0 {name=Np_up nfin=5}
+T {4 fins: turns the switch on from mid-swing at low vctrl, where the pMOS half is weak} 1605 355 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1900 400 0 0 {name=Np_up nfin=10}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l69 lab=vctrl}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l70 lab=upb}
-C {devices/lab_pin.sym} 1920 430 0 1 {name=l71 lab=sp}
+C {devices/lab_pin.sym} 1920 430 0 1 {name=l71 lab=spc}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l72 lab=vdd}
-T {5 fins: the pMOS half carries 36 uA alone near vdd - 0.2 V} 1945 355 0 0 0.2 0.2 {}
+T {10 fins: the pMOS half carries up to 75 uA alone near vdd - 0.2 V, and its drop comes out of the cascode's headroom} 1945 355 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 200 600 0 0 {name=Nn_up_idle nfin=4}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l73 lab=vdum}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l74 lab=upb}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l75 lab=sp}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l75 lab=spc}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l76 lab=vss}
 T {same as the vctrl switch, so sp stays put} 245 555 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 540 600 0 0 {name=Np_up_idle nfin=5}
+C {devices/pmos_lvt.sym} 540 600 0 0 {name=Np_up_idle nfin=10}
 C {devices/lab_pin.sym} 560 570 0 1 {name=l77 lab=vdum}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l78 lab=up}
-C {devices/lab_pin.sym} 560 630 0 1 {name=l79 lab=sp}
+C {devices/lab_pin.sym} 560 630 0 1 {name=l79 lab=spc}
 C {devices/lab_pin.sym} 560 600 0 1 {name=l80 lab=vdd}
 T {same as the vctrl switch} 585 555 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 880 600 0 0 {name=Nn_dn nfin=4}
+C {devices/nmos_lvt.sym} 880 600 0 0 {name=Nn_dn nfin=8}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l81 lab=vctrl}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l82 lab=dn}
-C {devices/lab_pin.sym} 900 630 0 1 {name=l83 lab=sn}
+C {devices/lab_pin.sym} 900 630 0 1 {name=l83 lab=snc}
 C {devices/lab_pin.sym} 900 600 0 1 {name=l84 lab=vss}
-T {4 fins, as the up switch} 925 555 0 0 0.2 0.2 {}
+T {8 fins: the nMOS half carries the down current alone near 0.2 V} 925 555 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 1220 600 0 0 {name=Np_dn nfin=5}
 C {devices/lab_pin.sym} 1240 570 0 1 {name=l85 lab=vctrl}
 C {devices/lab_pin.sym} 1200 600 0 0 {name=l86 lab=dnb}
-C {devices/lab_pin.sym} 1240 630 0 1 {name=l87 lab=sn}
+C {devices/lab_pin.sym} 1240 630 0 1 {name=l87 lab=snc}
 C {devices/lab_pin.sym} 1240 600 0 1 {name=l88 lab=vdd}
-T {5 fins, as the up switch} 1265 555 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 600 0 0 {name=Nn_dn_idle nfin=4}
+T {5 fins: turns the switch on from mid-swing at high vctrl} 1265 555 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1560 600 0 0 {name=Nn_dn_idle nfin=8}
 C {devices/lab_pin.sym} 1580 570 0 1 {name=l89 lab=vdum}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l90 lab=dnb}
-C {devices/lab_pin.sym} 1580 630 0 1 {name=l91 lab=sn}
+C {devices/lab_pin.sym} 1580 630 0 1 {name=l91 lab=snc}
 C {devices/lab_pin.sym} 1580 600 0 1 {name=l92 lab=vss}
 T {same as the vctrl switch} 1605 555 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 1900 600 0 0 {name=Np_dn_idle nfin=5}
 C {devices/lab_pin.sym} 1920 570 0 1 {name=l93 lab=vdum}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l94 lab=dn}
-C {devices/lab_pin.sym} 1920 630 0 1 {name=l95 lab=sn}
+C {devices/lab_pin.sym} 1920 630 0 1 {name=l95 lab=snc}
 C {devices/lab_pin.sym} 1920 600 0 1 {name=l96 lab=vdd}
 T {same as the vctrl switch} 1945 555 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 200 800 0 0 {name=Nn_pre_a nfin=8}
@@ -199,61 +199,61 @@ C {devices/lab_pin.sym} 1880 800 0 0 {name=l118 lab=vbt}
 C {devices/lab_pin.sym} 1920 830 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1920 800 0 1 {name=l120 lab=vss}
 T {2 fins: 0.5 uA tail} 1945 755 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 200 1000 0 0 {name=Nn_in_dum nfin=64}
+C {devices/nmos_lvt.sym} 200 1000 0 0 {name=Nn_in_dum nfin=128}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l121 lab=nla}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l122 lab=vdum}
 C {devices/lab_pin.sym} 220 1030 0 1 {name=l123 lab=ntail}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l124 lab=vss}
-T {64 fins: offset against area} 245 955 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 540 1000 0 0 {name=Nn_in_ctl nfin=64}
+T {128 fins: the offset times the switched nodes' capacitance is charge at every switch event} 245 955 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 540 1000 0 0 {name=Nn_in_ctl nfin=128}
 C {devices/lab_pin.sym} 560 970 0 1 {name=l125 lab=nlb}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l126 lab=vctrl}
 C {devices/lab_pin.sym} 560 1030 0 1 {name=l127 lab=ntail}
 C {devices/lab_pin.sym} 560 1000 0 1 {name=l128 lab=vss}
 T {matches the vdum input} 585 955 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 880 1000 0 0 {name=Np_la_a nfin=48}
+C {devices/pmos_lvt.sym} 880 1000 0 0 {name=Np_la_a nfin=96}
 C {devices/lab_pin.sym} 900 970 0 1 {name=l129 lab=nla}
 C {devices/lab_pin.sym} 860 1000 0 0 {name=l130 lab=nla}
 C {devices/lab_pin.sym} 900 1030 0 1 {name=l131 lab=pla_m}
 C {devices/lab_pin.sym} 900 1000 0 1 {name=l132 lab=vdd}
 T {two levels: Vgs above 0.1 V at ff, 125 C} 925 955 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1220 1000 0 0 {name=Np_la_b nfin=48}
+C {devices/pmos_lvt.sym} 1220 1000 0 0 {name=Np_la_b nfin=96}
 C {devices/lab_pin.sym} 1240 970 0 1 {name=l133 lab=pla_m}
 C {devices/lab_pin.sym} 1200 1000 0 0 {name=l134 lab=nla}
 C {devices/lab_pin.sym} 1240 1030 0 1 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 1240 1000 0 1 {name=l136 lab=vdd}
 T {second level of the diode} 1265 955 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1560 1000 0 0 {name=Np_lb_a nfin=48}
+C {devices/pmos_lvt.sym} 1560 1000 0 0 {name=Np_lb_a nfin=96}
 C {devices/lab_pin.sym} 1580 970 0 1 {name=l137 lab=nlb}
 C {devices/lab_pin.sym} 1540 1000 0 0 {name=l138 lab=nlb}
 C {devices/lab_pin.sym} 1580 1030 0 1 {name=l139 lab=plb_m}
 C {devices/lab_pin.sym} 1580 1000 0 1 {name=l140 lab=vdd}
 T {as Np_la} 1605 955 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1900 1000 0 0 {name=Np_lb_b nfin=48}
+C {devices/pmos_lvt.sym} 1900 1000 0 0 {name=Np_lb_b nfin=96}
 C {devices/lab_pin.sym} 1920 970 0 1 {name=l141 lab=plb_m}
 C {devices/lab_pin.sym} 1880 1000 0 0 {name=l142 lab=nlb}
 C {devices/lab_pin.sym} 1920 1030 0 1 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 1920 1000 0 1 {name=l144 lab=vdd}
 T {as Np_la} 1945 955 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 200 1200 0 0 {name=Np_push_a nfin=48}
+C {devices/pmos_lvt.sym} 200 1200 0 0 {name=Np_push_a nfin=96}
 C {devices/lab_pin.sym} 220 1170 0 1 {name=l145 lab=vadj}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l146 lab=nla}
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l147 lab=push_m}
 C {devices/lab_pin.sym} 220 1200 0 1 {name=l148 lab=vdd}
 T {output level near the diode's} 245 1155 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 540 1200 0 0 {name=Np_push_b nfin=48}
+C {devices/pmos_lvt.sym} 540 1200 0 0 {name=Np_push_b nfin=96}
 C {devices/lab_pin.sym} 560 1170 0 1 {name=l149 lab=push_m}
 C {devices/lab_pin.sym} 520 1200 0 0 {name=l150 lab=nla}
 C {devices/lab_pin.sym} 560 1230 0 1 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 560 1200 0 1 {name=l152 lab=vdd}
 T {second level} 585 1155 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 880 1200 0 0 {name=Np_fold_a nfin=40}
+C {devices/pmos_lvt.sym} 880 1200 0 0 {name=Np_fold_a nfin=80}
 C {devices/lab_pin.sym} 900 1170 0 1 {name=l153 lab=pla}
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l154 lab=nlb}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l155 lab=pfold_m}
 C {devices/lab_pin.sym} 900 1200 0 1 {name=l156 lab=vdd}
-T {40 of 48 fins: cancels the fold's larger Vds} 925 1155 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1220 1200 0 0 {name=Np_fold_b nfin=40}
+T {80 of 96 fins: cancels the fold's larger Vds} 925 1155 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1220 1200 0 0 {name=Np_fold_b nfin=80}
 C {devices/lab_pin.sym} 1240 1170 0 1 {name=l157 lab=pfold_m}
 C {devices/lab_pin.sym} 1200 1200 0 0 {name=l158 lab=nlb}
 C {devices/lab_pin.sym} 1240 1230 0 1 {name=l159 lab=vdd}
@@ -265,70 +265,70 @@ C {devices/lab_pin.sym} 1540 1200 0 0 {name=l162 lab=ibias}
 C {devices/lab_pin.sym} 1580 1230 0 1 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 1580 1200 0 1 {name=l164 lab=vdd}
 T {2 fins: 0.5 uA tail} 1605 1155 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1900 1200 0 0 {name=Np_in_dum nfin=64}
+C {devices/pmos_lvt.sym} 1900 1200 0 0 {name=Np_in_dum nfin=128}
 C {devices/lab_pin.sym} 1920 1170 0 1 {name=l165 lab=pla}
 C {devices/lab_pin.sym} 1880 1200 0 0 {name=l166 lab=vdum}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l167 lab=ptail}
 C {devices/lab_pin.sym} 1920 1200 0 1 {name=l168 lab=vdd}
-T {64 fins: offset against area, low vctrl} 1945 1155 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 200 1400 0 0 {name=Np_in_ctl nfin=64}
+T {128 fins, as the nMOS pair} 1945 1155 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 200 1400 0 0 {name=Np_in_ctl nfin=128}
 C {devices/lab_pin.sym} 220 1370 0 1 {name=l169 lab=plb}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l170 lab=vctrl}
 C {devices/lab_pin.sym} 220 1430 0 1 {name=l171 lab=ptail}
 C {devices/lab_pin.sym} 220 1400 0 1 {name=l172 lab=vdd}
 T {matches the vdum input} 245 1355 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 540 1400 0 0 {name=Nn_la_a nfin=48}
+C {devices/nmos_lvt.sym} 540 1400 0 0 {name=Nn_la_a nfin=96}
 C {devices/lab_pin.sym} 560 1370 0 1 {name=l173 lab=pla}
 C {devices/lab_pin.sym} 520 1400 0 0 {name=l174 lab=pla}
 C {devices/lab_pin.sym} 560 1430 0 1 {name=l175 lab=nla_m}
 C {devices/lab_pin.sym} 560 1400 0 1 {name=l176 lab=vss}
 T {two levels, as the pMOS mirrors} 585 1355 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 880 1400 0 0 {name=Nn_la_b nfin=48}
+C {devices/nmos_lvt.sym} 880 1400 0 0 {name=Nn_la_b nfin=96}
 C {devices/lab_pin.sym} 900 1370 0 1 {name=l177 lab=nla_m}
 C {devices/lab_pin.sym} 860 1400 0 0 {name=l178 lab=pla}
 C {devices/lab_pin.sym} 900 1430 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 900 1400 0 1 {name=l180 lab=vss}
 T {second level of the diode} 925 1355 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1220 1400 0 0 {name=Nn_lb_a nfin=48}
+C {devices/nmos_lvt.sym} 1220 1400 0 0 {name=Nn_lb_a nfin=96}
 C {devices/lab_pin.sym} 1240 1370 0 1 {name=l181 lab=plb}
 C {devices/lab_pin.sym} 1200 1400 0 0 {name=l182 lab=plb}
 C {devices/lab_pin.sym} 1240 1430 0 1 {name=l183 lab=nlb_m}
 C {devices/lab_pin.sym} 1240 1400 0 1 {name=l184 lab=vss}
 T {as Nn_la} 1265 1355 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 1400 0 0 {name=Nn_lb_b nfin=48}
+C {devices/nmos_lvt.sym} 1560 1400 0 0 {name=Nn_lb_b nfin=96}
 C {devices/lab_pin.sym} 1580 1370 0 1 {name=l185 lab=nlb_m}
 C {devices/lab_pin.sym} 1540 1400 0 0 {name=l186 lab=plb}
 C {devices/lab_pin.sym} 1580 1430 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 1580 1400 0 1 {name=l188 lab=vss}
 T {as Nn_la} 1605 1355 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1900 1400 0 0 {name=Nn_pull_a nfin=42}
+C {devices/nmos_lvt.sym} 1900 1400 0 0 {name=Nn_pull_a nfin=84}
 C {devices/lab_pin.sym} 1920 1370 0 1 {name=l189 lab=vadj}
 C {devices/lab_pin.sym} 1880 1400 0 0 {name=l190 lab=pla}
 C {devices/lab_pin.sym} 1920 1430 0 1 {name=l191 lab=pull_m}
 C {devices/lab_pin.sym} 1920 1400 0 1 {name=l192 lab=vss}
-T {42 of 48 fins: cancels the output's larger Vds} 1945 1355 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 200 1600 0 0 {name=Nn_pull_b nfin=42}
+T {84 of 96 fins: cancels the output's larger Vds} 1945 1355 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 200 1600 0 0 {name=Nn_pull_b nfin=84}
 C {devices/lab_pin.sym} 220 1570 0 1 {name=l193 lab=pull_m}
 C {devices/lab_pin.sym} 180 1600 0 0 {name=l194 lab=pla}
 C {devices/lab_pin.sym} 220 1630 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 220 1600 0 1 {name=l196 lab=vss}
 T {second level} 245 1555 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 540 1600 0 0 {name=Nn_fold_a nfin=40}
+C {devices/nmos_lvt.sym} 540 1600 0 0 {name=Nn_fold_a nfin=80}
 C {devices/lab_pin.sym} 560 1570 0 1 {name=l197 lab=nla}
 C {devices/lab_pin.sym} 520 1600 0 0 {name=l198 lab=plb}
 C {devices/lab_pin.sym} 560 1630 0 1 {name=l199 lab=nfold_m}
 C {devices/lab_pin.sym} 560 1600 0 1 {name=l200 lab=vss}
-T {40 of 48 fins: cancels the fold's larger Vds} 585 1555 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 880 1600 0 0 {name=Nn_fold_b nfin=40}
+T {80 of 96 fins: cancels the fold's larger Vds} 585 1555 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 880 1600 0 0 {name=Nn_fold_b nfin=80}
 C {devices/lab_pin.sym} 900 1570 0 1 {name=l201 lab=nfold_m}
 C {devices/lab_pin.sym} 860 1600 0 0 {name=l202 lab=plb}
 C {devices/lab_pin.sym} 900 1630 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 900 1600 0 1 {name=l204 lab=vss}
 T {second level} 925 1555 0 0 0.2 0.2 {}
-C {devices/cap.sym} 1220 1600 0 0 {name=Cadj value=1p}
+C {devices/cap.sym} 1220 1600 0 0 {name=Cadj value=4p}
 C {devices/lab_pin.sym} 1220 1570 0 1 {name=l205 lab=vadj}
 C {devices/lab_pin.sym} 1220 1630 0 1 {name=l206 lab=vbp}
-T {integrates the balance error} 1265 1555 0 0 0.2 0.2 {}
+T {4 pF: the cascoded sources leave vdum nearly an integrator, so the balance crossover stays low} 1265 1555 0 0 0.2 0.2 {}
 C {devices/cap.sym} 1560 1600 0 0 {name=Cvbp value=500f}
 C {devices/lab_pin.sym} 1560 1570 0 1 {name=l207 lab=vbp}
 C {devices/lab_pin.sym} 1560 1630 0 1 {name=l208 lab=vdd}
@@ -393,3 +393,47 @@ C {devices/wire_load.sym} 1400 2300 0 0 {name=CW25}
 C {devices/lab_pin.sym} 1400 2300 0 0 {name=l237 lab=pull_m}
 C {devices/wire_load.sym} 1520 2300 0 0 {name=CW26}
 C {devices/lab_pin.sym} 1520 2300 0 0 {name=l238 lab=nfold_m}
+C {devices/pmos_lvt.sym} 540 1800 0 0 {name=Np_cas nfin=24}
+C {devices/lab_pin.sym} 560 1770 0 1 {name=l239 lab=spc}
+C {devices/lab_pin.sym} 520 1800 0 0 {name=l240 lab=vcp}
+C {devices/lab_pin.sym} 560 1830 0 1 {name=l241 lab=sp}
+C {devices/lab_pin.sym} 560 1800 0 1 {name=l242 lab=vdd}
+T {24 fins: keeps the up source's drain still, so the switched node spc carries only its own and the switches' fins} 585 1755 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 880 1800 0 0 {name=Nn_cas nfin=32}
+C {devices/lab_pin.sym} 900 1770 0 1 {name=l243 lab=snc}
+C {devices/lab_pin.sym} 860 1800 0 0 {name=l244 lab=vcn}
+C {devices/lab_pin.sym} 900 1830 0 1 {name=l245 lab=sn}
+C {devices/lab_pin.sym} 900 1800 0 1 {name=l246 lab=vss}
+T {32 fins: as Np_cas for the down source, low density for its headroom at 0.2 V} 925 1755 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1220 1800 0 0 {name=Nn_ccopy nfin=24}
+C {devices/lab_pin.sym} 1240 1770 0 1 {name=l247 lab=vcp}
+C {devices/lab_pin.sym} 1200 1800 0 0 {name=l248 lab=vbn}
+C {devices/lab_pin.sym} 1240 1830 0 1 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 1240 1800 0 1 {name=l250 lab=vss}
+T {a quarter of the down current for the vcp diode} 1265 1755 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1560 1800 0 0 {name=Np_cdio nfin=1}
+C {devices/lab_pin.sym} 1580 1770 0 1 {name=l251 lab=vcp}
+C {devices/lab_pin.sym} 1540 1800 0 0 {name=l252 lab=vcp}
+C {devices/lab_pin.sym} 1580 1830 0 1 {name=l253 lab=vdd}
+C {devices/lab_pin.sym} 1580 1800 0 1 {name=l254 lab=vdd}
+T {1 fin: six times Np_cas's current density, which puts sp about 0.1 V under vdd} 1605 1755 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1900 1800 0 0 {name=Np_ccopy nfin=96}
+C {devices/lab_pin.sym} 1920 1770 0 1 {name=l255 lab=vcn}
+C {devices/lab_pin.sym} 1880 1800 0 0 {name=l256 lab=vbp}
+C {devices/lab_pin.sym} 1920 1830 0 1 {name=l257 lab=vdd}
+C {devices/lab_pin.sym} 1920 1800 0 1 {name=l258 lab=vdd}
+T {the whole down current for the vcn diode} 1945 1755 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 200 2000 0 0 {name=Nn_cdio nfin=4}
+C {devices/lab_pin.sym} 220 1970 0 1 {name=l259 lab=vcn}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l260 lab=vcn}
+C {devices/lab_pin.sym} 220 2030 0 1 {name=l261 lab=vss}
+C {devices/lab_pin.sym} 220 2000 0 1 {name=l262 lab=vss}
+T {4 fins: eight times Nn_cas's current density, so sn sits 0.09 to 0.15 V above vss} 245 1955 0 0 0.2 0.2 {}
+C {devices/wire_load.sym} 1640 2300 0 0 {name=CW27}
+C {devices/lab_pin.sym} 1640 2300 0 0 {name=l263 lab=spc}
+C {devices/wire_load.sym} 1760 2300 0 0 {name=CW28}
+C {devices/lab_pin.sym} 1760 2300 0 0 {name=l264 lab=snc}
+C {devices/wire_load.sym} 200 2400 0 0 {name=CW29}
+C {devices/lab_pin.sym} 200 2400 0 0 {name=l265 lab=vcp}
+C {devices/wire_load.sym} 320 2400 0 0 {name=CW30}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=l266 lab=vcn}
