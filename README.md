@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit 20dc013: SIGNOFF OPEN, 2547 s of wall time and 228 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_lock_count` and `fault_control_cap` were caught. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, except pump_match, whose bench came later and was run by `signoff sim` at each corner on commit 898f13f. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit 20dc013: SIGNOFF OPEN, 2547 s of wall time and 228 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_lock_count` and `fault_control_cap` were caught. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, except pump_match, whose bench came later and was run by `signoff sim` at each corner on commit a836cf3, after the pump's sources were cascoded. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | model_agreement | at most 20 % | 21.5 % | 87.3 % | 5.0 % | loop | open |
 | static_phase | at most 4 ps | 8.7 ps at -40 C, 6.3 ps at 125 C | 10.5 ps, 8.2 ps | 6.6 ps, 4.8 ps | pfdcp | open |
 | pfdcp_nominal (project) | at most 1 ps | 1.32 ps | 2.21 ps | 1.50 ps | pfdcp_nominal | open |
-| pump_match (project) | at most 4 % | 3.40 % at -40 C, 7.74 % at 125 C | 3.75 %, 6.83 % | 3.51 %, 9.78 % | pump | open |
+| pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
 | logic_bench | 0 failures | 1 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |

@@ -104,7 +104,7 @@ Writes take effect on the next ref_clk rising edge, and a written nsel, band pre
 | TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
 | Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far from a four-stage gate delay line started by the earlier output, each taken by a master-slave latch one gate after the reset rises, about 21 and 31 ps at tt |
-| Charge pump (cp) | xschem leaf | One up and one down source with steering switches (4-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier that trims the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
+| Charge pump (cp) | xschem leaf | One up and one down source, each under a cascode biased from a diode at six (up) or eight (down) times its current density, with steering switches on the cascodes' drains (up: 10-fin pMOS and 4-fin nMOS halves, down: 8-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier (128-fin inputs, Cadj = 4 pF) that trims half of the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
 | Bias generator (bias) | xschem leaf | Constant-gm reference with an ideal 7.5 kΩ resistor, start-up kick and enable; vpre from a divider |
 | vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |
 | Inverter-chain output buffer (outbuf) | xschem leaf | Tap buffer, then 4+5, 10+13 and 30+40-fin inverters into 20 fF |
@@ -127,7 +127,7 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Select margin | 20.38 % (tt), 15.13 % (ss), 20.06 % (ff), at least 20 % required | loop bench, schematic |
 | Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 8.7 / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.6 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
 | Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.50 ps (ff) | pfdcp_nominal bench, schematic |
-| Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 3.40 / 7.74 % (tt), 3.75 / 6.83 % (ss), 3.51 / 9.78 % (ff), at most 4 % required | pump bench (signoff sim on commit 898f13f), schematic |
+| Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench (signoff sim on commit a836cf3), schematic |
 | Lock time from reset, band search included | 1.95 to 2.00 µs (tt), 1.93 to 1.96 µs (ss), 2.00 to 2.01 µs (ff) | model bench, model |
 | Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.75 / 6.76 / 1.50 MHz (tt) | model bench, model |
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt), 0.42 ps (ss), 0.24 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
@@ -151,7 +151,7 @@ The table gives the CPU of each run in the loop bench of the CI run on commit 20
 | ss | 13.4 min (15.4 s a period) | 2.7, 3.8 min | 2.4, 2.2 min | 3.7 min | 32.9 min |
 | ff | 23.2 min (26.8 s a period) | 8.6, 5.1 min | 3.6, 3.8 min | 4.1 min | 51.8 min |
 
-The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores, and the run on commit fea4197, with the pump bench added, 197 minutes and 2177 s. The same decks took less CPU there because the machine carried less load. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each. The pump bench, which came after that run, took 0.7 to 1.0 minutes at a corner and temperature (signoff sim on commit 898f13f), about 5 minutes in a whole run.
+The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores, and the run on commit fea4197, with the pump bench added, 197 minutes and 2177 s. The same decks took less CPU there because the machine carried less load. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each. The pump bench, which came after that run, took 1.7 to 5.6 minutes at a corner and temperature (signoff sim on commit a836cf3), the -40 C runs the longest because their operating points go through source stepping, about 18 minutes in a whole run.
 
 ## Block figures
 
@@ -177,16 +177,17 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | pfd | near = 1 and far = 1, fb late by 0 to 40 ps in 5 ps steps (leaf deck) | up to 20 ps, from 30 ps | up to 30 ps, not up to 40 ps | up to 10 ps, from 25 ps |
 | pfd | near and far ends, fb early / late, at the corner's temperature (model's detector deck, 1 ps steps) | near -21.5 / +20.5 ps, far -30.5 / +30.5 ps | near -31.5 / +30.5 ps, far about -51 / +45.5 ps | near -15.7 / +14.5 ps, far -22.4 / +21.4 ps |
 | pfd | the same at the other temperature end (-40 C at tt and ss, 125 C at ff) | near -19.5 / +19.5 ps, far -28.5 / +27.5 ps | near -26.5 / +25.5 ps, far -37.5 / +37.5 ps | near -17.6 / +17.6 ps, far -26.5 / +25.5 ps |
-| cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.4 µA | 5.96 and 35.7 µA (125 C) | 6.78 and 41.5 µA (-40 C) |
-| cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.51 % | -1.16 % (125 C) | -0.52 % (-40 C) |
-| cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl | 2.28 % | 2.78 % (-40 C) | 3.02 % (-40 C) |
-| cp | idle vctrl leakage, worst | -44 pA | 423 pA at code 15 (125 C) | -77 pA (-40 C) |
+| cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.1 µA | 6.32 and 37.4 µA (125 C) | 6.40 and 39.0 µA (-40 C) |
+| cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.74 % | -0.74 % (125 C) | -1.06 % (-40 C) |
+| cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl, -40 / 125 C (pump bench) | 0.68 / 0.52 % | 1.11 / 0.36 % | 0.49 / 0.72 % |
+| cp | idle vctrl leakage, worst | -37 pA | 412 pA at code 15 (125 C) | -64 pA (-40 C) |
+| cp | charge of one comparison (20 ps up and down at code 0) a sigma of balance offset, worst vctrl (offset charge deck) | 12.7 aC at vdd - 0.2 V (2.9 mV sigma on 4.4 fF), 20.1 aC on commit 23d6383 (4.0 mV on 5.0 fF) | | |
 | bias | ibias, vpre | 8.30 µA, 350.0 mV | | |
 | vmon | vlow and vhigh trip points (rising ramp) | 200.7 / 502.6 mV | 190.1 / 476.9 mV | 211.6 / 526.2 mV |
 | outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.0 / 13.4 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |
 | outbuf | duty cycle at 4 GHz | 49.92 % | 49.32 % | 49.99 % |
 
-The pfd and cp rows come from their leaf decks at tt (`make leaves`) and from the same decks run once at the other corners, and the pump's seeds from 20 copies of its leaf deck with delvtrand drawn by numpy seeds 1 to 20 on every pump device. Those corner and seed runs were made outside the project's benches and are not repeated by CI. The pump bench draws its own 20 seeds on the pump and its bias at codes 0 and 15 in every signoff run (Performance).
+The pfd rows come from their leaf deck at tt (`make leaves`) and from the same deck run once at the other corners. The cp rows come from its leaf deck at tt and at ss and ff on commit a836cf3, its seeds from the pump bench on that commit, and its switch-event charge from `make offset-charge-tt` on that commit, which holds vctrl, puts an offset source in series with the balance amplifier's vctrl inputs at 0 and plus or minus the offset sigma that one-device shifts of the amplifier give, and takes the charge into vctrl against it. Those corner and seed runs were made outside the project's benches and are not repeated by CI. The pump bench draws its own 20 seeds on the pump and its bias at codes 0 and 15 in every signoff run (Performance).
 
 Three block requirements of the plan are not met in full. The band bank's largest step is 5.1 % at tt and 5.9 % at ss against 4 %, because the ring runs about twice as fast at ff as at ss, and a 6-bit binary bank spans only about 1 + 63 times its largest step. The detector's near and far windows come from a delay line of gates, so they scale with the gates, from about 15 ps (near) and 21 ps (far) at ff, -40 C to 31 ps and 51 ps at ss, 125 C, against the plan's 20 and 30 ps (model's detector deck, schematic). The pump's current follows ibias, which gives 3.3 µA (ss, -40 C) to 12.2 µA (ff, 125 C) at code 0, so the trim range must cover the bias spread as well as the oscillator's.
 

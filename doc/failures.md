@@ -205,6 +205,24 @@ Each steering switch is a transmission gate whose halves take up and upb. Gate c
 ## Pump: 4-fin pMOS halves short of headroom
 With 4 fins in both halves, the up/down difference at code 15 and vdd - 0.2 V was -3.18 % at ff, 125 C and -2.34 % at ss, 125 C (-1.62 % and -1.16 % with 8 fins), because near vdd - 0.2 V the pMOS half carries the current alone. Five fins in the pMOS halves give -2.33 % and -1.75 %, and six fins moved the nominal zero at vdd - 0.2 V by a further -0.2 to -0.4 ps. The 20-seed spread at code 15 there is 7.5 % at ff, 125 C, against 5.1 % with 8 fins, and neither meets 4 %. At code 0 it is unchanged.
 
+## Pump: output conductance took the balance offset at vdd - 0.2 V
+With junction geometry on every device (commit 23d6383) row pump_match read 7.68, 6.82 and 9.69 % at tt, ss and ff at 125 C, at code 15 and vdd - 0.2 V, and 3.35 to 3.82 % at -40 C (pump bench, signoff sim, schematic). Taken apart one device at a time at tt, 125 C, the balance amplifier's devices carried 1.49 % of the 1.72 % sigma and the switches 0.83 %. The amplifier holds vdum at vctrl plus its offset, and the up source, under a 5-fin pMOS half that dropped about 0.13 V at 51 uA, had too little headroom to hold its current against that offset. The sources were cascoded, the pMOS up halves and nMOS down halves widened, the amplifier's devices doubled and the trim device enlarged so that vadj sits near vbp (Pump match attempts, attempt 1).
+
+## Pump: switch-event charge against the balance offset
+`benches/offset_charge.py` (`make offset-charge`) drives one 20 ps up pulse, one down pulse and both together at code 0 with vctrl held, and moves an offset source in series with the amplifier's vctrl inputs to 0 and plus or minus the offset sigma that one-device shifts give. On the netlists of commit 23d6383 at tt it read 18.2 to 20.1 aC a sigma for a comparison (up 7.1 to 7.9 aC, down 11.1 to 12.2 aC), from 4.0 mV of offset sigma on an effective 4.5 to 5.0 fF, against the plan's 1.6 aC. The cascodes took the source drains off the switched nodes, but the switch halves widened for headroom at code 15 and the cascodes' own drains took their place, so the effective capacitance fell only to 3.8 to 4.4 fF, and with 2.9 mV of offset sigma the charge is 11.1 to 12.7 aC (offset charge deck, tt, commit a836cf3). Not fixed. A pMOS-only up switch gave 0.26 fF at vctrl 0.2 V, because the pMOS then runs saturated and holds spc still, but its 20 ps pulse carried 33 aC instead of about 120 aC, since it turns on only near the bottom of upb's swing, so both halves of every switch were kept. Swapping the amplifier's inputs every reference period, the other fix of the plan, needs a clock in the pump and is not built.
+
+## Pump: balance loop rang with cascoded sources
+With the sources cascoded, vdum has almost no DC conductance, so the balance loop (amplifier into Cadj, then the trim device into vdum) holds two near-integrators. A 20 mV step of vctrl at ss, 125 C, code 0 overshot from -20 to +9.5 mV and rang with Cadj = 1 pF, while the pump before the change overshot to +1.3 mV. A 100 k resistor in series with Cadj overshot to +12.7 mV and 300 k oscillated. Cadj = 4 pF slows the crossover and overshoots to about +2 mV at ss, 125 C, but +8 mV at ff, -40 C, code 0 (step runs on the pump and its bias alone, outside the project's benches).
+
+## Pump: cascoded down source lost current
+The down cascode holds the source's drain 0.07 to 0.15 V over vss, where the 20 nm source gives up to 20 % less current than at the 0.34 V it saw before (DIBL), so code 0 fell from 5.94 to 4.73 uA at tt and code 15 from 36.4 to 32.2 uA. A vcn diode of 1 fin gave too little margin at code 0 and too much at code 15 (0.61 V, which left the cascode in triode at vdd/2). The vcn diode has 4 fins fed with the whole down current, and Nn_src, Nn_copy and Np_base were enlarged to 105, 105 and 23 fins, which restores 5.90 and 36.2 uA (leaf deck, tt).
+
+## Pump: wider switch halves spread the nominal zero over vctrl
+With the switches' pMOS up halves at 10 fins and nMOS down halves at 8 fins, the detector-pump zero at tt read 3.36 / 2.47 / -1.30 ps at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, against 3.42 / 1.17 / -0.25 ps before (pfdcp_nominal bench, signoff sim on commits a836cf3 and 23d6383, schematic). The worst zero held, but its spread over vctrl grew by 1 ps. The wider halves move more gate and channel charge at each edge, and at code 0 the offset charge deck's comparison at zero skew moved from about +80 to +150 aC. Not fixed.
+
+## Pump bench: operating point at ss, -40 C
+With the cascoded pump, the held decks of seeds 3, 4 and 5 at ss, -40 C stopped with "Transient op failed, timestep too small" after gmin and source stepping failed, at code 0 and vdd/2 and at code 15. Every node of the pump then has only cascoded or switched paths near vdum, and a shunt of 1 pS on every node still failed at code 15. The held deck sets rshunt = 1e10, which lets source stepping converge and moves a held current of at least 2 uA by under 0.1 nA.
+
 ## Pump bench: a long hold read a mismatch that a pulse does not see
 The first pump bench took the up and down currents as the fit's slope runs do, with vctrl floating on the pump's own capacitance and the slope taken from 0.3 to 1.1 ns after the switch. At code 15 vctrl moved by about 60 mV in that time and took the headroom at the rails, so the nominal difference read -22.8 % at ff, 125 C and vdd - 0.2 V. With vctrl held by a source and the same window, ff, -40 C still read 10.3 % over 20 seeds at code 0, against 3.0 % in the pump's leaf deck, which takes the current over the first 0.28 ns of a 0.4 ns pulse. The balance amplifier keeps the dummy branch at vctrl only while both currents flow through it, so over a long hold its output moves, and the up source moves with it. A comparison's pulses last tens of ps. Fix: the bench holds vctrl with a source and takes the current from 0.1 to 0.38 ns after the switch, and ff, -40 C then reads 3.5 % and code 0 there 3.0 to 3.3 % (`signoff sim signoff/mdll.toml pump --corner ff` on commit 898f13f, schematic). A 2 ps step limit gave the same figures within 0.05 % at twice the CPU of 10 ps.
 
