@@ -107,7 +107,7 @@ def drive(kind, level, vdd):
 def charge_deck(header, cells, kind, level, vdd, offsets):
     """One pulse kind at one level, run once for each offset of the amplifier's input."""
     lines = [f"* switch-event charge, {kind}", f".include {header}", f".include {cells}", drive(kind, level, vdd),
-             ".options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-19", ".control"]
+             ".options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-19", ".option rshunt=1e10", ".control"]
     for index, offset in enumerate(offsets):
         lines += [f"alter vos dc = {offset:.6e}",
                   f"tran 1p {SWITCH + AFTER:.4e} 0 {STEP:.1e}",
@@ -146,7 +146,7 @@ def slope(offsets, charges):
 
 def shift_deck(header, cells, devices, level, vdd):
     """Operating points of the idle pump with one device at a time shifted by its one-sigma threshold."""
-    lines = [f"* balance offset by device", f".include {header}", f".include {cells}", drive("none", level, vdd), ".control",
+    lines = ["* balance offset by device", f".include {header}", f".include {cells}", drive("none", level, vdd), ".option rshunt=1e10", ".control",
              "op", "let base = v(xcp.vdum) - v(vctrl)", "print base"]
     for index, (name, sigma) in enumerate(devices):
         target = f"@n.xcp.{name.lower()}[delvtrand]"

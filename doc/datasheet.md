@@ -181,7 +181,7 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | cp | worst up/down difference, codes 0, 7, 15, vctrl 0.2 V to vdd - 0.2 V | -0.74 % | -0.74 % (125 C) | -1.06 % (-40 C) |
 | cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl, -40 / 125 C (pump bench) | 0.68 / 0.52 % | 1.11 / 0.36 % | 0.49 / 0.72 % |
 | cp | idle vctrl leakage, worst | -37 pA | 412 pA at code 15 (125 C) | -64 pA (-40 C) |
-| cp | charge of one comparison (20 ps up and down at code 0) a sigma of balance offset, worst vctrl (offset charge deck) | 12.7 aC at vdd - 0.2 V (2.9 mV sigma on 4.4 fF), 20.1 aC on commit 23d6383 (4.0 mV on 5.0 fF) | | |
+| cp | charge of one comparison (20 ps up and down at code 0) a sigma of balance offset, worst vctrl (offset charge deck) | 12.7 aC at vdd - 0.2 V (2.9 mV sigma on 4.4 fF), 20.1 aC on commit 23d6383 (4.0 mV on 5.0 fF) | 13.0 aC at vdd - 0.2 V (3.6 mV on 3.7 fF, 125 C) | not measured, its operating point at 0.2 V did not converge (-40 C) |
 | bias | ibias, vpre | 8.30 µA, 350.0 mV | | |
 | vmon | vlow and vhigh trip points (rising ramp) | 200.7 / 502.6 mV | 190.1 / 476.9 mV | 211.6 / 526.2 mV |
 | outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.0 / 13.4 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |

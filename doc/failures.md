@@ -223,6 +223,8 @@ With the switches' pMOS up halves at 10 fins and nMOS down halves at 8 fins, the
 ## Pump bench: operating point at ss, -40 C
 With the cascoded pump, the held decks of seeds 3, 4 and 5 at ss, -40 C stopped with "Transient op failed, timestep too small" after gmin and source stepping failed, at code 0 and vdd/2 and at code 15. Every node of the pump then has only cascoded or switched paths near vdum, and a shunt of 1 pS on every node still failed at code 15. The held deck sets rshunt = 1e10, which lets source stepping converge and moves a held current of at least 2 uA by under 0.1 nA.
 
+The offset charge deck at ff, -40 C, code 0 and vctrl 0.2 V still stopped on its operating point without mismatch, with the same shunt, so the cascoded pump's operating point at -40 C is fragile. The detector-pump, model and loop benches were not run at the cold corners with this pump. Not fixed.
+
 ## Pump bench: a long hold read a mismatch that a pulse does not see
 The first pump bench took the up and down currents as the fit's slope runs do, with vctrl floating on the pump's own capacitance and the slope taken from 0.3 to 1.1 ns after the switch. At code 15 vctrl moved by about 60 mV in that time and took the headroom at the rails, so the nominal difference read -22.8 % at ff, 125 C and vdd - 0.2 V. With vctrl held by a source and the same window, ff, -40 C still read 10.3 % over 20 seeds at code 0, against 3.0 % in the pump's leaf deck, which takes the current over the first 0.28 ns of a 0.4 ns pulse. The balance amplifier keeps the dummy branch at vctrl only while both currents flow through it, so over a long hold its output moves, and the up source moves with it. A comparison's pulses last tens of ps. Fix: the bench holds vctrl with a source and takes the current from 0.1 to 0.38 ns after the switch, and ff, -40 C then reads 3.5 % and code 0 there 3.0 to 3.3 % (`signoff sim signoff/mdll.toml pump --corner ff` on commit 898f13f, schematic). A 2 ps step limit gave the same figures within 0.05 % at twice the CPU of 10 ps.
 

@@ -33,10 +33,10 @@ The held deck of the bench now carries a 100 pS shunt on every node (design fail
 | ss | 1.11 % | 2.63 % | code 15, vdd - 0.2 V |
 | ff | 1.61 % | 3.79 % | code 15, vdd - 0.2 V |
 
-Runs: `signoff sim signoff/mdll.toml pump --corner C` on the tree of commit a836cf3, one temperature at a time. Before the shunt of the held deck was added, the same design read 0.70 / 3.03 % at tt and 1.61 / 3.79 % at ff, and ss stopped at -40 C on its operating point. The parts run at code 15, vdd - 0.2 V and 125 C read a root-sum-square of 0.72 % on -0.61 % at tt, 0.67 % on -0.56 % at ss and 0.80 % on -0.98 % at ff (`benches/pump_parts.py` on the same netlists). The amplifier still carries most of it (Nn_pull_b 0.29 % at ff), and the switches' share fell to about 0.14 %.
+Runs: `signoff sim signoff/mdll.toml pump --corner C` on the tree of commit a836cf3, one temperature at a time. Before the shunt of the held deck was added, the same design read 0.70 / 3.03 % at tt and 1.61 / 3.79 % at ff, and ss stopped at -40 C on its operating point. The parts run at code 15, vdd - 0.2 V and 125 C read a root-sum-square of 0.72 % on -0.61 % at tt, 0.67 % on -0.56 % at ss and 0.80 % on -0.98 % at ff (`make pump-parts` on commit a836cf3). The amplifier still carries most of it (Nn_pull_b 0.28 % at ff), and the switches' share fell to about 0.14 %.
 
 The row is met at every corner and both temperatures, with ff at 125 C the closest. The worst case at -40 C moved to code 0 at vctrl 0.2 V at ss (1.11 %) and code 15 at 0.2 V at ff. The bench took 5.5, 7.6 and 5.3 minutes of ngspice CPU at tt, ss and ff for both temperatures (3.5, 4.1 and 3.8 before), because the operating points at -40 C now go through source stepping.
 
 The detector-pump bench's nominal zero at tt (`signoff sim signoff/mdll.toml pfdcp_nominal --corner tt`, schematic) read 3.36 / 2.47 / -1.30 ps at vctrl 0.2 V, vdd/2 and vdd - 0.2 V on commit a836cf3, against 3.42 / 1.17 / -0.25 ps on commit 23d6383. The worst zero is 0.07 ps smaller, but its spread over vctrl grew from 3.7 to 4.7 ps. The wider switch halves carry more gate and channel charge, and the offset charge deck's comparison at zero skew moved from +71 to +83 aC to +145 to +156 aC at code 0, so the halves' sizes are the next place to look for the zero. The row stays open.
 
-The switch-event charge of a comparison a sigma of balance offset fell from 18.2 to 20.1 aC to 11.1 to 12.7 aC at tt (offset charge deck, design failures "Pump: switch-event charge against the balance offset"), against the plan's 1.6 aC.
+The switch-event charge of a comparison a sigma of balance offset fell from 18.2 to 20.1 aC to 11.1 to 12.7 aC at tt and is 7.9 to 13.0 aC at ss, 125 C (offset charge deck, design failures "Pump: switch-event charge against the balance offset"), against the plan's 1.6 aC.
