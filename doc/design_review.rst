@@ -227,3 +227,48 @@ A reading of the plan's revised detector, pump and verification sections found D
      - moderate
      - Each replica drives the detector through an identical differential-to-single-ended stage.
      - Rows settled_error and pfdcp_nominal at every corner. The replicas are not built yet (pending rows settled_error and pfdcp_nominal).
+
+Fifth reading, junctions and the pump
+-------------------------------------
+
+The fourth build met lock, lock time, jitter and power at every corner, but no device carried junction geometry, and the pump's match, offset charge and temperature drift rested on estimates. One reader with the specification, the plan and the fourth build's results found DR22 to DR30. DR23 to DR25 concern the model and are held with its rows (``signoff/pending`` rows model_agreement and bandwidth).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR22
+     - No device carried junction geometry, so BSIM-CMG gave cjdt = 0 and every delay, margin and charge was optimistic.
+     - serious
+     - Every device carries asej, adej, psej and pdej from its fin count by one rule (datasheet, "Junction rule"): 4.59e-16 m² and 34 nm a fin. A 3-fin drain carries 47 aF at vdd/2 at tt against 47.5 aF on the kit's extracted INVx1 drain diffusion.
+     - tests/test_junction_rule.py (the rule against the kit's extraction, within 10 %), tests/test_netlist.py (the rule on every device of every netlist and hand-written level), and every bench at every corner of the whole signoff run.
+   * - DR26
+     - At code 15 and vdd - 0.2 V at 125 C the pump's active switch halves set pump_match at 7.7 to 9.8 %.
+     - serious
+     - Cascoded up and down sources, switch halves of 10 pMOS and 8 nMOS fins, and a balance amplifier of twice the size (attempt 1 of the pump match attempts).
+     - Project row pump_match at every corner and both temperature ends (0.70 / 3.03 % at tt, 1.11 / 2.63 % at ss, 1.61 / 3.79 % at ff, -40 / 125 C, pump bench on commit a836cf3), and the one-device parts run (``make pump-parts``).
+   * - DR27
+     - Junctions on the cell's drains and on the band bank's off-state switches take the fastest band at ss below 4.68 GHz (4.26 GHz with the rule and the old cell).
+     - serious
+     - A per-node capacitance budget with junctions (the gm/ID guide), bank switches sized by R_on·C, and a cell with a lighter starve and more pMOS drive, chosen by the gm/ID tool with cjdt in its tables.
+     - Rows band_center_high and range_high at ss (5.22 and 5.87 GHz, ring bench on commit b405e4b), and every ring row at tt and ff.
+   * - DR28
+     - The balance amplifier's offset times the capacitance of the nodes that the switches share with the sources moves about 10 aC at every switch event, with no line in the static budget.
+     - serious
+     - Cascodes between the sources and the switches, and an amplifier with a smaller offset. The charge fell from 18 to 20 aC to 11 to 13 aC a sigma of offset at tt, short of the plan's 1.6 aC, because the switch halves that keep their headroom at code 15 still sit on the switched nodes. Swapping the amplifier's inputs every reference period is not built.
+     - The offset charge deck (``make offset-charge``, outside CI) and row static_phase. Held open under pending key ``pump_offset_charge``.
+   * - DR29
+     - The pump current at a fixed code follows its constant-gm bias, 1.5 to 1.8 times from -40 to 125 C, so a part trimmed at one end leaves 2 to 6 MHz at the other.
+     - serious
+     - Kn·Icp·(charge per ps) at a fixed code within a factor of 1.6 over the vmon window and the temperature range, by a pump reference that cancels the oscillator gain's coefficient or by a retrim after lock. Not built.
+     - The logic bench's temperature_ramp case (pending row logic_bench) and row bandwidth. Held open under pending key ``pump_drift``.
+   * - DR30
+     - Ending every comparison when sel closes pumps the wrong way for a reference that rises before the window, and the shortened window clips the lock run's settling.
+     - serious
+     - Withdrawn. A single missing reference edge still costs a relock, which the logic handles, and a saturating detector of the right sign, with sel timed through the edges' path and t_far + 10 ps of window on each side, is later work, because a naive bound stalls the settling.
+     - None until that work. The logic bench's reference-loss cases cover the relock.
