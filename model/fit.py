@@ -82,9 +82,11 @@ def run(deck, folder, name):
 
 
 def checked(log_text, name):
-    if "failed" in log_text.lower().replace("failed to", ""):
-        raise FitError(f"{name}: a measure found nothing")
-    return log_text
+    """The log, unless a measure in it found nothing (notes on gmin and source stepping are not failures)."""
+    try:
+        return pfdcp.checked(log_text, name)
+    except pfdcp.MeasurementFailed as failure:
+        raise FitError(str(failure)) from None
 
 
 def signoff_or_local(corner, folder, header, netlist):
@@ -459,7 +461,7 @@ def pump_deck(header, netlist, vdd, direction, cases):
     release = PUMP_SWITCH - 0.2e-9
     lines = [f"* pump {direction} slope", f".include {header}", f".include {netlist}", pump_drive(direction, cases[0][1])]
     lines += [f"Vpre pre_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)", "Rpre pre_src pre 1k"]
-    lines += [".options method=trap", ".control"]
+    lines += [".options method=trap", ".option rshunt=1e10", ".control"]
     for index, (trim, level) in enumerate(cases):
         lines += [f"alter vt{bit} dc = {vdd if trim >> bit & 1 else 0:g}" for bit in range(4)]
         lines += [f"alter vlevel dc = {level:.5g}"]

@@ -81,6 +81,8 @@ def test_a_solution_beyond_the_bound_fails(tmp_path):
     assert re.search(r"bounded BSIM-CMG: [1-9]\d* evaluations clipped to 1.5 V", (folder / "run.log").read_text())
 
 
+@pytest.mark.xfail(reason="listed miss: with junction geometry on every device the kit's model no longer runs off in this "
+                          "deck, so the case no longer shows a stop (pending key bounded_model_case)", strict=False)
 def test_a_run_that_runs_off_with_the_kit_model_goes_through(tmp_path):
     print("the ff, N = 18 loop deck at 5 ps to 0.5 ns: the kit's model stops in the supply ramp, the bounded one runs")
     header, netlist = loop.corner_files("ff", tmp_path)

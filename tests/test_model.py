@@ -590,3 +590,11 @@ def test_jitter_estimate_at_the_lock_point_of_a_band():
     assert Loop(moved).frequency(14, bench.lock_vctrl(moved, 14, 16)) == pytest.approx(16 / (REF_PERIOD + 40e-12), rel=0.001, abs=0)
     with pytest.raises(FitError):
         bench.lock_vctrl(QUIET, 63, 16)
+
+
+def test_fit_log_check_passes_stepping_notes_and_fails_a_lost_measure():
+    print("a pump log with a failed gmin step that source stepping mended, and one with a measure that found nothing")
+    mended = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nearly_0 = 2.01e-01\n"
+    assert fit.checked(mended, "pump_up") == mended
+    with pytest.raises(FitError):
+        fit.checked(mended + "meas late_0 failed!\n", "pump_up")
