@@ -8,7 +8,7 @@ CC ?= cc
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists osdi test leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%)
+.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%)
 
 all: netlists osdi
 
@@ -30,6 +30,10 @@ build/osdi/bsimcmg_bounded.osdi: osdi/bsimcmg_bounded.c
 # Project code
 test: netlists osdi
 	$(PYTHON) -m pytest -q tests
+
+# Junction rule against the kit's extracted inverter
+junction: osdi
+	$(PYTHON) -m mdll.junction build/junction
 
 # Leaf decks at tt
 leaves: netlists osdi

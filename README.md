@@ -83,6 +83,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, a C compiler, xschem, Icarus V
 | `make netlists` | Writes the xschem netlists of the leaf blocks into `build/netlists/` |
 | `make osdi` | Builds the kit's BSIM-CMG behind the iterate bound into `build/osdi/`, which the project's own decks load (see below) |
 | `make test` | Runs the project's own tests (pytest), the gm/ID tool included |
+| `make junction` | Prints the drain junction that the junction rule gives a 3-fin device beside the kit's extracted INVx1 drain diffusion |
 | `make leaves` | Runs the short deck of every leaf block at tt |
 | `make model` | Fits the loop model to block runs at tt and writes `doc/plots/phase_noise_tt.png`, the phase noise estimate by source |
 | `make count-window` | Runs one 64-period count window of the whole core with inj_en low at tt, ss and ff (about 30 to 40 minutes of CPU a corner, outside CI) and writes its table into the guide "Count window on transistors" |
