@@ -166,23 +166,23 @@ The loop bench's total includes its presets. Every run went through on its first
 
 ## Block figures
 
-These figures come from each block's own deck on schematic netlists: the leaf decks in benches/leaves/ (`make leaves`, tt) and the counters' decks (`benches/counters/run.py`), run once at the corners named. They were not rerun by CI.
+These figures come from each block's own deck on schematic netlists: the leaf decks in benches/leaves/ (`make leaves`, tt) and the counters' decks (`benches/counters/run.py`), run once at the corners named. They were not rerun by CI. The delay_cell rows come from the gm/ID tool's ngspice rings (`python3 -m mdll.gmid --corners` on commit b405e4b), the band_bank row from the resized bank, the cycle_counter's ff figure from `benches/counters/run.py cyclefast --corner ff --ring real` on commit 5a0df6c, and the cp rows from the runs that they name, all with junction geometry. The refbuf, injmux, tspc_dff, sel_counter, pfd, bias, vmon and outbuf rows and the other cycle_counter figures were measured before every device carried junction geometry and have not been run again, so they are optimistic.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | refbuf | ref_p against ref_clk, rising (its own loads) | -0.008 ps | -0.043 ps | 0.016 ps |
 | refbuf | ref_p 10-90 % rise | 8.8 ps | 14.7 ps | 5.6 ps |
 | injmux | ring-to-out and ref-to-out delay | 12.46 and 12.47 ps | | |
-| delay_cell | four cells in a ring: frequency, cell current, swing | 9.51 GHz, 210 µA, 0.71 V | | |
-| delay_cell | four cells and a mux-like cell, vctrl = vdd/2 | 7.58 GHz | 5.17 GHz | 11.04 GHz |
-| delay_cell | fine range, vctrl 0.15 V to vdd - 0.15 V | -22.1 / +24.5 % | -21.0 / +20.4 % | -23.6 / +25.1 % |
-| band_bank | unit step, binary within | 0.21 fF, 0.5 % | | |
+| delay_cell | four cells in a ring: frequency, cell current, swing | 10.51 GHz, 323 µA, 0.71 V | | |
+| delay_cell | four cells and a mux-like cell, vctrl = vdd/2 | 8.38 GHz | 5.88 GHz | 11.92 GHz |
+| delay_cell | fine range, vctrl 0.15 V to vdd - 0.15 V | -26.1 / +21.9 % | -24.6 / +18.3 % | -27.8 / +21.9 % |
+| band_bank | unit step | 0.31 fF | | |
 | tspc_dff | clock to q at 8 GHz, rising and falling | 19.5 and 20.3 ps | | |
 | sel_counter | msel margin at N = 12 (msel / mselb) | | | 19.91 / 20.72 % |
 | sel_counter | msel margin at N = 18 (msel / mselb) | 21.14 / 19.61 % | 17.72 / 15.77 % | |
 | sel_counter | self-timed release after msel rises | 0.635 of a period | 0.630 of a period | 0.614 of a period |
 | cycle_counter | 64 reference periods at 3.71 GHz: count against expected | 949 / 948.8 | | |
-| cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 382 / 381.9 at 11.93 GHz |
+| cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 367 / 367.1 at 11.47 GHz |
 | pfd | up/down pulse width at equal edges (leaf deck) | 18.6 / 19.3 ps | 23.6 / 24.5 ps | 14.0 / 14.4 ps |
 | pfd | ref-to-up and fb-to-dn delay at equal edges (leaf deck) | 44.6 and 44.5 ps | 64.8 and 64.5 ps | 32.4 and 32.4 ps |
 | pfd | near = 1 and far = 1, fb late by 0 to 40 ps in 5 ps steps (leaf deck) | up to 20 ps, from 30 ps | up to 30 ps, not up to 40 ps | up to 10 ps, from 25 ps |
