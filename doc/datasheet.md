@@ -166,26 +166,26 @@ The loop bench's total includes its presets. Every run went through on its first
 
 ## Block figures
 
-These figures come from each block's own deck on schematic netlists: the leaf decks in benches/leaves/ (`make leaves`, tt) and the counters' decks (`benches/counters/run.py`), run once at the corners named. They were not rerun by CI. The delay_cell rows come from the gm/ID tool's ngspice rings (`python3 -m mdll.gmid --corners` on commit b405e4b), the band_bank row from the resized bank, the cycle_counter's ff figure from `benches/counters/run.py cyclefast --corner ff --ring real` on commit 5a0df6c, and the cp rows from the runs that they name, all with junction geometry. The refbuf, injmux, tspc_dff, sel_counter, pfd, bias, vmon and outbuf rows and the other cycle_counter figures were measured before every device carried junction geometry and have not been run again, so they are optimistic.
+These figures come from each block's own deck on schematic netlists: the leaf decks in benches/leaves/ (`make leaves`, tt) and the counters' decks (`benches/counters/run.py`), run once at the corners named. They were not rerun by CI. The delay_cell rows come from the gm/ID tool's ngspice rings (`python3 -m mdll.gmid --corners` on commit b405e4b), the band_bank row from the resized bank, the cycle_counter's ff figure from `benches/counters/run.py cyclefast --corner ff --ring real` on commit 5a0df6c, and the cp rows from the runs that they name, all with junction geometry. The tt figures of the injmux, tspc_dff, bias and outbuf rows and of the pfd's leaf-deck delay and window rows come from `make leaves` on commit 5a0df6c, with junction geometry. The refbuf, sel_counter and vmon rows, the pfd's pulse widths and model-deck windows, the other cycle_counter figures and every ss and ff figure of those blocks were measured before every device carried junction geometry and have not been run again, so they are optimistic.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | refbuf | ref_p against ref_clk, rising (its own loads) | -0.008 ps | -0.043 ps | 0.016 ps |
 | refbuf | ref_p 10-90 % rise | 8.8 ps | 14.7 ps | 5.6 ps |
-| injmux | ring-to-out and ref-to-out delay | 12.46 and 12.47 ps | | |
+| injmux | ring-to-out and ref-to-out delay | 16.9 and 16.9 ps | | |
 | delay_cell | four cells in a ring: frequency, cell current, swing | 10.51 GHz, 323 µA, 0.71 V | | |
 | delay_cell | four cells and a mux-like cell, vctrl = vdd/2 | 8.38 GHz | 5.88 GHz | 11.92 GHz |
 | delay_cell | fine range, vctrl 0.15 V to vdd - 0.15 V | -26.1 / +21.9 % | -24.6 / +18.3 % | -27.8 / +21.9 % |
 | band_bank | unit step | 0.31 fF | | |
-| tspc_dff | clock to q at 8 GHz, rising and falling | 19.5 and 20.3 ps | | |
+| tspc_dff | clock to q, rising and falling | 21.6 and 23.2 ps | | |
 | sel_counter | msel margin at N = 12 (msel / mselb) | | | 19.91 / 20.72 % |
 | sel_counter | msel margin at N = 18 (msel / mselb) | 21.14 / 19.61 % | 17.72 / 15.77 % | |
 | sel_counter | self-timed release after msel rises | 0.635 of a period | 0.630 of a period | 0.614 of a period |
 | cycle_counter | 64 reference periods at 3.71 GHz: count against expected | 949 / 948.8 | | |
 | cycle_counter | fastest count checked: count against expected | 265 / 265.2 at 8.29 GHz | 178 / 177.4 at 5.54 GHz | 367 / 367.1 at 11.47 GHz |
 | pfd | up/down pulse width at equal edges (leaf deck) | 18.6 / 19.3 ps | 23.6 / 24.5 ps | 14.0 / 14.4 ps |
-| pfd | ref-to-up and fb-to-dn delay at equal edges (leaf deck) | 44.6 and 44.5 ps | 64.8 and 64.5 ps | 32.4 and 32.4 ps |
-| pfd | near = 1 and far = 1, fb late by 0 to 40 ps in 5 ps steps (leaf deck) | up to 20 ps, from 30 ps | up to 30 ps, not up to 40 ps | up to 10 ps, from 25 ps |
+| pfd | ref-to-up and fb-to-dn delay at equal edges (leaf deck) | 50.8 and 50.6 ps | 64.8 and 64.5 ps | 32.4 and 32.4 ps |
+| pfd | near = 1 and far = 1, fb late by 0 to 40 ps in 5 ps steps (leaf deck) | up to 20 ps, from 35 ps | up to 30 ps, not up to 40 ps | up to 10 ps, from 25 ps |
 | pfd | near and far ends, fb early / late, at the corner's temperature (model's detector deck, 1 ps steps) | near -21.5 / +20.5 ps, far -30.5 / +30.5 ps | near -31.5 / +30.5 ps, far about -51 / +45.5 ps | near -15.7 / +14.5 ps, far -22.4 / +21.4 ps |
 | pfd | the same at the other temperature end (-40 C at tt and ss, 125 C at ff) | near -19.5 / +19.5 ps, far -28.5 / +27.5 ps | near -26.5 / +25.5 ps, far -37.5 / +37.5 ps | near -17.6 / +17.6 ps, far -26.5 / +25.5 ps |
 | cp | Icp at code 0 and 15, vctrl = vdd/2 | 5.94 and 36.1 µA | 6.32 and 37.4 µA (125 C) | 6.40 and 39.0 µA (-40 C) |
@@ -193,9 +193,9 @@ These figures come from each block's own deck on schematic netlists: the leaf de
 | cp | abs(mean) + 3 sigma of the up/down difference, code 0, 20 seeds, worst vctrl, -40 / 125 C (pump bench) | 0.68 / 0.52 % | 1.11 / 0.36 % | 0.49 / 0.72 % |
 | cp | idle vctrl leakage, worst | -37 pA | 412 pA at code 15 (125 C) | -64 pA (-40 C) |
 | cp | charge of one comparison (20 ps up and down at code 0) a sigma of balance offset, worst vctrl (offset charge deck) | 12.7 aC at vdd - 0.2 V (2.9 mV sigma on 4.4 fF), 20.1 aC on commit 23d6383 (4.0 mV on 5.0 fF) | 13.0 aC at vdd - 0.2 V (3.6 mV on 3.7 fF, 125 C) | not measured, its operating point at 0.2 V did not converge (-40 C) |
-| bias | ibias, vpre | 8.30 µA, 350.0 mV | | |
+| bias | ibias, vpre | 9.00 µA, 350.0 mV | | |
 | vmon | vlow and vhigh trip points (rising ramp) | 200.7 / 502.6 mV | 190.1 / 476.9 mV | 211.6 / 526.2 mV |
-| outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.0 / 13.4 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |
+| outbuf | 10-90 % rise / fall into 20 fF at 4 GHz | 13.7 / 14.1 ps | 22.9 / 22.0 ps | 7.7 / 8.2 ps |
 | outbuf | duty cycle at 4 GHz | 49.92 % | 49.32 % | 49.99 % |
 
 The pfd rows come from their leaf deck at tt (`make leaves`) and from the same deck run once at the other corners. The cp rows come from its leaf deck at tt and at ss and ff on commit a836cf3, its seeds from the pump bench on that commit, and its switch-event charge from `make offset-charge-tt` on that commit, which holds vctrl, puts an offset source in series with the balance amplifier's vctrl inputs at 0 and plus or minus the offset sigma that one-device shifts of the amplifier give, and takes the charge into vctrl against it. Those corner and seed runs were made outside the project's benches and are not repeated by CI. The pump bench draws its own 20 seeds on the pump and its bias at codes 0 and 15 in every signoff run (Performance).
