@@ -44,7 +44,7 @@ def main(corner, netlists):
             name = f"window_{level}_{index}"
             moved = dict(delays, window=delays["window"] - shift * 1e-12)
             try:
-                log = pfdcp.transient(header, folder, cells.name, names, vctrl, [skew], moved, name)
+                log, _ = pfdcp.transient(header, folder, cells.name, names, vctrl, [skew], moved, name)
                 pfdcp.checked(log, name)
                 time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(folder / "edges.txt", 6)
                 pfdcp.detected(time_points, up, dn, vdd, 1, name)

@@ -22,6 +22,10 @@ SETTLED = 0.2e-9        # the detector's pulses end within about 100 ps of the l
 SKEWS_PS = (-5.0, 5.0)
 REF_EDGE = 50e-12
 MAX_STEP = 2e-12
+SHUNT = 1e-10
+COLD_SHUNT = 1e-9
+# Operating point tries of a comparison run: shunt from every node, the latches' nodeset, the first iteration
+OPERATING_POINTS = ((SHUNT, True, True), (COLD_SHUNT, True, True), (COLD_SHUNT, False, True), (COLD_SHUNT, True, False))
 LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
 BLOCKS = ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias")
 # Subcircuit copies of the comparison deck and the cell that each one copies
@@ -114,7 +118,7 @@ def complement(points):
     return [(t, "{vdd}" if v == 0 else 0) for t, v in points]
 
 
-def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP):
+def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SHUNT, first_iteration=True, nodeset=True):
     """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias."""
     centres = [FIRST_EDGE + SPACING * k for k in range(len(skews))]
     ring = [centre + skew * 1e-12 for centre, skew in zip(centres, skews)]
@@ -197,12 +201,14 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP):
            "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")],
         "",
         f".ic v(vctrl)={vctrl}",
-        "* start the detector's latches from reset: the operating point at ff finds no other way",
-        ".nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(xpfd.rst)={vdd} v(up)=0 v(dn)=0",
+        *(["* start the detector's latches from reset: the operating point at ff finds no other way",
+            ".nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(xpfd.rst)={vdd} v(up)=0 v(dn)=0"] if nodeset else []),
         "* default step control: reltol 3e-3 with trtol 10 ended in timestep too small at -40 C",
         ".options method=trap",
-        "* 10 Gohm from every node: without it the operating point fails at -40 C (50 pA on vctrl, under 0.01 ps)",
-        ".option rshunt=1e10",
+        "* a shunt from every node: without one the operating point fails at -40 C (10 Gohm gives 50 pA on vctrl, under 0.01 ps)",
+        f".option rshunt={1 / shunt:.0e}",
+        *([] if first_iteration else ["* straight to gmin stepping: the first iteration from the nodeset ends in NaN at some seeds at -40 C",
+                                      ".option noopiter"]),
         "",
         "* one transient: a .tran line as well would run it twice in batch mode",
         ".control",
@@ -241,8 +247,8 @@ def checked(log, name):
 
 
 @functools.cache
-def leakage(header, folder, cells, names, vctrl, name):
-    """Current (A) that the idle pump pushes into vctrl, with vctrl held at one level."""
+def leakage(header, folder, cells, names, vctrl, name, shunt=None):
+    """Current (A) that the idle pump pushes into vctrl, with vctrl held at one level, with a shunt from every node if given."""
     lines = [
         "Idle pump: current into vctrl",
         f".include {header}",
@@ -264,12 +270,19 @@ def leakage(header, folder, cells, names, vctrl, name):
         ".end",
     ]
     text = "\n".join(lines) + "\n"
+    if shunt:
+        log = spice.run(text.replace("SHUNT\n", f".option rshunt={1 / shunt:.0e}\n"), folder, name, nice=spice.YIELD)
+        return leak_of(log, name)
     try:
         log = spice.run(text.replace("SHUNT\n", ""), folder, name, nice=spice.YIELD)
     except spice.SimulationFailed:
         # Some seeds at -40 C need shunts as well, which add about -0.22 nA (0.1 ps at 8 uA) at 25 and 125 C.
         print(f"{name}: no operating point, taken again with 10 Gohm from every node", flush=True)
         log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt", nice=spice.YIELD)
+    return leak_of(log, name)
+
+
+def leak_of(log, name):
     values = spice.measures(checked(log, name))
     if "leak" not in values:
         raise spice.SimulationFailed(f"{name}: no leakage in the log")
@@ -282,8 +295,9 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
     The run places the comparisons closer than a reference period, so the idle pump's current with
     vctrl held at the same level fills in the rest of each 4 ns period.
     """
-    idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name}_leak")
-    log = checked(transient(header, folder, cells, names, vctrl, skews, delays, name), name)
+    log, shunt = transient(header, folder, cells, names, vctrl, skews, delays, name)
+    log = checked(log, name)
+    idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name}_leak", None if shunt == SHUNT else shunt)
     values = spice.measures(log)
     try:
         levels = [values["vctrl_start"]] + [values[f"vctrl_{k}"] for k in range(len(skews))]
@@ -297,16 +311,32 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
 
 
 def transient(header, folder, cells, names, vctrl, skews, delays, name):
-    """Log of one comparison run, run again at a 1 ps limit if it stopped on timestep too small."""
-    try:
-        return spice.run(deck(header, cells, names, vctrl, skews, delays), folder, name, nice=spice.YIELD)
-    except spice.SimulationFailed:
-        if "timestep too small" not in (Path(folder) / f"{name}.log").read_text().lower():
-            raise
+    """Log of one comparison run and its shunt, run again with another operating point try or at a 1 ps limit if it stopped."""
+    tries, max_step, tag = list(OPERATING_POINTS), MAX_STEP, name
+    shunt, nodeset, first_iteration = tries.pop(0)
+    while True:
+        try:
+            text = deck(header, cells, names, vctrl, skews, delays, max_step, shunt, first_iteration, nodeset)
+            return spice.run(text, folder, tag, nice=spice.YIELD), shunt
+        except spice.SimulationFailed as failed:
+            error, log = failed, (Path(folder) / f"{tag}.log").read_text().lower()
+        no_operating_point = "operating point could not be simulated" in log
 
-    # A few seeds at -40 C stop on a reference edge at a 2 ps limit; 1 ps gets them through.
-    print(f"{name}: timestep too small, run again with a 1 ps limit", flush=True)
-    return spice.run(deck(header, cells, names, vctrl, skews, delays, 1e-12), folder, f"{name}_fine", nice=spice.YIELD)
+        # Some seeds at -40 C find no operating point with vctrl held. 1 nS from every node finds most of them,
+        # and without the nodeset or from gmin stepping the rest; the idle pump's current is then taken with the
+        # same shunt. pfd_en holds the latches in reset for the first 0.1 ns, so the nodeset moves no figure.
+        if no_operating_point and tries:
+            shunt, nodeset, first_iteration = tries.pop(0)
+            print(f"{tag}: no operating point, run again with {1e-9 / shunt:.0f} Gohm from every node"
+                  f"{'' if nodeset else ', without the nodeset'}{'' if first_iteration else ', from gmin stepping'}", flush=True)
+            tag = f"{name}_op{len(OPERATING_POINTS) - len(tries) - 1}"
+
+        # A few seeds at -40 C stop on a reference edge at a 2 ps limit; 1 ps gets them through.
+        elif not no_operating_point and max_step > 1e-12 and "timestep too small" in log:
+            print(f"{tag}: timestep too small, run again with a 1 ps limit", flush=True)
+            max_step, tag = 1e-12, f"{tag}_fine"
+        else:
+            raise error
 
 
 def detected(time_points, up, dn, vdd, periods, name):
@@ -323,7 +353,7 @@ def detected(time_points, up, dn, vdd, periods, name):
 def timing(header, folder, cells, names, vctrl, vdd):
     """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
     delays = dict(GUESS)
-    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing"), "timing")
+    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing")[0], "timing")
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
     ring = crossings(time_points, ring_p, vdd / 2, "rise")
     ref = crossings(time_points, ref_p, vdd / 2, "rise")

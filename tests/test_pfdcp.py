@@ -132,3 +132,77 @@ def test_checked_fails_on_a_measure_that_found_nothing():
     with pytest.raises(MeasurementFailed):
         pfdcp.checked("vctrl_0 = 3.5e-01\nmeas vctrl_1 failed!\n", "case")
     assert pfdcp.checked("vctrl_0 = 3.5e-01\n", "case")
+
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """Stand in for ngspice: each call writes the next log and fails unless it is "ok"; returns the decks run."""
+    decks = []
+
+    def run(deck, folder, name, nice=0):
+        decks.append((name, deck))
+        outcome = outcomes[len(decks) - 1]
+        (tmp_path / f"{name}.log").write_text(outcome)
+        if outcome != "ok":
+            raise SimulationFailed(f"{name}.sp: {outcome}")
+        return "vctrl_start = 0.35"
+
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    monkeypatch.setattr(pfdcp, "deck", lambda *args: f"max_step {args[6]:.0e} shunt {args[7]:.0e}" + ("" if args[8] else " noopiter") + ("" if args[9] else " free"))
+    return decks
+
+
+def test_transient_takes_a_larger_shunt_when_the_operating_point_fails(monkeypatch, tmp_path):
+    print("operating point fails, then the shunted run stops on a step, then the 1 ps run passes")
+    failed_op = "Error: The operating point could not be simulated successfully.\nTimestep too small"
+    decks = fake_runs(monkeypatch, tmp_path, [failed_op, "doAnalyses: TRAN: Timestep too small", "ok"])
+    _, shunt = pfdcp.transient("h", tmp_path, "c", {}, 0.35, [0.0], [0.0], "mid")
+    assert shunt == pfdcp.COLD_SHUNT == 1e-9
+    assert decks == [("mid", "max_step 2e-12 shunt 1e-10"), ("mid_op1", "max_step 2e-12 shunt 1e-09"),
+                     ("mid_op1_fine", "max_step 1e-12 shunt 1e-09")]
+
+
+def test_transient_goes_through_every_operating_point_try(monkeypatch, tmp_path):
+    print("operating point fails with either shunt and without the nodeset, then passes from gmin stepping")
+    failed_op = "Error: The operating point could not be simulated successfully.\nTimestep too small"
+    decks = fake_runs(monkeypatch, tmp_path, [failed_op, failed_op, failed_op, "ok"])
+    _, shunt = pfdcp.transient("h", tmp_path, "c", {}, 0.35, [0.0], [0.0], "mid")
+    assert shunt == 1e-9
+    assert decks[2:] == [("mid_op2", "max_step 2e-12 shunt 1e-09 free"), ("mid_op3", "max_step 2e-12 shunt 1e-09 noopiter")]
+
+
+def test_transient_keeps_the_small_shunt_on_a_short_step(monkeypatch, tmp_path):
+    print("a run that stops on a step after its operating point goes again at 1 ps with the small shunt")
+    decks = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN: Timestep too small", "ok"])
+    _, shunt = pfdcp.transient("h", tmp_path, "c", {}, 0.35, [0.0], [0.0], "mid")
+    assert shunt == pfdcp.SHUNT
+    assert decks == [("mid", "max_step 2e-12 shunt 1e-10"), ("mid_fine", "max_step 1e-12 shunt 1e-10")]
+
+
+def test_transient_fails_on_another_error(monkeypatch, tmp_path):
+    print("a crash that is neither a failed operating point nor a short step is not run again")
+    decks = fake_runs(monkeypatch, tmp_path, ["exit code 1"])
+    with pytest.raises(SimulationFailed):
+        pfdcp.transient("h", tmp_path, "c", {}, 0.35, [0.0], [0.0], "mid")
+    assert len(decks) == 1
+
+
+def test_transient_fails_when_every_retry_fails(monkeypatch, tmp_path):
+    print("the operating point fails in every try")
+    failed_op = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, tmp_path, [failed_op] * 4)
+    with pytest.raises(SimulationFailed):
+        pfdcp.transient("h", tmp_path, "c", {}, 0.35, [0.0], [0.0], "mid")
+    assert len(decks) == 4
+
+
+def test_deck_writes_the_shunt_it_is_given():
+    print("the comparison deck's shunt line follows its argument")
+    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell2", "delay_cell3", "delay_cell4", "pfd", "bias", "cp")}
+    delays = {"ring": 0.0, "ref": 0.0, "window": 0.0}
+    assert ".option rshunt=1e+09" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays, shunt=1e-9)
+    assert ".option rshunt=1e+10" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
+    assert ".option noopiter" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays, first_iteration=False)
+    assert "noopiter" not in pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
+    assert ".nodeset" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
+    assert ".nodeset" not in pfdcp.deck("h", "c", names, 0.35, [0.0], delays, nodeset=False)
