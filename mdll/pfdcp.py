@@ -324,7 +324,7 @@ def transient(header, folder, cells, names, vctrl, skews, delays, name):
 
         # Some seeds at -40 C find no operating point with vctrl held. 1 nS from every node finds most of them,
         # and without the nodeset or from gmin stepping the rest; the idle pump's current is then taken with the
-        # same shunt. pfd_en holds the latches in reset for the first 0.1 ns, so the nodeset moves no figure.
+        # same shunt. pfd_en holds the latches in reset for the first 0.1 ns, so the nodeset should move no figure.
         if no_operating_point and tries:
             shunt, nodeset, first_iteration = tries.pop(0)
             print(f"{tag}: no operating point, run again with {1e-9 / shunt:.0f} Gohm from every node"

@@ -19,52 +19,52 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit 20dc013: SIGNOFF OPEN, 2547 s of wall time and 228 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_lock_count` and `fault_control_cap` were caught. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, except pump_match, whose bench came later and was run by `signoff sim` at each corner on commit a836cf3, after the pump's sources were cascoded. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit 2e20157: SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_lock_count` and `fault_control_cap` were caught. Every device carries junction geometry by the rule in the datasheet. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, except static_phase at tt and ss, -40 C, whose runs in that CI stopped on an operating point and were run again by `signoff sim signoff/mdll.toml pfdcp --at temp=-40` with the operating point tries of commit 1a44cc8. Random jitter is an estimate from the ISF and .noise through the model's transfers. The design failures give every row before and after the junction geometry.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | 1.277 GHz | 0.797 GHz | 2.117 GHz | ring | met |
-| range_high | at least 4.5 GHz | 9.005 GHz | 6.086 GHz | 12.81 GHz | ring | met |
-| band_overlap | at least 10 % | 92.5 % | 85.8 % | 96.0 % | ring | met |
-| band_center_low | at most 2.88 GHz | 1.619 GHz | 0.988 GHz | 2.757 GHz | ring | met |
-| band_center_high | at least 4.68 GHz | 7.423 GHz | 5.202 GHz | 10.45 GHz | ring | met |
-| drift_tracking (project) | at least 0 % | 44.8 % | 49.6 % | 30.0 % | ring | met |
-| gain_spread (project) | at most 1.3 | 3.72 | 2.79 | 5.26 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.62 to 6.76 MHz | 1.87 to 7.25 MHz | 0.26 to 6.61 MHz | model | open |
-| lock_time | at most 4 µs | 1.95 to 2.00 µs | 1.93 to 1.96 µs | 2.00 to 2.01 µs | model | met |
-| jitter (estimate) | at most 4 ps | 0.31 ps | 0.42 ps | 0.24 ps | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.31 ps | 0.42 ps | 0.24 ps | model | met |
+| range_low | at most 3.0 GHz | 1.215 GHz | 0.757 GHz | 2.026 GHz | ring | met |
+| range_high | at least 4.5 GHz | 8.579 GHz | 5.868 GHz | 12.13 GHz | ring | met |
+| band_overlap | at least 10 % | 91.4 % | 83.5 % | 95.3 % | ring | met |
+| band_center_low | at most 2.88 GHz | 1.580 GHz | 0.958 GHz | 2.713 GHz | ring | met |
+| band_center_high | at least 4.68 GHz | 7.437 GHz | 5.216 GHz | 10.49 GHz | ring | met |
+| drift_tracking (project) | at least 0 % | 46.9 % | 47.1 % | 21.3 % | ring | met |
+| gain_spread (project) | at most 1.3 | 4.89 | 3.63 | 6.68 | ring | open |
+| bandwidth | 2 to 6 MHz | 0.92 to 6.49 MHz | 1.74 to 10.31 MHz | 0.27 to 7.98 MHz | model | open |
+| lock_time | at most 4 µs | 1.95 to 1.97 µs | 1.92 to 1.98 µs | 1.97 to 2.00 µs | model | met |
+| jitter (estimate) | at most 4 ps | 0.54 ps | 0.45 ps | 0.66 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.54 ps | 0.45 ps | 0.66 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
-| sel_margin | at least 20 % | 20.38 % | 15.13 % | 20.06 % | loop | open |
+| sel_margin | at least 20 % | 16.99 % | 10.96 % | 19.94 % | loop | open |
 | ref_loss | 0 | 0 | 0 | 0 | loop | met |
-| spur | at most -35 dBc | -38.7 dBc | -43.5 dBc | -32.3 dBc | loop | open |
-| settled_error (project) | -4 to 4 ps | -3.11 ps | +1.46 ps | -5.71 ps | loop | open |
-| spur_agreement (project) | at most 3 dB | 0.58 dB | 1.17 dB | 0.48 dB | loop | met |
-| power | at most 20 mW (tt) | 0.520 mW | | | loop | met |
-| model_agreement | at most 20 % | 21.5 % | 87.3 % | 5.0 % | loop | open |
-| static_phase | at most 4 ps | 8.7 ps at -40 C, 6.3 ps at 125 C | 10.5 ps, 8.2 ps | 6.6 ps, 4.8 ps | pfdcp | open |
-| pfdcp_nominal (project) | at most 1 ps | 1.32 ps | 2.21 ps | 1.50 ps | pfdcp_nominal | open |
+| spur | at most -35 dBc | -42.7 dBc | -33.4 dBc | -33.7 dBc | loop | open |
+| settled_error (project) | -4 to 4 ps | -1.84 ps | +5.67 ps | -5.47 ps | loop | open |
+| spur_agreement (project) | at most 3 dB | 0.01 dB | 0.46 dB | 0.52 dB | loop | met |
+| power | at most 20 mW (tt) | 0.688 mW | | | loop | met |
+| model_agreement | at most 20 % | 20.6 % | 24.5 % | 20.6 % | loop | open |
+| static_phase | at most 4 ps | 12.86 ps at -40 C, 9.29 ps at 125 C | 17.20 ps, 10.33 ps | 9.24 ps, 7.44 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 2.34 ps | 4.02 ps | 2.55 ps | pfdcp_nominal | open |
 | pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
 | logic_bench | 0 failures | 1 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. With the kit's model loaded behind the iterate bound, every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner, ff included. The longer step raised the transistor loop's g at ss from 0.183 to 0.213, so model_agreement there moved from 64.4 to 87.3 %, and at tt from 19.9 to 21.5 %. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. With the kit's model loaded behind the iterate bound, every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner, ff included. With junction geometry the transistor loop's g is 0.089 to 0.095 at every corner against 0.112 to 0.119 in the model, so model_agreement misses by 0.6 to 4.5 points. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.6 to 7.3 MHz because the detector's comparisons carry 1.3 to 1.5 times the held pump current's charge per ps, which the gain calibration does not see. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
+The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.5 to 10.3 MHz because the detector's comparisons carry more charge per ps than the held pump current, which the gain calibration does not see. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
 
-All three faults of the circuits and logic are built. In the CI run on commit 20dc013 `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 1.32 to 4.06 ps at tt in a single run of that bench, but its row pfdcp_nominal misses without the fault, so it is listed as open.
+All three faults of the circuits and logic are built. In the CI run on commit 2e20157 `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 2.34 to 5.06 ps at tt, from 4.02 to 9.09 ps at ss and from 2.55 to 3.76 ps at ff, but its row pfdcp_nominal misses without the fault, so it is listed as open.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
-The loop bench took 35.1 minutes of ngspice CPU at tt, 32.9 at ss and 51.8 at ff, against 50.3, 48.3 and 86.5 at 2.5 ps with the kit's model itself in the CI run on commit c9b5687 (287 minutes of CPU in all). The whole run is still over the plan's 180 minutes of CPU and 30 minutes of wall time; the datasheet's run-time table gives each run. The model fit, which twelve bench runs repeat, took 3.7 to 5.1 minutes of CPU at a corner in that run, and 5.9 to 6.2 where it covers two more temperatures.
+The loop bench took 25.4 minutes of ngspice CPU at tt, 23.3 at ss and 28.2 at ff in the CI run on commit 2e20157, its fit included, and no single run took over 13 minutes. The whole run is at the plan's 180 minutes of CPU and 30 minutes of wall time, and a few minutes over once the detector-pump runs at -40 C that stopped early in it are counted; the datasheet's run-time table gives each run.
 
 The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
 
-The lock transient below is the main run at tt of the CI run on commit 20dc013 (schematic, transistors, 5 ps step limit). The phase noise plot is the model's estimate at tt by source, written by `make model` from its own fit at tt (an estimate from the ISF and .noise).
+The plots below come from the CI run on commit 2e20157 at tt: the lock transient is its loop bench's main run (schematic, transistors, 5 ps step limit), the tuning curves its ring bench, and the phase noise its model bench's estimate by source, from the model fitted at tt (an estimate from the ISF and .noise). `make lock` and `make model` write the same plots from their own runs.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

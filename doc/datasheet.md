@@ -124,25 +124,25 @@ At tt a 3-fin drain then carries 52 aF at 0 V and 47 aF at vdd/2, against 47.5 a
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit 20dc013 (SIGNOFF OPEN, 2547 s of wall time and 228 minutes of CPU on 8 cores), whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. The transistor circuits are those of commit 9794a39. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit 2e20157 (SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores), with junction geometry on every device, whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner, and the design failures give each row before and after the junction geometry.
 
 | Figure | Value | Source |
 |---|---|---|
-| Band centres at vctrl = vdd/2, slowest to fastest | 1.62 to 7.42 GHz (tt), 0.99 to 5.20 GHz (ss), 2.76 to 10.45 GHz (ff) | ring bench, schematic |
-| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 85.8 % (ss) | ring bench, schematic |
+| Band centres at vctrl = vdd/2, slowest to fastest | 1.58 to 7.44 GHz (tt), 0.96 to 5.22 GHz (ss), 2.71 to 10.49 GHz (ff) | ring bench, schematic |
+| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 83.5 % (ss) | ring bench, schematic |
 | Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
-| Settled error, injected period at clk_out less the ring's own | -3.11 ps (tt), +1.46 ps (ss), -5.71 ps (ff) | loop bench, schematic |
-| Reference spur at 4 GHz | -38.7 dBc (tt), -43.5 dBc (ss), -32.3 dBc (ff), at most -35 dBc required | loop bench, schematic |
+| Settled error, injected period at clk_out less the ring's own | -1.84 ps (tt), +5.67 ps (ss), -5.47 ps (ff), -4 to 4 ps required | loop bench, schematic |
+| Reference spur at 4 GHz | -42.7 dBc (tt), -33.4 dBc (ss), -33.7 dBc (ff), at most -35 dBc required | loop bench, schematic |
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
-| Power at 4 GHz, tt | 0.52 mW, without the idle cycle counter's count bits | loop bench, schematic |
-| Select margin | 20.38 % (tt), 15.13 % (ss), 20.06 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 8.7 / 6.3 ps (tt), 10.5 / 8.2 ps (ss), 6.6 / 4.8 ps (ff), at most 4 ps required | pfdcp bench, schematic |
-| Nominal zero of the detector and pump, worst of three vctrl | 1.32 ps (tt), 2.21 ps (ss), 1.50 ps (ff) | pfdcp_nominal bench, schematic |
-| Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench (signoff sim on commit a836cf3), schematic |
-| Lock time from reset, band search included | 1.95 to 2.00 µs (tt), 1.93 to 1.96 µs (ss), 2.00 to 2.01 µs (ff) | model bench, model |
-| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 0.75 / 6.76 / 1.50 MHz (tt) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.31 ps (tt), 0.42 ps (ss), 0.24 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off | 21.5 % (tt), 87.3 % (ss), 5.0 % (ff), at most 20 % required | loop bench, model and schematic |
+| Power at 4 GHz, tt | 0.69 mW, without the idle cycle counter's count bits | loop bench, schematic |
+| Select margin | 16.99 % (tt), 10.96 % (ss), 19.94 % (ff), at least 20 % required | loop bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 12.86 / 9.29 ps (tt), 17.20 / 10.33 ps (ss), 9.24 / 7.44 ps (ff), at most 4 ps required | pfdcp bench, schematic; -40 C at tt and ss from `signoff sim` with the operating point tries of commit 1a44cc8 |
+| Nominal zero of the detector and pump, worst of three vctrl | 2.34 ps (tt), 4.02 ps (ss), 2.55 ps (ff), at most 1 ps required | pfdcp_nominal bench, schematic |
+| Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
+| Lock time from reset, band search included | 1.95 to 1.97 µs (tt), 1.92 to 1.98 µs (ss), 1.97 to 2.00 µs (ff) | model bench, model |
+| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 1.06 / 6.47 / 0.92 MHz (tt) | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.54 ps (tt), 0.45 ps (ss), 0.66 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off | 20.6 % (tt), 24.5 % (ss), 20.6 % (ff), at most 20 % required | loop bench, model and schematic |
 
 ## Run time
 
@@ -154,15 +154,15 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-The table gives the CPU of each run in the loop bench of the CI run on commit 20dc013 (schematic), three runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely: the same 10-period run at ff took 283 s in one try and 473 s in another outside CI, and the same bench run alone on commit a17781c took 34.8, 28.0 and 47.3 minutes.
+The table gives the CPU of each run in the loop bench of the CI run on commit 2e20157 (schematic, with junction geometry), several runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely, and machines differ: the same decks took 1.3 to 2 times as much CPU a period on another machine.
 
 | Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
 |---|---|---|---|---|---|
-| tt | 14.4 min (16.6 s a period) | 3.8, 4.2 min | 2.4, 2.6 min | 3.9 min | 35.1 min |
-| ss | 13.4 min (15.4 s a period) | 2.7, 3.8 min | 2.4, 2.2 min | 3.7 min | 32.9 min |
-| ff | 23.2 min (26.8 s a period) | 8.6, 5.1 min | 3.6, 3.8 min | 4.1 min | 51.8 min |
+| tt | 11.9 min (13.7 s a period) | 2.5, 3.4 min | 2.2, 2.1 min | 3.3 min | 25.4 min |
+| ss | 10.7 min (12.3 s a period) | 2.2, 3.1 min | 2.0, 1.9 min | 3.4 min | 23.3 min |
+| ff | 12.9 min (14.9 s a period) | 3.5, 3.7 min | 2.1, 2.1 min | 3.9 min | 28.2 min |
 
-The loop bench's total includes its presets. Every run went through on its first try. In the CI run on commit c9b5687, at 2.5 ps and with the kit's model itself, the same bench took 50.3, 48.3 and 86.5 minutes at tt, ss and ff, the ff main run 41.4 minutes after a stopped try, and the whole `.ci/run` 287 minutes of CPU and 3697 s of wall time. The run on commit 20dc013 took 228 minutes of CPU and 2547 s of wall time on 8 cores, and the run on commit fea4197, with the pump bench added, 197 minutes and 2177 s. The same decks took less CPU there because the machine carried less load. That is still over the plan's budget of 180 minutes for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.7 to 5.1 minutes of CPU at a corner and 5.9 to 6.2 in the logic bench and its fault, whose fit covers two more temperatures (the model guide, section "Run time of the fit"). The detector-pump bench took 5.0 to 6.1 minutes at a corner and temperature, twenty seeds each. The pump bench, which came after that run, took 1.7 to 5.6 minutes at a corner and temperature (signoff sim on commit a836cf3), the -40 C runs the longest because their operating points go through source stepping, about 18 minutes in a whole run.
+The loop bench's total includes its fit. Every loop run went through on its first try. The ring bench took 7.4, 6.5 and 8.5 minutes of ngspice CPU at tt, ss and ff, the logic bench 7.1 minutes, and the detector-pump bench 3.6 to 6.0 minutes at each corner and temperature, twenty seeds each. Its runs at tt and ss, -40 C stopped early in that CI on an operating point that the cascoded pump did not find, about 5 minutes of CPU short, so a whole run with them is a few minutes over the plan's budget of 180 minutes of CPU for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.3 to 3.9 minutes of CPU at a corner. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
 
 ## Block figures
 

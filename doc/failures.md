@@ -298,3 +298,32 @@ Once every device carried its junction geometry, band 0's centre at ss fell from
 | gain_spread | 3.70 / 4.89 | 2.79 / 3.63 | 5.24 / 6.68 |
 
 Before is the ring bench on commit 23d6383, after is the ring bench on commit b405e4b, both by `signoff sim signoff/mdll.toml ring` at each corner on the schematic netlists. gain_spread was already missed and grew, because the lighter starve leaves less gain near vdd - 0.2 V. A ring bench run took 15.4 (ss), 17.5 (tt) and 21.4 (ff) minutes of ngspice CPU with three runs sharing the machine, and the earlier cell took 13.9 minutes at ss.
+
+## Junctions: every row before and after
+With junction geometry on every device, the resized ring and bank and the cascoded pump, the whole signoff run moved every row that the ring's speed, the detector's delays or the pump's nodes touch. The select margin fell at every corner, the nominal zero of the detector and pump nearly doubled, and the settled error at ss moved from +1.5 to +5.7 ps. No run has yet taken these three apart, so their causes are not known. The likely ones are the select margin's earlier cause (fixed gates in the select path against a lead that scales with the period) and the multiplexer's vctrl-dependent ring path. The cascoded pump found no operating point at -40 C with vctrl held in some seeds of the detector-pump bench, with or without the detector latches' nodeset, so static_phase had no figure at tt and ss, -40 C. The first iteration from the nodeset ends in NaN on every node in those seeds. A run whose operating point fails now goes again with 1 Gohm from every node in place of 10 Gohm, then also without the nodeset, then also from gmin stepping, and the idle pump's current is taken with the same shunt. Leaving out the nodeset should move no figure, because pfd_en keeps the latches in reset for the first 0.1 ns, though no run has compared the two on one seed.
+
+| Row | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| range_low | 1.277 / 1.215 GHz | 0.797 / 0.757 GHz | 2.117 / 2.026 GHz |
+| range_high | 9.005 / 8.579 GHz | 6.086 / 5.868 GHz | 12.81 / 12.13 GHz |
+| band_overlap | 92.5 / 91.4 % | 85.8 / 83.5 % | 96.0 / 95.3 % |
+| band_center_low | 1.619 / 1.580 GHz | 0.988 / 0.958 GHz | 2.757 / 2.713 GHz |
+| band_center_high | 7.423 / 7.437 GHz | 5.202 / 5.216 GHz | 10.45 / 10.49 GHz |
+| drift_tracking | 44.8 / 46.9 % | 49.6 / 47.1 % | 30.0 / 21.3 % |
+| gain_spread | 3.72 / 4.89 | 2.79 / 3.63 | 5.26 / 6.68 |
+| bandwidth | 0.62 to 6.76 / 0.92 to 6.49 MHz | 1.87 to 7.25 / 1.74 to 10.31 MHz | 0.26 to 6.61 / 0.27 to 7.98 MHz |
+| lock_time | 1.95 to 2.00 / 1.95 to 1.97 µs | 1.93 to 1.96 / 1.92 to 1.98 µs | 2.00 to 2.01 / 1.97 to 2.00 µs |
+| jitter (estimate) | 0.31 / 0.54 ps | 0.42 / 0.45 ps | 0.24 / 0.66 ps |
+| lock_corners, edge_count, ref_loss | 1, 0, 0 / 1, 0, 0 | 1, 0, 0 / 1, 0, 0 | 1, 0, 0 / 1, 0, 0 |
+| sel_margin | 20.38 / 16.99 % | 15.13 / 10.96 % | 20.06 / 19.94 % |
+| spur | -38.7 / -42.7 dBc | -43.5 / -33.4 dBc | -32.3 / -33.7 dBc |
+| settled_error | -3.11 / -1.84 ps | +1.46 / +5.67 ps | -5.71 / -5.47 ps |
+| spur_agreement | 0.58 / 0.01 dB | 1.17 / 0.46 dB | 0.48 / 0.52 dB |
+| power | 0.520 / 0.688 mW | | |
+| model_agreement | 21.5 / 20.6 % | 87.3 / 24.5 % | 5.0 / 20.6 % |
+| static_phase, -40 / 125 C | 8.7, 6.3 / 12.86, 9.29 ps | 10.5, 8.2 / 17.20, 10.33 ps | 6.6, 4.8 / 9.24, 7.44 ps |
+| pfdcp_nominal | 1.32 / 2.34 ps | 2.21 / 4.02 ps | 1.50 / 2.55 ps |
+| pump_match, -40 / 125 C | 0.70, 3.03 / 0.70, 3.03 % | 1.11, 2.63 / 1.11, 2.63 % | 1.61, 3.79 / 1.61, 3.79 % |
+| logic_bench, lock_flag, logic_reset | 1, 0, 0 / 1, 0, 0 | | |
+
+Before is the CI run on commit 20dc013 (pump_match: the pump bench on commit a836cf3), after is the CI run on commit 2e20157 in a fresh clone with an empty HOME (SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores), all on schematic netlists; jitter is an estimate from the ISF and .noise through the model, and the bandwidth, lock time and jitter figures come from the model fitted at each corner. The static_phase figures at tt and ss, -40 C come from `signoff sim signoff/mdll.toml pfdcp --at temp=-40` with the operating point tries of commit 1a44cc8, because the CI run's stopped. The pump's noise is now the largest term of the jitter estimate at tt and ff (0.47 and 0.63 ps of 0.54 and 0.66 ps). The power rose by 0.17 mW, most likely with the larger cell and bank, though no run has split it by block. The short12 deck at tt on commit 23d6383 took 365 s of CPU with junctions and 447 s with the geometry stripped, side by side, so the junctions cost no simulation time.
