@@ -60,7 +60,7 @@ All three faults of the circuits and logic are built. In the CI run on commit 2e
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
-The loop bench took 25.4 minutes of ngspice CPU at tt, 23.3 at ss and 28.2 at ff in the CI run on commit 2e20157, its fit included, and no single run took over 13 minutes. The whole run is at the plan's 180 minutes of CPU and 30 minutes of wall time, and a few minutes over once the detector-pump runs at -40 C that stopped early in it are counted; the datasheet's run-time table gives each run.
+The loop bench took 25.4 minutes of ngspice CPU at tt, 23.3 at ss and 28.2 at ff in the CI run on commit 2e20157, its fit included, and no single run took over 13 minutes. The next CI run on the same machine, on commit cfd3182 with every detector-pump run at -40 C complete, took 245 minutes of CPU and 2360 s of wall time, with every deck 1.3 times as slow a period, so the whole run is over the plan's 180 minutes of CPU and 30 minutes of wall time; the datasheet's run-time table gives each run.
 
 The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
 

@@ -162,7 +162,7 @@ The table gives the CPU of each run in the loop bench of the CI run on commit 2e
 | ss | 10.7 min (12.3 s a period) | 2.2, 3.1 min | 2.0, 1.9 min | 3.4 min | 23.3 min |
 | ff | 12.9 min (14.9 s a period) | 3.5, 3.7 min | 2.1, 2.1 min | 3.9 min | 28.2 min |
 
-The loop bench's total includes its fit. Every loop run went through on its first try. The ring bench took 7.4, 6.5 and 8.5 minutes of ngspice CPU at tt, ss and ff, the logic bench 7.1 minutes, and the detector-pump bench 3.6 to 6.0 minutes at each corner and temperature, twenty seeds each. Its runs at tt and ss, -40 C stopped early in that CI on an operating point that the cascoded pump did not find, about 5 minutes of CPU short, so a whole run with them is a few minutes over the plan's budget of 180 minutes of CPU for a signoff run and 30 minutes of wall time, and the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.3 to 3.9 minutes of CPU at a corner. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
+The loop bench's total includes its fit. Every loop run went through on its first try. The ring bench took 7.4, 6.5 and 8.5 minutes of ngspice CPU at tt, ss and ff, the logic bench 7.1 minutes, and the detector-pump bench 3.6 to 6.0 minutes at each corner and temperature, twenty seeds each. Its runs at tt and ss, -40 C stopped early in that CI on an operating point that the cascoded pump did not find. With the operating point tries of commit 1a44cc8 they took 8.0 and 10.7 minutes in the run on commit cfd3182. The next CI run on the same machine, on commit cfd3182, took 245 minutes of CPU and 2360 s of wall time, with every deck 1.3 times as slow a period as in the run on commit 2e20157 (tt main run 17.7 against 13.7 s a period). Both runs exceed the plan's 30 minutes of wall time, and the later one its 180 minutes of CPU for a signoff run; the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.3 to 3.9 minutes of CPU at a corner. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
 
 ## Block figures
 
