@@ -177,7 +177,7 @@ def model_agreement(run, waves, header, netlist, folder, vdd):
     _, errors = ring_errors(run, waves, vdd)
     model = compare.model_response(parameters, run.n, run.band, run.trim, compare.start_vctrl(waves), len(errors),
                                    compare.run_step(waves))
-    result = compare.agreement(errors, model)
+    result = compare.agreement(errors, model, compare.settled_reach(parameters, waves))
     compare.report(result, "model agreement: ")
     return {"model_error_pct": f"{result['model_error_pct']:.3f}"}
 

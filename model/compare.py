@@ -11,21 +11,26 @@ from model import transfer
 from model.parameters import REF_PERIOD, FitError
 
 PERIODS = 40
+# Periods within the pulse reach that a small-signal g is fitted over, at least
+NEAR_LEAST = 8
 
 
-def agreement(transistor, model, periods=PERIODS):
+def agreement(transistor, model, reach, periods=PERIODS):
     """Model error in percent, with g of each, from two settling responses e[k] that start at the same state.
 
-    Each response is taken relative to its own final value. The error is the larger of the difference in g as
-    a share of the model's g and the largest difference of e[k] over the first periods as a share of the
-    transistor's first error.
+    g is fitted to each over its periods within the detector's pulse reach of its own final value, so that it is
+    the small-signal gain that sets the bandwidth; the first errors lie several reaches out, where the far gain
+    rules. The error is the larger of the difference in g as a share of the model's g and the largest difference
+    of e[k] over the first periods, each relative to that final value, as a share of the transistor's first error.
     """
     transistor = numpy.asarray(transistor, float)
     model = numpy.asarray(model, float)
     if len(transistor) < periods or len(model) < periods:
         raise FitError(f"agreement needs {periods} periods of each response, not {len(transistor)} and {len(model)}")
-    g_transistor, final_transistor, _ = transfer.fit_decay(transistor)
-    g_model, final_model, _ = transfer.fit_decay(model)
+    if not reach > 0:
+        raise FitError(f"the pulse reach {reach!r} is not a positive time")
+    g_transistor, final_transistor, start_transistor = near_gain(transistor, reach, "transistor")
+    g_model, final_model, start_model = near_gain(model, reach, "model")
     relative_transistor = transistor[:periods] - final_transistor
     relative_model = model[:periods] - final_model
     first = abs(relative_transistor[0])
@@ -35,7 +40,26 @@ def agreement(transistor, model, periods=PERIODS):
     shape_error = float(numpy.max(numpy.abs(relative_transistor - relative_model))) / first
     return {"model_error_pct": 100 * max(gain_error, shape_error), "gain_error_pct": 100 * gain_error,
             "shape_error_pct": 100 * shape_error, "g_transistor": g_transistor, "g_model": g_model,
-            "final_transistor": final_transistor, "final_model": final_model}
+            "final_transistor": final_transistor, "final_model": final_model, "reach": reach,
+            "near_from": (start_transistor, start_model)}
+
+
+def near_gain(errors, reach, name):
+    """(g, final value, first period) of a decay fitted over the periods from which e[k] stays within reach of its
+    final value; the final value is refitted over those periods until the first period holds."""
+    _, final, _ = transfer.fit_decay(errors)
+    start = None
+    for _ in range(5):
+        outside = numpy.nonzero(numpy.abs(errors - final) > reach)[0]
+        first = int(outside[-1]) + 1 if len(outside) else 0
+        if len(errors) - first < NEAR_LEAST:
+            raise FitError(f"the {name} response stays within {reach * 1e12:.2f} ps of its final value for "
+                           f"{len(errors) - first} periods, fewer than {NEAR_LEAST}")
+        g, final, _ = transfer.fit_decay(errors[first:])
+        if first == start:
+            break
+        start = first
+    return g, final, first
 
 
 def model_response(parameters, n, band, trim, vctrl, periods, step=None):
@@ -80,6 +104,14 @@ def start_vctrl(waves):
     return float(numpy.interp(loop.FIRST_EDGE, time, vctrl))
 
 
+def settled_reach(parameters, waves):
+    """The detector's fitted pulse reach at the loop run's last vctrl."""
+    vctrl = numpy.asarray(waves["v(xcore.vctrl)"], float)
+    if not len(vctrl) or not numpy.isfinite(vctrl[-1]):
+        raise FitError("the loop run holds no finite vctrl at its end")
+    return parameters.reach(float(vctrl[-1]))
+
+
 def presets(log_text):
     """(N, band, trim, vctrl) of the main run from a loop bench's log."""
     found = re.search(r"running main: N (\d+), band (\d+), trim (\d+), vctrl ([\d.]+) V", log_text)
@@ -89,7 +121,9 @@ def presets(log_text):
 
 
 def report(result, prefix=""):
-    print(f"{prefix}g from the transistor settling {result['g_transistor']:.4f}, from the model {result['g_model']:.4f} "
+    (start_transistor, start_model), reach = result["near_from"], result["reach"] * 1e12
+    print(f"{prefix}g within {reach:.2f} ps of the final error, from period {start_transistor} of the transistor settling "
+          f"{result['g_transistor']:.4f} and from period {start_model} of the model's {result['g_model']:.4f} "
           f"({result['gain_error_pct']:.1f} %); largest e[k] difference over {PERIODS} periods "
           f"{result['shape_error_pct']:.1f} % of the first error; final error {result['final_transistor'] * 1e12:+.2f} ps "
           f"on transistors, {result['final_model'] * 1e12:+.2f} ps in the model", flush=True)
@@ -121,7 +155,7 @@ def offline(corner, saved, fit_folder, parameters_path=None):
           f"{start:.4f} V at the first reference edge, step limit {step * 1e12:.2f} ps, {len(errors)} compared periods", flush=True)
     print("transistor e[k] (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[:12]))
     print("model e[k] (ps):      " + " ".join(f"{value * 1e12:.1f}" for value in model[:12]))
-    result = agreement(errors, model)
+    result = agreement(errors, model, settled_reach(parameters, waves))
     report(result, f"{corner}: ")
     print(f"model_error_pct = {result['model_error_pct']:.2f}")
     return result

@@ -57,16 +57,53 @@ def test_agreement_takes_the_worse_of_gain_and_shape_in_either_order():
     k = numpy.arange(50)
     model = 70e-12 * 0.91 ** k
     slower = 70e-12 * 0.94 ** k
-    result = compare.agreement(slower, model)
+    result = compare.agreement(slower, model, 80e-12)
     assert result["gain_error_pct"] == pytest.approx(100 * 0.03 / 0.09, rel=0.02)
     assert result["model_error_pct"] == max(result["gain_error_pct"], result["shape_error_pct"])
+    result = compare.agreement(model, slower, 80e-12)
+    assert result["gain_error_pct"] == pytest.approx(100 * 0.03 / 0.06, rel=0.02)
     larger = 100e-12 * 0.91 ** k
-    result = compare.agreement(larger, model)
+    result = compare.agreement(larger, model, 120e-12)
     assert result["gain_error_pct"] == pytest.approx(0, abs=0.5)
     assert result["shape_error_pct"] == pytest.approx(30, rel=0.02)
     assert result["model_error_pct"] == result["shape_error_pct"]
     with pytest.raises(FitError):
-        compare.agreement(model[:10], model)
+        compare.agreement(model[:10], model, 80e-12)
+    with pytest.raises(FitError):
+        compare.agreement(slower, model, 0.0)
+
+
+def settling(near_gain, far_gain, reach, first=-90e-12, final=-3e-12, periods=58):
+    """e[k] of a loop whose correction is near_gain e within reach of its final value and grows by far_gain beyond."""
+    errors = [first]
+    for _ in range(periods - 1):
+        offset = errors[-1] - final
+        inside = min(abs(offset), reach)
+        correction = numpy.sign(offset) * (near_gain * inside + far_gain * (abs(offset) - inside))
+        errors.append(errors[-1] - correction)
+    return numpy.array(errors)
+
+
+def test_agreement_tells_small_signal_gains_apart_behind_an_equal_far_gain():
+    print("two settlings from 87 ps out with far gain 0.09 and near gains 0.1135 and 0.0848 within 8 ps: g 34 % apart")
+    reach = 8e-12
+    strong, weak = settling(0.1135, 0.09, reach), settling(0.0848, 0.09, reach)
+    result = compare.agreement(weak, strong, reach)
+    assert result["g_transistor"] == pytest.approx(0.0848, rel=0.03)
+    assert result["g_model"] == pytest.approx(0.1135, rel=0.03)
+    assert result["gain_error_pct"] == pytest.approx(100 * (0.1135 - 0.0848) / 0.1135, rel=0.1)
+    assert result["model_error_pct"] > 20
+    reverse = compare.agreement(strong, weak, reach)
+    assert reverse["gain_error_pct"] == pytest.approx(100 * (0.1135 - 0.0848) / 0.0848, rel=0.1)
+
+    # Over the whole settling the far gain rules, and the two look alike
+    whole = [transfer.fit_decay(response)[0] for response in (strong, weak)]
+    assert abs(whole[0] - whole[1]) / whole[0] < 0.12
+    assert compare.agreement(strong, strong, reach)["model_error_pct"] == pytest.approx(0, abs=0.5)
+
+    # A response that never comes within the reach has no small-signal g
+    with pytest.raises(FitError):
+        compare.agreement(weak, strong, 0.01e-12)
 
 
 def test_mdll_counts_n_edges_and_settles():

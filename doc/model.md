@@ -32,7 +32,7 @@ The release comes (r − 1/4 + s)·T after the ring's Nth edge, about 0.35 T (88
 
 The detector has a latch for each input. The reference edge sets the up latch, and the fb edge sets the down latch when sel is high and pfd_en is high. Both latches reset an overlap time after the second one is set. The detector's offset is taken as a delay of one latch, so that the down latch sets at t_fb − offset against the up latch at t_ref. The pump then moves vctrl by
 
-    ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(offset − e)) / C_ctrl,
+    ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(e − offset)) / C_ctrl,
 
 with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give near the zero, over the current of the pump held on. It is about 1.4 at tt, because the detector cuts short the pulse of the latch that is set second (design failures), not because the pump carries more in a short pulse. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries about a fifth less than p would give. The pulse reach ρ is the skew from the zero at which the two straight lines of charge against skew meet, so the model gives the measured charge both near the zero and far from it. p, p_far and ρ are fitted at three levels of vctrl and interpolated between them. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
