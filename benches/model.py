@@ -1,5 +1,6 @@
 """Loop model bench"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -7,15 +8,15 @@ from pathlib import Path
 # This folder comes first on sys.path when a bench runs as a script, and its model.py would hide the model package
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
 
-import numpy
-
 from mdll import measure, spice
 from model import fit, noise, transfer
-from model.loop import Loop
-from model.parameters import REF_PERIOD, FitError
+from model.parameters import FitError
+from model.transfer import lock_vctrl
 
 COLD_STARTS = {12: "cold_12", 14: "cold_14", 16: "cold_16", 18: "cold_18"}
-TRIP = 0.2
+TEMPERATURES = (-40.0, 125.0)
+# The bandwidth's points next to the trips lie this far inside them, so the gain step of the probe stays inside too
+TRIP_INSET = 0.005
 JITTER_N = 16
 
 
@@ -36,14 +37,14 @@ def main():
     runner = logic_runner()
 
     # Fit the model to the block runs of this corner
-    parameters = fit.fit_corner(corner, folder, header, netlist)
+    parameters = fit.fit_corner(corner, folder, header, netlist, temperatures=TEMPERATURES)
     path = folder / "parameters.json"
     parameters.save(path)
     print(f"model parameters of {corner} written to {path}", flush=True)
 
     # Cold starts of the logic against the model
     results = runner.run(list(COLD_STARTS.values()), path, folder / "logic")
-    figures = []
+    figures, chosen = [], {}
     for n, case in COLD_STARTS.items():
         result = results.get(case, {})
         if result.get("lock_time_s") is not None:
@@ -62,16 +63,28 @@ def main():
                            f"{result.get('failures', 'no result')}")
         if not result.get("passed"):
             print(f"cold start at N {n} failed: {'; '.join(result.get('failures', []))}", flush=True)
-
-        # Bandwidth with that trim where the drift can take vctrl
-        for vctrl in (TRIP, parameters.vdd / 2, parameters.vdd - TRIP):
-            g = transfer.model_gain(parameters, band, trim, n, vctrl)
-            width = transfer.bandwidth(g)
-            print(f"bandwidth at N {n}, band {band}, trim {trim}, vctrl {vctrl:.3f} V: g {g:.4f}, bandwidth {width / 1e6:.3f} MHz", flush=True)
-            figures.append(("bandwidth_mhz", f"{width / 1e6:.4f}"))
-
+        chosen[n] = band, trim
     for name, value in figures:
         print(f"{name} = {value}")
+
+    # Bandwidth with the trim chosen at this corner, at each temperature where the drift can take it
+    temperatures = [parameters.temperature, *(other for other in TEMPERATURES if other != parameters.temperature)]
+    for n, (band, trim) in chosen.items():
+        for temperature in temperatures:
+            blocks = parameters.at(temperature)
+            lock = lock_vctrl(parameters, band, n, temperature, required=temperature == parameters.temperature)
+            points, inside = bandwidth_points(lock, blocks.vlow_trip, blocks.vhigh_trip)
+            if not inside:
+                where = "no vctrl from 0.15 V to vdd - 0.15 V" if lock is None else f"{lock:.3f} V"
+                print(f"N {n}, band {band} at {temperature:g} C: the lock vctrl ({where}) lies outside the trips "
+                      f"{blocks.vlow_trip:.3f} and {blocks.vhigh_trip:.3f} V, so the logic would relock there; "
+                      "the points inside the trips are taken", flush=True)
+            for label, vctrl in points:
+                g = transfer.model_gain(parameters, band, trim, n, vctrl, temperature)
+                width = transfer.bandwidth(g)
+                print(f"bandwidth at N {n}, {temperature:g} C, {label} {vctrl:.3f} V, band {band}, trim {trim} chosen at "
+                      f"{parameters.temperature:g} C: g {g:.4f}, {width / 1e6:.3f} MHz", flush=True)
+                print(f"bandwidth_mhz = {width / 1e6:.4f}", flush=True)
 
     # Estimate the random jitter at N = 16 with the band and trim of its cold start
     result = results.get(COLD_STARTS[JITTER_N], {})
@@ -92,17 +105,22 @@ def main():
     return 0
 
 
-def lock_vctrl(parameters, band, n):
-    """vctrl at which the model locks in the band given: N ring periods last the reference period plus the
-    injection lead and the detector's offset."""
-    loop = Loop(parameters)
-    grid = numpy.linspace(0.15, parameters.vdd - 0.15, 561)
-    frequencies = numpy.array([loop.frequency(band, vctrl) for vctrl in grid])
-    target = n / (REF_PERIOD + parameters.injection_lead + parameters.offset)
-    best = int(numpy.argmin(numpy.abs(frequencies - target)))
-    if abs(frequencies[best] / target - 1) > 0.005:
-        raise FitError(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.15 V and vdd - 0.15 V")
-    return float(grid[best])
+def bandwidth_points(lock, low_trip, high_trip, inset=TRIP_INSET):
+    """(label, vctrl) of the bandwidth's points, rising, and whether the lock vctrl lies within the trips.
+
+    The points are just inside each trip and the lock vctrl where it lies within them; a lock vctrl of None
+    lies outside.
+    """
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (low_trip, high_trip, inset)):
+        raise FitError(f"trips {low_trip!r} and {high_trip!r} with an inset of {inset!r}")
+    if not (0 < inset and low_trip + inset < high_trip - inset):
+        raise FitError(f"no vctrl lies {inset * 1e3:g} mV inside both trips {low_trip:.3f} and {high_trip:.3f} V")
+    inside = lock is not None and math.isfinite(lock) and low_trip <= lock <= high_trip
+    points = [(f"vlow trip + {inset * 1e3:g} mV", low_trip + inset)]
+    if inside:
+        points.append(("lock vctrl", float(lock)))
+    points.append((f"vhigh trip - {inset * 1e3:g} mV", high_trip - inset))
+    return points, inside
 
 
 if __name__ == "__main__":

@@ -952,6 +952,47 @@ def early_vctrl(table, band, vdd, n=16):
     return float(grid[numpy.argmin([abs(n * ring.period(band, v) - REF_PERIOD + SELECT_EARLY) for v in grid])])
 
 
+# Block figures at a temperature end
+def end_header(header, folder, temperature):
+    """A copy of the corner's header in a folder of its own, with its .temp line set to the temperature."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
+    lines = Path(header).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".temp"]
+    if len(found) != 1:
+        raise FitError(f"the header {header} holds {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temperature:g}"
+    copy = (folder / "header.spice").resolve()
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def spent_under(folder):
+    """ngspice CPU (s) of every run whose log lies in the folder or below it."""
+    prefix = str(Path(folder)) + os.sep
+    return sum(seconds for log_path, seconds in spice.CPU_SECONDS.items() if log_path.startswith(prefix))
+
+
+def fit_end(header, netlist, folder, vdd, cscale, temperature, pool):
+    """The pump, C_ctrl, detector, pulse gains, leakage and vmon trips at another temperature, by the corner's
+    own functions on a copy of its header."""
+    work = Path(folder) / f"end_{round(temperature)}c"
+    end = end_header(header, work, temperature)
+    log(f"blocks at {temperature:g} C, in {work.name}")
+    levels, up, down, c_ctrl = pump(end, netlist, work, vdd, pool)
+    overlap, offset, near_window, far_window = detector(end, netlist, work, vdd)
+    held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
+    pulse_gain, far_gain, pulse_reach = pulse_gains(end, netlist, work, vdd, cscale, c_ctrl, levels, held)
+    _, leak = leakage(end, netlist, work, vdd)
+    vlow_trip, vhigh_trip = vmon(end, netlist, work, vdd)
+    cpu = spent_under(work)
+    log(f"blocks at {temperature:g} C: {cpu / 60:.2f} minutes of ngspice CPU")
+    return dict(temperature=float(temperature), pump_up=up, pump_down=down, c_ctrl=c_ctrl, offset=offset, overlap=overlap,
+                near_window=near_window, far_window=far_window, pulse_gain=pulse_gain, far_gain=far_gain,
+                pulse_reach=pulse_reach, leakage=leak, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip), cpu
+
+
 def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
     """Run the block decks of one corner and return the fitted parameters."""
     folder = Path(folder)
@@ -959,6 +1000,9 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
     vdd, temperature, cscale = corner_values(corner, header)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"fit at {corner}: vdd {vdd:g} V, {temperature:g} C, cells from {netlist.name}")
+    others = [float(other) for other in temperatures or () if float(other) != temperature]
+    if temperatures and len(others) < len(temperatures):
+        log(f"fit at {corner}: {temperature:g} C is the corner's own temperature, so it is fitted once")
     with ThreadPoolExecutor(PARALLEL) as pool:
         ring_job = pool.submit(lock_table, header, netlist, folder, vdd, temperature)
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
@@ -971,12 +1015,23 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         vpre = spice.measures(text).get("vpre_level")
         if vpre is None:
             raise FitError("vpre: no level in the log")
+
+        # Fit the blocks again at each other temperature while the corner's ring runs
+        ends, end_cpu = [], {}
+        for other in others:
+            end, end_cpu[other] = fit_end(header, netlist, folder, vdd, cscale, other, pool)
+            ends.append(end)
         tables = [ring_job.result()]
         band, vctrl, period = lock_point(tables[0], 16 / REF_PERIOD, vdd)
         select_job = pool.submit(select_timing, header, netlist, folder, vdd, band, early_vctrl(tables[0], band, vdd))
         slowing = step_slowing(header, netlist, folder, vdd, band, vctrl, period)
-        for other in temperatures or ():
+        for other in others:
             tables.append(ring_table(header, netlist, folder, vdd, other, RING_BANDS_OTHER, f"ring_{round(other)}c", other=other))
+            names = [f"ring_{round(other)}c_probe", *(f"ring_{round(other)}c_b{code}" for code in RING_BANDS_OTHER)]
+            ring_cpu = sum(cpu_of(folder, name) for name in names)
+            end_cpu[other] += ring_cpu
+            log(f"temperature end {other:g} C: {end_cpu[other] / 60:.2f} minutes of ngspice CPU, "
+                f"{ring_cpu / 60:.2f} of them for the ring")
         noise = noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool)
         select_skew, release, injection_lead, release_lead, select_period = select_job.result()
         scale = core_scale(tables, band, early_vctrl(tables[0], band, vdd), select_period, slowing)
@@ -989,7 +1044,8 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
                       select_skew=select_skew, release=release, injection_lead=injection_lead, release_lead=release_lead, ring_step=RAMP_STEP, step_slowing=slowing,
                       reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, far_gain=far_gain, pulse_reach=pulse_reach, noise=noise,
-                      source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu, "ring_scale": scale})
+                      ends=ends, source=f"fitted at {corner} from schematic netlists",
+                      runs={"cpu_s": cpu, "ring_scale": scale, "end_cpu_s": {f"{other:g}": seconds for other, seconds in end_cpu.items()}})
 
 
 if __name__ == "__main__":

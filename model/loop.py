@@ -97,6 +97,7 @@ class Loop:
         self._grid_key = None
         self.comparison = None
         self.div = []
+        self._blocks_key = None
 
     # Temperature
     def set_temperature(self, celsius):
@@ -104,6 +105,15 @@ class Loop:
             raise FitError("the ring was fitted at one temperature only")
         self.temperature = float(celsius)
         self._grid_key = None
+
+    @property
+    def blocks(self):
+        """The pump, detector, leakage and vmon figures at the loop's temperature."""
+        key = self._blocks_key
+        if key is None or key[0] is not self.parameters or key[1] != self.temperature:
+            self._blocks = self.parameters.at(self.temperature)
+            self._blocks_key = (self.parameters, self.temperature)
+        return self._blocks
 
     def _ratio(self, ring, band, vctrl):
         """Period of another temperature's table over the corner's, at its own bands, straight between them."""
@@ -147,7 +157,7 @@ class Loop:
     # Pump
     def _slope(self, state, controls):
         """dvctrl/dt now (V/s)."""
-        p = self.parameters
+        p = self.blocks
         if controls.pre:
             return 0.0
         current = p.leak(state.vctrl)
@@ -205,7 +215,7 @@ class Loop:
         controls.check()
         if abs(error_offset) >= LOOKBACK:
             raise ValueError(f"error offset {error_offset:g} s is beyond a quarter reference period")
-        p = self.parameters
+        p = self.blocks
         start = self.index * REF_PERIOD
         ref_time = None
         if reference:
@@ -245,7 +255,7 @@ class Loop:
         state.events = tuple(sorted(state.events + ((time, kind),)))
 
     def _run(self, controls, stop, align=False, start=None):
-        p = self.parameters
+        p = self.blocks
         state = self.state
         n = controls.n
         skew = p.select_skew
@@ -289,7 +299,7 @@ class Loop:
             self._event(state, controls, kind, counting)
 
     def _event(self, state, controls, kind, counting):
-        p = self.parameters
+        p = self.blocks
         n = controls.n
         ring_period = 1 / self.frequency(controls.band, state.vctrl)
         if kind == "open":
@@ -369,7 +379,7 @@ class Loop:
         if state.ref_q and state.fb_q:
             state.far_reach = False
             state.events = tuple(event for event in state.events if event[1] != "reach")
-            self._schedule(state, state.time + self.parameters.overlap, "reset")
+            self._schedule(state, state.time + self.blocks.overlap, "reset")
 
     def _inject(self, state, controls, lead=0.0):
         """The reference edge, or the release, passes the mux: the select counter's origin moves to it."""

@@ -1,5 +1,6 @@
 """Fitted loop parameters"""
 
+import copy
 import dataclasses
 import json
 import math
@@ -10,6 +11,9 @@ import numpy
 REF_PERIOD = 4e-9
 BANDS = 64
 TRIMS = 16
+# Block figures fitted again at each temperature end, beside the ring
+END_FIELDS = ("pump_up", "pump_down", "c_ctrl", "offset", "overlap", "near_window", "far_window", "pulse_gain",
+              "far_gain", "pulse_reach", "leakage", "vlow_trip", "vhigh_trip")
 
 
 class FitError(ValueError):
@@ -171,6 +175,7 @@ class Parameters:
     far_gain: list = None        # the same beyond pulse_reach of the zero, at pump_vctrl
     pulse_reach: float = 5e-12   # s of skew either side of the zero that carry the pulse gain, or a list at pump_vctrl
     noise: dict = dataclasses.field(default_factory=dict)
+    ends: list = dataclasses.field(default_factory=list)   # {"temperature": C, and every END_FIELDS name}
     source: str = "hand-set"
     runs: dict = dataclasses.field(default_factory=dict)
 
@@ -210,6 +215,51 @@ class Parameters:
             raise FitError(f"far window {self.far_window!r}")
         if not self.rings:
             raise FitError("no ring table")
+        self.check_ends()
+
+    def check_ends(self):
+        """Every ring table away from the corner's temperature needs an end of block figures, each complete."""
+        if not isinstance(self.ends, list):
+            raise FitError(f"temperature ends {self.ends!r} are not a list")
+        wanted = sorted(table.temperature for table in self.rings[1:])
+        found = []
+        for end in self.ends:
+            if not isinstance(end, dict) or not isinstance(end.get("temperature"), (int, float)):
+                raise FitError(f"temperature end {end!r} gives no temperature")
+            missing = [name for name in END_FIELDS if name not in end]
+            if missing:
+                raise FitError(f"the end at {end['temperature']:g} C lacks {', '.join(missing)}")
+            unknown = set(end) - {"temperature", *END_FIELDS}
+            if unknown:
+                raise FitError(f"the end at {end['temperature']:g} C holds unknown {', '.join(sorted(unknown))}")
+            values = {name: tuple(end[name]) if name.endswith("_window") and isinstance(end[name], list) else end[name]
+                      for name in END_FIELDS}
+            try:
+                dataclasses.replace(self, **values, rings=self.rings[:1], ends=[])
+            except FitError as error:
+                raise FitError(f"the end at {end['temperature']:g} C: {error}") from None
+            except (TypeError, ValueError) as error:
+                raise FitError(f"the end at {end['temperature']:g} C holds a garbled figure: {error}") from None
+            found.append(float(end["temperature"]))
+        if sorted(found) != wanted:
+            raise FitError(f"ring tables at {wanted} C away from the corner, block figures at {sorted(found)} C")
+
+    # Block figures at a temperature, straight between the fitted ones
+    def at(self, celsius):
+        if not self.ends or celsius == self.temperature:
+            return self
+        points = sorted([(self.temperature, {name: getattr(self, name) for name in END_FIELDS})]
+                        + [(float(end["temperature"]), end) for end in self.ends], key=lambda point: point[0])
+        temperatures = [temperature for temperature, _ in points]
+        t = min(max(float(celsius), temperatures[0]), temperatures[-1])
+        i = min(max(int(numpy.searchsorted(temperatures, t)) - 1, 0), len(points) - 2)
+        (t0, low), (t1, high) = points[i], points[i + 1]
+        share = (t - t0) / (t1 - t0)
+        values = {name: blend(low[name], high[name], share) for name in END_FIELDS}
+        values["near_window"], values["far_window"] = tuple(values["near_window"]), tuple(values["far_window"])
+        moved = copy.copy(self)
+        moved.__dict__.update(values)
+        return moved
 
     # Ring at a temperature
     def ring_tables(self):
@@ -262,7 +312,11 @@ class Parameters:
             raise FitError(f"{path} gives a source of {source!r}")
         missing = required - data.keys()
         if "fitted" in source:
-            missing |= {name for name in names if data.get(name) is None}
+            # A set fitted at one temperature has no ends, and the ring tables decide whether it needs them
+            missing |= {name for name in names - {"ends"} if data.get(name) is None}
+            ends = data.get("ends") if isinstance(data.get("ends"), list) else []
+            missing |= {f"{name} at {end.get('temperature')} C" for end in ends if isinstance(end, dict)
+                        for name in END_FIELDS if name in end and end[name] is None}
         if missing:
             raise FitError(f"{path} lacks {', '.join(sorted(missing))}")
         try:
@@ -271,6 +325,20 @@ class Parameters:
             return cls(**{key: value for key, value in data.items() if key in names})
         except (TypeError, ValueError, AttributeError) as error:
             raise FitError(f"{path} holds a garbled parameter: {error}") from None
+
+
+def blend(low, high, share):
+    """low at share 0, high at share 1, straight between, element by element.
+
+    A window side that never flagged (None) at one temperature takes the nearer temperature's value.
+    """
+    if low is None or high is None:
+        return low if share < 0.5 else high
+    if isinstance(low, (list, tuple)) and isinstance(high, (list, tuple)) and len(low) == len(high) \
+            and any(item is None for item in (*low, *high)):
+        return [blend(a, b, share) for a, b in zip(low, high)]
+    value = (1 - share) * numpy.asarray(low, float) + share * numpy.asarray(high, float)
+    return value.tolist() if value.ndim else float(value)
 
 
 def nominal_ring(temperature, vdd=0.7):
@@ -303,4 +371,14 @@ def nominal(vdd=0.7):
         overlap=25e-12, offset=0.0, near_window=(20e-12, 20e-12), far_window=(30e-12, 30e-12),
         vpre=vdd / 2, vlow_trip=0.2, vhigh_trip=vdd - 0.2,
         reference_jitter=0.2e-12, ring_kappa=1e-9,
+        ends=[hand_end(-40.0, vdd), hand_end(125.0, vdd)],
         source="hand-set")
+
+
+def hand_end(temperature, vdd=0.7):
+    """The hand-set block figures, the same at every temperature."""
+    trims = range(TRIMS)
+    return dict(temperature=temperature, pump_up=[[6e-6 + 2e-6 * trim] * 3 for trim in trims],
+                pump_down=[[(6e-6 + 2e-6 * trim) * 1.01] * 3 for trim in trims], c_ctrl=1e-12, offset=0.0,
+                overlap=25e-12, near_window=(20e-12, 20e-12), far_window=(30e-12, 30e-12), pulse_gain=None,
+                far_gain=None, pulse_reach=5e-12, leakage=[0.1e-9, 0.0, -0.1e-9], vlow_trip=0.2, vhigh_trip=vdd - 0.2)

@@ -53,23 +53,32 @@ def fit_decay(errors, least=3):
     return 1 - ratio, float(final), float(amplitude)
 
 
-def locked_at(parameters, band, n, vctrl):
+def loop_at(parameters, temperature=None, **arguments):
+    """A loop at the temperature given, or at the corner's own."""
+    loop = Loop(parameters, **arguments)
+    if temperature is not None and temperature != parameters.temperature:
+        loop.set_temperature(temperature)
+    return loop
+
+
+def locked_at(parameters, band, n, vctrl, temperature=None):
     """A copy of the parameters whose loop locks at vctrl: N ring periods there last the reference period plus
     the injection lead and the detector's offset.
 
     Every ring table is scaled by one factor, as a temperature drift would move it, so the relative gain stays.
     """
     moved = copy.deepcopy(parameters)
-    scale = n / (REF_PERIOD + parameters.injection_lead + parameters.offset) / Loop(parameters).frequency(band, vctrl)
+    loop = loop_at(parameters, temperature)
+    scale = n / (REF_PERIOD + parameters.injection_lead + loop.blocks.offset) / loop.frequency(band, vctrl)
     for table in moved.rings:
         table.frequency = (numpy.asarray(table.frequency) * scale).tolist()
     return moved
 
 
-def settle(parameters, band, trim, n, vctrl, periods=SETTLING_PERIODS, seed=0):
+def settle(parameters, band, trim, n, vctrl, periods=SETTLING_PERIODS, seed=0, temperature=None):
     """e[k] of the model from the align step with vctrl given, noise left out; the first comparison is e[0]."""
     quiet = dataclasses.replace(parameters, reference_jitter=0.0, ring_kappa=0.0)
-    loop = Loop(quiet, seed=seed, vctrl=vctrl)
+    loop = loop_at(quiet, temperature, seed=seed, vctrl=vctrl)
     nsel = (n - 12) // 2
     base = Controls(band=band, trim=trim, nsel=nsel, inj_en=False, align=False, pfd_en=False, cal_up=False, cal_dn=False,
                     cnt_en=False, cnt_rst_n=True, pre=False, bias_en=True)
@@ -79,17 +88,34 @@ def settle(parameters, band, trim, n, vctrl, periods=SETTLING_PERIODS, seed=0):
     return numpy.array(errors)
 
 
-def model_gain(parameters, band, trim, n, vctrl):
+def model_gain(parameters, band, trim, n, vctrl, temperature=None):
     """g of the model's own response locked at vctrl, from two runs started a small step either side of it.
 
     The difference of their errors decays as (1 - g)^k with nothing of the settled error left in it, which
-    holds even where g is too small to settle within a run.
+    holds even where g is too small to settle within a run. The runs take the ring, pump and detector at the
+    temperature given, the corner's own by default.
     """
-    moved = locked_at(parameters, band, n, vctrl)
-    above = settle(moved, band, trim, n, vctrl + GAIN_STEP, GAIN_PERIODS + 1)
-    below = settle(moved, band, trim, n, vctrl - GAIN_STEP, GAIN_PERIODS + 1)
+    moved = locked_at(parameters, band, n, vctrl, temperature)
+    above = settle(moved, band, trim, n, vctrl + GAIN_STEP, GAIN_PERIODS + 1, temperature=temperature)
+    below = settle(moved, band, trim, n, vctrl - GAIN_STEP, GAIN_PERIODS + 1, temperature=temperature)
     difference = above - below
     if not numpy.all(numpy.isfinite(difference)) or numpy.any(difference == 0):
         raise FitError(f"the model missed a comparison while settling at {vctrl:.3f} V")
     ratios = difference[1:] / difference[:-1]
     return float(1 - numpy.median(ratios))
+
+
+def lock_vctrl(parameters, band, n, temperature=None, required=True):
+    """vctrl at which the model locks in the band given at the temperature given: N ring periods last the
+    reference period plus the injection lead and the detector's offset. None where no vctrl from 0.15 V to
+    vdd - 0.15 V reaches it, unless required."""
+    loop = loop_at(parameters, temperature)
+    grid = numpy.linspace(0.15, parameters.vdd - 0.15, 561)
+    frequencies = numpy.array([loop.frequency(band, vctrl) for vctrl in grid])
+    target = n / (REF_PERIOD + parameters.injection_lead + loop.blocks.offset)
+    best = int(numpy.argmin(numpy.abs(frequencies - target)))
+    if abs(frequencies[best] / target - 1) > 0.005:
+        if not required:
+            return None
+        raise FitError(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.15 V and vdd - 0.15 V")
+    return float(grid[best])

@@ -3,6 +3,7 @@
 import pytest
 
 from logic.tb import runner
+from model import transfer
 from model.parameters import nominal
 
 
@@ -14,6 +15,10 @@ def test_cold_start_and_failed_calibration(tmp_path):
     assert results["cold_16"]["passed"], results["cold_16"]["failures"]
     assert 0 < results["cold_16"]["lock_time_s"] < 4e-6
     assert results["cold_16"]["early_locks"] == 0
+    band, trim = results["cold_16"]["band"], results["cold_16"]["trim"]
+    expected = transfer.model_gain(nominal(), band, trim, 16, transfer.lock_vctrl(nominal(), band, 16))
+    print(f"g at the lock point {results['cold_16']['gain']:.4f} against {expected:.4f} from the model's transfer")
+    assert results["cold_16"]["gain"] == pytest.approx(expected, rel=0.05)
     assert results["cal_fail"]["passed"], results["cal_fail"]["failures"]
 
 

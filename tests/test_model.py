@@ -486,7 +486,8 @@ def test_end_guess_is_straight_between_the_ends():
 
 def fitted_file(path, **changes):
     """A fitted set as fit_corner writes it, saved to path, with changes to its JSON."""
-    parameters = dataclasses.replace(nominal(), pulse_gain=[1.4] * 3, far_gain=[1.1] * 3, pulse_reach=[5e-12] * 3,
+    gains = dict(pulse_gain=[1.4] * 3, far_gain=[1.1] * 3, pulse_reach=[5e-12] * 3)
+    parameters = dataclasses.replace(nominal(), **gains, ends=[{**end, **gains} for end in nominal().ends],
                                      source="fitted at tt from schematic netlists", runs={"cpu_s": 1.0})
     parameters.save(path)
     data = json.loads(path.read_text())

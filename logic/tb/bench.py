@@ -12,8 +12,9 @@ import numpy
 from cocotb.triggers import RisingEdge
 
 from logic.tb import measure
+from model import transfer
 from model.loop import Controls, Loop
-from model.parameters import REF_PERIOD as REFERENCE_PERIOD, Parameters
+from model.parameters import REF_PERIOD as REFERENCE_PERIOD, FitError, Parameters
 
 F_REF = 1 / REFERENCE_PERIOD
 LOCK_LIMIT_S = 4e-6
@@ -262,8 +263,24 @@ class Harness:
         n = 12 + 2 * self.controls["nsel"]
         return abs(observed.frequency / (n * F_REF) - 1) <= N_TOLERANCE
 
-    def probe_gain(self, periods=64, pulses=16):
-        """g at the logic's trim on a copy of the model, from exact counts around 16 cal_up pulses."""
+    def probe_gain(self):
+        """Small-signal g at the lock point with the logic's band and trim, at the loop's temperature.
+
+        Two quiet copies of the model start a small vctrl step either side of the lock point, inject and detect,
+        and the decay of the difference of their errors gives g. Locked, the lock point is the loop's own vctrl,
+        else the vctrl at which the band locks.
+        """
+        outputs, loop = self.controls, self.loop
+        n = 12 + 2 * outputs["nsel"]
+        if outputs["lock"]:
+            vctrl = self.observed.vctrl
+        else:
+            vctrl = transfer.lock_vctrl(loop.parameters, outputs["band"], n, loop.temperature)
+        return transfer.model_gain(loop.parameters, outputs["band"], outputs["trim"], n, vctrl, loop.temperature)
+
+    def cal_gain(self, periods=64, pulses=16):
+        """The gain that the cal pulses report at the logic's trim on a copy of the model, from exact counts around
+        16 cal_up pulses."""
         loop = copy.deepcopy(self.loop)
         outputs = self.controls
         idle = dict(band=outputs["band"], trim=outputs["trim"], nsel=outputs["nsel"], inj_en=False, align=False,
@@ -341,9 +358,10 @@ async def cold_start(dut, nsel):
     if harness.lock[-1]:
         lock_time = measure.lock_time(harness.lock, harness.release)
         case.result.update(lock_time_s=lock_time, band=harness.controls["band"], trim=harness.controls["trim"],
-                           gain=harness.probe_gain())
+                           gain=harness.probe_gain(), cal_gain=harness.cal_gain())
         harness.log(f"lock after {lock_time / 1e-6:.3f} us, band {harness.controls['band']}, "
-                    f"trim {harness.controls['trim']}, g {case.result['gain']:.4f}")
+                    f"trim {harness.controls['trim']}, g {case.result['gain']:.4f} at the lock point, "
+                    f"{case.result['cal_gain']:.4f} from the cal pulses")
         case.check(lock_time <= LOCK_LIMIT_S, f"lock time {lock_time / 1e-6:.3f} us within 4 us")
     await harness.run(300)
     case.check(not measure.falls(harness.lock), "lock holds for 300 periods")
@@ -462,7 +480,7 @@ async def temperature_ramp(dut):
     case.check(await harness.until_lock(), f"lock rises at {COLD} C within {LOCK_PERIODS} periods")
     await harness.run(100)
 
-    # Ramp the ring from its cold fit to its hot fit, probing g while locked
+    # Ramp the ring and blocks from their cold fit to their hot fit, probing the small-signal g while locked
     f_out = (12 + 2 * harness.controls["nsel"]) * F_REF
     error_limit = 10 ** (SPUR_LIMIT_DBC / 20) / f_out
     gains = []
@@ -478,10 +496,14 @@ async def temperature_ramp(dut):
             trips.append(harness.periods - 1)
             harness.log(f"vmon trips at {temperature:.1f} C, period {harness.periods - 1}")
         if outputs["lock"] and i % PROBE_PERIODS == 0:
-            gain = harness.probe_gain()
+            try:
+                gain = harness.probe_gain()
+            except FitError as error:
+                case.check(False, f"g at {temperature:.1f} C, vctrl {observed.vctrl:.3f} V could not be taken: {error}")
+                continue
             gains.append((temperature, gain))
-            harness.log(f"{temperature:.1f} C: g {gain:.4f}, vctrl {observed.vctrl:.3f} V, "
-                        f"error {observed.error / 1e-12:.2f} ps")
+            harness.log(f"{temperature:.1f} C: g {gain:.4f} at the lock point, trim {outputs['trim']}, "
+                        f"vctrl {observed.vctrl:.3f} V, error {observed.error / 1e-12:.2f} ps")
 
     # Judge the ramp
     case.result.update(vmon_trips=len(trips), gains=gains, locked_periods_outside=outside)
@@ -542,9 +564,9 @@ async def window_phase(dut):
                 break
         case.check(bool(outputs["pfd_en"]), f"phase {phase:.3f}: calibration ends with the detector on")
         if outputs["pfd_en"]:
-            gain = harness.probe_gain()
+            gain = harness.cal_gain()
             gains.append(gain)
-            harness.log(f"phase {phase:.3f}: trim {outputs['trim']}, g {gain:.4f}")
+            harness.log(f"phase {phase:.3f}: trim {outputs['trim']}, g {gain:.4f} from the cal pulses")
     if gains:
         worst, gain = measure.worst_gain_error(gains, TARGET_GAIN)
         case.result.update(gains=gains, worst_gain_error=worst)

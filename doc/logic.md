@@ -128,7 +128,7 @@ The cocotb testbench in `logic/tb/` closes the loop around the edge-by-edge mode
 | cal_fail | A pump at a tenth of its current (trim saturated) and a ring at half speed (band search outside its target): cal_fail set, injection off, lock never raised |
 | reference_loss_low, reference_loss_high | Reference stopped low or high for 40 periods: lock falls within 8 periods, inj_en and pfd_en clear, lock returns after the reference does |
 | register_write | Registers read back while locked, then a write to trim_preset: lock falls within 2 periods and returns |
-| temperature_ramp | Locked at -40 C, ramped to 125 C over 20 000 periods and held 2000: locked at the end, while locked the error within the spur limit (-35 dBc) and g from 0.05 to 0.14 at a probe every 1000 periods, and whenever the model's vctrl passes a fitted trip level while locked, lock falls within 4 periods and rises again |
+| temperature_ramp | Locked at -40 C, ramped to 125 C over 20 000 periods and held 2000, with the ring, pump, detector, leakage and trip levels each taken at the ramp's temperature: locked at the end, while locked the error within the spur limit (-35 dBc) and the small-signal g from 0.05 to 0.14 at a probe every 1000 periods, and whenever the model's vctrl passes a fitted trip level while locked, lock falls within 4 periods and rises again |
 | gaussian_error | 100 000 periods of 6 ps rms Gaussian reference error on a 4 ps offset after lock: lock never falls |
 | window_phase | Count window start swept over 8 phases of a ring period: g after calibration within 0.09 ± 20 % at every phase |
 | reference_step | Eight reference periods 50 ps short while locked: lock falls and rises again |
@@ -153,7 +153,7 @@ The cases below change the loop's mode in the middle of the sequence. The last c
 
 The cold starts cover the watchdog's arming (design review DR16). They passed before the repair too, because the old watchdog was armed only with injection on. No case can show a missing synchroniser on near, far, vlow or vhigh, because the testbench changes them 1 ns before a clock edge, never on one.
 
-Every case also checks that nsel never differs from its value in the last period with inj_en, pfd_en and lock all low while any of the three is high, and counts early locks. A lock rise is early when the model's error lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). The error at the rise is the mean of the last four periods up to it, because the model's error carries a random jitter of its own that says nothing about settling. g is measured on a copy of the model at the logic's trim, from exact counts of 64 periods around 16 cal_up pulses (512·g).
+Every case also checks that nsel never differs from its value in the last period with inj_en, pfd_en and lock all low while any of the three is high, and counts early locks. A lock rise is early when the model's error lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). The error at the rise is the mean of the last four periods up to it, because the model's error carries a random jitter of its own that says nothing about settling. g is the loop's small-signal gain at the lock point, at the model's temperature and with the logic's band and trim: two quiet copies of the model start 0.5 mV of vctrl either side of the lock point (the model's own vctrl while lock is high, else the band's lock vctrl), inject and detect, and g is taken from the decay of the difference of their errors, as for the bandwidth in the model guide. The cold starts record this g beside the gain that the cal pulses report, which is measured on a copy of the model from exact counts of 64 periods around 16 cal_up pulses (512·g). window_phase judges the cal pulses' gain, because it checks the calibration itself.
 
 To run cases yourself, call `logic.tb.runner.run(cases, parameters_path, folder, seed=0)` with a parameters file written by `model.parameters.Parameters.save`. It returns, for every case, `passed`, `early_locks`, `stale_n_periods`, its failures and, for a cold start, `lock_time_s`, `band`, `trim` and `gain`. Set `MDLL_TRACE=1` to log every change of the sequence, and `MDLL_RECORD=1` to write the controls of every period, so that a model run can be replayed without the logic.
 

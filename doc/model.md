@@ -96,6 +96,8 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 
 With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the corner's measured bands keep their shape at every temperature. Between tables the ratio is interpolated linearly in temperature.
 
+The pump currents, C_ctrl, the detector's offset, overlap and windows, the pulse gains, far gains and reach, the leakage and the vmon trip points are fitted again at each of those temperatures, by the same functions and decks as at the corner. Each temperature runs from a copy of the corner's header with its `.temp` line changed, in a folder of its own (`end_-40c`, `end_125c`), and the fit prints the ngspice CPU of each temperature, blocks and ring. A temperature equal to the corner's own is fitted once. The parameters file keeps these figures in `ends`, one entry a temperature, and a file whose ring tables reach a temperature away from the corner must hold an entry with every one of these figures there, or it is refused. The loop takes each figure at its temperature straight between the fitted temperatures, held at the nearest one beyond them. A window side that never flagged at one temperature (`None`) takes the value of the nearer temperature.
+
 ## Run time of the fit
 
 The fit runs in the model, loop and logic benches at their corners and again in two faults, about 15 times in a whole signoff run, so each block run is sized to what the fit takes from it. The table gives the ngspice CPU of each group of runs, with the number of runs in parentheses, from `signoff sim signoff/mdll.toml model --corner C` on the schematic netlists. The runs before the cut were made on commit efa3c8d, those after it on commit bff77b4 (tt, ss) and d2edb13 (ff, the same fit). MODEL_FIT_PARALLEL was 2 at tt and ff and 1 at ss. Note that the CPU of one run varies by a few percent with the load of the machine.
@@ -203,7 +205,7 @@ The bandwidth is that of the sampled phase-error transfer g·z⁻¹ / (1 − (1 
 
     cos(2π f₋₃ T_ref) = (1 + (1 − g)² − 2g²) / (2(1 − g)),
 
-so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the model's own settling: the ring tables are scaled by one factor, as a drift would move them, so that the loop locks exactly at the vctrl in question (N ring periods there last T_ref + λ_inj + offset), and the model settles after a 0.5 mV step of vctrl either side from the align step. The step keeps the errors within ρ of the zero, about 4 ps at tt, so that g is the small-signal gain with the pulse gain p. The model bench does this for each N, with the band and trim that the logic chose at lock, at vctrl = 0.2 V, vdd/2 and vdd − 0.2 V.
+so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the model's own settling: the ring tables are scaled by one factor, as a drift would move them, so that the loop locks exactly at the vctrl in question (N ring periods there last T_ref + λ_inj + offset), and the model settles after a 0.5 mV step of vctrl either side from the align step. The step keeps the errors within ρ of the zero, about 4 ps at tt, so that g is the small-signal gain with the pulse gain p. The model bench fits the corner with both temperature ends (−40 and 125 °C) and does this for each N, with the band and trim that the logic chose at lock at the corner's own temperature, at the corner's temperature and at each end. At each temperature the points lie 5 mV inside each fitted trip point, and at the lock vctrl of that band there, whose ring, pump and detector figures are taken at that temperature. Where the lock vctrl lies outside that temperature's trip points, the logic would relock there, so the bench prints that and keeps the two points inside the trips. Each `bandwidth_mhz` line follows a line that gives N, the temperature, the point, the band and the trim.
 
 ## Agreement with the transistor loop
 
