@@ -224,8 +224,11 @@ class Parameters:
         wanted = sorted(table.temperature for table in self.rings[1:])
         found = []
         for end in self.ends:
-            if not isinstance(end, dict) or not isinstance(end.get("temperature"), (int, float)):
+            if not isinstance(end, dict) or not isinstance(end.get("temperature"), (int, float)) \
+                    or not math.isfinite(end["temperature"]):
                 raise FitError(f"temperature end {end!r} gives no temperature")
+            if end["temperature"] == self.temperature or float(end["temperature"]) in found:
+                raise FitError(f"a second set of block figures at {end['temperature']:g} C")
             missing = [name for name in END_FIELDS if name not in end]
             if missing:
                 raise FitError(f"the end at {end['temperature']:g} C lacks {', '.join(missing)}")

@@ -88,6 +88,8 @@ def test_a_file_with_temperature_ends_must_hold_every_figure(tmp_path):
                lambda data: data["ends"][0].update(c_ctrl=-1e-12),
                lambda data: data["ends"].append({**data["ends"][0], "temperature": 60.0}),
                lambda data: data["ends"][0].pop("temperature"),
+               lambda data: data["ends"][0].update(temperature=25.0),
+               lambda data: data["ends"][0].update(temperature=125.0),
                lambda data: data.update(ends={"temperature": -40.0}))
     for change in changes:
         data = json.loads(json.dumps(saved))
