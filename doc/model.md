@@ -118,7 +118,7 @@ The fit runs in the model, loop and logic benches at their corners and again in 
 
 In these runs, made with the kit's model itself, the pulse runs at ff stopped in "timestep too small" at 2 ps and were run again at 1 ps, and the vmon run stopped at 5 ps and ran again at 3.3 ps, where it ran at 2.5 ps before with the same trip points. With the bounded model no run of the fit stopped at any corner in the CI run on commit 20dc013, where the fit took 3.7 to 5.1 minutes of CPU at a corner under the load of the whole run. Before the cut the stopped vmon run printed no CPU, though the whole fit counts it. The same select deck took 31.6 s at ss in the run on commit 2c050ff, so its 37.4 s here comes from the load.
 
-The logic bench fits at tt with the ring at −40 and 125 °C as well (`signoff sim signoff/mdll.toml logic`, MODEL_FIT_PARALLEL=1, on commit efa3c8d before the cut and 2c050ff after it, whose fit at tt runs the same decks as bff77b4). Its fit took 6.32 minutes of ngspice CPU before the cut and 4.52 after, of which the probe and the four ramps at each other temperature take 86 s in both. The whole bench took 492 s of CPU before and 385 s after, and its cases gave the same results: eleven of twelve pass, and temperature_ramp misses with 8 of 22 probes of g outside 0.05 to 0.14 (9 before).
+The logic bench fits at tt with the ring at −40 and 125 °C as well (`signoff sim signoff/mdll.toml logic`, MODEL_FIT_PARALLEL=1, on commit efa3c8d before the cut and 2c050ff after it, whose fit at tt runs the same decks as bff77b4). Its fit took 6.32 minutes of ngspice CPU before the cut and 4.52 after, of which the probe and the four ramps at each other temperature take 86 s in both. The whole bench took 492 s of CPU before and 385 s after, and its cases gave the same results: eleven of twelve pass, and temperature_ramp misses with 8 of 22 probes of g outside 0.05 to 0.14 (9 before). With the blocks fitted at both ends as well, the logic bench's fit took 10.14 minutes of ngspice CPU and the whole bench 785 s (`signoff sim signoff/mdll.toml logic --corner tt -j 2` on commit ad85577), against 9.2 minutes for the whole bench in the CI run on commit cfd3182.
 
 These runs were cut:
 
@@ -207,6 +207,15 @@ The bandwidth is that of the sampled phase-error transfer g·z⁻¹ / (1 − (1 
 
 so g = 0.05, 0.09 and 0.14 give 2.0, 3.8 and 6.0 MHz. g itself is taken from the model's own settling: the ring tables are scaled by one factor, as a drift would move them, so that the loop locks exactly at the vctrl in question (N ring periods there last T_ref + λ_inj + offset), and the model settles after a 0.5 mV step of vctrl either side from the align step. The step keeps the errors within ρ of the zero, about 4 ps at tt, so that g is the small-signal gain with the pulse gain p. The model bench fits the corner with both temperature ends (−40 and 125 °C) and does this for each N, with the band and trim that the logic chose at lock at the corner's own temperature, at the corner's temperature and at each end. At each temperature the points lie 5 mV inside each fitted trip point, and at the lock vctrl of that band there, whose ring, pump and detector figures are taken at that temperature. Where the lock vctrl lies outside that temperature's trip points, the logic would relock there, so the bench prints that and keeps the two points inside the trips. Each `bandwidth_mhz` line follows a line that gives N, the temperature, the point, the band and the trim.
 
+The tests in `tests/test_model_temperature.py` check the temperature ends and the bandwidth's points:
+
+| Test | Known answer |
+|---|---|
+| `test_block_figures_follow_the_temperature_straight_between_the_fits` | a pump scaled by 0.6 at −40 °C and 1.2 at 125 °C (and the reverse, with the ends listed in either order) gives the corner's figures at 25 °C, the halfway values at −7.5 and 75 °C, and each end's figures at and beyond it, for the pump, C_ctrl, offset and trips |
+| `test_loop_takes_the_pump_at_its_temperature` | with the pump at 1.5 times at 125 °C and 0.6 times at −40 °C, the model's g is 1.5 and 0.6 times the corner's within 5 % |
+| `test_a_file_with_temperature_ends_must_hold_every_figure`, `test_a_fitted_file_needs_the_ends_pulse_gains` | an end without a pump table, a trip, the reach or the leakage, a missing or extra end, a garbled table, or a fitted end without pulse gains is refused |
+| `test_lock_vctrl_at_each_temperature`, `test_bandwidth_points_inside_the_trips` | the lock vctrl moves down where the ring is faster and up where it is slower and meets N·f_ref there, with an end's own offset; the points lie 5 mV inside each trip, with the lock vctrl only where it lies within them |
+
 ## Agreement with the transistor loop
 
 The loop bench fits the model at its corner and starts it from the main run's preset state: N = 16, the preset band and trim, vctrl 10 mV off the lock point and the align step, with pfd_en one period after inj_en. Both settling responses are taken relative to their own final values. model_error_pct is the larger of the difference of their fitted g, as a share of the model's, and the largest difference of e[k] over the first 40 periods, as a share of the transistor loop's first error.
@@ -260,6 +269,37 @@ The model bench ran at tt with the logic testbench's runner (cold starts in Icar
 The model bench was run again at tt (`signoff sim signoff/mdll.toml model --corner tt`, schematic netlists of this build) with the fit as it now stands, one ngspice run at a time. The fit took 4.84 minutes of ngspice CPU, against 3.05 in the CI run on 3ba2cba, for the lock bands, the select run and the two step runs. Every N locked in 1.956 to 1.992 µs with the same bands and trims as in the table above. The bandwidth at vdd/2 is 6.42, 6.47, 5.26 and 5.29 MHz for N = 12, 14, 16 and 18 (g 0.149, 0.150, 0.124, 0.124), and 0.60 to 1.20 MHz at the trip points. The random jitter estimate at N = 16 is 0.316 ps.
 
 The model bench was run once more at tt on commit e045579 (`signoff sim signoff/mdll.toml model --corner tt`, schematic netlists of this build, two ngspice runs at a time), with the noise terms in `model/sources.py`, the fitted pulse reach and the jitter estimate at the cold start's band and trim. The fit took 5.06 minutes of ngspice CPU. The fitted reach is 15.3, 9.4 and 8.7 ps at 0.2 V, vdd/2 and vdd − 0.2 V, against the 5 ps that was set by hand before, with pulse gains of 1.28, 1.51 and 1.36 and far gains of 1.06, 1.06 and 1.05. Every N locked in 1.956 to 1.988 µs with the bands and trims of the table above. The bandwidth at vdd/2 is 6.73, 6.79, 5.51 and 5.54 MHz for N = 12, 14, 16 and 18, and 0.61 to 1.52 MHz at the trip points. The ISF's shifts were 197 fs rms against a standard error of 3.6 fs from the scatter of the edges. With band 14 and trim 2 of the cold start at N = 16, at 0.351 V (g = 0.128), the random jitter estimate is 0.313 ps, of which the reference takes 0.197 ps, the ring's white noise 0.219 ps, its flicker 0.002 ps and the pump 0.106 ps.
+
+The model bench was run at tt on commit 189b1fb (`signoff sim signoff/mdll.toml model --corner tt -j 2`, schematic netlists of this build, two ngspice runs at a time), with the ring, pump and detector fitted at −40 and 125 °C as well as at 25 °C. Every N locked in 1.952 to 1.972 µs with trim 3, in bands 25, 19, 14 and 11. The lock vctrl lay inside the trip points at every temperature, so each N has nine points. The table gives the bandwidth and g at each, all with the trim chosen at 25 °C. 29 of the 36 values lie outside 2 to 6 MHz. At the lock vctrl g stays within 0.118 to 0.157 at every temperature, above 0.14 at 25 and −40 °C, because the calibration pulses carry the held current while the comparisons near vdd/2 carry 1.5 to 1.7 times its charge per ps of skew. Next to the trip points the loop gain collapses when cold: 5 mV inside vlow it falls from g = 0.097 at 125 °C to 0.028 at 25 °C and 0.006 at −40 °C.
+
+| N | Temperature | 5 mV inside vlow (0.202 V) | at the lock vctrl | 5 mV inside vhigh (0.492 V) |
+|---|---|---|---|---|
+| 12 | 25 °C | 1.15 MHz (g 0.029) | 0.352 V: 6.33 MHz (g 0.147) | 1.00 MHz (g 0.025) |
+| 12 | −40 °C | 0.25 MHz (g 0.006) | 0.339 V: 6.67 MHz (g 0.154) | 0.81 MHz (g 0.020) |
+| 12 | 125 °C | 4.07 MHz (g 0.097) | 0.365 V: 5.73 MHz (g 0.134) | 1.33 MHz (g 0.033) |
+| 14 | 25 °C | 1.13 MHz (g 0.028) | 0.351 V: 6.44 MHz (g 0.149) | 1.01 MHz (g 0.025) |
+| 14 | −40 °C | 0.25 MHz (g 0.006) | 0.339 V: 6.76 MHz (g 0.156) | 0.82 MHz (g 0.020) |
+| 14 | 125 °C | 4.05 MHz (g 0.097) | 0.364 V: 5.87 MHz (g 0.137) | 1.34 MHz (g 0.033) |
+| 16 | 25 °C | 1.13 MHz (g 0.028) | 0.346 V: 6.81 MHz (g 0.157) | 1.00 MHz (g 0.025) |
+| 16 | −40 °C | 0.25 MHz (g 0.006) | 0.335 V: 6.71 MHz (g 0.155) | 0.81 MHz (g 0.020) |
+| 16 | 125 °C | 4.03 MHz (g 0.096) | 0.357 V: 6.34 MHz (g 0.147) | 1.33 MHz (g 0.033) |
+| 18 | 25 °C | 1.13 MHz (g 0.028) | 0.355 V: 6.22 MHz (g 0.144) | 0.99 MHz (g 0.025) |
+| 18 | −40 °C | 0.26 MHz (g 0.006) | 0.341 V: 6.64 MHz (g 0.153) | 0.81 MHz (g 0.020) |
+| 18 | 125 °C | 4.00 MHz (g 0.096) | 0.376 V: 5.02 MHz (g 0.118) | 1.32 MHz (g 0.033) |
+
+The block figures of that fit at each temperature are below. The vmon run samples its ramp once a reference period, 7 mV apart, so its trip points resolve only to that step, and they moved by less than it. The random jitter estimate at N = 16 (band 14, trim 3, 0.346 V, g = 0.156) is 0.540 ps, of which the pump takes 0.473 ps.
+
+| Figure | −40 °C | 25 °C | 125 °C |
+|---|---|---|---|
+| pump up at vdd/2 | 4.31 µA + 1.52 µA × trim | 5.86 µA + 2.03 µA × trim | 8.94 µA + 2.88 µA × trim |
+| C_ctrl | 1.007 pF | 1.007 pF | 1.007 pF |
+| pulse gain at 0.2 V, vdd/2, vdd − 0.2 V | 1.30, 1.54, 1.37 | 1.41, 1.56, 1.39 | 1.54, 1.66, 1.53 |
+| pulse reach at 0.2 V, vdd/2, vdd − 0.2 V | 15.4, 11.0, 9.2 ps | 10.1, 9.5, 7.8 ps | 8.4, 7.2, 5.3 ps |
+| near window | −23.8 to 23.8 ps | −26.3 to 23.8 ps | −28.7 to 26.2 ps |
+| offset, overlap | −0.30 ps, 19.5 ps | −0.15 ps, 20.6 ps | +0.32 ps, 21.1 ps |
+| vlow, vhigh trip points | 0.1974 V, 0.4974 V | 0.1974 V, 0.4974 V | 0.1974 V, 0.4974 V |
+
+The fit took 11.12 minutes of ngspice CPU, against 4.8 minutes without the temperature ends: 3.49 minutes for −40 °C (2.33 for the blocks, 1.16 for the ring) and 2.24 minutes for 125 °C (1.16 and 1.08). The whole bench took 677 s of CPU and 499 s of wall time.
 
 With C_ctrl entered as 10 pF in cp.sch, the capacitance run reads 10.0 pF, and at N = 16, band 14, trim 2 and tt the bandwidth falls from 4.64 to 0.45 MHz at vdd/2. The logic was not run against the faulty fit.
 
