@@ -128,7 +128,7 @@ The cocotb testbench in `logic/tb/` closes the loop around the edge-by-edge mode
 | cal_fail | A pump at a tenth of its current (trim saturated) and a ring at half speed (band search outside its target): cal_fail set, injection off, lock never raised |
 | reference_loss_low, reference_loss_high | Reference stopped low or high for 40 periods: lock falls within 8 periods, inj_en and pfd_en clear, lock returns after the reference does |
 | register_write | Registers read back while locked, then a write to trim_preset: lock falls within 2 periods and returns |
-| temperature_ramp | Locked at -40 C, ramped to 125 C over 20 000 periods and held 2000: locked at the end, while locked the error within the spur limit (-35 dBc) and g from 0.05 to 0.14 at a probe every 1000 periods, and whenever the model's vctrl passes a fitted trip level while locked, lock falls within 4 periods and rises again |
+| temperature_ramp | Locked at -40 C, ramped to 125 C over 20 000 periods and held 2000, with the ring, pump, detector, leakage and trip levels each taken at the ramp's temperature: locked at the end, while locked the error within the spur limit (-35 dBc) and the small-signal g from 0.05 to 0.14 at a probe every 1000 periods, and whenever the model's vctrl passes a fitted trip level while locked, lock falls within 4 periods and rises again |
 | gaussian_error | 100 000 periods of 6 ps rms Gaussian reference error on a 4 ps offset after lock: lock never falls |
 | window_phase | Count window start swept over 8 phases of a ring period: g after calibration within 0.09 ± 20 % at every phase |
 | reference_step | Eight reference periods 50 ps short while locked: lock falls and rises again |
@@ -153,7 +153,7 @@ The cases below change the loop's mode in the middle of the sequence. The last c
 
 The cold starts cover the watchdog's arming (design review DR16). They passed before the repair too, because the old watchdog was armed only with injection on. No case can show a missing synchroniser on near, far, vlow or vhigh, because the testbench changes them 1 ns before a clock edge, never on one.
 
-Every case also checks that nsel never differs from its value in the last period with inj_en, pfd_en and lock all low while any of the three is high, and counts early locks. A lock rise is early when the model's error lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). The error at the rise is the mean of the last four periods up to it, because the model's error carries a random jitter of its own that says nothing about settling. g is measured on a copy of the model at the logic's trim, from exact counts of 64 periods around 16 cal_up pulses (512·g).
+Every case also checks that nsel never differs from its value in the last period with inj_en, pfd_en and lock all low while any of the three is high, and counts early locks. A lock rise is early when the model's error lies more than 2 ps from the final error of the locked stretch that it starts (the median of the stretch's last 32 errors). The error at the rise is the mean of the last four periods up to it, because the model's error carries a random jitter of its own that says nothing about settling. g is the loop's small-signal gain at the lock point, at the model's temperature and with the logic's band and trim: two quiet copies of the model start 0.5 mV of vctrl either side of the lock point (the model's own vctrl while lock is high, else the band's lock vctrl), inject and detect, and g is taken from the decay of the difference of their errors, as for the bandwidth in the model guide. The cold starts record this g beside the gain that the cal pulses report, which is measured on a copy of the model from exact counts of 64 periods around 16 cal_up pulses (512·g). window_phase judges the cal pulses' gain, because it checks the calibration itself.
 
 To run cases yourself, call `logic.tb.runner.run(cases, parameters_path, folder, seed=0)` with a parameters file written by `model.parameters.Parameters.save`. It returns, for every case, `passed`, `early_locks`, `stale_n_periods`, its failures and, for a cold start, `lock_time_s`, `band`, `trim` and `gain`. Set `MDLL_TRACE=1` to log every change of the sequence, and `MDLL_RECORD=1` to write the controls of every period, so that a model run can be replayed without the logic.
 
@@ -177,3 +177,7 @@ No cold start passed the preset step twice, so the watchdog armed from the gain 
 One case failed and stays in as a listed miss. In that first run reference_loss_low failed too: after the reference returned, the acquisition check counted 1004 with the model's ring at 3.9995 GHz, where 64 periods hold 1024 ring periods, because the model's cycle count dropped a ring edge whenever its step to an event landed a rounding error short of that edge. The model was mended (design failures, "Model: a count window lost ring edges"), and in a second run of the bench on commit 982e71c, with the model's fitted pulse reach and the shorter fit, reference_loss_low and every other case passed except the one below, with `failures = 1`, `early_locks = 0` and `unknown_outputs = 0` in 538 s of CPU (the fit's share of it under the load of a second bench run alongside). With the deliberate test bug `fault_lock_count` applied to a copy, the same bench printed `early_locks = 1`.
 
 - temperature_ramp: locked at -40 C with g = 0.083, the loop keeps its trim while the ring warms, and the ring's gain falls with temperature at an almost constant vctrl (0.353 to 0.386 V), so g drops below 0.05 between the probes at 59 and 67 C and reaches 0.036 at 125 C while lock stays high (9 of 22 probes outside 0.05 to 0.14 in the first run, 8 in the second). vctrl never reached a vmon trip level on this ramp, so the crossing check had nothing to judge and no retrim happened. The error stayed within the spur limit (4.4 ps at 4 GHz) in every locked period. The logic would need a retrim while locked, or the ring a flatter gain over temperature, to hold the bandwidth row across the ramp.
+
+In the run of `signoff sim signoff/mdll.toml logic --corner tt -j 2` on commit ad85577 (seed 0), the model takes the pump, detector, leakage and trip levels at the ramp's temperature as well as the ring, fitted at -40, 25 and 125 C, and temperature_ramp judges the small-signal g at the lock point. The bench printed `failures = 1`, `early_locks = 0` and `unknown_outputs = 0`, and took 785 s of CPU and 633 s of wall time, of which the fit took 10.14 minutes of ngspice CPU (3.33 for -40 C, 2.53 for 125 C) and temperature_ramp 70 s. The cold starts locked in 1.952 to 1.972 µs with trim 3 in bands 25, 19, 14 and 11, with g at the lock point 0.147, 0.149, 0.157 and 0.145, where the cal pulses report 0.092, because the comparisons carry about 1.5 times the held current's charge per ps near vdd/2. window_phase judges the cal pulses' gain and passed.
+
+- temperature_ramp: locked at -40 C with trim 3 and g = 0.149 at the lock point. g then falls as the ramp warms, to 0.139 at 26 C and 0.109 at 125 C, while vctrl moves from 0.345 to 0.384 V. The pump's current at trim 3 doubles over the ramp (about 9 to 18 µA at vdd/2), so the ring's gain at the lock point falls faster than the pump's current rises. The 8 probes from -40 to 17.7 C lie above 0.14, and none lies below 0.05. vctrl reached no vmon trip level, the error stayed within the spur limit (4.45 ps) in every locked period, and lock held to the end. The case fails and stays a failure of logic_bench. g changed by a factor of 1.37 over the ramp, well within the 2.8 between 0.05 and 0.14, so the miss comes from the level that the calibration sets from its pulses and not from the drift.
