@@ -79,10 +79,10 @@ def main():
     results = {}
     parameters_path = folder / "parameters_tt.json"
     try:
-        from model.fit import fit_corner
+        from model import cache
         header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        fit_corner("tt", folder, header=header and Path(header), netlist=netlist and Path(netlist),
-                   temperatures=(-40, 125)).save(parameters_path)
+        cache.fit_corner("tt", folder, header=header and Path(header), netlist=netlist and Path(netlist),
+                         temperatures=cache.ENDS).save(parameters_path)
         print(f"logic: model fitted at tt, parameters in {parameters_path.name}")
     except Exception as error:  # a fit that cannot run leaves every case unrun
         print(f"logic: the model fit stopped: {type(error).__name__}: {error}")

@@ -13,7 +13,7 @@ import numpy
 
 from mdll import loop, measure, spice
 from mdll.loop import after_restart, edges, ring_errors
-from model import compare, fit
+from model import cache, compare
 from model.parameters import FitError
 
 SETTLED = 20
@@ -173,7 +173,7 @@ def locked_run(named, results, vdd, folder):
 def model_agreement(run, waves, header, netlist, folder, vdd):
     """The model fitted to this corner's block runs, started from the main run's preset state, against its settling."""
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
-    parameters = fit.fit_corner(corner, Path(folder) / "model", header, netlist)
+    parameters = cache.fit_corner(corner, Path(folder) / "model", header, netlist, temperatures=cache.ENDS)
     _, errors = ring_errors(run, waves, vdd)
     model = compare.model_response(parameters, run.n, run.band, run.trim, compare.start_vctrl(waves), len(errors),
                                    compare.run_step(waves))

@@ -9,12 +9,11 @@ from pathlib import Path
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
 
 from mdll import measure, spice
-from model import fit, noise, transfer
+from model import cache, noise, transfer
 from model.parameters import FitError
 from model.transfer import lock_vctrl
 
 COLD_STARTS = {12: "cold_12", 14: "cold_14", 16: "cold_16", 18: "cold_18"}
-TEMPERATURES = (-40.0, 125.0)
 # The bandwidth's points next to the trips lie this far inside them, so the gain step of the probe stays inside too
 TRIP_INSET = 0.005
 JITTER_N = 16
@@ -37,7 +36,7 @@ def main():
     runner = logic_runner()
 
     # Fit the model to the block runs of this corner
-    parameters = fit.fit_corner(corner, folder, header, netlist, temperatures=TEMPERATURES)
+    parameters = cache.fit_corner(corner, folder, header, netlist, temperatures=cache.ENDS)
     path = folder / "parameters.json"
     parameters.save(path)
     print(f"model parameters of {corner} written to {path}", flush=True)
@@ -68,7 +67,7 @@ def main():
         print(f"{name} = {value}")
 
     # Bandwidth with the trim chosen at this corner, at each temperature where the drift can take it
-    temperatures = [parameters.temperature, *(other for other in TEMPERATURES if other != parameters.temperature)]
+    temperatures = [parameters.temperature, *(other for other in cache.ENDS if other != parameters.temperature)]
     for n, (band, trim) in chosen.items():
         for temperature in temperatures:
             blocks = parameters.at(temperature)

@@ -11,6 +11,8 @@ from model.parameters import Parameters
 FOLDER = kit.ROOT / "build" / "fit_cache"
 # Everything a fit reads besides its header and netlist
 SOURCES = ("model/*.py", "mdll/*.py", "spice/*.spice")
+# Temperature ends of every bench's fit, so that the model, loop and logic benches share one fit a corner
+ENDS = (-40.0, 125.0)
 
 
 def deck_text(path):
@@ -21,7 +23,7 @@ def deck_text(path):
 def key(corner, header, netlist, temperatures):
     """Hash of what decides a fit: corner, header, cell netlist, temperature ends and the code that fits."""
     digest = hashlib.sha256()
-    digest.update(f"{corner}\n{tuple(temperatures or ())}\n".encode())
+    digest.update(f"{corner}\n{tuple(float(value) for value in temperatures or ())}\n".encode())
     for path in (header, netlist):
         digest.update(deck_text(path).encode() if path else b"kit corner header and build/netlists\n")
     if not header or not netlist:
