@@ -1,5 +1,6 @@
 """Detector and pump comparison decks"""
 
+import dataclasses
 import functools
 import re
 from pathlib import Path
@@ -17,6 +18,12 @@ FIRST_EDGE = 0.35e-9
 GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
 SPACING = 0.4e-9
 SETTLED = 0.2e-9        # the detector's pulses end within about 100 ps of the later edge at ss
+# With the core's loads on vctrl the comparisons lie twice as far apart, and vctrl is read 300 ps after each
+# centre, before the next comparison's first ring edge and the reference's fall. At 0.4 ns the replicas' control
+# gates were still moving at each reading, by an amount that followed the next skew, and the charge per ps near
+# the zero read 0.94 in place of 1.40 at tt, 0.2 V.
+LOADED_SPACING = 0.8e-9
+LOADED_READ = 0.3e-9
 # Two comparisons 10 ps apart around the expected zero. The net charge is linear in the skew while both
 # pulses overlap, so the zero comes from the straight line through them, inside the pair or not.
 SKEWS_PS = (-5.0, 5.0)
@@ -118,9 +125,45 @@ def complement(points):
     return [(t, "{vdd}" if v == 0 else 0) for t, v in points]
 
 
-def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SHUNT, first_iteration=True, nodeset=True):
-    """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias."""
-    centres = [FIRST_EDGE + SPACING * k for k in range(len(skews))]
+@dataclasses.dataclass(frozen=True)
+class CoreLoads:
+    """The core's loads on vctrl for a comparison deck, from the plain cells of netlist."""
+    netlist: str
+
+
+def core_load_lines():
+    """The ring's cell2, the select counter's six replica stages and vmon on vctrl, as the core connects them.
+
+    The ring is held: cells 3, 4 and 1 switch with each compared edge, and cell2 and the replica stages keep
+    their levels. In the core every stage returns its control gate's charge within each ring cycle, so over a
+    reference period it adds its gate capacitance to C_ctrl and no charge. A ring that ran here would keep no
+    phase to the comparisons, so the vctrl readings would catch its stages part way through an edge, and its
+    edges would set the time step of the whole run. A held stage's gate charge does not depend on the band, so no
+    bank is placed.
+    """
+    stages = [("low", "high", "ring2_p", "ring2_n")]
+    stages += [("high", "low", "chain1_p", "chain1_n")]
+    stages += [(f"chain{k}_p", f"chain{k}_n", f"chain{k + 1}_p", f"chain{k + 1}_n") for k in range(1, 6)]
+    return [
+        "",
+        "* core loads on vctrl, held: the ring's cell2 and the select counter's replica half ring",
+        *[f"Xheld{index} vdd vss vctrl {in_p} {in_n} {out_p} {out_n} delay_cell" for index, (in_p, in_n, out_p, out_n) in enumerate(stages)],
+        *[f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}" for stage in stages for node in stage[2:]],
+        "",
+        "* vmon on ref_clk and vctrl",
+        "Xvmon vdd vss ref_clk vctrl vlow vhigh vmon",
+        "Cvlow vlow 0 {1f*cscale}",
+        "Cvhigh vhigh 0 {1f*cscale}",
+    ]
+
+
+def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SHUNT, first_iteration=True, nodeset=True, loads=None):
+    """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias.
+
+    With loads (CoreLoads), the replicas and the core's other loads sit on vctrl, which C_ctrl alone holds.
+    """
+    spacing, read = pacing(loads)
+    centres = [FIRST_EDGE + spacing * k for k in range(len(skews))]
     ring = [centre + skew * 1e-12 for centre, skew in zip(centres, skews)]
     edge = 20e-12
 
@@ -132,7 +175,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     ring_points = [(0.0, 0)]
     for start, width in drive:
         ring_points += [(start - edge / 2, 0), (start + edge / 2, "{vdd}"), (start + width - edge / 2, "{vdd}"), (start + width + edge / 2, 0)]
-    stop = centres[-1] + SETTLED + 20e-12
+    stop = centres[-1] + read + 20e-12
 
     # lead the drives by the delays of the replicas and of refbuf, and the windows by their driver
     ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
@@ -141,24 +184,27 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "Detector and pump: net charge against ring skew",
         f".include {header}",
         f".include {cells}",
+        *([f".include {loads.netlist}"] if loads else []),
         "",
         "* supply",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "",
         "* reference, 50 ohm source with 50 ps edges; ref_clk loaded by the monitor clock and 3 fF of logic",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {SPACING / 2 - REF_EDGE:.4e} {SPACING:.1e})",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {spacing / 2 - REF_EDGE:.4e} {spacing:.1e})",
         "Rref ref_src ref_in 50",
         f"Xrefbuf vdd vss ref_in ref_p ref_n ref_clk {names['refbuf']}",
-        "Nref_mon_p ref_mon ref_clk vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Nref_mon_n ref_mon ref_clk vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Cref_mon ref_mon 0 {0.5f*cscale}",
+        *([] if loads else [
+            "Nref_mon_p ref_mon ref_clk vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Nref_mon_n ref_mon ref_clk vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Cref_mon ref_mon 0 {0.5f*cscale}"]),
         "Cref_logic ref_clk 0 {3f*cscale}",
         "",
         "* ring edge: drivers, then replicas of cell3 and cell4",
-        "* The replicas toggle twice a comparison, not periodically as the ring does, and through their control",
-        "* gates that pulled about 30 aC a comparison from vctrl, so they take their own source at the same level.",
-        f"Vcell vcell 0 {vctrl}",
+        *([] if loads else [
+            "* The replicas toggle twice a comparison, not periodically as the ring does, and through their control",
+            "* gates that pulled about 30 aC a comparison from vctrl, so they take their own source at the same level.",
+            f"Vcell vcell 0 {vctrl}"]),
         f"Vring_p ring_src_n 0 pwl({pwl(complement(ring_points))})",
         f"Vring_n ring_src_p 0 pwl({pwl(ring_points)})",
         "Ndrive_pp drive_p ring_src_n vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n",
@@ -200,6 +246,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
           ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
            "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")],
         "",
+        *([*core_load_lines(), ""] if loads else []),
         f".ic v(vctrl)={vctrl}",
         *(["* start the detector's latches from reset: the operating point at ff finds no other way",
             ".nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(xpfd.rst)={vdd} v(up)=0 v(dn)=0"] if nodeset else []),
@@ -217,11 +264,13 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "",
         "* vctrl before and after each comparison",
         f"meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
-        *[f"meas tran vctrl_{k} find v(vctrl) at={centre + SETTLED:.4e}" for k, centre in enumerate(centres)],
+        *[f"meas tran vctrl_{k} find v(vctrl) at={centre + read:.4e}" for k, centre in enumerate(centres)],
         "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
         ".endc",
         ".end",
     ]
+    if loads:
+        lines = [re.sub(r" vcell ", " vctrl ", line) if line.startswith("Xcell") else line for line in lines]
     return "\n".join(lines) + "\n"
 
 
@@ -289,13 +338,13 @@ def leak_of(log, name):
     return values["leak"]
 
 
-def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale, vdd):
+def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale, vdd, loads=None, max_step=MAX_STEP):
     """Net charge of each reference period (C) and skew at the mux output (ps) of each comparison in one run.
 
     The run places the comparisons closer than a reference period, so the idle pump's current with
     vctrl held at the same level fills in the rest of each 4 ns period.
     """
-    log, shunt = transient(header, folder, cells, names, vctrl, skews, delays, name)
+    log, shunt = transient(header, folder, cells, names, vctrl, skews, delays, name, loads, max_step)
     log = checked(log, name)
     idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name}_leak", None if shunt == SHUNT else shunt)
     values = spice.measures(log)
@@ -303,20 +352,21 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
         levels = [values["vctrl_start"]] + [values[f"vctrl_{k}"] for k in range(len(skews))]
     except KeyError as missing:
         raise spice.SimulationFailed(f"{name}: no {missing.args[0]} in the log") from None
-    windows = numpy.diff([FIRST_EDGE - SETTLED] + [FIRST_EDGE + SPACING * k + SETTLED for k in range(len(skews))])
+    spacing, read = pacing(loads)
+    windows = numpy.diff([FIRST_EDGE - SETTLED] + [FIRST_EDGE + spacing * k + read for k in range(len(skews))])
     charges = numpy.diff(levels) * 1e-12 * cscale + idle * (REF_PERIOD - windows)
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
-    detected(time_points, up, dn, vdd, len(skews), name)
+    detected(time_points, up, dn, vdd, len(skews), name, loads)
     return charges, skews_at_mux(time_points, ring_p, out_p, vdd / 2, len(skews)) * 1e12, idle
 
 
-def transient(header, folder, cells, names, vctrl, skews, delays, name):
+def transient(header, folder, cells, names, vctrl, skews, delays, name, loads=None, max_step=MAX_STEP):
     """Log of one comparison run and its shunt, run again with another operating point try or at a 1 ps limit if it stopped."""
-    tries, max_step, tag = list(OPERATING_POINTS), MAX_STEP, name
+    tries, tag = list(OPERATING_POINTS), name
     shunt, nodeset, first_iteration = tries.pop(0)
     while True:
         try:
-            text = deck(header, cells, names, vctrl, skews, delays, max_step, shunt, first_iteration, nodeset)
+            text = deck(header, cells, names, vctrl, skews, delays, max_step, shunt, first_iteration, nodeset, loads)
             return spice.run(text, folder, tag, nice=spice.YIELD), shunt
         except spice.SimulationFailed as failed:
             error, log = failed, (Path(folder) / f"{tag}.log").read_text().lower()
@@ -339,21 +389,27 @@ def transient(header, folder, cells, names, vctrl, skews, delays, name):
             raise error
 
 
-def detected(time_points, up, dn, vdd, periods, name):
+def pacing(loads):
+    """Spacing of the comparisons and the time from each centre to its vctrl reading (s)."""
+    return (SPACING, SETTLED) if loads is None else (LOADED_SPACING, LOADED_READ)
+
+
+def detected(time_points, up, dn, vdd, periods, name, loads=None):
     """Fail unless each comparison gave one up and one down pulse, both ended before vctrl is read."""
+    spacing, read = pacing(loads)
     ups, downs = crossings(time_points, up, vdd / 2, "rise"), crossings(time_points, dn, vdd / 2, "rise")
     if len(ups) != periods or len(downs) != periods:
         raise MeasurementFailed(f"{name}: {len(ups)} up and {len(downs)} down pulses for {periods} comparisons")
     for k in range(periods):
-        reading = FIRST_EDGE + SPACING * k + SETTLED
+        reading = FIRST_EDGE + spacing * k + read
         if numpy.interp(reading, time_points, up) > vdd / 2 or numpy.interp(reading, time_points, dn) > vdd / 2:
             raise MeasurementFailed(f"{name}: a pump pulse of comparison {k} lasts past the vctrl reading")
 
 
-def timing(header, folder, cells, names, vctrl, vdd):
+def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_STEP):
     """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
     delays = dict(GUESS)
-    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing")[0], "timing")
+    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing", loads, max_step)[0], "timing")
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
     ring = crossings(time_points, ring_p, vdd / 2, "rise")
     ref = crossings(time_points, ref_p, vdd / 2, "rise")

@@ -21,6 +21,7 @@ LOCK_NS = (12, 14, 16, 18)
 LOCK_ORDER = (16, 12, 18, 14)
 SELECT_INJECTED = 1
 SELECT_RELEASED = 1
+SELECT_FREE = 1
 SELECT_STEP = 2.5e-12
 SELECT_EARLY = 40e-12
 # The reference's first falling edge, and the run's end after the released window's Nth ring edge
@@ -29,6 +30,8 @@ SELECT_TAIL = 0.5e-9
 STEP_SHARES = (1 / 50, 1 / 100)
 STEP_RUN = 3e-9
 FAR_SKEWS_PS = (-40.0, -20.0)
+# Step limits of the comparisons: the main loop run's, a 50th of the ring period at N = 16, and half of it
+PULSE_STEPS = (loop.REF_PERIOD / 16 / loop.STEPS_PER_CYCLE, loop.REF_PERIOD / 32 / loop.STEPS_PER_CYCLE)
 # Periods held at the low end before and after the ramps, where the ring is slowest
 RAMP_SETTLE = 3
 RAMP_PERIODS = 32
@@ -317,7 +320,8 @@ def lock_table(header, netlist, folder, vdd, temperature, name="ring"):
 # Select window and its self-timed release
 def select_deck(header, netlist, vdd, band, vctrl):
     """Reference buffer, ring and select counter at N = 16 with vctrl held: two injected windows, then the
-    reference stays low and the next windows end on the self-timed release.
+    reference stays low and the next windows end on the self-timed release, and last a window with injection off,
+    as the calibration pulses see it.
 
     The align step and the loads follow the loop runs: the select counter on tap1, tap1b and tap2, a tap
     buffer each for the cycle counter, the output buffer and the detector, and a wire on every net between them.
@@ -332,7 +336,10 @@ def select_deck(header, netlist, vdd, band, vctrl):
         points += [f"{rise + REF_PERIOD / 2:.5e} {vdd:.4f}", f"{rise + REF_PERIOD / 2 + edge:.5e} 0"]
     align_on = first + REF_PERIOD / 2 + 0.1e-9
     align_off = first + REF_PERIOD + 25e-12 + edge / 2
-    stop = first + (SELECT_INJECTED + 1 + SELECT_RELEASED) * REF_PERIOD + SELECT_TAIL
+
+    # Drop inj_en once the released window has closed; the select counter latches it before the next window
+    injection_off = first + (SELECT_INJECTED + 1 + SELECT_RELEASED) * REF_PERIOD + SELECT_TAIL
+    stop = injection_off + SELECT_FREE * REF_PERIOD
     n1, n0 = 1, 0
     codes = {f"b{bit}": (band >> bit) & 1 for bit in range(6)} | {"n0": n0, "n1": n1, "rst_n": 1}
     lines = ["* select window and release against the ring edge", f".include {header}", f".include {netlist}",
@@ -344,28 +351,30 @@ def select_deck(header, netlist, vdd, band, vctrl):
              *[f"V{name} {name} 0 {{{value}*vdd}}" for name, value in codes.items()],
              f"Valign align_source 0 pwl(0 0 {align_on:.5e} 0 {align_on + 20e-12:.5e} {{vdd}} {align_off:.5e} {{vdd}} {align_off + 20e-12:.5e} 0)",
              "Ralign align_source align 1k",
-             f"Vinj inj_source 0 pwl(0 0 {align_on:.5e} 0 {align_on + 20e-12:.5e} {{vdd}})", "Rinj inj_source inj_en 1k",
+             f"Vinj inj_source 0 pwl(0 0 {align_on:.5e} 0 {align_on + 20e-12:.5e} {{vdd}} {injection_off:.5e} {{vdd}} {injection_off + 20e-12:.5e} 0)",
+             "Rinj inj_source inj_en 1k",
              "Xrefbuf vdd 0 ref_in ref_p ref_n ref_clk refbuf",
              "Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring",
              "Xsel vdd 0 vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter",
              *[f"Xload_{node} vdd {node} tap_load" for node in ("tap3", "tap4", "out_n", "sel", "ref_clk")],
              *[f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}" for node in
                ("ref_p", "ref_n", "ref_clk", "msel", "mselb", "sel", "out_p", "out_n", "tap1", "tap2", "tap3", "tap4", "tap1b")],
-             ".ic v(tap1)=0", ".options method=trap", ".control", "save v(ref_p) v(out_n) v(msel)",
-             f"tran 1p {stop:.5e} 0 {SELECT_STEP:.3e} uic", "wrdata select.txt v(ref_p) v(out_n) v(msel)", "quit", ".endc", ".end"]
+             ".ic v(tap1)=0", ".options method=trap", ".control", "save v(ref_p) v(out_n) v(msel) v(sel)",
+             f"tran 1p {stop:.5e} 0 {SELECT_STEP:.3e} uic", "wrdata select.txt v(ref_p) v(out_n) v(msel) v(sel)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", first + REF_PERIOD
 
 
 def select_timing(header, netlist, folder, vdd, band, vctrl):
     """Select skew and release in ring periods, how far the ring's next edge leads a full ring period after an
-    injected edge and after a release (s), and the ring's period with the select counter's own loads (s).
+    injected edge and after a release (s), the ring's period with the select counter's own loads (s), and the
+    charge of a calibration pulse over Icp T/2.
 
     Each window's Nth ring edge is the first out_n rise after msel rises. An injected edge is timed from ref_p
     and a released one from the msel fall, each to the next out_n rise.
     """
     deck, restart = select_deck(header, netlist, vdd, band, vctrl)
     run(deck, folder, "select")
-    time_points, (ref_p, out_n, msel) = spice.wrdata(Path(folder) / "select.txt", 3)
+    time_points, (ref_p, out_n, msel, sel) = spice.wrdata(Path(folder) / "select.txt", 4)
     level = vdd / 2
     rings = measure.crossings(time_points, out_n, level, "rise")
     references = measure.crossings(time_points, ref_p, level, "rise")
@@ -373,7 +382,10 @@ def select_timing(header, netlist, folder, vdd, band, vctrl):
     closes = measure.crossings(time_points, msel, level, "fall")
     opens = opens[opens > restart + 0.5e-9]
     references = references[references > restart + 0.5e-9]
-    return select_figures(rings, references, opens, closes)
+    figures = select_figures(rings, references, opens, closes)
+    sel_rises = measure.crossings(time_points, sel, level, "rise")
+    sel_falls = measure.crossings(time_points, sel, level, "fall")
+    return (*figures, cal_charge(rings, sel_rises, sel_falls, closes[-1] if len(closes) else None))
 
 
 def select_figures(rings, references, opens, closes):
@@ -411,6 +423,34 @@ def select_figures(rings, references, opens, closes):
         f"{release:.3f} ring periods after rising; the next ring edge leads a full period by {injection_lead * 1e12:.1f} ps "
         f"after an injected edge and by {release_lead * 1e12:.1f} ps after a release")
     return skew, release, injection_lead, release_lead, period
+
+
+def cal_charge(rings, sel_rises, sel_falls, last_close):
+    """Charge of one calibration pulse over Icp T/2: sel's width over half the ring period, from the window
+    with injection off that follows the last msel fall.
+
+    The pulse is as wide as sel, which opens on tap1's slow fall and closes on its rise. T is the free ring's
+    period just before the window.
+    """
+    rings = numpy.asarray(sources.series(rings, "select ring edges", least=4), float)
+    rises = numpy.asarray(sel_rises, float)
+    falls = numpy.asarray(sel_falls, float)
+    if last_close is None or not numpy.isfinite(last_close):
+        raise FitError("select: no msel fall before the window with injection off")
+    rises = rises[rises > last_close]
+    if len(rises) != SELECT_FREE:
+        raise FitError(f"select: sel rose {len(rises)} times after the last msel fall, not {SELECT_FREE}")
+    after = falls[falls > rises[0]]
+    free = rings[(rings > rises[0] - 3e-9) & (rings < rises[0] - 0.3e-9)]
+    if not len(after) or len(free) < 4:
+        raise FitError("select: the window with injection off has no sel fall or too few ring edges before it")
+    width, period = float(after[0] - rises[0]), float((free[-1] - free[0]) / (len(free) - 1))
+    if not 0 < width < period:
+        raise FitError(f"select: sel is high for {width * 1e12:.1f} ps in a ring period of {period * 1e12:.1f} ps")
+    charge = width / (period / 2)
+    log(f"select: with injection off sel is high for {width * 1e12:.1f} ps of a {period * 1e12:.1f} ps ring period, "
+        f"so a calibration pulse carries {charge:.3f} times Icp T/2")
+    return charge
 
 
 # Pump slope and current against trim and vctrl
@@ -671,41 +711,49 @@ def detector(header, netlist, folder, vdd):
 
 # Charge per ps of skew with real edges
 def pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, levels, held):
-    """Net charge per ps of skew of the static-phase bench's nominal comparisons, over the held pump current,
-    near the zero and far from it on the early side, and the pulse reach, as lists over the levels.
+    """Net charge per ps of skew of comparisons with the core's loads on vctrl, over the held pump current, near
+    the zero and far from it on the early side, and the pulse reach, as lists over the levels at the loop's step
+    limit; and the same three figures at vdd/2 at half that step.
 
-    The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0. Two of them
-    lie 5 ps either side of the zero at each level, and two more at 40 and 20 ps early; held is the trim-0
-    current at each level. The charge per ps falls by about a quarter from near the zero to far from it at tt
-    and ff, and the loop's first periods lie far from it. That bench turns vctrl steps into charge with the
-    drawn 1 pF, so the charge is taken again with the measured C_ctrl.
+    The comparisons run through the reference buffer, the mux and delay-cell replicas at trim 0, with the ring's
+    cell2, the select counter's replica stages and vmon on vctrl and nothing holding it but C_ctrl. Two of them lie
+    5 ps either side of the zero at each level, two more at 40 and 20 ps early, and a first comparison at 40 ps
+    early is left out. Its charge runs from a reading before any reference edge, where vmon and the reference
+    buffer sit in another state than at every later reading, and it carried 8 to 32 aC more or less than the next
+    one at tt. held is the trim-0 current at each level. The deck turns vctrl steps into charge with the drawn
+    1 pF, so the charge is taken again with the measured C_ctrl.
     """
     work = Path(folder) / "pulse"
     work.mkdir(parents=True, exist_ok=True)
     kit.spiceinit(work)
     parts = netlists.source_netlist(Path(netlist), pfdcp.BLOCKS)
     names, cells = pfdcp.nominal_cells(parts, pfdcp.CELLS, work / "cells_nominal.spice")
-    delays = pfdcp.timing(header, work, cells.name, names, vdd / 2, vdd)
-    near, far, reaches = [], [], []
-    for level, current in zip(levels, held):
-        charges, skews, _ = pfdcp.comparison(header, work, cells.name, names, level, list(FAR_SKEWS_PS + pfdcp.SKEWS_PS), delays,
-                                             f"pulse_{round(level * 1000)}", cscale, vdd)
+    loads = pfdcp.CoreLoads(str(Path(netlist).resolve()))
+    delays = pfdcp.timing(header, work, cells.name, names, vdd / 2, vdd, loads, PULSE_STEPS[1])
+
+    # Every level at the loop's step, vdd/2 again at half of it
+    runs = [(PULSE_STEPS[0], level, current) for level, current in zip(levels, held)]
+    runs.append((PULSE_STEPS[1], levels[1], held[1]))
+    figures = []
+    for step, level, current in runs:
+        name = f"pulse_{round(level * 1000)}_{step * 1e12:g}ps".replace(".", "p")
+        skews = [FAR_SKEWS_PS[0], *FAR_SKEWS_PS, *pfdcp.SKEWS_PS]
+        charges, skews, _ = pfdcp.comparison(header, work, cells.name, names, level, skews, delays, name, cscale, vdd, loads, step)
+        charges, skews = charges[1:], skews[1:]
+
         gains = []
         for pair in (slice(2, 4), slice(0, 2)):
             slope = (charges[pair][1] - charges[pair][0]) / (skews[pair][1] - skews[pair][0]) * 1e12 * c_ctrl / (1e-12 * cscale)
             if not slope > 0:
-                raise FitError(f"pulse_{round(level * 1000)}: the net charge does not rise with the skew ({slope:.3g} A)")
+                raise FitError(f"{name}: the net charge does not rise with the skew ({slope:.3g} A)")
             gains.append(float(slope / current))
-        near.append(gains[0])
-        far.append(gains[1])
-        reaches.append(reach_of(skews[2:4], charges[2:4], skews[0:2], charges[0:2], f"pulse_{round(level * 1000)}"))
+        figures.append((*gains, reach_of(skews[2:4], charges[2:4], skews[0:2], charges[0:2], name)))
+        log(f"detector pulses at {level:.3f} V and a {step * 1e12:g} ps step, core loads on vctrl: charge per ps of skew over the "
+            f"held trim-0 current {gains[0]:.3f} near the zero and {gains[1]:.3f} 20 to 40 ps early, pulse reach {figures[-1][2] * 1e12:.2f} ps")
     spent = sum(seconds for log_path, seconds in spice.CPU_SECONDS.items() if log_path.startswith(str(work)))
     log(f"  pulse: {spent:.1f} s of ngspice CPU")
-    log("detector pulses: charge per ps of skew over the held trim-0 current " + ", ".join(
-        f"{gain:.3f} near the zero and {gain_far:.3f} 20 to 40 ps early at {level:.3f} V" for level, gain, gain_far in zip(levels, near, far)))
-    log("pulse reach, where the near and far lines cross, from the zero: "
-        + ", ".join(f"{reach * 1e12:.2f} ps at {level:.3f} V" for level, reach in zip(levels, reaches)))
-    return near, far, reaches
+    near, far, reaches = (list(column) for column in zip(*figures[:len(levels)]))
+    return (near, far, reaches), figures[-1]
 
 
 def reach_of(near_skews, near_charges, far_skews, far_charges, name):
@@ -964,7 +1012,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         pump_levels, up, down, c_ctrl = pump(header, netlist, folder, vdd, pool)
         overlap, offset, near_window, far_window = detector(header, netlist, folder, vdd)
         held = [(a + b) / 2 for a, b in zip(up[0], down[0])]
-        pulse_gain, far_gain, pulse_reach = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
+        (pulse_gain, far_gain, pulse_reach), half_step = pulse_gains(header, netlist, folder, vdd, cscale, c_ctrl, pump_levels, held)
         leak_levels, leak = leakage(header, netlist, folder, vdd)
         vlow_trip, vhigh_trip = vmon(header, netlist, folder, vdd)
         text = run(vpre_deck(header, netlist), folder, "vpre")
@@ -978,7 +1026,7 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
         for other in temperatures or ():
             tables.append(ring_table(header, netlist, folder, vdd, other, RING_BANDS_OTHER, f"ring_{round(other)}c", other=other))
         noise = noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool)
-        select_skew, release, injection_lead, release_lead, select_period = select_job.result()
+        select_skew, release, injection_lead, release_lead, select_period, cal_charge = select_job.result()
         scale = core_scale(tables, band, early_vctrl(tables[0], band, vdd), select_period, slowing)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
@@ -989,7 +1037,9 @@ def fit_corner(corner, folder, header=None, netlist=None, temperatures=None):
                       near_window=near_window, far_window=far_window, vpre=vpre, vlow_trip=vlow_trip, vhigh_trip=vhigh_trip,
                       select_skew=select_skew, release=release, injection_lead=injection_lead, release_lead=release_lead, ring_step=RAMP_STEP, step_slowing=slowing,
                       reference_jitter=noise["reference_jitter"], ring_kappa=noise["ring_kappa"], pulse_gain=pulse_gain, far_gain=far_gain, pulse_reach=pulse_reach, noise=noise,
-                      source=f"fitted at {corner} from schematic netlists", runs={"cpu_s": cpu, "ring_scale": scale})
+                      cal_charge=cal_charge, source=f"fitted at {corner} from schematic netlists",
+                      runs={"cpu_s": cpu, "ring_scale": scale, "pulse_half_step": dict(zip(("step", "vctrl", "pulse_gain", "far_gain", "pulse_reach"),
+                                                                                          (PULSE_STEPS[1], pump_levels[1], *half_step)))})
 
 
 if __name__ == "__main__":

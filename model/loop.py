@@ -81,6 +81,7 @@ class Loop:
 
     The ring's phase is counted at the mux input in ring cycles from the select counter's origin, which is the
     injected edge (or, with injection off, the Nth ring edge). sel is high from N - 1/4 to 1/4 past the origin.
+    A calibration pulse starts as sel opens and carries the fitted share of Icp T/2.
     An align period stops the ring on its falling reference edge and restarts it on the next rising one.
     """
 
@@ -297,6 +298,7 @@ class Loop:
             state.fb_phase = float(n)
             if not state.cal_used and (controls.cal_up or controls.cal_dn):
                 state.cal_up, state.cal_dn, state.cal_used = controls.cal_up, controls.cal_dn, True
+                self._schedule(state, state.time + self._cal_width(ring_period), "cal_end")
             if controls.inj_en:
                 state.msel = True
                 if state.ref_high:
@@ -305,6 +307,7 @@ class Loop:
                     self._schedule(state, state.time + p.release * ring_period, "release")
         elif kind == "close":
             state.window = False
+        elif kind == "cal_end":
             state.cal_up = state.cal_dn = False
         elif kind == "fb":
             state.fb_phase = None
@@ -363,6 +366,13 @@ class Loop:
         if not controls.pfd_en:
             state.ref_q = state.fb_q = state.far_reach = False
             state.near = state.far = False
+
+    def _cal_width(self, ring_period):
+        """Width of a calibration pulse that carries the fitted charge at the held current."""
+        share = self.parameters.cal_charge
+        if share is None:
+            raise FitError("the parameters hold no calibration pulse charge")
+        return share * ring_period / 2
 
     def _detector(self, state, controls):
         """Schedule the reset an overlap after the second latch is set."""

@@ -170,6 +170,7 @@ class Parameters:
     pulse_gain: list = None      # detector pulses' charge per ps of skew over the held current, at pump_vctrl
     far_gain: list = None        # the same beyond pulse_reach of the zero, at pump_vctrl
     pulse_reach: float = 5e-12   # s of skew either side of the zero that carry the pulse gain, or a list at pump_vctrl
+    cal_charge: float = None     # charge of one calibration pulse over Icp T/2, from sel's width in the select run
     noise: dict = dataclasses.field(default_factory=dict)
     source: str = "hand-set"
     runs: dict = dataclasses.field(default_factory=dict)
@@ -202,6 +203,8 @@ class Parameters:
             raise FitError(f"pulse reach {self.pulse_reach!r} does not match the pump's vctrl points")
         if not all(isinstance(reach, (int, float)) and math.isfinite(reach) and reach > 0 for reach in reaches):
             raise FitError(f"pulse reach {self.pulse_reach!r} is not a positive time")
+        if self.cal_charge is not None and not (isinstance(self.cal_charge, (int, float)) and 0 < self.cal_charge < 2):
+            raise FitError(f"calibration pulse charge {self.cal_charge!r} is not between 0 and 2 times Icp T/2")
         if not math.isfinite(self.offset):
             raise FitError("detector offset is not a number")
         if len(self.near_window) != 2 or min(self.near_window) < 0 or max(self.near_window) <= 0:
@@ -302,5 +305,5 @@ def nominal(vdd=0.7):
         leakage_vctrl=vctrl, leakage=[0.1e-9, 0.0, -0.1e-9],
         overlap=25e-12, offset=0.0, near_window=(20e-12, 20e-12), far_window=(30e-12, 30e-12),
         vpre=vdd / 2, vlow_trip=0.2, vhigh_trip=vdd - 0.2,
-        reference_jitter=0.2e-12, ring_kappa=1e-9,
+        reference_jitter=0.2e-12, ring_kappa=1e-9, cal_charge=1.0,
         source="hand-set")

@@ -598,3 +598,68 @@ def test_fit_log_check_passes_stepping_notes_and_fails_a_lost_measure():
     assert fit.checked(mended, "pump_up") == mended
     with pytest.raises(FitError):
         fit.checked(mended + "meas late_0 failed!\n", "pump_up")
+
+
+def sel_edges(period=250e-12, width=110e-12, last_close=5.0e-9):
+    """Free ring edges and sel windows of a select run: an injected window, a released one, then one with injection off."""
+    rings = [last_close + 0.1e-9 + k * period for k in range(20)]
+    free_open = rings[15] - 0.25 * period
+    rises = [2.0e-9, 4.9e-9, free_open]
+    falls = [2.1e-9, 5.05e-9, free_open + width]
+    return rings, rises, falls, last_close
+
+
+def test_cal_charge_from_a_known_sel_window():
+    print("sel high for 110 ps of a 250 ps ring period gives 0.88 of Icp T/2, and 140 ps gives 1.12")
+    rings, rises, falls, last_close = sel_edges()
+    assert fit.cal_charge(rings, rises, falls, last_close) == pytest.approx(0.88, rel=1e-6)
+    rings, rises, falls, last_close = sel_edges(width=140e-12)
+    assert fit.cal_charge(rings, rises, falls, last_close) == pytest.approx(1.12, rel=1e-6)
+    rings, rises, falls, last_close = sel_edges(period=300e-12, width=110e-12)
+    assert fit.cal_charge(rings, rises, falls, last_close) == pytest.approx(110 / 150, rel=1e-6)
+
+
+def test_cal_charge_refuses_missing_or_garbled_edges():
+    print("no window after the last msel fall, two of them, no sel fall, no msel fall, a NaN ring edge and a window wider than T all fail")
+    rings, rises, falls, last_close = sel_edges()
+    with pytest.raises(FitError):
+        fit.cal_charge(rings, rises[:2], falls[:2], last_close)
+    with pytest.raises(FitError):
+        fit.cal_charge(rings, rises + [rises[-1] + 0.5e-9], falls, last_close)
+    with pytest.raises(FitError):
+        fit.cal_charge(rings, rises, falls[:2], last_close)
+    with pytest.raises(FitError):
+        fit.cal_charge(rings, rises, falls, None)
+    with pytest.raises(FitError):
+        fit.cal_charge(rings[:5] + [numpy.nan] + rings[6:], rises, falls, last_close)
+    with pytest.raises(FitError):
+        fit.cal_charge(rings, rises, falls[:2] + [rises[-1] + 300e-12], last_close)
+
+
+def test_calibration_pulse_carries_the_fitted_charge():
+    print("a cal_up pulse with a fitted charge of 0.8 raises vctrl by 0.8 of the pulse at 1.0; none fitted fails")
+    steps = {}
+    for share in (1.0, 0.8):
+        loop = Loop(dataclasses.replace(QUIET, cal_charge=share), vctrl=0.35)
+        idle = dataclasses.replace(MDLL, inj_en=False, pfd_en=False)
+        loop.period(idle)
+        before = loop.period(idle).vctrl
+        loop.period(dataclasses.replace(idle, cal_up=True))
+        steps[share] = loop.period(idle).vctrl - before
+    assert steps[0.8] / steps[1.0] == pytest.approx(0.8, rel=0.01)
+    loop = Loop(dataclasses.replace(QUIET, cal_charge=None), vctrl=0.35)
+    with pytest.raises(FitError):
+        loop.period(dataclasses.replace(MDLL, inj_en=False, pfd_en=False, cal_dn=True))
+        loop.period(dataclasses.replace(MDLL, inj_en=False, pfd_en=False, cal_dn=True))
+
+
+def test_fitted_file_without_cal_charge_fails(tmp_path):
+    print("a fitted file without the calibration pulse charge is refused by name; a charge of 3 or of text is garbled")
+    path = tmp_path / "parameters.json"
+    assert Parameters.load(fitted_file(path)).cal_charge == 1.0
+    with pytest.raises(FitError, match="cal_charge"):
+        Parameters.load(fitted_file(path, cal_charge=None))
+    for garbled in (3.0, "0.9", -0.5):
+        with pytest.raises(FitError):
+            Parameters.load(fitted_file(path, cal_charge=garbled))
+

@@ -206,3 +206,19 @@ def test_deck_writes_the_shunt_it_is_given():
     assert "noopiter" not in pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
     assert ".nodeset" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
     assert ".nodeset" not in pfdcp.deck("h", "c", names, 0.35, [0.0], delays, nodeset=False)
+
+
+def test_deck_with_core_loads_has_no_source_on_the_cells():
+    print("with the core's loads the replicas, the held stages and vmon sit on vctrl, and no source holds a control gate")
+    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell3", "delay_cell4", "pfd", "bias", "cp")}
+    delays = {"ring": 0.0, "ref": 0.0, "window": 0.0}
+    plain = pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
+    loaded = pfdcp.deck("h", "c", names, 0.35, [0.0], delays, loads=pfdcp.CoreLoads("cells.spice"))
+    assert "Vcell vcell 0 0.35" in plain and "Xvmon" not in plain
+    assert "vcell" not in loaded.lower()
+    assert ".include cells.spice" in loaded
+    cells = [line for line in loaded.splitlines() if line.startswith("X") and line.split()[-1] in ("delay_cell", "delay_cell1_copy", "delay_cell3_copy", "delay_cell4_copy")]
+    assert len(cells) == 10 and all(line.split()[3] == "vctrl" for line in cells)
+    assert "Xvmon vdd vss ref_clk vctrl vlow vhigh vmon" in loaded
+    assert "Nref_mon" not in loaded and "Nref_mon" in plain
+    assert not [line for line in loaded.splitlines() if line.split()[:2] and line.split()[0].upper().startswith("V") and "vctrl" in line.split()[1:3]]

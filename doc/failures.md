@@ -327,3 +327,16 @@ With junction geometry on every device, the resized ring and bank and the cascod
 | logic_bench, lock_flag, logic_reset | 1, 0, 0 / 1, 0, 0 | | |
 
 Before is the CI run on commit 20dc013 (pump_match: the pump bench on commit a836cf3), after is the CI run on commit 2e20157 in a fresh clone with an empty HOME (SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores), all on schematic netlists; jitter is an estimate from the ISF and .noise through the model, and the bandwidth, lock time and jitter figures come from the model fitted at each corner. The static_phase figures at tt and ss, -40 C come from `signoff sim signoff/mdll.toml pfdcp --at temp=-40` with the operating point tries of commit 1a44cc8, because the CI run's stopped. The pump's noise is now the largest term of the jitter estimate at tt and ff (0.47 and 0.63 ps of 0.54 and 0.66 ps). The power rose by 0.17 mW, most likely with the larger cell and bank, though no run has split it by block. The short12 deck at tt on commit 23d6383 took 365 s of CPU with junctions and 447 s with the geometry stripped, side by side, so the junctions cost no simulation time.
+
+## Model agreement: the pump starts the loop run unsettled
+The transistor loop's first comparisons move vctrl by more per ps of error than any block run: 19.6 µV/ps in the first period at tt (error −91.3 ps) against 7.7 to 11.9 µV/ps from the fifth period on. The earlier entry "Model agreement: release, lock bands and far comparisons" found the detector, bias and pump alone short of the loop's step and suspected the core's other loads on vctrl. Replays of the saved main run at tt (CI run on commit cfd3182, schematic) take the parts apart. Each drives the pfd and the pump at trim 3 with the loop's own ref_clk, out_n and sel, with vctrl free on C_ctrl.
+
+| Replay, first period at tt | vctrl step | against the loop's |
+|---|---|---|
+| pfd, bias and pump, started from their operating point | −1.069 mV | −1.690 mV |
+| the same with the multiplexer, the ring's four cells and the select counter's replica half ring (driven from the loop's out_p, out_n, reference and msel, banks at band 14) and vmon on vctrl | −1.051 mV | −1.690 mV |
+| pfd, bias and pump started from rest, as the loop run starts (uic, supply ramp, vctrl preset) | −1.659 mV | −1.690 mV |
+
+From rest, the replay gives the loop's steps within 1.8 % in the first three periods (−1.659, −1.247 and −0.746 mV against −1.690, −1.252 and −0.756 mV). The pump's dummy node vdum then lies 207, 133 and 62 mV below vctrl at the comparisons, because the balance amplifier, with 4 pF on vadj, has not settled in the 12 ns before the first comparison. The loads move the step by under 2 %, which agrees with the fit's comparison deck with and without them. The extra charge in the loop's first periods is therefore an artefact of the run's start, and the model, fitted from operating points, cannot follow it.
+
+Not fixed. The loop deck should start the pump's balance from its operating point (vdum and vadj given with vctrl) or begin its comparisons once the balance has settled, and the row should then be taken again. Started from the loop's vctrl at its fifth period, where vdum has nearly settled, the model fitted at tt with the core's loads still gives g = 0.109 against 0.094 on transistors, so a part of the miss remains after the start. The replay scripts were run from a scratch folder and are not part of the project.

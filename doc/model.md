@@ -34,7 +34,7 @@ The detector has a latch for each input. The reference edge sets the up latch, a
 
     ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(offset − e)) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give near the zero, over the current of the pump held on. It is about 1.4 at tt, because the detector cuts short the pulse of the latch that is set second (design failures), not because the pump carries more in a short pulse. Farther out each further ps carries the far gain p_far, about 1.1 at every corner, so a comparison of 50 ps carries about a fifth less than p would give. The pulse reach ρ is the skew from the zero at which the two straight lines of charge against skew meet, so the model gives the measured charge both near the zero and far from it. p, p_far and ρ are fitted at three levels of vctrl and interpolated between them. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on for the whole sel window, half a ring period, once in the reference period in which they are set. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
+with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give near the zero, over the current of the pump held on. It is about 1.4 at tt, because the detector cuts short the pulse of the latch that is set second (design failures), not because the pump carries more in a short pulse. Farther out each further ps carries the far gain p_far, 0.95 to 1.1, so a comparison of 50 ps carries about a quarter less than p would give. The pulse reach ρ is the skew from the zero at which the two straight lines of charge against skew meet, so the model gives the measured charge both near the zero and far from it. p, p_far and ρ are fitted at three levels of vctrl and interpolated between them. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on once in the reference period in which they are set, from the moment sel opens, for c·T/2, where c is the fitted calibration charge. sel opens on tap1's slow fall and closes on its rise, so it is high for less than half a ring period, and c is about 0.75 at tt and ss. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
 ### Loop gain
 
@@ -53,7 +53,7 @@ This holds within the pulse reach ρ of the zero, which is where the bandwidth i
 | inj_en | lets msel open and the reference edge replace the Nth ring edge |
 | align | stops the ring at this period's falling reference edge and restarts it, with the counter's origin, at the next rising one |
 | pfd_en | lets the detector's latches set, from the next reference edge on |
-| cal_up, cal_dn | one pump pulse as wide as sel in this period |
+| cal_up, cal_dn | one pump pulse in this period from sel's opening, carrying c·Icp·T/2 |
 | cnt_en, cnt_rst_n | the cycle counter counts rising ring edges while enabled, modulo 1024, and is cleared while cnt_rst_n is low |
 | pre | holds vctrl at vpre |
 | bias_en | the pump sources only work while it is high |
@@ -82,10 +82,11 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | ring law | from the table | period = a + b·band + q·band² (a weight for each band bit in place of b·band when more than eight bands are run), fitted at each vctrl point, plus the law's residual at the measured bands, straight in band code between them, and a monotone cubic between the vctrl points; a measured band is taken as measured, and the rms and worst residual of the law alone are printed |
 | step slowing | ring_step50, ring_step100 | the ring at the N = 16 band and lock point, held for 3 ns at step limits of 1/50 and 1/100 of its period; the relative change of frequency per (step/T)², so that the table can be moved to a loop run's step limit |
 | core scale | select, with the ring table and step slowing | the free-running ring period between the injected and the released window of the select run, whose ring carries the select counter, the tap buffers and the detector's input as in the core; every ring table is scaled so that it gives that period at the select run's band, vctrl and 2.5 ps step. The ramps' ring, with a tap buffer on every tap, runs about 0.1 % slower at every corner |
-| select skew, release, injection and release leads | select | the reference buffer, ring and select counter at N = 16 with vctrl held 40 ps a period fast, the align step on the reference's first falling edge at 0.3 ns, one injected window and one that the reference misses; the skew from msel rising against the Nth out_n edge, the release from msel falling against its rise, and each lead as the ring period less the time from ref_p (or msel falling) to the next out_n edge |
+| select skew, release, injection and release leads | select | the reference buffer, ring and select counter at N = 16 with vctrl held 40 ps a period fast, the align step on the reference's first falling edge at 0.3 ns, one injected window, one that the reference misses, and one with inj_en low; the skew from msel rising against the Nth out_n edge, the release from msel falling against its rise, and each lead as the ring period less the time from ref_p (or msel falling) to the next out_n edge |
+| calibration charge c | select | sel's width at vdd/2 in the window with inj_en low, over half the free ring's period before it. The fit stops when that window, its sel fall or the ring edges before it are missing, and a fitted file without c does not load |
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
 | pump currents | pump_up, pump_down | from the operating point with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released at 0.2 ns and up (or down) held on at 0.4 ns, at a step limit of 10 ps; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
-| pulse gain and far gain | pulse/timing, pulse/pulse_200 and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0), four comparisons at 0.2 V, vdd/2 and vdd − 0.2 V, 5 ps either side of the zero and 40 and 20 ps early; the net charge per ps of skew between each pair over the held trim-0 current |
+| pulse gain and far gain | pulse/timing, pulse/pulse_200_5ps and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0) with the core's loads on vctrl (`pfdcp.CoreLoads`: the replicas, the ring's cell2, the select counter's six replica stages and vmon, with no source on any control gate), comparisons 0.8 ns apart at 0.2 V, vdd/2 and vdd − 0.2 V, 5 ps either side of the zero and 40 and 20 ps early, after a first comparison at 40 ps early that is left out; the net charge per ps of skew between each pair over the held trim-0 current, at the main loop run's step limit (5 ps). vdd/2 is run again at 2.5 ps, and both are logged |
 | pulse reach | the same runs | the near pair and the far pair each give a straight line of net charge against skew. The reach is the distance from the near line's zero back to the skew where the two lines meet. The fit stops when they are parallel or meet on the late side of the zero |
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
 | overlap, offset, near and far | detector, detector_1, detector_2 | 13 comparisons from −60 to +60 ps in 10 ps steps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum; then each step in which a flag changes is halved, down to 2.5 ps, each new skew led by the one 2.5 ps before it and each run by a −60 ps comparison, as in a sweep in 2.5 ps steps; each flag's thresholds where it changes |
@@ -294,7 +295,23 @@ At tt and ss the transistor loop moves vctrl by more per ps of error than the bl
 | ss, 8 | −17.6 ps | −0.299 mV | −0.158 mV |
 | ss, 12 | −13.0 ps | −0.063 mV | −0.068 mV |
 
-The pulse widths are the loop's, and where the loop carries more, the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse. The detector and pump are therefore not the cause. Something else on vctrl in the core (the ring's and the replica stages' footers, the monitor) takes the extra charge, and the model has no block run of it yet.
+The pulse widths are the loop's, and where the loop carries more, the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse. The core's other loads on vctrl are not the cause: the fit's comparison deck now carries them, and they move a comparison's charge by about 2 %. The loop run starts the pump from rest, and its balance amplifier has not settled by the first comparisons, which carries the extra charge (design failures, "Model agreement: the pump starts the loop run unsettled").
+
+The fit's comparison deck with the core's loads, at the main run's 5 ps step, gives these figures (`python3 -m model.fit` at each corner on this build, schematic, one run of each). The agreement is taken against the saved main runs of the CI run on commit cfd3182 with `python3 -m model.compare`, before with that run's own model-bench fit and after with the fit here.
+
+| Figure | tt | ss |
+|---|---|---|
+| pulse gain at 0.2 V, vdd/2, vdd − 0.2 V | 1.45, 1.41, 1.20 | 1.74, 2.00, 1.64 |
+| far gain at the same levels | 1.06, 0.94, 1.07 | 1.16, 1.06, 1.07 |
+| pulse reach at the same levels | 7.3, 13.4, 16.8 ps | 9.5, 6.9, 7.0 ps |
+| pulse gain, far gain and reach at vdd/2 and 2.5 ps | 1.48, 1.05, 9.2 ps | 1.92, 1.09, 7.0 ps |
+| calibration charge c (sel high, ring period) | 0.761 (94.0 of 247.2 ps) | 0.753 (93.1 of 247.1 ps) |
+| g, transistors / model before / model after | 0.089 / 0.112 / 0.100 | 0.090 / 0.119 / 0.110 |
+| largest e[k] difference before / after | 12.3 / 15.0 % | 22.3 / 23.6 % |
+| model_error_pct before / after | 20.6 / 15.0 | 24.5 / 23.6 |
+| pulse runs, select run, whole fit (ngspice CPU) | 62.3 s, 58.5 s, 5.80 min | 45.6 s, 67.0 s, 5.22 min |
+
+At ff the fit stops at vdd − 0.2 V: at the 5 ps step the zero of that level lies about 5 ps early of the near pair's middle, and the near and far lines meet on the late side of it. At 0.2 V the two lines are almost parallel there (0.99 and 0.99), and the reach reads 6.4e5 ps, which the fit does not refuse. A near pair run again around the zero gave 1.18 near the zero against 1.06 far from it at tt and 0.2 V, and lines that meet on the late side at tt and vdd − 0.2 V, so that was not kept. The fit therefore has no figure at ff, and the row's before figure there (20.6) stands alone. At tt the pulse runs took 62.3 s of CPU while two replay runs shared the machine, against 36.5 s for the earlier deck (four comparisons 0.4 ns apart at 2 ps, no loads); side by side on a shared machine, the loads took a five-comparison run at vdd/2 from 9.4 to 10.3 s at 2.5 ps and from 5.0 to 9.5 s at 5 ps, and the rest comes from the longer spacing, the dropped first comparison and the run at 2.5 ps. No run has measured the deck alone on a quiet machine. The select run's window with injection off adds about 10 s.
 
 ## Using the model
 

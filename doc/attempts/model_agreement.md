@@ -46,6 +46,18 @@ Not an attempt on the row: the loop runs now load the kit's model behind the ite
 
 At ss the transistor loop's g rose from 0.183 to 0.213 with the step, because the charge of a comparison near the zero follows the step (design failures, "Closed loop: the loop gain at ss follows the step").
 
+## 4. Core loads on vctrl, a dropped first comparison, the loop's step and the calibration charge
+
+The fit's comparison deck now carries the core's loads on vctrl with no source on any control gate (the detector's replicas, the ring's cell2, the select counter's six replica stages and vmon), its comparisons lie 0.8 ns apart, the first of each run is left out, and the gains are read at the main run's 5 ps step limit. The first comparison of the earlier deck ran from a reading before any reference edge and carried 8 to 32 aC more or less than the same comparison later in the run, which had raised the far gain from about 0.95 to 1.10 at tt. The select run gives the calibration charge (0.75 to 0.77 of Icp T/2), which moves no settling figure.
+
+| Corner | Figure before / after | g, transistors / model before / after | Run |
+|---|---|---|---|
+| tt | 20.6 / 15.0 % | 0.089 / 0.112 / 0.100 | saved main runs of the CI run on commit cfd3182 through `python3 -m model.compare`; before with that run's model-bench fit, after with a fit at the corner on this commit (schematic) |
+| ss | 24.5 / 23.6 % | 0.090 / 0.119 / 0.110 | same |
+| ff | 20.6 / no figure | 0.095 / 0.119 / none | the fit stops at vdd − 0.2 V, where the near and far lines meet on the late side of the zero at the 5 ps step |
+
+The row is still missed. The transistor loop's first periods carry up to 1.6 times the deck's charge per ps, because the pump's balance amplifier has not settled when the loop run makes its first comparison (design failures, "Model agreement: the pump starts the loop run unsettled"). The core's other loads on vctrl move a comparison's charge by about 2 %.
+
 ## Open
 
-The transistor loop moves vctrl 5 to 50 % more per ps of error at tt and about 50 % more at ss than the comparison deck does at the same trim. The detector, bias and pump alone, driven with the loop's own detector inputs, give the deck's charge, and the extra charge leaves vctrl in the first 25 to 50 ps of the down pulse. Something else on vctrl in the core takes it at that time, which points at the gate coupling of the ring's and the select counter's replica footers, whose gates are on vctrl and which switch with the Nth edge. No block run of the fit covers it yet, so the model's g stays below the transistors' at tt and ss.
+The loop run starts the pump from rest about 12 ns before its first comparison, so its first three or four periods carry extra charge that neither the fit nor the model has. Starting the pump's balance from its operating point in the loop deck, or taking the row from later periods, is the next step, before another change to the model.
