@@ -8,7 +8,7 @@ CC ?= cc
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%)
+.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise
 
 all: netlists osdi
 
@@ -76,6 +76,12 @@ pump-parts: $(COUNT_CORNERS:%=pump-parts-%)
 
 $(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
 	$(PYTHON) benches/pump_parts.py --corner $* --temp 125 --code 15 --level high --out build/pump_parts/$*
+
+# Free ring at tt with white noise into tap2 against the fitted ISF, about 40 minutes of ngspice CPU in four runs
+# taken two at a time, not in CI. It takes the lock band and vctrl of the fit at tt, and runs the fit first if there is none.
+ring-noise: netlists osdi
+	test -f build/fit/tt/parameters.json || $(PYTHON) -m model.fit tt
+	$(PYTHON) benches/ring_noise.py --corner tt --out build/ring_noise/tt
 
 pending:
 	@echo "signoff/pending:"

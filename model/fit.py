@@ -1,5 +1,6 @@
 """Block runs and the fitted loop parameters"""
 
+import math
 import os
 import resource
 import sys
@@ -50,9 +51,18 @@ SKEW_RESOLUTION_PS = 2.5
 SPACING = 0.4e-9
 FIRST = 0.6e-9
 RING_HALF = 62.5e-12
-KICKS = 20
-KICK_CYCLES = 4
-KICK_CHARGE = 0.2e-15
+# Kicks every other period, ten phases a node: the ten nodes in 200 periods, about 60 s of CPU at tt
+KICK_PHASES = 10
+KICK_CYCLES = 2
+KICK_START = 2.5e-9
+# Every node's ISF from 0.1 fC lay within 3 % of that from 0.2 fC at tt, so the kicks are small enough
+KICK_CHARGE = 0.1e-15
+# Ring stages, their inputs and their outputs (p, n) as the ISF deck names them; the multiplexer passes the ring
+RING_STAGES = (("mux", ("out_n", "out_p"), ("xring.mux_p", "xring.mux_n")),
+               ("cell1", ("xring.mux_p", "xring.mux_n"), ("tap1", "tap1b")),
+               ("cell2", ("tap1", "tap1b"), ("tap2", "xring.cell2_n")),
+               ("cell3", ("tap2", "xring.cell2_n"), ("tap3", "xring.cell3_n")),
+               ("cell4", ("tap3", "xring.cell3_n"), ("out_p", "out_n")))
 KICK_WIDTH = 2e-12
 VMON_PERIODS = 10
 VMON_SPAN = 0.035
@@ -796,49 +806,89 @@ def leakage(header, netlist, folder, vdd):
 
 
 # Noise sources and the ISF
+def kick_points(times):
+    """PWL points of triangular kicks of KICK_CHARGE centred on the given times; the peak is twice the mean current."""
+    height = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time - KICK_WIDTH / 2, 0.0), (time, height), (time + KICK_WIDTH / 2, 0.0)]
+    return points
+
+
 def isf_deck(header, netlist, vdd, band, vctrl, period):
-    """The ring free-running, with small charge kicks into tap2 at phases spread over a cycle."""
-    start = 2e-9
-    kicks = [start + (index * KICK_CYCLES + (index + 0.5) / KICKS) * period for index in range(KICKS)]
-    stop = kicks[-1] + KICK_CYCLES * period
-    points = ["0 0"]
-    height = KICK_CHARGE / KICK_WIDTH
-    for time in kicks:
-        points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {height:.5e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
-    lines = ["* ring ISF from charge kicks", loaded_ring(header, netlist, band, f"{vctrl:.5f}"),
-             f"Ikick 0 tap2 pwl({' '.join(points)})",
-             ".options method=trap", ".control", "save v(out_p) v(tap1) v(tap1b) v(tap2) v(xring.cell2_n)",
-             f"tran 1p {stop:.5e} 0 2p uic", "wrdata isf.txt v(out_p) v(tap1) v(tap1b) v(tap2) v(xring.cell2_n)", "quit", ".endc", ".end"]
+    """The ring free-running, with small charge kicks into every ring node in turn, each node's phases spread
+    over a cycle and staggered against the other nodes'."""
+    nodes = [node for stage in RING_STAGES for node in stage[2]]
+    kicks = []
+    for index in range(KICK_PHASES * len(nodes)):
+        phase, node = divmod(index, len(nodes))
+        share = (phase + (node + 0.5) / len(nodes)) / KICK_PHASES
+        kicks.append((KICK_START + (index * KICK_CYCLES + share) * period, nodes[node]))
+    stop = kicks[-1][0] + (KICK_CYCLES + 1) * period
+    lines = ["* ring ISF from charge kicks", loaded_ring(header, netlist, band, f"{vctrl:.5f}")]
+    for number, node in enumerate(nodes):
+        points = kick_points([time for time, kicked in kicks if kicked == node])
+        lines.append(f"Ikick{number} 0 {node} pwl({' '.join(f'{time:.6e} {value:.5e}' for time, value in points)})")
+    vectors = " ".join(f"v({node})" for node in nodes)
+    lines += [".options method=trap", ".control", f"save {vectors}",
+              f"tran 1p {stop:.5e} 0 2p uic", f"wrdata isf.txt {vectors}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", kicks
 
 
 def isf(header, netlist, folder, vdd, band, vctrl, period):
-    """h(phase) in s/C at tap2, and the levels of cell2's inputs and outputs just before each kick."""
+    """h(phase) in s/C at every ring node, and the levels of the node's driving stage just before each kick.
+
+    Returns the fitted period and, for each node, its phases, its ISF and the levels of the stage's two inputs,
+    the node itself and the stage's other output, in the order of the phases.
+    """
     deck, kicks = isf_deck(header, netlist, vdd, band, vctrl, period)
     run(deck, folder, "isf")
-    time_points, (out_p, *nodes) = spice.wrdata(Path(folder) / "isf.txt", 5)
-    edges = measure.crossings(time_points, out_p, vdd / 2, "rise")
-    phases, sensitivity, fitted = sources.impulse_sensitivity(edges, kicks, KICK_CHARGE, period, 1.2e-9 + period)
+    nodes = [node for stage in RING_STAGES for node in stage[2]]
+    time_points, waves = spice.wrdata(Path(folder) / "isf.txt", len(nodes))
+    waves = dict(zip(nodes, waves))
+    edges = measure.crossings(time_points, waves["out_p"], vdd / 2, "rise")
+    times = numpy.array([time for time, _ in kicks])
+    phases, sensitivity, fitted = sources.impulse_sensitivity(edges, times, KICK_CHARGE, period, KICK_START - 3 * period, least=1)
 
-    # Bias points of cell2 just before each kick
-    levels = numpy.array([numpy.interp(numpy.array(kicks) - KICK_WIDTH, time_points, node) for node in nodes]).T
-    order = numpy.argsort(phases)
-    log(f"ISF at tap2: {KICKS} kicks of {KICK_CHARGE * 1e15:.2f} fC, period {fitted * 1e12:.2f} ps, "
-        f"h rms {numpy.sqrt(numpy.mean(sensitivity ** 2)) * 1e-3:.3f} ps/fC, mean {numpy.mean(sensitivity) * 1e-3:+.3f} ps/fC")
-    return phases[order], sensitivity[order], levels[order], fitted
+    # Each node's kicks with its stage's levels just before them
+    found = {}
+    for _, inputs, outputs in RING_STAGES:
+        for own, other in (outputs, outputs[::-1]):
+            chosen = numpy.array([node == own for _, node in kicks])
+            held = [waves[name] for name in (*inputs, own, other)]
+            levels = numpy.array([numpy.interp(times[chosen] - KICK_WIDTH, time_points, wave) for wave in held]).T
+            order = numpy.argsort(phases[chosen])
+            found[own] = (phases[chosen][order], sensitivity[chosen][order], levels[order])
+    log(f"ISF at {len(nodes)} ring nodes: {KICK_PHASES} kicks of {KICK_CHARGE * 1e15:.2f} fC each, period {fitted * 1e12:.2f} ps, h rms "
+        + ", ".join(f"{node.split('.')[-1]} {math.sqrt(sources.cycle_mean(value[0], value[1] ** 2)) * 1e-3:.3f}" for node, value in found.items())
+        + " ps/fC")
+    return fitted, found
 
 
-def cell_noise_deck(header, netlist, vctrl, levels):
-    """Noise current into cell2's held out_p at its levels at each kick: in_p, in_n, out_p and out_n all held."""
-    first = levels[0]
-    lines = ["* delay cell: output noise current at bias points over the cycle", f".include {header}", f".include {netlist}",
-             "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", f"Vin in_p 0 {first[0]:.5f}", f"Vinb in_n 0 {first[1]:.5f}",
-             f"Vout out_p 0 {first[2]:.5f}", f"Voutb out_n 0 {first[3]:.5f}", "Hsense sense 0 Vout 1", "Rsense sense 0 1meg",
-             "Xcell vdd 0 vctrl in_p in_n out_p out_n delay_cell", *QUIET_INPUT, ".control"]
-    for index, level in enumerate(levels):
-        lines += [f"alter {name} dc = {value:.5f}" for name, value in zip(("vin", "vinb", "vout", "voutb"), level)]
-        lines += ["op", f"noise v(sense) vquiet {NOISE_FREQUENCIES}", f"setplot noise{2 * index + 1}",
-                  f"wrdata cell_n{index}.txt onoise_spectrum", "setplot const"]
+def stage_noise_deck(header, netlist, band, vctrl, stage, cases):
+    """Noise current into each held output of one ring stage with its band bank, at the stage's levels at each kick.
+
+    cases holds (own output, levels of the two inputs, own and other output) in turn; every node is held.
+    """
+    name, _, outputs = stage
+    first = cases[0][1]
+    lines = [f"* {name}: output noise current at bias points over the cycle", f".include {header}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", *(f"Vb{bit} b{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)),
+             f"Vin_a in_a 0 {first[0]:.5f}", f"Vin_b in_b 0 {first[1]:.5f}", f"Vout_p out_p 0 {first[2]:.5f}", f"Vout_n out_n 0 {first[3]:.5f}",
+             "Hsense_p sense_p 0 Vout_p 1", "Rsense_p sense_p 0 1meg", "Hsense_n sense_n 0 Vout_n 1", "Rsense_n sense_n 0 1meg",
+             "Xbank 0 out_p out_n b0 b1 b2 b3 b4 b5 band_bank", *QUIET_INPUT]
+    if name == "mux":
+        # Ring selected, reference held low as between injections
+        lines += ["Xstage vdd 0 in_a in_b 0 vdd 0 vdd out_p out_n injmux"]
+    else:
+        lines += ["Xstage vdd 0 vctrl in_a in_b out_p out_n delay_cell"]
+    lines.append(".control")
+    for index, (own, level) in enumerate(cases):
+        side = "p" if own == outputs[0] else "n"
+        held = level if side == "p" else (level[0], level[1], level[3], level[2])
+        lines += [f"alter {source} dc = {value:.5f}" for source, value in zip(("vin_a", "vin_b", "vout_p", "vout_n"), held)]
+        lines += ["op", f"noise v(sense_{side}) vquiet {NOISE_FREQUENCIES}", f"setplot noise{2 * index + 1}",
+                  f"wrdata {name}_n{index}.txt onoise_spectrum", "setplot const"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -879,28 +929,33 @@ def spectrum(path):
 
 
 def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
-    """ISF of the ring and .noise of the delay cell, the pump and bias on vctrl, and the reference buffer."""
+    """ISF of every ring node with the noise of its own stage, the pump and bias on vctrl, and the reference buffer."""
     work = Path(folder)
     jobs = {"isf": lambda: isf(header, netlist, work, vdd, band, vctrl, period),
             "pump_noise": lambda: run(pump_noise_deck(header, netlist, vdd, vdd / 2), work, "pump_noise"),
             "reference_noise": lambda: run(reference_noise_deck(header, netlist, vdd), work, "reference_noise")}
     results = dict(zip(jobs, pool.map(lambda job: job(), jobs.values())))
-    phases, sensitivity, levels, _ = results["isf"]
+    _, found = results["isf"]
 
-    # Delay cell: noise current at each kick's bias point, white and flicker parts
-    run(cell_noise_deck(header, netlist, vctrl, levels), work, "cell_noise")
-    whites, flickers = [], []
-    for index in range(len(levels)):
-        white, flicker = sources.white_and_flicker(*spectrum(work / f"cell_n{index}.txt"))
-        whites.append(white)
-        flickers.append(flicker)
-    whites, flickers = numpy.array(whites), numpy.array(flickers)
+    # Each stage's noise current into its held outputs at each kick's bias point, white and flicker parts
+    nodes = {}
+    for stage in RING_STAGES:
+        name, _, outputs = stage
+        cases = [(own, level) for own in outputs for level in found[own][2]]
+        run(stage_noise_deck(header, netlist, band, vctrl, stage, cases), work, f"{name}_noise")
+        parts = numpy.array([sources.white_and_flicker(*spectrum(work / f"{name}_n{index}.txt")) for index in range(len(cases))])
+        for side, own in enumerate(outputs):
+            chosen = slice(side * len(found[own][0]), (side + 1) * len(found[own][0]))
+            nodes[own.split(".")[-1]] = {"phase": found[own][0].tolist(), "isf_s_per_c": found[own][1].tolist(),
+                                         "white": parts[chosen, 0].tolist(), "flicker": parts[chosen, 1].tolist()}
 
-    # Eight ring nodes alike: four cells, two sides each
-    kappa = sources.ring_kappa(sensitivity, whites)
-    flicker_dc = sources.ring_flicker(sensitivity, flickers)
-    log(f"delay cell noise current over the cycle: white {whites.min():.3g} to {whites.max():.3g} A^2/Hz, "
-        f"flicker {flickers.min():.3g} to {flickers.max():.3g} A^2")
+    # Every node's ISF with its own noise
+    kappa = sources.ring_kappa(nodes)
+    flicker_dc = sources.ring_flicker(nodes)
+    for node, value in nodes.items():
+        log(f"  {node}: white {min(value['white']):.3g} to {max(value['white']):.3g} A^2/Hz, kappa share "
+            f"{sources.ring_kappa({node: value}) ** 2 / kappa ** 2 * 100:.1f} %")
+    log(f"ring: kappa {kappa:.4g} s^0.5 from {len(nodes)} nodes, flicker coefficient {flicker_dc:.4g} (estimate from the ISF and .noise)")
 
     # Pump and bias, and the reference buffer
     frequency, current = spectrum(work / "pump_n.txt")
@@ -912,9 +967,7 @@ def noise_sources(header, netlist, folder, vdd, band, vctrl, period, pool):
     reference_jitter = sources.reference_jitter(frequency, voltage, values["slew"])
     log(f"pump on vctrl: white {pump_white:.3g} A^2/Hz, flicker {pump_flicker:.3g} A^2; "
         f"reference buffer jitter {reference_jitter * 1e15:.1f} fs rms (estimate)")
-    return {"ring_kappa": kappa, "ring_flicker": flicker_dc, "ring_band": band, "ring_vctrl": vctrl,
-            "isf_phase": list(map(float, phases)), "isf_s_per_c": list(map(float, sensitivity)),
-            "cell_white": whites.tolist(), "cell_flicker": flickers.tolist(),
+    return {"ring_kappa": kappa, "ring_flicker": flicker_dc, "ring_band": band, "ring_vctrl": vctrl, "ring_nodes": nodes,
             "pump_white": pump_white, "pump_flicker": pump_flicker, "reference_jitter": reference_jitter}
 
 

@@ -7,7 +7,6 @@ import numpy
 from mdll import measure
 from model.parameters import REF_PERIOD, FitError
 
-RING_NODES = 8
 # A kick must move the edges by more than this many standard errors of the span fit to count as resolved
 RESOLVED = 5.0
 SPLIT_BAND = (1e3, 1e9)
@@ -39,13 +38,14 @@ def paired(first, second, names):
     return first, second
 
 
-def impulse_sensitivity(edges, kicks, charge, period, settle):
+def impulse_sensitivity(edges, kicks, charge, period, settle, least=2):
     """Phase and edge shift per charge (s/C) of each kick, in the kicks' order, and the ring period, from a kicked run.
 
     The rising edges between kicks are fitted with one ring period and one intercept for each span, and a
     kick's shift is the step between the intercepts on either side of it. A span starts a ring period
     after its kick, because the edge in that period is only partly moved, and the first span starts at
-    settle. The phase is taken from the last edge before the kick.
+    settle. The phase is taken from the last edge before the kick. Every span must hold least edges; with
+    one, the period and the scatter come from the first span.
     """
     edges = series(edges, "ring edges", least=2)
     kicks = series(kicks, "kick times", least=1)
@@ -59,8 +59,8 @@ def impulse_sensitivity(edges, kicks, charge, period, settle):
     starts = numpy.concatenate([[settle], kicks + period])
     stops = numpy.concatenate([kicks, [math.inf]])
     spans = [numpy.nonzero((edges > start) & (edges < stop))[0] for start, stop in zip(starts, stops)]
-    if any(len(span) < 2 for span in spans):
-        raise FitError("a span between kicks holds fewer than two ring edges")
+    if any(len(span) < max(least, 1) for span in spans) or len(spans[0]) < 3:
+        raise FitError(f"a span between kicks holds fewer than {max(least, 1)} ring edges, or the first fewer than three")
 
     # Fit one period and an intercept for each span
     rows = sum(len(span) for span in spans)
@@ -98,27 +98,49 @@ def impulse_sensitivity(edges, kicks, charge, period, settle):
     return ((kicks - edges[before]) / fitted) % 1.0, shifts / charge, fitted
 
 
-def ring_kappa(sensitivity, white, nodes=RING_NODES):
-    """kappa (s/sqrt(s)) of the ring's accumulated jitter, sigma^2 = kappa^2 tau, from the ISF and each bias point's
-    one-sided white noise current (A^2/Hz), the ring's nodes counted as independent and alike."""
-    sensitivity, white = paired(sensitivity, white, ("ISF values", "white noise currents"))
-    if numpy.any(white < 0):
-        raise FitError("a white noise current is negative")
-    kappa = math.sqrt(nodes * 0.5 * float(numpy.mean(sensitivity ** 2 * white)))
+def cycle_mean(phases, values):
+    """Mean over one cycle of a periodic function sampled at rising phases in [0, 1), by the trapezoid rule."""
+    phases, values = paired(phases, values, ("phases", "sampled values"))
+    if len(phases) < 2 or numpy.any(numpy.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 1:
+        raise FitError("the phases must rise within one cycle, two or more of them")
+    widths = numpy.diff(numpy.concatenate([phases, [phases[0] + 1]]))
+    weights = 0.5 * (widths + numpy.roll(widths, 1))
+    return float(numpy.sum(weights * values))
+
+
+def node_terms(nodes, name):
+    """Phases, ISF and the named noise term of each node, checked."""
+    if not nodes:
+        raise FitError("no ring nodes given")
+    found = {}
+    for node, value in nodes.items():
+        try:
+            phases, sensitivity, noise = value["phase"], value["isf_s_per_c"], value[name]
+        except (KeyError, TypeError):
+            raise FitError(f"ring node {node} has no phase, ISF or {name}") from None
+        sensitivity, noise = paired(sensitivity, noise, (f"ISF of {node}", f"{name} of {node}"))
+        if numpy.any(noise < 0):
+            raise FitError(f"a {name} noise term of {node} is negative")
+        found[node] = (series(phases, f"phases of {node}"), sensitivity, noise)
+    return found
+
+
+def ring_kappa(nodes):
+    """kappa (s/sqrt(s)) of the ring's accumulated jitter, sigma^2 = kappa^2 tau, from each node's ISF and its own
+    one-sided white noise current (A^2/Hz) at the same phases, the nodes counted as independent."""
+    total = sum(0.5 * cycle_mean(phases, sensitivity ** 2 * white) for phases, sensitivity, white in node_terms(nodes, "white").values())
+    kappa = math.sqrt(total)
     if not kappa > 0:
         raise FitError("the ring's white noise gives no accumulated jitter, so its ISF or its noise is missing")
     return kappa
 
 
-def ring_flicker(sensitivity, flicker, nodes=RING_NODES):
-    """Coefficient of the ring's relative frequency noise, S_y(f) = value / f one-sided, from the ISF and each bias
-    point's flicker coefficient (A^2, one-sided S_i = flicker / f)."""
-    sensitivity, flicker = paired(sensitivity, flicker, ("ISF values", "flicker coefficients"))
-    if numpy.any(flicker < 0):
-        raise FitError("a flicker coefficient is negative")
+def ring_flicker(nodes):
+    """Coefficient of the ring's relative frequency noise, S_y(f) = value / f one-sided, from each node's ISF and its
+    own flicker coefficient (A^2, one-sided S_i = flicker / f)."""
 
     # A slow current moves every edge of a cycle by its ISF-weighted mean, so the ISF enters to the first power
-    return nodes * float(numpy.mean(sensitivity * numpy.sqrt(flicker))) ** 2
+    return sum(cycle_mean(phases, sensitivity * numpy.sqrt(flicker)) ** 2 for phases, sensitivity, flicker in node_terms(nodes, "flicker").values())
 
 
 def white_and_flicker(frequency, density, band=SPLIT_BAND):

@@ -20,12 +20,12 @@ def isf(phase):
     return 1.5e3 * numpy.sin(2 * math.pi * phase) + 0.3e3
 
 
-def kicked_ring(sensitivity=isf, scatter=0.0, seed=0):
+def kicked_ring(sensitivity=isf, scatter=0.0, seed=0, cycles=4):
     """Rising edges of a ring kicked as the ISF deck kicks it, each kick moving every later edge by h(phase) q,
     the kick times and the phase of each kick."""
-    kicks = 2e-9 + (numpy.arange(KICKS) * 4 + (numpy.arange(KICKS) + 0.5) / KICKS) * PERIOD
+    kicks = 2e-9 + (numpy.arange(KICKS) * cycles + (numpy.arange(KICKS) + 0.5) / KICKS) * PERIOD
     edges, phases, time, index = [], [], 0.0, 0
-    while time < kicks[-1] + 4 * PERIOD:
+    while time < kicks[-1] + (cycles + 1) * PERIOD:
         if index < KICKS and time + PERIOD > kicks[index]:
             phase = (kicks[index] - time) / PERIOD
             phases.append(phase)
@@ -39,6 +39,13 @@ def kicked_ring(sensitivity=isf, scatter=0.0, seed=0):
     return edges, kicks, numpy.array(phases)
 
 
+def nodes(sensitivity, white, count=8, flicker=None):
+    """count ring nodes alike, at evenly spread phases."""
+    phases = (numpy.arange(len(sensitivity)) + 0.5) / len(sensitivity)
+    flicker = numpy.zeros(len(sensitivity)) if flicker is None else flicker
+    return {f"node{index}": {"phase": phases, "isf_s_per_c": sensitivity, "white": white, "flicker": flicker} for index in range(count)}
+
+
 def test_isf_of_known_kicks():
     print("edges moved by h(phase) x 0.2 fC at each kick give back h, 1.5 ps/fC of sine on 0.3 ps/fC, at each phase")
     edges, kicks, kicked = kicked_ring()
@@ -47,6 +54,16 @@ def test_isf_of_known_kicks():
     assert phases == pytest.approx(kicked, abs=1e-9)
     assert sensitivity == pytest.approx(isf(phases), rel=1e-6, abs=0)
     assert math.sqrt(numpy.mean(sensitivity ** 2)) == pytest.approx(math.sqrt(1.5e3 ** 2 / 2 + 0.3e3 ** 2), rel=0.01, abs=0)
+
+
+def test_isf_of_kicks_every_other_period():
+    print("kicks every other period leave one edge a span; with one edge allowed h comes back, with two asked for it fails")
+    edges, kicks, kicked = kicked_ring(cycles=2)
+    phases, sensitivity, _ = sources.impulse_sensitivity(edges, kicks, CHARGE, PERIOD, 1.2e-9 + PERIOD, least=1)
+    assert phases == pytest.approx(kicked, abs=1e-9)
+    assert sensitivity == pytest.approx(isf(phases), rel=1e-6, abs=0)
+    with pytest.raises(FitError, match="fewer than 2"):
+        sources.impulse_sensitivity(edges, kicks, CHARGE, PERIOD, 1.2e-9 + PERIOD)
 
 
 def test_isf_through_edge_scatter():
@@ -63,7 +80,7 @@ def test_kicks_that_miss_the_ring_fail():
         with pytest.raises(FitError, match="do not move"):
             sources.impulse_sensitivity(edges, kicks, CHARGE, PERIOD, 1.2e-9 + PERIOD)
     with pytest.raises(FitError):
-        sources.ring_kappa(numpy.zeros(KICKS), numpy.full(KICKS, 1e-24))
+        sources.ring_kappa(nodes(numpy.zeros(KICKS), numpy.full(KICKS, 1e-24)))
 
 
 def test_isf_fails_on_missing_or_garbled_input():
@@ -86,10 +103,58 @@ def test_kappa_of_a_flat_spectrum():
     assert white == pytest.approx(4e-24, rel=1e-9, abs=0)
     assert flicker == pytest.approx(0.0, abs=1e-30)
     flat = numpy.full(KICKS, 1e3)
-    assert sources.ring_kappa(flat, numpy.full(KICKS, white)) == pytest.approx(math.sqrt(8 * 1e6 * 4e-24 / 2), rel=1e-9, abs=0)
+    assert sources.ring_kappa(nodes(flat, numpy.full(KICKS, white))) == pytest.approx(math.sqrt(8 * 1e6 * 4e-24 / 2), rel=1e-9, abs=0)
     phases = (numpy.arange(KICKS) + 0.5) / KICKS
     sine = 1e3 * numpy.sin(2 * math.pi * phases)
-    assert sources.ring_kappa(sine, numpy.full(KICKS, white)) == pytest.approx(math.sqrt(8 * 1e6 * 4e-24 / 4), rel=1e-9, abs=0)
+    assert sources.ring_kappa(nodes(sine, numpy.full(KICKS, white))) == pytest.approx(math.sqrt(8 * 1e6 * 4e-24 / 4), rel=1e-9, abs=0)
+
+
+def test_kappa_sums_each_node_with_its_own_noise():
+    print("two nodes, one with twice the ISF and the other with four times the noise: each adds its own h^2 S, "
+          "and swapping which node is loud changes nothing")
+    flat = numpy.full(KICKS, 1e3)
+    quiet, loud = numpy.full(KICKS, 1e-24), numpy.full(KICKS, 4e-24)
+    first = nodes(flat, quiet, count=2)
+    first["node0"]["isf_s_per_c"] = 2 * flat
+    first["node1"]["white"] = loud
+    expected = math.sqrt(0.5 * (4e6 * 1e-24 + 1e6 * 4e-24))
+    assert sources.ring_kappa(first) == pytest.approx(expected, rel=1e-9, abs=0)
+    second = nodes(flat, quiet, count=2)
+    second["node1"]["isf_s_per_c"] = 2 * flat
+    second["node0"]["white"] = loud
+    assert sources.ring_kappa(second) == pytest.approx(expected, rel=1e-9, abs=0)
+    print("noise only where the ISF is zero gives no kappa from that node")
+    phases = (numpy.arange(KICKS) + 0.5) / KICKS
+    half = numpy.where(phases < 0.5, 1e3, 0.0)
+    apart = nodes(half, numpy.where(phases < 0.5, 0.0, 1e-24), count=1)
+    with pytest.raises(FitError):
+        sources.ring_kappa(apart)
+
+
+def test_cycle_mean_weighs_uneven_phases():
+    print("a peak sampled densely on one side and sparsely elsewhere still averages to its cycle mean within 1 %")
+    phases = numpy.sort(numpy.concatenate([numpy.linspace(0.02, 0.98, 9), numpy.linspace(0.41, 0.59, 12)]))
+    values = 1 + numpy.cos(2 * math.pi * phases)
+    assert sources.cycle_mean(phases, values) == pytest.approx(1.0, rel=0.01)
+    assert abs(numpy.mean(values) - 1.0) > 0.2
+    for bad in (phases[::-1], numpy.append(phases[:-1], 1.2), [0.5]):
+        with pytest.raises(FitError):
+            sources.cycle_mean(bad, values[:len(bad)] if len(bad) <= len(values) else values)
+
+
+def test_node_terms_fail_on_missing_or_garbled_input():
+    print("no nodes, a node without its white noise, a NaN, a negative noise and unequal lengths all fail")
+    good = nodes(numpy.full(KICKS, 1e3), numpy.full(KICKS, 1e-24), count=1)
+    with pytest.raises(FitError):
+        sources.ring_kappa({})
+    for key, value in (("white", None), ("white", numpy.full(KICKS, numpy.nan)), ("white", numpy.full(KICKS, -1e-24)),
+                       ("isf_s_per_c", numpy.full(KICKS - 1, 1e3)), ("phase", "early")):
+        bad = {"node0": dict(good["node0"], **{key: value})}
+        with pytest.raises(FitError):
+            sources.ring_kappa(bad)
+    bad = {"node0": {key: value for key, value in good["node0"].items() if key != "white"}}
+    with pytest.raises(FitError):
+        sources.ring_kappa(bad)
 
 
 def test_kappa_against_white_current_in_time():
@@ -101,10 +166,10 @@ def test_kappa_against_white_current_in_time():
     density, step = 4e-24, PERIOD / samples
     random = numpy.random.default_rng(2)
     shifts = numpy.zeros(cycles)
-    for _ in range(sources.RING_NODES):
+    for _ in range(8):
         current = random.normal(0.0, math.sqrt(density / 2 / step), (cycles, samples))
         shifts += (current * sensitivity).sum(axis=1) * step
-    kappa = sources.ring_kappa(sensitivity, numpy.full(samples, density))
+    kappa = sources.ring_kappa(nodes(sensitivity, numpy.full(samples, density)))
     assert numpy.var(shifts) == pytest.approx(kappa ** 2 * PERIOD, rel=0.04, abs=0)
 
 
@@ -112,12 +177,12 @@ def test_flicker_takes_the_mean_of_the_isf():
     print("flicker of 1e-15 A^2 at every node: 8 (mean h)^2 F, so a sine on 0.3 ps/fC gives 8 x 0.09e6 x F and a bare sine none")
     phases = (numpy.arange(KICKS) + 0.5) / KICKS
     flicker = numpy.full(KICKS, 1e-15)
-    assert sources.ring_flicker(isf(phases), flicker) == pytest.approx(8 * 0.3e3 ** 2 * 1e-15, rel=1e-9, abs=0)
-    assert sources.ring_flicker(1.5e3 * numpy.sin(2 * math.pi * phases), flicker) == pytest.approx(0.0, abs=1e-25)
+    assert sources.ring_flicker(nodes(isf(phases), flicker, flicker=flicker)) == pytest.approx(8 * 0.3e3 ** 2 * 1e-15, rel=1e-9, abs=0)
+    assert sources.ring_flicker(nodes(1.5e3 * numpy.sin(2 * math.pi * phases), flicker, flicker=flicker)) == pytest.approx(0.0, abs=1e-25)
     with pytest.raises(FitError):
-        sources.ring_flicker(isf(phases), -flicker)
+        sources.ring_flicker(nodes(isf(phases), flicker, flicker=-flicker))
     with pytest.raises(FitError):
-        sources.ring_flicker(isf(phases)[:-1], flicker)
+        sources.ring_flicker(nodes(isf(phases)[:-1], flicker[:-1], flicker=flicker))
 
 
 def test_flicker_level_holds_the_variance_of_its_band():
@@ -176,3 +241,13 @@ def test_reference_jitter_from_a_flat_voltage():
         sources.reference_jitter(NOISE_GRID[::-1], density, 5e9)
     with pytest.raises(FitError):
         sources.reference_jitter(NOISE_GRID[:5], density[:5], 5e9)
+
+
+def test_kicks_carry_their_charge():
+    print("each triangular kick of the ISF deck integrates to the kick charge, not to half of it")
+    from model import fit
+    times = [1e-9, 1.5e-9]
+    points = numpy.array(fit.kick_points(times))
+    total = numpy.trapezoid(points[:, 1], points[:, 0])
+    assert total == pytest.approx(2 * fit.KICK_CHARGE, rel=1e-9)
+    assert points[:, 1].max() == pytest.approx(2 * fit.KICK_CHARGE / fit.KICK_WIDTH, rel=1e-12)
