@@ -30,6 +30,8 @@ SEEDS = (1, 2, 3, 4)
 PILOT_PERIODS = 24
 BLOCKS = 8
 CPU_LIMIT = 30 * 60
+# The ISF's prediction must hold within this share of the measured kappa
+AGREEMENT = 0.1
 BOLTZMANN = 1.380649e-23
 CELL_DEVICES = ("np1", "nn1", "np2", "nn2", "nlp1", "nlp2", "nln1", "nln2", "nf", "nb")
 
@@ -278,6 +280,9 @@ def main(corner, out, parameters_path, periods, seeds):
                     "kappa_seeds": separate, "floor_s": math.sqrt(max(floor, 0)), "ratio": ratio, "periods": periods,
                     "seeds": list(seeds), "cpu_s": cpu, "cpu_s_per_period": each})
     (out / "ring_noise.json").write_text(json.dumps(summary, indent=1) + "\n")
+    if abs(ratio - 1) > AGREEMENT:
+        raise FitError(f"the ISF at {NODE} predicts {expected:.4g} s^0.5 where the ring gives {kappa:.4g}, "
+                       f"outside {AGREEMENT * 100:.0f} %")
     return summary
 
 

@@ -816,14 +816,18 @@ def kick_points(times):
 
 
 def isf_deck(header, netlist, vdd, band, vctrl, period):
-    """The ring free-running, with small charge kicks into every ring node in turn, each node's phases spread
-    over a cycle and staggered against the other nodes'."""
+    """The ring free-running, with small charge kicks into every ring node, each node's phases spread over a
+    cycle and staggered against the other nodes'."""
     nodes = [node for stage in RING_STAGES for node in stage[2]]
     kicks = []
+
+    # Kick one node at all its phases before the next, so that a period guessed 0.1 % off drifts a node's phases
+    # by 0.02 of a cycle, not by a third over the whole run; a spare period after each node keeps an edge
+    # between its last kick and the next node's first
     for index in range(KICK_PHASES * len(nodes)):
-        phase, node = divmod(index, len(nodes))
+        node, phase = divmod(index, KICK_PHASES)
         share = (phase + (node + 0.5) / len(nodes)) / KICK_PHASES
-        kicks.append((KICK_START + (index * KICK_CYCLES + share) * period, nodes[node]))
+        kicks.append((KICK_START + (index * KICK_CYCLES + node + share) * period, nodes[node]))
     stop = kicks[-1][0] + (KICK_CYCLES + 1) * period
     lines = ["* ring ISF from charge kicks", loaded_ring(header, netlist, band, f"{vctrl:.5f}")]
     for number, node in enumerate(nodes):

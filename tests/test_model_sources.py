@@ -251,3 +251,24 @@ def test_kicks_carry_their_charge():
     total = numpy.trapezoid(points[:, 1], points[:, 0])
     assert total == pytest.approx(2 * fit.KICK_CHARGE, rel=1e-9)
     assert points[:, 1].max() == pytest.approx(2 * fit.KICK_CHARGE / fit.KICK_WIDTH, rel=1e-12)
+
+
+def test_isf_deck_kicks_every_node_over_a_cycle():
+    print("ten nodes, ten kicks each, two periods or more apart, each node's phases one tenth apart within 2 % of a cycle")
+    from model import fit
+    period = 250e-12
+    deck, kicks = fit.isf_deck("header.spice", "cells.spice", 0.7, 14, 0.35, period)
+    times = numpy.array([time for time, _ in kicks])
+    assert numpy.diff(times).min() >= 2 * period - 1e-18
+    nodes = [node for stage in fit.RING_STAGES for node in stage[2]]
+    assert sorted(set(node for _, node in kicks)) == sorted(nodes) and len(nodes) == 10
+    for number, node in enumerate(nodes):
+        mine = times[[kicked == node for _, kicked in kicks]]
+        assert len(mine) == fit.KICK_PHASES
+        phases = numpy.sort(((mine - fit.KICK_START) / period) % 1.0)
+        assert numpy.diff(phases) == pytest.approx(numpy.full(fit.KICK_PHASES - 1, 1 / fit.KICK_PHASES), abs=0.02)
+        assert f"Ikick{number} 0 {node} pwl(" in deck
+    print("the same schedule with the ring 0.1 % slower than guessed drifts each node's phases by under 0.03 of a cycle")
+    drift = max(numpy.ptp((times[[kicked == node for _, kicked in kicks]] - times[[kicked == node for _, kicked in kicks]][0]) / period * 0.001)
+                for node in nodes)
+    assert drift < 0.03
