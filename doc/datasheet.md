@@ -141,8 +141,37 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
 | Lock time from reset, band search included | 1.95 to 1.97 µs (tt), 1.92 to 1.98 µs (ss), 1.97 to 2.00 µs (ff) | model bench, model |
 | Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 1.06 / 6.47 / 0.92 MHz (tt) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.54 ps (tt), 0.45 ps (ss), 0.66 ps (ff), at the band and trim of the N = 16 cold start | model bench, estimate from the ISF and .noise |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.68 ps (tt, model bench on commit f741ea3); 0.45 ps (ss) and 0.66 ps (ff) in the CI run, before the ISF fix, so low | model bench, estimate from the ISF and .noise |
 | Model against transistors, settling from 10 mV off | 20.6 % (tt), 24.5 % (ss), 20.6 % (ff), at most 20 % required | loop bench, model and schematic |
+
+## Random jitter of the free ring
+
+Random jitter is an estimate from the ISF and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The model fit kicks each of the ten ring nodes (both outputs of the multiplexer and of the four cells) with 0.1 fC at ten phases, one node after another, in one run of about 210 ring periods, and takes the noise current into each node from `.noise` of the stage that drives it, with its band bank, at that stage's levels just before each kick. The ring's white accumulated jitter sums every node's own ISF squared times its own white noise, σ²(τ) = κ²·τ, and the free ring's phase noise is L(f) = 10 log10((f0·κ/f)²).
+
+| Figure at tt, band 14, vctrl 0.347 V (N = 16 lock point) | Value | Source |
+|---|---|---|
+| κ, white accumulated jitter | 1.36e-8 s^0.5 | model fit at tt on commit f741ea3 (`python3 -m model.fit tt`), estimate from the ISF and .noise |
+| L(1 MHz) of the free ring at 4.007 GHz | -85.3 dBc/Hz | ring-noise bench at tt on commit f741ea3 (`--periods 0`), from that κ, estimate |
+| Supply power of the ring and its six tap buffers | 0.239 mW | the same run, schematic |
+| Figure of merit, L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) | -163.6 dB, against the bound of -165 dB for a ring oscillator | the same run, estimate |
+| Random jitter at N = 16, 10 kHz to 125 MHz | 0.68 ps (ring white 0.45 ps, pump 0.47 ps, reference 0.20 ps, ring flicker 0.01 ps) | model bench at tt on commit f741ea3 (`signoff sim signoff/mdll.toml model --corner tt`), estimate from the ISF and .noise |
+
+The bound is L ≥ 7.33·kT/P·(f0/Δf)² (Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006), and a real ring must lie above it. The multiplexer's outputs carry 28 % of κ² and cell 1's outputs 26 %, each later cell 13 to 18 %, because the ISF at the multiplexer's outputs (1.9 to 2.0 ps/fC rms) is larger than at the later nodes (1.1 to 1.9 ps/fC). The two outputs of a stage share its footer, so part of their noise is correlated, and the sum leaves that out.
+
+### Check against the ring
+
+`make ring-noise` (benches/ring_noise.py, not in CI) runs the fit's ISF deck at the fit's lock point and then the free ring with a seeded white current into tap2 (numpy, seeds 1 to 4, samples 2 ps apart, linearly interpolated), whose one-sided density is set so that tap2's fitted ISF predicts κ = 1.5e-8 s^0.5. κ is read from the variance of the accumulated timing error of out_p's rising edges over 1 to 3 periods, with a floor for the error that does not accumulate. On synthetic random walks this reads κ with a scatter of 3.4 % for 1600 periods, so four runs of 400 periods hold 10 % at about three sigma. The bench fails when the prediction misses by more than 10 %.
+
+| Run (ring-noise bench, tt, schematic) | tap2 ISF, rms | Predicted κ | Measured κ | Measured over predicted |
+|---|---|---|---|---|
+| kicks of 0.1 fC counted as 0.2 fC, nodes kicked in turn (uncommitted code, decks otherwise as commit fd40571) | 0.627 ps/fC | 1.5e-8 s^0.5 | 3.01e-8 ± 0.10e-8 s^0.5 | 2.007 |
+| commit fd40571, nodes kicked in turn at the fit's period | 1.069 ps/fC | 1.5e-8 s^0.5 | 1.75e-8 ± 0.05e-8 s^0.5 | 1.164, a miss |
+
+The first run found the factor of 2 in the ISF (design failures, "Ring ISF: kicks carried half their charge"). With its true charge, the first run's ISF of tap2 (1.254 ps/fC) predicts its noise within 1 %. Both runs give tap2 a true rms ISF of 1.25 ps/fC. The second run's ten samples read 1.07 ps/fC, and the fit on commit f741ea3, whose kicks take one node at all its phases before the next, reads 1.39 ps/fC (not run against noise, about 0.90 expected). Ten phases a node therefore leave about 15 % of error in one node's ISF, where its narrow peaks fall between samples, and three phase sets of the same ring gave κ = 1.27e-8, 1.36e-8 and 1.40e-8 s^0.5. Expect the fit's κ within about 10 %. Twenty phases a node would take about 110 s of ISF CPU at tt, against 56 to 67 s now and 32 s with tap2 alone.
+
+`.noise` at tap2's kick points was set against 4kT·γ·gm of the same cell's devices (gm and gds from the operating point, each device's noise carried to out_p through the footer node, the only node not held), at the ten points of the run on commit fd40571 and the ten of the run on commit f741ea3. Where the cell switches, the noise reads γ = 1.6 to 2.9 and 0.7 to 4.6, and weighted by the ISF γ = 1.76 and 1.05, usual values for short channels. Where out_p sits at a rail its devices are in triode with little gm, and the noise is that of their channel conductance, so γ from gm reads 12 to 861 there and means nothing. The densities are therefore not low against the long-channel 2/3.
+
+The ring-noise run on commit fd40571 took 37.5 minutes of ngspice CPU: the ISF run 77 s, a pilot of 24 noisy periods 35.5 s (1.48 s a period, because every noise sample is a breakpoint), and four noise runs of 525 to 536 s each, two at a time. The run with `--periods 0` on commit f741ea3 (ISF, .noise against gm and power alone) took 1.14 minutes. In the fit the ISF run took 56 to 67 s of CPU at tt (32 s before, with tap2 alone), and the five stage noise decks 1 s together, so the fit's noise runs grew by 24 to 35 s.
 
 ## Run time
 

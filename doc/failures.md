@@ -327,3 +327,6 @@ With junction geometry on every device, the resized ring and bank and the cascod
 | logic_bench, lock_flag, logic_reset | 1, 0, 0 / 1, 0, 0 | | |
 
 Before is the CI run on commit 20dc013 (pump_match: the pump bench on commit a836cf3), after is the CI run on commit 2e20157 in a fresh clone with an empty HOME (SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores), all on schematic netlists; jitter is an estimate from the ISF and .noise through the model, and the bandwidth, lock time and jitter figures come from the model fitted at each corner. The static_phase figures at tt and ss, -40 C come from `signoff sim signoff/mdll.toml pfdcp --at temp=-40` with the operating point tries of commit 1a44cc8, because the CI run's stopped. The pump's noise is now the largest term of the jitter estimate at tt and ff (0.47 and 0.63 ps of 0.54 and 0.66 ps). The power rose by 0.17 mW, most likely with the larger cell and bank, though no run has split it by block. The short12 deck at tt on commit 23d6383 took 365 s of CPU with junctions and 447 s with the geometry stripped, side by side, so the junctions cost no simulation time.
+
+## Ring ISF: kicks carried half their charge
+The fit's jitter estimate gave the free ring at tt κ = 5.06e-9 s^0.5 and, with its 0.239 mW, a figure of merit of about -172 dB, 7 dB beyond the -165 dB that a ring oscillator can reach (Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006). The ring-noise bench, which drives a seeded white current into tap2 of the free ring, measured 2.007 times the κ that tap2's ISF predicted for that current. The ISF deck's kicks were triangles 2 ps wide whose peak was the charge over the width, so each carried 0.1 fC while the shifts were divided by 0.2 fC, and every ISF and κ came out half their size. The estimate also took tap2's ISF for all eight cell outputs and left out the multiplexer, whose outputs have 1.3 to 1.8 times the ISF of the later nodes. Each kick now carries the charge that it is counted with (0.1 fC, checked by a test), and the fit kicks all ten ring nodes at ten phases each and sums every node's own ISF with the `.noise` of its own stage and band bank. At tt κ went from 5.06e-9 to 1.36e-8 s^0.5 (model fit on commit f741ea3), the free ring's L(1 MHz) from -93.8 to -85.3 dBc/Hz and its figure of merit to -163.6 dB with 0.239 mW, within the bound. The model bench's jitter estimate at tt went from 0.54 ps (CI run on commit 2e20157) to 0.68 ps (estimate from the ISF and .noise). `.noise` itself was not low: against 4kT·γ·gm of the same devices it implies γ = 1.0 to 1.8 where the ISF weighs it. Ten phases a node still leave about 15 % of error in one node's ISF, so the ring-noise check at tap2 missed 10 % on commit fd40571 (1.164), and κ moved by up to 10 % between phase sets; twenty phases a node would take about 110 s of ISF CPU at tt.

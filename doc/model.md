@@ -91,8 +91,8 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | overlap, offset, near and far | detector, detector_1, detector_2 | 13 comparisons from −60 to +60 ps in 10 ps steps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum; then each step in which a flag changes is halved, down to 2.5 ps, each new skew led by the one 2.5 ps before it and each run by a −60 ps comparison, as in a sweep in 2.5 ps steps; each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
 | vlow and vhigh trip points | vmon | vctrl ramped through each trip point over 10 clocked reference periods, at a step limit of 5 ps, or of 3.3 ps and then 2.5 ps where a run stops in "timestep too small" |
-| ISF | isf | 20 charge kicks of 0.2 fC into tap2 at phases spread over the cycle, four ring periods apart; each kick's shift of the following ring edges over its charge, from one ring period and one intercept for each span between kicks. The fit stops when the shifts are not larger than five standard errors of that fit, as when the kicks miss the ring |
-| noise currents | cell_noise, pump_noise, reference_noise | `.noise` of cell 2 with its inputs and outputs held at their levels just before each kick, of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
+| ISF | isf | charge kicks of 0.2 fC into each of the ten ring nodes (both outputs of the multiplexer and of every cell), ten phases a node spread over the cycle and staggered between nodes, two ring periods apart, one node at all its phases before the next with a spare period between nodes; each kick's shift of the following ring edges over its charge, from one ring period and one intercept for each span between kicks. The fit stops when the shifts are not larger than five standard errors of that fit, as when the kicks miss the ring |
+| noise currents | mux_noise, cell1_noise to cell4_noise, pump_noise, reference_noise | `.noise` into each ring node from the stage that drives it and its band bank, with the stage's inputs and outputs held at their levels just before each of that node's kicks (the multiplexer on the ring, its reference inputs low), of the pump and bias into a held vctrl with up and down both on, and of the reference buffer's first stage at its switching point with its 50 Ω source |
 
 With the `temperatures` argument the ring is also run at those temperatures, at bands 0, 16, 32 and 63 with the law a + b·band + q·band². The model keeps the corner's table and scales it by the ratio of the other table to it, taken at those four bands and straight between them, so the corner's measured bands keep their shape at every temperature. Between tables the ratio is interpolated linearly in temperature.
 
@@ -167,7 +167,7 @@ At tt the logic chose trim 2 at N = 14 (3 before) and trim 3 at N = 16 (2 before
 
 ## Random jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from the ISF and `.noise`, never from a noise simulation. The white noise current of each kick's bias point, weighted by the ISF's square, gives the ring's white accumulated jitter, σ²(τ) = κ²·τ, with the ring's eight nodes counted alike. Each node's flicker is weighted by the ISF itself and turns into a slow frequency error. The pump's noise current is on for the overlap of every comparison and moves vctrl. The reference buffer's voltage noise from 10 kHz to 10 GHz over its slew gives the jitter of each reference edge.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from the ISF and `.noise`, never from a noise simulation. The white noise current of each kick's bias point, weighted by the square of that node's own ISF, gives the ring's white accumulated jitter, σ²(τ) = κ²·τ, summed over the ten ring nodes as independent sources. Each node's flicker is weighted by its ISF itself and turns into a slow frequency error. The two outputs of a stage share its footer, so their noise is partly correlated, which this sum leaves out. The pump's noise current is on for the overlap of every comparison and moves vctrl. The reference buffer's voltage noise from 10 kHz to 10 GHz over its slew gives the jitter of each reference edge.
 
 Each source is passed through the sampled loop of the model (`model/noise.py`). Within a reference period the output's edges are the injected edge and N − 1 ring edges that carry the reference edge's error, the ring's accumulated noise and the loop's period error. Across periods the relative period error d follows
 
@@ -177,8 +177,8 @@ where q is the pump's noise charge. Because e[k] holds T_ref·d[k], a period err
 
 | Term | Formula |
 |---|---|
-| κ², white accumulated jitter per second | 8 · ½ · mean over the kicks of h² · S_white, with S_white one-sided |
-| flicker of the ring's relative frequency, S_y(f) = c/f | c = 8 · (mean over the kicks of h · √F)², with S_i(f) = F/f one-sided |
+| κ², white accumulated jitter per second | sum over the nodes of ½ · cycle mean of h² · S_white, with S_white one-sided and the cycle mean taken by the trapezoid rule over the kicks' phases |
+| flicker of the ring's relative frequency, S_y(f) = c/f | c = sum over the nodes of (cycle mean of h · √F)², with S_i(f) = F/f one-sided |
 | pump charge per period | S_white · t_on / 2, and the flicker current held over the overlap t_on, sampled once a period |
 | reference jitter | √(∫ S_v df from 10 kHz to 10 GHz) / slew |
 | white and flicker parts of a .noise spectrum | S(f) = white + flicker/f, least squares relative to S from 1 kHz to 1 GHz |
@@ -190,8 +190,9 @@ The tests hold each step to a known answer:
 | Test | Known answer |
 |---|---|
 | `test_isf_of_known_kicks`, `test_kicks_that_miss_the_ring_fail` | edges moved by h(φ)·q at each kick give h back at each phase, and kicks that move nothing stop the fit |
-| `test_kappa_of_a_flat_spectrum`, `test_kappa_against_white_current_in_time` | a flat spectrum gives κ² = 4·h²·S, which a simulation in time of white current through the ISF matches within 4 % |
-| `test_flicker_takes_the_mean_of_the_isf`, `test_flicker_level_holds_the_variance_of_its_band` | 8·(mean h)²·F, none from a bare sine, and c·ln(f₂/f₁) of variance in a band |
+| `test_kappa_of_a_flat_spectrum`, `test_kappa_against_white_current_in_time` | eight nodes of a flat spectrum give κ² = 4·h²·S, which a simulation in time of white current through the ISF matches within 4 % |
+| `test_kappa_sums_each_node_with_its_own_noise`, `test_cycle_mean_weighs_uneven_phases`, `test_kicks_carry_their_charge` | each node adds its own h²·S in either order, unevenly spread phases still give the cycle mean, and each kick of the deck carries 0.2 fC |
+| `test_flicker_takes_the_mean_of_the_isf`, `test_flicker_level_holds_the_variance_of_its_band` | eight nodes give 8·(mean h)²·F, none from a bare sine, and c·ln(f₂/f₁) of variance in a band |
 | `test_pump_white_charge_against_current_in_time`, `test_pump_flicker_holds_the_variance_of_its_band` | S·t_on/2 against a simulation in time, and t_on²·F·ln(f₂/f₁) |
 | `test_reference_jitter_from_a_flat_voltage`, `test_white_and_flicker_split` | √(S·(10 GHz − 10 kHz))/slew, and both parts of white + flicker/f back |
 | `test_edge_spectrum_matches_the_recurrence_in_time` | each source's spectrum against the recurrence above run in time with white noise (seed 1, 32768 periods, g = 0.1), within 15 % in each of five bands. With (1 − g)·d[k] in place of d[k], the lowest band of the ring and pump sources moves by 40 % or more |
