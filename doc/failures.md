@@ -340,3 +340,6 @@ The transistor loop's first comparisons move vctrl by more per ps of error than 
 From rest, the replay gives the loop's steps within 1.8 % in the first three periods (−1.659, −1.247 and −0.746 mV against −1.690, −1.252 and −0.756 mV). The pump's dummy node vdum then lies 207, 133 and 62 mV below vctrl at the comparisons, because the balance amplifier, with 4 pF on vadj, has not settled in the 12 ns before the first comparison. The loads move the step by under 2 %, which agrees with the fit's comparison deck with and without them. The extra charge in the loop's first periods is therefore an artefact of the run's start, and the model, fitted from operating points, cannot follow it.
 
 Not fixed. The loop deck should start the pump's balance from its operating point (vdum and vadj given with vctrl) or begin its comparisons once the balance has settled, and the row should then be taken again. Started from the loop's vctrl at its fifth period, where vdum has nearly settled, the model fitted at tt with the core's loads still gives g = 0.109 against 0.094 on transistors, so a part of the miss remains after the start. The replay scripts were run from a scratch folder and are not part of the project.
+
+## Ring ISF: kicks carried half their charge
+The fit's jitter estimate gave the free ring at tt κ = 5.06e-9 s^0.5 and, with its 0.239 mW, a figure of merit of about -172 dB, 7 dB beyond the -165 dB that a ring oscillator can reach (Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006). The ring-noise bench, which drives a seeded white current into tap2 of the free ring, measured 2.007 times the κ that tap2's ISF predicted for that current. The ISF deck's kicks were triangles 2 ps wide whose peak was the charge over the width, so each carried 0.1 fC while the shifts were divided by 0.2 fC, and every ISF and κ came out half their size. The estimate also took tap2's ISF for all eight cell outputs and left out the multiplexer, whose outputs have 1.3 to 1.8 times the ISF of the later nodes. Each kick now carries the charge that it is counted with (0.1 fC, checked by a test), and the fit kicks all ten ring nodes at ten phases each and sums every node's own ISF with the `.noise` of its own stage and band bank. At tt κ went from 5.06e-9 to 1.36e-8 s^0.5 (model fit on commit f741ea3), the free ring's L(1 MHz) from -93.8 to -85.3 dBc/Hz and its figure of merit to -163.6 dB with 0.239 mW, within the bound. The model bench's jitter estimate at tt went from 0.54 ps (CI run on commit 2e20157) to 0.68 ps (estimate from the ISF and .noise). `.noise` itself was not low: against 4kT·γ·gm of the same devices it implies γ = 1.0 to 1.8 where the ISF weighs it. Ten phases a node still leave about 15 % of error in one node's ISF, so the ring-noise check at tap2 missed 10 % on commit fd40571 (1.164), and κ moved by up to 10 % between phase sets; twenty phases a node would take about 110 s of ISF CPU at tt.
