@@ -231,7 +231,7 @@ A reading of the plan's revised detector, pump and verification sections found D
 Fifth reading, junctions and the pump
 -------------------------------------
 
-The fourth build met lock, lock time, jitter and power at every corner, but no device carried junction geometry, and the pump's match, offset charge and temperature drift rested on estimates. One reader with the specification, the plan and the fourth build's results found DR22 to DR30. DR23 to DR25 concern the model and are held with its rows (``signoff/pending`` rows model_agreement and bandwidth).
+The fourth build met lock, lock time, jitter and power at every corner, but no device carried junction geometry, and the pump's match, offset charge and temperature drift rested on estimates. One reader with the specification, the plan and the fourth build's results found DR22 to DR30. DR23 to DR25 concern the model. Their fixes are built, and the rows model_agreement and bandwidth that they move are listed in ``signoff/pending`` while they miss.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,21 @@ The fourth build met lock, lock time, jitter and power at every corner, but no d
      - serious
      - Every device carries asej, adej, psej and pdej from its fin count by one rule (datasheet, "Junction rule"): 4.59e-16 m² and 34 nm a fin. A 3-fin drain carries 47 aF at vdd/2 at tt against 47.5 aF on the kit's extracted INVx1 drain diffusion.
      - tests/test_junction_rule.py (the rule against the kit's extraction, within 10 %), tests/test_netlist.py (the rule on every device of every netlist and hand-written level), and every bench at every corner of the whole signoff run.
+   * - DR23
+     - model_agreement fitted g over the whole settling from 10 mV off, whose first errors lie 4 to 13 times beyond the pulse reach, so two models whose small-signal g differ by 34 % agreed within 6.4 %.
+     - serious
+     - g is fitted to the transistor and the model response over the periods from which each stays within the fitted pulse reach of its own final value (at least 8), and the shape term keeps the whole settling, taken from the same final values.
+     - tests/test_model.py, ``test_agreement_tells_small_signal_gains_apart_behind_an_equal_far_gain`` (far gain 0.09, near gains 0.1135 and 0.0848: the whole-settling fits lie within 12 %, the new figure reads 25 % one way and 34 % the other), and row model_agreement of the loop bench at every corner.
+   * - DR24
+     - Every fit deck held vctrl with an ideal source, and the cal pulses were modelled as half a ring period of held current.
+     - serious
+     - The fit's comparison deck carries the core's loads on vctrl (the detector's replicas, the ring's cell2, the select counter's replica stages and vmon) on C_ctrl with no source on any control gate, and reads the pulse gain, far gain and reach at the loop's 5 ps step and at 2.5 ps at vdd/2. The select run saves sel, and the cal pulse carries the fitted share of Icp·T/2 (0.76 at tt). The logic bench judges the small-signal g at the lock point. A replay of the loop's first period with the loop's own waveforms put the remaining gap in the pump's balance, which starts unsettled in the loop run (design failures, "Model agreement: the pump starts the loop run unsettled").
+     - tests/test_pfdcp.py (no source on the loaded deck's cells), tests/test_model.py (cal charge from known sel windows, the model's cal pulse, a fitted file without it refused), row model_agreement at every corner and the logic bench's temperature_ramp case.
+   * - DR25
+     - The bandwidth row was taken at a fixed 0.2 V and vdd - 0.2 V, outside the fitted trips at ff, and at the corner's temperature only.
+     - serious
+     - The model bench fits the pump, C_ctrl, the detector, the pulse gains, the leakage and vmon at -40 and 125 C as well as the ring, and takes the bandwidth for each N at its lock vctrl and 5 mV inside that temperature's trips, at the corner's temperature and both ends, with the trim chosen at the corner's temperature.
+     - tests/test_model_temperature.py (figures straight between the fitted temperatures in both orders, a file missing an end's figure refused, lock vctrl and trip points), and row bandwidth at every corner.
    * - DR26
      - At code 15 and vdd - 0.2 V at 125 C the pump's active switch halves set pump_match at 7.7 to 9.8 %.
      - serious
@@ -266,7 +281,7 @@ The fourth build met lock, lock time, jitter and power at every corner, but no d
      - The pump current at a fixed code follows its constant-gm bias, 1.5 to 1.8 times from -40 to 125 C, so a part trimmed at one end leaves 2 to 6 MHz at the other.
      - serious
      - Kn·Icp·(charge per ps) at a fixed code within a factor of 1.6 over the vmon window and the temperature range, by a pump reference that cancels the oscillator gain's coefficient or by a retrim after lock. Not built.
-     - The logic bench's temperature_ramp case (pending row logic_bench) and row bandwidth. Held open under pending key ``pump_drift``.
+     - Row bandwidth, now taken with the pump and detector fitted at -40 and 125 C, and the logic bench's temperature_ramp case, which now judges the small-signal g (pending row logic_bench). At tt the model's g at each N's lock vctrl holds within a factor of 1.30 from -40 to 125 C at trim 3, but spans 0.006 to 0.157 over the vmon window (model bench, ``signoff sim`` at tt on commit 189b1fb). The fix is not built, so the fault stays open under pending key ``pump_drift``.
    * - DR30
      - Ending every comparison when sel closes pumps the wrong way for a reference that rises before the window, and the shortened window clips the lock run's settling.
      - serious
