@@ -41,8 +41,9 @@ def paired(first, second, names):
 def impulse_sensitivity(edges, kicks, charge, period, settle, least=2):
     """Phase and edge shift per charge (s/C) of each kick, in the kicks' order, and the ring period, from a kicked run.
 
-    The rising edges between kicks are fitted with one ring period and one intercept for each span, and a
-    kick's shift is the step between the intercepts on either side of it. A span starts a ring period
+    The rising edges between kicks are fitted with one intercept for each span and a ring period that may drift
+    straight in time over the run (at ss the band bank's nodes still settle, 0.2 ps a period over 200 periods),
+    and a kick's shift is the step between the intercepts on either side of it. A span starts a ring period
     after its kick, because the edge in that period is only partly moved, and the first span starts at
     settle. The phase is taken from the last edge before the kick. Every span must hold least edges; with
     one, the period and the scatter come from the first span.
@@ -62,30 +63,33 @@ def impulse_sensitivity(edges, kicks, charge, period, settle, least=2):
     if any(len(span) < max(least, 1) for span in spans) or len(spans[0]) < 3:
         raise FitError(f"a span between kicks holds fewer than {max(least, 1)} ring edges, or the first fewer than three")
 
-    # Fit one period and an intercept for each span
+    # Fit one intercept for each span, and a period that may drift straight in time
     rows = sum(len(span) for span in spans)
-    design = numpy.zeros((rows, len(spans) + 1))
+    design = numpy.zeros((rows, len(spans) + 2))
     times = numpy.zeros(rows)
+    middle = (len(edges) - 1) / 2
     row = 0
     for index, span in enumerate(spans):
         design[row:row + len(span), index] = 1.0
-        design[row:row + len(span), -1] = span
+        design[row:row + len(span), -2] = span - middle
+        design[row:row + len(span), -1] = (span - middle) ** 2
         times[row:row + len(span)] = edges[span]
         row += len(span)
     freedom = rows - design.shape[1]
     if freedom < 1:
         raise FitError(f"{rows} ring edges leave no scatter to judge a fit of {design.shape[1]} terms")
     solution, *_ = numpy.linalg.lstsq(design, times, rcond=None)
-    shifts = numpy.diff(solution[:-1])
-    fitted = float(solution[-1])
+    shifts = numpy.diff(solution[:-2])
+    fitted = float(solution[-2])
     if not 0.5 * period < fitted < 2 * period:
         raise FitError(f"the kicked ring runs at a period of {fitted * 1e12:.2f} ps, not near {period * 1e12:.2f} ps")
 
     # Compare the shifts with the scatter of the fit
     scatter = float(numpy.sum((design @ solution - times) ** 2)) / freedom
     covariance = scatter * numpy.linalg.pinv(design.T @ design)
-    diagonal = numpy.diag(covariance)
-    error = math.sqrt(float(numpy.mean(diagonal[1:-1] + diagonal[:-2] - 2 * numpy.diag(covariance, 1)[:-1])))
+    count = len(spans)
+    variances = [covariance[i, i] + covariance[i + 1, i + 1] - 2 * covariance[i, i + 1] for i in range(count - 1)]
+    error = math.sqrt(float(numpy.mean(variances)))
     size = math.sqrt(float(numpy.mean(shifts ** 2)))
     if not size > RESOLVED * error:
         raise FitError(f"the kicks do not move the ring's edges: shifts of {size * 1e15:.3g} fs rms against a standard "

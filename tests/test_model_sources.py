@@ -272,3 +272,12 @@ def test_isf_deck_kicks_every_node_over_a_cycle():
     drift = max(numpy.ptp((times[[kicked == node for _, kicked in kicks]] - times[[kicked == node for _, kicked in kicks]][0]) / period * 0.001)
                 for node in nodes)
     assert drift < 0.03
+
+
+def test_isf_of_a_ring_whose_period_drifts():
+    print("a ring whose period lengthens by 0.2 ps over 90 periods, with 2 fs of edge scatter, still gives back each kick's h within 2 % or 5 fs")
+    edges, kicks, kicked = kicked_ring(scatter=2e-15, seed=3)
+    index = numpy.arange(len(edges))
+    phases, sensitivity, period = sources.impulse_sensitivity(edges + 0.1e-12 * index ** 2 / len(edges), kicks, CHARGE, PERIOD, 1.2e-9 + PERIOD)
+    assert period == pytest.approx(PERIOD + 0.1e-12, abs=0.01e-12)
+    assert sensitivity == pytest.approx(isf(kicked), rel=0.02, abs=25)
