@@ -343,3 +343,6 @@ Not fixed. The loop deck should start the pump's balance from its operating poin
 
 ## Ring ISF: kicks carried half their charge
 The fit's jitter estimate gave the free ring at tt κ = 5.06e-9 s^0.5 and, with its 0.239 mW, a figure of merit of about -172 dB, 7 dB beyond the -165 dB that a ring oscillator can reach (Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006). The ring-noise bench, which drives a seeded white current into tap2 of the free ring, measured 2.007 times the κ that tap2's ISF predicted for that current. The ISF deck's kicks were triangles 2 ps wide whose peak was the charge over the width, so each carried 0.1 fC while the shifts were divided by 0.2 fC, and every ISF and κ came out half their size. The estimate also took tap2's ISF for all eight cell outputs and left out the multiplexer, whose outputs have 1.3 to 1.8 times the ISF of the later nodes. Each kick now carries the charge that it is counted with (0.1 fC, checked by a test), and the fit kicks all ten ring nodes at ten phases each and sums every node's own ISF with the `.noise` of its own stage and band bank. At tt κ went from 5.06e-9 to 1.36e-8 s^0.5 (model fit on commit f741ea3), the free ring's L(1 MHz) from -93.8 to -85.3 dBc/Hz and its figure of merit to -163.6 dB with 0.239 mW, within the bound. The model bench's jitter estimate at tt went from 0.54 ps (CI run on commit 2e20157) to 0.68 ps (estimate from the ISF and .noise). `.noise` itself was not low: against 4kT·γ·gm of the same devices it implies γ = 1.0 to 1.8 where the ISF weighs it. Ten phases a node still leave about 15 % of error in one node's ISF, so the ring-noise check at tap2 missed 10 % on commit fd40571 (1.164), and κ moved by up to 10 % between phase sets; twenty phases a node would take about 110 s of ISF CPU at tt.
+
+## Ring ISF at ss: a period that drifts through the kicked run
+With the ISF taken at every ring node, the kicked run at ss lasts about 220 ring periods, and the model bench at ss stopped with "the kicks do not move the ring's edges" (shifts of 254 fs rms against a standard error of 71 fs, `signoff sim signoff/mdll.toml model --corner ss` on commit 3a1f78d, schematic). The run's mean period moved from 249.9 ps in its first tenth to 250.1 ps in its last, which a fit with one period for the whole run leaves in its scatter. The fit of the edges now carries a period that drifts straight in time, and the same run gives 2.22 ps/fC rms with the kicks well resolved. The model bench at ss then ran through on commit 556e896. tests/test_model_sources.py holds a kicked ring whose period lengthens by 0.2 ps over 90 periods, which the fit with one period misses.

@@ -87,7 +87,7 @@ When `reference=False` is passed, no reference edge arrives. msel still opens, s
 | C_ctrl | control_capacitance | impedance of the idle pump's vctrl node at 100 MHz |
 | pump currents | pump_up, pump_down | from the operating point with pre holding vctrl at 0.2 V, vdd/2 or vdd − 0.2 V, pre is released at 0.2 ns and up (or down) held on at 0.4 ns, at a step limit of 10 ps; the slope of vctrl from 0.3 to 1.1 ns after the switch, times C_ctrl, at trims 0, 5, 10 and 15 |
 | pulse gain and far gain | pulse/timing, pulse/pulse_200_5ps and the other levels | the static-phase bench's nominal comparison deck (reference buffer, mux and delay-cell replicas, trim 0) with the core's loads on vctrl (`pfdcp.CoreLoads`: the replicas, the ring's cell2, the select counter's six replica stages and vmon, with no source on any control gate), comparisons 0.8 ns apart at 0.2 V, vdd/2 and vdd − 0.2 V, 5 ps either side of the zero and 40 and 20 ps early, after a first comparison at 40 ps early that is left out; the net charge per ps of skew between each pair over the held trim-0 current, at the main loop run's step limit (5 ps). vdd/2 is run again at 2.5 ps, and both are logged |
-| pulse reach | the same runs | the near pair and the far pair each give a straight line of net charge against skew. The reach is the distance from the near line's zero back to the skew where the two lines meet. The fit stops when they are parallel or meet on the late side of the zero |
+| pulse reach | the same runs | the near pair and the far pair each give a straight line of net charge against skew. The reach is the distance from the near line's zero back to the skew where the two lines meet. Where they meet beyond the inner far comparison, on the late side or never, the reach is the distance to that comparison |
 | leakage | leak_200, leak_350, leak_500 | the idle pump's current into vctrl held at each level (the static-phase bench's own deck) |
 | overlap, offset, near and far | detector, detector_1, detector_2 | 13 comparisons from −60 to +60 ps in 10 ps steps, 0.4 ns apart, through the detector and pump; offset from the difference of the up and down widths, overlap from their sum; then each step in which a flag changes is halved, down to 2.5 ps, each new skew led by the one 2.5 ps before it and each run by a −60 ps comparison, as in a sweep in 2.5 ps steps; each flag's thresholds where it changes |
 | vpre | vpre | operating point of the bias generator with the pump |
@@ -354,7 +354,18 @@ The fit's comparison deck with the core's loads, at the main run's 5 ps step, gi
 | model_error_pct before / after | 20.6 / 15.0 | 24.5 / 23.6 |
 | pulse runs, select run, whole fit (ngspice CPU) | 62.3 s, 58.5 s, 5.80 min | 45.6 s, 67.0 s, 5.22 min |
 
-At ff the fit stops at vdd − 0.2 V: at the 5 ps step the zero of that level lies about 5 ps early of the near pair's middle, and the near and far lines meet on the late side of it. At 0.2 V the two lines are almost parallel there (0.99 and 0.99), and the reach reads 6.4e5 ps, which the fit does not refuse. A near pair run again around the zero gave 1.18 near the zero against 1.06 far from it at tt and 0.2 V, and lines that meet on the late side at tt and vdd − 0.2 V, so that was not kept. The fit therefore has no figure at ff, and the row's before figure there (20.6) stands alone. At tt the pulse runs took 62.3 s of CPU while two replay runs shared the machine, against 36.5 s for the earlier deck (four comparisons 0.4 ns apart at 2 ps, no loads); side by side on a shared machine, the loads took a five-comparison run at vdd/2 from 9.4 to 10.3 s at 2.5 ps and from 5.0 to 9.5 s at 5 ps, and the rest comes from the longer spacing, the dropped first comparison and the run at 2.5 ps. No run has measured the deck alone on a quiet machine. The select run's window with injection off adds about 10 s.
+At ff, at the 5 ps step, the near and far lines give no knee on the early side at two levels. At 0.2 V they are almost parallel (0.99 and 0.99) and meet 6.4e5 ps early, and at vdd − 0.2 V the zero lies about 5 ps early of the near pair's middle and the lines meet 79 ps on the late side. The far slope is measured from the inner far comparison out, so the reach is now taken as the distance to that comparison wherever the lines meet beyond it, on the late side or never, and the fit logs it (9.7 and 15.1 ps there at ff). Earlier the fit stopped at vdd − 0.2 V and had no figure at ff. At tt the pulse runs took 62.3 s of CPU while two replay runs shared the machine, against 36.5 s for the earlier deck (four comparisons 0.4 ns apart at 2 ps, no loads); side by side on a shared machine, the loads took a five-comparison run at vdd/2 from 9.4 to 10.3 s at 2.5 ps and from 5.0 to 9.5 s at 5 ps, and the rest comes from the longer spacing, the dropped first comparison and the run at 2.5 ps. No run has measured the deck alone on a quiet machine. The select run's window with injection off adds about 10 s.
+
+### Agreement within the pulse reach
+
+model_agreement now fits g to each response over the periods from which it stays within the fitted pulse reach (at the run's last vctrl) of its own final value, at least eight of them, and the shape term takes the whole settling from the same final values. The first errors lie far beyond the reach, where the far gain rules, so a g fitted over the whole settling could not tell two small-signal gains 34 % apart (the test on two synthetic settlings gives 25 and 34 % with the new fit, under 12 % with the old). Against the saved main runs of the CI run on commit cfd3182, with fits of the blocks from the model bench (`signoff sim`, schematic, ff on commit 3a1f78d and ss on commit 556e896, the same fit but for the ISF), the figures are:
+
+| Corner | g within the reach, transistors / model | periods from | largest e[k] difference | model_error_pct |
+|---|---|---|---|---|
+| ss | 0.159 / 0.183 (13.2 %) | 18 / 17 | 25.0 % | 25.0 |
+| ff | 0.169 / 0.152 (11.1 %) | 20 / 19 | 21.6 % | 21.6 |
+
+The small-signal g now agrees within about 13 %, and the shape term sets the figure. It carries the first four periods, in which the transistor loop's pump has not settled (design failures, "Model agreement: the pump starts the loop run unsettled"). The figure at tt and the figures of the loop bench itself come from the CI run, which the pending list names.
 
 ## Using the model
 
