@@ -80,7 +80,7 @@ $(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
 # Free ring at tt with white noise into tap2 against the fitted ISF, about 40 minutes of ngspice CPU in four runs
 # taken two at a time, not in CI. It takes the lock band and vctrl of the fit at tt, and runs the fit first if there is none.
 ring-noise: netlists osdi
-	test -f build/fit/tt/parameters.json || $(PYTHON) -m model.fit tt
+	$(PYTHON) -m model.fit tt
 	$(PYTHON) benches/ring_noise.py --corner tt --out build/ring_noise/tt
 
 pending:
