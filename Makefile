@@ -78,7 +78,7 @@ $(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
 	$(PYTHON) benches/pump_parts.py --corner $* --temp 125 --code 15 --level high --out build/pump_parts/$*
 
 # Free ring at tt with white noise into tap2 against the fitted ISF, about 40 minutes of ngspice CPU in four runs
-# taken two at a time, not in CI. It takes the lock band and vctrl of the fit at tt, and runs the fit first if there is none.
+# taken two at a time, not in CI. It fits the model at tt first and takes that fit's lock band and vctrl.
 ring-noise: netlists osdi
 	$(PYTHON) -m model.fit tt
 	$(PYTHON) benches/ring_noise.py --corner tt --out build/ring_noise/tt
