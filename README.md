@@ -30,10 +30,10 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | band_center_high | at least 4.68 GHz | 7.437 GHz | 5.216 GHz | 10.49 GHz | ring | met |
 | drift_tracking (project) | at least 0 % | 46.9 % | 47.1 % | 21.3 % | ring | met |
 | gain_spread (project) | at most 1.3 | 4.89 | 3.63 | 6.68 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.92 to 6.49 MHz | 1.74 to 10.31 MHz | 0.27 to 7.98 MHz | model | open |
-| lock_time | at most 4 µs | 1.95 to 1.97 µs | 1.92 to 1.98 µs | 1.97 to 2.00 µs | model | met |
-| jitter (estimate) | at most 4 ps | 0.54 ps | 0.45 ps | 0.66 ps | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.54 ps | 0.45 ps | 0.66 ps | model | met |
+| bandwidth | 2 to 6 MHz | 0.25 to 8.45 MHz | 0.20 to 13.61 MHz | 0.66 to 10.66 MHz | model | open |
+| lock_time | at most 4 µs | 1.94 to 1.96 µs | 1.91 to 1.97 µs | 1.96 to 1.97 µs | model | met |
+| jitter (estimate) | at most 4 ps | 0.66 ps | 0.71 ps | 0.63 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.66 ps | 0.71 ps | 0.63 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
@@ -43,20 +43,20 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | settled_error (project) | -4 to 4 ps | -1.84 ps | +5.67 ps | -5.47 ps | loop | open |
 | spur_agreement (project) | at most 3 dB | 0.01 dB | 0.46 dB | 0.52 dB | loop | met |
 | power | at most 20 mW (tt) | 0.688 mW | | | loop | met |
-| model_agreement | at most 20 % | 20.6 % | 24.5 % | 20.6 % | loop | open |
+| model_agreement | at most 20 % | 26.2 % | 25.0 % | 21.6 % | loop | open |
 | static_phase | at most 4 ps | 12.86 ps at -40 C, 9.29 ps at 125 C | 17.20 ps, 10.33 ps | 9.24 ps, 7.44 ps | pfdcp | open |
 | pfdcp_nominal (project) | at most 1 ps | 2.34 ps | 4.02 ps | 2.55 ps | pfdcp_nominal | open |
 | pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
-| logic_bench | 0 failures | 1 | | | logic | open |
+| logic_bench | 0 failures | 2 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. With the kit's model loaded behind the iterate bound, every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner, ff included. With junction geometry the transistor loop's g is 0.089 to 0.095 at every corner against 0.112 to 0.119 in the model, so model_agreement misses by 0.6 to 4.5 points. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. With the kit's model loaded behind the iterate bound, every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner, ff included. model_agreement fits g over the periods within the detector's fitted pulse reach, so that it judges the small-signal gain. There the transistor loop's g is 0.159 to 0.176 against 0.139 to 0.183 in the model (11 to 26 %), and the whole settling differs by 17 to 25 % of the first error, because the loop run starts its pump's balance amplifier unsettled. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth misses at the vctrl trip points because the oscillator gain falls there (gain_spread), and at vdd/2 it reaches 6.5 to 10.3 MHz because the detector's comparisons carry more charge per ps than the held pump current, which the gain calibration does not see. The logic bench's temperature ramp fails because g leaves 0.05 to 0.14 with the trim held. The design failures give each cause.
+The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, with the model's pump, detector and ring fitted at each. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock point it reaches 8.5 MHz at tt, 13.6 MHz at ss and 10.7 MHz at ff because a comparison carries 1.2 to 2.0 times the held pump current's charge per ps, while a calibration pulse carries 0.75 to 0.77 of Icp T/2, so the gain calibration reads about half the loop's g. The logic bench's temperature ramp fails because the small-signal g lies above 0.14 with the trim held, and its reference step fails because at g of about 0.19 the loop tracks the step and lock never falls. The design failures give each cause.
 
-All three faults of the circuits and logic are built. In the CI run on commit 2e20157 `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag, and `fault_control_cap` (C_ctrl entered as 10 pF) by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 2.34 to 5.06 ps at tt, from 4.02 to 9.09 ps at ss and from 2.55 to 3.76 ps at ff, but its row pfdcp_nominal misses without the fault, so it is listed as open.
+All three faults of the circuits and logic are built. `fault_control_cap` (C_ctrl entered as 10 pF) is caught by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag while the logic bench's reference step lost lock and relocked. With the calibration pulse's fitted charge the model's loop runs at g of about 0.19 at tt, lock no longer falls in that case, and the fault is listed as open until the trim lands g within 0.05 to 0.14. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 2.34 to 5.06 ps at tt, from 4.02 to 9.09 ps at ss and from 2.55 to 3.76 ps at ff in the CI run on commit 2e20157, but its row pfdcp_nominal misses without the fault, so it is listed as open.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
@@ -64,7 +64,7 @@ The loop bench took 25.4 minutes of ngspice CPU at tt, 23.3 at ss and 28.2 at ff
 
 The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
 
-The plots below come from the CI run on commit 2e20157 at tt: the lock transient is its loop bench's main run (schematic, transistors, 5 ps step limit), the tuning curves its ring bench, and the phase noise its model bench's estimate by source, from the model fitted at tt (an estimate from the ISF and .noise). `make lock` and `make model` write the same plots from their own runs.
+The plots below come from the CI run on commit db018c4 at tt: the lock transient is its loop bench's main run (schematic, transistors, 5 ps step limit), the tuning curves its ring bench, and the phase noise its model bench's estimate by source, from the model fitted at tt (an estimate from the ISF and .noise). `make lock` and `make model` write the same plots from their own runs.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

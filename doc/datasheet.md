@@ -139,10 +139,10 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 12.86 / 9.29 ps (tt), 17.20 / 10.33 ps (ss), 9.24 / 7.44 ps (ff), at most 4 ps required | pfdcp bench, schematic; -40 C at tt and ss from `signoff sim` with the operating point tries of commit 1a44cc8 |
 | Nominal zero of the detector and pump, worst of three vctrl | 2.34 ps (tt), 4.02 ps (ss), 2.55 ps (ff), at most 1 ps required | pfdcp_nominal bench, schematic |
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
-| Lock time from reset, band search included | 1.95 to 1.97 µs (tt), 1.92 to 1.98 µs (ss), 1.97 to 2.00 µs (ff) | model bench, model |
-| Tracking bandwidth, vctrl 0.2 V / vdd/2 / vdd - 0.2 V, N = 16 | 1.06 / 6.47 / 0.92 MHz (tt) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.68 ps (tt, model bench on commit f741ea3); 0.45 ps (ss) and 0.66 ps (ff) in the CI run, before the ISF fix, so low | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off | 20.6 % (tt), 24.5 % (ss), 20.6 % (ff), at most 20 % required | loop bench, model and schematic |
+| Lock time from reset, band search included | 1.94 to 1.96 µs (tt), 1.91 to 1.97 µs (ss), 1.96 to 1.97 µs (ff) | model bench, model |
+| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.25 to 8.45 MHz (tt), 0.20 to 13.61 MHz (ss), 0.66 to 10.66 MHz (ff); at the lock vctrl 6.28 to 8.45 MHz (tt), g 0.146 to 0.191 | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.66 ps (tt), 0.71 ps (ss), 0.63 ps (ff) | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off, g within the pulse reach | 26.2 % (tt), 25.0 % (ss), 21.6 % (ff), at most 20 % required | loop bench, model and schematic |
 
 ## Random jitter of the free ring
 
@@ -183,15 +183,15 @@ Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run
 | short12, short18 | 12 | The align step and ten periods after the restart. At ss the N = 18 run's select margin was still falling by its ninth period in the CI run on commit 3ba2cba, while the loop pulled in from the preset lock point, so these runs keep their ten periods |
 | stop_low, stop_high | 9 | The reference stops two periods after the restart, once the detector has compared, and the run goes on for five periods. The watchdog clears inj_en and pfd_en about four periods after the last reference edge, and the longest clk_out gap grew for four periods after the stop |
 
-The table gives the CPU of each run in the loop bench of the CI run on commit 2e20157 (schematic, with junction geometry), several runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely, and machines differ: the same decks took 1.3 to 2 times as much CPU a period on another machine.
+The table gives the CPU of each run in the loop bench of the CI run on commit db018c4 (schematic, with junction geometry), several runs at a time on 8 cores under the load of the whole run. CPU times under such load spread widely, and machines differ: the same decks took 1.3 to 2 times as much CPU a period on another machine, and 13.7 against 19.9 s a period for the tt main run in two CI runs on this one.
 
-| Corner | main | short12, short18 | stop_low, stop_high | Model fit | Loop bench |
-|---|---|---|---|---|---|
-| tt | 11.9 min (13.7 s a period) | 2.5, 3.4 min | 2.2, 2.1 min | 3.3 min | 25.4 min |
-| ss | 10.7 min (12.3 s a period) | 2.2, 3.1 min | 2.0, 1.9 min | 3.4 min | 23.3 min |
-| ff | 12.9 min (14.9 s a period) | 3.5, 3.7 min | 2.1, 2.1 min | 3.9 min | 28.2 min |
+| Corner | main | short12, short18 | stop_low, stop_high | Loop bench |
+|---|---|---|---|---|
+| tt | 17.2 min (19.9 s a period) | 3.3, 4.6 min | 3.2, 3.2 min | 35.5 min |
+| ss | 15.4 min (17.7 s a period) | 3.2, 4.3 min | 2.9, 2.9 min | 33.8 min |
+| ff | 18.6 min (21.5 s a period) | 4.8, 5.0 min | 3.2, 3.2 min | 38.2 min |
 
-The loop bench's total includes its fit. Every loop run went through on its first try. The ring bench took 7.4, 6.5 and 8.5 minutes of ngspice CPU at tt, ss and ff, the logic bench 7.1 minutes, and the detector-pump bench 3.6 to 6.0 minutes at each corner and temperature, twenty seeds each. Its runs at tt and ss, -40 C stopped early in that CI on an operating point that the cascoded pump did not find. With the operating point tries of commit 1a44cc8 they took 8.0 and 10.7 minutes in the run on commit cfd3182. The next CI run on the same machine, on commit cfd3182, took 245 minutes of CPU and 2360 s of wall time, with every deck 1.3 times as slow a period as in the run on commit 2e20157 (tt main run 17.7 against 13.7 s a period). Both runs exceed the plan's 30 minutes of wall time, and the later one its 180 minutes of CPU for a signoff run; the pending list records it. The model fit runs in the model, loop and logic benches and again in two faults, twelve times in a whole run, at 3.3 to 3.9 minutes of CPU at a corner. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
+Every loop run went through on its first try. The loop bench takes its model from the model bench's fit of the same decks (build/fit_cache), and so does the logic bench, which took 2.8 minutes of CPU. The model fit now runs the pump, detector, pulse gains, leakage, vmon and ring at both temperature ends as well, and took 12.5, 10.8 and 10.1 minutes of ngspice CPU at tt, ss and ff, about 2.3 to 4.0 minutes of it for each end. It runs in the model bench and in fault_control_cap. The ring bench took 10.6, 9.6 and 11.7 minutes at tt, ss and ff, and the detector-pump bench 5.1 to 11.9 minutes at each corner and temperature, twenty seeds each, the -40 C runs the longest through their operating point tries. The whole run exceeds the plan's 180 minutes of CPU for a signoff run and its 30 minutes of wall time, and the pending list records both. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
 
 ## Block figures
 
