@@ -19,7 +19,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit 2e20157: SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_lock_count` and `fault_control_cap` were caught. Every device carries junction geometry by the rule in the datasheet. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, except static_phase at tt and ss, -40 C, whose runs in that CI stopped on an operating point and were run again by `signoff sim signoff/mdll.toml pfdcp --at temp=-40` with the operating point tries of commit 1a44cc8. Random jitter is an estimate from the ISF and .noise through the model's transfers. The design failures give every row before and after the junction geometry.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit db018c4: SIGNOFF OPEN, 3022 s of wall time and 276 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_control_cap` was caught. Every device carries junction geometry by the rule in the datasheet. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, and whose model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers. The design failures give every row before and after the junction geometry.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|

@@ -124,7 +124,7 @@ At tt a 3-fin drain then carries 52 aF at 0 V and 47 aF at vdd/2, against 47.5 a
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit 2e20157 (SIGNOFF OPEN, 1803 s of wall time and 180 minutes of CPU on 8 cores), with junction geometry on every device, whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner. The README gives every row at every corner, and the design failures give each row before and after the junction geometry.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit db018c4 (SIGNOFF OPEN, 3022 s of wall time and 276 minutes of CPU on 8 cores), with junction geometry on every device, whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner and at -40 and 125 C. The README gives every row at every corner, and the design failures give each row before and after the junction geometry.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -136,7 +136,7 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
 | Power at 4 GHz, tt | 0.69 mW, without the idle cycle counter's count bits | loop bench, schematic |
 | Select margin | 16.99 % (tt), 10.96 % (ss), 19.94 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 12.86 / 9.29 ps (tt), 17.20 / 10.33 ps (ss), 9.24 / 7.44 ps (ff), at most 4 ps required | pfdcp bench, schematic; -40 C at tt and ss from `signoff sim` with the operating point tries of commit 1a44cc8 |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 12.86 / 9.29 ps (tt), 17.20 / 10.33 ps (ss), 9.24 / 7.44 ps (ff), at most 4 ps required | pfdcp bench, schematic |
 | Nominal zero of the detector and pump, worst of three vctrl | 2.34 ps (tt), 4.02 ps (ss), 2.55 ps (ff), at most 1 ps required | pfdcp_nominal bench, schematic |
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
 | Lock time from reset, band search included | 1.94 to 1.96 µs (tt), 1.91 to 1.97 µs (ss), 1.96 to 1.97 µs (ff) | model bench, model |
