@@ -346,3 +346,9 @@ The fit's jitter estimate gave the free ring at tt κ = 5.06e-9 s^0.5 and, with 
 
 ## Ring ISF at ss: a period that drifts through the kicked run
 With the ISF taken at every ring node, the kicked run at ss lasts about 220 ring periods, and the model bench at ss stopped with "the kicks do not move the ring's edges" (shifts of 254 fs rms against a standard error of 71 fs, `signoff sim signoff/mdll.toml model --corner ss` on commit 3a1f78d, schematic). The run's mean period moved from 249.9 ps in its first tenth to 250.1 ps in its last, which a fit with one period for the whole run leaves in its scatter. The fit of the edges now carries a period that drifts straight in time, and the same run gives 2.22 ps/fC rms with the kicks well resolved. The model bench at ss then ran through on commit 556e896. tests/test_model_sources.py holds a kicked ring whose period lengthens by 0.2 ps over 90 periods, which the fit with one period misses.
+
+## Pulse reach at ff: lines with no knee stopped the fit
+With the core's loads on vctrl and the loop's 5 ps step, the fit's comparisons at ff gave near and far lines that meet 79 ps on the late side of the zero at vdd - 0.2 V and almost never at 0.2 V, and the fit stopped there, so the model bench at ff had no figure. The far slope is measured from the inner far comparison out, so the reach is now taken to that comparison wherever the lines meet beyond it (9.7 and 15.1 ps at ff), and the log says so. The model bench at ff ran through on commit 3a1f78d (`signoff sim`, schematic), and tests/test_model.py holds the three cases.
+
+## Lock-count fault no longer caught after the calibration charge was fitted
+Once the model's calibration pulse carries its fitted 0.76 of Icp T/2, the logic chooses trim 5 at tt, and the model's loop runs at g of about 0.19. The logic bench's reference_step case then tracks its eight 50 ps steps inside the near window, lock never falls, and fault_lock_count, which showed only on that relock, passed through the CI run on commit 556e896 uncaught. The cause is the loop's g above 0.14 (row bandwidth): the calibration reads about half the loop's g because a comparison carries 1.2 to 2.0 times the held current's charge per ps. Not fixed; the fault and the case are listed as open until the trim lands g within 0.05 to 0.14.
