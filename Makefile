@@ -8,7 +8,7 @@ CC ?= cc
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise
+.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise sensitivity
 
 all: netlists osdi
 
@@ -82,6 +82,12 @@ $(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
 ring-noise: netlists osdi
 	$(PYTHON) -m model.fit tt
 	$(PYTHON) benches/ring_noise.py --corner tt --out build/ring_noise/tt
+
+# Static phase taken apart at tt, one device's threshold at a time, at -40, 25 and 125 C, not in CI. The pfdcp
+# bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to (CPu TBD).
+sensitivity: netlists osdi
+	signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1 --out build/sensitivity/pfdcp
+	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity
 
 pending:
 	@echo "signoff/pending:"
