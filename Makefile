@@ -84,7 +84,8 @@ ring-noise: netlists osdi
 	$(PYTHON) benches/ring_noise.py --corner tt --out build/ring_noise/tt
 
 # Static phase taken apart at tt, one device's threshold at a time, at -40, 25 and 125 C, not in CI. The pfdcp
-# bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to (CPu TBD).
+# bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to. About 21 minutes
+# of CPU for the bench and 94 for the sweep, two ngspice runs at a time.
 sensitivity: netlists osdi
 	signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1 --out build/sensitivity/pfdcp
 	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity

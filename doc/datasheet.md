@@ -144,6 +144,59 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.66 ps (tt), 0.71 ps (ss), 0.63 ps (ff) | model bench, estimate from the ISF and .noise |
 | Model against transistors, settling from 10 mV off, g within the pulse reach | 26.2 % (tt), 25.0 % (ss), 21.6 % (ff), at most 20 % required | loop bench, model and schematic |
 
+## Static phase sensitivity
+
+The mismatch part of row static_phase is taken apart at tt with `make sensitivity` (benches/sensitivity.py, outside CI). The target first runs the pfdcp bench's 20 seeds at -40, 25 and 125 C. At each temperature the script then takes the bench's worst vctrl and runs the bench's comparison deck once without mismatch and once for every device of its cells, with that device's threshold shifted by one sigma (delvtrand of 15 mV/sqrt(nfin)) and every other device nominal. The shift of the zero squared is that device's share of the zero's variance, and the shares are summed by group. Devices are shifted one at a time because a matched pair shifted together cancels, while a path shifted together overstates its share. The groups are given by rules on the instance and device names in the script, and a device that no rule names, or that two rules name, stops the run. The stimulus drivers, select inverters and tie cells of the deck carry no mismatch in the bench either, so they are not shifted.
+
+The root-sum-square of the shares must lie within 0.68 to 1.32 of the bench's 20-seed sigma at the same level, the 95 % interval of a sigma taken from 20 samples. The script prints both and their ratio, writes `build/sensitivity/table.md` and a `shifts.csv` for each temperature, and exits with an error when a ratio lies outside.
+
+The table below comes from the pfdcp bench (`signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1`) on commit 07990be and the sweep on commit e4c931f, whose circuits are those of 07990be, on schematic netlists, as `make sensitivity` runs them. Each cell gives the group's one-sigma share, the square root of its summed variance, and its part of the total variance. The worst level was vdd/2 at -40 C and vdd - 0.2 V at 25 and 125 C.
+
+| Group | Devices | -40 C, vctrl 0.35 V | 25 C, vctrl 0.50 V | 125 C, vctrl 0.50 V |
+|---|---|---|---|---|
+| refbuf input | 4 | 0.03 ps (0 %) | 0.12 ps (0 %) | 0.11 ps (0 %) |
+| refbuf ref_n side | 12 | 0.08 ps (0 %) | 0.09 ps (0 %) | 0.09 ps (0 %) |
+| refbuf ref_p and ref_clk side | 12 | 0.10 ps (0 %) | 0.10 ps (0 %) | 0.10 ps (0 %) |
+| delay cells | 30 | 0.12 ps (0 %) | 0.05 ps (0 %) | 0.05 ps (0 %) |
+| main multiplexer | 20 | 0.20 ps (0 %) | 0.18 ps (1 %) | 0.19 ps (1 %) |
+| detector reference path | 8 | 0.36 ps (1 %) | 0.36 ps (4 %) | 0.37 ps (4 %) |
+| detector fb path | 8 | 0.36 ps (1 %) | 0.33 ps (3 %) | 0.35 ps (3 %) |
+| detector sel input | 2 | 0.00 ps (0 %) | 0.00 ps (0 %) | 0.00 ps (0 %) |
+| detector reference latch | 12 | 0.61 ps (4 %) | 0.65 ps (13 %) | 0.74 ps (15 %) |
+| detector fb latch | 12 | 0.62 ps (4 %) | 0.59 ps (10 %) | 0.70 ps (13 %) |
+| detector up driver | 12 | 0.46 ps (2 %) | 0.45 ps (6 %) | 0.40 ps (4 %) |
+| detector down driver | 12 | 0.37 ps (2 %) | 0.45 ps (6 %) | 0.33 ps (3 %) |
+| detector reset | 12 | 0.04 ps (0 %) | 0.03 ps (0 %) | 0.05 ps (0 %) |
+| detector near and far samplers | 54 | 0.01 ps (0 %) | 0.01 ps (0 %) | 0.01 ps (0 %) |
+| bias | 16 | 2.18 ps (53 %) | 0.58 ps (10 %) | 0.95 ps (24 %) |
+| pump bias mirrors | 19 | 0.49 ps (3 %) | 0.14 ps (1 %) | 0.27 ps (2 %) |
+| pump down source | 2 | 0.17 ps (0 %) | 0.07 ps (0 %) | 0.15 ps (1 %) |
+| pump up source | 3 | 0.05 ps (0 %) | 0.05 ps (0 %) | 0.12 ps (0 %) |
+| pump up switches | 4 | 0.21 ps (0 %) | 0.07 ps (0 %) | 0.08 ps (0 %) |
+| pump down switches | 4 | 0.22 ps (1 %) | 0.24 ps (2 %) | 0.19 ps (1 %) |
+| pump precharge | 3 | 0.00 ps (0 %) | 0.00 ps (0 %) | 0.00 ps (0 %) |
+| pump balance amplifier | 22 | 1.55 ps (27 %) | 1.22 ps (44 %) | 1.00 ps (27 %) |
+| root-sum-square | | 2.99 ps | 1.85 ps | 1.92 ps |
+| 20-seed sigma | | 3.13 ps | 1.81 ps | 1.87 ps |
+| ratio | | 0.96 | 1.02 | 1.03 |
+
+The largest single shares, with the sign of each zero's shift for a one-sigma shift of the device's threshold, are listed below.
+
+| Rank | -40 C, vctrl 0.35 V | 25 C, vctrl 0.50 V | 125 C, vctrl 0.50 V |
+|---|---|---|---|
+| 1 | bias/nn_a +1.97 ps | bias/nn_a -0.52 ps | bias/nn_a -0.84 ps |
+| 2 | cp/nn_pull_b -0.54 ps | pfd/nnup_q -0.51 ps | pfd/nnup_q -0.56 ps |
+| 3 | bias/np_b2 +0.49 ps | pfd/nndn_q +0.46 ps | pfd/nndn_q +0.54 ps |
+| 4 | pfd/nnup_q -0.48 ps | cp/nn_pull_b -0.43 ps | cp/nn_pull_b -0.39 ps |
+| 5 | bias/nn_out -0.48 ps | cp/np_push_b +0.35 ps | pfd/nnref_keep +0.35 ps |
+| 6 | pfd/nndn_q +0.48 ps | cp/nn_in_ctl -0.34 ps | pfd/nnfb_keep -0.32 ps |
+| 7 | cp/np_push_b +0.47 ps | cp/nn_in_dum +0.34 ps | cp/np_push_a +0.30 ps |
+| 8 | cp/np_la_b -0.45 ps | cp/nn_la_b +0.33 ps | cp/np_push_b +0.30 ps |
+
+The balance amplifier of the pump, the detector's two latches and the bias carry 77 to 89 % of the variance at every temperature. The bias acts through the pump current, which it sets for up and down together. One sigma on bias/nn_a lowers the comparison's charge per ps by 41, 31 and 21 % at -40, 25 and 125 C, and its shift of the zero takes the sign of the nominal zero at the pair's centre (+3.23, -1.49 and -3.14 ps), as a fixed charge over a smaller current would. This share is therefore expected to fall with the nominal zero of row pfdcp_nominal, which has not been tried. In the latches the largest devices are the 3-fin pull-downs of up_n and dn_n (pfd/nnup_q and pfd/nndn_q). The matched halves that the static budget counts against each other (the main multiplexer, the refbuf's two sides, the pump's up and down sources) carry under 0.25 ps each. The multiplexer's replicas are not in this deck yet, and the script groups each one on its own as soon as the deck holds it.
+
+The bench took 21.2 minutes of CPU at the three temperatures (589, 381 and 303 s at -40, 25 and 125 C), and the sweep 93.7 minutes of ngspice CPU for 284 comparisons at each temperature (6.4, 4.4 and 6.5 s a comparison), 47.5 minutes of wall time on 2 cores. No comparison needed an operating-point retry. The sweep has been run at tt only.
+
 ## Random jitter of the free ring
 
 Random jitter is an estimate from the ISF and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The model fit kicks each of the ten ring nodes (both outputs of the multiplexer and of the four cells) with 0.1 fC at ten phases, one node after another, in one run of about 210 ring periods, and takes the noise current into each node from `.noise` of the stage that drives it, with its band bank, at that stage's levels just before each kick. The ring's white accumulated jitter sums every node's own ISF squared times its own white noise, σ²(τ) = κ²·τ, and the free ring's phase noise is L(f) = 10 log10((f0·κ/f)²).

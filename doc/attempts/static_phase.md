@@ -117,3 +117,7 @@ The ss and ff rows were run one temperature at a time (`--at temp=-40`, `--at te
 The blocks keep their requirements in the following runs, all on schematic netlists. The detector's leaf deck (benches/leaves/pfd.sp), run at tt, ss and ff, gives up and down 18.9 and 19.5 ps wide at equal edges at tt, 24.1 and 24.9 ps at ss and 14.2 and 14.5 ps at ff, and ref-to-up against fb-to-dn of 44.1 and 44.0 ps at tt, 64.1 and 63.9 ps at ss and 32.0 ps both at ff. With the trim these were 39.9 and 46.4 ps at tt and 57.7 and 68.2 ps at ss, outside the 0.8 ps allowed, and the up pulse at equal edges was 34.2 ps wide at ss. At tt near is high up to 20 ps and far from 30 ps. The capture-window deck (`python3 benches/window.py CORNER`) gives one up and one down pulse at tt, ss and ff and at each vctrl for reference edges placed -60 to +60 ps from a window centred on the ring edge, and for ring edges at the window's opening and 2 ps before it. Measured at the mux output these skews span -64.5 to +58.2 ps. The largest reaches only +42.5 ps at ss and vdd - 0.2 V, because a reference edge that early arrives just as msel opens. The pump's leaf deck run with delvtrand from numpy seeds 1 to 20 on every pump device gives an up/down difference of 2.29 % (tt), 2.82 % (ss, -40 C) and 3.03 % (ff, -40 C) at code 0 and the worst vctrl, as before. At code 15 and vdd - 0.2 V the smaller switches cost matching, as the design failures record. Its idle leakage at code 15 and vdd - 0.2 V is 1.07 nA at ss, 125 C and 2.10 nA at ff, 125 C.
 
 The row is still missed at every corner. What is left is mostly the detector's path against the multiplexer's. The mux's out_p rises when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer, so the mux delay from ring_p to out_p grows from 11.9 to 14.2 ps at tt as vctrl falls from vdd - 0.2 V to 0.2 V. The mux delay from ref_p stays at 11.35 ps, and the detector's fb input, which sees only ring_p, moves by 0.5 ps. That leaves about 2 ps of the zero's movement over vctrl that no part of the detector can see, and the pump's remaining share adds about ±1 ps that peaks at vdd/2. The design failures record what was tried on the detector's input.
+
+## Taken apart by device, before a fifth change
+
+Before the next change the row's mismatch was taken apart at tt with `make sensitivity` on the circuits of commit 07990be (schematic netlists). One device at a time was shifted by one sigma at each temperature's worst vctrl, and the root-sum-square of the shares came within 0.96 to 1.03 of the bench's 20-seed sigma (2.99 against 3.13 ps at -40 C, 1.85 against 1.81 ps at 25 C, 1.92 against 1.87 ps at 125 C). The pump's balance amplifier carries 27 to 44 % of the variance, the bias 10 to 53 % (through the pump current, which scales the nominal zero), and the detector's reference and fb latches 8 to 28 % together, led by the 3-fin pull-downs of up_n and dn_n. The datasheet's section "Static phase sensitivity" gives the table. This was a measurement and changed no circuit.
