@@ -439,8 +439,8 @@ def cal_charge(rings, sel_rises, sel_falls, last_close):
     """Charge of one calibration pulse over Icp T/2: sel's width over half the ring period, from the window
     with injection off that follows the last msel fall.
 
-    The pulse is as wide as sel, which opens on tap1's slow fall and closes on its rise. T is the free ring's
-    period just before the window.
+    The pulse is as wide as sel, which opens on the tap1b rise and closes on the tap1 rise. T is the free
+    ring's period just before the window.
     """
     rings = numpy.asarray(sources.series(rings, "select ring edges", least=4), float)
     rises = numpy.asarray(sel_rises, float)

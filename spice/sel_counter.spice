@@ -205,11 +205,25 @@ Nmn msel qb vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272
 Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 asej=5.508e-15 adej=5.508e-15 psej=408n pdej=408n $ 12 fins: mselb rise, the clear edge
 Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: mselb fall
 
-* sel from tap1 falling; its timing is loose
-Ns1p sb t1b vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keep the tap buffer light
-Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
-Ns1n sb t1b xsb vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: stack of 2
-Ns2n xsb ws vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+* sel from the tap1b rise to the tap1 rise, both fast edges half a ring period apart, so a calibration pulse
+* carries Icp T/2. A latch holds the window, because tap1 is still high when tap1b rises.
+Xwa1 vdd vss a wa1 sc_inv1
+Xwa2 vdd vss wa1 wa2 sc_inv1
+Xwa3 vdd vss wa2 wa3 sc_inv1
+Xwc vdd vss t1b wc sc_inv1
+Nwop2 wu wa3 vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, wa3 is low before the edge
+Nwop1 wo a wu vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: opens on the tap1b rise
+Nwon1 wo wc wd vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: closes on the tap1 rise
+Nwon2 wd rd4 vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, rd4 is high before the edge
+Nkwop wob wo vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper, loses to both writes
+Nkwon wob wo vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nkwbp wo wob vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper
+Nkwbn wo wob wk vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: stack of 2
+Nkwa wk a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: off while a is low, so the set does not fight the keeper
+Ns1p sb wo vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: sel fall
+Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: ws is a level around the window
+Ns1n sb wo xsb vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: stack of 2, wo next to the output
+Ns2n xsb ws vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
 Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: pfd gate and a wire
 Nsn sel sb vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
 Ct1b t1b 0 {0.15f*wire*cscale}
@@ -247,6 +261,15 @@ Crd3 rd3 0 {0.15f*wire*cscale}
 Cq q 0 {0.15f*wire*cscale}
 Cqb qb 0 {0.15f*wire*cscale}
 Cxsb xsb 0 {0.15f*wire*cscale}
+Cwa1 wa1 0 {0.15f*wire*cscale}
+Cwa2 wa2 0 {0.15f*wire*cscale}
+Cwa3 wa3 0 {0.15f*wire*cscale}
+Cwu wu 0 {0.15f*wire*cscale}
+Cwd wd 0 {0.15f*wire*cscale}
+Cwo wo 0 {0.15f*wire*cscale}
+Cwob wob 0 {0.15f*wire*cscale}
+Cwc wc 0 {0.15f*wire*cscale}
+Cwk wk 0 {0.15f*wire*cscale}
 .ends
 
 .subckt sel_counter vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div

@@ -34,7 +34,7 @@ The detector has a latch for each input. The reference edge sets the up latch, a
 
     ΔV = (p·(I_up·t_up − I_dn·t_dn) + (p_far − p)·I·max(0, |e − offset| − ρ)·sign(e − offset)) / C_ctrl,
 
-with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give near the zero, over the current of the pump held on. It is about 1.4 at tt, because the detector cuts short the pulse of the latch that is set second (design failures), not because the pump carries more in a short pulse. Farther out each further ps carries the far gain p_far, 0.95 to 1.1, so a comparison of 50 ps carries about a quarter less than p would give. The pulse reach ρ is the skew from the zero at which the two straight lines of charge against skew meet, so the model gives the measured charge both near the zero and far from it. p, p_far and ρ are fitted at three levels of vctrl and interpolated between them. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on once in the reference period in which they are set, from the moment sel opens, for c·T/2, where c is the fitted calibration charge. sel opens on tap1's slow fall and closes on its rise, so it is high for less than half a ring period, and c is about 0.75 at tt and ss. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
+with t_up = overlap + max(0, e − offset), t_dn = overlap + max(0, offset − e), I_up = I_up(trim, vctrl), I_dn = I_dn(trim, vctrl), and I the current of the latch that is set alone. The pulse gain p is the charge per ps of skew that comparisons with real edges give near the zero, over the current of the pump held on. It is about 1.4 at tt, because the detector cuts short the pulse of the latch that is set second (design failures), not because the pump carries more in a short pulse. Farther out each further ps carries the far gain p_far, 0.95 to 1.1, so a comparison of 50 ps carries about a quarter less than p would give. The pulse reach ρ is the skew from the zero at which the two straight lines of charge against skew meet, so the model gives the measured charge both near the zero and far from it. p, p_far and ρ are fitted at three levels of vctrl and interpolated between them. In the model the latch that is set alone switches from p to p_far once it has been alone for ρ. Leakage of the idle pump flows all the time. With the near and far thresholds of the fitted detector, each comparison sets near when e lies inside the near window and far when it lies beyond the far window. Both flags stay low while pfd_en is low. cal_up and cal_dn switch the pump on once in the reference period in which they are set, from the moment sel opens, for c·T/2, where c is the fitted calibration charge. sel opens on the tap1b rise and closes on the tap1 rise, so c lies near 1. A calibration pulse carries the held current, because the pulse gain is measured on comparisons only.
 
 ### Loop gain
 
