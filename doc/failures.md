@@ -352,3 +352,8 @@ With the core's loads on vctrl and the loop's 5 ps step, the fit's comparisons a
 
 ## Lock-count fault no longer caught after the calibration charge was fitted
 Once the model's calibration pulse carries its fitted 0.76 of Icp T/2, the logic chooses trim 5 at tt, and the model's loop runs at g of about 0.19. The logic bench's reference_step case then tracks its eight 50 ps steps inside the near window, lock never falls, and fault_lock_count, which showed only on that relock, passed through the CI run on commit 556e896 uncaught. The cause is the loop's g above 0.14 (row bandwidth): the calibration reads about half the loop's g because a comparison carries 1.2 to 2.0 times the held current's charge per ps. Not fixed; the fault and the case are listed as open until the trim lands g within 0.05 to 0.14.
+
+## Gain calibration: pulse three quarters of half a ring period
+A calibration pulse is as wide as sel, and the gain calibration takes it as Icp T/2. sel was t1b and ws through a NAND gate, so it opened when tap1 fell and closed when tap1 rose. The fit's select run read 0.761 of T/2 at tt, 0.753 at ss and 0.774 at ff (commit 07990be, schematic, N = 16), so the logic read about three quarters of the gain that the loop has at the same trim. At ss, t1b rose 22 ps after a fell, because tap1's fall crosses vdd/2 18 ps after the tap1b rise, and the 1-fin gate then turned sel on 11 ps slower than it turned it off. The same late opening left the ring edge 4 ps ahead of sel at ss.
+
+sel is now held by a small latch that is set on the tap1b rise (a pMOS pulse of a and its delayed complement) and cleared on the tap1 rise (an nMOS pulse from t1b through one inverter and rd4), and ws still gates its output. The keeper's pull-down is cut off while a is low, because a 4-fin set lost to a plain 1-fin keeper at ss. The select run now reads 1.028 at tt (model bench, commit bf13097), 1.021 at ss and 1.027 at ff (the fit's select deck alone at each corner's N = 16 lock band, same commit), and the ring edge comes 14.6 ps after sel opens at ss, against 4 ps before it. The extra load on a delays msel's rise by 0.2 to 1 % of a ring period (select skew +0.025 against +0.015 at tt, +0.085 against +0.083 at ss, +0.002 against -0.005 at ff).

@@ -181,3 +181,7 @@ One case failed and stays in as a listed miss. In that first run reference_loss_
 In the run of `signoff sim signoff/mdll.toml logic --corner tt -j 2` on commit ad85577 (seed 0), the model takes the pump, detector, leakage and trip levels at the ramp's temperature as well as the ring, fitted at -40, 25 and 125 C, and temperature_ramp judges the small-signal g at the lock point. The bench printed `failures = 1`, `early_locks = 0` and `unknown_outputs = 0`, and took 785 s of CPU and 633 s of wall time, of which the fit took 10.14 minutes of ngspice CPU (3.33 for -40 C, 2.53 for 125 C) and temperature_ramp 70 s. The cold starts locked in 1.952 to 1.972 µs with trim 3 in bands 25, 19, 14 and 11, with g at the lock point 0.147, 0.149, 0.157 and 0.145, where the cal pulses report 0.092, because the comparisons carry about 1.5 times the held current's charge per ps near vdd/2. window_phase judges the cal pulses' gain and passed.
 
 - temperature_ramp: locked at -40 C with trim 3 and g = 0.149 at the lock point. g then falls as the ramp warms, to 0.139 at 26 C and 0.109 at 125 C, while vctrl moves from 0.345 to 0.384 V. The pump's current at trim 3 doubles over the ramp (about 9 to 18 µA at vdd/2), so the ring's gain at the lock point falls faster than the pump's current rises. The 8 probes from -40 to 17.7 C lie above 0.14, and none lies below 0.05. vctrl reached no vmon trip level, the error stayed within the spur limit (4.45 ps) in every locked period, and lock held to the end. The case fails and stays a failure of logic_bench. g changed by a factor of 1.37 over the ramp, well within the 2.8 between 0.05 and 0.14, so the miss comes from the level that the calibration sets from its pulses and not from the drift.
+
+On commit bf13097, where sel opens on the tap1b rise so that each cal pulse carries Icp T/2, the same bench (`signoff sim signoff/mdll.toml logic --corner tt -j 1`) printed `failures = 1`, `early_locks = 0` and `unknown_outputs = 0` in 190 s of CPU, with the fit taken from the model bench's run of the same decks. The cold starts locked in 1.956 to 1.968 µs with trim 3 and g at the lock point 0.133, 0.135, 0.143 and 0.131, where the cal pulses report 0.085 to 0.095. reference_step passed.
+
+- temperature_ramp: g stays within 0.102 to 0.128 at all 22 probes, but 2 locked periods carry an error beyond 4.45 ps, so the case still fails.

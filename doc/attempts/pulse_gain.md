@@ -45,6 +45,33 @@ The up_n and dn_n gates at 16/12-fin pMOS and 8-fin nMOS (6/4 and 3), pass gates
 
 The pulse gain meets the 10 % at tt only. The offset charge behind each nominal zero (the zero times the bench's charge per ps) is smaller than in attempt 1 at every level except ff at 0.2 V (4.5 against 3.4 aC), but the zero in ps grows at ff, because nearly the same charge is divided by a smaller charge per ps (15.0 aC over 10.5 uA in attempt 1, 14.9 aC over 8.2 uA here at vdd/2). The near and far windows moved: at tt near ran from -12.5 to +17.5 ps and far was set again at -12.5 ps on the fb-early side (model detector deck, 2.5 ps steps), and the model's detector fit stops at tt and at ss. The 5-fin reset gate is the cause. With it back at 8 fins, far lies beyond -30 and +32.5 ps at tt, but the pulses are shorter and the pulse gain at vdd/2 is 1.21 at tt, 1.31 at ss and 1.23 at ff. A 1 fF load on rst in place of the smaller reset gate gave 1.08, 1.13 and 1.14 at vdd/2, but near narrowed to ±15 ps and far to ±27.5 ps at tt. Not kept.
 
+## Calibration pulse
+
+This change leaves the detector alone. The gain calibration takes each cal_up pulse as Icp T/2, but sel opened on tap1's fall and carried only about three quarters of that, so the logic read about half of the loop's g and chose a trim too high. sel now opens on the tap1b rise and closes on the tap1 rise (design failures, Gain calibration: pulse three quarters of half a ring period). Against a plain 1-fin keeper, set stacks of 3 and 4 fins never flipped the latch at ss and one of 6 fins did (1.104 of T/2 with the clear from rd1, 1.002 with its own inverter). The kept latch cuts the keeper's pull-down off while a is low, so a 3-fin set is enough and loads a less. The calibration charge is the fit's select run: sel's width with injection off over half the free ring period, at the N = 16 lock band (schematic). At tt it comes from the model bench's own fit, and at ss and ff from the same deck run alone at each corner's temperature (band 4 and 0.348 V at ss, band 35 and 0.369 V at ff).
+
+| Corner | Calibration charge, commit 07990be | Calibration charge, commit bf13097 | Ring edge after sel opens, before and after |
+|---|---|---|---|
+| tt | 0.761 | 1.028 | 12.4 and 33.7 ps |
+| ss | 0.753 | 1.021 | -4.0 and 14.6 ps |
+| ff | 0.774 | 1.027 | 23.3 and 45.0 ps |
+
+The model bench and the logic bench were run at tt before and after (`signoff sim signoff/mdll.toml model --corner tt` and `... logic --corner tt`, schematic netlists; the logic bench takes the model bench's fit of the same decks). g is the model's small-signal g at each N's lock vctrl with the trim that the logic chose at 25 C.
+
+| Figure | Commit 07990be | Commit bf13097 |
+|---|---|---|
+| Trim chosen, every N | 5 | 3 |
+| g at 25 C | 0.175 to 0.191 | 0.131 to 0.143 |
+| g at -40 and 125 C | 0.146 to 0.180 | 0.110 to 0.136 |
+| g read from the cal pulses (logic bench cold starts) | 0.084 to 0.094 | 0.085 to 0.095 |
+| Bandwidth at the lock vctrl | 6.28 to 8.45 MHz, 12 of 12 outside 2 to 6 MHz | 4.62 to 6.14 MHz, 1 of 12 outside |
+| Bandwidth, all 36 points | 0.25 to 8.45 MHz, 32 outside | 0.19 to 6.14 MHz, 21 outside |
+| Cold-start lock time | 1.936 to 1.956 µs | 1.956 to 1.968 µs |
+| Logic bench failures | 2 (temperature_ramp, reference_step) | 1 (temperature_ramp) |
+
+With the pulse at T/2 the calibration reads the held current's gain, and the loop's g is the pulse gain times that, about 1.5 at tt. The one lock-point miss is N = 16 at 25 C (g 0.143, 6.14 MHz). The other misses lie 5 mV inside the vmon trips, where the oscillator gain falls (row gain_spread). In the logic bench, temperature_ramp now keeps g within 0.05 to 0.14 at all 22 probes (19 outside before), but it still has 2 locked periods with an error beyond 4.45 ps. reference_step now loses lock within its eight short periods, as it must.
+
+The latch loads the tap buffer output a with 6 more fins, and that buffer also drives the replica half ring, so msel rises later than before. The fit's select skew moved from +0.015 to +0.025 at tt, from +0.083 to +0.085 at ss and from -0.005 to +0.002 at ff. In the counters deck at ss, N = 18 (`python3 benches/counters/run.py select18 --corner ss --ring real`, the same tuning for both), the msel margin went from 12.07 to 11.97 % and the mselb margin from 10.40 to 10.29 %. sel still rose once a window, 18 ring periods apart.
+
 ## Open
 
 What remains after faster stages is the level of the later latch itself: at ff, vdd/2 its q reaches 0.53 V against 0.64 V for the earlier one when the reset begins, and the 1-fin keeper lifts it only slowly. A longer internal reset that leaves rst, and with it the near and far sampling, where it is (the reset nMOS driven from a delayed copy of rst, with the delay line of near and far unchanged) is the next step, with the overlap at ss held to 25 ps.
