@@ -55,7 +55,7 @@ This change leaves the detector alone. The gain calibration takes each cal_up pu
 | ss | 0.753 | 1.021 | -4.0 and 14.6 ps |
 | ff | 0.774 | 1.027 | 23.3 and 45.0 ps |
 
-The model bench and the logic bench were run at tt before and after (`signoff sim signoff/mdll.toml model --corner tt` and `... logic --corner tt`, schematic netlists; the logic bench takes the model bench's fit of the same decks). g is the model's small-signal g at each N's lock vctrl with the trim that the logic chose at 25 C.
+The model bench and the logic bench were run at tt before and after (`signoff sim signoff/mdll.toml model --corner tt` and `... logic --corner tt`, schematic netlists; the logic bench takes the model bench's fit of the same decks). Every figure of the table comes from the model fitted to those schematic runs. g is the model's small-signal g at each N's lock vctrl with the trim that the logic chose at 25 C.
 
 | Figure | Commit 07990be | Commit bf13097 |
 |---|---|---|
@@ -68,9 +68,24 @@ The model bench and the logic bench were run at tt before and after (`signoff si
 | Cold-start lock time | 1.936 to 1.956 µs | 1.956 to 1.968 µs |
 | Logic bench failures | 2 (temperature_ramp, reference_step) | 1 (temperature_ramp) |
 
-With the pulse at T/2 the calibration reads the held current's gain, and the loop's g is the pulse gain times that, about 1.5 at tt. The one lock-point miss is N = 16 at 25 C (g 0.143, 6.14 MHz). The other misses lie 5 mV inside the vmon trips, where the oscillator gain falls (row gain_spread). In the logic bench, temperature_ramp now keeps g within 0.05 to 0.14 at all 22 probes (19 outside before), but it still has 2 locked periods with an error beyond 4.45 ps. reference_step now loses lock within its eight short periods, as it must.
+With the pulse at T/2 the calibration reads the held current's gain, and the loop's g is the pulse gain times that, about 1.5 at tt. The one lock-point miss at tt is N = 16 at 25 C (g 0.143, 6.14 MHz). The other misses lie 5 mV inside the vmon trips, where the oscillator gain falls (row gain_spread). In the logic bench, temperature_ramp now keeps g within 0.05 to 0.14 at all 22 probes (19 outside before), but it still has 2 locked periods with an error beyond 4.45 ps. reference_step now loses lock within its eight short periods, as it must.
 
-The latch loads the tap buffer output a with 6 more fins, and that buffer also drives the replica half ring, so msel rises later than before. The fit's select skew moved from +0.015 to +0.025 at tt, from +0.083 to +0.085 at ss and from -0.005 to +0.002 at ff. In the counters deck at ss, N = 18 (`python3 benches/counters/run.py select18 --corner ss --ring real`, the same tuning for both), the msel margin went from 12.07 to 11.97 % and the mselb margin from 10.40 to 10.29 %. sel still rose once a window, 18 ring periods apart.
+The model bench was run at ss and ff on commit bf13097 as well (model, fitted to schematic runs). The figures before come from the CI run on commit 556e896, whose calibration pulse carried 0.75 to 0.77 of T/2. There g and the bandwidth are taken at each temperature end, with the trim chosen at the corner's own temperature.
+
+| Corner | g at the lock vctrl, before | g at the lock vctrl, after | Bandwidth, all points, before | Bandwidth, all points, after |
+|---|---|---|---|---|
+| ss | 0.229 to 0.287 | 0.165 to 0.208 (trim 6) | 0.20 to 13.61 MHz, 17 of 24 outside | 0.15 to 9.34 MHz, 20 of 24 outside |
+| ff | 0.052 to 0.234 | 0.036 to 0.190 (trim 1 or 2) | 0.66 to 10.66 MHz, 20 of 24 outside | 0.52 to 8.40 MHz, 20 of 24 outside |
+
+At ss every lock point still lies above 6 MHz (7.2 to 9.3 MHz), because a comparison there carries 1.55 to 1.76 times the held current's charge per ps. At ff the lock points at -40 C lie at 6.1 to 8.4 MHz and those at 125 C at 1.5 to 2.5 MHz, which is the pump's drift with temperature (design review DR29).
+
+The latch loads the tap buffer output a with 6 more fins, and that buffer also drives the replica half ring, so msel rises later than before. The fit's select skew moved from +0.015 to +0.025 at tt, from +0.083 to +0.085 at ss and from -0.005 to +0.002 at ff. The counters deck (`python3 benches/counters/run.py selectN --corner C --ring real`, the same tuning before and after, commit bf13097 with the select counter of commit 07990be for the figures before) gives the table below. sel rose once a window, N ring periods apart, in every run.
+
+| Corner, N | msel margin | mselb margin | msel rise against the middle of its gap |
+|---|---|---|---|
+| tt, 18 | 18.05 to 18.00 % | 16.05 to 16.02 % | +2.09 to +3.18 % |
+| ss, 18 | 12.07 to 11.97 % | 10.40 to 10.29 % | +12.73 to +12.83 % |
+| ff, 12 | 21.65 to 22.18 % | 22.34 to 22.31 % | -3.07 to -2.52 % |
 
 ## Open
 
