@@ -1,6 +1,6 @@
 # astable-fabric-mdll
 
-CELLS := refbuf injmux delay_cell band_bank tspc_dff pfd cp bias vmon outbuf
+CELLS := refbuf injmux delay_cell d2s band_bank tspc_dff pfd cp bias vmon outbuf
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk

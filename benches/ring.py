@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from mdll import measure, spice
+from mdll import loop, measure, spice
 from mdll.ring import RING
 
 BANDS = 64
@@ -20,7 +20,7 @@ STEPS_PER_PERIOD = 60
 SKIP_EDGES = 2
 PERIODS = 6
 
-# Ring with its next stages: a tap buffer on every tap and on out_n
+# Ring with its next stages: a tap buffer on every tap, and the detector's ring replica on out_n/out_p
 BENCH = """\
 Vdd vdd 0 {{vdd}}
 Vctrl ctrl_source 0 {vctrl}
@@ -46,11 +46,11 @@ Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b
 
 def tap_buffers():
     lines = []
-    for net in ("tap1", "tap2", "tap3", "tap4", "tap1b", "out_n"):
+    for net in ("tap1", "tap2", "tap3", "tap4", "tap1b"):
         lines += [f"Nbuffer_{net}_p buffer_{net} {net} vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
                   f"Nbuffer_{net}_n buffer_{net} {net} 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
                   f"Cwire_buffer_{net} buffer_{net} 0 {{0.5f*wire*cscale}}"]
-    return "\n".join(lines)
+    return "\n".join(lines + loop.RING_REPLICA)
 
 
 def start_state(vdd):

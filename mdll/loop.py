@@ -24,8 +24,13 @@ STEPS_PER_CYCLE = 50
 # control. The default, 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never
 # shortened on the fastest nodes.
 FINE_CHARGE = 3e-17
-CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
-LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
+CELLS = ["refbuf", "injmux", "delay_cell", "d2s", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
+LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/pfd_inputs.spice",
+          "spice/core.spice"]
+# The detector's ring replica on out_n/out_p, for decks of the ring without the core
+RING_REPLICA = ["Xreplica vdd 0 out_n out_p 0 vdd 0 vdd replica_p replica_n injmux",
+                "Xreplica_bank 0 replica_p replica_n b0 b1 b2 b3 b4 b5 band_bank",
+                "Cw_replica_p replica_p 0 {0.5f*wire*cscale}", "Cw_replica_n replica_n 0 {0.5f*wire*cscale}"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
           "xcore.vctrl"]
 
@@ -226,7 +231,11 @@ def idle_cycle_counter(text):
 
 
 def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
-    """The ring alone, free-running with the mux in its loop, every tap and out_n loaded by one tap buffer."""
+    """The ring alone, free-running with the mux in its loop, every tap loaded by one tap buffer.
+
+    out_n and out_p carry the ring replica of the multiplexer, its outputs on the band bank. The replica's d2s stage
+    sits behind it and is left out.
+    """
     lines = ["* free-running ring", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ring}"', "",
              "* Tap buffer, the first stage of every block that takes a ring node",
              ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
@@ -235,8 +244,9 @@ def ring_deck(band, vctrl, header, netlist, ring, stop=3e-9):
              "Vmsel msel 0 0", "Vmselb mselb 0 {vdd}"]
     lines += [f"Vb{bit} b{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)]
     lines += ["Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring"]
-    for node in ("tap1", "tap2", "tap3", "tap4", "tap1b", "out_n"):
+    for node in ("tap1", "tap2", "tap3", "tap4", "tap1b"):
         lines += [f"Xload_{node} vdd {node} tap_load", f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}"]
+    lines += [*RING_REPLICA, "Cw_out_n out_n 0 {0.5f*wire*cscale}"]
     # The core gives out_p a wire under each of its two names, out_p and tap4, so the preset's lock point does too
     lines += ["Cw_out_p out_p 0 {0.5f*wire*cscale}"]
     lines += [".ic v(tap1)=0", ".options method=trap", f".tran 0.5p {stop:.4e} 0 1p", ".save v(tap4)", ".end"]

@@ -9,14 +9,15 @@
 Xrefbuf vdd vss ref_in ref_p ref_n ref_clk refbuf
 
 * Ring and its counters, each tap taken by exactly one tap buffer (tap1, tap1b and tap2 select counter,
-* tap3 cycle counter, tap4 output buffer, out_n detector)
+* tap3 cycle counter, tap4 output buffer); out_n and out_p also drive the ring replica of the multiplexer
 Xring vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring
 Xsel vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter
 Xcycle vdd vss tap3 cnt_en cnt_rst_n count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 cycle_counter
 Xout vdd vss tap4 clk_out outbuf
 
-* Detector, pump and bias
-Xpfd vdd vss ref_clk out_n sel pfd_en cal_up cal_dn up upb dn dnb near far pfd
+* Detector on the replicas of the multiplexer, pump and bias; ref_clk serves vmon and the logic only
+Xinputs vdd vss ref_p ref_n out_p out_n b0 b1 b2 b3 b4 b5 ref_d fb_d pfd_inputs
+Xpfd vdd vss ref_d fb_d sel pfd_en cal_up cal_dn up upb dn dnb near far pfd
 Xcp vdd vss up upb dn dnb ibias t0 t1 t2 t3 pre vpre vctrl cp
 Xbias vdd vss bias_en ibias vpre bias
 Xvmon vdd vss ref_clk vctrl vlow vhigh vmon

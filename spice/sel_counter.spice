@@ -133,6 +133,11 @@ Xr3 vdd vss vctrl b0 b1 b2 b3 b4 b5 r2p r2n r3p r3n sc_replica
 Xr4 vdd vss vctrl b0 b1 b2 b3 b4 b5 r3p r3n r4p r4n sc_replica
 Xr5 vdd vss vctrl b0 b1 b2 b3 b4 b5 r4p r4n replica_p replica_n sc_replica
 
+* Load r3, the stage for cell4, with the ring replica of the multiplexer, as the detector's inputs load out_n/out_p
+Xr3_mux vdd vss r3n r3p vss vdd vss vdd r3_mux_p r3_mux_n injmux
+Cr3_mux_p r3_mux_p 0 {0.5f*wire*cscale}
+Cr3_mux_n r3_mux_n 0 {0.5f*wire*cscale}
+
 * Release stage, one stage after replica_n
 Xr6 vdd vss vctrl b0 b1 b2 b3 b4 b5 replica_p replica_n release_p release_n sc_replica
 
