@@ -9,7 +9,7 @@ import numpy
 
 from mdll import spice
 from mdll.measure import MeasurementFailed, crossings
-from mdll.netlist import instance_model
+from mdll.netlist import instance_model, subcircuits
 
 SIGMA_ONE_FIN = 0.015
 RING_PERIOD = 250e-12
@@ -34,10 +34,12 @@ COLD_SHUNT = 1e-9
 # Operating point tries of a comparison run: shunt from every node, the latches' nodeset, the first iteration
 OPERATING_POINTS = ((SHUNT, True, True), (COLD_SHUNT, True, True), (COLD_SHUNT, False, True), (COLD_SHUNT, True, False))
 LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
-BLOCKS = ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias")
+BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "d2s", "pfd", "cp", "bias")
 # Subcircuit copies of the comparison deck and the cell that each one copies
 CELLS = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
-         ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
+         ("injmux", "injmux"), ("pfd_inputs", "pfd_inputs"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
+# The detector's inputs, a level above the leaf cells
+INPUTS = Path(__file__).resolve().parent.parent / "spice" / "pfd_inputs.spice"
 
 
 # Tie cells for the low and high levels of unused inputs
@@ -61,7 +63,7 @@ class Mismatch:
     """Copies of every subcircuit that holds devices, one for each instance, each device with its own delvtrand."""
 
     def __init__(self, parts, seed):
-        self.parts = parts
+        self.parts = {**subcircuits(INPUTS.read_text().splitlines()), **parts}
         self.random = numpy.random.default_rng(seed)
         self.written = []
         self.count = 0
@@ -237,7 +239,8 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "Nen_p pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nen_n pfd_en en_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         *TIE_CELLS,
-        f"Xpfd vdd vss ref_clk ring_p sel pfd_en low low up upb dn dnb near far {names['pfd']}",
+        f"Xinputs vdd vss ref_p ref_n ring_n ring_p low low low low low low ref_d fb_d {names['pfd_inputs']}",
+        f"Xpfd vdd vss ref_d fb_d sel pfd_en low low up upb dn dnb near far {names['pfd']}",
         f"Xbias vdd vss high ibias vpre {names['bias']}",
         f"Xcp vdd vss up upb dn dnb ibias low low low low low vpre vctrl {names['cp']}",
         "",
