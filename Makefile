@@ -8,7 +8,7 @@ CC ?= cc
 COUNT_CORNERS := tt ss ff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise
+.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise replicas
 
 all: netlists osdi
 
@@ -76,6 +76,11 @@ pump-parts: $(COUNT_CORNERS:%=pump-parts-%)
 
 $(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
 	$(PYTHON) benches/pump_parts.py --corner $* --temp 125 --code 15 --level high --out build/pump_parts/$*
+
+# Main multiplexer against its replicas and their d2s stages over 20 seeds at tt, band 32, vdd/2, each seed
+# also run with the mismatch of one group of cells alone, about 9 minutes of ngspice CPU, not in CI
+replicas: netlists osdi
+	$(PYTHON) benches/replicas.py --corner tt --groups all,injmux,d2s,others --out build/replicas/tt
 
 # Free ring at tt with white noise into tap2 against the fitted ISF, about 40 minutes of ngspice CPU in four runs
 # taken two at a time, not in CI. It fits the model at tt first and takes that fit's lock band and vctrl.

@@ -15,7 +15,8 @@ SIGMA_ONE_FIN = 0.015
 RING_PERIOD = 250e-12
 REF_PERIOD = 4e-9
 FIRST_EDGE = 0.35e-9
-GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
+# Leads of the stimulus (ring, ref, window) and the replicas' path from ring_p to the detector's fb input (inputs)
+GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12, "inputs": 25e-12}
 SPACING = 0.4e-9
 SETTLED = 0.2e-9        # the detector's pulses end within about 100 ps of the later edge at ss
 # With the core's loads on vctrl the comparisons lie twice as far apart, and vctrl is read 300 ps after each
@@ -182,6 +183,9 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     # lead the drives by the delays of the replicas and of refbuf, and the windows by their driver
     ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
     window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
+
+    # Hold sel on the edges as the detector sees them, behind the replicas
+    sel_window = windows([centre - delays["window"] + delays["inputs"] for centre in centres], RING_PERIOD / 4, 15e-12)
     lines = [
         "Detector and pump: net charge against ring skew",
         f".include {header}",
@@ -220,7 +224,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "",
         "* select windows through kit-sized inverters",
         f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
-        f"Vsel sel_src 0 pwl({pwl(complement(window))})",
+        f"Vsel sel_src 0 pwl({pwl(complement(sel_window))})",
         "Nmsel_p msel msel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nmsel_n msel msel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nmselb_p mselb msel vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
@@ -263,12 +267,14 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "* one transient: a .tran line as well would run it twice in batch mode",
         ".control",
         "save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl)",
+        "save v(fb_d)",
         f"tran 1p {stop:.4e} 0 {max_step:.1e}",
         "",
         "* vctrl before and after each comparison",
         f"meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
         *[f"meas tran vctrl_{k} find v(vctrl) at={centre + read:.4e}" for k, centre in enumerate(centres)],
         "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
+        "wrdata inputs.txt v(ring_p) v(fb_d)",
         ".endc",
         ".end",
     ]
@@ -410,7 +416,8 @@ def detected(time_points, up, dn, vdd, periods, name, loads=None):
 
 
 def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_STEP):
-    """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
+    """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, the window driver, and
+    ring_p to the detector's fb input through the ring replica."""
     delays = dict(GUESS)
     checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing", loads, max_step)[0], "timing")
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
@@ -422,6 +429,11 @@ def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_ST
     delays["ring"] += ring[1] - FIRST_EDGE
     delays["ref"] += ref[0] - FIRST_EDGE
     delays["window"] += window[0] - (FIRST_EDGE - RING_PERIOD / 4)
+    time_points, (ring_p, fb_d) = spice.wrdata(Path(folder) / "inputs.txt", 2)
+    ring, fb = crossings(time_points, ring_p, vdd / 2, "rise"), crossings(time_points, fb_d, vdd / 2, "rise")
+    if len(ring) != 2 or len(fb) != 2:
+        raise MeasurementFailed(f"timing run: {len(ring)} ring and {len(fb)} fb_d edges")
+    delays["inputs"] = fb[1] - ring[1]
     return delays
 
 

@@ -198,8 +198,8 @@ def test_transient_fails_when_every_retry_fails(monkeypatch, tmp_path):
 
 def test_deck_writes_the_shunt_it_is_given():
     print("the comparison deck's shunt line follows its argument")
-    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell2", "delay_cell3", "delay_cell4", "pfd", "bias", "cp")}
-    delays = {"ring": 0.0, "ref": 0.0, "window": 0.0}
+    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell2", "delay_cell3", "delay_cell4", "pfd_inputs", "pfd", "bias", "cp")}
+    delays = {"ring": 0.0, "ref": 0.0, "window": 0.0, "inputs": 0.0}
     assert ".option rshunt=1e+09" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays, shunt=1e-9)
     assert ".option rshunt=1e+10" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
     assert ".option noopiter" in pfdcp.deck("h", "c", names, 0.35, [0.0], delays, first_iteration=False)
@@ -210,8 +210,8 @@ def test_deck_writes_the_shunt_it_is_given():
 
 def test_deck_with_core_loads_has_no_source_on_the_cells():
     print("with the core's loads the replicas, the held stages and vmon sit on vctrl, and no source holds a control gate")
-    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell3", "delay_cell4", "pfd", "bias", "cp")}
-    delays = {"ring": 0.0, "ref": 0.0, "window": 0.0}
+    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell3", "delay_cell4", "pfd_inputs", "pfd", "bias", "cp")}
+    delays = {"ring": 0.0, "ref": 0.0, "window": 0.0, "inputs": 0.0}
     plain = pfdcp.deck("h", "c", names, 0.35, [0.0], delays)
     loaded = pfdcp.deck("h", "c", names, 0.35, [0.0], delays, loads=pfdcp.CoreLoads("cells.spice"))
     assert "Vcell vcell 0 0.35" in plain and "Xvmon" not in plain
@@ -222,3 +222,19 @@ def test_deck_with_core_loads_has_no_source_on_the_cells():
     assert "Xvmon vdd vss ref_clk vctrl vlow vhigh vmon" in loaded
     assert "Nref_mon" not in loaded and "Nref_mon" in plain
     assert not [line for line in loaded.splitlines() if line.split()[:2] and line.split()[0].upper().startswith("V") and "vctrl" in line.split()[1:3]]
+
+
+def test_sel_follows_the_replicas_path():
+    print("sel moves 20 ps later with a 20 ps path through the replicas, msel stays, and the detector takes ref_d and fb_d")
+    names = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell3", "delay_cell4", "pfd_inputs", "pfd", "bias", "cp")}
+
+    def edges(text, source):
+        line = next(line for line in text.splitlines() if line.startswith(source))
+        words = line.split("pwl(")[1].rstrip(")").split()
+        return numpy.array([float(word.rstrip("p")) for word in words[0::2]])
+
+    early = pfdcp.deck("h", "c", names, 0.35, [0.0], {"ring": 0.0, "ref": 0.0, "window": 0.0, "inputs": 0.0})
+    late = pfdcp.deck("h", "c", names, 0.35, [0.0], {"ring": 0.0, "ref": 0.0, "window": 0.0, "inputs": 20e-12})
+    assert numpy.allclose(edges(late, "Vsel")[1:] - edges(early, "Vsel")[1:], 20.0)
+    assert numpy.allclose(edges(late, "Vmsel"), edges(early, "Vmsel"))
+    assert " ref_d fb_d sel " in next(line for line in late.splitlines() if line.startswith("Xpfd"))

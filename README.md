@@ -10,9 +10,11 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
            │                  │  └──── sel_counter ◄── tap1, tap1b, tap2 ┤
            │                  └────────── ring_p/n (crossed) ◄───────────┤
            │                                       cycle_counter ◄── tap3┘
-           ├─► pfd ◄── ring_p at the mux, gated by sel ── up/dn ─► cp + C_ctrl ─► vctrl ─► vmon
-           │    └── near/far                                    ▲ trim, pre
-           └─► logic (SystemVerilog)                     bias ─┘ ibias, vpre
+           │  ref_p/n ─► injmux held on ref ──► d2s ─ref_d─┐  (each replica on a band bank)
+           │  out_n/p ─► injmux held on ring ─► d2s ─fb_d──┤
+           │                     pfd, fb gated by sel ◄────┘── up/dn ─► cp + C_ctrl ─► vctrl ─► vmon
+           │                      └── near/far                                ▲ trim, pre     ▲ ref_clk
+           └─► logic (SystemVerilog, ref_clk)                          bias ─┘ ibias, vpre
 ```
 
 ## Results

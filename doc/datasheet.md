@@ -99,6 +99,8 @@ Writes take effect on the next ref_clk rising edge, and a written nsel, band pre
 |---|---|---|
 | Reference buffer (refbuf) | xschem leaf | Two inverters, then a matched inverter and pass-gate split with cross pairs, and four identical drivers for ref_p, ref_n, ref_clk and a dummy |
 | Injection multiplexer (injmux) | xschem leaf | Clocked inverters on each input with a small hold pair; ring and reference inputs load like a delay cell input |
+| Differential to single-ended stage (d2s) | xschem leaf | The delay cell's inverters and cross-coupled pairs on a footer held on, then a 4+3-fin inverter into the detector and its dummy on the other side |
+| Detector inputs (pfd_inputs) | SPICE above injmux, band_bank and d2s | Two injmux instances with msel tied, one on ref_p/ref_n and one on the ring's out_n/out_p, each output on a band bank at the ring's band code and a d2s stage, whose outputs ref_d and fb_d drive the detector |
 | Delay cell (delay_cell) | xschem leaf | Pseudo-differential inverter with ratioless cross-coupled nMOS and pMOS pairs, nMOS footer on vctrl beside a bypass, fins chosen by the gm/ID tool |
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
 | TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
@@ -109,7 +111,7 @@ Writes take effect on the next ref_clk rising edge, and a written nsel, band pre
 | vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |
 | Inverter-chain output buffer (outbuf) | xschem leaf | Tap buffer, then 4+5, 10+13 and 30+40-fin inverters into 20 fF |
 
-Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, either the first stage of the block that takes it or a dummy, so no counter state shifts a ring edge. Every net inside a leaf carries 0.15 fF × wire × cscale and every net between blocks 0.5 fF × wire × cscale.
+Every ring node that leaves the ring is loaded by exactly one 2+2-fin inverter, either the first stage of the block that takes it or a dummy, so no counter state shifts a ring edge. out_n and out_p also drive the ring replica of the multiplexer, and the select counter's replica stage for cell4 carries the same multiplexer input. Every net inside a leaf carries 0.15 fF × wire × cscale and every net between blocks 0.5 fF × wire × cscale.
 
 ## Junction rule
 
