@@ -9,7 +9,7 @@ import numpy
 from mdll import kit, spice
 from mdll.measure import MeasurementFailed, crossings
 from mdll.netlist import source_netlist, subcircuits
-from mdll.pfdcp import Mismatch, nominal_cells, pwl
+from mdll.pfdcp import SIGMA_ONE_FIN, Mismatch, fins, nominal_cells, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = ROOT / "spice" / "pfd_inputs.spice"
@@ -152,13 +152,29 @@ def three_sigma(values):
     return 3 * values.std(ddof=1)
 
 
+def device_shifts(library, copy):
+    """(device, library) pairs, each library with one device of subcircuit copy lowered by one threshold sigma."""
+    lines = library.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", copy]), None)
+    if start is None:
+        raise MeasurementFailed(f"the library has no .subckt {copy}")
+    stop = next(index for index in range(start, len(lines)) if lines[index].split()[:1] == [".ends"])
+    shifted = []
+    for index in range(start + 1, stop):
+        if lines[index][:1] in "Nn":
+            shift = SIGMA_ONE_FIN / numpy.sqrt(fins(lines[index]))
+            changed = lines[:index] + [f"{lines[index]} delvtrand={shift:.6e}"] + lines[index + 1:]
+            shifted.append((lines[index].split()[0], "\n".join(changed) + "\n"))
+    return shifted
+
+
 def run(header, folder, cells, names, vctrl, band, vdd, name):
     spice.run(deck(header, cells, names, vctrl, band), folder, name)
     time_points, (mux_p, mux_n, ref_d, fb_d) = spice.wrdata(Path(folder) / "edges.txt", 4)
     return mismatch_of(time_points, mux_p, mux_n, ref_d, fb_d, vdd)
 
 
-def main(corner, out, source, seeds, band, groups):
+def main(corner, out, source, seeds, band, groups, copies=()):
     unknown = set(groups) - GROUPS.keys()
     if unknown:
         raise MeasurementFailed(f"no group {', '.join(sorted(unknown))}")
@@ -177,6 +193,19 @@ def main(corner, out, source, seeds, band, groups):
     names, cells = nominal_cells(parts, CELLS, out / "cells_nominal.spice")
     nominal = run(header.name, out, cells.name, names, vctrl, band, vdd, "nominal")
     print(f"replicas at {corner}, band {band}, vctrl {vctrl:.3f} V: nominal error {nominal * 1e12:+.3f} ps", flush=True)
+    print("subcircuit copies: " + ", ".join(f"{key} {name}" for key, name in names.items()), flush=True)
+
+    # Shift each device of the chosen copies by one sigma, one at a time
+    for copy in copies:
+        changes = []
+        for device, library in device_shifts(cells.read_text(), copy):
+            shifted = out / f"cells_{copy}_{device}.spice"
+            shifted.write_text(library)
+            changes.append((device, run(header.name, out, shifted.name, names, vctrl, band, vdd, f"{copy}_{device}") - nominal))
+            print(f"{copy} {device}: {changes[-1][1] * 1e12:+.3f} ps a sigma", flush=True)
+        total = numpy.sqrt(sum(change ** 2 for _, change in changes))
+        print(f"{copy}: root-sum-square {total * 1e12:.3f} ps a sigma, largest " +
+              ", ".join(f"{device} {change * 1e12:+.3f}" for device, change in sorted(changes, key=lambda item: -abs(item[1]))[:4]))
 
     # Draw each seed over every device, then keep each group's shifts alone
     errors = {group: [] for group in groups}
@@ -203,12 +232,15 @@ if __name__ == "__main__":
     parser.add_argument("--band", type=int, default=BAND)
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     parser.add_argument("--groups", default="all", help=f"groups with commas between them, of {', '.join(GROUPS)}")
+    parser.add_argument("--devices", default="", help="subcircuit copies of the nominal library, with commas between "
+                        "them, whose devices are shifted one at a time (injmux__m5 is the main multiplexer)")
     parser.add_argument("--source", default=str(ROOT / "build" / "netlists"))
     parser.add_argument("--out", default=str(ROOT / "build" / "replicas"))
     arguments = parser.parse_args()
     try:
         sys.exit(main(arguments.corner, arguments.out, arguments.source, range(1, arguments.seeds + 1), arguments.band,
-                      arguments.groups.split(",")))
+                      [group for group in arguments.groups.split(",") if group],
+                      [copy for copy in arguments.devices.split(",") if copy]))
     except (spice.SimulationFailed, MeasurementFailed) as failure:
         print(f"replicas: {failure}")
         sys.exit(1)

@@ -90,3 +90,17 @@ def test_group_keeps_its_own_shifts():
     assert inner["Nd"] == whole["Nd"] != 0
     assert inner["Ne"] == whole["Ne"] != 0
     assert abs(whole["Ne"]) != abs(whole["Nd"])
+
+
+def test_device_shifts_one_at_a_time():
+    print("each device of the named copy shifted alone by 15 mV/sqrt(nfin), other copies untouched; a missing copy fails")
+    library = "\n".join([".subckt a x", "Na1 x x 0 0 nmos_lvt nfin=4", ".ends", ".subckt b x", "Nb1 x x 0 0 nmos_lvt nfin=9",
+                         "Nb2 x x 0 0 pmos_lvt nfin=1", "Cb x 0 1f", ".ends"])
+    shifted = replicas.device_shifts(library, "b")
+    assert [device for device, _ in shifted] == ["Nb1", "Nb2"]
+    for (device, text), expected in zip(shifted, (0.005, 0.015)):
+        marked = [line for line in text.splitlines() if "delvtrand=" in line]
+        assert len(marked) == 1 and marked[0].startswith(device)
+        assert float(marked[0].split("delvtrand=")[1]) == pytest.approx(expected)
+    with pytest.raises(MeasurementFailed):
+        replicas.device_shifts(library, "c")
