@@ -32,7 +32,7 @@ RING_REPLICA = ["Xreplica vdd 0 out_n out_p 0 vdd 0 vdd replica_p replica_n injm
                 "Xreplica_bank 0 replica_p replica_n b0 b1 b2 b3 b4 b5 band_bank",
                 "Cw_replica_p replica_p 0 {0.5f*wire*cscale}", "Cw_replica_n replica_n 0 {0.5f*wire*cscale}"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
-          "xcore.vctrl"]
+          "xcore.vctrl", "xcore.ref_d", "xcore.fb_d"]
 
 
 @dataclasses.dataclass
@@ -170,17 +170,19 @@ def after_restart(run, values, delay=0.0):
 
 
 def ring_errors(run, waves, vdd):
-    """Ring edge at the mux (ring_p) inside each select window against the reference edge, one value a period.
+    """Ring edge inside each select window against the reference edge, as the detector compares them (fb_d and
+    ref_d behind the replicas of the mux), one value a period.
 
-    Windows from the restart on count, the forced window of the align step itself excepted. Each window is
-    widened by a quarter ring period on either side, because at ss the ring edge lands just before sel opens;
-    the widened window is still shorter than a ring period, so it holds one ring edge.
+    The pair at the mux inputs (out_n against ref_p) has unlike edges and reads about 6 ps off the detector's zero,
+    an offset that the model does not hold. Windows from the restart on count, the forced window of the align step
+    itself excepted. Each window is widened by a quarter ring period on either side, because at ss the ring edge
+    lands just before sel opens; the widened window is still shorter than a ring period, so it holds one ring edge.
     """
-    reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
+    reference = after_restart(run, edges(waves, "xcore.ref_d", vdd))
     rises = after_restart(run, edges(waves, "xcore.sel", vdd), REF_PERIOD / 2)
     falls = after_restart(run, edges(waves, "xcore.sel", vdd, "fall"), REF_PERIOD / 2)
     widen = run.ring_period / 4
-    errors = measure.window_errors(reference, edges(waves, "xcore.out_n", vdd), rises - widen, falls + widen)
+    errors = measure.window_errors(reference, edges(waves, "xcore.fb_d", vdd), rises - widen, falls + widen)
     return rises[: len(errors)], errors
 
 

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from mdll import loop
+from mdll.measure import MeasurementFailed
 
 COUNTER = (loop.ROOT / "spice" / "cycle_counter.spice").read_text()
 
@@ -80,3 +81,41 @@ def test_trim_code_follows_the_pump_law():
     assert loop.trim_code(kvco * 13 / 6, f_out) == 0
     assert loop.trim_code(kvco / 10, f_out) == 15
     assert loop.trim_code(kvco / 2, f_out) == 10
+
+
+def _windowed_run(fb_lag, out_lag, missing=None):
+    """Synthetic loop waveforms: sel around every 16th ring edge after the restart, ref_d and fb_d rising."""
+    run = loop.Run("main", 16, 14, 3, 0.35, 6)
+    time_points = numpy.arange(0.0, loop.stop_time(run), 0.5e-12)
+    start = loop.FIRST_EDGE + (loop.ALIGN_PERIOD + 1) * loop.REF_PERIOD
+    references = start + loop.REF_PERIOD * numpy.arange(run.periods)
+
+    def pulses(rises, width):
+        wave = numpy.zeros_like(time_points)
+        for rise in rises:
+            wave[(time_points >= rise) & (time_points < rise + width)] = 0.7
+        return wave
+
+    ring = [start + k * run.ring_period for k in range(16 * run.periods)]
+    fb_edges = [edge + fb_lag for edge in ring if missing is None or abs(edge - references[missing]) > 1e-12]
+    return run, {"time": time_points, "v(xcore.ref_d)": pulses(references + 30e-12, 2e-9),
+                 "v(xcore.fb_d)": pulses(fb_edges, run.ring_period / 2),
+                 "v(xcore.out_n)": pulses([edge + out_lag for edge in ring], run.ring_period / 2),
+                 "v(xcore.ref_p)": pulses(references, 2e-9), "v(xcore.sel)": pulses(references - 20e-12, 100e-12)}
+
+
+def test_ring_errors_are_taken_at_the_detector_inputs():
+    print("fb_d 34 ps and ref_d 30 ps after their edges read +4 ps, whatever out_n does; then fb_d early reads -3 ps")
+    run, waves = _windowed_run(34e-12, -6e-12)
+    _, errors = loop.ring_errors(run, waves, 0.7)
+    assert len(errors) >= 4
+    assert numpy.allclose(errors, 4e-12, atol=0.6e-12)
+    run, waves = _windowed_run(27e-12, 10e-12)
+    assert numpy.allclose(loop.ring_errors(run, waves, 0.7)[1], -3e-12, atol=0.6e-12)
+
+
+def test_ring_errors_fail_on_a_window_without_fb_d():
+    print("one window with no fb_d edge")
+    run, waves = _windowed_run(34e-12, 0.0, missing=2)
+    with pytest.raises(MeasurementFailed):
+        loop.ring_errors(run, waves, 0.7)
