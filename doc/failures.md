@@ -231,6 +231,8 @@ The first pump bench took the up and down currents as the fit's slope runs do, w
 ## Detector: zero moves with vctrl through the multiplexer
 The multiplexer's out_p rises only when its ring_n input has fallen far enough, and ring_n falls through the delay cell's starved footer. At tt its delay from ring_p grows from 11.9 to 14.2 ps as vctrl falls from vdd - 0.2 V to 0.2 V, while its delay from ref_p stays at 11.35 ps and the detector's fb input, which sees only ring_p, moves by 0.5 ps. About 2 ps of the nominal zero's movement over vctrl comes from this. Tried on the detector's ref and fb inputs, always matched: 3+1 and 1+3 fins, an nMOS stack of up to four devices, a diode-connected nMOS under the input nMOS and Schmitt-trigger inputs. The first two took under 0.3 ps off the movement. The last two took 0.4 to 1.0 ps off at tt, but at ss they lost the linear relation of charge to skew and the zero reached -2.7 ps or worse. Not fixed.
 
+The detector now compares the edges as they leave two replicas of the multiplexer, one held on the reference and one on the ring, each loaded as mux_p/mux_n and followed by a d2s stage (guide "Detector inputs"). The loop's settled error went from -1.84 to -0.90 ps at tt and from +5.67 to -0.20 ps at ss, and the spur from -42.7 to -48.9 dBc at tt and from -33.4 to -58.1 dBc at ss (CI run on commit 2e20157 before; loop bench on commit 1bcf1f4 at tt and 2839b3a at ss after, schematic, with d2s added to the configuration's cell lists). ff was not run, and neither was the detector-pump bench with the replicas.
+
 ## Detector: the later pulse is cut short near the zero
 A comparison within about 5 ps of the zero carries 1.28 to 1.51 times the held trim-0 current's charge per ps of skew at tt, 1.55 to 1.76 at ss and 1.30 to 1.45 at ff (charge bench, `make charge`, schematic, vctrl 0.2 V, vdd/2 and vdd - 0.2 V). The gain calibration's sel-wide pulses carry the held current, so the trim that it picks for g = 0.09 gives g of about 0.16 in MDLL mode, and the model bench at tt reads 6.85 to 6.90 MHz at vdd/2.
 
@@ -245,6 +247,8 @@ In the logic bench, a part locked at -40 C and warmed to 125 C keeps its trim, w
 
 ## Settled error against the nominal zero of the detector and pump
 The loop's settled error and the nominal zero of the detector-pump bench at the same corner should agree within 1 ps, and in the CI run of this build they did not. The settled error was -3.2 ps at tt, +1.3 ps at ss and -6.4 ps at ff, where the bench's nominal zeros at vdd/2 were +0.85, -0.49 and +1.37 ps (the loop locks near vdd/2 at every corner). The two differ by about 4 ps at tt, 2 ps at ss and 8 ps at ff. The bench drives the detector's fb input from replica delay cells and a window of its own, while in the loop the select counter's window and the ring's own loads are in place, and the settled error is taken from clk_out. Which of these makes the difference has not been run apart yet.
+
+With the detector behind the replicas the settled error is -0.90 ps at tt and -0.20 ps at ss (see "Detector: zero moves with vctrl through the multiplexer"). The detector-pump bench has not been run with the replicas, so the agreement is not known.
 
 ## Detector: near window closed on the early side at ff
 The model's detector run at ff (schematic, pfd with the bias and pump, 21 comparisons from -50 to +50 ps) showed near high only for fb 0 to +12.5 ps late, and far beyond 12.5 ps either side. At ss near stayed high out to +50 ps late and far never rose. At ff the loop settles at or just below zero skew, so near was not high for 64 periods in a row, and in the model bench no cold start at ff raised lock within 9.2 us.
@@ -352,3 +356,15 @@ With the core's loads on vctrl and the loop's 5 ps step, the fit's comparisons a
 
 ## Lock-count fault no longer caught after the calibration charge was fitted
 Once the model's calibration pulse carries its fitted 0.76 of Icp T/2, the logic chooses trim 5 at tt, and the model's loop runs at g of about 0.19. The logic bench's reference_step case then tracks its eight 50 ps steps inside the near window, lock never falls, and fault_lock_count, which showed only on that relock, passed through the CI run on commit 556e896 uncaught. The cause is the loop's g above 0.14 (row bandwidth): the calibration reads about half the loop's g because a comparison carries 1.2 to 2.0 times the held current's charge per ps. Not fixed; the fault and the case are listed as open until the trim lands g within 0.05 to 0.14.
+
+## Comparison deck: sel closed before a late ring edge behind the replicas
+With the detector on the replicas, the model fit's pulse deck at tt, 0.2 V gave 5 up and 4 down pulses for 5 comparisons, so the loop bench printed no model_error_pct (loop bench at tt, commit 1bcf1f4, schematic). The deck centres sel on ring_p, but the detector now sees the ring edge about 30 ps later, behind the ring replica and its d2s stage, so the fb latch of the comparison 5 ps late was not set before sel closed. The deck's timing run now measures ring_p to fb_d (31.8 ps at tt, vdd/2, band 0) and moves sel by it, and msel stays where it was. The comparison 5 ps late then gives its down pulse, and the model fit at ss ran through (loop bench at ss, commit 2839b3a).
+
+## Loop runs: ring errors between unlike edges after the detector moved
+At ss the loop bench read model_agreement 133.7 % with g within 1.1 % of the model's (loop bench at ss, commit 2839b3a, schematic). The loop runs took e[k] as out_n against ref_p at the multiplexer's inputs, which were the detector's inputs until it moved behind the replicas. That pair has unlike edges and now settles at -5.9 ps, while the model settles at its own detector zero (+0.26 ps), and the difference went into the shape term. e[k] is now taken at the detector's inputs, fb_d against ref_d.
+
+## Replicas: mismatch against the main multiplexer
+The error that the replicas leave at the multiplexer output is 3.67 ps at 3 sigma over 20 seeds, against 0.8 ps in the static budget (replicas deck at tt, band 32, vdd/2, commit 1bcf1f4, schematic). The three injmux instances carry 3.16 ps of it and the two d2s stages 2.10 ps. In the main multiplexer the ring path's input devices lead (0.46 and 0.30 ps a sigma), because they turn on as out_p falls slowly through cell4's starved footer, and the ring replica repeats them with their own mismatch. In the d2s stages the 9- and 10-fin input devices and the 4-fin nMOS pair lead (0.18 to 0.29 ps a sigma each), because they switch on the replicas' slow, band-loaded outputs. Not fixed. Larger input devices lower the sigma only as the square root of their fins, and the multiplexer's ring inputs load cell4, whose outputs set the fastest band at ss. The guide "Detector inputs" gives each leading device's share.
+
+## Spur agreement at ss with a settled error near zero
+With the detector on the replicas, the settled error at ss is -0.20 ps, for which 20 log10(f_out × error) gives -61.8 dBc, while the measured first sideband is -58.1 dBc, 3.67 dB apart against at most 3 dB (loop bench at ss, commit 2839b3a, schematic). -58.1 dBc is the sideband of a 0.31 ps sawtooth, so about 0.1 ps of the output's periodic error is not the injected period's. Not run apart yet.
