@@ -78,7 +78,7 @@ $(COUNT_CORNERS:%=pump-parts-%): pump-parts-%: netlists osdi
 	$(PYTHON) benches/pump_parts.py --corner $* --temp 125 --code 15 --level high --out build/pump_parts/$*
 
 # Main multiplexer against its replicas and their d2s stages over 20 seeds at tt, band 32, vdd/2, each seed
-# also run with the mismatch of one group of cells alone, about 9 minutes of ngspice CPU, not in CI
+# also run with the mismatch of one group of cells alone, about 12 minutes of ngspice CPU, not in CI
 replicas: netlists osdi
 	$(PYTHON) benches/replicas.py --corner tt --groups all,injmux,d2s,others --out build/replicas/tt
 

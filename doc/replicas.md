@@ -33,7 +33,7 @@ The detector sees each edge later than before by the replica and its d2s stage, 
 
 ## Mismatch against the main multiplexer
 
-The error that the replicas leave at the multiplexer output is the main multiplexer's reference edge less its ring edge, taken at the crossing of mux_p and mux_n, against the same difference at ref_d and fb_d. You run it with `make replicas`, which takes about 9 minutes of ngspice CPU and is not part of CI. The deck drives a ring edge through two delay cells and a reference edge through refbuf, switches msel between them, and loads every path as the core does. Each seed sets a threshold shift of sigma 15 mV/sqrt(nfin) on every device, and the same draw is run again with the shifts of one group of cells alone.
+The error that the replicas leave at the multiplexer output is the main multiplexer's reference edge less its ring edge, taken at the crossing of mux_p and mux_n, against the same difference at ref_d and fb_d. You run it with `make replicas`, which takes about 12 minutes of ngspice CPU and is not part of CI. The deck drives a ring edge through two delay cells and a reference edge through refbuf, switches msel between them, and loads every path as the core does. Each seed sets a threshold shift of sigma 15 mV/sqrt(nfin) on every device, and the same draw is run again with the shifts of one group of cells alone.
 
 | Mismatch on | Mean | 3 sigma |
 |---|---|---|
@@ -54,6 +54,6 @@ One device of the main multiplexer at a time, each shifted by its own sigma, giv
 | Np_refn (6 fins) | -0.145 ps |
 | Nn_refp_en, Nn_ringp_en, Np_hold_p, Np_refn_en | 0.13 to 0.14 ps each |
 
-The ring path's input devices turn on as out_p falls through cell4's starved footer, so a threshold shift moves their switching time by the shift over that slow slope. The ring replica repeats the same devices with their own mismatch. Larger input devices lower the threshold sigma only as the square root of the fins, while the slope stays, so matching within 0.8 ps would take several times the fins on cell4's outputs in both the main multiplexer and the ring replica. No such sizing has been run against the fastest band at ss. The d2s stages, which switch on the replicas' heavily loaded outputs, add two thirds as much as the multiplexers.
+The ring path's input devices turn on as out_p falls through cell4's starved footer, so a threshold shift moves their switching time by the shift over that slow slope. The ring replica repeats the same devices with their own mismatch. Larger input devices lower the threshold sigma only as the square root of the fins, while the slope stays, so matching within 0.8 ps would take several times the fins on cell4's outputs in both the main multiplexer and the ring replica. No such sizing has been run against the fastest band at ss. The d2s stages, which switch on the replicas' heavily loaded outputs, add two thirds as much as the multiplexers. Taken one device at a time, the fb side's stage gives 0.491 ps a sigma and the reference side's 0.406 ps, led by the 9- and 10-fin input devices (0.20 to 0.29 ps each) and the 4-fin nMOS pair (0.14 to 0.21 ps each), and the output inverter adds under 0.1 ps (same deck, commit d5dbdec, 3.9 minutes of ngspice CPU).
 
 ref_p and ref_n reach the main multiplexer and the reference replica on the same nets, so the schematic has no refbuf split between them. The 0.3 ps of the budget is left for the wire between the two in a layout.
