@@ -364,7 +364,7 @@ With the detector on the replicas, the model fit's pulse deck at tt, 0.2 V gave 
 At ss the loop bench read model_agreement 133.7 % with g within 1.1 % of the model's (loop bench at ss, commit 2839b3a, schematic). The loop runs took e[k] as out_n against ref_p at the multiplexer's inputs, which were the detector's inputs until it moved behind the replicas. That pair has unlike edges and now settles at -5.9 ps, while the model settles at its own detector zero (+0.26 ps), and the difference went into the shape term. e[k] is now taken at the detector's inputs, fb_d against ref_d.
 
 ## Replicas: mismatch against the main multiplexer
-The error that the replicas leave at the multiplexer output is 3.67 ps at 3 sigma over 20 seeds, against 0.8 ps in the static budget (replicas deck at tt, band 32, vdd/2, commit 1bcf1f4, schematic). The three injmux instances carry 3.16 ps of it and the two d2s stages 2.10 ps. In the main multiplexer the ring path's input devices lead (0.46 and 0.30 ps a sigma), because they turn on as out_p falls slowly through cell4's starved footer, and the ring replica repeats them with their own mismatch. In the d2s stages the 9- and 10-fin input devices and the 4-fin nMOS pair lead (0.18 to 0.29 ps a sigma each), because they switch on the replicas' slow, band-loaded outputs. Not fixed. Larger input devices lower the sigma only as the square root of their fins, and the multiplexer's ring inputs load cell4, whose outputs set the fastest band at ss. The guide "Detector inputs" gives each leading device's share.
+The error that the replicas leave at the multiplexer output is 3.67 ps at 3 sigma over 20 seeds, against 0.8 ps in the static budget (replicas deck at tt, band 32, vdd/2, commit 1bcf1f4, schematic). The three injmux instances carry 3.16 ps of it and the two d2s stages 2.10 ps. In the main multiplexer the ring path's input devices lead (0.46 and 0.30 ps a sigma), because they turn on as out_p falls slowly through cell4's starved footer, and the ring replica repeats them with their own mismatch. In the d2s stages the input devices Np2 and Nn1 (0.20 to 0.29 ps a sigma each) and the 4-fin nMOS pair (0.09 to 0.21 ps) lead, because they switch on the replicas' slow, band-loaded outputs. Not fixed. Larger input devices lower the sigma only as the square root of their fins, and the multiplexer's ring inputs load cell4, whose outputs set the fastest band at ss. The guide "Detector inputs" gives each leading device's share.
 
 ## Spur agreement at ss with a settled error near zero
 With the detector on the replicas, the settled error at ss is -0.20 ps, for which 20 log10(f_out × error) gives -61.8 dBc, while the measured first sideband is -58.1 dBc, 3.67 dB apart against at most 3 dB (loop bench at ss, commit 2839b3a, schematic). -58.1 dBc is the sideband of a 0.31 ps sawtooth, so about 0.1 ps of the output's periodic error is not the injected period's. Not run apart yet.

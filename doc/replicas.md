@@ -54,6 +54,6 @@ One device of the main multiplexer at a time, each shifted by its own sigma, giv
 | Np_refn (6 fins) | -0.145 ps |
 | Nn_refp_en, Nn_ringp_en, Np_hold_p, Np_refn_en | 0.13 to 0.14 ps each |
 
-The ring path's input devices turn on as out_p falls through cell4's starved footer, so a threshold shift moves their switching time by the shift over that slow slope. The ring replica repeats the same devices with their own mismatch. Larger input devices lower the threshold sigma only as the square root of the fins, while the slope stays, so matching within 0.8 ps would take several times the fins on cell4's outputs in both the main multiplexer and the ring replica. No such sizing has been run against the fastest band at ss. The d2s stages, which switch on the replicas' heavily loaded outputs, add two thirds as much as the multiplexers. Taken one device at a time, the fb side's stage gives 0.491 ps a sigma and the reference side's 0.406 ps, led by the 9- and 10-fin input devices (0.20 to 0.29 ps each) and the 4-fin nMOS pair (0.14 to 0.21 ps each), and the output inverter adds under 0.1 ps (same deck, commit d5dbdec, 3.9 minutes of ngspice CPU).
+The ring path's input devices turn on as out_p falls through cell4's starved footer, so a threshold shift moves their switching time by the shift over that slow slope. The ring replica repeats the same devices with their own mismatch. Larger input devices lower the threshold sigma only as the square root of the fins, while the slope stays, so matching within 0.8 ps would take several times the fins on cell4's outputs in both the main multiplexer and the ring replica. No such sizing has been run against the fastest band at ss. The d2s stages, which switch on the replicas' heavily loaded outputs, add two thirds as much as the multiplexers. Taken one device at a time, the fb side's stage gives 0.491 ps a sigma and the reference side's 0.406 ps, led by the input devices Np2 and Nn1 (0.20 to 0.29 ps each) and the 4-fin nMOS pair (0.09 to 0.21 ps each), and the output inverter's pMOS adds about 0.1 ps (same deck, commit d5dbdec, 3.9 minutes of ngspice CPU).
 
 ref_p and ref_n reach the main multiplexer and the reference replica on the same nets, so the schematic has no refbuf split between them. The 0.3 ps of the budget is left for the wire between the two in a layout.
