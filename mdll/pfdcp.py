@@ -9,13 +9,14 @@ import numpy
 
 from mdll import spice
 from mdll.measure import MeasurementFailed, crossings
-from mdll.netlist import instance_model
+from mdll.netlist import instance_model, subcircuits
 
 SIGMA_ONE_FIN = 0.015
 RING_PERIOD = 250e-12
 REF_PERIOD = 4e-9
 FIRST_EDGE = 0.35e-9
-GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12}
+# Leads of the stimulus (ring, ref, window) and the replicas' path from ring_p to the detector's fb input (inputs)
+GUESS = {"ring": 10e-12, "ref": 35e-12, "window": 12e-12, "inputs": 25e-12}
 SPACING = 0.4e-9
 SETTLED = 0.2e-9        # the detector's pulses end within about 100 ps of the later edge at ss
 # With the core's loads on vctrl the comparisons lie twice as far apart, and vctrl is read 300 ps after each
@@ -34,10 +35,12 @@ COLD_SHUNT = 1e-9
 # Operating point tries of a comparison run: shunt from every node, the latches' nodeset, the first iteration
 OPERATING_POINTS = ((SHUNT, True, True), (COLD_SHUNT, True, True), (COLD_SHUNT, False, True), (COLD_SHUNT, True, False))
 LEVELS = (("low", 0.2), ("mid", None), ("high", -0.2))
-BLOCKS = ("refbuf", "injmux", "delay_cell", "pfd", "cp", "bias")
+BLOCKS = ("refbuf", "injmux", "delay_cell", "band_bank", "d2s", "pfd", "cp", "bias")
 # Subcircuit copies of the comparison deck and the cell that each one copies
 CELLS = (("refbuf", "refbuf"), ("delay_cell3", "delay_cell"), ("delay_cell4", "delay_cell"), ("delay_cell1", "delay_cell"),
-         ("injmux", "injmux"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
+         ("injmux", "injmux"), ("pfd_inputs", "pfd_inputs"), ("pfd", "pfd"), ("bias", "bias"), ("cp", "cp"))
+# The detector's inputs, a level above the leaf cells
+INPUTS = Path(__file__).resolve().parent.parent / "spice" / "pfd_inputs.spice"
 
 
 # Tie cells for the low and high levels of unused inputs
@@ -61,7 +64,7 @@ class Mismatch:
     """Copies of every subcircuit that holds devices, one for each instance, each device with its own delvtrand."""
 
     def __init__(self, parts, seed):
-        self.parts = parts
+        self.parts = {**subcircuits(INPUTS.read_text().splitlines()), **parts}
         self.random = numpy.random.default_rng(seed)
         self.written = []
         self.count = 0
@@ -180,6 +183,9 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     # lead the drives by the delays of the replicas and of refbuf, and the windows by their driver
     ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
     window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
+
+    # Hold sel on the edges as the detector sees them, behind the replicas
+    sel_window = windows([centre - delays["window"] + delays["inputs"] for centre in centres], RING_PERIOD / 4, 15e-12)
     lines = [
         "Detector and pump: net charge against ring skew",
         f".include {header}",
@@ -218,7 +224,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "",
         "* select windows through kit-sized inverters",
         f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
-        f"Vsel sel_src 0 pwl({pwl(complement(window))})",
+        f"Vsel sel_src 0 pwl({pwl(complement(sel_window))})",
         "Nmsel_p msel msel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nmsel_n msel msel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nmselb_p mselb msel vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
@@ -237,7 +243,8 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "Nen_p pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nen_n pfd_en en_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         *TIE_CELLS,
-        f"Xpfd vdd vss ref_clk ring_p sel pfd_en low low up upb dn dnb near far {names['pfd']}",
+        f"Xinputs vdd vss ref_p ref_n ring_n ring_p low low low low low low ref_d fb_d {names['pfd_inputs']}",
+        f"Xpfd vdd vss ref_d fb_d sel pfd_en low low up upb dn dnb near far {names['pfd']}",
         f"Xbias vdd vss high ibias vpre {names['bias']}",
         f"Xcp vdd vss up upb dn dnb ibias low low low low low vpre vctrl {names['cp']}",
         "",
@@ -260,12 +267,14 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "* one transient: a .tran line as well would run it twice in batch mode",
         ".control",
         "save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl)",
+        "save v(fb_d)",
         f"tran 1p {stop:.4e} 0 {max_step:.1e}",
         "",
         "* vctrl before and after each comparison",
         f"meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
         *[f"meas tran vctrl_{k} find v(vctrl) at={centre + read:.4e}" for k, centre in enumerate(centres)],
         "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
+        "wrdata inputs.txt v(ring_p) v(fb_d)",
         ".endc",
         ".end",
     ]
@@ -407,7 +416,8 @@ def detected(time_points, up, dn, vdd, periods, name, loads=None):
 
 
 def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_STEP):
-    """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
+    """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, the window driver, and
+    ring_p to the detector's fb input through the ring replica."""
     delays = dict(GUESS)
     checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing", loads, max_step)[0], "timing")
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
@@ -419,6 +429,11 @@ def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_ST
     delays["ring"] += ring[1] - FIRST_EDGE
     delays["ref"] += ref[0] - FIRST_EDGE
     delays["window"] += window[0] - (FIRST_EDGE - RING_PERIOD / 4)
+    time_points, (ring_p, fb_d) = spice.wrdata(Path(folder) / "inputs.txt", 2)
+    ring, fb = crossings(time_points, ring_p, vdd / 2, "rise"), crossings(time_points, fb_d, vdd / 2, "rise")
+    if len(ring) != 2 or len(fb) != 2:
+        raise MeasurementFailed(f"timing run: {len(ring)} ring and {len(fb)} fb_d edges")
+    delays["inputs"] = fb[1] - ring[1]
     return delays
 
 
