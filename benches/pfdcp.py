@@ -9,14 +9,18 @@ from pathlib import Path
 
 import numpy
 
-from mdll import kit, spice
+from mdll import kit, loop, spice
 from mdll.measure import MeasurementFailed
 from mdll.netlist import source_netlist
-from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, Mismatch, comparison, nominal_cells, timing
+from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, nominal_cells, timing
 
 SEEDS = range(1, 21)
 # seeds run at once, one ngspice thread each
 PARALLEL = 2
+ENDS = (-40.0, 125.0)
+RECENTRES = 2
+# The banks sit on the band that the loop bench's preset finds for N = 16 at the run's temperature
+LOCK_N = 16
 
 
 def spread(values):
@@ -48,34 +52,88 @@ def fitted(run, centre):
     return extrapolated(charges, skews), charges, skews, idle, offset
 
 
-def main(seeds):
-    started = cpu_seconds()
-    header, netlist, folder = spice.signoff_files()
-    vdd = spice.corner_value("vdd")
-    cscale = spice.corner_value("cscale")
-    kit.spiceinit(folder)
-    parts = source_netlist(netlist, BLOCKS)
-    print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0", flush=True)
+def temperature_tag(temperature):
+    """Figure-name tag of a temperature: m40c, 25c, 125c."""
+    return f"{'m' if temperature < 0 else ''}{abs(round(temperature))}c"
 
-    # nominal run at each level: the stimulus offset and the zero that the seeds centre on
+
+def band_at(header, netlist, vdd, folder):
+    """Lock band for N = LOCK_N at the header's temperature, by the loop bench's own preset search."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
+    band, frequency = loop.lock_band(LOCK_N / loop.REF_PERIOD, header, netlist, Path(loop.ROOT, "spice", "ring.spice"), vdd, folder)
+    spent = sum(seconds for log, seconds in spice.CPU_SECONDS.items() if Path(log).parent == Path(folder))
+    print(f"lock band for N = {LOCK_N}: {band}, {frequency * 1e-9:.4f} GHz at vdd/2, {spent:.1f} s of ngspice CPU", flush=True)
+    return band
+
+
+def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
+    """Nominal zero at each level at the header's temperature, with the core's nodes on the lock band; prints the
+    figures with suffix and returns the zeros, the centres that the seeds start from, the delays and the nodes."""
     names, cells = nominal_cells(parts, CELLS, Path(folder) / "cells_nominal.spice")
-    delays = timing(header, folder, cells.name, names, vdd / 2, vdd)
+    nodes = CoreNodes(str(Path(netlist).resolve()), band_at(header, netlist, vdd, Path(folder) / "band"))
+    delays = timing(header, folder, cells.name, names, vdd / 2, vdd, nodes=nodes)
     print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
     centre, nominal = {}, {}
     for level, offset in LEVELS:
         vctrl = vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset)
         run = lambda programmed: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
-                                                     f"nominal_{level}", cscale, vdd)
-        zero, charges, skews, idle, shift = fitted(run, 0.0)
+                                            f"nominal_{level}", cscale, vdd, nodes=nodes)
+        zero, charges, skews, idle, shift = centred(run, 0.0, f"nominal at {vctrl:.3f} V")
         centre[level] = (vctrl, zero - shift)
         nominal[level] = zero
         slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
-        print(f"static_nominal_{level}_ps = {zero:.3f}")
-        print(f"leak_nominal_{level}_pa = {idle * 1e12:.2f}")
-        print(f"pump_nominal_{level}_ua = {slope * 1e18:.3f}")
+        print(f"static_nominal_{level}{suffix}_ps = {zero:.3f}")
+        print(f"leak_nominal_{level}{suffix}_pa = {idle * 1e12:.2f}")
+        print(f"pump_nominal_{level}{suffix}_ua = {slope * 1e18:.3f}")
         print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
+    return nominal, centre, delays, nodes
 
-    print(f"nominal_zero_ps = {max(abs(value) for value in nominal.values()):.3f}", flush=True)
+
+def centred(run, centre, name):
+    """fitted, taken again around the zero while the zero lies outside the pair, at most RECENTRES times.
+
+    Beyond the pulse reach the charge follows the far gain, so a line through two comparisons there misses the zero.
+    """
+    found = fitted(run, centre)
+    for tries in range(RECENTRES + 1):
+        zero, _, skews, _, offset = found
+        if min(skews) <= zero <= max(skews):
+            break
+        if tries == RECENTRES:
+            print(f"{name}: zero at {zero:+.2f} ps, still outside the comparisons at {skews[0]:+.2f} and {skews[1]:+.2f} ps, "
+                  f"kept", flush=True)
+            break
+        print(f"{name}: zero at {zero:+.2f} ps, outside the comparisons at {skews[0]:+.2f} and {skews[1]:+.2f} ps, taken again around it", flush=True)
+        found = fitted(run, zero - offset)
+    return found
+
+
+def main(seeds, ends=False):
+    started = cpu_seconds()
+    header, netlist, folder = spice.signoff_files()
+    vdd = spice.corner_value("vdd")
+    cscale = spice.corner_value("cscale")
+    temperature = spice.corner_value("temp")
+    kit.spiceinit(folder)
+    parts = source_netlist(netlist, BLOCKS)
+    others = [other for other in ENDS if ends and other != temperature]
+    print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0, nominal at "
+          + ", ".join(f"{value:g} C" for value in [temperature, *others]), flush=True)
+
+    # nominal run at each level: the stimulus offset and the zero that the seeds centre on
+    nominal, centre, delays, nodes = nominal_at(header, netlist, folder, parts, vdd, cscale, "")
+    zeros = {temperature: max(abs(value) for value in nominal.values())}
+
+    # nominal again at each temperature end, in a folder of its own
+    for other in others:
+        work = Path(folder) / f"end_{temperature_tag(other)}"
+        print(f"nominal at {other:g} C, in {work.name}", flush=True)
+        found, *_ = nominal_at(kit.header_at(header, work, other), netlist, work, parts, vdd, cscale, f"_{temperature_tag(other)}")
+        zeros[other] = max(abs(value) for value in found.values())
+    for value, zero in zeros.items():
+        print(f"nominal_zero_{temperature_tag(value)}_ps = {zero:.3f}")
+    print(f"nominal_zero_ps = {max(zeros.values()):.3f}", flush=True)
 
     def seed_zeros(seed):
         """Zero-charge skew at each level for one seed, in a folder of its own."""
@@ -92,7 +150,7 @@ def main(seeds):
         zeros = {}
         for level, _ in LEVELS:
             vctrl, guess = centre[level]
-            run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd)
+            run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd, nodes=nodes)
             zeros[level] = fitted(run, guess)[0]
             print(f"seed {seed:2d}, vctrl {vctrl:.3f} V: zero charge at {zeros[level]:+.3f} ps", flush=True)
         return zeros
@@ -118,9 +176,10 @@ def main(seeds):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="static phase error of the detector and pump")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="number of mismatch seeds, 20 for the row and 0 for the nominal runs alone")
+    parser.add_argument("--ends", action="store_true", help="take the nominal runs at -40 and 125 C as well as at the corner's temperature")
     arguments = parser.parse_args()
     try:
-        sys.exit(main(list(SEEDS)[: arguments.seeds]))
-    except (spice.SimulationFailed, MeasurementFailed) as failure:
+        sys.exit(main(list(SEEDS)[: arguments.seeds], arguments.ends))
+    except (spice.SimulationFailed, MeasurementFailed, ValueError) as failure:
         print(f"pfdcp bench error: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -71,3 +71,18 @@ def spiceinit(folder):
     if not BOUNDED_MODEL.exists():
         raise spice.SimulationFailed(f"{BOUNDED_MODEL} is missing; run make osdi")
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {BOUNDED_MODEL}\n")
+
+
+def header_at(header, folder, temperature):
+    """A copy of a corner header in folder, with its one .temp line set to temperature, and the folder's start-up file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    lines = Path(header).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".temp"]
+    if len(found) != 1:
+        raise spice.SimulationFailed(f"the header {header} holds {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temperature:g}"
+    copy = (folder / "header.spice").resolve()
+    copy.write_text("\n".join(lines) + "\n")
+    return copy

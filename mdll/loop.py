@@ -259,22 +259,34 @@ def ring_frequency(band, vctrl, header, netlist, ring, vdd, folder):
     raise measure.MeasurementFailed(f"{name}: the ring made {len(edges)} edges after 1 ns in a {stop * 1e9:g} ns run")
 
 
-def preset(target, header, netlist, ring, vdd, folder):
-    """Band nearest the target at vdd/2, the control voltage that reaches it, and the oscillator gain there."""
+def lock_band(target, header, netlist, ring, vdd, folder):
+    """Band nearest the target at vdd/2, by bisection of the band code, and its frequency there."""
+    runs = {}
+
+    def centre(band):
+        if band not in runs:
+            runs[band] = ring_frequency(band, vdd / 2, header, netlist, ring, vdd, folder)
+        return runs[band]
+
     low, high = 0, 63
     while high - low > 1:
         middle = (low + high) // 2
-        if ring_frequency(middle, vdd / 2, header, netlist, ring, vdd, folder) > target:
+        if centre(middle) > target:
             low = middle
         else:
             high = middle
-    centres = {band: ring_frequency(band, vdd / 2, header, netlist, ring, vdd, folder) for band in (low, high)}
-    band = min(centres, key=lambda code: abs(centres[code] - target))
+    band = min((low, high), key=lambda code: abs(centre(code) - target))
+    return band, centre(band)
+
+
+def preset(target, header, netlist, ring, vdd, folder):
+    """Band nearest the target at vdd/2, the control voltage that reaches it, and the oscillator gain there."""
+    band, centre = lock_band(target, header, netlist, ring, vdd, folder)
     step = 0.05
     above = ring_frequency(band, vdd / 2 + step, header, netlist, ring, vdd, folder)
     below = ring_frequency(band, vdd / 2 - step, header, netlist, ring, vdd, folder)
     kvco = (above - below) / (2 * step)
     if kvco <= 0:
         raise measure.MeasurementFailed(f"band {band}: the frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
-    vlock = vdd / 2 + (target - centres[band]) / kvco
+    vlock = vdd / 2 + (target - centre) / kvco
     return band, vlock, kvco

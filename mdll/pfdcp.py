@@ -28,6 +28,15 @@ LOADED_READ = 0.3e-9
 # pulses overlap, so the zero comes from the straight line through them, inside the pair or not.
 SKEWS_PS = (-5.0, 5.0)
 REF_EDGE = 50e-12
+# With the core's nodes each compared edge follows two ring periods of edges and runs through three stages at
+# the lock band, about 70 ps, so the first comparison lies later.
+NODES_FIRST_EDGE = 0.7e-9
+# Rising ring edges of one comparison: the edges that the mux passes, the last of them one ring period early,
+# then the compared edge. At 0.2 V and the lock band a first passed edge straight after the operating point took
+# 15 ps longer through the mux than one after a pulse, so with the core's nodes it follows an edge of its own.
+RING_EDGES = 2
+NODES_RING_EDGES = 3
+BANK_BITS = 6
 MAX_STEP = 2e-12
 SHUNT = 1e-10
 COLD_SHUNT = 1e-9
@@ -131,7 +140,7 @@ class CoreLoads:
     netlist: str
 
 
-def core_load_lines():
+def core_load_lines(ring_cell=True):
     """The ring's cell2, the select counter's six replica stages and vmon on vctrl, as the core connects them.
 
     The ring is held: cells 3, 4 and 1 switch with each compared edge, and cell2 and the replica stages keep
@@ -139,9 +148,9 @@ def core_load_lines():
     reference period it adds its gate capacitance to C_ctrl and no charge. A ring that ran here would keep no
     phase to the comparisons, so the vctrl readings would catch its stages part way through an edge, and its
     edges would set the time step of the whole run. A held stage's gate charge does not depend on the band, so no
-    bank is placed.
+    bank is placed. With ring_cell False the deck's own cell2 stands for the ring's.
     """
-    stages = [("low", "high", "ring2_p", "ring2_n")]
+    stages = [("low", "high", "ring2_p", "ring2_n")] if ring_cell else []
     stages += [("high", "low", "chain1_p", "chain1_n")]
     stages += [(f"chain{k}_p", f"chain{k}_n", f"chain{k + 1}_p", f"chain{k + 1}_n") for k in range(1, 6)]
     return [
@@ -157,21 +166,107 @@ def core_load_lines():
     ]
 
 
-def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SHUNT, first_iteration=True, nodeset=True, loads=None):
+@dataclasses.dataclass(frozen=True)
+class CoreNodes:
+    """The core's loads on the switched nodes of a comparison deck, every band bank on band, from the plain cells of netlist."""
+    netlist: str
+    band: int
+
+    def __post_init__(self):
+        if isinstance(self.band, bool) or not isinstance(self.band, int) or not 0 <= self.band < 2 ** BANK_BITS:
+            raise ValueError(f"band {self.band!r} is not a band code from 0 to {2 ** BANK_BITS - 1}")
+
+
+def device(name, drain, gate, fins, kind):
+    """A kit device line with the project's junction geometry."""
+    rail = "vdd" if kind == "p" else "vss"
+    return (f"N{name} {drain} {gate} {rail} {rail} {kind}mos_lvt l=20n nfin={fins} asej={fins * 4.59e-16:.4g} adej={fins * 4.59e-16:.4g} "
+            f"psej={fins * 34}n pdej={fins * 34}n")
+
+
+# Ring nodes of the deck, whether a tap buffer sits on the node in the core, and the core's wire on it in 0.5 fF
+# pieces. Each tap is taken by exactly one tap buffer, the ring's dummies load cell2_n and cell3_n, and out_p
+# (ring_n here) carries the output buffer and a wire under each of its two names. ring_p is the core's out_n.
+NODE_LOADS = (
+    ("tap2", True, 2), ("cell2_n", True, 1),
+    ("tap3", True, 2), ("cell3_n", True, 1),
+    ("ring_n", True, 3), ("ring_p", False, 2),
+    ("out_p", False, 1), ("out_n", False, 1),
+    ("tap1", True, 2), ("cell1_n", True, 2),
+    ("load2_p", False, 1), ("load2_n", False, 1),
+)
+WIRED = ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
+         "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")
+BANK_PAIRS = {"tap2": "cell2_n", "tap3": "cell3_n", "ring_n": "ring_p", "out_p": "out_n", "tap1": "cell1_n", "load2_p": "load2_n"}
+
+
+def node_lines(nodes, control, wired):
+    """Band banks, tap buffers and wire on the deck's ring nodes, and vmon on ref_clk with its control gate on control.
+
+    wired holds the nodes that already carry 0.5 fF of wire in the deck.
+    """
+    lines = [
+        "",
+        f"* band {nodes.band} on every bank",
+        *[f"Vb{bit} b{bit} 0 {'{vdd}' if (nodes.band >> bit) & 1 else 0}" for bit in range(BANK_BITS)],
+        *[f"Xbank_{positive} vss {positive} {negative} {' '.join(f'b{bit}' for bit in range(BANK_BITS))} band_bank"
+          for positive, negative in BANK_PAIRS.items()],
+        "",
+        "* tap buffers, each a 2-fin inverter into 0.5 fF as in the preset's ring deck",
+        ".subckt tap_buffer vdd vss in",
+        device("p", "out", "in", 2, "p"),
+        device("n", "out", "in", 2, "n"),
+        "Cw out 0 {0.5f*wire*cscale}",
+        ".ends tap_buffer",
+        *[f"Xtap_{node} vdd vss {node} tap_buffer" for node, buffered, _ in NODE_LOADS if buffered],
+        "",
+        "* the rest of the core's wire on each ring node",
+        *[f"Cring_{node} {node} 0 {{{(pieces - (node in wired)) * 0.5:g}f*wire*cscale}}"
+          for node, _, pieces in NODE_LOADS if pieces > (node in wired)],
+        "",
+        "* cell2's input on tap1 and cell1_n",
+        f"Xcell2_load vdd vss {control} tap1 cell1_n load2_p load2_n delay_cell",
+    ]
+    if control == "vcell":
+        lines += ["", "* vmon on ref_clk, its control gate on the held level",
+                  "Xvmon vdd vss ref_clk vcell vlow vhigh vmon", "Cvlow vlow 0 {1f*cscale}", "Cvhigh vhigh 0 {1f*cscale}"]
+    return lines
+
+
+def select_lines(window):
+    """msel and mselb from drivers of the select counter's size off complementary latch nodes, and sel from its driver."""
+    return [
+        "* select drivers of the select counter's size: msel off qb, mselb off q, sel off sb",
+        f"Vq q 0 pwl({pwl(window)})",
+        f"Vqb qb 0 pwl({pwl(complement(window))})",
+        f"Vsb sb 0 pwl({pwl(complement(window))})",
+        device("mp", "msel", "qb", 12, "p"),
+        device("mn", "msel", "qb", 8, "n"),
+        device("mbp", "mselb", "q", 12, "p"),
+        device("mbn", "mselb", "q", 8, "n"),
+        device("sp", "sel", "sb", 4, "p"),
+        device("sn", "sel", "sb", 4, "n"),
+    ]
+
+
+def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SHUNT, first_iteration=True, nodeset=True, loads=None,
+         nodes=None):
     """One transient: the reference through refbuf, a ring edge from two delay-cell replicas, mux, detector, pump and bias.
 
-    With loads (CoreLoads), the replicas and the core's other loads sit on vctrl, which C_ctrl alone holds.
+    With loads (CoreLoads), the replicas and the core's other loads sit on vctrl, which C_ctrl alone holds. With
+    nodes (CoreNodes), cell2 is added ahead of cell3, every ring node carries its band bank, tap buffer and wire as
+    in the core, and msel, mselb, sel and ref_clk are driven and loaded as in the core.
     """
-    spacing, read = pacing(loads)
-    centres = [FIRST_EDGE + spacing * k for k in range(len(skews))]
+    first, spacing, read = pacing(loads, nodes)
+    centres = [first + spacing * k for k in range(len(skews))]
     ring = [centre + skew * 1e-12 for centre, skew in zip(centres, skews)]
     edge = 20e-12
 
-    # ring_p pulses: an edge that the mux passes one ring period early, then the compared edge
+    # ring_p pulses: edges that the mux passes, the last one ring period early, then the compared edge
     drive = []
+    count = NODES_RING_EDGES if nodes else RING_EDGES
     for when in ring:
-        drive.append((when - RING_PERIOD, 0.5 * RING_PERIOD))
-        drive.append((when, 0.5 * RING_PERIOD))
+        drive += [(when - ahead * RING_PERIOD, 0.5 * RING_PERIOD) for ahead in range(count - 1, -1, -1)]
     ring_points = [(0.0, 0)]
     for start, width in drive:
         ring_points += [(start - edge / 2, 0), (start + edge / 2, "{vdd}"), (start + width - edge / 2, "{vdd}"), (start + width + edge / 2, 0)]
@@ -179,28 +274,32 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
 
     # lead the drives by the delays of the replicas and of refbuf, and the windows by their driver
     ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
+    if ring_points[1][0] <= 0:
+        raise spice.SimulationFailed(f"the ring drive leads by {delays['ring'] * 1e12:.1f} ps and would start before zero time")
     window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
+    control = "vctrl" if loads else "vcell"
+    includes = list(dict.fromkeys(part.netlist for part in (loads, nodes) if part))
     lines = [
         "Detector and pump: net charge against ring skew",
         f".include {header}",
         f".include {cells}",
-        *([f".include {loads.netlist}"] if loads else []),
+        *[f".include {netlist}" for netlist in includes],
         "",
         "* supply",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "",
         "* reference, 50 ohm source with 50 ps edges; ref_clk loaded by the monitor clock and 3 fF of logic",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {spacing / 2 - REF_EDGE:.4e} {spacing:.1e})",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {first - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {spacing / 2 - REF_EDGE:.4e} {spacing:.1e})",
         "Rref ref_src ref_in 50",
         f"Xrefbuf vdd vss ref_in ref_p ref_n ref_clk {names['refbuf']}",
-        *([] if loads else [
+        *([] if loads or nodes else [
             "Nref_mon_p ref_mon ref_clk vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
             "Nref_mon_n ref_mon ref_clk vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
             "Cref_mon ref_mon 0 {0.5f*cscale}"]),
         "Cref_logic ref_clk 0 {3f*cscale}",
         "",
-        "* ring edge: drivers, then replicas of cell3 and cell4",
+        f"* ring edge: drivers, then replicas of {'cell2, ' if nodes else ''}cell3 and cell4",
         *([] if loads else [
             "* The replicas toggle twice a comparison, not periodically as the ring does, and through their control",
             "* gates that pulled about 30 aC a comparison from vctrl, so they take their own source at the same level.",
@@ -211,26 +310,29 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "Ndrive_pn drive_p ring_src_n vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n",
         "Ndrive_np drive_n ring_src_p vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n",
         "Ndrive_nn drive_n ring_src_p vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n",
-        f"Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n {names['delay_cell3']}",
+        *([f"Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n {names['delay_cell3']}"] if not nodes else [
+            "Xcell2 vdd vss vcell drive_n drive_p tap2 cell2_n delay_cell",
+            f"Xcell3 vdd vss vcell tap2 cell2_n tap3 cell3_n {names['delay_cell3']}"]),
         f"Xcell4 vdd vss vcell tap3 cell3_n ring_n ring_p {names['delay_cell4']}",
-        "Ntap_p tap_dummy ring_n vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Ntap_n tap_dummy ring_n vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+        *([] if nodes else [
+            "Ntap_p tap_dummy ring_n vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Ntap_n tap_dummy ring_n vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n"]),
         "",
-        "* select windows through kit-sized inverters",
-        f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
-        f"Vsel sel_src 0 pwl({pwl(complement(window))})",
-        "Nmsel_p msel msel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Nmsel_n msel msel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Nmselb_p mselb msel vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Nmselb_n mselb msel vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Nsel_p sel sel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
-        "Nsel_n sel sel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+        *(select_lines(window) if nodes else [
+            "* select windows through kit-sized inverters",
+            f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
+            f"Vsel sel_src 0 pwl({pwl(complement(window))})",
+            "Nmsel_p msel msel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Nmsel_n msel msel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Nmselb_p mselb msel vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Nmselb_n mselb msel vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Nsel_p sel sel_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
+            "Nsel_n sel sel_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n"]),
         "",
         "* multiplexer into a cell1 replica",
         f"Xmux vdd vss ring_p ring_n ref_p ref_n msel mselb out_p out_n {names['injmux']}",
         f"Xcell1 vdd vss vcell out_p out_n tap1 cell1_n {names['delay_cell1']}",
-        "Ctap1 tap1 0 {1f*cscale}",
-        "Ccell1_n cell1_n 0 {1f*cscale}",
+        *([] if nodes else ["Ctap1 tap1 0 {1f*cscale}", "Ccell1_n cell1_n 0 {1f*cscale}"]),
         "",
         "* detector enabled after 0.1 ns, calibration inputs low, pump at code 0",
         "Ven en_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
@@ -242,11 +344,10 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         f"Xcp vdd vss up upb dn dnb ibias low low low low low vpre vctrl {names['cp']}",
         "",
         "* wire loads between blocks",
-        *[f"Cw_{net} {net} 0 {{0.5f*wire*cscale}}" for net in
-          ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
-           "pfd_en", "up", "upb", "dn", "dnb", "near", "far", "ibias", "vpre", "vctrl", "drive_p", "drive_n")],
+        *[f"Cw_{net} {net} 0 {{0.5f*wire*cscale}}" for net in WIRED],
         "",
-        *([*core_load_lines(), ""] if loads else []),
+        *([*node_lines(nodes, control, WIRED), ""] if nodes else []),
+        *([*core_load_lines(ring_cell=not nodes), ""] if loads else []),
         f".ic v(vctrl)={vctrl}",
         *(["* start the detector's latches from reset: the operating point at ff finds no other way",
             ".nodeset v(xpfd.ref_q)=0 v(xpfd.fb_q)=0 v(xpfd.rst)={vdd} v(up)=0 v(dn)=0"] if nodeset else []),
@@ -263,7 +364,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         f"tran 1p {stop:.4e} 0 {max_step:.1e}",
         "",
         "* vctrl before and after each comparison",
-        f"meas tran vctrl_start find v(vctrl) at={FIRST_EDGE - SETTLED:.4e}",
+        f"meas tran vctrl_start find v(vctrl) at={first - SETTLED:.4e}",
         *[f"meas tran vctrl_{k} find v(vctrl) at={centre + read:.4e}" for k, centre in enumerate(centres)],
         "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
         ".endc",
@@ -274,16 +375,19 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     return "\n".join(lines) + "\n"
 
 
-def skews_at_mux(time_points, ring_p, out_p, level, periods):
-    """Skew of each comparison at out_p: the ring edge that the mux would have passed, less the injected edge."""
+def skews_at_mux(time_points, ring_p, out_p, level, periods, count=RING_EDGES):
+    """Skew of each comparison at out_p: the ring edge that the mux would have passed, less the injected edge.
+
+    Each comparison holds count rising ring edges, the compared edge last and the passed edge before it.
+    """
     ring_edges = crossings(time_points, ring_p, level, "rise")
     out_edges = crossings(time_points, out_p, level, "rise")
-    if len(ring_edges) != 2 * periods or len(out_edges) != 2 * periods:
-        raise MeasurementFailed(f"{len(ring_edges)} ring and {len(out_edges)} mux rising edges, not {2 * periods} of each")
+    if len(ring_edges) != count * periods or len(out_edges) != count * periods:
+        raise MeasurementFailed(f"{len(ring_edges)} ring and {len(out_edges)} mux rising edges, not {count * periods} of each")
     skews = []
     for k in range(periods):
-        passed, compared = ring_edges[2 * k], ring_edges[2 * k + 1]
-        through, injected = out_edges[2 * k], out_edges[2 * k + 1]
+        passed, compared = ring_edges[count * k + count - 2], ring_edges[count * k + count - 1]
+        through, injected = out_edges[count * k + count - 2], out_edges[count * k + count - 1]
         skews.append((compared + (through - passed)) - injected)
     return numpy.array(skews)
 
@@ -338,13 +442,13 @@ def leak_of(log, name):
     return values["leak"]
 
 
-def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale, vdd, loads=None, max_step=MAX_STEP):
+def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale, vdd, loads=None, max_step=MAX_STEP, nodes=None):
     """Net charge of each reference period (C) and skew at the mux output (ps) of each comparison in one run.
 
     The run places the comparisons closer than a reference period, so the idle pump's current with
     vctrl held at the same level fills in the rest of each 4 ns period.
     """
-    log, shunt = transient(header, folder, cells, names, vctrl, skews, delays, name, loads, max_step)
+    log, shunt = transient(header, folder, cells, names, vctrl, skews, delays, name, loads, max_step, nodes)
     log = checked(log, name)
     idle = leakage(header, folder, cells, tuple(sorted(names.items())), vctrl, f"{name}_leak", None if shunt == SHUNT else shunt)
     values = spice.measures(log)
@@ -352,21 +456,22 @@ def comparison(header, folder, cells, names, vctrl, skews, delays, name, cscale,
         levels = [values["vctrl_start"]] + [values[f"vctrl_{k}"] for k in range(len(skews))]
     except KeyError as missing:
         raise spice.SimulationFailed(f"{name}: no {missing.args[0]} in the log") from None
-    spacing, read = pacing(loads)
-    windows = numpy.diff([FIRST_EDGE - SETTLED] + [FIRST_EDGE + spacing * k + read for k in range(len(skews))])
+    first, spacing, read = pacing(loads, nodes)
+    windows = numpy.diff([first - SETTLED] + [first + spacing * k + read for k in range(len(skews))])
     charges = numpy.diff(levels) * 1e-12 * cscale + idle * (REF_PERIOD - windows)
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
-    detected(time_points, up, dn, vdd, len(skews), name, loads)
-    return charges, skews_at_mux(time_points, ring_p, out_p, vdd / 2, len(skews)) * 1e12, idle
+    detected(time_points, up, dn, vdd, len(skews), name, loads, nodes)
+    count = NODES_RING_EDGES if nodes else RING_EDGES
+    return charges, skews_at_mux(time_points, ring_p, out_p, vdd / 2, len(skews), count) * 1e12, idle
 
 
-def transient(header, folder, cells, names, vctrl, skews, delays, name, loads=None, max_step=MAX_STEP):
+def transient(header, folder, cells, names, vctrl, skews, delays, name, loads=None, max_step=MAX_STEP, nodes=None):
     """Log of one comparison run and its shunt, run again with another operating point try or at a 1 ps limit if it stopped."""
     tries, tag = list(OPERATING_POINTS), name
     shunt, nodeset, first_iteration = tries.pop(0)
     while True:
         try:
-            text = deck(header, cells, names, vctrl, skews, delays, max_step, shunt, first_iteration, nodeset, loads)
+            text = deck(header, cells, names, vctrl, skews, delays, max_step, shunt, first_iteration, nodeset, loads, nodes)
             return spice.run(text, folder, tag, nice=spice.YIELD), shunt
         except spice.SimulationFailed as failed:
             error, log = failed, (Path(folder) / f"{tag}.log").read_text().lower()
@@ -389,36 +494,46 @@ def transient(header, folder, cells, names, vctrl, skews, delays, name, loads=No
             raise error
 
 
-def pacing(loads):
-    """Spacing of the comparisons and the time from each centre to its vctrl reading (s)."""
-    return (SPACING, SETTLED) if loads is None else (LOADED_SPACING, LOADED_READ)
+def pacing(loads, nodes=None):
+    """Centre of the first comparison, spacing of the comparisons and the time from each centre to its vctrl reading (s)."""
+    if nodes is None:
+        return (FIRST_EDGE, SPACING, SETTLED) if loads is None else (FIRST_EDGE, LOADED_SPACING, LOADED_READ)
+
+    # At 0.2 V the stages at the lock band closed the 35 ps gap between one comparison's edge and the next one's
+    # early edge at the 0.4 ns spacing, so the comparisons lie as far apart as with the core's loads on vctrl.
+    return (NODES_FIRST_EDGE, LOADED_SPACING, SETTLED if loads is None else LOADED_READ)
 
 
-def detected(time_points, up, dn, vdd, periods, name, loads=None):
+def detected(time_points, up, dn, vdd, periods, name, loads=None, nodes=None):
     """Fail unless each comparison gave one up and one down pulse, both ended before vctrl is read."""
-    spacing, read = pacing(loads)
+    first, spacing, read = pacing(loads, nodes)
     ups, downs = crossings(time_points, up, vdd / 2, "rise"), crossings(time_points, dn, vdd / 2, "rise")
     if len(ups) != periods or len(downs) != periods:
         raise MeasurementFailed(f"{name}: {len(ups)} up and {len(downs)} down pulses for {periods} comparisons")
     for k in range(periods):
-        reading = FIRST_EDGE + spacing * k + read
+        reading = first + spacing * k + read
         if numpy.interp(reading, time_points, up) > vdd / 2 or numpy.interp(reading, time_points, dn) > vdd / 2:
             raise MeasurementFailed(f"{name}: a pump pulse of comparison {k} lasts past the vctrl reading")
 
 
-def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_STEP):
+def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_STEP, nodes=None):
     """Delays of the stimulus paths from one nominal run: drive to ring_p, ref_in to ref_p, and the window driver."""
     delays = dict(GUESS)
-    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing", loads, max_step)[0], "timing")
+    first = pacing(loads, nodes)[0]
+
+    # guess cell2, cell3 and cell4 at the lock band, a tenth of the ring period each
+    if nodes:
+        delays["ring"] += 3 * RING_PERIOD / 10
+    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing", loads, max_step, nodes)[0], "timing")
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
     ring = crossings(time_points, ring_p, vdd / 2, "rise")
     ref = crossings(time_points, ref_p, vdd / 2, "rise")
     window = crossings(time_points, msel, vdd / 2, "rise")
-    if len(ring) != 2 or len(ref) != 1 or len(window) != 1:
+    if len(ring) != (NODES_RING_EDGES if nodes else RING_EDGES) or len(ref) != 1 or len(window) != 1:
         raise MeasurementFailed(f"timing run: {len(ring)} ring, {len(ref)} reference and {len(window)} window edges")
-    delays["ring"] += ring[1] - FIRST_EDGE
-    delays["ref"] += ref[0] - FIRST_EDGE
-    delays["window"] += window[0] - (FIRST_EDGE - RING_PERIOD / 4)
+    delays["ring"] += ring[-1] - first
+    delays["ref"] += ref[0] - first
+    delays["window"] += window[0] - (first - RING_PERIOD / 4)
     return delays
 
 

@@ -1071,17 +1071,10 @@ def early_vctrl(table, band, vdd, n=16):
 # Block figures at a temperature end
 def end_header(header, folder, temperature):
     """A copy of the corner's header in a folder of its own, with its .temp line set to the temperature."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit(folder)
-    lines = Path(header).read_text().splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".temp"]
-    if len(found) != 1:
-        raise FitError(f"the header {header} holds {len(found)} .temp lines, not one")
-    lines[found[0]] = f".temp {temperature:g}"
-    copy = (folder / "header.spice").resolve()
-    copy.write_text("\n".join(lines) + "\n")
-    return copy
+    try:
+        return kit.header_at(header, folder, temperature)
+    except spice.SimulationFailed as failure:
+        raise FitError(str(failure)) from None
 
 
 def spent_under(folder):

@@ -80,3 +80,34 @@ def test_trim_code_follows_the_pump_law():
     assert loop.trim_code(kvco * 13 / 6, f_out) == 0
     assert loop.trim_code(kvco / 10, f_out) == 15
     assert loop.trim_code(kvco / 2, f_out) == 10
+
+
+def fake_bands(monkeypatch, law):
+    """Stand in for the ring runs with a frequency law in band code; returns the bands run, in order."""
+    runs = []
+
+    def ring_frequency(band, vctrl, header, netlist, ring, vdd, folder):
+        runs.append(band)
+        return law(band)
+
+    monkeypatch.setattr(loop, "ring_frequency", ring_frequency)
+    return runs
+
+
+def test_lock_band_finds_the_nearest_band_on_either_side(monkeypatch):
+    print("7.4 GHz / (1 + 0.06 band): 4 GHz lies between bands 14 and 15, nearer 14; 3.95 GHz nearer 15")
+    law = lambda band: 7.4e9 / (1 + 0.06 * band)
+    runs = fake_bands(monkeypatch, law)
+    assert loop.lock_band(4.0e9, "h", "c", "r", 0.7, "f") == (14, pytest.approx(law(14)))
+    assert len(runs) == len(set(runs)) <= 7
+    fake_bands(monkeypatch, law)
+    assert loop.lock_band(3.95e9, "h", "c", "r", 0.7, "f")[0] == 15
+
+
+def test_lock_band_takes_an_end_band_when_the_target_lies_beyond_it(monkeypatch):
+    print("a target above band 0 gives band 0, one below band 63 gives band 63")
+    law = lambda band: 7.4e9 / (1 + 0.06 * band)
+    fake_bands(monkeypatch, law)
+    assert loop.lock_band(9e9, "h", "c", "r", 0.7, "f")[0] == 0
+    fake_bands(monkeypatch, law)
+    assert loop.lock_band(1e9, "h", "c", "r", 0.7, "f")[0] == 63

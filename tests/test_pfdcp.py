@@ -222,3 +222,143 @@ def test_deck_with_core_loads_has_no_source_on_the_cells():
     assert "Xvmon vdd vss ref_clk vctrl vlow vhigh vmon" in loaded
     assert "Nref_mon" not in loaded and "Nref_mon" in plain
     assert not [line for line in loaded.splitlines() if line.split()[:2] and line.split()[0].upper().startswith("V") and "vctrl" in line.split()[1:3]]
+
+
+NAMES = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell3", "delay_cell4", "pfd", "bias", "cp")}
+DELAYS = {"ring": 85e-12, "ref": 40e-12, "window": 5e-12}
+
+
+def bank_levels(text):
+    return {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vb")}
+
+
+def test_deck_with_core_nodes_holds_the_bank_on_the_band():
+    print("band 14 sets b1 to b3 and band 35 sets b0, b1 and b5, on six banks; a reversed bit order would differ")
+    for band, high in ((14, {"Vb1", "Vb2", "Vb3"}), (35, {"Vb0", "Vb1", "Vb5"})):
+        text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", band))
+        levels = bank_levels(text)
+        assert len(levels) == 6
+        assert {name for name, level in levels.items() if level == "{vdd}"} == high
+        assert all(level == "0" for name, level in levels.items() if name not in high)
+        banks = [line for line in text.splitlines() if line.startswith("Xbank")]
+        assert len(banks) == 6 and all(line.endswith(" b0 b1 b2 b3 b4 b5 band_bank") for line in banks)
+        assert {line.split()[2] for line in banks} == {"tap2", "tap3", "ring_n", "out_p", "tap1", "load2_p"}
+
+
+def test_deck_with_core_nodes_takes_the_core_loads():
+    print("cell2 ahead of cell3, one tap buffer on each tapped node, select drivers of 12, 8 and 4 fins, vmon on ref_clk")
+    plain = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=20e-12))
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", 14))
+    lines = text.splitlines()
+    assert "Xcell2 vdd vss vcell drive_n drive_p tap2 cell2_n delay_cell" in lines
+    assert "Xcell3 vdd vss vcell tap2 cell2_n tap3 cell3_n delay_cell3_copy" in lines
+    assert "Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n delay_cell3_copy" in plain.splitlines()
+    taps = sorted(line.split()[3] for line in lines if line.startswith("Xtap_"))
+    assert taps == sorted(["tap2", "cell2_n", "tap3", "cell3_n", "ring_n", "tap1", "cell1_n"])
+    fins = {line.split()[0]: int(line.split("nfin=")[1].split()[0]) for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmn", "Nmbp", "Nmbn", "Nsp", "Nsn")}
+    assert fins == {"Nmp": 12, "Nmn": 8, "Nmbp": 12, "Nmbn": 8, "Nsp": 4, "Nsn": 4}
+    assert [line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmbp")] == [["msel", "qb"], ["mselb", "q"]]
+    assert "Xvmon vdd vss ref_clk vcell vlow vhigh vmon" in lines
+    assert "Nref_mon" not in text and "Nmsel_p" not in text and "Ctap1 " not in text
+    assert "Nref_mon_p" in plain and "Xbank" not in plain and "Xtap_" not in plain
+    assert lines.count(".include cells.spice") == 1
+
+
+def test_deck_with_core_nodes_and_loads_keeps_one_ring_cell2_and_one_vmon():
+    print("with the core's loads as well, every cell is on vctrl, the held cell2 goes, vmon and the netlist come once")
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, loads=pfdcp.CoreLoads("cells.spice"), nodes=pfdcp.CoreNodes("cells.spice", 14))
+    lines = text.splitlines()
+    assert "vcell" not in text
+    assert sum(line.startswith("Xvmon") for line in lines) == 1
+    assert lines.count(".include cells.spice") == 1
+    assert "ring2_p" not in text and "chain1_p" in text
+    cells = [line for line in lines if line.startswith("X") and line.split()[-1].startswith("delay_cell")]
+    assert len(cells) == 5 + 6 and all(line.split()[3] == "vctrl" for line in cells)
+
+
+def test_core_nodes_refuse_a_wrong_band():
+    print("band codes outside 0 to 63, a band given as text, a float and a bool are refused")
+    assert pfdcp.CoreNodes("cells.spice", 0).band == 0 and pfdcp.CoreNodes("cells.spice", 63).band == 63
+    for band in (64, -1, "14", "nokit", 14.0, True):
+        with pytest.raises(ValueError):
+            pfdcp.CoreNodes("cells.spice", band)
+
+
+def test_deck_with_core_nodes_fails_on_a_drive_before_zero_time():
+    print("a ring lead of 150 ps fits the later first comparison and its two earlier edges, 200 ps does not")
+    nodes = pfdcp.CoreNodes("cells.spice", 14)
+    assert "Vring_p" in pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=150e-12), nodes=nodes)
+    with pytest.raises(SimulationFailed):
+        pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=200e-12), nodes=nodes)
+
+
+def test_deck_with_core_nodes_leads_each_compared_edge_by_two_ring_periods_of_edges():
+    print("three rising drive edges a comparison, a ring period apart, the last at the compared edge less the lead")
+    nodes = pfdcp.CoreNodes("cells.spice", 14)
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=nodes)
+    line = next(line for line in text.splitlines() if line.startswith("Vring_n"))
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(time.rstrip("p")), level) for time, level in zip(words[::2], words[1::2])]
+    rises = [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:]) if low == "0" and high == "{vdd}"]
+    assert rises == pytest.approx([700 - 5 - 85 - 500, 700 - 5 - 85 - 250, 700 - 5 - 85, 1500 + 5 - 85 - 500, 1500 + 5 - 85 - 250, 1500 + 5 - 85])
+
+
+def test_skews_at_mux_takes_the_last_passed_edge_of_three():
+    print("three edges a comparison: the middle one gives the mux delay, 30 ps, not the first one's 45 ps")
+    ring_times = [1.0e-9, 1.25e-9, 1.5e-9, 5.0e-9, 5.25e-9, 5.5e-9]
+    out_times = [1.045e-9, 1.28e-9, 1.5e-9 + 0.03e-9 - 4e-12, 5.045e-9, 5.28e-9, 5.5e-9 + 0.03e-9 + 2e-12]
+    axis, ring = edges(ring_times, stop=6e-9)
+    _, out = edges(out_times, stop=6e-9)
+    assert pfdcp.skews_at_mux(axis, ring, out, 0.5, 2, 3) * 1e12 == pytest.approx([4.0, -2.0], abs=0.05)
+    with pytest.raises(MeasurementFailed):
+        pfdcp.skews_at_mux(axis, ring, out, 0.5, 2)
+
+
+def test_pacing_with_core_nodes_spaces_the_comparisons_out():
+    print("0.7 ns first centre and 0.8 ns spacing with the core's nodes, the vctrl reading as for the loads")
+    assert pfdcp.pacing(None) == (pfdcp.FIRST_EDGE, pfdcp.SPACING, pfdcp.SETTLED)
+    nodes = pfdcp.CoreNodes("cells.spice", 14)
+    assert pfdcp.pacing(None, nodes) == (0.7e-9, 0.8e-9, pfdcp.SETTLED)
+    assert pfdcp.pacing(pfdcp.CoreLoads("cells.spice"), nodes) == (0.7e-9, 0.8e-9, pfdcp.LOADED_READ)
+
+
+def test_temperature_tags():
+    print("figure tags of -40, 25 and 125 C")
+    assert [bench.temperature_tag(value) for value in (-40.0, 25.0, 125.0)] == ["m40c", "25c", "125c"]
+
+
+def knee(skews, zero, reach=8.0, near=1.5, far=1.1):
+    """Charge (C) of an 8 uA pump with a near gain inside the reach and a far gain beyond it."""
+    distance = numpy.asarray(skews) - zero
+    inside = numpy.clip(distance, -reach, reach)
+    return 8e-6 * (near * inside + far * (distance - inside)) * 1e-12
+
+
+def test_centred_takes_a_zero_beyond_the_reach_again_around_it():
+    print("zero at +40 ps beyond an 8 ps reach, 0.4 ps stimulus offset: the second run lands on it")
+    calls = []
+
+    def run(programmed):
+        calls.append(programmed)
+        skews = numpy.array(programmed) + 0.4
+        return knee(skews, 40.0), skews, 0.0
+
+    assert bench.fitted(run, 0.0)[0] != pytest.approx(40.0, abs=1.0)
+    calls.clear()
+    zero, *_ = bench.centred(run, 0.0, "case")
+    assert zero == pytest.approx(40.0, abs=1e-6)
+    assert len(calls) == 2 and min(calls[-1]) + 0.4 < 40.0 < max(calls[-1]) + 0.4
+
+
+def test_centred_keeps_a_zero_inside_the_pair_from_one_run():
+    print("zeros at -2 and +2.5 ps lie inside the pair, so one run each")
+    for expected in (-2.0, 2.5):
+        calls = []
+
+        def run(programmed):
+            calls.append(programmed)
+            skews = numpy.array(programmed)
+            return knee(skews, expected), skews, 0.0
+
+        assert bench.centred(run, 0.0, "case")[0] == pytest.approx(expected)
+        assert len(calls) == 1

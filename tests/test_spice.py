@@ -48,3 +48,16 @@ def test_run_lowers_priority_only_when_asked(tmp_path, monkeypatch):
     spice.run("* deck\n.end\n", tmp_path, "b")
     own = os.nice(0)
     assert [int(line) for line in (tmp_path / "niceness").read_text().split()] == [own + 5, own]
+
+
+def test_header_at_sets_the_temperature_and_refuses_a_header_without_one(tmp_path):
+    print("the copy holds .temp 125 and a start-up file; a header with no .temp line is refused")
+    from mdll import kit
+    header = tmp_path / "header.spice"
+    header.write_text(".include /models.pm\n.temp -40\n.param vdd=0.735\n")
+    copy = kit.header_at(header, tmp_path / "end_125c", 125.0)
+    assert copy.read_text() == ".include /models.pm\n.temp 125\n.param vdd=0.735\n"
+    assert (tmp_path / "end_125c" / ".spiceinit").exists()
+    header.write_text(".param vdd=0.735\n")
+    with pytest.raises(spice.SimulationFailed):
+        kit.header_at(header, tmp_path / "end", 25.0)
