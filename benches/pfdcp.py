@@ -12,7 +12,7 @@ import numpy
 from mdll import kit, loop, spice
 from mdll.measure import MeasurementFailed
 from mdll.netlist import source_netlist
-from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, nominal_cells, timing
+from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, nominal_cells, skews_at_crossings, timing
 
 SEEDS = range(1, 21)
 # seeds run at once, one ngspice thread each
@@ -77,8 +77,13 @@ def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
     centre, nominal = {}, {}
     for level, offset in LEVELS:
         vctrl = vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset)
-        run = lambda programmed: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
-                                            f"nominal_{level}", cscale, vdd, nodes=nodes)
+        taken = []
+
+        def run(programmed):
+            found = comparison(header, folder, cells.name, names, vctrl, programmed, delays, f"nominal_{level}", cscale, vdd, nodes=nodes)
+            taken.append(skews_at_crossings(folder, vdd, len(programmed)))
+            return found
+
         zero, charges, skews, idle, shift = centred(run, 0.0, f"nominal at {vctrl:.3f} V")
         centre[level] = (vctrl, zero - shift)
         nominal[level] = zero
@@ -86,6 +91,10 @@ def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
         print(f"static_nominal_{level}{suffix}_ps = {zero:.3f}")
         print(f"leak_nominal_{level}{suffix}_pa = {idle * 1e12:.2f}")
         print(f"pump_nominal_{level}{suffix}_ua = {slope * 1e18:.3f}")
+
+        # zero where a delay cell sees the edges, from the same pair
+        for node, label in (("mux", "crossing"), ("cell1", "cell1")):
+            print(f"{label}_nominal_{level}{suffix}_ps = {extrapolated(charges, taken[-1][node]):.3f}")
         print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
     return nominal, centre, delays, nodes
 

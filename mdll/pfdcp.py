@@ -360,13 +360,14 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "",
         "* one transient: a .tran line as well would run it twice in batch mode",
         ".control",
-        "save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl)",
+        f"save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl){' v(out_n) v(tap1) v(cell1_n)' if nodes else ''}",
         f"tran 1p {stop:.4e} 0 {max_step:.1e}",
         "",
         "* vctrl before and after each comparison",
         f"meas tran vctrl_start find v(vctrl) at={first - SETTLED:.4e}",
         *[f"meas tran vctrl_{k} find v(vctrl) at={centre + read:.4e}" for k, centre in enumerate(centres)],
         "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
+        *(["wrdata crossings.txt v(ring_p) v(out_p) v(out_n) v(tap1) v(cell1_n)"] if nodes else []),
         ".endc",
         ".end",
     ]
@@ -380,8 +381,11 @@ def skews_at_mux(time_points, ring_p, out_p, level, periods, count=RING_EDGES):
 
     Each comparison holds count rising ring edges, the compared edge last and the passed edge before it.
     """
-    ring_edges = crossings(time_points, ring_p, level, "rise")
-    out_edges = crossings(time_points, out_p, level, "rise")
+    return skews_of(crossings(time_points, ring_p, level, "rise"), crossings(time_points, out_p, level, "rise"), periods, count)
+
+
+def skews_of(ring_edges, out_edges, periods, count=RING_EDGES):
+    """Skews from the rising ring edges and the rising edges after the mux, count of each a comparison."""
     if len(ring_edges) != count * periods or len(out_edges) != count * periods:
         raise MeasurementFailed(f"{len(ring_edges)} ring and {len(out_edges)} mux rising edges, not {count * periods} of each")
     skews = []
@@ -390,6 +394,18 @@ def skews_at_mux(time_points, ring_p, out_p, level, periods, count=RING_EDGES):
         through, injected = out_edges[count * k + count - 2], out_edges[count * k + count - 1]
         skews.append((compared + (through - passed)) - injected)
     return numpy.array(skews)
+
+
+def skews_at_crossings(folder, vdd, periods, count=NODES_RING_EDGES):
+    """Skew of each comparison (ps) at the crossing of out_p and out_n and at the crossing of cell1's outputs.
+
+    A delay cell switches on the crossing of its two inputs, while out_p alone rises late after a ring edge,
+    because it follows ring_n's starved fall. Each skew is taken as in skews_at_mux.
+    """
+    time_points, (ring_p, out_p, out_n, tap1, cell1_n) = spice.wrdata(Path(folder) / "crossings.txt", 5)
+    ring_edges = crossings(time_points, ring_p, vdd / 2, "rise")
+    return {node: skews_of(ring_edges, crossings(time_points, difference, 0.0, "rise"), periods, count) * 1e12
+            for node, difference in (("mux", out_p - out_n), ("cell1", tap1 - cell1_n))}
 
 
 def checked(log, name):

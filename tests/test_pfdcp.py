@@ -362,3 +362,47 @@ def test_centred_keeps_a_zero_inside_the_pair_from_one_run():
 
         assert bench.centred(run, 0.0, "case")[0] == pytest.approx(expected)
         assert len(calls) == 1
+
+
+def ramps(axis, rises, width=100e-12, edge=10e-12):
+    """A signal from 0 to 1 with 10 ps linear edges, high for width after each rise (its 0.5 point)."""
+    value = numpy.zeros_like(axis)
+    for rise in rises:
+        up = numpy.clip((axis - rise) / edge + 0.5, 0, 1)
+        down = numpy.clip((axis - rise - width) / edge + 0.5, 0, 1)
+        value += up - down
+    return value
+
+
+def test_skews_at_crossings_take_the_differential_edges(tmp_path):
+    print("passed edge: out_n falls at 30 ps and out_p rises at 36 ps, so they cross at 33 ps; injected edges cross"
+          " 3 ps early and 2 ps late against 30 ps; skews 6 and 1 ps at the crossing and at cell1, 9 and 4 ps at out_p alone")
+    axis = numpy.arange(0, 3e-9, 0.5e-12)
+    ring_times = numpy.array([0.5e-9, 0.75e-9, 1.0e-9, 1.8e-9, 2.05e-9, 2.3e-9])
+    ring_p = ramps(axis, ring_times)
+
+    # mux: out_n falls 30 ps after each ring edge and out_p rises 6 ps later; the injected edges cross together,
+    # 3 ps early in the first comparison and 2 ps late in the second
+    falls = ring_times + 30e-12
+    rises = ring_times + 36e-12
+    injected = {2: ring_times[2] + 30e-12 - 3e-12, 5: ring_times[5] + 30e-12 + 2e-12}
+    for index, when in injected.items():
+        falls[index] = rises[index] = when
+    out_p, out_n = ramps(axis, rises), 1.0 - ramps(axis, falls)
+    tap1, cell1_n = ramps(axis, (rises + falls) / 2 + 12e-12), 1.0 - ramps(axis, (rises + falls) / 2 + 12e-12)
+    numpy.savetxt(tmp_path / "crossings.txt", numpy.column_stack([column for signal in (ring_p, out_p, out_n, tap1, cell1_n) for column in (axis, signal)]))
+    found = pfdcp.skews_at_crossings(tmp_path, 1.0, 2)
+    assert found["mux"] == pytest.approx([6.0, 1.0], abs=0.05)
+    assert found["cell1"] == pytest.approx([6.0, 1.0], abs=0.05)
+    single = pfdcp.skews_at_mux(axis, ring_p, out_p, 0.5, 2, 3) * 1e12
+    assert single == pytest.approx([9.0, 4.0], abs=0.05)
+
+
+def test_skews_at_crossings_fail_on_a_garbled_file(tmp_path):
+    print("a crossings file with four vectors in place of five")
+    axis = numpy.arange(0, 1e-9, 1e-12)
+    numpy.savetxt(tmp_path / "crossings.txt", numpy.column_stack([axis, axis] * 4))
+    with pytest.raises(SimulationFailed):
+        pfdcp.skews_at_crossings(tmp_path, 1.0, 1)
+    with pytest.raises(SimulationFailed):
+        pfdcp.skews_at_crossings(tmp_path / "missing", 1.0, 1)
