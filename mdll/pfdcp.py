@@ -187,12 +187,13 @@ def device(name, drain, gate, fins, kind):
 # Ring nodes of the deck, whether a tap buffer sits on the node in the core, and the core's wire on it in 0.5 fF
 # pieces. Each tap is taken by exactly one tap buffer, the ring's dummies load cell2_n and cell3_n, and out_p
 # (ring_n here) carries the output buffer and a wire under each of its two names. ring_p is the core's out_n.
+# tap1's buffer is the select path's own.
 NODE_LOADS = (
     ("tap2", True, 2), ("cell2_n", True, 1),
     ("tap3", True, 2), ("cell3_n", True, 1),
     ("ring_n", True, 3), ("ring_p", False, 2),
     ("out_p", False, 1), ("out_n", False, 1),
-    ("tap1", True, 2), ("cell1_n", True, 2),
+    ("tap1", False, 2), ("cell1_n", True, 2),
     ("load2_p", False, 1), ("load2_n", False, 1),
 )
 WIRED = ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
@@ -218,6 +219,11 @@ def node_lines(nodes, control, wired):
         device("n", "out", "in", 2, "n"),
         "Cw out 0 {0.5f*wire*cscale}",
         ".ends tap_buffer",
+        ".subckt tap_buffer4 vdd vss in",
+        device("p", "out", "in", 4, "p"),
+        device("n", "out", "in", 4, "n"),
+        "Cw out 0 {0.5f*wire*cscale}",
+        ".ends tap_buffer4",
         *[f"Xtap_{node} vdd vss {node} tap_buffer" for node, buffered, _ in NODE_LOADS if buffered],
         "",
         "* the rest of the core's wire on each ring node",
@@ -233,19 +239,36 @@ def node_lines(nodes, control, wired):
     return lines
 
 
-def select_lines(window):
-    """msel and mselb from drivers of the select counter's size off complementary latch nodes, and sel from its driver."""
+def select_lines(window, gate):
+    """msel and mselb from drivers of the select counter's size off complementary latch nodes, and sel as the
+    select counter makes it: tap1's buffer, a NAND with the window gate ws and the sel driver."""
     return [
-        "* select drivers of the select counter's size: msel off qb, mselb off q, sel off sb",
+        "* select drivers of the select counter's size: msel off qb, mselb off q",
         f"Vq q 0 pwl({pwl(window)})",
         f"Vqb qb 0 pwl({pwl(complement(window))})",
-        f"Vsb sb 0 pwl({pwl(complement(window))})",
         device("mp", "msel", "qb", 12, "p"),
         device("mn", "msel", "qb", 8, "n"),
         device("mbp", "mselb", "q", 12, "p"),
         device("mbn", "mselb", "q", 8, "n"),
+        "",
+        "* sel opens on tap1's fall inside ws and closes on its rise, as in the select counter",
+        f"Vws ws 0 pwl({pwl(gate)})",
+        device("bp", "t1b", "tap1", 2, "p"),
+        device("bn", "t1b", "tap1", 2, "n"),
+        device("s1p", "sb", "t1b", 1, "p"),
+        device("s2p", "sb", "ws", 1, "p"),
+        device("s1n", "sb", "t1b", 1, "n").replace(" vss vss ", " xsb vss ", 1),
+        device("s2n", "xsb", "ws", 1, "n"),
         device("sp", "sel", "sb", 4, "p"),
         device("sn", "sel", "sb", 4, "n"),
+        "Cxsb xsb 0 {0.15f*wire*cscale}",
+        "Ct1b t1b 0 {0.15f*wire*cscale}",
+        "* t1b's other gates: the replica chain's 4-fin driver, the clear's 8-fin pMOS and its 1-fin delay inverter",
+        "Xt1b_chain vdd vss t1b tap_buffer4",
+        device("rqp1", "vdd", "t1b", 8, "p"),
+        device("rd1p", "rd1", "t1b", 1, "p"),
+        device("rd1n", "rd1", "t1b", 1, "n"),
+        "Crd1 rd1 0 {0.15f*wire*cscale}",
     ]
 
 
@@ -277,6 +300,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     if ring_points[1][0] <= 0:
         raise spice.SimulationFailed(f"the ring drive leads by {delays['ring'] * 1e12:.1f} ps and would start before zero time")
     window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
+    gate = windows([centre - RING_PERIOD / 8 for centre in centres], 5 * RING_PERIOD / 8, 15e-12)
     control = "vctrl" if loads else "vcell"
     includes = list(dict.fromkeys(part.netlist for part in (loads, nodes) if part))
     lines = [
@@ -318,7 +342,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
             "Ntap_p tap_dummy ring_n vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
             "Ntap_n tap_dummy ring_n vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n"]),
         "",
-        *(select_lines(window) if nodes else [
+        *(select_lines(window, gate) if nodes else [
             "* select windows through kit-sized inverters",
             f"Vmsel msel_src 0 pwl({pwl(complement(window))})",
             f"Vsel sel_src 0 pwl({pwl(complement(window))})",

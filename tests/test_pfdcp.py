@@ -246,7 +246,8 @@ def test_deck_with_core_nodes_holds_the_bank_on_the_band():
 
 
 def test_deck_with_core_nodes_takes_the_core_loads():
-    print("cell2 ahead of cell3, one tap buffer on each tapped node, select drivers of 12, 8 and 4 fins, vmon on ref_clk")
+    print("cell2 ahead of cell3, one tap buffer on each tapped node, select drivers of 12, 8 and 4 fins, sel from tap1's"
+          " buffer and ws, vmon on ref_clk")
     plain = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=20e-12))
     text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", 14))
     lines = text.splitlines()
@@ -254,7 +255,11 @@ def test_deck_with_core_nodes_takes_the_core_loads():
     assert "Xcell3 vdd vss vcell tap2 cell2_n tap3 cell3_n delay_cell3_copy" in lines
     assert "Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n delay_cell3_copy" in plain.splitlines()
     taps = sorted(line.split()[3] for line in lines if line.startswith("Xtap_"))
-    assert taps == sorted(["tap2", "cell2_n", "tap3", "cell3_n", "ring_n", "tap1", "cell1_n"])
+    assert taps == sorted(["tap2", "cell2_n", "tap3", "cell3_n", "ring_n", "cell1_n"])
+    gates = {line.split()[0]: line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nbp", "Nbn", "Ns1p", "Ns2p", "Ns1n", "Ns2n")}
+    assert gates == {"Nbp": ["t1b", "tap1"], "Nbn": ["t1b", "tap1"], "Ns1p": ["sb", "t1b"], "Ns2p": ["sb", "ws"],
+                     "Ns1n": ["sb", "t1b"], "Ns2n": ["xsb", "ws"]}
+    assert "Vsb" not in text and "Vws ws 0 pwl(" in text
     fins = {line.split()[0]: int(line.split("nfin=")[1].split()[0]) for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmn", "Nmbp", "Nmbn", "Nsp", "Nsn")}
     assert fins == {"Nmp": 12, "Nmn": 8, "Nmbp": 12, "Nmbn": 8, "Nsp": 4, "Nsn": 4}
     assert [line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmbp")] == [["msel", "qb"], ["mselb", "q"]]
@@ -406,3 +411,14 @@ def test_skews_at_crossings_fail_on_a_garbled_file(tmp_path):
         pfdcp.skews_at_crossings(tmp_path, 1.0, 1)
     with pytest.raises(SimulationFailed):
         pfdcp.skews_at_crossings(tmp_path / "missing", 1.0, 1)
+
+
+def test_deck_with_core_nodes_opens_ws_three_quarters_of_a_period_ahead():
+    print("ws high from 0.75 ring period before each centre to half a period after it, unlike the msel window")
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", 14))
+    line = next(line for line in text.splitlines() if line.startswith("Vws"))
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(time.rstrip("p")), level) for time, level in zip(words[::2], words[1::2])]
+    rises = [(a + b) / 2 for (a, low), (b, high) in zip(points, points[1:]) if low == "0" and high == "{vdd}"]
+    falls = [(a + b) / 2 for (a, high), (b, low) in zip(points, points[1:]) if high == "{vdd}" and low == "0"]
+    assert rises == pytest.approx([700 - 187.5, 1500 - 187.5]) and falls == pytest.approx([700 + 125, 1500 + 125])
