@@ -19,7 +19,8 @@ SEEDS = range(1, 21)
 PARALLEL = 2
 ENDS = (-40.0, 125.0)
 RECENTRES = 2
-# The banks sit on the band that the loop bench's preset finds for N = 16 at the run's temperature
+# The banks sit on the band that the loop bench's preset search finds for N = 16 at the run's temperature, at
+# each vctrl level: there the ring runs at N times the reference, as in a loop locked at that level.
 LOCK_N = 16
 
 
@@ -57,30 +58,43 @@ def temperature_tag(temperature):
     return f"{'m' if temperature < 0 else ''}{abs(round(temperature))}c"
 
 
-def band_at(header, netlist, vdd, folder):
-    """Lock band for N = LOCK_N at the header's temperature, by the loop bench's own preset search."""
+def bands_at(header, netlist, vdd, folder, levels):
+    """Lock band for N = LOCK_N at each vctrl level at the header's temperature, by the loop bench's own preset
+    search at vdd/2 and from that band at the other levels."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     kit.spiceinit(folder)
-    band, frequency = loop.lock_band(LOCK_N / loop.REF_PERIOD, header, netlist, Path(loop.ROOT, "spice", "ring.spice"), vdd, folder)
+    ring = Path(loop.ROOT, "spice", "ring.spice")
+    target = LOCK_N / loop.REF_PERIOD
+    middle, frequency = loop.lock_band(target, header, netlist, ring, vdd, folder)
+    bands = {}
+    for vctrl in levels:
+        if vctrl == vdd / 2:
+            bands[vctrl] = middle
+            print(f"lock band for N = {LOCK_N} at {vctrl:.3f} V: {middle}, {frequency * 1e-9:.4f} GHz", flush=True)
+            continue
+        bands[vctrl], found = loop.lock_band(target, header, netlist, ring, vdd, folder, vctrl, middle)
+        print(f"lock band for N = {LOCK_N} at {vctrl:.3f} V: {bands[vctrl]}, {found * 1e-9:.4f} GHz", flush=True)
     spent = sum(seconds for log, seconds in spice.CPU_SECONDS.items() if Path(log).parent == Path(folder))
-    print(f"lock band for N = {LOCK_N}: {band}, {frequency * 1e-9:.4f} GHz at vdd/2, {spent:.1f} s of ngspice CPU", flush=True)
-    return band
+    print(f"lock bands: {spent:.1f} s of ngspice CPU", flush=True)
+    return bands
 
 
 def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
-    """Nominal zero at each level at the header's temperature, with the core's nodes on the lock band; prints the
+    """Nominal zero at each level at the header's temperature, with the core's nodes on each level's lock band; prints the
     figures with suffix and returns the zeros, the centres that the seeds start from, the delays and the nodes."""
     names, cells = nominal_cells(parts, CELLS, Path(folder) / "cells_nominal.spice")
-    nodes = CoreNodes(str(Path(netlist).resolve()), band_at(header, netlist, vdd, Path(folder) / "band"))
-    delays = timing(header, folder, cells.name, names, vdd / 2, vdd, nodes=nodes)
+    levels = {level: vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset) for level, offset in LEVELS}
+    bands = bands_at(header, netlist, vdd, Path(folder) / "band", levels.values())
+    nodes = {level: CoreNodes(str(Path(netlist).resolve()), bands[vctrl]) for level, vctrl in levels.items()}
+    delays = timing(header, folder, cells.name, names, vdd / 2, vdd, nodes=nodes["mid"])
     print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
     centre, nominal = {}, {}
-    for level, offset in LEVELS:
-        vctrl = vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset)
+    for level, vctrl in levels.items():
         taken = []
 
         def run(programmed):
-            found = comparison(header, folder, cells.name, names, vctrl, programmed, delays, f"nominal_{level}", cscale, vdd, nodes=nodes)
+            found = comparison(header, folder, cells.name, names, vctrl, programmed, delays, f"nominal_{level}", cscale, vdd,
+                               nodes=nodes[level])
             taken.append(skews_at_crossings(folder, vdd, len(programmed)))
             return found
 
@@ -159,7 +173,7 @@ def main(seeds, ends=False):
         zeros = {}
         for level, _ in LEVELS:
             vctrl, guess = centre[level]
-            run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd, nodes=nodes)
+            run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd, nodes=nodes[level])
             zeros[level] = fitted(run, guess)[0]
             print(f"seed {seed:2d}, vctrl {vctrl:.3f} V: zero charge at {zeros[level]:+.3f} ps", flush=True)
         return zeros

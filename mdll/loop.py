@@ -1,6 +1,7 @@
 """Closed-loop runs of the core"""
 
 import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -24,6 +25,8 @@ STEPS_PER_CYCLE = 50
 # control. The default, 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never
 # shortened on the fastest nodes.
 FINE_CHARGE = 3e-17
+# Frequency step of one band code, near enough at every corner to start a search from a band found at another vctrl
+BAND_STEP = 0.05
 CELLS = ["refbuf", "injmux", "delay_cell", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
 LEVELS = ["spice/ring.spice", "spice/sel_counter.spice", "spice/cycle_counter.spice", "spice/core.spice"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
@@ -259,22 +262,36 @@ def ring_frequency(band, vctrl, header, netlist, ring, vdd, folder):
     raise measure.MeasurementFailed(f"{name}: the ring made {len(edges)} edges after 1 ns in a {stop * 1e9:g} ns run")
 
 
-def lock_band(target, header, netlist, ring, vdd, folder):
-    """Band nearest the target at vdd/2, by bisection of the band code, and its frequency there."""
+def lock_band(target, header, netlist, ring, vdd, folder, vctrl=None, near=None):
+    """Band nearest the target at vctrl (vdd/2 if not given) and its frequency there.
+
+    Without near the band code is bisected. With near, a band found at another vctrl, the search steps from it,
+    because the band lies a few codes away and each code moves the frequency by about 5 %.
+    """
+    vctrl = vdd / 2 if vctrl is None else vctrl
     runs = {}
 
     def centre(band):
         if band not in runs:
-            runs[band] = ring_frequency(band, vdd / 2, header, netlist, ring, vdd, folder)
+            runs[band] = ring_frequency(band, vctrl, header, netlist, ring, vdd, folder)
         return runs[band]
 
-    low, high = 0, 63
-    while high - low > 1:
-        middle = (low + high) // 2
-        if centre(middle) > target:
-            low = middle
-        else:
-            high = middle
+    if near is None:
+        low, high = 0, 63
+        while high - low > 1:
+            middle = (low + high) // 2
+            if centre(middle) > target:
+                low = middle
+            else:
+                high = middle
+    else:
+        # jump by the codes that 5 % a code gives, then step until the target lies between two neighbouring codes
+        jump = round(math.log(target / centre(near)) / math.log(1 + BAND_STEP))
+        low = high = min(63, max(0, near - jump))
+        while centre(low) < target and low > 0:
+            high, low = low, low - 1
+        while centre(high) > target and high < 63:
+            low, high = high, high + 1
     band = min((low, high), key=lambda code: abs(centre(code) - target))
     return band, centre(band)
 

@@ -111,3 +111,15 @@ def test_lock_band_takes_an_end_band_when_the_target_lies_beyond_it(monkeypatch)
     assert loop.lock_band(9e9, "h", "c", "r", 0.7, "f")[0] == 0
     fake_bands(monkeypatch, law)
     assert loop.lock_band(1e9, "h", "c", "r", 0.7, "f")[0] == 63
+
+
+def test_lock_band_steps_from_a_near_band_either_way(monkeypatch):
+    print("at a lower vctrl every band is 15 % slower: from band 14 the search steps down to 10, and up from 7")
+    law = lambda band: 0.85 * 7.4e9 / (1 + 0.06 * band)
+    expected = min(range(64), key=lambda band: abs(law(band) - 4e9))
+    runs = fake_bands(monkeypatch, law)
+    assert loop.lock_band(4e9, "h", "c", "r", 0.7, "f", vctrl=0.2, near=14)[0] == expected == 10
+    assert runs[0] == 14 and len(runs) == len(set(runs)) <= 4
+    runs = fake_bands(monkeypatch, law)
+    assert loop.lock_band(4e9, "h", "c", "r", 0.7, "f", vctrl=0.2, near=7)[0] == 10
+    assert runs[0] == 7 and len(runs) == len(set(runs)) <= 4
