@@ -352,3 +352,11 @@ With the core's loads on vctrl and the loop's 5 ps step, the fit's comparisons a
 
 ## Lock-count fault no longer caught after the calibration charge was fitted
 Once the model's calibration pulse carries its fitted 0.76 of Icp T/2, the logic chooses trim 5 at tt, and the model's loop runs at g of about 0.19. The logic bench's reference_step case then tracks its eight 50 ps steps inside the near window, lock never falls, and fault_lock_count, which showed only on that relock, passed through the CI run on commit 556e896 uncaught. The cause is the loop's g above 0.14 (row bandwidth): the calibration reads about half the loop's g because a comparison carries 1.2 to 2.0 times the held current's charge per ps. Not fixed; the fault and the case are listed as open until the trim lands g within 0.05 to 0.14.
+
+## Detector-pump bench: a faster ring than the loop's
+The bench that sets static_phase and pfdcp_nominal drove the detector from delay-cell replicas with no band bank, opened msel and sel through 2-fin inverters and loaded ref_clk with a 2-fin stand-in for vmon. Its ring edges were therefore those of a ring much faster than the loop's, and its nominal zero (2.34, 4.02 and 2.55 ps at tt, ss and ff) did not follow the loop's settled error (-1.84, +5.67 and -5.47 ps, both from the CI run on commit 2e20157). The comparison deck now takes the core's nodes (`pfdcp.CoreNodes`): cell2 ahead of cell3, the band bank at the lock band on every ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire on each node, cell2's input on tap1, msel and mselb from drivers of the select counter's size, sel from tap1's buffer through the select counter's gate and driver, and vmon on ref_clk. ref_p and ref_n already carried the core's loads. The lock band is found by the loop bench's own preset search at each vctrl level and temperature, and pfdcp_nominal now takes the corner's temperature and both ends. The attempts at pfdcp_nominal give the figures of each step.
+
+With these loads the zero grew to 12 to 19 ps at 0.2 V, because the ring path of the multiplexer follows ring_n's starved fall while its reference path does not. At tt, vdd/2 (commit bf123bd) the multiplexer took ring_p to out_p in 40.1 ps and ref_p in 30.3 ps, and the crossings of out_p and out_n in 29.6 and 24.6 ps, while the detector balanced with ring_p 0.45 ps before ref_p. The bench also reports the zero at the crossing of the multiplexer's outputs and at the crossing of cell1's outputs, where a delay cell sees the edges. At tt, vdd/2 these read 7.27 and 8.58 ps against 9.49 ps at out_p alone. The bench still does not give the loop's settled error. In the saved main run of the CI run on commit 2e20157 at ss, sel opens 9.3 ps after out_n rises, so the detector takes the fb edge when the window opens and the settled error follows the select counter's window (row sel_margin), which no comparison deck without the counter can show. At ff sel opens 23.2 ps before out_n, and out_n rises 1.3 ps before ref_p, against 0.7 ps after it at the bench's zero. Note that a positive zero (the ring's edge at the multiplexer output after the injected edge) shortens the injected period, so by the two definitions it goes with a negative settled error. The entry "Settled error against the nominal zero of the detector and pump" above compares them with like signs.
+
+## Detector-pump bench: no down pulse at ss, 0.2 V
+With sel made from tap1 as in the select counter, a comparison at ss, 125 C, 0.2 V gave one up pulse and no down pulse (commit 8c7a670). The banks sat on the band that locks at vdd/2, so at 0.2 V the cells ran about 40 % slower than a ring at 4 GHz. tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and stayed open for 34 ps, and the second comparison's fb edge came before it. A loop locked at 0.2 V runs its ring at 4 GHz on a faster band, so the bench now puts the banks, at each vctrl level, on the band that the preset search finds there.
