@@ -146,6 +146,33 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.66 ps (tt), 0.71 ps (ss), 0.63 ps (ff) | model bench, estimate from the ISF and .noise |
 | Model against transistors, settling from 10 mV off, g within the pulse reach | 26.2 % (tt), 25.0 % (ss), 21.6 % (ff), at most 20 % required | loop bench, model and schematic |
 
+### Nominal zero against the loop
+
+The detector-pump bench (pfdcp_nominal) finds the skew at which a comparison's net charge over a reference period is zero. It drives the refbuf, the multiplexer and replicas of cells 2, 3, 4 and 1 with the core's loads on every switched node: the band bank on each ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire, msel and mselb from drivers of the select counter's size, sel from tap1's buffer through the select counter's gate and driver, and vmon on ref_clk. No ring toggles. Each compared edge follows two ring periods of driven edges, and the cells take their own source at the level of vctrl. The banks sit on the band that the loop bench's preset search finds for N = 16 at each vctrl level and temperature, so the stages run as in a loop locked there. The bench gives the zero at out_p, where the row takes it, and also at the crossing of out_p and out_n and at the crossing of cell1's outputs, where a delay cell sees the edges.
+
+A positive zero means that the ring's edge reaches the multiplexer output after the injected edge. The injected period is then short, so by the two definitions a positive zero goes with a negative settled error. Compare the loop's settled error with the bench's zero at vdd/2, near which the loop locks at every corner (0.346, 0.341 and 0.364 V at tt, ss and ff), with its sign turned.
+
+| Corner | Lock bands at 0.2 V, vdd/2, vdd - 0.2 V | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Loop's settled error |
+|---|---|---|---|---|---|
+REPLICA_ROWS
+| tt, 25 C, without the replicas | 7, 14, 19 | +13.22 / +9.36 / +2.60 ps | +8.73 / +7.14 / +1.70 ps | +12.92 / +8.44 / +2.15 ps | -1.84 ps |
+| ss, 125 C, without the replicas | 0, 4, 6 | +11.98 / +6.46 / +0.62 ps | +6.42 / +3.93 / -0.47 ps | +12.31 / +6.26 / +0.71 ps | +5.67 ps |
+| ff, -40 C, without the replicas | 21, 35, 45 | +13.23 / +11.06 / +3.32 ps | +9.10 / +8.92 / +2.49 ps | +12.72 / +10.04 / +2.80 ps | -5.47 ps |
+
+The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on schematic netlists, at the corner's own temperature: without the replicas on commit f044887, where the detector takes ref_clk and ring_p, REPLICA_RUN. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
+
+| Corner, temperature | Lock bands | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At cell1's outputs | Run |
+|---|---|---|---|---|
+REPLICA_ENDS
+| tt, -40 C, without the replicas | 8, 15, 22 | +13.83 / +11.36 / +5.30 ps | +13.80 / +10.43 / +4.82 ps | commit f044887 |
+| tt, 125 C, without the replicas | 7, 14, 17 | +11.95 / +6.56 / +1.37 ps | +10.99 / +5.72 / +0.99 ps | commit f044887 |
+| ss, -40 C, without the replicas | 1, 4, 9 | +13.38 / +12.62 / +5.59 ps | +14.13 / +12.10 / +5.24 ps | commit f044887 |
+| ff, 125 C, without the replicas | 19, 31, 36 | +12.60 / +6.92 / +2.18 ps | +11.04 / +5.89 / +1.62 ps | commit f044887 |
+
+The bench cannot give the loop's settled error at ss. In the saved main run of the CI run on commit 2e20157 at ss, sel opens 9.3 ps after out_n rises, so the detector takes the ring's edge when the select counter's window opens, and the settled error follows that window (row sel_margin). At ff sel opens 23.2 ps before out_n. The design failures give what the bench found about the multiplexer's paths.
+
+Without the replicas the bench took 9.4 minutes of CPU at tt (three temperatures), 6.6 minutes at ss and 7.6 minutes at ff, of which the lock-band searches took 99 to 195 s at each temperature. Before the core's nodes it took under a minute at each corner.
+
 ## Random jitter of the free ring
 
 Random jitter is an estimate from the ISF and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The model fit kicks each of the ten ring nodes (both outputs of the multiplexer and of the four cells) with 0.1 fC at ten phases, one node after another, in one run of about 210 ring periods, and takes the noise current into each node from `.noise` of the stage that drives it, with its band bank, at that stage's levels just before each kick. The ring's white accumulated jitter sums every node's own ISF squared times its own white noise, σ²(τ) = κ²·τ, and the free ring's phase noise is L(f) = 10 log10((f0·κ/f)²).
