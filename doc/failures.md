@@ -360,3 +360,6 @@ With these loads the zero grew to 12 to 19 ps at 0.2 V, because the ring path of
 
 ## Detector-pump bench: no down pulse at ss, 0.2 V
 With sel made from tap1 as in the select counter, a comparison at ss, 125 C, 0.2 V gave one up pulse and no down pulse (commit 8c7a670). The banks sat on the band that locks at vdd/2, so at 0.2 V the cells ran about 40 % slower than a ring at 4 GHz. tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and stayed open for 34 ps, and the second comparison's fb edge came before it. A loop locked at 0.2 V runs its ring at 4 GHz on a faster band, so the bench now puts the banks, at each vctrl level, on the band that the preset search finds there.
+
+## Detector on the replicas: no down pulse at ss, 0.2 V
+With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench at ss, 125 C, 0.2 V gave one up pulse and no down pulse, and up then stayed high (merge commit 2645729 with d2s in the bench's cells, commit 49a0e4c). The replicas put ref_d and fb_d about 52 and 58 ps behind ref_p and ring_p there, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. In the first comparison sel was open from 696.4 to 774.4 ps, ref_d rose at 751.8 ps and fb_d at 755.9 ps, 18.5 ps before sel closed, and the detector, whose sel gate on fb lies about 25 ps behind its input, took no fb edge. The core's select counter closes sel the same way, so a loop at ss near 0.2 V should miss the same edge. Not fixed: sel must stay open until the later replica output has passed the detector's sel gate, for example by closing it from a later tap, and the row then taken again at ss.
