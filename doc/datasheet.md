@@ -154,20 +154,18 @@ A positive zero means that the ring's edge reaches the multiplexer output after 
 
 | Corner | Lock bands at 0.2 V, vdd/2, vdd - 0.2 V | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Loop's settled error |
 |---|---|---|---|---|---|
-REPLICA_ROWS
-| tt, 25 C, without the replicas | 7, 14, 19 | +13.22 / +9.36 / +2.60 ps | +8.73 / +7.14 / +1.70 ps | +12.92 / +8.44 / +2.15 ps | -1.84 ps |
-| ss, 125 C, without the replicas | 0, 4, 6 | +11.98 / +6.46 / +0.62 ps | +6.42 / +3.93 / -0.47 ps | +12.31 / +6.26 / +0.71 ps | +5.67 ps |
-| ff, -40 C, without the replicas | 21, 35, 45 | +13.23 / +11.06 / +3.32 ps | +9.10 / +8.92 / +2.49 ps | +12.72 / +10.04 / +2.80 ps | -5.47 ps |
+| tt, 25 C | 7, 14, 19 | +13.22 / +9.36 / +2.60 ps | +8.73 / +7.14 / +1.70 ps | +12.92 / +8.44 / +2.15 ps | -1.84 ps |
+| ss, 125 C | 0, 4, 6 | +11.98 / +6.46 / +0.62 ps | +6.42 / +3.93 / -0.47 ps | +12.31 / +6.26 / +0.71 ps | +5.67 ps |
+| ff, -40 C | 21, 35, 45 | +13.23 / +11.06 / +3.32 ps | +9.10 / +8.92 / +2.49 ps | +12.72 / +10.04 / +2.80 ps | -5.47 ps |
 
-The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on schematic netlists, at the corner's own temperature: without the replicas on commit f044887, where the detector takes ref_clk and ring_p, REPLICA_RUN. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
+The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit f044887 (schematic netlists, at the corner's own temperature), where the detector still takes ref_clk and ring_p. With the detector on the replicas of the multiplexer (commit 49a0e4c) the same bench stops at tt, ss and ff on a comparison with no down pulse, because sel closes before the detector has taken the replica's fb edge (design failures, "Detector on the replicas: sel closes before the fb edge is taken"), so it gives no zero yet. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
 
 | Corner, temperature | Lock bands | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At cell1's outputs | Run |
 |---|---|---|---|---|
-REPLICA_ENDS
-| tt, -40 C, without the replicas | 8, 15, 22 | +13.83 / +11.36 / +5.30 ps | +13.80 / +10.43 / +4.82 ps | commit f044887 |
-| tt, 125 C, without the replicas | 7, 14, 17 | +11.95 / +6.56 / +1.37 ps | +10.99 / +5.72 / +0.99 ps | commit f044887 |
-| ss, -40 C, without the replicas | 1, 4, 9 | +13.38 / +12.62 / +5.59 ps | +14.13 / +12.10 / +5.24 ps | commit f044887 |
-| ff, 125 C, without the replicas | 19, 31, 36 | +12.60 / +6.92 / +2.18 ps | +11.04 / +5.89 / +1.62 ps | commit f044887 |
+| tt, -40 C | 8, 15, 22 | +13.83 / +11.36 / +5.30 ps | +13.80 / +10.43 / +4.82 ps | commit f044887 |
+| tt, 125 C | 7, 14, 17 | +11.95 / +6.56 / +1.37 ps | +10.99 / +5.72 / +0.99 ps | commit f044887 |
+| ss, -40 C | 1, 4, 9 | +13.38 / +12.62 / +5.59 ps | +14.13 / +12.10 / +5.24 ps | commit f044887 |
+| ff, 125 C | 19, 31, 36 | +12.60 / +6.92 / +2.18 ps | +11.04 / +5.89 / +1.62 ps | commit f044887 |
 
 The bench cannot give the loop's settled error at ss. In the saved main run of the CI run on commit 2e20157 at ss, sel opens 9.3 ps after out_n rises, so the detector takes the ring's edge when the select counter's window opens, and the settled error follows that window (row sel_margin). At ff sel opens 23.2 ps before out_n. The design failures give what the bench found about the multiplexer's paths.
 

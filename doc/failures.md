@@ -356,10 +356,10 @@ Once the model's calibration pulse carries its fitted 0.76 of Icp T/2, the logic
 ## Detector-pump bench: a faster ring than the loop's
 The bench that sets static_phase and pfdcp_nominal drove the detector from delay-cell replicas with no band bank, opened msel and sel through 2-fin inverters and loaded ref_clk with a 2-fin stand-in for vmon. Its ring edges were therefore those of a ring much faster than the loop's, and its nominal zero (2.34, 4.02 and 2.55 ps at tt, ss and ff) did not follow the loop's settled error (-1.84, +5.67 and -5.47 ps, both from the CI run on commit 2e20157). The comparison deck now takes the core's nodes (`pfdcp.CoreNodes`): cell2 ahead of cell3, the band bank at the lock band on every ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire on each node, cell2's input on tap1, msel and mselb from drivers of the select counter's size, sel from tap1's buffer through the select counter's gate and driver, and vmon on ref_clk. ref_p and ref_n already carried the core's loads. The lock band is found by the loop bench's own preset search at each vctrl level and temperature, and pfdcp_nominal now takes the corner's temperature and both ends. The attempts at pfdcp_nominal give the figures of each step.
 
-With these loads the zero grew to 12 to 19 ps at 0.2 V, because the ring path of the multiplexer follows ring_n's starved fall while its reference path does not. At tt, vdd/2 (commit bf123bd) the multiplexer took ring_p to out_p in 40.1 ps and ref_p in 30.3 ps, and the crossings of out_p and out_n in 29.6 and 24.6 ps, while the detector balanced with ring_p 0.45 ps before ref_p. The bench also reports the zero at the crossing of the multiplexer's outputs and at the crossing of cell1's outputs, where a delay cell sees the edges. At tt, vdd/2 these read 7.27 and 8.58 ps against 9.49 ps at out_p alone. The bench still does not give the loop's settled error. In the saved main run of the CI run on commit 2e20157 at ss, sel opens 9.3 ps after out_n rises, so the detector takes the fb edge when the window opens and the settled error follows the select counter's window (row sel_margin), which no comparison deck without the counter can show. At ff sel opens 23.2 ps before out_n, and out_n rises 1.3 ps before ref_p, against 0.7 ps after it at the bench's zero. Note that a positive zero (the ring's edge at the multiplexer output after the injected edge) shortens the injected period, so by the two definitions it goes with a negative settled error. The entry "Settled error against the nominal zero of the detector and pump" above compares them with like signs.
+With these loads the zero grew to 12 to 14 ps at 0.2 V (commit f044887), because the ring path of the multiplexer follows ring_n's starved fall while its reference path does not. In the bench of commit a3d84fc (one band, sel a fixed window) at tt, vdd/2, the multiplexer took ring_p to out_p in 40.1 ps and ref_p in 30.3 ps, and the crossings of out_p and out_n in 29.6 and 24.6 ps, while the detector balanced with ring_p 0.45 ps before ref_p. The bench also reports the zero at the crossing of the multiplexer's outputs and at the crossing of cell1's outputs, where a delay cell sees the edges. At tt, vdd/2 these read 7.27 and 8.58 ps against 9.49 ps at out_p alone (commit bf123bd). The bench still does not give the loop's settled error. In the saved main run of the CI run on commit 2e20157 at ss, sel opens 9.3 ps after out_n rises, so the detector takes the fb edge when the window opens and the settled error follows the select counter's window (row sel_margin), which no comparison deck without the counter can show. At ff sel opens 23.2 ps before out_n, and out_n rises 1.3 ps before ref_p, against 0.7 ps after it at the bench's zero. Note that a positive zero (the ring's edge at the multiplexer output after the injected edge) shortens the injected period, so by the two definitions it goes with a negative settled error. The entry "Settled error against the nominal zero of the detector and pump" above compares them with like signs.
 
 ## Detector-pump bench: no down pulse at ss, 0.2 V
 With sel made from tap1 as in the select counter, a comparison at ss, 125 C, 0.2 V gave one up pulse and no down pulse (commit 8c7a670). The banks sat on the band that locks at vdd/2, so at 0.2 V the cells ran about 40 % slower than a ring at 4 GHz. tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and stayed open for 34 ps, and the second comparison's fb edge came before it. A loop locked at 0.2 V runs its ring at 4 GHz on a faster band, so the bench now puts the banks, at each vctrl level, on the band that the preset search finds there.
 
-## Detector on the replicas: no down pulse at ss, 0.2 V
-With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench at ss, 125 C, 0.2 V gave one up pulse and no down pulse, and up then stayed high (merge commit 2645729 with d2s in the bench's cells, commit 49a0e4c). The replicas put ref_d and fb_d about 52 and 58 ps behind ref_p and ring_p there, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. In the first comparison sel was open from 696.4 to 774.4 ps, ref_d rose at 751.8 ps and fb_d at 755.9 ps, 18.5 ps before sel closed, and the detector, whose sel gate on fb lies about 25 ps behind its input, took no fb edge. The core's select counter closes sel the same way, so a loop at ss near 0.2 V should miss the same edge. Not fixed: sel must stay open until the later replica output has passed the detector's sel gate, for example by closing it from a later tap, and the row then taken again at ss.
+## Detector on the replicas: sel closes before the fb edge is taken
+With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench stopped at tt, ss and ff on a comparison at 0.2 V that gave an up pulse and no down pulse, after which up stayed high (commit 49a0e4c, which carries the replicas and d2s in the bench's cells). The replicas put fb_d 51.8 ps behind ring_p at tt, vdd/2, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. At tt, vdd/2 sel closed 24.7 ps after fb_d in a comparison 5 ps early, and the detector took the edge, but 14.5 ps after it in a comparison 5 ps late, and the detector took none, because its sel gate on fb lies behind its input. At ss, 125 C, 0.2 V fb_d came 18.5 ps before sel closed. The core's select counter closes sel the same way, so a loop near its zero should miss fb edges as well, though no loop run has been made with the replicas here. Not fixed: sel must stay open until the later replica output has passed the detector's sel gate. With sel made from cell2's outputs in place of tap1's, one stage later (a deck edit for this run alone, not committed), every comparison at tt, 25 C gave both pulses, and the zero read +7.00, +7.76 and +3.50 ps at 0.2 V, vdd/2 and vdd - 0.2 V.

@@ -6,12 +6,25 @@ Row pfdcp_nominal takes pfdcp_nominal.nominal_zero_ps, the largest zero-charge s
 
 This is a change of the bench, not of the design. Before it, the bench's delay cells carried no band bank, msel and sel came from 2-fin inverters and ref_clk carried a 2-fin stand-in for vmon, so the bench described a ring far faster than the loop's. It read 2.34 ps at tt, 4.02 ps at ss and 2.55 ps at ff, each at the corner's own temperature, in the CI run on commit 2e20157.
 
-The comparison deck now takes the core's nodes (the deck guide in the datasheet, section Nominal zero against the loop). The changes were taken in three steps, each run with `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on schematic netlists:
+The comparison deck now takes the core's nodes (the deck guide in the datasheet, section Nominal zero against the loop). The changes were taken in steps, each run with `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on schematic netlists:
 
 | Step | Commit | tt, 25 C, 0.2 V / vdd/2 / vdd - 0.2 V | ss, 125 C | ff, -40 C |
 |---|---|---|---|---|
 | banks on the vdd/2 lock band, tap buffers, wire, select drivers, vmon; sel a fixed window | bf123bd (tt), a3d84fc (ss, ff) | +17.11 / +9.49 / +1.40 ps | +18.09 / +6.56 / -0.27 ps | +18.68 / +11.05 / +2.33 ps |
 | sel made as the select counter makes it, from tap1's buffer and the window gate | 8c7a670 | not run | no down pulse in a comparison at 0.2 V | not run |
-| banks on the lock band of each vctrl level | f044887 | see below | +11.98 / +6.46 / +0.62 ps | see below |
+| banks on the lock band of each vctrl level | f044887 | +13.22 / +9.36 / +2.60 ps | +11.98 / +6.46 / +0.62 ps | +13.23 / +11.06 / +3.32 ps |
+| detector on the replicas of the multiplexer (merged) | 49a0e4c | no down pulse at 0.2 V | no down pulse at 0.2 V | no down pulse at 0.2 V |
 
 The second step stopped at ss, 0.2 V. With the vdd/2 lock band at 0.2 V the cells run about 40 % slower than a ring at 4 GHz, so tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and closed 34 ps later, and the detector's fb edge of the second comparison found no open window. In a loop locked at 0.2 V the ring runs at 4 GHz on a faster band, so the bench now takes, at each vctrl level, the band that the loop bench's preset search finds for N = 16 at that level (band 0, 4 and 6 at ss, 125 C).
+
+The bench after the third step took 9.4, 6.6 and 7.6 minutes of CPU at tt (three temperatures), ss and ff (two each). Its figures at every vctrl and temperature, and at the crossings where a delay cell sees the edges, are in the datasheet, section Nominal zero against the loop.
+
+With the detector on the replicas, sel, made as in the select counter, closes before the detector has taken the replica's fb edge (design failures, "Detector on the replicas: sel closes before the fb edge is taken"), so the bench gives no zero at any corner. To see what the replicas do to the zero, the bench on commit 49a0e4c was run once more at each corner's own temperature with sel made from cell2's outputs, one stage after tap1, by a deck edit that is not committed. Every comparison then gave both pulses:
+
+| Corner | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V, sel one stage later | Same bench without the replicas |
+|---|---|---|
+| tt, 25 C | +7.00 / +7.76 / +3.50 ps | +13.22 / +9.36 / +2.60 ps |
+| ss, 125 C | +9.88 / +6.55 / +4.11 ps | +11.98 / +6.46 / +0.62 ps |
+| ff, -40 C | +3.48 / +5.99 / +1.10 ps | +13.23 / +11.06 / +3.32 ps |
+
+The two columns differ in the replicas and in sel, so the change is not the replicas' alone. The zero at 0.2 V, where the multiplexer's ring path is slowest, fell by 2 to 10 ps, 6 to 8 ps remain at vdd/2, and at ss the zero at vdd - 0.2 V grew. These runs read the zero at out_p alone, which lay 1 to 2 ps above the zero at cell1's outputs in the runs without the replicas.
