@@ -12,7 +12,8 @@ import numpy
 from mdll import kit, loop, spice
 from mdll.measure import MeasurementFailed
 from mdll.netlist import source_netlist
-from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, nominal_cells, skews_at_crossings, timing
+from mdll.pfdcp import (BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, inputs_skew, nominal_cells, skews_at_crossings,
+                         timing)
 
 SEEDS = range(1, 21)
 # seeds run at once, one ngspice thread each
@@ -98,7 +99,11 @@ def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
             taken.append(skews_at_crossings(folder, vdd, len(programmed)))
             return found
 
-        zero, charges, skews, idle, shift = centred(run, 0.0, f"nominal at {vctrl:.3f} V")
+        # Start where the replicas' outputs cross together. The select counter's sel closes about 20 ps after fb_d
+        # at the zero at tt, so a first pair much later than that gave no down pulse.
+        start = -inputs_skew(header, folder, cells.name, names, vctrl, delays, vdd, nodes[level], f"start_{level}") * 1e12
+        print(f"nominal at {vctrl:.3f} V: fb_d {-start:+.2f} ps from ref_d at zero programmed skew", flush=True)
+        zero, charges, skews, idle, shift = centred(run, start, f"nominal at {vctrl:.3f} V")
         centre[level] = (vctrl, zero - shift)
         nominal[level] = zero
         slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])

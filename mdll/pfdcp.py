@@ -400,7 +400,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         *[f"meas tran vctrl_{k} find v(vctrl) at={centre + read:.4e}" for k, centre in enumerate(centres)],
         "wrdata edges.txt v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn)",
         *(["wrdata crossings.txt v(ring_p) v(out_p) v(out_n) v(tap1) v(cell1_n)"] if nodes else []),
-        "wrdata inputs.txt v(ring_p) v(fb_d)",
+        "wrdata inputs.txt v(ring_p) v(fb_d) v(ref_d)",
         ".endc",
         ".end",
     ]
@@ -584,13 +584,24 @@ def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_ST
     delays["ring"] += ring[-1] - first
     delays["ref"] += ref[0] - first
     delays["window"] += window[0] - (first - RING_PERIOD / 4)
-    time_points, (ring_p, fb_d) = spice.wrdata(Path(folder) / "inputs.txt", 2)
+    time_points, (ring_p, fb_d, ref_d) = spice.wrdata(Path(folder) / "inputs.txt", 3)
     ring, fb = crossings(time_points, ring_p, vdd / 2, "rise"), crossings(time_points, fb_d, vdd / 2, "rise")
     count = NODES_RING_EDGES if nodes else RING_EDGES
     if len(ring) != count or len(fb) != count:
         raise MeasurementFailed(f"timing run: {len(ring)} ring and {len(fb)} fb_d edges")
     delays["inputs"] = fb[-1] - ring[-1]
     return delays
+
+
+def inputs_skew(header, folder, cells, names, vctrl, delays, vdd, nodes, name):
+    """fb_d less ref_d (s) at the detector's inputs for one comparison at zero programmed skew."""
+    checked(transient(header, folder, cells, names, vctrl, [0.0], delays, name, None, MAX_STEP, nodes)[0], name)
+    time_points, (ring_p, fb_d, ref_d) = spice.wrdata(Path(folder) / "inputs.txt", 3)
+    fb, ref = crossings(time_points, fb_d, vdd / 2, "rise"), crossings(time_points, ref_d, vdd / 2, "rise")
+    count = NODES_RING_EDGES if nodes else RING_EDGES
+    if len(fb) != count or len(ref) != 1:
+        raise MeasurementFailed(f"{name}: {len(fb)} fb_d and {len(ref)} ref_d edges, not {count} and 1")
+    return fb[-1] - ref[0]
 
 
 def nominal_cells(parts, cells_of, path):

@@ -438,3 +438,20 @@ def test_deck_with_core_nodes_opens_ws_three_quarters_of_a_period_ahead():
     rises = [(a + b) / 2 for (a, low), (b, high) in zip(points, points[1:]) if low == "0" and high == "{vdd}"]
     falls = [(a + b) / 2 for (a, high), (b, low) in zip(points, points[1:]) if high == "{vdd}" and low == "0"]
     assert rises == pytest.approx([700 - 187.5, 1500 - 187.5]) and falls == pytest.approx([700 + 125, 1500 + 125])
+
+
+def test_inputs_skew_takes_the_last_fb_d_edge_against_ref_d(monkeypatch, tmp_path):
+    print("fb_d rises at 0.2, 0.45 and 0.707 ns, ref_d at 0.7 ns: +7 ps; a second ref_d edge fails")
+    monkeypatch.setattr(pfdcp, "transient", lambda *args: ("vctrl_start = 0.35\n", pfdcp.SHUNT))
+    axis = numpy.arange(0, 1.2e-9, 0.5e-12)
+    ring_p = ramps(axis, [0.15e-9, 0.4e-9, 0.65e-9])
+    fb_d = ramps(axis, [0.2e-9, 0.45e-9, 0.707e-9])
+    for refs, fails in (([0.7e-9], False), ([0.7e-9, 1.0e-9], True)):
+        ref_d = ramps(axis, refs)
+        numpy.savetxt(tmp_path / "inputs.txt", numpy.column_stack([column for signal in (ring_p, fb_d, ref_d) for column in (axis, signal)]))
+        nodes = pfdcp.CoreNodes("cells.spice", 14)
+        if fails:
+            with pytest.raises(MeasurementFailed):
+                pfdcp.inputs_skew("h", tmp_path, "c", NAMES, 0.35, DELAYS, 1.0, nodes, "start")
+        else:
+            assert pfdcp.inputs_skew("h", tmp_path, "c", NAMES, 0.35, DELAYS, 1.0, nodes, "start") == pytest.approx(7e-12, abs=0.05e-12)
