@@ -392,7 +392,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "* one transient: a .tran line as well would run it twice in batch mode",
         ".control",
         f"save v(ring_p) v(out_p) v(ref_p) v(msel) v(up) v(dn) v(vctrl){' v(out_n) v(tap1) v(cell1_n)' if nodes else ''}",
-        "save v(fb_d)",
+        "save v(fb_d) v(ref_d)",
         f"tran 1p {stop:.4e} 0 {max_step:.1e}",
         "",
         "* vctrl before and after each comparison",

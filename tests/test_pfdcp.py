@@ -455,3 +455,12 @@ def test_inputs_skew_takes_the_last_fb_d_edge_against_ref_d(monkeypatch, tmp_pat
                 pfdcp.inputs_skew("h", tmp_path, "c", NAMES, 0.35, DELAYS, 1.0, nodes, "start")
         else:
             assert pfdcp.inputs_skew("h", tmp_path, "c", NAMES, 0.35, DELAYS, 1.0, nodes, "start") == pytest.approx(7e-12, abs=0.05e-12)
+
+
+def test_deck_saves_every_vector_that_it_writes():
+    print("each v() of a wrdata line lies in a save line, with and without the core's nodes")
+    for nodes in (None, pfdcp.CoreNodes("cells.spice", 14)):
+        text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS if nodes else dict(DELAYS, ring=20e-12), nodes=nodes)
+        saved = {vector for line in text.splitlines() if line.startswith("save ") for vector in line.split()[1:]}
+        written = {vector for line in text.splitlines() if line.startswith("wrdata ") for vector in line.split()[2:]}
+        assert written and written <= saved, written - saved
