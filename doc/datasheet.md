@@ -158,7 +158,7 @@ A positive zero means that the ring's edge reaches the multiplexer output after 
 | ss, 125 C | 0, 4, 6 | +11.98 / +6.46 / +0.62 ps | +6.42 / +3.93 / -0.47 ps | +12.31 / +6.26 / +0.71 ps | +5.67 ps |
 | ff, -40 C | 21, 35, 45 | +13.23 / +11.06 / +3.32 ps | +9.10 / +8.92 / +2.49 ps | +12.72 / +10.04 / +2.80 ps | -5.47 ps |
 
-The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit f044887 (schematic netlists, at the corner's own temperature), where the detector still takes ref_clk and ring_p. With the detector on the replicas of the multiplexer (commit 49a0e4c) the same bench stops at tt, ss and ff on a comparison with no down pulse, because sel closes before the detector has taken the replica's fb edge (design failures, "Detector on the replicas: sel closes before the fb edge is taken"), so it gives no zero yet. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
+The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit f044887 (schematic netlists, at the corner's own temperature), where the detector still takes ref_clk and ring_p. With the detector on the replicas of the multiplexer (commits 49a0e4c and 5d8f207) the same bench stops on a comparison at 0.2 V with no down pulse (tt, ss and ff on the first, tt and ss on the second), because sel closes before the detector has taken the replica's fb edge (design failures, "Detector on the replicas: sel closes before the fb edge is taken"), so it gives no zero yet. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
 
 | Corner, temperature | Lock bands | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At cell1's outputs | Run |
 |---|---|---|---|---|

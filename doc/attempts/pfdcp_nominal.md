@@ -14,6 +14,7 @@ The comparison deck now takes the core's nodes (the deck guide in the datasheet,
 | sel made as the select counter makes it, from tap1's buffer and the window gate | 8c7a670 | not run | no down pulse in a comparison at 0.2 V | not run |
 | banks on the lock band of each vctrl level | f044887 | +13.22 / +9.36 / +2.60 ps | +11.98 / +6.46 / +0.62 ps | +13.23 / +11.06 / +3.32 ps |
 | detector on the replicas of the multiplexer (merged) | 49a0e4c | no down pulse at 0.2 V | no down pulse at 0.2 V | no down pulse at 0.2 V |
+| each level started where fb_d and ref_d rise together | 5d8f207 | no down pulse at 0.2 V | no down pulse at 0.2 V | not run |
 
 The second step stopped at ss, 0.2 V. With the vdd/2 lock band at 0.2 V the cells run about 40 % slower than a ring at 4 GHz, so tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and closed 34 ps later, and the detector's fb edge of the second comparison found no open window. In a loop locked at 0.2 V the ring runs at 4 GHz on a faster band, so the bench now takes, at each vctrl level, the band that the loop bench's preset search finds for N = 16 at that level (band 0, 4 and 6 at ss, 125 C).
 
