@@ -9,14 +9,20 @@ from pathlib import Path
 
 import numpy
 
-from mdll import kit, spice
+from mdll import kit, loop, spice
 from mdll.measure import MeasurementFailed
 from mdll.netlist import source_netlist
-from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SKEWS_PS, Mismatch, comparison, nominal_cells, timing
+from mdll.pfdcp import (BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, inputs_skew, nominal_cells, skews_at_crossings,
+                         timing)
 
 SEEDS = range(1, 21)
 # seeds run at once, one ngspice thread each
 PARALLEL = 2
+ENDS = (-40.0, 125.0)
+RECENTRES = 2
+# The banks sit on the band that the loop bench's preset search finds for N = 16 at the run's temperature, at
+# each vctrl level: there the ring runs at N times the reference, as in a loop locked at that level.
+LOCK_N = 16
 
 
 def spread(values):
@@ -48,34 +54,114 @@ def fitted(run, centre):
     return extrapolated(charges, skews), charges, skews, idle, offset
 
 
-def main(seeds):
+def temperature_tag(temperature):
+    """Figure-name tag of a temperature: m40c, 25c, 125c."""
+    return f"{'m' if temperature < 0 else ''}{abs(round(temperature))}c"
+
+
+def bands_at(header, netlist, vdd, folder, levels):
+    """Lock band for N = LOCK_N at each vctrl level at the header's temperature, by the loop bench's own preset
+    search at vdd/2 and from that band at the other levels."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder)
+    ring = Path(loop.ROOT, "spice", "ring.spice")
+    target = LOCK_N / loop.REF_PERIOD
+    middle, frequency = loop.lock_band(target, header, netlist, ring, vdd, folder)
+    bands = {}
+    for vctrl in levels:
+        if vctrl == vdd / 2:
+            bands[vctrl] = middle
+            print(f"lock band for N = {LOCK_N} at {vctrl:.3f} V: {middle}, {frequency * 1e-9:.4f} GHz", flush=True)
+            continue
+        bands[vctrl], found = loop.lock_band(target, header, netlist, ring, vdd, folder, vctrl, middle)
+        print(f"lock band for N = {LOCK_N} at {vctrl:.3f} V: {bands[vctrl]}, {found * 1e-9:.4f} GHz", flush=True)
+    spent = sum(seconds for log, seconds in spice.CPU_SECONDS.items() if Path(log).parent == Path(folder))
+    print(f"lock bands: {spent:.1f} s of ngspice CPU", flush=True)
+    return bands
+
+
+def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
+    """Nominal zero at each level at the header's temperature, with the core's nodes on each level's lock band; prints the
+    figures with suffix and returns the zeros, the centres that the seeds start from, the delays and the nodes."""
+    names, cells = nominal_cells(parts, CELLS, Path(folder) / "cells_nominal.spice")
+    levels = {level: vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset) for level, offset in LEVELS}
+    bands = bands_at(header, netlist, vdd, Path(folder) / "band", levels.values())
+    nodes = {level: CoreNodes(str(Path(netlist).resolve()), bands[vctrl]) for level, vctrl in levels.items()}
+    delays = timing(header, folder, cells.name, names, vdd / 2, vdd, nodes=nodes["mid"])
+    print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
+    centre, nominal = {}, {}
+    for level, vctrl in levels.items():
+        taken = []
+
+        def run(programmed):
+            found = comparison(header, folder, cells.name, names, vctrl, programmed, delays, f"nominal_{level}", cscale, vdd,
+                               nodes=nodes[level])
+            taken.append(skews_at_crossings(folder, vdd, len(programmed)))
+            return found
+
+        # Start where the replicas' outputs cross together. The select counter's sel closes about 20 ps after fb_d
+        # at the zero at tt, so a first pair much later than that gave no down pulse.
+        start = -inputs_skew(header, folder, cells.name, names, vctrl, delays, vdd, nodes[level], f"start_{level}") * 1e12
+        print(f"nominal at {vctrl:.3f} V: fb_d {-start:+.2f} ps from ref_d at zero programmed skew", flush=True)
+        zero, charges, skews, idle, shift = centred(run, start, f"nominal at {vctrl:.3f} V")
+        centre[level] = (vctrl, zero - shift)
+        nominal[level] = zero
+        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
+        print(f"static_nominal_{level}{suffix}_ps = {zero:.3f}")
+        print(f"leak_nominal_{level}{suffix}_pa = {idle * 1e12:.2f}")
+        print(f"pump_nominal_{level}{suffix}_ua = {slope * 1e18:.3f}")
+
+        # zero where a delay cell sees the edges, from the same pair
+        for node, label in (("mux", "crossing"), ("cell1", "cell1")):
+            print(f"{label}_nominal_{level}{suffix}_ps = {extrapolated(charges, taken[-1][node]):.3f}")
+        print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
+    return nominal, centre, delays, nodes
+
+
+def centred(run, centre, name):
+    """fitted, taken again around the zero while the zero lies outside the pair, at most RECENTRES times.
+
+    Beyond the pulse reach the charge follows the far gain, so a line through two comparisons there misses the zero.
+    """
+    found = fitted(run, centre)
+    for tries in range(RECENTRES + 1):
+        zero, _, skews, _, offset = found
+        if min(skews) <= zero <= max(skews):
+            break
+        if tries == RECENTRES:
+            print(f"{name}: zero at {zero:+.2f} ps, still outside the comparisons at {skews[0]:+.2f} and {skews[1]:+.2f} ps, "
+                  f"kept", flush=True)
+            break
+        print(f"{name}: zero at {zero:+.2f} ps, outside the comparisons at {skews[0]:+.2f} and {skews[1]:+.2f} ps, taken again around it", flush=True)
+        found = fitted(run, zero - offset)
+    return found
+
+
+def main(seeds, ends=False):
     started = cpu_seconds()
     header, netlist, folder = spice.signoff_files()
     vdd = spice.corner_value("vdd")
     cscale = spice.corner_value("cscale")
+    temperature = spice.corner_value("temp")
     kit.spiceinit(folder)
     parts = source_netlist(netlist, BLOCKS)
-    print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0", flush=True)
+    others = [other for other in ENDS if ends and other != temperature]
+    print(f"pfdcp: {len(seeds)} seeds at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, code 0, nominal at "
+          + ", ".join(f"{value:g} C" for value in [temperature, *others]), flush=True)
 
     # nominal run at each level: the stimulus offset and the zero that the seeds centre on
-    names, cells = nominal_cells(parts, CELLS, Path(folder) / "cells_nominal.spice")
-    delays = timing(header, folder, cells.name, names, vdd / 2, vdd)
-    print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
-    centre, nominal = {}, {}
-    for level, offset in LEVELS:
-        vctrl = vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset)
-        run = lambda programmed: comparison(header, folder, cells.name, names, vctrl, programmed, delays,
-                                                     f"nominal_{level}", cscale, vdd)
-        zero, charges, skews, idle, shift = fitted(run, 0.0)
-        centre[level] = (vctrl, zero - shift)
-        nominal[level] = zero
-        slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
-        print(f"static_nominal_{level}_ps = {zero:.3f}")
-        print(f"leak_nominal_{level}_pa = {idle * 1e12:.2f}")
-        print(f"pump_nominal_{level}_ua = {slope * 1e18:.3f}")
-        print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
+    nominal, centre, delays, nodes = nominal_at(header, netlist, folder, parts, vdd, cscale, "")
+    zeros = {temperature: max(abs(value) for value in nominal.values())}
 
-    print(f"nominal_zero_ps = {max(abs(value) for value in nominal.values()):.3f}", flush=True)
+    # nominal again at each temperature end, in a folder of its own
+    for other in others:
+        work = Path(folder) / f"end_{temperature_tag(other)}"
+        print(f"nominal at {other:g} C, in {work.name}", flush=True)
+        found, *_ = nominal_at(kit.header_at(header, work, other), netlist, work, parts, vdd, cscale, f"_{temperature_tag(other)}")
+        zeros[other] = max(abs(value) for value in found.values())
+    for value, zero in zeros.items():
+        print(f"nominal_zero_{temperature_tag(value)}_ps = {zero:.3f}")
+    print(f"nominal_zero_ps = {max(zeros.values()):.3f}", flush=True)
 
     def seed_zeros(seed):
         """Zero-charge skew at each level for one seed, in a folder of its own."""
@@ -92,7 +178,7 @@ def main(seeds):
         zeros = {}
         for level, _ in LEVELS:
             vctrl, guess = centre[level]
-            run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd)
+            run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd, nodes=nodes[level])
             zeros[level] = fitted(run, guess)[0]
             print(f"seed {seed:2d}, vctrl {vctrl:.3f} V: zero charge at {zeros[level]:+.3f} ps", flush=True)
         return zeros
@@ -118,9 +204,10 @@ def main(seeds):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="static phase error of the detector and pump")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="number of mismatch seeds, 20 for the row and 0 for the nominal runs alone")
+    parser.add_argument("--ends", action="store_true", help="take the nominal runs at -40 and 125 C as well as at the corner's temperature")
     arguments = parser.parse_args()
     try:
-        sys.exit(main(list(SEEDS)[: arguments.seeds]))
-    except (spice.SimulationFailed, MeasurementFailed) as failure:
+        sys.exit(main(list(SEEDS)[: arguments.seeds], arguments.ends))
+    except (spice.SimulationFailed, MeasurementFailed, ValueError) as failure:
         print(f"pfdcp bench error: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -238,3 +238,229 @@ def test_sel_follows_the_replicas_path():
     assert numpy.allclose(edges(late, "Vsel")[1:] - edges(early, "Vsel")[1:], 20.0)
     assert numpy.allclose(edges(late, "Vmsel"), edges(early, "Vmsel"))
     assert " ref_d fb_d sel " in next(line for line in late.splitlines() if line.startswith("Xpfd"))
+
+
+NAMES = {block: f"{block}_copy" for block in ("refbuf", "injmux", "delay_cell1", "delay_cell3", "delay_cell4", "pfd_inputs", "pfd", "bias", "cp")}
+DELAYS = {"ring": 85e-12, "ref": 40e-12, "window": 5e-12, "inputs": 25e-12}
+
+
+def bank_levels(text):
+    return {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vb")}
+
+
+def test_deck_with_core_nodes_holds_the_bank_on_the_band():
+    print("band 14 sets b1 to b3 and band 35 sets b0, b1 and b5, on six banks; a reversed bit order would differ")
+    for band, high in ((14, {"Vb1", "Vb2", "Vb3"}), (35, {"Vb0", "Vb1", "Vb5"})):
+        text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", band))
+        levels = bank_levels(text)
+        assert len(levels) == 6
+        assert {name for name, level in levels.items() if level == "{vdd}"} == high
+        assert all(level == "0" for name, level in levels.items() if name not in high)
+        banks = [line for line in text.splitlines() if line.startswith("Xbank")]
+        assert len(banks) == 6 and all(line.endswith(" b0 b1 b2 b3 b4 b5 band_bank") for line in banks)
+        assert {line.split()[2] for line in banks} == {"tap2", "tap3", "ring_n", "out_p", "tap1", "load2_p"}
+
+
+def test_deck_with_core_nodes_takes_the_core_loads():
+    print("cell2 ahead of cell3, one tap buffer on each tapped node, select drivers of 12, 8 and 4 fins, sel from tap1's"
+          " buffer and ws, vmon on ref_clk")
+    plain = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=20e-12))
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", 14))
+    lines = text.splitlines()
+    assert "Xcell2 vdd vss vcell drive_n drive_p tap2 cell2_n delay_cell" in lines
+    assert "Xcell3 vdd vss vcell tap2 cell2_n tap3 cell3_n delay_cell3_copy" in lines
+    assert "Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n delay_cell3_copy" in plain.splitlines()
+    taps = sorted(line.split()[3] for line in lines if line.startswith("Xtap_"))
+    assert taps == sorted(["tap2", "cell2_n", "tap3", "cell3_n", "ring_n", "cell1_n"])
+    gates = {line.split()[0]: line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nbp", "Nbn", "Ns1p", "Ns2p", "Ns1n", "Ns2n")}
+    assert gates == {"Nbp": ["t1b", "tap1"], "Nbn": ["t1b", "tap1"], "Ns1p": ["sb", "t1b"], "Ns2p": ["sb", "ws"],
+                     "Ns1n": ["sb", "t1b"], "Ns2n": ["xsb", "ws"]}
+    assert "Vsb" not in text and "Vws ws 0 pwl(" in text
+    fins = {line.split()[0]: int(line.split("nfin=")[1].split()[0]) for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmn", "Nmbp", "Nmbn", "Nsp", "Nsn")}
+    assert fins == {"Nmp": 12, "Nmn": 8, "Nmbp": 12, "Nmbn": 8, "Nsp": 4, "Nsn": 4}
+    assert [line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmbp")] == [["msel", "qb"], ["mselb", "q"]]
+    assert "Xvmon vdd vss ref_clk vcell vlow vhigh vmon" in lines
+    assert "Nref_mon" not in text and "Nmsel_p" not in text and "Ctap1 " not in text
+    assert "Nref_mon_p" in plain and "Xbank" not in plain and "Xtap_" not in plain
+    assert lines.count(".include cells.spice") == 1
+
+
+def test_deck_with_core_nodes_and_loads_keeps_one_ring_cell2_and_one_vmon():
+    print("with the core's loads as well, every cell is on vctrl, the held cell2 goes, vmon and the netlist come once")
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, loads=pfdcp.CoreLoads("cells.spice"), nodes=pfdcp.CoreNodes("cells.spice", 14))
+    lines = text.splitlines()
+    assert "vcell" not in text
+    assert sum(line.startswith("Xvmon") for line in lines) == 1
+    assert lines.count(".include cells.spice") == 1
+    assert "ring2_p" not in text and "chain1_p" in text
+    cells = [line for line in lines if line.startswith("X") and line.split()[-1].startswith("delay_cell")]
+    assert len(cells) == 5 + 6 and all(line.split()[3] == "vctrl" for line in cells)
+
+
+def test_core_nodes_refuse_a_wrong_band():
+    print("band codes outside 0 to 63, a band given as text, a float and a bool are refused")
+    assert pfdcp.CoreNodes("cells.spice", 0).band == 0 and pfdcp.CoreNodes("cells.spice", 63).band == 63
+    for band in (64, -1, "14", "nokit", 14.0, True):
+        with pytest.raises(ValueError):
+            pfdcp.CoreNodes("cells.spice", band)
+
+
+def test_deck_with_core_nodes_fails_on_a_drive_before_zero_time():
+    print("a ring lead of 150 ps fits the later first comparison and its two earlier edges, 200 ps does not")
+    nodes = pfdcp.CoreNodes("cells.spice", 14)
+    assert "Vring_p" in pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=150e-12), nodes=nodes)
+    with pytest.raises(SimulationFailed):
+        pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=200e-12), nodes=nodes)
+
+
+def test_deck_with_core_nodes_leads_each_compared_edge_by_two_ring_periods_of_edges():
+    print("three rising drive edges a comparison, a ring period apart, the last at the compared edge less the lead")
+    nodes = pfdcp.CoreNodes("cells.spice", 14)
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=nodes)
+    line = next(line for line in text.splitlines() if line.startswith("Vring_n"))
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(time.rstrip("p")), level) for time, level in zip(words[::2], words[1::2])]
+    rises = [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:]) if low == "0" and high == "{vdd}"]
+    assert rises == pytest.approx([700 - 5 - 85 - 500, 700 - 5 - 85 - 250, 700 - 5 - 85, 1500 + 5 - 85 - 500, 1500 + 5 - 85 - 250, 1500 + 5 - 85])
+
+
+def test_skews_at_mux_takes_the_last_passed_edge_of_three():
+    print("three edges a comparison: the middle one gives the mux delay, 30 ps, not the first one's 45 ps")
+    ring_times = [1.0e-9, 1.25e-9, 1.5e-9, 5.0e-9, 5.25e-9, 5.5e-9]
+    out_times = [1.045e-9, 1.28e-9, 1.5e-9 + 0.03e-9 - 4e-12, 5.045e-9, 5.28e-9, 5.5e-9 + 0.03e-9 + 2e-12]
+    axis, ring = edges(ring_times, stop=6e-9)
+    _, out = edges(out_times, stop=6e-9)
+    assert pfdcp.skews_at_mux(axis, ring, out, 0.5, 2, 3) * 1e12 == pytest.approx([4.0, -2.0], abs=0.05)
+    with pytest.raises(MeasurementFailed):
+        pfdcp.skews_at_mux(axis, ring, out, 0.5, 2)
+
+
+def test_pacing_with_core_nodes_spaces_the_comparisons_out():
+    print("0.7 ns first centre and 0.8 ns spacing with the core's nodes, the vctrl reading as for the loads")
+    assert pfdcp.pacing(None) == (pfdcp.FIRST_EDGE, pfdcp.SPACING, pfdcp.SETTLED)
+    nodes = pfdcp.CoreNodes("cells.spice", 14)
+    assert pfdcp.pacing(None, nodes) == (0.7e-9, 0.8e-9, pfdcp.SETTLED)
+    assert pfdcp.pacing(pfdcp.CoreLoads("cells.spice"), nodes) == (0.7e-9, 0.8e-9, pfdcp.LOADED_READ)
+
+
+def test_temperature_tags():
+    print("figure tags of -40, 25 and 125 C")
+    assert [bench.temperature_tag(value) for value in (-40.0, 25.0, 125.0)] == ["m40c", "25c", "125c"]
+
+
+def knee(skews, zero, reach=8.0, near=1.5, far=1.1):
+    """Charge (C) of an 8 uA pump with a near gain inside the reach and a far gain beyond it."""
+    distance = numpy.asarray(skews) - zero
+    inside = numpy.clip(distance, -reach, reach)
+    return 8e-6 * (near * inside + far * (distance - inside)) * 1e-12
+
+
+def test_centred_takes_a_zero_beyond_the_reach_again_around_it():
+    print("zero at +40 ps beyond an 8 ps reach, 0.4 ps stimulus offset: the second run lands on it")
+    calls = []
+
+    def run(programmed):
+        calls.append(programmed)
+        skews = numpy.array(programmed) + 0.4
+        return knee(skews, 40.0), skews, 0.0
+
+    assert bench.fitted(run, 0.0)[0] != pytest.approx(40.0, abs=1.0)
+    calls.clear()
+    zero, *_ = bench.centred(run, 0.0, "case")
+    assert zero == pytest.approx(40.0, abs=1e-6)
+    assert len(calls) == 2 and min(calls[-1]) + 0.4 < 40.0 < max(calls[-1]) + 0.4
+
+
+def test_centred_keeps_a_zero_inside_the_pair_from_one_run():
+    print("zeros at -2 and +2.5 ps lie inside the pair, so one run each")
+    for expected in (-2.0, 2.5):
+        calls = []
+
+        def run(programmed):
+            calls.append(programmed)
+            skews = numpy.array(programmed)
+            return knee(skews, expected), skews, 0.0
+
+        assert bench.centred(run, 0.0, "case")[0] == pytest.approx(expected)
+        assert len(calls) == 1
+
+
+def ramps(axis, rises, width=100e-12, edge=10e-12):
+    """A signal from 0 to 1 with 10 ps linear edges, high for width after each rise (its 0.5 point)."""
+    value = numpy.zeros_like(axis)
+    for rise in rises:
+        up = numpy.clip((axis - rise) / edge + 0.5, 0, 1)
+        down = numpy.clip((axis - rise - width) / edge + 0.5, 0, 1)
+        value += up - down
+    return value
+
+
+def test_skews_at_crossings_take_the_differential_edges(tmp_path):
+    print("passed edge: out_n falls at 30 ps and out_p rises at 36 ps, so they cross at 33 ps; injected edges cross"
+          " 3 ps early and 2 ps late against 30 ps; skews 6 and 1 ps at the crossing and at cell1, 9 and 4 ps at out_p alone")
+    axis = numpy.arange(0, 3e-9, 0.5e-12)
+    ring_times = numpy.array([0.5e-9, 0.75e-9, 1.0e-9, 1.8e-9, 2.05e-9, 2.3e-9])
+    ring_p = ramps(axis, ring_times)
+
+    # mux: out_n falls 30 ps after each ring edge and out_p rises 6 ps later; the injected edges cross together,
+    # 3 ps early in the first comparison and 2 ps late in the second
+    falls = ring_times + 30e-12
+    rises = ring_times + 36e-12
+    injected = {2: ring_times[2] + 30e-12 - 3e-12, 5: ring_times[5] + 30e-12 + 2e-12}
+    for index, when in injected.items():
+        falls[index] = rises[index] = when
+    out_p, out_n = ramps(axis, rises), 1.0 - ramps(axis, falls)
+    tap1, cell1_n = ramps(axis, (rises + falls) / 2 + 12e-12), 1.0 - ramps(axis, (rises + falls) / 2 + 12e-12)
+    numpy.savetxt(tmp_path / "crossings.txt", numpy.column_stack([column for signal in (ring_p, out_p, out_n, tap1, cell1_n) for column in (axis, signal)]))
+    found = pfdcp.skews_at_crossings(tmp_path, 1.0, 2)
+    assert found["mux"] == pytest.approx([6.0, 1.0], abs=0.05)
+    assert found["cell1"] == pytest.approx([6.0, 1.0], abs=0.05)
+    single = pfdcp.skews_at_mux(axis, ring_p, out_p, 0.5, 2, 3) * 1e12
+    assert single == pytest.approx([9.0, 4.0], abs=0.05)
+
+
+def test_skews_at_crossings_fail_on_a_garbled_file(tmp_path):
+    print("a crossings file with four vectors in place of five")
+    axis = numpy.arange(0, 1e-9, 1e-12)
+    numpy.savetxt(tmp_path / "crossings.txt", numpy.column_stack([axis, axis] * 4))
+    with pytest.raises(SimulationFailed):
+        pfdcp.skews_at_crossings(tmp_path, 1.0, 1)
+    with pytest.raises(SimulationFailed):
+        pfdcp.skews_at_crossings(tmp_path / "missing", 1.0, 1)
+
+
+def test_deck_with_core_nodes_opens_ws_three_quarters_of_a_period_ahead():
+    print("ws high from 0.75 ring period before each centre to half a period after it, unlike the msel window")
+    text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", 14))
+    line = next(line for line in text.splitlines() if line.startswith("Vws"))
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(time.rstrip("p")), level) for time, level in zip(words[::2], words[1::2])]
+    rises = [(a + b) / 2 for (a, low), (b, high) in zip(points, points[1:]) if low == "0" and high == "{vdd}"]
+    falls = [(a + b) / 2 for (a, high), (b, low) in zip(points, points[1:]) if high == "{vdd}" and low == "0"]
+    assert rises == pytest.approx([700 - 187.5, 1500 - 187.5]) and falls == pytest.approx([700 + 125, 1500 + 125])
+
+
+def test_inputs_skew_takes_the_last_fb_d_edge_against_ref_d(monkeypatch, tmp_path):
+    print("fb_d rises at 0.2, 0.45 and 0.707 ns, ref_d at 0.7 ns: +7 ps; a second ref_d edge fails")
+    monkeypatch.setattr(pfdcp, "transient", lambda *args: ("vctrl_start = 0.35\n", pfdcp.SHUNT))
+    axis = numpy.arange(0, 1.2e-9, 0.5e-12)
+    ring_p = ramps(axis, [0.15e-9, 0.4e-9, 0.65e-9])
+    fb_d = ramps(axis, [0.2e-9, 0.45e-9, 0.707e-9])
+    for refs, fails in (([0.7e-9], False), ([0.7e-9, 1.0e-9], True)):
+        ref_d = ramps(axis, refs)
+        numpy.savetxt(tmp_path / "inputs.txt", numpy.column_stack([column for signal in (ring_p, fb_d, ref_d) for column in (axis, signal)]))
+        nodes = pfdcp.CoreNodes("cells.spice", 14)
+        if fails:
+            with pytest.raises(MeasurementFailed):
+                pfdcp.inputs_skew("h", tmp_path, "c", NAMES, 0.35, DELAYS, 1.0, nodes, "start")
+        else:
+            assert pfdcp.inputs_skew("h", tmp_path, "c", NAMES, 0.35, DELAYS, 1.0, nodes, "start") == pytest.approx(7e-12, abs=0.05e-12)
+
+
+def test_deck_saves_every_vector_that_it_writes():
+    print("each v() of a wrdata line lies in a save line, with and without the core's nodes")
+    for nodes in (None, pfdcp.CoreNodes("cells.spice", 14)):
+        text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS if nodes else dict(DELAYS, ring=20e-12), nodes=nodes)
+        saved = {vector for line in text.splitlines() if line.startswith("save ") for vector in line.split()[1:]}
+        written = {vector for line in text.splitlines() if line.startswith("wrdata ") for vector in line.split()[2:]}
+        assert written and written <= saved, written - saved
