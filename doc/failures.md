@@ -361,7 +361,7 @@ Once the model's calibration pulse carries its fitted 0.76 of Icp T/2, the logic
 With the detector on the replicas, the model fit's pulse deck at tt, 0.2 V gave 5 up and 4 down pulses for 5 comparisons, so the loop bench printed no model_error_pct (loop bench at tt, commit 1bcf1f4, schematic). The deck centres sel on ring_p, but the detector now sees the ring edge about 30 ps later, behind the ring replica and its d2s stage, so the fb latch of the comparison 5 ps late was not set before sel closed. The deck's timing run now measures ring_p to fb_d (31.8 ps at tt, vdd/2, band 0) and moves sel by it, and msel stays where it was. The comparison 5 ps late then gives its down pulse, and the model fit at ss ran through (loop bench at ss, commit 2839b3a).
 
 ## Loop runs: ring errors between unlike edges after the detector moved
-At ss the loop bench read model_agreement 133.7 % with g within 1.1 % of the model's (loop bench at ss, commit 2839b3a, schematic). The loop runs took e[k] as out_n against ref_p at the multiplexer's inputs, which were the detector's inputs until it moved behind the replicas. That pair has unlike edges and now settles at -5.9 ps, while the model settles at its own detector zero (+0.26 ps), and the difference went into the shape term. e[k] is now taken at the detector's inputs, fb_d against ref_d.
+At ss the loop bench read model_agreement 133.7 % with g within 1.1 % of the model's (loop bench at ss, commit 2839b3a, schematic). The loop runs took e[k] as out_n against ref_p at the multiplexer's inputs, which were the detector's inputs until it moved behind the replicas. That pair has unlike edges and now settles at -5.9 ps, while the model settles at its own detector zero (+0.26 ps). e[k] is now taken at the detector's inputs, fb_d against ref_d, and the final errors then agree (-0.32 ps on transistors, +0.26 ps in the model), but model_agreement still read 131.7 % with g within 3.2 % at ss and 137.3 % with g 36.7 % apart at tt (loop bench at ss and tt, commit 68998d0, schematic), so the offset was not the cause of the shape term. The transistor settling starts 58.9 ps early at the detector's inputs. The model's select window and detector are fitted at the multiplexer's inputs, without the replicas' 30 ps, so the model may clip the first comparisons differently; this has not been run apart. Not fixed.
 
 ## Replicas: mismatch against the main multiplexer
 The error that the replicas leave at the multiplexer output is 3.67 ps at 3 sigma over 20 seeds, against 0.8 ps in the static budget (replicas deck at tt, band 32, vdd/2, commit 1bcf1f4, schematic). The three injmux instances carry 3.16 ps of it and the two d2s stages 2.10 ps. In the main multiplexer the ring path's input devices lead (0.46 and 0.30 ps a sigma), because they turn on as out_p falls slowly through cell4's starved footer, and the ring replica repeats them with their own mismatch. In the d2s stages the input devices Np2 and Nn1 (0.20 to 0.29 ps a sigma each) and the 4-fin nMOS pair (0.09 to 0.21 ps) lead, because they switch on the replicas' slow, band-loaded outputs. Not fixed. Larger input devices lower the sigma only as the square root of their fins, and the multiplexer's ring inputs load cell4, whose outputs set the fastest band at ss. The guide "Detector inputs" gives each leading device's share.

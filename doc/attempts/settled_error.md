@@ -22,4 +22,4 @@ The detector takes ref_d and fb_d from two injmux instances with msel tied, one 
 | ss | -0.203 ps | -58.12 dBc | 3.674 dB | 11.70 % | 20.0 s a period, 17.3 min | loop bench at ss, commit 2839b3a |
 | ff | not run | | | | | |
 
-Both runs used `signoff sim` with d2s added to the configuration's cell lists, 2 cores, and took 49.9 and 49.0 minutes of ngspice CPU for the whole bench. The row is met at tt and ss. spur_agreement now misses at ss (see the design failures, "Spur agreement at ss with a settled error near zero"). The CI figure for the main run at tt was 19.9 s a period on another machine under the load of a whole run, so the two per-period figures are not a like-for-like comparison.
+Both runs used `signoff sim` with d2s added to the configuration's cell lists, two runs at a time on 2 cores, and took 49.9 and 49.0 minutes of ngspice CPU for the whole bench. The same benches on commit 68998d0, which changes only how the loop runs take e[k], gave the same settled error, spur and spur_agreement, with main runs of 22.0 s a period at tt and 19.0 s at ss taken one run at a time (56.5 and 48.1 minutes for the whole bench, the model fit included). The row is met at tt and ss. spur_agreement now misses at ss (see the design failures, "Spur agreement at ss with a settled error near zero"). The CI figure for the main run at tt was 19.9 s a period on another machine under the load of a whole run, so the two per-period figures are not a like-for-like comparison.
