@@ -191,7 +191,7 @@ The second build locked at every corner and every cold start locked in the model
 Fourth reading, after the logic and the model
 ---------------------------------------------
 
-A reading of the plan's revised detector, pump and verification sections found DR17 to DR21. Where the fix is not built yet, the last column says so, and the row or key that holds it open is in ``signoff/pending``.
+A reading of the plan's revised detector, pump and verification sections found DR17 to DR21. Where a fix is not built or a row is still missed, the last column says so, and the row or key that holds it open is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -205,28 +205,28 @@ A reading of the plan's revised detector, pump and verification sections found D
    * - DR17
      - Copying the ring replica's input load onto every ring node takes the fastest band centre at ss below 4.68 GHz, so band search at ss, N = 18 ends in cal_fail.
      - serious
-     - The ring replica loads out_n and out_p only, and the select counter's replica stage for cell4 carries the same extra load.
-     - Rows band_center_high and sel_margin at every corner. The replicas are not built yet, so the rows run on the core without them (pending rows settled_error and spur).
+     - The ring replica of the multiplexer (subcircuit pfd_inputs) loads out_n and out_p only, and the select counter's replica stage for cell4 carries the same injmux load.
+     - Rows band_center_high and sel_margin at every corner. The ring bench at ss with the replicas read a fastest band centre of 5.123 GHz (commit cc241c4, schematic), against 5.216 GHz without them.
    * - DR18
      - A pulse-gain divisor fixed at its tt value leaves g near 0.115 at ss in the model and near 0.2 in the transistor loop, while sel opens on tap1's slow fall, so each cal pulse carries about 0.88 of the assumed charge.
      - serious
      - The excess charge of a comparison is removed at its source, within 10 % of the held current, and the cal pulses are timed from two rising tap edges.
-     - The charge bench (``make charge``, outside CI) at three vctrl and every corner, rows bandwidth and model_agreement. The bench puts the excess in the detector (design failures, "Detector: the later pulse is cut short near the zero"); the detector is not mended yet and the cal pulses are still sel-wide (pending row bandwidth).
+     - The charge bench (``make charge``, outside CI) at three vctrl and every corner, rows bandwidth and model_agreement. sel is now a latch set on the tap1b rise and cleared on the tap1 rise, and the fit's select run reads a calibration pulse of 1.028, 1.021 and 1.027 of Icp T/2 at tt, ss and ff (commit bf13097, schematic), against 0.761, 0.753 and 0.774 before. The charge bench puts the excess in the detector (design failures, "Detector: the later pulse is cut short near the zero"), and after three recorded attempts the detector is not mended (pulse gain attempts, pending row bandwidth).
    * - DR19
      - Shifting a group of devices together makes matched halves cancel, and a 20-seed sigma scatters by 16 %, so a group sensitivity misreads the static phase budget.
      - serious
      - One device at a time, variances added by group with matched halves as separate groups, and the root-sum-square within 0.68 to 1.32 of the 20-seed sigma.
-     - The sensitivity table, a make target outside CI, and row static_phase. The table is not built yet (pending row static_phase).
+     - The sensitivity table (``make sensitivity``, outside CI, datasheet "Static phase sensitivity"): at tt the root-sum-square is 0.96, 1.02 and 1.03 of the 20-seed sigma at -40, 25 and 125 C (commit e4c931f, schematic, the comparison deck before the replicas). The replicas are taken apart on their own by ``make replicas`` (guide "Detector inputs"). Growing the largest shares is the fifth attempt at row static_phase and waits (pending row static_phase).
    * - DR20
      - The CPU budget: the loop runs hold 2.5 ps throughout, so the ff main run was over the 30-minute cap and a whole signoff run over 180 minutes.
      - serious
-     - The plan mends the NaN of a longer step. The stops came from an iterate that runs off at a lightly loaded node, because the kit's BSIM-CMG has no voltage limiting and an OSDI device is evaluated at the last iterate after a rejected step (design failures, "Closed loop: the iterate that runs off"). The project's decks now load the kit's model behind a bound on the iterate (``osdi/bsimcmg_bounded.c``), and the loop runs take 50 steps a ring cycle. In the loop bench on commit a17781c (schematic) every run went through on its first try, the ff main run took 22.1 minutes, and the bench took 34.8, 28.0 and 47.3 minutes at tt, ss and ff against 50.3, 48.3 and 86.5 in the CI run on commit c9b5687. In the CI run on commit 20dc013 the whole run took 228 minutes of CPU against 287 on commit c9b5687. The longer step moves the loop's g at ss from 0.183 to 0.213 (design failures, "Closed loop: the loop gain at ss follows the step"). The fit is not cut to 2 minutes.
+     - The plan mends the NaN of a longer step. The stops came from an iterate that runs off at a lightly loaded node, because the kit's BSIM-CMG has no voltage limiting and an OSDI device is evaluated at the last iterate after a rejected step (design failures, "Closed loop: the iterate that runs off"). The project's decks now load the kit's model behind a bound on the iterate (``osdi/bsimcmg_bounded.c``), and the loop runs take 50 steps a ring cycle. In the loop bench on commit a17781c (schematic) every run went through on its first try, the ff main run took 22.1 minutes, and the bench took 34.8, 28.0 and 47.3 minutes at tt, ss and ff against 50.3, 48.3 and 86.5 in the CI run on commit c9b5687. The longer step moves the loop's g at ss from 0.183 to 0.213 (design failures, "Closed loop: the loop gain at ss follows the step"). The fit is not cut to 2 minutes.
      - The CPU time that ``.ci/run`` prints, the datasheet's run-time table and tests/test_bounded_model.py. The whole run is still over budget (pending key ``loop_cpu_budget``).
    * - DR21
      - A detector on one output of a replica multiplexer leaves 0.3 to 1.4 ps at clk_out, moving 1.1 ps with vctrl.
      - moderate
-     - Each replica drives the detector through an identical differential-to-single-ended stage.
-     - Rows settled_error and pfdcp_nominal at every corner. The replicas are not built yet (pending rows settled_error and pfdcp_nominal).
+     - Each replica drives the detector through an identical differential-to-single-ended stage (leaf cell d2s).
+     - Rows settled_error and pfdcp_nominal at every corner. With the detector on the replicas and their d2s stages the loop bench read a settled error of -0.90 ps at tt and -0.20 ps at ss (commits 1bcf1f4 and 2839b3a, schematic), against -1.84 and +5.67 ps before (settled error attempts).
 
 Fifth reading, junctions and the pump
 -------------------------------------
