@@ -7,6 +7,7 @@ import queue
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,11 +16,11 @@ sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Pa
 
 import numpy
 
-from mdll import kit, spice
+from benches import pfdcp as bench
+from mdll import kit, pfdcp, spice
 from mdll.measure import MeasurementFailed
 from mdll.netlist import instance_model, source_netlist
-from benches.pfdcp import fitted
-from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SIGMA_ONE_FIN, Mismatch, comparison, fins, timing
+from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SIGMA_ONE_FIN, Mismatch, fins
 
 CORNER = "tt"
 TEMPERATURES = (-40.0, 25.0, 125.0)
@@ -35,7 +36,10 @@ RULES = (
     ("refbuf", r"n(sa|xa|ya|cya|dn|dd)[np]", "refbuf ref_n side"),
     ("refbuf", r"n(tg|xb|yb|cyb|dp|dc)[np]", "refbuf ref_p and ref_clk side"),
     ("injmux", r".+", "main multiplexer"),
-    (r"injmux_\w+|\w*replica\w*", r".+", "multiplexer replica {instance}"),
+    ("pfd_inputs", r"x(ref_mux|ref_bank)/.+", "reference replica"),
+    ("pfd_inputs", r"x(fb_mux|fb_bank)/.+", "ring replica"),
+    ("pfd_inputs", r"xref_d2s/.+", "reference d2s stage"),
+    ("pfd_inputs", r"xfb_d2s/.+", "ring d2s stage"),
     (r"delay_cell\d", r".+", "delay cells"),
     ("pfd", r"n[pn]ref_(in|late|hold\d)", "detector reference path"),
     ("pfd", r"n[pn]fb_(in|late|hold\d)", "detector fb path"),
@@ -140,9 +144,10 @@ def deck_devices(parts, cells_of):
     return devices
 
 
-def sweep(devices, zero_of, workers=WORKERS):
-    """Zero without a shift and the zero's shift (ps) for each device shifted alone."""
-    nominal = zero_of(None)
+def sweep(devices, zero_of, workers=WORKERS, nominal=None):
+    """Zero without a shift (taken unless given) and the zero's shift (ps) for each device shifted alone."""
+    if nominal is None:
+        nominal = zero_of(None)
     with ThreadPoolExecutor(workers) as pool:
         zeros = list(pool.map(zero_of, devices))
     shifts = numpy.array(zeros, dtype=float) - nominal
@@ -224,18 +229,18 @@ def commit():
 
 
 class Deck:
-    """Comparison runs at one temperature and level, one worker folder a run."""
+    """Comparison runs at one temperature and level, on the pfdcp bench's deck, one worker folder a run."""
 
-    def __init__(self, parts, out, temperature, level):
+    def __init__(self, parts, netlist, out, temperature):
         self.parts = parts
+        self.netlist = Path(netlist).resolve()
         self.out = Path(out)
         self.out.mkdir(parents=True, exist_ok=True)
-        self.header = self.out / "header.spice"
+        kit.spiceinit(self.out)
+        self.header = (self.out / "header.spice").resolve()
         self.header.write_text(kit.header(CORNER, temperature))
         self.vdd = kit.corner(CORNER)["vdd"]
         self.cscale = kit.corner(CORNER).get("params", {}).get("cscale", 1.0)
-        offset = dict(LEVELS)[level]
-        self.vctrl = self.vdd / 2 if offset is None else (offset if offset > 0 else self.vdd + offset)
         self.folders = queue.Queue()
         for index in range(1, WORKERS + 1):
             folder = self.out / f"worker{index}"
@@ -244,38 +249,31 @@ class Deck:
             self.folders.put(folder)
         self.tags = {}
 
+    def prepare(self, level):
+        """Lock bands, core nodes, stimulus leads and the level's centre from the bench's own nominal runs."""
+        _, centres, self.delays, nodes = bench.nominal_at(self.header, self.netlist, self.out, self.parts, self.vdd, self.cscale, "")
+        self.vctrl, self.centre = centres[level]
+        self.nodes = nodes[level]
+
     def cells(self, folder, tag, target):
         names, text = Shifted(self.parts, target).cells(CELLS)
         path = folder / f"cells_{tag}.spice"
         path.write_text(text)
         return names, path.name
 
-    def prepare(self):
-        """Stimulus leads and the pair's centre from nominal runs, as the bench takes them, and the CPU minutes of one comparison."""
-        folder = self.folders.get()
-        try:
-            names, cells = self.cells(folder, "start", None)
-            self.delays = timing(str(self.header), folder, cells, names, self.vdd / 2, self.vdd)
-            before = cpu_minutes()
-            zero, shift = self.fit(folder, cells, names, "start", 0.0)
-            self.centre = zero - shift
-        finally:
-            self.folders.put(folder)
-        return zero, cpu_minutes() - before
-
-    def fit(self, folder, cells, names, tag, centre):
-        run = lambda programmed: comparison(str(self.header), folder, cells, names, self.vctrl, programmed, self.delays, tag, self.cscale, self.vdd)
-        zero, _, _, _, shift = fitted(run, centre)
-        return zero, shift
-
     def zero(self, device):
-        """Zero-charge skew (ps) with this device shifted by its sigma, or none, at the nominal pair's centre."""
+        """Zero-charge skew (ps) with this device shifted by its sigma, or none, from the level's centre as a seed starts."""
         tag = "nominal" if device is None else f"d{self.tags[device.name]}"
         target = None if device is None else (device.instance, *device.path.split("/"))
         folder = self.folders.get()
         try:
             names, cells = self.cells(folder, tag, target)
-            zero = self.fit(folder, cells, names, tag, self.centre)[0]
+
+            def run(programmed):
+                return pfdcp.comparison(self.header, folder, cells, names, self.vctrl, programmed, self.delays, tag, self.cscale, self.vdd,
+                                        nodes=self.nodes)
+
+            zero = bench.fitted(run, self.centre)[0]
         finally:
             self.folders.put(folder)
         if device is not None and self.tags[device.name] % 20 == 0:
@@ -312,42 +310,64 @@ def table(devices, results, temperatures):
     return "\n".join(lines) + "\n"
 
 
-def main(bench, out, temperatures, source):
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    paths = [Path(source) / f"{block}.spice" for block in BLOCKS]
+def bench_cells(config=kit.ROOT / "signoff" / "mdll.toml"):
+    """Cells that the pfdcp bench's netlist holds, from the sign-off configuration."""
+    found = [entry for entry in tomllib.loads(Path(config).read_text()).get("bench", []) if entry.get("name") == "pfdcp"]
+    if len(found) != 1 or not found[0].get("cell"):
+        raise MeasurementFailed(f"{config} holds no single pfdcp bench with its cells")
+    return found[0]["cell"]
+
+
+def deck_netlist(source, path):
+    """The pfdcp bench's cell netlists in one file."""
+    paths = [Path(source) / f"{cell}.spice" for cell in bench_cells()]
     missing = [str(path) for path in paths if not path.exists()]
     if missing:
         raise MeasurementFailed(f"no netlist {', '.join(missing)}; run make netlists")
-    netlist = out / "netlists.spice"
-    netlist.write_text("".join(path.read_text() for path in paths))
+    path.write_text("".join(path.read_text() for path in paths))
+    return path
+
+
+def main(bench_folder, out, temperatures, source, level=None, cost=False):
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    netlist = deck_netlist(source, out / "netlists.spice")
     parts = source_netlist(netlist, BLOCKS)
     devices = deck_devices(parts, CELLS)
     print(f"sensitivity at {CORNER} on commit {commit()}: {len(devices)} devices in {len(set(d.group for d in devices))} groups", flush=True)
 
     # Read the worst level and the 20-seed sigma of each temperature
-    figures = {temperature: bench_figures(bench_log(bench, temperature)) for temperature in temperatures}
+    if bench_folder is None and not (cost and level):
+        raise MeasurementFailed("the sweep needs the pfdcp bench's output folder (--bench)")
+    figures = {temperature: bench_figures(bench_log(bench_folder, temperature)) for temperature in temperatures} if bench_folder else {}
 
     results = {}
     for temperature in temperatures:
-        level = worst_level(figures[temperature])
-        seeds = figures[temperature][level]
-        deck = Deck(parts, out / f"t{temperature:g}", temperature, level)
-        print(f"{temperature:g} C: worst level {level} (vctrl {deck.vctrl:.3f} V), 20-seed sigma {seeds['sigma']:.3f} ps", flush=True)
+        chosen = level or worst_level(figures[temperature])
+        deck = Deck(parts, netlist, out / f"t{temperature:g}", temperature)
+        print(f"{temperature:g} C: level {chosen}" + (f", 20-seed sigma {figures[temperature][chosen]['sigma']:.3f} ps" if figures else ""), flush=True)
 
-        # Cost one nominal comparison before the sweep
-        start, each = deck.prepare()
-        print(f"{temperature:g} C: nominal zero {start:+.3f} ps (bench {seeds['nominal']:+.3f} ps), {each * 60:.1f} s of CPU a comparison, "
-              f"so about {each * (len(devices) + 1):.0f} minutes for {len(devices) + 1} comparisons", flush=True)
+        # Take the bench's nominal runs, then cost one nominal comparison
+        before = cpu_minutes()
+        deck.prepare(chosen)
+        prepared = cpu_minutes() - before
+        nominal = deck.zero(None)
+        each = cpu_minutes() - before - prepared
+        print(f"{temperature:g} C: vctrl {deck.vctrl:.3f} V, band {deck.nodes.band}, nominal zero {nominal:+.3f} ps from the centre "
+              f"{deck.centre:+.3f} ps", flush=True)
+        print(f"{temperature:g} C: {prepared:.2f} minutes of CPU for the bench's nominal runs, {each * 60:.1f} s a comparison, "
+              f"so about {prepared + each * (len(devices) + 1):.0f} minutes for {len(devices)} shifted devices", flush=True)
+        if cost:
+            continue
 
         # Shift one device at a time
+        seeds = figures[temperature][chosen]
         deck.tags = {device.name: index for index, device in enumerate(devices, start=1)}
-        nominal, shifts = sweep(devices, deck.zero)
-        print(f"{temperature:g} C: nominal zero {nominal:+.3f} ps at the pair's centre", flush=True)
+        nominal, shifts = sweep(devices, deck.zero, nominal=nominal)
         shares = group_shares(devices, shifts)
         total = math.sqrt(sum(shares.values()))
         ratio, inside = agreement(total, seeds["sigma"])
-        results[temperature] = {"vctrl": deck.vctrl, "level": level, "shares": shares, "rss": total, "sigma": seeds["sigma"],
+        results[temperature] = {"vctrl": deck.vctrl, "level": chosen, "shares": shares, "rss": total, "sigma": seeds["sigma"],
                                 "ratio": ratio, "inside": inside, "largest": largest(devices, shifts), "nominal": nominal}
         (deck.out / "shifts.csv").write_text("device,group,sigma_mv,shift_ps\n" + "".join(
             f"{d.name},{d.group},{d.sigma * 1e3:.3f},{s:+.5f}\n" for d, s in zip(devices, shifts)))
@@ -357,10 +377,12 @@ def main(bench, out, temperatures, source):
               f"{'inside' if inside else 'OUTSIDE'} {AGREEMENT[0]} to {AGREEMENT[1]}", flush=True)
         print(f"ngspice CPU so far {cpu_minutes():.1f} minutes", flush=True)
 
+    print(f"ngspice CPU {cpu_minutes():.1f} minutes")
+    if cost:
+        return 0
     text = table(devices, results, temperatures)
     (out / "table.md").write_text(text)
     print(text)
-    print(f"ngspice CPU {cpu_minutes():.1f} minutes")
     outside = [temperature for temperature in temperatures if not results[temperature]["inside"]]
     if outside:
         print(f"sensitivity: the root-sum-square lies outside {AGREEMENT[0]} to {AGREEMENT[1]} of the 20-seed sigma at "
@@ -371,13 +393,16 @@ def main(bench, out, temperatures, source):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="static phase sensitivity, one device at a time")
-    parser.add_argument("--bench", required=True, help="output folder of signoff sim pfdcp at tt and the same temperatures")
+    parser.add_argument("--bench", help="output folder of signoff sim pfdcp at tt and the same temperatures")
     parser.add_argument("--out", default="build/sensitivity")
     parser.add_argument("--temps", default=",".join(f"{t:g}" for t in TEMPERATURES))
     parser.add_argument("--netlists", default=str(kit.ROOT / "build" / "netlists"))
+    parser.add_argument("--level", choices=[name for name, _ in LEVELS], help="vctrl level at every temperature in place of the bench's worst")
+    parser.add_argument("--cost", action="store_true", help="stop after the nominal runs and one comparison at each temperature")
     arguments = parser.parse_args()
     try:
-        sys.exit(main(arguments.bench, arguments.out, [float(t) for t in arguments.temps.split(",")], arguments.netlists))
-    except (spice.SimulationFailed, MeasurementFailed) as failure:
+        sys.exit(main(arguments.bench, arguments.out, [float(t) for t in arguments.temps.split(",")], arguments.netlists,
+                      arguments.level, arguments.cost))
+    except (spice.SimulationFailed, MeasurementFailed, ValueError) as failure:
         print(f"sensitivity error: {failure}", file=sys.stderr)
         sys.exit(1)

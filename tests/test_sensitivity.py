@@ -1,14 +1,18 @@
 """Static phase sensitivity script"""
 
 import math
+import re
+from pathlib import Path
 
+import numpy
 import pytest
 
+from benches import pfdcp as bench
 from benches import sensitivity
-from mdll import kit
+from mdll import kit, pfdcp
 from mdll.measure import MeasurementFailed
 from mdll.netlist import joined, source_netlist, subcircuits
-from mdll.pfdcp import BLOCKS, CELLS
+from mdll.pfdcp import BLOCKS, CELLS, CoreNodes
 
 CASES = kit.ROOT / "tests" / "cases" / "sensitivity"
 
@@ -113,10 +117,26 @@ def test_unnamed_and_doubly_named_devices_fail():
 
 
 def test_replicas_keep_their_own_groups():
-    print("each multiplexer replica is a group of its own, apart from the main multiplexer")
+    print("each replica and each d2s stage of the detector's inputs is a group of its own, apart from the main multiplexer")
     assert sensitivity.group_of("injmux", "nn_refp") == "main multiplexer"
-    assert sensitivity.group_of("injmux_ref", "nn_refp") == "multiplexer replica injmux_ref"
-    assert sensitivity.group_of("injmux_ring", "nn_refp") == "multiplexer replica injmux_ring"
+    expected = {
+        "xref_mux/nn_refp": "reference replica", "xref_mux/np_ringn_en": "reference replica", "xref_bank/nn3": "reference replica",
+        "xfb_mux/nn_refp": "ring replica", "xfb_mux/np_ringn_en": "ring replica", "xfb_bank/nn3": "ring replica",
+        "xref_d2s/nlp1": "reference d2s stage", "xref_d2s/nn1": "reference d2s stage",
+        "xfb_d2s/nlp1": "ring d2s stage", "xfb_d2s/nn1": "ring d2s stage",
+    }
+    for path, group in expected.items():
+        assert sensitivity.group_of("pfd_inputs", path) == group, path
+        assert sensitivity.group_of("PFD_INPUTS", path.upper()) == group, path
+
+
+def test_unnamed_input_devices_fail():
+    print("a device of the detector's inputs that no rule names stops the run")
+    for path in ("nn1", "xref_buf/nn1", "xring_mux/nn_refp", "xref_d2s", "xfb_bank2/nn3"):
+        with pytest.raises(MeasurementFailed, match="no group"):
+            sensitivity.group_of("pfd_inputs", path)
+    with pytest.raises(MeasurementFailed, match="no group"):
+        sensitivity.group_of("inputs", "xref_mux/nn_refp")
 
 
 def test_a_failed_run_fails_the_sweep():
@@ -166,7 +186,12 @@ def test_every_device_of_the_deck_has_a_group():
     devices = sensitivity.deck_devices(source_netlist(netlist, BLOCKS), CELLS)
     netlist.unlink()
     assert len({device.name for device in devices}) == len(devices)
-    assert {"main multiplexer", "pump up source", "pump down source", "detector reference path", "detector fb path"} <= {d.group for d in devices}
+    groups = [device.group for device in devices]
+    assert {"main multiplexer", "pump up source", "pump down source", "detector reference path", "detector fb path"} <= set(groups)
+
+    # matched halves of the detector's inputs hold the same devices
+    for reference, ring in (("reference replica", "ring replica"), ("reference d2s stage", "ring d2s stage")):
+        assert groups.count(reference) > 0 and groups.count(reference) == groups.count(ring), reference
 
 
 def test_bench_log_is_read():
@@ -182,3 +207,77 @@ def test_bad_bench_logs_fail(case):
     print(f"{case} must fail")
     with pytest.raises(MeasurementFailed):
         sensitivity.bench_figures(CASES / case)
+
+
+def deck_parts(folder):
+    source = kit.ROOT / "build" / "netlists"
+    if not all((source / f"{cell}.spice").exists() for cell in sensitivity.bench_cells()):
+        pytest.fail("leaf netlists missing; run make netlists")
+    netlist = sensitivity.deck_netlist(source, folder / "netlists.spice")
+    return netlist, source_netlist(netlist, BLOCKS)
+
+
+def test_netlist_holds_the_bench_cells(tmp_path):
+    print("the deck's netlist holds the pfdcp bench's cells, vmon for the core's nodes included, and a missing one fails")
+    cells = sensitivity.bench_cells()
+    assert set(BLOCKS) <= set(cells) and "vmon" in cells
+    netlist, _ = deck_parts(tmp_path)
+    assert ".subckt vmon" in netlist.read_text().lower()
+    with pytest.raises(MeasurementFailed, match="no netlist"):
+        sensitivity.deck_netlist(tmp_path / "empty", tmp_path / "none.spice")
+    config = tmp_path / "other.toml"
+    config.write_text('[[bench]]\nname = "ring"\ncell = ["injmux"]\n')
+    with pytest.raises(MeasurementFailed, match="no single pfdcp bench"):
+        sensitivity.bench_cells(config)
+
+
+def test_deck_is_taken_through_the_bench(tmp_path, monkeypatch):
+    print("the deck takes the bench's nominal runs and comparison, and a shifted replica device moves a known zero")
+    netlist, parts = deck_parts(tmp_path)
+    nodes = {level: CoreNodes(str(netlist), band) for level, band in (("low", 31), ("mid", 22), ("high", 14))}
+    centres = {"low": (0.2, -2.0), "mid": (0.35, 1.0), "high": (0.5, 4.0)}
+    delays = {"ring": 90e-12, "ref": 35e-12, "window": 12e-12, "inputs": 25e-12}
+    seen = {"nominal_at": [], "programmed": []}
+
+    def fake_nominal_at(header, given, folder, parts_given, vdd, cscale, suffix):
+        seen["nominal_at"].append((Path(header).read_text(), Path(given), parts_given))
+        return {level: 0.0 for level in centres}, centres, delays, nodes
+
+    # The fake zero moves 0.2 ps a mV of the one shifted threshold, and the stimulus lands 0.7 ps late.
+    def fake_comparison(header, folder, cells, names, vctrl, skews, delays_given, name, cscale, vdd, nodes=None):
+        assert vctrl == 0.5 and delays_given is delays and nodes is seen["nodes"]
+        shifts = [float(value) for value in re.findall(r"delvtrand=(\S+)", (Path(folder) / cells).read_text())]
+        assert len(shifts) <= 1
+        zero = 1.5 + 0.2 * sum(shifts) * 1e3
+        seen["programmed"].append(list(skews))
+        measured = numpy.array(skews) + 0.7
+        return (measured - zero) * 2e-18, measured, 1e-12
+
+    monkeypatch.setattr(bench, "nominal_at", fake_nominal_at)
+    monkeypatch.setattr(pfdcp, "comparison", fake_comparison)
+    monkeypatch.setattr(kit, "spiceinit", lambda folder: None)
+    seen["nodes"] = nodes["high"]
+    deck = sensitivity.Deck(parts, netlist, tmp_path / "t125", 125.0)
+    deck.prepare("high")
+    header, given, parts_given = seen["nominal_at"][0]
+    assert ".temp 125" in header and given == netlist.resolve() and parts_given is parts
+    assert (deck.vctrl, deck.centre, deck.nodes) == (0.5, 4.0, nodes["high"])
+
+    # nominal, then one device of each replica, each from the level's centre
+    assert deck.zero(None) == pytest.approx(1.5, abs=1e-9)
+    devices = {device.name: device for device in sensitivity.deck_devices(parts, CELLS)}
+    deck.tags = {name: index for index, name in enumerate(devices, start=1)}
+    for name in ("pfd_inputs/xref_mux/nn_refp", "pfd_inputs/xfb_d2s/nn1"):
+        device = devices[name]
+        assert deck.zero(device) == pytest.approx(1.5 + 0.2 * device.sigma * 1e3, abs=1e-6)
+    assert all(programmed == [-1.0, 9.0] for programmed in seen["programmed"])
+
+    # the shift lands in the reference replica's multiplexer, not the ring replica's
+    written = list((tmp_path / "t125").glob(f"worker*/cells_d{deck.tags['pfd_inputs/xref_mux/nn_refp']}.spice"))
+    assert len(written) == 1
+    text = written[0].read_text()
+    shifted = [block.split()[0] for block in re.split(r"(?im)^\.subckt ", text)[1:] if "delvtrand" in block]
+    assert len(shifted) == 1 and shifted[0].startswith("injmux__m")
+    ref_mux = re.search(r"(?im)^Xref_mux .* (\S+)$", text)[1]
+    fb_mux = re.search(r"(?im)^Xfb_mux .* (\S+)$", text)[1]
+    assert ref_mux == shifted[0] and fb_mux != shifted[0]
