@@ -89,8 +89,12 @@ ring-noise: netlists osdi
 	$(PYTHON) benches/ring_noise.py --corner tt --out build/ring_noise/tt
 
 # Static phase taken apart at tt, one device's threshold at a time, at -40, 25 and 125 C, not in CI. The pfdcp
-# bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to. About 21 minutes
-# of CPU for the bench and 94 for the sweep, two ngspice runs at a time.
+# bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to. The script then
+# takes the bench's own nominal runs at each temperature (the lock bands alone took 2.6 minutes of CPU at 25 C) and
+# one comparison for each of the 373 devices of the deck's cells and one without a shift. One comparison took 14.1 s
+# of CPU at 25 C, vdd/2, so the sweep takes about 90 minutes at 25 C and about 6 hours at the three temperatures if
+# -40 and 125 C cost 1.5 times as much as 25 C, as on the deck without the replicas, two ngspice runs at a time. The
+# bench's own CPU on this deck has not been measured. --cost stops after the nominal runs and one comparison.
 sensitivity: netlists osdi
 	signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1 --out build/sensitivity/pfdcp
 	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity

@@ -88,7 +88,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, a C compiler, xschem, Icarus V
 | `make junction` | Prints the drain junction that the junction rule gives a 3-fin device beside the kit's extracted INVx1 drain diffusion |
 | `make leaves` | Runs the short deck of every leaf block at tt |
 | `make model` | Fits the loop model to block runs at tt and writes `doc/plots/phase_noise_tt.png`, the phase noise estimate by source |
-| `make sensitivity` | Runs the pfdcp bench at tt at -40, 25 and 125 C, then shifts one device's threshold at a time at each temperature's worst vctrl and prints the static phase variance by group against the 20-seed sigma (about 115 minutes of CPU, outside CI), the datasheet's "Static phase sensitivity" |
+| `make sensitivity` | Runs the pfdcp bench at tt at -40, 25 and 125 C, then shifts one device's threshold at a time at each temperature's worst vctrl and prints the static phase variance by group against the 20-seed sigma (about 6 hours of CPU, outside CI), the datasheet's "Static phase sensitivity" |
 | `make count-window` | Runs one 64-period count window of the whole core with inj_en low at tt, ss and ff (about 30 to 40 minutes of CPU a corner, outside CI) and writes its table into the guide "Count window on transistors" |
 
 `.ci/run` installs what the project uses, runs `make check` and prints its wall time and the CPU time of everything that it ran.

@@ -152,7 +152,7 @@ The mismatch part of row static_phase is taken apart at tt with `make sensitivit
 
 The root-sum-square of the shares must lie within 0.68 to 1.32 of the bench's 20-seed sigma at the same level, the 95 % interval of a sigma taken from 20 samples. The script prints both and their ratio, writes `build/sensitivity/table.md` and a `shifts.csv` for each temperature, and exits with an error when a ratio lies outside.
 
-The table below comes from the pfdcp bench (`signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1`) on commit 07990be and the sweep on commit e4c931f, whose circuits are those of 07990be, on schematic netlists, as `make sensitivity` runs them. Each cell gives the group's one-sigma share, the square root of its summed variance, and its part of the total variance. The worst level was vdd/2 at -40 C and vdd - 0.2 V at 25 and 125 C.
+The table below comes from the pfdcp bench (`signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1`) on commit 07990be and the sweep on commit e4c931f, whose circuits are those of 07990be, on schematic netlists, as `make sensitivity` runs them. Each cell gives the group's one-sigma share, the square root of its summed variance, and its part of the total variance. The worst level was vdd/2 at -40 C and vdd - 0.2 V at 25 and 125 C. The table predates the multiplexer replicas and d2s stages at the detector's inputs and the core's nodes (lock bands, tap buffers, select drivers and vmon) in the bench's deck, so it has no rows for the reference and ring replicas or their d2s stages, which the script groups on their own.
 
 | Group | Devices | -40 C, vctrl 0.35 V | 25 C, vctrl 0.50 V | 125 C, vctrl 0.50 V |
 |---|---|---|---|---|
@@ -195,7 +195,7 @@ The largest single shares, with the sign of each zero's shift for a one-sigma sh
 | 7 | cp/np_push_b +0.47 ps | cp/nn_in_dum +0.34 ps | cp/np_push_a +0.30 ps |
 | 8 | cp/np_la_b -0.45 ps | cp/nn_la_b +0.33 ps | cp/np_push_b +0.30 ps |
 
-The balance amplifier of the pump, the detector's two latches and the bias carry 77 to 89 % of the variance at every temperature. The bias acts through the pump current, which it sets for up and down together. One sigma on bias/nn_a lowers the comparison's charge per ps by 41, 31 and 21 % at -40, 25 and 125 C, and its shift of the zero takes the sign of the nominal zero at the pair's centre (+3.23, -1.49 and -3.14 ps), as a fixed charge over a smaller current would. This share is therefore expected to fall with the nominal zero of row pfdcp_nominal, which has not been tried. In the latches the largest devices are the 3-fin pull-downs of up_n and dn_n (pfd/nnup_q and pfd/nndn_q). The matched halves that the static budget counts against each other (the main multiplexer, the refbuf's two sides, the pump's up and down sources) carry under 0.25 ps each. The multiplexer's replicas are not in this deck yet, and the script groups each one on its own as soon as the deck holds it.
+The balance amplifier of the pump, the detector's two latches and the bias carry 77 to 89 % of the variance at every temperature. The bias acts through the pump current, which it sets for up and down together. One sigma on bias/nn_a lowers the comparison's charge per ps by 41, 31 and 21 % at -40, 25 and 125 C, and its shift of the zero takes the sign of the nominal zero at the pair's centre (+3.23, -1.49 and -3.14 ps), as a fixed charge over a smaller current would. This share is therefore expected to fall with the nominal zero of row pfdcp_nominal, which has not been tried. In the latches the largest devices are the 3-fin pull-downs of up_n and dn_n (pfd/nnup_q and pfd/nndn_q). The matched halves that the static budget counts against each other (the main multiplexer, the refbuf's two sides, the pump's up and down sources) carry under 0.25 ps each.
 
 The bench took 21.2 minutes of CPU at the three temperatures (589, 381 and 303 s at -40, 25 and 125 C), and the sweep 93.7 minutes of ngspice CPU for 284 comparisons at each temperature (6.4, 4.4 and 6.5 s a comparison), 47.5 minutes of wall time on 2 cores. No comparison needed an operating-point retry. The sweep has been run at tt only.
 

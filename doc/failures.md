@@ -371,7 +371,7 @@ With these loads the zero grew to 12 to 14 ps at 0.2 V (commit f044887), because
 With sel made from tap1 as in the select counter, a comparison at ss, 125 C, 0.2 V gave one up pulse and no down pulse (commit 8c7a670). The banks sat on the band that locks at vdd/2, so at 0.2 V the cells ran about 40 % slower than a ring at 4 GHz. tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and stayed open for 34 ps, and the second comparison's fb edge came before it. A loop locked at 0.2 V runs its ring at 4 GHz on a faster band, so the bench now puts the banks, at each vctrl level, on the band that the preset search finds there.
 
 ## Detector on the replicas: sel closes before the fb edge is taken
-With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench stopped at tt, ss and ff on a comparison at 0.2 V that gave an up pulse and no down pulse, after which up stayed high (commit 49a0e4c, which carries the replicas and d2s in the bench's cells). The replicas put fb_d 51.8 ps behind ring_p at tt, vdd/2, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. At tt, vdd/2 sel closed 24.7 ps after fb_d in a comparison 5 ps early, and the detector took the edge, but 14.5 ps after it in a comparison 5 ps late, and the detector took none, because its sel gate on fb lies behind its input. At ss, 125 C, 0.2 V fb_d came 18.5 ps before sel closed. The core's select counter closes sel the same way. The loop bench with the replicas locked at tt and ss, where the settled error lies within 1 ps of zero (entry "Detector: zero moves with vctrl through the multiplexer"), so the margin is short only for ring edges late at the detector's inputs. Started where fb_d and ref_d rise together (commit 5d8f207), the bench's comparison 5 ps late still gave no down pulse at 0.2 V at tt, 25 C and at ss, 125 C, so at 0.2 V the detector takes no fb edge that reaches its input 5 ps or more after ref_d. Not fixed: sel must stay open until the later replica output has passed the detector's sel gate. With sel made from cell2's outputs in place of tap1's, one stage later (a deck edit for this run alone, not committed), every comparison at tt, 25 C gave both pulses, and the zero read +7.00, +7.76 and +3.50 ps at 0.2 V, vdd/2 and vdd - 0.2 V.
+With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench stopped at tt, ss and ff on a comparison at 0.2 V that gave an up pulse and no down pulse, after which up stayed high (commit 49a0e4c, which carries the replicas and d2s in the bench's cells). The replicas put fb_d 51.8 ps behind ring_p at tt, vdd/2, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. At tt, vdd/2 sel closed 24.7 ps after fb_d in a comparison 5 ps early, and the detector took the edge, but 14.5 ps after it in a comparison 5 ps late, and the detector took none, because its sel gate on fb lies behind its input. At ss, 125 C, 0.2 V fb_d came 18.5 ps before sel closed. The core's select counter closes sel the same way. The loop bench with the replicas locked at tt and ss, where the settled error lies within 1 ps of zero (entry "Detector: zero moves with vctrl through the multiplexer"), so the margin is short only for ring edges late at the detector's inputs. Started where fb_d and ref_d rise together (commit 5d8f207), the bench's comparison 5 ps late still gave no down pulse at 0.2 V at tt, 25 C and at ss, 125 C, so at 0.2 V the detector takes no fb edge that reaches its input 5 ps or more after ref_d. From the same start at tt, 25 C the first pair at vdd/2 and at vdd - 0.2 V gave two up pulses and one down pulse as well, with the bench's timing and start runs taken at those levels alone on the lock bands that the bench found (14 and 19), on commit 0c1307a, whose circuits are those of 11eddd8. Not fixed: sel must stay open until the later replica output has passed the detector's sel gate. With sel made from cell2's outputs in place of tap1's, one stage later (a deck edit for this run alone, not committed), every comparison at tt, 25 C gave both pulses, and the zero read +7.00, +7.76 and +3.50 ps at 0.2 V, vdd/2 and vdd - 0.2 V.
 
 ## Comparison deck: sel closed before a late ring edge behind the replicas
 With the detector on the replicas, the model fit's pulse deck at tt, 0.2 V gave 5 up and 4 down pulses for 5 comparisons, so the loop bench printed no model_error_pct (loop bench at tt, commit 1bcf1f4, schematic). The deck centres sel on ring_p, but the detector now sees the ring edge about 30 ps later, behind the ring replica and its d2s stage, so the fb latch of the comparison 5 ps late was not set before sel closed. The deck's timing run now measures ring_p to fb_d (31.8 ps at tt, vdd/2, band 0) and moves sel by it, and msel stays where it was. The comparison 5 ps late then gives its down pulse, and the model fit at ss ran through (loop bench at ss, commit 2839b3a).
