@@ -320,11 +320,11 @@ def bench_cells(config=kit.ROOT / "signoff" / "mdll.toml"):
 
 def deck_netlist(source, path):
     """The pfdcp bench's cell netlists in one file."""
-    paths = [Path(source) / f"{cell}.spice" for cell in bench_cells()]
-    missing = [str(path) for path in paths if not path.exists()]
+    sources = [Path(source) / f"{cell}.spice" for cell in bench_cells()]
+    missing = [str(cell) for cell in sources if not cell.exists()]
     if missing:
         raise MeasurementFailed(f"no netlist {', '.join(missing)}; run make netlists")
-    path.write_text("".join(path.read_text() for path in paths))
+    path.write_text("".join(cell.read_text() for cell in sources))
     return path
 
 
@@ -338,7 +338,7 @@ def main(bench_folder, out, temperatures, source, level=None, cost=False):
 
     # Read the worst level and the 20-seed sigma of each temperature
     if bench_folder is None and not (cost and level):
-        raise MeasurementFailed("the sweep needs the pfdcp bench's output folder (--bench)")
+        raise MeasurementFailed("the sweep needs the pfdcp bench's output folder (--bench), and a cost run needs --level without it")
     figures = {temperature: bench_figures(bench_log(bench_folder, temperature)) for temperature in temperatures} if bench_folder else {}
 
     results = {}

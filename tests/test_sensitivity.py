@@ -281,3 +281,13 @@ def test_deck_is_taken_through_the_bench(tmp_path, monkeypatch):
     ref_mux = re.search(r"(?im)^Xref_mux .* (\S+)$", text)[1]
     fb_mux = re.search(r"(?im)^Xfb_mux .* (\S+)$", text)[1]
     assert ref_mux == shifted[0] and fb_mux != shifted[0]
+
+
+def test_sweep_without_the_bench_fails(tmp_path):
+    print("a sweep without the bench's log fails before any run, and so does a cost run with no level")
+    source = kit.ROOT / "build" / "netlists"
+    for cost in (False, True):
+        with pytest.raises(MeasurementFailed, match="--bench"):
+            sensitivity.main(None, tmp_path, [25.0], source, None, cost)
+    with pytest.raises(MeasurementFailed, match="no pfdcp bench log"):
+        sensitivity.main(tmp_path / "nothing", tmp_path, [25.0], source)
