@@ -10,6 +10,7 @@ import numpy
 from mdll import spice
 from mdll.measure import MeasurementFailed, crossings
 from mdll.netlist import instance_model, subcircuits
+from mdll.ring import SELECT_COUNTER
 
 SIGMA_ONE_FIN = 0.015
 RING_PERIOD = 250e-12
@@ -190,13 +191,13 @@ def device(name, drain, gate, fins, kind):
 # Ring nodes of the deck, whether a tap buffer sits on the node in the core, and the core's wire on it in 0.5 fF
 # pieces. Each tap is taken by exactly one tap buffer, the ring's dummies load cell2_n and cell3_n, and out_p
 # (ring_n here) carries the output buffer and a wire under each of its two names. ring_p is the core's out_n.
-# tap1's buffer is the select path's own.
+# The buffers on tap1 and cell1_n (the core's tap1b) are the select counter's own, in sc_sel.
 NODE_LOADS = (
     ("tap2", True, 2), ("cell2_n", True, 1),
     ("tap3", True, 2), ("cell3_n", True, 1),
     ("ring_n", True, 3), ("ring_p", False, 2),
     ("out_p", False, 1), ("out_n", False, 1),
-    ("tap1", False, 2), ("cell1_n", True, 2),
+    ("tap1", False, 2), ("cell1_n", False, 2),
     ("load2_p", False, 1), ("load2_n", False, 1),
 )
 WIRED = ("ref_in", "ref_p", "ref_n", "ref_clk", "ring_p", "ring_n", "tap3", "cell3_n", "msel", "mselb", "sel", "out_p", "out_n",
@@ -243,8 +244,8 @@ def node_lines(nodes, control, wired):
 
 
 def select_lines(window, gate):
-    """msel and mselb from drivers of the select counter's size off complementary latch nodes, and sel as the
-    select counter makes it: tap1's buffer, a NAND with the window gate ws and the sel driver."""
+    """msel and mselb from drivers of the select counter's size off complementary latch nodes, and sel from the
+    select counter's own sc_sel on tap1, cell1_n (the core's tap1b) and the window gate ws."""
     return [
         "* select drivers of the select counter's size: msel off qb, mselb off q",
         f"Vq q 0 pwl({pwl(window)})",
@@ -254,24 +255,17 @@ def select_lines(window, gate):
         device("mbp", "mselb", "q", 12, "p"),
         device("mbn", "mselb", "q", 8, "n"),
         "",
-        "* sel opens on tap1's fall inside ws and closes on its rise, as in the select counter",
+        "* sel as the select counter makes it, with its tap buffers and clear delay",
         f"Vws ws 0 pwl({pwl(gate)})",
-        device("bp", "t1b", "tap1", 2, "p"),
-        device("bn", "t1b", "tap1", 2, "n"),
-        device("s1p", "sb", "t1b", 1, "p"),
-        device("s2p", "sb", "ws", 1, "p"),
-        device("s1n", "sb", "t1b", 1, "n").replace(" vss vss ", " xsb vss ", 1),
-        device("s2n", "xsb", "ws", 1, "n"),
-        device("sp", "sel", "sb", 4, "p"),
-        device("sn", "sel", "sb", 4, "n"),
-        "Cxsb xsb 0 {0.15f*wire*cscale}",
-        "Ct1b t1b 0 {0.15f*wire*cscale}",
-        "* t1b's other gates: the replica chain's 4-fin driver, the clear's 8-fin pMOS and its 1-fin delay inverter",
+        "Xwin vdd vss tap1 cell1_n ws t1b a rd3 rd4 sel sb sc_sel",
+        "Csb sb 0 {0.5f*wire*cscale}",
+        "",
+        "* the msel path's gates on sc_sel's outputs: the replica chain's 4-fin drivers and the clear's stacks",
         "Xt1b_chain vdd vss t1b tap_buffer4",
+        "Xa_chain vdd vss a tap_buffer4",
         device("rqp1", "vdd", "t1b", 8, "p"),
-        device("rd1p", "rd1", "t1b", 1, "p"),
-        device("rd1n", "rd1", "t1b", 1, "n"),
-        "Crd1 rd1 0 {0.15f*wire*cscale}",
+        device("rqp2", "vdd", "rd3", 8, "p"),
+        device("rqn2", "vss", "rd4", 4, "n"),
     ]
 
 
@@ -305,7 +299,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
     gate = windows([centre - RING_PERIOD / 8 for centre in centres], 5 * RING_PERIOD / 8, 15e-12)
     control = "vctrl" if loads else "vcell"
-    includes = list(dict.fromkeys(part.netlist for part in (loads, nodes) if part))
+    includes = list(dict.fromkeys(part.netlist for part in (loads, nodes) if part)) + ([str(SELECT_COUNTER)] if nodes else [])
 
     # Hold sel on the edges as the detector sees them, behind the replicas
     sel_window = windows([centre - delays["window"] + delays["inputs"] for centre in centres], RING_PERIOD / 4, 15e-12)

@@ -26,6 +26,14 @@ Np y a vdd vdd pmos_lvt l=20n nfin=5 asej=2.295e-15 adej=2.295e-15 psej=170n pde
 Nn y a vss vss nmos_lvt l=20n nfin=5 asej=2.295e-15 adej=2.295e-15 psej=170n pdej=170n $ 5 fins
 .ends
 
+* Inverter with a slow rise, the pMOS a stack of 2
+.subckt sc_inv1_slow_rise vdd vss a y
+Np1 y a x vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: stack of 2, trims sel's width
+Np2 x a vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nn y a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Cx x 0 {0.15f*wire*cscale}
+.ends
+
 * Gates
 .subckt sc_nand2 vdd vss a b y
 Np1 y a vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
@@ -112,15 +120,88 @@ Cwp out_p 0 {0.5f*wire*cscale}
 Cwn out_n 0 {0.5f*wire*cscale}
 .ends
 
+* sel: the window from the tap1b rise to the tap1 rise inside ws, delayed to bracket fb_d. It also buffers tap1
+* and tap1b and makes the clear delay (rd3, rd4) that sc_select uses for msel.
+.subckt sc_sel vdd vss tap1 tap1b ws t1b a rd3 rd4 sel sb
+Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+Nan a tap1b vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
+
+* Clear delay
+Xrd1 vdd vss t1b rd1 sc_inv1
+Xrd2 vdd vss rd1 rd2 sc_inv1
+Xrd3 vdd vss rd2 rd3 sc_inv1
+Xrd4 vdd vss rd3 rd4 sc_inv1
+
+* Window latch. Both edges are fast rising taps half a ring period apart, so a calibration pulse carries
+* Icp T/2. A latch holds the window, because tap1 is still high when tap1b rises.
+Xwa1 vdd vss a wa1 sc_inv1
+Xwa2 vdd vss wa1 wa2 sc_inv1
+Xwa3 vdd vss wa2 wa3 sc_inv1
+Xwc vdd vss t1b wc sc_inv1
+Nwop2 wu wa3 vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, wa3 is low before the edge
+Nwop1 wo a wu vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: opens on the tap1b rise
+Nwon1 wo wc wd vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: closes on the tap1 rise
+Nwon2 wd rd4 vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, rd4 is high before the edge
+Nkwop wob wo vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper, loses to both writes
+Nkwon wob wo vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
+Nkwbp wo wob vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper
+Nkwbn wo wob wk vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: stack of 2
+Nkwa wk a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: off while a is low, so the set does not fight the keeper
+
+* Gate with ws
+Ns1p sg wo vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: sel fall
+Ns2p sg ws vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: ws is a level around the window
+Ns1n sg wo xsb vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: stack of 2, wo next to the output
+Ns2n xsb ws vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
+
+* Delay both edges through six 1-fin inverters, so that sel brackets fb_d behind the replicas as it bracketed
+* the ring edge before them. The replicas put fb_d 48 to 59 ps behind the ring edge from ff to ss, because the
+* lock band offsets the corner, while a gate chain grows 1.5 times from tt to ss. Six stages leave sel opening
+* at least 14 ps ahead of fb_d at ss and closing at least 45 ps after it at ff. The chain sits after the gate,
+* so no tap carries it and ws still covers the latch's own window. The first stage rises slowly and opens sel
+* about 4 ps later than it closes it, because with the driver moved off the gate sel came out about 3 ps wider
+* than half a ring period.
+Xsd1 vdd vss sg sd1 sc_inv1_slow_rise
+Xsd2 vdd vss sd1 sd2 sc_inv1
+Xsd3 vdd vss sd2 sd3 sc_inv1
+Xsd4 vdd vss sd3 sd4 sc_inv1
+Xsd5 vdd vss sd4 sd5 sc_inv1
+Xsd6 vdd vss sd5 sb sc_inv1
+
+* Driver
+Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: pfd gate and a wire
+Nsn sel sb vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
+Ct1b t1b 0 {0.15f*wire*cscale}
+Ca a 0 {0.15f*wire*cscale}
+Crd1 rd1 0 {0.15f*wire*cscale}
+Crd2 rd2 0 {0.15f*wire*cscale}
+Crd3 rd3 0 {0.15f*wire*cscale}
+Crd4 rd4 0 {0.15f*wire*cscale}
+Cxsb xsb 0 {0.15f*wire*cscale}
+Cwa1 wa1 0 {0.15f*wire*cscale}
+Cwa2 wa2 0 {0.15f*wire*cscale}
+Cwa3 wa3 0 {0.15f*wire*cscale}
+Cwu wu 0 {0.15f*wire*cscale}
+Cwd wd 0 {0.15f*wire*cscale}
+Cwo wo 0 {0.15f*wire*cscale}
+Cwob wob 0 {0.15f*wire*cscale}
+Cwc wc 0 {0.15f*wire*cscale}
+Cwk wk 0 {0.15f*wire*cscale}
+Csd1 sd1 0 {0.15f*wire*cscale}
+Csd2 sd2 0 {0.15f*wire*cscale}
+Csd3 sd3 0 {0.15f*wire*cscale}
+Csd4 sd4 0 {0.15f*wire*cscale}
+Csd5 sd5 0 {0.15f*wire*cscale}
+Csg sg 0 {0.15f*wire*cscale}
+.ends
+
 * Select cell. msel rises on a tap1 rise half a ring period earlier, carried through five replica stages, so its
 * delay follows the ring period. It falls on the tap1 rise after the injected edge, through a short fixed path,
 * so the fall follows the injected edge. A sixth replica stage closes a window whose ring has stopped. Only
 * rising edges are used, because a delay cell's single-ended fall is slow.
 .subckt sc_select vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap1b g ws align msel mselb sel sb
-Nbp t1b tap1 vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
-Nbn t1b tap1 vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
-Nap a tap1b vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
-Nan a tap1b vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: tap buffer
 
 * Drive the replica half ring, p side following tap1
 Xdp vdd vss t1b chain_p sc_inv4
@@ -140,7 +221,6 @@ Cr3_mux_n r3_mux_n 0 {0.5f*wire*cscale}
 
 * Release stage, one stage after replica_n
 Xr6 vdd vss vctrl b0 b1 b2 b3 b4 b5 replica_p replica_n release_p release_n sc_replica
-
 
 * Restart flag: set by align, cleared once align has fallen and msel is clear
 Xrmr vdd vss align q rmr sc_nor2
@@ -194,11 +274,7 @@ Nkbp qb q vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pde
 Nkbn qb q vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
 
 * Clear on each tap1 rise, the fall of every window and of the align step's. It must be a pulse, because tap1
-* falls slowly and is still high when align sets msel.
-Xrd1 vdd vss t1b rd1 sc_inv1
-Xrd2 vdd vss rd1 rd2 sc_inv1
-Xrd3 vdd vss rd2 rd3 sc_inv1
-Xrd4 vdd vss rd3 rd4 sc_inv1
+* falls slowly and is still high when align sets msel. rd3 and rd4 come from sc_sel.
 Nrqp2 wr rd3 vdd vdd pmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: stack of 2, rd3 is low before the edge
 Nrqp1 qb t1b wr vdd pmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: t1b is the critical input
 Nrqn1 q chain_p vr vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: stack of 2 into the mselb driver
@@ -210,36 +286,15 @@ Nmn msel qb vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272
 Nmbp mselb q vdd vdd pmos_lvt l=20n nfin=12 asej=5.508e-15 adej=5.508e-15 psej=408n pdej=408n $ 12 fins: mselb rise, the clear edge
 Nmbn mselb q vss vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=272n pdej=272n $ 8 fins: mselb fall
 
-* sel from the tap1b rise to the tap1 rise, both fast edges half a ring period apart, so a calibration pulse
-* carries Icp T/2. A latch holds the window, because tap1 is still high when tap1b rises.
-Xwa1 vdd vss a wa1 sc_inv1
-Xwa2 vdd vss wa1 wa2 sc_inv1
-Xwa3 vdd vss wa2 wa3 sc_inv1
-Xwc vdd vss t1b wc sc_inv1
-Nwop2 wu wa3 vdd vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, wa3 is low before the edge
-Nwop1 wo a wu vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: opens on the tap1b rise
-Nwon1 wo wc wd vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: closes on the tap1 rise
-Nwon2 wd rd4 vss vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=102n pdej=102n $ 3 fins: stack of 2, rd4 is high before the edge
-Nkwop wob wo vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper, loses to both writes
-Nkwon wob wo vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin
-Nkwbp wo wob vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: keeper
-Nkwbn wo wob wk vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: stack of 2
-Nkwa wk a vss vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: off while a is low, so the set does not fight the keeper
-Ns1p sb wo vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: sel fall
-Ns2p sb ws vdd vdd pmos_lvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=34n pdej=34n $ 1 fin: ws is a level around the window
-Ns1n sb wo xsb vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins: stack of 2, wo next to the output
-Ns2n xsb ws vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n $ 2 fins
-Nsp sel sb vdd vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins: pfd gate and a wire
-Nsn sel sb vss vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n $ 4 fins
-Ct1b t1b 0 {0.15f*wire*cscale}
-Ca a 0 {0.15f*wire*cscale}
+* Buffered taps, clear delay and sel
+Xwin vdd vss tap1 tap1b ws t1b a rd3 rd4 sel sb sc_sel
+
 Cchain_p chain_p 0 {0.15f*wire*cscale}
 Cchain_n chain_n 0 {0.15f*wire*cscale}
 Ca2 a2 0 {0.15f*wire*cscale}
 Cc2 c2 0 {0.15f*wire*cscale}
 Csen sen 0 {0.15f*wire*cscale}
 Cwb wb 0 {0.15f*wire*cscale}
-Crd4 rd4 0 {0.15f*wire*cscale}
 Crmr rmr 0 {0.15f*wire*cscale}
 Crm rm 0 {0.15f*wire*cscale}
 Crmb rmb 0 {0.15f*wire*cscale}
@@ -260,21 +315,8 @@ Cxgb xgb 0 {0.15f*wire*cscale}
 Cuq uq 0 {0.15f*wire*cscale}
 Cwr wr 0 {0.15f*wire*cscale}
 Cvr vr 0 {0.15f*wire*cscale}
-Crd1 rd1 0 {0.15f*wire*cscale}
-Crd2 rd2 0 {0.15f*wire*cscale}
-Crd3 rd3 0 {0.15f*wire*cscale}
 Cq q 0 {0.15f*wire*cscale}
 Cqb qb 0 {0.15f*wire*cscale}
-Cxsb xsb 0 {0.15f*wire*cscale}
-Cwa1 wa1 0 {0.15f*wire*cscale}
-Cwa2 wa2 0 {0.15f*wire*cscale}
-Cwa3 wa3 0 {0.15f*wire*cscale}
-Cwu wu 0 {0.15f*wire*cscale}
-Cwd wd 0 {0.15f*wire*cscale}
-Cwo wo 0 {0.15f*wire*cscale}
-Cwob wob 0 {0.15f*wire*cscale}
-Cwc wc 0 {0.15f*wire*cscale}
-Cwk wk 0 {0.15f*wire*cscale}
 .ends
 
 .subckt sel_counter vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div

@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from mdll.measure import MeasurementFailed
+from mdll.netlist import instance_model, subcircuits
 
 SPEC = importlib.util.spec_from_file_location("counter_bench", Path(__file__).resolve().parent.parent / "benches" / "counters" / "run.py")
 counters = importlib.util.module_from_spec(SPEC)
@@ -118,3 +119,30 @@ def test_judge_flags_count_errors():
 def test_self_test_cases_pass():
     print("the bench's own known-answer cases")
     assert counters.selftest() == 0
+
+
+def select_cells():
+    return subcircuits(counters.SELECT.read_text().splitlines())
+
+
+def test_sel_delay_keeps_the_polarity_and_loads_no_tap():
+    print("sc_sel: an even inverter chain from the ws gate's output sg to the driver's input sb, with no tap on a chain gate")
+    _, body = select_cells()["sc_sel"]
+    chain = {line.split()[3]: line.split()[4] for line in body if line.startswith("Xsd") and instance_model(line).startswith("sc_inv1")}
+    node, stages = "sg", 0
+    while node in chain and stages <= len(chain):
+        node, stages = chain[node], stages + 1
+    assert node == "sb" and stages == len(chain) == 6 and stages % 2 == 0
+    assert not any(word in ("tap1", "tap1b") for line in body if line.startswith("Xsd") for word in line.split())
+    drivers = {line.split()[0]: line.split()[1:3] for line in body if line.split()[0] in ("Nsp", "Nsn")}
+    assert drivers == {"Nsp": ["sel", "sb"], "Nsn": ["sel", "sb"]}
+    gate = [line.split()[1] for line in body if line.split()[0] in ("Ns1p", "Ns2p", "Ns1n")]
+    assert gate == ["sg", "sg", "sg"]
+
+
+def test_select_cell_takes_sel_from_sc_sel_on_both_taps():
+    print("sc_select instantiates sc_sel once, on tap1, tap1b and ws, and keeps no sel device of its own")
+    _, body = select_cells()["sc_select"]
+    windows = [line.split() for line in body if line.split()[:1] and instance_model(line) == "sc_sel" and line.startswith("X")]
+    assert windows == [["Xwin", "vdd", "vss", "tap1", "tap1b", "ws", "t1b", "a", "rd3", "rd4", "sel", "sb", "sc_sel"]]
+    assert not any(line.split()[0] in ("Nsp", "Nsn", "Nbp", "Nap", "Ns1p") for line in body if line.split())

@@ -5,6 +5,7 @@ import pytest
 
 from benches import pfdcp as bench
 from mdll import netlist, pfdcp
+from mdll.ring import SELECT_COUNTER
 from mdll.measure import MeasurementFailed
 from mdll.spice import SimulationFailed
 
@@ -262,8 +263,8 @@ def test_deck_with_core_nodes_holds_the_bank_on_the_band():
 
 
 def test_deck_with_core_nodes_takes_the_core_loads():
-    print("cell2 ahead of cell3, one tap buffer on each tapped node, select drivers of 12, 8 and 4 fins, sel from tap1's"
-          " buffer and ws, vmon on ref_clk")
+    print("cell2 ahead of cell3, one tap buffer on each tapped node, msel drivers of 12 and 8 fins, sel from the select"
+          " counter's sc_sel on tap1, cell1_n and ws, vmon on ref_clk")
     plain = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], dict(DELAYS, ring=20e-12))
     text = pfdcp.deck("h", "c", NAMES, 0.35, [-5.0, 5.0], DELAYS, nodes=pfdcp.CoreNodes("cells.spice", 14))
     lines = text.splitlines()
@@ -271,13 +272,19 @@ def test_deck_with_core_nodes_takes_the_core_loads():
     assert "Xcell3 vdd vss vcell tap2 cell2_n tap3 cell3_n delay_cell3_copy" in lines
     assert "Xcell3 vdd vss vcell drive_n drive_p tap3 cell3_n delay_cell3_copy" in plain.splitlines()
     taps = sorted(line.split()[3] for line in lines if line.startswith("Xtap_"))
-    assert taps == sorted(["tap2", "cell2_n", "tap3", "cell3_n", "ring_n", "cell1_n"])
-    gates = {line.split()[0]: line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nbp", "Nbn", "Ns1p", "Ns2p", "Ns1n", "Ns2n")}
-    assert gates == {"Nbp": ["t1b", "tap1"], "Nbn": ["t1b", "tap1"], "Ns1p": ["sb", "t1b"], "Ns2p": ["sb", "ws"],
-                     "Ns1n": ["sb", "t1b"], "Ns2n": ["xsb", "ws"]}
+    assert taps == sorted(["tap2", "cell2_n", "tap3", "cell3_n", "ring_n"])
+
+    print("sc_sel takes tap1 and cell1_n in the order of the core's tap1 and tap1b, and the deck includes its file")
+    windows = [line.split() for line in lines if line.startswith("Xwin ")]
+    assert windows == [["Xwin", "vdd", "vss", "tap1", "cell1_n", "ws", "t1b", "a", "rd3", "rd4", "sel", "sb", "sc_sel"]]
+    assert lines.count(f".include {SELECT_COUNTER}") == 1 and f".include {SELECT_COUNTER}" not in plain
+    assert not any(line.split()[:1] and line.split()[0] in ("Nbp", "Nbn", "Ns1p", "Nsp", "Nsn") for line in lines)
     assert "Vsb" not in text and "Vws ws 0 pwl(" in text
-    fins = {line.split()[0]: int(line.split("nfin=")[1].split()[0]) for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmn", "Nmbp", "Nmbn", "Nsp", "Nsn")}
-    assert fins == {"Nmp": 12, "Nmn": 8, "Nmbp": 12, "Nmbn": 8, "Nsp": 4, "Nsn": 4}
+    loads = {line.split()[0]: line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nrqp1", "Nrqp2", "Nrqn2")}
+    assert loads == {"Nrqp1": ["vdd", "t1b"], "Nrqp2": ["vdd", "rd3"], "Nrqn2": ["vss", "rd4"]}
+    assert "Xt1b_chain vdd vss t1b tap_buffer4" in lines and "Xa_chain vdd vss a tap_buffer4" in lines
+    fins = {line.split()[0]: int(line.split("nfin=")[1].split()[0]) for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmn", "Nmbp", "Nmbn")}
+    assert fins == {"Nmp": 12, "Nmn": 8, "Nmbp": 12, "Nmbn": 8}
     assert [line.split()[1:3] for line in lines if line.split()[:1] and line.split()[0] in ("Nmp", "Nmbp")] == [["msel", "qb"], ["mselb", "q"]]
     assert "Xvmon vdd vss ref_clk vcell vlow vhigh vmon" in lines
     assert "Nref_mon" not in text and "Nmsel_p" not in text and "Ctap1 " not in text
