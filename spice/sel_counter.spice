@@ -159,7 +159,7 @@ Ns2n xsb ws vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n p
 * Delay both edges through six 1-fin inverters, so that sel brackets fb_d behind the replicas as it bracketed
 * the ring edge before them. The replicas put fb_d 48 to 59 ps behind the ring edge from ff to ss, because the
 * lock band offsets the corner, while a gate chain grows 1.5 times from tt to ss. Six stages leave sel opening
-* at least 14 ps ahead of fb_d at ss and closing at least 45 ps after it at ff. The chain sits after the gate,
+* about 10 ps ahead of fb_d at ss and closing about 50 ps after it at ff. The chain sits after the gate,
 * so no tap carries it and ws still covers the latch's own window. The first stage rises slowly and opens sel
 * about 4 ps later than it closes it, because with the driver moved off the gate sel came out about 3 ps wider
 * than half a ring period.

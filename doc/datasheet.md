@@ -103,7 +103,7 @@ Writes take effect on the next ref_clk rising edge, and a written nsel, band pre
 | Detector inputs (pfd_inputs) | SPICE above injmux, band_bank and d2s | Two injmux instances with msel tied, one on ref_p/ref_n and one on the ring's out_n/out_p, each output on a band bank at the ring's band code and a d2s stage, whose outputs ref_d and fb_d drive the detector |
 | Delay cell (delay_cell) | xschem leaf | Pseudo-differential inverter with ratioless cross-coupled nMOS and pMOS pairs, nMOS footer on vctrl beside a bypass, fins chosen by the gm/ID tool |
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
-| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. Align and its restart flag |
+| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. sel from the tap1b rise to the tap1 rise inside the window, delayed by six inverters so that it brackets the detector's fb_d (sc_sel). Align and its restart flag |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
 | Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far from a four-stage gate delay line started by the earlier output, each taken by a master-slave latch one gate after the reset rises, about 21 and 31 ps at tt |
 | Charge pump (cp) | xschem leaf | One up and one down source, each under a cascode biased from a diode at six (up) or eight (down) times its current density, with steering switches on the cascodes' drains (up: 10-fin pMOS and 4-fin nMOS halves, down: 8-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier (128-fin inputs, Cadj = 4 pF) that trims half of the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
@@ -201,7 +201,7 @@ The bench took 21.2 minutes of CPU at the three temperatures (589, 381 and 303 s
 
 ### Nominal zero against the loop
 
-The detector-pump bench (pfdcp_nominal) finds the skew at which a comparison's net charge over a reference period is zero. It drives the refbuf, the multiplexer and replicas of cells 2, 3, 4 and 1 with the core's loads on every switched node: the band bank on each ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire, msel and mselb from drivers of the select counter's size, sel from tap1's buffer through the select counter's gate and driver, and vmon on ref_clk. No ring toggles. Each compared edge follows two ring periods of driven edges, and the cells take their own source at the level of vctrl. The banks sit on the band that the loop bench's preset search finds for N = 16 at each vctrl level and temperature, so the stages run as in a loop locked there. The bench gives the zero at out_p, where the row takes it, and also at the crossing of out_p and out_n and at the crossing of cell1's outputs, where a delay cell sees the edges.
+The detector-pump bench (pfdcp_nominal) finds the skew at which a comparison's net charge over a reference period is zero. It drives the refbuf, the multiplexer and replicas of cells 2, 3, 4 and 1 with the core's loads on every switched node: the band bank on each ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire, msel and mselb from drivers of the select counter's size, sel from the select counter's own cell (sc_sel) on tap1 and cell1's negative output, and vmon on ref_clk. No ring toggles. Each compared edge follows two ring periods of driven edges, and the cells take their own source at the level of vctrl. The banks sit on the band that the loop bench's preset search finds for N = 16 at each vctrl level and temperature, so the stages run as in a loop locked there. The bench gives the zero at out_p, where the row takes it, and also at the crossing of out_p and out_n and at the crossing of cell1's outputs, where a delay cell sees the edges.
 
 A positive zero means that the ring's edge reaches the multiplexer output after the injected edge. The injected period is then short, so by the two definitions a positive zero goes with a negative settled error. Compare the loop's settled error with the bench's zero at vdd/2, near which the loop locks at every corner (0.346, 0.341 and 0.364 V at tt, ss and ff), with its sign turned.
 
@@ -211,7 +211,7 @@ A positive zero means that the ring's edge reaches the multiplexer output after 
 | ss, 125 C | 0, 4, 6 | +11.98 / +6.46 / +0.62 ps | +6.42 / +3.93 / -0.47 ps | +12.31 / +6.26 / +0.71 ps | +5.67 ps |
 | ff, -40 C | 21, 35, 45 | +13.23 / +11.06 / +3.32 ps | +9.10 / +8.92 / +2.49 ps | +12.72 / +10.04 / +2.80 ps | -5.47 ps |
 
-The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit f044887 (schematic netlists, at the corner's own temperature), where the detector still takes ref_clk and ring_p. With the detector on the replicas of the multiplexer (commits 49a0e4c and 5d8f207) the same bench stops on a comparison at 0.2 V with no down pulse (tt, ss and ff on the first, tt and ss on the second), because sel closes before the detector has taken the replica's fb edge (design failures, "Detector on the replicas: sel closes before the fb edge is taken"), so it gives no zero yet. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
+The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit f044887 (schematic netlists, at the corner's own temperature), where the detector still takes ref_clk and ring_p. With the detector on the replicas of the multiplexer (commits 49a0e4c and 5d8f207) the same bench stopped on a comparison at 0.2 V with no down pulse, because sel closed before the detector had taken the replica's fb edge. With sel delayed to bracket fb_d (commit b87c499) it gives a zero at every level and temperature, 6.76 ps at tt, 8.47 ps at ss and 5.14 ps at ff at worst, and the attempts at pfdcp_nominal give each figure. The tables here still hold the figures from before the replicas. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
 
 | Corner, temperature | Lock bands | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At cell1's outputs | Run |
 |---|---|---|---|---|

@@ -371,7 +371,7 @@ With these loads the zero grew to 12 to 14 ps at 0.2 V (commit f044887), because
 With sel made from tap1 as in the select counter, a comparison at ss, 125 C, 0.2 V gave one up pulse and no down pulse (commit 8c7a670). The banks sat on the band that locks at vdd/2, so at 0.2 V the cells ran about 40 % slower than a ring at 4 GHz. tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and stayed open for 34 ps, and the second comparison's fb edge came before it. A loop locked at 0.2 V runs its ring at 4 GHz on a faster band, so the bench now puts the banks, at each vctrl level, on the band that the preset search finds there.
 
 ## Detector on the replicas: sel closes before the fb edge is taken
-With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench stopped at tt, ss and ff on a comparison at 0.2 V that gave an up pulse and no down pulse, after which up stayed high (commit 49a0e4c, which carries the replicas and d2s in the bench's cells). The replicas put fb_d 51.8 ps behind ring_p at tt, vdd/2, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. At tt, vdd/2 sel closed 24.7 ps after fb_d in a comparison 5 ps early, and the detector took the edge, but 14.5 ps after it in a comparison 5 ps late, and the detector took none, because its sel gate on fb lies behind its input. At ss, 125 C, 0.2 V fb_d came 18.5 ps before sel closed. The core's select counter closes sel the same way. The loop bench with the replicas locked at tt and ss, where the settled error lies within 1 ps of zero (entry "Detector: zero moves with vctrl through the multiplexer"), so the margin is short only for ring edges late at the detector's inputs. Started where fb_d and ref_d rise together (commit 5d8f207), the bench's comparison 5 ps late still gave no down pulse at 0.2 V at tt, 25 C and at ss, 125 C, so at 0.2 V the detector takes no fb edge that reaches its input 5 ps or more after ref_d. Not fixed: sel must stay open until the later replica output has passed the detector's sel gate. With sel made from cell2's outputs in place of tap1's, one stage later (a deck edit for this run alone, not committed), every comparison at tt, 25 C gave both pulses, and the zero read +7.00, +7.76 and +3.50 ps at 0.2 V, vdd/2 and vdd - 0.2 V.
+With the detector on the replicas of the multiplexer (pfd_inputs), the detector-pump bench stopped at tt, ss and ff on a comparison at 0.2 V that gave an up pulse and no down pulse, after which up stayed high (commit 49a0e4c, which carries the replicas and d2s in the bench's cells). The replicas put fb_d 51.8 ps behind ring_p at tt, vdd/2, while sel, made as in the select counter, still closes on tap1's rise after the injected edge. At tt, vdd/2 sel closed 24.7 ps after fb_d in a comparison 5 ps early, and the detector took the edge, but 14.5 ps after it in a comparison 5 ps late, and the detector took none, because its sel gate on fb lies behind its input. At ss, 125 C, 0.2 V fb_d came 18.5 ps before sel closed. The core's select counter closes sel the same way. The loop bench with the replicas locked at tt and ss, where the settled error lies within 1 ps of zero (entry "Detector: zero moves with vctrl through the multiplexer"), so the margin is short only for ring edges late at the detector's inputs. Started where fb_d and ref_d rise together (commit 5d8f207), the bench's comparison 5 ps late still gave no down pulse at 0.2 V at tt, 25 C and at ss, 125 C, so at 0.2 V the detector takes no fb edge that reaches its input 5 ps or more after ref_d. sel must stay open until the later replica output has passed the detector's sel gate, and it now does (entry "Select counter: sel timed for the ring edge, not for fb_d"). With sel made from cell2's outputs in place of tap1's, one stage later (a deck edit for this run alone, not committed), every comparison at tt, 25 C gave both pulses, and the zero read +7.00, +7.76 and +3.50 ps at 0.2 V, vdd/2 and vdd - 0.2 V.
 
 ## Comparison deck: sel closed before a late ring edge behind the replicas
 With the detector on the replicas, the model fit's pulse deck at tt, 0.2 V gave 5 up and 4 down pulses for 5 comparisons, so the loop bench printed no model_error_pct (loop bench at tt, commit 1bcf1f4, schematic). The deck centres sel on ring_p, but the detector now sees the ring edge about 30 ps later, behind the ring replica and its d2s stage, so the fb latch of the comparison 5 ps late was not set before sel closed. The deck's timing run now measures ring_p to fb_d (31.8 ps at tt, vdd/2, band 0) and moves sel by it, and msel stays where it was. The comparison 5 ps late then gives its down pulse, and the model fit at ss ran through (loop bench at ss, commit 2839b3a).
@@ -384,3 +384,20 @@ The error that the replicas leave at the multiplexer output is 3.67 ps at 3 sigm
 
 ## Spur agreement at ss with a settled error near zero
 With the detector on the replicas, the settled error at ss is -0.20 ps, for which 20 log10(f_out × error) gives -61.8 dBc, while the measured first sideband is -58.1 dBc, 3.67 dB apart against at most 3 dB (loop bench at ss, commit 2839b3a, schematic). -58.1 dBc is the sideband of a 0.31 ps sawtooth, so about 0.1 ps of the output's periodic error is not the injected period's. Not run apart yet.
+
+## Select counter: sel timed for the ring edge, not for fb_d
+sel opened on the tap1b rise and closed on the tap1 rise, timed for the ring edge at the multiplexer's input. Behind the replicas the detector takes fb_d 47.9 to 58.7 ps after that edge (ff to ss, vdd/2, the tt detector-pump deck run with each corner's models, lock band and level), so sel closed only 15 to 25 ps after fb_d and the detector lost late fb edges (entry "Detector on the replicas: sel closes before the fb edge is taken"). sel is now made in a cell of its own, sc_sel (tap buffers, latch, gate with ws, delay and driver), which the detector-pump deck with the core's nodes instantiates on tap1 and cell1_n as the core does on tap1 and tap1b. Six 1-fin inverters after the gate delay sel's opening by 37.4, 56.7 and 25.8 ps at tt, ss and ff (model fit's select deck). The first of them pulls up through two stacked pMOS, so sel opens about 4 ps later than it closes and keeps its width of half a ring period. The chain hangs after the gate, so no tap carries a new device, and the model fit's select deck reads the same msel figures as before within 1e-7 of a ring period.
+
+A chain of ten inverters (about 56 ps at tt) was tried first. It opened sel 14.5 ps after fb_d at ss, vdd/2 (the tt deck run with the ss models, band and level, not committed), because a gate chain grows 1.5 times from tt to ss, while the replicas' path grows only from 51.8 to 58.7 ps, since the lock band offsets the corner. Six stages leave margin on both sides at every corner and temperature:
+
+| Corner, temperature | sel opens ahead of fb_d | sel closes after fb_d | Calibration pulse over Icp T/2, before / after |
+|---|---|---|---|
+| tt, 25 C | 41.1 to 55.3 ps | 69.9 to 85.4 ps | 1.028 / 1.014 |
+| tt, -40 C | 45.3 to 58.9 ps | 65.4 to 82.0 ps | |
+| tt, 125 C | 36.0 to 53.3 ps | 74.2 to 89.3 ps | |
+| ss, 125 C | 9.9 to 34.0 ps | 100.4 to 112.5 ps | 1.021 / 0.996 |
+| ss, -40 C | 22.9 to 37.0 ps | 88.3 to 102.8 ps | |
+| ff, -40 C | 58.2 to 73.4 ps | 51.3 to 69.3 ps | 1.028 / 1.018 |
+| ff, 125 C | 53.4 to 67.2 ps | 58.2 to 75.4 ps | |
+
+The sel columns span both comparisons of the pair around the zero at 0.2 V, vdd/2 and vdd - 0.2 V, from the decks of the pfdcp_nominal bench on commit b87c499 (schematic) run again with sel saved. Every comparison gave one up and one down pulse. At vdd - 0.2 V at ss, 125 C and at tt, 125 C one comparison also showed a sel pulse of 11 to 13 ps about 150 ps before its window. It starts one chain delay after the deck's ws rises, so the latch was still open from the driven edge one ring period earlier. The deck's ws is a fixed window 187.5 ps ahead of each compared edge, while the core's ws rises after tap2, one stage after the tap1 rise that closes the latch. The pulse held no fb_d edge. The core was not run. The calibration pulse is the model fit's select deck (`select_timing` in the fit) run on its own at band 14, 4 and 35 and vctrl 0.350, 0.348 and 0.369 V, before and after the change.

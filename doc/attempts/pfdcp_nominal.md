@@ -15,6 +15,7 @@ The comparison deck now takes the core's nodes (the deck guide in the datasheet,
 | banks on the lock band of each vctrl level | f044887 | +13.22 / +9.36 / +2.60 ps | +11.98 / +6.46 / +0.62 ps | +13.23 / +11.06 / +3.32 ps |
 | detector on the replicas of the multiplexer (merged) | 49a0e4c | no down pulse at 0.2 V | no down pulse at 0.2 V | no down pulse at 0.2 V |
 | each level started where fb_d and ref_d rise together | 5d8f207 | no down pulse at 0.2 V | no down pulse at 0.2 V | not run |
+| sel delayed by six inverters after the select counter's gate (sc_sel), the same cell in the bench and the core | b87c499 | +6.39 / +6.27 / +3.12 ps | +8.24 / +7.14 / +5.47 ps | +4.81 / +5.14 / +0.85 ps |
 
 The second step stopped at ss, 0.2 V. With the vdd/2 lock band at 0.2 V the cells run about 40 % slower than a ring at 4 GHz, so tap1 fell 76 ps after ring_p, sel opened 24 ps after the reference edge and closed 34 ps later, and the detector's fb edge of the second comparison found no open window. In a loop locked at 0.2 V the ring runs at 4 GHz on a faster band, so the bench now takes, at each vctrl level, the band that the loop bench's preset search finds for N = 16 at that level (band 0, 4 and 6 at ss, 125 C).
 
@@ -29,3 +30,20 @@ With the detector on the replicas, sel, made as in the select counter, closes be
 | ff, -40 C | +3.48 / +5.99 / +1.10 ps | +13.23 / +11.06 / +3.32 ps |
 
 The two columns differ in the replicas and in sel, so the change is not the replicas' alone. The zero at 0.2 V, where the multiplexer's ring path is slowest, fell by 2 to 10 ps, 6 to 8 ps remain at vdd/2, and at ss the zero at vdd - 0.2 V grew. These runs read the zero at out_p alone, which lay 1 to 2 ps above the zero at cell1's outputs in the runs without the replicas.
+
+## 2. sel delayed to bracket fb_d
+
+sel is now made by the select counter's own cell sc_sel, delayed by six inverters after its gate, and the bench instantiates that cell (design failures, "Select counter: sel timed for the ring edge, not for fb_d"). Every comparison now gives both pulses, and the zero lies within 1.7 ps of the run with sel one stage later above. The row still misses at every corner, because the zero at 0.2 V and vdd/2 stays at 3.6 to 8.5 ps against at most 1 ps.
+
+| Corner, temperature | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | CPU |
+|---|---|---|---|---|
+| tt, 25 C | +6.39 / +6.27 / +3.12 ps | +1.46 / +3.83 / +2.13 ps | +5.79 / +5.25 / +2.62 ps | 12.2 min for three temperatures |
+| tt, -40 C | +5.50 / +6.76 / +2.84 ps | +0.96 / +4.07 / +1.89 ps | +5.39 / +5.73 / +2.32 ps | |
+| tt, 125 C | +6.64 / +5.66 / +3.49 ps | +1.58 / +3.58 / +2.51 ps | +5.42 / +4.74 / +3.05 ps | |
+| ss, 125 C | +8.24 / +7.14 / +5.47 ps | +2.33 / +4.51 / +4.25 ps | +8.18 / +6.76 / +5.56 ps | 10.7 min for two temperatures |
+| ss, -40 C | +6.79 / +8.47 / +6.09 ps | +1.70 / +5.14 / +5.01 ps | +7.62 / +7.84 / +5.69 ps | |
+| ff, -40 C | +4.81 / +5.14 / +0.85 ps | +0.38 / +2.81 / -0.06 ps | +4.12 / +4.03 / +0.28 ps | 11.3 min for two temperatures |
+| ff, 125 C | +4.74 / +3.61 / +1.06 ps | +0.05 / +1.69 / +0.07 ps | +2.88 / +2.50 / +0.44 ps | |
+
+Each row is `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit b87c499 (schematic netlists), and the CPU is the bench's own figure (bench_cpu_s). The row reads 6.76 ps at tt, 8.47 ps at ss and 5.14 ps at ff, each at -40 C.
+
