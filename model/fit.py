@@ -353,7 +353,7 @@ def select_deck(header, netlist, vdd, band, vctrl):
     n1, n0 = 1, 0
     codes = {f"b{bit}": (band >> bit) & 1 for bit in range(6)} | {"n0": n0, "n1": n1, "rst_n": 1}
     lines = ["* select window and release against the ring edge", f".include {header}", f".include {netlist}",
-             f".include {RING}", f".include {SELECT_COUNTER}",
+             f".include {RING}", f".include {SELECT_COUNTER}", f".include {pfdcp.INPUTS}",
              ".subckt tap_load vdd in", "Nn out in 0 0 nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n", "Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
              "Cw out 0 {0.5f*wire*cscale}", ".ends",
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}",
@@ -366,7 +366,9 @@ def select_deck(header, netlist, vdd, band, vctrl):
              "Xrefbuf vdd 0 ref_in ref_p ref_n ref_clk refbuf",
              "Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring",
              "Xsel vdd 0 vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter",
-             *[f"Xload_{node} vdd {node} tap_load" for node in ("tap3", "tap4", "out_n", "sel", "ref_clk")],
+             "* the detector's replicas on ref_p/ref_n and out_n/out_p, as in the core; without them the ring ran 2 % fast at ff",
+             "Xinputs vdd 0 ref_p ref_n out_p out_n b0 b1 b2 b3 b4 b5 ref_d fb_d pfd_inputs",
+             *[f"Xload_{node} vdd {node} tap_load" for node in ("tap3", "tap4", "sel", "ref_clk", "ref_d", "fb_d")],
              *[f"Cw_{node} {node} 0 {{0.5f*wire*cscale}}" for node in
                ("ref_p", "ref_n", "ref_clk", "msel", "mselb", "sel", "out_p", "out_n", "tap1", "tap2", "tap3", "tap4", "tap1b")],
              ".ic v(tap1)=0", ".options method=trap", ".control", "save v(ref_p) v(out_n) v(msel) v(sel)",
