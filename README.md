@@ -21,44 +21,44 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-24, on commit db018c4: SIGNOFF OPEN, 3022 s of wall time and 276 minutes of CPU on 8 cores; every failing item is on the pending list, and `fault_control_cap` was caught. Every device carries junction geometry by the rule in the datasheet. The table's figures are those of that run, whose loop runs load the bounded model and take 50 steps a ring cycle, and whose model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers. The design failures give every row before and after the junction geometry.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-25, on commit bf0823a. That run ended in SIGNOFF ERROR, because the model bench at ff stopped in its select run (its ring lacked the detector's replicas and ran 2 % fast); every other failing item was on the pending list. The select deck was mended on commit 8be3431, and the ff model figures (marked) come from `signoff sim signoff/mdll.toml model --corner ff` on that commit. Every device carries junction geometry by the rule in the datasheet, the loop runs load the bounded model and take 50 steps a ring cycle, and the model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | 1.215 GHz | 0.757 GHz | 2.026 GHz | ring | met |
-| range_high | at least 4.5 GHz | 8.579 GHz | 5.868 GHz | 12.13 GHz | ring | met |
-| band_overlap | at least 10 % | 91.4 % | 83.5 % | 95.3 % | ring | met |
-| band_center_low | at most 2.88 GHz | 1.580 GHz | 0.958 GHz | 2.713 GHz | ring | met |
-| band_center_high | at least 4.68 GHz | 7.437 GHz | 5.216 GHz | 10.49 GHz | ring | met |
-| drift_tracking (project) | at least 0 % | 46.9 % | 47.1 % | 21.3 % | ring | met |
+| range_low | at most 3.0 GHz | 1.209 GHz | 0.754 GHz | 2.013 GHz | ring | met |
+| range_high | at least 4.5 GHz | 8.424 GHz | 5.773 GHz | 11.88 GHz | ring | met |
+| band_overlap | at least 10 % | 90.8 % | 84.0 % | 95.3 % | ring | met |
+| band_center_low | at most 2.88 GHz | 1.573 GHz | 0.955 GHz | 2.696 GHz | ring | met |
+| band_center_high | at least 4.68 GHz | 7.287 GHz | 5.123 GHz | 10.25 GHz | ring | met |
+| drift_tracking (project) | at least 0 % | 42.7 % | 49.4 % | 12.8 % | ring | met |
 | gain_spread (project) | at most 1.3 | 4.89 | 3.63 | 6.68 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.25 to 8.45 MHz | 0.20 to 13.61 MHz | 0.66 to 10.66 MHz | model | open |
-| lock_time | at most 4 µs | 1.94 to 1.96 µs | 1.91 to 1.97 µs | 1.96 to 1.97 µs | model | met |
-| jitter (estimate) | at most 4 ps | 0.66 ps | 0.71 ps | 0.63 ps | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.66 ps | 0.71 ps | 0.63 ps | model | met |
+| bandwidth | 2 to 6 MHz | 0.18 to 6.71 MHz | 0.16 to 10.06 MHz | 0.70 to 8.87 MHz (commit 8be3431) | model | open |
+| lock_time | at most 4 µs | 1.96 to 1.97 µs | 1.93 to 1.97 µs | 1.98 to 2.01 µs (commit 8be3431) | model | met |
+| jitter (estimate) | at most 4 ps | 0.72 ps | 0.73 ps | 0.68 ps (commit 8be3431) | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.72 ps | 0.73 ps | 0.68 ps (commit 8be3431) | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
-| sel_margin | at least 20 % | 16.99 % | 10.96 % | 19.94 % | loop | open |
+| sel_margin | at least 20 % | 17.19 % | 11.63 % | 20.11 % | loop | open |
 | ref_loss | 0 | 0 | 0 | 0 | loop | met |
-| spur | at most -35 dBc | -42.7 dBc | -33.4 dBc | -33.7 dBc | loop | open |
-| settled_error (project) | -4 to 4 ps | -1.84 ps | +5.67 ps | -5.47 ps | loop | open |
-| spur_agreement (project) | at most 3 dB | 0.01 dB | 0.46 dB | 0.52 dB | loop | met |
-| power | at most 20 mW (tt) | 0.688 mW | | | loop | met |
-| model_agreement | at most 20 % | 26.2 % | 25.0 % | 21.6 % | loop | open |
-| static_phase | at most 4 ps | 12.86 ps at -40 C, 9.29 ps at 125 C | 17.20 ps, 10.33 ps | 9.24 ps, 7.44 ps | pfdcp | open |
-| pfdcp_nominal (project) | at most 1 ps | 2.34 ps | 4.02 ps | 2.55 ps | pfdcp_nominal | open |
+| spur | at most -35 dBc | -46.2 dBc | -43.8 dBc | -47.9 dBc | loop | met |
+| settled_error (project) | -4 to 4 ps | -1.25 ps | -1.50 ps | -0.71 ps | loop | met |
+| spur_agreement (project) | at most 3 dB | 0.16 dB | 0.63 dB | 3.02 dB | loop | open |
+| power | at most 20 mW (tt) | 0.798 mW | | | loop | met |
+| model_agreement | at most 20 % | 132.2 % | 124.7 % | no value | loop | open |
+| static_phase | at most 4 ps | no value at -40 C, 10.35 ps at 125 C | no value, 12.84 ps | 13.89 ps, 7.71 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 6.76 ps | 8.47 ps | 5.14 ps | pfdcp_nominal | open |
 | pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
-| logic_bench | 0 failures | 2 | | | logic | open |
+| logic_bench | 0 failures | 1 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The settled error is taken from the output, as the injected period at clk_out against the ring's own periods. With the kit's model loaded behind the iterate bound, every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner, ff included. model_agreement fits g over the periods within the detector's fitted pulse reach, so that it judges the small-signal gain. There the transistor loop's g is 0.159 to 0.176 against 0.139 to 0.183 in the model (11 to 26 %), and the whole settling differs by 17 to 25 % of the first error, because the loop run starts its pump's balance amplifier unsettled. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at clk_out is -1.25, -1.50 and -0.71 ps at tt, ss and ff (-1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement misses by more than before (132 and 125 % at tt and ss), because the model's select window and detector are fitted without the replicas' delay (design failures). The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The detector's near and far windows now come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs at tt, ss and ff. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, with the model's pump, detector and ring fitted at each. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock point it reaches 8.5 MHz at tt, 13.6 MHz at ss and 10.7 MHz at ff because a comparison carries 1.2 to 2.0 times the held pump current's charge per ps, while a calibration pulse carries 0.75 to 0.77 of Icp T/2, so the gain calibration reads about half the loop's g. The logic bench's temperature ramp fails because the small-signal g lies above 0.14 with the trim held, and its reference step fails because at g of about 0.19 the loop tracks the step and lock never falls. The design failures give each cause.
+The detector's near and far windows come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs. A calibration pulse is now timed from the tap1b rise to the tap1 rise and carries 1.01 to 1.03 of Icp T/2 (0.75 to 0.77 when sel opened on tap1's slow fall), so the gain calibration reads the held current's gain. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock points it reaches 6.7 MHz at tt and 10.1 MHz at ss, because a comparison carries 1.2 to 2.0 times the held current's charge per ps (the detector's later pulse is cut short; three attempts recorded). The logic bench's temperature ramp keeps g within 0.05 to 0.14 at every probe but fails on 2 locked periods with an error beyond 4.45 ps, which follows the pump's drift.
 
-All three faults of the circuits and logic are built. `fault_control_cap` (C_ctrl entered as 10 pF) is caught by row lock_time, because the gain calibration then fails and no cold start locks within 9.2 µs. `fault_lock_count` (a lock detector that does not clear its near count on a miss) was caught by row lock_flag while the logic bench's reference step lost lock and relocked. With the calibration pulse's fitted charge the model's loop runs at g of about 0.19 at tt, lock no longer falls in that case, and the fault is listed as open until the trim lands g within 0.05 to 0.14. `fault_reference_gate` (the detector's reference set path without its matching gate) moved the nominal zero from 2.34 to 5.06 ps at tt, from 4.02 to 9.09 ps at ss and from 2.55 to 3.76 ps at ff in the CI run on commit 2e20157, but its row pfdcp_nominal misses without the fault, so it is listed as open.
+All three faults of the circuits and logic are built. `fault_lock_count` (a lock detector that does not clear its near count on a miss) is caught by row lock_flag again in the CI run on commit bf0823a, because with calibration pulses of Icp T/2 the logic bench's reference step loses lock and relocks. `fault_control_cap` (C_ctrl entered as 10 pF) was caught by row lock_time in every earlier CI run, because the gain calibration then fails and no cold start locks within 9.2 µs; in the run on commit bf0823a it could not be judged, because lock_time gave no value at ff without the fault. `fault_reference_gate` (the detector's reference set path without its matching gate) is listed as open, because its row pfdcp_nominal misses without the fault.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 

@@ -126,25 +126,25 @@ At tt a 3-fin drain then carries 52 aF at 0 V and 47 aF at vdd/2, against 47.5 a
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-24 on commit db018c4 (SIGNOFF OPEN, 3022 s of wall time and 276 minutes of CPU on 8 cores), with junction geometry on every device, whose decks load the kit's model behind the iterate bound and whose loop runs take 50 steps a ring cycle. Transistor figures are from schematic netlists. Model figures are from the edge-by-edge model fitted to block runs at the same corner and at -40 and 125 C. The README gives every row at every corner, and the design failures give each row before and after the junction geometry.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-25 on commit bf0823a (schematic netlists with junction geometry, the detector on the replicas of the multiplexer, sel delayed behind them and calibration pulses of Icp T/2). That run ended in SIGNOFF ERROR, because the model bench at ff stopped in its select run, whose ring lacked the replicas' load and ran 2 % fast. The select deck now carries them (commit 8be3431), and the ff model figures below are from `signoff sim signoff/mdll.toml model --corner ff` on that commit where stated. Transistor figures are from schematic netlists. Model figures are from the loop model fitted to schematic runs.
 
 | Figure | Value | Source |
 |---|---|---|
-| Band centres at vctrl = vdd/2, slowest to fastest | 1.58 to 7.44 GHz (tt), 0.96 to 5.22 GHz (ss), 2.71 to 10.49 GHz (ff) | ring bench, schematic |
-| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 83.5 % (ss) | ring bench, schematic |
+| Band centres at vctrl = vdd/2, slowest to fastest | 1.57 to 7.29 GHz (tt), 0.96 to 5.12 GHz (ss), 2.70 to 10.25 GHz (ff) | ring bench, schematic |
+| Least overlap of adjacent bands across 3.0 to 4.5 GHz | 84.0 % (ss) | ring bench, schematic |
 | Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
-| Settled error, injected period at clk_out less the ring's own | -1.84 ps (tt), +5.67 ps (ss), -5.47 ps (ff), -4 to 4 ps required | loop bench, schematic |
-| Reference spur at 4 GHz | -42.7 dBc (tt), -33.4 dBc (ss), -33.7 dBc (ff), at most -35 dBc required | loop bench, schematic |
+| Settled error, injected period at clk_out less the ring's own | -1.25 ps (tt), -1.50 ps (ss), -0.71 ps (ff), -4 to 4 ps required | loop bench, schematic |
+| Reference spur at 4 GHz | -46.2 dBc (tt), -43.8 dBc (ss), -47.9 dBc (ff), at most -35 dBc required; against 20 log10(f_out x error) 0.16, 0.63 and 3.02 dB apart, at most 3 dB required | loop bench, schematic |
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
-| Power at 4 GHz, tt | 0.69 mW, without the idle cycle counter's count bits | loop bench, schematic |
-| Select margin | 16.99 % (tt), 10.96 % (ss), 19.94 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 12.86 / 9.29 ps (tt), 17.20 / 10.33 ps (ss), 9.24 / 7.44 ps (ff), at most 4 ps required | pfdcp bench, schematic |
-| Nominal zero of the detector and pump, worst of three vctrl | 2.34 ps (tt), 4.02 ps (ss), 2.55 ps (ff), at most 1 ps required | pfdcp_nominal bench, schematic |
+| Power at 4 GHz, tt | 0.80 mW, without the idle cycle counter's count bits | loop bench, schematic |
+| Select margin | 17.19 % (tt), 11.63 % (ss), 20.11 % (ff), at least 20 % required | loop bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no value / 10.35 ps (tt), no value / 12.84 ps (ss), 13.89 / 7.71 ps (ff), at most 4 ps required; at tt and ss, -40 C one seed's leakage run found no operating point | pfdcp bench, schematic |
+| Nominal zero of the detector and pump, worst of three vctrl and three temperatures | 6.76 ps (tt), 8.47 ps (ss), 5.14 ps (ff), at most 1 ps required | pfdcp_nominal bench, schematic |
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
-| Lock time from reset, band search included | 1.94 to 1.96 µs (tt), 1.91 to 1.97 µs (ss), 1.96 to 1.97 µs (ff) | model bench, model |
-| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.25 to 8.45 MHz (tt), 0.20 to 13.61 MHz (ss), 0.66 to 10.66 MHz (ff); at the lock vctrl 6.28 to 8.45 MHz (tt), g 0.146 to 0.191 | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.66 ps (tt), 0.71 ps (ss), 0.63 ps (ff) | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off, g within the pulse reach | 26.2 % (tt), 25.0 % (ss), 21.6 % (ff), at most 20 % required | loop bench, model and schematic |
+| Lock time from reset, band search included | 1.96 to 1.97 µs (tt), 1.93 to 1.97 µs (ss), 1.98 to 2.01 µs (ff, commit 8be3431) | model bench, model |
+| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.18 to 6.71 MHz (tt, 24 of 36 outside), 0.16 to 10.06 MHz (ss, 20 of 24 outside), 0.70 to 8.87 MHz (ff, 20 of 24 outside, commit 8be3431) | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.72 ps (tt), 0.73 ps (ss), 0.68 ps (ff, commit 8be3431) | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off, g within the pulse reach | 132.2 % (tt), 124.7 % (ss), no value at ff, at most 20 % required | loop bench, model and schematic |
 
 ## Static phase sensitivity
 
@@ -199,30 +199,21 @@ The balance amplifier of the pump, the detector's two latches and the bias carry
 
 The bench took 21.2 minutes of CPU at the three temperatures (589, 381 and 303 s at -40, 25 and 125 C), and the sweep 93.7 minutes of ngspice CPU for 284 comparisons at each temperature (6.4, 4.4 and 6.5 s a comparison), 47.5 minutes of wall time on 2 cores. No comparison needed an operating-point retry. The sweep has been run at tt only.
 
-### Nominal zero against the loop
+## Nominal zero against the loop
 
 The detector-pump bench (pfdcp_nominal) finds the skew at which a comparison's net charge over a reference period is zero. It drives the refbuf, the multiplexer and replicas of cells 2, 3, 4 and 1 with the core's loads on every switched node: the band bank on each ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire, msel and mselb from drivers of the select counter's size, sel from the select counter's own cell (sc_sel) on tap1 and cell1's negative output, and vmon on ref_clk. No ring toggles. Each compared edge follows two ring periods of driven edges, and the cells take their own source at the level of vctrl. The banks sit on the band that the loop bench's preset search finds for N = 16 at each vctrl level and temperature, so the stages run as in a loop locked there. The bench gives the zero at out_p, where the row takes it, and also at the crossing of out_p and out_n and at the crossing of cell1's outputs, where a delay cell sees the edges.
 
 A positive zero means that the ring's edge reaches the multiplexer output after the injected edge. The injected period is then short, so by the two definitions a positive zero goes with a negative settled error. Compare the loop's settled error with the bench's zero at vdd/2, near which the loop locks at every corner (0.346, 0.341 and 0.364 V at tt, ss and ff), with its sign turned.
 
-| Corner | Lock bands at 0.2 V, vdd/2, vdd - 0.2 V | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Loop's settled error |
-|---|---|---|---|---|---|
-| tt, 25 C | 7, 14, 19 | +13.22 / +9.36 / +2.60 ps | +8.73 / +7.14 / +1.70 ps | +12.92 / +8.44 / +2.15 ps | -1.84 ps |
-| ss, 125 C | 0, 4, 6 | +11.98 / +6.46 / +0.62 ps | +6.42 / +3.93 / -0.47 ps | +12.31 / +6.26 / +0.71 ps | +5.67 ps |
-| ff, -40 C | 21, 35, 45 | +13.23 / +11.06 / +3.32 ps | +9.10 / +8.92 / +2.49 ps | +12.72 / +10.04 / +2.80 ps | -5.47 ps |
-
-The bench's rows come from `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit f044887 (schematic netlists, at the corner's own temperature), where the detector still takes ref_clk and ring_p. With the detector on the replicas of the multiplexer (commits 49a0e4c and 5d8f207) the same bench stopped on a comparison at 0.2 V with no down pulse, because sel closed before the detector had taken the replica's fb edge. With sel delayed to bracket fb_d (commit b87c499) it gives a zero at every level and temperature, 6.76 ps at tt, 8.47 ps at ss and 5.14 ps at ff at worst, and the attempts at pfdcp_nominal give each figure. The tables here still hold the figures from before the replicas. The loop's column is the loop bench of the CI run on commit 2e20157 (schematic), before the replicas. The table below gives the bench at both temperature ends.
-
-| Corner, temperature | Lock bands | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At cell1's outputs | Run |
+| Corner, temperature | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Loop's settled error |
 |---|---|---|---|---|
-| tt, -40 C | 8, 15, 22 | +13.83 / +11.36 / +5.30 ps | +13.80 / +10.43 / +4.82 ps | commit f044887 |
-| tt, 125 C | 7, 14, 17 | +11.95 / +6.56 / +1.37 ps | +10.99 / +5.72 / +0.99 ps | commit f044887 |
-| ss, -40 C | 1, 4, 9 | +13.38 / +12.62 / +5.59 ps | +14.13 / +12.10 / +5.24 ps | commit f044887 |
-| ff, 125 C | 19, 31, 36 | +12.60 / +6.92 / +2.18 ps | +11.04 / +5.89 / +1.62 ps | commit f044887 |
+| tt, 25 C | +6.39 / +6.27 / +3.12 ps | +1.46 / +3.83 / +2.13 ps | +5.79 / +5.25 / +2.62 ps | -1.25 ps |
+| ss, 125 C | +8.24 / +7.14 / +5.47 ps | +2.33 / +4.51 / +4.25 ps | +8.18 / +6.76 / +5.56 ps | -1.50 ps |
+| ff, -40 C | +4.81 / +5.14 / +0.85 ps | +0.38 / +2.81 / -0.06 ps | +4.12 / +4.03 / +0.28 ps | -0.71 ps |
 
-The bench cannot give the loop's settled error at ss. In the saved main run of the CI run on commit 2e20157 at ss, sel opens 9.3 ps after out_n rises, so the detector takes the ring's edge when the select counter's window opens, and the settled error follows that window (row sel_margin). At ff sel opens 23.2 ps before out_n. The design failures give what the bench found about the multiplexer's paths.
+The bench's columns come from the pfdcp_nominal bench and the loop's column from the loop bench, both in the CI run on commit bf0823a, schematic, at the corner's own temperature. With its sign turned, the bench's zero at vdd/2 (-6.27, -7.14 and -5.14 ps) lies 4 to 6 ps from the loop's settled error, against the 1 ps that the static phase row asks, and what sets the gap has not been run apart (pending key nominal_against_loop). At the crossing of out_p and out_n the zero lies closer to the loop's error. The nominal zero attempts give the bench at both temperature ends.
 
-Without the replicas the bench took 9.4 minutes of CPU at tt (three temperatures), 6.6 minutes at ss and 7.6 minutes at ff, of which the lock-band searches took 99 to 195 s at each temperature. Before the core's nodes it took under a minute at each corner.
+The bench took 731, 644 and 681 s of CPU at tt, ss and ff on commit b87c499 (`signoff sim`, all its temperatures), of which the lock-band searches took 108 to 195 s at each temperature. Before the core's nodes it took under a minute at each corner.
 
 ## Random jitter of the free ring
 
@@ -234,7 +225,7 @@ Random jitter is an estimate from the ISF and `.noise`, because ngspice has no p
 | L(1 MHz) of the free ring at 4.007 GHz | -85.3 dBc/Hz | ring-noise bench at tt on commit f741ea3 (`--periods 0`), from that κ, estimate |
 | Supply power of the ring and its six tap buffers | 0.239 mW | the same run, schematic |
 | Figure of merit, L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) | -163.6 dB, against the bound of -165 dB for a ring oscillator | the same run, estimate |
-| Random jitter at N = 16, 10 kHz to 125 MHz | 0.68 ps (ring white 0.45 ps, pump 0.47 ps, reference 0.20 ps, ring flicker 0.01 ps) | model bench at tt on commit f741ea3 (`signoff sim signoff/mdll.toml model --corner tt`), estimate from the ISF and .noise |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.72 ps (tt), 0.73 ps (ss), 0.68 ps (ff, commit 8be3431) | model bench, estimate from the ISF and .noise |
 
 The bound is L ≥ 7.33·kT/P·(f0/Δf)² (Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006), and a real ring must lie above it. The multiplexer's outputs carry 28 % of κ² and cell 1's outputs 26 %, each later cell 13 to 18 %, because the ISF at the multiplexer's outputs (1.9 to 2.0 ps/fC rms) is larger than at the later nodes (1.1 to 1.9 ps/fC). The two outputs of a stage share its footer, so part of their noise is correlated, and the sum leaves that out.
 
@@ -272,6 +263,8 @@ The table gives the CPU of each run in the loop bench of the CI run on commit db
 | ff | 18.6 min (21.5 s a period) | 4.8, 5.0 min | 3.2, 3.2 min | 38.2 min |
 
 Every loop run went through on its first try. The loop bench takes its model from the model bench's fit of the same decks (build/fit_cache), and so does the logic bench, which took 2.8 minutes of CPU. The model fit now runs the pump, detector, pulse gains, leakage, vmon and ring at both temperature ends as well, and took 12.5, 10.8 and 10.1 minutes of ngspice CPU at tt, ss and ff, about 2.3 to 4.0 minutes of it for each end. It runs in the model bench and in fault_control_cap. The ring bench took 10.6, 9.6 and 11.7 minutes at tt, ss and ff, and the detector-pump bench 5.1 to 11.9 minutes at each corner and temperature, twenty seeds each, the -40 C runs the longest through their operating point tries. The whole run exceeds the plan's 180 minutes of CPU for a signoff run and its 30 minutes of wall time, and the pending list records both. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
+
+In the CI run on commit bf0823a, with the detector on the replicas and the detector-pump bench on the core's nodes, the loop bench took 39.4, 35.2 and 65.2 minutes of ngspice CPU at tt, ss and ff, and its main runs 22.3, 19.0 and 31.2 s a period (19.4, 16.4 and 27.0 minutes), several runs at a time on 8 cores. The ff main run is over the 20 minutes budgeted here and 3 minutes under the 30-minute cap. The detector-pump bench took 21 to 34 minutes at each corner and temperature, the pfdcp_nominal bench about 11 to 12 minutes a corner, and the whole run 485 minutes of CPU and 4416 s of wall time, so the run is far over the plan's budget (pending key loop_cpu_budget).
 
 ## Block figures
 

@@ -401,3 +401,9 @@ A chain of ten inverters (about 56 ps at tt) was tried first. It opened sel 14.5
 | ff, 125 C | 53.4 to 67.2 ps | 58.2 to 75.4 ps | |
 
 The sel columns span both comparisons of the pair around the zero at 0.2 V, vdd/2 and vdd - 0.2 V, from the decks of the pfdcp_nominal bench on commit b87c499 (schematic) run again with sel saved. Every comparison gave one up and one down pulse. At vdd - 0.2 V at ss, 125 C and at tt, 125 C one comparison also showed a sel pulse of 11 to 13 ps about 150 ps before its window. It starts one chain delay after the deck's ws rises, so the latch was still open from the driven edge one ring period earlier. The deck's ws is a fixed window 187.5 ps ahead of each compared edge, while the core's ws rises after tap2, one stage after the tap1 rise that closes the latch. The pulse held no fb_d edge. The core was not run. The calibration pulse is the model fit's select deck (`select_timing` in the fit) run on its own at band 14, 4 and 35 and vctrl 0.350, 0.348 and 0.369 V, before and after the change.
+
+## Model fit: select run without the detector's replicas at ff
+In the CI run on commit bf0823a the model bench at ff stopped with "the reference edge of window 0 is outside it". The fit's select deck still loaded out_n with a tap buffer, while the core now carries the ring replica of the multiplexer on out_n and out_p, so its ring ran at 244.6 ps against the 249.5 ps of the ring table's deck at band 35 and 0.369 V. Over 16 periods the Nth edge came about 90 ps ahead of the reference, and the select counter's release closed the window 150 ps after it opened, before the reference arrived. The select deck now instantiates pfd_inputs on ref_p, ref_n, out_p and out_n as the core does. The same run at ff, -40 C then reads a ring period of 249.4 ps, msel 0.244 ring periods ahead of the ring edge and a calibration pulse of 1.020 of Icp T/2 (select deck alone on commit 8be3431, schematic).
+
+## Model agreement after the detector moved behind the replicas
+With the detector on the replicas, model_agreement read 132.2 % at tt and 124.7 % at ss (CI run on commit bf0823a), against 26.2 and 25.0 % before. The loop runs take e[k] at the detector's inputs, and the final errors of model and transistors agree, but the transistor settling starts about 59 ps early. The model's select window and detector are fitted without the replicas' 48 to 59 ps, which is the likely cause. It has not been run apart, and a change to the model would be the fifth attempt at the row.
