@@ -226,7 +226,7 @@ A reading of the plan's revised detector, pump and verification sections found D
      - A detector on one output of a replica multiplexer leaves 0.3 to 1.4 ps at clk_out, moving 1.1 ps with vctrl.
      - moderate
      - Each replica drives the detector through an identical differential-to-single-ended stage (leaf cell d2s).
-     - Rows settled_error and pfdcp_nominal at every corner. With the detector on the replicas and their d2s stages the loop bench read a settled error of -0.90 ps at tt and -0.20 ps at ss (commits 1bcf1f4 and 2839b3a, schematic), against -1.84 and +5.67 ps before (settled error attempts).
+     - Rows settled_error and pfdcp_nominal at every corner. With the detector on the replicas and their d2s stages, and sel delayed behind them, the settled error is -1.25, -1.50 and -0.71 ps at tt, ss and ff in the CI run on commit bf0823a (schematic), against -1.84, +5.67 and -5.47 ps before (settled error attempts). pfdcp_nominal still misses (6.76, 8.47 and 5.14 ps in that run), and the bench's zero does not agree with the loop's error (pending rows pfdcp_nominal and nominal_against_loop).
 
 Fifth reading, junctions and the pump
 -------------------------------------
