@@ -23,3 +23,13 @@ The detector takes ref_d and fb_d from two injmux instances with msel tied, one 
 | ff | not run | | | | | |
 
 Both runs used `signoff sim` with d2s added to the configuration's cell lists, two runs at a time on 2 cores, and took 49.9 and 49.0 minutes of ngspice CPU for the whole bench. The same benches on commit 68998d0, which changes only how the loop runs take e[k], gave the same settled error, spur and spur_agreement, with main runs of 22.0 s a period at tt and 19.0 s at ss taken one run at a time (56.5 and 48.1 minutes for the whole bench, the model fit included). The row is met at tt and ss. spur_agreement now misses at ss (see the design failures, "Spur agreement at ss with a settled error near zero"). The CI figure for the main run at tt was 19.9 s a period on another machine under the load of a whole run, so the two per-period figures are not a like-for-like comparison.
+
+## The CI run with sel delayed behind the replicas
+
+| Corner | settled_error | spur | spur_agreement | sel_margin | Run |
+|---|---|---|---|---|---|
+| tt | -1.251 ps | -46.17 dBc | 0.157 dB | 17.19 % | CI run on commit bf0823a |
+| ss | -1.503 ps | -43.79 dBc | 0.632 dB | 11.63 % | same run |
+| ff | -0.709 ps | -47.93 dBc | 3.016 dB | 20.11 % | same run |
+
+The row is met at every corner. spur_agreement misses at ff by 0.016 dB, because at a settled error under 1 ps the measured sideband also carries periodic error that is not the injected period's.
