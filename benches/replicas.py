@@ -39,15 +39,15 @@ class GroupMismatch(Mismatch):
         self.kept = kept
         self.inside = []
 
-    def copy(self, name):
+    def copy(self, name, path=()):
         self.inside.append(name)
         try:
-            return super().copy(name)
+            return super().copy(name, path)
         finally:
             self.inside.pop()
 
-    def device(self, line):
-        shifted = super().device(line)
+    def device(self, line, path=()):
+        shifted = super().device(line, path)
         if self.kept is None or self.inside[-1] in self.kept:
             return shifted
         return shifted.rsplit(" delvtrand=", 1)[0] + " delvtrand=0"

@@ -19,7 +19,7 @@ import numpy
 from benches import pfdcp as bench
 from mdll import kit, pfdcp, spice
 from mdll.measure import MeasurementFailed
-from mdll.netlist import instance_model, source_netlist
+from mdll.netlist import source_netlist
 from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SIGMA_ONE_FIN, Mismatch, fins
 
 CORNER = "tt"
@@ -101,30 +101,6 @@ class Shifted(Mismatch):
             return line
         self.hits += 1
         return f"{line} delvtrand={sigma:.6e}"
-
-    def copy(self, name, path=()):
-        if name not in self.parts:
-            raise spice.SimulationFailed(f"the netlist has no .subckt {name}")
-        if not self.holds_devices(name):
-            return name
-        self.count += 1
-        fresh = f"{name}__m{self.count}"
-        header, body = self.parts[name]
-        words = header.split()
-        lines = [" ".join([words[0], fresh, *words[2:]])]
-        for line in body:
-            inside = (*path, line.split()[0].lower())
-            if line[:1] in "Nn":
-                lines.append(self.device(line, inside))
-            elif line[:1] in "Xx" and instance_model(line) in self.parts:
-                model = instance_model(line)
-                copied = self.copy(model, inside)
-                lines.append(re.sub(rf"(?i)(\s){re.escape(model)}(\s|$)", rf"\g<1>{copied}\g<2>", line, count=1))
-            else:
-                lines.append(line)
-        lines.append(f".ends {fresh}")
-        self.written.append("\n".join(lines))
-        return fresh
 
     def cells(self, cells_of):
         """Subcircuit names by instance and the text of the cell file."""

@@ -88,14 +88,14 @@ class Mismatch:
                 line[:1] in "Xx" and instance_model(line) in self.parts and self.holds_devices(instance_model(line)) for line in body)
         return self._holds[name]
 
-    def device(self, line):
+    def device(self, line, path=()):
         line = re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0].split("\t$")[0])
         shift = self.random.normal(0.0, SIGMA_ONE_FIN / numpy.sqrt(fins(line)))
         self.devices += 1
         return f"{line} delvtrand={shift:.6e}"
 
-    def copy(self, name):
-        """Name of a fresh copy of subcircuit name."""
+    def copy(self, name, path=()):
+        """Name of a fresh copy of subcircuit name; path names the instances above it, for device()."""
         if name not in self.parts:
             raise spice.SimulationFailed(f"the netlist has no .subckt {name}")
         if not self.holds_devices(name):
@@ -106,11 +106,13 @@ class Mismatch:
         words = header.split()
         lines = [" ".join([words[0], fresh, *words[2:]])]
         for line in body:
+            inside = (*path, line.split()[0].lower())
             if line[:1] in "Nn":
-                lines.append(self.device(line))
+                lines.append(self.device(line, inside))
             elif line[:1] in "Xx" and instance_model(line) in self.parts:
                 model = instance_model(line)
-                lines.append(re.sub(rf"(?i)(\s){re.escape(model)}(\s|$)", rf"\g<1>{self.copy(model)}\g<2>", line, count=1))
+                copied = self.copy(model, inside)
+                lines.append(re.sub(rf"(?i)(\s){re.escape(model)}(\s|$)", rf"\g<1>{copied}\g<2>", line, count=1))
             else:
                 lines.append(line)
         lines.append(f".ends {fresh}")
