@@ -603,7 +603,7 @@ def inputs_skew(header, folder, cells, names, vctrl, delays, vdd, nodes, name):
 def nominal_cells(parts, cells_of, path):
     """Subcircuit names and cell file of the bench's blocks without mismatch."""
     nominal = Mismatch(parts, None)
-    nominal.device = lambda line: re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0])
+    nominal.device = lambda line, path=(): re.sub(r"(?i)\s+w\s*=\s*\S+", "", line.split(" $")[0])
     names = {key: nominal.copy(cell) for key, cell in cells_of}
     path.write_text(nominal.library() + "\n" + "\n".join(nominal.written) + "\n")
     return names, path

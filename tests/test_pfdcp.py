@@ -73,6 +73,23 @@ X2 b a inner
     assert all(abs(shift) < 5 * 0.015 / 2 for shift in shifts)
 
 
+def test_nominal_cells_copies_nested_cells_without_shifts(tmp_path):
+    print("the nominal copy of a cell with a subcell keeps its devices unshifted and its width-free lines")
+    text = """.subckt inner a b
+N1 a b 0 0 nmos_lvt l=20n w=80n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=136n pdej=136n
+.ends
+.subckt outer a b
+X1 a b inner
+.ends
+"""
+    parts = netlist.subcircuits(netlist.joined(text))
+    names, path = pfdcp.nominal_cells(parts, (("outer", "outer"),), tmp_path / "cells.spice")
+    written = path.read_text()
+    assert names["outer"] in written
+    assert "delvtrand" not in written and " w=" not in written
+    assert "nfin=4" in written
+
+
 def test_fitted_takes_a_far_zero_from_one_run():
     print("zero at -14 ps with a 0.4 ps stimulus offset, outside the pair, from one run")
     calls = []
