@@ -38,6 +38,13 @@ NODES_FIRST_EDGE = 0.7e-9
 # 15 ps longer through the mux than one after a pulse, so with the core's nodes it follows an edge of its own.
 RING_EDGES = 2
 NODES_RING_EDGES = 3
+# With the core's nodes, a reference pulse ahead of the first comparison, while the detector is held in reset: the
+# replicas' reference path from the operating point took its first edge 3.3 ps later at the reference replica's
+# output and 4.3 ps later at ref_d than every later edge (tt, 25 C, vdd/2), so the first of the two comparisons of
+# a fit sat on another path delay than the second. The pulse's ref_d has fallen by about 0.25 ns at tt.
+LEAD_PULSE = (10e-12, 50e-12)   # start of the source's rise and time high (s)
+ENABLE = 0.1e-9
+NODES_ENABLE = 0.4e-9
 BANK_BITS = 6
 MAX_STEP = 2e-12
 SHUNT = 1e-10
@@ -126,6 +133,27 @@ class Mismatch:
 
 def pwl(points):
     return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+
+
+def reference_points(rise, spacing, stop, lead=False):
+    """Reference source: a pulse of half the spacing with REF_EDGE edges rising at rise and every spacing after it
+    up to stop, and with lead a short pulse (LEAD_PULSE) from zero time ahead of them."""
+    if rise <= (sum(LEAD_PULSE) + 2 * REF_EDGE if lead else 0.0):
+        raise spice.SimulationFailed(f"the first reference edge at {rise * 1e12:.1f} ps leaves no room ahead of it")
+    points = [(0.0, 0)]
+    if lead:
+        start, high = LEAD_PULSE
+        points += [(start, 0), (start + REF_EDGE, "{vdd}"), (start + REF_EDGE + high, "{vdd}"), (start + 2 * REF_EDGE + high, 0)]
+    while rise < stop:
+        points += [(rise, 0), (rise + REF_EDGE, "{vdd}"), (rise + spacing / 2, "{vdd}"), (rise + spacing / 2 + REF_EDGE, 0)]
+        rise += spacing
+    return points
+
+
+def compared_edges(reference, nodes):
+    """Reference edges of the comparisons: with the core's nodes, those after the detector is enabled, past the
+    leading pulse."""
+    return reference[reference > NODES_ENABLE] if nodes else reference
 
 
 def windows(centres, half, edge, high="{vdd}"):
@@ -298,6 +326,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
     ring_points = [(t - delays["ring"] if t else 0.0, v) for t, v in ring_points]
     if ring_points[1][0] <= 0:
         raise spice.SimulationFailed(f"the ring drive leads by {delays['ring'] * 1e12:.1f} ps and would start before zero time")
+    enable = ENABLE if nodes is None else NODES_ENABLE
     window = windows([centre - delays["window"] for centre in centres], RING_PERIOD / 4, 15e-12)
     gate = windows([centre - RING_PERIOD / 8 for centre in centres], 5 * RING_PERIOD / 8, 15e-12)
     control = "vctrl" if loads else "vcell"
@@ -316,7 +345,7 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         "Vss vss 0 0",
         "",
         "* reference, 50 ohm source with 50 ps edges; ref_clk loaded by the monitor clock and 3 fF of logic",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {first - delays['ref'] - REF_EDGE / 2:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} {spacing / 2 - REF_EDGE:.4e} {spacing:.1e})",
+        f"Vref ref_src 0 pwl({pwl(reference_points(first - delays['ref'] - REF_EDGE / 2, spacing, stop, lead=nodes is not None))})",
         "Rref ref_src ref_in 50",
         f"Xrefbuf vdd vss ref_in ref_p ref_n ref_clk {names['refbuf']}",
         *([] if loads or nodes else [
@@ -360,8 +389,8 @@ def deck(header, cells, names, vctrl, skews, delays, max_step=MAX_STEP, shunt=SH
         f"Xcell1 vdd vss vcell out_p out_n tap1 cell1_n {names['delay_cell1']}",
         *([] if nodes else ["Ctap1 tap1 0 {1f*cscale}", "Ccell1_n cell1_n 0 {1f*cscale}"]),
         "",
-        "* detector enabled after 0.1 ns, calibration inputs low, pump at code 0",
-        "Ven en_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
+        f"* detector enabled after {enable * 1e9:g} ns, calibration inputs low, pump at code 0",
+        f"Ven en_src 0 pwl(0 {{vdd}} {enable:.4e} {{vdd}} {enable + 20e-12:.4e} 0)",
         "Nen_p pfd_en en_src vdd vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         "Nen_n pfd_en en_src vss vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=68n pdej=68n",
         *TIE_CELLS,
@@ -573,7 +602,7 @@ def timing(header, folder, cells, names, vctrl, vdd, loads=None, max_step=MAX_ST
     checked(transient(header, folder, cells, names, vctrl, [0.0], delays, "timing", loads, max_step, nodes)[0], "timing")
     time_points, (ring_p, out_p, ref_p, msel, up, dn) = spice.wrdata(Path(folder) / "edges.txt", 6)
     ring = crossings(time_points, ring_p, vdd / 2, "rise")
-    ref = crossings(time_points, ref_p, vdd / 2, "rise")
+    ref = compared_edges(crossings(time_points, ref_p, vdd / 2, "rise"), nodes)
     window = crossings(time_points, msel, vdd / 2, "rise")
     if len(ring) != (NODES_RING_EDGES if nodes else RING_EDGES) or len(ref) != 1 or len(window) != 1:
         raise MeasurementFailed(f"timing run: {len(ring)} ring, {len(ref)} reference and {len(window)} window edges")
@@ -593,7 +622,7 @@ def inputs_skew(header, folder, cells, names, vctrl, delays, vdd, nodes, name):
     """fb_d less ref_d (s) at the detector's inputs for one comparison at zero programmed skew."""
     checked(transient(header, folder, cells, names, vctrl, [0.0], delays, name, None, MAX_STEP, nodes)[0], name)
     time_points, (ring_p, fb_d, ref_d) = spice.wrdata(Path(folder) / "inputs.txt", 3)
-    fb, ref = crossings(time_points, fb_d, vdd / 2, "rise"), crossings(time_points, ref_d, vdd / 2, "rise")
+    fb, ref = crossings(time_points, fb_d, vdd / 2, "rise"), compared_edges(crossings(time_points, ref_d, vdd / 2, "rise"), nodes)
     count = NODES_RING_EDGES if nodes else RING_EDGES
     if len(fb) != count or len(ref) != 1:
         raise MeasurementFailed(f"{name}: {len(fb)} fb_d and {len(ref)} ref_d edges, not {count} and 1")

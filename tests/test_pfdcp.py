@@ -488,3 +488,37 @@ def test_deck_saves_every_vector_that_it_writes():
         saved = {vector for line in text.splitlines() if line.startswith("save ") for vector in line.split()[1:]}
         written = {vector for line in text.splitlines() if line.startswith("wrdata ") for vector in line.split()[2:]}
         assert written and written <= saved, written - saved
+
+
+def test_reference_points_lead_the_comparisons_with_one_short_pulse():
+    print("with the core's nodes the reference source holds one short pulse ahead of the comparisons' pulses")
+    plain = pfdcp.reference_points(0.6e-9, 0.8e-9, 2.0e-9)
+    led = pfdcp.reference_points(0.6e-9, 0.8e-9, 2.0e-9, lead=True)
+    rises = lambda points: [t for (t, v), (_, before) in zip(points[1:], points) if v != 0 and before == 0]
+    assert rises(plain) == pytest.approx([0.6e-9 + pfdcp.REF_EDGE, 1.4e-9 + pfdcp.REF_EDGE])
+    assert len(rises(led)) == 3 and rises(led)[0] < pfdcp.NODES_ENABLE and rises(led)[1:] == rises(plain)
+    # the leading pulse has fallen before the detector is enabled
+    start, high = pfdcp.LEAD_PULSE
+    assert start + 2 * pfdcp.REF_EDGE + high < pfdcp.NODES_ENABLE
+
+
+def test_reference_points_fail_without_room_for_the_lead():
+    print("a first comparison too early for the leading pulse fails")
+    with pytest.raises(pfdcp.spice.SimulationFailed):
+        pfdcp.reference_points(0.1e-9, 0.8e-9, 2.0e-9, lead=True)
+
+
+def test_compared_edges_pass_over_the_leading_pulse_only_with_the_core_nodes():
+    print("the leading pulse's edge is dropped with the core's nodes and kept without them")
+    edges = numpy.array([0.1e-9, 0.7e-9, 1.5e-9])
+    nodes = pfdcp.CoreNodes("core.spice", 3)
+    assert list(pfdcp.compared_edges(edges, nodes)) == [0.7e-9, 1.5e-9]
+    assert list(pfdcp.compared_edges(edges, None)) == list(edges)
+
+
+def test_deck_with_core_nodes_enables_the_detector_after_the_leading_pulse():
+    print("the core-node deck enables the detector at NODES_ENABLE, the plain deck at ENABLE")
+    with_nodes = pfdcp.deck("h.spice", "c.spice", NAMES, 0.35, [0.0, 10.0], DELAYS, nodes=pfdcp.CoreNodes("core.spice", 3))
+    plain = pfdcp.deck("h.spice", "c.spice", NAMES, 0.35, [0.0, 10.0], dict(DELAYS, ring=20e-12))
+    assert f"{pfdcp.NODES_ENABLE:.4e}" in next(line for line in with_nodes.splitlines() if line.startswith("Ven "))
+    assert f"{pfdcp.ENABLE:.4e}" in next(line for line in plain.splitlines() if line.startswith("Ven "))
