@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from mdll import kit, loop, spice
+from mdll import kit, loop, shared, spice
 from mdll.measure import MeasurementFailed
 from mdll.netlist import source_netlist
 from mdll.pfdcp import (BLOCKS, CELLS, LEVELS, SKEWS_PS, CoreNodes, Mismatch, comparison, inputs_skew, nominal_cells, skews_at_crossings,
@@ -80,42 +80,65 @@ def bands_at(header, netlist, vdd, folder, levels):
     return bands
 
 
+# Files that decide a nominal run besides its header and cell netlist
+SOURCES = ("mdll/*.py", "benches/pfdcp.py", "spice/*.spice")
+
+
 def nominal_at(header, netlist, folder, parts, vdd, cscale, suffix):
     """Nominal zero at each level at the header's temperature, with the core's nodes on each level's lock band; prints the
-    figures with suffix and returns the zeros, the centres that the seeds start from, the delays and the nodes."""
+    figures with suffix and returns the zeros, the centres that the seeds start from, the delays and the nodes.
+
+    The detector-pump bench and the nominal-zero bench take the same nominal runs at each temperature end of a
+    corner, so the first of them makes the runs and the other reads their figures (mdll.shared).
+    """
+    name = shared.key("nominal", (header, netlist), SOURCES, vdd, cscale, LEVELS, LOCK_N)
+    found, made = shared.shared(name, lambda: measured_nominal(header, netlist, folder, parts, vdd, cscale), folder)
+    if made != Path(folder).resolve():
+        print(f"nominal: taken from the runs in {made} with the same decks and code ({name}), no ngspice CPU here", flush=True)
+    nominal, centre, nodes = {}, {}, {}
+    for level, figures in found["levels"].items():
+        print(f"static_nominal_{level}{suffix}_ps = {figures['zero']:.3f}")
+        print(f"leak_nominal_{level}{suffix}_pa = {figures['leak_pa']:.2f}")
+        print(f"pump_nominal_{level}{suffix}_ua = {figures['pump_ua']:.3f}")
+        print(f"crossing_nominal_{level}{suffix}_ps = {figures['crossing']:.3f}")
+        print(f"cell1_nominal_{level}{suffix}_ps = {figures['cell1']:.3f}", flush=True)
+        nominal[level] = figures["zero"]
+        centre[level] = (figures["vctrl"], figures["zero"] - figures["shift"])
+        nodes[level] = CoreNodes(str(Path(netlist).resolve()), found["bands"][level])
+    return nominal, centre, found["delays"], nodes
+
+
+def measured_nominal(header, netlist, folder, parts, vdd, cscale):
+    """The nominal runs at each level in folder: lock bands, stimulus delays and each level's zero with its figures."""
     names, cells = nominal_cells(parts, CELLS, Path(folder) / "cells_nominal.spice")
     levels = {level: vdd / 2 if offset is None else (offset if offset > 0 else vdd + offset) for level, offset in LEVELS}
     bands = bands_at(header, netlist, vdd, Path(folder) / "band", levels.values())
     nodes = {level: CoreNodes(str(Path(netlist).resolve()), bands[vctrl]) for level, vctrl in levels.items()}
     delays = timing(header, folder, cells.name, names, vdd / 2, vdd, nodes=nodes["mid"])
     print(f"stimulus leads: ring {delays['ring'] * 1e12:.1f} ps, reference {delays['ref'] * 1e12:.1f} ps, window {delays['window'] * 1e12:.1f} ps", flush=True)
-    centre, nominal = {}, {}
+    found = {"bands": {level: int(node.band) for level, node in nodes.items()},
+             "delays": {key: float(value) for key, value in delays.items()}, "levels": {}}
     for level, vctrl in levels.items():
         taken = []
 
         def run(programmed):
-            found = comparison(header, folder, cells.name, names, vctrl, programmed, delays, f"nominal_{level}", cscale, vdd,
-                               nodes=nodes[level])
+            result = comparison(header, folder, cells.name, names, vctrl, programmed, delays, f"nominal_{level}", cscale, vdd,
+                                nodes=nodes[level])
             taken.append(skews_at_crossings(folder, vdd, len(programmed)))
-            return found
+            return result
 
         # Start where the replicas' outputs cross together. The select counter's sel closes about 20 ps after fb_d
         # at the zero at tt, so a first pair much later than that gave no down pulse.
         start = -inputs_skew(header, folder, cells.name, names, vctrl, delays, vdd, nodes[level], f"start_{level}") * 1e12
         print(f"nominal at {vctrl:.3f} V: fb_d {-start:+.2f} ps from ref_d at zero programmed skew", flush=True)
         zero, charges, skews, idle, shift = centred(run, start, f"nominal at {vctrl:.3f} V")
-        centre[level] = (vctrl, zero - shift)
-        nominal[level] = zero
         slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
-        print(f"static_nominal_{level}{suffix}_ps = {zero:.3f}")
-        print(f"leak_nominal_{level}{suffix}_pa = {idle * 1e12:.2f}")
-        print(f"pump_nominal_{level}{suffix}_ua = {slope * 1e18:.3f}")
-
         # zero where a delay cell sees the edges, from the same pair
-        for node, label in (("mux", "crossing"), ("cell1", "cell1")):
-            print(f"{label}_nominal_{level}{suffix}_ps = {extrapolated(charges, taken[-1][node]):.3f}")
+        found["levels"][level] = {"vctrl": float(vctrl), "zero": float(zero), "shift": float(shift), "leak_pa": float(idle * 1e12),
+                                  "pump_ua": float(slope * 1e18), "crossing": float(extrapolated(charges, taken[-1]["mux"])),
+                                  "cell1": float(extrapolated(charges, taken[-1]["cell1"]))}
         print(f"nominal at vctrl {vctrl:.3f} V: zero charge at {zero:+.3f} ps, stimulus offset {shift:+.2f} ps", flush=True)
-    return nominal, centre, delays, nodes
+    return found
 
 
 def centred(run, centre, name):

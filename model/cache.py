@@ -5,6 +5,7 @@ import hashlib
 from pathlib import Path
 
 from mdll import kit
+from mdll.shared import deck_text
 from model import fit
 from model.parameters import Parameters
 
@@ -13,11 +14,6 @@ FOLDER = kit.ROOT / "build" / "fit_cache"
 SOURCES = ("model/*.py", "mdll/*.py", "spice/*.spice")
 # Temperature ends of every bench's fit, so that the model, loop and logic benches share one fit a corner
 ENDS = (-40.0, 125.0)
-
-
-def deck_text(path):
-    """A deck's lines without its comment lines, which signoff fills with the bench's name."""
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
 
 
 def key(corner, header, netlist, temperatures):
