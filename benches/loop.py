@@ -33,6 +33,8 @@ SHORT_PERIODS = 10
 # periods more. The logic's watchdog clears inj_en and pfd_en about four periods after the last reference edge
 # (two for its synchronizer, two silent), and the deck holds them on throughout.
 STOP_AFTER = 2
+# Node of the spur and the settled error: the output buffer's input (tap4), see locked_run
+OUTPUT = "xcore.out_p"
 STOP_PERIODS = STOP_AFTER + 5
 
 
@@ -140,6 +142,17 @@ def main(header, netlist, folder, vdd, cscale, levels=loop.LEVELS):
         print(f"loop bench: {len(failed)} of {len(runs)} runs failed ({', '.join(failed)}); their figures are missing")
 
 
+def output_figures(waves, node, vdd, reference, n, start, stop):
+    """Spur (dBc), settled error (s) and the spur that 20 log10(f_out x error) gives, from node's rising edges
+    from start to stop."""
+    output = edges(waves, node, vdd)
+    output = output[(output >= start) & (output < stop)]
+    f_out = n / loop.REF_PERIOD
+    spur = measure.spur_dbc(output, 1 / loop.REF_PERIOD, f_out)
+    settled_error = measure.injected_error(output, reference, n, SETTLED - 1)
+    return spur, settled_error, 20 * numpy.log10(f_out * max(abs(settled_error), 1e-15))
+
+
 def locked_run(named, results, vdd, folder):
     """Lock, count, spur, power and select margin from the main run and the two short runs."""
     main_run, waves = named["main"], results["main"]
@@ -149,18 +162,19 @@ def locked_run(named, results, vdd, folder):
     plot(folder / "lock_transient.png", main_run, waves, windows, errors)
     print(f"main: final error {final * 1e12:.3f} ps, last errors " + " ".join(f"{value * 1e12:.2f}" for value in errors[-5:]))
 
-    # Spur, settled error at the output and power over the settled periods
+    # Spur, settled error at the output and power over the settled periods. Both are taken at the output buffer's
+    # input (tap4, the ring's out_p). The buffer's last stages switch in about 15 ps, so at the runs' 5 ps step its
+    # computed delay follows the time grid's phase against the edge: 23.6 to 24.9 ps in a run of the buffer alone
+    # at ff, none at 1 ps. The reference source's corners reset that phase at each reference rise and fall, which
+    # left a 0.9 ps period at mid reference period in clk_out at ff that the ring's nodes do not have. The buffer's
+    # real delay is fixed, so its input carries the output's timing; clk_out's figures are printed beside.
     reference = after_restart(main_run, edges(waves, "xcore.ref_p", vdd))
     settle_start = reference[-SETTLED - 1]
     settle_stop = reference[-1]
-    output = edges(waves, "clk_out", vdd)
-    output = output[(output >= settle_start) & (output < settle_stop)]
-    f_out = main_run.n / loop.REF_PERIOD
-    spur = measure.spur_dbc(output, 1 / loop.REF_PERIOD, f_out)
-    settled_error = measure.injected_error(output, reference, main_run.n, SETTLED - 1)
-    formula = 20 * numpy.log10(f_out * max(abs(settled_error), 1e-15))
-    print(f"main: injected period at clk_out {settled_error * 1e12:+.3f} ps against the ring's own, "
-          f"first sideband by 20 log10(f_out x error) {formula:.2f} dBc, measured {spur:.2f} dBc")
+    for node in ("clk_out", OUTPUT):
+        spur, settled_error, formula = output_figures(waves, node, vdd, reference, main_run.n, settle_start, settle_stop)
+        print(f"main: injected period at {node} {settled_error * 1e12:+.3f} ps against the ring's own, "
+              f"first sideband by 20 log10(f_out x error) {formula:.2f} dBc, measured {spur:.2f} dBc")
     power = measure.mean_power(waves["time"], waves["i(vdd)"], vdd, settle_start, settle_stop)
 
     # Select margin over the runs from the align step
