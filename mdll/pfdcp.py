@@ -498,7 +498,14 @@ def leakage(header, folder, cells, names, vctrl, name, shunt=None):
     ]
     text = "\n".join(lines) + "\n"
     if shunt:
-        log = spice.run(text.replace("SHUNT\n", f".option rshunt={1 / shunt:.0e}\n"), folder, name, nice=spice.YIELD)
+        try:
+            log = spice.run(text.replace("SHUNT\n", f".option rshunt={1 / shunt:.0e}\n"), folder, name, nice=spice.YIELD)
+        except spice.SimulationFailed:
+            # At tt, -40 C seed 16's pump found no operating point with 1 Gohm from every node (NaN on every node) and
+            # found one with 10 Gohm. The current then lacks the difference of the two shunts on vctrl, 0.18 to 0.45 nA
+            # at 0.2 V to vdd - 0.2 V, at most about 0.2 ps of zero over the idle part of a reference period.
+            print(f"{name}: no operating point with the transient's shunt, taken again with 10 Gohm from every node", flush=True)
+            log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt", nice=spice.YIELD)
         return leak_of(log, name)
     try:
         log = spice.run(text.replace("SHUNT\n", ""), folder, name, nice=spice.YIELD)

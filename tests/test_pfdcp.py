@@ -522,3 +522,43 @@ def test_deck_with_core_nodes_enables_the_detector_after_the_leading_pulse():
     plain = pfdcp.deck("h.spice", "c.spice", NAMES, 0.35, [0.0, 10.0], dict(DELAYS, ring=20e-12))
     assert f"{pfdcp.NODES_ENABLE:.4e}" in next(line for line in with_nodes.splitlines() if line.startswith("Ven "))
     assert f"{pfdcp.ENABLE:.4e}" in next(line for line in plain.splitlines() if line.startswith("Ven "))
+
+
+def leak_runs(monkeypatch, outcomes):
+    """Stand in for ngspice in the idle-pump run: each call returns the next log or fails; returns the decks' shunts."""
+    shunts = []
+
+    def run(deck, folder, name, nice=0):
+        shunt = next((line.split("=")[1] for line in deck.splitlines() if line.startswith(".option rshunt")), "none")
+        shunts.append((name, shunt))
+        outcome = outcomes[len(shunts) - 1]
+        if outcome is None:
+            raise SimulationFailed(f"{name}.sp: exit code 1")
+        return f"leak = {outcome}\n"
+
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    return shunts
+
+
+def test_leakage_with_the_transients_shunt_falls_back_to_ten_gohm(monkeypatch, tmp_path):
+    print("the idle pump finds no operating point with 1 Gohm shunts, then reads its current with 10 Gohm")
+    shunts = leak_runs(monkeypatch, [None, "-1.16e-10"])
+    names = {"bias": "bias_copy", "cp": "cp_copy"}
+    assert pfdcp.leakage("h", tmp_path, "c", tuple(names.items()), 0.2, "low_leak", pfdcp.COLD_SHUNT) == pytest.approx(-1.16e-10)
+    assert shunts == [("low_leak", "1e+09"), ("low_leak_shunt", "1e10")]
+
+
+def test_leakage_with_the_transients_shunt_is_taken_with_it_first(monkeypatch, tmp_path):
+    print("the idle pump's current is taken with the transient's own shunt while that finds an operating point")
+    shunts = leak_runs(monkeypatch, ["3e-11"])
+    names = {"bias": "bias_copy", "cp": "cp_copy"}
+    assert pfdcp.leakage("h", tmp_path, "c", tuple(names.items()), 0.2, "low_leak", pfdcp.COLD_SHUNT) == pytest.approx(3e-11)
+    assert shunts == [("low_leak", "1e+09")]
+
+
+def test_leakage_fails_when_every_shunt_fails(monkeypatch, tmp_path):
+    print("no operating point with either shunt fails")
+    leak_runs(monkeypatch, [None, None])
+    names = {"bias": "bias_copy", "cp": "cp_copy"}
+    with pytest.raises(SimulationFailed):
+        pfdcp.leakage("h", tmp_path, "c", tuple(names.items()), 0.2, "low_leak", pfdcp.COLD_SHUNT)
