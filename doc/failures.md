@@ -407,3 +407,13 @@ In the CI run on commit bf0823a the model bench at ff stopped with "the referenc
 
 ## Model agreement after the detector moved behind the replicas
 With the detector on the replicas, model_agreement read 132.2 % at tt and 124.7 % at ss (CI run on commit bf0823a), against 26.2 and 25.0 % before. The loop runs take e[k] at the detector's inputs, and the final errors of model and transistors agree, but the transistor settling starts about 59 ps early. The model's select window and detector are fitted without the replicas' 48 to 59 ps, which is the likely cause. It has not been run apart, and a change to the model would be the fifth attempt at the row.
+
+## Detector-pump bench: the reference path's first edge from the operating point
+The bench's nominal zero at vdd/2 read +6.27 ps at out_p (tt, 25 C) while the loop's settled error in the same CI run read -1.25 ps (commit bf0823a). To take the parts apart, the loop bench's main deck at tt from that CI run was run again with the multiplexer's outputs saved, and the bench's vdd/2 deck from the same run with the replicas' outputs saved. At the detector's inputs the two agree within 1 ps: the loop settles with fb_d 1.37 ps after ref_d, and the bench's line through its two comparisons reaches zero charge with fb_d 2.38 ps after ref_d. The gap lay in the bench's path from out_p to the detector's inputs, which differed between its two comparisons. The reference replica's output crossed 28.46 ps after ref_p in the first comparison and 25.15 ps in the second, and ref_d rose 47.40 and 43.10 ps after ref_p, while the loop reads 43.13 ps at every period. ref_p and ref_n had the same edges in both comparisons to 0.1 ps, and the same deck at a 0.5 ps step limit and reltol 1e-4 gave 28.50 and 25.19 ps, so neither the input nor the step made it. With one more reference pulse early in the run, the first comparison read 25.18 ps: the first comparison was the reference path's first edge from the operating point, so the line through the pair mixed two path delays. Fixed in the bench: with the core's nodes, a short reference pulse now runs at the start while the detector is held in reset, and the detector is enabled at 0.4 ns, after that pulse's ref_d has fallen. The zero at vdd/2 then reads +3.82 ps at tt, 25 C (`signoff sim signoff/mdll.toml pfdcp_nominal --corner tt`, schematic; the Nominal zero attempts give every level and corner).
+
+About 2 ps of the gap to the loop remains. In the bench, cell4's out_p falls 6.9 ps after its out_n rises against 2.6 ps in the loop, because the bench drives cell2 from inverters rather than from cell1, and the multiplexer's ring path reads 41.2 ps against 38.5 ps. The detector's zero at its inputs differs by about 1 ps. Neither has been mended.
+
+## Spur agreement at ff: the output buffer at a 5 ps step
+At ff the spur at clk_out and 20 log10(f_out × settled error) were 3.02 dB apart (CI run on commit bf0823a: -47.93 against -50.94 dBc at a settled error of -0.71 ps). The mean pattern of clk_out's 16 periods over the settled reference periods held a period 0.88 ps long halfway through the reference period, and periods 0.27 and 0.32 ps long just before the injected one. The ring's own nodes do not have them. At tap4 (out_p), tap1, tap2 and tap3 every period but the injected one lies within 0.25 ps of the others. The output buffer's delay from out_p to clk_out fell from 24.5 to 23.1 ps through each half reference period and jumped back at each reference rise and fall, where the reference source's corners set time points. The buffer's last stages switch in about 15 ps, and the loop runs step at 5 ps. A deck of the output buffer alone at ff, -40 C was driven by a 3.996 GHz sine through two inverters, so that the edges drift across the time grid. At a 5 ps step limit it read a buffer delay of 23.63 to 24.90 ps and clk_out periods of 249.86 to 250.61 ps for a 250.25 ps input. At 1 ps it read 23.06 ps and 250.25 ps throughout (deck not committed). Edge times taken from the area under each edge, in place of a straight line between samples, moved the mid-period step by less than 0.05 ps, so the buffer's computed waveform itself moves with the grid.
+
+The buffer's real delay is fixed, so the loop bench now takes the spur and the settled error at the buffer's input (tap4, the ring's out_p), and prints clk_out's figures beside them. On the waveforms of the CI run on commit bf0823a, tap4 reads -1.29, -1.66 and -1.54 ps and -46.05, -43.00 and -45.96 dBc at tt, ss and ff, 0.28, 0.57 and 1.74 dB from the formula. clk_out read -1.25, -1.50 and -0.71 ps and -46.17, -43.79 and -47.93 dBc. A step of 1 ps in the loop runs would cost about 2.5 times their CPU.

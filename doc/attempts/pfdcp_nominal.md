@@ -47,3 +47,21 @@ sel is now made by the select counter's own cell sc_sel, delayed by six inverter
 
 Each row is `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit b87c499 (schematic netlists), and the CPU is the bench's own figure (bench_cpu_s). The row reads 6.76 ps at tt, 8.47 ps at ss and 5.14 ps at ff, each at -40 C.
 
+
+## 3. The reference path's first edge in the bench
+
+This is a change of the bench, found by taking the bench and the loop apart (design failures, "Detector-pump bench: the reference path's first edge from the operating point"). The first comparison of each run was the reference path's first edge from the operating point, and the reference replica and its d2s stage took it 3.3 to 4.3 ps later than every later edge, so the line through the pair mixed two path delays. A short reference pulse now runs at the start of every deck with the core's nodes while the detector is held in reset, and the detector is enabled at 0.4 ns. The row still misses at every corner, by 3.3 to 5.3 ps:
+
+| Corner, temperature | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Before (attempt 2) |
+|---|---|---|---|---|
+| tt, 25 C | +3.47 / +3.82 / +0.10 ps | -1.43 / +1.39 / -0.89 ps | +2.82 / +2.77 / -0.42 ps | +6.39 / +6.27 / +3.12 ps |
+| tt, -40 C | +3.27 / +4.94 / +0.61 ps | -1.34 / +2.21 / -0.43 ps | +3.13 / +3.87 / +0.03 ps | +5.50 / +6.76 / +2.84 ps |
+| tt, 125 C | +2.69 / +1.81 / -0.87 ps | -2.32 / -0.27 / -1.85 ps | +1.40 / +0.85 / -1.32 ps | +6.64 / +5.66 / +3.49 ps |
+| ss, 125 C | +3.73 / +2.31 / -0.66 ps | -1.95 / -0.22 / -1.86 ps | +3.42 / +1.76 / -0.65 ps | +8.24 / +7.14 / +5.47 ps |
+| ss, -40 C | +4.51 / +6.32 / +3.56 ps | -0.55 / +3.01 / +2.39 ps | +5.22 / +5.54 / +3.03 ps | +6.79 / +8.47 / +6.09 ps |
+| ff, -40 C | +3.46 / +4.32 / -0.02 ps | -1.04 / +1.96 / -0.99 ps | +2.77 / +3.19 / -0.63 ps | +4.81 / +5.14 / +0.85 ps |
+| ff, 125 C | +2.15 / +1.66 / -0.81 ps | -2.54 / -0.26 / -1.80 ps | +0.28 / +0.55 / -1.44 ps | +4.74 / +3.61 / +1.06 ps |
+
+Each row is `signoff sim signoff/mdll.toml pfdcp_nominal --corner CORNER` on commit 1d14f16 (schematic), before the nominal runs were shared between benches (commit 686a5f6), which changes no figure. The bench took 593, 489 and 573 s of CPU at tt, ss and ff. The row reads 4.94 ps at tt, 6.32 ps at ss and 4.32 ps at ff, each at -40 C, against 6.76, 8.47 and 5.14 ps before. The zero at the out_p, out_n crossing, which cell1 responds to, lies within 3.1 ps of zero at every level and corner.
+
+The loop at tt, 25 C settles with its injected edge 1.81 ps ahead at out_p (main run of the CI run on commit bf0823a), against the bench's +3.82 ps. About 1 ps of the remaining gap comes from cell4's outputs, which the bench drives from inverters, and about 1 ps from the detector's zero at its inputs (design failures). Three attempts are recorded, so a fourth, a change of the circuit, waits until the whole specification is built.
