@@ -95,8 +95,10 @@ ring-noise: netlists osdi
 # of CPU at 25 C, vdd/2, so the sweep takes about 90 minutes at 25 C and about 6 hours at the three temperatures if
 # -40 and 125 C cost 1.5 times as much as 25 C, as on the deck without the replicas, two ngspice runs at a time. The
 # bench's own CPU on this deck has not been measured. --cost stops after the nominal runs and one comparison.
+# The three temperatures of the bench run at once, two seeds each; MDLL_SENSITIVITY_WORKERS sets the comparisons of
+# the sweep at once (2 unless set).
 sensitivity: netlists osdi
-	signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1 --out build/sensitivity/pfdcp
+	signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 3 --out build/sensitivity/pfdcp
 	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity
 
 pending:

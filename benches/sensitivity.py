@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import os
 import queue
 import re
 import subprocess
@@ -24,7 +25,8 @@ from mdll.pfdcp import BLOCKS, CELLS, LEVELS, SIGMA_ONE_FIN, Mismatch, fins
 
 CORNER = "tt"
 TEMPERATURES = (-40.0, 25.0, 125.0)
-WORKERS = 2
+# comparisons at once, one ngspice thread each; MDLL_SENSITIVITY_WORKERS sets another count
+WORKERS = int(os.environ.get("MDLL_SENSITIVITY_WORKERS", "2"))
 # 95 % interval of a sigma taken from 20 samples
 AGREEMENT = (0.68, 1.32)
 LARGEST = 8
