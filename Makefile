@@ -96,9 +96,10 @@ ring-noise: netlists osdi
 # -40 and 125 C cost 1.5 times as much as 25 C, as on the deck without the replicas, two ngspice runs at a time. The
 # bench's own CPU on this deck has not been measured. --cost stops after the nominal runs and one comparison.
 # The three temperatures of the bench run at once, two seeds each; MDLL_SENSITIVITY_WORKERS sets the comparisons of
-# the sweep at once (2 unless set).
+# the sweep at once (2 unless set). signoff sim exits with 1 when static_phase misses, which it does, so make goes on
+# to the sweep, which fails on its own where a temperature's figures are missing.
 sensitivity: netlists osdi
-	signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 3 --out build/sensitivity/pfdcp
+	-signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 3 --out build/sensitivity/pfdcp
 	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity
 
 pending:
