@@ -21,7 +21,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-25, on commit bf0823a. That run ended in SIGNOFF ERROR, because the model bench at ff stopped in its select run (its ring lacked the detector's replicas and ran 2 % fast); every other failing item was on the pending list. The select deck was mended on commit 8be3431, and the ff model figures (marked) come from `signoff sim signoff/mdll.toml model --corner ff` on that commit. Every device carries junction geometry by the rule in the datasheet, the loop runs load the bounded model and take 50 steps a ring cycle, and the model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-25, on commit fa190b5 (SIGNOFF OPEN: every failing item is on the pending list). Every device carries junction geometry by the rule in the datasheet, the loop runs load the bounded model and take 50 steps a ring cycle, and the model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -32,37 +32,37 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | band_center_high | at least 4.68 GHz | 7.287 GHz | 5.123 GHz | 10.25 GHz | ring | met |
 | drift_tracking (project) | at least 0 % | 42.7 % | 49.4 % | 12.8 % | ring | met |
 | gain_spread (project) | at most 1.3 | 4.89 | 3.63 | 6.68 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.18 to 6.71 MHz | 0.16 to 10.06 MHz | 0.70 to 8.87 MHz (commit 8be3431) | model | open |
-| lock_time | at most 4 µs | 1.96 to 1.97 µs | 1.93 to 1.97 µs | 1.98 to 2.01 µs (commit 8be3431) | model | met |
-| jitter (estimate) | at most 4 ps | 0.72 ps | 0.73 ps | 0.68 ps (commit 8be3431) | model | met |
-| jitter_stretch (estimate) | at most 3 ps | 0.72 ps | 0.73 ps | 0.68 ps (commit 8be3431) | model | met |
+| bandwidth | 2 to 6 MHz | 0.18 to 6.71 MHz | 0.15 to 9.60 MHz | 0.59 to 7.95 MHz | model | open |
+| lock_time | at most 4 µs | 1.95 to 1.99 µs | 1.95 to 1.98 µs | 1.98 to 2.01 µs | model | met |
+| jitter (estimate) | at most 4 ps | 0.70 ps | 0.74 ps | 0.71 ps | model | met |
+| jitter_stretch (estimate) | at most 3 ps | 0.70 ps | 0.74 ps | 0.71 ps | model | met |
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
 | sel_margin | at least 20 % | 17.19 % | 11.63 % | 20.11 % | loop | open |
 | ref_loss | 0 | 0 | 0 | 0 | loop | met |
-| spur | at most -35 dBc | -46.2 dBc | -43.8 dBc | -47.9 dBc | loop | met |
-| settled_error (project) | -4 to 4 ps | -1.25 ps | -1.50 ps | -0.71 ps | loop | met |
-| spur_agreement (project) | at most 3 dB | 0.16 dB | 0.63 dB | 3.02 dB | loop | open |
+| spur | at most -35 dBc | -46.1 dBc | -43.0 dBc | -46.0 dBc | loop | met |
+| settled_error (project) | -4 to 4 ps | -1.29 ps | -1.66 ps | -1.54 ps | loop | met |
+| spur_agreement (project) | at most 3 dB | 0.28 dB | 0.57 dB | 1.75 dB | loop | met |
 | power | at most 20 mW (tt) | 0.798 mW | | | loop | met |
-| model_agreement | at most 20 % | 132.2 % | 124.7 % | no value | loop | open |
-| static_phase | at most 4 ps | no value at -40 C, 10.35 ps at 125 C | no value, 12.84 ps | 13.89 ps, 7.71 ps | pfdcp | open |
-| pfdcp_nominal (project) | at most 1 ps | 6.76 ps | 8.47 ps | 5.14 ps | pfdcp_nominal | open |
+| model_agreement | at most 20 % | 28.0 % | 9.4 % | 40.6 % | loop | open |
+| static_phase | at most 4 ps | 20.47 ps at -40 C, 10.86 ps at 125 C | no value, 12.73 ps | 14.02 ps, 8.31 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 4.94 ps | 6.32 ps | 4.32 ps | pfdcp_nominal | open |
 | pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
 | logic_bench | 0 failures | 1 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at clk_out is -1.25, -1.50 and -0.71 ps at tt, ss and ff (-1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement misses by more than before (132 and 125 % at tt and ss), because the model's select window and detector are fitted without the replicas' delay (design failures). The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at the output buffer's input is -1.29, -1.66 and -1.54 ps at tt, ss and ff (at clk_out -1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). The spur and the settled error are taken at the buffer's input, because at the loop runs' 5 ps step the buffer's computed delay follows the time grid's phase and left a 0.9 ps period at mid reference period in clk_out at ff (design failures). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement reads 28.0, 9.4 and 40.6 % at tt, ss and ff, against 132 and 125 % at tt and ss before the model fit's select deck took the detector's replicas. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The detector's near and far windows come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs. A calibration pulse is now timed from the tap1b rise to the tap1 rise and carries 1.01 to 1.03 of Icp T/2 (0.75 to 0.77 when sel opened on tap1's slow fall), so the gain calibration reads the held current's gain. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock points it reaches 6.7 MHz at tt and 10.1 MHz at ss, because a comparison carries 1.2 to 2.0 times the held current's charge per ps (the detector's later pulse is cut short; three attempts recorded). The logic bench's temperature ramp keeps g within 0.05 to 0.14 at every probe but fails on 2 locked periods with an error beyond 4.45 ps, which follows the pump's drift.
+The detector's near and far windows come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs. A calibration pulse is now timed from the tap1b rise to the tap1 rise and carries 1.01 to 1.03 of Icp T/2 (0.75 to 0.77 when sel opened on tap1's slow fall), so the gain calibration reads the held current's gain. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock points it reaches 6.7 MHz at tt and 9.6 MHz at ss, because a comparison carries 1.2 to 2.0 times the held current's charge per ps (the detector's later pulse is cut short; three attempts recorded). The logic bench's temperature ramp keeps g within 0.05 to 0.14 at every probe but fails on 2 locked periods with an error beyond 4.45 ps, which follows the pump's drift.
 
-All three faults of the circuits and logic are built. `fault_lock_count` (a lock detector that does not clear its near count on a miss) is caught by row lock_flag again in the CI run on commit bf0823a, because with calibration pulses of Icp T/2 the logic bench's reference step loses lock and relocks. `fault_control_cap` (C_ctrl entered as 10 pF) was caught by row lock_time in every earlier CI run, because the gain calibration then fails and no cold start locks within 9.2 µs; in the run on commit bf0823a it could not be judged, because lock_time gave no value at ff without the fault. `fault_reference_gate` (the detector's reference set path without its matching gate) is listed as open, because its row pfdcp_nominal misses without the fault.
+All three faults of the circuits and logic are built. `fault_lock_count` (a lock detector that does not clear its near count on a miss) is caught by row lock_flag in the CI run on commit fa190b5, because with calibration pulses of Icp T/2 the logic bench's reference step loses lock and relocks. `fault_control_cap` (C_ctrl entered as 10 pF) is caught by row lock_time in the same run, because the gain calibration then fails and no cold start locks. `fault_reference_gate` (the detector's reference set path without its matching gate) is listed as open, because its row pfdcp_nominal misses without the fault.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
-The loop bench took 25.4 minutes of ngspice CPU at tt, 23.3 at ss and 28.2 at ff in the CI run on commit 2e20157, its fit included, and no single run took over 13 minutes. The next CI run on the same machine, on commit cfd3182 with every detector-pump run at -40 C complete, took 245 minutes of CPU and 2360 s of wall time, with every deck 1.3 times as slow a period, so the whole run is over the plan's 180 minutes of CPU and 30 minutes of wall time; the datasheet's run-time table gives each run.
+In the CI run on commit fa190b5 the loop bench took 38.6, 32.8 and 53.3 minutes of ngspice CPU at tt, ss and ff, its ff main run 28.7 minutes, the detector-pump bench 21.5 to 33.5 minutes at each corner and temperature end, and the whole run 455 minutes of CPU and 6639 s of wall time on 8 cores, so it is far over the plan's 180 minutes of CPU and 30 minutes of wall time (pending key loop_cpu_budget; the datasheet's run-time table gives each run, and the Verification CPU attempts what was tried).
 
 The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
 

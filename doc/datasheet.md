@@ -126,78 +126,25 @@ At tt a 3-fin drain then carries 52 aF at 0 V and 47 aF at vdd/2, against 47.5 a
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-25 on commit bf0823a (schematic netlists with junction geometry, the detector on the replicas of the multiplexer, sel delayed behind them and calibration pulses of Icp T/2). That run ended in SIGNOFF ERROR, because the model bench at ff stopped in its select run, whose ring lacked the replicas' load and ran 2 % fast. The select deck now carries them (commit 8be3431), and the ff model figures below are from `signoff sim signoff/mdll.toml model --corner ff` on that commit where stated. Transistor figures are from schematic netlists. Model figures are from the loop model fitted to schematic runs.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-25 on commit fa190b5 (SIGNOFF OPEN: every item that fails is in the pending list; schematic netlists with junction geometry, the detector on the replicas of the multiplexer, sel delayed behind them, calibration pulses of Icp T/2, and the detector-pump bench with a leading reference pulse). Transistor figures are from schematic netlists. Model figures are from the loop model fitted to schematic runs.
 
 | Figure | Value | Source |
 |---|---|---|
 | Band centres at vctrl = vdd/2, slowest to fastest | 1.57 to 7.29 GHz (tt), 0.96 to 5.12 GHz (ss), 2.70 to 10.25 GHz (ff) | ring bench, schematic |
 | Least overlap of adjacent bands across 3.0 to 4.5 GHz | 84.0 % (ss) | ring bench, schematic |
 | Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
-| Settled error, injected period at clk_out less the ring's own | -1.25 ps (tt), -1.50 ps (ss), -0.71 ps (ff), -4 to 4 ps required | loop bench, schematic |
-| Reference spur at 4 GHz | -46.2 dBc (tt), -43.8 dBc (ss), -47.9 dBc (ff), at most -35 dBc required; against 20 log10(f_out x error) 0.16, 0.63 and 3.02 dB apart, at most 3 dB required | loop bench, schematic |
+| Settled error, injected period at the output buffer's input (tap4) less the ring's own | -1.29 ps (tt), -1.66 ps (ss), -1.54 ps (ff), -4 to 4 ps required; at clk_out -1.25, -1.50 and -0.71 ps, which the 5 ps step moves at ff (design failures, "Spur agreement at ff: the output buffer at a 5 ps step") | loop bench, schematic |
+| Reference spur at 4 GHz, at tap4 | -46.1 dBc (tt), -43.0 dBc (ss), -46.0 dBc (ff), at most -35 dBc required; against 20 log10(f_out x error) 0.28, 0.57 and 1.75 dB apart, at most 3 dB required | loop bench, schematic |
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
 | Power at 4 GHz, tt | 0.80 mW, without the idle cycle counter's count bits | loop bench, schematic |
 | Select margin | 17.19 % (tt), 11.63 % (ss), 20.11 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no value / 10.35 ps (tt), no value / 12.84 ps (ss), 13.89 / 7.71 ps (ff), at most 4 ps required; at tt and ss, -40 C one seed's leakage run found no operating point | pfdcp bench, schematic |
-| Nominal zero of the detector and pump, worst of three vctrl and three temperatures | 6.76 ps (tt), 8.47 ps (ss), 5.14 ps (ff), at most 1 ps required | pfdcp_nominal bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 20.47 / 10.86 ps (tt), no value / 12.73 ps (ss), 14.02 / 8.31 ps (ff), at most 4 ps required; at ss, -40 C one seed's comparison found no operating point | pfdcp bench, schematic |
+| Nominal zero of the detector and pump, worst of three vctrl and three temperatures | 4.94 ps (tt), 6.32 ps (ss), 4.32 ps (ff), each at -40 C, at most 1 ps required | pfdcp_nominal bench, schematic |
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
-| Lock time from reset, band search included | 1.96 to 1.97 µs (tt), 1.93 to 1.97 µs (ss), 1.98 to 2.01 µs (ff, commit 8be3431) | model bench, model |
-| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.18 to 6.71 MHz (tt, 24 of 36 outside), 0.16 to 10.06 MHz (ss, 20 of 24 outside), 0.70 to 8.87 MHz (ff, 20 of 24 outside, commit 8be3431) | model bench, model |
-| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.72 ps (tt), 0.73 ps (ss), 0.68 ps (ff, commit 8be3431) | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off, g within the pulse reach | 132.2 % (tt), 124.7 % (ss), no value at ff, at most 20 % required | loop bench, model and schematic |
-
-## Static phase sensitivity
-
-The mismatch part of row static_phase is taken apart at tt with `make sensitivity` (benches/sensitivity.py, outside CI). The target first runs the pfdcp bench's 20 seeds at -40, 25 and 125 C. At each temperature the script then takes the bench's worst vctrl and runs the bench's comparison deck once without mismatch and once for every device of its cells, with that device's threshold shifted by one sigma (delvtrand of 15 mV/sqrt(nfin)) and every other device nominal. The shift of the zero squared is that device's share of the zero's variance, and the shares are summed by group. Devices are shifted one at a time because a matched pair shifted together cancels, while a path shifted together overstates its share. The groups are given by rules on the instance and device names in the script, and a device that no rule names, or that two rules name, stops the run. The stimulus drivers, select inverters and tie cells of the deck carry no mismatch in the bench either, so they are not shifted.
-
-The root-sum-square of the shares must lie within 0.68 to 1.32 of the bench's 20-seed sigma at the same level, the 95 % interval of a sigma taken from 20 samples. The script prints both and their ratio, writes `build/sensitivity/table.md` and a `shifts.csv` for each temperature, and exits with an error when a ratio lies outside.
-
-The table below comes from the pfdcp bench (`signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 1`) on commit 07990be and the sweep on commit e4c931f, whose circuits are those of 07990be, on schematic netlists, as `make sensitivity` runs them. Each cell gives the group's one-sigma share, the square root of its summed variance, and its part of the total variance. The worst level was vdd/2 at -40 C and vdd - 0.2 V at 25 and 125 C. The table predates the multiplexer replicas and d2s stages at the detector's inputs and the core's nodes (lock bands, tap buffers, select drivers and vmon) in the bench's deck, so it has no rows for the reference and ring replicas or their d2s stages, which the script groups on their own.
-
-| Group | Devices | -40 C, vctrl 0.35 V | 25 C, vctrl 0.50 V | 125 C, vctrl 0.50 V |
-|---|---|---|---|---|
-| refbuf input | 4 | 0.03 ps (0 %) | 0.12 ps (0 %) | 0.11 ps (0 %) |
-| refbuf ref_n side | 12 | 0.08 ps (0 %) | 0.09 ps (0 %) | 0.09 ps (0 %) |
-| refbuf ref_p and ref_clk side | 12 | 0.10 ps (0 %) | 0.10 ps (0 %) | 0.10 ps (0 %) |
-| delay cells | 30 | 0.12 ps (0 %) | 0.05 ps (0 %) | 0.05 ps (0 %) |
-| main multiplexer | 20 | 0.20 ps (0 %) | 0.18 ps (1 %) | 0.19 ps (1 %) |
-| detector reference path | 8 | 0.36 ps (1 %) | 0.36 ps (4 %) | 0.37 ps (4 %) |
-| detector fb path | 8 | 0.36 ps (1 %) | 0.33 ps (3 %) | 0.35 ps (3 %) |
-| detector sel input | 2 | 0.00 ps (0 %) | 0.00 ps (0 %) | 0.00 ps (0 %) |
-| detector reference latch | 12 | 0.61 ps (4 %) | 0.65 ps (13 %) | 0.74 ps (15 %) |
-| detector fb latch | 12 | 0.62 ps (4 %) | 0.59 ps (10 %) | 0.70 ps (13 %) |
-| detector up driver | 12 | 0.46 ps (2 %) | 0.45 ps (6 %) | 0.40 ps (4 %) |
-| detector down driver | 12 | 0.37 ps (2 %) | 0.45 ps (6 %) | 0.33 ps (3 %) |
-| detector reset | 12 | 0.04 ps (0 %) | 0.03 ps (0 %) | 0.05 ps (0 %) |
-| detector near and far samplers | 54 | 0.01 ps (0 %) | 0.01 ps (0 %) | 0.01 ps (0 %) |
-| bias | 16 | 2.18 ps (53 %) | 0.58 ps (10 %) | 0.95 ps (24 %) |
-| pump bias mirrors | 19 | 0.49 ps (3 %) | 0.14 ps (1 %) | 0.27 ps (2 %) |
-| pump down source | 2 | 0.17 ps (0 %) | 0.07 ps (0 %) | 0.15 ps (1 %) |
-| pump up source | 3 | 0.05 ps (0 %) | 0.05 ps (0 %) | 0.12 ps (0 %) |
-| pump up switches | 4 | 0.21 ps (0 %) | 0.07 ps (0 %) | 0.08 ps (0 %) |
-| pump down switches | 4 | 0.22 ps (1 %) | 0.24 ps (2 %) | 0.19 ps (1 %) |
-| pump precharge | 3 | 0.00 ps (0 %) | 0.00 ps (0 %) | 0.00 ps (0 %) |
-| pump balance amplifier | 22 | 1.55 ps (27 %) | 1.22 ps (44 %) | 1.00 ps (27 %) |
-| root-sum-square | | 2.99 ps | 1.85 ps | 1.92 ps |
-| 20-seed sigma | | 3.13 ps | 1.81 ps | 1.87 ps |
-| ratio | | 0.96 | 1.02 | 1.03 |
-
-The largest single shares, with the sign of each zero's shift for a one-sigma shift of the device's threshold, are listed below.
-
-| Rank | -40 C, vctrl 0.35 V | 25 C, vctrl 0.50 V | 125 C, vctrl 0.50 V |
-|---|---|---|---|
-| 1 | bias/nn_a +1.97 ps | bias/nn_a -0.52 ps | bias/nn_a -0.84 ps |
-| 2 | cp/nn_pull_b -0.54 ps | pfd/nnup_q -0.51 ps | pfd/nnup_q -0.56 ps |
-| 3 | bias/np_b2 +0.49 ps | pfd/nndn_q +0.46 ps | pfd/nndn_q +0.54 ps |
-| 4 | pfd/nnup_q -0.48 ps | cp/nn_pull_b -0.43 ps | cp/nn_pull_b -0.39 ps |
-| 5 | bias/nn_out -0.48 ps | cp/np_push_b +0.35 ps | pfd/nnref_keep +0.35 ps |
-| 6 | pfd/nndn_q +0.48 ps | cp/nn_in_ctl -0.34 ps | pfd/nnfb_keep -0.32 ps |
-| 7 | cp/np_push_b +0.47 ps | cp/nn_in_dum +0.34 ps | cp/np_push_a +0.30 ps |
-| 8 | cp/np_la_b -0.45 ps | cp/nn_la_b +0.33 ps | cp/np_push_b +0.30 ps |
-
-The balance amplifier of the pump, the detector's two latches and the bias carry 77 to 89 % of the variance at every temperature. The bias acts through the pump current, which it sets for up and down together. One sigma on bias/nn_a lowers the comparison's charge per ps by 41, 31 and 21 % at -40, 25 and 125 C, and its shift of the zero takes the sign of the nominal zero at the pair's centre (+3.23, -1.49 and -3.14 ps), as a fixed charge over a smaller current would. This share is therefore expected to fall with the nominal zero of row pfdcp_nominal, which has not been tried. In the latches the largest devices are the 3-fin pull-downs of up_n and dn_n (pfd/nnup_q and pfd/nndn_q). The matched halves that the static budget counts against each other (the main multiplexer, the refbuf's two sides, the pump's up and down sources) carry under 0.25 ps each.
-
-The bench took 21.2 minutes of CPU at the three temperatures (589, 381 and 303 s at -40, 25 and 125 C), and the sweep 93.7 minutes of ngspice CPU for 284 comparisons at each temperature (6.4, 4.4 and 6.5 s a comparison), 47.5 minutes of wall time on 2 cores. No comparison needed an operating-point retry. The sweep has been run at tt only.
+| Lock time from reset, band search included | 1.95 to 1.99 µs (tt), 1.95 to 1.98 µs (ss), 1.98 to 2.01 µs (ff) | model bench, model |
+| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.18 to 6.71 MHz (tt, 23 of 36 outside), 0.15 to 9.60 MHz (ss, 20 of 24 outside), 0.59 to 7.95 MHz (ff, 20 of 24 outside) | model bench, model |
+| Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.70 ps (tt), 0.74 ps (ss), 0.71 ps (ff) | model bench, estimate from the ISF and .noise |
+| Model against transistors, settling from 10 mV off, g within the pulse reach | 28.0 % (tt), 9.4 % (ss), 40.6 % (ff), at most 20 % required | loop bench, model and schematic |
 
 ## Nominal zero against the loop
 
@@ -205,15 +152,17 @@ The detector-pump bench (pfdcp_nominal) finds the skew at which a comparison's n
 
 A positive zero means that the ring's edge reaches the multiplexer output after the injected edge. The injected period is then short, so by the two definitions a positive zero goes with a negative settled error. Compare the loop's settled error with the bench's zero at vdd/2, near which the loop locks at every corner (0.346, 0.341 and 0.364 V at tt, ss and ff), with its sign turned.
 
-| Corner, temperature | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Loop's settled error |
+Each run starts with one short reference pulse while the detector is held in reset, so that the first comparison is not the reference path's first edge from the operating point, which ran 3.3 to 4.3 ps late through the reference replica (design failures, "Detector-pump bench: the reference path's first edge from the operating point").
+
+| Corner, temperature | Zero at out_p, 0.2 V / vdd/2 / vdd - 0.2 V | At the out_p, out_n crossing | At cell1's outputs | Loop's settled error at tap4 |
 |---|---|---|---|---|
-| tt, 25 C | +6.39 / +6.27 / +3.12 ps | +1.46 / +3.83 / +2.13 ps | +5.79 / +5.25 / +2.62 ps | -1.25 ps |
-| ss, 125 C | +8.24 / +7.14 / +5.47 ps | +2.33 / +4.51 / +4.25 ps | +8.18 / +6.76 / +5.56 ps | -1.50 ps |
-| ff, -40 C | +4.81 / +5.14 / +0.85 ps | +0.38 / +2.81 / -0.06 ps | +4.12 / +4.03 / +0.28 ps | -0.71 ps |
+| tt, 25 C | +3.47 / +3.82 / +0.10 ps | -1.43 / +1.39 / -0.89 ps | +2.82 / +2.77 / -0.42 ps | -1.29 ps |
+| ss, 125 C | +3.73 / +2.31 / -0.66 ps | -1.95 / -0.22 / -1.86 ps | +3.42 / +1.76 / -0.65 ps | -1.66 ps |
+| ff, -40 C | +3.46 / +4.32 / -0.02 ps | -1.04 / +1.96 / -0.99 ps | +2.77 / +3.19 / -0.63 ps | -1.54 ps |
 
-The bench's columns come from the pfdcp_nominal bench and the loop's column from the loop bench, both in the CI run on commit bf0823a, schematic, at the corner's own temperature. With its sign turned, the bench's zero at vdd/2 (-6.27, -7.14 and -5.14 ps) lies 4 to 6 ps from the loop's settled error, against the 1 ps that the static phase row asks, and what sets the gap has not been run apart (pending key nominal_against_loop). At the crossing of out_p and out_n the zero lies closer to the loop's error. The nominal zero attempts give the bench at both temperature ends.
+The bench's columns come from `signoff sim signoff/mdll.toml pfdcp_nominal` on commit 1d14f16 and the loop's column from the loop bench in the CI run on commit fa190b5, both schematic, at the corner's own temperature; the CI run's nominal zeros are the same. With its sign turned, the bench's zero at vdd/2 (-3.82, -2.31 and -4.32 ps) lies 2.5, 0.7 and 2.8 ps from the loop's settled error, against the 1 ps asked (pending key nominal_against_loop). At tt the loop, taken apart, settles with its injected edge 1.81 ps ahead at out_p, with fb_d 1.37 ps after ref_d at the detector, where the bench's line reaches zero charge with fb_d 2.38 ps after ref_d; the bench's cell4 outputs, driven from inverters, lie 4.3 ps further apart than the loop's, and the multiplexer's ring path reads 41.2 against 38.5 ps. The nominal zero attempts give the bench at both temperature ends.
 
-The bench took 731, 644 and 681 s of CPU at tt, ss and ff on commit b87c499 (`signoff sim`, all its temperatures), of which the lock-band searches took 108 to 195 s at each temperature. Before the core's nodes it took under a minute at each corner.
+In the CI run on commit fa190b5 the nominal-zero bench took 208 s of CPU at tt and none at ss and ff, since it reads the nominal runs that the detector-pump bench made at the same decks (mdll/shared.py). On commit 1d14f16, before the runs were shared, it took 593, 489 and 573 s at tt, ss and ff, of which the lock-band searches take about 100 to 190 s at each temperature.
 
 ## Random jitter of the free ring
 
@@ -264,7 +213,17 @@ The table gives the CPU of each run in the loop bench of the CI run on commit db
 
 Every loop run went through on its first try. The loop bench takes its model from the model bench's fit of the same decks (build/fit_cache), and so does the logic bench, which took 2.8 minutes of CPU. The model fit now runs the pump, detector, pulse gains, leakage, vmon and ring at both temperature ends as well, and took 12.5, 10.8 and 10.1 minutes of ngspice CPU at tt, ss and ff, about 2.3 to 4.0 minutes of it for each end. It runs in the model bench and in fault_control_cap. The ring bench took 10.6, 9.6 and 11.7 minutes at tt, ss and ff, and the detector-pump bench 5.1 to 11.9 minutes at each corner and temperature, twenty seeds each, the -40 C runs the longest through their operating point tries. The whole run exceeds the plan's 180 minutes of CPU for a signoff run and its 30 minutes of wall time, and the pending list records both. Junction geometry costs no simulation time: the short12 deck at tt on commit 23d6383 took 365 s of CPU with it and 447 s without it, side by side.
 
-In the CI run on commit bf0823a, with the detector on the replicas and the detector-pump bench on the core's nodes, the loop bench took 39.4, 35.2 and 65.2 minutes of ngspice CPU at tt, ss and ff, and its main runs 22.3, 19.0 and 31.2 s a period (19.4, 16.4 and 27.0 minutes), several runs at a time on 8 cores. The ff main run is over the 20 minutes budgeted here and 3 minutes under the 30-minute cap. The detector-pump bench took 21 to 34 minutes at each corner and temperature, the pfdcp_nominal bench about 11 to 12 minutes a corner, and the whole run 485 minutes of CPU and 4416 s of wall time, so the run is far over the plan's budget (pending key loop_cpu_budget).
+In the CI run on commit bf0823a, with the detector on the replicas and the detector-pump bench on the core's nodes, the loop bench took 39.4, 35.2 and 65.2 minutes of ngspice CPU at tt, ss and ff, the detector-pump bench 21 to 34 minutes at each corner and temperature, the pfdcp_nominal bench about 11 to 12 minutes a corner, and the whole run 485 minutes of CPU and 4416 s of wall time.
+
+The CI run on commit fa190b5 took 455 minutes of CPU and 6639 s of wall time on 8 cores, its wall time under the load of a sensitivity sweep that ran beside it on six more ngspice threads. Its loop runs, several at a time:
+
+| Corner | main | short12, short18 | stop_low, stop_high | Loop bench |
+|---|---|---|---|---|
+| tt | 21.1 min (24.3 s a period) | 4.4, 5.4 min | 3.8, 3.9 min | 38.6 min |
+| ss | 17.8 min (20.5 s a period) | 3.5, 4.9 min | 3.3, 3.3 min | 32.8 min |
+| ff | 28.7 min (33.1 s a period) | 7.7, 7.3 min | 4.7, 4.9 min | 53.3 min |
+
+The ff main run is over the 20 minutes budgeted here and 1.3 minutes under the 30-minute cap. The detector-pump bench took 21.5 to 33.5 minutes of CPU at each corner and temperature (ss, -40 C stopped at one seed), the pfdcp_nominal bench 3.5 minutes at tt and none at ss and ff, whose nominal runs it read from the detector-pump bench (mdll/shared.py), and fault_reference_gate 7.0 to 11.5 minutes a corner. The whole run is far over the plan's budget (pending key loop_cpu_budget, Verification CPU attempts).
 
 ## Block figures
 

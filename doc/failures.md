@@ -406,7 +406,7 @@ The sel columns span both comparisons of the pair around the zero at 0.2 V, vdd/
 In the CI run on commit bf0823a the model bench at ff stopped with "the reference edge of window 0 is outside it". The fit's select deck still loaded out_n with a tap buffer, while the core now carries the ring replica of the multiplexer on out_n and out_p, so its ring ran at 244.6 ps against the 249.5 ps of the ring table's deck at band 35 and 0.369 V. Over 16 periods the Nth edge came about 90 ps ahead of the reference, and the select counter's release closed the window 150 ps after it opened, before the reference arrived. The select deck now instantiates pfd_inputs on ref_p, ref_n, out_p and out_n as the core does. The same run at ff, -40 C then reads a ring period of 249.4 ps, msel 0.244 ring periods ahead of the ring edge and a calibration pulse of 1.020 of Icp T/2 (select deck alone on commit 8be3431, schematic).
 
 ## Model agreement after the detector moved behind the replicas
-With the detector on the replicas, model_agreement read 132.2 % at tt and 124.7 % at ss (CI run on commit bf0823a), against 26.2 and 25.0 % before. The loop runs take e[k] at the detector's inputs, and the final errors of model and transistors agree, but the transistor settling starts about 59 ps early. The model's select window and detector are fitted without the replicas' 48 to 59 ps, which is the likely cause. It has not been run apart, and a change to the model would be the fifth attempt at the row.
+With the detector on the replicas, model_agreement read 132.2 % at tt and 124.7 % at ss (CI run on commit bf0823a), against 26.2 and 25.0 % before. The loop runs take e[k] at the detector's inputs, and the final errors of model and transistors agree, but the transistor settling starts about 59 ps early. The model's select window and detector are fitted without the replicas' 48 to 59 ps, which is the likely cause. It has not been run apart, and a change to the model would be the fifth attempt at the row. Once the fit's select deck carried the replicas (commit 8be3431, made for the ff stop above), the row read 28.0, 9.4 and 40.6 % at tt, ss and ff in the CI run on commit fa190b5, so the select deck's ring without the replicas' load was the main part of the cause. What remains at tt and ff is the gain term: g on transistors 1.3 and 1.4 times the model's.
 
 ## Detector-pump bench: the reference path's first edge from the operating point
 The bench's nominal zero at vdd/2 read +6.27 ps at out_p (tt, 25 C) while the loop's settled error in the same CI run read -1.25 ps (commit bf0823a). To take the parts apart, the loop bench's main deck at tt from that CI run was run again with the multiplexer's outputs saved, and the bench's vdd/2 deck from the same run with the replicas' outputs saved. At the detector's inputs the two agree within 1 ps: the loop settles with fb_d 1.37 ps after ref_d, and the bench's line through its two comparisons reaches zero charge with fb_d 2.38 ps after ref_d. The gap lay in the bench's path from out_p to the detector's inputs, which differed between its two comparisons. The reference replica's output crossed 28.46 ps after ref_p in the first comparison and 25.15 ps in the second, and ref_d rose 47.40 and 43.10 ps after ref_p, while the loop reads 43.13 ps at every period. ref_p and ref_n had the same edges in both comparisons to 0.1 ps, and the same deck at a 0.5 ps step limit and reltol 1e-4 gave 28.50 and 25.19 ps, so neither the input nor the step made it. With one more reference pulse early in the run, the first comparison read 25.18 ps: the first comparison was the reference path's first edge from the operating point, so the line through the pair mixed two path delays. Fixed in the bench: with the core's nodes, a short reference pulse now runs at the start while the detector is held in reset, and the detector is enabled at 0.4 ns, after that pulse's ref_d has fallen. The zero at vdd/2 then reads +3.82 ps at tt, 25 C (`signoff sim signoff/mdll.toml pfdcp_nominal --corner tt`, schematic; the Nominal zero attempts give every level and corner).

@@ -72,3 +72,7 @@ The gain term is 11 to 13 %, and the shape term, which carries the first four pe
 ## Open
 
 The loop run starts the pump from rest about 12 ns before its first comparison, so its first three or four periods carry extra charge that neither the fit nor the model has. Starting the pump's balance from its operating point in the loop deck, or taking the row from later periods, is the next step, before another change to the model.
+
+## The fit's select deck with the detector's replicas
+
+Not an attempt on the row: the model fit's select deck was mended because the model bench stopped at ff (design failures, "Model fit: select run without the detector's replicas at ff", commit 8be3431). Its ring now carries the replicas' load on out_n and out_p as the core's does, so the model's select window and calibration pulse come from the ring that the loop runs. In the CI run on commit fa190b5 the row reads 28.0 % at tt (g 0.152 on transistors against 0.119 in the model, largest e[k] difference 15.1 % of the first error), 9.4 % at ss (g within 5.5 %, 9.4 %) and 40.6 % at ff (g 0.203 against 0.145, 24.1 %), against 132.2 and 124.7 % at tt and ss in the CI run on commit bf0823a. The gain term sets the figure at tt and ff. A fifth attempt waits until the whole specification is built.
