@@ -202,7 +202,9 @@ def main(seeds, ends=False):
         for level, _ in LEVELS:
             vctrl, guess = centre[level]
             run = lambda programmed: comparison(header, work, cells.name, names, vctrl, programmed, delays, level, cscale, vdd, nodes=nodes[level])
-            zeros[level] = fitted(run, guess)[0]
+            # A seed's zero can lie 10 ps or more from the nominal one, where a line through the pair around the
+            # nominal zero reaches it only by extrapolation, so the pair is taken again around it as for the nominal.
+            zeros[level] = centred(run, guess, f"seed {seed:2d}, vctrl {vctrl:.3f} V")[0]
             print(f"seed {seed:2d}, vctrl {vctrl:.3f} V: zero charge at {zeros[level]:+.3f} ps", flush=True)
         return zeros
 
