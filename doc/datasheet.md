@@ -146,6 +146,63 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.70 ps (tt), 0.74 ps (ss), 0.71 ps (ff) | model bench, estimate from the ISF and .noise |
 | Model against transistors, settling from 10 mV off, g within the pulse reach | 28.0 % (tt), 9.4 % (ss), 40.6 % (ff), at most 20 % required | loop bench, model and schematic |
 
+## Static phase sensitivity
+
+The mismatch part of row static_phase is taken apart at tt with `make sensitivity` (benches/sensitivity.py, outside CI). The target first runs the pfdcp bench's 20 seeds at -40, 25 and 125 C. At each temperature the script then takes the bench's worst vctrl and runs the bench's own comparison deck (the core's nodes, the replicas of the multiplexer and their d2s stages, and the leading reference pulse) once without mismatch and once for every device of its cells, with that device's threshold shifted by one sigma (delvtrand of 15 mV/sqrt(nfin)) and every other device nominal. The shift of the zero squared is that device's share of the zero's variance, and the shares are summed by group. Devices are shifted one at a time because a matched pair shifted together cancels, while a path shifted together overstates its share. The groups are given by rules on the instance and device names in the script, and a device that no rule names, or that two rules name, stops the run. The stimulus drivers, select inverters and tie cells of the deck carry no mismatch in the bench either, so they are not shifted.
+
+The root-sum-square of the shares must lie within 0.68 to 1.32 of the bench's 20-seed sigma at the same level, the 95 % interval of a sigma taken from 20 samples (design review DR19). The script prints both and their ratio, writes `build/sensitivity/table.md` and a `shifts.csv` for each temperature, and exits with an error when a ratio lies outside.
+
+The table below comes from the pfdcp bench (`signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 3`) and the sweep (`MDLL_SENSITIVITY_WORKERS=6`), both on commit 0c1df56, schematic netlists, as `make sensitivity` runs them. Each cell gives the group's one-sigma share, the square root of its summed variance, and its part of the total variance. The worst level was vdd/2 at -40 and 25 C and vdd - 0.2 V at 125 C.
+
+| Group | Devices | -40 C, vctrl 0.35 V | 25 C, vctrl 0.35 V | 125 C, vctrl 0.50 V |
+|---|---|---|---|---|
+| refbuf input | 4 | 1.77 ps (1 %) | 0.11 ps (0 %) | 0.09 ps (0 %) |
+| refbuf ref_n side | 12 | 3.72 ps (4 %) | 0.04 ps (0 %) | 0.04 ps (0 %) |
+| refbuf ref_p and ref_clk side | 12 | 3.27 ps (3 %) | 0.02 ps (0 %) | 0.01 ps (0 %) |
+| delay cells | 30 | 4.75 ps (6 %) | 0.14 ps (0 %) | 0.06 ps (0 %) |
+| main multiplexer | 20 | 4.47 ps (5 %) | 0.48 ps (6 %) | 0.48 ps (5 %) |
+| reference replica | 32 | 5.32 ps (8 %) | 0.27 ps (2 %) | 0.33 ps (2 %) |
+| reference d2s stage | 13 | 2.97 ps (2 %) | 0.22 ps (1 %) | 0.27 ps (2 %) |
+| ring replica | 32 | 5.89 ps (9 %) | 0.36 ps (3 %) | 0.40 ps (3 %) |
+| ring d2s stage | 13 | 3.76 ps (4 %) | 0.25 ps (2 %) | 0.28 ps (2 %) |
+| detector reference path | 8 | 3.19 ps (3 %) | 0.35 ps (3 %) | 0.38 ps (3 %) |
+| detector fb path | 8 | 2.80 ps (2 %) | 0.36 ps (3 %) | 0.37 ps (3 %) |
+| detector sel input | 2 | 1.24 ps (0 %) | 0.00 ps (0 %) | 0.00 ps (0 %) |
+| detector reference latch | 12 | 3.26 ps (3 %) | 0.67 ps (12 %) | 0.80 ps (14 %) |
+| detector fb latch | 12 | 4.17 ps (5 %) | 0.67 ps (12 %) | 0.74 ps (12 %) |
+| detector up driver | 12 | 3.21 ps (3 %) | 0.39 ps (4 %) | 0.41 ps (4 %) |
+| detector down driver | 12 | 3.41 ps (3 %) | 0.33 ps (3 %) | 0.37 ps (3 %) |
+| detector reset | 12 | 3.00 ps (2 %) | 0.04 ps (0 %) | 0.05 ps (0 %) |
+| detector near and far samplers | 54 | 7.10 ps (14 %) | 0.01 ps (0 %) | 0.01 ps (0 %) |
+| bias | 16 | 5.64 ps (9 %) | 0.76 ps (15 %) | 1.04 ps (23 %) |
+| pump bias mirrors | 19 | 4.34 ps (5 %) | 0.20 ps (1 %) | 0.29 ps (2 %) |
+| pump down source | 2 | 0.16 ps (0 %) | 0.06 ps (0 %) | 0.16 ps (1 %) |
+| pump up source | 3 | 1.20 ps (0 %) | 0.04 ps (0 %) | 0.12 ps (0 %) |
+| pump up switches | 4 | 2.12 ps (1 %) | 0.16 ps (1 %) | 0.09 ps (0 %) |
+| pump down switches | 4 | 1.85 ps (1 %) | 0.18 ps (1 %) | 0.19 ps (1 %) |
+| pump precharge | 3 | 0.00 ps (0 %) | 0.00 ps (0 %) | 0.00 ps (0 %) |
+| pump balance amplifier | 22 | 5.25 ps (7 %) | 1.09 ps (31 %) | 1.02 ps (22 %) |
+| root-sum-square | | 19.31 ps | 1.96 ps | 2.18 ps |
+| 20-seed sigma | | 4.63 ps | 2.43 ps | 2.74 ps |
+| ratio | | 4.17 | 0.81 | 0.79 |
+
+| Rank | -40 C, vctrl 0.35 V | 25 C, vctrl 0.35 V | 125 C, vctrl 0.50 V |
+|---|---|---|---|
+| 1 | bias/nn_a +3.97 ps | bias/nn_a +0.67 ps | bias/nn_a -0.92 ps |
+| 2 | bias/np_b2 +1.91 ps | pfd/nnup_q -0.51 ps | pfd/nnup_q -0.60 ps |
+| 3 | pfd/nndn_q +1.72 ps | pfd/nndn_q +0.50 ps | pfd/nndn_q +0.57 ps |
+| 4 | cp/np_push_b +1.71 ps | cp/nn_pull_b -0.38 ps | cp/nn_pull_b -0.39 ps |
+| 5 | cp/nn_la_b +1.67 ps | injmux/np_ringn -0.35 ps | pfd/nnref_keep +0.37 ps |
+| 6 | cp/np_ref +1.64 ps | cp/np_push_b +0.32 ps | pfd/nnfb_keep -0.33 ps |
+| 7 | cp/nn_in_dum +1.64 ps | cp/nn_la_b +0.30 ps | injmux/np_ringn -0.31 ps |
+| 8 | cp/nn_la_a +1.62 ps | cp/np_la_b -0.30 ps | cp/np_push_a +0.31 ps |
+
+At 25 and 125 C the root-sum-square lies at 0.81 and 0.79 of the 20-seed sigma, inside DR19's interval. The bias, the pump's balance amplifier and the detector's two latches carry 70 to 71 % of the variance there, the main multiplexer 5 to 6 %, and the two replicas with their d2s stages 8 to 9 % together. The largest single device at every temperature is bias/nn_a, which sets the pump current for up and down together, so its shift of the zero follows the nominal zero at the pair's centre. In the latches the largest devices are the 3-fin pull-downs of up_n and dn_n (pfd/nnup_q and pfd/nndn_q).
+
+At -40 C the sweep misses DR19 (ratio 4.17), and its column does not give the devices' shares. 229 of the 373 shifted decks found no operating point on the first try and ran with 1 Gohm from every node in place of 10 Gohm, while the unshifted deck ran on its first try. Those decks read the zero a median 1.24 ps later (0.56 to 3.96 ps), and the decks on the first try a median 0.00 ps (-0.49 to +0.31 ps); each of the 54 near and far sampler devices, which move the zero by 0.01 ps at 25 and 125 C, read either 0.00 or 1.24 ps. The shunts themselves move the zero by about 1.2 ps, so the -40 C column measures which try a deck took (design failures, "Sensitivity at -40 C: the operating-point try moves the zero"). The same holds for the bench's seeds at -40 C.
+
+The bench took 31.1, 20.3 and 19.6 minutes of CPU at -40, 25 and 125 C, and the sweep 408 minutes of ngspice CPU for the three temperatures (26.5, 12.4 and 20.0 s a comparison), on 6 ngspice threads, partly beside a CI run.
+
 ## Nominal zero against the loop
 
 The detector-pump bench (pfdcp_nominal) finds the skew at which a comparison's net charge over a reference period is zero. It drives the refbuf, the multiplexer and replicas of cells 2, 3, 4 and 1 with the core's loads on every switched node: the band bank on each ring node and on the multiplexer's outputs, one tap buffer on each node that the core taps, the core's wire, msel and mselb from drivers of the select counter's size, sel from the select counter's own cell (sc_sel) on tap1 and cell1's negative output, and vmon on ref_clk. No ring toggles. Each compared edge follows two ring periods of driven edges, and the cells take their own source at the level of vctrl. The banks sit on the band that the loop bench's preset search finds for N = 16 at each vctrl level and temperature, so the stages run as in a loop locked there. The bench gives the zero at out_p, where the row takes it, and also at the crossing of out_p and out_n and at the crossing of cell1's outputs, where a delay cell sees the edges.

@@ -417,3 +417,9 @@ About 2 ps of the gap to the loop remains. In the bench, cell4's out_p falls 6.9
 At ff the spur at clk_out and 20 log10(f_out × settled error) were 3.02 dB apart (CI run on commit bf0823a: -47.93 against -50.94 dBc at a settled error of -0.71 ps). The mean pattern of clk_out's 16 periods over the settled reference periods held a period 0.88 ps long halfway through the reference period, and periods 0.27 and 0.32 ps long just before the injected one. The ring's own nodes do not have them. At tap4 (out_p), tap1, tap2 and tap3 every period but the injected one lies within 0.25 ps of the others. The output buffer's delay from out_p to clk_out fell from 24.5 to 23.1 ps through each half reference period and jumped back at each reference rise and fall, where the reference source's corners set time points. The buffer's last stages switch in about 15 ps, and the loop runs step at 5 ps. A deck of the output buffer alone at ff, -40 C was driven by a 3.996 GHz sine through two inverters, so that the edges drift across the time grid. At a 5 ps step limit it read a buffer delay of 23.63 to 24.90 ps and clk_out periods of 249.86 to 250.61 ps for a 250.25 ps input. At 1 ps it read 23.06 ps and 250.25 ps throughout (deck not committed). Edge times taken from the area under each edge, in place of a straight line between samples, moved the mid-period step by less than 0.05 ps, so the buffer's computed waveform itself moves with the grid.
 
 The buffer's real delay is fixed, so the loop bench now takes the spur and the settled error at the buffer's input (tap4, the ring's out_p), and prints clk_out's figures beside them. On the waveforms of the CI run on commit bf0823a, tap4 reads -1.29, -1.66 and -1.54 ps and -46.05, -43.00 and -45.96 dBc at tt, ss and ff, 0.28, 0.57 and 1.74 dB from the formula. clk_out read -1.25, -1.50 and -0.71 ps and -46.17, -43.79 and -47.93 dBc. A step of 1 ps in the loop runs would cost about 2.5 times their CPU.
+
+## Detector-pump bench: seeds' zeros reached by extrapolation
+In the CI run on commit fa190b5, the 20 seeds' zeros at tt, -40 C, vdd/2 spread from +0.8 to +17.1 ps around a nominal zero of +4.9 ps. Each seed's zero came from one pair of comparisons 10 ps apart around the nominal zero, so a zero 12 ps away was reached only by extending the line through the pair. The nominal runs already took the pair again around a zero outside it, and now each seed does the same. The same bench at tt, -40 C (`signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40`, commit 6e77595, schematic) took seven seeds' pairs again: seed 4 moved from +17.1 to +22.1 ps and seed 9 from +16.1 to +18.7 ps at vdd/2, and the row reads 23.97 ps there against 20.47 ps before. Why a few seeds sit so far out at -40 C has not been taken apart.
+
+## Sensitivity at -40 C: the operating-point try moves the zero
+The sensitivity sweep at tt, -40 C read a root-sum-square of 19.3 ps against a 20-seed sigma of 4.6 ps (sweep on commit 0c1df56, schematic). Its shifts were bimodal. The 229 decks that found no operating point on their first try and ran with 1 Gohm from every node read the zero a median 1.24 ps later than the unshifted deck, which ran with 10 Gohm. The decks that ran on their first try read a median 0.00 ps. So the shunt, not the shifted device, set most of the -40 C shifts. The bench's seeds at -40 C take the same tries, so their spread holds the same offset. Not fixed. Every -40 C comparison would have to run on one try, or the shunt's part of the zero would have to be found and removed. The seeds' CI figures at -40 C hold the offset until then.
