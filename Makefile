@@ -6,9 +6,22 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CC ?= cc
 COUNT_CORNERS := tt ss ff
+BENCHES := ring pfdcp pfdcp_nominal pump loop model logic
+WIRE2_BENCHES ?= $(BENCHES)
+WIRE2_CORNERS ?= tt ss ff
+WIRE_RUNS := $(foreach bench,$(WIRE2_BENCHES),$(foreach corner,$(WIRE2_CORNERS),$(bench)/$(corner)))
+CROSSING_BENCHES ?= ring pfdcp_nominal pump loop model
+CROSSINGS ?= ss_cold ff_hot ss_passives_low ff_passives_high
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)/$(crossing)))
+CROSSING_ss_cold := --corner ss --at vdd=0.665 --at temp=-40
+CROSSING_ff_hot := --corner ff --at vdd=0.665 --at temp=125
+CROSSING_ss_passives_low := --corner ss --at rscale=0.8 --at cscale=0.8
+CROSSING_ff_passives_high := --corner ff --at rscale=1.2 --at cscale=1.2
+SIM_CORES ?= 1
+COMMIT = git describe --always --dirty --abbrev=7
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise sensitivity replicas
+.PHONY: all netlists osdi test junction leaves lock model check pending clean count-window $(COUNT_CORNERS:%=count-window-%) charge $(COUNT_CORNERS:%=charge-%) offset-charge $(COUNT_CORNERS:%=offset-charge-%) pump-parts $(COUNT_CORNERS:%=pump-parts-%) ring-noise sensitivity replicas wire1 $(WIRE_RUNS:%=wire1/%) wire2 $(WIRE_RUNS:%=wire2/%) crossings $(CROSSING_RUNS:%=crossings/%)
 
 all: netlists osdi
 
@@ -101,6 +114,44 @@ ring-noise: netlists osdi
 sensitivity: netlists osdi
 	-signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 3 --out build/sensitivity/pfdcp
 	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity
+
+# Every bench at tt, ss and ff with the wire loads as drawn, each run's own folder under build/wire1, not in CI.
+# From a CI run's CPU on the schematic: loop 38.6, 32.8 and 53.3 minutes at tt, ss and ff, pfdcp 21.5 to 33.5 minutes
+# at each of its two temperature ends (43 to 67 a corner), pfdcp_nominal 3.5 to 10, model 11 to 15, ring about 10,
+# pump and logic a few minutes a corner, so about 400 minutes of CPU in all, about an hour on 8 cores with make -j 8.
+# signoff sim exits with 1 when a row misses, so make goes on to the next run.
+wire1: $(WIRE_RUNS:%=wire1/%)
+
+$(WIRE_RUNS:%=wire1/%): wire1/%: netlists osdi
+	@mkdir -p build/wire1/$*
+	-signoff sim signoff/mdll.toml $(*D) --corner $(*F) --at wire=1 -j $(SIM_CORES) --out build/wire1/$*
+	$(COMMIT) > build/wire1/$*/commit
+
+# Every bench at tt, ss and ff with its wire loads doubled in place of a drawn layout, beside a fresh run at wire = 1,
+# not in CI. Both sets take about 800 minutes of CPU, about two hours on 8 cores with make -j 8; WIRE2_BENCHES and
+# WIRE2_CORNERS narrow them (the pump bench at tt alone takes about a minute). The table step fails where a run left
+# no figures.
+wire2: $(WIRE_RUNS:%=wire1/%) $(WIRE_RUNS:%=wire2/%)
+	$(PYTHON) benches/compare_runs.py --page doc/wire2.md --made-by "make wire2" --title "Wire loads doubled" \
+		--column "wire = 1" build/wire1 --column "wire = 2" build/wire2 --runs $(WIRE_RUNS)
+
+$(WIRE_RUNS:%=wire2/%): wire2/%: netlists osdi
+	@mkdir -p build/wire2/$*
+	-signoff sim signoff/mdll.toml $(*D) --corner $(*F) --at wire=2 -j $(SIM_CORES) --out build/wire2/$*
+	$(COMMIT) > build/wire2/$*/commit
+
+# The shortest bench of each block at the crossings of the supply, temperature and passive ranges, not in CI: ss
+# cold, ff hot at the low supply, and the passives at the other end from each process corner. From a CI run's CPU at
+# the corners: loop 33 to 53 minutes, model 11 to 15, ring about 10, pfdcp_nominal 3.5 to 10 and pump a few minutes a
+# run, so about 300 minutes for the 20 runs, about an hour on 8 cores with make -j 8, where the loop runs set the time.
+crossings: $(CROSSING_RUNS:%=crossings/%)
+	$(PYTHON) benches/compare_runs.py --page doc/crossings.md --made-by "make crossings" --title "Range crossings" \
+		--column "crossing" build/crossings --runs $(CROSSING_RUNS)
+
+$(CROSSING_RUNS:%=crossings/%): crossings/%: netlists osdi
+	@mkdir -p build/crossings/$*
+	-signoff sim signoff/mdll.toml $(*D) $(CROSSING_$(*F)) -j $(SIM_CORES) --out build/crossings/$*
+	$(COMMIT) > build/crossings/$*/commit
 
 pending:
 	@echo "signoff/pending:"
