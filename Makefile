@@ -103,14 +103,13 @@ ring-noise: netlists osdi
 
 # Static phase taken apart at tt, one device's threshold at a time, at -40, 25 and 125 C, not in CI. The pfdcp
 # bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to. The script then
-# takes the bench's own nominal runs at each temperature (the lock bands alone took 2.6 minutes of CPU at 25 C) and
-# one comparison for each of the 373 devices of the deck's cells and one without a shift. One comparison took 14.1 s
-# of CPU at 25 C, vdd/2, so the sweep takes about 90 minutes at 25 C and about 6 hours at the three temperatures if
-# -40 and 125 C cost 1.5 times as much as 25 C, as on the deck without the replicas, two ngspice runs at a time. The
-# bench's own CPU on this deck has not been measured. --cost stops after the nominal runs and one comparison.
-# The three temperatures of the bench run at once, two seeds each; MDLL_SENSITIVITY_WORKERS sets the comparisons of
-# the sweep at once (2 unless set). signoff sim exits with 1 when static_phase misses, which it does, so make goes on
-# to the sweep, which fails on its own where a temperature's figures are missing.
+# takes the bench's own nominal runs at each temperature and one comparison for each of the 373 devices of the deck's
+# cells and one without a shift. On commit 0c1df56 the bench took 31.1, 20.3 and 19.6 minutes of CPU at -40, 25 and
+# 125 C, and the sweep 408 minutes (26.5, 12.4 and 20.0 s a comparison), about 80 minutes of wall time on 6 workers.
+# --cost stops after the nominal runs and one comparison. The three temperatures of the bench run at once, two seeds
+# each; MDLL_SENSITIVITY_WORKERS sets the comparisons of the sweep at once (2 unless set). signoff sim exits with 1
+# when static_phase misses, which it does, so make goes on to the sweep, which fails on its own where a
+# temperature's figures are missing.
 sensitivity: netlists osdi
 	-signoff sim signoff/mdll.toml pfdcp --corner tt --at temp=-40,25,125 -j 3 --out build/sensitivity/pfdcp
 	$(PYTHON) benches/sensitivity.py --bench build/sensitivity/pfdcp --out build/sensitivity

@@ -88,7 +88,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model, a C compiler, xschem, Icarus V
 | `make junction` | Prints the drain junction that the junction rule gives a 3-fin device beside the kit's extracted INVx1 drain diffusion |
 | `make leaves` | Runs the short deck of every leaf block at tt |
 | `make model` | Fits the loop model to block runs at tt and writes `doc/plots/phase_noise_tt.png`, the phase noise estimate by source |
-| `make sensitivity` | Runs the pfdcp bench at tt at -40, 25 and 125 C, then shifts one device's threshold at a time at each temperature's worst vctrl and prints the static phase variance by group against the 20-seed sigma (about 6 hours of CPU, outside CI), the datasheet's "Static phase sensitivity" |
+| `make sensitivity` | Runs the pfdcp bench at tt at -40, 25 and 125 C, then shifts one device's threshold at a time at each temperature's worst vctrl and prints the static phase variance by group against the 20-seed sigma (about 8 hours of CPU, 71 minutes of it for the bench, outside CI), the datasheet's "Static phase sensitivity" |
 | `make count-window` | Runs one 64-period count window of the whole core with inj_en low at tt, ss and ff (about 30 to 40 minutes of CPU a corner, outside CI) and writes its table into the guide "Count window on transistors" |
 | `make wire2` | Runs every bench at tt, ss and ff with the wire loads doubled in place of a drawn layout, and again with them as drawn (`make wire1`), then writes the page "Wire loads doubled" with both figures, signoff's limit and status for each, and the change (about 800 minutes of CPU, outside CI). `WIRE2_BENCHES` and `WIRE2_CORNERS` narrow the runs |
 | `make crossings` | Runs the ring, pfdcp_nominal, pump, loop and model benches at the crossings of the specification's ranges (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with the passives at 0.8 and ff with them at 1.2) and writes the page "Range crossings" (about 300 minutes of CPU, outside CI) |
