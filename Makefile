@@ -105,7 +105,7 @@ ring-noise: netlists osdi
 # bench's 20 seeds give each temperature's worst vctrl and the sigma that the shares must add up to. The script then
 # takes the bench's own nominal runs at each temperature and one comparison for each of the 373 devices of the deck's
 # cells and one without a shift. On commit 0c1df56 the bench took 31.1, 20.3 and 19.6 minutes of CPU at -40, 25 and
-# 125 C, and the sweep 408 minutes (26.5, 12.4 and 20.0 s a comparison), about 80 minutes of wall time on 6 workers.
+# 125 C, and the sweep 408 minutes (26.5, 12.4 and 20.0 s a comparison), about 90 minutes of wall time on 6 workers beside a CI run.
 # --cost stops after the nominal runs and one comparison. The three temperatures of the bench run at once, two seeds
 # each; MDLL_SENSITIVITY_WORKERS sets the comparisons of the sweep at once (2 unless set). signoff sim exits with 1
 # when static_phase misses, which it does, so make goes on to the sweep, which fails on its own where a
