@@ -46,7 +46,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | spur_agreement (project) | at most 3 dB | 0.28 dB | 0.57 dB | 1.75 dB | loop | met |
 | power | at most 20 mW (tt) | 0.798 mW | | | loop | met |
 | model_agreement | at most 20 % | 28.0 % | 9.4 % | 40.6 % | loop | open |
-| static_phase | at most 4 ps | 20.47 ps at -40 C, 10.86 ps at 125 C | no value, 12.73 ps | 14.02 ps, 8.31 ps | pfdcp | open |
+| static_phase | at most 4 ps | 23.97 ps at -40 C, 11.54 ps at 125 C (commit 3291a5c) | no value, 13.98 ps (commit 3291a5c) | 15.43 ps, 8.60 ps (commit 3291a5c) | pfdcp | open |
 | pfdcp_nominal (project) | at most 1 ps | 4.94 ps | 6.32 ps | 4.32 ps | pfdcp_nominal | open |
 | pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
 | logic_bench | 0 failures | 1 | | | logic | open |

@@ -138,7 +138,7 @@ The specification's rows, from the whole signoff run of `.ci/run` in a fresh clo
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
 | Power at 4 GHz, tt | 0.80 mW, without the idle cycle counter's count bits | loop bench, schematic |
 | Select margin | 17.19 % (tt), 11.63 % (ss), 20.11 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 20.47 / 10.86 ps (tt), no value / 12.73 ps (ss), 14.02 / 8.31 ps (ff), at most 4 ps required; at ss, -40 C one seed's comparison found no operating point | pfdcp bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 23.97 / 11.54 ps (tt), no value / 13.98 ps (ss), 15.43 / 8.60 ps (ff), at most 4 ps required; at ss, -40 C one seed's comparison found no operating point; from the CI run on commit 3291a5c, whose bench takes each seed's pair again around a zero outside it | pfdcp bench, schematic |
 | Nominal zero of the detector and pump, worst of three vctrl and three temperatures | 4.94 ps (tt), 6.32 ps (ss), 4.32 ps (ff), each at -40 C, at most 1 ps required | pfdcp_nominal bench, schematic |
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
 | Lock time from reset, band search included | 1.95 to 1.99 µs (tt), 1.95 to 1.98 µs (ss), 1.98 to 2.01 µs (ff) | model bench, model |

@@ -124,4 +124,4 @@ Before the next change the row's mismatch was taken apart at tt with `make sensi
 
 ## The bench since the fourth attempt
 
-These are changes of the bench, not attempts. The detector moved behind the replicas of the multiplexer and the bench took the core's nodes (Nominal zero attempts). Each deck now starts with one short reference pulse while the detector is held in reset (commit 1d14f16). A seed's pair of comparisons is now taken again around its zero where that zero lies outside it (commit 6e77595). The idle-pump run falls back to 10 Gohm shunts where the transient's 1 Gohm finds no operating point (commit 75c1f73). In the CI run on commit fa190b5 the row read 20.47 / 10.86 ps at tt, no value / 12.73 ps at ss and 14.02 / 8.31 ps at ff (-40 / 125 C, schematic), and at tt, -40 C with the seeds' pairs taken again 23.97 ps (`signoff sim`, commit 6e77595). At -40 C the seeds spread more than at 25 and 125 C (sigma 4.6 to 5.6 ps at vdd/2 against 2.1 to 2.4 ps). A comparison there that needs the 1 Gohm operating-point try reads its zero about 1.2 ps later. The sensitivity sweep on the bench's own deck shows this (datasheet, Static phase sensitivity), and the cause of the far seeds has not been found. The fifth attempt, growing the devices with the largest shares at 25 and 125 C (the bias, the pump's balance amplifier and the detector's latches, 70 to 71 % of the variance), waits until the whole specification is built.
+These are changes of the bench, not attempts. The detector moved behind the replicas of the multiplexer and the bench took the core's nodes (Nominal zero attempts). Each deck now starts with one short reference pulse while the detector is held in reset (commit 1d14f16). A seed's pair of comparisons is now taken again around its zero where that zero lies outside it (commit 6e77595). The idle-pump run falls back to 10 Gohm shunts where the transient's 1 Gohm finds no operating point (commit 75c1f73). In the CI run on commit fa190b5 the row read 20.47 / 10.86 ps at tt, no value / 12.73 ps at ss and 14.02 / 8.31 ps at ff (-40 / 125 C, schematic), and with the seeds' pairs taken again 23.97 / 11.54 ps at tt, no value / 13.98 ps at ss and 15.43 / 8.60 ps at ff (CI run on commit 3291a5c). At -40 C the seeds spread more than at 25 and 125 C (sigma 4.6 to 5.6 ps at vdd/2 against 2.1 to 2.4 ps). A comparison there that needs the 1 Gohm operating-point try reads its zero about 1.2 ps later. The sensitivity sweep on the bench's own deck shows this (datasheet, Static phase sensitivity), and the cause of the far seeds has not been found. The fifth attempt, growing the devices with the largest shares at 25 and 125 C (the bias, the pump's balance amplifier and the detector's latches, 70 to 71 % of the variance), waits until the whole specification is built.
