@@ -62,7 +62,7 @@ All three faults of the circuits and logic are built. `fault_lock_count` (a lock
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
-In the CI run on commit fa190b5 the loop bench took 38.6, 32.8 and 53.3 minutes of ngspice CPU at tt, ss and ff, its ff main run 28.7 minutes, the detector-pump bench 21.5 to 33.5 minutes at each corner and temperature end, and the whole run 455 minutes of CPU and 6639 s of wall time on 8 cores, so it is far over the plan's 180 minutes of CPU and 30 minutes of wall time (pending key loop_cpu_budget; the datasheet's run-time table gives each run, and the Verification CPU attempts what was tried).
+In the CI run on commit 3291a5c the loop bench took 29.9, 25.7 and 38.5 minutes of ngspice CPU at tt, ss and ff, its ff main run 20.1 minutes, the detector-pump bench 15.9 to 27.7 minutes at each corner and temperature end, and the whole run 369 minutes of CPU and 3637 s of wall time on 8 cores, so it is far over the plan's 180 minutes of CPU and 30 minutes of wall time (pending key loop_cpu_budget; the datasheet's run-time table gives each run, and the Verification CPU attempts what was tried).
 
 The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
 

@@ -272,15 +272,15 @@ Every loop run went through on its first try. The loop bench takes its model fro
 
 In the CI run on commit bf0823a, with the detector on the replicas and the detector-pump bench on the core's nodes, the loop bench took 39.4, 35.2 and 65.2 minutes of ngspice CPU at tt, ss and ff, the detector-pump bench 21 to 34 minutes at each corner and temperature, the pfdcp_nominal bench about 11 to 12 minutes a corner, and the whole run 485 minutes of CPU and 4416 s of wall time.
 
-The CI run on commit fa190b5 took 455 minutes of CPU and 6639 s of wall time on 8 cores, its wall time under the load of a sensitivity sweep that ran beside it on six more ngspice threads. Its loop runs, several at a time:
+The CI run on commit 3291a5c took 369 minutes of CPU and 3637 s of wall time on 8 cores. Its loop runs, several at a time:
 
 | Corner | main | short12, short18 | stop_low, stop_high | Loop bench |
 |---|---|---|---|---|
-| tt | 21.1 min (24.3 s a period) | 4.4, 5.4 min | 3.8, 3.9 min | 38.6 min |
-| ss | 17.8 min (20.5 s a period) | 3.5, 4.9 min | 3.3, 3.3 min | 32.8 min |
-| ff | 28.7 min (33.1 s a period) | 7.7, 7.3 min | 4.7, 4.9 min | 53.3 min |
+| tt | 16.0 min (18.5 s a period) | 3.7, 4.5 min | 2.8, 2.9 min | 29.9 min |
+| ss | 13.8 min (15.9 s a period) | 3.0, 4.0 min | 2.5, 2.4 min | 25.7 min |
+| ff | 20.1 min (23.2 s a period) | 5.8, 5.5 min | 3.6, 3.5 min | 38.5 min |
 
-The ff main run is over the 20 minutes budgeted here and 1.3 minutes under the 30-minute cap. The detector-pump bench took 21.5 to 33.5 minutes of CPU at each corner and temperature (ss, -40 C stopped at one seed), the pfdcp_nominal bench 3.5 minutes at tt and none at ss and ff, whose nominal runs it read from the detector-pump bench (mdll/shared.py), and fault_reference_gate 7.0 to 11.5 minutes a corner. The whole run is far over the plan's budget (pending key loop_cpu_budget, Verification CPU attempts).
+The detector-pump bench took 15.9 to 27.7 minutes of CPU at each corner and temperature (ss, -40 C stopped at one seed), the pfdcp_nominal bench 2.8 minutes at tt and none at ss and ff, whose nominal runs it read from the detector-pump bench (mdll/shared.py), fault_reference_gate 6.4 to 10.3 minutes a corner, and the model fit 12.0, 9.3 and 9.4 minutes at tt, ss and ff. The CI run on commit fa190b5, the same decks but for the seeds' pairs, took 455 minutes of CPU and its main runs 24.3, 20.5 and 33.1 s a period, because a sensitivity sweep ran beside it on six more threads. The whole run is far over the plan's budget (pending key loop_cpu_budget, Verification CPU attempts).
 
 ## Block figures
 
