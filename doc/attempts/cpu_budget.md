@@ -20,4 +20,4 @@ The detector then moved behind the replicas of the multiplexer (110 devices in e
 
 The detector-pump bench (static_phase) and the nominal-zero bench (pfdcp_nominal) both took the lock bands and the nominal zero at each corner's temperature ends from the same decks, about 3.5 to 5 minutes of CPU at each temperature (731, 644 and 681 s for the nominal-zero bench's three, two and two temperatures at tt, ss and ff on commit b87c499). The first bench to need them now makes them and the other reads its figures (mdll/shared.py, build/shared_runs). This saves six such runs in a whole signoff run, about 25 minutes of CPU. The result of the whole CI run is below.
 
-The CI run on commit fa190b5 took 455 minutes of CPU, against 485 on commit bf0823a, with a sensitivity sweep beside it on six more threads, and the CI run on commit 3291a5c, alone on the machine, 369 minutes and 3637 s of wall time. The nominal-zero bench took 208 s of CPU at tt, for its 25 C runs alone, and none at ss and ff, against 662, 560 and 648 s in the run on commit bf0823a. In that run the detector-pump bench took 15.9 to 27.7 minutes at each corner and temperature end and the loop bench 29.9, 25.7 and 38.5 minutes at tt, ss and ff, so the two take about 200 of the 369 minutes. The row stays unmet. Within the plan's 180 minutes, the detector-pump bench on the core's nodes, 20 seeds at six corners and temperatures, would need fewer devices a deck or a shorter deck, and the loop bench the plan's 25 minutes a corner; neither has been tried. Four attempts are recorded, so a fifth waits until the whole specification is built.
+The CI run on commit fa190b5 took 455 minutes of CPU, against 485 on commit bf0823a, with a sensitivity sweep beside it on six more threads, and the CI run on commit 3291a5c, alone on the machine, 369 minutes and 3637 s of wall time. The nominal-zero bench took 208 s of CPU at tt, for its 25 C runs alone, and none at ss and ff, against 662, 560 and 648 s in the run on commit bf0823a. In that run the detector-pump bench took 15.9 to 27.7 minutes at each corner and temperature end and the loop bench 29.9, 25.7 and 38.5 minutes at tt, ss and ff, so the two take about 220 of the 369 minutes, the ss, -40 C run that stopped at one seed included. The row stays unmet. Within the plan's 180 minutes, the detector-pump bench on the core's nodes, 20 seeds at six corners and temperatures, would need fewer devices a deck or a shorter deck, and the loop bench the plan's 25 minutes a corner; neither has been tried. Four attempts are recorded, so a fifth waits until the whole specification is built.
