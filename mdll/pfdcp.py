@@ -497,20 +497,13 @@ def leakage(header, folder, cells, names, vctrl, name, shunt=None):
         ".end",
     ]
     text = "\n".join(lines) + "\n"
-    if shunt:
-        try:
-            log = spice.run(text.replace("SHUNT\n", f".option rshunt={1 / shunt:.0e}\n"), folder, name, nice=spice.YIELD)
-        except spice.SimulationFailed:
-            # At tt, -40 C seed 16's pump found no operating point with 1 Gohm from every node (NaN on every node) and
-            # found one with 10 Gohm. The current then lacks the difference of the two shunts on vctrl, 0.18 to 0.45 nA
-            # at 0.2 V to vdd - 0.2 V, at most about 0.2 ps of zero over the idle part of a reference period.
-            print(f"{name}: no operating point with the transient's shunt, taken again with 10 Gohm from every node", flush=True)
-            log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt", nice=spice.YIELD)
-        return leak_of(log, name)
+    first = f".option rshunt={1 / shunt:.0e}\n" if shunt else ""
     try:
-        log = spice.run(text.replace("SHUNT\n", ""), folder, name, nice=spice.YIELD)
+        log = spice.run(text.replace("SHUNT\n", first), folder, name, nice=spice.YIELD)
     except spice.SimulationFailed:
-        # Some seeds at -40 C need shunts as well, which add about -0.22 nA (0.1 ps at 8 uA) at 25 and 125 C.
+        # Some seeds at -40 C find no operating point without shunts, and tt, -40 C seed 16 none with 1 Gohm (NaN on
+        # every node), so the run goes again with 10 Gohm. Against no shunt that adds about -0.22 nA (0.1 ps at 8 uA)
+        # at 25 and 125 C, and against 1 Gohm it lacks 0.18 to 0.45 nA on vctrl, at most about 0.2 ps of zero.
         print(f"{name}: no operating point, taken again with 10 Gohm from every node", flush=True)
         log = spice.run(text.replace("SHUNT\n", ".option rshunt=1e10\n"), folder, f"{name}_shunt", nice=spice.YIELD)
     return leak_of(log, name)
