@@ -15,6 +15,10 @@ def table_lines(text):
     return [line for line in text.splitlines() if line.startswith("| ")]
 
 
+def rows_with(text, marker):
+    return [line for line in table_lines(text) if marker in line]
+
+
 def make_page(tmp_path, folders, names, columns=COLUMNS):
     target = tmp_path / "page.md"
     code = compare_runs.tabulate(target, "Wire loads doubled", "make wire2", columns, folders, names)
@@ -51,7 +55,7 @@ def test_pump_pair_gives_each_temperature_its_own_change(tmp_path):
 def test_swapped_columns_swap_the_change(tmp_path):
     code, text = make_page(tmp_path, [CASES / "wire2", CASES / "wire1"], ["pump/tt"])
     assert code == 0
-    hot = [line for line in table_lines(text) if "| pump_match | tt temp=125 |" in line]
+    hot = rows_with(text, "| pump_match | tt temp=125 |")
     assert len(hot) == 1 and hot[0].endswith("| +0.122 |")
 
 
@@ -59,11 +63,11 @@ def test_row_at_one_setting_only_is_reported(tmp_path):
     print("range_high is in the wire = 1 run and absent from the wire = 2 run")
     code, text = make_page(tmp_path, [CASES / "wire1", CASES / "wire2"], ["ring/tt"])
     assert code == 1
-    high = [line for line in table_lines(text) if "| range_high |" in line]
+    high = rows_with(text, "| range_high |")
     assert len(high) == 1
     assert "| 4.71 | met on the schematic | none | row absent from this run |" in high[0]
     assert "no figure in " in high[0] and "wire2/ring/tt" in high[0]
-    low = [line for line in table_lines(text) if "| range_low |" in line]
+    low = rows_with(text, "| range_low |")
     assert len(low) == 1 and low[0].endswith("| +0.03 |")
 
 
@@ -71,7 +75,7 @@ def test_missing_values_fail_with_a_plain_line(tmp_path):
     print("a run folder with table.md and no values.csv")
     code, text = make_page(tmp_path, [CASES / "wire1", CASES / "missing"], ["pump/tt"])
     assert code == 1
-    failed = [line for line in table_lines(text) if "run failed: no values.csv in" in line]
+    failed = rows_with(text, "run failed: no values.csv in")
     assert len(failed) == 1
     print("the readable run's figures stay in the table")
     assert any("| 0.699 | met on the schematic | none | not read |" in line for line in table_lines(text))
