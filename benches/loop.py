@@ -51,6 +51,14 @@ def margin(run, waves, vdd, start=None):
     return measure.sel_margin(select, after_restart(run, inputs), run.ring_period)
 
 
+def held(run, waves, vdd):
+    """up and dn pulses from the restart on that outlast a ring period. A select window is half a ring period wide,
+    so such a pulse is a comparison that no window ended, a latch set by an edge that the window did not bracket."""
+    start = after_restart(run, waves["time"])[0]
+    return sum(measure.held_pulses(waves["time"], waves[f"v(xcore.{name})"], vdd / 2, run.ring_period, start)
+               for name in ("up", "dn"))
+
+
 def miscounts(run, waves, vdd):
     reference = after_restart(run, edges(waves, "xcore.ref_p", vdd))
     return measure.count_errors(reference, edges(waves, "clk_out", vdd), run.n)
@@ -156,11 +164,19 @@ def output_figures(waves, node, vdd, reference, n, start, stop):
 def locked_run(named, results, vdd, folder):
     """Lock, count, spur, power and select margin from the main run and the two short runs."""
     main_run, waves = named["main"], results["main"]
-    windows, errors = ring_errors(main_run, waves, vdd)
-    locked, final = measure.settled(errors, TOLERANCE, SETTLED)
     counted = sum(miscounts(named[name], results[name], vdd) for name in ("main", "short12", "short18"))
-    plot(folder / "lock_transient.png", main_run, waves, windows, errors)
-    print(f"main: final error {final * 1e12:.3f} ps, last errors " + " ".join(f"{value * 1e12:.2f}" for value in errors[-5:]))
+    held_pulses = {name: held(named[name], results[name], vdd) for name in ("main", "short12", "short18")}
+    print("pulses longer than a ring period from the restart on: " + ", ".join(f"{name} {count}" for name, count in held_pulses.items()))
+
+    # A window without its one ring edge means that the windows have left the ring's Nth edge, so the run is unlocked
+    try:
+        windows, errors = ring_errors(main_run, waves, vdd)
+        locked, final = measure.settled(errors, TOLERANCE, SETTLED)
+        plot(folder / "lock_transient.png", main_run, waves, windows, errors)
+        print(f"main: final error {final * 1e12:.3f} ps, last errors " + " ".join(f"{value * 1e12:.2f}" for value in errors[-5:]))
+    except measure.MeasurementFailed as failure:
+        locked = False
+        print(f"main: not locked, the ring errors cannot be read: {failure}")
 
     # Spur, settled error at the output and power over the settled periods. Both are taken at the output buffer's
     # input (tap4, the ring's out_p). The buffer's last stages switch in about 15 ps, so at the runs' 5 ps step its
@@ -171,17 +187,28 @@ def locked_run(named, results, vdd, folder):
     reference = after_restart(main_run, edges(waves, "xcore.ref_p", vdd))
     settle_start = reference[-SETTLED - 1]
     settle_stop = reference[-1]
+    figures = {"locked": int(locked and counted == 0), "count_errors": counted, "held_pulses": sum(held_pulses.values())}
     for node in ("clk_out", OUTPUT):
-        spur, settled_error, formula = output_figures(waves, node, vdd, reference, main_run.n, settle_start, settle_stop)
+        try:
+            spur, settled_error, formula = output_figures(waves, node, vdd, reference, main_run.n, settle_start, settle_stop)
+        except measure.MeasurementFailed as failure:
+            print(f"main: no spur or settled error at {node}: {failure}")
+            continue
         print(f"main: injected period at {node} {settled_error * 1e12:+.3f} ps against the ring's own, "
               f"first sideband by 20 log10(f_out x error) {formula:.2f} dBc, measured {spur:.2f} dBc")
+        if node == OUTPUT:
+            figures |= {"spur_dbc": f"{spur:.3f}", "settled_error_ps": f"{settled_error * 1e12:.3f}",
+                        "spur_formula_gap_db": f"{abs(spur - formula):.3f}"}
     power = measure.mean_power(waves["time"], waves["i(vdd)"], vdd, settle_start, settle_stop)
+    figures["power_mw"] = f"{power * 1e3:.4f}"
 
     # Select margin over the runs from the align step
-    least = min([margin(main_run, waves, vdd, settle_start)] + [margin(named[name], results[name], vdd) for name in ("short12", "short18")])
-    return {"locked": int(locked and counted == 0), "count_errors": counted, "sel_margin_pct": f"{least:.3f}",
-            "spur_dbc": f"{spur:.3f}", "power_mw": f"{power * 1e3:.4f}",
-            "settled_error_ps": f"{settled_error * 1e12:.3f}", "spur_formula_gap_db": f"{abs(spur - formula):.3f}"}
+    try:
+        least = min([margin(main_run, waves, vdd, settle_start)] + [margin(named[name], results[name], vdd) for name in ("short12", "short18")])
+        figures["sel_margin_pct"] = f"{least:.3f}"
+    except measure.MeasurementFailed as failure:
+        print(f"no select margin: {failure}")
+    return figures
 
 
 def model_agreement(run, waves, header, netlist, folder, vdd):

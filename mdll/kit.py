@@ -11,6 +11,7 @@ from mdll import spice
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 CELL_LIBRARY = PDK / "netlist" / "asap7sc7p5t_28_L.sp"
+CELL_SCHEMATICS = PDK / "netlist" / "asap7sc7p5t_28_L.cdl"
 # The kit's BSIM-CMG behind a bound on the Newton iterate, built by make osdi (osdi/bsimcmg_bounded.c)
 BOUNDED_MODEL = ROOT / "build" / "osdi" / "bsimcmg_bounded.osdi"
 
@@ -59,6 +60,37 @@ def cell(name):
     parts = [text[: re.search(r"(?im)^\.ends\b.*$", text).end()] for text in parts]
     text = re.sub(r"(?m)^M", "NM", "\n".join(parts))
     return re.sub(r"(?im)^(NM\S*\s.*?)\s+W=\S+", r"\1", text) + "\n"
+
+
+@cache
+def _schematics():
+    text = CELL_SCHEMATICS.read_text(errors="replace")
+    return {match[1].lower(): match for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+(.*?)\n(.*?)^\.ends\b", text)}
+
+
+def schematic_cell(name):
+    """A kit cell's schematic from the library's CDL, as the project's leaves are simulated: transistor lines start
+    with N, carry the junction rule's geometry and no W, and every net inside the cell carries 0.15 fF of wire.
+
+    The ports follow the CDL, whose order differs from the extracted netlist's.
+    """
+    found = _schematics().get(name.lower())
+    if found is None:
+        raise spice.SimulationFailed(f"the kit's {CELL_SCHEMATICS.name} has no cell {name}")
+    ports = found[2].split()
+    lines, nets = [f".subckt {found[1]} {' '.join(ports)}"], set()
+    for line in found[3].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        fins = re.search(r"(?i)\bnfin=(\d+)", line)
+        if not words[0].upper().startswith("M") or len(words) < 6 or fins is None:
+            raise spice.SimulationFailed(f"{name}: a line of the kit's schematic is not a transistor with fins: {line}")
+        lines.append(f"N{words[0]} {' '.join(words[1:6])} l=20n nfin={fins[1]} {junctions(int(fins[1]))}")
+        nets.update(words[1:5])
+    inside = sorted(net for net in nets - set(ports))
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire*cscale}}" for net in inside]
+    return "\n".join(lines + [f".ends {found[1]}"]) + "\n"
 
 
 def cells_used(text):

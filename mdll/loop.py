@@ -25,6 +25,13 @@ STEPS_PER_CYCLE = 50
 # control. The default, 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never
 # shortened on the fastest nodes.
 FINE_CHARGE = 3e-17
+# Logic of the align step: a source's delay after a reference source edge where no flip-flop stands in, its edge,
+# and the logic's reset, released before the first reference edge
+SUPPLY_RAMP = 100e-12
+LOGIC_DELAY = 100e-12
+LOGIC_EDGE = 20e-12
+LOGIC_RESET = 0.5e-9
+LOGIC_CELLS = ["DFFASRHQNx1_ASAP7_75t_L", "NOR2x1_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 # Frequency step of one band code, near enough at every corner to start a search from a band found at another vctrl
 BAND_STEP = 0.05
 CELLS = ["refbuf", "injmux", "delay_cell", "d2s", "band_bank", "tspc_dff", "pfd", "cp", "bias", "vmon", "outbuf"]
@@ -35,7 +42,7 @@ RING_REPLICA = ["Xreplica vdd 0 out_n out_p 0 vdd 0 vdd replica_p replica_n injm
                 "Xreplica_bank 0 replica_p replica_n b0 b1 b2 b3 b4 b5 band_bank",
                 "Cw_replica_p replica_p 0 {0.5f*wire*cscale}", "Cw_replica_n replica_n 0 {0.5f*wire*cscale}"]
 PROBES = ["xcore.ref_p", "xcore.ref_n", "xcore.out_p", "xcore.out_n", "xcore.msel", "xcore.sel", "clk_out", "ref_clk",
-          "xcore.vctrl", "xcore.ref_d", "xcore.fb_d"]
+          "xcore.vctrl", "xcore.ref_d", "xcore.fb_d", "xcore.up", "xcore.dn", "pfd_en", "align"]
 
 
 @dataclasses.dataclass
@@ -94,11 +101,46 @@ def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
+def align_times():
+    """Source times of the align step: inj_en after edge k, align after the falling edge that follows, and the compare
+    flip-flop's input between edge k and edge k + 1, on which the flip-flop raises pfd_en."""
+    edge = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD
+    return {"inject": edge + LOGIC_DELAY, "align": edge + REF_PERIOD / 2 + LOGIC_DELAY, "compare_d": edge + REF_PERIOD / 4}
+
+
+def logic_lines(run):
+    """inj_en, align and pfd_en as the logic drives them.
+
+    The sequencer raises inject on reference edge k and compare on edge k + 1, the edge that ends align and restarts
+    the ring, so pfd_en follows ref_clk by a flip-flop's clock-to-output and the AND with restart_n. That path is
+    built from the kit's cells on the core's ref_clk, from their schematics as the project's leaves are simulated:
+    with the extracted cells a run at ss took 2.5 times the CPU a period. inj_en and the start of align meet no
+    edge that the detector or the select counter takes, so sources stand in for their flip-flops, LOGIC_DELAY after
+    the source's edge.
+    """
+    if not run.inject:
+        return [f"V{name} {name}_source 0 PWL(0 0)" for name in ("inj_en", "align", "pfd_en")] + \
+               [f"R{name} {name}_source {name} 1k" for name in ("inj_en", "align", "pfd_en")]
+    times = align_times()
+
+    def rising(name, time, start=0):
+        points = f"0 0 {SUPPLY_RAMP:.1e} {{{start}*vdd}} {time:.6e} {{{start}*vdd}} {time + LOGIC_EDGE:.6e} {{{1 - start}*vdd}}"
+        return [f"V{name} {name}_source 0 PWL({points})", f"R{name} {name}_source {name} 1k"]
+
+    lines = rising("inj_en", times["inject"]) + rising("align_fall_n", times["align"], start=1)
+    lines += rising("compare_d", times["compare_d"]) + rising("logic_rst_n", LOGIC_RESET)
+    lines += ["Xcompare ref_clk compare_d compare_n logic_rst_n vdd vdd 0 DFFASRHQNx1_ASAP7_75t_L",
+              "Xpfd_en compare_n 0 vdd 0 pfd_en NOR2x1_ASAP7_75t_L",
+              "Xcompare_q compare_n vdd 0 compare INVx1_ASAP7_75t_L",
+              "Xalign align_fall_n compare vdd 0 align NOR2x1_ASAP7_75t_L",
+              "Cw_compare_n compare_n 0 {0.15f*wire*cscale}", "Cw_compare compare 0 {0.15f*wire*cscale}",
+              "Cw_pfd_en pfd_en 0 {0.5f*wire*cscale}", "Cw_align align 0 {0.5f*wire*cscale}"]
+    return lines + ["", *[kit.schematic_cell(name) for name in LOGIC_CELLS]]
+
+
 def deck(run, header, netlist, levels, vdd, max_step=None, charge=None):
-    """One closed-loop run: align on the second reference period, injection from then on, detector a period later."""
-    align_on = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD + REF_PERIOD / 2 + 0.1e-9
-    align_off = FIRST_EDGE + (ALIGN_PERIOD + 1) * REF_PERIOD + 25e-12 + REF_EDGE / 2
-    pfd_on = align_on + REF_PERIOD
+    """One closed-loop run: the align step on edge k = ALIGN_PERIOD, the restart on the next edge, injection and the
+    detector from then on."""
     n1, n0 = n_code(run.n)
     bands = [(run.band >> bit) & 1 for bit in range(6)]
     trims = [(run.trim >> bit) & 1 for bit in range(4)]
@@ -106,27 +148,18 @@ def deck(run, header, netlist, levels, vdd, max_step=None, charge=None):
     static |= {f"b{bit}": value for bit, value in enumerate(bands)} | {f"t{bit}": value for bit, value in enumerate(trims)}
     lines = [f"* loop run {run.name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{level}"' for level in levels]
-    # The supply and the codes rise from 0 over 100 ps, as at power-up, and reach their levels long before the
+    # The supply and the codes rise from 0 over SUPPLY_RAMP, as at power-up, and reach their levels long before the
     # first reference edge
-    ramp = 100e-12
+    ramp = SUPPLY_RAMP
     lines += ["", "* Supply and reference", f"Vdd vdd 0 PWL(0 0 {ramp:.1e} {{vdd}})",
               f"Vref ref_source 0 PWL({reference_pwl(run, vdd)})",
               "Rref ref_source ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}"]
 
-    # Drive the codes and modes through a source resistance
-    lines += ["", "* Codes and modes"]
+    # Drive the codes through a source resistance
+    lines += ["", "* Codes"]
     for name, value in static.items():
         lines += [f"V{name} {name}_source 0 PWL(0 0 {ramp:.1e} {{{value}*vdd}})", f"R{name} {name}_source {name} 1k"]
-    edge = 20e-12
-    timed = {"align": [(align_on, 1), (align_off, 0)] if run.inject else [],
-             "inj_en": [(align_on, 1)] if run.inject else [],
-             "pfd_en": [(pfd_on, 1)] if run.inject else []}
-    for name, changes in timed.items():
-        points, level = ["0 0"], 0
-        for time, value in changes:
-            points += [f"{time:.6e} {{{level}*vdd}}", f"{time + edge:.6e} {{{value}*vdd}}"]
-            level = value
-        lines += [f"V{name} {name}_source 0 PWL({' '.join(points)})", f"R{name} {name}_source {name} 1k"]
+    lines += ["", "* Modes from the logic", *logic_lines(run)]
 
     # Core and load
     ports = ["vdd", "0", "ref_in", "rst_n", "n0", "n1", *[f"b{bit}" for bit in range(6)], *[f"t{bit}" for bit in range(4)],

@@ -320,6 +320,34 @@ def stall(edges, period, limit=2.0, start=None, stop=None):
     return bool(numpy.any(numpy.diff(points) > limit * period))
 
 
+def held_pulses(time, value, level, longest, start=None):
+    """High pulses of value, by its crossings of level, that last longer than longest.
+
+    Only pulses that rise at or after start count (default: all). A pulse still high at the end of
+    the run lasts to the last sample, and one high from the first sample is taken from there, so a
+    latch that never clears is counted however the run ends.
+    """
+    time = _series(time, "time", least=2, increasing="loose")
+    value = _series(value, "value", least=2)
+    if len(value) != len(time):
+        raise MeasurementFailed(f"{len(value)} samples against {len(time)} time points")
+    level = _number(level, "level")
+    longest = _number(longest, "longest")
+
+    # pair each rise with the next fall
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if value[0] >= level:
+        rises = numpy.concatenate([[time[0]], rises])
+    if start is not None:
+        rises = rises[rises >= _number(start, "start", positive=False)]
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        widths.append((after[0] if len(after) else time[-1]) - rise)
+    return int(numpy.count_nonzero(numpy.asarray(widths) > longest))
+
+
 def mean_power(time, current, volts, start, stop):
     """Mean power that a supply delivers from start to stop, in watts for seconds, amperes and volts.
 

@@ -48,6 +48,40 @@ def test_deck_ramps_the_supply_and_sets_the_step():
     assert not re.search(r"(?m)^Vstart ", text)
 
 
+def test_deck_drives_pfd_en_from_a_kit_flip_flop_on_ref_clk():
+    print("pfd_en and align's release come from a kit flip-flop on ref_clk, whose input rises between edge k and k + 1")
+    run = loop.Run("case", 16, 14, 1, 0.35, 2)
+    text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
+    assert re.search(r"(?m)^Xcompare ref_clk compare_d compare_n logic_rst_n vdd vdd 0 DFFASRHQNx1_ASAP7_75t_L$", text)
+    assert re.search(r"(?m)^Xpfd_en compare_n 0 vdd 0 pfd_en NOR2x1_ASAP7_75t_L$", text)
+    assert re.search(r"(?m)^Xcompare_q compare_n vdd 0 compare INVx1_ASAP7_75t_L$", text)
+    assert re.search(r"(?m)^Xalign align_fall_n compare vdd 0 align NOR2x1_ASAP7_75t_L$", text)
+    # each cell's ports in the CDL's order, as the instances take them
+    for name, ports in zip(loop.LOGIC_CELLS, ("CLK D QN RESETn SETn VDD VSS", "A B VDD VSS Y", "A VDD VSS Y")):
+        assert re.search(rf"(?m)^\.subckt {name} {ports}$", text)
+    assert not re.search(r"(?m)^Vpfd_en ", text)
+
+    # the flip-flop's input rises after edge k and well ahead of edge k + 1
+    edge = loop.FIRST_EDGE + loop.ALIGN_PERIOD * loop.REF_PERIOD
+    times = loop.align_times()
+    assert edge + loop.REF_EDGE < times["compare_d"] < edge + loop.REF_PERIOD / 2
+    assert edge < times["inject"] < edge + loop.REF_PERIOD / 2
+    assert edge + loop.REF_PERIOD / 2 < times["align"] < edge + loop.REF_PERIOD
+    source = re.search(r"(?m)^Vcompare_d compare_d_source 0 PWL\((.*)\)$", text)[1].split()
+    assert float(source[-4]) == pytest.approx(times["compare_d"]) and source[-1] == "{1*vdd}"
+    source = re.search(r"(?m)^Valign_fall_n align_fall_n_source 0 PWL\((.*)\)$", text)[1].split()
+    assert source[3] == "{1*vdd}" and float(source[-4]) == pytest.approx(times["align"]) and source[-1] == "{0*vdd}"
+
+
+def test_deck_without_injection_holds_the_modes_low():
+    print("a run without injection ties inj_en, align and pfd_en low and carries no logic cells")
+    run = loop.Run("case", 16, 14, 1, 0.35, 2, inject=False)
+    text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
+    for name in ("inj_en", "align", "pfd_en"):
+        assert re.search(rf"(?m)^V{name} {name}_source 0 PWL\(0 0\)$", text)
+    assert "DFFASRHQNx1" not in text
+
+
 def test_step_limit_follows_the_ring_period():
     print("N = 12 and 18 take 6.67 and 4.44 ps, and a given limit overrides")
     for n, step in ((12, 6.6667e-12), (18, 4.4444e-12)):

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from mdll.measure import (MeasurementFailed, count_errors, crossings, frequency, injected_error, mean_power, phase_errors,
-                          sel_margin, settled, sidebands, skew_at_zero, spur_dbc, stall, window_errors)
+from mdll.measure import (MeasurementFailed, count_errors, crossings, frequency, held_pulses, injected_error, mean_power,
+                          phase_errors, sel_margin, settled, sidebands, skew_at_zero, spur_dbc, stall, window_errors)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_OUT = 4e9
@@ -574,3 +574,49 @@ def test_injected_error_fails_on_short_or_garbled_edges():
         injected_error(numpy.delete(edges, 40), reference, 16, 2)
     with pytest.raises(MeasurementFailed):
         injected_error(edges, reference, 1, 2)
+
+
+def pulses(spans, stop=5000 * PS, step=PS, edge=10 * PS, high=0.7):
+    """A waveform that is high over each (start, end) span, with linear edges, sampled every step."""
+    time = numpy.arange(0.0, stop, step)
+    value = numpy.zeros_like(time)
+    for start, end in spans:
+        value += high * (numpy.clip((time - start) / edge + 0.5, 0, 1) - numpy.clip((time - end) / edge + 0.5, 0, 1))
+    return time, value
+
+
+def test_held_pulses_count_only_the_long_ones():
+    print("pulses of 20, 200 and 3900 ps against 250 ps: one held; against 100 ps: two; against 4 ns: none")
+    time, value = pulses([(100 * PS, 120 * PS), (500 * PS, 700 * PS), (1000 * PS, 4900 * PS)])
+    assert held_pulses(time, value, 0.35, 250 * PS) == 1
+    assert held_pulses(time, value, 0.35, 100 * PS) == 2
+    assert held_pulses(time, value, 0.35, 4000 * PS) == 0
+    print("a 200 ps pulse is held against 199 ps and not against 201 ps")
+    assert held_pulses(time, value, 0.35, 199 * PS, start=400 * PS) == 2
+    assert held_pulses(time, value, 0.35, 201 * PS, start=400 * PS) == 1
+
+
+def test_held_pulses_count_a_latch_that_never_clears():
+    print("a pulse still high at the end and one high from the first sample both count")
+    time, value = pulses([(3000 * PS, 6000 * PS)])
+    assert held_pulses(time, value, 0.35, 1000 * PS) == 1
+    time, value = pulses([(-1000 * PS, 1500 * PS)])
+    assert held_pulses(time, value, 0.35, 1000 * PS) == 1
+    assert held_pulses(time, value, 0.35, 1000 * PS, start=100 * PS) == 0
+
+
+def test_held_pulses_start_leaves_out_earlier_rises():
+    print("a long pulse before start is left out, one after it counts")
+    time, value = pulses([(100 * PS, 2000 * PS), (2500 * PS, 4800 * PS)])
+    assert held_pulses(time, value, 0.35, 1000 * PS) == 2
+    assert held_pulses(time, value, 0.35, 1000 * PS, start=2000 * PS) == 1
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards", "length", "level", "longest"])
+def test_held_pulses_fail_on_garbled_input(case):
+    time, value = pulses([(100 * PS, 400 * PS)])
+    arguments = {"short": (time[:1], value[:1], 0.35, PS), "nan": (time, numpy.r_[value[:-1], numpy.nan], 0.35, PS),
+                 "backwards": (time[::-1], value, 0.35, PS), "length": (time, value[:-1], 0.35, PS),
+                 "level": (time, value, "half", PS), "longest": (time, value, 0.35, 0.0)}[case]
+    with pytest.raises(MeasurementFailed):
+        held_pulses(*arguments)

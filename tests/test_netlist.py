@@ -73,3 +73,33 @@ def test_junction_check_catches_a_bare_device():
     assert len(_geometry_errors(bare)) == 4
     assert len(_geometry_errors(double)) == 1
     assert _geometry_errors([f"Nn1 d g 0 0 nmos_lvt l=20n nfin=3 {kit.junctions(3)}"]) == []
+
+
+def test_kit_schematic_cell_takes_the_cdl_with_the_junction_rule():
+    print("the kit's INVx1 and NOR2x1 from the CDL: ports in its order, fins, junctions, wire on the inner net")
+    inverter = kit.schematic_cell("INVx1_ASAP7_75t_L")
+    assert inverter.splitlines()[0] == ".subckt INVx1_ASAP7_75t_L A VDD VSS Y"
+    devices = _device_lines(inverter)
+    assert len(devices) == 2 and _geometry_errors(devices) == []
+    assert sorted(line.split()[5] for line in devices) == ["nmos_lvt", "pmos_lvt"]
+    assert all("nfin=3" in line and " w=" not in line.lower() for line in devices)
+    assert "Cw_" not in inverter
+    gate = kit.schematic_cell("NOR2x1_ASAP7_75t_L")
+    assert gate.splitlines()[0] == ".subckt NOR2x1_ASAP7_75t_L A B VDD VSS Y"
+    assert len(_device_lines(gate)) == 4 and _geometry_errors(_device_lines(gate)) == []
+    assert [line.split()[1] for line in gate.splitlines() if line.startswith("Cw_")] == ["net16"]
+
+
+def test_kit_schematic_cell_fails_on_a_missing_or_garbled_cell(monkeypatch, tmp_path):
+    print("a cell that the kit lacks, and a CDL whose cell holds a line that is not a transistor with fins")
+    with pytest.raises(SimulationFailed):
+        kit.schematic_cell("NOKIT_INV")
+    garbled = tmp_path / "cells.cdl"
+    garbled.write_text(".SUBCKT INV A VDD VSS Y\nMM0 Y A VSS VSS nmos_lvt w=81n l=20n\nR1 A Y 1k\n.ENDS\n")
+    monkeypatch.setattr(kit, "CELL_SCHEMATICS", garbled)
+    kit._schematics.cache_clear()
+    try:
+        with pytest.raises(SimulationFailed):
+            kit.schematic_cell("INV")
+    finally:
+        kit._schematics.cache_clear()
