@@ -52,6 +52,7 @@ RULES = (
     ("pfd", r"n[pn](dn_(pass|out|p|cross)|dnb_(out|cross))", "detector down driver"),
     ("pfd", r"n[pn](rst_[a-z]|c2|c3)", "detector reset"),
     ("pfd", r"n[pn](first_[a-z]|d\d|en_n|near_\w+|far_\w+)", "detector near and far samplers"),
+    ("pfd", r"n[pn]lat_\w+", "detector enable latch"),
     ("cp", r"np_(src|cas|trim)", "pump up source"),
     ("cp", r"nn_(src|cas)", "pump down source"),
     ("cp", r"n[pn]_t\d|np_(ref|base|diode|tb|cdio|ccopy)|nn_(bias|copy|tb|ccopy|cdio)", "pump bias mirrors"),

@@ -287,3 +287,8 @@ The fourth build met lock, lock time, jitter and power at every corner, but no d
      - serious
      - Withdrawn. A single missing reference edge still costs a relock, which the logic handles, and a saturating detector of the right sign, with sel timed through the edges' path and t_far + 10 ps of window on each side, is later work, because a naive bound stalls the settling.
      - None until that work. The logic bench's reference-loss cases cover the relock.
+   * - DR31
+     - pfd_en and align, released a flip-flop's delay after the restart edge, set the reference latch inside a window and lost the count's first edge.
+     - serious
+     - pfd_en latched while sel is low, count released by ref_clk.
+     - Row held_comparison, loop bench.

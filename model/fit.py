@@ -365,7 +365,7 @@ def select_deck(header, netlist, vdd, band, vctrl):
              "Rinj inj_source inj_en 1k",
              "Xrefbuf vdd 0 ref_in ref_p ref_n ref_clk refbuf",
              "Xring vdd 0 vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring",
-             "Xsel vdd 0 vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter",
+             "Xsel vdd 0 vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align ref_clk sel msel mselb div sel_counter",
              "* the detector's replicas on ref_p/ref_n and out_n/out_p, as in the core; without them the ring ran 2 % fast at ff",
              "Xinputs vdd 0 ref_p ref_n out_p out_n b0 b1 b2 b3 b4 b5 ref_d fb_d pfd_inputs",
              *[f"Xload_{node} vdd {node} tap_load" for node in ("tap3", "tap4", "sel", "ref_clk", "ref_d", "fb_d")],

@@ -11,7 +11,7 @@ Xrefbuf vdd vss ref_in ref_p ref_n ref_clk refbuf
 * Ring and its counters, each tap taken by exactly one tap buffer (tap1, tap1b and tap2 select counter,
 * tap3 cycle counter, tap4 output buffer); out_n and out_p also drive the ring replica of the multiplexer
 Xring vdd vss vctrl ref_p ref_n msel mselb out_p out_n tap1 tap2 tap3 tap4 tap1b b0 b1 b2 b3 b4 b5 ring
-Xsel vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter
+Xsel vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align ref_clk sel msel mselb div sel_counter
 Xcycle vdd vss tap3 cnt_en cnt_rst_n count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 cycle_counter
 Xout vdd vss tap4 clk_out outbuf
 

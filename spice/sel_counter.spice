@@ -319,16 +319,20 @@ Cq q 0 {0.15f*wire*cscale}
 Cqb qb 0 {0.15f*wire*cscale}
 .ends
 
-.subckt sel_counter vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div
+.subckt sel_counter vdd vss vctrl b0 b1 b2 b3 b4 b5 tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align ref_clk sel msel mselb div
 
 * Tap2 buffer and the full-rate clock, rising with tap2; tap1 and tap1b are buffered inside sc_select,
 * tap3 and tap4 stay unloaded
 Xtb2 vdd vss tap2 t2b sc_inv2
 Xck vdd vss t2b ck sc_inv3
 
-* Reset, also while align is high, so the count restarts with the ring
+* Reset, also while align is high and ref_clk low, so that the restart edge itself releases the count, about 70 ps
+* ahead of the ring's first ck edge. The logic lets align fall a flip-flop's delay after that edge: released by
+* align, the count at tt left reset 7 ps ahead of that ck edge, and the toggle missed the edge.
 Xalb vdd vss align alb sc_inv2
-Xrst vdd vss alb rst_n rst sc_nand2
+Xrcb vdd vss ref_clk rcb sc_inv2
+Xhold vdd vss rcb align holdb sc_nand2
+Xrst vdd vss holdb rst_n rst sc_nand2
 
 * Divide by 2, then a half-rate twisted-ring count of M = N/2 = 6 to 9 on the falling t; its first stage is div
 Xt vdd vss ck rst t sc_toggle
@@ -397,6 +401,8 @@ Cw17 enab 0 {0.5f*wire*cscale}
 Cw18 ena 0 {0.5f*wire*cscale}
 Cw25 selb 0 {0.5f*wire*cscale}
 Cw26 rstb 0 {0.5f*wire*cscale}
+Cw27 rcb 0 {0.5f*wire*cscale}
+Cw28 holdb 0 {0.5f*wire*cscale}
 Cw20 wsb 0 {0.5f*wire*cscale}
 Cw21 ws 0 {0.5f*wire*cscale}
 Cw22 gb 0 {0.5f*wire*cscale}

@@ -254,13 +254,14 @@ def select_case(corner, ring, n, folder):
     stop_low = start + (2 + injected) * reference + 0.6 * reference
     stop = stop_low + 1.5 * reference
     code = (n - 12) // 2
+    # ref_p stands in for ref_clk, which the stand-in reference buffer does not make
     body = (level_source("rstn", "rst_n", [(0, 0), (1e-9, 1)], vdd)
             + level_source("n0", "n0", [(0, code & 1)], vdd)
             + level_source("n1", "n1", [(0, code >> 1)], vdd)
             + level_source("inj", "inj_en", [(0, 0), (align_on, 1)], vdd)
             + level_source("align", "align", [(0, 0), (align_on, 1), (align_off, 0)], vdd)
             + reference_source(vdd, reference, 20, start, stop_low)
-            + f"Xsc vdd 0 vctrl {BANDS} tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align sel msel mselb div sel_counter\n"
+            + f"Xsc vdd 0 vctrl {BANDS} tap1 tap2 tap3 tap4 tap1b rst_n n0 n1 inj_en align ref_p sel msel mselb div sel_counter\n"
             + "Xl3 vdd 0 tap3 l3 sr_tap\nXl4 vdd 0 tap4 l4 sr_tap\n"
             + "Xlsel vdd 0 sel lsel sr_tap\nXldiv vdd 0 div ldiv sr_tap\n"
             + "Cwsel sel 0 {0.5f*wire*cscale}\nCwdiv div 0 {0.5f*wire*cscale}\n")

@@ -6,7 +6,7 @@ astable-fabric-mdll multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to cl
 
 The ring (an injection multiplexer and four delay cells) runs at N times the reference. The select counter opens a window half a ring period wide around every Nth rising edge of the ring, and in that window the multiplexer passes the reference instead of the ring, so the reference edge replaces the ring edge. The detector compares the ring's own Nth edge at the multiplexer input with the reference inside the same window, and the charge pump moves vctrl on the 1 pF control capacitor so that the two edges meet. The loop's error obeys e[k+1] = (1 - g) e[k] with g = Kvco Icp / (C_ctrl f_out f_ref), and the pump trim holds g between 0.05 and 0.14.
 
-Injection starts with an align step. On a falling reference edge the multiplexer is forced to the reference, which is low, so the ring stops. The next rising reference edge restarts the ring and releases the select counter, so every later window brackets the reference edge. If the reference stops low, the select window releases itself through a sixth replica delay stage, 0.61 to 0.65 of a ring period after msel rises at tt, ss and ff, so the ring never stops for long. The logic's watchdog then clears injection, the detector and lock, and the start-up sequence runs again when the reference returns.
+Injection starts with an align step. On a falling reference edge the multiplexer is forced to the reference, which is low, so the ring stops. The next rising reference edge restarts the ring and releases the select counter, so every later window brackets the reference edge. The logic raises pfd_en on that same edge, and the detector takes it once the window of the align step has closed, so its first comparison is on the following reference edge. If the reference stops low, the select window releases itself through a sixth replica delay stage, 0.61 to 0.65 of a ring period after msel rises at tt, ss and ff, so the ring never stops for long. The logic's watchdog then clears injection, the detector and lock, and the start-up sequence runs again when the reference returns.
 
 ## Ports of the core
 
@@ -19,8 +19,8 @@ Injection starts with an align step. On a falling reference edge the multiplexer
 | b0 … b5 | in | band code, higher code is a lower frequency |
 | t0 … t3 | in | pump trim, Icp = 6 µA + 2 µA × code |
 | inj_en | in | injection enable, retimed on a ring tap |
-| align | in | align step, asserted on a falling reference edge and released on the next rising one |
-| pfd_en | in | detector enable |
+| align | in | align step, asserted on a falling reference edge and released after the next rising one, whose ref_clk edge releases the select counter |
+| pfd_en | in | detector enable, taken while sel is low |
 | cal_up, cal_dn | in | forced pump pulses as wide as the select window |
 | cnt_en, cnt_rst_n | in | cycle counter enable (retimed on whole ring periods) and clear |
 | pre | in | presets vctrl to vpre (vdd/2) |
@@ -43,7 +43,7 @@ The control logic (SystemVerilog, top `mdll_logic`) runs on ref_clk, and its ref
 | Band search | six 16-period counts, pre high, injection off | 126 | 0.50 µs |
 | Gain calibration | 64-period count, 16 cal_up pulses, 64-period count, trim search | 169 | 0.68 µs |
 | Acquisition | cal_up or cal_dn pulses, then a 64-period check | pulses + 68 | 0.27 µs and 4 ns a pulse |
-| Align | align and inj_en, then pfd_en one period later | 1 | 4 ns |
+| Align | inj_en on a rising reference edge, align from the next falling edge to the rising edge after it, pfd_en on that rising edge | 1 | 4 ns |
 | Lock count | 64 consecutive near periods | 65 | 0.26 µs |
 
 A write to nsel, band_preset or trim_preset while enabled turns inj_en, pfd_en and lock off on the edge that takes it, and a vmon trip in MDLL mode drops lock. Either restarts the sequence at the preset step and clears any count window in progress, and the core takes the written setting at the end of that step. A band search that ends outside its target, a saturated trim or two missed acquisitions set cal_fail, and injection and lock then stay off. The watchdog is armed from the start of the gain calibration until cal_fail or a restart. If 2 divided periods pass with no reference edge, it clears inj_en, pfd_en, the cal pulses and lock, and the sequence restarts when the reference returns.
@@ -103,9 +103,9 @@ Writes take effect on the next ref_clk rising edge, and a written nsel, band pre
 | Detector inputs (pfd_inputs) | SPICE above injmux, band_bank and d2s | Two injmux instances with msel tied, one on ref_p/ref_n and one on the ring's out_n/out_p, each output on a band bank at the ring's band code and a d2s stage, whose outputs ref_d and fb_d drive the detector |
 | Delay cell (delay_cell) | xschem leaf | Pseudo-differential inverter with ratioless cross-coupled nMOS and pMOS pairs, nMOS footer on vctrl beside a bypass, fins chosen by the gm/ID tool |
 | Four-stage ring with band bank (ring) | SPICE above leaves | injmux and four delay cells, a 6-bit binary switched-capacitor bank (band_bank) on all five ring nodes, feedback crossed |
-| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. sel from the tap1b rise to the tap1 rise inside the window, delayed by six inverters so that it brackets the detector's fb_d (sc_sel). Align and its restart flag |
+| TSPC select counter (sel_counter) | SPICE above tspc_dff and delay_cell | Divide-by-2 on tap2 with a keeper on its output while the clock is low, then a half-rate twisted-ring counter with NOR feedback for odd lengths, window decoded one clock early. msel rises from a tap1 rise half a ring period earlier through five replica delay cells with their own band banks on the ring's band and vctrl, and falls on the tap1 rise after the injected edge. A sixth replica stage releases a window whose ring has stopped. sel from the tap1b rise to the tap1 rise inside the window, delayed by six inverters so that it brackets the detector's fb_d (sc_sel). Align, its restart flag, and a reset held while align is high and ref_clk low |
 | Cycle counter (cycle_counter) | SPICE above tspc_dff | 10-bit ripple count of ring periods on tap3 with static toggle stages, enable retimed on the falling tap edge |
-| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far from a four-stage gate delay line started by the earlier output, each taken by a master-slave latch one gate after the reset rises, about 21 and 31 ps at tt |
+| Phase-frequency detector (pfd) | xschem leaf | Two pulse-set latches with an nMOS reset, set through matched three-pMOS gates (the fb gate opened by sel, its copy on the reference side tied on); up and down through AOI gates that add the cal pulses inside sel, with complements held together by 3+3-fin cross pairs; near and far from a four-stage gate delay line started by the earlier output, each taken by a master-slave latch one gate after the reset rises, about 21 and 31 ps at tt; pfd_en through a latch that is open only while sel is low |
 | Charge pump (cp) | xschem leaf | One up and one down source, each under a cascode biased from a diode at six (up) or eight (down) times its current density, with steering switches on the cascodes' drains (up: 10-fin pMOS and 4-fin nMOS halves, down: 8-fin nMOS and 5-fin pMOS halves), binary trim legs in the down source's bias mirror, a rail-to-rail balance amplifier (128-fin inputs, Cadj = 4 pF) that trims half of the up source until the dummy node sits at vctrl, preset T-switch, C_ctrl = 1 pF |
 | Bias generator (bias) | xschem leaf | Constant-gm reference with an ideal 7.5 kΩ resistor, start-up kick and enable; vpre from a divider |
 | vctrl monitor (vmon) | xschem leaf | nMOS and pMOS StrongARM comparators on ref_clk against a 2:3:2 divider, set-reset latches |

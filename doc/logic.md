@@ -23,7 +23,7 @@ After rst_n is released, the sequence runs by itself. The table gives each step'
 | Band search | six 16-period counts, pre high, injection off | 126 | 0.50 µs |
 | Gain calibration | 64-period count, 16 cal_up pulses, 64-period count, trim search | 169 | 0.68 µs |
 | Acquisition | cal_up or cal_dn pulses, then a 64-period check | pulses + 68 | 0.27 µs and 4 ns a pulse |
-| Align | align and inj_en, then pfd_en one period later | 1 | 4 ns |
+| Align | inj_en on a rising reference edge, align from the next falling edge to the rising edge after it, pfd_en on that rising edge | 1 | 4 ns |
 | Lock count | 64 consecutive near periods, seen through two synchroniser flops | 67 | 0.27 µs |
 
 Each count clears the cycle counter for one period (cnt_rst_n low), holds cnt_en high for exactly 16 or 64 periods, and reads count one period after cnt_en falls, so the ripple counter has settled. At the target frequency a 16-period window counts 16·N and a 64-period window counts 64·N ring periods.
@@ -44,7 +44,7 @@ The second count gives the frequency error E = count − 64·N. One pulse at tri
 
 ### Align and lock
 
-In the align period the logic raises inj_en and asserts align from the falling reference edge to the next rising one. The ring stops on the low reference and restarts with the select counter on the rising edge. pfd_en follows one period later. The lock detector counts only while pfd_en is high, and it takes near and far through two synchroniser flops, so it sees each comparison two periods late. lock rises after 64 consecutive near periods and falls after 4 consecutive far periods. A period that is not near clears the near count, so lock never rises on scattered near periods.
+In the align period the logic raises inj_en on a rising reference edge and asserts align from the next falling edge to the rising edge after it. The ring stops on the low reference and restarts on that rising edge, and the same ref_clk edge releases the select counter, so align may fall up to half a reference period later. The logic raises pfd_en on the restart edge too, a flip-flop's delay after it. The detector takes pfd_en only while sel is low, so it is enabled when the window of the align step closes and makes its first comparison on the next reference edge, whatever the logic's output delay within that period. The lock detector counts only while pfd_en is high, and it takes near and far through two synchroniser flops, so it sees each comparison two periods late. lock rises after 64 consecutive near periods and falls after 4 consecutive far periods. A period that is not near clears the near count, so lock never rises on scattered near periods.
 
 ## Ports
 
