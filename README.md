@@ -39,6 +39,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | lock_typical | locked = 1 | 1 | | | loop | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
+| held_comparison (project) | 0 | 0 | 0 | 0 | loop | met |
 | sel_margin | at least 20 % | 17.19 % | 11.63 % | 20.11 % | loop | open |
 | ref_loss | 0 | 0 | 0 | 0 | loop | met |
 | spur | at most -35 dBc | -46.1 dBc | -43.0 dBc | -46.0 dBc | loop | met |
@@ -54,7 +55,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner. Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at the output buffer's input is -1.29, -1.66 and -1.54 ps at tt, ss and ff (at clk_out -1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). The spur and the settled error are taken at the buffer's input, because at the loop runs' 5 ps step the buffer's computed delay follows the time grid's phase and left a 0.9 ps period at mid reference period in clk_out at ff (design failures). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement reads 28.0, 9.4 and 40.6 % at tt, ss and ff, against 132 and 125 % at tt and ss before the model fit's select deck took the detector's replicas. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner with the logic's timing of the align step. inj_en rises 100 ps after a reference edge and align 100 ps after the falling edge that follows, and pfd_en and the end of align come from the kit's DFFASRHQNx1, NOR2x1 and INVx1 (their schematics from the library's CDL) on the core's ref_clk, so pfd_en rises a flip-flop's delay after the edge that restarts the ring. The detector takes pfd_en only while sel is low, and the restart edge on ref_clk releases the select counter, so neither depends on that delay (design failures, "Align step: the detector enabled on the edge that restarts the ring"). Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at the output buffer's input is -1.29, -1.66 and -1.54 ps at tt, ss and ff (at clk_out -1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). The spur and the settled error are taken at the buffer's input, because at the loop runs' 5 ps step the buffer's computed delay follows the time grid's phase and left a 0.9 ps period at mid reference period in clk_out at ff (design failures). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement reads 28.0, 9.4 and 40.6 % at tt, ss and ff, against 132 and 125 % at tt and ss before the model fit's select deck took the detector's replicas. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
 The detector's near and far windows come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs. A calibration pulse is now timed from the tap1b rise to the tap1 rise and carries 1.01 to 1.03 of Icp T/2 (0.75 to 0.77 when sel opened on tap1's slow fall), so the gain calibration reads the held current's gain. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock points it reaches 6.7 MHz at tt and 9.6 MHz at ss, because a comparison carries 1.2 to 2.0 times the held current's charge per ps (the detector's later pulse is cut short; three attempts recorded). The logic bench's temperature ramp keeps g within 0.05 to 0.14 at every probe but fails on 2 locked periods with an error beyond 4.45 ps, which follows the pump's drift.
 
