@@ -21,7 +21,7 @@ A four-stage pseudo-differential ring runs at N times the reference. Every Nth r
 
 Every transistor figure comes from schematic netlists (no block is drawn on ASAP7), with transistors in ngspice. Model figures come from the edge-by-edge model fitted to block runs of those netlists at the same corner, with the logic in Icarus. Rows marked open are listed in `signoff/pending` with their reasons.
 
-Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-25, on commit fa190b5 (SIGNOFF OPEN: every failing item is on the pending list). Every device carries junction geometry by the rule in the datasheet, the loop runs load the bounded model and take 50 steps a ring cycle, and the model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers.
+Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/mdll.toml`, 2026-12-25, on commit c41d427 (SIGNOFF OPEN: every failing item is on the pending list). Every device carries junction geometry by the rule in the datasheet, the loop runs load the bounded model and take 50 steps a ring cycle, and the model is fitted at the corner and at -40 and 125 C. Random jitter is an estimate from the ISF and .noise through the model's transfers.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | band_center_high | at least 4.68 GHz | 7.287 GHz | 5.123 GHz | 10.25 GHz | ring | met |
 | drift_tracking (project) | at least 0 % | 42.7 % | 49.4 % | 12.8 % | ring | met |
 | gain_spread (project) | at most 1.3 | 4.89 | 3.63 | 6.68 | ring | open |
-| bandwidth | 2 to 6 MHz | 0.18 to 6.71 MHz | 0.15 to 9.60 MHz | 0.59 to 7.95 MHz | model | open |
+| bandwidth | 2 to 6 MHz | 0.18 to 6.71 MHz | 0.15 to 9.51 MHz | 0.59 to 7.95 MHz | model | open |
 | lock_time | at most 4 µs | 1.95 to 1.99 µs | 1.95 to 1.98 µs | 1.98 to 2.01 µs | model | met |
 | jitter (estimate) | at most 4 ps | 0.70 ps | 0.74 ps | 0.71 ps | model | met |
 | jitter_stretch (estimate) | at most 3 ps | 0.70 ps | 0.74 ps | 0.71 ps | model | met |
@@ -40,30 +40,30 @@ Run: `.ci/run` in a fresh clone with an empty HOME, whole `signoff run signoff/m
 | lock_corners | locked = 1 | 1 | 1 | 1 | loop | met |
 | edge_count | 0 | 0 | 0 | 0 | loop | met |
 | held_comparison (project) | 0 | 0 | 0 | 0 | loop | met |
-| sel_margin | at least 20 % | 17.19 % | 11.63 % | 20.11 % | loop | open |
+| sel_margin | at least 20 % | 17.20 % | 11.62 % | 20.12 % | loop | open |
 | ref_loss | 0 | 0 | 0 | 0 | loop | met |
-| spur | at most -35 dBc | -46.1 dBc | -43.0 dBc | -46.0 dBc | loop | met |
-| settled_error (project) | -4 to 4 ps | -1.29 ps | -1.66 ps | -1.54 ps | loop | met |
-| spur_agreement (project) | at most 3 dB | 0.28 dB | 0.57 dB | 1.75 dB | loop | met |
+| spur | at most -35 dBc | -45.9 dBc | -43.1 dBc | -46.2 dBc | loop | met |
+| settled_error (project) | -4 to 4 ps | -1.30 ps | -1.64 ps | -1.51 ps | loop | met |
+| spur_agreement (project) | at most 3 dB | 0.26 dB | 0.57 dB | 1.80 dB | loop | met |
 | power | at most 20 mW (tt) | 0.798 mW | | | loop | met |
-| model_agreement | at most 20 % | 28.0 % | 9.4 % | 40.6 % | loop | open |
-| static_phase | at most 4 ps | 23.97 ps at -40 C, 11.54 ps at 125 C (commit 3291a5c) | no value, 13.98 ps (commit 3291a5c) | 15.43 ps, 8.60 ps (commit 3291a5c) | pfdcp | open |
-| pfdcp_nominal (project) | at most 1 ps | 4.94 ps | 6.32 ps | 4.32 ps | pfdcp_nominal | open |
+| model_agreement | at most 20 % | 28.0 % | 9.6 % | 31.3 % | loop | open |
+| static_phase | at most 4 ps | no value at -40 C, 6.08 ps at 125 C | 36.61 ps, 7.69 ps | 14.92 ps, 5.00 ps | pfdcp | open |
+| pfdcp_nominal (project) | at most 1 ps | 6.07 ps | 6.32 ps | 4.31 ps | pfdcp_nominal | open |
 | pump_match (project) | at most 4 % | 0.70 % at -40 C, 3.03 % at 125 C | 1.11 %, 2.63 % | 1.61 %, 3.79 % | pump | met |
 | logic_bench | 0 failures | 1 | | | logic | open |
 | lock_flag | 0 early locks | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | flow_routed, flow_setup, flow_hold | flow rows | not built | | | flow | open |
 
-The transistor loop locks at every corner with the logic's timing of the align step. inj_en rises 100 ps after a reference edge and align 100 ps after the falling edge that follows, and pfd_en and the end of align come from the kit's DFFASRHQNx1, NOR2x1 and INVx1 (their schematics from the library's CDL) on the core's ref_clk, so pfd_en rises a flip-flop's delay after the edge that restarts the ring. The detector takes pfd_en only while sel is low, and the restart edge on ref_clk releases the select counter, so neither depends on that delay (design failures, "Align step: the detector enabled on the edge that restarts the ring"). Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at the output buffer's input is -1.29, -1.66 and -1.54 ps at tt, ss and ff (at clk_out -1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). The spur and the settled error are taken at the buffer's input, because at the loop runs' 5 ps step the buffer's computed delay follows the time grid's phase and left a 0.9 ps period at mid reference period in clk_out at ff (design failures). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement reads 28.0, 9.4 and 40.6 % at tt, ss and ff, against 132 and 125 % at tt and ss before the model fit's select deck took the detector's replicas. The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
+The transistor loop locks at every corner with the logic's timing of the align step. inj_en rises 100 ps after a reference edge and align 100 ps after the falling edge that follows, and pfd_en and the end of align come from the kit's DFFASRHQNx1, NOR2x1 and INVx1 (their schematics from the library's CDL) on the core's ref_clk, so pfd_en rises a flip-flop's delay after the edge that restarts the ring. The detector takes pfd_en only while sel is low, and the restart edge on ref_clk releases the select counter, so neither depends on that delay (design failures, "Align step: the detector enabled on the edge that restarts the ring"). Started with the align step from preset codes and 10 mV off its lock point, it settles within 2 ps for its last 20 periods and counts N edges in every period of the N = 16, 12 and 18 runs. The detector compares the reference and ring edges as they leave two replicas of the multiplexer, each on a band bank and a differential-to-single-ended stage (the guide "Detector inputs"), so it sees the multiplexer's ring path slow with vctrl and band, and the settled error at the output buffer's input is -1.30, -1.64 and -1.51 ps at tt, ss and ff (at clk_out -1.84, +5.67 and -5.47 ps with the detector ahead of the multiplexer). The spur and the settled error are taken at the buffer's input, because at the loop runs' 5 ps step the buffer's computed delay follows the time grid's phase and left a 0.9 ps period at mid reference period in clk_out at ff (design failures). sel is delayed by six gates behind its latch, so that it brackets the replica's edge. Every loop run goes through on its first try at 50 steps a ring cycle, and clk_out keeps running after the reference stops at every corner. model_agreement reads 28.0, 9.6 and 31.3 % at tt, ss and ff, against 132 and 125 % at tt and ss before the model fit's select deck took the detector's replicas. The static phase at tt, -40 C has no value, because one seed's comparison found no operating point in any try, and the -40 C zeros move by about 1 ps with the try on which a deck finds its operating point (design failures). The power figure leaves out the cycle counter's ten count bits, which the loop runs hold idle (cnt_en low).
 
-The detector's near and far windows come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs. A calibration pulse is now timed from the tap1b rise to the tap1 rise and carries 1.01 to 1.03 of Icp T/2 (0.75 to 0.77 when sel opened on tap1's slow fall), so the gain calibration reads the held current's gain. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock points it reaches 6.7 MHz at tt and 9.6 MHz at ss, because a comparison carries 1.2 to 2.0 times the held current's charge per ps (the detector's later pulse is cut short; three attempts recorded). The logic bench's temperature ramp keeps g within 0.05 to 0.14 at every probe but fails on 2 locked periods with an error beyond 4.45 ps, which follows the pump's drift.
+The detector's near and far windows come from a delay line of gates and are centred on zero skew, so every cold start locks within about 2 µs. A calibration pulse is now timed from the tap1b rise to the tap1 rise and carries 1.01 to 1.03 of Icp T/2 (0.75 to 0.77 when sel opened on tap1's slow fall), so the gain calibration reads the held current's gain. The bandwidth is taken for each N at its lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C. It misses near the trip points because the oscillator gain falls there (gain_spread), and at the lock points it reaches 6.7 MHz at tt and 9.5 MHz at ss, because a comparison carries 1.2 to 2.0 times the held current's charge per ps (the detector's later pulse is cut short; three attempts recorded). The logic bench's temperature ramp keeps g within 0.05 to 0.14 at every probe but fails on 2 locked periods with an error beyond 4.45 ps, which follows the pump's drift.
 
-All three faults of the circuits and logic are built. `fault_lock_count` (a lock detector that does not clear its near count on a miss) is caught by row lock_flag in the CI run on commit fa190b5, because with calibration pulses of Icp T/2 the logic bench's reference step loses lock and relocks. `fault_control_cap` (C_ctrl entered as 10 pF) is caught by row lock_time in the same run, because the gain calibration then fails and no cold start locks. `fault_reference_gate` (the detector's reference set path without its matching gate) is listed as open, because its row pfdcp_nominal misses without the fault.
+All three faults of the circuits and logic are built. `fault_lock_count` (a lock detector that does not clear its near count on a miss) is caught by row lock_flag in the CI run on commit c41d427, because with calibration pulses of Icp T/2 the logic bench's reference step loses lock and relocks. `fault_control_cap` (C_ctrl entered as 10 pF) is caught by row lock_time in the same run, because the gain calibration then fails and no cold start locks. `fault_reference_gate` (the detector's reference set path without its matching gate) is listed as open, because its row pfdcp_nominal misses without the fault.
 
 The count-window run of design review DR3 (`make count-window`, outside CI) keeps msel low through a 64-period window with inj_en low, and its count equals the ring's own edges in the run, but against the free-running ring deck it misses one count by up to 2.5 (the guide "Count window on transistors").
 
-In the CI run on commit 3291a5c the loop bench took 29.9, 25.7 and 38.5 minutes of ngspice CPU at tt, ss and ff, its ff main run 20.1 minutes, the detector-pump bench 15.9 to 27.7 minutes at each corner and temperature end, and the whole run 369 minutes of CPU and 3637 s of wall time on 8 cores, so it is far over the plan's 180 minutes of CPU and 30 minutes of wall time (pending key loop_cpu_budget; the datasheet's run-time table gives each run, and the Verification CPU attempts what was tried).
+In the CI run on commit c41d427 the loop bench took 36.0, 32.1 and 46.0 minutes of ngspice CPU at tt, ss and ff, its ff main run 22.7 minutes, the detector-pump bench 16.7 to 35.1 minutes at each corner and temperature end, and the whole run 385 minutes of CPU and 3714 s of wall time on 8 cores, so it is far over the plan's 180 minutes of CPU and 30 minutes of wall time (pending key loop_cpu_budget; the datasheet's run-time table gives each run, and the Verification CPU attempts what was tried).
 
 The logic's mode changes were repaired: a restart clears the count window, nsel, band and trim reach the core only from the sequencer's copies, a register write clears injection, the detector and lock on the same edge, near, far, vlow and vhigh are synchronised, and the reference watchdog counts reference edges in Gray code, sampled on div's falling edge and armed from the gain calibration. The logic bench's 14 mode-change cases, seven of which failed on the logic before the repair, pass against the model, and the logic guide gives each case. The jitter estimate's arithmetic has known-answer tests, the settled error takes the injected period from the reference edges, and the detector's pulse reach is fitted (the design review's third reading lists these cases).
 

@@ -126,25 +126,26 @@ At tt a 3-fin drain then carries 52 aF at 0 V and 47 aF at vdd/2, against 47.5 a
 
 ## Performance
 
-The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-25 on commit fa190b5 (SIGNOFF OPEN: every item that fails is in the pending list; schematic netlists with junction geometry, the detector on the replicas of the multiplexer, sel delayed behind them, calibration pulses of Icp T/2, and the detector-pump bench with a leading reference pulse). Transistor figures are from schematic netlists. Model figures are from the loop model fitted to schematic runs.
+The specification's rows, from the whole signoff run of `.ci/run` in a fresh clone of 2026-12-25 on commit c41d427 (SIGNOFF OPEN: every item that fails is in the pending list; schematic netlists with junction geometry, the detector on the replicas of the multiplexer, sel delayed behind them, calibration pulses of Icp T/2, the detector-pump bench with a leading reference pulse, and the loop runs' align step timed by the logic's flip-flop on ref_clk). Transistor figures are from schematic netlists. Model figures are from the loop model fitted to schematic runs.
 
 | Figure | Value | Source |
 |---|---|---|
 | Band centres at vctrl = vdd/2, slowest to fastest | 1.57 to 7.29 GHz (tt), 0.96 to 5.12 GHz (ss), 2.70 to 10.25 GHz (ff) | ring bench, schematic |
 | Least overlap of adjacent bands across 3.0 to 4.5 GHz | 84.0 % (ss) | ring bench, schematic |
-| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period | loop bench, schematic |
-| Settled error, injected period at the output buffer's input (tap4) less the ring's own | -1.29 ps (tt), -1.66 ps (ss), -1.54 ps (ff), -4 to 4 ps required; at clk_out -1.25, -1.50 and -0.71 ps, which the 5 ps step moves at ff (design failures, "Spur agreement at ff: the output buffer at a 5 ps step") | loop bench, schematic |
-| Reference spur at 4 GHz, at tap4 | -46.1 dBc (tt), -43.0 dBc (ss), -46.0 dBc (ff), at most -35 dBc required; against 20 log10(f_out x error) 0.28, 0.57 and 1.75 dB apart, at most 3 dB required | loop bench, schematic |
+| Closed loop at N = 16 | locked at tt, ss and ff, N edges every period, with pfd_en from a kit flip-flop on the edge that restarts the ring | loop bench, schematic |
+| up or dn pulses longer than a ring period from the restart on, N = 16, 12 and 18 | none at tt, ss and ff | loop bench, schematic |
+| Settled error, injected period at the output buffer's input (tap4) less the ring's own | -1.30 ps (tt), -1.64 ps (ss), -1.51 ps (ff), -4 to 4 ps required; at clk_out -1.26, -1.49 and -0.76 ps, which the 5 ps step moves at ff (design failures, "Spur agreement at ff: the output buffer at a 5 ps step") | loop bench, schematic |
+| Reference spur at 4 GHz, at tap4 | -45.9 dBc (tt), -43.1 dBc (ss), -46.2 dBc (ff), at most -35 dBc required; against 20 log10(f_out x error) 0.26, 0.57 and 1.80 dB apart, at most 3 dB required | loop bench, schematic |
 | Reference lost, stopped low or high | clk_out keeps running at tt, ss and ff | loop bench, schematic |
 | Power at 4 GHz, tt | 0.80 mW, without the idle cycle counter's count bits | loop bench, schematic |
-| Select margin | 17.19 % (tt), 11.63 % (ss), 20.11 % (ff), at least 20 % required | loop bench, schematic |
-| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | 23.97 / 11.54 ps (tt), no value / 13.98 ps (ss), 15.43 / 8.60 ps (ff), at most 4 ps required; at ss, -40 C one seed's comparison found no operating point; from the CI run on commit 3291a5c, whose bench takes each seed's pair again around a zero outside it | pfdcp bench, schematic |
-| Nominal zero of the detector and pump, worst of three vctrl and three temperatures | 4.94 ps (tt), 6.32 ps (ss), 4.32 ps (ff), each at -40 C, at most 1 ps required | pfdcp_nominal bench, schematic |
+| Select margin | 17.20 % (tt), 11.62 % (ss), 20.12 % (ff), at least 20 % required | loop bench, schematic |
+| Static phase error, abs(mean) + 3 sigma over 20 seeds, -40 / 125 C | no value / 6.08 ps (tt), 36.61 / 7.69 ps (ss), 14.92 / 5.00 ps (ff), at most 4 ps required; at tt, -40 C one seed's comparison found no operating point in any try | pfdcp bench, schematic |
+| Nominal zero of the detector and pump, worst of three vctrl and three temperatures | 6.07 ps (tt), 6.32 ps (ss), 4.31 ps (ff), each at -40 C, at most 1 ps required | pfdcp_nominal bench, schematic |
 | Pump up/down match, abs(mean) + 3 sigma over 20 seeds, worst of codes 0 and 15 and three vctrl, -40 / 125 C | 0.70 / 3.03 % (tt), 1.11 / 2.63 % (ss), 1.61 / 3.79 % (ff), at most 4 % required | pump bench, schematic |
 | Lock time from reset, band search included | 1.95 to 1.99 µs (tt), 1.95 to 1.98 µs (ss), 1.98 to 2.01 µs (ff) | model bench, model |
-| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.18 to 6.71 MHz (tt, 23 of 36 outside), 0.15 to 9.60 MHz (ss, 20 of 24 outside), 0.59 to 7.95 MHz (ff, 20 of 24 outside) | model bench, model |
+| Tracking bandwidth at each N's lock vctrl and 5 mV inside the fitted vmon trips, at the corner's temperature and at -40 and 125 C, 2 to 6 MHz required | 0.18 to 6.71 MHz (tt, 23 of 36 outside), 0.15 to 9.51 MHz (ss, 20 of 24 outside), 0.59 to 7.95 MHz (ff, 20 of 24 outside) | model bench, model |
 | Random jitter at N = 16, 10 kHz to 125 MHz, estimate | 0.70 ps (tt), 0.74 ps (ss), 0.71 ps (ff) | model bench, estimate from the ISF and .noise |
-| Model against transistors, settling from 10 mV off, g within the pulse reach | 28.0 % (tt), 9.4 % (ss), 40.6 % (ff), at most 20 % required | loop bench, model and schematic |
+| Model against transistors, settling from 10 mV off, g within the pulse reach | 28.0 % (tt), 9.6 % (ss), 31.3 % (ff), at most 20 % required | loop bench, model and schematic |
 
 ## Static phase sensitivity
 
@@ -252,7 +253,7 @@ The ring-noise run on commit fd40571 took 37.5 minutes of ngspice CPU: the ISF r
 
 ## Run time
 
-Every transistor run of the benches is budgeted in CPU, at most 20 minutes a run. The loop runs take a 50th of the ring period as their step limit, and the kit's model is loaded behind the iterate bound, without which a step longer than 2.5 ps stopped them (design failures, "Closed loop: the iterate that runs off"). Each run is as long as its rows need, and the reference periods below count the two before the restart.
+Every transistor run of the benches is budgeted in CPU, at most 30 minutes a run. The loop runs take a 50th of the ring period as their step limit, and the kit's model is loaded behind the iterate bound, without which a step longer than 2.5 ps stopped them (design failures, "Closed loop: the iterate that runs off"). Each run is as long as its rows need, and the reference periods below count the two before the restart.
 
 | Run | Reference periods | Reason |
 |---|---|---|
@@ -281,6 +282,16 @@ The CI run on commit 3291a5c took 369 minutes of CPU and 3637 s of wall time on 
 | ff | 20.1 min (23.2 s a period) | 5.8, 5.5 min | 3.6, 3.5 min | 38.5 min |
 
 The detector-pump bench took 15.9 to 27.7 minutes of CPU at each corner and temperature (ss, -40 C stopped at one seed), the pfdcp_nominal bench 2.8 minutes at tt and none at ss and ff, whose nominal runs it read from the detector-pump bench (mdll/shared.py), fault_reference_gate 6.4 to 10.3 minutes a corner, and the model fit 12.0, 9.3 and 9.4 minutes at tt, ss and ff. The CI run on commit fa190b5, the same decks but for the seeds' pairs, took 455 minutes of CPU and its main runs 24.3, 20.5 and 33.1 s a period, because a sensitivity sweep ran beside it on six more threads. The whole run is far over the plan's budget (pending key loop_cpu_budget, Verification CPU attempts).
+
+The CI run on commit c41d427 took 385 minutes of CPU and 3714 s of wall time on 8 cores. Every loop run there carries the align step's logic, the kit's DFFASRHQNx1, two NOR2x1 and an INVx1 from the library's CDL (42 devices), and the detector's enable latch and the select counter's reset gate (12 devices). The extracted DFFASRHQNx1 took 2.5 times the CPU a period at ss in a short run, so the loop deck takes the schematics (design failures, "Align step: the detector enabled on the edge that restarts the ring"). Its loop runs, several at a time:
+
+| Corner | main | short12, short18 | stop_low, stop_high | Loop bench |
+|---|---|---|---|---|
+| tt | 18.0 min (20.7 s a period) | 3.8, 4.9 min | 3.3, 3.3 min | 36.0 min |
+| ss | 15.1 min (17.4 s a period) | 3.2, 4.3 min | 2.9, 2.9 min | 32.1 min |
+| ff | 22.7 min (26.1 s a period) | 6.7, 6.2 min | 3.8, 3.9 min | 46.0 min |
+
+The detector-pump bench took 16.7 to 35.1 minutes of CPU at each corner and temperature end that gave a value. At tt, -40 C one seed's comparison found no operating point in any try and the bench stopped.
 
 ## Block figures
 
