@@ -26,10 +26,6 @@ LEVELS = [ROOT / level for level in loop.LEVELS]
 # Reference edges are numbered from the first at loop.FIRST_EDGE. The clear starts on edge CLEAR_EDGE, so the ring
 # and the select counter have run for two periods before it.
 CLEAR_EDGE = 2
-# The logic's outputs follow the reference source's rising edge by the reference buffer and a flip-flop
-LOGIC_DELAY = 100e-12
-LOGIC_EDGE = 20e-12
-SUPPLY_RAMP = 100e-12
 # A count bit read between these shares of vdd is neither low nor high
 LOW_LEVEL = 0.3
 HIGH_LEVEL = 0.7
@@ -48,9 +44,9 @@ def edge_time(index):
 
 def window_times(periods):
     """Source times of the clear, the enable's rise and fall, and the reference edge on which the count is read."""
-    clear = edge_time(CLEAR_EDGE) + LOGIC_DELAY
-    start = edge_time(CLEAR_EDGE + 1) + LOGIC_DELAY
-    stop = edge_time(CLEAR_EDGE + 1 + periods) + LOGIC_DELAY
+    clear = edge_time(CLEAR_EDGE) + loop.LOGIC_DELAY
+    start = edge_time(CLEAR_EDGE + 1) + loop.LOGIC_DELAY
+    stop = edge_time(CLEAR_EDGE + 1 + periods) + loop.LOGIC_DELAY
     return {"clear": clear, "start": start, "stop": stop, "read_edge": edge_time(CLEAR_EDGE + 2 + periods)}
 
 
@@ -61,15 +57,6 @@ def run_for(band, vdd, periods):
 
 
 # Deck
-
-def level_points(changes, level=0):
-    """PWL text of a logic level that rises with the supply to level, then follows (time, 0 or 1) changes."""
-    points = ["0 0", f"{SUPPLY_RAMP:.1e} {{{level}*vdd}}"]
-    for time, value in changes:
-        points += [f"{time:.6e} {{{level}*vdd}}", f"{time + LOGIC_EDGE:.6e} {{{value}*vdd}}"]
-        level = value
-    return " ".join(points)
-
 
 def replace_source(text, name, points):
     """Swap the PWL of one of the loop deck's code sources, keeping its source resistance."""
@@ -85,11 +72,11 @@ def deck(run, header, netlist, levels, vdd, periods, max_step=None, charge=None)
     times = window_times(periods)
 
     # Clear for one period, then count for the window
-    text = replace_source(text, "cnt_rst_n", level_points([(times["clear"], 0), (times["start"], 1)], 1))
-    text = replace_source(text, "cnt_en", level_points([(times["start"], 1), (times["stop"], 0)]))
+    text = replace_source(text, "cnt_rst_n", loop.level_points([(times["clear"], 0), (times["start"], 1)], 1))
+    text = replace_source(text, "cnt_en", loop.level_points([(times["start"], 1), (times["stop"], 0)]))
 
     # Hold vctrl at vpre, as during band search
-    text = replace_source(text, "pre", level_points([], 1))
+    text = replace_source(text, "pre", loop.level_points([], 1))
 
     if not text.endswith(".end\n"):
         raise DeckError("the loop deck does not end in .end")

@@ -25,9 +25,11 @@ STEPS_PER_CYCLE = 50
 # control. The default, 1e-14 C, is about a thousand times the charge of a 1-fin device, so the step is never
 # shortened on the fastest nodes.
 FINE_CHARGE = 3e-17
-# Logic of the align step: a source's delay after a reference source edge where no flip-flop stands in, its edge,
-# and the logic's reset, released before the first reference edge
+# The supply and the codes rise from 0 over SUPPLY_RAMP, as at power-up, and reach their levels long before the
+# first reference edge
 SUPPLY_RAMP = 100e-12
+# Logic outputs from sources: their delay after a reference source edge, as refbuf and a flip-flop, and their edge.
+# The logic's reset is released before the first reference edge.
 LOGIC_DELAY = 100e-12
 LOGIC_EDGE = 20e-12
 LOGIC_RESET = 0.5e-9
@@ -101,11 +103,25 @@ def stop_time(run):
     return FIRST_EDGE + (ALIGN_PERIOD + 1 + run.periods) * REF_PERIOD + 0.2e-9
 
 
+def level_points(changes, level=0):
+    """PWL text of a logic level that rises with the supply to level, then follows (time, 0 or 1) changes."""
+    points = ["0 0", f"{SUPPLY_RAMP:.1e} {{{level}*vdd}}"]
+    for time, value in changes:
+        points += [f"{time:.6e} {{{level}*vdd}}", f"{time + LOGIC_EDGE:.6e} {{{value}*vdd}}"]
+        level = value
+    return " ".join(points)
+
+
 def align_times():
     """Source times of the align step: inj_en after edge k, align after the falling edge that follows, and the compare
     flip-flop's input between edge k and edge k + 1, on which the flip-flop raises pfd_en."""
     edge = FIRST_EDGE + ALIGN_PERIOD * REF_PERIOD
     return {"inject": edge + LOGIC_DELAY, "align": edge + REF_PERIOD / 2 + LOGIC_DELAY, "compare_d": edge + REF_PERIOD / 4}
+
+
+def source(name, changes, level=0):
+    """A logic level from a source through 1 kohm, as level_points gives it."""
+    return [f"V{name} {name}_source 0 PWL({level_points(changes, level)})", f"R{name} {name}_source {name} 1k"]
 
 
 def logic_lines(run):
@@ -119,16 +135,10 @@ def logic_lines(run):
     the source's edge.
     """
     if not run.inject:
-        return [f"V{name} {name}_source 0 PWL(0 0)" for name in ("inj_en", "align", "pfd_en")] + \
-               [f"R{name} {name}_source {name} 1k" for name in ("inj_en", "align", "pfd_en")]
+        return [line for name in ("inj_en", "align", "pfd_en") for line in source(name, [])]
     times = align_times()
-
-    def rising(name, time, start=0):
-        points = f"0 0 {SUPPLY_RAMP:.1e} {{{start}*vdd}} {time:.6e} {{{start}*vdd}} {time + LOGIC_EDGE:.6e} {{{1 - start}*vdd}}"
-        return [f"V{name} {name}_source 0 PWL({points})", f"R{name} {name}_source {name} 1k"]
-
-    lines = rising("inj_en", times["inject"]) + rising("align_fall_n", times["align"], start=1)
-    lines += rising("compare_d", times["compare_d"]) + rising("logic_rst_n", LOGIC_RESET)
+    lines = source("inj_en", [(times["inject"], 1)]) + source("align_fall_n", [(times["align"], 0)], 1)
+    lines += source("compare_d", [(times["compare_d"], 1)]) + source("logic_rst_n", [(LOGIC_RESET, 1)])
     lines += ["Xcompare ref_clk compare_d compare_n logic_rst_n vdd vdd 0 DFFASRHQNx1_ASAP7_75t_L",
               "Xpfd_en compare_n 0 vdd 0 pfd_en NOR2x1_ASAP7_75t_L",
               "Xcompare_q compare_n vdd 0 compare INVx1_ASAP7_75t_L",
@@ -148,17 +158,14 @@ def deck(run, header, netlist, levels, vdd, max_step=None, charge=None):
     static |= {f"b{bit}": value for bit, value in enumerate(bands)} | {f"t{bit}": value for bit, value in enumerate(trims)}
     lines = [f"* loop run {run.name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{level}"' for level in levels]
-    # The supply and the codes rise from 0 over SUPPLY_RAMP, as at power-up, and reach their levels long before the
-    # first reference edge
-    ramp = SUPPLY_RAMP
-    lines += ["", "* Supply and reference", f"Vdd vdd 0 PWL(0 0 {ramp:.1e} {{vdd}})",
+    lines += ["", "* Supply and reference", f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.1e} {{vdd}})",
               f"Vref ref_source 0 PWL({reference_pwl(run, vdd)})",
               "Rref ref_source ref_in 50", "Cref ref_in 0 {0.5f*wire*cscale}"]
 
     # Drive the codes through a source resistance
     lines += ["", "* Codes"]
     for name, value in static.items():
-        lines += [f"V{name} {name}_source 0 PWL(0 0 {ramp:.1e} {{{value}*vdd}})", f"R{name} {name}_source {name} 1k"]
+        lines += source(name, [], value)
     lines += ["", "* Modes from the logic", *logic_lines(run)]
 
     # Core and load

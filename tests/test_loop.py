@@ -78,7 +78,7 @@ def test_deck_without_injection_holds_the_modes_low():
     run = loop.Run("case", 16, 14, 1, 0.35, 2, inject=False)
     text = loop.deck(run, "header.spice", "cells.spice", ["ring.spice"], 0.7)
     for name in ("inj_en", "align", "pfd_en"):
-        assert re.search(rf"(?m)^V{name} {name}_source 0 PWL\(0 0\)$", text)
+        assert re.search(rf"(?m)^V{name} {name}_source 0 PWL\(0 0 1\.0e-10 {{0\*vdd}}\)$", text)
     assert "DFFASRHQNx1" not in text
 
 
