@@ -427,7 +427,7 @@ The sensitivity sweep at tt, -40 C read a root-sum-square of 19.3 ps against a 2
 ## Align step: the detector enabled on the edge that restarts the ring
 The sequencer raises compare, and with it pfd_en, on the reference edge that ends align and restarts the ring, a flip-flop's delay after ref_clk. The loop bench raised pfd_en a whole period later, 100 ps after a falling edge, so it never met that edge. With pfd_en and the end of align driven from the kit's DFFASRHQNx1 and NOR2x1 on the core's ref_clk, the loop ran away at tt, ss and ff (`signoff sim signoff/mdll.toml loop` on commit 4d503ad, schematic): lock_corners, edge_count, sel_margin and held_comparison missed at every corner, with 49, 11 and 68 periods that did not count N edges, and at ff clk_out ran at 4.748 GHz at the end of the main run. The kit's extracted cells gave the same at every corner, and stop_high stalled at tt.
 
-Short runs of the same deck from the align step at tt, band 14, trim 3 and 0.352 V took the fault apart (not committed). Times are after the restart edge's source starts.
+Short runs of the same deck from the align step at tt, band 14, trim 3 and 0.352 V took the fault apart (decks not committed, schematic netlists on the circuit of commit 4d503ad, the kit's extracted cells). Times are after the restart edge's source starts.
 
 | Run | pfd_en | align falls | Count leaves reset, first ck | First periods |
 |---|---|---|---|---|
@@ -437,6 +437,6 @@ Short runs of the same deck from the align step at tt, band 14, trim 3 and 0.352
 
 Two races lost to the logic's delay. In the first, pfd_en released the detector's reset while ref_d's set pulse was still on, inside the select window of the align step, which closes 194 ps after the edge. The restarted ring's first fb_d edge came at 359 ps, outside it, so the reference latch stayed set until the next period and the Nth ring edge left the window. In the second, align released the select counter 7 ps ahead of the ring's first ck edge, and the toggle missed that edge, so every later window bracketed the 17th ring edge after the restart. With the old deck's align, 50 ps after the edge, the count left reset in time.
 
-Two changes mend them. The detector takes pfd_en through a latch that is open only while sel is low, so the reset is released between windows: at the restart that is when the align step's window closes, and the first comparison is on the next reference edge. The select counter is held in reset while align is high and ref_clk is low, so the restart edge on ref_clk releases the count whatever the logic's delay, as long as align falls within half a reference period. The same short runs then lock with 16 edges every period at tt, ss and ff. The count leaves reset 69, 68 and 70 ps ahead of the first ck edge, and the detector leaves reset 142, 196 and 109 ps after ref_d.
+Two changes mend them. The detector takes pfd_en through a latch that is open only while sel is low, so the reset is released between windows: at the restart that is when the align step's window closes, and the first comparison is on the next reference edge. The select counter is held in reset while align is high and ref_clk is low, so the restart edge on ref_clk releases the count whatever the logic's delay, as long as align falls within half a reference period. The same short runs on the mended circuit then lock with 16 edges every period at tt, ss and ff (schematic). The count leaves reset 69, 68 and 70 ps ahead of the first ck edge, and the detector leaves reset 142, 196 and 109 ps after ref_d.
 
-The extracted flip-flop took 2.5 times the CPU a period at ss (35.1 s against 13.9 s in a five-period run with sources in its place, and 24.3 s against 18.8 s in a three-period run with its clock held low), so the loop deck takes the kit's schematics of the cells from the library's CDL, with the junction rule and 0.15 fF on each inner net, as the project's leaves are simulated. They cost 19 % at ss and 5 % at tt against sources, and put pfd_en 24 ps earlier at tt and 35 ps at ss, ahead of ref_d. A first form of the enable latch, clocked inverters with a NAND of pfd_en, made the fit's detector deck find no operating point at ss, -40 C. The static form now in the detector finds it at every corner and temperature end. The six devices still change which -40 C detector-pump decks find their operating point on the first try, an artifact of the bench (see "Sensitivity at -40 C" above). At tt, -40 C the nominal runs at 0.2 V and vdd/2 took the 1 Gohm try and read 3.97 and 6.07 ps against 3.27 and 4.94 ps, while at ss, -40 C the run at vdd - 0.2 V found it on the first try (1.34 against 3.56 ps), and at ff, -40 C the one at 0.2 V (3.00 against 3.46 ps). Every zero at 25 and 125 C moved by 0.01 ps or less (`signoff sim signoff/mdll.toml pfdcp_nominal` at tt, ss and ff, schematic).
+In the same short runs the extracted flip-flop took 2.5 times the CPU a period at ss (35.1 s against 13.9 s in a five-period run with sources in its place, and 24.3 s against 18.8 s in a three-period run with its clock held low), so the loop deck takes the kit's schematics of the cells from the library's CDL, with the junction rule and 0.15 fF on each inner net, as the project's leaves are simulated. They cost 19 % at ss and 5 % at tt against sources, and put pfd_en 24 ps earlier at tt and 35 ps at ss, ahead of ref_d. A first form of the enable latch, clocked inverters with a NAND of pfd_en, made the fit's detector deck find no operating point at ss, -40 C. The static form now in the detector finds it at every corner and temperature end. The six devices still change which -40 C detector-pump decks find their operating point on the first try, an artifact of the bench (see "Sensitivity at -40 C" above). At tt, -40 C the nominal runs at 0.2 V and vdd/2 took the 1 Gohm try and read 3.97 and 6.07 ps against 3.27 and 4.94 ps, while at ss, -40 C the run at vdd - 0.2 V found it on the first try (1.34 against 3.56 ps), and at ff, -40 C the one at 0.2 V (3.00 against 3.46 ps). Every zero at 25 and 125 C moved by 0.01 ps or less (`signoff sim signoff/mdll.toml pfdcp_nominal` at tt, ss and ff, schematic).
